@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt_27C_1v80
+
+.PHONY: test pytest signoff lane cosim tables channel plots clean
+
+test: cosim pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+lane: cosim
+	signoff sim signoff/hebtime_rx.toml lane --corner $(CORNER)
+
+cosim:
+	bash benches/cosim/build.sh
+
+tables:
+	$(PYTHON) model/sizing.py
+
+channel:
+	$(PYTHON) model/channel.py --spice build/channel/interposer.spice
+
+plots:
+	$(PYTHON) model/plot_channel.py
+	$(PYTHON) benches/plot_eye.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+.subckt rx_pad pad vtt vref vdd vss
+
+* TERMINATION
+* Heads of a 5.73 um high-po resistor give about 59 of the 100 ohm, so the body is only 0.48 um long. The head share moves with its own corner.
+xterm pad vtt vss sky130_fd_pr__res_high_po_5p73 l=0.48
+
+* ESD
+* 16 to 20 fF each at mid-rail
+xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
+xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=30
+
+* REFERENCE FILTER
+* 10.4 kohm and 1 pF put the corner near 15 MHz
+xrref vtt vref vss sky130_fd_pr__res_high_po_0p35 l=9.5
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* estimated wire load: die pad metal under the micro-bump and the route to ESD and termination
+cwire_pad pad vss 63f
+
+.ends rx_pad
