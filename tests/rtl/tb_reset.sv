@@ -1,0 +1,195 @@
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  logic        clk_capture = 1'b0;
+  logic        clk_word = 1'b0;
+  logic        rst_n;
+  logic [27:0] bank_a = '0;
+  logic [27:0] bank_b = '0;
+  logic [5:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [19:0] trim;
+  logic [5:0]  delay;
+  logic [1:0]  level_shift;
+  logic        cal_en;
+  logic [15:0] data;
+  logic        data_valid;
+  logic [7:0]  status;
+
+  int passed = 0;
+  int failed = 0;
+  int seed = 5;
+  bit clocks_on = 1'b0;
+  bit watch = 1'b0;
+
+  hebtime_rx_logic dut (.*);
+
+  task automatic check(input bit ok, input string what);
+    if (ok)
+      passed++;
+    else begin
+      failed++;
+      if (failed <= 20)
+        $display("FAIL t=%0.3f %s", $realtime, what);
+    end
+  endtask
+
+  // Reduction XOR is unknown when any bit is. Icarus gets $isunknown of a
+  // concatenation wrong, so it is not used here.
+  function automatic bit outputs_known();
+    return (^{reg_rdata, trim, delay, level_shift, cal_en, data, data_valid, status}) !== 1'bx;
+  endfunction
+
+  task automatic check_reset_values(input string when);
+    check(trim === {4{5'd16}}, {when, ": trims 16"});
+    check(delay === 6'd32, {when, ": delay 32"});
+    check(data === '0 && data_valid === 1'b0, {when, ": data cleared"});
+    check(cal_en === 1'b0 && level_shift === 2'b00, {when, ": VTC controls low"});
+    check(status === 8'h00, {when, ": status idle"});
+  endtask
+
+  // CLOCKS
+  always begin
+    wait (clocks_on);
+    clk_capture = 1'b1; clk_word = ~clk_word; #2.5;
+    clk_capture = 1'b0; #2.5;
+  end
+
+  // Random banks move between the capture edges.
+  always @(negedge clk_capture) begin
+    #1.2 bank_a = 28'($urandom(seed));
+    #2.5 bank_b = 28'($urandom(seed));
+  end
+
+  // No unknown output at any edge or between edges after the first reset.
+  always @(clk_capture or clk_word or reg_addr) begin
+    if (watch) begin
+      #0.3 check(outputs_known(), "unknown output");
+    end
+  end
+
+  // REGISTER ACCESS
+  task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+    @(negedge clk_word);
+    reg_addr = address;
+    reg_wdata = value;
+    reg_we = 1'b1;
+    @(negedge clk_word);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [5:0] address, output logic [15:0] value);
+    @(negedge clk_word);
+    reg_addr = address;
+    #1 value = reg_rdata;
+  endtask
+
+  initial begin
+    logic [15:0] value;
+    logic [4:0]  written [64];
+    logic [5:0]  previous;
+
+    // ASYNCHRONOUS ASSERTION
+    // Reset comes before any clock edge and must clear every output alone.
+    rst_n = 1'b0;
+    #1;
+    check(outputs_known(), "unknown output in reset without clocks");
+    check_reset_values("reset without clocks");
+    watch = 1'b1;
+
+    clocks_on = 1'b1;
+    #33.7 rst_n = 1'b1;
+    repeat (3) @(posedge clk_word);
+
+    // RESET VALUES
+    for (int k = 0; k < 4; k++) begin
+      read_register(6'(k), value);
+      check(value === 16'd16, $sformatf("trim %0d reads %0d after reset", k, value));
+    end
+    read_register(6'h04, value);
+    check(value === 16'd32, "delay reads 32 after reset");
+    read_register(6'h05, value);
+    check(value === 16'd0, "control reads 0 after reset");
+    read_register(6'h07, value);
+    check(value === 16'd32, "current delay reads 32 after reset");
+    for (int h = 0; h < 16; h++) begin
+      read_register(6'h10 + 6'(h), value);
+      check(value === 16'd14, $sformatf("threshold %0d reads %0d after reset", h, value));
+    end
+
+    // WRITE AND READ BACK
+    for (int k = 0; k < 4; k++) begin
+      written[k] = 5'($urandom(seed));
+      write_register(6'(k), {11'h7ff, written[k]});
+    end
+    for (int h = 0; h < 16; h++) begin
+      written[16 + h] = 5'($urandom(seed));
+      write_register(6'h10 + 6'(h), {11'h7ff, written[16 + h]});
+    end
+    for (int k = 0; k < 4; k++) begin
+      read_register(6'(k), value);
+      check(value === {11'd0, written[k]}, $sformatf("trim %0d read back", k));
+      check(trim[5*k +: 5] === written[k], $sformatf("trim %0d output", k));
+    end
+    for (int h = 0; h < 16; h++) begin
+      read_register(6'h10 + 6'(h), value);
+      check(value === {11'd0, written[16 + h]}, $sformatf("threshold %0d read back", h));
+    end
+    for (int address = 8; address < 64; address++) begin
+      if (address < 16 || address >= 32) begin
+        read_register(6'(address), value);
+        check(value === 16'd0, $sformatf("unmapped address %h reads zero", address));
+      end
+    end
+
+    // CONTROL AND STATUS
+    write_register(6'h05, 16'h000e);
+    check(cal_en === 1'b1 && level_shift === 2'b11, "cal_en and level shifts set");
+    check(data_valid === 1'b0 && status[2:0] === 3'd0, "idle without mission");
+    write_register(6'h05, 16'h0005);
+    check(cal_en === 1'b0 && level_shift === 2'b01, "lvl_up alone");
+    repeat (6) @(posedge clk_word);
+    #1;
+    check(data_valid === 1'b1, "data valid in mission");
+    read_register(6'h06, value);
+    check(value === 16'h0044, $sformatf("status reads %h in mission", value));
+
+    // DELAY WALK
+    // One step per clk_word edge towards the written value, up then down.
+    write_register(6'h04, 16'd40);
+    previous = delay;
+    repeat (12) begin
+      @(posedge clk_word);
+      #1;
+      check(delay - previous <= 6'd1 && (delay == 6'd40 || delay == previous + 6'd1),
+            $sformatf("delay steps up %0d to %0d", previous, delay));
+      previous = delay;
+    end
+    check(delay === 6'd40, "delay reaches 40");
+    write_register(6'h04, 16'd3);
+    previous = delay;
+    repeat (40) begin
+      @(posedge clk_word);
+      #1;
+      check(delay == 6'd3 || delay == previous - 6'd1,
+            $sformatf("delay steps down %0d to %0d", previous, delay));
+      previous = delay;
+    end
+    read_register(6'h07, value);
+    check(value === 16'd3, "current delay reads 3");
+
+    // ASYNCHRONOUS RESET WHILE RUNNING
+    @(posedge clk_capture);
+    #1.1 rst_n = 1'b0;
+    #0.1 check_reset_values("reset while running");
+    #13.3 rst_n = 1'b1;
+    repeat (20) @(posedge clk_word);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

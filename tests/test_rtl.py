@@ -1,0 +1,96 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "rtl"
+TOP = "hebtime_rx_logic"
+RESULT = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def run(command, cwd, timeout=600):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, f"{' '.join(map(str, command))} failed:\n{output}"
+    return output
+
+
+def run_bench(bench, tmp_path, defines=()):
+    assert RTL, "no RTL sources"
+    image = tmp_path / f"{bench}.vvp"
+    run([tool("iverilog"), "-g2012", "-Wall", "-o", image, *defines, *RTL, BENCHES / f"{bench}.sv"], tmp_path)
+    output = run([tool("vvp"), "-n", image], tmp_path)
+    counts = RESULT.findall(output)
+    assert len(counts) == 1, f"no pass/fail line from {bench}:\n{output}"
+    passed, failed = map(int, counts[0])
+    return passed, failed, output
+
+
+def test_thermometer_to_binary(tmp_path):
+    passed, failed, output = run_bench("tb_thermometer", tmp_path)
+    assert failed == 0, output
+    assert passed == 132
+
+
+def test_dfe_against_sequential_model(tmp_path):
+    passed, failed, output = run_bench("tb_dfe", tmp_path)
+    assert failed == 0, output
+    assert passed == 4000 + 16
+
+
+# Clock-tree latency of up to about 2 UI either way keeps the bit order.
+@pytest.mark.parametrize("latency_ns", ["0.0", "-1.2", "1.2"])
+def test_capture_order(tmp_path, latency_ns):
+    passed, failed, output = run_bench(
+        "tb_capture", tmp_path, defines=["-P", f"tb_capture.CLOCK_LATENCY={latency_ns}"]
+    )
+    assert failed == 0, output
+    assert passed > 1500
+
+
+# Beyond the bank windows the order must break, or the bench proves nothing.
+def test_capture_order_breaks_outside_window(tmp_path):
+    passed, failed, output = run_bench(
+        "tb_capture", tmp_path, defines=["-P", "tb_capture.CLOCK_LATENCY=2.2"]
+    )
+    assert failed > 100, output
+
+
+def test_reset_and_registers(tmp_path):
+    passed, failed, output = run_bench("tb_reset", tmp_path)
+    assert failed == 0, output
+    assert passed > 900
+
+
+def test_verilator_lint(tmp_path):
+    run([tool("verilator"), "--lint-only", "-Wall", "--top-module", TOP, *RTL], tmp_path)
+
+
+def test_yosys_synthesis(tmp_path):
+    sources = " ".join(str(path) for path in RTL)
+    output = run(
+        [tool("yosys"), "-p", f"read_slang {sources} --top {TOP}; synth -top {TOP}; check -assert"],
+        tmp_path,
+    )
+    flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+", output, re.MULTILINE))
+    assert flops > 1000, output[-3000:]
+
+
+def test_one_module_per_file():
+    for path in RTL:
+        text = path.read_text()
+        first = text.splitlines()[0]
+        assert re.fullmatch(r"// [A-Z][^.]*\.", first), f"{path.name}: first line is not one short sentence"
+        modules = re.findall(r"^module\s+(\w+)", text, re.MULTILINE)
+        assert modules == [path.stem], f"{path.name}: modules {modules}"
