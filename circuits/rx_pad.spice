@@ -5,9 +5,11 @@
 xterm pad vtt vss sky130_fd_pr__res_high_po_5p73 l=0.48
 
 * ESD
+* The kit puts a sub-nanohm rs on each diode, an internal node that stalls the
+* transient at every pad edge. rs_int=0 drops it, as the kit's own esd variants do.
 * 16 to 20 fF each at mid-rail
-xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
-xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=30
+xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24 rs_int=0
+xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=30 rs_int=0
 
 * REFERENCE FILTER
 * 10.4 kohm and 1 pF put the corner near 15 MHz

@@ -24,9 +24,11 @@ xoutp drv pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xser drv out vss sky130_fd_pr__res_high_po_2p85 l=2.8
 
 * ESD
+* The kit puts a sub-nanohm rs on each diode, an internal node that stalls the
+* transient at every pad edge. rs_int=0 drops it, as the kit's own esd variants do.
 * 16 to 20 fF each at mid-rail
-xesdn vss out sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
-xesdp out vdd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=30
+xesdn vss out sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24 rs_int=0
+xesdp out vdd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=30 rs_int=0
 
 * estimated wire load: die pad metal under the micro-bump and the route to ESD and resistor
 cwire_out out vss 63f

@@ -1,0 +1,259 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import lane_measure as measure  # noqa: E402
+
+
+# PRBS
+
+def test_prbs15_period_and_balance():
+    bits = measure.prbs15(1, 2 * 32767)
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert np.count_nonzero(bits[:32767]) == 16384
+    assert not np.array_equal(bits[:100], bits[1:101])
+
+
+def test_prbs15_known_start():
+    # from state 1 the feedback of taps 15 and 14 stays 0 until the one reaches bit 13
+    bits = measure.prbs15(1, 16)
+    assert list(bits) == [0] * 13 + [1, 1, 0]
+
+
+def test_prbs15_rejects_zero_seed():
+    with pytest.raises(measure.MeasureError):
+        measure.prbs15(0, 10)
+
+
+# COMPARISON
+
+def sent_stream(count=400):
+    return measure.prbs15(0x1A7F, count)
+
+
+def test_planted_errors_are_counted_where_they_are():
+    sent = sent_stream()
+    received = sent[:300].copy()
+    for position in (30, 31, 150, 299):
+        received[position] ^= 1
+    result = measure.align(received, sent, skip=20, max_lag=40)
+    assert result.aligned and not result.inverted
+    assert result.lag == 0
+    assert result.errors == 4
+    assert result.compared == 280
+    assert result.error_positions == [30, 31, 150, 299]
+
+
+def test_errors_before_start_up_are_not_counted():
+    sent = sent_stream()
+    received = sent[:300].copy()
+    received[:20] ^= 1
+    result = measure.align(received, sent, skip=20, max_lag=40)
+    assert result.errors == 0 and result.compared == 280
+
+
+def test_lagged_stream_is_aligned():
+    sent = sent_stream()
+    received = sent[37:337].copy()
+    received[100] ^= 1
+    result = measure.align(received, sent, skip=10, max_lag=64)
+    assert result.lag == 37
+    assert result.first_sent == 47
+    assert result.errors == 1
+    assert result.error_positions == [100]
+
+
+def test_inverted_stream_is_reported_with_its_errors():
+    sent = sent_stream()
+    received = 1 - sent[5:305]
+    result = measure.align(received, sent, skip=0, max_lag=20)
+    assert result.inverted and not result.aligned
+    assert result.lag == 5
+    assert result.errors == 300
+    assert "inverted" in result.message()
+
+
+def test_lag_outside_window_is_no_alignment():
+    sent = sent_stream(600)
+    received = sent[200:450].copy()
+    result = measure.align(received, sent, skip=0, max_lag=64)
+    assert not result.aligned and not result.inverted
+    assert 0.3 < result.errors / result.compared < 0.7
+    assert "no alignment" in result.message()
+
+
+def test_too_few_bits_fail():
+    sent = sent_stream()
+    with pytest.raises(measure.MeasureError):
+        measure.align(sent[:10], sent, skip=10, max_lag=5)
+    with pytest.raises(measure.MeasureError):
+        measure.align(sent[:50], sent[:20], skip=0, max_lag=5)
+
+
+def test_bits_other_than_zero_and_one_fail():
+    sent = sent_stream()
+    received = sent[:100].copy()
+    received[3] = 2
+    with pytest.raises(measure.MeasureError):
+        measure.align(received, sent, skip=0, max_lag=5)
+
+
+# NEIGHBOURS
+
+def test_quieter_neighbour_in_both_orders():
+    busy = np.array([0, 1] * 20, dtype=np.int8)            # 39 transitions
+    calm = np.array([0, 0, 1, 1] * 10, dtype=np.int8)      # 19 transitions
+    assert measure.quieter_neighbour(busy, calm, 0, 40) == (19, 1)
+    assert measure.quieter_neighbour(calm, busy, 0, 40) == (19, 0)
+
+
+def test_transitions_count_only_inside_the_window():
+    bits = np.array([1, 0, 0, 0, 1, 1, 0, 1], dtype=np.int8)
+    assert measure.transitions(bits, 2, 4) == 1
+    assert measure.transitions(bits, 0, 8) == 4
+    with pytest.raises(measure.MeasureError):
+        measure.transitions(bits, 4, 8)
+
+
+# ENERGY
+
+def current_waveform():
+    # 1 mA drawn from VDD with a 2 mA, 100 ps spike every ns; VTT sources 3 mA for a quarter
+    # of each ns and sinks 0.5 mA for the rest
+    time = np.linspace(0, 10e-9, 100001)
+    phase = time % 1e-9
+    vdd_current = 1e-3 + np.where(phase < 100e-12, 2e-3, 0.0)
+    vtt_current = np.where(phase < 250e-12, 3e-3, -0.5e-3)
+    return time, vdd_current, vtt_current
+
+
+def test_receiver_energy_known_answer():
+    time, vdd_current, vtt_current = current_waveform()
+    energy = measure.receiver_energy(time, vdd_current, vtt_current, 1.8, 2e-9, 6e-9)
+    # VDD: 4 ns x 1 mA + 4 x 0.2 pC; VTT sourced: 4 x 0.75 pC
+    expected = 1.8 * (4e-12 + 0.8e-12 + 3e-12)
+    assert energy == pytest.approx(expected, rel=0.01)
+
+
+def test_receiver_energy_catches_a_flipped_vtt_current():
+    time, vdd_current, vtt_current = current_waveform()
+    right = measure.receiver_energy(time, vdd_current, vtt_current, 1.8, 2e-9, 6e-9)
+    flipped = measure.receiver_energy(time, vdd_current, -vtt_current, 1.8, 2e-9, 6e-9)
+    assert flipped == pytest.approx(1.8 * (4.8e-12 + 1.5e-12), rel=0.01)
+    assert abs(right - flipped) > 0.1 * right
+
+
+def test_supply_energy_scales_with_voltage_and_interval():
+    time, vdd_current, _ = current_waveform()
+    one = measure.supply_energy(time, vdd_current, 1.8, 2e-9, 4e-9)
+    two = measure.supply_energy(time, vdd_current, 1.8, 2e-9, 6e-9)
+    assert one == pytest.approx(1.8 * 2.4e-12, rel=0.01)
+    assert two == pytest.approx(2 * one, rel=0.01)
+
+
+def test_energy_interval_outside_the_run_fails():
+    time, vdd_current, vtt_current = current_waveform()
+    with pytest.raises(measure.MeasureError):
+        measure.receiver_energy(time, vdd_current, vtt_current, 1.8, 5e-9, 12e-9)
+
+
+# WAVEFORMS AND DECODE
+
+def test_crossings_find_the_right_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, value, 0.5, rising=True) == pytest.approx([0.5])
+    assert measure.crossings(time, value, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_bank_decode_orders_a_before_b_and_decides_by_sign():
+    time = np.linspace(0, 20e-9, 2001)
+    clk200 = np.where((time % 5e-9) < 2.5e-9, 0.0, 1.8)
+    clk200[time < 5e-9] = 0.0
+    level = lambda on: np.full_like(time, 1.8 if on else 0.0)  # noqa: E731
+    # A banks hold codes 7 0 5 2, B banks 0 4 3 6
+    bank_a = [[level(i < code) for i in range(7)] for code in (7, 0, 5, 2)]
+    bank_b = [[level(i < code) for i in range(7)] for code in (0, 4, 3, 6)]
+    bits, codes, _ = measure.decode_banks(time, bank_a, bank_b, clk200, 1.8)
+    assert list(codes[:8]) == [7, 0, 5, 2, 0, 4, 3, 6]
+    assert list(bits[:8]) == [1, 0, 1, 0, 0, 1, 0, 1]
+
+
+def test_word_decode_takes_valid_words_oldest_bit_first():
+    time = np.linspace(0, 40e-9, 4001)
+    clk_word = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
+    valid = np.where(time > 12e-9, 1.8, 0.0)
+    word = 0x8001
+    data = [np.full_like(time, 1.8 if (word >> i) & 1 else 0.0) for i in range(16)]
+    bits = measure.decode_words(time, data, valid, clk_word, 1.8)
+    assert bits.size == 48
+    assert list(bits[:16]) == [1] + [0] * 14 + [1]
+
+
+def test_sampled_eye_height():
+    assert measure.sampled_eye([0.10, 0.12, -0.09, -0.11], [1, 1, 0, 0]) == pytest.approx(0.19)
+    assert measure.sampled_eye([0.10, -0.02, 0.03, -0.11], [1, 1, 0, 0]) == pytest.approx(-0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_eye([0.1, 0.2], [1, 1])
+
+
+# RAW FILES
+
+def write_binary_raw(path, names, table):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\n").encode())
+        handle.write(table.astype("<f8").tobytes())
+
+
+def test_raw_round_trip(tmp_path):
+    table = np.array([[0.0, 1.0, -1e-3], [1e-12, 1.5, -2e-3], [2e-12, 1.8, -3e-3]])
+    write_binary_raw(tmp_path / "a.raw", ["time", "v(pad_data)", "i(vrx)"], table)
+    vectors = measure.read_raw(tmp_path / "a.raw")
+    assert vectors["v(pad_data)"] == pytest.approx([1.0, 1.5, 1.8])
+    assert vectors["i(vrx)"][2] == pytest.approx(-3e-3)
+
+
+def test_raw_ascii(tmp_path):
+    text = ("Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n0\t0.0\n\t1.0\n1\t1e-12\n\t2.0\n")
+    (tmp_path / "a.raw").write_text(text)
+    assert measure.read_raw(tmp_path / "a.raw")["v(a)"] == pytest.approx([1.0, 2.0])
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_truncated_raw_fails(tmp_path):
+    table = np.array([[0.0, 1.0], [1e-12, 1.5], [2e-12, 1.8]])
+    write_binary_raw(tmp_path / "a.raw", ["time", "v(a)"], table)
+    content = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "b.raw").write_bytes(content[:-8])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "b.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "a.raw").write_bytes(b"\x00\x13 this is not a raw file\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "a.raw")
+    text = ("Title: test\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n0\t0.0\n\tnonsense\n")
+    (tmp_path / "b.raw").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "b.raw")
+
+
+def test_missing_vector_fails(tmp_path):
+    table = np.array([[0.0, 1.0], [1e-12, 1.5]])
+    write_binary_raw(tmp_path / "a.raw", ["time", "v(a)"], table)
+    with pytest.raises(measure.MeasureError, match="not saved"):
+        measure.vector(measure.read_raw(tmp_path / "a.raw"), "v(b)")
