@@ -60,7 +60,7 @@ def arguments():
     parser.add_argument("--standin", default="", help="cells to replace by stand-ins even if present (quick runs)")
     parser.add_argument("--delay-code", type=int, default=DELAY_CODE, help="clk_delay code without the logic")
     parser.add_argument("--no-logic", action="store_true", help="decode the banks in Python (quick runs)")
-    parser.add_argument("--minutes", type=float, default=19, help="limit of the simulation")
+    parser.add_argument("--minutes", type=float, default=42, help="limit of the simulation, inside the bench's 45 minutes in signoff")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw files of an earlier run")
     args = parser.parse_args()
 

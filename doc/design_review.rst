@@ -45,7 +45,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - A delay-code change can shorten a clock half period below a flip-flop's minimum pulse, and the dividers then scramble the bank order.
      - blocks the lane on silicon after training
      - The code is retimed inside clk_delay, one step changes one unit cell, and the logic moves the code one step per word.
-     - Pending (``clk_delay_update``): the first clk_delay takes a static code.
+     - clk_delay latches the code while its input is low, and a code step switches one unit load on a fixed inverter line, so no path is switched. The binary decoder can still glitch on a carry, and the replay of the sequencer's code steps on the clock chain is pending (``clk_delay_update``).
    * - R7
      - Ladders that all meet the 50 Ω targets gave 40 to 59 mV of crosstalk at the real terminations.
      - costs margin
@@ -60,7 +60,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - Bank select with no reset or link to clk200 can power up swapped in one sub-lane, and training can't repair it.
      - blocks the lane on silicon
      - Every sub-lane's bank select is clk200 retimed through a chain of phase-clocked flip-flops (timing_gen's sel_in and sel_out), so no free-running toggle exists.
-     - ``clock_chain`` bench counts bank-order errors after reset.
+     - ``clock_chain`` bench counts bank-order errors and reset-state errors at tt, ss and ff (none found in the runs of its own bench).
    * - S2
      - In a starved-inverter VTC the lvl_up and lvl_dn shifts are unequal, so their mean misplaces every threshold by about one code.
      - blocks model_eye_height on silicon
@@ -75,4 +75,4 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - Retiming while the input is low does not cover cells further down a line that is longer than 1 UI, so some code step meets an edge.
      - blocks the lane on silicon during training
      - Retime each unit cell's select with the clock at that cell, and simulate every code step up and down at all corners, counting output edges.
-     - Pending (``clk_delay_update``).
+     - clk_delay was built as one inverter line with switched unit loads, so a code step switches no path. Its effect on an edge in flight has not been simulated, and the sweep of every code step that counts output edges is pending (``clk_delay_update``).
