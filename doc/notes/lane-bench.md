@@ -57,7 +57,7 @@ We ran the lane at tt_27C_1v80 with all eleven leaf cells as transistors and the
 | ui_simulated | 272 |
 | standin_blocks | 0 |
 
-The sampling point fell 0.20 UI after the data transitions at the pad, and the sampled eye at the VTC input was 187 mV high. The run took 1086 s of CPU (18 700 accepted steps, 4.4 Newton iterations a step), Under signoff with all three corners running at once, the same lane took 1365 s at tt, so the bench now allows ngspice 42 minutes inside the bench's 45. In 4 ns runs with one block at a time as transistors and the rest as stand-ins, `clk_delay` and the four `pingpong_latch` cells each added about 20 s of CPU, the four `tdc` cells 13 s, and the four `vtc` or `time_amp` cells 5 s.
+The sampling point fell 0.20 UI after the data transitions at the pad, and the sampled eye at the VTC input was 187 mV high. The run took 1086 s of CPU (18 700 accepted steps, 4.4 Newton iterations a step). Under signoff with all three corners running at once, the same lane took 1365 s at tt, so the bench now allows ngspice 42 minutes inside the bench's 45. In 4 ns runs with one block at a time as transistors and the rest as stand-ins, `clk_delay` and the four `pingpong_latch` cells each added about 20 s of CPU, the four `tdc` cells 13 s, and the four `vtc` or `time_amp` cells 5 s.
 
 ![Sampled eye](../plots/lane_eye.png)
 
