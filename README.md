@@ -34,7 +34,7 @@ All figures below come from one `signoff run signoff/hebtime_rx.toml` on a clean
 | conversion time (conversion_time) | ≤ 2.1 ns | 1.58 | 2.01 | stages 5 and 6 never fire | open at ff |
 | model, offset, logic and flow rows | | | | | not built yet |
 
-The tt lane sampled 0.20 UI after the data transitions at the pad with delay code 32 (the reset value, untrained), and the sampled eye at the VTC input was 187 mV high (`doc/plots/lane_eye.png`). At ff the VTC gives about a third of its tt gain (0.155 against 0.428 ps/mV in the `vtc` bench), the conversion chain puts the sign boundary near +80 mV (`conversion` bench), and the lane makes errors. Each lane corner took 1300 to 1500 s of CPU, far over the 240 s budget.
+The tt lane sampled 0.20 UI after the data transitions at the pad with delay code 32 (the reset value, untrained), and the sampled eye at the VTC input was 187 mV high (`doc/plots/lane_eye.png`). At ff the VTC gives about a third of its tt gain (0.155 against 0.428 ps/mV in the `vtc` bench), the conversion chain puts the sign boundary near +80 mV (`conversion` bench), and the lane makes errors. Each lane corner took 1300 to 1660 s of CPU over two such runs, far over the 240 s budget, and the whole CI run took about 30 minutes on 8 cores.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
 ![Sampled eye at the VTC input, tt lane](doc/plots/lane_eye.png)
