@@ -166,12 +166,14 @@ let sel_setup_ps = sel_setup / 1p
 * HOLD MARGIN, PULSE WIDTHS AND BANK ORDER
 * A bank pulse closes the conversion that began 3 UI earlier. clk200 is sampled 0.75 UI
 * after that start, past the word divider's clock-to-output delay and ahead of the next
-* p0 edge, and must be high for bank A and low for bank B.
+* p0 edge, and must be high for bank A and low for bank B. The time from the en edge that
+* starts a conversion to the bank clock that takes it bounds the conversion time.
 let bank_order_errors = 0
 let bank_pulses = 0
 let hold_min = 1
 let rst_width_min = 1
 let bank_width_min = 1
+let window_min = 1
 let lane = 0
 repeat 4
   let bank_clock = v(clk_a$&lane) + v(clk_b$&lane)
@@ -185,6 +187,9 @@ repeat 4
     let lane_hold = smaller(lane_hold, tr - tb)
     let rst_width_min = smaller(rst_width_min, trf - tr)
     let bank_width_min = smaller(bank_width_min, tbf - tb)
+    let t_search = tb - 3.5 * ui
+    meas tran te when v(en$&lane)=$&half rise=1 from=$&t_search
+    let window_min = smaller(window_min, tb - te)
     let t_probe = tb + 50p
     meas tran is_a find v(clk_a$&lane) at=$&t_probe
     let t_start = tb - 3 * ui + 0.75 * ui
@@ -203,6 +208,7 @@ end
 let hold_margin_ps = hold_min / 1p
 let rst_width_ps = rst_width_min / 1p
 let bank_clock_width_ui = bank_width_min / ui
+let bank_after_en_ps = window_min / 1p
 
 * ENERGY
 meas tran i_chain avg i(vchain) from=$&t_begin to=$&t_end
@@ -219,6 +225,7 @@ echo "sel_setup_ps = $&sel_setup_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
 echo "rst_width_ps = $&rst_width_ps"
 echo "bank_clock_width_ui = $&bank_clock_width_ui"
+echo "bank_after_en_ps = $&bank_after_en_ps"
 echo "bank_pulses = $&bank_pulses"
 echo "bank_order_errors = $&bank_order_errors"
 echo "energy_pj_per_bit = $&energy_pj_per_bit"

@@ -1,23 +1,33 @@
-TDC bench: code density over a fine sweep of the input lead
+TDC bench: code density over a coarse sweep of the input lead, and a fine sweep across each threshold
 
-* One conversion every 2.5 ns (the 400 MHz window). Each window raises start and then stop,
-* takes the codes 1.85 ns in and resets from 1.875 ns to 2.5 ns, as in a sub-lane. The lead
-* falls from one window to the next, so a q left set by an incomplete reset shows as a wrong code.
+* One conversion every 2.5 ns (the 400 MHz window). Each window raises start and then stop, clocks
+* one bank of the ping-pong latch 1.80 ns in, reads the arbiters 1.85 ns in and resets from
+* 1.875 ns to 2.5 ns, as in a sub-lane. Banks A and B take turns, and each bank is read one
+* window after its clock. Within a sweep the lead falls from one window to the next, so a q
+* left set by an incomplete reset shows as a wrong code.
 
 Vdd vdd 0 {vdd}
+Vbank vdd_bank 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * DRIVERS
-* A PWL through two kit inverters each; the second stands for the time amplifier's output inverter.
+* A PWL through two kit inverters each; the second stands for the time amplifier's output
+* inverter, or for the timing generator's bank clock and reset drivers.
 Vstart start_pwl 0 pwl(0 0 1n 0)
 Vstop stop_pwl 0 pwl(0 0 1n 0)
 Vrst rst_pwl 0 pwl(0 0 1n 0)
+Vclk_a clk_a_pwl 0 pwl(0 0 1n 0)
+Vclk_b clk_b_pwl 0 pwl(0 0 1n 0)
 Xstart1 start_pwl start_b vdrv 0 bench_inverter_small
 Xstart2 start_b start vdrv 0 bench_inverter
 Xstop1 stop_pwl stop_b vdrv 0 bench_inverter_small
 Xstop2 stop_b stop vdrv 0 bench_inverter
 Xrst1 rst_pwl rst_b vdrv 0 bench_inverter_small
 Xrst2 rst_b rst vdrv 0 bench_inverter
+Xclk_a1 clk_a_pwl clk_a_b vdrv 0 bench_inverter_small
+Xclk_a2 clk_a_b clk_a vdrv 0 bench_clock_driver
+Xclk_b1 clk_b_pwl clk_b_b vdrv 0 bench_inverter_small
+Xclk_b2 clk_b_b clk_b vdrv 0 bench_clock_driver
 
 .subckt bench_inverter_small in out vdd vss
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -29,99 +39,188 @@ XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends bench_inverter
 
+.subckt bench_clock_driver in out vdd vss
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends bench_clock_driver
+
 * DEVICE UNDER TEST
 Xdut start stop rst q0 q1 q2 q3 q4 q5 q6 vdd 0 tdc
 
-* LOADS
-* Each q drives two open master latches of the ping-pong latch (5 fF) and the wire to them (2 fF).
-Cq0 q0 0 7f
-Cq1 q1 0 7f
-Cq2 q2 0 7f
-Cq3 q3 0 7f
-Cq4 q4 0 7f
-Cq5 q5 0 7f
-Cq6 q6 0 7f
+* NEXT STAGE
+* The ping-pong latch on its own supply, with the sub-lane's wire loads
+Xbank q0 q1 q2 q3 q4 q5 q6 clk_a clk_b a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 vdd_bank 0 pingpong_latch
+Cwire_q0 q0 0 2f
+Cwire_q1 q1 0 2f
+Cwire_q2 q2 0 2f
+Cwire_q3 q3 0 2f
+Cwire_q4 q4 0 2f
+Cwire_q5 q5 0 2f
+Cwire_q6 q6 0 2f
+Cwire_clk_a clk_a 0 6f
+Cwire_clk_b clk_b 0 6f
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+.save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
+.save i(vdd)
 
 .control
-let n = 201
-let lead_last = 390p
-let lead_step = 2p
+let stages = 7
 let period = 2.5n
 let first_window = 0.65n
 let edge = 40p
 let start_at = 0.35n
-let inputs_fall_at = 1.93n
+let bank_at = 1.8n
 let rst_at = 1.875n
+let inputs_fall_at = 1.93n
 let supply = @vdd[dc]
 
-* INPUT WAVEFORMS
-* Window k runs from first_window + k period, so its codes fall on the period grid. The inputs
-* fall 55 ps after rst rises, as the time amplifier's reset lags en. Falling at 1.9 ns, they
-* once collapsed the time step at their own breakpoint.
-let lead = vector(n)*0
-let start_pwl = vector(8*n)*0
-let stop_pwl = vector(8*n)*0
-let rst_pwl = vector(8*n + 4)*0
-let rst_pwl[0] = 0
-let rst_pwl[1] = supply
-let rst_pwl[2] = first_window
-let rst_pwl[3] = supply
-let k = 0
-while k < n
-  let w = first_window + k*period
-  let lead[k] = lead_last - k*lead_step
-  let rise = w + start_at
-  let fall = w + inputs_fall_at
-  let start_pwl[8*k] = rise
-  let start_pwl[8*k + 2] = rise + edge
-  let start_pwl[8*k + 3] = supply
-  let start_pwl[8*k + 4] = fall
-  let start_pwl[8*k + 5] = supply
-  let start_pwl[8*k + 6] = fall + edge
-  let stop_pwl[8*k] = rise + lead[k]
-  let stop_pwl[8*k + 2] = rise + lead[k] + edge
-  let stop_pwl[8*k + 3] = supply
-  let stop_pwl[8*k + 4] = fall
-  let stop_pwl[8*k + 5] = supply
-  let stop_pwl[8*k + 6] = fall + edge
-  let rst_pwl[8*k + 4] = w + edge
-  let rst_pwl[8*k + 6] = w + rst_at
-  let rst_pwl[8*k + 8] = w + rst_at + edge
-  let rst_pwl[8*k + 9] = supply
-  let rst_pwl[8*k + 10] = w + period
-  let rst_pwl[8*k + 11] = supply
-  let k = k + 1
-end
-alter @vstart[pwl] = start_pwl
-alter @vstop[pwl] = stop_pwl
-alter @vrst[pwl] = rst_pwl
+* SWEEPS
+* The coarse sweep covers every corner's thresholds in 4 ps steps. The fine sweep then
+* crosses each threshold that it found in 0.5 ps steps, 3 ps either side.
+let coarse_n = 100
+let coarse_step = 4p
+let coarse_leads = (coarse_n - 1 - vector(coarse_n))*coarse_step + 2p
+let fine_step = 0.5p
+let fine_each = 13
+let fine_n = stages*fine_each
+let fine_leads = vector(fine_n)*0
+let fine_stage = floor(vector(fine_n)/fine_each)
+let finished = 0
 
-* RUN
-let stop_time = first_window + n*period
-tran $&period $&stop_time 0 10p
-* A transient that stopped early writes no codes, so the post script fails.
-if time[length(time) - 1] < stop_time - 1p
-  echo "the transient stopped early"
-else
-  meas tran supply_current avg i(vdd) from=$&first_window to=$&stop_time
-  let energy_pj = -supply_current*supply*period*1e12
-  echo "energy_pj = $&energy_pj"
+let pass = 0
+while pass < 2
+  if pass eq 0
+    let leads = coarse_leads
+  else
+    let leads = fine_leads
+  end
+  let n = length(leads)
 
-  * CODES
-  linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-  let q0 = v(q0)[1,n]
-  let q1 = v(q1)[1,n]
-  let q2 = v(q2)[1,n]
-  let q3 = v(q3)[1,n]
-  let q4 = v(q4)[1,n]
-  let q5 = v(q5)[1,n]
-  let q6 = v(q6)[1,n]
-  let lead_ps = lead*1e12
-  let vdd_v = q0*0 + supply
-  setscale lead_ps
-  set wr_singlescale
-  set wr_vecnames
-  wrdata tdc_codes.txt vdd_v q0 q1 q2 q3 q4 q5 q6
+  * INPUT WAVEFORMS
+  * Window k runs from first_window + k period, so the arbiters are read on the period grid
+  * and each bank one period later. The inputs fall 55 ps after rst rises, as the time
+  * amplifier's reset lags en.
+  let start_pwl = vector(8*n)*0
+  let stop_pwl = vector(8*n)*0
+  let rst_pwl = vector(8*n + 4)*0
+  let clk_a_pwl = vector(8*n + 2)*0
+  let clk_b_pwl = vector(8*n + 2)*0
+  let rst_pwl[1] = supply
+  let rst_pwl[2] = first_window
+  let rst_pwl[3] = supply
+  let k = 0
+  while k < n
+    let w = first_window + k*period
+    let rise = w + start_at
+    let fall = w + inputs_fall_at
+    let start_pwl[8*k] = rise
+    let start_pwl[8*k + 2] = rise + edge
+    let start_pwl[8*k + 3] = supply
+    let start_pwl[8*k + 4] = fall
+    let start_pwl[8*k + 5] = supply
+    let start_pwl[8*k + 6] = fall + edge
+    let stop_pwl[8*k] = rise + leads[k]
+    let stop_pwl[8*k + 2] = rise + leads[k] + edge
+    let stop_pwl[8*k + 3] = supply
+    let stop_pwl[8*k + 4] = fall
+    let stop_pwl[8*k + 5] = supply
+    let stop_pwl[8*k + 6] = fall + edge
+    let rst_pwl[8*k + 4] = w + edge
+    let rst_pwl[8*k + 6] = w + rst_at
+    let rst_pwl[8*k + 8] = w + rst_at + edge
+    let rst_pwl[8*k + 9] = supply
+    let rst_pwl[8*k + 10] = w + period
+    let rst_pwl[8*k + 11] = supply
+    let clk_a_pwl[8*k + 2] = w + bank_at
+    let clk_a_pwl[8*k + 4] = w + bank_at + edge
+    let clk_a_pwl[8*k + 6] = w + period
+    let clk_a_pwl[8*k + 8] = w + period + edge
+    let clk_b_pwl[8*k + 2] = w + bank_at
+    let clk_b_pwl[8*k + 4] = w + bank_at + edge
+    let clk_b_pwl[8*k + 6] = w + period
+    let clk_b_pwl[8*k + 8] = w + period + edge
+    if k - 2*floor(k/2) eq 0
+      let clk_a_pwl[8*k + 5] = supply
+      let clk_a_pwl[8*k + 7] = supply
+    else
+      let clk_b_pwl[8*k + 5] = supply
+      let clk_b_pwl[8*k + 7] = supply
+    end
+    let k = k + 1
+  end
+  alter @vstart[pwl] = start_pwl
+  alter @vstop[pwl] = stop_pwl
+  alter @vrst[pwl] = rst_pwl
+  alter @vclk_a[pwl] = clk_a_pwl
+  alter @vclk_b[pwl] = clk_b_pwl
+
+  * RUN
+  let stop_time = first_window + (n + 1)*period
+  tran $&period $&stop_time 0 10p
+  * A transient that stopped early writes no record, so the post script fails.
+  if time[length(time) - 1] < stop_time - 1p
+    echo "the transient stopped early"
+    let pass = 2
+  else
+    if pass eq 0
+      let measured_to = first_window + n*period
+      meas tran supply_current avg i(vdd) from=$&first_window to=$&measured_to
+      let energy_pj = -supply_current*supply*period*1e12
+      echo "energy_pj = $&energy_pj"
+    end
+
+    * CODES
+    * Arbiters at index k + 1, the bank that window k clocked at index k + 2
+    linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
+    let even = 1 - (vector(n) - 2*floor(vector(n)/2))
+    let odd = 1 - even
+    let q0 = v(q0)[1,n]
+    let q1 = v(q1)[1,n]
+    let q2 = v(q2)[1,n]
+    let q3 = v(q3)[1,n]
+    let q4 = v(q4)[1,n]
+    let q5 = v(q5)[1,n]
+    let q6 = v(q6)[1,n]
+    let bank0 = even*v(a0)[2,n+1] + odd*v(b0)[2,n+1]
+    let bank1 = even*v(a1)[2,n+1] + odd*v(b1)[2,n+1]
+    let bank2 = even*v(a2)[2,n+1] + odd*v(b2)[2,n+1]
+    let bank3 = even*v(a3)[2,n+1] + odd*v(b3)[2,n+1]
+    let bank4 = even*v(a4)[2,n+1] + odd*v(b4)[2,n+1]
+    let bank5 = even*v(a5)[2,n+1] + odd*v(b5)[2,n+1]
+    let bank6 = even*v(a6)[2,n+1] + odd*v(b6)[2,n+1]
+    let lead_ps = leads*1e12
+    let vdd_v = q0*0 + supply
+    setscale lead_ps
+    set wr_singlescale
+    set wr_vecnames
+    if pass eq 0
+      wrdata tdc_coarse.txt vdd_v q0 q1 q2 q3 q4 q5 q6 bank0 bank1 bank2 bank3 bank4 bank5 bank6
+
+      * FINE SWEEP PLACEMENT
+      * A stage's threshold lies above every coarse conversion that it read as 0. Each fine
+      * sweep is centred there on the 0.5 ps grid and falls from window to window.
+      let lowest = coarse_leads[coarse_n - 1]
+      let s = 0
+      while s < stages
+        set output = "q{$&s}"
+        let zeros = mean($output lt supply/2)*length($output)
+        let centre = lowest - coarse_step/2 + zeros*coarse_step
+        let centre = floor(centre/fine_step + 0.5)*fine_step
+        let j = 0
+        while j < fine_each
+          let fine_leads[s*fine_each + j] = centre + ((fine_each - 1)/2 - j)*fine_step
+          let j = j + 1
+        end
+        let s = s + 1
+      end
+    else
+      let stage = fine_stage
+      wrdata tdc_fine.txt stage vdd_v q0 q1 q2 q3 q4 q5 q6 bank0 bank1 bank2 bank3 bank4 bank5 bank6
+    end
+    destroy all
+  end
+  let pass = pass + 1
 end
 .endc
 .end
