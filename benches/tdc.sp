@@ -76,11 +76,11 @@ let inputs_fall_at = 1.93n
 let supply = @vdd[dc]
 
 * SWEEPS
-* The coarse sweep covers every corner's thresholds in 4 ps steps. The fine sweep then
-* crosses each threshold that it found in 0.5 ps steps, 3 ps either side.
-let coarse_n = 100
-let coarse_step = 4p
-let coarse_leads = (coarse_n - 1 - vector(coarse_n))*coarse_step + 2p
+* The coarse sweep covers every corner's thresholds (30 to 370 ps) in 5 ps steps. The fine
+* sweep then crosses each threshold that it found in 0.5 ps steps, 3 ps either side.
+let coarse_n = 69
+let coarse_step = 5p
+let coarse_leads = (coarse_n - 1 - vector(coarse_n))*coarse_step + 30p
 let fine_step = 0.5p
 let fine_each = 13
 let fine_n = stages*fine_each
