@@ -1,151 +1,205 @@
-time amplifier gain, linearity, delay and energy
+Time amplifier gain, linearity, delay and energy
 
-* DRIVER AND LOAD
-* Wn 1 um, Wp 2 um inverters stand for the converter's output stage and the TDC's input stage
-.subckt bench_inverter in out vdd vss
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bench_inverter
+* Each time amplifier is fed as in a sub-lane. Start and stop come from copies of the VTC's
+* threshold inverters, driven by ramps as steep as the VTC's ramp nodes near their trip point
+* at tt (about 11 V/ns, 165 ps for the whole swing). en comes from a copy of the timing
+* generator's en driver with the VTC's clock input on it. The TDC is the load and is reset in
+* the fourth UI of each window.
+
+* STAND-INS
+.subckt vtc_output ramp out vdd vss
+Xp out ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn out ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends vtc_output
+
+.subckt en_driver in out vdd vss
+Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* the VTC's clock input
+Xn3 clk_b out vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xp3 clk_b out vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends en_driver
+
+.subckt rst_driver in out vdd vss
+Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+.ends rst_driver
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vta vdd_ta 0 {vdd}
 
 * WINDOW
-* en is high 1.875 ns of every 2.5 ns, the second window is measured
-Ven en_src 0 pulse({vdd} 0 0.5n 40p 40p 1.835n 2.5n)
+* en is high 1.875 ns of every 2.5 ns and rst for the rest; the second window is measured.
+* The ramps fall 300 ps after en rises and rise again shortly after en falls.
+Ven en_src 0 pulse(0 {vdd} 0.5n 40p 40p 1.835n 2.5n)
+Vrst rst_src 0 pulse({vdd} 0 0.5n 40p 40p 1.835n 2.5n)
 
 * INPUT 0 PS
-Vsa_0 sa_src_0 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_0 sb_src_0 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Rsa_0 sa_src_0 sa_g_0 200
-Rsb_0 sb_src_0 sb_g_0 200
-Ren_0 en_src en_g_0 200
-Xda_0 sa_g_0 sa_0 vdd 0 bench_inverter
-Xdb_0 sb_g_0 sb_0 vdd 0 bench_inverter
-Xde_0 en_g_0 en_0 vdd 0 bench_inverter
+Vra_0 ra_0 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_0 rb_0 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Xva_0 ra_0 sa_0 vdd 0 vtc_output
+Xvb_0 rb_0 sb_0 vdd 0 vtc_output
+Xen_0 en_src en_0 vdd 0 en_driver
+Xrst_0 rst_src rst_0 vdd 0 rst_driver
 Xta_0 sa_0 sb_0 en_0 oa_0 ob_0 vdd_ta 0 time_amp
-Xla_0 oa_0 la_0 vdd 0 bench_inverter
-Xlb_0 ob_0 lb_0 vdd 0 bench_inverter
+Xtdc_0 oa_0 ob_0 rst_0 q0_0 q1_0 q2_0 q3_0 q4_0 q5_0 q6_0 vdd 0 tdc
+Cwire_sa_0 sa_0 0 2f
+Cwire_sb_0 sb_0 0 2f
+Cwire_en_0 en_0 0 6f
+Cwire_oa_0 oa_0 0 3f
+Cwire_ob_0 ob_0 0 3f
+Cwire_rst_0 rst_0 0 8f
 
 * INPUT 10 PS
-Vsa_10 sa_src_10 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_10 sb_src_10 0 pulse({vdd} 0 0.810n 40p 40p 1.5n 2.5n)
-Rsa_10 sa_src_10 sa_g_10 200
-Rsb_10 sb_src_10 sb_g_10 200
-Ren_10 en_src en_g_10 200
-Xda_10 sa_g_10 sa_10 vdd 0 bench_inverter
-Xdb_10 sb_g_10 sb_10 vdd 0 bench_inverter
-Xde_10 en_g_10 en_10 vdd 0 bench_inverter
+Vra_10 ra_10 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_10 rb_10 0 pulse({vdd} 0 810p 165p 40p 1.5n 2.5n)
+Xva_10 ra_10 sa_10 vdd 0 vtc_output
+Xvb_10 rb_10 sb_10 vdd 0 vtc_output
+Xen_10 en_src en_10 vdd 0 en_driver
+Xrst_10 rst_src rst_10 vdd 0 rst_driver
 Xta_10 sa_10 sb_10 en_10 oa_10 ob_10 vdd_ta 0 time_amp
-Xla_10 oa_10 la_10 vdd 0 bench_inverter
-Xlb_10 ob_10 lb_10 vdd 0 bench_inverter
+Xtdc_10 oa_10 ob_10 rst_10 q0_10 q1_10 q2_10 q3_10 q4_10 q5_10 q6_10 vdd 0 tdc
+Cwire_sa_10 sa_10 0 2f
+Cwire_sb_10 sb_10 0 2f
+Cwire_en_10 en_10 0 6f
+Cwire_oa_10 oa_10 0 3f
+Cwire_ob_10 ob_10 0 3f
+Cwire_rst_10 rst_10 0 8f
 
 * INPUT 20 PS
-Vsa_20 sa_src_20 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_20 sb_src_20 0 pulse({vdd} 0 0.820n 40p 40p 1.5n 2.5n)
-Rsa_20 sa_src_20 sa_g_20 200
-Rsb_20 sb_src_20 sb_g_20 200
-Ren_20 en_src en_g_20 200
-Xda_20 sa_g_20 sa_20 vdd 0 bench_inverter
-Xdb_20 sb_g_20 sb_20 vdd 0 bench_inverter
-Xde_20 en_g_20 en_20 vdd 0 bench_inverter
+Vra_20 ra_20 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_20 rb_20 0 pulse({vdd} 0 820p 165p 40p 1.5n 2.5n)
+Xva_20 ra_20 sa_20 vdd 0 vtc_output
+Xvb_20 rb_20 sb_20 vdd 0 vtc_output
+Xen_20 en_src en_20 vdd 0 en_driver
+Xrst_20 rst_src rst_20 vdd 0 rst_driver
 Xta_20 sa_20 sb_20 en_20 oa_20 ob_20 vdd_ta 0 time_amp
-Xla_20 oa_20 la_20 vdd 0 bench_inverter
-Xlb_20 ob_20 lb_20 vdd 0 bench_inverter
+Xtdc_20 oa_20 ob_20 rst_20 q0_20 q1_20 q2_20 q3_20 q4_20 q5_20 q6_20 vdd 0 tdc
+Cwire_sa_20 sa_20 0 2f
+Cwire_sb_20 sb_20 0 2f
+Cwire_en_20 en_20 0 6f
+Cwire_oa_20 oa_20 0 3f
+Cwire_ob_20 ob_20 0 3f
+Cwire_rst_20 rst_20 0 8f
 
 * INPUT 30 PS
-Vsa_30 sa_src_30 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_30 sb_src_30 0 pulse({vdd} 0 0.830n 40p 40p 1.5n 2.5n)
-Rsa_30 sa_src_30 sa_g_30 200
-Rsb_30 sb_src_30 sb_g_30 200
-Ren_30 en_src en_g_30 200
-Xda_30 sa_g_30 sa_30 vdd 0 bench_inverter
-Xdb_30 sb_g_30 sb_30 vdd 0 bench_inverter
-Xde_30 en_g_30 en_30 vdd 0 bench_inverter
+Vra_30 ra_30 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_30 rb_30 0 pulse({vdd} 0 830p 165p 40p 1.5n 2.5n)
+Xva_30 ra_30 sa_30 vdd 0 vtc_output
+Xvb_30 rb_30 sb_30 vdd 0 vtc_output
+Xen_30 en_src en_30 vdd 0 en_driver
+Xrst_30 rst_src rst_30 vdd 0 rst_driver
 Xta_30 sa_30 sb_30 en_30 oa_30 ob_30 vdd_ta 0 time_amp
-Xla_30 oa_30 la_30 vdd 0 bench_inverter
-Xlb_30 ob_30 lb_30 vdd 0 bench_inverter
+Xtdc_30 oa_30 ob_30 rst_30 q0_30 q1_30 q2_30 q3_30 q4_30 q5_30 q6_30 vdd 0 tdc
+Cwire_sa_30 sa_30 0 2f
+Cwire_sb_30 sb_30 0 2f
+Cwire_en_30 en_30 0 6f
+Cwire_oa_30 oa_30 0 3f
+Cwire_ob_30 ob_30 0 3f
+Cwire_rst_30 rst_30 0 8f
 
 * INPUT 40 PS
-Vsa_40 sa_src_40 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_40 sb_src_40 0 pulse({vdd} 0 0.840n 40p 40p 1.5n 2.5n)
-Rsa_40 sa_src_40 sa_g_40 200
-Rsb_40 sb_src_40 sb_g_40 200
-Ren_40 en_src en_g_40 200
-Xda_40 sa_g_40 sa_40 vdd 0 bench_inverter
-Xdb_40 sb_g_40 sb_40 vdd 0 bench_inverter
-Xde_40 en_g_40 en_40 vdd 0 bench_inverter
+Vra_40 ra_40 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_40 rb_40 0 pulse({vdd} 0 840p 165p 40p 1.5n 2.5n)
+Xva_40 ra_40 sa_40 vdd 0 vtc_output
+Xvb_40 rb_40 sb_40 vdd 0 vtc_output
+Xen_40 en_src en_40 vdd 0 en_driver
+Xrst_40 rst_src rst_40 vdd 0 rst_driver
 Xta_40 sa_40 sb_40 en_40 oa_40 ob_40 vdd_ta 0 time_amp
-Xla_40 oa_40 la_40 vdd 0 bench_inverter
-Xlb_40 ob_40 lb_40 vdd 0 bench_inverter
+Xtdc_40 oa_40 ob_40 rst_40 q0_40 q1_40 q2_40 q3_40 q4_40 q5_40 q6_40 vdd 0 tdc
+Cwire_sa_40 sa_40 0 2f
+Cwire_sb_40 sb_40 0 2f
+Cwire_en_40 en_40 0 6f
+Cwire_oa_40 oa_40 0 3f
+Cwire_ob_40 ob_40 0 3f
+Cwire_rst_40 rst_40 0 8f
 
 * INPUT 50 PS
-Vsa_50 sa_src_50 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_50 sb_src_50 0 pulse({vdd} 0 0.850n 40p 40p 1.5n 2.5n)
-Rsa_50 sa_src_50 sa_g_50 200
-Rsb_50 sb_src_50 sb_g_50 200
-Ren_50 en_src en_g_50 200
-Xda_50 sa_g_50 sa_50 vdd 0 bench_inverter
-Xdb_50 sb_g_50 sb_50 vdd 0 bench_inverter
-Xde_50 en_g_50 en_50 vdd 0 bench_inverter
+Vra_50 ra_50 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_50 rb_50 0 pulse({vdd} 0 850p 165p 40p 1.5n 2.5n)
+Xva_50 ra_50 sa_50 vdd 0 vtc_output
+Xvb_50 rb_50 sb_50 vdd 0 vtc_output
+Xen_50 en_src en_50 vdd 0 en_driver
+Xrst_50 rst_src rst_50 vdd 0 rst_driver
 Xta_50 sa_50 sb_50 en_50 oa_50 ob_50 vdd_ta 0 time_amp
-Xla_50 oa_50 la_50 vdd 0 bench_inverter
-Xlb_50 ob_50 lb_50 vdd 0 bench_inverter
+Xtdc_50 oa_50 ob_50 rst_50 q0_50 q1_50 q2_50 q3_50 q4_50 q5_50 q6_50 vdd 0 tdc
+Cwire_sa_50 sa_50 0 2f
+Cwire_sb_50 sb_50 0 2f
+Cwire_en_50 en_50 0 6f
+Cwire_oa_50 oa_50 0 3f
+Cwire_ob_50 ob_50 0 3f
+Cwire_rst_50 rst_50 0 8f
 
 * INPUT 60 PS
-Vsa_60 sa_src_60 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_60 sb_src_60 0 pulse({vdd} 0 0.860n 40p 40p 1.5n 2.5n)
-Rsa_60 sa_src_60 sa_g_60 200
-Rsb_60 sb_src_60 sb_g_60 200
-Ren_60 en_src en_g_60 200
-Xda_60 sa_g_60 sa_60 vdd 0 bench_inverter
-Xdb_60 sb_g_60 sb_60 vdd 0 bench_inverter
-Xde_60 en_g_60 en_60 vdd 0 bench_inverter
+Vra_60 ra_60 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_60 rb_60 0 pulse({vdd} 0 860p 165p 40p 1.5n 2.5n)
+Xva_60 ra_60 sa_60 vdd 0 vtc_output
+Xvb_60 rb_60 sb_60 vdd 0 vtc_output
+Xen_60 en_src en_60 vdd 0 en_driver
+Xrst_60 rst_src rst_60 vdd 0 rst_driver
 Xta_60 sa_60 sb_60 en_60 oa_60 ob_60 vdd_ta 0 time_amp
-Xla_60 oa_60 la_60 vdd 0 bench_inverter
-Xlb_60 ob_60 lb_60 vdd 0 bench_inverter
+Xtdc_60 oa_60 ob_60 rst_60 q0_60 q1_60 q2_60 q3_60 q4_60 q5_60 q6_60 vdd 0 tdc
+Cwire_sa_60 sa_60 0 2f
+Cwire_sb_60 sb_60 0 2f
+Cwire_en_60 en_60 0 6f
+Cwire_oa_60 oa_60 0 3f
+Cwire_ob_60 ob_60 0 3f
+Cwire_rst_60 rst_60 0 8f
 
 * INPUT 80 PS
-Vsa_80 sa_src_80 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_80 sb_src_80 0 pulse({vdd} 0 0.880n 40p 40p 1.5n 2.5n)
-Rsa_80 sa_src_80 sa_g_80 200
-Rsb_80 sb_src_80 sb_g_80 200
-Ren_80 en_src en_g_80 200
-Xda_80 sa_g_80 sa_80 vdd 0 bench_inverter
-Xdb_80 sb_g_80 sb_80 vdd 0 bench_inverter
-Xde_80 en_g_80 en_80 vdd 0 bench_inverter
+Vra_80 ra_80 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_80 rb_80 0 pulse({vdd} 0 880p 165p 40p 1.5n 2.5n)
+Xva_80 ra_80 sa_80 vdd 0 vtc_output
+Xvb_80 rb_80 sb_80 vdd 0 vtc_output
+Xen_80 en_src en_80 vdd 0 en_driver
+Xrst_80 rst_src rst_80 vdd 0 rst_driver
 Xta_80 sa_80 sb_80 en_80 oa_80 ob_80 vdd_ta 0 time_amp
-Xla_80 oa_80 la_80 vdd 0 bench_inverter
-Xlb_80 ob_80 lb_80 vdd 0 bench_inverter
+Xtdc_80 oa_80 ob_80 rst_80 q0_80 q1_80 q2_80 q3_80 q4_80 q5_80 q6_80 vdd 0 tdc
+Cwire_sa_80 sa_80 0 2f
+Cwire_sb_80 sb_80 0 2f
+Cwire_en_80 en_80 0 6f
+Cwire_oa_80 oa_80 0 3f
+Cwire_ob_80 ob_80 0 3f
+Cwire_rst_80 rst_80 0 8f
 
 * INPUT 100 PS
-Vsa_100 sa_src_100 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Vsb_100 sb_src_100 0 pulse({vdd} 0 0.900n 40p 40p 1.5n 2.5n)
-Rsa_100 sa_src_100 sa_g_100 200
-Rsb_100 sb_src_100 sb_g_100 200
-Ren_100 en_src en_g_100 200
-Xda_100 sa_g_100 sa_100 vdd 0 bench_inverter
-Xdb_100 sb_g_100 sb_100 vdd 0 bench_inverter
-Xde_100 en_g_100 en_100 vdd 0 bench_inverter
+Vra_100 ra_100 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Vrb_100 rb_100 0 pulse({vdd} 0 900p 165p 40p 1.5n 2.5n)
+Xva_100 ra_100 sa_100 vdd 0 vtc_output
+Xvb_100 rb_100 sb_100 vdd 0 vtc_output
+Xen_100 en_src en_100 vdd 0 en_driver
+Xrst_100 rst_src rst_100 vdd 0 rst_driver
 Xta_100 sa_100 sb_100 en_100 oa_100 ob_100 vdd_ta 0 time_amp
-Xla_100 oa_100 la_100 vdd 0 bench_inverter
-Xlb_100 ob_100 lb_100 vdd 0 bench_inverter
+Xtdc_100 oa_100 ob_100 rst_100 q0_100 q1_100 q2_100 q3_100 q4_100 q5_100 q6_100 vdd 0 tdc
+Cwire_sa_100 sa_100 0 2f
+Cwire_sb_100 sb_100 0 2f
+Cwire_en_100 en_100 0 6f
+Cwire_oa_100 oa_100 0 3f
+Cwire_ob_100 ob_100 0 3f
+Cwire_rst_100 rst_100 0 8f
 
 * INPUT -20 PS
-Vsa_m20 sa_src_m20 0 pulse({vdd} 0 0.820n 40p 40p 1.5n 2.5n)
-Vsb_m20 sb_src_m20 0 pulse({vdd} 0 0.800n 40p 40p 1.5n 2.5n)
-Rsa_m20 sa_src_m20 sa_g_m20 200
-Rsb_m20 sb_src_m20 sb_g_m20 200
-Ren_m20 en_src en_g_m20 200
-Xda_m20 sa_g_m20 sa_m20 vdd 0 bench_inverter
-Xdb_m20 sb_g_m20 sb_m20 vdd 0 bench_inverter
-Xde_m20 en_g_m20 en_m20 vdd 0 bench_inverter
+Vra_m20 ra_m20 0 pulse({vdd} 0 820p 165p 40p 1.5n 2.5n)
+Vrb_m20 rb_m20 0 pulse({vdd} 0 800p 165p 40p 1.5n 2.5n)
+Xva_m20 ra_m20 sa_m20 vdd 0 vtc_output
+Xvb_m20 rb_m20 sb_m20 vdd 0 vtc_output
+Xen_m20 en_src en_m20 vdd 0 en_driver
+Xrst_m20 rst_src rst_m20 vdd 0 rst_driver
 Xta_m20 sa_m20 sb_m20 en_m20 oa_m20 ob_m20 vdd_ta 0 time_amp
-Xla_m20 oa_m20 la_m20 vdd 0 bench_inverter
-Xlb_m20 ob_m20 lb_m20 vdd 0 bench_inverter
+Xtdc_m20 oa_m20 ob_m20 rst_m20 q0_m20 q1_m20 q2_m20 q3_m20 q4_m20 q5_m20 q6_m20 vdd 0 tdc
+Cwire_sa_m20 sa_m20 0 2f
+Cwire_sb_m20 sb_m20 0 2f
+Cwire_en_m20 en_m20 0 6f
+Cwire_oa_m20 oa_m20 0 3f
+Cwire_ob_m20 ob_m20 0 3f
+Cwire_rst_m20 rst_m20 0 8f
 
-.tran 0.5p 5.5n
+.tran 2p 5.5n
 
 .control
 run
