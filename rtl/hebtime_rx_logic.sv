@@ -10,6 +10,7 @@ module hebtime_rx_logic (
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
   output logic [19:0] trim,
+  output logic [7:0]  ramp_range,    // sub-lane k at [2k +: 2]
   output logic [5:0]  delay,
   output logic [1:0]  level_shift,   // bit 0 lvl_up, bit 1 lvl_dn
   output logic        cal_en,
@@ -78,6 +79,7 @@ module hebtime_rx_logic (
     .status       (status),
     .delay_now    (delay),
     .trim         (trim),
+    .ramp_range   (ramp_range),
     .delay_target (delay_target),
     .thresholds   (thresholds),
     .control      (control)

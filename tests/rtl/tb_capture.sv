@@ -20,6 +20,7 @@ module tb_capture;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
   logic [19:0] trim;
+  logic [7:0]  ramp_range;
   logic [5:0]  delay;
   logic [1:0]  level_shift;
   logic        cal_en;

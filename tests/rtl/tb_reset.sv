@@ -12,6 +12,7 @@ module tb_reset;
   logic        reg_we = 1'b0;
   logic [15:0] reg_rdata;
   logic [19:0] trim;
+  logic [7:0]  ramp_range;
   logic [5:0]  delay;
   logic [1:0]  level_shift;
   logic        cal_en;
@@ -40,11 +41,12 @@ module tb_reset;
   // Reduction XOR is unknown when any bit is. Icarus gets $isunknown of a
   // concatenation wrong, so it is not used here.
   function automatic bit outputs_known();
-    return (^{reg_rdata, trim, delay, level_shift, cal_en, data, data_valid, status}) !== 1'bx;
+    return (^{reg_rdata, trim, ramp_range, delay, level_shift, cal_en, data, data_valid, status}) !== 1'bx;
   endfunction
 
   task automatic check_reset_values(input string when);
     check(trim === {4{5'd16}}, {when, ": trims 16"});
+    check(ramp_range === 8'h00, {when, ": ramp ranges 0"});
     check(delay === 6'd32, {when, ": delay 32"});
     check(data === '0 && data_valid === 1'b0, {when, ": data cleared"});
     check(cal_en === 1'b0 && level_shift === 2'b00, {when, ": VTC controls low"});
@@ -109,6 +111,10 @@ module tb_reset;
       read_register(6'(k), value);
       check(value === 16'd16, $sformatf("trim %0d reads %0d after reset", k, value));
     end
+    for (int k = 0; k < 4; k++) begin
+      read_register(6'h08 + 6'(k), value);
+      check(value === 16'd0, $sformatf("ramp range %0d reads %0d after reset", k, value));
+    end
     read_register(6'h04, value);
     check(value === 16'd32, "delay reads 32 after reset");
     read_register(6'h05, value);
@@ -125,6 +131,10 @@ module tb_reset;
       written[k] = 5'($urandom(seed));
       write_register(6'(k), {11'h7ff, written[k]});
     end
+    for (int k = 0; k < 4; k++) begin
+      written[8 + k] = 5'($urandom(seed) % 4);
+      write_register(6'h08 + 6'(k), {14'h3fff, written[8 + k][1:0]});
+    end
     for (int h = 0; h < 16; h++) begin
       written[16 + h] = 5'($urandom(seed));
       write_register(6'h10 + 6'(h), {11'h7ff, written[16 + h]});
@@ -134,11 +144,16 @@ module tb_reset;
       check(value === {11'd0, written[k]}, $sformatf("trim %0d read back", k));
       check(trim[5*k +: 5] === written[k], $sformatf("trim %0d output", k));
     end
+    for (int k = 0; k < 4; k++) begin
+      read_register(6'h08 + 6'(k), value);
+      check(value === {14'd0, written[8 + k][1:0]}, $sformatf("ramp range %0d read back", k));
+      check(ramp_range[2*k +: 2] === written[8 + k][1:0], $sformatf("ramp range %0d output", k));
+    end
     for (int h = 0; h < 16; h++) begin
       read_register(6'h10 + 6'(h), value);
       check(value === {11'd0, written[16 + h]}, $sformatf("threshold %0d read back", h));
     end
-    for (int address = 8; address < 64; address++) begin
+    for (int address = 12; address < 64; address++) begin
       if (address < 16 || address >= 32) begin
         read_register(6'(address), value);
         check(value === 16'd0, $sformatf("unmapped address %h reads zero", address));

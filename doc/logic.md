@@ -13,6 +13,7 @@ The RTL is in `rtl/`, one module a file, with `hebtime_rx_logic` on top.
 | reg_addr, reg_wdata, reg_we | in | 6, 16, 1 | register write on the rising clk_word edge |
 | reg_rdata | out | 16 | register read, combinational from reg_addr |
 | trim | out | 20 | `trim[5k + j]` is trim_j of sub-lane k |
+| ramp_range | out | 8 | `ramp_range[2k +: 2]` is the ramp range of sub-lane k (range0 is the lower bit) |
 | delay | out | 6 | clock delay code, d0 is bit 0 |
 | level_shift | out | 2 | bit 0 lvl_up, bit 1 lvl_dn |
 | cal_en | out | 1 | VTC inputs tied to vref |
@@ -61,6 +62,7 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x05 | control | 3:0 | 0 | read, write |
 | 0x06 | status | 7:0 | 0 | read |
 | 0x07 | delay code now at the `delay` output | 5:0 | 32 | read |
+| 0x08 to 0x0b | ramp range of sub-lane 0 to 3 | 1:0 | 0 | read, write |
 | 0x10 to 0x1f | threshold of history 0 to 15 | 4:0 | 14 | read, write |
 
 The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
