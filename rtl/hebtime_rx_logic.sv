@@ -1,4 +1,4 @@
-// Receiver logic: bank capture, loop-unrolled DFE and register block.
+// Receiver logic: bank capture, loop-unrolled DFE, PRBS check, training and registers.
 module hebtime_rx_logic (
   input  logic        clk_capture,
   input  logic        clk_word,
@@ -22,8 +22,11 @@ module hebtime_rx_logic (
   // Word clocks from a word of real bank data to its decisions at data.
   localparam int PIPELINE_WORDS = 5;
 
-  localparam logic [2:0] STATE_IDLE    = 3'd0;
-  localparam logic [2:0] STATE_MISSION = 3'd4;
+  // Word clocks from the codes to their decisions at data.
+  localparam int DFE_WORDS = 4;
+
+  localparam logic [2:0] STAGE_MISSION = 3'd4;
+  localparam logic [4:0] THRESHOLD_CENTRE = 5'd14;
 
   // RESETS
   logic rst_capture_n, rst_word_n;
@@ -65,29 +68,51 @@ module hebtime_rx_logic (
   );
 
   // REGISTERS
-  logic [5:0] delay_target;
-  logic [3:0] control;
-  logic       mission;
+  logic [5:0]   delay_target;
+  logic [5:0]   control;
+  logic [15:0]  settle_words, adapt_words, lock_timeout, stage_timeout;
+  logic [447:0] shift_table;
+  logic [7:0]   detail;
+  logic [12:0]  eye;
+  logic [15:0]  error_count;
+  logic         error_count_clear;
+  logic         trim_load, delay_load, thresholds_load;
+  logic [19:0]  trim_found;
+  logic [7:0]   ramp_range_found;
+  logic [5:0]   delay_chosen;
+  logic [79:0]  thresholds_value, thresholds_adapted;
 
   register_block registers (
-    .clk          (clk_word),
-    .rst_n        (rst_word_n),
-    .address      (reg_addr),
-    .write_data   (reg_wdata),
-    .write_enable (reg_we),
-    .read_data    (reg_rdata),
-    .status       (status),
-    .delay_now    (delay),
-    .trim         (trim),
-    .ramp_range   (ramp_range),
-    .delay_target (delay_target),
-    .thresholds   (thresholds),
-    .control      (control)
+    .clk               (clk_word),
+    .rst_n             (rst_word_n),
+    .address           (reg_addr),
+    .write_data        (reg_wdata),
+    .write_enable      (reg_we),
+    .read_data         (reg_rdata),
+    .status            (status),
+    .delay_now         (delay),
+    .detail            (detail),
+    .eye               (eye),
+    .error_count       (error_count),
+    .error_count_clear (error_count_clear),
+    .trim_load         (trim_load),
+    .trim_value        (trim_found),
+    .ramp_range_value  (ramp_range_found),
+    .delay_load        (delay_load),
+    .delay_value       (delay_chosen),
+    .thresholds_load   (thresholds_load),
+    .thresholds_value  (thresholds_value),
+    .trim              (trim),
+    .ramp_range        (ramp_range),
+    .delay_target      (delay_target),
+    .thresholds        (thresholds),
+    .control           (control),
+    .settle_words      (settle_words),
+    .adapt_words       (adapt_words),
+    .lock_timeout      (lock_timeout),
+    .stage_timeout     (stage_timeout),
+    .shift_table       (shift_table)
   );
-
-  assign mission     = control[0];
-  assign cal_en      = control[1];
-  assign level_shift = control[3:2];
 
   delay_stepper delay_walk (
     .clk    (clk_word),
@@ -116,13 +141,147 @@ module hebtime_rx_logic (
       fill <= fill + 3'd1;
   end
 
-  assign filled     = fill == 3'(PIPELINE_WORDS);
-  assign data_valid = mission && filled;
+  assign filled = fill == 3'(PIPELINE_WORDS);
+
+  // PRBS
+  // Control bit 5 feeds the checker from the local generator instead of
+  // the DFE, as a loop-back test of the checker and the status path.
+  logic [15:0] generated, checked;
+  logic        locked, hold, sequencer_clear;
+  logic [15:0] expected;
+  logic [3:0]  expected_history;
+  logic [4:0]  sync_errors;
+
+  prbs_generator loop_source (
+    .clk   (clk_word),
+    .rst_n (rst_word_n),
+    .word  (generated)
+  );
+
+  assign checked = control[5] ? generated : data;
+
+  prbs_checker prbs_check (
+    .clk              (clk_word),
+    .rst_n            (rst_word_n),
+    .enable           (filled),
+    .data             (checked),
+    .hold             (hold),
+    .clear_count      (error_count_clear || sequencer_clear),
+    .locked           (locked),
+    .expected         (expected),
+    .expected_history (expected_history),
+    .sync_errors      (sync_errors),
+    .error_count      (error_count)
+  );
+
+  // CALIBRATION
+  logic       calibration_start, calibration_busy, calibration_done;
+  logic [3:0] calibration_failed;
+
+  offset_calibration calibration (
+    .clk        (clk_word),
+    .rst_n      (rst_word_n),
+    .start      (calibration_start),
+    .codes      (codes),
+    .busy       (calibration_busy),
+    .done       (calibration_done),
+    .trim       (trim_found),
+    .ramp_range (ramp_range_found),
+    .failed     (calibration_failed)
+  );
+
+  assign trim_load = calibration_busy || calibration_done;
+
+  // PHASE SWEEP
+  logic       sweep_start, sweep_busy, sweep_done, no_eye;
+  logic [5:0] eye_start;
+  logic [6:0] eye_length;
+
+  phase_sweep sweep (
+    .clk          (clk_word),
+    .rst_n        (rst_word_n),
+    .start        (sweep_start),
+    .delay_now    (delay),
+    .sync_errors  (sync_errors),
+    .busy         (sweep_busy),
+    .done         (sweep_done),
+    .delay_target (delay_chosen),
+    .no_eye       (no_eye),
+    .eye_start    (eye_start),
+    .eye_length   (eye_length)
+  );
+
+  assign delay_load = sweep_busy;
+  assign eye        = {eye_length, eye_start};
+
+  // THRESHOLD ADAPTATION
+  logic adaptation_start, adapt_one, adapt_zero;
+
+  threshold_adaptation #(
+    .CODE_DELAY (DFE_WORDS)
+  ) adaptation (
+    .clk              (clk_word),
+    .rst_n            (rst_word_n),
+    .start            (adaptation_start),
+    .adapt_one        (adapt_one),
+    .adapt_zero       (adapt_zero),
+    .codes            (codes),
+    .expected         (expected),
+    .expected_history (expected_history),
+    .ramp_range       (ramp_range),
+    .shift_table      (shift_table),
+    .thresholds       (thresholds_adapted)
+  );
+
+  // SEQUENCER
+  logic       sequencer_cal_en, thresholds_centre, thresholds_follow;
+  logic [1:0] sequencer_level_shift;
+  logic [2:0] stage, timeout_stage;
+  logic       busy, training_mission, failed, timed_out;
+
+  training_sequencer sequencer (
+    .clk                (clk_word),
+    .rst_n              (rst_word_n),
+    .train              (control[4]),
+    .bypass             (control[0]),
+    .settle_words       (settle_words),
+    .adapt_words        (adapt_words),
+    .lock_timeout       (lock_timeout),
+    .stage_timeout      (stage_timeout),
+    .calibration_done   (calibration_done),
+    .calibration_failed (calibration_failed),
+    .sweep_done         (sweep_done),
+    .locked             (locked),
+    .calibration_start  (calibration_start),
+    .sweep_start        (sweep_start),
+    .adaptation_start   (adaptation_start),
+    .adapt_one          (adapt_one),
+    .adapt_zero         (adapt_zero),
+    .cal_en             (sequencer_cal_en),
+    .level_shift        (sequencer_level_shift),
+    .hold               (hold),
+    .thresholds_centre  (thresholds_centre),
+    .thresholds_follow  (thresholds_follow),
+    .clear_count        (sequencer_clear),
+    .stage              (stage),
+    .busy               (busy),
+    .mission            (training_mission),
+    .failed             (failed),
+    .timed_out          (timed_out),
+    .timeout_stage      (timeout_stage)
+  );
+
+  assign thresholds_load  = thresholds_centre || thresholds_follow;
+  assign thresholds_value = thresholds_centre ? {16{THRESHOLD_CENTRE}} : thresholds_adapted;
+
+  // OUTPUTS
+  assign cal_en      = control[1] || sequencer_cal_en;
+  assign level_shift = control[3:2] | sequencer_level_shift;
+  assign data_valid  = (control[0] || training_mission) && filled;
 
   // STATUS
-  // Without a training sequencer the state is idle or mission, and lock,
-  // calibration failure and time-out read zero.
-  assign status = {1'b0, data_valid, 1'b0, 1'b0, 1'b0,
-                   mission ? STATE_MISSION : STATE_IDLE};
+  assign status = {busy, data_valid, timed_out, failed, locked,
+                   control[0] ? STAGE_MISSION : stage};
+  assign detail = {timeout_stage, no_eye, calibration_failed};
 
 endmodule

@@ -70,7 +70,25 @@ def test_capture_order_breaks_outside_window(tmp_path):
 def test_reset_and_registers(tmp_path):
     passed, failed, output = run_bench("tb_reset", tmp_path)
     assert failed == 0, output
-    assert passed > 900
+    assert passed > 4000
+
+
+def test_prbs_generator_and_checker(tmp_path):
+    passed, failed, output = run_bench("tb_prbs", tmp_path)
+    assert failed == 0, output
+    assert passed > 450
+
+
+def test_calibration_against_reference_search(tmp_path):
+    passed, failed, output = run_bench("tb_calibration", tmp_path)
+    assert failed == 0, output
+    assert passed > 450
+
+
+def test_phase_sweep_runs_and_centres(tmp_path):
+    passed, failed, output = run_bench("tb_sweep", tmp_path)
+    assert failed == 0, output
+    assert passed > 30000
 
 
 def test_verilator_lint(tmp_path):

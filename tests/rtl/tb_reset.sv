@@ -28,6 +28,19 @@ module tb_reset;
 
   hebtime_rx_logic dut (.*);
 
+  // Settle, adaptation, lock time-out and stage time-out words.
+  function automatic logic [5:0] training_address(input int n);
+    return (n == 0) ? 6'h0f : 6'h22 + 6'(n - 1);
+  endfunction
+
+  function automatic logic [15:0] training_reset(input int n);
+    case (n)
+      0:       return 16'd32;
+      1, 2:    return 16'd256;
+      default: return 16'd8192;
+    endcase
+  endfunction
+
   task automatic check(input bit ok, input string what);
     if (ok)
       passed++;
@@ -153,12 +166,47 @@ module tb_reset;
       read_register(6'h10 + 6'(h), value);
       check(value === {11'd0, written[16 + h]}, $sformatf("threshold %0d read back", h));
     end
-    for (int address = 12; address < 64; address++) begin
-      if (address < 16 || address >= 32) begin
-        read_register(6'(address), value);
-        check(value === 16'd0, $sformatf("unmapped address %h reads zero", address));
-      end
+    for (int address = 6'h25; address < 64; address++) begin
+      read_register(6'(address), value);
+      check(value === 16'd0, $sformatf("unmapped address %h reads zero", address));
     end
+
+    // TRAINING REGISTERS
+    for (int n = 0; n < 4; n++) begin
+      read_register(training_address(n), value);
+      check(value === training_reset(n), $sformatf("register %h reads %0d after reset", training_address(n), value));
+      write_register(training_address(n), 16'(40000 + n));
+      read_register(training_address(n), value);
+      check(value === 16'(40000 + n), $sformatf("register %h read back", training_address(n)));
+      write_register(training_address(n), training_reset(n));
+    end
+    for (int address = 6'h0c; address < 6'h0f; address++) begin
+      read_register(6'(address), value);
+      check(value === 16'd0, $sformatf("training result %h reads zero after reset", address));
+    end
+
+    // SHIFT TABLE
+    // Reset entries are boundaries shifted by 8 codes, then written values
+    // read back in order through the auto-incrementing pointer.
+    write_register(6'h20, 16'd0);
+    for (int i = 0; i < 56; i++) begin
+      int shifted;
+      shifted = 4 * (i % 7) + 2;
+      shifted = (i % 14 < 7) ? shifted + 32 : shifted - 32;
+      read_register(6'h21, value);
+      check(value === {8'd0, 8'(shifted)}, $sformatf("table entry %0d reads %0d after reset, not %0d", i, value, shifted));
+      write_register(6'h21, {8'hff, 8'(3 * i - 80)});
+    end
+    read_register(6'h20, value);
+    check(value === 16'd0, "pointer wraps after entry 55");
+    for (int i = 0; i < 56; i++) begin
+      read_register(6'h21, value);
+      check(value === {8'd0, 8'(3 * i - 80)}, $sformatf("table entry %0d read back", i));
+      write_register(6'h21, {8'd0, 8'(3 * i - 80)});
+    end
+    write_register(6'h20, 16'd60);
+    read_register(6'h20, value);
+    check(value === 16'd0, "pointer beyond the table returns to zero");
 
     // CONTROL AND STATUS
     write_register(6'h05, 16'h000e);
@@ -196,12 +244,36 @@ module tb_reset;
     read_register(6'h07, value);
     check(value === 16'd3, "current delay reads 3");
 
+    // LOOP-BACK
+    check(status[3] === 1'b0, "no lock on random banks");
+    write_register(6'h05, 16'h0021);
+    repeat (8) @(posedge clk_word);
+    read_register(6'h06, value);
+    check(value === 16'h004c, $sformatf("status reads %h in loop-back", value));
+    read_register(6'h0e, value);
+    check(value === 16'd0, "no error in loop-back");
+    write_register(6'h05, 16'h0001);
+    repeat (8) @(posedge clk_word);
+    check(status[3] === 1'b0, "lock lost after loop-back");
+
+    // TRAINING ON RANDOM BANKS
+    // Calibration and the sweep run on codes that make no sense, and every
+    // output must stay known throughout.
+    write_register(6'h0f, 16'd4);
+    write_register(6'h05, 16'h0010);
+    repeat (3) @(posedge clk_word);
+    #1 check(status[7] === 1'b1 && status[2:0] === 3'd1 && cal_en === 1'b1, "training starts with calibration");
+    repeat (400) @(posedge clk_word);
+    #1 check(status[7] === 1'b1 && status[2:0] === 3'd2 && cal_en === 1'b0, "phase sweep follows calibration");
+    repeat (100) @(posedge clk_word);
+
     // ASYNCHRONOUS RESET WHILE RUNNING
     @(posedge clk_capture);
     #1.1 rst_n = 1'b0;
     #0.1 check_reset_values("reset while running");
     #13.3 rst_n = 1'b1;
     repeat (20) @(posedge clk_word);
+    #1 check(status === 8'h00 && cal_en === 1'b0, "training stopped by reset");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
