@@ -215,7 +215,7 @@ module hebtime_rx_logic (
   assign eye        = {eye_length, eye_start};
 
   // THRESHOLD ADAPTATION
-  logic adaptation_start, adapt_one, adapt_zero;
+  logic adaptation_start, adapt_one, adapt_zero, adapt_fine;
 
   threshold_adaptation #(
     .CODE_DELAY (DFE_WORDS)
@@ -225,6 +225,7 @@ module hebtime_rx_logic (
     .start            (adaptation_start),
     .adapt_one        (adapt_one),
     .adapt_zero       (adapt_zero),
+    .fine             (adapt_fine),
     .codes            (codes),
     .expected         (expected),
     .expected_history (expected_history),
@@ -257,6 +258,7 @@ module hebtime_rx_logic (
     .adaptation_start   (adaptation_start),
     .adapt_one          (adapt_one),
     .adapt_zero         (adapt_zero),
+    .adapt_fine         (adapt_fine),
     .cal_en             (sequencer_cal_en),
     .level_shift        (sequencer_level_shift),
     .hold               (hold),

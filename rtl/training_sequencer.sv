@@ -17,6 +17,7 @@ module training_sequencer (
   output logic        adaptation_start,
   output logic        adapt_one,
   output logic        adapt_zero,
+  output logic        adapt_fine,
   output logic        cal_en,
   output logic [1:0]  level_shift,    // bit 0 lvl_up, bit 1 lvl_dn
   output logic        hold,
@@ -142,6 +143,7 @@ module training_sequencer (
   assign adaptation_start  = state == LOCK && next == UP_SETTLE;
   assign adapt_one         = state == UP;
   assign adapt_zero        = state == DOWN;
+  assign adapt_fine        = words >= adapt_words >> 1;
   assign cal_en            = state == CAL_ENTER || state == CAL_RUN;
   assign level_shift       = {state == DOWN_SETTLE || state == DOWN, state == UP_SETTLE || state == UP};
   assign hold              = stage == STAGE_ADAPTATION;

@@ -22,6 +22,7 @@ module tb_reset;
 
   int passed = 0;
   int failed = 0;
+  int unknown = 0;
   int seed = 5;
   bit clocks_on = 1'b0;
   bit watch = 1'b0;
@@ -36,7 +37,8 @@ module tb_reset;
   function automatic logic [15:0] training_reset(input int n);
     case (n)
       0:       return 16'd32;
-      1, 2:    return 16'd256;
+      1:       return 16'd512;
+      2:       return 16'd256;
       default: return 16'd8192;
     endcase
   endfunction
@@ -82,7 +84,10 @@ module tb_reset;
   // No unknown output at any edge or between edges after the first reset.
   always @(clk_capture or clk_word or reg_addr) begin
     if (watch) begin
-      #0.3 check(outputs_known(), "unknown output");
+      #0.3;
+      if (!outputs_known())
+        unknown++;
+      check(outputs_known(), "unknown output");
     end
   end
 
@@ -111,6 +116,8 @@ module tb_reset;
     // Reset comes before any clock edge and must clear every output alone.
     rst_n = 1'b0;
     #1;
+    if (!outputs_known())
+      unknown++;
     check(outputs_known(), "unknown output in reset without clocks");
     check_reset_values("reset without clocks");
     watch = 1'b1;
@@ -275,6 +282,7 @@ module tb_reset;
     repeat (20) @(posedge clk_word);
     #1 check(status === 8'h00 && cal_en === 1'b0, "training stopped by reset");
 
+    $display("%0d unknown outputs", unknown);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
