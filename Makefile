@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C_1v80
 
-.PHONY: test pytest signoff lane cosim tables channel plots clean
+.PHONY: test pytest signoff lane cosim tables channel plots crossed clean
 
 test: cosim pytest signoff
 
@@ -24,6 +24,10 @@ tables:
 
 channel:
 	$(PYTHON) model/channel.py --spice build/channel/interposer.spice
+
+# block benches at crossed corners, outside CI
+crossed:
+	sh benches/crossed/run.sh
 
 plots:
 	$(PYTHON) model/plot_channel.py
