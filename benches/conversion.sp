@@ -47,7 +47,7 @@ Xen1 clk_pwl en_b vdrv vss bench_inverter_small
 Xen2 en_b en vdrv vss bench_inverter
 Xrst1 rst_pwl rst_b vdrv vss bench_inverter_small
 Xrst2 rst_b rst vdrv vss bench_inverter
-Xvtc pin pref en vss vss vss vss vss vdd vss vss start stop vdd vss vtc
+Xvtc pin pref en vss vss vss vss vss vdd vss vss vss start stop vdd vss vtc
 Xta start stop en start_amp stop_amp vdd vss time_amp
 Xtdc start_amp stop_amp rst q0 q1 q2 q3 q4 q5 q6 vdd vss tdc
 Cstart start vss 2f

@@ -177,6 +177,7 @@ def deck(args, header, netlist, standins, channel_file, capture_file, sent, logi
     vdd = args.vdd
     stop = args.ui * UI
     trims = [f"trim_{k}_{j}" for k in SUBLANES for j in range(5)]
+    ranges = [f"range_{k}_{j}" for k in SUBLANES for j in range(2)]
     delays = [f"delay_{j}" for j in range(6)]
     banks = [bank_name(b, k, i) for b in "ab" for k in SUBLANES for i in BITS]
 
@@ -220,13 +221,17 @@ def deck(args, header, netlist, standins, channel_file, capture_file, sent, logi
 
     lines += ["* RECEIVER",
               "xrx pad_data pad_clk vtt vdd_rx 0 rst",
-              "+ " + " ".join(trims), "+ " + " ".join(delays), "+ lvl_up lvl_dn cal",
+              "+ " + " ".join(trims), "+ " + " ".join(ranges), "+ " + " ".join(delays), "+ lvl_up lvl_dn cal",
               "+ " + " ".join(banks[:28]), "+ " + " ".join(banks[28:]), "+ clk200 clk100 receiver", ""]
 
     lines.append("* CAPTURE LOADS")
     lines.append("* The loads' own supply is kept out of the energy.")
     for net in banks:
         lines.append(f"xload_{net} {net} 0 0 vdd_capture vdd_capture capture_load")
+    lines.append("")
+
+    lines.append("* RAMP RANGE, held low until the logic's ramp_range outputs replace these ties")
+    lines += [f"r{net} {net} 0 1" for net in ranges]
     lines.append("")
 
     if logic:

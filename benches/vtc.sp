@@ -14,12 +14,12 @@ xslow_n slow in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * ONE CONVERTER WITH PAD-LIKE SOURCES
 * Both inputs see 50 ohm (the termination in parallel with the line) and
 * the 150 fF of bump, pad and ESD.
-.subckt vtc_case src ref clk cal t0 t1 t2 t3 t4 up dn start stop vdd vload vss
+.subckt vtc_case src ref clk cal t0 t1 t2 t3 t4 r0 r1 up dn start stop vdd vload vss
 rin src pin {rsource}
 cpin pin vss 150f
 rref ref pref {rsource}
 cpref pref vss 150f
-xdut pin pref clk cal t0 t1 t2 t3 t4 up dn start stop vdd vss vtc
+xdut pin pref clk cal t0 t1 t2 t3 t4 r0 r1 up dn start stop vdd vss vtc
 xload_start start vload vss ta_load
 xload_stop stop vload vss ta_load
 .ends vtc_case
@@ -53,42 +53,42 @@ vin_p100 in_p100 0 {vcm+0.100}
 vin_p120 in_p120 0 {vcm+0.120}
 vin_p150 in_p150 0 {vcm+0.150}
 vin_p200 in_p200 0 {vcm+0.200}
-xc_m200 in_m200 ref clk 0 0 0 0 0 sup 0 0 start_m200 stop_m200 sup sup 0 vtc_case
-xc_m150 in_m150 ref clk 0 0 0 0 0 sup 0 0 start_m150 stop_m150 sup sup 0 vtc_case
-xc_m120 in_m120 ref clk 0 0 0 0 0 sup 0 0 start_m120 stop_m120 sup sup 0 vtc_case
-xc_m100 in_m100 ref clk 0 0 0 0 0 sup 0 0 start_m100 stop_m100 sup sup 0 vtc_case
-xc_m60 in_m60 ref clk 0 0 0 0 0 sup 0 0 start_m60 stop_m60 sup sup 0 vtc_case
-xc_m45 in_m45 ref clk 0 0 0 0 0 sup 0 0 start_m45 stop_m45 sup sup 0 vtc_case
-xc_m30 in_m30 ref clk 0 0 0 0 0 sup 0 0 start_m30 stop_m30 sup sup 0 vtc_case
-xc_m15 in_m15 ref clk 0 0 0 0 0 sup 0 0 start_m15 stop_m15 sup sup 0 vtc_case
-xc_0 in_0 ref clk 0 0 0 0 0 sup 0 0 start_0 stop_0 sup_dut sup 0 vtc_case
-xc_p15 in_p15 ref clk 0 0 0 0 0 sup 0 0 start_p15 stop_p15 sup sup 0 vtc_case
-xc_p30 in_p30 ref clk 0 0 0 0 0 sup 0 0 start_p30 stop_p30 sup sup 0 vtc_case
-xc_p45 in_p45 ref clk 0 0 0 0 0 sup 0 0 start_p45 stop_p45 sup sup 0 vtc_case
-xc_p60 in_p60 ref clk 0 0 0 0 0 sup 0 0 start_p60 stop_p60 sup sup 0 vtc_case
-xc_p100 in_p100 ref clk 0 0 0 0 0 sup 0 0 start_p100 stop_p100 sup sup 0 vtc_case
-xc_p120 in_p120 ref clk 0 0 0 0 0 sup 0 0 start_p120 stop_p120 sup sup 0 vtc_case
-xc_p150 in_p150 ref clk 0 0 0 0 0 sup 0 0 start_p150 stop_p150 sup sup 0 vtc_case
-xc_p200 in_p200 ref clk 0 0 0 0 0 sup 0 0 start_p200 stop_p200 sup sup 0 vtc_case
+xc_m200 in_m200 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m200 stop_m200 sup sup 0 vtc_case
+xc_m150 in_m150 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m150 stop_m150 sup sup 0 vtc_case
+xc_m120 in_m120 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m120 stop_m120 sup sup 0 vtc_case
+xc_m100 in_m100 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m100 stop_m100 sup sup 0 vtc_case
+xc_m60 in_m60 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m60 stop_m60 sup sup 0 vtc_case
+xc_m45 in_m45 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m45 stop_m45 sup sup 0 vtc_case
+xc_m30 in_m30 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m30 stop_m30 sup sup 0 vtc_case
+xc_m15 in_m15 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m15 stop_m15 sup sup 0 vtc_case
+xc_0 in_0 ref clk 0 0 0 0 0 sup 0 0 0 0 start_0 stop_0 sup_dut sup 0 vtc_case
+xc_p15 in_p15 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p15 stop_p15 sup sup 0 vtc_case
+xc_p30 in_p30 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p30 stop_p30 sup sup 0 vtc_case
+xc_p45 in_p45 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p45 stop_p45 sup sup 0 vtc_case
+xc_p60 in_p60 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p60 stop_p60 sup sup 0 vtc_case
+xc_p100 in_p100 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p100 stop_p100 sup sup 0 vtc_case
+xc_p120 in_p120 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p120 stop_p120 sup sup 0 vtc_case
+xc_p150 in_p150 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p150 stop_p150 sup sup 0 vtc_case
+xc_p200 in_p200 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p200 stop_p200 sup sup 0 vtc_case
 
 * TRIM CODES AT ZERO INPUT
-xc_c0 in_0 ref clk 0 0 0 0 0 0 0 0 start_c0 stop_c0 sup sup 0 vtc_case
-xc_c15 in_0 ref clk 0 sup sup sup sup 0 0 0 start_c15 stop_c15 sup sup 0 vtc_case
-xc_c17 in_0 ref clk 0 sup 0 0 0 sup 0 0 start_c17 stop_c17 sup sup 0 vtc_case
-xc_c31 in_0 ref clk 0 sup sup sup sup sup 0 0 start_c31 stop_c31 sup sup 0 vtc_case
+xc_c0 in_0 ref clk 0 0 0 0 0 0 0 0 0 0 start_c0 stop_c0 sup sup 0 vtc_case
+xc_c15 in_0 ref clk 0 sup sup sup sup 0 0 0 0 0 start_c15 stop_c15 sup sup 0 vtc_case
+xc_c17 in_0 ref clk 0 sup 0 0 0 sup 0 0 0 0 start_c17 stop_c17 sup sup 0 vtc_case
+xc_c31 in_0 ref clk 0 sup sup sup sup sup 0 0 0 0 start_c31 stop_c31 sup sup 0 vtc_case
 
 * LEVEL SHIFTS, CAL
-xc_up0 in_0 ref clk 0 0 0 0 0 sup sup 0 start_up0 stop_up0 sup sup 0 vtc_case
-xc_up120 in_p120 ref clk 0 0 0 0 0 sup sup 0 start_up120 stop_up120 sup sup 0 vtc_case
-xc_dn0 in_0 ref clk 0 0 0 0 0 sup 0 sup start_dn0 stop_dn0 sup sup 0 vtc_case
-xc_dn120 in_m120 ref clk 0 0 0 0 0 sup 0 sup start_dn120 stop_dn120 sup sup 0 vtc_case
-xc_cal in_p60 ref clk sup 0 0 0 0 sup 0 0 start_cal stop_cal sup sup 0 vtc_case
+xc_up0 in_0 ref clk 0 0 0 0 0 sup 0 0 sup 0 start_up0 stop_up0 sup sup 0 vtc_case
+xc_up120 in_p120 ref clk 0 0 0 0 0 sup 0 0 sup 0 start_up120 stop_up120 sup sup 0 vtc_case
+xc_dn0 in_0 ref clk 0 0 0 0 0 sup 0 0 0 sup start_dn0 stop_dn0 sup sup 0 vtc_case
+xc_dn120 in_m120 ref clk 0 0 0 0 0 sup 0 0 0 sup start_dn120 stop_dn120 sup sup 0 vtc_case
+xc_cal in_p60 ref clk sup 0 0 0 0 sup 0 0 0 0 start_cal stop_cal sup sup 0 vtc_case
 
 * TRACKING
 * The input steps from -150 to +150 mV with a 100 ps edge centred 0.31 ns
 * before the second sampling edge.
 vin_step in_step 0 pulse({vcm-0.15} {vcm+0.15} 2.7625n 100p 100p 2.4n 5n)
-xc_step in_step ref clk 0 0 0 0 0 sup 0 0 start_step stop_step sup sup 0 vtc_case
+xc_step in_step ref clk 0 0 0 0 0 sup 0 0 0 0 start_step stop_step sup sup 0 vtc_case
 
 .tran 1p 5.5n
 

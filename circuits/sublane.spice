@@ -1,11 +1,11 @@
 * SUB-LANE
 * Sub-lane k takes phase_k = p_k and phase_k1 = p_(k+1 mod 4). Wire loads are estimates for
 * a sub-lane about 60 um wide, placed so that start and stop see equal wiring.
-.subckt sublane vin vref phase_k phase_k1 sel_in cal trim0 trim1 trim2 trim3 trim4 lvl_up lvl_dn
+.subckt sublane vin vref phase_k phase_k1 sel_in cal trim0 trim1 trim2 trim3 trim4 range0 range1 lvl_up lvl_dn
 + a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 sel_out vdd vss
 
 * CONVERSION
-xvtc vin vref en cal trim0 trim1 trim2 trim3 trim4 lvl_up lvl_dn start stop vdd vss vtc
+xvtc vin vref en cal trim0 trim1 trim2 trim3 trim4 range0 range1 lvl_up lvl_dn start stop vdd vss vtc
 xta start stop en start_amp stop_amp vdd vss time_amp
 xtdc start_amp stop_amp rst q0 q1 q2 q3 q4 q5 q6 vdd vss tdc
 

@@ -1,4 +1,4 @@
-.subckt vtc vin vref clk cal trim0 trim1 trim2 trim3 trim4 lvl_up lvl_dn start stop vdd vss
+.subckt vtc vin vref clk cal trim0 trim1 trim2 trim3 trim4 range0 range1 lvl_up lvl_dn start stop vdd vss
 
 * CLOCK BUFFER
 xclk_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 9 fF at the pin

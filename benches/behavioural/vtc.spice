@@ -1,7 +1,7 @@
 * STAND-IN: vtc
 * Hold and ramp as B-sources: start fires 200 ps after clk rises and stop L later, with
 * L = 35 ps + 0.42 ps/mV x (vin - vref), 1.05 ps a trim code above 16 and 50 ps a level shift.
-.subckt vtc vin vref clk cal trim0 trim1 trim2 trim3 trim4 lvl_up lvl_dn start stop vdd vss
+.subckt vtc vin vref clk cal trim0 trim1 trim2 trim3 trim4 range0 range1 lvl_up lvl_dn start stop vdd vss
 cvin vin vss 20f
 cvref vref vss 20f
 cclk clk vss 10f
