@@ -1,0 +1,361 @@
+import functools
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+UI_PS = 625.0
+PRBS_PERIOD = 32767
+SEEDS = {"victim": 0x1A7F, "neighbours": (0x2D41, 0x6C05)}  # the lane bench's v, a1 and a2
+SUBLANES = 4
+RANGES = 4
+TRIMS = 32
+TRIM_CENTRE = 16
+DELAY_CODES = 64
+BOUNDARIES = 7
+SIGN_BOUNDARY = 3  # code 3 -> 4
+FORMAT = "hebtime-rx front end 1"
+BLOCK_FORMAT = "hebtime-rx block data 1"
+RESPONSE_FORMAT = "hebtime-rx channel responses 1"
+
+
+class FrontEndError(ValueError):
+    pass
+
+
+def prbs15(seed, count=PRBS_PERIOD):
+    """x^15 + x^14 + 1, the lane bench's generator bit for bit."""
+    return _prbs15(int(seed), int(count)).copy()
+
+
+@functools.lru_cache(maxsize=8)
+def _prbs15(seed, count):
+    state = int(seed) & 0x7FFF
+    if state == 0:
+        raise FrontEndError("a PRBS-15 seed must be a nonzero 15-bit value")
+    bits = np.empty(count, dtype=np.int8)
+    for n in range(count):
+        feedback = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | feedback) & 0x7FFF
+        bits[n] = feedback
+    return bits
+
+
+def raised_cosine(x):
+    """Full-roll-off Nyquist pulse: 1 at 0, 0 at every other integer, 0.5 at +-0.5."""
+    x = np.asarray(x, dtype=float)
+    near_half = np.isclose(np.abs(x), 0.5)
+    safe = np.where(near_half, 0.0, x)
+    value = np.sinc(safe) * np.cos(np.pi * safe) / (1 - 4 * safe ** 2)
+    value = np.where(near_half, 0.5, value)
+    return np.where(np.abs(x) < 4, value, 0.0)
+
+
+# CHECKS
+
+def _array(value, name, shape=None, minimum_length=1):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise FrontEndError(f"{name} is not numeric")
+    if shape is not None and array.shape != shape:
+        raise FrontEndError(f"{name} has shape {array.shape}, {shape} expected")
+    if array.size < minimum_length:
+        raise FrontEndError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise FrontEndError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _field(data, path):
+    node = data
+    for key in path.split("."):
+        if not isinstance(node, dict) or key not in node:
+            raise FrontEndError(f"block data has no {path}")
+        node = node[key]
+    return node
+
+
+def _check_increasing(boundaries, name):
+    if np.any(np.diff(boundaries, axis=-1) <= 0):
+        raise FrontEndError(f"{name}: the seven boundaries must rise with the code")
+
+
+def _check_setting(value, name, count):
+    if isinstance(value, (bool, np.bool_)) or int(value) != value or not 0 <= value < count:
+        raise FrontEndError(f"{name} must be an integer from 0 to {count - 1}, not {value!r}")
+    return int(value)
+
+
+def _read_json(source, name):
+    if isinstance(source, dict):
+        return source
+    try:
+        return json.loads(Path(source).read_text())
+    except OSError as error:
+        raise FrontEndError(f"{name} {source} can't be read: {error}")
+    except json.JSONDecodeError as error:
+        raise FrontEndError(f"{name} {source} is not JSON: {error}")
+
+
+# FRONT END
+
+class FrontEnd:
+    """One lane's channel, VTC curves and clock at one corner."""
+
+    def __init__(self, *, phases_per_ui, start_ui, pulse_mv, crosstalk_mv, dc_mv, curve_trims, curve_mv,
+                 shift_up_mv, shift_down_mv, offset_mv, sublane_phase_ui, delay_ui, noise_mv_rms, jitter_ui_rms,
+                 seed=1, info=None):
+        self.phases_per_ui = int(phases_per_ui)
+        if self.phases_per_ui < 4:
+            raise FrontEndError("responses need at least 4 samples a UI")
+        self.start_ui = float(start_ui)
+        self.pulse_mv = _array(pulse_mv, "victim response", minimum_length=2)
+        crosstalk = _array(crosstalk_mv, "crosstalk responses", minimum_length=0).reshape(-1, self.pulse_mv.size) \
+            if np.size(crosstalk_mv) else np.zeros((0, self.pulse_mv.size))
+        if crosstalk.shape[0] > 2:
+            raise FrontEndError("a victim has at most two neighbours")
+        self.crosstalk_mv = crosstalk
+        self.dc_mv = float(dc_mv)
+
+        self.curve_trims = _array(curve_trims, "trim codes of the curve")
+        if np.any(np.diff(self.curve_trims) <= 0) or self.curve_trims[0] < 0 or self.curve_trims[-1] > TRIMS - 1:
+            raise FrontEndError("trim codes of the curve must rise within 0 to 31")
+        self.curve_mv = _array(curve_mv, "voltage-to-code curve", shape=(RANGES, self.curve_trims.size, BOUNDARIES))
+        _check_increasing(self.curve_mv, "voltage-to-code curve")
+        self.shift_up_mv = _array(shift_up_mv, "lvl_up shift", shape=(RANGES, BOUNDARIES))
+        self.shift_down_mv = _array(shift_down_mv, "lvl_dn shift", shape=(RANGES, BOUNDARIES))
+        self.offset_mv = _array(offset_mv, "sub-lane offsets", shape=(SUBLANES,))
+        self.sublane_phase_ui = _array(sublane_phase_ui, "sub-lane phase errors", shape=(SUBLANES,))
+        self.delay_ui = _array(delay_ui, "delay-code map", shape=(DELAY_CODES,))
+        self.noise_mv_rms = float(noise_mv_rms)
+        self.jitter_ui_rms = float(jitter_ui_rms)
+        if self.noise_mv_rms < 0 or self.jitter_ui_rms < 0:
+            raise FrontEndError("noise and jitter can't be negative")
+        self.seed = int(seed)
+        self.info = dict(info or {})
+        self._rng = np.random.default_rng(self.seed)
+        self._victim = prbs15(SEEDS["victim"])
+        self._neighbours = [prbs15(seed) for seed in SEEDS["neighbours"][:self.crosstalk_mv.shape[0]]]
+
+    # BUILDERS
+
+    @classmethod
+    def synthetic(cls, *, cursors_mv, crosstalk_mv=(), offset_mv=(0, 0, 0, 0), lsb_mv=15.0, zero_mv=0.0,
+                  trim_step_mv=3.0, range_zero_mv=(45.0, 15.0, -15.0, -45.0), lvl_up_mv=120.0, lvl_dn_mv=-120.0,
+                  delay_ui=None, noise_mv_rms=0.0, seed=1, jitter_ui_rms=0.0, main_cursor=0, peak_ui=0.5,
+                  phases_per_ui=32, sublane_phase_ui=(0, 0, 0, 0), curve_mv=None, dc_mv=0.0):
+        """Cursors are symbol responses (a bit adds +c or -c), the main one at peak_ui after its transition.
+
+        lsb_mv may be one value or one a range. The sign boundary of range r at trim 16 sits at
+        zero_mv + range_zero_mv[r], and every trim code moves the curve by -trim_step_mv. curve_mv
+        (4 x 7, at trim 16) replaces the evenly spaced curve. lvl_up_mv and lvl_dn_mv are the shifts of
+        every boundary, one value or 4 x 7.
+        """
+        cursors = _array(cursors_mv, "cursors_mv")
+        if not 0 <= main_cursor < cursors.size:
+            raise FrontEndError("main_cursor must index cursors_mv")
+        neighbours = [_array(c, "crosstalk_mv") for c in crosstalk_mv]
+        length = max([cursors.size] + [c.size for c in neighbours])
+        start_ui = math.floor(peak_ui - main_cursor - 4)
+        stop_ui = math.ceil(peak_ui - main_cursor + length + 4)
+        tau = start_ui + np.arange((stop_ui - start_ui) * phases_per_ui) / phases_per_ui
+
+        def response(values):
+            offsets = tau[:, None] - peak_ui - (np.arange(values.size)[None, :] - main_cursor)
+            return raised_cosine(offsets) @ values
+
+        lsb = np.broadcast_to(_array(lsb_mv, "lsb_mv"), (RANGES,))
+        if curve_mv is None:
+            centre = zero_mv + _array(range_zero_mv, "range_zero_mv", shape=(RANGES,))
+            curve_mv = centre[:, None] + (np.arange(BOUNDARIES) - SIGN_BOUNDARY)[None, :] * lsb[:, None]
+        centre_curve = _array(curve_mv, "curve_mv", shape=(RANGES, BOUNDARIES))
+        trims = np.array([0.0, TRIMS - 1])
+        curve = centre_curve[:, None, :] - (trims - TRIM_CENTRE)[None, :, None] * trim_step_mv
+
+        if delay_ui is None:
+            delay_ui = 0.05 + 0.03 * np.arange(DELAY_CODES)
+        shape = (RANGES, BOUNDARIES)
+        return cls(phases_per_ui=phases_per_ui, start_ui=start_ui, pulse_mv=response(cursors),
+                   crosstalk_mv=[response(c) for c in neighbours], dc_mv=dc_mv, curve_trims=trims, curve_mv=curve,
+                   shift_up_mv=np.broadcast_to(_array(lvl_up_mv, "lvl_up_mv"), shape),
+                   shift_down_mv=np.broadcast_to(_array(lvl_dn_mv, "lvl_dn_mv"), shape),
+                   offset_mv=offset_mv, sublane_phase_ui=sublane_phase_ui, delay_ui=delay_ui,
+                   noise_mv_rms=noise_mv_rms, jitter_ui_rms=jitter_ui_rms, seed=seed,
+                   info={"source": "synthetic", "cursors_mv": cursors.tolist(),
+                         "crosstalk_mv": [c.tolist() for c in neighbours]})
+
+    @classmethod
+    def from_measurements(cls, block_data, responses, *, offset_mv=(0, 0, 0, 0), seed=1):
+        """Block data at one corner and the channel responses (both dicts or JSON files)."""
+        data = _read_json(block_data, "block data")
+        if data.get("format") != BLOCK_FORMAT:
+            raise FrontEndError(f"block data format is {data.get('format')!r}, {BLOCK_FORMAT!r} expected")
+        channel = _read_json(responses, "channel responses")
+        if channel.get("format") != RESPONSE_FORMAT:
+            raise FrontEndError(f"channel responses format is {channel.get('format')!r}, "
+                                f"{RESPONSE_FORMAT!r} expected")
+
+        # CURVE
+        ranges = _field(data, "conversion.ranges")
+        if not isinstance(ranges, list) or len(ranges) != RANGES:
+            raise FrontEndError("block data needs conversion.ranges for ranges 0 to 3")
+        trims = None
+        curve = []
+        for r, entry in enumerate(ranges):
+            if not isinstance(entry, dict) or entry.get("range") != r:
+                raise FrontEndError(f"conversion.ranges[{r}] must be range {r}")
+            these = _array(_field(entry, "trims"), f"trims of range {r}")
+            if trims is not None and not np.array_equal(these, trims):
+                raise FrontEndError("every range must be measured at the same trim codes")
+            trims = these
+            boundaries = _array(_field(entry, "boundaries_mv"), f"boundaries of range {r}",
+                                shape=(trims.size, BOUNDARIES))
+            _check_increasing(boundaries, f"boundaries of range {r}")
+            curve.append(boundaries)
+        if trims.size < 2:
+            raise FrontEndError("the curve needs at least two trim codes")
+
+        # SHIFTS, NOISE, CLOCK
+        shifts = []
+        for key in ("up_mv", "down_mv"):
+            shift = _array(_field(data, f"level_shift.{key}"), f"level_shift.{key}")
+            if shift.shape == (BOUNDARIES,):
+                shift = np.broadcast_to(shift, (RANGES, BOUNDARIES))
+            if shift.shape != (RANGES, BOUNDARIES):
+                raise FrontEndError(f"level_shift.{key} must hold 7 values or 4 x 7")
+            shifts.append(shift)
+        if not (np.all(shifts[0] > 0) and np.all(shifts[1] < 0)):
+            raise FrontEndError("lvl_up must move every boundary up and lvl_dn every boundary down")
+        gain = float(_array(_field(data, "time_amp_gain"), "time_amp_gain"))
+        noise = float(_array(_field(data, "noise_mv_rms"), "noise_mv_rms"))
+        jitter = float(_array(_field(data, "jitter_ps_rms"), "jitter_ps_rms"))
+        if gain <= 0 or noise < 0 or jitter < 0:
+            raise FrontEndError("time_amp_gain must be positive, noise and jitter not negative")
+        delay = _array(_field(data, "delay_ui"), "delay_ui", shape=(DELAY_CODES,))
+        phases = _array(data.get("sublane_phase_ui", [0.0] * SUBLANES), "sublane_phase_ui", shape=(SUBLANES,))
+
+        # CHANNEL
+        pulse = _array(_field(channel, "victim_mv"), "victim_mv", minimum_length=8)
+        neighbours = _field(channel, "neighbours_mv")
+        if not isinstance(neighbours, list) or len(neighbours) != 2:
+            raise FrontEndError("channel responses need neighbours_mv for both neighbours")
+        crosstalk = [_array(n, f"neighbours_mv[{k}]", shape=pulse.shape) for k, n in enumerate(neighbours)]
+
+        info = {"source": data.get("source", "unknown"), "corner": data.get("corner", "unknown"),
+                "time_amp_gain": gain, "trim_step_mv": data.get("conversion", {}).get("trim_step_mv"),
+                "trim_range_mv": data.get("conversion", {}).get("trim_range_mv"),
+                "channel": channel.get("source", "unknown")}
+        return cls(phases_per_ui=_field(channel, "phases_per_ui"), start_ui=_field(channel, "start_ui"),
+                   pulse_mv=pulse, crosstalk_mv=crosstalk, dc_mv=channel.get("dc_mv", 0.0), curve_trims=trims,
+                   curve_mv=np.array(curve), shift_up_mv=shifts[0], shift_down_mv=shifts[1], offset_mv=offset_mv,
+                   sublane_phase_ui=phases, delay_ui=delay, noise_mv_rms=noise, jitter_ui_rms=jitter / UI_PS,
+                   seed=seed, info=info)
+
+    # FILES
+
+    def to_dict(self):
+        return {"format": FORMAT, "phases_per_ui": self.phases_per_ui, "start_ui": self.start_ui,
+                "pulse_mv": self.pulse_mv.tolist(), "crosstalk_mv": self.crosstalk_mv.tolist(),
+                "dc_mv": self.dc_mv, "curve_trims": self.curve_trims.tolist(), "curve_mv": self.curve_mv.tolist(),
+                "shift_up_mv": self.shift_up_mv.tolist(), "shift_down_mv": self.shift_down_mv.tolist(),
+                "offset_mv": self.offset_mv.tolist(), "sublane_phase_ui": self.sublane_phase_ui.tolist(),
+                "delay_ui": self.delay_ui.tolist(), "noise_mv_rms": self.noise_mv_rms,
+                "jitter_ui_rms": self.jitter_ui_rms, "seed": self.seed, "info": self.info}
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = _read_json(path, "front end")
+        if data.get("format") != FORMAT:
+            raise FrontEndError(f"{path} is not a saved front end (format {data.get('format')!r})")
+        fields = dict(data)
+        fields.pop("format")
+        try:
+            return cls(**fields)
+        except TypeError as error:
+            raise FrontEndError(f"{path}: {error}")
+
+    # SIGNAL
+
+    def transmitted(self, bit_index):
+        return self._victim[np.asarray(bit_index) % PRBS_PERIOD].astype(np.int64)
+
+    def neighbour_bits(self, neighbour, bit_index):
+        return self._neighbours[neighbour][np.asarray(bit_index) % PRBS_PERIOD].astype(np.int64)
+
+    def response_at(self, response, tau_ui):
+        grid = self.start_ui + np.arange(response.size) / self.phases_per_ui
+        return np.interp(tau_ui, grid, response, left=0.0, right=0.0)
+
+    def _input_mv(self, bit_index, phase_ui):
+        """Pad less vref at phase_ui after the pad transition of each bit, noise off."""
+        bit_index = np.asarray(bit_index, dtype=np.int64)
+        phase_ui = np.broadcast_to(np.asarray(phase_ui, dtype=float), bit_index.shape)
+        stop_ui = self.start_ui + self.pulse_mv.size / self.phases_per_ui
+        lags = np.arange(math.floor(self.start_ui - phase_ui.max()), math.ceil(stop_ui - phase_ui.min()) + 1)
+        tau = phase_ui[..., None] + lags
+        earlier = bit_index[..., None] - lags
+
+        total = self.dc_mv + np.sum(self.response_at(self.pulse_mv, tau) * (2 * self._victim[earlier % PRBS_PERIOD] - 1),
+                                    axis=-1)
+        for response, bits in zip(self.crosstalk_mv, self._neighbours):
+            total = total + np.sum(self.response_at(response, tau) * (2 * bits[earlier % PRBS_PERIOD] - 1), axis=-1)
+        return total
+
+    def phase_ui(self, sublane, delay):
+        sublane = _check_setting(sublane, "sublane", SUBLANES)
+        delay = _check_setting(delay, "delay", DELAY_CODES)
+        return self.delay_ui[delay] + self.sublane_phase_ui[sublane]
+
+    def sampled_mv(self, bit_index, *, delay, sublane=None):
+        """VTC input less vref, noise and jitter off; each bit on its own sub-lane unless one is given."""
+        bit_index = np.asarray(bit_index, dtype=np.int64)
+        if sublane is None:
+            phases = self.sublane_phase_ui[bit_index % SUBLANES]
+            return self._input_mv(bit_index, self.delay_ui[_check_setting(delay, "delay", DELAY_CODES)] + phases)
+        return self._input_mv(bit_index, self.phase_ui(sublane, delay))
+
+    # CONVERSION
+
+    def boundaries_mv(self, sublane, *, range_, trim, lvl_up=False, lvl_dn=False):
+        sublane = _check_setting(sublane, "sublane", SUBLANES)
+        range_ = _check_setting(range_, "range", RANGES)
+        trim = _check_setting(trim, "trim", TRIMS)
+        curve = self.curve_mv[range_]
+        boundaries = np.array([np.interp(trim, self.curve_trims, curve[:, k]) for k in range(BOUNDARIES)])
+        if lvl_up:
+            boundaries = boundaries + self.shift_up_mv[range_]
+        if lvl_dn:
+            boundaries = boundaries + self.shift_down_mv[range_]
+        return boundaries - self.offset_mv[sublane]
+
+    def codes(self, sublane, bit_index, *, delay, cal=False, lvl_up=False, lvl_dn=False, range_=0, trim=TRIM_CENTRE):
+        bit_index = np.asarray(bit_index, dtype=np.int64)
+        boundaries = self.boundaries_mv(sublane, range_=range_, trim=trim, lvl_up=lvl_up, lvl_dn=lvl_dn)
+        if cal:
+            level = np.zeros(bit_index.shape)
+        else:
+            phase = self.phase_ui(sublane, delay)
+            if self.jitter_ui_rms > 0:
+                phase = phase + self._rng.normal(0.0, self.jitter_ui_rms, bit_index.shape)
+            level = self._input_mv(bit_index, phase)
+        if self.noise_mv_rms > 0:
+            level = level + self._rng.normal(0.0, self.noise_mv_rms, bit_index.shape)
+        return np.searchsorted(boundaries, level, side="left").astype(np.int64)
+
+    # REPORT
+
+    def assumptions(self):
+        lines = [f"front end from {self.info.get('source', 'unknown')}"
+                 + (f" at {self.info['corner']}" if "corner" in self.info else ""),
+                 f"noise {self.noise_mv_rms:.2f} mV rms at the VTC input, Gaussian, input-referred",
+                 f"jitter {self.jitter_ui_rms * UI_PS:.2f} ps rms on the sampling instant, Gaussian",
+                 f"victim and {self.crosstalk_mv.shape[0]} neighbours send PRBS-15, aligned, independent seeds",
+                 "the channel is linear and the pad's ESD diodes stay off"]
+        if "time_amp_gain" in self.info:
+            lines.append(f"time amplifier gain {self.info['time_amp_gain']:.2f}, inside the measured curve")
+        return lines
