@@ -18,6 +18,7 @@ echo $benches | tr ' ' '\n' | xargs -P "$jobs" -I BENCH sh -c '
   for corner in '"$corners"'; do
     log='"$out"'/BENCH.$corner.log
     if signoff sim '"$config"' BENCH --corner "$corner" > "$log" 2>&1; then
+      cat build/signoff/hebtime_rx_crossed.sim.BENCH/spec/BENCH/$corner/run.log >> "$log"
       echo "ran BENCH at $corner"
     else
       echo "FAILED BENCH at $corner" > "$log.failed"
