@@ -1,6 +1,6 @@
 #!/bin/sh
-# Runs every block bench once at each crossed corner and keeps each run's printed figures in
-# build/crossed/BENCH.CORNER.log. Benches run three at a time, and one bench's corners run in
+# Runs every block bench once at each crossed corner and keeps each run's printed figures and
+# ngspice log in build/crossed/BENCH.CORNER.log. Benches run three at a time, and one bench's corners run in
 # turn, because signoff keeps one run folder a bench. A failed run is listed at the end and
 # the script then exits non-zero.
 set -u
