@@ -7,7 +7,7 @@ module threshold_adaptation #(
   input  logic         start,
   input  logic         adapt_one,     // lvl_up codes at the checker, track the ones
   input  logic         adapt_zero,    // lvl_dn codes at the checker, track the zeros
-  input  logic         fine,          // steps of a quarter of a quarter code
+  input  logic         fine,          // steps of a sixteenth of a code
   input  logic [47:0]  codes,         // from capture, CODE_DELAY words ahead of expected
   input  logic [15:0]  expected,      // bit 0 oldest
   input  logic [3:0]   expected_history,

@@ -1,8 +1,19 @@
 # Receiver logic
 
-The logic takes the eight ping-pong banks of the four sub-lanes, turns each thermometer code into a 3-bit code, and decides a 16-bit word per clk_word period with a loop-unrolled DFE. A register block on clk_word holds the VTC trims, the clock delay code, the sixteen DFE thresholds and the mode. The training sequencer, the PRBS-15 checker and the calibration loops are not in this cut. Their flags in the status register read zero.
+The logic takes the eight ping-pong banks of the four sub-lanes, turns each thermometer code into a 3-bit code, and decides a 16-bit word per clk_word period with a loop-unrolled DFE. A PRBS-15 checker follows the DFE. A training sequencer calibrates the VTCs, sweeps the clock delay and adapts the DFE thresholds, and then leaves the lane in mission mode. A register block on clk_word holds every setting, so the lane can also be loaded without training.
 
 The RTL is in `rtl/`, one module a file, with `hebtime_rx_logic` on top.
+
+| Module | Function |
+|---|---|
+| `bank_capture`, `thermometer_to_binary` | bank capture on both clk_capture edges, codes by counting ones |
+| `dfe_unrolled` | loop-unrolled DFE, sixteen history thresholds |
+| `prbs_generator`, `prbs_checker` | PRBS-15 source for loop-back, checker with lock and error count |
+| `training_sequencer` | training states, settle waits, time-outs, status |
+| `offset_calibration` | range and trim search of the four sub-lanes |
+| `phase_sweep` | delay sweep and return to the eye centre |
+| `threshold_adaptation` | level tracking under the level shifts, thresholds |
+| `register_block`, `delay_stepper`, `reset_sync` | registers, one-step delay walk, reset release |
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -51,6 +62,48 @@ The word is split into four groups of four bits. A group's decisions depend only
 
 With no clock-tree latency, bit j of the word registered at W was sampled at W − 24 UI + j UI, so a bit leaves the logic 73 to 88 UI after it was sampled. `data_valid` is high in mission mode once the clk_word domain has seen clk_capture out of reset (two edges) and five more clk_word edges have passed. Every word marked valid was therefore built from banks captured after reset.
 
+## PRBS-15
+
+The sequence is x^15 + x^14 + 1, so bit n is bit n − 14 XOR bit n − 15. The generator starts from all ones after reset and gives sixteen bits a word, bit 0 the oldest. Control bit 5 feeds the checker from the generator instead of the DFE, which checks the checker and the status path without a front end.
+
+The checker needs no known phase. Until it locks, it compares every bit with the XOR of the received bits 14 and 15 places earlier, so a wrong bit raises up to three of these self-synchronised flags. After four words in a row without a flag it locks, loads the last fifteen received bits and runs free. When locked, errors are counted against the free-running sequence, one per wrong bit, into a saturating 16-bit count (register 0x0e). Lock is lost after four words in a row with four or more errors each, unless the sequencer holds it during threshold adaptation, when the received words can't be read. The checker runs only on words marked by the pipeline fill, in every mode.
+
+## Training
+
+Training starts when control bit 4 is written to one while bit 0 is zero, and it stops and returns to idle when bit 4 is cleared or bit 0 is set. A finished training stays in mission until then. Mission with bit 0 set loads the registers as they were written, without training, as the co-simulation wrapper does. While training runs, the sequencer writes the trim, range, delay and threshold registers, and any write to them from the register port is lost. cal_en and the level shifts at the outputs are the OR of the control bits and the sequencer's own.
+
+1. The thresholds are set to mid-scale (14), and cal_en is raised. After the settle count (register 0x0f), the four sub-lanes are calibrated side by side, each exactly by the search of the specification: for ranges 0 to 3 a successive approximation of the 5-bit trim from zero, bit 4 first, where each bit is set, six words pass so that the banks hold codes converted with the new setting, and the majority of the next 32 codes of the sub-lane decides (a code of 4 or more is a one, 16 ones or more of 32 is a one, and a one clears the bit again). A result is at an end when the trim is 0 and the last decision was a one, or 31 and a zero. The kept range is the one whose trim is nearest 16 among the results off the ends, the lower range on a tie. A sub-lane with every range at an end returns to range 0 and trim 16 and sets its failure bit. cal_en then falls, and the settle count passes again.
+2. The delay walks one code a word to code 0. At each of the 64 codes it waits nine words, the time a delay change takes to reach the checker's flags, and adds up the self-synchronised flags of the next 64 words. The longest run of codes with no flag is kept, the first on a tie, and the delay walks back one code a word to its centre, rounded down (start + (length − 1) / 2). When no code is clean, the no-eye bit is set and the delay returns to code 32.
+3. The sequencer waits for the checker to lock, at most for the lock time-out (register 0x23), at mid-scale thresholds and the chosen delay.
+4. Threshold adaptation holds the checker's lock and works on its free-running sequence, which gives each bit its true value and history. With lvl_up set, the ones of every history fall inside the codes, and a level per history moves one step toward the code of each one. With lvl_dn the zeros' levels do the same. Each phase lasts the adaptation count (register 0x22) after a wait of the settle count plus nine words, and a last such wait follows with both shifts off. The threshold of a history is the mean of its two levels, rounded, clamped to 0 to 31 and written every word.
+5. Mission: the hold is released, the error count is cleared, and `data_valid` rises.
+
+A level is kept in unshifted quarter codes, in which code c of the unshifted curve is centred on 4c and its upper boundary sits at 4c + 2. The two shifts are unequal in a starved-inverter VTC, so a shifted code is not simply a fixed number of codes away. The shift table (registers 0x20 and 0x21) holds the boundaries of each shift at each range in unshifted quarter codes, as measured on transistors at the corner, and a code received under a shift is taken as the centre of its two shifted boundaries. The end codes 0 and 7 are taken half a step beyond their only boundary. Every threshold is therefore recentred on the trimmed zero whatever the two shifts are. Levels start at the shifted sign boundary of sub-lane 0's range, which is where they would be without ISI.
+
+Each word, four of its sixteen bits vote, one from each sub-lane, in a group that moves on every word. The step is a quarter code for the first half of each phase and a sixteenth of a code for the second half, because a median tracked in whole steps ends on a random side of its dither.
+
+Every stage (calibration, sweep, adaptation) has a time-out in words (register 0x24, 8192 at reset). A time-out, or a lock time-out, sets the time-out flag, records the stage in the detail register and stops the sequencer in idle, where it stays until control bit 4 is cleared. A failed calibration does not stop training, because a sub-lane with a residual offset can still decide its bits. When it can't, the lock time-out ends the training.
+
+| Phase | Words | Nominal case |
+|---|---|---|
+| calibration | 2 × settle + 327 | 391 |
+| phase sweep and lock | about 64 × 75 + 32 + walk back + lock | 5,011 |
+| threshold adaptation | 3 × (settle + 9) + 2 × adaptation count | 1,147 |
+| total | | 6,549 |
+
+The nominal case is the `logic` bench's, with a settle count of 32 and an adaptation count of 512, which is 65.5 µs at 100 MHz.
+
+| Status bits | Meaning |
+|---|---|
+| 2:0 | state: 0 idle, 1 calibration, 2 phase sweep and lock, 3 threshold adaptation, 4 mission |
+| 3 | PRBS checker locked |
+| 4 | calibration failure in at least one sub-lane |
+| 5 | time-out |
+| 6 | data_valid |
+| 7 | training running |
+
+With control bit 0 set, the state reads 4.
+
 ## Registers
 
 Every register is on clk_word and reads back what was written, with unused bits zero. Unmapped addresses read zero.
@@ -59,11 +112,20 @@ Every register is on clk_word and reads back what was written, with unused bits 
 |---|---|---|---|---|
 | 0x00 to 0x03 | trim of sub-lane 0 to 3 | 4:0 | 16 | read, write |
 | 0x04 | delay code, the value the output walks to | 5:0 | 32 | read, write |
-| 0x05 | control | 3:0 | 0 | read, write |
+| 0x05 | control | 5:0 | 0 | read, write |
 | 0x06 | status | 7:0 | 0 | read |
 | 0x07 | delay code now at the `delay` output | 5:0 | 32 | read |
 | 0x08 to 0x0b | ramp range of sub-lane 0 to 3 | 1:0 | 0 | read, write |
+| 0x0c | training detail | 7:0 | 0 | read |
+| 0x0d | widest clean run of the sweep: first code (5:0), length (12:6) | 12:0 | 0 | read |
+| 0x0e | PRBS error count, cleared by any write | 15:0 | 0 | read, write |
+| 0x0f | settle words after each cal_en or level-shift change | 15:0 | 32 | read, write |
 | 0x10 to 0x1f | threshold of history 0 to 15 | 4:0 | 14 | read, write |
+| 0x20 | shift table pointer | 5:0 | 0 | read, write |
+| 0x21 | shift table entry at the pointer, signed; a write moves the pointer on | 7:0 | see below | read, write |
+| 0x22 | adaptation words of each shift | 15:0 | 512 | read, write |
+| 0x23 | lock time-out words | 15:0 | 256 | read, write |
+| 0x24 | stage time-out words | 15:0 | 8192 | read, write |
 
 The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
 
@@ -73,15 +135,40 @@ The `delay` output moves one step per word towards register 0x04, because a larg
 | 1 | cal_en |
 | 2 | lvl_up |
 | 3 | lvl_dn |
+| 4 | train |
+| 5 | PRBS loop-back |
 
-| Status bits | Meaning |
+| Detail bits | Meaning |
 |---|---|
-| 2:0 | state: 0 idle, 4 mission (1 to 3 are kept for calibration, phase sweep and threshold training) |
-| 3 | PRBS lock, zero in this cut |
-| 4 | calibration failure, zero in this cut |
-| 5 | time-out, zero in this cut |
-| 6 | data_valid |
-| 7 | zero |
+| 3:0 | calibration failure of sub-lane 3 to 0 |
+| 4 | no clean code in the sweep |
+| 7:5 | stage that timed out (1 to 3) |
+
+The shift table has 56 entries, entry 14r + 7s + k for range r, shift s (0 lvl_up, 1 lvl_dn) and boundary k (code k to k + 1). An entry is the input at which that shifted boundary sits, in unshifted quarter codes at the same range and trim. A write to 0x20 beyond entry 55 sets the pointer to zero, and the pointer wraps after entry 55. The reset entries are those of a ±120 mV shift at 15 mV a code, 4k + 2 ± 32.
+
+## Training harness and bench
+
+`benches/logic/training.py` trains the RTL on a front end of the model (`FrontEnd` in `model/frontend.py`) in Icarus with cocotb:
+
+```
+train(frontend_path, workdir, **limits) -> dict
+```
+
+`limits` may set `max_words` (12,000), `mission_words` (128), `settle_words`, `adapt_words`, `lock_timeout`, `stage_timeout` (the registers, at their reset values when left out) and `reset_at_word` (a reset that many words into training, after which the harness loads the registers again and restarts). The result holds `range`, `trim`, `delay`, `thresholds`, `status`, `words` (training words to mission or to the stop) and `trace`, the path of a CSV with the state, status, cal_en, level shifts, delay, checker flags, error count, trims, ranges and thresholds of every word. It also holds the mission figures (`mission_errors`, `locked_words`, `valid_words`), the detail and eye registers, the words with an unknown output, and the CPU seconds of the simulation. Everything is written below `workdir`.
+
+`benches/logic/tb_training.sv` runs the clocks and writes each bit into its bank 3 UI after it is sampled, A banks for the first four bits of each clk_capture period and B banks for the rest, as the ping-pong latches do. Once a word, at the falling clk_word edge, the harness reads trim, ramp_range, delay, level_shift and cal_en and asks the model for the codes of the next sixteen bits with those settings (bit 4n + k from sub-lane k). The shift table is computed from the front end's boundaries at trim 16 with and without each shift, averaged over the sub-lanes, and written before training starts. Beyond the unshifted curve, unshifted quarter codes follow a straight-line fit of its seven boundaries.
+
+The `logic` bench (`benches/logic/bench.py`) runs the Icarus reset test and six trainings on synthetic front ends, and prints `failures`, `cases_run` and `unknown_outputs`. Every case has ±120 mV data (a 120 mV main cursor), offsets of 12, −20, 5 and −8 mV on the four sub-lanes and the model's default curves unless its row says otherwise. A threshold is within one code when it lies within 4 quarter codes of the midpoint of the mean ones' and zeros' levels of its history at the trained delay, converted through the trained unshifted curves.
+
+| Case | Front end | Checks |
+|---|---|---|
+| reset_test | none (`tests/rtl/tb_reset.sv`) | no unknown output, every check passes |
+| nominal | 15 mV post-cursor, two 20 mV neighbours | mission, no flag, lock and no PRBS error over 128 words, every sign boundary within 3 mV of zero, thresholds within one code |
+| calibration_failure | as nominal, sub-lane 2 offset by 200 mV | failure bit of sub-lane 2 alone, failure and time-out flags, training stopped in idle within 8,000 words, sub-lane 2 at range 0 and trim 16, other boundaries within 3 mV |
+| post_cursor | 30 mV post-cursor | mission and lock as nominal, thresholds within one code, histories that differ in the newest decision 12 to 20 quarter codes apart |
+| eye_at_top | as nominal, delay from −0.3 to 1.59 UI | mission and lock, the eye of the next bit open at code 63, the chosen run ends below 63, delay within 0.1 UI of the eye centre |
+| unequal_shifts | 20 mV post-cursor, two 10 mV neighbours, shifts +100 and −150 mV | mission and lock, thresholds within one code |
+| reset_in_training | as nominal, reset at word 2,500 | outputs at reset values in reset, then as nominal |
 
 ## Co-simulation
 
@@ -137,6 +224,10 @@ The simulation path is taken from the directory ngspice runs in, so a bench eith
 | tb_thermometer | all 128 thermometer patterns, bubbles included |
 | tb_capture | codes and decisions of 1600 bits written at the bank times, two resets at different clock phases, clock latency of 0 and ±1.2 ns, and a broken order at 2.2 ns |
 | tb_dfe | 4000 words of random codes against a bit-serial model, thresholds random, banded, extreme and history-shaped, every history seen |
-| tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, controls, status, delay walk |
+| tb_prbs | generator against a bit-serial register, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, a stream one bit late |
+| tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
+| tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
+| tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, training on random banks and a reset in it |
 
-`tests/test_cosim.py` builds the library twice, once with the lane settings and once with history-shaped thresholds, runs the demo deck with each and checks the decided words against a model, the loaded trims and the delay code. It then checks that each kind of bad settings file stops the run.
+`tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, and runs calibration alone on the RTL against a search in Python.
+
