@@ -84,15 +84,15 @@ def train(frontend_path, workdir, **limits):
     try:
         runner.build(sources=sources(), hdl_toplevel="tb_training", build_dir=build, always=True,
                      timescale=("1ns", "1ps"), log_file=workdir / "build.log")
-    except SystemExit as error:
-        raise TrainingError(f"Icarus build failed, see {workdir / 'build.log'}") from error
+    except (Exception, SystemExit) as error:
+        raise TrainingError(f"the Icarus build failed ({error}), see {workdir / 'build.log'}") from error
     path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
     try:
         runner.test(test_module="harness", hdl_toplevel="tb_training", build_dir=build, test_dir=workdir,
                     extra_env={"PYTHONPATH": path, "HEBTIME_TRAINING_CONFIG": str(config_path)},
                     log_file=workdir / "simulation.log")
-    except SystemExit as error:
-        raise TrainingError(f"the cocotb run failed, see {workdir / 'simulation.log'}") from error
+    except (Exception, SystemExit) as error:
+        raise TrainingError(f"the cocotb run failed ({error}), see {workdir / 'simulation.log'}") from error
     if not result_path.exists():
         raise TrainingError(f"the cocotb run left no result, see {workdir / 'simulation.log'}")
     return json.loads(result_path.read_text())
