@@ -240,6 +240,25 @@ def statistical_eye(front, *, delay, thresholds, ranges, trims, ber=BER, phases_
             "sublanes": results}
 
 
+def trained_eye(front, trained, *, ber=BER):
+    """The eye at the range, trim, delay code and thresholds that the RTL reached on this front end."""
+    missing = [key for key in ("range", "trim", "delay", "thresholds") if key not in trained]
+    if missing:
+        raise EyeError(f"the training result has no {', '.join(missing)}")
+    result = statistical_eye(front, delay=int(trained["delay"]), thresholds=np.asarray(trained["thresholds"]),
+                             ranges=[int(r) for r in trained["range"]], trims=[int(t) for t in trained["trim"]],
+                             ber=ber)
+    worst = result["sublanes"][result["worst_sublane"]]
+    result["assumptions"] = front.assumptions() + [
+        f"eye at {ber:g} after the DFE's four taps, both neighbours, thresholds and delay code {trained['delay']} "
+        f"from the RTL's training",
+        f"worst sub-lane {result['worst_sublane']} at {worst['phase_ui']:.3f} UI after the pad transition, "
+        f"thresholds {' '.join(f'{value:.1f}' for value in worst['thresholds_mv'])} mV",
+        f"error rate {ber:g} is an estimate with {result['noise_mv_rms']:.2f} mV rms noise and "
+        f"{result['jitter_ps_rms']:.2f} ps rms jitter, both Gaussian"]
+    return result
+
+
 def q_factor(ber):
     """Standard-normal distance whose upper tail is ber (7.03 at 1e-12)."""
     return float(-ndtri(ber))

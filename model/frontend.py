@@ -106,7 +106,7 @@ class FrontEnd:
 
     def __init__(self, *, phases_per_ui, start_ui, pulse_mv, crosstalk_mv, dc_mv, curve_trims, curve_mv,
                  shift_up_mv, shift_down_mv, offset_mv, sublane_phase_ui, delay_ui, noise_mv_rms, jitter_ui_rms,
-                 seed=1, info=None):
+                 sublane_delay_ui=None, seed=1, info=None):
         self.phases_per_ui = int(phases_per_ui)
         if self.phases_per_ui < 4:
             raise FrontEndError("responses need at least 4 samples a UI")
@@ -129,6 +129,10 @@ class FrontEnd:
         self.offset_mv = _array(offset_mv, "sub-lane offsets", shape=(SUBLANES,))
         self.sublane_phase_ui = _array(sublane_phase_ui, "sub-lane phase errors", shape=(SUBLANES,))
         self.delay_ui = _array(delay_ui, "delay-code map", shape=(DELAY_CODES,))
+        if sublane_delay_ui is None:
+            self.sublane_delay_ui = self.delay_ui[None, :] + self.sublane_phase_ui[:, None]
+        else:
+            self.sublane_delay_ui = _array(sublane_delay_ui, "sublane_delay_ui", shape=(SUBLANES, DELAY_CODES))
         self.noise_mv_rms = float(noise_mv_rms)
         self.jitter_ui_rms = float(jitter_ui_rms)
         if self.noise_mv_rms < 0 or self.jitter_ui_rms < 0:
@@ -145,7 +149,7 @@ class FrontEnd:
     def synthetic(cls, *, cursors_mv, crosstalk_mv=(), offset_mv=(0, 0, 0, 0), lsb_mv=15.0, zero_mv=0.0,
                   trim_step_mv=3.0, range_zero_mv=(45.0, 15.0, -15.0, -45.0), lvl_up_mv=120.0, lvl_dn_mv=-120.0,
                   delay_ui=None, noise_mv_rms=0.0, seed=1, jitter_ui_rms=0.0, main_cursor=0, peak_ui=0.5,
-                  phases_per_ui=32, sublane_phase_ui=(0, 0, 0, 0), curve_mv=None, dc_mv=0.0):
+                  phases_per_ui=32, sublane_phase_ui=(0, 0, 0, 0), sublane_delay_ui=None, curve_mv=None, dc_mv=0.0):
         """Cursors are symbol responses (a bit adds +c or -c), the main one at peak_ui after its transition.
 
         lsb_mv may be one value or one a range. The sign boundary of range r at trim 16 sits at
@@ -182,6 +186,7 @@ class FrontEnd:
                    shift_up_mv=np.broadcast_to(_array(lvl_up_mv, "lvl_up_mv"), shape),
                    shift_down_mv=np.broadcast_to(_array(lvl_dn_mv, "lvl_dn_mv"), shape),
                    offset_mv=offset_mv, sublane_phase_ui=sublane_phase_ui, delay_ui=delay_ui,
+                   sublane_delay_ui=sublane_delay_ui,
                    noise_mv_rms=noise_mv_rms, jitter_ui_rms=jitter_ui_rms, seed=seed,
                    info={"source": "synthetic", "cursors_mv": cursors.tolist(),
                          "crosstalk_mv": [c.tolist() for c in neighbours]})
@@ -235,6 +240,9 @@ class FrontEnd:
             raise FrontEndError("time_amp_gain must be positive, noise and jitter not negative")
         delay = _array(_field(data, "delay_ui"), "delay_ui", shape=(DELAY_CODES,))
         phases = _array(data.get("sublane_phase_ui", [0.0] * SUBLANES), "sublane_phase_ui", shape=(SUBLANES,))
+        table = data.get("sublane_delay_ui")
+        if table is not None:
+            table = _array(table, "sublane_delay_ui", shape=(SUBLANES, DELAY_CODES))
 
         # CHANNEL
         pulse = _array(_field(channel, "victim_mv"), "victim_mv", minimum_length=8)
@@ -251,7 +259,7 @@ class FrontEnd:
                    pulse_mv=pulse, crosstalk_mv=crosstalk, dc_mv=channel.get("dc_mv", 0.0), curve_trims=trims,
                    curve_mv=np.array(curve), shift_up_mv=shifts[0], shift_down_mv=shifts[1], offset_mv=offset_mv,
                    sublane_phase_ui=phases, delay_ui=delay, noise_mv_rms=noise, jitter_ui_rms=jitter / UI_PS,
-                   seed=seed, info=info)
+                   sublane_delay_ui=table, seed=seed, info=info)
 
     # FILES
 
@@ -261,7 +269,8 @@ class FrontEnd:
                 "dc_mv": self.dc_mv, "curve_trims": self.curve_trims.tolist(), "curve_mv": self.curve_mv.tolist(),
                 "shift_up_mv": self.shift_up_mv.tolist(), "shift_down_mv": self.shift_down_mv.tolist(),
                 "offset_mv": self.offset_mv.tolist(), "sublane_phase_ui": self.sublane_phase_ui.tolist(),
-                "delay_ui": self.delay_ui.tolist(), "noise_mv_rms": self.noise_mv_rms,
+                "delay_ui": self.delay_ui.tolist(), "sublane_delay_ui": self.sublane_delay_ui.tolist(),
+                "noise_mv_rms": self.noise_mv_rms,
                 "jitter_ui_rms": self.jitter_ui_rms, "seed": self.seed, "info": self.info}
 
     def save(self, path):
@@ -309,14 +318,14 @@ class FrontEnd:
     def phase_ui(self, sublane, delay):
         sublane = _check_setting(sublane, "sublane", SUBLANES)
         delay = _check_setting(delay, "delay", DELAY_CODES)
-        return self.delay_ui[delay] + self.sublane_phase_ui[sublane]
+        return self.sublane_delay_ui[sublane, delay]
 
     def sampled_mv(self, bit_index, *, delay, sublane=None):
         """VTC input less vref, noise and jitter off; each bit on its own sub-lane unless one is given."""
         bit_index = np.asarray(bit_index, dtype=np.int64)
         if sublane is None:
-            phases = self.sublane_phase_ui[bit_index % SUBLANES]
-            return self._input_mv(bit_index, self.delay_ui[_check_setting(delay, "delay", DELAY_CODES)] + phases)
+            delay = _check_setting(delay, "delay", DELAY_CODES)
+            return self._input_mv(bit_index, self.sublane_delay_ui[bit_index % SUBLANES, delay])
         return self._input_mv(bit_index, self.phase_ui(sublane, delay))
 
     # CONVERSION

@@ -229,3 +229,27 @@ def test_height_error():
     assert eye.height_error_pct(110.0, 100.0) == pytest.approx(10.0)
     with pytest.raises(eye.EyeError):
         eye.height_error_pct(90.0, 0.0)
+
+
+# TRAINED EYE
+
+def test_trained_eye_reads_the_training_result():
+    model = front(cursors_mv=[100.0, 30.0], noise_mv_rms=2.0, jitter_ui_rms=0.004)
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": ideal_thresholds(30.0).tolist(),
+               "status": 4}
+    result = eye.trained_eye(model, trained)
+    assert result["height_mv"] == pytest.approx(2 * (100 - Q12 * 2), abs=1.0)
+    assert any("estimate" in line and "2.00 mV rms" in line and "2.50 ps rms" in line for line in result["assumptions"])
+    trained.pop("thresholds")
+    with pytest.raises(eye.EyeError, match="thresholds"):
+        eye.trained_eye(model, trained)
+
+
+def test_per_sublane_delay_table():
+    table = np.full((4, 64), 0.5)
+    table[1, 0] = 1.0
+    model = front(cursors_mv=[100.0], sublane_delay_ui=table)
+    assert model.phase_ui(1, 0) == 1.0
+    result = eye.statistical_eye(model, delay=0, thresholds=np.full(16, 14), ranges=[0] * 4, trims=[16] * 4)
+    assert result["worst_sublane"] == 1
+    assert result["height_mv"] < 5

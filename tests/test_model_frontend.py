@@ -265,3 +265,16 @@ def test_missing_neighbour_response_fails():
     channel["neighbours_mv"].pop()
     with pytest.raises(FrontEndError, match="both neighbours"):
         FrontEnd.from_measurements(block_data(), channel)
+
+
+def test_sublane_delay_table_from_block_data():
+    data = block_data()
+    table = np.tile(0.1 + 0.03 * np.arange(64), (4, 1))
+    table[3] += 0.25
+    data["sublane_delay_ui"] = table.tolist()
+    model = FrontEnd.from_measurements(data, responses())
+    assert model.phase_ui(3, 10) == pytest.approx(0.65)
+    assert model.phase_ui(0, 10) == pytest.approx(0.4)
+    data["sublane_delay_ui"] = table[:3].tolist()
+    with pytest.raises(FrontEndError, match="sublane_delay_ui"):
+        FrontEnd.from_measurements(data, responses())

@@ -44,6 +44,7 @@ The model bench measures one JSON object of block data at each corner. Every key
 | `jitter_ps_rms` | jitter of the sampling edge from the clock path |
 | `delay_ui` | 64 values: sampling instant of sub-lane 0 for each delay code, in UI after the data transition at the pad |
 | `sublane_phase_ui` | optional, four values: error of sub-lane k's sampling instant from k UI after sub-lane 0 |
+| `sublane_delay_ui` | optional, four rows of 64: sampling instant of sub-lane k at each code, in UI after the pad transition of its own bit. It replaces the two keys above, because the phase spacing moves with the code at ss |
 
 The channel responses come in a second object.
 
