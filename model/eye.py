@@ -86,6 +86,7 @@ class Tails:
         self.first = start - (kernel.size // 2) * BIN_MV
         self.below = np.concatenate([[0.0], np.cumsum(density)])
         self.above = np.concatenate([np.cumsum(density[::-1])[::-1], [0.0]])
+        self.reach = -self.first
 
     def _index(self, y):
         return np.clip(np.floor((np.asarray(y) - self.first) / BIN_MV + 0.5).astype(np.int64) + 0, 0,
@@ -117,6 +118,7 @@ class StatisticalEye:
         self.noise_mv_rms = front.noise_mv_rms if noise_mv_rms is None else noise_mv_rms
         self.jitter_ui_rms = front.jitter_ui_rms if jitter_ui_rms is None else jitter_ui_rms
         self._tails = {}
+        self._means = {}
 
     def cursors(self, phase):
         """Victim and neighbour cursors at `phase` after the bit's own pad transition, over every lag they reach."""
@@ -134,6 +136,11 @@ class StatisticalEye:
         histories = np.array([history_bits(h) for h in range(HISTORIES)])
         past = (2 * histories - 1) @ taps
         return self.front.dc_mv + np.array([-main + past, main + past])
+
+    def step_means(self, step):
+        if step not in self._means:
+            self._means[step] = self.means(step / self.phases_per_ui)
+        return self._means[step]
 
     def tails(self, step):
         if step not in self._tails:
@@ -158,30 +165,45 @@ class StatisticalEye:
         zeros_above = np.zeros_like(ones_below)
         for offset, weight in zip(*self.jitter_weights()):
             tails = self.tails(step + offset)
-            zero, one = self.means((step + offset) / self.phases_per_ui)
+            zero, one = self.step_means(step + offset)
             ones_below += weight * tails.lower(levels - one[None, :])
             zeros_above += weight * tails.upper(levels - zero[None, :])
         return ones_below, zeros_above
 
-    def error_rate(self, step):
-        """Mean error rate over the 32 patterns at the thresholds, at phase step / phases_per_ui."""
-        with np.errstate(invalid="ignore"):
-            levels = np.where(np.isfinite(self.thresholds_mv), self.thresholds_mv, 1e6)
+    def pattern_errors(self, step):
+        """Error probability of a one and of a zero at each history, at the thresholds, shape (2, 16)."""
+        levels = np.where(np.isfinite(self.thresholds_mv), self.thresholds_mv, 1e6)
         ones_below, zeros_above = self.error_tails(step, levels)
         diagonal = np.arange(HISTORIES)
-        return float(np.mean(ones_below[diagonal, diagonal] + zeros_above[diagonal, diagonal]) / 2)
+        return np.array([zeros_above[diagonal, diagonal], ones_below[diagonal, diagonal]])
+
+    def error_rate(self, step):
+        """Mean error rate over the 32 patterns, at phase step / phases_per_ui."""
+        return float(np.mean(self.pattern_errors(step)))
 
     def quantiles(self, step):
-        """Lowest one and highest zero of each history at the error rate, in mV."""
-        zero, one = self.means(step / self.phases_per_ui)
-        reach = 400.0
-        levels = np.arange(min(zero.min(), one.min()) - reach, max(zero.max(), one.max()) + reach, BIN_MV)
-        ones_below, zeros_above = self.error_tails(step, levels)
-        lowest_one = np.array([levels[np.searchsorted(ones_below[:, h], self.ber, side="right") - 1]
-                               if ones_below[0, h] <= self.ber else -np.inf for h in range(HISTORIES)])
-        highest_zero = np.array([levels[np.argmax(zeros_above[:, h] <= self.ber)]
-                                 if zeros_above[-1, h] <= self.ber else np.inf for h in range(HISTORIES)])
-        return lowest_one, highest_zero
+        """Lowest one and highest zero of each history at the error rate, in mV, found by bisection."""
+        zero, one = self.step_means(step)
+        reach = 5.0 + max(self.tails(step + offset).reach for offset in self.jitter_weights()[0])
+        reach += np.ptp(np.concatenate([zero, one]))
+        diagonal = np.arange(HISTORIES)
+        found = []
+        for kind in ("one", "zero"):
+            low = np.full(HISTORIES, min(zero.min(), one.min()) - reach)
+            high = np.full(HISTORIES, max(zero.max(), one.max()) + reach)
+            for _ in range(32):
+                middle = (low + high) / 2
+                ones_below, zeros_above = self.error_tails(step, middle)
+                if kind == "one":
+                    passed = ones_below[diagonal, diagonal] <= self.ber
+                    low, high = np.where(passed, middle, low), np.where(passed, high, middle)
+                else:
+                    passed = zeros_above[diagonal, diagonal] <= self.ber
+                    low, high = np.where(passed, low, middle), np.where(passed, middle, high)
+            edge = low if kind == "one" else high
+            bound = (min(zero.min(), one.min()) - reach) if kind == "one" else (max(zero.max(), one.max()) + reach)
+            found.append(np.where(np.isclose(edge, bound), -np.inf if kind == "one" else np.inf, edge))
+        return found[0], found[1]
 
     def height(self, step):
         """Twice the smaller margin of either level from the threshold, at the worst history."""
@@ -195,7 +217,7 @@ def sampling_step(front, sublane, delay, phases_per_ui=PHASES_PER_UI):
 
 
 def open_width(rates, centre, ber):
-    """Phases in a row, through the centre, whose error rate is at most ber."""
+    """Phases in a row, through the centre, whose worst pattern errs with at most ber."""
     if rates[centre] > ber:
         return 0
     left = centre
@@ -226,9 +248,10 @@ def statistical_eye(front, *, delay, thresholds, ranges, trims, ber=BER, phases_
                              phases_per_ui=phases_per_ui, noise_mv_rms=noise_mv_rms, jitter_ui_rms=jitter_ui_rms)
         centre = sampling_step(front, sublane, delay, phases_per_ui)
         steps = np.arange(centre - int(span_ui * phases_per_ui), centre + int(span_ui * phases_per_ui) + 1)
-        rates = np.array([eye.error_rate(step) for step in steps])
+        errors = np.array([eye.pattern_errors(step) for step in steps])
+        rates = errors.mean(axis=(1, 2))
         height, worst, _, _ = eye.height(centre)
-        width = open_width(rates, int(span_ui * phases_per_ui), ber) / phases_per_ui
+        width = open_width(errors.max(axis=(1, 2)), int(span_ui * phases_per_ui), ber) / phases_per_ui
         results.append({"sublane": sublane, "height_mv": height, "width_ui": width, "worst_history": worst,
                         "phase_ui": centre / phases_per_ui, "phases_ui": (steps / phases_per_ui).tolist(),
                         "error_rate": rates.tolist(), "thresholds_mv": eye.thresholds_mv.tolist()})
@@ -238,6 +261,16 @@ def statistical_eye(front, *, delay, thresholds, ranges, trims, ber=BER, phases_
             "noise_mv_rms": front.noise_mv_rms if noise_mv_rms is None else noise_mv_rms,
             "jitter_ps_rms": (front.jitter_ui_rms if jitter_ui_rms is None else jitter_ui_rms) * UI_PS,
             "sublanes": results}
+
+
+def ideal_thresholds(front, *, delay, range_, trim, sublane=0):
+    """Midpoint of the one and zero levels of each history, in mV and as the nearest boundary's quarter code."""
+    eye = StatisticalEye(front, sublane, np.zeros(HISTORIES))
+    zero, one = eye.means(front.phase_ui(sublane, delay))
+    middle = (zero + one) / 2
+    boundaries = front.boundaries_mv(sublane, range_=range_, trim=trim)
+    nearest = np.argmin(np.abs(middle[:, None] - boundaries[None, :]), axis=1)
+    return middle, 4 * nearest + 2
 
 
 def trained_eye(front, trained, *, ber=BER):

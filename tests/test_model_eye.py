@@ -253,3 +253,15 @@ def test_per_sublane_delay_table():
     result = eye.statistical_eye(model, delay=0, thresholds=np.full(16, 14), ranges=[0] * 4, trims=[16] * 4)
     assert result["worst_sublane"] == 1
     assert result["height_mv"] < 5
+
+
+def test_ideal_thresholds_follow_the_first_tap():
+    model = front(cursors_mv=[100.0, 30.0, 0.0, 0.0, -8.0])
+    middle, codes = eye.ideal_thresholds(model, delay=0, range_=0, trim=16)
+    expected = [30 * (2 * eye.history_bits(h)[0] - 1) - 8 * (2 * eye.history_bits(h)[3] - 1) for h in range(16)]
+    assert np.allclose(middle, expected)
+    # boundaries at -45 ... 45 mV in 15 mV steps, so 38 mV is nearest the top one
+    assert codes[0b1000] == 4 * 6 + 2
+    assert codes[0b1001] == 4 * 4 + 2
+    assert codes[0b0001] == 4 * 0 + 2
+    assert np.array_equal(codes, 4 * np.clip(np.round((middle + 45) / 15), 0, 6) + 2)
