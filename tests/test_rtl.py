@@ -85,6 +85,12 @@ def test_calibration_against_reference_search(tmp_path):
     assert passed > 450
 
 
+def test_threshold_adaptation_with_unequal_shifts(tmp_path):
+    passed, failed, output = run_bench("tb_adaptation", tmp_path)
+    assert failed == 0, output
+    assert passed == 32
+
+
 def test_phase_sweep_runs_and_centres(tmp_path):
     passed, failed, output = run_bench("tb_sweep", tmp_path)
     assert failed == 0, output

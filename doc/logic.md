@@ -226,6 +226,7 @@ The simulation path is taken from the directory ngspice runs in, so a bench eith
 | tb_dfe | 4000 words of random codes against a bit-serial model, thresholds random, banded, extreme and history-shaped, every history seen |
 | tb_prbs | generator against a bit-serial register, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, a stream one bit late |
 | tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
+| tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes |
 | tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
 | tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, training on random banks and a reset in it |
 
