@@ -156,6 +156,8 @@ train(frontend_path, workdir, **limits) -> dict
 
 `limits` may set `max_words` (12,000), `mission_words` (128), `settle_words`, `adapt_words`, `lock_timeout`, `stage_timeout` (the registers, at their reset values when left out) and `reset_at_word` (a reset that many words into training, after which the harness loads the registers again and restarts). The result holds `range`, `trim`, `delay`, `thresholds`, `status`, `words` (training words to mission or to the stop) and `trace`, the path of a CSV with the state, status, cal_en, level shifts, delay, checker flags, error count, trims, ranges and thresholds of every word. It also holds the mission figures (`mission_errors`, `locked_words`, `valid_words`), the detail and eye registers, the words with an unknown output, and the CPU seconds of the simulation. Everything is written below `workdir`.
 
+`benches/logic/plot_trace.py TRACE PNG` plots a trace: ranges and trims, delay code, checker flags and thresholds against words, with the stages marked.
+
 `benches/logic/tb_training.sv` runs the clocks and writes each bit into its bank 3 UI after it is sampled, A banks for the first four bits of each clk_capture period and B banks for the rest, as the ping-pong latches do. Once a word, at the falling clk_word edge, the harness reads trim, ramp_range, delay, level_shift and cal_en and asks the model for the codes of the next sixteen bits with those settings (bit 4n + k from sub-lane k). The shift table is computed from the front end's boundaries at trim 16 with and without each shift, averaged over the sub-lanes, and written before training starts. Beyond the unshifted curve, unshifted quarter codes follow a straight-line fit of its seven boundaries.
 
 The `logic` bench (`benches/logic/bench.py`) runs the Icarus reset test and six trainings on synthetic front ends, and prints `failures`, `cases_run` and `unknown_outputs`. Every case has ±120 mV data (a 120 mV main cursor), offsets of 12, −20, 5 and −8 mV on the four sub-lanes and the model's default curves unless its row says otherwise. A threshold is within one code when it lies within 4 quarter codes of the midpoint of the mean ones' and zeros' levels of its history at the trained delay, converted through the trained unshifted curves.
