@@ -282,7 +282,15 @@ def trained_eye(front, trained, *, ber=BER):
                              ranges=[int(r) for r in trained["range"]], trims=[int(t) for t in trained["trim"]],
                              ber=ber)
     worst = result["sublanes"][result["worst_sublane"]]
+    lags, victim, neighbours = StatisticalEye(front, result["worst_sublane"], np.zeros(HISTORIES)).cursors(
+        worst["phase_ui"])
+    result["main_cursor_mv"] = float(victim[lags == 0][0])
+    result["residual_isi_mv"] = float(np.abs(victim[(lags < 0) | (lags > TAPS)]).sum())
+    result["crosstalk_mv"] = float(sum(np.abs(n).sum() for n in neighbours))
     result["assumptions"] = front.assumptions() + [
+        f"at the sampling instant: main cursor {result['main_cursor_mv']:.1f} mV, residual ISI beyond four taps "
+        f"{result['residual_isi_mv']:.1f} mV, crosstalk of both neighbours {result['crosstalk_mv']:.1f} mV "
+        f"(sums of cursor magnitudes)",
         f"eye at {ber:g} after the DFE's four taps, both neighbours, thresholds and delay code {trained['delay']} "
         f"from the RTL's training",
         f"worst sub-lane {result['worst_sublane']} at {worst['phase_ui']:.3f} UI after the pad transition, "

@@ -265,3 +265,12 @@ def test_ideal_thresholds_follow_the_first_tap():
     assert codes[0b1001] == 4 * 4 + 2
     assert codes[0b0001] == 4 * 0 + 2
     assert np.array_equal(codes, 4 * np.clip(np.round((middle + 45) / 15), 0, 6) + 2)
+
+
+def test_trained_eye_reports_cursors_and_crosstalk():
+    model = front(cursors_mv=[100.0, 30.0, 0, 0, 0, -4.0, 2.0], crosstalk_mv=[[5.0, -3.0], [-6.0]])
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": ideal_thresholds(30.0).tolist()}
+    result = eye.trained_eye(model, trained)
+    assert result["main_cursor_mv"] == pytest.approx(100.0)
+    assert result["residual_isi_mv"] == pytest.approx(6.0)
+    assert result["crosstalk_mv"] == pytest.approx(14.0)

@@ -1,6 +1,37 @@
 # Link model
 
-The model predicts what each sub-lane converts at a corner. It holds the channel's symbol responses at the VTC input, the voltage-to-code curve of the VTC, time amplifier and TDC chain at every range and trim code, the two level shifts, the delay-code-to-phase map, and the noise and jitter. The logic's cocotb testbench trains the RTL on it, and the statistical eye uses the thresholds that the RTL reached.
+The model predicts what each sub-lane converts at a corner. It holds the channel's symbol responses at the VTC input, the voltage-to-code curve of the VTC, time amplifier and TDC chain at every range and trim code, the two level shifts, the delay-code-to-phase map, and the noise and jitter. The logic's cocotb testbench trains the RTL on it, and the statistical eye then uses the range, trim, delay code and thresholds that the RTL reached.
+
+| File | Contents |
+|---|---|
+| `model/pulse.py` | channel symbol responses at the real terminations, from one ngspice run at the corner |
+| `model/frontend.py` | `FrontEnd`: codes of each sub-lane for any bit, from measurements or synthetic parameters |
+| `model/eye.py` | statistical eye after the DFE, and the eye height of sampled bits |
+| `model/vectfit.py` | S-parameters of the channel ladder and their vector fit |
+| `model/plot_eye.py` | eye and bathtub plot of a trained front end |
+
+## Channel responses
+
+`pulse.responses(header, netlist, directory, vdd=, corner=)` writes one deck around the channel generator's interposer ladder and runs it in ngspice with one thread. The victim and both neighbours are driven by `tx_driver` (500 Ω) from a 50 Ω source with 50 ps edges, as in the lane bench, and each line ends in the bump and its own `rx_pad` (100 Ω to VTT, ESD diodes). The data pad also carries the receiver's 30 fF wire estimate and four `vtc` cells with static controls. One of them tracks and three hold, because at any instant exactly one sub-lane is in its track UI. The clock line is uncoupled in the ladder and ends in its own pad.
+
+Each line steps up and then down in its own 4.5 ns window while the others stay low. We average the rising step with the inverted falling step, so the driver's small up/down asymmetry is split evenly. The step S(t) at the data pad less vref gives the symbol response
+
+    p(τ) = [S(t50 + τ UI) − S(t50 + (τ − 1) UI)] / 2
+
+where t50 is the 50 % crossing of the victim's own step at the pad. The neighbours' responses x_a(τ) use the same t50, because all three sources switch on the same bit clock. The grid runs from −2 to +6 UI in steps of 1/32 UI, and a run costs about 25 CPU-s at tt.
+
+At tt (schematic) the pad swings 284 mV, the main cursor is 139 mV at 0.5 UI, and the first post-cursor is 2.7 mV. Each neighbour's crosstalk is a derivative pulse of 21 mV peak at the victim's transition, and at 0.5 UI it is below 0.5 mV. The crosstalk is therefore an edge effect that costs eye width far more than height.
+
+### Checks
+
+| Check | Tolerance | Result |
+|---|---|---|
+| ladder .ac against the distributed line (`test_model_vectfit.py`) | 0.005 in S21, FEXT and NEXT | met |
+| vector fit of the six-port ladder, 2 real and 8 complex poles, with the fastest mode's 26.9 ps taken out of every far port and put back as a 50 Ω line | 0.01 in any S-parameter, 20 MHz to 10 GHz | 0.0026 |
+| the fitted subcircuit with ideal lossless lines (`rel=10`) in ngspice, against the ladder's .ac | 0.01 | 0.0026 |
+| the ladder's transient pulse between 50 Ω ports against the inverse FFT of its S21 times the source spectrum (`test_model_pulse.py`) | 1 % of the main cursor | 0.87 mV of 202 mV |
+
+The fit's remainder is not passive, which is acceptable for .ac and for these checks only. Removing the delay costs accuracy here, because the 20-section ladder is itself rational, but it is the form that carries over to a measured or field-solved channel.
 
 ## Front end
 
@@ -8,9 +39,9 @@ The model predicts what each sub-lane converts at a corner. It holds the channel
 
     v[n] = v_dc + Σ_m p(φ + m) s[n − m] + Σ_a Σ_m x_a(φ + m) s_a[n − m]
 
-where s = 2b − 1 are the victim's symbols, s_a those of neighbour a, p is the victim's symbol response and x_a the crosstalk response of neighbour a. A symbol response is half the pulse response of a single one, so a bit adds ±p. A phase beyond 1 UI therefore samples a later bit. The victim and both neighbours send PRBS-15 (x^15 + x^14 + 1) from the lane bench's seeds (0x1A7F, 0x2D41 and 0x6C05), aligned to one bit clock, and bit n of the model is bit n sent in the lane.
+where s = 2b − 1 are the victim's symbols and s_a those of neighbour a. A phase beyond 1 UI therefore samples a later bit. The victim and both neighbours send PRBS-15 (x^15 + x^14 + 1) from the lane bench's seeds (0x1A7F, 0x2D41 and 0x6C05), aligned to one bit clock, and bit n of the model is bit n sent in the lane.
 
-A sub-lane converts v[n] + offset plus Gaussian noise. Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, lvl_up and lvl_dn add their measured shifts, and the sub-lane's input-referred offset moves them all. With cal asserted the input is 0 mV. The phase is the delay map's entry for the code, plus the sub-lane's own phase error, plus Gaussian jitter.
+A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise. Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, and lvl_up and lvl_dn add their measured shifts. With cal asserted the input is 0 mV. The phase is the sampling instant of the sub-lane at the delay code, plus Gaussian jitter.
 
 | Call | Returns |
 |---|---|
@@ -18,11 +49,37 @@ A sub-lane converts v[n] + offset plus Gaussian noise. Its code is the number of
 | `FrontEnd.from_measurements(block_data, responses)` | a front end from the block data and channel responses of one corner |
 | `save(path)`, `FrontEnd.load(path)` | JSON |
 | `codes(sublane, bit_index, delay=, cal=, lvl_up=, lvl_dn=, range_=, trim=)` | codes 0 to 7, with noise and jitter |
-| `boundaries_mv(sublane, range_=, trim=, lvl_up=, lvl_dn=)` | the seven inputs (mV) where the code steps k to k + 1 |
+| `boundaries_mv(sublane, range_=, trim=, lvl_up=, lvl_dn=)` | the seven inputs (mV) where the code steps from k to k + 1 |
 | `transmitted(bit_index)` | victim bits |
 | `sampled_mv(bit_index, delay=)` | v[n] with noise and jitter off, each bit on sub-lane n mod 4 |
+| `phase_ui(sublane, delay)` | sampling instant in UI after the pad transition of the sub-lane's own bit |
 
-In `synthetic` the cursors are symbol responses sampled at `peak_ui` (0.5 UI) after the transition, `main_cursor` indexes the main one, and a full-roll-off raised cosine joins them, so a sample at the bit edge takes half of each neighbouring cursor. The sign boundary of range r at trim 16 is `zero_mv + range_zero_mv[r]`, the other boundaries are `lsb_mv` apart, and each trim code moves the curve by `−trim_step_mv`. The noise generator is seeded, so a sequence of calls repeats exactly.
+In `synthetic` the cursors are symbol responses sampled at `peak_ui` (0.5 UI) after the transition, `main_cursor` indexes the main one, and a full-roll-off raised cosine joins them, so a sample at the bit edge takes half of each neighbouring cursor. The sign boundary of range r at trim 16 is `zero_mv + range_zero_mv[r]`, the other boundaries are `lsb_mv` apart, and each trim code moves the curve by `−trim_step_mv`. The noise generator is seeded, so a given sequence of calls repeats.
+
+## Statistical eye
+
+The DFE decides bit n against the threshold of its history h = {d[n−1], d[n−2], d[n−3], d[n−4]}. A trained threshold T (quarter codes) decides 1 when 4 × code > T, so in millivolts it is boundary ⌊T/4⌋ of the sub-lane's curve at its trained range and trim, and T ≥ 28 never decides 1.
+
+For a one and a zero of each history the main cursor and the four DFE cursors give a fixed level. Everything else is random and independent of the history:
+
+- victim cursors before the main one and after the fourth tap,
+- every cursor of both neighbours, with independent equiprobable symbols,
+- Gaussian noise of `noise_mv_rms`.
+
+The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (1/64 UI apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct.
+
+| Figure | Definition |
+|---|---|
+| lowest one, highest zero | levels that a one of history h falls below, or a zero rises above, with probability 1e-12 |
+| eye height | 2 × the smallest margin of either level from its own threshold, over the 16 histories and the four sub-lanes, at each sub-lane's trained sampling instant |
+| eye width | phases in a row through the trained instant at which no pattern errs with more than 1e-12, the narrowest sub-lane |
+| error rate (bathtub) | mean error probability of the 32 patterns at the thresholds |
+
+An error rate from the eye is an estimate. `eye.trained_eye(front, trained)` returns the figures and the lines to print: the noise and jitter that it assumes, the main cursor, the residual ISI and the crosstalk at the sampling instant, and the thresholds in mV.
+
+### Model against transistors
+
+`eye.sample_eye_height(levels_mv, bit_index, sent, thresholds_mv, sublanes=)` takes the held VTC input of every compared bit and the thresholds in mV (one row a sub-lane if they differ), and returns the eye height in the definition above with no probability: 2 × the smallest margin of any compared bit from the threshold of its history. The history comes from the four sent bits before each bit. The model predicts the same bits with `sampled_mv` (noise and jitter off), the same function gives its height, and `eye.height_error_pct` compares the two.
 
 ## Block data
 
@@ -46,7 +103,7 @@ The model bench measures one JSON object of block data at each corner. Every key
 | `sublane_phase_ui` | optional, four values: error of sub-lane k's sampling instant from k UI after sub-lane 0 |
 | `sublane_delay_ui` | optional, four rows of 64: sampling instant of sub-lane k at each code, in UI after the pad transition of its own bit. It replaces the two keys above, because the phase spacing moves with the code at ss |
 
-The channel responses come in a second object.
+The channel responses come in a second object, written by `pulse.responses`.
 
 | Key | Value |
 |---|---|
@@ -55,4 +112,13 @@ The channel responses come in a second object.
 | `victim_mv` | victim symbol response at the VTC input |
 | `neighbours_mv` | two crosstalk symbol responses on the same grid |
 | `dc_mv` | mid level less vref |
+| `swing_mv`, `pad_delay_ps` | step at the pad, and its 50 % crossing after the source edge (printed) |
 | `source` | the run and corner that made it |
+
+## Assumptions
+
+- The channel, driver and pad are linear about mid-rail. The ESD diodes stay off at ±150 mV.
+- The pad load of the four VTCs is one tracking and three holding cells with static controls. Kickback from the hold switches onto the pad and onto vref is not in the responses, so it shows up only in the comparison with transistors.
+- Aggressors are aligned with the victim's bit clock and their symbols are independent of the victim's and of each other.
+- Noise and jitter are Gaussian and stationary, with the figures measured by the block benches.
+- Decisions fed back to the DFE are correct.
