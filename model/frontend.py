@@ -365,6 +365,11 @@ class FrontEnd:
                  f"jitter {self.jitter_ui_rms * UI_PS:.2f} ps rms on the sampling instant, Gaussian",
                  f"victim and {self.crosstalk_mv.shape[0]} neighbours send PRBS-15, aligned, independent seeds",
                  "the channel is linear and the pad's ESD diodes stay off"]
+        centres = [np.interp(TRIM_CENTRE, self.curve_trims, self.curve_mv[r, :, SIGN_BOUNDARY]) for r in range(RANGES)]
+        lines.append("sign boundary at trim 16, ranges 0 to 3: " + " ".join(f"{c:.1f}" for c in centres) + " mV")
+        if self.info.get("trim_step_mv") is not None:
+            lines.append(f"trim step {self.info['trim_step_mv']} mV, trim range {self.info['trim_range_mv']} mV, "
+                         "as measured")
         if "time_amp_gain" in self.info:
             lines.append(f"time amplifier gain {self.info['time_amp_gain']:.2f}, inside the measured curve")
         return lines
