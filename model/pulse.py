@@ -135,7 +135,7 @@ def deck(header, netlist, channel_file, vdd, corner, load_vtc=True):
 
 
 def run_ngspice(directory, text, name="responses.sp", timeout=900):
-    directory = Path(directory)
+    directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     (directory / name).write_text(text)

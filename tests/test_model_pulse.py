@@ -145,13 +145,14 @@ def test_ladder_pulse_matches_an_fft_of_s21(tmp_path):
 
 
 @needs_ngspice
-def test_responses_through_stand_in_terminations(tmp_path):
+def test_responses_through_stand_in_terminations(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "benches/behavioural/tx_driver.spice").read_text()
                        + (ROOT / "benches/behavioural/rx_pad.spice").read_text())
-    result = pulse.responses(header, netlist, tmp_path / "run", vdd=1.8, corner="stand-ins", load_vtc=False)
+    monkeypatch.chdir(tmp_path)
+    result = pulse.responses("header.spice", "cells.spice", "run", vdd=1.8, corner="stand-ins", load_vtc=False)
     section = channel.fit()
     swing = 1.8 * 100 / (500 + 100 + section.r_dc * section.length)
     assert result["swing_mv"] == pytest.approx(swing * 1e3, rel=0.01)
