@@ -20,7 +20,13 @@ Each line steps up and then down in its own 4.5 ns window while the others stay 
 
 where t50 is the 50 % crossing of the victim's own step at the pad. The neighbours' responses x_a(τ) use the same t50, because all three sources switch on the same bit clock. The grid runs from −2 to +6 UI in steps of 1/32 UI, and a run costs about 25 CPU-s at tt.
 
-At tt (schematic) the pad swings 284 mV, the main cursor is 139 mV at 0.5 UI, and the first post-cursor is 2.7 mV. Each neighbour's crosstalk is a derivative pulse of 21 mV peak at the victim's transition, and at 0.5 UI it is below 0.5 mV. The crosstalk is therefore an edge effect that costs eye width far more than height.
+The table gives the responses at each corner (`model/pulse.py` on the schematic `tx_driver`, `rx_pad` and `vtc`). Each neighbour's crosstalk is a derivative pulse that peaks at the victim's transition and has almost died at 0.5 UI. It is therefore an edge effect that costs eye width far more than height.
+
+| Corner | Step at the pad (mV) | Main cursor at 0.5 UI (mV) | First post-cursor (mV) | Crosstalk peak, each neighbour (mV) | Crosstalk of both at 0.5 UI (mV) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 283.7 | 139.1 | 2.7 | 21.2 | 0.4 |
+| ss_125C_1v71 | 264.0 | 127.3 | 4.6 | 15.3 | 0.2 |
+| ff_n40C_1v89 | 302.2 | 149.8 | 1.3 | 27.1 | 0.8 |
 
 ### Checks
 
