@@ -348,3 +348,28 @@ def height_error_pct(model_mv, transistor_mv):
     if not transistor_mv > 0:
         raise EyeError(f"the transistor eye height {transistor_mv} mV is not open")
     return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+def trained_thresholds_mv(front, trained):
+    """The trained quarter codes of each sub-lane in mV, four rows of sixteen."""
+    return np.array([threshold_mv(np.asarray(trained["thresholds"]),
+                                  front.boundaries_mv(k, range_=int(trained["range"][k]), trim=int(trained["trim"][k])))
+                     for k in range(SUBLANES)])
+
+
+def model_against_samples(front, trained, levels_mv, bit_index, sublanes):
+    """Eye heights of the compared bits from sampled levels and from the model (noise off), and their error."""
+    thresholds = trained_thresholds_mv(front, trained)
+    bit_index = np.asarray(bit_index, dtype=np.int64)
+    sent = front.transmitted(np.arange(bit_index.max() + 1))
+    measured = sample_eye_height(levels_mv, bit_index, sent, thresholds, sublanes=sublanes)
+    sublanes = np.asarray(sublanes, dtype=np.int64)
+    predicted_levels = np.empty(bit_index.size)
+    for k in range(SUBLANES):
+        mine = sublanes == k
+        if np.any(mine):
+            predicted_levels[mine] = front.sampled_mv(bit_index[mine], delay=int(trained["delay"]), sublane=k)
+    predicted = sample_eye_height(predicted_levels, bit_index, sent, thresholds, sublanes=sublanes)
+    return {"transistor_height_mv": measured["height_mv"], "model_height_mv": predicted["height_mv"],
+            "error_pct": height_error_pct(predicted["height_mv"], measured["height_mv"]),
+            "transistor": measured, "model": predicted, "model_levels_mv": predicted_levels.tolist()}

@@ -274,3 +274,24 @@ def test_trained_eye_reports_cursors_and_crosstalk():
     assert result["main_cursor_mv"] == pytest.approx(100.0)
     assert result["residual_isi_mv"] == pytest.approx(6.0)
     assert result["crosstalk_mv"] == pytest.approx(14.0)
+
+
+def test_model_against_its_own_samples_agrees_exactly():
+    model = front(cursors_mv=[100.0, 30.0], offset_mv=(0, 4.0, 0, -3.0))
+    trained = {"range": [0] * 4, "trim": [16, 15, 16, 17], "delay": 0, "thresholds": ideal_thresholds(30.0).tolist()}
+    bits = np.arange(20, 148)
+    levels = model.sampled_mv(bits, delay=0)
+    result = eye.model_against_samples(model, trained, levels, bits, bits % 4)
+    assert result["error_pct"] == pytest.approx(0.0)
+    assert result["transistor"]["histories_seen"] == 16
+
+
+def test_model_against_lower_samples_reports_the_error():
+    model = front(cursors_mv=[100.0])
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": [14] * 16}
+    bits = np.arange(20, 148)
+    levels = 0.8 * model.sampled_mv(bits, delay=0)
+    result = eye.model_against_samples(model, trained, levels, bits, bits % 4)
+    assert result["model_height_mv"] == pytest.approx(200.0)
+    assert result["transistor_height_mv"] == pytest.approx(160.0)
+    assert result["error_pct"] == pytest.approx(25.0)

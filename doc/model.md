@@ -85,7 +85,7 @@ An error rate from the eye is an estimate. `eye.trained_eye(front, trained)` ret
 
 ### Model against transistors
 
-`eye.sample_eye_height(levels_mv, bit_index, sent, thresholds_mv, sublanes=)` takes the held VTC input of every compared bit and the thresholds in mV (one row a sub-lane if they differ), and returns the eye height in the definition above with no probability: 2 × the smallest margin of any compared bit from the threshold of its history. The history comes from the four sent bits before each bit. The model predicts the same bits with `sampled_mv` (noise and jitter off), the same function gives its height, and `eye.height_error_pct` compares the two.
+`eye.sample_eye_height(levels_mv, bit_index, sent, thresholds_mv, sublanes=)` takes the held VTC input of every compared bit and the thresholds in mV (one row a sub-lane if they differ), and returns the eye height in the definition above with no probability: 2 × the smallest margin of any compared bit from the threshold of its history. The history comes from the four sent bits before each bit. The model predicts the same bits with `sampled_mv` (noise and jitter off), the same function gives its height, and `eye.height_error_pct` compares the two. `eye.model_against_samples(front, trained, levels_mv, bit_index, sublanes)` does all three, with the thresholds converted through each sub-lane's curve at its trained range and trim.
 
 ## Block data
 
