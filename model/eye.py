@@ -119,6 +119,7 @@ class StatisticalEye:
         self.jitter_ui_rms = front.jitter_ui_rms if jitter_ui_rms is None else jitter_ui_rms
         self._tails = {}
         self._means = {}
+        self._stacked_step = None
 
     def cursors(self, phase):
         """Victim and neighbour cursors at `phase` after the bit's own pad transition, over every lag they reach."""
@@ -137,37 +138,59 @@ class StatisticalEye:
         past = (2 * histories - 1) @ taps
         return self.front.dc_mv + np.array([-main + past, main + past])
 
-    def step_means(self, step):
-        if step not in self._means:
-            self._means[step] = self.means(step / self.phases_per_ui)
-        return self._means[step]
+    def fine_steps(self):
+        """Jitter grid points per phase step, so that the jitter is sampled at least every quarter sigma."""
+        if self.jitter_ui_rms <= 0:
+            return 1
+        return int(min(32, math.ceil(4 / (self.jitter_ui_rms * self.phases_per_ui))))
 
-    def tails(self, step):
-        if step not in self._tails:
-            lags, victim, neighbours = self.cursors(step / self.phases_per_ui)
+    def at(self, fine):
+        """Means and tails at phase fine / (phases_per_ui x fine_steps), cached."""
+        if fine not in self._tails:
+            phase = fine / (self.phases_per_ui * self.fine_steps())
+            lags, victim, neighbours = self.cursors(phase)
             residual = victim[(lags < 0) | (lags > TAPS)]
-            amplitudes = np.concatenate([residual] + neighbours)
-            self._tails[step] = Tails(amplitudes, self.noise_mv_rms)
-        return self._tails[step]
+            self._tails[fine] = Tails(np.concatenate([residual] + neighbours), self.noise_mv_rms)
+            self._means[fine] = self.means(phase)
+        return self._means[fine], self._tails[fine]
 
     def jitter_weights(self):
+        """Offsets on the fine grid and their probabilities."""
         if self.jitter_ui_rms <= 0:
             return np.zeros(1, dtype=np.int64), np.ones(1)
-        half = int(math.ceil(JITTER_SPAN * self.jitter_ui_rms * self.phases_per_ui))
+        spacing = 1 / (self.phases_per_ui * self.fine_steps())
+        half = int(math.ceil(JITTER_SPAN * self.jitter_ui_rms / spacing))
         offsets = np.arange(-half, half + 1)
-        edges = (np.arange(-half, half + 2) - 0.5) / (self.phases_per_ui * self.jitter_ui_rms)
+        edges = (np.arange(-half, half + 2) - 0.5) * spacing / self.jitter_ui_rms
         return offsets, np.diff(ndtr(edges))
+
+    def stacked(self, step):
+        """Means and tails of every jitter offset around a phase step, in flat arrays; the last one is kept."""
+        if self._stacked_step != step:
+            offsets, weights = self.jitter_weights()
+            items = [self.at(step * self.fine_steps() + offset) for offset in offsets]
+            sizes = np.array([tails.below.size for _, tails in items])
+            self._stacked = {"weights": weights, "means": np.array([means for means, _ in items]),
+                             "firsts": np.array([tails.first for _, tails in items]), "sizes": sizes,
+                             "bases": np.concatenate([[0], np.cumsum(sizes)[:-1]]),
+                             "below": np.concatenate([tails.below for _, tails in items]),
+                             "above": np.concatenate([tails.above for _, tails in items])}
+            self._stacked_step = step
+        return self._stacked
 
     def error_tails(self, step, levels):
         """P(one < level) and P(zero > level) at each history, for each level (shape (levels, 16)), with jitter."""
-        levels = np.asarray(levels, dtype=float)[:, None]
-        ones_below = np.zeros((levels.shape[0], HISTORIES))
-        zeros_above = np.zeros_like(ones_below)
-        for offset, weight in zip(*self.jitter_weights()):
-            tails = self.tails(step + offset)
-            zero, one = self.step_means(step + offset)
-            ones_below += weight * tails.lower(levels - one[None, :])
-            zeros_above += weight * tails.upper(levels - zero[None, :])
+        stack = self.stacked(step)
+        levels = np.asarray(levels, dtype=float)[None, :, None]
+        shape = (-1, 1, 1)
+
+        def lookup(table, centred):
+            index = np.floor((centred - stack["firsts"].reshape(shape)) / BIN_MV + 0.5).astype(np.int64)
+            index = np.clip(index, 0, stack["sizes"].reshape(shape) - 1) + stack["bases"].reshape(shape)
+            return np.sum(stack["weights"].reshape(shape) * table[index], axis=0)
+
+        ones_below = lookup(stack["below"], levels - stack["means"][:, 1][:, None, :])
+        zeros_above = lookup(stack["above"], levels - stack["means"][:, 0][:, None, :])
         return ones_below, zeros_above
 
     def pattern_errors(self, step):
@@ -183,8 +206,8 @@ class StatisticalEye:
 
     def quantiles(self, step):
         """Lowest one and highest zero of each history at the error rate, in mV, found by bisection."""
-        zero, one = self.step_means(step)
-        reach = 5.0 + max(self.tails(step + offset).reach for offset in self.jitter_weights()[0])
+        (zero, one), _ = self.at(step * self.fine_steps())
+        reach = 5.0 + max(self.at(step * self.fine_steps() + offset)[1].reach for offset in self.jitter_weights()[0])
         reach += np.ptp(np.concatenate([zero, one]))
         diagonal = np.arange(HISTORIES)
         found = []
