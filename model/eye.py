@@ -89,7 +89,7 @@ class Tails:
         self.reach = -self.first
 
     def _index(self, y):
-        return np.clip(np.floor((np.asarray(y) - self.first) / BIN_MV + 0.5).astype(np.int64) + 0, 0,
+        return np.clip(np.floor((np.asarray(y) - self.first) / BIN_MV + 0.5).astype(np.int64), 0,
                        self.below.size - 1)
 
     def lower(self, y):
