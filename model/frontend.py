@@ -365,6 +365,10 @@ class FrontEnd:
                  f"jitter {self.jitter_ui_rms * UI_PS:.2f} ps rms on the sampling instant, Gaussian",
                  f"victim and {self.crosstalk_mv.shape[0]} neighbours send PRBS-15, aligned, independent seeds",
                  "the channel is linear and the pad's ESD diodes stay off"]
+        if self.crosstalk_mv.shape[0]:
+            lines.append("crosstalk symbol response peaks " + " and ".join(
+                f"{np.abs(response).max():.1f}" for response in self.crosstalk_mv)
+                + " mV (half the peak of a single-bit pulse of each neighbour)")
         centres = [np.interp(TRIM_CENTRE, self.curve_trims, self.curve_mv[r, :, SIGN_BOUNDARY]) for r in range(RANGES)]
         lines.append("sign boundary at trim 16, ranges 0 to 3: " + " ".join(f"{c:.1f}" for c in centres) + " mV")
         if self.info.get("trim_step_mv") is not None:
