@@ -28,7 +28,7 @@ The table gives the responses at each corner (`model/pulse.py` on the schematic 
 | ss_125C_1v71 | 264.0 | 127.3 | 4.6 | 15.3 | 0.2 |
 | ff_n40C_1v89 | 302.2 | 149.8 | 1.3 | 27.1 | 0.8 |
 
-We checked the responses against a transistor lane run at tt (schematic, all eleven cells, untrained settings with delay code 32, 237 sampled bits). Its samples fall 0.15 to 0.25 UI after the pad transitions, where the crosstalk is near its largest. Taking each sample's bit and phase from its time and the 188 ps pad delay above, the model predicts the transistors' pad less vref within 5.2 mV rms (largest 16.8 mV, mean +1.4 mV). With thresholds at 0 mV the eye height is 186 mV on transistors and 190 mV in the model.
+We checked the responses against a transistor lane run at tt (schematic, all eleven cells, untrained settings with delay code 32, 238 sampled bits). Its samples fall 0.15 to 0.25 UI after the pad transitions, where the crosstalk is near its largest. Taking each sample's bit and phase from its time and the 188 ps pad delay above, the model predicts the transistors' pad less vref within 5.2 mV rms (largest 16.8 mV, mean +1.4 mV). With thresholds at 0 mV the eye height is 186 mV on transistors and 190 mV in the model.
 
 ### Checks
 
