@@ -22,13 +22,13 @@ where t50 is the 50 % crossing of the victim's own step at the pad. The neighbou
 
 The table gives the responses at each corner (`model/pulse.py` on the schematic `tx_driver`, `rx_pad` and `vtc`). Each neighbour's crosstalk is a derivative pulse that peaks at the victim's transition and has almost died at 0.5 UI. It is therefore an edge effect that costs eye width far more than height.
 
-| Corner | Step at the pad (mV) | Main cursor at 0.5 UI (mV) | First post-cursor (mV) | Crosstalk peak, each neighbour (mV) | Crosstalk of both at 0.5 UI (mV) |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 283.7 | 139.1 | 2.7 | 21.2 | 0.4 |
-| ss_125C_1v71 | 264.0 | 127.3 | 4.6 | 15.3 | 0.2 |
-| ff_n40C_1v89 | 302.2 | 149.8 | 1.3 | 27.1 | 0.8 |
+| Corner | Step at the pad (mV) | 50 % crossing after the source edge (ps) | Main cursor at 0.5 UI (mV) | First post-cursor (mV) | Crosstalk peak, each neighbour (mV) | Crosstalk of both at 0.5 UI (mV) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 283.7 | 188 | 139.1 | 2.7 | 21.2 | 0.4 |
+| ss_125C_1v71 | 264.0 | 220 | 127.3 | 4.6 | 15.3 | 0.2 |
+| ff_n40C_1v89 | 302.2 | 161 | 149.8 | 1.3 | 27.1 | 0.8 |
 
-We checked the responses against a transistor lane run at tt (schematic, all eleven cells, untrained settings with delay code 32, 238 sampled bits). Its samples fall 0.15 to 0.25 UI after the pad transitions, where the crosstalk is near its largest. Taking each sample's bit and phase from its time and the 188 ps pad delay above, the model predicts the transistors' pad less vref within 5.2 mV rms (largest 16.8 mV, mean +1.4 mV). With thresholds at 0 mV the eye height is 186 mV on transistors and 190 mV in the model.
+We checked the responses against a transistor lane run at tt (schematic, all eleven cells, untrained settings with delay code 32, 238 sampled bits). Its samples fall 0.15 to 0.25 UI after the pad transitions, where the crosstalk is near its largest. Taking each sample's bit and phase from its time and the 188 ps from source edge to pad crossing in the table above, the model predicts the transistors' pad less vref within 5.2 mV rms (largest 16.8 mV, mean +1.4 mV). With thresholds at 0 mV the eye height is 186 mV on transistors and 190 mV in the model.
 
 ### Checks
 
