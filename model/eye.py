@@ -236,7 +236,7 @@ class StatisticalEye:
 
 
 def sampling_step(front, sublane, delay, phases_per_ui=PHASES_PER_UI):
-    return int(round(front.phase_ui(sublane, delay) * phases_per_ui))
+    return int(round(front.decided_phase_ui(front.phase_ui(sublane, delay)) * phases_per_ui))
 
 
 def open_width(rates, centre, ber):
@@ -387,11 +387,13 @@ def model_against_samples(front, trained, levels_mv, bit_index, sublanes):
     sent = front.transmitted(np.arange(bit_index.max() + 1))
     measured = sample_eye_height(levels_mv, bit_index, sent, thresholds, sublanes=sublanes)
     sublanes = np.asarray(sublanes, dtype=np.int64)
+    # The delay map may reach past 1 UI, so each sent bit is predicted at the instant that catches its main cursor.
     predicted_levels = np.empty(bit_index.size)
     for k in range(SUBLANES):
         mine = sublanes == k
         if np.any(mine):
-            predicted_levels[mine] = front.sampled_mv(bit_index[mine], delay=int(trained["delay"]), sublane=k)
+            phase = front.decided_phase_ui(front.phase_ui(k, int(trained["delay"])))
+            predicted_levels[mine] = front.level_mv(bit_index[mine], phase)
     predicted = sample_eye_height(predicted_levels, bit_index, sent, thresholds, sublanes=sublanes)
     return {"transistor_height_mv": measured["height_mv"], "model_height_mv": predicted["height_mv"],
             "error_pct": height_error_pct(predicted["height_mv"], measured["height_mv"]),

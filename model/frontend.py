@@ -300,7 +300,7 @@ class FrontEnd:
         grid = self.start_ui + np.arange(response.size) / self.phases_per_ui
         return np.interp(tau_ui, grid, response, left=0.0, right=0.0)
 
-    def _input_mv(self, bit_index, phase_ui):
+    def level_mv(self, bit_index, phase_ui):
         """Pad less vref at phase_ui after the pad transition of each bit, noise off."""
         bit_index = np.asarray(bit_index, dtype=np.int64)
         phase_ui = np.broadcast_to(np.asarray(phase_ui, dtype=float), bit_index.shape)
@@ -315,6 +315,12 @@ class FrontEnd:
             total = total + np.sum(self.response_at(response, tau) * (2 * bits[earlier % PRBS_PERIOD] - 1), axis=-1)
         return total
 
+    def decided_phase_ui(self, phase_ui):
+        """The same instant relative to the bit whose main cursor it catches: within half a UI of the pulse peak."""
+        grid = self.start_ui + np.arange(self.pulse_mv.size) / self.phases_per_ui
+        peak = grid[np.argmax(self.pulse_mv)]
+        return phase_ui - np.floor(phase_ui - peak + 0.5)
+
     def phase_ui(self, sublane, delay):
         sublane = _check_setting(sublane, "sublane", SUBLANES)
         delay = _check_setting(delay, "delay", DELAY_CODES)
@@ -325,8 +331,8 @@ class FrontEnd:
         bit_index = np.asarray(bit_index, dtype=np.int64)
         if sublane is None:
             delay = _check_setting(delay, "delay", DELAY_CODES)
-            return self._input_mv(bit_index, self.sublane_delay_ui[bit_index % SUBLANES, delay])
-        return self._input_mv(bit_index, self.phase_ui(sublane, delay))
+            return self.level_mv(bit_index, self.sublane_delay_ui[bit_index % SUBLANES, delay])
+        return self.level_mv(bit_index, self.phase_ui(sublane, delay))
 
     # CONVERSION
 
@@ -351,7 +357,7 @@ class FrontEnd:
             phase = self.phase_ui(sublane, delay)
             if self.jitter_ui_rms > 0:
                 phase = phase + self._rng.normal(0.0, self.jitter_ui_rms, bit_index.shape)
-            level = self._input_mv(bit_index, phase)
+            level = self.level_mv(bit_index, phase)
         if self.noise_mv_rms > 0:
             level = level + self._rng.normal(0.0, self.noise_mv_rms, bit_index.shape)
         return np.searchsorted(boundaries, level, side="left").astype(np.int64)

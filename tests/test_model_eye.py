@@ -295,3 +295,22 @@ def test_model_against_lower_samples_reports_the_error():
     assert result["model_height_mv"] == pytest.approx(200.0)
     assert result["transistor_height_mv"] == pytest.approx(160.0)
     assert result["error_pct"] == pytest.approx(25.0)
+
+
+def test_delay_past_one_ui_gives_the_same_eye():
+    near = np.full(64, 0.5)
+    far = np.full(64, 2.5)
+    settings = dict(delay=0, thresholds=ideal_thresholds(20.0), ranges=[0] * 4, trims=[16] * 4)
+    first = eye.statistical_eye(front(cursors_mv=[100.0, 20.0], noise_mv_rms=1.0, delay_ui=near), **settings)
+    second = eye.statistical_eye(front(cursors_mv=[100.0, 20.0], noise_mv_rms=1.0, delay_ui=far), **settings)
+    assert second["height_mv"] == pytest.approx(first["height_mv"])
+    assert second["width_ui"] == pytest.approx(first["width_ui"])
+
+
+def test_samples_past_one_ui_are_predicted_for_the_sent_bit():
+    model = front(cursors_mv=[100.0], delay_ui=np.full(64, 1.5))
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": [14] * 16}
+    bits = np.arange(20, 148)
+    levels = 100.0 * (2 * model.transmitted(bits) - 1)
+    result = eye.model_against_samples(model, trained, levels, bits, bits % 4)
+    assert result["error_pct"] == pytest.approx(0.0)

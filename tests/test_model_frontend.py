@@ -278,3 +278,12 @@ def test_sublane_delay_table_from_block_data():
     data["sublane_delay_ui"] = table[:3].tolist()
     with pytest.raises(FrontEndError, match="sublane_delay_ui"):
         FrontEnd.from_measurements(data, responses())
+
+
+def test_decided_phase_lies_within_half_a_ui_of_the_peak():
+    model = single()
+    assert model.decided_phase_ui(2.76) == pytest.approx(0.76)
+    assert model.decided_phase_ui(1.02) == pytest.approx(0.02)
+    assert model.decided_phase_ui(-0.3) == pytest.approx(0.7)
+    bits = np.arange(100, 200)
+    assert np.allclose(model.level_mv(bits, 0.5), model.level_mv(bits - 2, 2.5))

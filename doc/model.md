@@ -74,7 +74,7 @@ For a one and a zero of each history the main cursor and the four DFE cursors gi
 - every cursor of both neighbours, with independent equiprobable symbols,
 - Gaussian noise of `noise_mv_rms`.
 
-The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (1/64 UI apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct.
+The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (1/64 UI apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct. The delay map can reach past 1 UI, where a sub-lane catches a later bit, so the eye is taken at the same instant moved by whole UI to within half a UI of the pulse peak.
 
 | Figure | Definition |
 |---|---|
