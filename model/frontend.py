@@ -377,9 +377,11 @@ class FrontEnd:
                 + " mV (half the peak of a single-bit pulse of each neighbour)")
         centres = [np.interp(TRIM_CENTRE, self.curve_trims, self.curve_mv[r, :, SIGN_BOUNDARY]) for r in range(RANGES)]
         lines.append("sign boundary at trim 16, ranges 0 to 3: " + " ".join(f"{c:.1f}" for c in centres) + " mV")
-        if self.info.get("trim_step_mv") is not None:
-            lines.append(f"trim step {self.info['trim_step_mv']} mV, trim range {self.info['trim_range_mv']} mV, "
-                         "as measured")
+        step, reach = self.info.get("trim_step_mv"), self.info.get("trim_range_mv")
+        if step is not None and reach is not None:
+            lines.append("trim step, ranges 0 to 3: " + " ".join(f"{value:.1f}" for value in np.ravel(step))
+                         + " mV; sign boundary moved by trim 31 and trim 0: "
+                         + ", ".join(f"{low:+.1f}/{high:+.1f}" for low, high in np.reshape(reach, (-1, 2))) + " mV")
         if "time_amp_gain" in self.info:
             lines.append(f"time amplifier gain {self.info['time_amp_gain']:.2f}, inside the measured curve")
         return lines
