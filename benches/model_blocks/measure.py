@@ -1,0 +1,394 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+UI_PS = 625.0
+STAGES = 7
+
+
+class BlockError(Exception):
+    pass
+
+
+# READERS
+
+def read_raw(path):
+    """Vectors of an ngspice binary or ascii raw file with one real plot, by lower-case name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise BlockError(f"raw file {path} can't be read: {error}")
+    names, count, points, body, binary = [], None, None, None, None
+    position = 0
+    while position < len(data):
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise BlockError(f"raw file {path} ends inside its header")
+        line = data[position:end].decode("latin-1").strip()
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "flags" and "complex" in value.lower():
+            raise BlockError(f"raw file {path} holds complex data")
+        elif key == "no. variables":
+            count = int(value)
+        elif key == "no. points":
+            points = int(value)
+        elif key == "variables":
+            for _ in range(count or 0):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise BlockError(f"raw file {path} has a garbled variable line")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            body = data[position:]
+            break
+    if body is None or not count or points is None or len(names) != count:
+        raise BlockError(f"raw file {path} has no complete header")
+
+    if binary:
+        if len(body) < 8 * count * points:
+            raise BlockError(f"raw file {path} holds {len(body) // 8} values, {count * points} expected")
+        table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        tokens = body.decode("latin-1").split()
+        if len(tokens) != (count + 1) * points:
+            raise BlockError(f"raw file {path} holds {len(tokens)} fields, {(count + 1) * points} expected")
+        try:
+            table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError:
+            raise BlockError(f"raw file {path} holds a value that is not a number")
+    vectors = {name: table[:, j].copy() for j, name in enumerate(names)}
+    if "time" in vectors and np.any(np.diff(vectors["time"]) < 0):
+        raise BlockError(f"raw file {path} has time running backwards")
+    return vectors
+
+
+def vector(vectors, name):
+    try:
+        return vectors[name.lower()]
+    except KeyError:
+        raise BlockError(f"no vector {name} in the simulation output")
+
+
+def figures(text):
+    """The 'name = number' lines of an ngspice log, last value of each name."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        found[match.group(1).lower()] = value
+    return found
+
+
+# WAVEFORMS
+
+def crossings(time, wave, level, rising=True):
+    """Times at which the wave crosses the level in the given direction, linearly interpolated."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(times, moment, before=math.inf):
+    later = times[(times > moment) & (times < before)]
+    return float(later[0]) if later.size else None
+
+
+def last_before(times, moment):
+    earlier = times[times < moment]
+    return float(earlier[-1]) if earlier.size else None
+
+
+# CONVERSION SAMPLES
+
+def conversion_sample(vectors, chain, moment, vdd, window):
+    """One conversion of one chain whose sampling edge (en rising) came at the given moment.
+
+    Returns the input held (pad less vref at the track switch opening, mV), the VTC lead and the
+    amplified lead (stop less start, ps) and the seven stage decisions read at the bank clock edge.
+    """
+    time = vector(vectors, "time")
+    half = vdd / 2
+    prefix = f"v(x{chain}."
+    hold = first_after(crossings(time, vector(vectors, prefix + "xvtc.track_in)"), half, rising=False),
+                       moment - 100e-12, moment + window)
+    if hold is None:
+        raise BlockError(f"chain {chain}: the track switch never opened after {moment * 1e9:.3f} ns")
+    difference = vector(vectors, "v(pad)") - vector(vectors, "v(vref)")
+    held = float(np.interp(hold, time, difference)) * 1e3
+
+    edges = {}
+    for name in ("start", "stop", "start_amp", "stop_amp"):
+        edges[name] = first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
+        if edges[name] is None:
+            raise BlockError(f"chain {chain}: no {name} edge in the conversion at {moment * 1e9:.3f} ns")
+
+    clocks = [first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
+              for name in ("clk_a", "clk_b")]
+    clocks = [c for c in clocks if c is not None]
+    if not clocks:
+        raise BlockError(f"chain {chain}: no bank clock edge after the conversion at {moment * 1e9:.3f} ns")
+    capture = min(clocks)
+    levels = np.array([np.interp(capture, time, vector(vectors, f"{prefix}q{k})")) for k in range(STAGES)])
+
+    # arrival of stop over start at each arbiter, where the TDC's lines are probed
+    margins = None
+    if f"{prefix}xtdc.s0)" in vectors and f"{prefix}xtdc.f0)" in vectors:
+        margins = []
+        for k in range(STAGES):
+            start = first_after(crossings(time, vector(vectors, f"{prefix}xtdc.s{k})"), half), moment, capture)
+            stop = first_after(crossings(time, vector(vectors, f"{prefix}xtdc.f{k})"), half), moment, capture)
+            margins.append(None if start is None or stop is None else (stop - start) * 1e12)
+    return {"margins_ps": margins,"moment_ns": moment * 1e9, "vin_mv": held,
+            "lead_ps": (edges["stop"] - edges["start"]) * 1e12,
+            "lead_amp_ps": (edges["stop_amp"] - edges["start_amp"]) * 1e12,
+            "bits": [int(v > half) for v in levels],
+            "unsettled": int(np.sum(np.abs(levels - half) < 0.3 * vdd)),
+            "hold_delay_ps": (hold - moment) * 1e12,
+            "capture_ps": (capture - moment) * 1e12}
+
+
+def stage_thresholds(leads, bits):
+    """Lead at which each TDC stage turns from 0 to 1, from pooled conversions.
+
+    Each threshold is the middle of the interval of cut points that misclassify the fewest
+    conversions. Returns thresholds (ps), the misclassified count and the bracket width of each stage.
+    """
+    leads = np.asarray(leads, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if leads.ndim != 1 or bits.shape != (leads.size, STAGES):
+        raise BlockError("stage thresholds need one lead and seven decisions a conversion")
+    order = np.argsort(leads)
+    leads, bits = leads[order], bits[order]
+    thresholds, wrong, widths = [], [], []
+    for k in range(STAGES):
+        ones = bits[:, k]
+        if ones.all() or not ones.any():
+            raise BlockError(f"TDC stage {k} read {'1' if ones.all() else '0'} in every conversion: "
+                             "the measured inputs never crossed its threshold")
+        # errors for a cut below sample i: ones below it plus zeros at or above it
+        ones_below = np.concatenate([[0], np.cumsum(ones)])
+        zeros_above = np.concatenate([[0], np.cumsum((1 - ones)[::-1])])[::-1]
+        errors = ones_below + zeros_above
+        best = np.nonzero(errors == errors.min())[0]
+        low_index, high_index = best[0], best[-1]
+        low = leads[low_index - 1] if low_index > 0 else leads[0]
+        high = leads[high_index] if high_index < leads.size else leads[-1]
+        thresholds.append((low + high) / 2)
+        widths.append(high - low)
+        wrong.append(int(errors.min()))
+    return np.array(thresholds), np.array(wrong), np.array(widths)
+
+
+def thresholds_from_margins(leads, margins, bits):
+    """Lead at which each TDC stage turns, from the arrival margin at its arbiter.
+
+    The margin (stop less start at the arbiter inputs) is continuous in the lead, so each stage's
+    threshold is the lead at which its margin meets the arbiters' own decision point. That point is
+    common to the seven identical arbiters and is found from every decision pooled.
+    """
+    leads = np.asarray(leads, dtype=float)
+    margins = np.array([[np.nan if m is None else m for m in row] for row in margins], dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if margins.shape != (leads.size, STAGES) or bits.shape != margins.shape:
+        raise BlockError("arbiter margins need seven values a conversion")
+    known = np.isfinite(margins)
+    pooled = margins[known]
+    decided = bits[known]
+    if decided.all() or not decided.any():
+        raise BlockError("the arbiters decided one way in every conversion")
+    order = np.argsort(pooled)
+    pooled, decided = pooled[order], decided[order]
+    ones_below = np.concatenate([[0], np.cumsum(decided)])
+    zeros_above = np.concatenate([[0], np.cumsum((1 - decided)[::-1])])[::-1]
+    errors = ones_below + zeros_above
+    best = np.nonzero(errors == errors.min())[0]
+    low = pooled[max(best[0] - 1, 0)]
+    high = pooled[min(best[-1], pooled.size - 1)]
+    point = (low + high) / 2
+
+    thresholds = []
+    for k in range(STAGES):
+        use = known[:, k]
+        x, y = leads[use], margins[use, k]
+        if x.size < 4:
+            raise BlockError(f"TDC stage {k}: fewer than four conversions reached its arbiter")
+        nearest = np.argsort(np.abs(y - point))[:6]
+        slope, intercept = np.polyfit(x[nearest], y[nearest], 1)
+        if slope <= 0:
+            raise BlockError(f"TDC stage {k}: the arbiter margin does not grow with the lead")
+        if np.all(y[nearest] > point) or np.all(y[nearest] < point):
+            raise BlockError(f"TDC stage {k}: no conversion brackets its threshold")
+        thresholds.append((point - intercept) / slope)
+    return np.array(thresholds), int(errors.min()), float(high - low)
+
+
+class Curve:
+    """Lead against held input for one setting, from a few conversions, and its inverse."""
+
+    def __init__(self, vin_mv, lead_ps, name):
+        vin = np.asarray(vin_mv, dtype=float)
+        lead = np.asarray(lead_ps, dtype=float)
+        if vin.size < 4 or vin.shape != lead.shape:
+            raise BlockError(f"{name}: at least four conversions are needed, {vin.size} given")
+        order = np.argsort(vin)
+        vin, lead = vin[order], lead[order]
+        if np.any(np.diff(vin) <= 0):
+            raise BlockError(f"{name}: two conversions held the same input")
+        if np.any(np.diff(lead) <= 0):
+            raise BlockError(f"{name}: the lead does not rise with the input "
+                             f"({', '.join(f'{v:.0f} mV: {l:.1f} ps' for v, l in zip(vin, lead))})")
+        self.name = name
+        self.vin, self.lead = vin, lead
+        self.spline = CubicSpline(vin, lead)
+        self.grid = np.linspace(vin[0], vin[-1], 4001)
+        self.grid_lead = self.spline(self.grid)
+        if np.any(np.diff(self.grid_lead) <= 0):
+            raise BlockError(f"{name}: the fitted lead is not monotonic between conversions")
+        self.extrapolated = []
+
+    def lead_at(self, vin_mv):
+        return float(self.spline(vin_mv))
+
+    def input_at(self, lead_ps):
+        """Held input (mV) giving the lead, extended past the measured ends along the end slopes."""
+        lead_ps = np.atleast_1d(np.asarray(lead_ps, dtype=float))
+        result = np.interp(lead_ps, self.grid_lead, self.grid)
+        low, high = lead_ps < self.grid_lead[0], lead_ps > self.grid_lead[-1]
+        if low.any() or high.any():
+            slope_low = (self.lead[1] - self.lead[0]) / (self.vin[1] - self.vin[0])
+            slope_high = (self.lead[-1] - self.lead[-2]) / (self.vin[-1] - self.vin[-2])
+            result[low] = self.vin[0] + (lead_ps[low] - self.lead[0]) / slope_low
+            result[high] = self.vin[-1] + (lead_ps[high] - self.lead[-1]) / slope_high
+            self.extrapolated.extend(result[low | high].tolist())
+        return result
+
+
+def trim_offsets(curve, trim_samples):
+    """Lead added by each trim code at its held input, against the trim-16 curve."""
+    return {trim: sample["lead_ps"] - curve.lead_at(sample["vin_mv"]) for trim, sample in trim_samples.items()}
+
+
+def superposed_offsets(offsets):
+    """Lead offset of all 32 trim codes from the five single-bit codes, each bit adding its own load."""
+    for code in (0, 1, 2, 4, 8, 16):
+        if code not in offsets:
+            raise BlockError(f"trim code {code} was not measured")
+    weights = [offsets[1 << b] - offsets[0] for b in range(5)]
+    return np.array([offsets[0] + sum(w for b, w in enumerate(weights) if code >> b & 1) for code in range(32)])
+
+
+def sign_boundary_by_trim(curve, thresholds, offsets_by_code):
+    """Input at which the code steps 3 -> 4, for every trim code."""
+    return curve.input_at(thresholds[3] - np.asarray(offsets_by_code))
+
+
+# CLOCK PATH
+
+def edge_delays(time, source, output, level_in, level_out, rising=True):
+    """Delay from each input edge to the matching output edge, matched by count from the start.
+
+    Both edge trains must start together: the line is settled in the operating point, so its k-th
+    output edge answers its k-th input edge.
+    """
+    launched = crossings(time, source, level_in, rising)
+    landed = crossings(time, output, level_out, rising)
+    count = min(launched.size, landed.size)
+    if count == 0:
+        raise BlockError("the clock path passed no edge")
+    if landed.size and launched.size and landed[0] < launched[0]:
+        raise BlockError("an output edge came before the first input edge")
+    return launched[:count], landed[:count] - launched[:count]
+
+
+def code_delays(launch_times, delays, code_starts, period, hold_periods):
+    """Settled delay of every code from edges launched and landed while that code held.
+
+    A code takes effect when the line's latch opens at the falling input edge after it is applied.
+    An edge counts for a code if it was launched at least half a period after that moment and landed
+    before the next code took effect. Returns the delay of each code and whether a clean edge was found.
+    """
+    values, clean = [], []
+    for index, start in enumerate(code_starts):
+        stop = code_starts[index + 1] if index + 1 < len(code_starts) else start + hold_periods * period
+        landed = launch_times + delays
+        chosen = (launch_times >= start + 0.4 * period) & (landed < stop)
+        if chosen.any():
+            values.append(float(delays[chosen][0]))
+            clean.append(True)
+        else:
+            later = launch_times >= start + 0.4 * period
+            if not later.any():
+                raise BlockError(f"no edge was launched while code {index} held")
+            values.append(float(delays[later][0]))
+            clean.append(False)
+    return np.array(values), np.array(clean)
+
+
+def steps_ui(delay_ps):
+    return np.diff(np.asarray(delay_ps, dtype=float)) / UI_PS
+
+
+def integrated_noise(frequency, density):
+    """RMS of a noise density (V/sqrt(Hz)) over the given frequency points, trapezoidal in frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or density.shape != frequency.shape or np.any(np.diff(frequency) <= 0):
+        raise BlockError("a noise density needs at least two rising frequency points")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BlockError("the noise density holds a negative or non-finite value")
+    return float(math.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+def hysteresis_crossings(time, wave, low, high, rising=True):
+    """Mid-level crossings of full swings only: from below low to above high (or back)."""
+    middle = (low + high) / 2
+    state = None
+    found = []
+    for index in range(time.size):
+        value = wave[index]
+        if value < low:
+            if state == "high" and not rising:
+                found.append(_crossing_before(time, wave, index, middle))
+            state = "low"
+        elif value > high:
+            if state == "low" and rising:
+                found.append(_crossing_before(time, wave, index, middle))
+            state = "high"
+    return np.array(found)
+
+
+def _crossing_before(time, wave, index, level):
+    """Last crossing of level before sample index."""
+    j = index
+    while j > 0 and (wave[j - 1] - level) * (wave[index] - level) > 0:
+        j -= 1
+    if j == 0:
+        return float(time[0])
+    t0, t1, v0, v1 = time[j - 1], time[j], wave[j - 1], wave[j]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def slew_at_crossings(time, wave, level):
+    """Mean magnitude of the slope (V/s) at the crossings of a level, both directions."""
+    slope = np.gradient(wave, time)
+    above = wave > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if index.size == 0:
+        raise BlockError("the wave never crosses its mid level, so its slew is unknown")
+    return float(np.mean(np.abs(slope[index] + slope[index + 1]) / 2))
