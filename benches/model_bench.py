@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -18,7 +19,6 @@ from model_blocks import decks, measure, results  # noqa: E402
 from model_blocks.measure import BlockError  # noqa: E402
 
 BLOCK_FORMAT = "hebtime-rx block data 1"
-RANGES = [0, 1, 2, 3]    # chain k converts at range RANGES[k]
 TIMEOUT_S = 1800
 SETTINGS_NAME = "lane_settings.txt"
 
@@ -42,7 +42,7 @@ def simulate(directory, name, text):
     log = directory / f"{name}.log"
     for stale in directory.glob("*.raw"):
         stale.unlink()
-    started = time.process_time()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory, capture_output=True,
                                 text=True, timeout=TIMEOUT_S)
@@ -55,37 +55,58 @@ def simulate(directory, name, text):
     if result.returncode != 0 or trouble:
         detail = "; ".join(trouble[:3]) or result.stderr.strip()[-300:]
         raise ModelBenchError(f"{name}: ngspice failed (exit {result.returncode}): {detail}; see {log}")
-    seconds = measure.figures(output).get("total cpu time (seconds)")
-    cpu = re.findall(r"Total CPU time \(seconds\) = ([0-9.]+)", output)
-    seconds = float(cpu[-1]) if cpu else time.process_time() - started
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     note(f"{name}: {seconds:.0f} CPU-s of ngspice")
     return output, seconds
 
 
 # BLOCK MEASUREMENTS
 
-def measure_conversion(directory, header, netlist, vdd, corner):
-    text, schedules = decks.conversion_deck(header, netlist, vdd, corner, RANGES)
+def conversions(directory, header, netlist, vdd, corner, schedule, light):
+    text = decks.conversion_deck(header, netlist, vdd, corner, schedule, light)
     _, seconds = simulate(directory, "conversion", text)
     vectors = measure.read_raw(directory / "conversion.raw")
-    samples = []
-    for chain, schedule in enumerate(schedules):
-        pairs = []
-        for index, slot in enumerate(schedule):
-            if slot.tag == "warmup":
-                continue
-            moment = decks.sampling_edge(chain, index)
-            pairs.append((slot, measure.conversion_sample(vectors, chain, moment, vdd, decks.CONVERSION)))
-        samples.append(pairs)
-    block, figures, notes = results.conversion_results(samples, RANGES)
-    delays = results.hold_delays(vectors, vdd, decks.CHAINS)
+    pairs = [(slot, measure.conversion_sample(vectors, 0, decks.sampling_edge(n), vdd, decks.CONVERSION, light))
+             for n, slot in enumerate(schedule) if slot.tag not in ("warmup", "settle")]
+    return pairs, vectors, seconds
+
+
+def zero_of(entries, range_):
+    centre = entries[range_]["boundaries_mv"][results.REPORTED_TRIMS.index(results.TRIM_CENTRE)]
+    return centre[results.SIGN_BOUNDARY]
+
+
+def measure_conversion(directory, header, netlist, vdd, corner):
+    """Curves of every range on a chain without the TDC's lines, then both level shifts on the whole
+    chain at the range that calibration keeps, which also gives the TDC's thresholds."""
+    curve_pairs, vectors, seconds = conversions(directory / "curves", header, netlist, vdd, corner,
+                                                decks.curve_schedule(), light=True)
+    hold = results.hold_delay(vectors, vdd)
+    entries, _, _ = results.range_curves(curve_pairs, results.PROVISIONAL_THRESHOLDS_PS)
+    kept = results.kept_range(entries)
+    tried = set()
+    while True:
+        tried.add(kept)
+        shift_pairs, _, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner,
+                                           decks.shift_schedule(kept, zero_of(entries, kept)), light=False)
+        seconds += more
+        thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
+        entries, _, _ = results.range_curves(curve_pairs, thresholds)
+        final = results.kept_range(entries)
+        if final == kept or final in tried:
+            break
+        note(f"calibration keeps range {final}, not {kept} as the TDC's design centre suggested: "
+             "the level shifts are measured again")
+        kept = final
+    block, figures, notes = results.conversion_results(curve_pairs, shift_pairs, kept)
+
     with open(directory / "conversion_samples.csv", "w") as handle:
-        handle.write("chain,range,tag,trim,vin_mv,lead_ps,lead_amp_ps,code\n")
-        for chain, pairs in enumerate(samples):
-            for slot, s in pairs:
-                handle.write(f"{chain},{RANGES[chain]},{slot.tag},{slot.trim},{s['vin_mv']:.2f},{s['lead_ps']:.2f},"
-                             f"{s['lead_amp_ps']:.2f},{sum(s['bits'])}\n")
-    return block, figures, notes, delays, seconds
+        handle.write("range,tag,trim,lvl_up,lvl_dn,vin_mv,lead_ps,lead_amp_ps,code\n")
+        for slot, s in curve_pairs + shift_pairs:
+            code = sum(s["bits"]) if s["bits"] else ""
+            handle.write(f"{slot.range_},{slot.tag},{slot.trim},{int(slot.up)},{int(slot.down)},{s['vin_mv']:.2f},"
+                         f"{s['lead_ps']:.2f},{s['lead_amp_ps']:.2f},{code}\n")
+    return block, figures, notes, hold, seconds
 
 
 def measure_noise(directory, header, netlist, vdd, corner):
@@ -103,25 +124,19 @@ def measure_noise(directory, header, netlist, vdd, corner):
     return spectra, gain, stage_cells, seconds
 
 
-def measure_clock(directory, header, netlist, vdd, corner, hold_delays_ps):
+def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
+    chain, taps = decks.line_structure(netlist)
     _, seconds = simulate(directory, "clock", decks.clock_deck(header, netlist, vdd, corner))
     vectors = measure.read_raw(directory / "clock.raw")
-    applied = [decks.code_applied(c) for c in range(decks.DELAY_CODES)]
-    block, figures = results.clock_results(vectors, vdd, applied, decks.PERIOD, decks.HOLD_PERIODS, hold_delays_ps)
+    block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
     time_axis = measure.vector(vectors, "time")
-    slews = {}
-    for name, node in (("buffer", "v(xbuffer.o2)"), ("stage", "v(xline.n16)")):
-        if node.lower() in vectors:
-            slews[name] = measure.slew_at_crossings(time_axis, measure.vector(vectors, node), vdd / 2)
-    return block, figures, slews, seconds
-
-
-def line_stages(netlist):
-    text = Path(netlist).read_text()
-    body = re.search(r"^\s*\.subckt\s+clk_delay\s.*?^\s*\.ends", text, re.I | re.M | re.S)
-    if not body:
-        raise ModelBenchError("the netlist has no clk_delay")
-    return len(re.findall(r"^\s*x\S*\s.*\bclk_delay_(?:inv|driver)\s*$", body.group(0), re.I | re.M))
+    first = next(iter(decks.LINES))
+    slews = {"stage": measure.slew_at_crossings(
+        time_axis, measure.vector(vectors, f"v(xline_{first}.{chain[len(chain) // 2]})"), vdd / 2)}
+    if f"v(xbuffer_{first}.o2)" in vectors:
+        slews["buffer"] = measure.slew_at_crossings(time_axis, measure.vector(vectors, f"v(xbuffer_{first}.o2)"),
+                                                    vdd / 2)
+    return block, figures, slews, len(chain) - 1, seconds
 
 
 def measure_blocks(directory, header, netlist, vdd, corner):
@@ -129,7 +144,9 @@ def measure_blocks(directory, header, netlist, vdd, corner):
     conversion, conversion_figures, notes, hold, cpu_conversion = measure_conversion(
         directory / "conversion", header, netlist, vdd, corner)
     spectra, track_gain, stage_cells, cpu_noise = measure_noise(directory / "noise", header, netlist, vdd, corner)
-    clock, clock_figures, slews, cpu_clock = measure_clock(directory / "clock", header, netlist, vdd, corner, hold)
+    # every sub-lane's phase reaches its track switch as sub-lane 0's does
+    clock, clock_figures, slews, stages, cpu_clock = measure_clock(directory / "clock", header, netlist, vdd,
+                                                                   corner, hold)
 
     noise_mv = spectra["held"] / track_gain * 1e3
     notes.append(f"noise {noise_mv:.3f} mV rms: track-mode .noise across the hold capacitors from 1 MHz to "
@@ -137,7 +154,6 @@ def measure_blocks(directory, header, netlist, vdd, corner):
                  "after the hold is left out")
     if "buffer" not in slews:
         raise ModelBenchError("the clock buffer has no node o2 to take its slew from")
-    stages = line_stages(netlist)
     if stage_cells and "stage" in slews:
         jitter = results.jitter_ps(spectra["buffer"], slews["buffer"], spectra["stage"], slews["stage"], stages)
         notes.append(f"jitter {jitter:.3f} ps rms: .noise of the clock buffer and of one delay stage, each held at "
@@ -149,9 +165,7 @@ def measure_blocks(directory, header, netlist, vdd, corner):
                      "delay stage could not be simulated alone")
 
     block = {"format": BLOCK_FORMAT, "corner": corner, "source": "schematic",
-             "conversion": conversion["conversion"], "level_shift": conversion["level_shift"],
-             "time_amp_gain": conversion["time_amp_gain"], "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter,
-             **clock, "tdc_thresholds_ps": conversion["thresholds_ps"], "hold_delay_ps": hold}
+             **conversion, "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter, **clock, "hold_delay_ps": hold}
     figures = {**conversion_figures, **clock_figures, "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter,
                "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
     return block, figures, notes

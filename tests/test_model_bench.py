@@ -13,10 +13,10 @@ import model_bench  # noqa: E402
 from model_blocks import decks, measure, results  # noqa: E402
 from model_blocks.measure import BlockError  # noqa: E402
 
-THRESHOLDS = 40.0 + 28.0 * np.arange(7)
-TRIM_WEIGHTS = [0.9, 1.8, 3.7, 7.3, 14.8]      # ps of lead added by each trim bit
-UP_PS = 55.0
-DOWN_PS = 48.0
+THRESHOLDS = 16.0 + 6.4 * np.arange(7)       # ps of VTC lead, about 15 mV apart
+TRIM_WEIGHTS = [1.25, 2.5, 5.1, 10.1, 20.6]    # ps of lead added by each trim bit
+UP_PS = 52.0
+DOWN_PS = 42.0
 
 
 # RAW FILES
@@ -93,26 +93,6 @@ def test_slew_of_a_ramp():
 
 # CONVERSION
 
-def test_stage_thresholds_from_pooled_conversions():
-    leads = np.linspace(0, 260, 131)
-    bits = (leads[:, None] > THRESHOLDS).astype(int)
-    order = list(range(leads.size))
-    random.Random(3).shuffle(order)
-    found, wrong, widths = measure.stage_thresholds(leads[order], bits[order])
-    assert np.all(np.abs(found - THRESHOLDS) <= widths / 2 + 1e-9)
-    assert widths.max() <= 2.0 + 1e-9
-    assert wrong.max() == 0
-
-
-def test_stage_threshold_never_crossed_fails():
-    leads = np.linspace(0, 100, 20)
-    bits = (leads[:, None] > THRESHOLDS).astype(int)
-    with pytest.raises(BlockError):
-        measure.stage_thresholds(leads, bits)
-    with pytest.raises(BlockError):
-        measure.stage_thresholds(leads, bits[:, :5])
-
-
 def test_curve_inverse_and_sign():
     vin = np.linspace(-200, 200, 9)
     curve = measure.Curve(vin, 120 + 0.45 * vin - 4e-4 * vin ** 2, "test")
@@ -124,43 +104,39 @@ def test_curve_inverse_and_sign():
         measure.Curve(vin[:3], vin[:3], "short")
 
 
-def test_superposed_trim_offsets():
-    offsets = {0: -20.0}
-    for b in range(5):
-        offsets[1 << b] = -20.0 + TRIM_WEIGHTS[b]
-    every = measure.superposed_offsets(offsets)
-    assert every[31] == pytest.approx(-20 + sum(TRIM_WEIGHTS))
-    assert every[15] == pytest.approx(-20 + sum(TRIM_WEIGHTS[:4]))
-    del offsets[4]
-    with pytest.raises(BlockError):
-        measure.superposed_offsets(offsets)
-
-
 def synthetic_lead(r, vin, trim=16, up=False, down=False):
     """A made-up chain: concave lead, range r moves the zero, trim and lvl_dn add lead, lvl_up takes it away."""
     x = vin + 20 * (r - 1.5)
-    lead = 124 + 0.9 * x - 8e-4 * x ** 2
-    lead += sum(w for b, w in enumerate(TRIM_WEIGHTS) if trim >> b & 1) - sum(TRIM_WEIGHTS[4:])
+    lead = 35 + 0.43 * x - 2e-4 * x ** 2
+    trimmed = sum(w for b, w in enumerate(TRIM_WEIGHTS) if trim >> b & 1) - sum(TRIM_WEIGHTS[4:])
+    lead += trimmed * (1 - 0.002 * vin)
     if up:
-        lead -= UP_PS * (1 + 0.002 * vin)
+        lead -= UP_PS * (1 + 0.0005 * vin)
     if down:
-        lead += DOWN_PS
+        lead += DOWN_PS * (1 - 0.003 * vin)
     return lead
 
 
-def synthetic_samples(ranges, sign=1):
-    samples = []
-    for chain, r in enumerate(ranges):
-        pairs = []
-        for slot in decks.conversion_schedule(chain):
-            if slot.tag == "warmup":
-                continue
-            lead = synthetic_lead(r, sign * slot.vin_mv, slot.trim, slot.up, slot.down)
-            pairs.append((slot, {"vin_mv": slot.vin_mv, "lead_ps": lead, "lead_amp_ps": 4.5 * lead,
-                                 "bits": [int(lead + 0.3 > t) for t in THRESHOLDS], "unsettled": 0,
-                                 "margins_ps": [0.8 * (lead - t) + 1e-4 * (lead - t) ** 2 + 0.24 for t in THRESHOLDS]}))
-        samples.append(pairs)
-    return samples
+def synthetic_sample(slot, sign=1, margins=True, light=False):
+    lead = synthetic_lead(slot.range_, sign * slot.vin_mv, slot.trim, slot.up, slot.down)
+    sample = {"vin_mv": slot.vin_mv, "lead_ps": lead, "lead_amp_ps": 4.5 * lead, "bits": None,
+              "unsettled": 0, "margins_ps": None}
+    if not light:
+        sample["bits"] = [int(lead + 0.3 > t) for t in THRESHOLDS]
+        if margins:
+            sample["margins_ps"] = [3.5 * (lead - t) + 1e-3 * (lead - t) ** 2 + 1.05 for t in THRESHOLDS]
+    return sample
+
+
+def synthetic_run(sign=1, margins=True):
+    curve = [(slot, synthetic_sample(slot, sign, light=True)) for slot in decks.curve_schedule()
+             if slot.tag not in ("warmup", "settle")]
+    entries, _, _ = results.range_curves(curve, results.PROVISIONAL_THRESHOLDS_PS)
+    kept = results.kept_range(entries)
+    zero = entries[kept]["boundaries_mv"][2][3]
+    shifts = [(slot, synthetic_sample(slot, sign, margins)) for slot in decks.shift_schedule(kept, zero)
+              if slot.tag != "warmup"]
+    return curve, shifts, kept
 
 
 def true_boundary(r, k, trim=16, up=False, down=False):
@@ -170,32 +146,70 @@ def true_boundary(r, k, trim=16, up=False, down=False):
 
 
 def test_conversion_results_recover_a_known_chain():
-    block, figures, _ = results.conversion_results(synthetic_samples([2, 0, 3, 1]), [2, 0, 3, 1])
+    curve, shifts, kept = synthetic_run()
+    block, figures, _ = results.conversion_results(curve, shifts, kept)
     for entry in block["conversion"]["ranges"]:
         r = entry["range"]
         for t, boundaries in zip(entry["trims"], entry["boundaries_mv"]):
             for k in (0, 3, 6):
-                assert boundaries[k] == pytest.approx(true_boundary(r, k, t), abs=1.0)
-        centre = np.array(entry["boundaries_mv"][entry["trims"].index(16)])
-        up = block["level_shift"]["up_mv"][r]
-        down = block["level_shift"]["down_mv"][r]
-        assert centre[3] + up[3] == pytest.approx(true_boundary(r, 3, up=True), abs=1.5)
-        assert centre[3] + down[3] == pytest.approx(true_boundary(r, 3, down=True), abs=1.5)
-        assert min(up) > 0 > max(down)
+                inside = decks.CURVE_MV[0] < boundaries[k] < decks.CURVE_MV[-1]
+                assert boundaries[k] == pytest.approx(true_boundary(r, k, t), abs=1.0 if inside else 3.0)
+    centre = np.array(block["conversion"]["ranges"][kept]["boundaries_mv"][2])
+    up, down = block["level_shift"]["up_mv"], block["level_shift"]["down_mv"]
+    for k in (0, 3, 6):
+        assert centre[k] + up[k] == pytest.approx(true_boundary(kept, k, up=True), abs=1.0)
+        assert centre[k] + down[k] == pytest.approx(true_boundary(kept, k, down=True), abs=1.0)
     assert block["time_amp_gain"] == pytest.approx(4.5)
     assert figures["zero_r0_mv"] > figures["zero_r3_mv"]
-    steps = block["conversion"]["trim_step_mv"]
-    assert all(1.0 < s < 25 for s in steps)
+    step = TRIM_WEIGHTS[4] - sum(TRIM_WEIGHTS[:4])
+    assert block["conversion"]["trim_step_mv"][kept] == pytest.approx(step / 0.43, rel=0.15)
+
+
+def test_kept_range_is_the_one_nearest_zero():
+    curve, _, _ = synthetic_run()
+    entries, figures, _ = results.range_curves(curve, THRESHOLDS - 0.3)
+    zeros = [abs(figures[f"zero_r{r}_mv"]) for r in range(4)]
+    assert results.kept_range(entries) == int(np.argmin(zeros))
+    reversed_order = [dict(e, range=3 - e["range"]) for e in entries[::-1]]
+    assert results.kept_range(reversed_order) == 3 - int(np.argmin(zeros))
 
 
 def test_conversion_results_catch_a_swapped_input():
     with pytest.raises(BlockError):
-        results.conversion_results(synthetic_samples([0, 1, 2, 3], sign=-1), [0, 1, 2, 3])
+        synthetic_run(sign=-1)
 
 
-def test_conversion_results_need_every_range():
+def test_level_shifts_of_the_wrong_sign_fail():
+    curve, shifts, kept = synthetic_run()
+    wrong = []
+    for slot, sample in shifts:
+        if slot.tag == "up":
+            lead = synthetic_lead(slot.range_, slot.vin_mv, down=True)
+            sample = dict(sample, lead_ps=lead, bits=[int(lead + 0.3 > t) for t in THRESHOLDS])
+        wrong.append((slot, sample))
     with pytest.raises(BlockError):
-        results.conversion_results(synthetic_samples([0, 1, 2, 2]), [0, 1, 2, 2])
+        results.conversion_results(curve, wrong, kept)
+
+
+def test_missing_trim_code_fails():
+    curve, shifts, kept = synthetic_run()
+    curve = [(slot, s) for slot, s in curve if not (slot.tag == "trim" and slot.trim == 15 and slot.vin_mv > 0)]
+    with pytest.raises(BlockError):
+        results.conversion_results(curve, shifts, kept)
+
+
+def test_missing_margins_fail():
+    curve, shifts, kept = synthetic_run(margins=False)
+    with pytest.raises(BlockError):
+        results.conversion_results(curve, shifts, kept)
+
+
+def test_margins_that_never_bracket_fail():
+    leads = np.linspace(0, 70, 40)
+    bits = (leads[:, None] > THRESHOLDS).astype(int)
+    margins = np.full((40, 7), 5.0)
+    with pytest.raises(BlockError):
+        measure.thresholds_from_margins(leads, margins, bits)
 
 
 # CLOCK PATH
@@ -212,55 +226,80 @@ def square(time, edges_up, edges_down, low=0.0, high=1.8, edge=30e-12):
     return wave
 
 
-def synthetic_clock(step_rise_ps=20.0, step_fall_ps=22.0, periods=None):
-    period = decks.PERIOD
-    applied = [decks.code_applied(c) for c in range(decks.DELAY_CODES)]
-    periods = periods or decks.CLOCK_WARMUP + decks.HOLD_PERIODS * decks.DELAY_CODES + 2
-    time = np.arange(0, decks.CLOCK_START + periods * period, 2e-12)
+CHAIN = ["in", "n_in"] + [f"n{j}" for j in range(32)] + ["out"]
+TAPS = [f"n{k % 32}" for k in range(63)]
+
+
+def stage_delay(before, own, rising):
+    return 18.0 + 9.0 * own + 3.0 * (before - own) + (2.0 if rising else 0.0)
+
+
+def line_delay(code, rising):
+    return sum(stage_delay(b, o, rising) for b, o in results.stage_pairs(TAPS, CHAIN, code))
+
+
+def synthetic_clock():
+    period, vdd = decks.PERIOD, 1.8
+    time = np.arange(0, decks.CLOCK_STOP, 1e-12)
+    periods = int((decks.CLOCK_STOP - decks.CLOCK_START) / period) + 1
     pad_up = decks.CLOCK_START + period * np.arange(periods)
     pad_down = pad_up + period / 2
-    buffer_delay = 150e-12
-    up, down = pad_up + buffer_delay, pad_down + buffer_delay
+    launch = {True: pad_up + 150e-12, False: pad_down + 150e-12}
+    change = launch[False][launch[False] > decks.CARRY_AT][0]
+    vectors = {"time": time}
+    for name, code in decks.LINES.items():
+        vectors[f"v(pad_{name})"] = 0.9 + square(time, pad_up, pad_down, -0.15, 0.15)
+        edges = {}
+        for rising in (True, False):
+            arrivals = []
+            for t in launch[rising]:
+                at = code if code is not None else (decks.CARRY_FROM if t < change else decks.CARRY_TO)
+                pairs = results.stage_pairs(TAPS, CHAIN, at)
+                arrivals.append(t + 1e-12 * np.cumsum([stage_delay(b, o, rising) for b, o in pairs]))
+            edges[rising] = np.array(arrivals)
+        for j, node in enumerate(CHAIN):
+            if j == 0:
+                ups, downs = launch[True], launch[False]
+            else:
+                same = j % 2 == 0
+                ups = edges[True][:, j - 1] if same else edges[False][:, j - 1]
+                downs = edges[False][:, j - 1] if same else edges[True][:, j - 1]
+            key = {"in": f"v(in_{name})", "out": f"v(out_{name})"}.get(node, f"v(xline_{name}.{node})")
+            vectors[key] = square(time, ups, downs, edge=10e-12)
+        out_up, out_down = edges[True][:, -1], edges[False][:, -1]
+        for k in range(4):
+            source = out_up if k % 2 == 0 else out_down
+            rises = source[k // 2::2] + 120e-12
+            vectors[f"v(p{k}_{name})"] = square(time, rises, rises + period, edge=10e-12)
+    return vectors
 
-    def code_at(moment):
-        opened = [a for a in applied if a + 0.25 * period + buffer_delay <= moment]
-        return len(opened) - 1 if opened else 0
 
-    out_up = [t + (400 + step_rise_ps * code_at(t)) * 1e-12 for t in up]
-    out_down = [t + (410 + step_fall_ps * code_at(t)) * 1e-12 for t in down]
-    divider = 120e-12
-    phases = [[], [], [], []]
-    for j, t in enumerate(out_up):
-        phases[0 if j % 2 == 0 else 2].append(t + divider)
-    for j, t in enumerate(out_down):
-        phases[1 if j % 2 == 0 else 3].append(t + divider)
-    vectors = {"time": time,
-               "v(pad_clk)": 0.9 + square(time, pad_up, pad_down, -0.15, 0.15),
-               "v(buffered)": square(time, up, down),
-               "v(delayed)": square(time, out_up, out_down)}
-    for k in range(4):
-        rises = np.array(phases[k])
-        vectors[f"v(p{k})"] = square(time, rises, rises + period)
-    return vectors, applied
+def test_stage_pairs_follow_the_unary_cells():
+    assert results.stage_pairs(TAPS, CHAIN, 0) == [(0, 0)] * 34
+    pairs = results.stage_pairs(TAPS, CHAIN, 33)
+    assert pairs[1] == (0, 2) and pairs[2] == (2, 1) and pairs[-1] == (1, 0)
 
 
-def test_clock_results_recover_a_known_delay_map():
-    vectors, applied = synthetic_clock()
-    hold = [100.0, 100.0, 100.0, 100.0]
-    block, figures = results.clock_results(vectors, 1.8, applied, decks.PERIOD, decks.HOLD_PERIODS, hold)
-    expected = (150 + 400 + 20 * np.arange(64) + 120 + 100) / 625
-    assert np.allclose(block["delay_ui"], expected, atol=0.003)
-    assert figures["max_step_ui"] == pytest.approx(20 / 625, abs=0.002)
-    assert figures["max_duty_pct"] == pytest.approx(50 + 100 * (10 + 2 * 63) / 1250, abs=0.3)
+def test_composed_map_matches_a_known_line():
+    vectors = synthetic_clock()
+    block, figures = results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    expected = np.array([line_delay(c, True) for c in range(64)])
+    assert np.allclose(block["delay_rising_ps"], expected, atol=1.5)
+    falling = np.array([line_delay(c, False) for c in range(64)])
+    assert np.allclose(block["delay_falling_ps"], falling, atol=1.5)
+    assert figures["map_check_ps"] < 1.5
+    assert np.allclose(np.diff(block["delay_ui"]), np.diff(expected) / 625, atol=0.003)
+    assert block["delay_ui"][0] == pytest.approx((150 + expected[0] + 120 + 100) / 625, abs=0.005)
     spacing = np.array(block["sublane_delay_ui"])[1] - np.array(block["delay_ui"])
-    assert spacing[63] == pytest.approx((10 + 2 * 63) / 625, abs=0.005)
+    assert spacing[63] == pytest.approx((falling[63] - expected[63]) / 625, abs=0.005)
+    assert abs(figures["carry_31_32_steps"]) < 0.2
 
 
-def test_clock_results_fail_when_the_line_stops():
-    vectors, applied = synthetic_clock()
-    vectors["v(delayed)"] = np.zeros_like(vectors["time"])
+def test_clock_results_fail_when_a_line_stops():
+    vectors = synthetic_clock()
+    vectors["v(out_c63)"] = np.zeros_like(vectors["time"])
     with pytest.raises(BlockError):
-        results.clock_results(vectors, 1.8, applied, decks.PERIOD, decks.HOLD_PERIODS, [0, 0, 0, 0])
+        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
 
 
 # NOISE AND JITTER

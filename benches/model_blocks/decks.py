@@ -13,21 +13,24 @@ BUMP_FF = 50
 CONTROL_OHM = 1000       # a logic output driving a control pin
 SPICEINIT = "set ngbehavior=hsa\nset skywaterpdk\nset num_threads=1\n"
 
-CHAINS = 4
+RANGES = 4
 WARMUP = 2
-CURVE_MV = [-200 + 50 * j for j in range(9)]
-TRIM_CODES = [0, 1, 2, 4, 8, 15, 31]
+CURVE_MV = [-100, -70, -48, -30, -14, 0, 14, 30, 50, 75, 110, 160, 220]   # dense where the lead bends
+TRIM_INPUTS_MV = {0: [30, 110], 15: [-20, 30], 31: [-60, 0]}                 # around each code's boundaries
 TRIM_CENTRE = 16
-UP_MV = [-20, 40, 100, 160, 220, 280]
-DOWN_MV = [-280, -220, -160, -100, -40, 20]
+SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
+SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
 PAD_DIVIDER = 1.8        # source swing over pad swing, 80 ohm against the 100 ohm termination
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
-HOLD_PERIODS = 3
-CLOCK_WARMUP = 2
+CLOCK_STOP = 12.5e-9
+RESET_RELEASE = 2.0e-9
 DELAY_CODES = 64
-RESET_RELEASE = 3.0e-9
+MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
+LINES = {"c0": 0, "c48": 48, "c63": 63, "carry": None}
+CARRY_FROM, CARRY_TO = 31, 32
+CARRY_AT = CLOCK_START + 3.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
 
 SUBLANE_WIRES = {"start": 2, "stop": 2, "start_amp": 3, "stop_amp": 3, "en": 6, "rst": 8, "clk_a": 6, "clk_b": 6,
                  "q0": 2, "q1": 2, "q2": 2, "q3": 2, "q4": 2, "q5": 2, "q6": 2, "sel_out": 4}
@@ -122,6 +125,36 @@ def chain_cell(ports):
     return lines
 
 
+def light_chain_cell(ports):
+    """The chain without the TDC's lines: the time amplifier drives only the TDC's two input cells,
+    which are its whole load, so the VTC lead is the same and the run costs less than half."""
+    nets = {"vin": "vin", "vref": "vref", "clk": "en", "cal": "cal", "lvl_up": "up", "lvl_dn": "dn",
+            "start": "start", "stop": "stop", "vdd": "vdd", "vss": "vss"}
+    nets.update({f"trim{j}": f"t{j}" for j in range(5)})
+    nets.update({f"range{j}": f"r{j}" for j in range(2)})
+    for cell in ("tdc_head", "tdc_gate"):
+        if cell not in ports:
+            raise DeckError(f"the netlist has no {cell}, the TDC input cell that loads the time amplifier")
+    return (["* LIGHT CONVERSION CHAIN",
+            ".subckt light_chain vin vref phase_k phase_k1 sel_in cal t0 t1 t2 t3 t4 r0 r1 up dn sel_out vdd vss",
+            instance("xvtc", "vtc", ports, nets),
+            instance("xta", "time_amp", ports, {"start_in": "start", "stop_in": "stop", "en": "en",
+                                                 "start_out": "start_amp", "stop_out": "stop_amp",
+                                                 "vdd": "vdd", "vss": "vss"}),
+            instance("xhead", "tdc_head", ports, {"in": "start_amp", "out": "head_out", "vdd": "vdd", "vss": "vss"}),
+            instance("xgate", "tdc_gate", ports, {"in": "stop_amp", "rstb": "vdd", "out": "gate_out", "vdd": "vdd",
+                                                  "vss": "vss"}),
+            instance("xtiming", "timing_gen", ports, {"phase_k": "phase_k", "phase_k1": "phase_k1",
+                                                      "sel_in": "sel_in", "en": "en", "rst": "rst",
+                                                      "clk_a": "clk_a", "clk_b": "clk_b", "sel_out": "sel_out",
+                                                      "vdd": "vdd", "vss": "vss"}),
+            "xclock_a clk_a vdd vss gate_load wn=2.94 wp=5.88",
+            "xclock_b clk_b vdd vss gate_load wn=2.94 wp=5.88",
+            "xreset rst vdd vss gate_load wn=7.9 wp=15.8"]
+            + [f"cwire_{net} {net} vss {value}f" for net, value in SUBLANE_WIRES.items() if not net.startswith("q")]
+            + [".ends light_chain"])
+
+
 def pwl(name, plus, minus, points, ohm=None, target=None):
     """A piecewise-linear source, optionally behind a series resistor onto target."""
     text = [f"v{name} {plus} {minus} pwl("]
@@ -149,52 +182,56 @@ def steps(levels, moments, edge):
 class Slot:
     tag: str
     vin_mv: float
-    trim: int
-    up: bool
-    down: bool
+    range_: int
+    trim: int = TRIM_CENTRE
+    up: bool = False
+    down: bool = False
 
 
-def conversion_schedule(chain):
-    """Settings and input of every conversion of one chain. Chains interleave their sweep points."""
-    offset = (chain / CHAINS - 0.375) * (CURVE_MV[1] - CURVE_MV[0])
-    slots = [Slot("warmup", 0.0, TRIM_CENTRE, False, False) for _ in range(WARMUP)]
-    slots += [Slot("curve", v + offset, TRIM_CENTRE, False, False) for v in CURVE_MV]
-    slots += [Slot("trim", 0.0, t, False, False) for t in TRIM_CODES]
-    slots += [Slot("up", v + offset, TRIM_CENTRE, True, False) for v in UP_MV]
-    slots += [Slot("down", v + offset, TRIM_CENTRE, False, True) for v in DOWN_MV]
+def curve_schedule():
+    """Every range in turn: one settling conversion, the sweep at trim 16, then two inputs at each other trim."""
+    slots = [Slot("warmup", 0.0, 0) for _ in range(WARMUP)]
+    for r in range(RANGES):
+        slots.append(Slot("settle", 0.0, r))
+        slots += [Slot("curve", v, r) for v in CURVE_MV]
+        slots += [Slot("trim", v, r, t) for t, inputs in TRIM_INPUTS_MV.items() for v in inputs]
     return slots
 
 
-def sampling_edge(chain, conversion):
-    return FIRST_SAMPLE + (4 * conversion + chain) * UI
+def shift_schedule(range_, zero_mv):
+    """Both level shifts at one range, each swept around where it should bring the boundaries."""
+    slots = [Slot("warmup", 0.0, range_) for _ in range(WARMUP)]
+    slots += [Slot("up", zero_mv + SHIFT_MV + v, range_, up=True) for v in SHIFT_SPAN_MV]
+    slots += [Slot("down", zero_mv - SHIFT_MV - v + 7, range_, down=True) for v in SHIFT_SPAN_MV]
+    return slots
 
 
-def conversion_deck(header, netlist, vdd, corner, ranges):
+def sampling_edge(conversion):
+    return FIRST_SAMPLE + CONVERSION * conversion
+
+
+def conversion_deck(header, netlist, vdd, corner, schedule, light):
+    """One chain on the data pad and rx_pad's vref, converting once every four UI as sub-lane 0 does."""
     ports = cell_ports(netlist)
-    schedules = [conversion_schedule(k) for k in range(CHAINS)]
-    count = len(schedules[0])
-    stop = sampling_edge(CHAINS - 1, count) + UI
+    count = len(schedule)
+    stop = sampling_edge(count) + UI
     vtt = vdd / 2
 
-    lines = prologue(f"* conversion curves of four chains on one vref, corner {corner}", header, netlist)
-    lines += BENCH_CELLS.splitlines() + [""] + chain_cell(ports) + [""]
+    lines = prologue(f"* conversion curves of one chain, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""] + (light_chain_cell(ports) if light else chain_cell(ports)) + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vbench vbench 0 {vdd}", ""]
 
-    # data: UI j carries the input of chain j mod 4, centred on its sampling edge
-    levels, moments = [vtt], [0.0]
-    for n in range(count):
-        for k in range(CHAINS):
-            levels.append(vtt + PAD_DIVIDER * schedules[k][n].vin_mv * 1e-3)
-            moments.append(sampling_edge(k, n) - UI / 2)
-    lines += ["* DATA PAD", "* The pad holds each chain's input for one UI around its sampling edge."]
+    levels = [vtt] + [vtt + PAD_DIVIDER * slot.vin_mv * 1e-3 for slot in schedule]
+    moments = [0.0] + [sampling_edge(n) - UI / 2 for n in range(count)]
+    lines += ["* DATA PAD", "* Each input arrives half a UI before its sampling edge, as a data transition would."]
     lines += pwl("data", "source", "0", steps(levels, moments, EDGE), SOURCE_OHM, "pad")
     lines += [f"cbump pad 0 {BUMP_FF}f",
               instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
                                                  "vss": "0"}),
               "cwire_pad pad 0 30f", "cwire_vref vref 0 30f", ""]
 
-    lines += ["* PHASES", "* Four 400 MHz phases one UI apart, high for two UI, through bench drivers"]
-    for k in range(CHAINS):
+    lines += ["* PHASES", "* Phases 0 and 1 at 400 MHz, one UI apart and high for two UI, through bench drivers"]
+    for k in range(2):
         delay = FIRST_SAMPLE + k * UI
         lines += [f"vphase{k} phase_source{k} 0 pulse(0 {vdd} {delay * 1e9:.4f}n 40p 40p "
                   f"{(2 * UI - 40e-12) * 1e9:.4f}n {CONVERSION * 1e9:.4f}n)",
@@ -203,34 +240,29 @@ def conversion_deck(header, netlist, vdd, corner, ranges):
               f"{(CONVERSION - 40e-12) * 1e9:.4f}n {2 * CONVERSION * 1e9:.4f}n)",
               "xclk200 clk200_source clk200 vbench 0 bench_driver", ""]
 
-    lines += ["* CHAINS", "* Chain k converts at phase k with range setting ranges[k]."]
-    select = "clk200"
-    for k in range(CHAINS):
-        schedule = schedules[k]
-        change = [sampling_edge(k, n) - 0.8 * UI for n in range(count)]
-        controls = {f"t{j}_{k}": [vdd * (s.trim >> j & 1) for s in schedule] for j in range(5)}
-        controls[f"up_{k}"] = [vdd * s.up for s in schedule]
-        controls[f"dn_{k}"] = [vdd * s.down for s in schedule]
-        for net, values in controls.items():
-            lines += pwl(f"set_{net}", f"drive_{net}", "0", steps(values, change, CONTROL_EDGE), CONTROL_OHM, net)
-        for j in range(2):
-            lines.append(f"rrange{j}_{k} r{j}_{k} {'vdd' if ranges[k] >> j & 1 else '0'} {CONTROL_OHM}")
-        lines.append(f"rcal_{k} cal_{k} 0 {CONTROL_OHM}")
-        lines.append(f"x{k} pad vref p{k} p{(k + 1) % CHAINS} {select} cal_{k} "
-                     + " ".join(f"t{j}_{k}" for j in range(5)) + f" r0_{k} r1_{k} up_{k} dn_{k} sel{k} vdd 0 model_chain")
-        select = f"sel{k}"
-    lines.append("")
+    lines += ["* CONTROLS", "* Each setting changes early in the tracking UI before the conversion that uses it."]
+    change = [sampling_edge(n) - 0.8 * UI for n in range(count)]
+    controls = {f"t{j}": [vdd * (s.trim >> j & 1) for s in schedule] for j in range(5)}
+    controls.update({f"r{j}": [vdd * (s.range_ >> j & 1) for s in schedule] for j in range(2)})
+    controls["up"] = [vdd * s.up for s in schedule]
+    controls["dn"] = [vdd * s.down for s in schedule]
+    for net, values in controls.items():
+        lines += pwl(f"set_{net}", f"drive_{net}", "0", steps(values, change, CONTROL_EDGE), CONTROL_OHM, net)
+    lines += [f"rcal cal 0 {CONTROL_OHM}", "",
+              "* CHAIN", "x0 pad vref p0 p1 clk200 cal t0 t1 t2 t3 t4 r0 r1 up dn sel vdd 0 "
+              + ("light_chain" if light else "model_chain"), ""]
 
-    saved = ["v(pad)", "v(vref)"] + [f"v(p{k})" for k in range(CHAINS)]
-    for k in range(CHAINS):
-        saved += [f"v(x{k}.{net})" for net in ("start", "stop", "start_amp", "stop_amp", "clk_a", "clk_b", "en")]
-        saved += [f"v(x{k}.q{j})" for j in range(7)] + [f"v(x{k}.xvtc.track_in)"]
-        if all(node_exists(netlist, "tdc", f"{line}{j}") for line in "sf" for j in range(7)):
-            saved += [f"v(x{k}.xtdc.{line}{j})" for line in "sf" for j in range(7)]
+    saved = ["v(pad)", "v(vref)", "v(p0)", "v(p1)"]
+    saved += [f"v(x0.{net})" for net in ("start", "stop", "start_amp", "stop_amp", "clk_a", "clk_b", "en")]
+    saved.append("v(x0.xvtc.track_in)")
+    if not light:
+        saved += [f"v(x0.q{j})" for j in range(7)]
+    if not light and all(node_exists(netlist, "tdc", f"{line}{j}") for line in "sf" for j in range(7)):
+        saved += [f"v(x0.xtdc.{line}{j})" for line in "sf" for j in range(7)]
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
     lines += [".options klu trtol=1", "", ".control",
-              f"tran 10p {stop * 1e9:.4f}n 0 50p", "write conversion.raw", "rusage totcputime", ".endc", ".end"]
-    return "\n".join(lines) + "\n", schedules
+              f"tran 10p {stop * 1e9:.4f}n 0 50p", "write conversion.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # NOISE
@@ -282,71 +314,104 @@ def noise_deck(header, netlist, vdd, corner, stage_cells):
               "setplot noise3", "write noise_buffer.raw onoise_spectrum"]
     if stage_cells:
         lines += ["noise v(stage_out) vclock dec 20 1meg 100g", "setplot noise5", "write noise_stage.raw onoise_spectrum"]
-    lines += ["rusage totcputime", ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # DELAY MAP
 
-def code_applied(code):
-    """Moment at which code is applied at the line's code pins: a quarter period into a high phase."""
-    return CLOCK_START + (CLOCK_WARMUP + HOLD_PERIODS * code + 0.25) * PERIOD
+def line_structure(netlist):
+    """The delay line's stage nodes from its input to its output, and the node that each load cell loads."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\s*\.subckt\s+clk_delay\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise DeckError("the netlist has no clk_delay")
+    ports = cell_ports(netlist)["clk_delay"]
+    stages, taps = {}, {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        cell = fields[-1].lower()
+        if cell in ("clk_delay_inv", "clk_delay_driver"):
+            stages[fields[1].lower()] = fields[2].lower()
+        elif cell == "clk_delay_tap":
+            index = re.search(r"(\d+)$", fields[0])
+            if index:
+                taps[int(index.group(1))] = fields[1].lower()
+    chain, node = [ports[0]], ports[0]
+    while node in stages and len(chain) < 200:
+        node = stages[node]
+        chain.append(node)
+    if chain[-1] != ports[-3] or sorted(taps) != list(range(len(taps))) or not taps:
+        raise DeckError("clk_delay is not one chain of inverters from its input to its output with numbered "
+                        "load cells")
+    return chain, [taps[k] for k in range(len(taps))]
+
+
+def code_levels(code, vdd):
+    return [vdd * (code >> j & 1) for j in range(6)]
 
 
 def clock_deck(header, netlist, vdd, corner):
+    """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry."""
     ports = cell_ports(netlist)
+    chain, _ = line_structure(netlist)
     vtt = vdd / 2
-    periods = CLOCK_WARMUP + HOLD_PERIODS * DELAY_CODES + 2
-    stop = CLOCK_START + periods * PERIOD
-    lines = prologue(f"* forwarded clock through buffer, delay line and dividers, every code, corner {corner}",
-                     header, netlist)
+    periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
+    lines = prologue(f"* forwarded clock through buffer, delay line and dividers, corner {corner}", header, netlist)
     lines += BENCH_CELLS.splitlines() + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
 
-    # 800 MHz with 80 ps edges, rising at CLOCK_START + m PERIOD
     high, low = vtt + CLOCK_SWING, vtt - CLOCK_SWING
     points = [(0.0, vtt), (CLOCK_START - 40e-12, vtt)]
     for m in range(periods):
         start = CLOCK_START + m * PERIOD
         points += [(start + 40e-12, high), (start + UI - 40e-12, high), (start + UI + 40e-12, low),
                    (start + PERIOD - 40e-12, low)]
-    lines += ["* FORWARDED CLOCK", "* The pad rests at vtt in the operating point and the clock starts at 1 ns."]
-    lines += pwl("clock", "clock_source", "0", points, SOURCE_OHM, "pad_clk")
-    lines += [f"cbump pad_clk 0 {BUMP_FF}f",
-              instance("xpad_clk", "rx_pad", ports, {"pad": "pad_clk", "vtt": "vtt", "vref": "vref_clk",
-                                                     "vdd": "vdd", "vss": "0"}),
-              "cwire_vref_clk vref_clk 0 2f", ""]
+    lines += ["* FORWARDED CLOCK", "* 800 MHz from 1 ns, each line behind its own source resistor and pad"]
+    lines += pwl("clock", "clock_source", "0", points)
+    lines += [f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
+              f"rreset reset_source rst {CONTROL_OHM}", ""]
 
-    lines += ["* CODE", "* Each code holds for HOLD_PERIODS periods, applied while the line's input is high."]
-    moments = [0.0] + [code_applied(c) for c in range(1, DELAY_CODES)]
-    for j in range(6):
-        values = [vdd * (c >> j & 1) for c in range(DELAY_CODES)]
-        lines += pwl(f"code{j}", f"code_source{j}", "0", steps(values, moments, CONTROL_EDGE), CONTROL_OHM, f"d{j}")
-    lines.append("")
+    for name, code in LINES.items():
+        lines += [f"* LINE {name.upper()}", f"rsource_{name} clock_source pad_{name} {SOURCE_OHM}",
+                  f"cbump_{name} pad_{name} 0 {BUMP_FF}f",
+                  instance(f"xpad_{name}", "rx_pad", ports, {"pad": f"pad_{name}", "vtt": "vtt",
+                                                            "vref": f"vref_{name}", "vdd": "vdd", "vss": "0"}),
+                  f"cwire_vref_{name} vref_{name} 0 2f",
+                  instance(f"xbuffer_{name}", "clk_rx_buffer", ports, {"in": f"pad_{name}", "out": f"in_{name}",
+                                                                      "vdd": "vdd", "vss": "0"})]
+        if code is None:
+            # the carry line holds CARRY_FROM and takes CARRY_TO while its input is high
+            before, after = code_levels(CARRY_FROM, vdd), code_levels(CARRY_TO, vdd)
+            for j in range(6):
+                lines += pwl(f"code_{name}_{j}", f"code_source_{name}_{j}", "0",
+                             steps([before[j], after[j]], [0.0, CARRY_AT], CONTROL_EDGE),
+                             CONTROL_OHM, f"d_{name}_{j}")
+        else:
+            for j, level in enumerate(code_levels(code, vdd)):
+                lines.append(f"rcode_{name}_{j} d_{name}_{j} {'vdd' if level else '0'} {CONTROL_OHM}")
+        lines += [instance(f"xline_{name}", "clk_delay", ports,
+                           {"in": f"in_{name}", **{f"d{j}": f"d_{name}_{j}" for j in range(6)},
+                            "out": f"out_{name}", "vdd": "vdd", "vss": "0"}),
+                  instance(f"xquad_{name}", "quad_divider", ports,
+                           {"clk": f"out_{name}", "rst": "rst", **{f"p{k}": f"p{k}_{name}" for k in range(4)},
+                            "vdd": "vdd", "vss": "0"}),
+                  f"cwire_in_{name} in_{name} 0 5f", f"cwire_out_{name} out_{name} 0 8f"]
+        for k in range(4):
+            lines += [f"cwire_p{k}_{name} p{k}_{name} 0 20f",
+                      f"xload_p{k}_{name}_a p{k}_{name} vdd 0 gate_load wn=1.26 wp=3.78",
+                      f"xload_p{k}_{name}_b p{k}_{name} vdd 0 gate_load wn=1.26 wp=3.78"]
+        lines += [f"xload_word_{name} p0_{name} vdd 0 gate_load wn=0.84 wp=1.68", ""]
 
-    lines += ["* CLOCK PATH",
-              instance("xbuffer", "clk_rx_buffer", ports, {"in": "pad_clk", "out": "buffered", "vdd": "vdd",
-                                                           "vss": "0"}),
-              instance("xline", "clk_delay", ports, {"in": "buffered", **{f"d{j}": f"d{j}" for j in range(6)},
-                                                     "out": "delayed", "vdd": "vdd", "vss": "0"}),
-              f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
-              f"rreset reset_source rst {CONTROL_OHM}",
-              instance("xquad", "quad_divider", ports, {"clk": "delayed", "rst": "rst", "p0": "p0", "p1": "p1",
-                                                        "p2": "p2", "p3": "p3", "vdd": "vdd", "vss": "0"}),
-              "cwire_buffered buffered 0 5f", "cwire_delayed delayed 0 8f", ""]
-    lines += ["* PHASE LOADS", "* Two timing generators on every phase, and the word divider's clock input on p0"]
-    for k in range(4):
-        lines += [f"cwire_p{k} p{k} 0 20f",
-                  f"xload_p{k}_a p{k} vdd 0 gate_load wn=1.26 wp=3.78",
-                  f"xload_p{k}_b p{k} vdd 0 gate_load wn=1.26 wp=3.78"]
-    lines.append("xload_word p0 vdd 0 gate_load wn=0.84 wp=1.68")
-    lines.append("")
-
-    saved = ["v(pad_clk)", "v(vref_clk)", "v(buffered)", "v(delayed)"] + [f"v(p{k})" for k in range(4)]
+    saved = []
+    for name in LINES:
+        saved += [f"v(pad_{name})", f"v(in_{name})", f"v(out_{name})"] + [f"v(p{k}_{name})" for k in range(4)]
+        saved += [f"v(xline_{name}.{node})" for node in chain[1:-1]]
     if node_exists(netlist, "clk_rx_buffer", "o2"):
-        saved.append("v(xbuffer.o2)")
-    if node_exists(netlist, "clk_delay", "n16"):
-        saved.append("v(xline.n16)")
-    lines += [".save " + " ".join(saved), ".options klu trtol=1", "", ".control",
-              f"tran 10p {stop * 1e9:.4f}n 0 50p", "write clock.raw", "rusage totcputime", ".endc", ".end"]
+        saved.append(f"v(xbuffer_{next(iter(LINES))}.o2)")
+    lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
+    lines += [".options klu trtol=1", "", ".control",
+              f"tran 10p {CLOCK_STOP * 1e9:.4f}n 0 50p", "write clock.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -116,7 +116,7 @@ def last_before(times, moment):
 
 # CONVERSION SAMPLES
 
-def conversion_sample(vectors, chain, moment, vdd, window):
+def conversion_sample(vectors, chain, moment, vdd, window, light=False):
     """One conversion of one chain whose sampling edge (en rising) came at the given moment.
 
     Returns the input held (pad less vref at the track switch opening, mV), the VTC lead and the
@@ -137,6 +137,13 @@ def conversion_sample(vectors, chain, moment, vdd, window):
         edges[name] = first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
         if edges[name] is None:
             raise BlockError(f"chain {chain}: no {name} edge in the conversion at {moment * 1e9:.3f} ns")
+
+    sample = {"moment_ns": moment * 1e9, "vin_mv": held,
+              "lead_ps": (edges["stop"] - edges["start"]) * 1e12,
+              "lead_amp_ps": (edges["stop_amp"] - edges["start_amp"]) * 1e12,
+              "bits": None, "unsettled": 0, "margins_ps": None, "hold_delay_ps": (hold - moment) * 1e12}
+    if light:
+        return sample
 
     clocks = [first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
               for name in ("clk_a", "clk_b")]
@@ -161,38 +168,6 @@ def conversion_sample(vectors, chain, moment, vdd, window):
             "unsettled": int(np.sum(np.abs(levels - half) < 0.3 * vdd)),
             "hold_delay_ps": (hold - moment) * 1e12,
             "capture_ps": (capture - moment) * 1e12}
-
-
-def stage_thresholds(leads, bits):
-    """Lead at which each TDC stage turns from 0 to 1, from pooled conversions.
-
-    Each threshold is the middle of the interval of cut points that misclassify the fewest
-    conversions. Returns thresholds (ps), the misclassified count and the bracket width of each stage.
-    """
-    leads = np.asarray(leads, dtype=float)
-    bits = np.asarray(bits, dtype=int)
-    if leads.ndim != 1 or bits.shape != (leads.size, STAGES):
-        raise BlockError("stage thresholds need one lead and seven decisions a conversion")
-    order = np.argsort(leads)
-    leads, bits = leads[order], bits[order]
-    thresholds, wrong, widths = [], [], []
-    for k in range(STAGES):
-        ones = bits[:, k]
-        if ones.all() or not ones.any():
-            raise BlockError(f"TDC stage {k} read {'1' if ones.all() else '0'} in every conversion: "
-                             "the measured inputs never crossed its threshold")
-        # errors for a cut below sample i: ones below it plus zeros at or above it
-        ones_below = np.concatenate([[0], np.cumsum(ones)])
-        zeros_above = np.concatenate([[0], np.cumsum((1 - ones)[::-1])])[::-1]
-        errors = ones_below + zeros_above
-        best = np.nonzero(errors == errors.min())[0]
-        low_index, high_index = best[0], best[-1]
-        low = leads[low_index - 1] if low_index > 0 else leads[0]
-        high = leads[high_index] if high_index < leads.size else leads[-1]
-        thresholds.append((low + high) / 2)
-        widths.append(high - low)
-        wrong.append(int(errors.min()))
-    return np.array(thresholds), np.array(wrong), np.array(widths)
 
 
 def thresholds_from_margins(leads, margins, bits):
@@ -228,12 +203,14 @@ def thresholds_from_margins(leads, margins, bits):
         x, y = leads[use], margins[use, k]
         if x.size < 4:
             raise BlockError(f"TDC stage {k}: fewer than four conversions reached its arbiter")
-        nearest = np.argsort(np.abs(y - point))[:6]
+        below = np.nonzero(y < point)[0]
+        above = np.nonzero(y >= point)[0]
+        if below.size == 0 or above.size == 0:
+            raise BlockError(f"TDC stage {k}: no conversion brackets its threshold")
+        nearest = np.concatenate([below[np.argsort(point - y[below])[:3]], above[np.argsort(y[above] - point)[:3]]])
         slope, intercept = np.polyfit(x[nearest], y[nearest], 1)
         if slope <= 0:
             raise BlockError(f"TDC stage {k}: the arbiter margin does not grow with the lead")
-        if np.all(y[nearest] > point) or np.all(y[nearest] < point):
-            raise BlockError(f"TDC stage {k}: no conversion brackets its threshold")
         thresholds.append((point - intercept) / slope)
     return np.array(thresholds), int(errors.min()), float(high - low)
 
@@ -265,37 +242,41 @@ class Curve:
     def lead_at(self, vin_mv):
         return float(self.spline(vin_mv))
 
-    def input_at(self, lead_ps):
-        """Held input (mV) giving the lead, extended past the measured ends along the end slopes."""
+    def input_at(self, lead_ps, offset_ps=0.0, slope_ps_per_mv=0.0):
+        """Held input at which the curve, plus an offset linear in the input, reaches each lead.
+
+        Past the swept inputs the result follows the slope of the last two conversions at that end.
+        """
+        grid_lead = self.grid_lead + offset_ps + slope_ps_per_mv * self.grid
+        if np.any(np.diff(grid_lead) <= 0):
+            raise BlockError(f"{self.name}: the lead with an added offset is not monotonic in the input")
         lead_ps = np.atleast_1d(np.asarray(lead_ps, dtype=float))
-        result = np.interp(lead_ps, self.grid_lead, self.grid)
-        low, high = lead_ps < self.grid_lead[0], lead_ps > self.grid_lead[-1]
-        if low.any() or high.any():
-            slope_low = (self.lead[1] - self.lead[0]) / (self.vin[1] - self.vin[0])
-            slope_high = (self.lead[-1] - self.lead[-2]) / (self.vin[-1] - self.vin[-2])
-            result[low] = self.vin[0] + (lead_ps[low] - self.lead[0]) / slope_low
-            result[high] = self.vin[-1] + (lead_ps[high] - self.lead[-1]) / slope_high
-            self.extrapolated.extend(result[low | high].tolist())
+        result = np.interp(lead_ps, grid_lead, self.grid)
+        ends = ((lead_ps < grid_lead[0], 0, 1), (lead_ps > grid_lead[-1], -1, -2))
+        for outside, last, before in ends:
+            if outside.any():
+                slope = (self.lead[last] - self.lead[before]) / (self.vin[last] - self.vin[before]) + slope_ps_per_mv
+                result[outside] = self.grid[last] + (lead_ps[outside] - grid_lead[last]) / slope
+                self.extrapolated.extend(result[outside].tolist())
         return result
 
 
-def trim_offsets(curve, trim_samples):
-    """Lead added by each trim code at its held input, against the trim-16 curve."""
-    return {trim: sample["lead_ps"] - curve.lead_at(sample["vin_mv"]) for trim, sample in trim_samples.items()}
+def trim_offsets(curve, samples_by_trim):
+    """Lead added by each trim code against the trim-16 curve, as offset and slope in the input.
 
-
-def superposed_offsets(offsets):
-    """Lead offset of all 32 trim codes from the five single-bit codes, each bit adding its own load."""
-    for code in (0, 1, 2, 4, 8, 16):
-        if code not in offsets:
-            raise BlockError(f"trim code {code} was not measured")
-    weights = [offsets[1 << b] - offsets[0] for b in range(5)]
-    return np.array([offsets[0] + sum(w for b, w in enumerate(weights) if code >> b & 1) for code in range(32)])
-
-
-def sign_boundary_by_trim(curve, thresholds, offsets_by_code):
-    """Input at which the code steps 3 -> 4, for every trim code."""
-    return curve.input_at(thresholds[3] - np.asarray(offsets_by_code))
+    A trim code loads the reference ramp, so its added lead would be fixed if the two ramps did not
+    interact. They do, so each code is measured at two inputs and the offset is taken as linear.
+    """
+    offsets = {}
+    for trim, samples in samples_by_trim.items():
+        if len(samples) != 2:
+            raise BlockError(f"trim code {trim} needs two conversions, {len(samples)} given")
+        (v1, l1), (v2, l2) = [(s["vin_mv"], s["lead_ps"] - curve.lead_at(s["vin_mv"])) for s in samples]
+        if abs(v2 - v1) < 1:
+            raise BlockError(f"trim code {trim}: both conversions held the same input")
+        slope = (l2 - l1) / (v2 - v1)
+        offsets[trim] = (l1 - slope * v1, slope)
+    return offsets
 
 
 # CLOCK PATH

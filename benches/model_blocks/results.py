@@ -6,239 +6,337 @@ from . import measure
 from .measure import BlockError, UI_PS
 
 TRIM_CENTRE = 16
-REPORTED_TRIMS = [0, 1, 2, 4, 8, 15, 16, 31]
+REPORTED_TRIMS = [0, 15, 16, 31]
 SIGN_BOUNDARY = 3
 RANGES = 4
 TA_SPAN_PS = (10.0, 60.0)
+PROVISIONAL_THRESHOLDS_PS = 35.0 + 6.4 * (np.arange(7) - 3)   # the TDC's design centre and LSB in VTC lead
 OTHER_STAGES = 8         # divider, timing generator and VTC clock buffer, counted as line stages
 
 
 # CONVERSION
 
-def conversion_results(samples, ranges):
-    """Block data of the conversion chain from the conversions of every chain.
-
-    samples[k] lists (slot, sample) pairs of chain k after its warm-up, ranges[k] is its range setting.
-    Returns the block-data part, printed figures and notes.
-    """
-    if sorted(ranges) != list(range(RANGES)):
-        raise BlockError(f"the chains must cover ranges 0 to 3 once each, not {ranges}")
-    pooled = [sample for chain in samples for _, sample in chain]
-    if not pooled:
-        raise BlockError("no conversion was measured")
-    leads = [s["lead_ps"] for s in pooled]
-    bits = [s["bits"] for s in pooled]
-    if all(s.get("margins_ps") for s in pooled):
-        thresholds, wrong, width = measure.thresholds_from_margins(leads, [s["margins_ps"] for s in pooled], bits)
-        notes = [f"TDC stage thresholds {', '.join(f'{t:.1f}' for t in thresholds)} ps of VTC lead, from the "
-                 f"arbiter margins; the arbiters' decision point is bracketed within {width:.2f} ps"]
-    else:
-        thresholds, wrong, widths = measure.stage_thresholds(leads, bits)
-        wrong, width = int(wrong.sum()), float(widths.max())
-        notes = [f"TDC stage thresholds {', '.join(f'{t:.1f}' for t in thresholds)} ps of VTC lead, "
-                 f"bracketed within {width:.1f} ps by {len(pooled)} pooled conversions"]
+def tdc_thresholds(pooled):
+    """Lead at each TDC stage's threshold, from the arbiter margins of the whole chain."""
+    if not all(s.get("margins_ps") for s in pooled):
+        raise BlockError("the TDC's arbiter inputs (s0 to s6, f0 to f6) were not probed, so its thresholds "
+                         "can't be placed")
+    thresholds, wrong, width = measure.thresholds_from_margins(
+        [s["lead_ps"] for s in pooled], [s["margins_ps"] for s in pooled], [s["bits"] for s in pooled])
+    notes = [f"TDC stage thresholds {', '.join(f'{t:.1f}' for t in thresholds)} ps of VTC lead, from the "
+             f"arbiter margins; the arbiters' decision point is bracketed within {width:.2f} ps"]
     if wrong > 0:
         notes.append(f"{wrong} arbiter decisions disagree with a single decision point")
     unsettled = sum(s["unsettled"] for s in pooled)
     if unsettled:
         notes.append(f"{unsettled} stage outputs were still between the rails at the bank clock edge")
+    if np.any(np.diff(thresholds) <= 0):
+        raise BlockError(f"the TDC thresholds do not rise stage by stage: {np.round(thresholds, 1).tolist()}")
+    return thresholds, width, notes
 
-    by_range = [None] * RANGES
-    figures = {}
-    for chain, pairs in enumerate(samples):
-        r = ranges[chain]
-        tagged = {}
-        for slot, sample in pairs:
-            tagged.setdefault(slot.tag, []).append((slot, sample))
-        for tag in ("curve", "trim", "up", "down"):
-            if tag not in tagged:
-                raise BlockError(f"range {r}: no {tag} conversions")
 
-        curve = measure.Curve([s["vin_mv"] for _, s in tagged["curve"]], [s["lead_ps"] for _, s in tagged["curve"]],
-                              f"range {r} at trim 16")
-        trims = {slot.trim: sample for slot, sample in tagged["trim"]}
-        offsets = measure.trim_offsets(curve, trims)
-        offsets[TRIM_CENTRE] = 0.0
+def range_curves(pairs, thresholds):
+    """Boundaries of every range at the measured trim codes, with the trim step and reach."""
+    entries, figures, notes = [], {}, []
+    for r in range(RANGES):
+        own = [(slot, sample) for slot, sample in pairs if slot.range_ == r]
+        sweep = [sample for slot, sample in own if slot.tag == "curve"]
+        if not sweep:
+            raise BlockError(f"range {r}: no sweep conversions")
+        curve = measure.Curve([s["vin_mv"] for s in sweep], [s["lead_ps"] for s in sweep], f"range {r} at trim 16")
+        by_trim = {}
+        for slot, sample in own:
+            if slot.tag == "trim":
+                by_trim.setdefault(slot.trim, []).append(sample)
+        offsets = measure.trim_offsets(curve, by_trim)
+        offsets[TRIM_CENTRE] = (0.0, 0.0)
         missing = [t for t in REPORTED_TRIMS if t not in offsets]
         if missing:
             raise BlockError(f"range {r}: trim codes {missing} were not measured")
-        boundaries = [curve.input_at(thresholds - offsets[t]).tolist() for t in REPORTED_TRIMS]
-        centre = np.array(boundaries[REPORTED_TRIMS.index(TRIM_CENTRE)])
-
-        every = measure.superposed_offsets(offsets)
-        zeros = measure.sign_boundary_by_trim(curve, thresholds, every)
-        step = float(np.max(np.abs(np.diff(zeros))))
-        span = [float(zeros[31] - zeros[TRIM_CENTRE]), float(zeros[0] - zeros[TRIM_CENTRE])]
-        gain = (curve.lead_at(centre[SIGN_BOUNDARY] + 5) - curve.lead_at(centre[SIGN_BOUNDARY] - 5)) / 10
-        misfit = max(abs(every[t] - offsets[t]) for t in (15, 31)) / gain
-
-        shifted = {}
-        for tag in ("up", "down"):
-            line = measure.Curve([s["vin_mv"] for _, s in tagged[tag]], [s["lead_ps"] for _, s in tagged[tag]],
-                                 f"range {r} with lvl_{tag if tag == 'up' else 'dn'}")
-            shifted[tag] = (line.input_at(thresholds) - centre).tolist()
-            if line.extrapolated:
-                notes.append(f"range {r}: {len(line.extrapolated)} boundaries with lvl_{tag} lie past the "
-                             "measured inputs and follow the end slope")
+        boundaries = np.array([curve.input_at(thresholds, *offsets[t]) for t in REPORTED_TRIMS])
+        if np.any(np.diff(boundaries, axis=1) <= 0):
+            raise BlockError(f"range {r}: the boundaries do not rise with the code")
+        zeros = dict(zip(REPORTED_TRIMS, boundaries[:, SIGN_BOUNDARY]))
+        if not zeros[0] > zeros[15] > zeros[16] > zeros[31]:
+            raise BlockError(f"range {r}: the sign boundary does not fall as the trim code rises "
+                             f"({', '.join(f'trim {t}: {z:.1f} mV' for t, z in zeros.items())})")
+        step = max(zeros[15] - zeros[16], (zeros[0] - zeros[15]) / 15, (zeros[16] - zeros[31]) / 15)
+        reach = [float(zeros[31] - zeros[16]), float(zeros[0] - zeros[16])]
         if curve.extrapolated:
-            notes.append(f"range {r}: {len(curve.extrapolated)} boundaries lie past the measured inputs "
+            notes.append(f"range {r}: {len(curve.extrapolated)} boundaries lie past the swept inputs "
                          "and follow the end slope")
-
-        predicted = [int(np.sum(s["lead_ps"] > thresholds)) for _, s in tagged["curve"]]
-        measured = [int(sum(s["bits"])) for _, s in tagged["curve"]]
-        disagree = sum(p != m for p, m in zip(predicted, measured))
-        if disagree:
-            notes.append(f"range {r}: {disagree} of {len(measured)} swept codes differ from the fitted curve")
-
-        by_range[r] = {"range": r, "trims": REPORTED_TRIMS, "boundaries_mv": boundaries,
-                       "trim_step_mv": step, "trim_range_mv": span, "up_mv": shifted["up"],
-                       "down_mv": shifted["down"], "gain_ps_per_mv": gain, "trim_misfit_mv": misfit}
+        slopes = [offsets[t][1] for t in (0, 15, 31)]
+        entries.append({"range": r, "trims": REPORTED_TRIMS, "boundaries_mv": boundaries.tolist(),
+                        "trim_step_mv": float(step), "trim_range_mv": reach, "curve": curve})
+        centre = boundaries[REPORTED_TRIMS.index(TRIM_CENTRE)]
         figures[f"zero_r{r}_mv"] = float(centre[SIGN_BOUNDARY])
         figures[f"lsb_r{r}_mv"] = float(np.mean(np.diff(centre)))
-        figures[f"trim_step_r{r}_mv"] = step
-        figures[f"trim_low_r{r}_mv"] = span[1]
-        figures[f"trim_high_r{r}_mv"] = span[0]
-        figures[f"shift_up_r{r}_mv"] = float(shifted["up"][SIGN_BOUNDARY])
-        figures[f"shift_down_r{r}_mv"] = float(shifted["down"][SIGN_BOUNDARY])
+        figures[f"trim_step_r{r}_mv"] = float(step)
+        figures[f"trim_low_r{r}_mv"] = reach[1]
+        figures[f"trim_high_r{r}_mv"] = reach[0]
+        figures[f"trim_offset_slope_r{r}_ps_per_mv"] = float(max(slopes, key=abs))
+    notes.append("trim step: the 15 to 16 carry is measured, the other steps are the mean over each half")
+    return entries, figures, notes
 
+
+def kept_range(entries):
+    """The range that calibration keeps: its trim can reach zero and its trim-16 boundary lies nearest zero."""
+    def zero(entry, trim):
+        return entry["boundaries_mv"][REPORTED_TRIMS.index(trim)][SIGN_BOUNDARY]
+
+    reachable = [e for e in entries if zero(e, 31) <= 0 <= zero(e, 0)] or entries
+    return min(reachable, key=lambda e: (abs(zero(e, TRIM_CENTRE)), e["range"]))["range"]
+
+
+def level_shifts(pairs, thresholds, curve):
+    """Move of each boundary when lvl_up or lvl_dn alone is asserted, against the trim-16 curve."""
+    notes, shifts = [], {}
+    centre = curve.input_at(thresholds)
+    for tag, pin in (("up", "lvl_up"), ("down", "lvl_dn")):
+        own = [s for slot, s in pairs if slot.tag == tag]
+        line = measure.Curve([s["vin_mv"] for s in own], [s["lead_ps"] for s in own], f"{pin} asserted")
+        shifts[tag] = (line.input_at(thresholds) - centre).tolist()
+        if line.extrapolated:
+            notes.append(f"{len(line.extrapolated)} boundaries with {pin} lie past the measured inputs and "
+                         "follow the end slope")
+    if min(shifts["up"]) <= 0 or max(shifts["down"]) >= 0:
+        raise BlockError(f"lvl_up moved the boundaries by {min(shifts['up']):.1f} mV at least and lvl_dn by "
+                         f"{max(shifts['down']):.1f} mV at most: up must be positive and down negative")
+    return shifts, notes
+
+
+def time_amp_gain(pooled):
     inside = [s for s in pooled if TA_SPAN_PS[0] <= s["lead_ps"] <= TA_SPAN_PS[1]]
     if len(inside) < 3:
         raise BlockError("fewer than three conversions put 10 to 60 ps into the time amplifier")
-    slope = float(np.polyfit([s["lead_ps"] for s in inside], [s["lead_amp_ps"] for s in inside], 1)[0])
-    figures["time_amp_gain"] = slope
-    figures["threshold_bracket_ps"] = width
-
-    block = {"ranges": [{k: entry[k] for k in ("range", "trims", "boundaries_mv")} for entry in by_range],
-             "trim_step_mv": [entry["trim_step_mv"] for entry in by_range],
-             "trim_range_mv": [entry["trim_range_mv"] for entry in by_range]}
-    shifts = {"up_mv": [entry["up_mv"] for entry in by_range], "down_mv": [entry["down_mv"] for entry in by_range]}
-    return {"conversion": block, "level_shift": shifts, "time_amp_gain": slope,
-            "thresholds_ps": thresholds.tolist()}, figures, notes
+    return float(np.polyfit([s["lead_ps"] for s in inside], [s["lead_amp_ps"] for s in inside], 1)[0])
 
 
-def hold_delays(vectors, vdd, chains):
-    """Delay from each phase's rising edge at the chain to the opening of its track switch (ps)."""
+def conversion_results(curve_pairs, shift_pairs, shift_range):
+    """Block data of the conversion chain: curves of every range, and the level shifts at one range.
+
+    The TDC's thresholds and the time amplifier's gain come from the full chain of the level-shift run.
+    """
+    pooled = [s for _, s in shift_pairs]
+    if not pooled or not curve_pairs:
+        raise BlockError("no conversion was measured")
+    thresholds, width, notes = tdc_thresholds(pooled)
+    entries, figures, more = range_curves(curve_pairs, thresholds)
+    notes += more
+    shifts, more = level_shifts(shift_pairs, thresholds, entries[shift_range]["curve"])
+    notes += more
+    notes.append(f"level shifts measured at range {shift_range} and used at every range")
+    gain = time_amp_gain(pooled)
+    figures.update({"shift_up_mv": shifts["up"][SIGN_BOUNDARY], "shift_down_mv": shifts["down"][SIGN_BOUNDARY],
+                    "shift_range": shift_range, "time_amp_gain": gain, "threshold_bracket_ps": width})
+    block = {"conversion": {"ranges": [{k: e[k] for k in ("range", "trims", "boundaries_mv")} for e in entries],
+                            "trim_step_mv": [e["trim_step_mv"] for e in entries],
+                            "trim_range_mv": [e["trim_range_mv"] for e in entries]},
+             "level_shift": {"up_mv": shifts["up"], "down_mv": shifts["down"]},
+             "time_amp_gain": gain, "tdc_thresholds_ps": thresholds.tolist()}
+    return block, figures, notes
+
+
+def hold_delay(vectors, vdd):
+    """Delay from phase 0's rising edge at the chain to the opening of its track switch (ps)."""
     time = measure.vector(vectors, "time")
-    delays = []
-    for k in range(chains):
-        rises = measure.crossings(time, measure.vector(vectors, f"v(p{k})"), vdd / 2)
-        opens = measure.crossings(time, measure.vector(vectors, f"v(x{k}.xvtc.track_in)"), vdd / 2, rising=False)
-        pairs = [measure.first_after(opens, t, t + 500e-12) for t in rises[2:]]
-        values = [(o - t) for o, t in zip(pairs, rises[2:]) if o is not None]
-        if not values:
-            raise BlockError(f"chain {k}: no track switch opened within 500 ps of its phase edge")
-        delays.append(float(np.median(values)) * 1e12)
-    return delays
+    rises = measure.crossings(time, measure.vector(vectors, "v(p0)"), vdd / 2)
+    opens = measure.crossings(time, measure.vector(vectors, "v(x0.xvtc.track_in)"), vdd / 2, rising=False)
+    values = []
+    for t in rises[2:]:
+        opened = measure.first_after(opens, t, t + 500e-12)
+        if opened is not None:
+            values.append(opened - t)
+    if not values:
+        raise BlockError("the track switch never opened within 500 ps of its phase edge")
+    return float(np.median(values)) * 1e12
 
 
 # CLOCK PATH
 
-def clock_results(vectors, vdd, code_applied, period, hold_periods, hold_delays_ps):
+def arrivals(time, waves, launch, rising, vdd):
+    """Times at which an edge launched into the line reaches each node of the chain in turn.
+
+    Every stage inverts, so the edge alternates direction from node to node. A stage's output may
+    cross its mid level a little before its input does when its input is slow, so each search starts
+    50 ps before the previous arrival.
+    """
+    found, moment, direction = [], launch, rising
+    for wave in waves:
+        direction = not direction
+        moment = measure.first_after(measure.crossings(time, wave, vdd / 2, direction), moment - 50e-12)
+        if moment is None:
+            return None
+        found.append(moment)
+    return np.array(found)
+
+
+def line_stages(vectors, name, chain, launch_period, vdd, period, start):
+    """Stage delays (ps) of one line for the rising and the falling input edge launched in a period."""
+    time = measure.vector(vectors, "time")
+    waves = [measure.vector(vectors, f"v(xline_{name}.{node})") for node in chain[1:-1]]
+    waves.append(measure.vector(vectors, f"v(out_{name})"))
+    line_in = measure.vector(vectors, f"v(in_{name})")
+    stages = {}
+    for rising in (True, False):
+        moment = start + (launch_period + (0 if rising else 0.5)) * period - 0.25 * period
+        launch = measure.first_after(measure.crossings(time, line_in, vdd / 2, rising), moment)
+        if launch is None:
+            raise BlockError(f"line {name}: no {'rising' if rising else 'falling'} input edge after "
+                             f"{moment * 1e9:.2f} ns")
+        reached = arrivals(time, waves, launch, rising, vdd)
+        if reached is None:
+            raise BlockError(f"line {name}: the edge launched at {launch * 1e9:.2f} ns did not reach the output "
+                             "before the run ended")
+        stages[rising] = np.diff(np.concatenate([[launch], reached])) * 1e12
+    return stages
+
+
+def loads(taps, chain, code):
+    """Load cells switched in on each stage's output node at a code: cell k is in for codes above k."""
+    return np.array([sum(1 for k, node in enumerate(taps) if node == out and k < code) for out in chain[1:]])
+
+
+def stage_pairs(taps, chain, code):
+    """Each stage's (input node load, output node load) at a code; the line's input carries no cell."""
+    own = loads(taps, chain, code)
+    return list(zip(np.concatenate([[0], own[:-1]]).tolist(), own.tolist()))
+
+
+def composed_delays(measured, taps, chain, codes=64):
+    """Line delay at every code from the stage delays of lines measured at a few codes.
+
+    A stage's delay depends on the load on its own output and, through its input edge, on the load
+    before it. A stage takes its delay from a measured line with the same pair of loads at that stage.
+    Where none has it, the stage takes the line with its own load on both nodes, plus the mean difference
+    that the same pair of loads made at the stages where it was measured.
+    """
+    table = {}
+    for code, stages in measured.items():
+        for index, pair in enumerate(stage_pairs(taps, chain, code)):
+            for rising in (True, False):
+                table.setdefault((index, pair, rising), stages[rising][index])
+    steps = {}
+    for (index, (before, own), rising), value in table.items():
+        plain = (index, (own, own), rising)
+        if before != own and plain in table:
+            steps.setdefault(((before, own), rising), []).append(value - table[plain])
+    step = {key: float(np.mean(values)) for key, values in steps.items()}
+
+    delays = {True: np.zeros(codes), False: np.zeros(codes)}
+    for code in range(codes):
+        for index, (before, own) in enumerate(stage_pairs(taps, chain, code)):
+            for rising in (True, False):
+                key = (index, (before, own), rising)
+                plain = (index, (own, own), rising)
+                if key in table:
+                    delays[rising][code] += table[key]
+                elif plain in table and ((before, own), rising) in step:
+                    delays[rising][code] += table[plain] + step[((before, own), rising)]
+                else:
+                    raise BlockError(f"code {code}: no measured line has stage {index} with {own} load cells")
+    return delays
+
+
+def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     """Delay-code-to-phase map of buffer, delay line and dividers, with the figures of their review cases.
 
-    code_applied[c] is the moment code c reaches the line's pins. hold_delays_ps[k] adds phase k's delay
-    through the timing generator and the VTC clock to the track switch.
+    Each line runs at one code from the operating point: 0, 48, 63, and 31 stepping to 32 (the carry).
+    Every code is the sum of its stages, each from a measured line (composed_delays). The code-48 line
+    is also composed from the others alone, and the difference is printed as map_check_ps.
     """
+    from .decks import (CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, LINES, MEASURED_PERIOD, PERIOD, UI)
+
     time = measure.vector(vectors, "time")
     half = vdd / 2
-    pad = measure.vector(vectors, "v(pad_clk)")
-    pad_level = float(np.median(pad))
-    swing = float(np.percentile(pad, 95) - np.percentile(pad, 5))
-    if swing < 0.05:
-        raise BlockError(f"the clock pad swings only {swing * 1e3:.0f} mV")
-    band = (pad_level - swing / 4, pad_level + swing / 4)
-    line_in = measure.vector(vectors, "v(buffered)")
-    line_out = measure.vector(vectors, "v(delayed)")
-    rails = (0.3 * vdd, 0.7 * vdd)
+    period_ps = PERIOD * 1e12
+    measured = {name: line_stages(vectors, name, chain, MEASURED_PERIOD, vdd, PERIOD, CLOCK_START)
+                for name in LINES}
+    change = measure.first_after(measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, False),
+                                 CARRY_AT)
+    if change is None:
+        raise BlockError("the carry line's input stopped before its code step")
+    settled = int(np.ceil((change - CLOCK_START) / PERIOD))
+    after = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
 
-    pad_edges = {rising: measure.hysteresis_crossings(time, pad, *band, rising) for rising in (True, False)}
-    launched = {rising: measure.hysteresis_crossings(time, line_in, *rails, rising) for rising in (True, False)}
-    landed = {rising: measure.hysteresis_crossings(time, line_out, *rails, rising) for rising in (True, False)}
+    lines = {0: measured["c0"], CARRY_TO: after, 63: measured["c63"], CARRY_FROM: measured["carry"],
+             48: measured["c48"]}
+    code_delay = composed_delays(lines, taps, chain)
+    # leave the line at 48 out, and see how well the others give it
+    check = composed_delays({c: s for c, s in lines.items() if c != 48}, taps, chain)
+    check_ps = float(max(abs(check[r][48] - code_delay[r][48]) for r in (True, False)))
 
-    # code windows: a code takes effect when the latch opens at the next falling input edge
-    starts = []
-    for moment in code_applied:
-        opening = measure.first_after(launched[False], moment)
-        if opening is None:
-            raise BlockError("the line's input stopped before the last code")
-        starts.append(opening)
-    starts = np.array(starts)
-
-    edges = {}
-    for rising in (True, False):
-        first = launched[rising][0]
-        # output edges before the first input edge belong to the operating point
-        out = landed[rising][landed[rising] > first]
-        count = min(out.size, launched[rising].size)
-        delay = out[:count] - launched[rising][:count]
-        if count < 10 or np.any(delay <= 0) or np.any(np.abs(np.diff(delay)) > period / 2):
-            raise BlockError("the delay line's output edges do not pair with its input edges one to one")
-        edges[rising] = (launched[rising][:count], delay)
-
-    code_delay = {}
-    clean = {}
-    for rising in (True, False):
-        values, flags = measure.code_delays(*edges[rising], starts, period, hold_periods)
-        code_delay[rising], clean[rising] = values * 1e12, flags
-
-    # sampling instant of sub-lane k: pad edge to line input, line at the code, divider, then to the switch
-    buffer_delay = {}
-    for rising in (True, False):
-        pairs = [(measure.last_before(pad_edges[rising], t), t) for t in launched[rising]]
-        values = [t - p for p, t in pairs if p is not None and t - p < period / 2]
-        if not values:
-            raise BlockError("no line input edge follows a clock pad edge within half a period")
-        buffer_delay[rising] = float(np.median(values))
-    codes = starts.size
-    instants = np.zeros((4, codes))
+    # buffer and divider, from every line
+    buffer_delay = {True: [], False: []}
+    divider = {k: [] for k in range(4)}
+    direction = {}
+    for name in LINES:
+        pad = measure.vector(vectors, f"v(pad_{name})")
+        top, bottom = float(np.percentile(pad, 95)), float(np.percentile(pad, 5))
+        level, swing = (top + bottom) / 2, top - bottom
+        if swing < 0.05:
+            raise BlockError(f"line {name}: the clock pad swings only {swing * 1e3:.0f} mV")
+        line_in = measure.vector(vectors, f"v(in_{name})")
+        out = measure.vector(vectors, f"v(out_{name})")
+        for rising in (True, False):
+            pads = measure.hysteresis_crossings(time, pad, level - swing / 4, level + swing / 4, rising)
+            for t in measure.crossings(time, line_in, half, rising):
+                source = measure.last_before(pads, t)
+                if source is not None and t - source < PERIOD / 2:
+                    buffer_delay[rising].append(t - source)
+        edges = {rising: measure.crossings(time, out, half, rising) for rising in (True, False)}
+        for k in range(4):
+            for t in measure.crossings(time, measure.vector(vectors, f"v(p{k}_{name})"), half):
+                candidates = [(measure.last_before(edges[r], t), r) for r in (True, False)]
+                candidates = [(c, r) for c, r in candidates if c is not None]
+                if candidates:
+                    source, rising = max(candidates)
+                    divider[k].append(t - source)
+                    direction.setdefault(k, set()).add(rising)
     for k in range(4):
-        phase = measure.crossings(time, measure.vector(vectors, f"v(p{k})"), half)
-        phase = phase[phase > starts[0]]
-        follows = {True: [], False: []}
-        for t in phase:
-            candidates = [(measure.last_before(landed[rising], t), rising) for rising in (True, False)]
-            candidates = [(c, rising) for c, rising in candidates if c is not None]
-            if candidates:
-                out_time, rising = max(candidates)
-                follows[rising].append(t - out_time)
-        rising = len(follows[True]) >= len(follows[False])
-        if len(follows[rising]) < 4 or follows[not rising]:
+        if len(direction.get(k, ())) != 1 or not divider[k]:
             raise BlockError(f"phase {k} does not follow one edge direction of the delay line")
-        divider = float(np.median(follows[rising]))
-        instants[k] = (buffer_delay[rising] + divider) * 1e12 + code_delay[rising] + hold_delays_ps[k]
+    if not buffer_delay[True] or not buffer_delay[False]:
+        raise BlockError("no line input edge follows a clock pad edge within half a period")
 
-    delay_ui = instants[0] / UI_PS
-    phase_error = (instants - instants[0]) / UI_PS
+    instants = np.zeros((4, 64))
+    for k in range(4):
+        rising = next(iter(direction[k]))
+        instants[k] = (np.median(buffer_delay[rising]) + np.median(divider[k])) * 1e12 + code_delay[rising] \
+            + hold_delay_ps
+    delay_ui = instants[0] / (UI * 1e12)
+    phase_error = (instants - instants[0]) / (UI * 1e12)
     rising_steps = measure.steps_ui(code_delay[True])
-    duty = 0.5 + (code_delay[False] - code_delay[True]) / (period * 1e12)
+    duty = 0.5 + (code_delay[False] - code_delay[True]) / period_ps
 
-    # edges in flight while a code changes, in units of the mean step
-    mean_step = (code_delay[True][-1] - code_delay[True][0]) / (codes - 1)
-    displacement = np.zeros(codes)
+    # carry: edges in flight when the step took effect, against the settled code, in mean steps
+    mean_step = (code_delay[True][-1] - code_delay[True][0]) / 63
+    moved = 0.0
     for rising in (True, False):
-        launch_times, delays = edges[rising]
-        for c in range(1, codes):
-            caught = (launch_times < starts[c]) & (launch_times + delays > starts[c]) & (launch_times >= starts[c - 1])
-            for d in delays[caught] * 1e12:
-                moved = (d - code_delay[rising][c - 1]) / mean_step
-                if abs(moved) > abs(displacement[c]):
-                    displacement[c] = moved
-    upper = rising_steps[33:62]
+        launches = measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, rising)
+        landings = measure.crossings(time, measure.vector(vectors, "v(out_carry)"), half, rising)
+        landings = landings[landings > launches[0]]
+        count = min(launches.size, landings.size)
+        for launch, landing in zip(launches[:count], landings[:count]):
+            if launch < change < landing:
+                shift = ((landing - launch) * 1e12 - code_delay[rising][CARRY_FROM]) / mean_step
+                if abs(shift) > abs(moved):
+                    moved = shift
 
+    upper = rising_steps[33:62]
     figures = {"delay_code0_ps": float(code_delay[True][0]), "delay_code63_ps": float(code_delay[True][-1]),
-               "delay_range_ui": float((code_delay[True][-1] - code_delay[True][0]) / UI_PS),
+               "delay_range_ui": float((code_delay[True][-1] - code_delay[True][0]) / (UI * 1e12)),
                "max_step_ui": float(rising_steps.max()), "min_step_ui": float(rising_steps.min()),
                "upper_max_step_ui": float(upper.max()), "upper_mean_step_ui": float(upper.mean()),
                "upper_steps_over_0p1": int(np.sum(upper > 0.1)),
                "max_duty_pct": float(100 * duty.max()), "min_duty_pct": float(100 * duty.min()),
+               "duty_code63_pct": float(100 * duty[63]),
                "max_phase_spacing_error_ui": float(np.max(np.abs(phase_error[1:]))),
-               "carry_31_32_steps": float(displacement[32]),
-               "max_inflight_steps": float(displacement[np.argmax(np.abs(displacement))]),
-               "max_inflight_code": int(np.argmax(np.abs(displacement))),
-               "unclean_codes": int(np.sum(~(clean[True] & clean[False])))}
+               "carry_31_32_steps": float(moved),
+               "map_check_ps": check_ps}
     block = {"delay_ui": delay_ui.tolist(),
              "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
-             "sublane_delay_ui": (instants / UI_PS).tolist(),
+             "sublane_delay_ui": (instants / (UI * 1e12)).tolist(),
              "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
              "duty_pct": (100 * duty).tolist()}
     return block, figures
