@@ -93,7 +93,8 @@ def measure_conversion(directory, header, netlist, vdd, corner):
         thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
         entries, _, _ = results.range_curves(curve_pairs, thresholds)
         final = results.kept_range(entries)
-        if final == kept or final in tried:
+        # ranges whose zeros differ by less than the thresholds' own resolution are not worth a rerun
+        if final == kept or final in tried or abs(zero_of(entries, kept)) - abs(zero_of(entries, final)) < 2.0:
             break
         note(f"calibration keeps range {final}, not {kept} as the TDC's design centre suggested: "
              "the level shifts are measured again")

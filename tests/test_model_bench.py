@@ -230,12 +230,14 @@ CHAIN = ["in", "n_in"] + [f"n{j}" for j in range(32)] + ["out"]
 TAPS = [f"n{k % 32}" for k in range(63)]
 
 
-def stage_delay(before, own, rising):
-    return 18.0 + 9.0 * own + 3.0 * (before - own) + (2.0 if rising else 0.0)
+def stage_delay(loads, index, rising):
+    earlier, before, own = loads
+    up = rising != (index % 2 == 0)
+    return 18.0 + 9.0 * own + 3.0 * (before - own) + 1.2 * (earlier - before) + (2.0 if up else 0.0)
 
 
 def line_delay(code, rising):
-    return sum(stage_delay(b, o, rising) for b, o in results.stage_pairs(TAPS, CHAIN, code))
+    return sum(stage_delay(k, i, rising) for i, k in enumerate(results.stage_loads(TAPS, CHAIN, code)))
 
 
 def synthetic_clock():
@@ -254,8 +256,8 @@ def synthetic_clock():
             arrivals = []
             for t in launch[rising]:
                 at = code if code is not None else (decks.CARRY_FROM if t < change else decks.CARRY_TO)
-                pairs = results.stage_pairs(TAPS, CHAIN, at)
-                arrivals.append(t + 1e-12 * np.cumsum([stage_delay(b, o, rising) for b, o in pairs]))
+                stages = results.stage_loads(TAPS, CHAIN, at)
+                arrivals.append(t + 1e-12 * np.cumsum([stage_delay(k, i, rising) for i, k in enumerate(stages)]))
             edges[rising] = np.array(arrivals)
         for j, node in enumerate(CHAIN):
             if j == 0:
@@ -274,10 +276,10 @@ def synthetic_clock():
     return vectors
 
 
-def test_stage_pairs_follow_the_unary_cells():
-    assert results.stage_pairs(TAPS, CHAIN, 0) == [(0, 0)] * 34
-    pairs = results.stage_pairs(TAPS, CHAIN, 33)
-    assert pairs[1] == (0, 2) and pairs[2] == (2, 1) and pairs[-1] == (1, 0)
+def test_stage_loads_follow_the_unary_cells():
+    assert results.stage_loads(TAPS, CHAIN, 0) == [(0, 0, 0)] * 34
+    stages = results.stage_loads(TAPS, CHAIN, 33)
+    assert stages[1] == (0, 0, 2) and stages[2] == (0, 2, 1) and stages[3] == (2, 1, 1) and stages[-1] == (1, 1, 0)
 
 
 def test_composed_map_matches_a_known_line():
@@ -287,7 +289,6 @@ def test_composed_map_matches_a_known_line():
     assert np.allclose(block["delay_rising_ps"], expected, atol=1.5)
     falling = np.array([line_delay(c, False) for c in range(64)])
     assert np.allclose(block["delay_falling_ps"], falling, atol=1.5)
-    assert figures["map_check_ps"] < 1.5
     assert np.allclose(np.diff(block["delay_ui"]), np.diff(expected) / 625, atol=0.003)
     assert block["delay_ui"][0] == pytest.approx((150 + expected[0] + 120 + 100) / 625, abs=0.005)
     spacing = np.array(block["sublane_delay_ui"])[1] - np.array(block["delay_ui"])

@@ -24,13 +24,13 @@ PAD_DIVIDER = 1.8        # source swing over pad swing, 80 ohm against the 100 o
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
-CLOCK_STOP = 12.5e-9
+CLOCK_STOP = 10.5e-9
 RESET_RELEASE = 2.0e-9
 DELAY_CODES = 64
 MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
-LINES = {"c0": 0, "c48": 48, "c63": 63, "carry": None}
+LINES = {"c0": 0, "c16": 16, "c48": 48, "c63": 63, "carry": None}
 CARRY_FROM, CARRY_TO = 31, 32
-CARRY_AT = CLOCK_START + 3.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
+CARRY_AT = CLOCK_START + 2.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
 
 SUBLANE_WIRES = {"start": 2, "stop": 2, "start_amp": 3, "stop_amp": 3, "en": 6, "rst": 8, "clk_a": 6, "clk_b": 6,
                  "q0": 2, "q1": 2, "q2": 2, "q3": 2, "q4": 2, "q5": 2, "q6": 2, "sel_out": 4}

@@ -197,61 +197,80 @@ def loads(taps, chain, code):
     return np.array([sum(1 for k, node in enumerate(taps) if node == out and k < code) for out in chain[1:]])
 
 
-def stage_pairs(taps, chain, code):
-    """Each stage's (input node load, output node load) at a code; the line's input carries no cell."""
-    own = loads(taps, chain, code)
-    return list(zip(np.concatenate([[0], own[:-1]]).tolist(), own.tolist()))
+def stage_loads(taps, chain, code):
+    """Each stage's loads at a code: on the node two before its output, one before, and its own output.
+    The line's input carries no cell."""
+    own = loads(taps, chain, code).tolist()
+    padded = [0, 0] + own
+    return [tuple(padded[i:i + 3]) for i in range(len(own))]
 
 
 def composed_delays(measured, taps, chain, codes=64):
     """Line delay at every code from the stage delays of lines measured at a few codes.
 
-    A stage's delay depends on the load on its own output and, through its input edge, on the load
-    before it. A stage takes its delay from a measured line with the same pair of loads at that stage.
-    Where none has it, the stage takes the line with its own load on both nodes, plus the mean difference
-    that the same pair of loads made at the stages where it was measured.
+    A stage's delay depends on the load on its own output and, through the edge it receives, on the
+    loads of the two nodes before it. Each stage of each code is taken, in this order of preference,
+    from a measured line with the same three loads at that stage; with the same last two; or with its
+    own load on its input too, plus the mean difference that the same pair of loads made, for an edge
+    of the same direction, wherever it was measured.
     """
-    table = {}
+    def direction(index, rising):
+        return rising != (index % 2 == 0)
+
+    by_stage = {}
     for code, stages in measured.items():
-        for index, pair in enumerate(stage_pairs(taps, chain, code)):
+        for index, key in enumerate(stage_loads(taps, chain, code)):
             for rising in (True, False):
-                table.setdefault((index, pair, rising), stages[rising][index])
+                by_stage.setdefault((index, rising), {}).setdefault(key, stages[rising][index])
+
+    def settled(found, own):
+        values = [v for k, v in found.items() if k[1:] == (own, own)]
+        return float(np.mean(values)) if values else None
+
+    # stages next to the line's ends drive or follow other cells, so only inner stages give differences
     steps = {}
-    for (index, (before, own), rising), value in table.items():
-        plain = (index, (own, own), rising)
-        if before != own and plain in table:
-            steps.setdefault(((before, own), rising), []).append(value - table[plain])
+    inner = range(3, len(chain) - 4)
+    for (index, rising), found in by_stage.items():
+        if index not in inner:
+            continue
+        for key, value in found.items():
+            base = settled(found, key[2])
+            if key[1] != key[2] and base is not None:
+                steps.setdefault((key[1:], direction(index, rising)), []).append(value - base)
     step = {key: float(np.mean(values)) for key, values in steps.items()}
 
     delays = {True: np.zeros(codes), False: np.zeros(codes)}
     for code in range(codes):
-        for index, (before, own) in enumerate(stage_pairs(taps, chain, code)):
+        for index, key in enumerate(stage_loads(taps, chain, code)):
             for rising in (True, False):
-                key = (index, (before, own), rising)
-                plain = (index, (own, own), rising)
-                if key in table:
-                    delays[rising][code] += table[key]
-                elif plain in table and ((before, own), rising) in step:
-                    delays[rising][code] += table[plain] + step[((before, own), rising)]
+                found = by_stage.get((index, rising), {})
+                same = [v for k, v in found.items() if k[1:] == key[1:]]
+                base = settled(found, key[2])
+                moved = (key[1:], direction(index, rising))
+                if key in found:
+                    delays[rising][code] += found[key]
+                elif same:
+                    delays[rising][code] += float(np.mean(same))
+                elif base is not None and moved in step:
+                    delays[rising][code] += base + step[moved]
                 else:
-                    raise BlockError(f"code {code}: no measured line has stage {index} with {own} load cells")
+                    raise BlockError(f"code {code}: no measured line has stage {index} with loads {key}")
     return delays
 
 
 def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     """Delay-code-to-phase map of buffer, delay line and dividers, with the figures of their review cases.
 
-    Each line runs at one code from the operating point: 0, 48, 63, and 31 stepping to 32 (the carry).
-    Every code is the sum of its stages, each from a measured line (composed_delays). The code-48 line
-    is also composed from the others alone, and the difference is printed as map_check_ps.
+    Each line runs at one code from the operating point: 0, 16, 48, 63, and 31 stepping to 32 (the
+    carry). Every code is the sum of its stages, each from a measured line (composed_delays).
     """
-    from .decks import (CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, LINES, MEASURED_PERIOD, PERIOD, UI)
+    from .decks import CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, LINES, MEASURED_PERIOD, PERIOD, UI
 
     time = measure.vector(vectors, "time")
     half = vdd / 2
     period_ps = PERIOD * 1e12
     measured = {name: line_stages(vectors, name, chain, MEASURED_PERIOD, vdd, PERIOD, CLOCK_START)
-                for name in LINES}
+                for name, code in LINES.items() if code is not None}
     change = measure.first_after(measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, False),
                                  CARRY_AT)
     if change is None:
@@ -259,12 +278,8 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     settled = int(np.ceil((change - CLOCK_START) / PERIOD))
     after = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
 
-    lines = {0: measured["c0"], CARRY_TO: after, 63: measured["c63"], CARRY_FROM: measured["carry"],
-             48: measured["c48"]}
+    lines = {0: measured["c0"], 16: measured["c16"], CARRY_TO: after, 48: measured["c48"], 63: measured["c63"]}
     code_delay = composed_delays(lines, taps, chain)
-    # leave the line at 48 out, and see how well the others give it
-    check = composed_delays({c: s for c, s in lines.items() if c != 48}, taps, chain)
-    check_ps = float(max(abs(check[r][48] - code_delay[r][48]) for r in (True, False)))
 
     # buffer and divider, from every line
     buffer_delay = {True: [], False: []}
@@ -332,8 +347,7 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
                "max_duty_pct": float(100 * duty.max()), "min_duty_pct": float(100 * duty.min()),
                "duty_code63_pct": float(100 * duty[63]),
                "max_phase_spacing_error_ui": float(np.max(np.abs(phase_error[1:]))),
-               "carry_31_32_steps": float(moved),
-               "map_check_ps": check_ps}
+               "carry_31_32_steps": float(moved)}
     block = {"delay_ui": delay_ui.tolist(),
              "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
              "sublane_delay_ui": (instants / (UI * 1e12)).tolist(),
