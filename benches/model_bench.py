@@ -167,8 +167,7 @@ def measure_blocks(directory, header, netlist, vdd, corner):
 
     block = {"format": BLOCK_FORMAT, "corner": corner, "source": "schematic",
              **conversion, "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter, **clock, "hold_delay_ps": hold}
-    figures = {**conversion_figures, **clock_figures, "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter,
-               "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
+    figures = {**conversion_figures, **clock_figures, "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
     return block, figures, notes
 
 
@@ -209,7 +208,14 @@ def train_logic(frontend_path, workdir):
 def statistical_eye(frontend, trained):
     from model import eye
 
-    return eye.trained_eye(frontend, trained)
+    try:
+        result = eye.trained_eye(frontend, trained)
+    except Exception as error:
+        raise ModelBenchError(f"statistical eye: {error}")
+    for key in ("width_ui", "height_mv"):
+        if not isinstance(result.get(key), (int, float)) or not np.isfinite(result[key]):
+            raise ModelBenchError(f"statistical eye: {key} is {result.get(key)!r}")
+    return result
 
 
 def write_settings(path, trained):
@@ -253,11 +259,15 @@ def run_model(directory, *, header, netlist, corner, vdd):
         note(line)
     trained = train_logic(frontend_path, work / "training")
     note(f"trained: range {trained['range']}, trim {trained['trim']}, delay {trained['delay']}, "
-         f"status {trained.get('status')}, {trained.get('words')} words")
+         f"thresholds {trained['thresholds']}, status {trained.get('status')}, {trained.get('words')} words, "
+         f"{trained.get('mission_errors')} errors in mission")
     eye = statistical_eye(frontend, trained)
+    for line in eye.get("assumptions", []):
+        note(line)
     settings = write_settings(directory / SETTINGS_NAME, trained)
     return {"figures": {"eye_width_ui": eye["width_ui"], "eye_height_mv": eye["height_mv"],
-                        "noise_mv_rms": block["noise_mv_rms"], "jitter_ps_rms": block["jitter_ps_rms"]},
+                        "noise_mv_rms": eye.get("noise_mv_rms", block["noise_mv_rms"]),
+                        "jitter_ps_rms": eye.get("jitter_ps_rms", block["jitter_ps_rms"])},
             "settings": settings, "frontend": frontend_path, "training": trained, "blocks": block_path,
             "block_figures": figures}
 
