@@ -1,6 +1,6 @@
 #!/bin/sh
-# Runs every block bench once at each crossed corner and keeps each run's printed figures in
-# build/crossed/BENCH.CORNER.log. Benches run three at a time, and one bench's corners run in
+# Runs every block bench once at each crossed corner and keeps each run's printed figures and
+# ngspice log in build/crossed/BENCH.CORNER.log. Benches run three at a time, and one bench's corners run in
 # turn, because signoff keeps one run folder a bench. A failed run is listed at the end and
 # the script then exits non-zero.
 set -u
@@ -18,6 +18,7 @@ echo $benches | tr ' ' '\n' | xargs -P "$jobs" -I BENCH sh -c '
   for corner in '"$corners"'; do
     log='"$out"'/BENCH.$corner.log
     if signoff sim '"$config"' BENCH --corner "$corner" > "$log" 2>&1; then
+      cat build/signoff/hebtime_rx_crossed.sim.BENCH/spec/BENCH/$corner/run.log >> "$log"
       echo "ran BENCH at $corner"
     else
       echo "FAILED BENCH at $corner" > "$log.failed"
