@@ -195,6 +195,10 @@ def build_frontend(directory, block_path, header, netlist, vdd, corner):
 def train_logic(frontend_path, workdir):
     from logic.training import TrainingError, train
 
+    # Icarus's embedded Python takes its module path from the environment it inherits, not from the
+    # runner's own settings, so the harness folder is put there before training.
+    harness = [str(ROOT / "benches" / "logic"), str(ROOT)]
+    os.environ["PYTHONPATH"] = os.pathsep.join(harness + [p for p in [os.environ.get("PYTHONPATH")] if p])
     try:
         trained = train(frontend_path, workdir)
     except TrainingError as error:

@@ -290,7 +290,9 @@ def test_composed_map_matches_a_known_line():
     falling = np.array([line_delay(c, False) for c in range(64)])
     assert np.allclose(block["delay_falling_ps"], falling, atol=1.5)
     assert np.allclose(np.diff(block["delay_ui"]), np.diff(expected) / 625, atol=0.003)
-    assert block["delay_ui"][0] == pytest.approx((150 + expected[0] + 120 + 100) / 625, abs=0.005)
+    absolute = (150 + expected[0] + 120 + 100) / 625
+    assert block["delay_ui"][0] == pytest.approx(absolute % 1, abs=0.005)
+    assert block["latency_ui"] == int(absolute)
     spacing = np.array(block["sublane_delay_ui"])[1] - np.array(block["delay_ui"])
     assert spacing[63] == pytest.approx((falling[63] - expected[63]) / 625, abs=0.005)
     assert abs(figures["carry_31_32_steps"]) < 0.2

@@ -20,6 +20,7 @@ TRIM_INPUTS_MV = {0: [30, 110], 15: [-20, 30], 31: [-60, 0]}                 # a
 TRIM_CENTRE = 16
 SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
 SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
+DITHER_MV = [-52, -40.7, -29.4, -18.1, -6.8, 4.5, 15.8, 27.1, 38.4, 49.7]   # likewise, unshifted
 PAD_DIVIDER = 1.8        # source swing over pad swing, 80 ohm against the 100 ohm termination
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
@@ -199,10 +200,13 @@ def curve_schedule():
 
 
 def shift_schedule(range_, zero_mv):
-    """Both level shifts at one range, each swept around where it should bring the boundaries."""
+    """Both level shifts at one range, each swept around where it should bring the boundaries, then the
+    codes without a shift, on a step that keeps the arbiter margins apart so that the TDC's thresholds
+    are placed finely."""
     slots = [Slot("warmup", 0.0, range_) for _ in range(WARMUP)]
     slots += [Slot("up", zero_mv + SHIFT_MV + v, range_, up=True) for v in SHIFT_SPAN_MV]
     slots += [Slot("down", zero_mv - SHIFT_MV - v + 7, range_, down=True) for v in SHIFT_SPAN_MV]
+    slots += [Slot("dither", zero_mv + v, range_) for v in DITHER_MV]
     return slots
 
 

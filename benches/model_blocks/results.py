@@ -319,7 +319,10 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
         rising = next(iter(direction[k]))
         instants[k] = (np.median(buffer_delay[rising]) + np.median(divider[k])) * 1e12 + code_delay[rising] \
             + hold_delay_ps
-    delay_ui = instants[0] / (UI * 1e12)
+    # Whole UI of latency only decide which bit is called the first, so they are dropped: sub-lane 0
+    # samples between 0 and 1 UI after a data transition at code 0, and later codes count on from there.
+    whole = math.floor(instants[0][0] / (UI * 1e12))
+    delay_ui = instants[0] / (UI * 1e12) - whole
     phase_error = (instants - instants[0]) / (UI * 1e12)
     rising_steps = measure.steps_ui(code_delay[True])
     duty = 0.5 + (code_delay[False] - code_delay[True]) / period_ps
@@ -350,7 +353,7 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
                "carry_31_32_steps": float(moved)}
     block = {"delay_ui": delay_ui.tolist(),
              "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
-             "sublane_delay_ui": (instants / (UI * 1e12)).tolist(),
+             "sublane_delay_ui": (instants / (UI * 1e12) - whole).tolist(), "latency_ui": whole,
              "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
              "duty_pct": (100 * duty).tolist()}
     return block, figures
