@@ -62,8 +62,16 @@ def simulate(directory, name, text):
 
 # BLOCK MEASUREMENTS
 
-def conversions(directory, header, netlist, vdd, corner, schedule, light):
-    text = decks.conversion_deck(header, netlist, vdd, corner, schedule, light)
+def pad_setting(directory, header, netlist, vdd, corner):
+    output, seconds = simulate(directory, "pad", decks.pad_deck(header, netlist, vdd, corner))
+    found = measure.figures(output)
+    if not 0.1 < found.get("pad_gain", 0) < 1.5 or "pad_zero" not in found:
+        raise ModelBenchError(f"the data pad passes {found.get('pad_gain')} of its source's swing")
+    return (found["pad_zero"], found["pad_gain"]), seconds
+
+
+def conversions(directory, header, netlist, vdd, corner, schedule, light, pad):
+    text = decks.conversion_deck(header, netlist, vdd, corner, schedule, light, pad)
     _, seconds = simulate(directory, "conversion", text)
     vectors = measure.read_raw(directory / "conversion.raw")
     pairs = [(slot, measure.conversion_sample(vectors, 0, decks.sampling_edge(n), vdd, decks.CONVERSION, light))
@@ -79,8 +87,10 @@ def zero_of(entries, range_):
 def measure_conversion(directory, header, netlist, vdd, corner):
     """Curves of every range on a chain without the TDC's lines, then both level shifts on the whole
     chain at the range that calibration keeps, which also gives the TDC's thresholds."""
-    curve_pairs, vectors, seconds = conversions(directory / "curves", header, netlist, vdd, corner,
-                                                decks.curve_schedule(), light=True)
+    pad, seconds = pad_setting(directory / "pad", header, netlist, vdd, corner)
+    curve_pairs, vectors, more = conversions(directory / "curves", header, netlist, vdd, corner,
+                                             decks.curve_schedule(), True, pad)
+    seconds += more
     hold = results.hold_delay(vectors, vdd)
     entries, _, _ = results.range_curves(curve_pairs, results.PROVISIONAL_THRESHOLDS_PS)
     kept = results.kept_range(entries)
@@ -88,7 +98,7 @@ def measure_conversion(directory, header, netlist, vdd, corner):
     while True:
         tried.add(kept)
         shift_pairs, _, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner,
-                                           decks.shift_schedule(kept, zero_of(entries, kept)), light=False)
+                                           decks.shift_schedule(kept, zero_of(entries, kept)), False, pad)
         seconds += more
         thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
         entries, _, _ = results.range_curves(curve_pairs, thresholds)

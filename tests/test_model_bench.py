@@ -332,3 +332,59 @@ def test_settings_file(tmp_path):
     trained["delay"] = 64
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.write_settings(tmp_path / "t.txt", trained)
+
+
+# DECKS AND ENTRY POINT
+
+NETLIST = """.subckt clk_delay in d0 d1 d2 d3 d4 d5 out vdd vss
+xs_in in n_in vdd vss clk_delay_inv
+xs0 n_in n0 vdd vss clk_delay_inv
+xs1 n0 n1 vdd vss clk_delay_inv
+xdrv n1 out vdd vss clk_delay_driver
+xt0 n0 vss vss vdd vdd vss clk_delay_tap
+xt1 n1 vss vss vdd vdd vss clk_delay_tap
+xt2 n0 vss vss vdd vdd vss clk_delay_tap
+.ends clk_delay
+.subckt rx_pad pad vtt vref
++ vdd vss
+r1 pad vtt 100
+.ends rx_pad
+"""
+
+
+def test_cell_ports_and_instances(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    ports = decks.cell_ports(path)
+    assert ports["rx_pad"] == ["pad", "vtt", "vref", "vdd", "vss"]
+    line = decks.instance("xp", "rx_pad", ports, {"pad": "a", "vtt": "b", "vref": "c", "vdd": "d", "vss": "0"})
+    assert line == "xp a b c d 0 rx_pad"
+    with pytest.raises(decks.DeckError):
+        decks.instance("xp", "rx_pad", ports, {"pad": "a"})
+    with pytest.raises(decks.DeckError):
+        decks.instance("xv", "vtc", ports, {})
+
+
+def test_line_structure_follows_the_chain(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    chain, taps = decks.line_structure(path)
+    assert chain == ["in", "n_in", "n0", "n1", "out"]
+    assert taps == ["n0", "n1", "n0"]
+    path.write_text(NETLIST.replace("xs1 n0 n1", "xs1 n5 n1"))
+    with pytest.raises(decks.DeckError):
+        decks.line_structure(path)
+
+
+def test_missing_inputs_stop_the_bench(tmp_path, monkeypatch):
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.run_model(tmp_path, header=tmp_path / "none.spice", netlist=tmp_path / "none.spice",
+                              corner="tt", vdd=1.8)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
+
+
+def test_failed_simulation_stops_the_bench(tmp_path):
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.simulate(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b missing_cell\n.end\n")

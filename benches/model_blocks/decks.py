@@ -21,7 +21,6 @@ TRIM_CENTRE = 16
 SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
 SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
 DITHER_MV = [-52, -40.7, -29.4, -18.1, -6.8, 4.5, 15.8, 27.1, 38.4, 49.7]   # likewise, unshifted
-PAD_DIVIDER = 1.8        # source swing over pad swing, 80 ohm against the 100 ohm termination
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
@@ -210,12 +209,29 @@ def shift_schedule(range_, zero_mv):
     return slots
 
 
+def pad_deck(header, netlist, vdd, corner):
+    """The data pad alone at two source levels, to place the pad's inputs against vref."""
+    ports = cell_ports(netlist)
+    vtt = vdd / 2
+    lines = prologue(f"* data pad against its source, corner {corner}", header, netlist)
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vdata source 0 {vtt}", f"rsource source pad {SOURCE_OHM}",
+              instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
+                                                 "vss": "0"}),
+              "", ".control", f"dc vdata {vtt - 0.1:.4f} {vtt + 0.1:.4f} 0.2",
+              "let input = v(pad) - v(vref)",
+              "let pad_gain = (input[1] - input[0]) / 0.2",
+              f"let pad_zero = {vtt - 0.1:.4f} - input[0] / pad_gain",
+              "echo pad_gain = $&pad_gain", "echo pad_zero = $&pad_zero", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def sampling_edge(conversion):
     return FIRST_SAMPLE + CONVERSION * conversion
 
 
-def conversion_deck(header, netlist, vdd, corner, schedule, light):
-    """One chain on the data pad and rx_pad's vref, converting once every four UI as sub-lane 0 does."""
+def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
+    """One chain on the data pad and rx_pad's vref, converting once every four UI as sub-lane 0 does.
+    pad holds the source level that puts the pad at vref and the pad's swing over the source's."""
     ports = cell_ports(netlist)
     count = len(schedule)
     stop = sampling_edge(count) + UI
@@ -225,7 +241,8 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light):
     lines += BENCH_CELLS.splitlines() + [""] + (light_chain_cell(ports) if light else chain_cell(ports)) + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vbench vbench 0 {vdd}", ""]
 
-    levels = [vtt] + [vtt + PAD_DIVIDER * slot.vin_mv * 1e-3 for slot in schedule]
+    zero, gain = pad
+    levels = [zero] + [zero + slot.vin_mv * 1e-3 / gain for slot in schedule]
     moments = [0.0] + [sampling_edge(n) - UI / 2 for n in range(count)]
     lines += ["* DATA PAD", "* Each input arrives half a UI before its sampling edge, as a data transition would."]
     lines += pwl("data", "source", "0", steps(levels, moments, EDGE), SOURCE_OHM, "pad")
