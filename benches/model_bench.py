@@ -205,10 +205,11 @@ def build_frontend(directory, block_path, header, netlist, vdd, corner):
 def train_logic(frontend_path, workdir):
     from logic.training import TrainingError, train
 
-    # Icarus's embedded Python takes its module path from the environment it inherits, not from the
-    # runner's own settings, so the harness folder is put there before training.
-    harness = [str(ROOT / "benches" / "logic"), str(ROOT)]
-    os.environ["PYTHONPATH"] = os.pathsep.join(harness + [p for p in [os.environ.get("PYTHONPATH")] if p])
+    # The cocotb runner hands this process's sys.path to the simulator's Python, which must find the
+    # harness module there.
+    harness = str(ROOT / "benches" / "logic")
+    if harness not in sys.path:
+        sys.path.insert(0, harness)
     try:
         trained = train(frontend_path, workdir)
     except TrainingError as error:
