@@ -264,8 +264,8 @@ class Curve:
 def trim_offsets(curve, samples_by_trim):
     """Lead added by each trim code against the trim-16 curve, as offset and slope in the input.
 
-    A trim code loads the reference ramp, so its added lead would be fixed if the two ramps did not
-    interact. They do, so each code is measured at two inputs and the offset is taken as linear.
+    A trim code loads the reference ramp, yet the lead it adds still moves with the input, so each code
+    is measured at two inputs and the offset is taken as linear.
     """
     offsets = {}
     for trim, samples in samples_by_trim.items():
