@@ -26,14 +26,12 @@ CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
 CLOCK_STOP = 10.5e-9
 RESET_RELEASE = 2.0e-9
-DELAY_CODES = 64
 MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
 LINES = {"c0": 0, "c16": 16, "c48": 48, "c63": 63, "carry": None}
 CARRY_FROM, CARRY_TO = 31, 32
 CARRY_AT = CLOCK_START + 2.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
 
-SUBLANE_WIRES = {"start": 2, "stop": 2, "start_amp": 3, "stop_amp": 3, "en": 6, "rst": 8, "clk_a": 6, "clk_b": 6,
-                 "q0": 2, "q1": 2, "q2": 2, "q3": 2, "q4": 2, "q5": 2, "q6": 2, "sel_out": 4}
+SUBLANE = Path(__file__).resolve().parents[2] / "circuits" / "sublane.spice"
 
 
 class DeckError(Exception):
@@ -64,6 +62,18 @@ def node_exists(netlist, cell, node):
     text = Path(netlist).read_text()
     body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends", text, re.I | re.M | re.S)
     return bool(body and re.search(rf"\s{re.escape(node)}\s", body.group(0)))
+
+
+def sublane_wires():
+    """The estimated wire loads of the sub-lane parent, as lines for a chain that stands in for it."""
+    try:
+        text = SUBLANE.read_text()
+    except OSError as error:
+        raise DeckError(f"the sub-lane's wire loads can't be read: {error}")
+    wires = re.findall(r"^\s*(cwire_\S+\s+\S+\s+vss\s+\S+)", text, re.I | re.M)
+    if not wires:
+        raise DeckError(f"{SUBLANE} has no cwire_ loads")
+    return wires
 
 
 def prologue(title, header, netlist):
@@ -120,7 +130,7 @@ def chain_cell(ports):
         lines.append(f"xbank_b{k} q{k} vss vdd vdd vss bank_input")
     lines += ["xclock_a clk_a vdd vss gate_load wn=2.94 wp=5.88",
               "xclock_b clk_b vdd vss gate_load wn=2.94 wp=5.88"]
-    lines += [f"cwire_{net} {net} vss {value}f" for net, value in SUBLANE_WIRES.items()]
+    lines += sublane_wires()
     lines.append(".ends model_chain")
     return lines
 
@@ -151,7 +161,7 @@ def light_chain_cell(ports):
             "xclock_a clk_a vdd vss gate_load wn=2.94 wp=5.88",
             "xclock_b clk_b vdd vss gate_load wn=2.94 wp=5.88",
             "xreset rst vdd vss gate_load wn=7.9 wp=15.8"]
-            + [f"cwire_{net} {net} vss {value}f" for net, value in SUBLANE_WIRES.items() if not net.startswith("q")]
+            + [line for line in sublane_wires() if not re.match(r"cwire_q\d", line)]
             + [".ends light_chain"])
 
 

@@ -281,46 +281,6 @@ def trim_offsets(curve, samples_by_trim):
 
 # CLOCK PATH
 
-def edge_delays(time, source, output, level_in, level_out, rising=True):
-    """Delay from each input edge to the matching output edge, matched by count from the start.
-
-    Both edge trains must start together: the line is settled in the operating point, so its k-th
-    output edge answers its k-th input edge.
-    """
-    launched = crossings(time, source, level_in, rising)
-    landed = crossings(time, output, level_out, rising)
-    count = min(launched.size, landed.size)
-    if count == 0:
-        raise BlockError("the clock path passed no edge")
-    if landed.size and launched.size and landed[0] < launched[0]:
-        raise BlockError("an output edge came before the first input edge")
-    return launched[:count], landed[:count] - launched[:count]
-
-
-def code_delays(launch_times, delays, code_starts, period, hold_periods):
-    """Settled delay of every code from edges launched and landed while that code held.
-
-    A code takes effect when the line's latch opens at the falling input edge after it is applied.
-    An edge counts for a code if it was launched at least half a period after that moment and landed
-    before the next code took effect. Returns the delay of each code and whether a clean edge was found.
-    """
-    values, clean = [], []
-    for index, start in enumerate(code_starts):
-        stop = code_starts[index + 1] if index + 1 < len(code_starts) else start + hold_periods * period
-        landed = launch_times + delays
-        chosen = (launch_times >= start + 0.4 * period) & (landed < stop)
-        if chosen.any():
-            values.append(float(delays[chosen][0]))
-            clean.append(True)
-        else:
-            later = launch_times >= start + 0.4 * period
-            if not later.any():
-                raise BlockError(f"no edge was launched while code {index} held")
-            values.append(float(delays[later][0]))
-            clean.append(False)
-    return np.array(values), np.array(clean)
-
-
 def steps_ui(delay_ps):
     return np.diff(np.asarray(delay_ps, dtype=float)) / UI_PS
 

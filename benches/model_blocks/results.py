@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import measure
-from .measure import BlockError, UI_PS
+from .measure import BlockError
 
 TRIM_CENTRE = 16
 REPORTED_TRIMS = [0, 15, 16, 31]
@@ -12,6 +12,7 @@ RANGES = 4
 TA_SPAN_PS = (10.0, 60.0)
 PROVISIONAL_THRESHOLDS_PS = 35.0 + 6.4 * (np.arange(7) - 3)   # the TDC's design centre and LSB in VTC lead
 OTHER_STAGES = 8         # divider, timing generator and VTC clock buffer, counted as line stages
+CODES = 64
 
 
 # CONVERSION
@@ -205,7 +206,7 @@ def stage_loads(taps, chain, code):
     return [tuple(padded[i:i + 3]) for i in range(len(own))]
 
 
-def composed_delays(measured, taps, chain, codes=64):
+def composed_delays(measured, taps, chain, codes=CODES):
     """Line delay at every code from the stage delays of lines measured at a few codes.
 
     A stage's delay depends on the load on its own output and, through the edge it receives, on the
@@ -278,7 +279,8 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     settled = int(np.ceil((change - CLOCK_START) / PERIOD))
     after = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
 
-    lines = {0: measured["c0"], 16: measured["c16"], CARRY_TO: after, 48: measured["c48"], 63: measured["c63"]}
+    lines = {code: measured[name] for name, code in LINES.items() if code is not None}
+    lines[CARRY_TO] = after
     code_delay = composed_delays(lines, taps, chain)
 
     # buffer and divider, from every line
@@ -314,7 +316,7 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     if not buffer_delay[True] or not buffer_delay[False]:
         raise BlockError("no line input edge follows a clock pad edge within half a period")
 
-    instants = np.zeros((4, 64))
+    instants = np.zeros((4, CODES))
     for k in range(4):
         rising = next(iter(direction[k]))
         instants[k] = (np.median(buffer_delay[rising]) + np.median(divider[k])) * 1e12 + code_delay[rising] \
@@ -328,7 +330,7 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     duty = 0.5 + (code_delay[False] - code_delay[True]) / period_ps
 
     # carry: edges in flight when the step took effect, against the settled code, in mean steps
-    mean_step = (code_delay[True][-1] - code_delay[True][0]) / 63
+    mean_step = (code_delay[True][-1] - code_delay[True][0]) / (CODES - 1)
     moved = 0.0
     for rising in (True, False):
         launches = measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, rising)
