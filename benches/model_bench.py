@@ -106,8 +106,7 @@ def measure_conversion(directory, header, netlist, vdd, corner):
         # ranges whose zeros differ by less than the thresholds' own resolution are not worth a rerun
         if final == kept or final in tried or abs(zero_of(entries, kept)) - abs(zero_of(entries, final)) < 2.0:
             break
-        note(f"calibration keeps range {final}, not {kept} as the TDC's design centre suggested: "
-             "the level shifts are measured again")
+        note(f"calibration keeps range {final}, not {kept}: the level shifts are measured again at range {final}")
         kept = final
     block, figures, notes = results.conversion_results(curve_pairs, shift_pairs, kept)
 
