@@ -298,9 +298,22 @@ def test_composed_map_matches_a_known_line():
     assert abs(figures["carry_31_32_steps"]) < 0.2
 
 
-def test_clock_results_fail_when_a_line_stops():
+def test_lines_that_lose_the_clock_are_counted_and_continued():
     vectors = synthetic_clock()
-    vectors["v(out_c63)"] = np.zeros_like(vectors["time"])
+    for name in ("c48", "c63"):
+        vectors[f"v(out_{name})"] = np.zeros_like(vectors["time"])
+    block, figures = results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    assert figures["clock_lost_from_code"] == 48
+    assert figures["first_continued_code"] == 33
+    expected = np.array([line_delay(c, True) for c in range(33)])
+    assert np.allclose(block["delay_rising_ps"][:33], expected, atol=1.5)
+    steps = np.diff(block["delay_rising_ps"][32:])
+    assert np.allclose(steps, steps[0])
+
+
+def test_clock_results_fail_when_the_line_stops_at_code_0():
+    vectors = synthetic_clock()
+    vectors["v(out_c0)"] = np.zeros_like(vectors["time"])
     with pytest.raises(BlockError):
         results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
 

@@ -13,6 +13,7 @@ TA_SPAN_PS = (10.0, 60.0)
 PROVISIONAL_THRESHOLDS_PS = 35.0 + 6.4 * (np.arange(7) - 3)   # the TDC's design centre and LSB in VTC lead
 OTHER_STAGES = 8         # divider, timing generator and VTC clock buffer, counted as line stages
 CODES = 64
+STEADY_PS = 20.0
 
 
 # CONVERSION
@@ -213,7 +214,7 @@ def composed_delays(measured, taps, chain, codes=CODES):
     loads of the two nodes before it. Each stage of each code is taken, in this order of preference,
     from a measured line with the same three loads at that stage; with the same last two; or with its
     own load on its input too, plus the mean difference that the same pair of loads made, for an edge
-    of the same direction, wherever it was measured.
+    of the same direction, wherever it was measured. A code that none of these covers is left NaN.
     """
     def direction(index, rising):
         return rising != (index % 2 == 0)
@@ -255,7 +256,7 @@ def composed_delays(measured, taps, chain, codes=CODES):
                 elif base is not None and moved in step:
                     delays[rising][code] += base + step[moved]
                 else:
-                    raise BlockError(f"code {code}: no measured line has stage {index} with loads {key}")
+                    delays[rising][code] = np.nan
     return delays
 
 
@@ -270,24 +271,48 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     time = measure.vector(vectors, "time")
     half = vdd / 2
     period_ps = PERIOD * 1e12
-    measured = {name: line_stages(vectors, name, chain, MEASURED_PERIOD, vdd, PERIOD, CLOCK_START)
-                for name, code in LINES.items() if code is not None}
+    # a line counts when two periods' edges agree, so that it passes the clock in a steady state
+    measured, lost = {}, []
+    for name, code in LINES.items():
+        if code is None:
+            continue
+        try:
+            first, second = [line_stages(vectors, name, chain, MEASURED_PERIOD + k, vdd, PERIOD, CLOCK_START)
+                             for k in (0, 1)]
+        except BlockError:
+            lost.append(code)
+            continue
+        if max(abs(np.sum(first[r]) - np.sum(second[r])) for r in (True, False)) > STEADY_PS:
+            lost.append(code)
+            continue
+        measured[code] = first
+    if 0 not in measured:
+        raise BlockError("the delay line does not pass the clock steadily even at code 0")
     change = measure.first_after(measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, False),
                                  CARRY_AT)
     if change is None:
         raise BlockError("the carry line's input stopped before its code step")
     settled = int(np.ceil((change - CLOCK_START) / PERIOD))
-    after = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
+    measured[CARRY_TO] = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
+    code_delay = composed_delays(measured, taps, chain)
 
-    lines = {code: measured[name] for name, code in LINES.items() if code is not None}
-    lines[CARRY_TO] = after
-    code_delay = composed_delays(lines, taps, chain)
+    # codes that no steady line covers continue the last sixteen codes' mean step, and are counted
+    missing = np.isnan(code_delay[True]) | np.isnan(code_delay[False])
+    first_missing = int(np.argmax(missing)) if missing.any() else CODES
+    if missing.any():
+        if missing[first_missing:].sum() != CODES - first_missing or first_missing < 17:
+            raise BlockError(f"the measured lines leave codes {np.nonzero(missing)[0].tolist()[:8]} uncovered")
+        for rising in (True, False):
+            values = code_delay[rising]
+            step = (values[first_missing - 1] - values[first_missing - 17]) / 16
+            values[first_missing:] = values[first_missing - 1] + step * np.arange(1, CODES - first_missing + 1)
 
     # buffer and divider, from every line
     buffer_delay = {True: [], False: []}
     divider = {k: [] for k in range(4)}
-    direction = {}
-    for name in LINES:
+    for name, code in LINES.items():
+        if code in lost:
+            continue
         pad = measure.vector(vectors, f"v(pad_{name})")
         top, bottom = float(np.percentile(pad, 95)), float(np.percentile(pad, 5))
         level, swing = (top + bottom) / 2, top - bottom
@@ -301,24 +326,23 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
                 source = measure.last_before(pads, t)
                 if source is not None and t - source < PERIOD / 2:
                     buffer_delay[rising].append(t - source)
-        edges = {rising: measure.crossings(time, out, half, rising) for rising in (True, False)}
+        # the divider's slave gives p0 and p2 and moves on the clock's rising edge, its master p1 and p3
         for k in range(4):
-            for t in measure.crossings(time, measure.vector(vectors, f"v(p{k}_{name})"), half):
-                candidates = [(measure.last_before(edges[r], t), r) for r in (True, False)]
-                candidates = [(c, r) for c, r in candidates if c is not None]
-                if candidates:
-                    source, rising = max(candidates)
-                    divider[k].append(t - source)
-                    direction.setdefault(k, set()).add(rising)
+            rising = k % 2 == 0
+            edges = measure.crossings(time, out, half, rising)
+            for moment in measure.crossings(time, measure.vector(vectors, f"v(p{k}_{name})"), half):
+                source = measure.last_before(edges, moment)
+                if source is not None and moment - source < PERIOD:
+                    divider[k].append(moment - source)
     for k in range(4):
-        if len(direction.get(k, ())) != 1 or not divider[k]:
-            raise BlockError(f"phase {k} does not follow one edge direction of the delay line")
+        if not divider[k]:
+            raise BlockError(f"phase {k} never rose after the delay line's output")
     if not buffer_delay[True] or not buffer_delay[False]:
         raise BlockError("no line input edge follows a clock pad edge within half a period")
 
     instants = np.zeros((4, CODES))
     for k in range(4):
-        rising = next(iter(direction[k]))
+        rising = k % 2 == 0
         instants[k] = (np.median(buffer_delay[rising]) + np.median(divider[k])) * 1e12 + code_delay[rising] \
             + hold_delay_ps
     # Whole UI of latency only decide which bit is called the first, so they are dropped: sub-lane 0
@@ -343,21 +367,29 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
                 if abs(shift) > abs(moved):
                     moved = shift
 
-    upper = rising_steps[33:62]
-    figures = {"delay_code0_ps": float(code_delay[True][0]), "delay_code63_ps": float(code_delay[True][-1]),
-               "delay_range_ui": float((code_delay[True][-1] - code_delay[True][0]) / (UI * 1e12)),
-               "max_step_ui": float(rising_steps.max()), "min_step_ui": float(rising_steps.min()),
-               "upper_max_step_ui": float(upper.max()), "upper_mean_step_ui": float(upper.mean()),
-               "upper_steps_over_0p1": int(np.sum(upper > 0.1)),
-               "max_duty_pct": float(100 * duty.max()), "min_duty_pct": float(100 * duty.min()),
-               "duty_code63_pct": float(100 * duty[63]),
-               "max_phase_spacing_error_ui": float(np.max(np.abs(phase_error[1:]))),
-               "carry_31_32_steps": float(moved)}
+    # figures of the line itself come from measured codes only
+    known = slice(0, first_missing)
+    steps_known = rising_steps[:first_missing - 1]
+    figures = {"delay_code0_ps": float(code_delay[True][0]),
+               "delay_range_ui": float((code_delay[True][first_missing - 1] - code_delay[True][0]) / (UI * 1e12)),
+               "max_step_ui": float(steps_known.max()), "min_step_ui": float(steps_known.min()),
+               "max_duty_pct": float(100 * duty[known].max()), "min_duty_pct": float(100 * duty[known].min()),
+               "max_phase_spacing_error_ui": float(np.max(np.abs(phase_error[1:, known]))),
+               "carry_31_32_steps": float(moved),
+               "clock_lost_from_code": int(min(lost)) if lost else CODES,
+               "first_continued_code": first_missing}
+    upper = rising_steps[33:first_missing - 1]
+    if upper.size:
+        figures.update({"upper_max_step_ui": float(upper.max()), "upper_mean_step_ui": float(upper.mean()),
+                        "upper_steps_over_0p1": int(np.sum(upper > 0.1))})
+    if first_missing == CODES:
+        figures.update({"delay_code63_ps": float(code_delay[True][-1]), "duty_code63_pct": float(100 * duty[-1])})
     block = {"delay_ui": delay_ui.tolist(),
              "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
              "sublane_delay_ui": (instants / (UI * 1e12) - whole).tolist(), "latency_ui": whole,
              "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
-             "duty_pct": (100 * duty).tolist()}
+             "duty_pct": (100 * duty).tolist(), "lines_losing_clock": sorted(lost),
+             "first_continued_code": first_missing}
     return block, figures
 
 
