@@ -160,8 +160,8 @@ def measure_blocks(directory, header, netlist, vdd, corner):
 
     if clock["lines_losing_clock"]:
         notes.append(f"the delay line loses the 800 MHz clock at codes {clock['lines_losing_clock']}: codes from "
-                     f"{clock['first_continued_code']} on continue the mean step of the sixteen before them, and the "
-                     "receiver's clock would stop there")
+                     f"{clock['first_continued_code']} on continue the mean step of the sixteen before them in the "
+                     "printed line figures, and the model samples them on a data transition")
     noise_mv = spectra["held"] / track_gain * 1e3
     notes.append(f"noise {noise_mv:.3f} mV rms: track-mode .noise across the hold capacitors from 1 MHz to "
                  "100 GHz, referred to the VTC input by the tracking gain; ramp, time amplifier and arbiter noise "

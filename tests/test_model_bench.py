@@ -309,6 +309,7 @@ def test_lines_that_lose_the_clock_are_counted_and_continued():
     assert np.allclose(block["delay_rising_ps"][:33], expected, atol=1.5)
     steps = np.diff(block["delay_rising_ps"][32:])
     assert np.allclose(steps, steps[0])
+    assert np.allclose(np.array(block["delay_ui"][33:]) % 1, 0)
 
 
 def test_clock_results_fail_when_the_line_stops_at_code_0():
