@@ -289,11 +289,11 @@ def test_composed_map_matches_a_known_line():
     assert np.allclose(block["delay_rising_ps"], expected, atol=1.5)
     falling = np.array([line_delay(c, False) for c in range(64)])
     assert np.allclose(block["delay_falling_ps"], falling, atol=1.5)
-    assert np.allclose(np.diff(block["delay_ui"]), np.diff(expected) / 625, atol=0.003)
-    absolute = (150 + expected[0] + 120 + 100) / 625
-    assert block["delay_ui"][0] == pytest.approx(absolute % 1, abs=0.005)
-    assert block["latency_ui"] == int(absolute)
-    spacing = np.array(block["sublane_delay_ui"])[1] - np.array(block["delay_ui"])
+    unwrapped = np.array(block["unwrapped_delay_ui"])
+    assert np.allclose(np.diff(unwrapped[0]), np.diff(expected) / 625, atol=0.003)
+    assert unwrapped[0][0] == pytest.approx((150 + expected[0] + 120 + 100) / 625, abs=0.005)
+    assert np.allclose(block["delay_ui"], unwrapped[0] % 1)
+    spacing = unwrapped[1] - unwrapped[0]
     assert spacing[63] == pytest.approx((falling[63] - expected[63]) / 625, abs=0.005)
     assert abs(figures["carry_31_32_steps"]) < 0.2
 
@@ -309,7 +309,7 @@ def test_lines_that_lose_the_clock_are_counted_and_continued():
     assert np.allclose(block["delay_rising_ps"][:33], expected, atol=1.5)
     steps = np.diff(block["delay_rising_ps"][32:])
     assert np.allclose(steps, steps[0])
-    assert np.allclose(np.array(block["delay_ui"][33:]) % 1, 0)
+    assert np.allclose(block["delay_ui"][33:], 0)
 
 
 def test_clock_results_fail_when_the_line_stops_at_code_0():

@@ -345,14 +345,14 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
         rising = k % 2 == 0
         instants[k] = (np.median(buffer_delay[rising]) + np.median(divider[k])) * 1e12 + code_delay[rising] \
             + hold_delay_ps
-    # Whole UI of latency only decide which bit is called the first, so they are dropped: sub-lane 0
-    # samples between 0 and 1 UI after a data transition at code 0, and later codes count on from there.
-    whole = math.floor(instants[0][0] / (UI * 1e12))
-    phase_error = (instants - instants[0]) / (UI * 1e12)
-    sampled = instants / (UI * 1e12) - whole
+    # Whole UI of latency only decide which bit a sub-lane calls its own, so the model gets the instant
+    # after the latest data transition. The wrap falls on a transition, where the sweep sees errors anyway.
+    unwrapped = instants / (UI * 1e12)
+    phase_error = unwrapped - unwrapped[0]
+    sampled = unwrapped % 1.0
     # The model has no way to lose the clock, so codes that no steady line covers sample on a data
     # transition, which the training's phase sweep sees as errors.
-    sampled[:, first_missing:] = np.floor(sampled[:, first_missing:])
+    sampled[:, first_missing:] = 0.0
     delay_ui = sampled[0]
     rising_steps = measure.steps_ui(code_delay[True])
     duty = 0.5 + (code_delay[False] - code_delay[True]) / period_ps
@@ -390,7 +390,7 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
         figures.update({"delay_code63_ps": float(code_delay[True][-1]), "duty_code63_pct": float(100 * duty[-1])})
     block = {"delay_ui": delay_ui.tolist(),
              "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
-             "sublane_delay_ui": sampled.tolist(), "latency_ui": whole,
+             "sublane_delay_ui": sampled.tolist(), "unwrapped_delay_ui": unwrapped.tolist(),
              "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
              "duty_pct": (100 * duty).tolist(), "lines_losing_clock": sorted(lost),
              "first_continued_code": first_missing}
