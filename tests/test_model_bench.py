@@ -204,6 +204,15 @@ def test_missing_margins_fail():
         results.conversion_results(curve, shifts, kept)
 
 
+def test_thresholds_do_not_depend_on_the_order_of_conversions():
+    curve, shifts, kept = synthetic_run()
+    pooled = [s for _, s in shifts]
+    first, _, _ = results.tdc_thresholds(pooled)
+    second, _, _ = results.tdc_thresholds(pooled[::-1])
+    assert np.allclose(first, second)
+    assert np.allclose(first, THRESHOLDS - 0.3, atol=0.5)
+
+
 def test_margins_that_never_bracket_fail():
     leads = np.linspace(0, 70, 40)
     bits = (leads[:, None] > THRESHOLDS).astype(int)
@@ -230,10 +239,13 @@ CHAIN = ["in", "n_in"] + [f"n{j}" for j in range(32)] + ["out"]
 TAPS = [f"n{k % 32}" for k in range(63)]
 
 
+SKEW_PS = {"value": 2.0}      # extra delay of a stage whose output rises
+
+
 def stage_delay(loads, index, rising):
     earlier, before, own = loads
     up = rising != (index % 2 == 0)
-    return 18.0 + 9.0 * own + 3.0 * (before - own) + 1.2 * (earlier - before) + (2.0 if up else 0.0)
+    return 18.0 + 9.0 * own + 3.0 * (before - own) + 1.2 * (earlier - before) + (SKEW_PS["value"] if up else 0.0)
 
 
 def line_delay(code, rising):
@@ -296,6 +308,19 @@ def test_composed_map_matches_a_known_line():
     spacing = unwrapped[1] - unwrapped[0]
     assert spacing[63] == pytest.approx((falling[63] - expected[63]) / 625, abs=0.005)
     assert abs(figures["carry_31_32_steps"]) < 0.2
+
+
+@pytest.mark.parametrize("skew", [2.0, -2.0])
+def test_worst_phase_spacing_in_either_direction(skew):
+    SKEW_PS["value"] = skew
+    try:
+        _, figures = results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
+        falling = max(abs(line_delay(c, False) - line_delay(c, True)) for c in range(64))
+    finally:
+        SKEW_PS["value"] = 2.0
+    assert figures["max_phase_spacing_error_ui"] == pytest.approx(falling / 625, abs=0.004)
+    assert figures["max_step_ui"] == pytest.approx(max(np.diff([line_delay(c, True) for c in range(64)])) / 625,
+                                                   abs=0.003)
 
 
 def test_lines_that_lose_the_clock_are_counted_and_continued():
