@@ -273,8 +273,6 @@ def run_model(directory, *, header, netlist, corner, vdd):
         note(line)
 
     frontend, frontend_path = build_frontend(work, block_path, header, netlist, vdd, corner)
-    for line in frontend.assumptions():
-        note(line)
     trained = train_logic(frontend_path, work / "training")
     note(f"trained: range {trained['range']}, trim {trained['trim']}, delay {trained['delay']}, "
          f"thresholds {trained['thresholds']}, status {trained.get('status')}, {trained.get('words')} words, "
