@@ -1,0 +1,404 @@
+import math
+
+import numpy as np
+
+from . import measure
+from .measure import BlockError
+
+TRIM_CENTRE = 16
+REPORTED_TRIMS = [0, 15, 16, 31]
+SIGN_BOUNDARY = 3
+RANGES = 4
+TA_SPAN_PS = (10.0, 60.0)
+PROVISIONAL_THRESHOLDS_PS = 35.0 + 6.4 * (np.arange(7) - 3)   # the TDC's design centre and LSB in VTC lead
+OTHER_STAGES = 8         # divider, timing generator and VTC clock buffer, counted as line stages
+CODES = 64
+STEADY_PS = 20.0
+
+
+# CONVERSION
+
+def tdc_thresholds(pooled):
+    """Lead at each TDC stage's threshold, from the arbiter margins of the whole chain."""
+    if not all(s.get("margins_ps") for s in pooled):
+        raise BlockError("the TDC's arbiter inputs (s0 to s6, f0 to f6) were not probed, so its thresholds "
+                         "can't be placed")
+    thresholds, wrong, width = measure.thresholds_from_margins(
+        [s["lead_ps"] for s in pooled], [s["margins_ps"] for s in pooled], [s["bits"] for s in pooled])
+    notes = [f"TDC stage thresholds {', '.join(f'{t:.1f}' for t in thresholds)} ps of VTC lead, from the "
+             f"arbiter margins; the arbiters' decision point is bracketed within {width:.2f} ps"]
+    if wrong > 0:
+        notes.append(f"{wrong} arbiter decisions disagree with a single decision point")
+    unsettled = sum(s["unsettled"] for s in pooled)
+    if unsettled:
+        notes.append(f"{unsettled} stage outputs were still between the rails at the bank clock edge")
+    if np.any(np.diff(thresholds) <= 0):
+        raise BlockError(f"the TDC thresholds do not rise stage by stage: {np.round(thresholds, 1).tolist()}")
+    return thresholds, width, notes
+
+
+def range_curves(pairs, thresholds):
+    """Boundaries of every range at the measured trim codes, with the trim step and reach."""
+    entries, figures, notes = [], {}, []
+    for r in range(RANGES):
+        own = [(slot, sample) for slot, sample in pairs if slot.range_ == r]
+        sweep = [sample for slot, sample in own if slot.tag == "curve"]
+        if not sweep:
+            raise BlockError(f"range {r}: no sweep conversions")
+        curve = measure.Curve([s["vin_mv"] for s in sweep], [s["lead_ps"] for s in sweep], f"range {r} at trim 16")
+        by_trim = {}
+        for slot, sample in own:
+            if slot.tag == "trim":
+                by_trim.setdefault(slot.trim, []).append(sample)
+        offsets = measure.trim_offsets(curve, by_trim)
+        offsets[TRIM_CENTRE] = (0.0, 0.0)
+        missing = [t for t in REPORTED_TRIMS if t not in offsets]
+        if missing:
+            raise BlockError(f"range {r}: trim codes {missing} were not measured")
+        boundaries = np.array([curve.input_at(thresholds, *offsets[t]) for t in REPORTED_TRIMS])
+        if np.any(np.diff(boundaries, axis=1) <= 0):
+            raise BlockError(f"range {r}: the boundaries do not rise with the code")
+        zeros = dict(zip(REPORTED_TRIMS, boundaries[:, SIGN_BOUNDARY]))
+        if not zeros[0] > zeros[15] > zeros[16] > zeros[31]:
+            raise BlockError(f"range {r}: the sign boundary does not fall as the trim code rises "
+                             f"({', '.join(f'trim {t}: {z:.1f} mV' for t, z in zeros.items())})")
+        step = max(zeros[15] - zeros[16], (zeros[0] - zeros[15]) / 15, (zeros[16] - zeros[31]) / 15)
+        reach = [float(zeros[31] - zeros[16]), float(zeros[0] - zeros[16])]
+        if curve.extrapolated:
+            notes.append(f"range {r}: {len(curve.extrapolated)} boundaries lie past the swept inputs "
+                         "and follow the end slope")
+        slopes = [offsets[t][1] for t in (0, 15, 31)]
+        entries.append({"range": r, "trims": REPORTED_TRIMS, "boundaries_mv": boundaries.tolist(),
+                        "trim_step_mv": float(step), "trim_range_mv": reach, "curve": curve})
+        centre = boundaries[REPORTED_TRIMS.index(TRIM_CENTRE)]
+        figures[f"zero_r{r}_mv"] = float(centre[SIGN_BOUNDARY])
+        figures[f"lsb_r{r}_mv"] = float(np.mean(np.diff(centre)))
+        figures[f"trim_step_r{r}_mv"] = float(step)
+        figures[f"trim_low_r{r}_mv"] = reach[1]
+        figures[f"trim_high_r{r}_mv"] = reach[0]
+        figures[f"trim_offset_slope_r{r}_ps_per_mv"] = float(max(slopes, key=abs))
+    notes.append("trim step: the 15 to 16 carry is measured, the other steps are the mean over each half")
+    return entries, figures, notes
+
+
+def kept_range(entries):
+    """The range that calibration keeps: its trim can reach zero and its trim-16 boundary lies nearest zero."""
+    def zero(entry, trim):
+        return entry["boundaries_mv"][REPORTED_TRIMS.index(trim)][SIGN_BOUNDARY]
+
+    reachable = [e for e in entries if zero(e, 31) <= 0 <= zero(e, 0)] or entries
+    return min(reachable, key=lambda e: (abs(zero(e, TRIM_CENTRE)), e["range"]))["range"]
+
+
+def level_shifts(pairs, thresholds, curve):
+    """Move of each boundary when lvl_up or lvl_dn alone is asserted, against the trim-16 curve."""
+    notes, shifts = [], {}
+    centre = curve.input_at(thresholds)
+    for tag, pin in (("up", "lvl_up"), ("down", "lvl_dn")):
+        own = [s for slot, s in pairs if slot.tag == tag]
+        line = measure.Curve([s["vin_mv"] for s in own], [s["lead_ps"] for s in own], f"{pin} asserted")
+        shifts[tag] = (line.input_at(thresholds) - centre).tolist()
+        if line.extrapolated:
+            notes.append(f"{len(line.extrapolated)} boundaries with {pin} lie past the measured inputs and "
+                         "follow the end slope")
+    if min(shifts["up"]) <= 0 or max(shifts["down"]) >= 0:
+        raise BlockError(f"lvl_up moved the boundaries by {min(shifts['up']):.1f} mV at least and lvl_dn by "
+                         f"{max(shifts['down']):.1f} mV at most: up must be positive and down negative")
+    return shifts, notes
+
+
+def time_amp_gain(pooled):
+    inside = [s for s in pooled if TA_SPAN_PS[0] <= s["lead_ps"] <= TA_SPAN_PS[1]]
+    if len(inside) < 3:
+        raise BlockError("fewer than three conversions put 10 to 60 ps into the time amplifier")
+    return float(np.polyfit([s["lead_ps"] for s in inside], [s["lead_amp_ps"] for s in inside], 1)[0])
+
+
+def conversion_results(curve_pairs, shift_pairs, shift_range):
+    """Block data of the conversion chain: curves of every range, and the level shifts at one range.
+
+    The TDC's thresholds and the time amplifier's gain come from the full chain of the level-shift run.
+    """
+    pooled = [s for _, s in shift_pairs]
+    if not pooled or not curve_pairs:
+        raise BlockError("no conversion was measured")
+    thresholds, width, notes = tdc_thresholds(pooled)
+    entries, figures, more = range_curves(curve_pairs, thresholds)
+    notes += more
+    shifts, more = level_shifts(shift_pairs, thresholds, entries[shift_range]["curve"])
+    notes += more
+    notes.append(f"level shifts measured at range {shift_range} and used at every range")
+    gain = time_amp_gain(pooled)
+    figures.update({"shift_up_mv": shifts["up"][SIGN_BOUNDARY], "shift_down_mv": shifts["down"][SIGN_BOUNDARY],
+                    "shift_range": shift_range, "time_amp_gain": gain, "threshold_bracket_ps": width})
+    block = {"conversion": {"ranges": [{k: e[k] for k in ("range", "trims", "boundaries_mv")} for e in entries],
+                            "trim_step_mv": [e["trim_step_mv"] for e in entries],
+                            "trim_range_mv": [e["trim_range_mv"] for e in entries]},
+             "level_shift": {"up_mv": shifts["up"], "down_mv": shifts["down"]},
+             "time_amp_gain": gain, "tdc_thresholds_ps": thresholds.tolist()}
+    return block, figures, notes
+
+
+def hold_delay(vectors, vdd):
+    """Delay from phase 0's rising edge at the chain to the opening of its track switch (ps)."""
+    time = measure.vector(vectors, "time")
+    rises = measure.crossings(time, measure.vector(vectors, "v(p0)"), vdd / 2)
+    opens = measure.crossings(time, measure.vector(vectors, "v(x0.xvtc.track_in)"), vdd / 2, rising=False)
+    values = []
+    for t in rises[2:]:
+        opened = measure.first_after(opens, t, t + 500e-12)
+        if opened is not None:
+            values.append(opened - t)
+    if not values:
+        raise BlockError("the track switch never opened within 500 ps of its phase edge")
+    return float(np.median(values)) * 1e12
+
+
+# CLOCK PATH
+
+def arrivals(time, waves, launch, rising, vdd):
+    """Times at which an edge launched into the line reaches each node of the chain in turn.
+
+    Every stage inverts, so the edge alternates direction from node to node. A stage's output may
+    cross its mid level a little before its input does when its input is slow, so each search starts
+    50 ps before the previous arrival.
+    """
+    found, moment, direction = [], launch, rising
+    for wave in waves:
+        direction = not direction
+        moment = measure.first_after(measure.crossings(time, wave, vdd / 2, direction), moment - 50e-12)
+        if moment is None:
+            return None
+        found.append(moment)
+    return np.array(found)
+
+
+def line_stages(vectors, name, chain, launch_period, vdd, period, start):
+    """Stage delays (ps) of one line for the rising and the falling input edge launched in a period."""
+    time = measure.vector(vectors, "time")
+    waves = [measure.vector(vectors, f"v(xline_{name}.{node})") for node in chain[1:-1]]
+    waves.append(measure.vector(vectors, f"v(out_{name})"))
+    line_in = measure.vector(vectors, f"v(in_{name})")
+    stages = {}
+    for rising in (True, False):
+        moment = start + (launch_period + (0 if rising else 0.5)) * period - 0.25 * period
+        launch = measure.first_after(measure.crossings(time, line_in, vdd / 2, rising), moment)
+        if launch is None:
+            raise BlockError(f"line {name}: no {'rising' if rising else 'falling'} input edge after "
+                             f"{moment * 1e9:.2f} ns")
+        reached = arrivals(time, waves, launch, rising, vdd)
+        if reached is None:
+            raise BlockError(f"line {name}: the edge launched at {launch * 1e9:.2f} ns did not reach the output "
+                             "before the run ended")
+        stages[rising] = np.diff(np.concatenate([[launch], reached])) * 1e12
+    return stages
+
+
+def loads(taps, chain, code):
+    """Load cells switched in on each stage's output node at a code: cell k is in for codes above k."""
+    return np.array([sum(1 for k, node in enumerate(taps) if node == out and k < code) for out in chain[1:]])
+
+
+def stage_loads(taps, chain, code):
+    """Each stage's loads at a code: on the node two before its output, one before, and its own output.
+    The line's input carries no cell."""
+    own = loads(taps, chain, code).tolist()
+    padded = [0, 0] + own
+    return [tuple(padded[i:i + 3]) for i in range(len(own))]
+
+
+def composed_delays(measured, taps, chain, codes=CODES):
+    """Line delay at every code from the stage delays of lines measured at a few codes.
+
+    A stage's delay depends on the load on its own output and, through the edge it receives, on the
+    loads of the two nodes before it. Each stage of each code is taken, in this order of preference,
+    from a measured line with the same three loads at that stage; with the same last two; or with its
+    own load on its input too, plus the mean difference that the same pair of loads made, for an edge
+    of the same direction, wherever it was measured. A code that none of these covers is left NaN.
+    """
+    def direction(index, rising):
+        return rising != (index % 2 == 0)
+
+    by_stage = {}
+    for code, stages in measured.items():
+        for index, key in enumerate(stage_loads(taps, chain, code)):
+            for rising in (True, False):
+                by_stage.setdefault((index, rising), {}).setdefault(key, stages[rising][index])
+
+    def settled(found, own):
+        values = [v for k, v in found.items() if k[1:] == (own, own)]
+        return float(np.mean(values)) if values else None
+
+    # stages next to the line's ends drive or follow other cells, so only inner stages give differences
+    steps = {}
+    inner = range(3, len(chain) - 4)
+    for (index, rising), found in by_stage.items():
+        if index not in inner:
+            continue
+        for key, value in found.items():
+            base = settled(found, key[2])
+            if key[1] != key[2] and base is not None:
+                steps.setdefault((key[1:], direction(index, rising)), []).append(value - base)
+    step = {key: float(np.mean(values)) for key, values in steps.items()}
+
+    delays = {True: np.zeros(codes), False: np.zeros(codes)}
+    for code in range(codes):
+        for index, key in enumerate(stage_loads(taps, chain, code)):
+            for rising in (True, False):
+                found = by_stage.get((index, rising), {})
+                same = [v for k, v in found.items() if k[1:] == key[1:]]
+                base = settled(found, key[2])
+                moved = (key[1:], direction(index, rising))
+                if key in found:
+                    delays[rising][code] += found[key]
+                elif same:
+                    delays[rising][code] += float(np.mean(same))
+                elif base is not None and moved in step:
+                    delays[rising][code] += base + step[moved]
+                else:
+                    delays[rising][code] = np.nan
+    return delays
+
+
+def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
+    """Delay-code-to-phase map of buffer, delay line and dividers, with the figures of their review cases.
+
+    Each line runs at one code from the operating point: 0, 16, 48, 63, and 31 stepping to 32 (the
+    carry). Every code is the sum of its stages, each from a measured line (composed_delays).
+    """
+    from .decks import CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, LINES, MEASURED_PERIOD, PERIOD, UI
+
+    time = measure.vector(vectors, "time")
+    half = vdd / 2
+    period_ps = PERIOD * 1e12
+    # a line counts when two periods' edges agree, so that it passes the clock in a steady state
+    measured, lost = {}, []
+    for name, code in LINES.items():
+        if code is None:
+            continue
+        try:
+            first, second = [line_stages(vectors, name, chain, MEASURED_PERIOD + k, vdd, PERIOD, CLOCK_START)
+                             for k in (0, 1)]
+        except BlockError:
+            lost.append(code)
+            continue
+        if max(abs(np.sum(first[r]) - np.sum(second[r])) for r in (True, False)) > STEADY_PS:
+            lost.append(code)
+            continue
+        measured[code] = first
+    if 0 not in measured:
+        raise BlockError("the delay line does not pass the clock steadily even at code 0")
+    change = measure.first_after(measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, False),
+                                 CARRY_AT)
+    if change is None:
+        raise BlockError("the carry line's input stopped before its code step")
+    settled = int(np.ceil((change - CLOCK_START) / PERIOD))
+    measured[CARRY_TO] = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
+    code_delay = composed_delays(measured, taps, chain)
+
+    # codes that no steady line covers continue the last sixteen codes' mean step, and are counted
+    missing = np.isnan(code_delay[True]) | np.isnan(code_delay[False])
+    first_missing = int(np.argmax(missing)) if missing.any() else CODES
+    if missing.any():
+        if missing[first_missing:].sum() != CODES - first_missing or first_missing < 17:
+            raise BlockError(f"the measured lines leave codes {np.nonzero(missing)[0].tolist()[:8]} uncovered")
+        for rising in (True, False):
+            values = code_delay[rising]
+            step = (values[first_missing - 1] - values[first_missing - 17]) / 16
+            values[first_missing:] = values[first_missing - 1] + step * np.arange(1, CODES - first_missing + 1)
+
+    # buffer and divider, from every line
+    buffer_delay = {True: [], False: []}
+    divider = {k: [] for k in range(4)}
+    for name, code in LINES.items():
+        if code in lost:
+            continue
+        pad = measure.vector(vectors, f"v(pad_{name})")
+        top, bottom = float(np.percentile(pad, 95)), float(np.percentile(pad, 5))
+        level, swing = (top + bottom) / 2, top - bottom
+        if swing < 0.05:
+            raise BlockError(f"line {name}: the clock pad swings only {swing * 1e3:.0f} mV")
+        line_in = measure.vector(vectors, f"v(in_{name})")
+        out = measure.vector(vectors, f"v(out_{name})")
+        for rising in (True, False):
+            pads = measure.hysteresis_crossings(time, pad, level - swing / 4, level + swing / 4, rising)
+            for t in measure.crossings(time, line_in, half, rising):
+                source = measure.last_before(pads, t)
+                if source is not None and t - source < PERIOD / 2:
+                    buffer_delay[rising].append(t - source)
+        # the divider's slave gives p0 and p2 and moves on the clock's rising edge, its master p1 and p3
+        for k in range(4):
+            rising = k % 2 == 0
+            edges = measure.crossings(time, out, half, rising)
+            for moment in measure.crossings(time, measure.vector(vectors, f"v(p{k}_{name})"), half):
+                source = measure.last_before(edges, moment)
+                if source is not None and moment - source < PERIOD:
+                    divider[k].append(moment - source)
+    for k in range(4):
+        if not divider[k]:
+            raise BlockError(f"phase {k} never rose after the delay line's output")
+    if not buffer_delay[True] or not buffer_delay[False]:
+        raise BlockError("no line input edge follows a clock pad edge within half a period")
+
+    instants = np.zeros((4, CODES))
+    for k in range(4):
+        rising = k % 2 == 0
+        instants[k] = (np.median(buffer_delay[rising]) + np.median(divider[k])) * 1e12 + code_delay[rising] \
+            + hold_delay_ps
+    # Whole UI of latency only decide which bit a sub-lane calls its own, so the model gets the instant
+    # after the latest data transition. The wrap falls on a transition, where the sweep sees errors anyway.
+    unwrapped = instants / (UI * 1e12)
+    phase_error = unwrapped - unwrapped[0]
+    sampled = unwrapped % 1.0
+    # The model has no way to lose the clock, so codes that no steady line covers sample on a data
+    # transition, which the training's phase sweep sees as errors.
+    sampled[:, first_missing:] = 0.0
+    delay_ui = sampled[0]
+    rising_steps = measure.steps_ui(code_delay[True])
+    duty = 0.5 + (code_delay[False] - code_delay[True]) / period_ps
+
+    # carry: edges in flight when the step took effect, against the settled code, in mean steps
+    mean_step = (code_delay[True][-1] - code_delay[True][0]) / (CODES - 1)
+    moved = 0.0
+    for rising in (True, False):
+        launches = measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, rising)
+        landings = measure.crossings(time, measure.vector(vectors, "v(out_carry)"), half, rising)
+        landings = landings[landings > launches[0]]
+        count = min(launches.size, landings.size)
+        for launch, landing in zip(launches[:count], landings[:count]):
+            if launch < change < landing:
+                shift = ((landing - launch) * 1e12 - code_delay[rising][CARRY_FROM]) / mean_step
+                if abs(shift) > abs(moved):
+                    moved = shift
+
+    # figures of the line itself come from measured codes only
+    known = slice(0, first_missing)
+    steps_known = rising_steps[:first_missing - 1]
+    figures = {"delay_code0_ps": float(code_delay[True][0]),
+               "delay_range_ui": float((code_delay[True][first_missing - 1] - code_delay[True][0]) / (UI * 1e12)),
+               "max_step_ui": float(steps_known.max()), "min_step_ui": float(steps_known.min()),
+               "max_duty_pct": float(100 * duty[known].max()), "min_duty_pct": float(100 * duty[known].min()),
+               "max_phase_spacing_error_ui": float(np.max(np.abs(phase_error[1:, known]))),
+               "carry_31_32_steps": float(moved),
+               "clock_lost_from_code": int(min(lost)) if lost else CODES,
+               "first_continued_code": first_missing}
+    upper = rising_steps[33:first_missing - 1]
+    if upper.size:
+        figures.update({"upper_max_step_ui": float(upper.max()), "upper_mean_step_ui": float(upper.mean()),
+                        "upper_steps_over_0p1": int(np.sum(upper > 0.1))})
+    if first_missing == CODES:
+        figures.update({"delay_code63_ps": float(code_delay[True][-1]), "duty_code63_pct": float(100 * duty[-1])})
+    block = {"delay_ui": delay_ui.tolist(),
+             "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
+             "sublane_delay_ui": sampled.tolist(), "unwrapped_delay_ui": unwrapped.tolist(),
+             "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
+             "duty_pct": (100 * duty).tolist(), "lines_losing_clock": sorted(lost),
+             "first_continued_code": first_missing}
+    return block, figures
+
+
+def jitter_ps(buffer_noise_v, buffer_slew, stage_noise_v, stage_slew, line_stages):
+    """Sampling jitter from the clock path: the buffer and every stage after it, each noise over its slew."""
+    buffer = buffer_noise_v / buffer_slew
+    stage = stage_noise_v / stage_slew
+    return math.sqrt(buffer ** 2 + (line_stages + OTHER_STAGES) * stage ** 2) * 1e12
