@@ -1,0 +1,448 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+UI = 625e-12
+PERIOD = 2 * UI
+CONVERSION = 4 * UI
+FIRST_SAMPLE = 1.5e-9
+EDGE = 50e-12
+CONTROL_EDGE = 100e-12
+SOURCE_OHM = 80          # the line seen from the pad, as in the clock buffer bench
+BUMP_FF = 50
+CONTROL_OHM = 1000       # a logic output driving a control pin
+SPICEINIT = "set ngbehavior=hsa\nset skywaterpdk\nset num_threads=1\n"
+
+RANGES = 4
+WARMUP = 2
+CURVE_MV = [-100, -70, -48, -30, -14, 0, 14, 30, 50, 75, 110, 160, 220]   # dense where the lead bends
+TRIM_INPUTS_MV = {0: [30, 110], 15: [-20, 30], 31: [-60, 0]}                 # around each code's boundaries
+TRIM_CENTRE = 16
+SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
+SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
+DITHER_MV = [-52, -40.7, -29.4, -18.1, -6.8, 4.5, 15.8, 27.1, 38.4, 49.7]   # likewise, unshifted
+
+CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
+CLOCK_START = 1.0e-9
+CLOCK_STOP = 10.5e-9
+RESET_RELEASE = 2.0e-9
+MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
+LINES = {"c0": 0, "c16": 16, "c48": 48, "c63": 63, "carry": None}
+CARRY_FROM, CARRY_TO = 31, 32
+CARRY_AT = CLOCK_START + 2.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
+
+SUBLANE = Path(__file__).resolve().parents[2] / "circuits" / "sublane.spice"
+
+
+class DeckError(Exception):
+    pass
+
+
+# CELLS
+
+def cell_ports(netlist):
+    text = Path(netlist).read_text()
+    ports = {}
+    for match in re.finditer(r"^\s*\.subckt\s+(\S+)((?:[^\n]*\n\+)*[^\n]*)", text, re.I | re.M):
+        fields = match.group(2).replace("\n+", " ").split()
+        ports[match.group(1).lower()] = [f.lower() for f in fields if "=" not in f]
+    return ports
+
+
+def instance(name, cell, ports, nets):
+    if cell not in ports:
+        raise DeckError(f"the netlist has no cell {cell}")
+    missing = [p for p in ports[cell] if p not in nets]
+    if missing:
+        raise DeckError(f"{cell} has ports {', '.join(missing)} that the bench does not drive")
+    return f"{name} " + " ".join(nets[p] for p in ports[cell]) + f" {cell}"
+
+
+def node_exists(netlist, cell, node):
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends", text, re.I | re.M | re.S)
+    return bool(body and re.search(rf"\s{re.escape(node)}\s", body.group(0)))
+
+
+def sublane_wires():
+    """The estimated wire loads of the sub-lane parent, as lines for a chain that stands in for it."""
+    try:
+        text = SUBLANE.read_text()
+    except OSError as error:
+        raise DeckError(f"the sub-lane's wire loads can't be read: {error}")
+    wires = re.findall(r"^\s*(cwire_\S+\s+\S+\s+vss\s+\S+)", text, re.I | re.M)
+    if not wires:
+        raise DeckError(f"{SUBLANE} has no cwire_ loads")
+    return wires
+
+
+def prologue(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}", ""]
+
+
+BENCH_CELLS = """* BENCH CELLS
+* Two-inverter driver for bench clocks, as a logic clock buffer would drive them
+.subckt bench_driver a y vdd vss
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+.ends bench_driver
+
+* Gate load standing in for the inputs of a next stage
+.subckt gate_load in vdd vss wn=0.42 wp=0.84
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends gate_load
+
+* D side of a bank flip-flop: pass gate and first inverter, open or shut
+.subckt bank_input d gn gp vdd vss
+xpn d gn x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp d gp x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bank_input
+"""
+
+
+def chain_cell(ports):
+    """One sub-lane's conversion chain with its timing generator and the loads of its banks."""
+    nets = {"vin": "vin", "vref": "vref", "clk": "en", "cal": "cal", "lvl_up": "up", "lvl_dn": "dn",
+            "start": "start", "stop": "stop", "vdd": "vdd", "vss": "vss"}
+    nets.update({f"trim{j}": f"t{j}" for j in range(5)})
+    nets.update({f"range{j}": f"r{j}" for j in range(2)})
+    lines = ["* CONVERSION CHAIN",
+             "* vtc, time_amp, tdc and timing_gen as in the sub-lane, with its wire loads. Each code bit",
+             "* drives the D side of two bank flip-flops, one bank open and one shut.",
+             ".subckt model_chain vin vref phase_k phase_k1 sel_in cal t0 t1 t2 t3 t4 r0 r1 up dn sel_out vdd vss",
+             instance("xvtc", "vtc", ports, nets),
+             instance("xta", "time_amp", ports, {"start_in": "start", "stop_in": "stop", "en": "en",
+                                                  "start_out": "start_amp", "stop_out": "stop_amp",
+                                                  "vdd": "vdd", "vss": "vss"}),
+             instance("xtdc", "tdc", ports, {"start": "start_amp", "stop": "stop_amp", "rst": "rst",
+                                             **{f"q{k}": f"q{k}" for k in range(7)}, "vdd": "vdd", "vss": "vss"}),
+             instance("xtiming", "timing_gen", ports, {"phase_k": "phase_k", "phase_k1": "phase_k1",
+                                                       "sel_in": "sel_in", "en": "en", "rst": "rst",
+                                                       "clk_a": "clk_a", "clk_b": "clk_b", "sel_out": "sel_out",
+                                                       "vdd": "vdd", "vss": "vss"})]
+    for k in range(7):
+        lines.append(f"xbank_a{k} q{k} vdd vss vdd vss bank_input")
+        lines.append(f"xbank_b{k} q{k} vss vdd vdd vss bank_input")
+    lines += ["xclock_a clk_a vdd vss gate_load wn=2.94 wp=5.88",
+              "xclock_b clk_b vdd vss gate_load wn=2.94 wp=5.88"]
+    lines += sublane_wires()
+    lines.append(".ends model_chain")
+    return lines
+
+
+def light_chain_cell(ports):
+    """The chain without the TDC's lines: the time amplifier drives only the TDC's two input cells,
+    which are its whole load, so the VTC lead is the same and the run costs less than half."""
+    nets = {"vin": "vin", "vref": "vref", "clk": "en", "cal": "cal", "lvl_up": "up", "lvl_dn": "dn",
+            "start": "start", "stop": "stop", "vdd": "vdd", "vss": "vss"}
+    nets.update({f"trim{j}": f"t{j}" for j in range(5)})
+    nets.update({f"range{j}": f"r{j}" for j in range(2)})
+    for cell in ("tdc_head", "tdc_gate"):
+        if cell not in ports:
+            raise DeckError(f"the netlist has no {cell}, the TDC input cell that loads the time amplifier")
+    return (["* LIGHT CONVERSION CHAIN",
+            ".subckt light_chain vin vref phase_k phase_k1 sel_in cal t0 t1 t2 t3 t4 r0 r1 up dn sel_out vdd vss",
+            instance("xvtc", "vtc", ports, nets),
+            instance("xta", "time_amp", ports, {"start_in": "start", "stop_in": "stop", "en": "en",
+                                                 "start_out": "start_amp", "stop_out": "stop_amp",
+                                                 "vdd": "vdd", "vss": "vss"}),
+            instance("xhead", "tdc_head", ports, {"in": "start_amp", "out": "head_out", "vdd": "vdd", "vss": "vss"}),
+            instance("xgate", "tdc_gate", ports, {"in": "stop_amp", "rstb": "vdd", "out": "gate_out", "vdd": "vdd",
+                                                  "vss": "vss"}),
+            instance("xtiming", "timing_gen", ports, {"phase_k": "phase_k", "phase_k1": "phase_k1",
+                                                      "sel_in": "sel_in", "en": "en", "rst": "rst",
+                                                      "clk_a": "clk_a", "clk_b": "clk_b", "sel_out": "sel_out",
+                                                      "vdd": "vdd", "vss": "vss"}),
+            "xclock_a clk_a vdd vss gate_load wn=2.94 wp=5.88",
+            "xclock_b clk_b vdd vss gate_load wn=2.94 wp=5.88",
+            "xreset rst vdd vss gate_load wn=7.9 wp=15.8"]
+            + [line for line in sublane_wires() if not re.match(r"cwire_q\d", line)]
+            + [".ends light_chain"])
+
+
+def pwl(name, plus, minus, points, ohm=None, target=None):
+    """A piecewise-linear source, optionally behind a series resistor onto target."""
+    text = [f"v{name} {plus} {minus} pwl("]
+    for k in range(0, len(points), 6):
+        text.append("+ " + " ".join(f"{t * 1e12:.1f}p {v:.5g}" for t, v in points[k:k + 6]))
+    text.append("+ )")
+    if ohm is not None:
+        text.append(f"r{name} {plus} {target} {ohm}")
+    return text
+
+
+def steps(levels, moments, edge):
+    """PWL points for a signal that takes levels[i] from moments[i] on, with the given edge."""
+    points = [(0.0, levels[0])]
+    for level, moment in zip(levels[1:], moments[1:]):
+        if level != points[-1][1]:
+            points.append((moment - edge / 2, points[-1][1]))
+            points.append((moment + edge / 2, level))
+    return points
+
+
+# CONVERSION CURVES
+
+@dataclass
+class Slot:
+    tag: str
+    vin_mv: float
+    range_: int
+    trim: int = TRIM_CENTRE
+    up: bool = False
+    down: bool = False
+
+
+def curve_schedule():
+    """Every range in turn: one settling conversion, the sweep at trim 16, then two inputs at each other trim."""
+    slots = [Slot("warmup", 0.0, 0) for _ in range(WARMUP)]
+    for r in range(RANGES):
+        slots.append(Slot("settle", 0.0, r))
+        slots += [Slot("curve", v, r) for v in CURVE_MV]
+        slots += [Slot("trim", v, r, t) for t, inputs in TRIM_INPUTS_MV.items() for v in inputs]
+    return slots
+
+
+def shift_schedule(range_, zero_mv):
+    """Both level shifts at one range, each swept around where it should bring the boundaries, then the
+    codes without a shift, on a step that keeps the arbiter margins apart so that the TDC's thresholds
+    are placed finely."""
+    slots = [Slot("warmup", 0.0, range_) for _ in range(WARMUP)]
+    slots += [Slot("up", zero_mv + SHIFT_MV + v, range_, up=True) for v in SHIFT_SPAN_MV]
+    slots += [Slot("down", zero_mv - SHIFT_MV - v + 7, range_, down=True) for v in SHIFT_SPAN_MV]
+    slots += [Slot("dither", zero_mv + v, range_) for v in DITHER_MV]
+    return slots
+
+
+def pad_deck(header, netlist, vdd, corner):
+    """The data pad alone at two source levels, to place the pad's inputs against vref."""
+    ports = cell_ports(netlist)
+    vtt = vdd / 2
+    lines = prologue(f"* data pad against its source, corner {corner}", header, netlist)
+    lines += [f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vdata source 0 {vtt}", f"rsource source pad {SOURCE_OHM}",
+              instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
+                                                 "vss": "0"}),
+              "", ".control", f"dc vdata {vtt - 0.1:.4f} {vtt + 0.1:.4f} 0.2",
+              "let input = v(pad) - v(vref)",
+              "let pad_gain = (input[1] - input[0]) / 0.2",
+              f"let pad_zero = {vtt - 0.1:.4f} - input[0] / pad_gain",
+              "echo pad_gain = $&pad_gain", "echo pad_zero = $&pad_zero", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sampling_edge(conversion):
+    return FIRST_SAMPLE + CONVERSION * conversion
+
+
+def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
+    """One chain on the data pad and rx_pad's vref, converting once every four UI as sub-lane 0 does.
+    pad holds the source level that puts the pad at vref and the pad's swing over the source's."""
+    ports = cell_ports(netlist)
+    count = len(schedule)
+    stop = sampling_edge(count) + UI
+    vtt = vdd / 2
+
+    lines = prologue(f"* conversion curves of one chain, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""] + (light_chain_cell(ports) if light else chain_cell(ports)) + [""]
+    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", f"vbench vbench 0 {vdd}", ""]
+
+    zero, gain = pad
+    levels = [zero] + [zero + slot.vin_mv * 1e-3 / gain for slot in schedule]
+    moments = [0.0] + [sampling_edge(n) - UI / 2 for n in range(count)]
+    lines += ["* DATA PAD", "* Each input arrives half a UI before its sampling edge, as a data transition would."]
+    lines += pwl("data", "source", "0", steps(levels, moments, EDGE), SOURCE_OHM, "pad")
+    lines += [f"cbump pad 0 {BUMP_FF}f",
+              instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
+                                                 "vss": "0"}),
+              "cwire_pad pad 0 30f", "cwire_vref vref 0 30f", ""]
+
+    lines += ["* PHASES", "* Phases 0 and 1 at 400 MHz, one UI apart and high for two UI, through bench drivers"]
+    for k in range(2):
+        delay = FIRST_SAMPLE + k * UI
+        lines += [f"vphase{k} phase_source{k} 0 pulse(0 {vdd} {delay * 1e9:.4f}n 40p 40p "
+                  f"{(2 * UI - 40e-12) * 1e9:.4f}n {CONVERSION * 1e9:.4f}n)",
+                  f"xphase{k} phase_source{k} p{k} vbench 0 bench_driver", f"cwire_p{k} p{k} 0 20f"]
+    lines += [f"vclk200 clk200_source 0 pulse(0 {vdd} {FIRST_SAMPLE * 1e9:.4f}n 40p 40p "
+              f"{(CONVERSION - 40e-12) * 1e9:.4f}n {2 * CONVERSION * 1e9:.4f}n)",
+              "xclk200 clk200_source clk200 vbench 0 bench_driver", ""]
+
+    lines += ["* CONTROLS", "* Each setting changes early in the tracking UI before the conversion that uses it."]
+    change = [sampling_edge(n) - 0.8 * UI for n in range(count)]
+    controls = {f"t{j}": [vdd * (s.trim >> j & 1) for s in schedule] for j in range(5)}
+    controls.update({f"r{j}": [vdd * (s.range_ >> j & 1) for s in schedule] for j in range(2)})
+    controls["up"] = [vdd * s.up for s in schedule]
+    controls["dn"] = [vdd * s.down for s in schedule]
+    for net, values in controls.items():
+        lines += pwl(f"set_{net}", f"drive_{net}", "0", steps(values, change, CONTROL_EDGE), CONTROL_OHM, net)
+    lines += [f"rcal cal 0 {CONTROL_OHM}", "",
+              "* CHAIN", "x0 pad vref p0 p1 clk200 cal t0 t1 t2 t3 t4 r0 r1 up dn sel vdd 0 "
+              + ("light_chain" if light else "model_chain"), ""]
+
+    saved = ["v(pad)", "v(vref)", "v(p0)", "v(p1)"]
+    saved += [f"v(x0.{net})" for net in ("start", "stop", "start_amp", "stop_amp", "clk_a", "clk_b", "en")]
+    saved.append("v(x0.xvtc.track_in)")
+    if not light:
+        saved += [f"v(x0.q{j})" for j in range(7)]
+    if not light and all(node_exists(netlist, "tdc", f"{line}{j}") for line in "sf" for j in range(7)):
+        saved += [f"v(x0.xtdc.{line}{j})" for line in "sf" for j in range(7)]
+    lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
+    lines += [".options klu trtol=1", "", ".control",
+              f"tran 10p {stop * 1e9:.4f}n 0 50p", "write conversion.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# NOISE
+
+def noise_deck(header, netlist, vdd, corner, stage_cells):
+    """Track-mode noise at the hold capacitors, and the clock buffer and one delay stage at their crossings."""
+    ports = cell_ports(netlist)
+    vtt = vdd / 2
+    lines = prologue(f"* front-end and clock-path noise at the operating point, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""] + chain_cell(ports) + [""]
+    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
+
+    lines += ["* DATA SIDE", "* The phases are low, so the chain tracks and the hold capacitors follow the pad.",
+              f"vdata source 0 dc {vtt} ac 1", f"rsource source pad {SOURCE_OHM}", f"cbump pad 0 {BUMP_FF}f",
+              instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
+                                                 "vss": "0"}),
+              "cwire_pad pad 0 30f", "cwire_vref vref 0 30f",
+              "* trim 16, range 0, no level shift, cal off",
+              "x0 pad vref 0 0 0 0 0 0 0 0 vdd 0 0 0 0 sel0 vdd 0 model_chain", ""]
+
+    lines += ["* CLOCK BUFFER", "* AC-coupled and self-biased, so its operating point sits at its crossing.",
+              f"vclock clock_source 0 dc {vtt} ac 1", f"rclock clock_source pad_clk {SOURCE_OHM}",
+              f"cbump_clk pad_clk 0 {BUMP_FF}f",
+              instance("xpad_clk", "rx_pad", ports, {"pad": "pad_clk", "vtt": "vtt", "vref": "vref_clk",
+                                                     "vdd": "vdd", "vss": "0"}),
+              instance("xbuffer", "clk_rx_buffer", ports, {"in": "pad_clk", "out": "buffered", "vdd": "vdd",
+                                                           "vss": "0"}),
+              "cwire_buffered buffered 0 5f",
+              instance("xline", "clk_delay", ports, {"in": "buffered", **{f"d{j}": "0" for j in range(6)},
+                                                     "out": "delayed", "vdd": "vdd", "vss": "0"}), ""]
+    if stage_cells:
+        lines += ["* ONE DELAY STAGE",
+                  "* Held at its own trip point by a 1 Gohm bench resistor, with its input grounded for AC,",
+                  "* and loaded as in the line: the next stage, one load cell switched in, one out, and wire.",
+                  "xstage stage_in stage_out vdd 0 clk_delay_inv",
+                  "rbias stage_out stage_in 1g", "cbias stage_in 0 1n",
+                  "xnext stage_out next_out vdd 0 clk_delay_inv",
+                  "xtap_on stage_out 0 0 vdd vdd 0 clk_delay_tap",
+                  "xtap_off stage_out vdd vdd vdd vdd 0 clk_delay_tap",
+                  "cwire_stage stage_out 0 1.5f", ""]
+
+    lines += [".control", "op",
+              "ac lin 1 10meg 10meg",
+              "let track_gain = mag(v(x0.xvtc.held_in) - v(x0.xvtc.held_ref)) / mag(v(pad) - v(vref))",
+              "print track_gain",
+              "noise v(x0.xvtc.held_in, x0.xvtc.held_ref) vdata dec 20 1meg 100g",
+              "setplot noise1", "write noise_held.raw onoise_spectrum",
+              "noise v(xbuffer.o2) vclock dec 20 1meg 100g",
+              "setplot noise3", "write noise_buffer.raw onoise_spectrum"]
+    if stage_cells:
+        lines += ["noise v(stage_out) vclock dec 20 1meg 100g", "setplot noise5", "write noise_stage.raw onoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# DELAY MAP
+
+def line_structure(netlist):
+    """The delay line's stage nodes from its input to its output, and the node that each load cell loads."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\s*\.subckt\s+clk_delay\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise DeckError("the netlist has no clk_delay")
+    ports = cell_ports(netlist)["clk_delay"]
+    stages, taps = {}, {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        cell = fields[-1].lower()
+        if cell in ("clk_delay_inv", "clk_delay_driver"):
+            stages[fields[1].lower()] = fields[2].lower()
+        elif cell == "clk_delay_tap":
+            index = re.search(r"(\d+)$", fields[0])
+            if index:
+                taps[int(index.group(1))] = fields[1].lower()
+    chain, node = [ports[0]], ports[0]
+    while node in stages and len(chain) < 200:
+        node = stages[node]
+        chain.append(node)
+    if chain[-1] != ports[-3] or sorted(taps) != list(range(len(taps))) or not taps:
+        raise DeckError("clk_delay is not one chain of inverters from its input to its output with numbered "
+                        "load cells")
+    return chain, [taps[k] for k in range(len(taps))]
+
+
+def code_levels(code, vdd):
+    return [vdd * (code >> j & 1) for j in range(6)]
+
+
+def clock_deck(header, netlist, vdd, corner):
+    """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry."""
+    ports = cell_ports(netlist)
+    chain, _ = line_structure(netlist)
+    vtt = vdd / 2
+    periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
+    lines = prologue(f"* forwarded clock through buffer, delay line and dividers, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""]
+    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
+
+    high, low = vtt + CLOCK_SWING, vtt - CLOCK_SWING
+    points = [(0.0, vtt), (CLOCK_START - 40e-12, vtt)]
+    for m in range(periods):
+        start = CLOCK_START + m * PERIOD
+        points += [(start + 40e-12, high), (start + UI - 40e-12, high), (start + UI + 40e-12, low),
+                   (start + PERIOD - 40e-12, low)]
+    lines += ["* FORWARDED CLOCK", "* 800 MHz from 1 ns, each line behind its own source resistor and pad"]
+    lines += pwl("clock", "clock_source", "0", points)
+    lines += [f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
+              f"rreset reset_source rst {CONTROL_OHM}", ""]
+
+    for name, code in LINES.items():
+        lines += [f"* LINE {name.upper()}", f"rsource_{name} clock_source pad_{name} {SOURCE_OHM}",
+                  f"cbump_{name} pad_{name} 0 {BUMP_FF}f",
+                  instance(f"xpad_{name}", "rx_pad", ports, {"pad": f"pad_{name}", "vtt": "vtt",
+                                                            "vref": f"vref_{name}", "vdd": "vdd", "vss": "0"}),
+                  f"cwire_vref_{name} vref_{name} 0 2f",
+                  instance(f"xbuffer_{name}", "clk_rx_buffer", ports, {"in": f"pad_{name}", "out": f"in_{name}",
+                                                                      "vdd": "vdd", "vss": "0"})]
+        if code is None:
+            # the carry line holds CARRY_FROM and takes CARRY_TO while its input is high
+            before, after = code_levels(CARRY_FROM, vdd), code_levels(CARRY_TO, vdd)
+            for j in range(6):
+                lines += pwl(f"code_{name}_{j}", f"code_source_{name}_{j}", "0",
+                             steps([before[j], after[j]], [0.0, CARRY_AT], CONTROL_EDGE),
+                             CONTROL_OHM, f"d_{name}_{j}")
+        else:
+            for j, level in enumerate(code_levels(code, vdd)):
+                lines.append(f"rcode_{name}_{j} d_{name}_{j} {'vdd' if level else '0'} {CONTROL_OHM}")
+        lines += [instance(f"xline_{name}", "clk_delay", ports,
+                           {"in": f"in_{name}", **{f"d{j}": f"d_{name}_{j}" for j in range(6)},
+                            "out": f"out_{name}", "vdd": "vdd", "vss": "0"}),
+                  instance(f"xquad_{name}", "quad_divider", ports,
+                           {"clk": f"out_{name}", "rst": "rst", **{f"p{k}": f"p{k}_{name}" for k in range(4)},
+                            "vdd": "vdd", "vss": "0"}),
+                  f"cwire_in_{name} in_{name} 0 5f", f"cwire_out_{name} out_{name} 0 8f"]
+        for k in range(4):
+            lines += [f"cwire_p{k}_{name} p{k}_{name} 0 20f",
+                      f"xload_p{k}_{name}_a p{k}_{name} vdd 0 gate_load wn=1.26 wp=3.78",
+                      f"xload_p{k}_{name}_b p{k}_{name} vdd 0 gate_load wn=1.26 wp=3.78"]
+        lines += [f"xload_word_{name} p0_{name} vdd 0 gate_load wn=0.84 wp=1.68", ""]
+
+    saved = []
+    for name in LINES:
+        saved += [f"v(pad_{name})", f"v(in_{name})", f"v(out_{name})"] + [f"v(p{k}_{name})" for k in range(4)]
+        saved += [f"v(xline_{name}.{node})" for node in chain[1:-1]]
+    if node_exists(netlist, "clk_rx_buffer", "o2"):
+        saved.append(f"v(xbuffer_{next(iter(LINES))}.o2)")
+    lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
+    lines += [".options klu trtol=1", "", ".control",
+              f"tran 10p {CLOCK_STOP * 1e9:.4f}n 0 50p", "write clock.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

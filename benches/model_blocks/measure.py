@@ -1,0 +1,335 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+UI_PS = 625.0
+STAGES = 7
+
+
+class BlockError(Exception):
+    pass
+
+
+# READERS
+
+def read_raw(path):
+    """Vectors of an ngspice binary or ascii raw file with one real plot, by lower-case name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise BlockError(f"raw file {path} can't be read: {error}")
+    names, count, points, body, binary = [], None, None, None, None
+    position = 0
+    while position < len(data):
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise BlockError(f"raw file {path} ends inside its header")
+        line = data[position:end].decode("latin-1").strip()
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "flags" and "complex" in value.lower():
+            raise BlockError(f"raw file {path} holds complex data")
+        elif key == "no. variables":
+            count = int(value)
+        elif key == "no. points":
+            points = int(value)
+        elif key == "variables":
+            for _ in range(count or 0):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise BlockError(f"raw file {path} has a garbled variable line")
+                names.append(fields[1].lower())
+        elif key in ("binary", "values"):
+            binary = key == "binary"
+            body = data[position:]
+            break
+    if body is None or not count or points is None or len(names) != count:
+        raise BlockError(f"raw file {path} has no complete header")
+
+    if binary:
+        if len(body) < 8 * count * points:
+            raise BlockError(f"raw file {path} holds {len(body) // 8} values, {count * points} expected")
+        table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        tokens = body.decode("latin-1").split()
+        if len(tokens) != (count + 1) * points:
+            raise BlockError(f"raw file {path} holds {len(tokens)} fields, {(count + 1) * points} expected")
+        try:
+            table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError:
+            raise BlockError(f"raw file {path} holds a value that is not a number")
+    vectors = {name: table[:, j].copy() for j, name in enumerate(names)}
+    if "time" in vectors and np.any(np.diff(vectors["time"]) < 0):
+        raise BlockError(f"raw file {path} has time running backwards")
+    return vectors
+
+
+def vector(vectors, name):
+    try:
+        return vectors[name.lower()]
+    except KeyError:
+        raise BlockError(f"no vector {name} in the simulation output")
+
+
+def figures(text):
+    """The 'name = number' lines of an ngspice log, last value of each name."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        found[match.group(1).lower()] = value
+    return found
+
+
+# WAVEFORMS
+
+def crossings(time, wave, level, rising=True):
+    """Times at which the wave crosses the level in the given direction, linearly interpolated."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(times, moment, before=math.inf):
+    later = times[(times > moment) & (times < before)]
+    return float(later[0]) if later.size else None
+
+
+def last_before(times, moment):
+    earlier = times[times < moment]
+    return float(earlier[-1]) if earlier.size else None
+
+
+# CONVERSION SAMPLES
+
+def conversion_sample(vectors, chain, moment, vdd, window, light=False):
+    """One conversion of one chain whose sampling edge (en rising) came at the given moment.
+
+    Returns the input held (pad less vref at the track switch opening, mV), the VTC lead and the
+    amplified lead (stop less start, ps) and the seven stage decisions read at the bank clock edge.
+    """
+    time = vector(vectors, "time")
+    half = vdd / 2
+    prefix = f"v(x{chain}."
+    hold = first_after(crossings(time, vector(vectors, prefix + "xvtc.track_in)"), half, rising=False),
+                       moment - 100e-12, moment + window)
+    if hold is None:
+        raise BlockError(f"chain {chain}: the track switch never opened after {moment * 1e9:.3f} ns")
+    difference = vector(vectors, "v(pad)") - vector(vectors, "v(vref)")
+    held = float(np.interp(hold, time, difference)) * 1e3
+
+    edges = {}
+    for name in ("start", "stop", "start_amp", "stop_amp"):
+        edges[name] = first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
+        if edges[name] is None:
+            raise BlockError(f"chain {chain}: no {name} edge in the conversion at {moment * 1e9:.3f} ns")
+
+    sample = {"moment_ns": moment * 1e9, "vin_mv": held,
+              "lead_ps": (edges["stop"] - edges["start"]) * 1e12,
+              "lead_amp_ps": (edges["stop_amp"] - edges["start_amp"]) * 1e12,
+              "bits": None, "unsettled": 0, "margins_ps": None, "hold_delay_ps": (hold - moment) * 1e12}
+    if light:
+        return sample
+
+    clocks = [first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
+              for name in ("clk_a", "clk_b")]
+    clocks = [c for c in clocks if c is not None]
+    if not clocks:
+        raise BlockError(f"chain {chain}: no bank clock edge after the conversion at {moment * 1e9:.3f} ns")
+    capture = min(clocks)
+    levels = np.array([np.interp(capture, time, vector(vectors, f"{prefix}q{k})")) for k in range(STAGES)])
+
+    # arrival of stop over start at each arbiter, where the TDC's lines are probed
+    margins = None
+    if f"{prefix}xtdc.s0)" in vectors and f"{prefix}xtdc.f0)" in vectors:
+        margins = []
+        for k in range(STAGES):
+            start = first_after(crossings(time, vector(vectors, f"{prefix}xtdc.s{k})"), half), moment, capture)
+            stop = first_after(crossings(time, vector(vectors, f"{prefix}xtdc.f{k})"), half), moment, capture)
+            margins.append(None if start is None or stop is None else (stop - start) * 1e12)
+    return {"margins_ps": margins,"moment_ns": moment * 1e9, "vin_mv": held,
+            "lead_ps": (edges["stop"] - edges["start"]) * 1e12,
+            "lead_amp_ps": (edges["stop_amp"] - edges["start_amp"]) * 1e12,
+            "bits": [int(v > half) for v in levels],
+            "unsettled": int(np.sum(np.abs(levels - half) < 0.3 * vdd)),
+            "hold_delay_ps": (hold - moment) * 1e12,
+            "capture_ps": (capture - moment) * 1e12}
+
+
+def thresholds_from_margins(leads, margins, bits):
+    """Lead at which each TDC stage turns, from the arrival margin at its arbiter.
+
+    The margin (stop less start at the arbiter inputs) is continuous in the lead, so each stage's
+    threshold is the lead at which its margin meets the arbiters' own decision point. That point is
+    common to the seven identical arbiters and is found from every decision pooled.
+    """
+    leads = np.asarray(leads, dtype=float)
+    margins = np.array([[np.nan if m is None else m for m in row] for row in margins], dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if margins.shape != (leads.size, STAGES) or bits.shape != margins.shape:
+        raise BlockError("arbiter margins need seven values a conversion")
+    known = np.isfinite(margins)
+    pooled = margins[known]
+    decided = bits[known]
+    if decided.all() or not decided.any():
+        raise BlockError("the arbiters decided one way in every conversion")
+    order = np.argsort(pooled)
+    pooled, decided = pooled[order], decided[order]
+    ones_below = np.concatenate([[0], np.cumsum(decided)])
+    zeros_above = np.concatenate([[0], np.cumsum((1 - decided)[::-1])])[::-1]
+    errors = ones_below + zeros_above
+    best = np.nonzero(errors == errors.min())[0]
+    low = pooled[max(best[0] - 1, 0)]
+    high = pooled[min(best[-1], pooled.size - 1)]
+    point = (low + high) / 2
+
+    thresholds = []
+    for k in range(STAGES):
+        use = known[:, k]
+        x, y = leads[use], margins[use, k]
+        if x.size < 4:
+            raise BlockError(f"TDC stage {k}: fewer than four conversions reached its arbiter")
+        below = np.nonzero(y < point)[0]
+        above = np.nonzero(y >= point)[0]
+        if below.size == 0 or above.size == 0:
+            raise BlockError(f"TDC stage {k}: no conversion brackets its threshold")
+        nearest = np.concatenate([below[np.argsort(point - y[below])[:3]], above[np.argsort(y[above] - point)[:3]]])
+        slope, intercept = np.polyfit(x[nearest], y[nearest], 1)
+        if slope <= 0:
+            raise BlockError(f"TDC stage {k}: the arbiter margin does not grow with the lead")
+        thresholds.append((point - intercept) / slope)
+    return np.array(thresholds), int(errors.min()), float(high - low)
+
+
+class Curve:
+    """Lead against held input for one setting, from a few conversions, and its inverse."""
+
+    def __init__(self, vin_mv, lead_ps, name):
+        vin = np.asarray(vin_mv, dtype=float)
+        lead = np.asarray(lead_ps, dtype=float)
+        if vin.size < 4 or vin.shape != lead.shape:
+            raise BlockError(f"{name}: at least four conversions are needed, {vin.size} given")
+        order = np.argsort(vin)
+        vin, lead = vin[order], lead[order]
+        if np.any(np.diff(vin) <= 0):
+            raise BlockError(f"{name}: two conversions held the same input")
+        if np.any(np.diff(lead) <= 0):
+            raise BlockError(f"{name}: the lead does not rise with the input "
+                             f"({', '.join(f'{v:.0f} mV: {l:.1f} ps' for v, l in zip(vin, lead))})")
+        self.name = name
+        self.vin, self.lead = vin, lead
+        self.spline = CubicSpline(vin, lead)
+        self.grid = np.linspace(vin[0], vin[-1], 4001)
+        self.grid_lead = self.spline(self.grid)
+        if np.any(np.diff(self.grid_lead) <= 0):
+            raise BlockError(f"{name}: the fitted lead is not monotonic between conversions")
+        self.extrapolated = []
+
+    def lead_at(self, vin_mv):
+        return float(self.spline(vin_mv))
+
+    def input_at(self, lead_ps, offset_ps=0.0, slope_ps_per_mv=0.0):
+        """Held input at which the curve, plus an offset linear in the input, reaches each lead.
+
+        Past the swept inputs the result follows the slope of the last two conversions at that end.
+        """
+        grid_lead = self.grid_lead + offset_ps + slope_ps_per_mv * self.grid
+        if np.any(np.diff(grid_lead) <= 0):
+            raise BlockError(f"{self.name}: the lead with an added offset is not monotonic in the input")
+        lead_ps = np.atleast_1d(np.asarray(lead_ps, dtype=float))
+        result = np.interp(lead_ps, grid_lead, self.grid)
+        ends = ((lead_ps < grid_lead[0], 0, 1), (lead_ps > grid_lead[-1], -1, -2))
+        for outside, last, before in ends:
+            if outside.any():
+                slope = (self.lead[last] - self.lead[before]) / (self.vin[last] - self.vin[before]) + slope_ps_per_mv
+                result[outside] = self.grid[last] + (lead_ps[outside] - grid_lead[last]) / slope
+                self.extrapolated.extend(result[outside].tolist())
+        return result
+
+
+def trim_offsets(curve, samples_by_trim):
+    """Lead added by each trim code against the trim-16 curve, as offset and slope in the input.
+
+    A trim code loads the reference ramp, yet the lead it adds still moves with the input, so each code
+    is measured at two inputs and the offset is taken as linear.
+    """
+    offsets = {}
+    for trim, samples in samples_by_trim.items():
+        if len(samples) != 2:
+            raise BlockError(f"trim code {trim} needs two conversions, {len(samples)} given")
+        (v1, l1), (v2, l2) = [(s["vin_mv"], s["lead_ps"] - curve.lead_at(s["vin_mv"])) for s in samples]
+        if abs(v2 - v1) < 1:
+            raise BlockError(f"trim code {trim}: both conversions held the same input")
+        slope = (l2 - l1) / (v2 - v1)
+        offsets[trim] = (l1 - slope * v1, slope)
+    return offsets
+
+
+# CLOCK PATH
+
+def steps_ui(delay_ps):
+    return np.diff(np.asarray(delay_ps, dtype=float)) / UI_PS
+
+
+def integrated_noise(frequency, density):
+    """RMS of a noise density (V/sqrt(Hz)) over the given frequency points, trapezoidal in frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or density.shape != frequency.shape or np.any(np.diff(frequency) <= 0):
+        raise BlockError("a noise density needs at least two rising frequency points")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BlockError("the noise density holds a negative or non-finite value")
+    return float(math.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+def hysteresis_crossings(time, wave, low, high, rising=True):
+    """Mid-level crossings of full swings only: from below low to above high (or back)."""
+    middle = (low + high) / 2
+    state = None
+    found = []
+    for index in range(time.size):
+        value = wave[index]
+        if value < low:
+            if state == "high" and not rising:
+                found.append(_crossing_before(time, wave, index, middle))
+            state = "low"
+        elif value > high:
+            if state == "low" and rising:
+                found.append(_crossing_before(time, wave, index, middle))
+            state = "high"
+    return np.array(found)
+
+
+def _crossing_before(time, wave, index, level):
+    """Last crossing of level before sample index."""
+    j = index
+    while j > 0 and (wave[j - 1] - level) * (wave[index] - level) > 0:
+        j -= 1
+    if j == 0:
+        return float(time[0])
+    t0, t1, v0, v1 = time[j - 1], time[j], wave[j - 1], wave[j]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def slew_at_crossings(time, wave, level):
+    """Mean magnitude of the slope (V/s) at the crossings of a level, both directions."""
+    slope = np.gradient(wave, time)
+    above = wave > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if index.size == 0:
+        raise BlockError("the wave never crosses its mid level, so its slew is unknown")
+    return float(np.mean(np.abs(slope[index] + slope[index + 1]) / 2))
