@@ -187,7 +187,7 @@ repeat 4
     let lane_hold = smaller(lane_hold, tr - tb)
     let rst_width_min = smaller(rst_width_min, trf - tr)
     let bank_width_min = smaller(bank_width_min, tbf - tb)
-    let t_search = tb - 3.5 * ui
+    let t_search = tb - 3.9 * ui
     meas tran te when v(en$&lane)=$&half rise=1 from=$&t_search
     let window_min = smaller(window_min, tb - te)
     let t_probe = tb + 50p
@@ -210,6 +210,33 @@ let rst_width_ps = rst_width_min / 1p
 let bank_clock_width_ui = bank_width_min / ui
 let bank_after_en_ps = window_min / 1p
 
+* CAPTURE WINDOWS
+* The logic takes the A banks on clk200 rising and the B banks on clk200 falling. For each
+* capture edge, before any clock-tree latency, the last write of each bank lies this far
+* before it and the next write this far after it (each bank is written every 8 UI).
+let capture_before = 1
+let capture_after = 1
+let k = 1
+repeat 2
+  meas tran t_rise when v(clk200)=$&half rise=$&k from=$&t_begin
+  meas tran t_fall when v(clk200)=$&half fall=1 from=$&t_rise
+  let t_search_a = t_rise - 8 * ui
+  let t_search_b = t_fall - 8 * ui
+  let lane = 0
+  repeat 4
+    meas tran t_write when v(clk_a$&lane)=$&half rise=1 from=$&t_search_a
+    let capture_before = smaller(capture_before, t_rise - t_write)
+    let capture_after = smaller(capture_after, t_write + 8 * ui - t_rise)
+    meas tran t_write when v(clk_b$&lane)=$&half rise=1 from=$&t_search_b
+    let capture_before = smaller(capture_before, t_fall - t_write)
+    let capture_after = smaller(capture_after, t_write + 8 * ui - t_fall)
+    let lane = lane + 1
+  end
+  let k = k + 1
+end
+let capture_before_ui = capture_before / ui
+let capture_after_ui = capture_after / ui
+
 * ENERGY
 meas tran i_chain avg i(vchain) from=$&t_begin to=$&t_end
 let energy_pj_per_bit = -i_chain * 2 * half / 1.6e9 / 1p
@@ -226,6 +253,8 @@ echo "hold_margin_ps = $&hold_margin_ps"
 echo "rst_width_ps = $&rst_width_ps"
 echo "bank_clock_width_ui = $&bank_clock_width_ui"
 echo "bank_after_en_ps = $&bank_after_en_ps"
+echo "capture_before_ui = $&capture_before_ui"
+echo "capture_after_ui = $&capture_after_ui"
 echo "bank_pulses = $&bank_pulses"
 echo "bank_order_errors = $&bank_order_errors"
 echo "energy_pj_per_bit = $&energy_pj_per_bit"
