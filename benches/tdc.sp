@@ -1,4 +1,4 @@
-TDC bench: code density over a coarse sweep of the input lead, and a fine sweep across each threshold
+TDC bench: code density over a sweep of the input lead, then a bisection of each threshold
 
 * One conversion every 2.5 ns (the 400 MHz window). Each window raises start and then stop, clocks
 * one bank of the ping-pong latch 1.80 ns in, reads the arbiters 1.85 ns in and resets from
@@ -75,25 +75,23 @@ let rst_at = 1.875n
 let inputs_fall_at = 1.93n
 let supply = @vdd[dc]
 
-* SWEEPS
-* The coarse sweep covers every corner's thresholds (30 to 370 ps) in 5 ps steps. The fine
-* sweep then crosses each threshold that it found in 0.5 ps steps, 3 ps either side.
-let coarse_n = 69
-let coarse_step = 5p
+* SWEEP AND BISECTION
+* The sweep covers every corner's thresholds (30 to 370 ps) in 10 ps steps. Each threshold
+* then lies between two leads 10 ps apart, and five runs of seven conversions, one for each
+* stage, halve every such bracket down to 0.31 ps.
+let coarse_n = 35
+let coarse_step = 10p
 let coarse_leads = (coarse_n - 1 - vector(coarse_n))*coarse_step + 30p
-let fine_step = 0.5p
-let fine_each = 13
-let fine_n = stages*fine_each
-let fine_leads = vector(fine_n)*0
-let fine_stage = floor(vector(fine_n)/fine_each)
-let finished = 0
+let tries = 5
+let lo = vector(stages)*0
+let hi = vector(stages)*0
 
 let pass = 0
-while pass < 2
+while pass <= tries
   if pass eq 0
     let leads = coarse_leads
   else
-    let leads = fine_leads
+    let leads = (lo + hi)/2
   end
   let n = length(leads)
 
@@ -158,10 +156,10 @@ while pass < 2
   * RUN
   let stop_time = first_window + (n + 1)*period
   tran $&period $&stop_time 0 10p
-  * A transient that stopped early writes no record, so the post script fails.
+  * A transient that stopped early leaves its record short, so the post script fails.
   if time[length(time) - 1] < stop_time - 1p
     echo "the transient stopped early"
-    let pass = 2
+    let pass = tries + 1
   else
     if pass eq 0
       let measured_to = first_window + n*period
@@ -193,30 +191,51 @@ while pass < 2
     let vdd_v = q0*0 + supply
     setscale lead_ps
     set wr_singlescale
-    set wr_vecnames
     if pass eq 0
+      set wr_vecnames
       wrdata tdc_coarse.txt vdd_v q0 q1 q2 q3 q4 q5 q6 bank0 bank1 bank2 bank3 bank4 bank5 bank6
 
-      * FINE SWEEP PLACEMENT
-      * A stage's threshold lies above every coarse conversion that it read as 0. Each fine
-      * sweep is centred there on the 0.5 ps grid and falls from window to window.
+      * FIRST BRACKETS
+      * From the highest lead read as 0 to the next lead of the sweep
       let lowest = coarse_leads[coarse_n - 1]
       let s = 0
       while s < stages
         set output = "q{$&s}"
         let zeros = mean($output lt supply/2)*length($output)
-        let centre = lowest - coarse_step/2 + zeros*coarse_step
-        let centre = floor(centre/fine_step + 0.5)*fine_step
-        let j = 0
-        while j < fine_each
-          let fine_leads[s*fine_each + j] = centre + ((fine_each - 1)/2 - j)*fine_step
-          let j = j + 1
-        end
+        let lo[s] = lowest + (zeros - 1)*coarse_step
+        let hi[s] = lowest + zeros*coarse_step
         let s = s + 1
       end
     else
-      let stage = fine_stage
+      let stage = vector(stages)
+      if pass eq 1
+        set wr_vecnames
+        unset appendwrite
+      else
+        unset wr_vecnames
+        set appendwrite
+      end
       wrdata tdc_fine.txt stage vdd_v q0 q1 q2 q3 q4 q5 q6 bank0 bank1 bank2 bank3 bank4 bank5 bank6
+
+      * HALVING
+      * Conversion s is aimed at stage s.
+      let own = vector(stages)
+      let own[0] = q0[0]
+      let own[1] = q1[1]
+      let own[2] = q2[2]
+      let own[3] = q3[3]
+      let own[4] = q4[4]
+      let own[5] = q5[5]
+      let own[6] = q6[6]
+      let s = 0
+      while s < stages
+        if own[s] > supply/2
+          let hi[s] = leads[s]
+        else
+          let lo[s] = leads[s]
+        end
+        let s = s + 1
+      end
     end
     destroy all
   end

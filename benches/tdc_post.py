@@ -35,15 +35,6 @@ def read_table(path, columns):
     return table
 
 
-def equal_steps(lead, what):
-    """Sort one sweep by lead and check that it moves in equal steps."""
-    order = np.argsort(lead, kind="stable")
-    steps = np.diff(lead[order])
-    if len(steps) == 0 or np.any(steps <= 0) or np.ptp(steps) > 1e-3 * steps.mean():
-        raise RecordError(f"{what}: the lead does not move in equal steps")
-    return order, steps.mean()
-
-
 def decide(supply, levels):
     """Bits at half the supply, and how many outputs sat between 20 % and 80 % of it."""
     share = levels / supply[:, None]
@@ -52,63 +43,64 @@ def decide(supply, levels):
 
 
 def read_coarse(path):
+    """The sweep, sorted by lead, which must move in equal steps."""
     table = read_table(path, COARSE_COLUMNS)
-    order, step = equal_steps(table[:, 0], path)
-    table = table[order]
+    table = table[np.argsort(table[:, 0], kind="stable")]
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * steps.mean():
+        raise RecordError(f"{path}: the lead does not move in equal steps")
     bits, unsettled = decide(table[:, 1], table[:, 2:])
-    return table[:, 0], step, bits[:, :STAGES], bits[:, STAGES:], unsettled
+    return table[:, 0], bits[:, :STAGES], bits[:, STAGES:], unsettled
 
 
 def read_fine(path):
-    """One sweep for each stage, each in equal steps of the same size."""
+    """Conversions of the bisection, each aimed at one stage's threshold."""
     table = read_table(path, FINE_COLUMNS)
     stage = table[:, 1]
     if np.any(stage != np.round(stage)) or set(stage.astype(int)) != set(range(STAGES)):
-        raise RecordError(f"{path} does not hold a sweep for each of the {STAGES} stages")
+        raise RecordError(f"{path} does not hold a conversion for each of the {STAGES} stages")
     bits, unsettled = decide(table[:, 2], table[:, 3:])
-    sweeps = []
-    step = None
+    return table[:, 0], stage.astype(int), bits[:, :STAGES], bits[:, STAGES:], unsettled
+
+
+def bracket(low, high, lead, bits, stage):
+    """Narrow a stage's bracket from the sweep by the conversions aimed at it."""
+    low = max([low] + list(lead[bits == 0]))
+    high = min([high] + list(lead[bits == 1]))
+    if low >= high:
+        raise RecordError(f"stage {stage} read 1 at {high:.2f} ps but 0 at {low:.2f} ps")
+    return low, high
+
+
+def analyse(coarse_lead, coarse_bits, fine_lead, fine_stage, fine_bits):
+    # the sweep puts each threshold between the last lead read as 0 and the next one
+    step = coarse_lead[1] - coarse_lead[0]
+    zeros = np.count_nonzero(coarse_bits == 0, axis=0)
+    edges = []
     for k in range(STAGES):
-        rows = np.flatnonzero(stage == k)
-        order, own_step = equal_steps(table[rows, 0], f"{path}, stage {k}")
-        if step is not None and abs(own_step - step) > 1e-3 * step:
-            raise RecordError(f"{path}: stage {k} is swept in other steps than stage 0")
-        step = own_step
-        rows = rows[order]
-        sweeps.append((table[rows, 0], bits[rows, :STAGES], bits[rows, STAGES:]))
-    return sweeps, step, unsettled
-
-
-def threshold(lead, bits, step):
-    """The lead above which a stage reads 1: above every conversion it read as 0."""
-    if bits[0] != 0 or bits[-1] != 1:
-        raise RecordError("a fine sweep does not reach from 0 to 1 on its own stage")
-    return lead[0] - step / 2 + step * np.count_nonzero(bits == 0)
-
-
-def analyse(coarse_lead, coarse_bits, sweeps, step):
-    thresholds = np.array(
-        [threshold(lead, bits[:, k], step) for k, (lead, bits, _) in enumerate(sweeps)]
-    )
+        aimed = fine_stage == k
+        low = coarse_lead[0] + (zeros[k] - 1) * step
+        edges.append(bracket(low, low + step, fine_lead[aimed], fine_bits[aimed, k], k))
+    edges = np.array(edges)
+    thresholds = edges.mean(axis=1)
+    bits = np.concatenate([coarse_bits, fine_bits])
     widths = np.diff(thresholds)
     lsb = (thresholds[-1] - thresholds[0]) / (STAGES - 1)
     dnl = widths / lsb - 1 if lsb > 0 else np.full(len(widths), -1.0)
 
-    codes = [coarse_bits.sum(axis=1)] + [bits.sum(axis=1) for _, bits, _ in sweeps]
-    seen = np.bincount(np.concatenate(codes), minlength=CODES)
+    seen = np.bincount(bits.sum(axis=1), minlength=CODES)
     missing = int(np.count_nonzero(seen == 0)) + int(np.count_nonzero((seen > 0)[1:-1] & (widths <= 0)))
 
-    # a coarse threshold lies within one coarse step of the fine one
-    coarse_step = coarse_lead[1] - coarse_lead[0]
-    coarse = coarse_lead[0] - coarse_step / 2 + coarse_step * np.count_nonzero(coarse_bits == 0, axis=0)
+    coarse = coarse_lead[0] - step / 2 + step * zeros
     return {
         "dnl": dnl,
         "missing": missing,
         "lsb": lsb,
         "thresholds": thresholds,
+        "resolution": float(np.max(edges[:, 1] - edges[:, 0])),
         "coarse_offset": float(np.max(np.abs(coarse - thresholds))),
-        "bubbles": int(np.count_nonzero(np.any(np.diff(coarse_bits, axis=1) > 0, axis=1))),
-        "reversals": int(np.count_nonzero(np.diff(codes[0]) < 0)),
+        "bubbles": int(np.count_nonzero(np.any(np.diff(bits, axis=1) > 0, axis=1))),
+        "reversals": int(np.count_nonzero(np.diff(coarse_bits.sum(axis=1)) < 0)),
     }
 
 
@@ -123,26 +115,25 @@ def main():
         print("tdc_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        coarse_lead, _, coarse_bits, coarse_bank, coarse_unsettled = read_coarse(os.path.join(folder, COARSE))
-        sweeps, step, fine_unsettled = read_fine(os.path.join(folder, FINE))
-        result = analyse(coarse_lead, coarse_bits, sweeps, step)
+        coarse_lead, coarse_bits, coarse_bank, coarse_unsettled = read_coarse(os.path.join(folder, COARSE))
+        fine_lead, fine_stage, fine_bits, fine_bank, fine_unsettled = read_fine(os.path.join(folder, FINE))
+        result = analyse(coarse_lead, coarse_bits, fine_lead, fine_stage, fine_bits)
     except RecordError as error:
         print(f"tdc_post: {error}", file=sys.stderr)
         return 1
-    held = [(coarse_bits, coarse_bank)] + [(bits, bank) for _, bits, bank in sweeps]
 
     for value in result["dnl"]:
         print(f"dnl_lsb = {value:.4f}")
     print(f"missing_codes = {result['missing']}")
     print(f"lsb_ps = {result['lsb']:.3f}")
-    print(f"step_lsb = {step / result['lsb']:.4f}")
+    print(f"resolution_ps = {result['resolution']:.3f}")
     for stage, value in enumerate(result["thresholds"]):
         print(f"threshold{stage}_ps = {value:.3f}")
     print(f"coarse_offset_ps = {result['coarse_offset']:.3f}")
     print(f"bubbles = {result['bubbles']}")
     print(f"code_reversals = {result['reversals']}")
     print(f"unsettled_outputs = {coarse_unsettled + fine_unsettled}")
-    print(f"bank_mismatches = {mismatches(held)}")
+    print(f"bank_mismatches = {mismatches([(coarse_bits, coarse_bank), (fine_bits, fine_bank)])}")
     return 0
 
 

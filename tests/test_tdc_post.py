@@ -23,7 +23,7 @@ def format_rows(columns, rows):
     return "\n".join(lines) + "\n"
 
 
-def coarse_rows(thresholds, step=4.0, first=0.0, count=100, descending=True):
+def coarse_rows(thresholds, step=10.0, first=30.0, count=35, descending=True):
     leads = first + step * np.arange(count)
     if descending:
         leads = leads[::-1]
@@ -34,16 +34,35 @@ def coarse_rows(thresholds, step=4.0, first=0.0, count=100, descending=True):
     return rows
 
 
-def fine_rows(thresholds, step=0.5, half_span=2.5, descending=True):
+def fine_rows(thresholds, half_width=0.25):
+    """Two conversions a stage, just below and just above its threshold."""
     rows = []
     for stage, edge in enumerate(thresholds):
-        centre = np.round(edge / step) * step
-        leads = centre + step * np.arange(-int(half_span / step), int(half_span / step) + 1)
-        if descending:
-            leads = leads[::-1]
-        for lead in leads:
+        for lead in (edge - half_width, edge + half_width):
             levels = bits_at(lead, thresholds)
             rows.append([lead, stage, SUPPLY] + levels + levels)
+    return rows
+
+
+def bisect_rows(thresholds, coarse, tries=5):
+    """Conversions as the bench makes them: the sweep's brackets halved tries times."""
+    leads = np.array(sorted(row[0] for row in coarse))
+    step = leads[1] - leads[0]
+    low, high = [], []
+    for edge in thresholds:
+        zeros = np.count_nonzero(leads <= edge)
+        low.append(leads[0] + (zeros - 1) * step)
+        high.append(leads[0] + zeros * step)
+    rows = []
+    for _ in range(tries):
+        for stage in range(len(thresholds)):
+            lead = (low[stage] + high[stage]) / 2
+            levels = bits_at(lead, thresholds)
+            rows.append([lead, stage, SUPPLY] + levels + levels)
+            if lead > thresholds[stage]:
+                high[stage] = lead
+            else:
+                low[stage] = lead
     return rows
 
 
@@ -74,18 +93,30 @@ def test_known_thresholds(tmp_path, monkeypatch, capsys):
     expected = np.diff(THRESHOLDS) / lsb - 1
     assert figures["dnl_lsb"] == pytest.approx(list(expected), abs=1e-4)
     for stage, edge in enumerate(THRESHOLDS):
-        # each edge sits halfway between two grid points of 0.5 ps
         assert figures[f"threshold{stage}_ps"] == pytest.approx([edge], abs=1e-3)
-    assert figures["step_lsb"] == pytest.approx([0.5 / lsb], abs=1e-4)
+    assert figures["resolution_ps"] == pytest.approx([0.5], abs=1e-3)
     assert figures["missing_codes"] == [0]
-    assert figures["coarse_offset_ps"][0] <= 2.0
+    assert figures["coarse_offset_ps"][0] <= 5.0
     assert figures["bubbles"] == [0] and figures["code_reversals"] == [0]
     assert figures["bank_mismatches"] == [0] and figures["unsettled_outputs"] == [0]
 
 
+def test_bisection_finds_each_threshold(tmp_path, monkeypatch, capsys):
+    edges = [66.3, 97.1, 121.9, 150.2, 183.7, 208.8, 241.4]
+    coarse = coarse_rows(edges)
+    write(tmp_path, coarse, bisect_rows(edges, coarse))
+    status, figures, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["resolution_ps"][0] <= 10 / 2**5 + 1e-6
+    for stage, edge in enumerate(edges):
+        assert figures[f"threshold{stage}_ps"][0] == pytest.approx(edge, abs=0.16)
+    lsb = (edges[-1] - edges[0]) / 6
+    assert figures["dnl_lsb"] == pytest.approx(list(np.diff(edges) / lsb - 1), abs=0.012)
+
+
 def test_wide_code_reads_positive(tmp_path, monkeypatch, capsys):
     # code 3 twice as wide as the others
-    edges = [60.25, 80.25, 100.25, 140.25, 160.25, 180.25, 200.25]
+    edges = [60.0, 80.0, 100.0, 140.0, 160.0, 180.0, 200.0]
     write(tmp_path, coarse_rows(edges), fine_rows(edges))
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert status == 0
@@ -96,18 +127,19 @@ def test_wide_code_reads_positive(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("descending", [True, False])
-def test_sweep_direction_does_not_matter(tmp_path, monkeypatch, capsys, descending):
-    edges = [60.25, 80.25, 100.25, 140.25, 160.25, 180.25, 200.25]
-    write(tmp_path, coarse_rows(edges, descending=descending), fine_rows(edges, descending=descending))
+def test_row_order_does_not_matter(tmp_path, monkeypatch, capsys, descending):
+    edges = [60.0, 80.0, 100.0, 140.0, 160.0, 180.0, 200.0]
+    fine = fine_rows(edges)
+    write(tmp_path, coarse_rows(edges, descending=descending), fine if descending else fine[::-1])
     _, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert figures["dnl_lsb"][2] == pytest.approx(40 / (140 / 6) - 1, abs=1e-4)
     assert figures["code_reversals"] == [0]
 
 
-def test_fine_threshold_resolves_below_the_coarse_step(tmp_path, monkeypatch, capsys):
-    # 1.5 ps moves stage 3 inside one coarse step; only the fine sweep sees it
+def test_fine_conversions_resolve_below_the_sweep_step(tmp_path, monkeypatch, capsys):
+    # 3 ps moves stage 3 inside one step of the sweep; only the bisection sees it
     edges = list(THRESHOLDS)
-    edges[3] += 1.5
+    edges[3] += 3.0
     write(tmp_path, coarse_rows(THRESHOLDS), fine_rows(edges))
     _, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert figures["threshold3_ps"] == pytest.approx([edges[3]], abs=1e-3)
@@ -117,10 +149,8 @@ def test_fine_threshold_resolves_below_the_coarse_step(tmp_path, monkeypatch, ca
 
 
 def test_missing_code(tmp_path, monkeypatch, capsys):
-    edges = [60.25, 80.25, 100.25, 120.25, 120.25, 160.25, 180.25]
-    coarse = coarse_rows(edges)
-    fine = fine_rows(edges)
-    write(tmp_path, coarse, fine)
+    edges = [60.0, 80.0, 100.0, 120.0, 120.0, 160.0, 180.0]
+    write(tmp_path, coarse_rows(edges), fine_rows(edges))
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["missing_codes"] == [1]
@@ -130,13 +160,13 @@ def test_missing_code(tmp_path, monkeypatch, capsys):
 def test_bubble_reversal_and_bank_mismatch_are_counted(tmp_path, monkeypatch, capsys):
     coarse = coarse_rows(THRESHOLDS)
     row = {lead: index for index, lead in enumerate(row[0] for row in coarse)}
-    # a bubble that keeps three ones, which the bank does not hold
-    coarse[row[132.0]][2 + 1] = 0.0
-    coarse[row[132.0]][2 + 3] = SUPPLY
     # codes 2 and 1 of two neighbouring conversions swapped, banks with them
-    upper, lower = row[100.0], row[96.0]
+    upper, lower = row[100.0], row[90.0]
     coarse[upper][1:], coarse[lower][1:] = coarse[lower][1:], coarse[upper][1:]
     fine = fine_rows(THRESHOLDS)
+    # a bubble in a conversion aimed at stage 0, which the bank does not hold
+    assert fine[1][1] == 0 and fine[1][3] == SUPPLY
+    fine[1][3 + 2] = SUPPLY
     fine[3][3 + 7 + 2] = SUPPLY
     write(tmp_path, coarse, fine)
     _, figures, _ = run(tmp_path, monkeypatch, capsys)
@@ -153,15 +183,17 @@ def test_unsettled_output_is_counted(tmp_path, monkeypatch, capsys):
     assert figures["unsettled_outputs"] == [1]
 
 
-def test_fine_sweep_that_misses_its_edge_fails(tmp_path, monkeypatch, capsys):
-    fine = [row for row in fine_rows(THRESHOLDS) if not (row[1] == 4 and row[0] < THRESHOLDS[4])]
+def test_stage_read_against_its_lead_fails(tmp_path, monkeypatch, capsys):
+    fine = fine_rows(THRESHOLDS)
+    # stage 4 reads 1 below its threshold and 0 above it
+    fine[8][3 + 4], fine[9][3 + 4] = SUPPLY, 0.0
     write(tmp_path, fine=fine)
     status, figures, error = run(tmp_path, monkeypatch, capsys)
     assert status != 0 and not figures
-    assert "does not reach from 0 to 1" in error
+    assert "stage 4 read 1" in error
 
 
-def test_fine_sweep_without_a_stage_fails(tmp_path, monkeypatch, capsys):
+def test_fine_record_without_a_stage_fails(tmp_path, monkeypatch, capsys):
     write(tmp_path, fine=[row for row in fine_rows(THRESHOLDS) if row[1] != 6])
     status, _, error = run(tmp_path, monkeypatch, capsys)
     assert status != 0 and "each of the 7 stages" in error
@@ -188,7 +220,7 @@ def test_garbled_record_fails(tmp_path, monkeypatch, capsys, record):
     assert "numbers" in error
 
 
-def test_wrong_header_truncated_row_and_uneven_lead_fail(tmp_path, monkeypatch, capsys):
+def test_wrong_header_truncated_row_and_uneven_sweep_fail(tmp_path, monkeypatch, capsys):
     write(tmp_path)
     path = tmp_path / tdc_post.COARSE
     path.write_text(path.read_text().replace("bank6", "bank7", 1))
@@ -206,11 +238,3 @@ def test_wrong_header_truncated_row_and_uneven_lead_fail(tmp_path, monkeypatch, 
     path.write_text("\n".join(lines) + "\n")
     status, _, error = run(tmp_path, monkeypatch, capsys)
     assert status != 0 and "equal steps" in error
-
-
-def test_fine_steps_must_agree_between_stages(tmp_path, monkeypatch, capsys):
-    fine = [row for row in fine_rows(THRESHOLDS) if row[1] != 2]
-    fine += [row for row in fine_rows(THRESHOLDS, step=0.25) if row[1] == 2]
-    write(tmp_path, fine=fine)
-    status, _, error = run(tmp_path, monkeypatch, capsys)
-    assert status != 0 and "other steps" in error
