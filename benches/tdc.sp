@@ -1,10 +1,11 @@
 TDC bench: code density over a sweep of the input lead, then a bisection of each threshold
 
 * One conversion every 2.5 ns (the 400 MHz window). Each window raises start and then stop, clocks
-* one bank of the ping-pong latch 1.80 ns in, reads the arbiters 1.85 ns in and resets from
-* 1.875 ns to 2.5 ns, as in a sub-lane. Banks A and B take turns, and each bank is read one
-* window after its clock. Within a sweep the lead falls from one window to the next, so a q
-* left set by an incomplete reset shows as a wrong code.
+* one bank of the ping-pong latch 1.80 ns in and reads the arbiters 1.85 ns in. The inputs fall
+* 1.93 ns in, and rst is high from 2.25 ns to 60 ps into the next window, the narrowest reset
+* of a sub-lane (ss). Banks A and B take turns, and each bank is read one window after its
+* clock. Within the sweep the lead falls from one window to the next, so a q left set by an
+* incomplete reset shows as a wrong code.
 
 Vdd vdd 0 {vdd}
 Vbank vdd_bank 0 {vdd}
@@ -71,7 +72,8 @@ let first_window = 0.65n
 let edge = 40p
 let start_at = 0.35n
 let bank_at = 1.8n
-let rst_at = 1.875n
+let rst_at = 2.25n
+let rst_end = 60p
 let inputs_fall_at = 1.93n
 let supply = @vdd[dc]
 
@@ -97,8 +99,7 @@ while pass <= tries
 
   * INPUT WAVEFORMS
   * Window k runs from first_window + k period, so the arbiters are read on the period grid
-  * and each bank one period later. The inputs fall 55 ps after rst rises, as the time
-  * amplifier's reset lags en.
+  * and each bank one period later.
   let start_pwl = vector(8*n)*0
   let stop_pwl = vector(8*n)*0
   let rst_pwl = vector(8*n + 4)*0
@@ -124,11 +125,11 @@ while pass <= tries
     let stop_pwl[8*k + 4] = fall
     let stop_pwl[8*k + 5] = supply
     let stop_pwl[8*k + 6] = fall + edge
-    let rst_pwl[8*k + 4] = w + edge
+    let rst_pwl[8*k + 4] = w + rst_end + edge
     let rst_pwl[8*k + 6] = w + rst_at
     let rst_pwl[8*k + 8] = w + rst_at + edge
     let rst_pwl[8*k + 9] = supply
-    let rst_pwl[8*k + 10] = w + period
+    let rst_pwl[8*k + 10] = w + period + rst_end
     let rst_pwl[8*k + 11] = supply
     let clk_a_pwl[8*k + 2] = w + bank_at
     let clk_a_pwl[8*k + 4] = w + bank_at + edge
