@@ -78,11 +78,11 @@ let inputs_fall_at = 1.93n
 let supply = @vdd[dc]
 
 * SWEEP AND BISECTION
-* The sweep covers every corner's thresholds (30 to 370 ps) in 10 ps steps. Each threshold
-* then lies between two leads 10 ps apart, and five runs of seven conversions, one for each
-* stage, halve every such bracket down to 0.31 ps.
-let coarse_n = 35
-let coarse_step = 10p
+* The sweep covers every corner's thresholds (30 to 366 ps) in 16 ps steps. Each threshold
+* then lies between two leads 16 ps apart, and five runs of seven conversions, one for each
+* stage, halve every such bracket down to 0.5 ps.
+let coarse_n = 22
+let coarse_step = 16p
 let coarse_leads = (coarse_n - 1 - vector(coarse_n))*coarse_step + 30p
 let tries = 5
 let lo = vector(stages)*0

@@ -23,7 +23,7 @@ def format_rows(columns, rows):
     return "\n".join(lines) + "\n"
 
 
-def coarse_rows(thresholds, step=10.0, first=30.0, count=35, descending=True):
+def coarse_rows(thresholds, step=16.0, first=30.0, count=22, descending=True):
     leads = first + step * np.arange(count)
     if descending:
         leads = leads[::-1]
@@ -96,7 +96,7 @@ def test_known_thresholds(tmp_path, monkeypatch, capsys):
         assert figures[f"threshold{stage}_ps"] == pytest.approx([edge], abs=1e-3)
     assert figures["resolution_ps"] == pytest.approx([0.5], abs=1e-3)
     assert figures["missing_codes"] == [0]
-    assert figures["coarse_offset_ps"][0] <= 5.0
+    assert figures["coarse_offset_ps"][0] <= 8.0
     assert figures["bubbles"] == [0] and figures["code_reversals"] == [0]
     assert figures["bank_mismatches"] == [0] and figures["unsettled_outputs"] == [0]
 
@@ -107,11 +107,11 @@ def test_bisection_finds_each_threshold(tmp_path, monkeypatch, capsys):
     write(tmp_path, coarse, bisect_rows(edges, coarse))
     status, figures, _ = run(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert figures["resolution_ps"][0] <= 10 / 2**5 + 1e-6
+    assert figures["resolution_ps"][0] <= 16 / 2**5 + 1e-6
     for stage, edge in enumerate(edges):
-        assert figures[f"threshold{stage}_ps"][0] == pytest.approx(edge, abs=0.16)
+        assert figures[f"threshold{stage}_ps"][0] == pytest.approx(edge, abs=0.25)
     lsb = (edges[-1] - edges[0]) / 6
-    assert figures["dnl_lsb"] == pytest.approx(list(np.diff(edges) / lsb - 1), abs=0.012)
+    assert figures["dnl_lsb"] == pytest.approx(list(np.diff(edges) / lsb - 1), abs=0.02)
 
 
 def test_wide_code_reads_positive(tmp_path, monkeypatch, capsys):
@@ -137,7 +137,7 @@ def test_row_order_does_not_matter(tmp_path, monkeypatch, capsys, descending):
 
 
 def test_fine_conversions_resolve_below_the_sweep_step(tmp_path, monkeypatch, capsys):
-    # 3 ps moves stage 3 inside one step of the sweep; only the bisection sees it
+    # 3 ps moves stage 3 inside one step of the sweep; only the aimed conversions see it
     edges = list(THRESHOLDS)
     edges[3] += 3.0
     write(tmp_path, coarse_rows(THRESHOLDS), fine_rows(edges))
@@ -161,7 +161,7 @@ def test_bubble_reversal_and_bank_mismatch_are_counted(tmp_path, monkeypatch, ca
     coarse = coarse_rows(THRESHOLDS)
     row = {lead: index for index, lead in enumerate(row[0] for row in coarse)}
     # codes 2 and 1 of two neighbouring conversions swapped, banks with them
-    upper, lower = row[100.0], row[90.0]
+    upper, lower = row[110.0], row[94.0]
     coarse[upper][1:], coarse[lower][1:] = coarse[lower][1:], coarse[upper][1:]
     fine = fine_rows(THRESHOLDS)
     # a bubble in a conversion aimed at stage 0, which the bank does not hold

@@ -8,11 +8,11 @@ The first bench swept the lead in 2 ps steps against an LSB of 27.7 ps, so no DN
 
 ## Fix
 
-- A sweep from 30 to 370 ps in 10 ps steps covers every corner's thresholds and counts missing codes, bubbles and code reversals.
-- Each threshold then lies between two leads of the sweep. Five runs of seven conversions, one aimed at each stage, halve all seven brackets to 0.31 ps, which resolves the DNL to about ±0.006 LSB.
+- A sweep from 30 to 366 ps in 16 ps steps covers every corner's thresholds and counts missing codes, bubbles and code reversals.
+- Each threshold then lies between two leads of the sweep. Five runs of seven conversions, one aimed at each stage, halve all seven brackets to 0.5 ps, so each DNL figure is good to ±0.02 LSB.
 - The outputs drive the ping-pong latch with the sub-lane's wire loads. Its banks are clocked in turn, 1.80 ns into each window, and the post script counts conversions whose bank holds another code than the arbiters gave.
 
-A sweep in 0.5 ps steps across each threshold gave the same thresholds, but took 160 conversions and 7.7 CPU-minutes at tt against 70 conversions for the bisection.
+A sweep in 0.5 ps steps across each threshold gave the same thresholds, but took 160 conversions and 7.7 CPU-minutes at tt against 57 conversions for the bisection.
 
 ## Time step
 
