@@ -12,7 +12,7 @@ The first bench swept the lead in 2 ps steps against an LSB of 27.7 ps, so no DN
 - Each threshold then lies between two leads of the sweep. Five runs of seven conversions, one aimed at each stage, halve all seven brackets to 0.5 ps, so each DNL figure is good to ±0.02 LSB.
 - The outputs drive the ping-pong latch with the sub-lane's wire loads. Its banks are clocked in turn, 1.80 ns into each window, and the post script counts conversions whose bank holds another code than the arbiters gave.
 
-A sweep in 0.5 ps steps across each threshold gave the same thresholds, but took 160 conversions and 7.7 CPU-minutes at tt against 57 conversions for the bisection.
+A sweep in 0.5 ps steps across each threshold gave the same thresholds within 0.5 ps (tdc bench, tt_27C_1v80, schematic), but took 160 conversions and 7.7 CPU-minutes against 57 conversions and 4.3 CPU-minutes for the bisection.
 
 ## Time step
 

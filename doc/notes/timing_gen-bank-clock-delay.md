@@ -18,8 +18,12 @@ The window is three UI long, and the bank clock followed its end with no allowan
 
 The codes are not cleared by the window's end before the delayed bank clock: at ff_n40C_1v89 a sub-lane scratch deck showed the first output falling 357 ps after the bank clock.
 
-| Corner | Bank clock after the sampling edge (ps) | Hold, rst after bank clock (ps) | Reset pulse (ps) |
-|---|---|---|---|
-| tt_27C_1v80 | 2099 | 197 | 410 |
+| Corner | Bank clock after sampling (ps) | Last decision (ps) | Margin (ps) | rst after bank clock (ps) | Reset pulse (ps) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 2099 (first cut 1948) | 1575 | 524 | 197 | 410 |
+| ss_125C_1v71 | 2207 (first cut 1990) | 2012 | 195 | 257 | 308 |
+| ff_n40C_1v89 | 2035 | 1098 (stage 4) | 937 | 151 | 473 |
+
+Bank clock, hold and reset figures are from the clock chain bench and last decisions from the conversion bench at range 0, all schematic. At ff the VTC at range 0 does not reach stages 5 and 6, so the worst stage reached is shown. Any conversion that meets the 2.1 ns row leaves at least 107 ps at ss.
 
 The capture windows of the logic move with the bank clocks. Before any clock-tree latency, the last bank write precedes its clk200 capture edge by at least 1.89 UI at tt and the next write follows it by at least 3.09 UI, so the A banks are stable from about 6.5 to 11.5 UI and the B banks from 10.5 to 15.5 UI. Clock-tree latency only delays the capture edges, and so gains margin on the earlier side.
