@@ -1,195 +1,427 @@
-Conversion bench: sampling edge to the last arbiter decision through VTC, time amplifier and TDC
+Conversion bench: calibration, code boundaries and conversion time of four sub-lanes on one reference
 
-* One chain for each Vernier stage. A first run with the chains on a ladder of inputs brackets
-* every stage's balance, a bisection on each chain's input narrows it to its own stage, and a
-* last run puts each input just past that point (start wins by a fraction of a ps), where the
-* arbiter resolves slowest.
+* Four sub-lanes run as in the receiver, phases one UI apart, with their reference from vtt through
+* rx_pad and each input from a pad-like source of its own. The control script mimics the logic's
+* calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim lies
+* nearest 16 is kept, and every sub-lane takes that range and trim. Then, with cal released, each
+* sub-lane bisects its input for one code boundary. The bench is noiseless, so every search step is
+* decided by one conversion, read from the bank that captured it, where the logic takes the majority
+* of 32. The last conversion of each sub-lane sits just past its boundary, where the arbiter resolves
+* slowest, and gives the conversion time and the margin to the bank clock.
 
 .param vcm = {vdd/2}
+.param ui = 625p
 
-Vdd vdd 0 {vdd}
-Vdrv vdrv 0 {vdd}
-Vref ref 0 {vcm}
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vtt vtt 0 {vcm}
 
-* SAMPLING EDGE AND RESET
-* Tracking and reset end together at 0.7 ns, as at the start of a sub-lane's conversion.
-Vclk clk_pwl 0 pwl(0 0 0.7n 0 0.74n {vdd})
-Vrst rst_pwl 0 pwl(0 {vdd} 0.7n {vdd} 0.74n 0)
+* REFERENCE
+* The pad of the reference's rx_pad sits on a quiet line.
+vline line 0 {vcm}
+rline line pad 50
+xpad pad vtt vref vdd 0 rx_pad
+cwire_vref vref 0 30f
+
+* CLOCKS
+* Phase k is high from (1+k) UI for 2 UI, as from the quadrature divider. sel starts the bank
+* alternation as clk200 does, rising 100 ps after phase 0.
+.subckt bench_driver in out vdd vss
+xa_p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xa_n mid in vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xb_p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+xb_n out mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+.ends bench_driver
+vphase0 phase0_src 0 pulse(0 {vdd} {1*ui} 40p 40p {2*ui-40p} {4*ui})
+vphase1 phase1_src 0 pulse(0 {vdd} {2*ui} 40p 40p {2*ui-40p} {4*ui})
+vphase2 phase2_src 0 pulse(0 {vdd} {3*ui} 40p 40p {2*ui-40p} {4*ui})
+vphase3 phase3_src 0 pulse(0 {vdd} {4*ui} 40p 40p {2*ui-40p} {4*ui})
+vsel sel_src 0 pulse(0 {vdd} {ui+100p} 40p 40p {4*ui-40p} {8*ui})
+xdrive0 phase0_src p0 vdrv 0 bench_driver
+xdrive1 phase1_src p1 vdrv 0 bench_driver
+xdrive2 phase2_src p2 vdrv 0 bench_driver
+xdrive3 phase3_src p3 vdrv 0 bench_driver
+xdrive_sel sel_src sel vdrv 0 bench_driver
+cwire_p0 p0 0 20f
+cwire_p1 p1 0 20f
+cwire_p2 p2 0 20f
+cwire_p3 p3 0 20f
+cwire_sel sel 0 10f
+
+* SETTINGS
+* Sub-lane k starts the trim search at range k with trim 16, cal asserted.
+vcal cal 0 {vdd}
+vlvl lvl 0 0
+vtrim0_0 trim0_0 0 0
+vtrim0_1 trim0_1 0 0
+vtrim0_2 trim0_2 0 0
+vtrim0_3 trim0_3 0 0
+vtrim0_4 trim0_4 0 {vdd}
+vrange0_0 range0_0 0 0
+vrange0_1 range0_1 0 0
+vtrim1_0 trim1_0 0 0
+vtrim1_1 trim1_1 0 0
+vtrim1_2 trim1_2 0 0
+vtrim1_3 trim1_3 0 0
+vtrim1_4 trim1_4 0 {vdd}
+vrange1_0 range1_0 0 {vdd}
+vrange1_1 range1_1 0 0
+vtrim2_0 trim2_0 0 0
+vtrim2_1 trim2_1 0 0
+vtrim2_2 trim2_2 0 0
+vtrim2_3 trim2_3 0 0
+vtrim2_4 trim2_4 0 {vdd}
+vrange2_0 range2_0 0 0
+vrange2_1 range2_1 0 {vdd}
+vtrim3_0 trim3_0 0 0
+vtrim3_1 trim3_1 0 0
+vtrim3_2 trim3_2 0 0
+vtrim3_3 trim3_3 0 0
+vtrim3_4 trim3_4 0 {vdd}
+vrange3_0 range3_0 0 {vdd}
+vrange3_1 range3_1 0 {vdd}
 
 * INPUTS
-Vin0 in0 0 {vcm}
-Vin1 in1 0 {vcm}
-Vin2 in2 0 {vcm}
-Vin3 in3 0 {vcm}
-Vin4 in4 0 {vcm}
-Vin5 in5 0 {vcm}
-Vin6 in6 0 {vcm}
+* 50 ohm and 150 fF, as the line and termination in parallel with bump, pad and ESD
+vin0 in0_src 0 {vcm}
+rin0 in0_src in0 50
+cin0 in0 0 150f
+vin1 in1_src 0 {vcm}
+rin1 in1_src in1 50
+cin1 in1 0 150f
+vin2 in2_src 0 {vcm}
+rin2 in2_src in2 50
+cin2 in2 0 150f
+vin3 in3_src 0 {vcm}
+rin3 in3_src in3 50
+cin3 in3 0 150f
 
-.subckt bench_inverter_small in out vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends bench_inverter_small
+* SUB-LANES
+xsub0 in0 vref p0 p1 sel cal trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 range0_0 range0_1 lvl lvl
++ a0_0 a0_1 a0_2 a0_3 a0_4 a0_5 a0_6 b0_0 b0_1 b0_2 b0_3 b0_4 b0_5 b0_6 sel_0 vdd 0 sublane
+xsub1 in1 vref p1 p2 sel_0 cal trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 range1_0 range1_1 lvl lvl
++ a1_0 a1_1 a1_2 a1_3 a1_4 a1_5 a1_6 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 sel_1 vdd 0 sublane
+xsub2 in2 vref p2 p3 sel_1 cal trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 range2_0 range2_1 lvl lvl
++ a2_0 a2_1 a2_2 a2_3 a2_4 a2_5 a2_6 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 sel_2 vdd 0 sublane
+xsub3 in3 vref p3 p0 sel_2 cal trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 range3_0 range3_1 lvl lvl
++ a3_0 a3_1 a3_2 a3_3 a3_4 a3_5 a3_6 b3_0 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 sel_3 vdd 0 sublane
 
-.subckt bench_inverter in out vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends bench_inverter
+* CAPTURE LOADS
+* one flip-flop D pin on every bank output
+ca0_0 a0_0 0 2f
+ca0_1 a0_1 0 2f
+ca0_2 a0_2 0 2f
+ca0_3 a0_3 0 2f
+ca0_4 a0_4 0 2f
+ca0_5 a0_5 0 2f
+ca0_6 a0_6 0 2f
+cb0_0 b0_0 0 2f
+cb0_1 b0_1 0 2f
+cb0_2 b0_2 0 2f
+cb0_3 b0_3 0 2f
+cb0_4 b0_4 0 2f
+cb0_5 b0_5 0 2f
+cb0_6 b0_6 0 2f
+ca1_0 a1_0 0 2f
+ca1_1 a1_1 0 2f
+ca1_2 a1_2 0 2f
+ca1_3 a1_3 0 2f
+ca1_4 a1_4 0 2f
+ca1_5 a1_5 0 2f
+ca1_6 a1_6 0 2f
+cb1_0 b1_0 0 2f
+cb1_1 b1_1 0 2f
+cb1_2 b1_2 0 2f
+cb1_3 b1_3 0 2f
+cb1_4 b1_4 0 2f
+cb1_5 b1_5 0 2f
+cb1_6 b1_6 0 2f
+ca2_0 a2_0 0 2f
+ca2_1 a2_1 0 2f
+ca2_2 a2_2 0 2f
+ca2_3 a2_3 0 2f
+ca2_4 a2_4 0 2f
+ca2_5 a2_5 0 2f
+ca2_6 a2_6 0 2f
+cb2_0 b2_0 0 2f
+cb2_1 b2_1 0 2f
+cb2_2 b2_2 0 2f
+cb2_3 b2_3 0 2f
+cb2_4 b2_4 0 2f
+cb2_5 b2_5 0 2f
+cb2_6 b2_6 0 2f
+ca3_0 a3_0 0 2f
+ca3_1 a3_1 0 2f
+ca3_2 a3_2 0 2f
+ca3_3 a3_3 0 2f
+ca3_4 a3_4 0 2f
+ca3_5 a3_5 0 2f
+ca3_6 a3_6 0 2f
+cb3_0 b3_0 0 2f
+cb3_1 b3_1 0 2f
+cb3_2 b3_2 0 2f
+cb3_3 b3_3 0 2f
+cb3_4 b3_4 0 2f
+cb3_5 b3_5 0 2f
+cb3_6 b3_6 0 2f
 
-* ONE CHAIN
-* Pad-like sources (50 ohm and 150 fF), trim code 16, and the sub-lane's wire loads. Each q
-* carries two open master latches of the ping-pong latch (5 fF) and its wire (2 fF).
-.subckt conversion_chain in ref clk_pwl rst_pwl vdd vdrv vss
-Rin in pin 50
-Cpin pin vss 150f
-Rref ref pref 50
-Cpref pref vss 150f
-Xen1 clk_pwl en_b vdrv vss bench_inverter_small
-Xen2 en_b en vdrv vss bench_inverter
-Xrst1 rst_pwl rst_b vdrv vss bench_inverter_small
-Xrst2 rst_b rst vdrv vss bench_inverter
-Xvtc pin pref en vss vss vss vss vss vdd vss vss vss start stop vdd vss vtc
-Xta start stop en start_amp stop_amp vdd vss time_amp
-Xtdc start_amp stop_amp rst q0 q1 q2 q3 q4 q5 q6 vdd vss tdc
-Cstart start vss 2f
-Cstop stop vss 2f
-Cstart_amp start_amp vss 3f
-Cstop_amp stop_amp vss 3f
-Cen en vss 6f
-Crst rst vss 8f
-Cq0 q0 vss 7f
-Cq1 q1 vss 7f
-Cq2 q2 vss 7f
-Cq3 q3 vss 7f
-Cq4 q4 vss 7f
-Cq5 q5 vss 7f
-Cq6 q6 vss 7f
-.ends conversion_chain
+.save v(vdd) v(vref) v(vtt) v(sel_0) v(sel_1) v(sel_2) v(sel_3) v(xsub0.en) v(xsub0.clk_a) v(xsub0.clk_b) v(xsub0.q0) v(xsub0.q1) v(xsub0.q2) v(xsub0.q3)
+.save v(xsub0.q4) v(xsub0.q5) v(xsub0.q6) v(a0_0) v(a0_1) v(a0_2) v(a0_3) v(a0_4) v(a0_5) v(a0_6)
+.save v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(xsub1.en) v(xsub1.clk_a) v(xsub1.clk_b)
+.save v(xsub1.q0) v(xsub1.q1) v(xsub1.q2) v(xsub1.q3) v(xsub1.q4) v(xsub1.q5) v(xsub1.q6) v(a1_0) v(a1_1) v(a1_2)
+.save v(a1_3) v(a1_4) v(a1_5) v(a1_6) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5)
+.save v(b1_6) v(xsub2.en) v(xsub2.clk_a) v(xsub2.clk_b) v(xsub2.q0) v(xsub2.q1) v(xsub2.q2) v(xsub2.q3) v(xsub2.q4) v(xsub2.q5)
+.save v(xsub2.q6) v(a2_0) v(a2_1) v(a2_2) v(a2_3) v(a2_4) v(a2_5) v(a2_6) v(b2_0) v(b2_1)
+.save v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) v(xsub3.en) v(xsub3.clk_a) v(xsub3.clk_b) v(xsub3.q0) v(xsub3.q1)
+.save v(xsub3.q2) v(xsub3.q3) v(xsub3.q4) v(xsub3.q5) v(xsub3.q6) v(a3_0) v(a3_1) v(a3_2) v(a3_3) v(a3_4)
+.save v(a3_5) v(a3_6) v(b3_0) v(b3_1) v(b3_2) v(b3_3) v(b3_4) v(b3_5) v(b3_6)
 
-X0 in0 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
-X1 in1 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
-X2 in2 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
-X3 in3 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
-X4 in4 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
-X5 in5 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
-X6 in6 ref clk_pwl rst_pwl vdd vdrv 0 conversion_chain
+.include $ROOT/circuits/sublane.spice
 
 .control
-let stages = 7
-let tries = 8
-let run_length = 3n
 let supply = @vdd[dc]
 let half = supply/2
-let common = @vref[dc]
+let common = supply/2
+let unit = 625e-12
+let last = 72
+let run_end = 81*unit
 
-* LADDER
-* Inputs from -120 to +120 mV in 40 mV steps. The balances lie wherever the VTC and the time
-* amplifier put them at this corner, so the search starts from codes, not nominal thresholds.
-let ladder = vector(stages)*40m - 120m
-let codes = vector(stages)*0
-let j = 0
-while j < stages
-  let level = common + ladder[j]
-  alter vin{$&j} dc = $&level
-  let j = j + 1
-end
-tran 1p $&run_length 0 5p
-let j = 0
-while j < stages
+* SEARCH STATE
+* target: code boundary that each sub-lane bisects in the end, k -> k+1 at zero, code 1, code 6, code 7
+let trim = vector(4)*0 + 16
+let bit = vector(4)*0 + 16
+let result = vector(4)*0
+let at_end = vector(4)*0
+let target = vector(4)
+let target[0] = 4
+let target[1] = 2
+let target[2] = 6
+let target[3] = 7
+let low = vector(4)
+let high = vector(4)
+let low[0] = -40m
+let high[0] = 40m
+let low[1] = -100m
+let high[1] = 0
+let low[2] = 0
+let high[2] = 100m
+let low[3] = 0
+let high[3] = 140m
+let bracket_low = low
+let bracket_high = high
+let kept = 0
+let kept_trim = 16
+let failed = 0
+let code = 0
+let one = 0
+let bank_a = vector(4)
+
+* CONVERSIONS
+* Stop m comes one UI after the phases end conversion n = m div 4 of sub-lane k = m mod 4. The
+* sub-lane's own delay puts this after its bank clock and before its next sampling edge, so the
+* code is in the bank and settings made now hold for the next conversion.
+let m = 0
+let k = 0
+let n = 0
+let moment = 5*unit
+stop when time = $&moment
+tran 1p $&run_end 0 20p
+while m < last
+  * code in the bank that took it, bank a while the sub-lane's sel is high
+  set select = "sel_{$&k}"
+  let bank_a[k] = v($select)[length(time) - 1] gt half
+  let code = 0
   let i = 0
-  while i < stages
-    set output = "x{$&j}.q{$&i}"
+  while i < 7
+    if bank_a[k]
+      set output = "a{$&k}_{$&i}"
+    else
+      set output = "b{$&k}_{$&i}"
+    end
     if v($output)[length(time) - 1] > half
-      let codes[j] = codes[j] + 1
+      let code = code + 1
     end
     let i = i + 1
   end
-  let j = j + 1
-end
-destroy $curplot
+  let one = code ge 4
 
-let low = vector(stages)*0 - 160m
-let high = vector(stages)*0 + 160m
-let k = 0
-while k < stages
-  let j = 0
-  while j < stages
-    if codes[j] > k
-      if ladder[j] < high[k]
-        let high[k] = ladder[j]
-      end
-    else
-      let low[k] = ladder[j]
+  * TRIM SEARCH, conversions 2 to 6
+  if (n ge 2) & (n le 6)
+    if one
+      let trim[k] = trim[k] - bit[k]
     end
-    let j = j + 1
+    if n lt 6
+      let bit[k] = bit[k]/2
+      let trim[k] = trim[k] + bit[k]
+    else
+      let result[k] = trim[k]
+      let at_end[k] = ((trim[k] eq 0) & one) | ((trim[k] eq 31) & (one eq 0))
+    end
   end
-  let k = k + 1
-end
-let bracketed = (low gt -150m)*(high lt 150m)
 
-* BISECTION
-let try = 0
-while try < tries
-  let k = 0
-  while k < stages
-    let level = common + (low[k] + high[k])/2
-    alter vin{$&k} dc = $&level
-    let k = k + 1
+  * RANGE KEPT, at conversion 7 of sub-lane 0, when every search is done
+  if (n eq 7) & (k eq 0)
+    let kept = -1
+    let r = 0
+    while r < 4
+      if at_end[r] eq 0
+        if kept lt 0
+          let kept = r
+        else
+          if abs(result[r] - 16) lt abs(result[kept] - 16)
+            let kept = r
+          end
+        end
+      end
+      let r = r + 1
+    end
+    * with every search at an end, range 0 and its trim stay, and the failure is reported
+    if kept lt 0
+      let failed = 1
+      let kept = 0
+    end
+    let kept_trim = result[kept]
+    alter vcal dc = 0
   end
-  tran 1p $&run_length 0 5p
-  let k = 0
-  while k < stages
-    set own = "x{$&k}.q{$&k}"
-    if v($own)[length(time) - 1] > half
+  if n eq 7
+    let trim[k] = kept_trim
+    let level = supply*((kept eq 1) | (kept eq 3))
+    alter vrange{$&k}_0 dc = $&level
+    let level = supply*(kept ge 2)
+    alter vrange{$&k}_1 dc = $&level
+  end
+
+  * BISECTION, conversions 8 to 17
+  if (n ge 8) & (n le 17)
+    if code ge target[k]
       let high[k] = (low[k] + high[k])/2
     else
       let low[k] = (low[k] + high[k])/2
     end
-    let k = k + 1
   end
-  destroy $curplot
-  let try = try + 1
-end
+  if (n ge 7) & (n le 16)
+    let level = common + (low[k] + high[k])/2
+    alter vin{$&k} dc = $&level
+  end
+  if n eq 17
+    let level = common + high[k]
+    alter vin{$&k} dc = $&level
+  end
 
-* JUST PAST BALANCE
-let k = 0
-while k < stages
-  let level = common + high[k]
-  alter vin{$&k} dc = $&level
+  * trim bits of sub-lane k
+  let value = trim[k]
+  let b = 0
+  while b < 5
+    let level = supply*((value - 2*floor(value/2)) gt 0.5)
+    alter vtrim{$&k}_{$&b} dc = $&level
+    let value = floor(value/2)
+    let b = b + 1
+  end
+
+  let m = m + 1
   let k = k + 1
+  if k eq 4
+    let k = 0
+    let n = n + 1
+  end
+  if m lt last
+    let moment = (5 + m)*unit
+    stop when time = $&moment
+  end
+  resume
 end
-tran 1p $&run_length 0 5p
 
-* FIGURES
-* A chain whose own stage did not read 1 gets the run length, which fails the row. One whose
-* balance lay outside the ladder is flagged, because its time need not be the slowest.
+* CALIBRATION
+let trim_r0 = result[0]
+let trim_r1 = result[1]
+let trim_r2 = result[2]
+let trim_r3 = result[3]
+let range_kept = kept
+let trim_kept = kept_trim
+let cal_failed = failed
+print trim_r0 trim_r1 trim_r2 trim_r3 range_kept trim_kept cal_failed
+
+* BOUNDARIES
+* A boundary outside its bracket reads as the bracket's end, and is flagged.
+let zero_mv = 1000*(low[0] + high[0])/2
+let code1_mv = 1000*(low[1] + high[1])/2
+let code6_mv = 1000*(low[2] + high[2])/2
+let code7_mv = 1000*(low[3] + high[3])/2
+let inside = (low gt bracket_low) & (high lt bracket_high)
+let bracketed = inside[0] & inside[1] & inside[2] & inside[3]
+print zero_mv code1_mv code6_mv code7_mv bracketed
+
+* TIME AND MARGIN
+* Last conversion of each sub-lane, just past its boundary: sampling edge (en rising) to the last
+* arbiter output that rises, and from there to the edge of the bank clock that captures it.
+let time_ns = 0
+let margin_ps = 1e6
 let k = 0
-while k < stages
-  set own = "x{$&k}.q{$&k}"
-  if v($own)[length(time) - 1] > half
-    set enable = "x{$&k}.en"
-    meas tran sampled when v($enable)=$&half rise=1
-    let latest = sampled
-    let j = 0
-    while j < stages
-      set output = "x{$&k}.q{$&j}"
-      if vecmax(v($output)) > half
-        meas tran settled when v($output)=$&half cross=last
-        if settled > latest
-          let latest = settled
-        end
-      end
-      let j = j + 1
-    end
-    let value = (latest - sampled)*1e9
+while k < 4
+  let sampled_at = (1 + k + 4*18)*unit - 0.2*unit
+  set enable = "xsub{$&k}.en"
+  meas tran sampled when v($enable)=$&half rise=1 td=$&sampled_at
+  let probe_at = sampled + 2*unit
+  set select = "sel_{$&k}"
+  meas tran selected find v($select) at=$&probe_at
+  if selected > half
+    set clock = "xsub{$&k}.clk_a"
   else
-    let value = run_length*1e9
+    set clock = "xsub{$&k}.clk_b"
   end
-  echo "time_ns = $&value"
-  let balance = high[k]*1e3
-  echo "balance{$&k}_mv = $&balance"
-  let flag = bracketed[k]
-  echo "bracketed{$&k} = $&flag"
+  meas tran captured when v($clock)=$&half rise=1 td=$&sampled
+  let window_end = captured + 0.5*unit
+  let latest = sampled
+  let i = 0
+  while i < 7
+    set arbiter = "xsub{$&k}.q{$&i}"
+    meas tran peak max v($arbiter) from=$&sampled to=$&window_end
+    if peak > half
+      meas tran decided when v($arbiter)=$&half rise=1 td=$&sampled
+      if decided > latest
+        let latest = decided
+      end
+    end
+    let i = i + 1
+  end
+  let time_k = (latest - sampled)*1e9
+  let margin_k = (captured - latest)*1e12
+  echo "time{$&k}_ns = $&time_k"
+  echo "margin{$&k}_ps = $&margin_k"
+  if time_k > time_ns
+    let time_ns = time_k
+  end
+  if margin_k < margin_ps
+    let margin_ps = margin_k
+  end
   let k = k + 1
 end
+print time_ns margin_ps
+
+* REFERENCE
+* vref against vtt at every sampling edge of the bisection and of the last conversion
+let vref_error_mv = 0
+let k = 0
+while k < 4
+  let n = 8
+  while n < 19
+    let edge = (1 + k + 4*n)*unit - 0.2*unit
+    set enable = "xsub{$&k}.en"
+    meas tran sampled when v($enable)=$&half rise=1 td=$&edge
+    meas tran reference find v(vref) at=$&sampled
+    let error = 1000*abs(reference - common)
+    if error > vref_error_mv
+      let vref_error_mv = error
+    end
+    let n = n + 1
+  end
+  let k = k + 1
+end
+let start_time = 33*unit
+meas tran vref_high max v(vref) from=$&start_time to=$&run_end
+meas tran vref_low min v(vref) from=$&start_time to=$&run_end
+let vref_ripple_mv = 1000*(vref_high - vref_low)
+print vref_error_mv vref_ripple_mv
 .endc
 .end

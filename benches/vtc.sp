@@ -1,4 +1,4 @@
-VTC bench: lead against input, trim, level shift, timing and energy
+VTC bench: lead against input, range, trim, level shift, timing and energy
 
 .param vcm={vdd/2}
 .param rsource=50
@@ -11,23 +11,23 @@ xslow_p slow in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xslow_n slow in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ta_load
 
-* ONE CONVERTER WITH PAD-LIKE SOURCES
-* Both inputs see 50 ohm (the termination in parallel with the line) and
-* the 150 fF of bump, pad and ESD.
-.subckt vtc_case src ref clk cal t0 t1 t2 t3 t4 r0 r1 up dn start stop vdd vload vss
+* ONE CONVERTER
+* The input sees 50 ohm (the termination in parallel with the line) and the
+* 150 fF of bump, pad and ESD. The reference comes from vtt through an rx_pad
+* of its own.
+.subckt vtc_case src vtt clk cal t0 t1 t2 t3 t4 r0 r1 up dn start stop vdd vload vss
 rin src pin {rsource}
 cpin pin vss 150f
-rref ref pref {rsource}
-cpref pref vss 150f
-xdut pin pref clk cal t0 t1 t2 t3 t4 r0 r1 up dn start stop vdd vss vtc
+xpad vtt vtt vref vload vss rx_pad
+xdut pin vref clk cal t0 t1 t2 t3 t4 r0 r1 up dn start stop vdd vss vtc
 xload_start start vload vss ta_load
 xload_stop stop vload vss ta_load
 .ends vtc_case
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 vsup sup 0 {vdd}
 vdut sup_dut 0 {vdd}
-vcm_src ref 0 {vcm}
+vtt vtt 0 {vcm}
 
 * CLOCK
 * Track 1 UI, convert 3 UI at 400 MHz, first rising edge near 0.625 ns.
@@ -35,138 +35,259 @@ vclk_src clk_src 0 pulse({vdd} 0 0.605n 40p 40p 1.835n 2.5n)
 xclk_p clk clk_src sup sup sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xclk_n clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* INPUT SWEEP AT CODE 16
-vin_m200 in_m200 0 {vcm-0.200}
-vin_m150 in_m150 0 {vcm-0.150}
-vin_m120 in_m120 0 {vcm-0.120}
-vin_m100 in_m100 0 {vcm-0.100}
-vin_m60 in_m60 0 {vcm-0.060}
-vin_m45 in_m45 0 {vcm-0.045}
-vin_m30 in_m30 0 {vcm-0.030}
-vin_m15 in_m15 0 {vcm-0.015}
-vin_0 in_0 0 {vcm}
-vin_p15 in_p15 0 {vcm+0.015}
-vin_p30 in_p30 0 {vcm+0.030}
-vin_p45 in_p45 0 {vcm+0.045}
-vin_p60 in_p60 0 {vcm+0.060}
-vin_p100 in_p100 0 {vcm+0.100}
-vin_p120 in_p120 0 {vcm+0.120}
-vin_p150 in_p150 0 {vcm+0.150}
-vin_p200 in_p200 0 {vcm+0.200}
-xc_m200 in_m200 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m200 stop_m200 sup sup 0 vtc_case
-xc_m150 in_m150 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m150 stop_m150 sup sup 0 vtc_case
-xc_m120 in_m120 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m120 stop_m120 sup sup 0 vtc_case
-xc_m100 in_m100 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m100 stop_m100 sup sup 0 vtc_case
-xc_m60 in_m60 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m60 stop_m60 sup sup 0 vtc_case
-xc_m45 in_m45 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m45 stop_m45 sup sup 0 vtc_case
-xc_m30 in_m30 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m30 stop_m30 sup sup 0 vtc_case
-xc_m15 in_m15 ref clk 0 0 0 0 0 sup 0 0 0 0 start_m15 stop_m15 sup sup 0 vtc_case
-xc_0 in_0 ref clk 0 0 0 0 0 sup 0 0 0 0 start_0 stop_0 sup_dut sup 0 vtc_case
-xc_p15 in_p15 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p15 stop_p15 sup sup 0 vtc_case
-xc_p30 in_p30 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p30 stop_p30 sup sup 0 vtc_case
-xc_p45 in_p45 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p45 stop_p45 sup sup 0 vtc_case
-xc_p60 in_p60 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p60 stop_p60 sup sup 0 vtc_case
-xc_p100 in_p100 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p100 stop_p100 sup sup 0 vtc_case
-xc_p120 in_p120 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p120 stop_p120 sup sup 0 vtc_case
-xc_p150 in_p150 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p150 stop_p150 sup sup 0 vtc_case
-xc_p200 in_p200 ref clk 0 0 0 0 0 sup 0 0 0 0 start_p200 stop_p200 sup sup 0 vtc_case
+* SETTINGS
+* Converter 5g+s runs at range g in the first pass. Slot s holds zero input at
+* trim 16, trim 0 and trim 31, then -30 and +30 mV at trim 16. The second pass
+* moves every converter to the range kept and to the inputs and trims that
+* the control script sets.
+vrange0_0 range0_0 0 {0}
+vrange0_1 range0_1 0 {0}
+vrange1_0 range1_0 0 {vdd}
+vrange1_1 range1_1 0 {0}
+vrange2_0 range2_0 0 {0}
+vrange2_1 range2_1 0 {vdd}
+vrange3_0 range3_0 0 {vdd}
+vrange3_1 range3_1 0 {vdd}
+vtrim1_4 trim1_4 0 0
+vtrim2_low trim2_low 0 {vdd}
+vup up 0 0
+vdn dn 0 0
+vcal cal 0 0
 
-* TRIM CODES AT ZERO INPUT
-xc_c0 in_0 ref clk 0 0 0 0 0 0 0 0 0 0 start_c0 stop_c0 sup sup 0 vtc_case
-xc_c15 in_0 ref clk 0 sup sup sup sup 0 0 0 0 0 start_c15 stop_c15 sup sup 0 vtc_case
-xc_c17 in_0 ref clk 0 sup 0 0 0 sup 0 0 0 0 start_c17 stop_c17 sup sup 0 vtc_case
-xc_c31 in_0 ref clk 0 sup sup sup sup sup 0 0 0 0 start_c31 stop_c31 sup sup 0 vtc_case
-
-* LEVEL SHIFTS, CAL
-xc_up0 in_0 ref clk 0 0 0 0 0 sup 0 0 sup 0 start_up0 stop_up0 sup sup 0 vtc_case
-xc_up120 in_p120 ref clk 0 0 0 0 0 sup 0 0 sup 0 start_up120 stop_up120 sup sup 0 vtc_case
-xc_dn0 in_0 ref clk 0 0 0 0 0 sup 0 0 0 sup start_dn0 stop_dn0 sup sup 0 vtc_case
-xc_dn120 in_m120 ref clk 0 0 0 0 0 sup 0 0 0 sup start_dn120 stop_dn120 sup sup 0 vtc_case
-xc_cal in_p60 ref clk sup 0 0 0 0 sup 0 0 0 0 start_cal stop_cal sup sup 0 vtc_case
-
-* TRACKING
+* INPUTS
+vin0 in0 0 {vcm}
+vin1 in1 0 {vcm}
+vin2 in2 0 {vcm}
+vin3 in3 0 {vcm-0.03}
+vin4 in4 0 {vcm+0.03}
+vin5 in5 0 {vcm}
+vin6 in6 0 {vcm}
+vin7 in7 0 {vcm}
+vin8 in8 0 {vcm-0.03}
+vin9 in9 0 {vcm+0.03}
+vin10 in10 0 {vcm}
+vin11 in11 0 {vcm}
+vin12 in12 0 {vcm}
+vin13 in13 0 {vcm-0.03}
+vin14 in14 0 {vcm+0.03}
+vin15 in15 0 {vcm}
+vin16 in16 0 {vcm}
+vin17 in17 0 {vcm}
+vin18 in18 0 {vcm-0.03}
+vin19 in19 0 {vcm+0.03}
 * The input steps from -150 to +150 mV with a 100 ps edge centred 0.31 ns
 * before the second sampling edge.
 vin_step in_step 0 pulse({vcm-0.15} {vcm+0.15} 2.7625n 100p 100p 2.4n 5n)
-xc_step in_step ref clk 0 0 0 0 0 sup 0 0 0 0 start_step stop_step sup sup 0 vtc_case
+
+* CONVERTERS
+xc0 in0 vtt clk 0 0 0 0 0 sup range0_0 range0_1 0 0 start0 stop0 sup sup 0 vtc_case
+xc1 in1 vtt clk cal 0 0 0 0 trim1_4 range0_0 range0_1 0 0 start1 stop1 sup sup 0 vtc_case
+xc2 in2 vtt clk 0 trim2_low trim2_low trim2_low trim2_low sup range0_0 range0_1 0 0 start2 stop2 sup sup 0 vtc_case
+xc3 in3 vtt clk 0 0 0 0 0 sup range0_0 range0_1 0 0 start3 stop3 sup sup 0 vtc_case
+xc4 in4 vtt clk 0 0 0 0 0 sup range0_0 range0_1 up 0 start4 stop4 sup sup 0 vtc_case
+xc5 in5 vtt clk 0 0 0 0 0 sup range1_0 range1_1 0 0 start5 stop5 sup sup 0 vtc_case
+xc6 in6 vtt clk 0 0 0 0 0 trim1_4 range1_0 range1_1 0 0 start6 stop6 sup sup 0 vtc_case
+xc7 in7 vtt clk 0 trim2_low trim2_low trim2_low trim2_low sup range1_0 range1_1 0 0 start7 stop7 sup sup 0 vtc_case
+xc8 in8 vtt clk 0 0 0 0 0 sup range1_0 range1_1 0 0 start8 stop8 sup sup 0 vtc_case
+xc9 in9 vtt clk 0 0 0 0 0 sup range1_0 range1_1 up 0 start9 stop9 sup sup 0 vtc_case
+xc10 in10 vtt clk 0 0 0 0 0 sup range2_0 range2_1 0 0 start10 stop10 sup sup 0 vtc_case
+xc11 in11 vtt clk 0 0 0 0 0 trim1_4 range2_0 range2_1 0 0 start11 stop11 sup sup 0 vtc_case
+xc12 in12 vtt clk 0 trim2_low trim2_low trim2_low trim2_low sup range2_0 range2_1 0 0 start12 stop12 sup sup 0 vtc_case
+xc13 in13 vtt clk 0 0 0 0 0 sup range2_0 range2_1 0 0 start13 stop13 sup sup 0 vtc_case
+xc14 in14 vtt clk 0 0 0 0 0 sup range2_0 range2_1 0 dn start14 stop14 sup sup 0 vtc_case
+xc15 in15 vtt clk 0 0 0 0 0 sup range3_0 range3_1 0 0 start15 stop15 sup sup 0 vtc_case
+xc16 in16 vtt clk 0 0 0 0 0 trim1_4 range3_0 range3_1 0 0 start16 stop16 sup_dut sup 0 vtc_case
+xc17 in17 vtt clk 0 trim2_low trim2_low trim2_low trim2_low sup range3_0 range3_1 0 0 start17 stop17 sup sup 0 vtc_case
+xc18 in18 vtt clk 0 0 0 0 0 sup range3_0 range3_1 0 0 start18 stop18 sup sup 0 vtc_case
+xc19 in19 vtt clk 0 0 0 0 0 sup range3_0 range3_1 0 dn start19 stop19 sup sup 0 vtc_case
+xc_step in_step vtt clk 0 0 0 0 0 sup range3_0 range3_1 0 0 start_step stop_step sup sup 0 vtc_case
 
 .tran 1p 5.5n
 
 .control
-run
-let half = v(sup)[0] / 2
+let supply = @vsup[dc]
+let half = supply/2
+let count = 20
+let lead = vector(count)
+let first = vector(count)
+let stop_time = vector(count)
+let kept = 0
+let level_0 = 0
+let level_1 = 0
+let clk_to_stop_c31_ps = 0
+let lead_ps = 0
+let lead_m30 = 0
+let lead_p30 = 0
+let gain = 0
 
+* PASS 1
 * leads of conversion 2, stop minus start
-foreach case m200 m150 m120 m100 m60 m45 m30 m15 0 p15 p30 p45 p60 p100 p120 p150 p200 c0 c15 c17 c31 up0 up120 dn0 dn120 cal step
-  meas tran t_$case trig v(start_$case) val=$&half rise=2 targ v(stop_$case) val=$&half rise=2
-  let lead_$case = t_$case * 1e12
+run
+let i = 0
+while i < count
+  set start = "start{$&i}"
+  set stop = "stop{$&i}"
+  meas tran t_start when v($start)=$&half rise=2
+  meas tran t_stop when v($stop)=$&half rise=2
+  let first[i] = (t_stop - t_start)*1e12
+  let stop_time[i] = t_stop
+  let i = i + 1
 end
-print lead_m200 lead_m150 lead_m120 lead_m100 lead_m60 lead_m45 lead_m30 lead_m15 lead_0
-print lead_p15 lead_p30 lead_p45 lead_p60 lead_p100 lead_p120 lead_p150 lead_p200
+meas tran t_clk when v(clk)=$&half rise=2
+
+* RANGES
+* Each range at zero input. The range kept is the one whose lead at trim 16
+* lies nearest the 35 ps centre of the time amplifier and TDC, which is where
+* the calibration leaves a sub-lane at this corner.
+let rising = 1
+let g = 0
+while g < 4
+  let base = 5*g
+  let lead_r = first[base]
+  let gain_r = (first[base + 4] - first[base + 3])/60
+  let step_r = (first[base + 2] - first[base + 1])/31/gain_r
+  let low_r = (first[base + 1] - first[base])/gain_r
+  let high_r = (first[base + 2] - first[base])/gain_r
+  echo "lead_r{$&g}_ps = $&lead_r"
+  echo "gain_r{$&g}_ps_per_mv = $&gain_r"
+  echo "trim_step_r{$&g}_mv = $&step_r"
+  echo "trim_lo_r{$&g}_mv = $&low_r"
+  echo "trim_hi_r{$&g}_mv = $&high_r"
+  if abs(lead_r - 35) < abs(first[5*kept] - 35)
+    let kept[0] = g
+  end
+  if g > 0
+    let rising = rising & (first[base] gt first[base - 5]) & (first[base + 1] gt first[base - 4]) & (first[base + 2] gt first[base - 3])
+  end
+  let g = g + 1
+end
+let range_kept = kept
+let range_monotonic = rising
+print range_kept range_monotonic
+
+* AT THE RANGE KEPT
+let base = 5*kept
+let lead_ps[0] = first[base]
+let lead_m30[0] = first[base + 3]
+let lead_p30[0] = first[base + 4]
+let lead_c0 = first[base + 1]
+let lead_c31 = first[base + 2]
+let gain_ps_per_mv = (lead_p30 - lead_m30)/60
+let gain[0] = gain_ps_per_mv
+let trim_step_ps = (lead_c31 - lead_c0)/31
+let trim_step_mv = trim_step_ps/gain
+let trim_lo_mv = (lead_c0 - lead_ps)/gain
+let trim_hi_mv = (lead_c31 - lead_ps)/gain
+let clk_to_stop_c31_ps[0] = (stop_time[base + 2] - t_clk)*1e12
+print lead_ps gain_ps_per_mv trim_step_ps trim_step_mv trim_lo_mv trim_hi_mv
+destroy $curplot
+
+* PASS 2
+if kept gt 1
+  let level_1 = supply
+end
+if (kept eq 1) | (kept eq 3)
+  let level_0 = supply
+end
+alter vrange0_0 dc = $&level_0
+alter vrange1_0 dc = $&level_0
+alter vrange2_0 dc = $&level_0
+alter vrange3_0 dc = $&level_0
+alter vrange0_1 dc = $&level_1
+alter vrange1_1 dc = $&level_1
+alter vrange2_1 dc = $&level_1
+alter vrange3_1 dc = $&level_1
+alter vtrim1_4 dc = $&supply
+alter vtrim2_low dc = 0
+alter vup dc = $&supply
+alter vdn dc = $&supply
+alter vcal dc = $&supply
+* input in mV of converters 0 to 19, with cal on converter 1, lvl_up on 4 and
+* 9, lvl_dn on 14 and 19
+compose inputs values (-200) 60 (-100) 15 0 (-120) (-150) (-45) 60 120 (-60) 150 45 120 0 (-15) 0 100 200 (-120)
+let common = supply/2
+let i = 0
+while i < count
+  let level = common + inputs[i]/1000
+  alter vin{$&i} dc = $&level
+  let i = i + 1
+end
+run
+let i = 0
+while i < count
+  set start = "start{$&i}"
+  set stop = "stop{$&i}"
+  meas tran t_start when v($start)=$&half rise=2
+  meas tran t_stop when v($stop)=$&half rise=2
+  let lead[i] = (t_stop - t_start)*1e12
+  let i = i + 1
+end
+meas tran t_start when v(start_step)=$&half rise=2
+meas tran t_stop when v(stop_step)=$&half rise=2
+let lead_step = (t_stop - t_start)*1e12
 
 * LEAD AND GAIN
-let lead_ps = lead_0
-let lead_m60_ps = lead_m60
-let lead_p60_ps = lead_p60
-let lead_m200_ps = lead_m200
-let lead_p200_ps = lead_p200
-let gain_ps_per_mv = (lead_p30 - lead_m30) / 60
-let gain = gain_ps_per_mv
-let gain_left_ps_per_mv = (lead_0 - lead_m60) / 60
-let gain_right_ps_per_mv = (lead_p60 - lead_0) / 60
-let rising = (lead_m150 gt lead_m200) & (lead_m120 gt lead_m150) & (lead_m100 gt lead_m120) & (lead_m60 gt lead_m100)
-let rising = rising & (lead_m45 gt lead_m60) & (lead_m30 gt lead_m45) & (lead_m15 gt lead_m30) & (lead_0 gt lead_m15)
-let rising = rising & (lead_p15 gt lead_0) & (lead_p30 gt lead_p15) & (lead_p45 gt lead_p30) & (lead_p60 gt lead_p45)
-let monotonic = rising & (lead_p100 gt lead_p60) & (lead_p120 gt lead_p100) & (lead_p150 gt lead_p120) & (lead_p200 gt lead_p150)
-print lead_ps gain_ps_per_mv gain_left_ps_per_mv gain_right_ps_per_mv
-print lead_m60_ps lead_p60_ps lead_m200_ps lead_p200_ps monotonic
-
-* TRIM
-let trim_step_ps = (lead_c31 - lead_c0) / 31
-let trim_step_mv = trim_step_ps / gain
-let trim_msb_step_ps = lead_0 - lead_c15
-let trim_lsb_step_ps = lead_c17 - lead_0
-let trim_lo_mv = (lead_c0 - lead_0) / gain
-let trim_hi_mv = (lead_c31 - lead_0) / gain
-print trim_step_ps trim_step_mv trim_msb_step_ps trim_lsb_step_ps trim_lo_mv trim_hi_mv
+let lead_m200_ps = lead[0]
+let lead_m150 = lead[6]
+let lead_m120 = lead[5]
+let lead_m100 = lead[2]
+let lead_m60_ps = lead[10]
+let lead_m45 = lead[7]
+let lead_m15 = lead[15]
+let lead_0 = lead[16]
+let lead_p15 = lead[3]
+let lead_p45 = lead[12]
+let lead_p60_ps = lead[8]
+let lead_p100 = lead[17]
+let lead_p120 = lead[13]
+let lead_p150 = lead[11]
+let lead_p200_ps = lead[18]
+let gain_left_ps_per_mv = (lead_0 - lead_m60_ps)/60
+let gain_right_ps_per_mv = (lead_p60_ps - lead_0)/60
+let rising = (lead_m150 gt lead_m200_ps) & (lead_m120 gt lead_m150) & (lead_m100 gt lead_m120) & (lead_m60_ps gt lead_m100)
+let rising = rising & (lead_m45 gt lead_m60_ps) & (lead_m30 gt lead_m45) & (lead_m15 gt lead_m30) & (lead_0 gt lead_m15)
+let rising = rising & (lead_p15 gt lead_0) & (lead_p30 gt lead_p15) & (lead_p45 gt lead_p30) & (lead_p60_ps gt lead_p45)
+let monotonic = rising & (lead_p100 gt lead_p60_ps) & (lead_p120 gt lead_p100) & (lead_p150 gt lead_p120) & (lead_p200_ps gt lead_p150)
+print lead_m200_ps lead_m60_ps lead_0 lead_p60_ps lead_p200_ps gain_left_ps_per_mv gain_right_ps_per_mv monotonic
 
 * LEVEL SHIFT AND CAL
 * The error terms are the input, in mV, that a true 120 mV move of the
 * reference would not leave: lead at +120 mV with lvl_up (-120 mV with
 * lvl_dn) against the lead at zero input without a shift.
-let shift_up_ps = lead_up0 - lead_0
-let shift_dn_ps = lead_dn0 - lead_0
-let shift_up_mv = shift_up_ps / gain
-let shift_dn_mv = shift_dn_ps / gain
-let shift_up_err_mv = (lead_up120 - lead_0) / gain
-let shift_dn_err_mv = (lead_dn120 - lead_0) / gain
-let cal_err_mv = (lead_cal - lead_0) / gain
+let shift_up_ps = lead[4] - lead_ps
+let shift_dn_ps = lead[14] - lead_ps
+let shift_up_mv = shift_up_ps/gain
+let shift_dn_mv = shift_dn_ps/gain
+let shift_up_err_mv = (lead[9] - lead_ps)/gain
+let shift_dn_err_mv = (lead[19] - lead_ps)/gain
+let cal_err_mv = (lead[1] - lead_ps)/gain
 print shift_up_ps shift_dn_ps shift_up_mv shift_dn_mv shift_up_err_mv shift_dn_err_mv cal_err_mv
 
 * TIMING
 * The clk pin is the trigger, so the clock driver's own delay is excluded.
-meas tran t_clk_to_stop trig v(clk) val=$&half rise=2 targ v(stop_0) val=$&half rise=2
-meas tran t_clk_to_stop_c31 trig v(clk) val=$&half rise=2 targ v(stop_c31) val=$&half rise=2
-meas tran t_clk_to_start_m200 trig v(clk) val=$&half rise=2 targ v(start_m200) val=$&half rise=2
-meas tran t_reset_stop trig v(clk) val=$&half fall=2 targ v(stop_0) val=$&half fall=2
-meas tran t_reset_start trig v(clk) val=$&half fall=2 targ v(start_p200) val=$&half fall=2
-let clk_to_stop_ps = t_clk_to_stop * 1e12
-let clk_to_stop_c31_ps = t_clk_to_stop_c31 * 1e12
-let clk_to_start_m200_ps = t_clk_to_start_m200 * 1e12
-let reset_ps = 1e12 * (t_reset_stop + t_reset_start + abs(t_reset_stop - t_reset_start)) / 2
+meas tran t_clk_to_stop trig v(clk) val=$&half rise=2 targ v(stop16) val=$&half rise=2
+meas tran t_clk_to_start_m200 trig v(clk) val=$&half rise=2 targ v(start0) val=$&half rise=2
+meas tran t_reset_stop trig v(clk) val=$&half fall=2 targ v(stop16) val=$&half fall=2
+meas tran t_reset_start trig v(clk) val=$&half fall=2 targ v(start18) val=$&half fall=2
+let clk_to_stop_ps = t_clk_to_stop*1e12
+let clk_to_start_m200_ps = t_clk_to_start_m200*1e12
+let reset_ps = 1e12*(t_reset_stop + t_reset_start + abs(t_reset_stop - t_reset_start))/2
 print clk_to_stop_ps clk_to_stop_c31_ps clk_to_start_m200_ps reset_ps
 
 * TRACKING AND KICKBACK
 let settle_err_ps = lead_step - lead_p150
-let settle_err_mv = settle_err_ps / ((lead_p200 - lead_p120) / 80)
-meas tran v_pin_max max v(xc_0.pin) from=2.5n to=5n
-meas tran v_pin_min min v(xc_0.pin) from=2.5n to=5n
-let kick_mv = (v_pin_max - v_pin_min) * 1000
-print settle_err_ps settle_err_mv kick_mv
+let settle_err_mv = settle_err_ps/((lead_p200_ps - lead_p120)/80)
+meas tran v_pin_max max v(xc16.pin) from=2.5n to=5n
+meas tran v_pin_min min v(xc16.pin) from=2.5n to=5n
+meas tran v_ref_max max v(xc16.vref) from=2.5n to=5n
+meas tran v_ref_min min v(xc16.vref) from=2.5n to=5n
+let kick_mv = (v_pin_max - v_pin_min)*1000
+let vref_kick_mv = (v_ref_max - v_ref_min)*1000
+print settle_err_ps settle_err_mv kick_mv vref_kick_mv
 
 * ENERGY
 meas tran q_vdd integ i(vdut) from=2.5n to=5n
-let energy_pj = -q_vdd * v(sup)[0] * 1e12
+let energy_pj = -q_vdd*supply*1e12
 print energy_pj
 .endc
 

@@ -12,9 +12,11 @@ xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24 rs_int=0
 xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=30 rs_int=0
 
 * REFERENCE FILTER
-* 10.4 kohm and 1 pF put the corner near 15 MHz
-xrref vtt vref vss sky130_fd_pr__res_high_po_0p35 l=9.5
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* About 1 kohm and 9.7 pF keep the corner near 16 MHz, while the capacitor takes
+* the charge that the four VTCs kick back at every conversion. The logic waits
+* five time constants (50 ns, five words) after each change of cal.
+xrref vtt vref vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mult=5 m=5
 
 * estimated wire load: die pad metal under the micro-bump and the route to ESD and termination
 cwire_pad pad vss 63f

@@ -63,10 +63,33 @@ xfoot_in foot_in ramp_clk vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 
 xpre_ref ramp_ref ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpair_ref ramp_ref held_ref foot_ref vss sky130_fd_pr__nfet_01v8_lvt w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xfoot_ref foot_ref ramp_clk vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xcramp_in vss ramp_in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcramp_ref vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* built-in lead of 35 ps at zero input
-xcextra vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xcramp_in vss ramp_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcramp_ref vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcextra vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* always off, matches the drains of the trim switches on the reference ramp
+xtrim_dummy ramp_in vdd trim_dummy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=31 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RAMP RANGE
+* Each range step adds capacitance to both ramps, a third more on the reference
+* side, so ramp time, gain and built-in lead all grow with the code. The
+* capacitors are switched at their channel side, which keeps series switches
+* out of the ramps: a driver low inverts the channel, a driver high leaves it
+* depleted. The low-range corners (slow, hot) keep range 0 and the fast, cold
+* corner range 3.
+xdrive_in0_p range0_in range0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrive_in0_n range0_in range0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_ref0_p range0_ref range0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrive_ref0_n range0_ref range0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive_in1_p range1_in range1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdrive_in1_n range1_in range1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrive_ref1_p range1_ref range1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdrive_ref1_n range1_ref range1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcrange_in0 range0_in ramp_in range0_in vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xcrange_ref0 range0_ref ramp_ref range0_ref vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
+xcrange_in1 range1_in ramp_in range1_in vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 mult=2 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xcrange_ref1 range1_ref ramp_ref range1_ref vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 mult=2 m=2 ad=2.117 as=2.117 pd=15.18 ps=15.18
+* always depleted, matches the larger depleted reference capacitors at range 0
+xcrange_dummy vdd ramp_in vdd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 mult=3 m=3 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * TRIM
 xtb0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -81,15 +104,15 @@ xtb4_p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xtb4_n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * binary by multiplicity of one unit cell (pmos switch and nmos capacitor)
 xts0 ramp_ref trim0_b tc0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc0 vss tc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtc0 vss tc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xts1 ramp_ref trim1_b tc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc1 vss tc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtc1 vss tc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xts2 ramp_ref trim2_b tc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc2 vss tc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtc2 vss tc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xts3 ramp_ref trim3_b tc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc3 vss tc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtc3 vss tc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xts4 ramp_ref trim4_b tc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc4 vss tc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.165 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtc4 vss tc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LEVEL SHIFT
 * Sized on the measured lead curve, not on the small-signal gain, so that
