@@ -13,6 +13,31 @@ from frontend import FrontEnd, FrontEndError  # noqa: E402
 CONTOURS = (1e-3, 1e-6, 1e-9, 1e-12)
 
 
+def read_training(path):
+    """A training result as JSON, or a lane settings file (threshold, trim, range and delay lines)."""
+    text = Path(path).read_text()
+    if text.lstrip().startswith("{"):
+        return json.loads(text)
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        key = (fields[0],) + tuple(fields[1:-1])
+        if fields[0] not in ("threshold", "trim", "range", "delay") or len(fields) != (2 if fields[0] == "delay" else 3) \
+                or not all(field.isdigit() for field in fields[1:]):
+            raise ValueError(f"{path}:{number}: can't read '{line.strip()}'")
+        if key in found:
+            raise ValueError(f"{path}:{number}: {' '.join(key)} is set twice")
+        found[key] = int(fields[-1])
+    try:
+        return {"thresholds": [found[("threshold", str(h))] for h in range(16)],
+                "trim": [found[("trim", str(k))] for k in range(4)],
+                "range": [found[("range", str(k))] for k in range(4)], "delay": found[("delay",)]}
+    except KeyError as error:
+        raise ValueError(f"{path} has no setting {' '.join(error.args[0])}")
+
+
 def contours(statistical, centre, span):
     """Lowest one and highest zero over all histories, less each history's threshold, at each error rate."""
     steps = np.arange(centre - span, centre + span + 1, 2)
@@ -80,15 +105,15 @@ def plot(front, trained, path, run, *, span_ui=0.75):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="statistical eye and bathtub of a trained front end")
     parser.add_argument("--frontend", required=True, help="saved FrontEnd (JSON)")
-    parser.add_argument("--training", required=True, help="training result (JSON with range, trim, delay, thresholds)")
+    parser.add_argument("--training", required=True, help="training result (JSON) or lane settings file")
     parser.add_argument("--run", required=True, help="the run that made the inputs, for the title")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         front = FrontEnd.load(args.frontend)
-        trained = json.loads(Path(args.training).read_text())
+        trained = read_training(args.training)
         result = plot(front, trained, args.out, args.run)
-    except (OSError, json.JSONDecodeError, FrontEndError, eye.EyeError) as error:
+    except (OSError, ValueError, FrontEndError, eye.EyeError) as error:
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1
     for line in result["assumptions"]:

@@ -33,3 +33,28 @@ def test_plot_fails_on_a_missing_training(tmp_path):
     assert plot_eye.main(["--frontend", str(tmp_path / "frontend.json"), "--training", str(tmp_path / "none.json"),
                           "--run", "x", "--out", str(tmp_path / "eye.png")]) == 1
     assert not (tmp_path / "eye.png").exists()
+
+
+SETTINGS = "\n".join([f"threshold {h} {10 + h}" for h in range(16)] + [f"trim {k} {k + 3}" for k in range(4)]
+                     + [f"range {k} {k % 4}" for k in range(4)] + ["delay 21  # trained"]) + "\n"
+
+
+def test_lane_settings_are_read(tmp_path):
+    (tmp_path / "lane_settings.txt").write_text(SETTINGS)
+    trained = plot_eye.read_training(tmp_path / "lane_settings.txt")
+    assert trained["thresholds"] == [10 + h for h in range(16)]
+    assert trained["trim"] == [3, 4, 5, 6]
+    assert trained["range"] == [0, 1, 2, 3]
+    assert trained["delay"] == 21
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("delay 21", "delay x"), "can't read"),
+    (lambda text: text.replace("trim 2 5\n", ""), "no setting trim 2"),
+    (lambda text: text + "range 1 1\n", "set twice"),
+    (lambda text: text + "gain 3 4\n", "can't read"),
+])
+def test_bad_lane_settings_fail(tmp_path, edit, message):
+    (tmp_path / "lane_settings.txt").write_text(edit(SETTINGS))
+    with pytest.raises(ValueError, match=message):
+        plot_eye.read_training(tmp_path / "lane_settings.txt")
