@@ -66,7 +66,7 @@ def plot(front, trained, path, run, *, span_ui=0.75):
     span = int(span_ui * statistical.phases_per_ui)
     phases, lowest, highest = contours(statistical, centre, span)
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.0), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.0), dpi=90)
     for k, ber in enumerate(CONTOURS):
         shade = 0.25 + 0.5 * k / (len(CONTOURS) - 1)
         left.plot(phases, lowest[k], color=str(1 - shade), lw=1)

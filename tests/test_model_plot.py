@@ -58,3 +58,9 @@ def test_bad_lane_settings_fail(tmp_path, edit, message):
     (tmp_path / "lane_settings.txt").write_text(edit(SETTINGS))
     with pytest.raises(ValueError, match=message):
         plot_eye.read_training(tmp_path / "lane_settings.txt")
+
+
+def test_channel_plot(tmp_path):
+    import plot_channel
+    assert plot_channel.main(["--out", str(tmp_path / "channel.png")]) == 0
+    assert (tmp_path / "channel.png").read_bytes()[:4] == b"\x89PNG"

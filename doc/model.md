@@ -85,6 +85,18 @@ The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved w
 
 An error rate from the eye is an estimate. `eye.trained_eye(front, trained)` returns the figures and the lines to print: the noise and jitter that it assumes, the main cursor, the residual ISI and the crosstalk at the sampling instant, and the thresholds in mV.
 
+### Results
+
+The model bench runs the block benches at a corner, builds the front end from them, trains the RTL on it and takes the eye at the trained settings. At tt (schematic, `signoff sim signoff/hebtime_rx.toml model --corner tt_27C_1v80`) the RTL kept range 0 and trim 16 on every sub-lane, delay code 9 and thresholds of 14 or 15 quarter codes, and the eye is 258 mV high and 0.875 UI wide at 1e-12. These figures are estimates with 0.26 mV rms noise and 1.49 ps rms jitter. The eye closes on its early side first, where the neighbours' crosstalk peaks.
+
+![Model eye and bathtub at tt](plots/model_eye_tt.png)
+
+The figure comes from that run (model bench, tt_27C_1v80, schematic, RTL-trained settings), drawn by
+
+```
+python3 model/plot_eye.py --frontend RUN/model/frontend.json --training RUN/lane_settings.txt --run "..." --out doc/plots/model_eye_tt.png
+```
+
 ### Model against transistors
 
 `eye.sample_eye_height(levels_mv, bit_index, sent, thresholds_mv, sublanes=)` takes the held VTC input of every compared bit and the thresholds in mV (one row a sub-lane if they differ), and returns the eye height in the definition above with no probability: 2 × the smallest margin of any compared bit from the threshold of its history. The history comes from the four sent bits before each bit. The model predicts the same bits with `sampled_mv` (noise and jitter off), the same function gives its height, and `eye.height_error_pct` compares the two. `eye.model_against_samples(front, trained, levels_mv, bit_index, sublanes)` does all three, with the thresholds converted through each sub-lane's curve at its trained range and trim.
