@@ -9,6 +9,7 @@ The model predicts what each sub-lane converts at a corner. It holds the channel
 | `model/eye.py` | statistical eye after the DFE, and the eye height of sampled bits |
 | `model/vectfit.py` | S-parameters of the channel ladder and their vector fit |
 | `model/plot_eye.py` | eye and bathtub plot of a trained front end |
+| `model/plot_channel.py` | loss and coupling of the channel between 50 Ω ports |
 
 ## Channel responses
 
@@ -74,7 +75,7 @@ For a one and a zero of each history the main cursor and the four DFE cursors gi
 - every cursor of both neighbours, with independent equiprobable symbols,
 - Gaussian noise of `noise_mv_rms`.
 
-The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (1/64 UI apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct. The delay map can reach past 1 UI, where a sub-lane catches a later bit, so the eye is taken at the same instant moved by whole UI to within half a UI of the pulse peak.
+The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (at most a quarter σ apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct. The delay map can reach past 1 UI, where a sub-lane catches a later bit, so the eye is taken at the same instant moved by whole UI to within half a UI of the pulse peak.
 
 | Figure | Definition |
 |---|---|
