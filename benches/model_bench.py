@@ -97,8 +97,9 @@ def measure_conversion(directory, header, netlist, vdd, corner):
     tried = set()
     while True:
         tried.add(kept)
-        shift_pairs, _, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner,
-                                           decks.shift_schedule(kept, zero_of(entries, kept)), False, pad)
+        schedule = decks.shift_schedule(kept, zero_of(entries, kept), results.dither_inputs(entries[kept]["curve"]))
+        shift_pairs, _, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner, schedule,
+                                           False, pad)
         seconds += more
         thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
         entries, _, _ = results.range_curves(curve_pairs, thresholds)

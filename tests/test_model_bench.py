@@ -134,7 +134,8 @@ def synthetic_run(sign=1, margins=True):
     entries, _, _ = results.range_curves(curve, results.PROVISIONAL_THRESHOLDS_PS)
     kept = results.kept_range(entries)
     zero = entries[kept]["boundaries_mv"][2][3]
-    shifts = [(slot, synthetic_sample(slot, sign, margins)) for slot in decks.shift_schedule(kept, zero)
+    schedule = decks.shift_schedule(kept, zero, results.dither_inputs(entries[kept]["curve"]))
+    shifts = [(slot, synthetic_sample(slot, sign, margins)) for slot in schedule
               if slot.tag != "warmup"]
     return curve, shifts, kept
 
@@ -219,6 +220,15 @@ def test_margins_that_never_bracket_fail():
     margins = np.full((40, 7), 5.0)
     with pytest.raises(BlockError):
         measure.thresholds_from_margins(leads, margins, bits)
+
+
+def test_a_stage_out_of_reach_follows_the_others():
+    leads = np.linspace(0, 50, 60)
+    bits = (leads[:, None] > THRESHOLDS).astype(int)
+    margins = 3.5 * (leads[:, None] - THRESHOLDS)
+    found, _, _, unreached = measure.thresholds_from_margins(leads, margins, bits)
+    assert unreached == 1
+    assert np.allclose(found, THRESHOLDS, atol=0.3)
 
 
 # CLOCK PATH

@@ -20,7 +20,7 @@ TRIM_INPUTS_MV = {0: [30, 110], 15: [-20, 30], 31: [-60, 0]}                 # a
 TRIM_CENTRE = 16
 SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
 SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
-DITHER_MV = [-52, -40.7, -29.4, -18.1, -6.8, 4.5, 15.8, 27.1, 38.4, 49.7]   # likewise, unshifted
+INPUT_LIMIT_MV = (-350, 450)
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
@@ -208,14 +208,16 @@ def curve_schedule():
     return slots
 
 
-def shift_schedule(range_, zero_mv):
-    """Both level shifts at one range, each swept around where it should bring the boundaries, then the
-    codes without a shift, on a step that keeps the arbiter margins apart so that the TDC's thresholds
-    are placed finely."""
+def shift_schedule(range_, zero_mv, dither_mv):
+    """Both level shifts at one range, each swept around where it should bring the boundaries, then
+    unshifted inputs that spread the lead over the TDC's stages, so that its thresholds are placed finely."""
+    def limited(value):
+        return min(max(value, INPUT_LIMIT_MV[0]), INPUT_LIMIT_MV[1])
+
     slots = [Slot("warmup", 0.0, range_) for _ in range(WARMUP)]
-    slots += [Slot("up", zero_mv + SHIFT_MV + v, range_, up=True) for v in SHIFT_SPAN_MV]
-    slots += [Slot("down", zero_mv - SHIFT_MV - v + 7, range_, down=True) for v in SHIFT_SPAN_MV]
-    slots += [Slot("dither", zero_mv + v, range_) for v in DITHER_MV]
+    slots += [Slot("up", limited(zero_mv + SHIFT_MV + v), range_, up=True) for v in SHIFT_SPAN_MV]
+    slots += [Slot("down", limited(zero_mv - SHIFT_MV - v + 7), range_, down=True) for v in SHIFT_SPAN_MV]
+    slots += [Slot("dither", limited(v), range_) for v in dither_mv]
     return slots
 
 

@@ -197,22 +197,27 @@ def thresholds_from_margins(leads, margins, bits):
     high = pooled[min(best[-1], pooled.size - 1)]
     point = (low + high) / 2
 
-    thresholds = []
+    thresholds = np.full(STAGES, np.nan)
     for k in range(STAGES):
         use = known[:, k]
         x, y = leads[use], margins[use, k]
-        if x.size < 4:
-            raise BlockError(f"TDC stage {k}: fewer than four conversions reached its arbiter")
         below = np.nonzero(y < point)[0]
         above = np.nonzero(y >= point)[0]
         if below.size == 0 or above.size == 0:
-            raise BlockError(f"TDC stage {k}: no conversion brackets its threshold")
+            continue
         nearest = np.concatenate([below[np.argsort(point - y[below])[:3]], above[np.argsort(y[above] - point)[:3]]])
         slope, intercept = np.polyfit(x[nearest], y[nearest], 1)
         if slope <= 0:
             raise BlockError(f"TDC stage {k}: the arbiter margin does not grow with the lead")
-        thresholds.append((point - intercept) / slope)
-    return np.array(thresholds), int(errors.min()), float(high - low)
+        thresholds[k] = (point - intercept) / slope
+
+    # a stage that no conversion could reach follows the others' straight line, as the Vernier lines are uniform
+    found = np.isfinite(thresholds)
+    if found.sum() < 3:
+        raise BlockError(f"only {int(found.sum())} TDC stages were brought to their thresholds")
+    line = np.polyfit(np.nonzero(found)[0], thresholds[found], 1)
+    thresholds[~found] = np.polyval(line, np.nonzero(~found)[0])
+    return thresholds, int(errors.min()), float(high - low), int((~found).sum())
 
 
 class Curve:

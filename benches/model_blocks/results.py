@@ -23,10 +23,12 @@ def tdc_thresholds(pooled):
     if not all(s.get("margins_ps") for s in pooled):
         raise BlockError("the TDC's arbiter inputs (s0 to s6, f0 to f6) were not probed, so its thresholds "
                          "can't be placed")
-    thresholds, wrong, width = measure.thresholds_from_margins(
+    thresholds, wrong, width, unreached = measure.thresholds_from_margins(
         [s["lead_ps"] for s in pooled], [s["margins_ps"] for s in pooled], [s["bits"] for s in pooled])
     notes = [f"TDC stage thresholds {', '.join(f'{t:.1f}' for t in thresholds)} ps of VTC lead, from the "
              f"arbiter margins; the arbiters' decision point is bracketed within {width:.2f} ps"]
+    if unreached:
+        notes.append(f"{unreached} TDC stages never met their threshold, which follows the other stages' line")
     if wrong > 0:
         notes.append(f"{wrong} arbiter decisions disagree with a single decision point")
     unsettled = sum(s["unsettled"] for s in pooled)
@@ -79,6 +81,13 @@ def range_curves(pairs, thresholds):
         figures[f"trim_offset_slope_r{r}_ps_per_mv"] = float(max(slopes, key=abs))
     notes.append("trim step: the 15 to 16 carry is measured, the other steps are the mean over each half")
     return entries, figures, notes
+
+
+def dither_inputs(curve, count=12):
+    """Inputs whose trim-16 leads spread evenly from below the TDC's first stage to above its last, on a
+    step off the stage spacing."""
+    low, high = PROVISIONAL_THRESHOLDS_PS[0] - 10, PROVISIONAL_THRESHOLDS_PS[-1] + 10
+    return curve.input_at(np.linspace(low, high, count)).tolist()
 
 
 def kept_range(entries):
