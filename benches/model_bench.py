@@ -49,9 +49,11 @@ def simulate(directory, name, text):
     except subprocess.TimeoutExpired:
         raise ModelBenchError(f"{name}: ngspice ran past {TIMEOUT_S} s; see {log}")
     output = log.read_text(errors="replace") if log.exists() else ""
+    # A singular matrix in the operating point is only a warning when gmin stepping recovers it, so
+    # the callers check that each run reached its stop time instead.
     trouble = [line.strip() for line in output.splitlines()
-               if re.search(r"^\s*error|timestep too small|singular matrix|no such vector|could not find|"
-                            r"unknown subckt|doAnalyses", line, re.I)]
+               if re.search(r"^\s*error|timestep too small|no such vector|could not find|unknown subckt|"
+                            r"doAnalyses|run simulation\(s\) aborted", line, re.I)]
     if result.returncode != 0 or trouble:
         detail = "; ".join(trouble[:3]) or result.stderr.strip()[-300:]
         raise ModelBenchError(f"{name}: ngspice failed (exit {result.returncode}): {detail}; see {log}")
@@ -70,10 +72,18 @@ def pad_setting(directory, header, netlist, vdd, corner):
     return (found["pad_zero"], found["pad_gain"]), seconds
 
 
+def finished(vectors, stop, name):
+    end = measure.vector(vectors, "time")[-1]
+    if end < stop * 0.999:
+        raise ModelBenchError(f"{name}: the run stopped at {end * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+    return vectors
+
+
 def conversions(directory, header, netlist, vdd, corner, schedule, light, pad):
     text = decks.conversion_deck(header, netlist, vdd, corner, schedule, light, pad)
     _, seconds = simulate(directory, "conversion", text)
-    vectors = measure.read_raw(directory / "conversion.raw")
+    vectors = finished(measure.read_raw(directory / "conversion.raw"), decks.sampling_edge(len(schedule)),
+                       "conversion")
     pairs = [(slot, measure.conversion_sample(vectors, 0, decks.sampling_edge(n), vdd, decks.CONVERSION, light))
              for n, slot in enumerate(schedule) if slot.tag not in ("warmup", "settle")]
     return pairs, vectors, seconds
@@ -138,7 +148,7 @@ def measure_noise(directory, header, netlist, vdd, corner):
 def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
     chain, taps = decks.line_structure(netlist)
     _, seconds = simulate(directory, "clock", decks.clock_deck(header, netlist, vdd, corner))
-    vectors = measure.read_raw(directory / "clock.raw")
+    vectors = finished(measure.read_raw(directory / "clock.raw"), decks.CLOCK_STOP, "clock")
     block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
     time_axis = measure.vector(vectors, "time")
     first = next(iter(decks.LINES))
