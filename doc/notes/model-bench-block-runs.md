@@ -16,4 +16,8 @@ lvl_dn loads the reference ramp, as trim does, and we expected it to add a fixed
 
 ## TDC thresholds
 
-Conversions spread over a sweep bracket each TDC threshold only as finely as their spacing, about 3 mV. The bench now probes both arbiter inputs of every stage. The arrival margin there is continuous in the lead, and the one decision point of the seven identical arbiters is found from all decisions pooled. Ten unshifted conversions on an 11.3 mV step, off the code grid, keep the pooled margins apart, which brackets that point within 2.5 ps of margin (about 0.5 ps of VTC lead) at tt.
+Conversions spread over a sweep bracket each TDC threshold only as finely as their spacing, about 3 mV. The bench now probes both arbiter inputs of every stage. The arrival margin there is continuous in the lead, and the one decision point of the seven identical arbiters is found from all decisions pooled. Twelve unshifted conversions, whose leads are spread from below the first stage to above the last on a step off the stage spacing, keep the pooled margins apart and bring every stage to its threshold even where the VTC's gain is low (ff). At tt this brackets that point within 2.5 to 5 ps of margin, about 0.5 to 1 ps of VTC lead. A stage that no conversion reaches follows the others' straight line.
+
+## Clock lost at the slow corner
+
+At ss_125C_1v71, with the clock from the pad through rx_pad and clk_rx_buffer, the line at code 63 passes one edge and then its last node swings only 0.36 V, and at code 48 its output period stretches to 1.32 to 1.38 ns over the first 10 ns. Codes 0, 16, 31 and 32 are steady. A line whose edges in two successive periods differ by more than 20 ps now counts as losing the clock, codes that no steady line covers continue the mean step of the sixteen codes before them in the printed line figures, and the model samples them on a data transition, so that training's phase sweep sees errors there. The cause sits in clk_delay at the slow corner (review cases C8 and C9) and is not fixed here.
