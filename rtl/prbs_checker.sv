@@ -23,14 +23,22 @@ module prbs_checker (
   logic [15:0] sync_flags, error_flags;
   logic [2:0]  clean_words, bad_words;
   logic [4:0]  word_errors;          // errors against the free-running sequence
+  logic        stuck;                // word of all zeros or all ones
+  logic        live_state;           // a zero state would free-run as zeros
 
   // SELF-SYNCHRONISED FLAGS
+  // Zeros satisfy the recurrence, so a dead lane would pass as clean. A
+  // PRBS-15 never holds sixteen equal bits in a row, and such a word flags
+  // every bit.
+  assign stuck      = data == '0 || data == '1;
+  assign live_state = data[15:1] != '0;
+
   // A wrong bit raises up to three flags here: at its own place and where
   // it feeds bits 14 and 15 later.
   always_comb begin
     data_stream = {data, received};
     for (int j = 0; j < 16; j++)
-      sync_flags[j] = data_stream[15 + j] ^ data_stream[j + 1] ^ data_stream[j];
+      sync_flags[j] = stuck || (data_stream[15 + j] ^ data_stream[j + 1] ^ data_stream[j]);
   end
 
   // FREE-RUNNING SEQUENCE
@@ -72,7 +80,7 @@ module prbs_checker (
         generator <= data[15:1];
         if (sync_errors != 5'd0)
           clean_words <= '0;
-        else if (clean_words == 3'(LOCK_WORDS - 1))
+        else if (clean_words == 3'(LOCK_WORDS - 1) && live_state)
           locked <= 1'b1;
         else
           clean_words <= clean_words + 3'd1;

@@ -97,8 +97,19 @@ module tb_prbs;
       check(generated === reference_word(), $sformatf("generator word %0d", w));
     end
 
-    // LOCK
+    // STUCK STREAMS
+    // A dead lane gives zeros and a stuck VTC gives ones. Neither may lock,
+    // and every bit of such a word is flagged.
     enable = 1'b1;
+    for (int w = 0; w < 200; w++) begin
+      @(negedge clk);
+      data = (w < 100) ? 16'h0000 : 16'hffff;
+      #1 check(sync_errors === 5'd16, $sformatf("stuck word %h gave %0d flags", data, sync_errors));
+      @(posedge clk);
+      #1 check(locked === 1'b0, $sformatf("locked on stuck word %h", data));
+    end
+
+    // LOCK
     words_to_lock = 0;
     while (!locked && words_to_lock < 20) begin
       send('0);
@@ -156,6 +167,20 @@ module tb_prbs;
     #1 check(locked === 1'b0, "lock lost on unreadable words");
     repeat (8) send('0);
     #1 check(locked === 1'b1, "lock found again");
+
+    // STUCK AFTER LOCK
+    // A lane that dies after lock loses it and doesn't regain it on zeros,
+    // and every word counts errors until then.
+    count_before = int'(error_count);
+    repeat (100) begin
+      @(negedge clk);
+      data = '0;
+    end
+    @(posedge clk);
+    #1 check(locked === 1'b0, "lock held on a dead lane");
+    check(int'(error_count) >= count_before + 4 * 4, $sformatf("%0d errors on a dead lane", int'(error_count) - count_before));
+    repeat (8) send('0);
+    #1 check(locked === 1'b1, "lock found again after a dead lane");
 
     // CLEAR
     @(negedge clk);

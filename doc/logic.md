@@ -68,6 +68,8 @@ The sequence is x^15 + x^14 + 1, so bit n is bit n − 14 XOR bit n − 15. The 
 
 The checker needs no known phase. Until it locks, it compares every bit with the XOR of the received bits 14 and 15 places earlier, so a wrong bit raises up to three of these self-synchronised flags. After four words in a row without a flag it locks, loads the last fifteen received bits and runs free. When locked, errors are counted against the free-running sequence, one per wrong bit, into a saturating 16-bit count (register 0x0e). Lock is lost after four words in a row with four or more errors each, unless the sequencer holds it during threshold adaptation, when the received words can't be read. The checker runs only on words marked by the pipeline fill, in every mode.
 
+A stream of zeros also satisfies the recurrence, so a dead lane, a stuck VTC or a lost clock could pass for a clean lane. A PRBS-15 never holds more than fifteen equal bits in a row, so a word of all zeros or all ones raises all sixteen flags. The checker also does not lock on a zero state, which would run free as zeros. Because the phase sweep counts the same flags, a dead lane leaves no clean code in the sweep.
+
 ## Training
 
 Training starts when control bit 4 is written to one while bit 0 is zero, and it stops and returns to idle when bit 4 is cleared or bit 0 is set. A finished training stays in mission until then. Mission with bit 0 set loads the registers as they were written, without training, as the co-simulation wrapper does. While training runs, the sequencer writes the trim, range, delay and threshold registers, and any write to them from the register port is lost. cal_en and the level shifts at the outputs are the OR of the control bits and the sequencer's own.
@@ -226,7 +228,7 @@ The simulation path is taken from the directory ngspice runs in, so a bench eith
 | tb_thermometer | all 128 thermometer patterns, bubbles included |
 | tb_capture | codes and decisions of 1600 bits written at the bank times, two resets at different clock phases, clock latency of 0 and ±1.2 ns, and a broken order at 2.2 ns |
 | tb_dfe | 4000 words of random codes against a bit-serial model, thresholds random, banded, extreme and history-shaped, every history seen |
-| tb_prbs | generator against a bit-serial register, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, a stream one bit late |
+| tb_prbs | generator against a bit-serial register, streams of zeros and of ones that flag every bit and never lock, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, loss of lock when the lane dies and return when it recovers, a stream one bit late |
 | tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
 | tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes |
 | tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
