@@ -1,3 +1,6 @@
+import json
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -5,7 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "logic"))
+HARNESS = ROOT / "benches" / "logic"
+sys.path.insert(0, str(HARNESS))
 
 from model.frontend import FrontEnd  # noqa: E402
 from training import TrainingError, quarter_codes, shift_table, train  # noqa: E402
@@ -93,3 +97,34 @@ def test_calibration_on_the_rtl(tmp_path):
     assert result["status"] & 7 == 2 and result["status"] & 0x80
     assert result["unknown_words"] == 0
     assert Path(result["trace"]).read_text().startswith("word,state,")
+
+
+FOREIGN_CALLER = """
+import importlib.util, json, sys
+harness, frontend, workdir = sys.argv[1:]
+assert harness not in sys.path
+spec = importlib.util.spec_from_file_location("logic_training", harness + "/training.py")
+training = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(training)
+before = list(sys.path)
+result = training.train(frontend, workdir, max_words=60, mission_words=0)
+assert sys.path == before, "train() left sys.path changed"
+print(json.dumps(result))
+"""
+
+
+# A caller that loads the training module by file, with the harness folder
+# neither on its sys.path nor in PYTHONPATH.
+def test_train_from_a_caller_without_the_harness_on_its_path(tmp_path):
+    frontend = FrontEnd.synthetic(cursors_mv=(120.0,))
+    path = tmp_path / "frontend.json"
+    frontend.save(path)
+    dropped = ("PYTHONPATH", "PYTEST_CURRENT_TEST")
+    environment = {name: value for name, value in os.environ.items() if name not in dropped}
+    completed = subprocess.run([sys.executable, "-c", FOREIGN_CALLER, str(HARNESS), str(path), str(tmp_path / "run")],
+                               cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=600)
+    assert completed.returncode == 0, completed.stdout[-2000:] + completed.stderr[-2000:]
+    result = json.loads(completed.stdout.strip().splitlines()[-1])
+    assert result["words"] == 60
+    assert result["status"] & 7 == 1 and result["status"] & 0x80
+    assert result["unknown_words"] == 0

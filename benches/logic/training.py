@@ -1,6 +1,6 @@
 import json
-import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -60,6 +60,19 @@ def sources():
     return rtl + [HERE / "tb_training.sv"]
 
 
+# The runner sets the simulator's PYTHONPATH to this process's sys.path and
+# drops any PYTHONPATH given in extra_env, so the harness folder goes on
+# sys.path for the run and comes off again afterwards.
+@contextmanager
+def harness_path():
+    saved = list(sys.path)
+    sys.path[:0] = [str(HERE), str(ROOT)]
+    try:
+        yield
+    finally:
+        sys.path[:] = saved
+
+
 def train(frontend_path, workdir, **limits):
     """Trains the RTL on a saved front end in Icarus and returns the settings it reached."""
     unknown = set(limits) - set(LIMITS)
@@ -86,11 +99,10 @@ def train(frontend_path, workdir, **limits):
                      timescale=("1ns", "1ps"), log_file=workdir / "build.log")
     except (Exception, SystemExit) as error:
         raise TrainingError(f"the Icarus build failed ({error}), see {workdir / 'build.log'}") from error
-    path = os.pathsep.join([str(HERE), str(ROOT), os.environ.get("PYTHONPATH", "")])
     try:
-        runner.test(test_module="harness", hdl_toplevel="tb_training", build_dir=build, test_dir=workdir,
-                    extra_env={"PYTHONPATH": path, "HEBTIME_TRAINING_CONFIG": str(config_path)},
-                    log_file=workdir / "simulation.log")
+        with harness_path():
+            runner.test(test_module="harness", hdl_toplevel="tb_training", build_dir=build, test_dir=workdir,
+                        extra_env={"HEBTIME_TRAINING_CONFIG": str(config_path)}, log_file=workdir / "simulation.log")
     except (Exception, SystemExit) as error:
         raise TrainingError(f"the cocotb run failed ({error}), see {workdir / 'simulation.log'}") from error
     if not result_path.exists():

@@ -156,6 +156,8 @@ The shift table has 56 entries, entry 14r + 7s + k for range r, shift s (0 lvl_u
 train(frontend_path, workdir, **limits) -> dict
 ```
 
+The caller needs neither `benches/logic` nor the repository root on its own path, because `train()` adds both to its `sys.path` for the length of the simulation. The cocotb runner takes the simulator's `PYTHONPATH` from there and ignores one given in its environment argument.
+
 `limits` may set `max_words` (12,000), `mission_words` (128), `settle_words`, `adapt_words`, `lock_timeout`, `stage_timeout` (the registers, at their reset values when left out) and `reset_at_word` (a reset that many words into training, after which the harness loads the registers again and restarts). The result holds `range`, `trim`, `delay`, `thresholds`, `status`, `words` (training words to mission or to the stop) and `trace`, the path of a CSV with the state, status, cal_en, level shifts, delay, checker flags, error count, trims, ranges and thresholds of every word. It also holds the mission figures (`mission_errors`, `locked_words`, `valid_words`), the detail and eye registers, the words with an unknown output, and the CPU seconds of the simulation. Everything is written below `workdir`.
 
 `benches/logic/plot_trace.py TRACE PNG` plots a trace: ranges and trims, delay code, checker flags and thresholds against words, with the stages marked.
@@ -234,5 +236,5 @@ The simulation path is taken from the directory ngspice runs in, so a bench eith
 | tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
 | tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, training on random banks and a reset in it |
 
-`tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, and runs calibration alone on the RTL against a search in Python.
+`tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, that `train()` runs from a process without the harness folder on its path, and runs calibration alone on the RTL against a search in Python.
 
