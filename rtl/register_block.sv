@@ -60,7 +60,7 @@ module register_block (
   localparam logic [4:0]  TRIM_RESET      = 5'd16;
   localparam logic [5:0]  DELAY_RESET     = 6'd32;
   localparam logic [4:0]  THRESHOLD_RESET = 5'd14;   // 3.5 codes
-  localparam logic [15:0] SETTLE_RESET    = 16'd32;
+  localparam logic [15:0] SETTLE_RESET    = 16'd5;   // five vref time constants
   localparam logic [15:0] ADAPT_RESET     = 16'd512;
   localparam logic [15:0] LOCK_RESET      = 16'd256;
   localparam logic [15:0] TIMEOUT_RESET   = 16'd8192;

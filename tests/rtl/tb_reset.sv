@@ -36,7 +36,7 @@ module tb_reset;
 
   function automatic logic [15:0] training_reset(input int n);
     case (n)
-      0:       return 16'd32;
+      0:       return 16'd5;
       1:       return 16'd512;
       2:       return 16'd256;
       default: return 16'd8192;

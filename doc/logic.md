@@ -88,12 +88,12 @@ Every stage (calibration, sweep, adaptation) has a time-out in words (register 0
 
 | Phase | Words | Nominal case |
 |---|---|---|
-| calibration | 2 × settle + 327 | 391 |
+| calibration | 2 × settle + 327 | 337 |
 | phase sweep and lock | about 64 × 75 + 32 + walk back + lock | 5,011 |
-| threshold adaptation | 3 × (settle + 9) + 2 × adaptation count | 1,147 |
-| total | | 6,549 |
+| threshold adaptation | 3 × (settle + 9) + 2 × adaptation count | 1,066 |
+| total | | 6,414 |
 
-The nominal case is the `logic` bench's, with a settle count of 32 and an adaptation count of 512, which is 65.5 µs at 100 MHz.
+The nominal case is the `logic` bench's (RTL in Icarus), with the reset settle count of 5 and adaptation count of 512, which is 64.1 µs at 100 MHz.
 
 | Status bits | Meaning |
 |---|---|
@@ -121,7 +121,7 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x0c | training detail | 7:0 | 0 | read |
 | 0x0d | widest clean run of the sweep: first code (5:0), length (12:6) | 12:0 | 0 | read |
 | 0x0e | PRBS error count, cleared by any write | 15:0 | 0 | read, write |
-| 0x0f | settle words after each cal_en or level-shift change | 15:0 | 32 | read, write |
+| 0x0f | settle words after each cal_en or level-shift change | 15:0 | 5 | read, write |
 | 0x10 to 0x1f | threshold of history 0 to 15 | 4:0 | 14 | read, write |
 | 0x20 | shift table pointer | 5:0 | 0 | read, write |
 | 0x21 | shift table entry at the pointer, signed; a write moves the pointer on | 7:0 | see below | read, write |
@@ -129,7 +129,7 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x23 | lock time-out words | 15:0 | 256 | read, write |
 | 0x24 | stage time-out words | 15:0 | 8192 | read, write |
 
-The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
+The settle count at reset covers five time constants of the front end's vref filter (about 1 kΩ and 9.7 pF, 10 ns each). The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
 
 | Control bit | Meaning |
 |---|---|
