@@ -88,14 +88,7 @@ An error rate from the eye is an estimate. `eye.trained_eye(front, trained)` ret
 
 ### Results
 
-The model bench runs the block benches at a corner, builds the front end from them, trains the RTL on it and takes the eye at the trained settings. At tt (schematic, `signoff sim signoff/hebtime_rx.toml model --corner tt_27C_1v80`) the RTL kept range 0 and trim 16 on every sub-lane, delay code 9 and thresholds of 14 or 15 quarter codes, and the eye is 258 mV high and 0.875 UI wide at 1e-12. These figures are estimates with 0.26 mV rms noise and 1.49 ps rms jitter. The eye closes on its early side first, where the neighbours' crosstalk peaks.
-
-| Corner (schematic) | Range, trim | Delay code | Thresholds (quarter codes) | Height (mV) | Width (UI) | Noise (mV rms) | Jitter (ps rms) |
-|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 0, 16 | 9 | 14 and 15 | 257.9 | 0.875 | 0.26 | 1.49 |
-| ss_125C_1v71 | 0, 9 | 14 | 20 and 23 | 190.4 | 0.828 | 0.29 | 2.51 |
-
-At ss both trained thresholds fall on boundary 5, 22.9 mV above zero, while the midpoints of the one and zero levels lie at −5.4 and +3.4 mV (`eye.ideal_thresholds`). With the midpoints' nearest boundaries the ss eye would be 242.8 mV high, so the threshold training costs about 52 mV there. At ff the model bench stopped in its block runs (TDC stage 0 not bracketed), so there is no ff eye yet.
+The model bench runs the block benches at a corner, builds the front end from them, trains the RTL on it and takes the eye at the trained settings. At tt (schematic, `signoff sim signoff/hebtime_rx.toml model --corner tt_27C_1v80`) the RTL kept range 1 and trim 19 on every sub-lane and delay code 9, and the eye is 226 mV high and 0.859 UI wide at 1e-12. These figures are estimates with 0.26 mV rms noise and 1.49 ps rms jitter. The eye closes on its early side first, where the neighbours' crosstalk peaks.
 
 ![Model eye and bathtub at tt](plots/model_eye_tt.png)
 
@@ -104,6 +97,8 @@ The figure comes from that run (model bench, tt_27C_1v80, schematic, RTL-trained
 ```
 python3 model/plot_eye.py --frontend RUN/model/frontend.json --training RUN/lane_settings.txt --run "..." --out doc/plots/model_eye_tt.png
 ```
+
+The trained thresholds are 18 after a zero and 21 after a one, which put them on boundaries 4 and 5 (11.8 and 24.0 mV). The midpoints of the one and zero levels lie at −5.2 and +1.1 mV (`eye.ideal_thresholds`), nearest boundaries 2 and 3, and with those the eye would be 263 mV high. The threshold training therefore lands two boundaries high and costs 37 mV at tt, far inside the 60 mV row. At ss and ff the model bench stops in its block checks on this schematic, because the trim's 15 to 16 carry moves the sign boundary the wrong way, so there is no ss or ff eye yet.
 
 ### Model against transistors
 
