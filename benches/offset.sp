@@ -96,6 +96,7 @@ let cal_settle = 52n
 let warm_up = 3
 let resolution = 0.25m
 let period = 4*625p
+let read_at = 3.7n
 let supply = @vdd[dc]
 let half = supply/2
 let common = @vtt[dc]
@@ -113,14 +114,15 @@ alter vsource dc = $&common
 save a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6
 
 * CONVERSIONS
-* Bank A takes the even conversions and bank B the odd ones. Conversion n is read 3.5 ns plus
-* n periods into the run, after its bank clock and before the next sampling edge, and the
-* controls for conversion n + 1 change at that moment. The bench is noiseless, so one
-* conversion decides each step where the logic takes the majority of 32.
+* Bank A takes the even conversions and bank B the odd ones. Conversion n is read at read_at
+* plus n periods, after its bank clock at every corner and before the next sampling edge.
+* A new input is held by the next conversion. A new trim or cal setting reaches the ramps
+* while that conversion is being sampled, so the one after it decides. The bench is
+* noiseless, so one conversion decides each step where the logic takes the majority of 32.
 let conversion = warm_up
-let next = 3.5n + conversion*period
-stop when time = $&next
-tran 20p 2u
+let next = read_at + conversion*period
+stop when time > $&next
+tran 1n 2u 0 20p
 
 * RANGE AND TRIM SEARCH
 let trims = vector(4)*0
@@ -140,9 +142,9 @@ while range < ranges
       let index = index + 1
     end
     delete all
-    let conversion = conversion + 1
-    let next = 3.5n + conversion*period
-    stop when time = $&next
+    let conversion = conversion + 2
+    let next = read_at + conversion*period
+    stop when time > $&next
     resume
     let code = 0
     let output = 0
@@ -165,12 +167,12 @@ while range < ranges
   end
   let trims[range] = trim
   let ends[range] = ((trim = 0) and one) or ((trim = 31) and not one)
-  let at_end = ends[range]
-  echo "range $&range trim $&trim end $&at_end"
   let range = range + 1
 end
+
 * RANGE KEPT
-* The trim nearest 16 among the ranges not at an end, the lower range on a tie
+* The trim nearest 16 among the ranges not at an end, the lower range on a tie. When every
+* range is at an end, the logic flags the sub-lane and leaves range 0 at trim 16.
 let kept = -1
 let distance = 99
 let range = 0
@@ -186,19 +188,22 @@ end
 let failed = kept lt 0
 if failed
   let kept = 0
+  let final_trim = 16
+else
+  let final_trim = trims[kept]
 end
-let final_trim = trims[kept]
 
 * OFFSETS
-* With the final setting, then at trim 16 in the same range, a bisection on the input finds the
-* step from code 3 to 4. A step starts from a bracket that is widened until it holds the step.
+* With the final setting, then at trim 16 in the same range, a bisection on the input finds
+* the step from code 3 to 4. Each bracket is widened until it holds the step.
 let wanted = vector(2)
 let wanted[0] = final_trim
 let wanted[1] = 16
-let found = vector(2)*0
 let widths = vector(2)
 let widths[0] = 4m
 let widths[1] = 16m
+let found = vector(2)*0
+let bracketed = vector(2)*0
 let pass = 0
 while pass < 2
   let value = wanted[pass]
@@ -211,7 +216,9 @@ while pass < 2
   end
   if pass = 0
     alter vcal dc = 0
-    let conversion = conversion + floor(cal_settle/period)
+    let conversion = conversion + ceil(cal_settle/period)
+  else
+    let conversion = conversion + 1
   end
   let low = -widths[pass]
   let high = widths[pass]
@@ -233,8 +240,8 @@ while pass < 2
     alter vsource dc = $&level
     delete all
     let conversion = conversion + 1
-    let next = 3.5n + conversion*period
-    stop when time = $&next
+    let next = read_at + conversion*period
+    stop when time > $&next
     resume
     let code = 0
     let output = 0
@@ -285,19 +292,24 @@ while pass < 2
   end
   if done = 1
     let found[pass] = 1e3*(low + high)/2
+    let bracketed[pass] = 1
   end
   let pass = pass + 1
 end
 
 * FIGURES
-* A step that no bracket up to +-0.5 V holds prints no figure, so its row fails.
-let trimmed = found[0]
-let untrimmed = found[1]
+* An offset that no bracket up to 0.5 V holds is left unprinted, so its row fails.
 echo "range = $&kept"
 echo "trim = $&final_trim"
 echo "calibration_failed = $&failed"
-echo "trimmed_mv = $&trimmed"
-echo "untrimmed_mv = $&untrimmed"
+let trimmed = found[0]
+let untrimmed = found[1]
+if bracketed[0]
+  echo "trimmed_mv = $&trimmed"
+end
+if bracketed[1]
+  echo "untrimmed_mv = $&untrimmed"
+end
 echo "conversions = $&conversion"
 .endc
 .end
