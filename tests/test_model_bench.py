@@ -1,0 +1,429 @@
+import random
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench  # noqa: E402
+from model_blocks import decks, measure, results  # noqa: E402
+from model_blocks.measure import BlockError  # noqa: E402
+
+THRESHOLDS = 16.0 + 6.4 * np.arange(7)       # ps of VTC lead, about 15 mV apart
+TRIM_WEIGHTS = [1.25, 2.5, 5.1, 10.1, 20.6]    # ps of lead added by each trim bit
+UP_PS = 52.0
+DOWN_PS = 42.0
+
+
+# RAW FILES
+
+def write_raw(path, names, columns, binary=True):
+    header = ["Title: test", "Date: now", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    header += [f"\t{j}\t{name}\tvoltage" for j, name in enumerate(names)]
+    rows = list(zip(*columns))
+    if binary:
+        body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+        Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    else:
+        lines = []
+        for j, row in enumerate(rows):
+            lines.append(f" {j}\t{row[0]:.12e}")
+            lines += [f"\t{value:.12e}" for value in row[1:]]
+        Path(path).write_text("\n".join(header) + "\nValues:\n" + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_is_read_back(tmp_path, binary):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", ["time", "v(a)"], [time, 2 * time], binary)
+    vectors = measure.read_raw(tmp_path / "a.raw")
+    assert np.allclose(vectors["v(a)"], 2 * time)
+    assert np.allclose(vectors["time"], time)
+
+
+def test_truncated_or_missing_raw_file_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", ["time", "v(a)"], [time, time])
+    data = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "b.raw").write_bytes(data[:-20])
+    with pytest.raises(BlockError):
+        measure.read_raw(tmp_path / "b.raw")
+    with pytest.raises(BlockError):
+        measure.read_raw(tmp_path / "missing.raw")
+    (tmp_path / "c.raw").write_text("Title: nothing\n")
+    with pytest.raises(BlockError):
+        measure.read_raw(tmp_path / "c.raw")
+
+
+def test_log_figures_are_parsed():
+    text = "track_gain = 9.950e-01\nsomething else\nTotal CPU time (seconds) = 12.5\nbad = nan?\n"
+    found = measure.figures(text)
+    assert found["track_gain"] == pytest.approx(0.995)
+    assert "bad" not in found
+
+
+# WAVEFORMS
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 2e-9, 20001)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    assert np.allclose(measure.crossings(time, wave, 0.5, rising=True), [1e-9 / 12, 13e-9 / 12], atol=1e-14)
+    assert np.allclose(measure.crossings(time, wave, 0.5, rising=False), [5e-9 / 12, 17e-9 / 12], atol=1e-14)
+
+
+def test_hysteresis_ignores_small_wiggles():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.where((time > 1e-9) & (time < 3e-9), 1.8, 0.0) + 0.2 * (np.abs(time - 0.5e-9) < 0.05e-9)
+    rising = measure.hysteresis_crossings(time, wave, 0.54, 1.26, True)
+    falling = measure.hysteresis_crossings(time, wave, 0.54, 1.26, False)
+    assert np.allclose(rising, [1e-9], atol=2e-12)
+    assert np.allclose(falling, [3e-9], atol=2e-12)
+
+
+def test_slew_of_a_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.clip((time - 0.4e-9) * 18e9, 0, 1.8)
+    assert measure.slew_at_crossings(time, wave, 0.9) == pytest.approx(18e9, rel=1e-3)
+
+
+# CONVERSION
+
+def test_curve_inverse_and_sign():
+    vin = np.linspace(-200, 200, 9)
+    curve = measure.Curve(vin, 120 + 0.45 * vin - 4e-4 * vin ** 2, "test")
+    target = 120 + 0.45 * 33 - 4e-4 * 33 ** 2
+    assert curve.input_at(target)[0] == pytest.approx(33, abs=0.2)
+    with pytest.raises(BlockError):
+        measure.Curve(vin, 120 - 0.45 * vin, "falling")
+    with pytest.raises(BlockError):
+        measure.Curve(vin[:3], vin[:3], "short")
+
+
+def synthetic_lead(r, vin, trim=16, up=False, down=False):
+    """A made-up chain: concave lead, range r moves the zero, trim and lvl_dn add lead, lvl_up takes it away."""
+    x = vin + 20 * (r - 1.5)
+    lead = 35 + 0.43 * x - 2e-4 * x ** 2
+    trimmed = sum(w for b, w in enumerate(TRIM_WEIGHTS) if trim >> b & 1) - sum(TRIM_WEIGHTS[4:])
+    lead += trimmed * (1 - 0.002 * vin)
+    if up:
+        lead -= UP_PS * (1 + 0.0005 * vin)
+    if down:
+        lead += DOWN_PS * (1 - 0.003 * vin)
+    return lead
+
+
+def synthetic_sample(slot, sign=1, margins=True, light=False):
+    lead = synthetic_lead(slot.range_, sign * slot.vin_mv, slot.trim, slot.up, slot.down)
+    sample = {"vin_mv": slot.vin_mv, "lead_ps": lead, "lead_amp_ps": 4.5 * lead, "bits": None,
+              "unsettled": 0, "margins_ps": None}
+    if not light:
+        sample["bits"] = [int(lead + 0.3 > t) for t in THRESHOLDS]
+        if margins:
+            sample["margins_ps"] = [3.5 * (lead - t) + 1e-3 * (lead - t) ** 2 + 1.05 for t in THRESHOLDS]
+    return sample
+
+
+def synthetic_run(sign=1, margins=True):
+    curve = [(slot, synthetic_sample(slot, sign, light=True)) for slot in decks.curve_schedule()
+             if slot.tag not in ("warmup", "settle")]
+    entries, _, _ = results.range_curves(curve, results.PROVISIONAL_THRESHOLDS_PS)
+    kept = results.kept_range(entries)
+    zero = entries[kept]["boundaries_mv"][2][3]
+    shifts = [(slot, synthetic_sample(slot, sign, margins)) for slot in decks.shift_schedule(kept, zero)
+              if slot.tag != "warmup"]
+    return curve, shifts, kept
+
+
+def true_boundary(r, k, trim=16, up=False, down=False):
+    grid = np.linspace(-400, 400, 80001)
+    lead = synthetic_lead(r, grid, trim, up, down)
+    return grid[np.argmax(lead + 0.3 > THRESHOLDS[k])]
+
+
+def test_conversion_results_recover_a_known_chain():
+    curve, shifts, kept = synthetic_run()
+    block, figures, _ = results.conversion_results(curve, shifts, kept)
+    for entry in block["conversion"]["ranges"]:
+        r = entry["range"]
+        for t, boundaries in zip(entry["trims"], entry["boundaries_mv"]):
+            for k in (0, 3, 6):
+                inside = decks.CURVE_MV[0] < boundaries[k] < decks.CURVE_MV[-1]
+                assert boundaries[k] == pytest.approx(true_boundary(r, k, t), abs=1.0 if inside else 3.0)
+    centre = np.array(block["conversion"]["ranges"][kept]["boundaries_mv"][2])
+    up, down = block["level_shift"]["up_mv"], block["level_shift"]["down_mv"]
+    for k in (0, 3, 6):
+        assert centre[k] + up[k] == pytest.approx(true_boundary(kept, k, up=True), abs=1.0)
+        assert centre[k] + down[k] == pytest.approx(true_boundary(kept, k, down=True), abs=1.0)
+    assert block["time_amp_gain"] == pytest.approx(4.5)
+    assert figures["zero_r0_mv"] > figures["zero_r3_mv"]
+    step = TRIM_WEIGHTS[4] - sum(TRIM_WEIGHTS[:4])
+    assert block["conversion"]["trim_step_mv"][kept] == pytest.approx(step / 0.43, rel=0.15)
+
+
+def test_kept_range_is_the_one_nearest_zero():
+    curve, _, _ = synthetic_run()
+    entries, figures, _ = results.range_curves(curve, THRESHOLDS - 0.3)
+    zeros = [abs(figures[f"zero_r{r}_mv"]) for r in range(4)]
+    assert results.kept_range(entries) == int(np.argmin(zeros))
+    reversed_order = [dict(e, range=3 - e["range"]) for e in entries[::-1]]
+    assert results.kept_range(reversed_order) == 3 - int(np.argmin(zeros))
+
+
+def test_conversion_results_catch_a_swapped_input():
+    with pytest.raises(BlockError):
+        synthetic_run(sign=-1)
+
+
+def test_level_shifts_of_the_wrong_sign_fail():
+    curve, shifts, kept = synthetic_run()
+    wrong = []
+    for slot, sample in shifts:
+        if slot.tag == "up":
+            lead = synthetic_lead(slot.range_, slot.vin_mv, down=True)
+            sample = dict(sample, lead_ps=lead, bits=[int(lead + 0.3 > t) for t in THRESHOLDS])
+        wrong.append((slot, sample))
+    with pytest.raises(BlockError):
+        results.conversion_results(curve, wrong, kept)
+
+
+def test_missing_trim_code_fails():
+    curve, shifts, kept = synthetic_run()
+    curve = [(slot, s) for slot, s in curve if not (slot.tag == "trim" and slot.trim == 15 and slot.vin_mv > 0)]
+    with pytest.raises(BlockError):
+        results.conversion_results(curve, shifts, kept)
+
+
+def test_missing_margins_fail():
+    curve, shifts, kept = synthetic_run(margins=False)
+    with pytest.raises(BlockError):
+        results.conversion_results(curve, shifts, kept)
+
+
+def test_thresholds_do_not_depend_on_the_order_of_conversions():
+    curve, shifts, kept = synthetic_run()
+    pooled = [s for _, s in shifts]
+    first, _, _ = results.tdc_thresholds(pooled)
+    second, _, _ = results.tdc_thresholds(pooled[::-1])
+    assert np.allclose(first, second)
+    assert np.allclose(first, THRESHOLDS - 0.3, atol=0.5)
+
+
+def test_margins_that_never_bracket_fail():
+    leads = np.linspace(0, 70, 40)
+    bits = (leads[:, None] > THRESHOLDS).astype(int)
+    margins = np.full((40, 7), 5.0)
+    with pytest.raises(BlockError):
+        measure.thresholds_from_margins(leads, margins, bits)
+
+
+# CLOCK PATH
+
+def square(time, edges_up, edges_down, low=0.0, high=1.8, edge=30e-12):
+    wave = np.full(time.shape, low)
+    events = sorted([(t, high) for t in edges_up] + [(t, low) for t in edges_down])
+    level = low
+    for moment, target in events:
+        ramp = np.clip((time - (moment - edge / 2)) / edge, 0, 1)
+        after = time >= moment - edge / 2
+        wave[after] = level + (target - level) * ramp[after]
+        level = target
+    return wave
+
+
+CHAIN = ["in", "n_in"] + [f"n{j}" for j in range(32)] + ["out"]
+TAPS = [f"n{k % 32}" for k in range(63)]
+
+
+SKEW_PS = {"value": 2.0}      # extra delay of a stage whose output rises
+
+
+def stage_delay(loads, index, rising):
+    earlier, before, own = loads
+    up = rising != (index % 2 == 0)
+    return 18.0 + 9.0 * own + 3.0 * (before - own) + 1.2 * (earlier - before) + (SKEW_PS["value"] if up else 0.0)
+
+
+def line_delay(code, rising):
+    return sum(stage_delay(k, i, rising) for i, k in enumerate(results.stage_loads(TAPS, CHAIN, code)))
+
+
+def synthetic_clock():
+    period, vdd = decks.PERIOD, 1.8
+    time = np.arange(0, decks.CLOCK_STOP, 1e-12)
+    periods = int((decks.CLOCK_STOP - decks.CLOCK_START) / period) + 1
+    pad_up = decks.CLOCK_START + period * np.arange(periods)
+    pad_down = pad_up + period / 2
+    launch = {True: pad_up + 150e-12, False: pad_down + 150e-12}
+    change = launch[False][launch[False] > decks.CARRY_AT][0]
+    vectors = {"time": time}
+    for name, code in decks.LINES.items():
+        vectors[f"v(pad_{name})"] = 0.9 + square(time, pad_up, pad_down, -0.15, 0.15)
+        edges = {}
+        for rising in (True, False):
+            arrivals = []
+            for t in launch[rising]:
+                at = code if code is not None else (decks.CARRY_FROM if t < change else decks.CARRY_TO)
+                stages = results.stage_loads(TAPS, CHAIN, at)
+                arrivals.append(t + 1e-12 * np.cumsum([stage_delay(k, i, rising) for i, k in enumerate(stages)]))
+            edges[rising] = np.array(arrivals)
+        for j, node in enumerate(CHAIN):
+            if j == 0:
+                ups, downs = launch[True], launch[False]
+            else:
+                same = j % 2 == 0
+                ups = edges[True][:, j - 1] if same else edges[False][:, j - 1]
+                downs = edges[False][:, j - 1] if same else edges[True][:, j - 1]
+            key = {"in": f"v(in_{name})", "out": f"v(out_{name})"}.get(node, f"v(xline_{name}.{node})")
+            vectors[key] = square(time, ups, downs, edge=10e-12)
+        out_up, out_down = edges[True][:, -1], edges[False][:, -1]
+        for k in range(4):
+            source = out_up if k % 2 == 0 else out_down
+            rises = source[k // 2::2] + 120e-12
+            vectors[f"v(p{k}_{name})"] = square(time, rises, rises + period, edge=10e-12)
+    return vectors
+
+
+def test_stage_loads_follow_the_unary_cells():
+    assert results.stage_loads(TAPS, CHAIN, 0) == [(0, 0, 0)] * 34
+    stages = results.stage_loads(TAPS, CHAIN, 33)
+    assert stages[1] == (0, 0, 2) and stages[2] == (0, 2, 1) and stages[3] == (2, 1, 1) and stages[-1] == (1, 1, 0)
+
+
+def test_composed_map_matches_a_known_line():
+    vectors = synthetic_clock()
+    block, figures = results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    expected = np.array([line_delay(c, True) for c in range(64)])
+    assert np.allclose(block["delay_rising_ps"], expected, atol=1.5)
+    falling = np.array([line_delay(c, False) for c in range(64)])
+    assert np.allclose(block["delay_falling_ps"], falling, atol=1.5)
+    unwrapped = np.array(block["unwrapped_delay_ui"])
+    assert np.allclose(np.diff(unwrapped[0]), np.diff(expected) / 625, atol=0.003)
+    assert unwrapped[0][0] == pytest.approx((150 + expected[0] + 120 + 100) / 625, abs=0.005)
+    assert np.allclose(block["delay_ui"], unwrapped[0] % 1)
+    spacing = unwrapped[1] - unwrapped[0]
+    assert spacing[63] == pytest.approx((falling[63] - expected[63]) / 625, abs=0.005)
+    assert abs(figures["carry_31_32_steps"]) < 0.2
+
+
+@pytest.mark.parametrize("skew", [2.0, -2.0])
+def test_worst_phase_spacing_in_either_direction(skew):
+    SKEW_PS["value"] = skew
+    try:
+        _, figures = results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
+        falling = max(abs(line_delay(c, False) - line_delay(c, True)) for c in range(64))
+    finally:
+        SKEW_PS["value"] = 2.0
+    assert figures["max_phase_spacing_error_ui"] == pytest.approx(falling / 625, abs=0.004)
+    assert figures["max_step_ui"] == pytest.approx(max(np.diff([line_delay(c, True) for c in range(64)])) / 625,
+                                                   abs=0.003)
+
+
+def test_lines_that_lose_the_clock_are_counted_and_continued():
+    vectors = synthetic_clock()
+    for name in ("c48", "c63"):
+        vectors[f"v(out_{name})"] = np.zeros_like(vectors["time"])
+    block, figures = results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    assert figures["clock_lost_from_code"] == 48
+    assert figures["first_continued_code"] == 33
+    expected = np.array([line_delay(c, True) for c in range(33)])
+    assert np.allclose(block["delay_rising_ps"][:33], expected, atol=1.5)
+    steps = np.diff(block["delay_rising_ps"][32:])
+    assert np.allclose(steps, steps[0])
+    assert np.allclose(block["delay_ui"][33:], 0)
+
+
+def test_clock_results_fail_when_the_line_stops_at_code_0():
+    vectors = synthetic_clock()
+    vectors["v(out_c0)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(BlockError):
+        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+
+
+# NOISE AND JITTER
+
+def test_integrated_white_noise():
+    frequency = np.linspace(1e6, 1e9, 1000)
+    assert measure.integrated_noise(frequency, np.full(1000, 1e-9)) == pytest.approx(1e-9 * np.sqrt(999e6))
+    with pytest.raises(BlockError):
+        measure.integrated_noise(frequency, np.full(1000, np.nan))
+    with pytest.raises(BlockError):
+        measure.integrated_noise(frequency[::-1], np.full(1000, 1e-9))
+
+
+def test_jitter_adds_stages_in_power():
+    jitter = results.jitter_ps(1e-3, 1e10, 1e-3, 1e10, 28)
+    assert jitter == pytest.approx(0.1 * np.sqrt(1 + 28 + results.OTHER_STAGES))
+
+
+# SETTINGS FILE
+
+def test_settings_file(tmp_path):
+    trained = {"thresholds": list(range(16)), "trim": [16, 15, 17, 16], "range": [1, 1, 2, 1], "delay": 40}
+    path = model_bench.write_settings(tmp_path / "s.txt", trained)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert len(lines) == 16 + 4 + 4 + 1
+    assert "delay 40" in lines and "range 2 2" in lines and "threshold 15 15" in lines
+    trained["delay"] = 64
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.write_settings(tmp_path / "t.txt", trained)
+
+
+# DECKS AND ENTRY POINT
+
+NETLIST = """.subckt clk_delay in d0 d1 d2 d3 d4 d5 out vdd vss
+xs_in in n_in vdd vss clk_delay_inv
+xs0 n_in n0 vdd vss clk_delay_inv
+xs1 n0 n1 vdd vss clk_delay_inv
+xdrv n1 out vdd vss clk_delay_driver
+xt0 n0 vss vss vdd vdd vss clk_delay_tap
+xt1 n1 vss vss vdd vdd vss clk_delay_tap
+xt2 n0 vss vss vdd vdd vss clk_delay_tap
+.ends clk_delay
+.subckt rx_pad pad vtt vref
++ vdd vss
+r1 pad vtt 100
+.ends rx_pad
+"""
+
+
+def test_cell_ports_and_instances(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    ports = decks.cell_ports(path)
+    assert ports["rx_pad"] == ["pad", "vtt", "vref", "vdd", "vss"]
+    line = decks.instance("xp", "rx_pad", ports, {"pad": "a", "vtt": "b", "vref": "c", "vdd": "d", "vss": "0"})
+    assert line == "xp a b c d 0 rx_pad"
+    with pytest.raises(decks.DeckError):
+        decks.instance("xp", "rx_pad", ports, {"pad": "a"})
+    with pytest.raises(decks.DeckError):
+        decks.instance("xv", "vtc", ports, {})
+
+
+def test_line_structure_follows_the_chain(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    chain, taps = decks.line_structure(path)
+    assert chain == ["in", "n_in", "n0", "n1", "out"]
+    assert taps == ["n0", "n1", "n0"]
+    path.write_text(NETLIST.replace("xs1 n0 n1", "xs1 n5 n1"))
+    with pytest.raises(decks.DeckError):
+        decks.line_structure(path)
+
+
+def test_missing_inputs_stop_the_bench(tmp_path, monkeypatch):
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.run_model(tmp_path, header=tmp_path / "none.spice", netlist=tmp_path / "none.spice",
+                              corner="tt", vdd=1.8)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
+
+
+def test_failed_simulation_stops_the_bench(tmp_path):
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.simulate(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b missing_cell\n.end\n")
