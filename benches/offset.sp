@@ -60,15 +60,19 @@ Vtrim1 trim1_source 0 0
 Vtrim2 trim2_source 0 0
 Vtrim3 trim3_source 0 0
 Vtrim4 trim4_source 0 0
+Vrange0 range0_source 0 0
+Vrange1 range1_source 0 0
 Xcal cal_source cal vdrv 0 bench_buffer
 Xtrim0 trim0_source trim0 vdrv 0 bench_buffer
 Xtrim1 trim1_source trim1 vdrv 0 bench_buffer
 Xtrim2 trim2_source trim2 vdrv 0 bench_buffer
 Xtrim3 trim3_source trim3 vdrv 0 bench_buffer
 Xtrim4 trim4_source trim4 vdrv 0 bench_buffer
+Xrange0 range0_source range0 vdrv 0 bench_buffer
+Xrange1 range1_source range1 vdrv 0 bench_buffer
 
 * SUB-LANE
-Xsub pad vref phase0 phase1 clk200 cal trim0 trim1 trim2 trim3 trim4 0 0
+Xsub pad vref phase0 phase1 clk200 cal trim0 trim1 trim2 trim3 trim4 range0 range1 0 0
 + a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 sel_out vdd 0 sublane
 
 * CAPTURE LOADS
@@ -88,15 +92,15 @@ Xload_b5 b5 vdrv 0 d_pin_load
 Xload_b6 b6 vdrv 0 d_pin_load
 Csel_out sel_out 0 11f
 
-.options bypass=1
+.options klu bypass=1
 
 .control
-let ranges = 1
-let cal_settle = 52n
-let warm_up = 3
+let ranges = 4
+let word = 4
+let settle_words = 6
 let resolution = 0.25m
 let period = 4*625p
-let read_at = 3.7n
+let ahead = 120p
 let supply = @vdd[dc]
 let half = supply/2
 let common = @vtt[dc]
@@ -111,24 +115,41 @@ let ratio = (v(pad) - common)/0.1
 set divider = "$&ratio"
 destroy $curplot
 alter vsource dc = $&common
-save a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6
+save a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 xsub.en
+
+* SAMPLING EDGE
+* A 20 ps largest step moved the offsets by 2 mV against 10 and 5 ps, which agree within
+* the bisection's resolution.
+stop when time > 2n
+tran 1n 2u 0 10p
+let sample = 0
+while v(xsub.en)[sample] < half
+  let sample = sample + 1
+end
+let first_edge = time[sample]
 
 * CONVERSIONS
-* Bank A takes the even conversions and bank B the odd ones. Conversion n is read at read_at
-* plus n periods, after its bank clock at every corner and before the next sampling edge.
-* A new input is held by the next conversion. A new trim or cal setting reaches the ramps
-* while that conversion is being sampled, so the one after it decides. The bench is
-* noiseless, so one conversion decides each step where the logic takes the majority of 32.
-let conversion = warm_up
-let next = read_at + conversion*period
+* Bank A takes the even conversions and bank B the odd ones. Conversion n is read just ahead
+* of the sampling edge of conversion n + 2, after its bank clock at every corner, and the
+* controls change at that moment. A new input is held by the next conversion. A new trim or
+* cal setting reaches the ramps while that conversion is being sampled, so the one after it
+* decides. The bench is noiseless, so one conversion decides each step where the logic takes
+* the majority of 32. Calibration starts after the settle count, as in the logic.
+let conversion = settle_words*word
+let next = first_edge + (conversion + 1)*period - ahead
+delete all
 stop when time > $&next
-tran 1n 2u 0 20p
+resume
 
 * RANGE AND TRIM SEARCH
 let trims = vector(4)*0
 let ends = vector(4)*0
 let range = 0
 while range < ranges
+  let level = supply*(range - 2*floor(range/2))
+  alter vrange0 dc = $&level
+  let level = supply*floor(range/2)
+  alter vrange1 dc = $&level
   let trim = 0
   let bit = 4
   while bit >= 0
@@ -143,7 +164,7 @@ while range < ranges
     end
     delete all
     let conversion = conversion + 2
-    let next = read_at + conversion*period
+    let next = first_edge + (conversion + 1)*period - ahead
     stop when time > $&next
     resume
     let code = 0
@@ -196,6 +217,10 @@ end
 * OFFSETS
 * With the final setting, then at trim 16 in the same range, a bisection on the input finds
 * the step from code 3 to 4. Each bracket is widened until it holds the step.
+let level = supply*(kept - 2*floor(kept/2))
+alter vrange0 dc = $&level
+let level = supply*floor(kept/2)
+alter vrange1 dc = $&level
 let wanted = vector(2)
 let wanted[0] = final_trim
 let wanted[1] = 16
@@ -216,7 +241,7 @@ while pass < 2
   end
   if pass = 0
     alter vcal dc = 0
-    let conversion = conversion + ceil(cal_settle/period)
+    let conversion = conversion + settle_words*word
   else
     let conversion = conversion + 1
   end
@@ -240,7 +265,7 @@ while pass < 2
     alter vsource dc = $&level
     delete all
     let conversion = conversion + 1
-    let next = read_at + conversion*period
+    let next = first_edge + (conversion + 1)*period - ahead
     stop when time > $&next
     resume
     let code = 0
@@ -302,6 +327,12 @@ end
 echo "range = $&kept"
 echo "trim = $&final_trim"
 echo "calibration_failed = $&failed"
+let range = 0
+while range < ranges
+  let value = trims[range]
+  echo "search_trim{$&range} = $&value"
+  let range = range + 1
+end
 let trimmed = found[0]
 let untrimmed = found[1]
 if bracketed[0]
