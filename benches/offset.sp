@@ -97,7 +97,7 @@ Csel_out sel_out 0 11f
 .control
 let ranges = 4
 let word = 4
-let settle_words = 6
+let settle_words = 5
 let resolution = 0.25m
 let period = 4*625p
 let ahead = 120p
@@ -129,12 +129,13 @@ end
 let first_edge = time[sample]
 
 * CONVERSIONS
-* Bank A takes the even conversions and bank B the odd ones. Conversion n is read just ahead
-* of the sampling edge of conversion n + 2, after its bank clock at every corner, and the
-* controls change at that moment. A new input is held by the next conversion. A new trim or
-* cal setting reaches the ramps while that conversion is being sampled, so the one after it
-* decides. The bench is noiseless, so one conversion decides each step where the logic takes
-* the majority of 32. Calibration starts after the settle count, as in the logic.
+* Bank A takes the even conversions and bank B the odd ones. Conversion n is read 120 ps
+* ahead of the sampling edge of conversion n + 1, which is after its bank clock at every
+* corner, and the controls change at that moment. A new input is held by the next
+* conversion. A new range, trim or cal setting reaches the ramps while that conversion is
+* being sampled, so the one after it decides. The bench is noiseless, so one conversion
+* decides each step where the logic takes the majority of 32. As in the logic, the search
+* starts after the settle count.
 let conversion = settle_words*word
 let next = first_edge + (conversion + 1)*period - ahead
 delete all
