@@ -68,6 +68,8 @@ The sequence is x^15 + x^14 + 1, so bit n is bit n − 14 XOR bit n − 15. The 
 
 The checker needs no known phase. Until it locks, it compares every bit with the XOR of the received bits 14 and 15 places earlier, so a wrong bit raises up to three of these self-synchronised flags. After four words in a row without a flag it locks, loads the last fifteen received bits and runs free. When locked, errors are counted against the free-running sequence, one per wrong bit, into a saturating 16-bit count (register 0x0e). Lock is lost after four words in a row with four or more errors each, unless the sequencer holds it during threshold adaptation, when the received words can't be read. The checker runs only on words marked by the pipeline fill, in every mode.
 
+A stream of zeros also satisfies the recurrence, so a dead lane, a stuck VTC or a lost clock could pass for a clean lane. A PRBS-15 never holds more than fifteen equal bits in a row, so a word of all zeros or all ones raises all sixteen flags. The checker also does not lock on a zero state, which would run free as zeros. Because the phase sweep counts the same flags, a dead lane leaves no clean code in the sweep.
+
 ## Training
 
 Training starts when control bit 4 is written to one while bit 0 is zero, and it stops and returns to idle when bit 4 is cleared or bit 0 is set. A finished training stays in mission until then. Mission with bit 0 set loads the registers as they were written, without training, as the co-simulation wrapper does. While training runs, the sequencer writes the trim, range, delay and threshold registers, and any write to them from the register port is lost. cal_en and the level shifts at the outputs are the OR of the control bits and the sequencer's own.
@@ -86,12 +88,12 @@ Every stage (calibration, sweep, adaptation) has a time-out in words (register 0
 
 | Phase | Words | Nominal case |
 |---|---|---|
-| calibration | 2 × settle + 327 | 391 |
+| calibration | 2 × settle + 327 | 337 |
 | phase sweep and lock | about 64 × 75 + 32 + walk back + lock | 5,011 |
-| threshold adaptation | 3 × (settle + 9) + 2 × adaptation count | 1,147 |
-| total | | 6,549 |
+| threshold adaptation | 3 × (settle + 9) + 2 × adaptation count | 1,066 |
+| total | | 6,414 |
 
-The nominal case is the `logic` bench's, with a settle count of 32 and an adaptation count of 512, which is 65.5 µs at 100 MHz.
+The nominal case is the `logic` bench's (RTL in Icarus), with the reset settle count of 5 and adaptation count of 512, which is 64.1 µs at 100 MHz.
 
 | Status bits | Meaning |
 |---|---|
@@ -119,7 +121,7 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x0c | training detail | 7:0 | 0 | read |
 | 0x0d | widest clean run of the sweep: first code (5:0), length (12:6) | 12:0 | 0 | read |
 | 0x0e | PRBS error count, cleared by any write | 15:0 | 0 | read, write |
-| 0x0f | settle words after each cal_en or level-shift change | 15:0 | 32 | read, write |
+| 0x0f | settle words after each cal_en or level-shift change | 15:0 | 5 | read, write |
 | 0x10 to 0x1f | threshold of history 0 to 15 | 4:0 | 14 | read, write |
 | 0x20 | shift table pointer | 5:0 | 0 | read, write |
 | 0x21 | shift table entry at the pointer, signed; a write moves the pointer on | 7:0 | see below | read, write |
@@ -127,7 +129,7 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x23 | lock time-out words | 15:0 | 256 | read, write |
 | 0x24 | stage time-out words | 15:0 | 8192 | read, write |
 
-The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
+The settle count at reset covers five time constants of the front end's vref filter (about 1 kΩ and 9.7 pF, 10 ns each). The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
 
 | Control bit | Meaning |
 |---|---|
@@ -153,6 +155,8 @@ The shift table has 56 entries, entry 14r + 7s + k for range r, shift s (0 lvl_u
 ```
 train(frontend_path, workdir, **limits) -> dict
 ```
+
+The caller needs neither `benches/logic` nor the repository root on its own path, because `train()` adds both to its `sys.path` for the length of the simulation. The cocotb runner takes the simulator's `PYTHONPATH` from there and ignores one given in its environment argument.
 
 `limits` may set `max_words` (12,000), `mission_words` (128), `settle_words`, `adapt_words`, `lock_timeout`, `stage_timeout` (the registers, at their reset values when left out) and `reset_at_word` (a reset that many words into training, after which the harness loads the registers again and restarts). The result holds `range`, `trim`, `delay`, `thresholds`, `status`, `words` (training words to mission or to the stop) and `trace`, the path of a CSV with the state, status, cal_en, level shifts, delay, checker flags, error count, trims, ranges and thresholds of every word. It also holds the mission figures (`mission_errors`, `locked_words`, `valid_words`), the detail and eye registers, the words with an unknown output, and the CPU seconds of the simulation. Everything is written below `workdir`.
 
@@ -226,11 +230,11 @@ The simulation path is taken from the directory ngspice runs in, so a bench eith
 | tb_thermometer | all 128 thermometer patterns, bubbles included |
 | tb_capture | codes and decisions of 1600 bits written at the bank times, two resets at different clock phases, clock latency of 0 and ±1.2 ns, and a broken order at 2.2 ns |
 | tb_dfe | 4000 words of random codes against a bit-serial model, thresholds random, banded, extreme and history-shaped, every history seen |
-| tb_prbs | generator against a bit-serial register, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, a stream one bit late |
+| tb_prbs | generator against a bit-serial register, streams of zeros and of ones that flag every bit and never lock, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, loss of lock when the lane dies and return when it recovers, a stream one bit late |
 | tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
 | tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes |
 | tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
 | tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, training on random banks and a reset in it |
 
-`tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, and runs calibration alone on the RTL against a search in Python.
+`tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, that `train()` runs from a process without the harness folder on its path, and runs calibration alone on the RTL against a search in Python.
 

@@ -9,6 +9,7 @@ The model predicts what each sub-lane converts at a corner. It holds the channel
 | `model/eye.py` | statistical eye after the DFE, and the eye height of sampled bits |
 | `model/vectfit.py` | S-parameters of the channel ladder and their vector fit |
 | `model/plot_eye.py` | eye and bathtub plot of a trained front end |
+| `model/plot_channel.py` | loss and coupling of the channel between 50 Ω ports |
 
 ## Channel responses
 
@@ -74,7 +75,7 @@ For a one and a zero of each history the main cursor and the four DFE cursors gi
 - every cursor of both neighbours, with independent equiprobable symbols,
 - Gaussian noise of `noise_mv_rms`.
 
-The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (1/64 UI apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct. The delay map can reach past 1 UI, where a sub-lane catches a later bit, so the eye is taken at the same instant moved by whole UI to within half a UI of the pulse peak.
+The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved with the noise. Jitter is a Gaussian mixture of sampling phases (at most a quarter σ apart, out to 7.5 σ), each with its own fixed levels and random part. Decisions in the history are taken as correct. The delay map can reach past 1 UI, where a sub-lane catches a later bit, so the eye is taken at the same instant moved by whole UI to within half a UI of the pulse peak.
 
 | Figure | Definition |
 |---|---|
@@ -84,6 +85,20 @@ The sum of the ±cursor terms is built exactly on a 0.05 mV grid and convolved w
 | error rate (bathtub) | mean error probability of the 32 patterns at the thresholds |
 
 An error rate from the eye is an estimate. `eye.trained_eye(front, trained)` returns the figures and the lines to print: the noise and jitter that it assumes, the main cursor, the residual ISI and the crosstalk at the sampling instant, and the thresholds in mV.
+
+### Results
+
+The model bench runs the block benches at a corner, builds the front end from them, trains the RTL on it and takes the eye at the trained settings. At tt (schematic, `signoff sim signoff/hebtime_rx.toml model --corner tt_27C_1v80`) the RTL kept range 1 and trim 19 on every sub-lane and delay code 9, and the eye is 226 mV high and 0.859 UI wide at 1e-12. These figures are estimates with 0.26 mV rms noise and 1.49 ps rms jitter. The eye closes on its early side first, where the neighbours' crosstalk peaks.
+
+![Model eye and bathtub at tt](plots/model_eye_tt.png)
+
+The figure comes from that run (model bench, tt_27C_1v80, schematic, RTL-trained settings), drawn by
+
+```
+python3 model/plot_eye.py --frontend RUN/model/frontend.json --training RUN/lane_settings.txt --run "..." --out doc/plots/model_eye_tt.png
+```
+
+The trained thresholds are 18 after a zero and 21 after a one, which put them on boundaries 4 and 5 (11.8 and 24.0 mV). The midpoints of the one and zero levels lie at −5.2 and +1.1 mV (`eye.ideal_thresholds`), nearest boundaries 2 and 3, and with those the eye would be 263 mV high. The threshold training therefore lands two boundaries high and costs 37 mV at tt, far inside the 60 mV row. At ss and ff the model bench stops in its block checks on this schematic, because the trim's 15 to 16 carry moves the sign boundary the wrong way, so there is no ss or ff eye yet.
 
 ### Model against transistors
 
