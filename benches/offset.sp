@@ -100,7 +100,7 @@ let word = 4
 let settle_words = 5
 let resolution = 0.25m
 let period = 4*625p
-let ahead = 120p
+let after = 300p
 let supply = @vdd[dc]
 let half = supply/2
 let common = @vtt[dc]
@@ -129,15 +129,15 @@ end
 let first_edge = time[sample]
 
 * CONVERSIONS
-* Bank A takes the even conversions and bank B the odd ones. Conversion n is read 120 ps
-* ahead of the sampling edge of conversion n + 1, which is after its bank clock at every
-* corner, and the controls change at that moment. A new input is held by the next
-* conversion. A new range, trim or cal setting reaches the ramps while that conversion is
-* being sampled, so the one after it decides. The bench is noiseless, so one conversion
-* decides each step where the logic takes the majority of 32. As in the logic, the search
-* starts after the settle count.
+* Bank A takes the even conversions and bank B the odd ones. Conversion n is read 300 ps
+* after the sampling edge of conversion n + 1, which is after its bank clock at every
+* corner, and the controls change at that moment. Conversion n + 1 has been sampled with
+* the old setting and a new trim is still charging while it converts, so every step
+* decides on conversion n + 2. The bench is noiseless, so one conversion decides each step
+* where the logic takes the majority of 32. As in the logic, the search starts after the
+* settle count.
 let conversion = settle_words*word
-let next = first_edge + (conversion + 1)*period - ahead
+let next = first_edge + (conversion + 1)*period + after
 delete all
 stop when time > $&next
 resume
@@ -165,7 +165,7 @@ while range < ranges
     end
     delete all
     let conversion = conversion + 2
-    let next = first_edge + (conversion + 1)*period - ahead
+    let next = first_edge + (conversion + 1)*period + after
     stop when time > $&next
     resume
     let code = 0
@@ -243,8 +243,6 @@ while pass < 2
   if pass = 0
     alter vcal dc = 0
     let conversion = conversion + settle_words*word
-  else
-    let conversion = conversion + 1
   end
   let low = -widths[pass]
   let high = widths[pass]
@@ -265,8 +263,8 @@ while pass < 2
     let level = common + input/$divider
     alter vsource dc = $&level
     delete all
-    let conversion = conversion + 1
-    let next = first_edge + (conversion + 1)*period - ahead
+    let conversion = conversion + 2
+    let next = first_edge + (conversion + 1)*period + after
     stop when time > $&next
     resume
     let code = 0

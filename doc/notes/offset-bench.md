@@ -19,10 +19,10 @@ The search is the one that the logic runs, with one conversion in place of each 
 | settle with cal high | 20 |
 | ranges 0 to 3, trim bits 4 to 0 | 40 |
 | settle after cal falls | 20 |
-| bisection with the final range and trim | about 8 |
-| trim 16, then bisection | about 10 |
+| bisection with the final range and trim | about 14 |
+| trim 16, then bisection | about 18 |
 
-Conversion n is read from its bank (A for even n, B for odd n) 120 ps ahead of the sampling edge of conversion n + 1. That is after the bank clock at every corner, and the sources change at the same moment. A new input is held by the next conversion. A new range, trim or cal setting is still charging the ramp capacitors while that conversion is sampled. When the trim rose from 0 to 16, the first conversion gave code 5 and the second code 6 (ss, first-cut sub-lane, sample 1). Those steps therefore skip one conversion and decide on the one after.
+Conversion n is read from its bank (A for even n, B for odd n) 300 ps after the sampling edge of conversion n + 1, and the sources change at that moment. At ss a bank holds its code 2.45 ns after the sampling edge (sample 1), only 50 ps ahead of the next one, so no input or trim can change in time for conversion n + 1. Conversion n + 1 has then been sampled with the old setting. A new trim also needs a whole conversion to charge its capacitors: when the trim rose from 0 to 16 just ahead of a sampling edge, that conversion gave code 5 and the next one code 6 (ss, first-cut sub-lane, sample 1). Every step therefore decides on conversion n + 2.
 
 A code of 4 or more is a one. A one clears the trim bit that was just set. A range is at an end when its trim is 0 after a one or 31 after a zero. The kept range is the one whose trim lies nearest 16 among the others, the lower one on a tie. When all four are at an end, the bench leaves range 0 at trim 16, as the logic does, and prints `calibration_failed = 1`.
 
@@ -45,4 +45,4 @@ Each bisection starts from a bracket of ±4 mV (trimmed) or ±16 mV (untrimmed) 
 
 The transient runs with KLU, device bypass and a 10 ps largest step. With the first-cut sub-lane at tt (sample 1, transistors), the boundary at trim 16 came out at −8.06 mV with a 20 ps step, −5.94 mV with 10 ps and −6.06 mV with 5 ps. A 20 ps step also moved the trim that the search found by one code.
 
-A sample costs about 100 conversions, 350 to 390 CPU-s on a loaded machine. The ping-pong banks take about half of it.
+A sample costs about 110 conversions. At 3.5 to 4.4 CPU-s a conversion on a loaded machine that is 400 to 480 CPU-s. The ping-pong banks take about half of it.
