@@ -222,42 +222,79 @@ def quieter_neighbour(first, second, start, count):
     return counts[index], index
 
 
-# STAND-IN LOGIC DECODE
+# DECIDED WORDS
 
-def thermometer_code(levels):
-    return int(np.count_nonzero(levels))
-
-
-def decode_banks(time, bank_a, bank_b, clk200, vdd):
-    """Bits from the ping-pong banks as the logic captures them, decided by sign alone.
-
-    bank_a and bank_b are lists of four sub-lanes, each a list of seven waveforms. A banks are
-    read at clk200's rising edges and B banks at its falling edges, sub-lane 0 first.
-    """
+def valid_words(time, data, valid, clk_word, vdd):
+    """Times and bits of the logic's decided words, read at clk_word's falling edges while data_valid is high."""
     threshold = vdd / 2
-    events = [(t, 0) for t in crossings(time, clk200, threshold, rising=True)]
-    events += [(t, 1) for t in crossings(time, clk200, threshold, rising=False)]
-    events.sort()
-    bits, codes, times = [], [], []
-    for moment, bank in events:
-        source = bank_a if bank == 0 else bank_b
-        for sublane in range(4):
-            levels = [np.interp(moment, time, wave) > threshold for wave in source[sublane]]
-            code = thermometer_code(levels)
-            codes.append(code)
-            bits.append(1 if code >= 4 else 0)
+    times, words = [], []
+    for moment in crossings(time, clk_word, threshold, rising=False):
+        if np.interp(moment, time, valid) > threshold:
             times.append(moment)
-    return np.array(bits, dtype=np.int8), np.array(codes), np.array(times)
+            words.append([1 if np.interp(moment, time, wave) > threshold else 0 for wave in data])
+    return np.array(times), np.array(words, dtype=np.int8).reshape(-1, len(data))
 
 
 def decode_words(time, data, valid, clk_word, vdd):
-    """Bits of the logic's decided words, read at clk_word's falling edges while data_valid is high."""
-    threshold = vdd / 2
-    bits = []
-    for moment in crossings(time, clk_word, threshold, rising=False):
-        if np.interp(moment, time, valid) > threshold:
-            bits.extend(1 if np.interp(moment, time, wave) > threshold else 0 for wave in data)
-    return np.array(bits, dtype=np.int8)
+    """Bits of the decided words in order, oldest bit of each word first."""
+    return valid_words(time, data, valid, clk_word, vdd)[1].reshape(-1)
+
+
+def words_of(vectors, vdd):
+    return valid_words(vector(vectors, "time"), [vector(vectors, f"v(data_{i})") for i in range(16)],
+                       vector(vectors, "v(data_valid)"), vector(vectors, "v(clk100)"), vdd)
+
+
+def replay_agrees(in_run, replay, vdd, tolerance=20e-12):
+    """Number of words that the logic decided inside the transistor run, all found unchanged in the replay.
+
+    The replay feeds the same logic with the bank values of the transistor run, so every word that
+    the co-simulated logic decided must come out of the replay at the same clk_word edge.
+    """
+    run_times, run_words = words_of(in_run, vdd)
+    replay_times, replay_words = words_of(replay, vdd)
+    for moment, word in zip(run_times, run_words):
+        match = np.nonzero(np.abs(replay_times - moment) < tolerance)[0]
+        if match.size != 1:
+            raise MeasureError(f"the replay has no word at {moment * 1e9:.3f} ns, where the co-simulated logic decided one")
+        if not np.array_equal(replay_words[match[0]], word):
+            raise MeasureError(f"the replay decided a different word at {moment * 1e9:.3f} ns than the co-simulated logic")
+    return len(run_times)
+
+
+# LANE FIGURES
+
+def lane_figures(analog, words, sent, *, vdd, ui, count, max_lag, latency_ui):
+    """Figures of one lane run: transistor vectors, decided words and the sent streams.
+
+    Bits are compared from the first valid word on. The energy interval is the transmit interval
+    of the compared bits, and every compared bit must have reached the banks (latency_ui after it
+    was sent) before the transistor run ended.
+    """
+    time = vector(analog, "time")
+    received = decode_words(vector(words, "time"), [vector(words, f"v(data_{i})") for i in range(16)],
+                            vector(words, "v(data_valid)"), vector(words, "v(clk100)"), vdd)
+    if received.size < count:
+        raise MeasureError(f"the logic decided {received.size} bits, {count} are compared")
+    result = align(received, sent["v"], skip=0, max_lag=max_lag, count=count)
+
+    end_of_data = (result.first_sent + result.compared + latency_ui) * ui
+    if end_of_data > time[-1]:
+        raise MeasureError(f"the compared bits reach the banks by {end_of_data * 1e9:.2f} ns, "
+                           f"after the transistor run ends at {time[-1] * 1e9:.2f} ns")
+
+    neighbour, _ = quieter_neighbour(sent["a1"], sent["a2"], result.first_sent, result.compared)
+    start = result.first_sent * ui
+    stop = start + result.compared * ui
+    rx = receiver_energy(time, -vector(analog, "i(vrx)"), -vector(analog, "i(vtt)"), vdd, start, stop)
+    tx = supply_energy(time, -vector(analog, "i(vtx)"), vdd, start, stop)
+    figures = {"bit_errors": result.errors,
+               "bits_compared": result.compared,
+               "data_rate_gbps": 1e-9 / ui,
+               "aggressor_transitions": neighbour,
+               "rx_energy_pj_per_bit": rx / result.compared * 1e12,
+               "driver_energy_pj_per_bit": tx / result.compared * 1e12}
+    return figures, result
 
 
 # EYE
@@ -277,3 +314,90 @@ def folded_phase(times, period):
     angles = 2 * math.pi * (np.asarray(times) % period) / period
     mean = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
     return (mean / (2 * math.pi)) % 1.0
+
+
+# SETTINGS
+
+SETTING_RANGES = {"threshold": (16, 31), "trim": (4, 31), "range": (4, 3)}
+
+
+def read_settings(path):
+    """The lane settings file: threshold, trim and range lines by index, and one delay line."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"settings file {path} can't be read: {error}")
+    settings = {name: [None] * count for name, (count, _) in SETTING_RANGES.items()}
+    settings["delay"] = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            values = [int(word, 10) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: {line.strip()!r} is not a setting")
+        if words[0] == "delay" and len(values) == 1 and 0 <= values[0] <= 63 and settings["delay"] is None:
+            settings["delay"] = values[0]
+            continue
+        if words[0] in SETTING_RANGES and len(values) == 2:
+            count, largest = SETTING_RANGES[words[0]]
+            index, value = values
+            if 0 <= index < count and 0 <= value <= largest and settings[words[0]][index] is None:
+                settings[words[0]][index] = value
+                continue
+        raise MeasureError(f"{path} line {number}: {line.strip()!r} is out of range, repeated or not a setting")
+    missing = [f"{name} {index}" for name in SETTING_RANGES for index, value in enumerate(settings[name]) if value is None]
+    if settings["delay"] is None:
+        missing.append("delay")
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    return settings
+
+
+# EYE AGAINST THE MODEL
+
+def threshold_mv(quarter_codes, boundaries_mv):
+    """Input at which a threshold in quarter codes decides, from the seven code boundaries in mV.
+
+    The DFE decides a one when 4 x code exceeds the threshold, so the lowest code read as a one is
+    threshold // 4 + 1, and the decision moves at the boundary below that code.
+    """
+    boundaries_mv = np.asarray(boundaries_mv, dtype=float)
+    if boundaries_mv.shape != (7,) or np.any(np.diff(boundaries_mv) <= 0):
+        raise MeasureError("code boundaries must be seven rising voltages")
+    index = int(quarter_codes) // 4
+    return float(boundaries_mv[index]) if index < 7 else math.inf
+
+
+def history(bits, index):
+    """DFE history of bit index: the four bits before it, the newest as the most significant."""
+    if index < 4:
+        raise MeasureError(f"bit {index} has fewer than four bits before it")
+    return 8 * bits[index - 1] + 4 * bits[index - 2] + 2 * bits[index - 3] + bits[index - 4]
+
+
+def dfe_eye_height(voltages_mv, bits, thresholds_mv):
+    """Height of the eye that the DFE sees: the smallest margin of the ones above their thresholds
+    plus the smallest margin of the zeros below theirs (negative when some bit is decided wrongly)."""
+    voltages_mv = np.asarray(voltages_mv, dtype=float)
+    thresholds_mv = np.asarray(thresholds_mv, dtype=float)
+    bits = np.asarray(bits)
+    if not voltages_mv.shape == thresholds_mv.shape == bits.shape or not bits.size:
+        raise MeasureError("one voltage and one threshold are needed for every bit")
+    margins = voltages_mv - thresholds_mv
+    if not np.all(np.isfinite(margins)):
+        raise MeasureError("a bit was decided against a threshold beyond every code")
+    ones, zeros = margins[bits == 1], margins[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def eye_height_error_pct(transistor_mv, model_mv, bits, thresholds_mv):
+    """Model eye height against the transistors' over the same bits and thresholds, in percent of the latter."""
+    transistor = dfe_eye_height(transistor_mv, bits, thresholds_mv)
+    model = dfe_eye_height(model_mv, bits, thresholds_mv)
+    if transistor <= 0:
+        raise MeasureError(f"the transistor eye is closed ({transistor:.1f} mV), so no agreement can be stated")
+    return 100 * (model - transistor) / transistor, transistor, model

@@ -7,6 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane_measure as measure  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
+UI = 625e-12
+
 
 # PRBS
 
@@ -169,19 +172,6 @@ def test_crossings_find_the_right_edges():
     assert measure.crossings(time, value, 0.5, rising=False) == pytest.approx([2.5])
 
 
-def test_bank_decode_orders_a_before_b_and_decides_by_sign():
-    time = np.linspace(0, 20e-9, 2001)
-    clk200 = np.where((time % 5e-9) < 2.5e-9, 0.0, 1.8)
-    clk200[time < 5e-9] = 0.0
-    level = lambda on: np.full_like(time, 1.8 if on else 0.0)  # noqa: E731
-    # A banks hold codes 7 0 5 2, B banks 0 4 3 6
-    bank_a = [[level(i < code) for i in range(7)] for code in (7, 0, 5, 2)]
-    bank_b = [[level(i < code) for i in range(7)] for code in (0, 4, 3, 6)]
-    bits, codes, _ = measure.decode_banks(time, bank_a, bank_b, clk200, 1.8)
-    assert list(codes[:8]) == [7, 0, 5, 2, 0, 4, 3, 6]
-    assert list(bits[:8]) == [1, 0, 1, 0, 0, 1, 0, 1]
-
-
 def test_word_decode_takes_valid_words_oldest_bit_first():
     time = np.linspace(0, 40e-9, 4001)
     clk_word = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
@@ -257,3 +247,184 @@ def test_missing_vector_fails(tmp_path):
     write_binary_raw(tmp_path / "a.raw", ["time", "v(a)"], table)
     with pytest.raises(measure.MeasureError, match="not saved"):
         measure.vector(measure.read_raw(tmp_path / "a.raw"), "v(b)")
+
+
+# LANE FIGURES
+# The synthetic run (tests/cases/lane_synthetic.py) sends the lane's PRBS streams and decides the
+# victim at lag 37 with errors planted at received bits 5, 70, 127 and 140, after three invalid
+# words of noise. Its supplies draw known currents inside the compared bits and far more outside.
+
+def synthetic_sent():
+    seeds = {"a1": 0x2D41, "v": 0x1A7F, "a2": 0x6C05}
+    return {name: measure.prbs15(seed, 400) for name, seed in seeds.items()}
+
+
+def synthetic_figures(analog=None, latency_ui=14):
+    analog = analog or measure.read_raw(CASES / "lane_synthetic_analog.raw")
+    words = measure.read_raw(CASES / "lane_synthetic_words.raw")
+    return measure.lane_figures(analog, words, synthetic_sent(), vdd=1.8, ui=UI, count=128, max_lag=64,
+                                latency_ui=latency_ui)
+
+
+def test_synthetic_run_errors_at_the_planted_lag():
+    figures, result = synthetic_figures()
+    assert result.lag == 37 and result.first_sent == 37
+    assert result.error_positions == [5, 70, 127]
+    assert figures["bit_errors"] == 3
+    assert figures["bits_compared"] == 128
+    assert figures["data_rate_gbps"] == pytest.approx(1.6)
+
+
+def test_synthetic_run_energy_over_the_compared_bits():
+    figures, _ = synthetic_figures()
+    # 80 ns at 4 mA, 128 spikes of 2 mA x 125 ps, 64 UIs of 3 mA sourced by VTT; the 1 mA it sinks is free
+    assert figures["rx_energy_pj_per_bit"] == pytest.approx(1.8 * (320 + 32 + 120) / 128, rel=1e-4)
+    assert figures["driver_energy_pj_per_bit"] == pytest.approx(1.8 * 160 / 128, rel=1e-4)
+
+
+def test_synthetic_run_quieter_neighbour():
+    figures, _ = synthetic_figures()
+    sent = synthetic_sent()
+    assert measure.transitions(sent["a1"], 37, 128) == 63
+    assert measure.transitions(sent["a2"], 37, 128) == 73
+    assert figures["aggressor_transitions"] == 63
+
+
+def test_compared_bits_must_reach_the_banks_inside_the_run():
+    analog = measure.read_raw(CASES / "lane_synthetic_analog.raw")
+    with pytest.raises(measure.MeasureError, match="after the transistor run ends"):
+        synthetic_figures(latency_ui=16)
+    short = {name: values[analog["time"] < 170 * UI] for name, values in analog.items()}
+    with pytest.raises(measure.MeasureError, match="after the transistor run ends"):
+        synthetic_figures(short)
+
+
+def test_too_few_decided_bits_fail():
+    analog = measure.read_raw(CASES / "lane_synthetic_analog.raw")
+    words = measure.read_raw(CASES / "lane_synthetic_words.raw")
+    with pytest.raises(measure.MeasureError, match="decided 160 bits"):
+        measure.lane_figures(analog, words, synthetic_sent(), vdd=1.8, ui=UI, count=200, max_lag=64, latency_ui=14)
+
+
+def test_missing_supply_current_fails():
+    analog = measure.read_raw(CASES / "lane_synthetic_analog.raw")
+    del analog["i(vtt)"]
+    with pytest.raises(measure.MeasureError, match="i\\(vtt\\) was not saved"):
+        synthetic_figures(analog)
+
+
+# REPLAY
+
+def test_replay_agrees_with_the_words_decided_in_the_run():
+    words = measure.read_raw(CASES / "lane_synthetic_words.raw")
+    in_run = {name: values[words["time"] < 80e-9] for name, values in words.items()}
+    assert measure.replay_agrees(in_run, words, 1.8) == 5
+
+
+def test_replay_with_another_word_fails():
+    words = measure.read_raw(CASES / "lane_synthetic_words.raw")
+    in_run = {name: values[words["time"] < 80e-9].copy() for name, values in words.items()}
+    inside = (in_run["time"] > 60e-9) & (in_run["time"] < 70e-9)
+    in_run["v(data_9)"][inside] = 1.8 - in_run["v(data_9)"][inside]
+    with pytest.raises(measure.MeasureError, match="different word at 64.750 ns"):
+        measure.replay_agrees(in_run, words, 1.8)
+
+
+def test_replay_missing_a_word_fails():
+    words = measure.read_raw(CASES / "lane_synthetic_words.raw")
+    replay = {name: values.copy() for name, values in words.items()}
+    replay["v(data_valid)"][(words["time"] > 50e-9) & (words["time"] < 60e-9)] = 0.0
+    with pytest.raises(measure.MeasureError, match="no word at 54.750 ns"):
+        measure.replay_agrees(words, replay, 1.8)
+
+
+# SETTINGS
+
+def settings_text(**changes):
+    lines = [f"threshold {h} {10 + h}" for h in range(16)] + [f"trim {k} {3 + k}" for k in range(4)]
+    lines += [f"range {k} {k}" for k in range(4)] + ["delay 41"]
+    text = "# lane settings\n" + "\n".join(lines) + "\n"
+    for old, new in changes.items():
+        text = text.replace(old.replace("_", " "), new)
+    return text
+
+
+def test_settings_are_read_by_index(tmp_path):
+    (tmp_path / "s.txt").write_text(settings_text())
+    settings = measure.read_settings(tmp_path / "s.txt")
+    assert settings["threshold"] == [10 + h for h in range(16)]
+    assert settings["trim"] == [3, 4, 5, 6]
+    assert settings["range"] == [0, 1, 2, 3]
+    assert settings["delay"] == 41
+
+
+def test_project_settings_file_is_complete():
+    settings = measure.read_settings(CASES / "lane_config.txt")
+    assert None not in settings["range"] and settings["delay"] is not None
+
+
+@pytest.mark.parametrize("old, new", [("range_3_3", "range 3 4"), ("trim_2_5", "trim 2 32"), ("delay_41", "delay 64"),
+                                      ("threshold_15_25", ""), ("delay_41", "delay 41\ndelay 40"),
+                                      ("range_1_1", "range 1 1 1"), ("trim_0_3", "trim 0 x"), ("delay_41", "gain 3")])
+def test_bad_settings_fail(tmp_path, old, new):
+    text = settings_text(**{old: new})
+    assert text != settings_text()
+    (tmp_path / "s.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_settings(tmp_path / "s.txt")
+
+
+def test_missing_settings_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="can't be read"):
+        measure.read_settings(tmp_path / "none.txt")
+
+
+# EYE AGAINST THE MODEL
+
+BOUNDARIES = [-45, -30, -15, 0, 15, 30, 45]
+
+
+def test_threshold_in_millivolts():
+    assert measure.threshold_mv(14, BOUNDARIES) == 0          # 4 x code > 14 from code 4
+    assert measure.threshold_mv(16, BOUNDARIES) == 15         # from code 5
+    assert measure.threshold_mv(3, BOUNDARIES) == -45
+    assert measure.threshold_mv(28, BOUNDARIES) == float("inf")
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_mv(14, BOUNDARIES[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_mv(14, BOUNDARIES[:6])
+
+
+def test_history_puts_the_newest_bit_highest():
+    bits = [1, 0, 0, 0, 1]
+    assert measure.history(bits, 4) == 1
+    assert measure.history([0, 0, 0, 1, 1], 4) == 8
+    with pytest.raises(measure.MeasureError):
+        measure.history(bits, 3)
+
+
+def test_dfe_eye_height_uses_each_bits_threshold():
+    voltages = [60.0, 20.0, -40.0, 10.0]
+    bits = [1, 1, 0, 0]
+    # the zero at 10 mV lies below its 25 mV threshold, the one at 20 mV above its 5 mV threshold
+    assert measure.dfe_eye_height(voltages, bits, [0, 5, 0, 25]) == pytest.approx(15 + 15)
+    assert measure.dfe_eye_height(voltages, bits, [0, 0, 0, 0]) == pytest.approx(20 - 10)
+    with pytest.raises(measure.MeasureError):
+        measure.dfe_eye_height(voltages, [1, 1, 1, 1], [0, 0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.dfe_eye_height(voltages, bits, [0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.dfe_eye_height(voltages, bits, [0, float("inf"), 0, 0])
+
+
+def test_eye_height_error_in_both_directions():
+    bits = [1, 0, 1, 0]
+    thresholds = [0, 0, 0, 0]
+    transistor = [50.0, -50.0, 60.0, -70.0]     # 100 mV
+    low = [40.0, -40.0, 50.0, -60.0]            # 80 mV
+    high = [60.0, -60.0, 70.0, -80.0]           # 120 mV
+    assert measure.eye_height_error_pct(transistor, low, bits, thresholds)[0] == pytest.approx(-20)
+    assert measure.eye_height_error_pct(transistor, high, bits, thresholds)[0] == pytest.approx(20)
+    assert measure.eye_height_error_pct(low, transistor, bits, thresholds)[0] == pytest.approx(25)
+    with pytest.raises(measure.MeasureError, match="closed"):
+        measure.eye_height_error_pct([-5.0, 5.0, 50.0, -50.0], transistor, bits, thresholds)
