@@ -1,11 +1,15 @@
 import re
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane_measure  # noqa: E402
+
 BUILD = ROOT / "benches" / "cosim" / "build.sh"
 DEMO = ROOT / "benches" / "cosim" / "demo.sp"
 SETTINGS = ROOT / "tests" / "cases" / "lane_config.txt"
@@ -18,6 +22,7 @@ DEMO_TIMES = [95, 105, 115, 125]
 # decided with them differs from the mid-scale one.
 VARIANT_THRESHOLDS = [14 + (6 if h & 8 else -6) + (2 if h & 4 else -2) for h in range(16)]
 VARIANT_TRIMS = [3, 9, 21, 30]
+VARIANT_RANGES = [2, 0, 3, 1]
 VARIANT_DELAY = 37
 
 
@@ -28,30 +33,13 @@ def tool(name):
     return path
 
 
-def settings_text(thresholds, trims, delay):
+def settings_text(thresholds, trims, ranges, delay):
     lines = ["# test settings"]
     lines += [f"threshold {h} {value}" for h, value in enumerate(thresholds)]
     lines += [f"trim {k} {value}" for k, value in enumerate(trims)]
+    lines += [f"range {k} {value}" for k, value in enumerate(ranges)]
     lines += [f"delay {delay}"]
     return "\n".join(lines) + "\n"
-
-
-def read_settings(path):
-    thresholds, trims, delay = [None] * 16, [None] * 4, None
-    for line in path.read_text().splitlines():
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        if words[0] == "threshold":
-            thresholds[int(words[1])] = int(words[2])
-        elif words[0] == "trim":
-            trims[int(words[1])] = int(words[2])
-        elif words[0] == "delay":
-            delay = int(words[1])
-        else:
-            raise ValueError(line)
-    assert None not in thresholds and None not in trims and delay is not None
-    return thresholds, trims, delay
 
 
 def steady_word(codes, thresholds):
@@ -70,17 +58,20 @@ def steady_word(codes, thresholds):
     return finals.pop()
 
 
-def build(settings, out):
+def build(out):
     tool("ngspice")
     tool("verilator")
-    result = subprocess.run([BUILD, settings, out], capture_output=True, text=True, timeout=900)
+    result = subprocess.run([BUILD, out], capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     library = Path(out) / "lane_cosim.so"
     assert library.is_file()
     return library
 
 
-def run_demo(library, tmp_path):
+def run_demo(library, tmp_path, settings=None):
+    """Runs the demo deck in tmp_path, where the library looks for lane_settings.txt."""
+    if settings is not None:
+        (tmp_path / "lane_settings.txt").write_text(settings)
     deck = DEMO.read_text()
     assert 'simulation="build/cosim/lane_cosim.so"' in deck
     deck = deck.replace('simulation="build/cosim/lane_cosim.so"', f'simulation="{library}"')
@@ -95,56 +86,53 @@ def run_demo(library, tmp_path):
 def demo_results(output):
     words = {int(t): (int(d), int(v)) for t, d, v in re.findall(r"demo_word (\d+) ns: data (\d+) valid (\d+)", output)}
     trims = {int(k): int(c) for k, c in re.findall(r"demo_trim (\d): (\d+)", output)}
+    ranges = {int(k): int(c) for k, c in re.findall(r"demo_range (\d): (\d+)", output)}
     delay = re.findall(r"demo_delay: (\d+)", output)
     status = re.findall(r"demo_status: (\d+)", output)
-    return words, trims, int(delay[0]) if delay else None, int(status[0]) if status else None
+    return words, trims, ranges, int(delay[0]) if delay else None, int(status[0]) if status else None
 
 
-def check_demo(library, tmp_path, thresholds, trims, delay):
-    returncode, output = run_demo(library, tmp_path)
+def check_demo(library, tmp_path, settings):
+    returncode, output = run_demo(library, tmp_path, settings)
     assert returncode == 0, output[-3000:]
-    words, read_trims, read_delay, status = demo_results(output)
-    expected = steady_word(DEMO_CODES, thresholds)
+    words, trims, ranges, delay, status = demo_results(output)
+    read = lane_measure.read_settings(tmp_path / "lane_settings.txt")
+    expected = steady_word(DEMO_CODES, read["threshold"])
     assert words == {t: (expected, 1) for t in DEMO_TIMES}, f"expected {expected:#06x}, got {words}"
-    assert read_trims == dict(enumerate(trims))
-    assert read_delay == delay
+    assert trims == dict(enumerate(read["trim"]))
+    assert ranges == dict(enumerate(read["range"]))
+    assert delay == read["delay"]
     assert status == 0x44  # mission state, data valid
     return expected
 
 
 @pytest.fixture(scope="module")
-def default_library():
-    return build(SETTINGS, ROOT / "build" / "cosim")
+def library():
+    return build(ROOT / "build" / "cosim")
 
 
-@pytest.fixture(scope="module")
-def variant(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("variant")
-    settings = folder / "settings.txt"
-    good = settings_text(VARIANT_THRESHOLDS, VARIANT_TRIMS, VARIANT_DELAY)
-    settings.write_text(good)
-    return build(settings, folder / "build"), settings, good
-
-
-def test_demo_with_lane_settings(default_library, tmp_path):
-    thresholds, trims, delay = read_settings(SETTINGS)
-    word = check_demo(default_library, tmp_path, thresholds, trims, delay)
-    if thresholds == [14] * 16:
+def test_demo_with_lane_settings(library, tmp_path):
+    word = check_demo(library, tmp_path, SETTINGS.read_text())
+    if lane_measure.read_settings(SETTINGS)["threshold"] == [14] * 16:
         assert word == 0x5A65
 
 
-def test_demo_with_history_thresholds(variant, tmp_path):
-    library, settings, good = variant
-    settings.write_text(good)
-    word = check_demo(library, tmp_path, VARIANT_THRESHOLDS, VARIANT_TRIMS, VARIANT_DELAY)
+def test_settings_are_read_at_run_time(library, tmp_path):
+    # the same library, run in two folders with different settings
+    word = check_demo(library, tmp_path, GOOD)
     assert word != steady_word(DEMO_CODES, [14] * 16)
+    other = tmp_path / "other"
+    other.mkdir()
+    check_demo(library, other, SETTINGS.read_text())
 
 
-GOOD = settings_text(VARIANT_THRESHOLDS, VARIANT_TRIMS, VARIANT_DELAY)
+GOOD = settings_text(VARIANT_THRESHOLDS, VARIANT_TRIMS, VARIANT_RANGES, VARIANT_DELAY)
 BAD_SETTINGS = {
     "unknown keyword": GOOD + "gain 3\n",
     "missing threshold": GOOD.replace("threshold 7 ", "# threshold 7 "),
     "repeated trim": GOOD + "trim 2 5\n",
+    "missing range": GOOD.replace("range 2 ", "# range 2 "),
+    "range out of range": GOOD.replace(f"range 0 {VARIANT_RANGES[0]}", "range 0 4"),
     "threshold out of range": GOOD.replace(f"threshold 3 {VARIANT_THRESHOLDS[3]}\n", "threshold 3 32\n"),
     "delay out of range": GOOD.replace(f"delay {VARIANT_DELAY}", "delay 64"),
     "not a number": GOOD.replace(f"delay {VARIANT_DELAY}", "delay 3x"),
@@ -154,31 +142,15 @@ BAD_SETTINGS = {
 
 
 @pytest.mark.parametrize("case", sorted(BAD_SETTINGS))
-def test_bad_settings_stop_the_run(variant, tmp_path, case):
-    library, settings, good = variant
-    assert BAD_SETTINGS[case] != good
-    try:
-        settings.write_text(BAD_SETTINGS[case])
-        returncode, output = run_demo(library, tmp_path)
-    finally:
-        settings.write_text(good)
+def test_bad_settings_stop_the_run(library, tmp_path, case):
+    assert BAD_SETTINGS[case] != GOOD
+    returncode, output = run_demo(library, tmp_path, BAD_SETTINGS[case])
     assert returncode != 0, output[-2000:]
     assert "%Fatal" in output and "lane_cosim" in output
     assert "demo_word" not in output
 
 
-def test_missing_settings_stop_the_run(variant, tmp_path):
-    library, settings, good = variant
-    settings.unlink()
-    try:
-        returncode, output = run_demo(library, tmp_path)
-    finally:
-        settings.write_text(good)
+def test_missing_settings_stop_the_run(library, tmp_path):
+    returncode, output = run_demo(library, tmp_path)
     assert returncode != 0
     assert "cannot open settings file" in output
-
-
-def test_build_refuses_missing_settings(tmp_path):
-    result = subprocess.run([BUILD, tmp_path / "none.txt", tmp_path / "out"], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "no settings file" in result.stderr

@@ -2,14 +2,7 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-settings=${1:-$root/tests/cases/lane_config.txt}
-out=${2:-$root/build/cosim}
-
-[ -f "$settings" ] || { echo "build.sh: no settings file $settings" >&2; exit 1; }
-settings=$(cd "$(dirname "$settings")" && pwd)/$(basename "$settings")
-case $settings in
-  *\'*|*\"*) echo "build.sh: quote in settings path $settings" >&2; exit 1 ;;
-esac
+out=${1:-$root/build/cosim}
 
 ngspice=$(command -v ngspice) || { echo "build.sh: ngspice not found" >&2; exit 1; }
 command -v verilator >/dev/null || { echo "build.sh: verilator not found" >&2; exit 1; }
@@ -46,7 +39,6 @@ ln -sf "$root/benches/cosim/lane_cosim.sv" "$out/lane_cosim.v"
 {
   echo "--top-module lane_cosim"
   echo "--timescale 1ns/1ps"
-  echo "-GCONFIG_FILE='\"$settings\"'"
   for source in "$root"/rtl/*.sv; do echo "$source"; done
 } > "$out/lane_cosim.f"
 
@@ -57,4 +49,4 @@ if [ ! -f lane_cosim.so ]; then
   echo "build.sh: vlnggen made no lane_cosim.so" >&2
   exit 1
 fi
-echo "$out/lane_cosim.so (settings $settings)"
+echo "$out/lane_cosim.so"

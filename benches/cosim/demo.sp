@@ -1,6 +1,6 @@
 lane_cosim demo: receiver logic in d_cosim with a fixed bank pattern
 
-* Run from the repository root after benches/cosim/build.sh.
+* Run after benches/cosim/build.sh, in a folder that holds lane_settings.txt.
 * Every A capture aligned with clk_word sees codes 7 0 5 2, the A capture
 * between them 1 6 3 4, the B capture after an aligned edge 0 7 4 3 and the
 * one before it 4 3 7 0, by sub-lane. With mid-scale thresholds each word
@@ -27,7 +27,7 @@ abridge_in [rst_n clk_capture clk_word zero one ax ay bp bq]
 + [d_rst_n d_clk_capture d_clk_word d_zero d_one d_ax d_ay d_bp d_bq] to_digital
 
 * LOGIC
-* Port lists run from the most significant bit: in[58] first, out[53] first.
+* Port lists run from the most significant bit: in[58] first, out[61] first.
 .model logic d_cosim simulation="build/cosim/lane_cosim.so" delay=10p
 alogic
 + [
@@ -41,6 +41,7 @@ alogic
 + d_clk_word d_clk_capture d_rst_n
 + ]
 + [
++ o_range7 o_range6 o_range5 o_range4 o_range3 o_range2 o_range1 o_range0
 + o_status7 o_status6 o_status5 o_status4 o_status3 o_status2 o_status1 o_status0
 + o_cal_en o_lvl_dn o_lvl_up o_delay5 o_delay4 o_delay3 o_delay2 o_delay1
 + o_delay0 o_trim19 o_trim18 o_trim17 o_trim16 o_trim15 o_trim14 o_trim13
@@ -54,6 +55,7 @@ alogic
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=20p t_fall=20p
 abridge_out
 + [
++ o_range7 o_range6 o_range5 o_range4 o_range3 o_range2 o_range1 o_range0
 + o_status7 o_status6 o_status5 o_status4 o_status3 o_status2 o_status1 o_status0
 + o_cal_en o_lvl_dn o_lvl_up o_delay5 o_delay4 o_delay3 o_delay2 o_delay1
 + o_delay0 o_trim19 o_trim18 o_trim17 o_trim16 o_trim15 o_trim14 o_trim13
@@ -63,6 +65,7 @@ abridge_out
 + o_data5 o_data4 o_data3 o_data2 o_data1 o_data0
 + ]
 + [
++ range7 range6 range5 range4 range3 range2 range1 range0
 + status7 status6 status5 status4 status3 status2 status1 status0
 + cal_en lvl_dn lvl_up delay5 delay4 delay3 delay2 delay1
 + delay0 trim19 trim18 trim17 trim16 trim15 trim14 trim13
@@ -111,6 +114,12 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 echo demo_delay: $&code
+foreach k 0 1 2 3
+  let n = 2 * $k
+  let m = n + 1
+  let code = (v(range$&n)[index] gt 0.9) + 2 * (v(range$&m)[index] gt 0.9)
+  echo demo_range $k: $&code
+end
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7

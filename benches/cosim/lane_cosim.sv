@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
 module lane_cosim #(
-  parameter string CONFIG_FILE = "",
-  parameter real   LOAD_HALF_PERIOD = 0.1    // ns
+  parameter string SETTINGS_FILE = "lane_settings.txt",   // opened in the simulator's working directory
+  parameter real   LOAD_HALF_PERIOD = 0.02                 // ns
 ) (
   input  logic [58:0] in,
-  output logic [53:0] out
+  output logic [61:0] out
 );
 
   // INPUTS
@@ -24,6 +24,7 @@ module lane_cosim #(
   logic [15:0] reg_wdata;
   logic        reg_we;
   logic [19:0] trim;
+  logic [7:0]  ramp_range;
   logic [5:0]  delay;
   logic [1:0]  level_shift;
   logic        cal_en;
@@ -42,6 +43,7 @@ module lane_cosim #(
     .reg_we      (reg_we),
     .reg_rdata   (),
     .trim        (trim),
+    .ramp_range  (ramp_range),
     .delay       (delay),
     .level_shift (level_shift),
     .cal_en      (cal_en),
@@ -50,13 +52,14 @@ module lane_cosim #(
     .status      (status)
   );
 
-  assign out = {status, cal_en, level_shift, delay, trim, data_valid, data};
+  assign out = {ramp_range, status, cal_en, level_shift, delay, trim, data_valid, data};
 
   // SETTINGS FILE
-  // Lines of "threshold H VALUE", "trim K VALUE" or "delay VALUE" in
-  // decimal, with '#' starting a comment. Every setting must appear once.
+  // The file is read when the simulation starts, from the run folder, so one
+  // library serves every corner and every trained setting.
   logic [4:0] threshold_setting [16];
   logic [4:0] trim_setting [4];
+  logic [1:0] range_setting [4];
   logic [5:0] delay_setting;
 
   function automatic bit is_number(input string token);
@@ -81,16 +84,16 @@ module lane_cosim #(
     byte   c;
     bit    threshold_seen [16];
     bit    trim_seen [4];
+    bit    range_seen [4];
     bit    delay_seen;
 
-    if (CONFIG_FILE == "")
-      $fatal(1, "lane_cosim: built without a settings file");
-    fd = $fopen(CONFIG_FILE, "r");
+    fd = $fopen(SETTINGS_FILE, "r");
     if (fd == 0)
-      $fatal(1, "lane_cosim: cannot open settings file %s", CONFIG_FILE);
+      $fatal(1, "lane_cosim: cannot open settings file %s", SETTINGS_FILE);
 
     foreach (threshold_seen[h]) threshold_seen[h] = 1'b0;
     foreach (trim_seen[k]) trim_seen[k] = 1'b0;
+    foreach (range_seen[k]) range_seen[k] = 1'b0;
     delay_seen = 1'b0;
     line_number = 0;
 
@@ -123,44 +126,54 @@ module lane_cosim #(
         index = number(tokens[1]);
         value = number(tokens[2]);
         if (index > 15 || value > 31 || threshold_seen[index])
-          $fatal(1, "lane_cosim: %s line %0d: bad or repeated threshold", CONFIG_FILE, line_number);
+          $fatal(1, "lane_cosim: %s line %0d: bad or repeated threshold", SETTINGS_FILE, line_number);
         threshold_setting[index] = 5'(value);
         threshold_seen[index] = 1'b1;
       end else if (tokens[0] == "trim" && tokens.size() == 3 && is_number(tokens[1]) && is_number(tokens[2])) begin
         index = number(tokens[1]);
         value = number(tokens[2]);
         if (index > 3 || value > 31 || trim_seen[index])
-          $fatal(1, "lane_cosim: %s line %0d: bad or repeated trim", CONFIG_FILE, line_number);
+          $fatal(1, "lane_cosim: %s line %0d: bad or repeated trim", SETTINGS_FILE, line_number);
         trim_setting[index] = 5'(value);
         trim_seen[index] = 1'b1;
+      end else if (tokens[0] == "range" && tokens.size() == 3 && is_number(tokens[1]) && is_number(tokens[2])) begin
+        index = number(tokens[1]);
+        value = number(tokens[2]);
+        if (index > 3 || value > 3 || range_seen[index])
+          $fatal(1, "lane_cosim: %s line %0d: bad or repeated range", SETTINGS_FILE, line_number);
+        range_setting[index] = 2'(value);
+        range_seen[index] = 1'b1;
       end else if (tokens[0] == "delay" && tokens.size() == 2 && is_number(tokens[1])) begin
         value = number(tokens[1]);
         if (value > 63 || delay_seen)
-          $fatal(1, "lane_cosim: %s line %0d: bad or repeated delay", CONFIG_FILE, line_number);
+          $fatal(1, "lane_cosim: %s line %0d: bad or repeated delay", SETTINGS_FILE, line_number);
         delay_setting = 6'(value);
         delay_seen = 1'b1;
       end else
-        $fatal(1, "lane_cosim: %s line %0d: cannot read \"%s\"", CONFIG_FILE, line_number, line);
+        $fatal(1, "lane_cosim: %s line %0d: cannot read \"%s\"", SETTINGS_FILE, line_number, line);
     end
     $fclose(fd);
 
     foreach (threshold_seen[h])
       if (!threshold_seen[h])
-        $fatal(1, "lane_cosim: %s has no threshold %0d", CONFIG_FILE, h);
+        $fatal(1, "lane_cosim: %s has no threshold %0d", SETTINGS_FILE, h);
     foreach (trim_seen[k])
       if (!trim_seen[k])
-        $fatal(1, "lane_cosim: %s has no trim %0d", CONFIG_FILE, k);
+        $fatal(1, "lane_cosim: %s has no trim %0d", SETTINGS_FILE, k);
+    foreach (range_seen[k])
+      if (!range_seen[k])
+        $fatal(1, "lane_cosim: %s has no range %0d", SETTINGS_FILE, k);
     if (!delay_seen)
-      $fatal(1, "lane_cosim: %s has no delay", CONFIG_FILE);
+      $fatal(1, "lane_cosim: %s has no delay", SETTINGS_FILE);
   end
 
   // REGISTER LOAD
   // Each time rst_n rises the settings are written through the register
-  // port, then mission mode is set. The logic's clk_word comes from a fast
-  // load clock until the delay code has walked to its setting, which saves
-  // up to 57 word periods of analog simulation. The clock chain must stay
-  // in reset meanwhile, because the code moves faster than clk_delay can
-  // follow without runts.
+  // port, then mission mode is set. The logic's clk_word comes from a 40 ps
+  // load clock until the delay code has walked to its setting, so the load
+  // costs at most 2.6 ns of analog simulation instead of 64 word periods.
+  // The clock chain must stay in reset meanwhile, because the code moves
+  // faster than clk_delay can follow without runts.
   logic loading;
   logic load_clock;
 
@@ -195,6 +208,8 @@ module lane_cosim #(
         load_write(6'h10 + 6'(h), {11'd0, threshold_setting[h]});
       for (int k = 0; k < 4; k++)
         load_write(6'(k), {11'd0, trim_setting[k]});
+      for (int k = 0; k < 4; k++)
+        load_write(6'h08 + 6'(k), {14'd0, range_setting[k]});
       load_write(6'h04, {10'd0, delay_setting});
       load_write(6'h05, 16'h0001);
       reg_addr = '0;
