@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -15,6 +16,9 @@ import lane_measure as measure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "lane_cosim.so"
+MODEL_BENCH = ROOT / "benches" / "model_bench.py"
+DEFAULT_SETTINGS = ROOT / "tests" / "cases" / "lane_config.txt"
+SETTINGS_NAME = "lane_settings.txt"  # the co-simulation wrapper opens this name in its working folder
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CAPTURE_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -26,13 +30,15 @@ EDGE = 50e-12
 SOURCE_OHM = 50
 SEEDS = {"a1": 0x2D41, "v": 0x1A7F, "a2": 0x6C05}
 LOGIC_RESET_RELEASE = 0.5e-9
-RESET_RELEASE = 12.5e-9  # the logic's settings load takes at most 11.4 ns, and the dividers wait for it
+RESET_RELEASE = 12.5e-9
 STEP = 10e-12
 MAX_STEP = 10e-12
-STARTUP_BITS = 24       # bits dropped by the stand-in decode, two words of capture pipeline and more
+COMPARED_BITS = 128
+FIRST_COMPARED_UI = 44       # first bit of the first valid word, sent index
+CAPTURE_LATENCY_UI = 12      # from the start of a sent bit to the clk200 edge that captures its bank
+RUN_UI = FIRST_COMPARED_UI + COMPARED_BITS + CAPTURE_LATENCY_UI + 4
+REPLAY_UI = 160              # logic latency and the last valid word, after the transistor run
 MAX_LAG = 64
-TRIM_CODE = 16
-DELAY_CODE = 4          # stand-in logic only; the real logic writes its own code
 
 SUBLANES = range(4)
 BITS = range(7)
@@ -56,11 +62,11 @@ def arguments():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
-    parser.add_argument("--ui", type=int, default=272, help="unit intervals to simulate")
+    parser.add_argument("--settings", help="lane settings file to use instead of training on the model (quick runs)")
+    parser.add_argument("--ui", type=int, default=RUN_UI, help="unit intervals of the transistor run")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--standin", default="", help="cells to replace by stand-ins even if present (quick runs)")
-    parser.add_argument("--delay-code", type=int, default=DELAY_CODE, help="clk_delay code without the logic")
-    parser.add_argument("--no-logic", action="store_true", help="decode the banks in Python (quick runs)")
-    parser.add_argument("--minutes", type=float, default=42, help="limit of the simulation, inside the bench's 45 minutes in signoff")
+    parser.add_argument("--minutes", type=float, default=40, help="limit of each simulation")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw files of an earlier run")
     args = parser.parse_args()
 
@@ -74,10 +80,10 @@ def arguments():
             raise LaneError("SIGNOFF_VDD is missing or not a number")
     if not 1.0 < args.vdd < 2.5:
         raise LaneError(f"supply {args.vdd} V is outside any corner of this kit")
-    if not 200 <= args.ui <= 2000:
-        raise LaneError("--ui must lie between 200 and 2000")
-    if not 0 <= args.delay_code <= 63:
-        raise LaneError("--delay-code must lie between 0 and 63")
+    if not 40 <= args.ui <= 2000:
+        raise LaneError("--ui must lie between 40 and 2000")
+    if not 1 <= args.max_step <= 20:
+        raise LaneError("--max-step must lie between 1 and 20 ps")
     args.dir = Path(args.dir).resolve()
     args.dir.mkdir(parents=True, exist_ok=True)
     return args
@@ -116,6 +122,14 @@ def without_cells(netlist, cells, directory):
     return target
 
 
+def subcircuit_ports(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not found:
+        raise LaneError(f"{path} defines no {name}")
+    return found.group(1).split()
+
+
 def capture_cell(directory):
     source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
     try:
@@ -152,6 +166,34 @@ def channel(directory):
     return target
 
 
+# SETTINGS
+
+def settings(args):
+    """The lane settings in the run folder, trained on the model at this corner, and the model's result."""
+    target = args.dir / SETTINGS_NAME
+    if args.settings:
+        source = Path(args.settings).resolve()
+        if "SIGNOFF_DIR" in os.environ:
+            raise LaneError("under signoff the lane takes its settings from training on the model")
+        model = None
+    elif MODEL_BENCH.exists():
+        from model_bench import run_model
+        try:
+            model = run_model(args.dir, header=args.header, netlist=args.netlist, corner=args.corner, vdd=args.vdd)
+        except Exception as error:
+            raise LaneError(f"the model bench failed: {error}")
+        source = Path(model["settings"]).resolve()
+        for name, value in model["figures"].items():
+            print(f"model_{name} = {value:.6g}")
+    else:
+        print(f"lane: no model bench yet, so the settings come from {DEFAULT_SETTINGS.relative_to(ROOT)}",
+              file=sys.stderr)
+        source, model = DEFAULT_SETTINGS, None
+    if source != target.resolve():
+        shutil.copyfile(source, target)
+    return measure.read_settings(target), model
+
+
 # STIMULUS
 
 def pwl(bits, high, name):
@@ -160,9 +202,13 @@ def pwl(bits, high, name):
         if bits[n] != bits[n - 1]:
             points.append((n * UI - EDGE / 2, bits[n - 1] * high))
             points.append((n * UI + EDGE / 2, bits[n] * high))
-    lines = [f"v{name} src_{name} 0 pwl("]
+    return pwl_source(f"v{name}", f"src_{name}", points)
+
+
+def pwl_source(name, node, points):
+    lines = [f"{name} {node} 0 pwl("]
     for k in range(0, len(points), 6):
-        lines.append("+ " + " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points[k:k + 6]))
+        lines.append("+ " + " ".join(f"{t * 1e12:.2f}p {v:.4g}" for t, v in points[k:k + 6]))
     lines.append("+ )")
     return "\n".join(lines)
 
@@ -171,15 +217,38 @@ def bank_name(bank, sublane, bit):
     return f"{bank}_{sublane}_{bit}"
 
 
-# DECK
+BANKS = [bank_name(b, k, i) for b in "ab" for k in SUBLANES for i in BITS]
+TRIMS = [f"trim_{k}_{j}" for k in SUBLANES for j in range(5)]
+RANGES = [f"range_{k}_{j}" for k in SUBLANES for j in range(2)]
+DELAYS = [f"delay_{j}" for j in range(6)]
 
-def deck(args, header, netlist, standins, channel_file, capture_file, sent, logic):
+
+# DECKS
+
+def receiver_instance(ports):
+    # Ports connect by name, so the deck follows the receiver's port list.
+    nets = {"vdd": "vdd_rx", "vss": "0"}
+    known = set(["pad_data", "pad_clk", "vtt", "rst", "lvl_up", "lvl_dn", "cal", "clk200", "clk100"]
+                + TRIMS + RANGES + DELAYS + BANKS)
+    unknown = [port for port in ports if port not in known and port not in nets]
+    if unknown:
+        raise LaneError(f"the receiver has ports the lane does not drive: {' '.join(unknown)}")
+    connected = [nets.get(port, port) for port in ports]
+    lines = ["xrx"]
+    for k in range(0, len(connected), 14):
+        lines.append("+ " + " ".join(connected[k:k + 14]))
+    lines.append("+ receiver")
+    return lines
+
+
+def resets(vdd):
+    return [f"vrst rst 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
+            f"vrst_n rst_n 0 pwl(0 0 {LOGIC_RESET_RELEASE * 1e9:g}n 0 {LOGIC_RESET_RELEASE * 1e9 + 0.1:g}n {vdd})"]
+
+
+def deck(args, header, netlist, standins, channel_file, capture_file, receiver_file, sent):
     vdd = args.vdd
     stop = args.ui * UI
-    trims = [f"trim_{k}_{j}" for k in SUBLANES for j in range(5)]
-    ranges = [f"range_{k}_{j}" for k in SUBLANES for j in range(2)]
-    delays = [f"delay_{j}" for j in range(6)]
-    banks = [bank_name(b, k, i) for b in "ab" for k in SUBLANES for i in BITS]
 
     lines = [f"* hebtime-rx lane, PRBS-15 at 1.6 Gb/s, corner {args.corner}",
              f".include {header}",
@@ -187,7 +256,7 @@ def deck(args, header, netlist, standins, channel_file, capture_file, sent, logi
     lines += [f".include {BEHAVIOURAL / cell}.spice" for cell in standins]
     lines += [f".include {channel_file}", f".include {capture_file}",
               f".include {ROOT / 'circuits' / 'sublane.spice'}",
-              f".include {ROOT / 'circuits' / 'receiver.spice'}",
+              f".include {receiver_file}",
               ".options klu bypass=1", ""]
 
     lines += ["* SUPPLIES",
@@ -196,8 +265,7 @@ def deck(args, header, netlist, standins, channel_file, capture_file, sent, logi
               f"vtx vdd_tx 0 {vdd}",
               f"vneighbour vdd_neighbour 0 {vdd}",
               f"vtt_neighbour vtt_neighbour 0 {vdd / 2}",
-              f"vcapture vdd_capture 0 {vdd}",
-              f"vhigh high 0 {vdd}", ""]
+              f"vcapture vdd_capture 0 {vdd}", ""]
 
     lines += ["* FAR END"]
     for name in ("a1", "v", "a2", "clk"):
@@ -214,62 +282,34 @@ def deck(args, header, netlist, standins, channel_file, capture_file, sent, logi
               "xpad_a1 pad_a1 vtt_neighbour vref_a1 vdd_neighbour 0 rx_pad",
               "xpad_a2 pad_a2 vtt_neighbour vref_a2 vdd_neighbour 0 rx_pad", ""]
 
-    lines += ["* RESETS",
-              f"vrst rst 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
-              f"vrst_n rst_n 0 pwl(0 0 {LOGIC_RESET_RELEASE * 1e9:g}n 0 {LOGIC_RESET_RELEASE * 1e9 + 0.1:g}n {vdd})",
-              ""]
-
-    lines += ["* RECEIVER",
-              "xrx pad_data pad_clk vtt vdd_rx 0 rst",
-              "+ " + " ".join(trims), "+ " + " ".join(ranges), "+ " + " ".join(delays), "+ lvl_up lvl_dn cal",
-              "+ " + " ".join(banks[:28]), "+ " + " ".join(banks[28:]), "+ clk200 clk100 receiver", ""]
+    lines += ["* RESETS"] + resets(vdd) + [""]
+    lines += ["* RECEIVER"] + receiver_instance(subcircuit_ports(receiver_file, "receiver")) + [""]
 
     lines.append("* CAPTURE LOADS")
     lines.append("* The loads' own supply is kept out of the energy.")
-    for net in banks:
+    for net in BANKS:
         lines.append(f"xload_{net} {net} 0 0 vdd_capture vdd_capture capture_load")
     lines.append("")
-
-    lines.append("* RAMP RANGE, held low until the logic's ramp_range outputs replace these ties")
-    lines += [f"r{net} {net} 0 1" for net in ranges]
-    lines.append("")
-
-    if logic:
-        lines += logic_lines(vdd, trims, delays, banks)
-    else:
-        lines += ["* STAND-IN LOGIC",
-                  "* Controls are held at reset values and the banks are decoded by sign after the run."]
-        code = format(TRIM_CODE, "05b")[::-1]
-        for k in SUBLANES:
-            for j in range(5):
-                lines.append(f"rtrim_{k}_{j} trim_{k}_{j} {'high' if code[j] == '1' else '0'} 1")
-        delay = format(args.delay_code, "06b")[::-1]
-        for j in range(6):
-            lines.append(f"rdelay_{j} delay_{j} {'high' if delay[j] == '1' else '0'} 1")
-        lines += ["rlvl_up lvl_up 0 1", "rlvl_dn lvl_dn 0 1", "rcal cal 0 1", ""]
+    lines += logic_lines(vdd)
 
     full = ["i(vrx)", "i(vtt)", "i(vtx)", "v(pad_data)", "v(xrx.vref)", "v(clk200)", "v(clk100)"]
     full += [f"v(xrx.xsub{k}.en)" for k in SUBLANES]
-    if logic:
-        sampled = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)", "v(clk100)"]
-    else:
-        sampled = [f"v({net})" for net in banks] + ["v(clk200)"]
-    lines += [".save " + " ".join(full), ".save " + " ".join(sorted(set(sampled) - set(full))), "",
+    sampled = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)"] + [f"v({net})" for net in BANKS]
+    lines += [".save " + " ".join(full), ".save " + " ".join(sampled), "",
               ".control",
-              f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
+              f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {args.max_step:g}p",
               "write lane_analog.raw " + " ".join(full),
-              "linearize " + " ".join(sampled),
+              "linearize " + " ".join(sampled + ["v(clk200)", "v(clk100)"]),
               "write lane_digital.raw",
-              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def logic_lines(vdd, trims, delays, banks):
+def logic_lines(vdd):
     inputs = ["rst_n", "clk200", "clk100"] + [bank_name("a", k, i) for k in SUBLANES for i in BITS] \
         + [bank_name("b", k, i) for k in SUBLANES for i in BITS]
-    outputs = [f"data_{i}" for i in range(16)] + ["data_valid"] + trims + delays + ["lvl_up", "lvl_dn", "cal"] \
-        + [f"status_{i}" for i in range(8)]
+    outputs = [f"data_{i}" for i in range(16)] + ["data_valid"] + TRIMS + DELAYS + ["lvl_up", "lvl_dn", "cal"] \
+        + [f"status_{i}" for i in range(8)] + RANGES
     digital_in = [f"logic_in_{n}" for n in range(len(inputs))]
     digital_out = [f"logic_out_{n}" for n in range(len(outputs))]
 
@@ -289,29 +329,91 @@ def logic_lines(vdd, trims, delays, banks):
             "+ [" + " ".join(outputs) + "] logic_out", ""]
 
 
+def replay_deck(args, digital):
+    """The logic alone, fed with the bank values and clocks of the transistor run.
+
+    Each net changes where its waveform crossed mid-rail in the transistor run, with 2 ps edges.
+    After the run the banks hold and both clocks keep their period, so the logic can decide the
+    last compared bits.
+    """
+    vdd = args.vdd
+    time_axis = measure.vector(digital, "time")
+    stop = time_axis[-1] + REPLAY_UI * UI
+    lines = [f"* hebtime-rx lane, logic replay, corner {args.corner}", "", "* RESET", resets(vdd)[1], "",
+             "* BANKS AND CLOCKS"]
+    for net in BANKS + ["clk200", "clk100"]:
+        wave = measure.vector(digital, f"v({net})")
+        level = vdd if wave[0] > vdd / 2 else 0.0
+        points = [(0.0, level)]
+        edges = sorted([(t, vdd) for t in measure.crossings(time_axis, wave, vdd / 2, rising=True)]
+                       + [(t, 0.0) for t in measure.crossings(time_axis, wave, vdd / 2, rising=False)])
+        if net.startswith("clk"):
+            edges += continued_clock(edges, stop)
+        for moment, value in edges:
+            points += [(moment - 1e-12, vdd - value), (moment + 1e-12, value)]
+        lines.append(pwl_source(f"v{net}", net, points))
+    lines.append("")
+    lines += logic_lines(vdd)
+    saved = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)", "v(clk100)"]
+    lines += [".control",
+              f"tran 10p {stop * 1e9:.4f}n 0 200p",
+              "linearize " + " ".join(saved),
+              "write lane_words.raw",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def continued_clock(edges, stop):
+    """Edges of a clock after its last recorded one, at its median period and high time, up to stop."""
+    high_level = max(value for _, value in edges)
+    rises = np.array([t for t, value in edges if value > 0])
+    falls = np.array([t for t, value in edges if value == 0])
+    if rises.size < 3 or falls.size < 3:
+        raise LaneError("the transistor run has too few clock edges to continue the clock")
+    period = float(np.median(np.diff(rises)))
+    high = float(np.median([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]))
+    more = [] if falls[-1] > rises[-1] else [(rises[-1] + high, 0.0)]
+    rise = rises[-1] + period
+    while rise + high < stop:
+        more += [(rise, high_level), (rise + high, 0.0)]
+        rise += period
+    return more
+
+
 # RUN
 
-def simulate(directory, text, minutes):
+def simulate(directory, deck_name, text, minutes, outputs):
     # XSPICE devices would tighten trtol to 1 for the whole deck, which costs a fifth more steps
     # with no gain in the analog blocks, so the analog default of 7 is kept.
     (directory / ".spiceinit").write_text("set ngbehavior=hsa\nset skywaterpdk\nset num_threads=1\nset xtrtol=7\n")
-    deck_file = directory / "lane.sp"
+    deck_file = directory / deck_name
     deck_file.write_text(text)
-    for stale in ("lane_analog.raw", "lane_digital.raw"):
+    for stale in outputs:
         (directory / stale).unlink(missing_ok=True)
-    log = directory / "lane.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck_file)], cwd=directory,
-                                timeout=minutes * 60, capture_output=True, text=True)
-    except subprocess.TimeoutExpired:
-        raise LaneError(f"ngspice ran past {minutes} minutes; see {log}")
-    output = log.read_text(errors="replace") if log.exists() else ""
+    log = deck_file.with_suffix(".log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_file)], cwd=directory, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise LaneError(f"ngspice ran past {minutes} minutes; see {log}")
+            time.sleep(1)
+    returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
     trouble = [line for line in output.splitlines()
-               if re.search(r"^\s*error|timestep too small|singular matrix|no such vector|could not find", line, re.I)]
-    if result.returncode != 0 or trouble:
-        detail = "; ".join(trouble[:3]) or result.stderr.strip()[-300:]
-        raise LaneError(f"ngspice failed (exit {result.returncode}): {detail}; see {log}")
-    return measure.read_raw(directory / "lane_analog.raw"), measure.read_raw(directory / "lane_digital.raw")
+               if re.search(r"^\s*error|%fatal|timestep too small|singular matrix|no such vector|could not find", line, re.I)]
+    if returncode != 0 or trouble:
+        detail = "; ".join(trouble[:3]) or output.strip()[-300:]
+        raise LaneError(f"ngspice failed (exit {returncode}): {detail}; see {log}")
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"lane: {deck_name} took {cpu:.0f} CPU-s and {usage.ru_maxrss / 1024:.0f} MB", file=sys.stderr)
+    return cpu, usage.ru_maxrss / 1024
 
 
 # MEASUREMENT
@@ -333,15 +435,35 @@ def write_eye(directory, analog, instants, sent_victim):
     moments = np.array([t for t, _ in instants])
     differential = np.interp(moments, time_axis, pad - vref)
     decisions = (differential > 0).astype(np.int8)
-    eye = measure.align(decisions, sent_victim, skip=STARTUP_BITS // 2, max_lag=MAX_LAG)
+    eye = measure.align(decisions, sent_victim, skip=8, max_lag=MAX_LAG)
     with open(directory / "lane_eye.csv", "w") as handle:
         handle.write("# generated by benches/lane.py: pad voltage less vref at each sampling instant\n")
         handle.write("time_ns,sublane,pad_mv,sent_bit\n")
         for j, ((moment, sublane), value) in enumerate(zip(instants, differential)):
             index = j + eye.lag
-            if j >= STARTUP_BITS // 2 and index < len(sent_victim):
+            if j >= 8 and index < len(sent_victim):
                 handle.write(f"{moment * 1e9:.4f},{sublane},{value * 1e3:.2f},{sent_victim[index]}\n")
-    return eye, moments, differential
+    return eye, differential
+
+
+def model_agreement(model, lane_settings, sent_victim, result, eye, instants, differential):
+    """Model eye height against the transistors' over the compared bits, at each bit's sub-lane and threshold."""
+    sys.path.insert(0, str(ROOT))
+    from model.frontend import FrontEnd
+    frontend = FrontEnd.load(model["frontend"])
+    indices = np.arange(result.first_sent, result.first_sent + result.compared)
+    positions = indices - eye.lag
+    if positions.min() < 0 or positions.max() >= len(instants):
+        raise LaneError("the compared bits lie outside the sampling instants of the run")
+    sublanes = np.array([instants[j][1] for j in positions])
+    boundaries = {k: frontend.boundaries_mv(k, range_=lane_settings["range"][k], trim=lane_settings["trim"][k])
+                  for k in SUBLANES}
+    thresholds = measure.bit_thresholds_mv(sent_victim, indices, sublanes, lane_settings["threshold"], boundaries)
+    model_mv = np.empty(indices.size)
+    for k in SUBLANES:
+        chosen = sublanes == k
+        model_mv[chosen] = frontend.sampled_mv(indices[chosen], delay=lane_settings["delay"], sublane=k)
+    return measure.eye_height_error_pct(differential[positions] * 1e3, model_mv, sent_victim[indices], thresholds)
 
 
 def main():
@@ -354,98 +476,81 @@ def main():
     if unknown:
         raise LaneError(f"no such cell to stand in: {', '.join(sorted(unknown))}")
     standins = [cell for cell in CELLS if cell not in present or cell in forced]
-    logic = COSIM_LIBRARY.exists() and not args.no_logic
-
-    names = standins + ([] if logic else ["logic"])
-    print(f"stand-ins: {', '.join(names) if names else 'none'}", file=sys.stderr)
+    if not COSIM_LIBRARY.exists():
+        raise LaneError(f"{COSIM_LIBRARY.relative_to(ROOT)} is missing: build it with benches/cosim/build.sh")
+    print(f"stand-ins: {', '.join(standins) if standins else 'none'}", file=sys.stderr)
 
     # The lane rows hold transistors, so a sign-off run with any stand-in must not pass.
-    if names and "SIGNOFF_DIR" in os.environ:
-        raise LaneError(f"{', '.join(names)} would run as stand-ins, but the lane rows need transistors: "
-                        f"the bench must list every leaf cell and the logic library must be built")
+    if standins and "SIGNOFF_DIR" in os.environ:
+        raise LaneError(f"{', '.join(standins)} would run as stand-ins, but the lane rows need transistors: "
+                        f"the bench must list every leaf cell")
 
-    bits = args.ui + 8
+    bits = max(args.ui, RUN_UI) + REPLAY_UI + 8
     sent = {name: measure.prbs15(seed, bits) for name, seed in SEEDS.items()}
     sent["clk"] = np.arange(bits, dtype=np.int8) % 2
 
-    netlist = Path(args.netlist).resolve()
-    replaced = sorted(forced & present)
-    if replaced:
-        netlist = without_cells(netlist, replaced, args.dir)
-    text = deck(args, header, netlist, standins, channel(args.dir),
-                capture_cell(args.dir), sent, logic)
+    cpu, memory = 0.0, 0.0
     if args.measure_only:
-        analog = measure.read_raw(args.dir / "lane_analog.raw")
-        digital = measure.read_raw(args.dir / "lane_digital.raw")
+        lane_settings, model = measure.read_settings(args.dir / SETTINGS_NAME), None
     else:
-        analog, digital = simulate(args.dir, text, minutes=args.minutes)
+        lane_settings, model = settings(args)
+        netlist = Path(args.netlist).resolve()
+        replaced = sorted(forced & present)
+        if replaced:
+            netlist = without_cells(netlist, replaced, args.dir)
+        text = deck(args, header, netlist, standins, channel(args.dir), capture_cell(args.dir),
+                    ROOT / "circuits" / "receiver.spice", sent)
+        cpu, memory = simulate(args.dir, "lane.sp", text, args.minutes, ["lane_analog.raw", "lane_digital.raw"])
 
+    analog = measure.read_raw(args.dir / "lane_analog.raw")
+    in_run = measure.read_raw(args.dir / "lane_digital.raw")
     time_axis = measure.vector(analog, "time")
     if time_axis[-1] < args.ui * UI * 0.999:
         raise LaneError(f"the run stopped at {time_axis[-1] * 1e9:.2f} ns")
 
-    # DECISIONS
+    if not args.measure_only:
+        replay_cpu, replay_memory = simulate(args.dir, "lane_replay.sp", replay_deck(args, in_run), args.minutes,
+                                             ["lane_words.raw"])
+        cpu, memory = cpu + replay_cpu, max(memory, replay_memory)
+    words = measure.read_raw(args.dir / "lane_words.raw")
+
+    # DECISIONS AND ENERGY
     vdd = args.vdd
-    digital_time = measure.vector(digital, "time")
-    if logic:
-        received = measure.decode_words(digital_time, [measure.vector(digital, f"v(data_{i})") for i in range(16)],
-                                        measure.vector(digital, "v(data_valid)"),
-                                        measure.vector(digital, "v(clk100)"), vdd)
-    else:
-        bank = {b: [[measure.vector(digital, f"v({bank_name(b, k, i)})") for i in BITS] for k in SUBLANES]
-                for b in "ab"}
-        received, _, _ = measure.decode_banks(digital_time, bank["a"], bank["b"],
-                                              measure.vector(digital, "v(clk200)"), vdd)
-    # Every word that the logic marks valid was built after reset, so only the stand-in decode drops bits.
-    skip = 0 if logic else STARTUP_BITS
-    if received.size < skip + 127:
-        print(f"lane: only {received.size} bits were decided", file=sys.stderr)
-    if received.size <= skip:
-        raise LaneError(f"only {received.size} bits were decided, none after start-up")
-    result = measure.align(received, sent["v"], skip=skip, max_lag=MAX_LAG)
+    figures, result = measure.lane_figures(analog, words, sent, vdd=vdd, ui=UI, count=COMPARED_BITS,
+                                           max_lag=MAX_LAG, latency_ui=CAPTURE_LATENCY_UI)
     print(f"lane: {result.message()}", file=sys.stderr)
     if result.error_positions:
         print(f"lane: errors at received bits {result.error_positions[:20]}", file=sys.stderr)
-
-    neighbour, _ = measure.quieter_neighbour(sent["a1"], sent["a2"], result.first_sent, result.compared)
-
-    # ENERGY
-    start = result.first_sent * UI
-    stop = start + result.compared * UI
-    if stop > time_axis[-1]:
-        raise LaneError("the compared bits run past the end of the simulation")
-    rx = measure.receiver_energy(time_axis, -measure.vector(analog, "i(vrx)"), -measure.vector(analog, "i(vtt)"),
-                                 vdd, start, stop)
-    tx = measure.supply_energy(time_axis, -measure.vector(analog, "i(vtx)"), vdd, start, stop)
+    agreed = measure.replay_agrees(in_run, words, vdd)
+    print(f"lane: the replay repeats the {agreed} words that the logic decided inside the transistor run",
+          file=sys.stderr)
 
     # EYE
     instants = sampling_instants(analog, vdd)
-    eye, moments, differential = write_eye(args.dir, analog, instants, sent["v"])
-    if eye.aligned:
-        labels = np.array([sent["v"][j + eye.lag] for j in range(len(moments)) if j + eye.lag < len(sent["v"])])
-        height = measure.sampled_eye(differential[STARTUP_BITS // 2:len(labels)], labels[STARTUP_BITS // 2:])
-        print(f"lane: sampled eye at the VTC input {height * 1e3:.1f} mV high", file=sys.stderr)
-    else:
-        print(f"lane: sampled eye: {eye.message()}", file=sys.stderr)
+    eye, differential = write_eye(args.dir, analog, instants, sent["v"])
     pad = measure.vector(analog, "v(pad_data)") - measure.vector(analog, "v(xrx.vref)")
     edges = np.concatenate([measure.crossings(time_axis, pad, 0.0, rising) for rising in (True, False)])
     edges = edges[edges > RESET_RELEASE]
+    moments = np.array([t for t, _ in instants])
     if edges.size and moments.size:
         phase = (measure.folded_phase(moments, UI) - measure.folded_phase(edges, UI)) % 1.0
         print(f"lane: sampling point {phase:.2f} UI after the data transitions at the pad", file=sys.stderr)
+    if model is not None:
+        if not eye.aligned:
+            raise LaneError(f"the sampled pad voltages can't be matched to the sent bits: {eye.message()}")
+        error_pct, transistor_mv, model_mv = model_agreement(model, lane_settings, sent["v"], result, eye,
+                                                             instants, differential)
+        print(f"lane: eye height after the DFE {transistor_mv:.1f} mV on transistors, {model_mv:.1f} mV in the model",
+              file=sys.stderr)
+        figures["eye_height_error_pct"] = error_pct
 
-    figures = {"bit_errors": result.errors,
-               "bits_compared": result.compared,
-               "data_rate_gbps": 1e-9 / UI,
-               "aggressor_transitions": neighbour,
-               "rx_energy_pj_per_bit": rx / result.compared * 1e12,
-               "driver_energy_pj_per_bit": tx / result.compared * 1e12,
-               "ui_simulated": args.ui,
-               "standin_blocks": len(names)}
+    figures.update({"ui_simulated": args.ui,
+                    "standin_blocks": len(standins),
+                    "cpu_s": cpu,
+                    "peak_memory_mb": memory})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"lane: {time.time() - started:.0f} s in all", file=sys.stderr)
-
 
 
 if __name__ == "__main__":

@@ -401,3 +401,8 @@ def eye_height_error_pct(transistor_mv, model_mv, bits, thresholds_mv):
     if transistor <= 0:
         raise MeasureError(f"the transistor eye is closed ({transistor:.1f} mV), so no agreement can be stated")
     return 100 * (model - transistor) / transistor, transistor, model
+
+
+def bit_thresholds_mv(sent, indices, sublanes, thresholds, boundaries):
+    """Threshold in mV that each sent bit is decided against, from its history and its sub-lane's boundaries."""
+    return np.array([threshold_mv(thresholds[history(sent, n)], boundaries[k]) for n, k in zip(indices, sublanes)])

@@ -428,3 +428,13 @@ def test_eye_height_error_in_both_directions():
     assert measure.eye_height_error_pct(low, transistor, bits, thresholds)[0] == pytest.approx(25)
     with pytest.raises(measure.MeasureError, match="closed"):
         measure.eye_height_error_pct([-5.0, 5.0, 50.0, -50.0], transistor, bits, thresholds)
+
+
+def test_bit_thresholds_follow_history_and_sublane():
+    sent = [1, 1, 0, 0, 1, 0, 1]
+    thresholds = [14] * 16
+    thresholds[0b0011] = 18         # bit 4: newest first 0, 0, 1, 1
+    thresholds[0b1001] = 10         # bit 5: 1, 0, 0, 1
+    boundaries = {0: BOUNDARIES, 1: [b + 5 for b in BOUNDARIES]}
+    result = measure.bit_thresholds_mv(sent, [4, 5, 6], [0, 1, 0], thresholds, boundaries)
+    assert list(result) == [15, -10, 0]
