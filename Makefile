@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C_1v80
 
-.PHONY: test pytest signoff lane cosim tables channel plots crossed clean
+.PHONY: test pytest signoff lane lane-step cosim tables channel plots crossed clean
 
 test: cosim pytest signoff
 
@@ -15,6 +15,10 @@ signoff: cosim
 
 lane: cosim
 	signoff sim signoff/hebtime_rx.toml lane --corner $(CORNER)
+
+# time-step check of the lane, outside CI
+lane-step: cosim
+	signoff sim benches/lane_step.toml lane_step --corner $(CORNER)
 
 cosim:
 	bash benches/cosim/build.sh

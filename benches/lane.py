@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +41,7 @@ CAPTURE_LATENCY_UI = 12      # from the start of a sent bit to the clk200 edge t
 RUN_UI = FIRST_COMPARED_UI + COMPARED_BITS + CAPTURE_LATENCY_UI + 4
 REPLAY_UI = 160              # logic latency and the last valid word, after the transistor run
 MAX_LAG = 64
+STEP_SEGMENT_UI = 40
 
 SUBLANES = range(4)
 BITS = range(7)
@@ -66,8 +69,10 @@ def arguments():
     parser.add_argument("--ui", type=int, default=RUN_UI, help="unit intervals of the transistor run")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--standin", default="", help="cells to replace by stand-ins even if present (quick runs)")
-    parser.add_argument("--minutes", type=float, default=40, help="limit of each simulation")
+    parser.add_argument("--minutes", type=float, default=25, help="limit of each simulation")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw files of an earlier run")
+    parser.add_argument("--step-check", action="store_true",
+                        help="run the start of the lane at the largest step and at half of it, and compare")
     args = parser.parse_args()
 
     for name in ("dir", "header", "netlist"):
@@ -466,6 +471,55 @@ def model_agreement(model, lane_settings, sent_victim, result, eye, instants, di
     return measure.eye_height_error_pct(differential[positions] * 1e3, model_mv, sent_victim[indices], thresholds)
 
 
+def step_check(args, header, netlist, standins, sent):
+    """The start of the lane at the largest step and at half of it: codes, sampling instants and clk200 compared."""
+    start = RESET_RELEASE + 8 * UI
+    stop = start + STEP_SEGMENT_UI * UI
+    runs = []
+    for step in (args.max_step, args.max_step / 2):
+        run = copy.copy(args)
+        run.max_step = step
+        run.ui = int(np.ceil(stop / UI)) + CAPTURE_LATENCY_UI
+        run.dir = args.dir / f"step_{step:g}ps"
+        run.dir.mkdir(exist_ok=True)
+        shutil.copyfile(DEFAULT_SETTINGS, run.dir / SETTINGS_NAME)
+        text = deck(run, header, netlist, standins, channel(run.dir), capture_cell(run.dir),
+                    ROOT / "circuits" / "receiver.spice", sent)
+        runs.append((run, text))
+    with ThreadPoolExecutor(len(runs)) as pool:
+        usage = list(pool.map(lambda item: simulate(item[0].dir, "lane.sp", item[1], args.minutes,
+                                                    ["lane_analog.raw", "lane_digital.raw"]), runs))
+
+    results = []
+    for run, _ in runs:
+        analog = measure.read_raw(run.dir / "lane_analog.raw")
+        digital = measure.read_raw(run.dir / "lane_digital.raw")
+        instants = np.array([t for t, _ in sampling_instants(analog, args.vdd)])
+        clock = measure.crossings(measure.vector(analog, "time"), measure.vector(analog, "v(clk200)"), args.vdd / 2)
+        bank = {b: [[measure.vector(digital, f"v({bank_name(b, k, i)})") for i in BITS] for k in SUBLANES]
+                for b in "ab"}
+        captures, codes = measure.bank_codes(measure.vector(digital, "time"), bank["a"], bank["b"],
+                                             measure.vector(digital, "v(clk200)"), args.vdd)
+        kept = (captures > start + 3 * UI) & (captures < stop + CAPTURE_LATENCY_UI * UI - UI)
+        results.append({"instants": instants[(instants > start) & (instants < stop)],
+                        "clock": clock[(clock > start) & (clock < stop)],
+                        "captures": captures[kept], "codes": codes[kept]})
+
+    full, half = results
+    if full["codes"].shape != half["codes"].shape or not full["codes"].size:
+        raise LaneError(f"the two steps captured {len(full['codes'])} and {len(half['codes'])} bank words")
+    figures = {"step_segment_ui": STEP_SEGMENT_UI,
+               "step_codes_compared": full["codes"].size,
+               "step_codes_differing": int(np.count_nonzero(full["codes"] != half["codes"])),
+               "step_instant_shift_ps": 1e12 * max(measure.nearest_shift(full["instants"], half["instants"]),
+                                                   measure.nearest_shift(half["instants"], full["instants"])),
+               "step_clk200_shift_ps": 1e12 * max(measure.nearest_shift(full["clock"], half["clock"]),
+                                                  measure.nearest_shift(half["clock"], full["clock"])),
+               "step_cpu_s": sum(cpu for cpu, _ in usage)}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     started = time.time()
     args = arguments()
@@ -489,15 +543,19 @@ def main():
     sent = {name: measure.prbs15(seed, bits) for name, seed in SEEDS.items()}
     sent["clk"] = np.arange(bits, dtype=np.int8) % 2
 
+    netlist = Path(args.netlist).resolve()
+    replaced = sorted(forced & present)
+    if replaced:
+        netlist = without_cells(netlist, replaced, args.dir)
+    if args.step_check:
+        step_check(args, header, netlist, standins, sent)
+        return
+
     cpu, memory = 0.0, 0.0
     if args.measure_only:
         lane_settings, model = measure.read_settings(args.dir / SETTINGS_NAME), None
     else:
         lane_settings, model = settings(args)
-        netlist = Path(args.netlist).resolve()
-        replaced = sorted(forced & present)
-        if replaced:
-            netlist = without_cells(netlist, replaced, args.dir)
         text = deck(args, header, netlist, standins, channel(args.dir), capture_cell(args.dir),
                     ROOT / "circuits" / "receiver.spice", sent)
         cpu, memory = simulate(args.dir, "lane.sp", text, args.minutes, ["lane_analog.raw", "lane_digital.raw"])

@@ -222,6 +222,30 @@ def quieter_neighbour(first, second, start, count):
     return counts[index], index
 
 
+# BANKS
+
+def bank_codes(time, bank_a, bank_b, clk200, vdd):
+    """Thermometer codes held by the banks at each capture: A banks at clk200's rising edges, B banks at
+    its falling edges. bank_a and bank_b hold four sub-lanes of seven waveforms each."""
+    threshold = vdd / 2
+    events = [(t, 0) for t in crossings(time, clk200, threshold, rising=True)]
+    events += [(t, 1) for t in crossings(time, clk200, threshold, rising=False)]
+    events.sort()
+    codes = [[sum(np.interp(moment, time, wave) > threshold for wave in (bank_a, bank_b)[bank][sublane])
+              for sublane in range(4)] for moment, bank in events]
+    return np.array([t for t, _ in events]), np.array(codes, dtype=int).reshape(-1, 4)
+
+
+def nearest_shift(reference, other):
+    """Largest distance from each reference time to the nearest time of the other list."""
+    reference, other = np.asarray(reference), np.sort(np.asarray(other))
+    if reference.size == 0 or other.size == 0:
+        raise MeasureError("no edges to compare")
+    index = np.clip(np.searchsorted(other, reference), 1, other.size - 1)
+    nearest = np.minimum(np.abs(other[index] - reference), np.abs(other[index - 1] - reference))
+    return float(nearest.max())
+
+
 # DECIDED WORDS
 
 def valid_words(time, data, valid, clk_word, vdd):

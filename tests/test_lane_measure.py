@@ -172,6 +172,27 @@ def test_crossings_find_the_right_edges():
     assert measure.crossings(time, value, 0.5, rising=False) == pytest.approx([2.5])
 
 
+def test_bank_codes_order_a_before_b():
+    time = np.linspace(0, 20e-9, 2001)
+    clk200 = np.where((time % 5e-9) < 2.5e-9, 0.0, 1.8)
+    clk200[time < 5e-9] = 0.0
+    level = lambda on: np.full_like(time, 1.8 if on else 0.0)  # noqa: E731
+    bank_a = [[level(i < code) for i in range(7)] for code in (7, 0, 5, 2)]
+    bank_b = [[level(i < code) for i in range(7)] for code in (0, 4, 3, 6)]
+    times, codes = measure.bank_codes(time, bank_a, bank_b, clk200, 1.8)
+    assert codes[:2].tolist() == [[7, 0, 5, 2], [0, 4, 3, 6]]
+    assert times[0] == pytest.approx(7.5e-9, abs=1e-11) and times[1] == pytest.approx(10e-9, abs=1e-11)
+
+
+def test_nearest_shift_in_both_orders():
+    first = [1.0, 2.0, 3.0]
+    second = [1.1, 2.0, 2.7, 9.0]
+    assert measure.nearest_shift(first, second) == pytest.approx(0.3)
+    assert measure.nearest_shift(second, first) == pytest.approx(6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_shift([], second)
+
+
 def test_word_decode_takes_valid_words_oldest_bit_first():
     time = np.linspace(0, 40e-9, 4001)
     clk_word = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
