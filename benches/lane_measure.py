@@ -288,12 +288,13 @@ def replay_agrees(in_run, replay, vdd, tolerance=20e-12):
 
 # LANE FIGURES
 
-def lane_figures(analog, words, sent, *, vdd, ui, count, max_lag, latency_ui):
+def lane_figures(analog, words, sent, *, vdd, ui, count, max_lag, latency_ui, settled_ui):
     """Figures of one lane run: transistor vectors, decided words and the sent streams.
 
     Bits are compared from the first valid word on. The energy interval is the transmit interval
-    of the compared bits, and every compared bit must have reached the banks (latency_ui after it
-    was sent) before the transistor run ended.
+    of the compared bits. The first compared bit must be sent after the receiver has settled
+    (settled_ui), and every compared bit must have reached the banks (latency_ui after it was
+    sent) before the transistor run ended.
     """
     time = vector(analog, "time")
     received = decode_words(vector(words, "time"), [vector(words, f"v(data_{i})") for i in range(16)],
@@ -302,6 +303,9 @@ def lane_figures(analog, words, sent, *, vdd, ui, count, max_lag, latency_ui):
         raise MeasureError(f"the logic decided {received.size} bits, {count} are compared")
     result = align(received, sent["v"], skip=0, max_lag=max_lag, count=count)
 
+    if result.first_sent < settled_ui:
+        raise MeasureError(f"the first compared bit was sent {result.first_sent} UI into the run, "
+                           f"before the receiver settles at {settled_ui} UI")
     end_of_data = (result.first_sent + result.compared + latency_ui) * ui
     if end_of_data > time[-1]:
         raise MeasureError(f"the compared bits reach the banks by {end_of_data * 1e9:.2f} ns, "

@@ -280,11 +280,11 @@ def synthetic_sent():
     return {name: measure.prbs15(seed, 400) for name, seed in seeds.items()}
 
 
-def synthetic_figures(analog=None, latency_ui=14):
+def synthetic_figures(analog=None, latency_ui=14, settled_ui=30):
     analog = analog or measure.read_raw(CASES / "lane_synthetic_analog.raw")
     words = measure.read_raw(CASES / "lane_synthetic_words.raw")
     return measure.lane_figures(analog, words, synthetic_sent(), vdd=1.8, ui=UI, count=128, max_lag=64,
-                                latency_ui=latency_ui)
+                                latency_ui=latency_ui, settled_ui=settled_ui)
 
 
 def test_synthetic_run_errors_at_the_planted_lag():
@@ -320,11 +320,18 @@ def test_compared_bits_must_reach_the_banks_inside_the_run():
         synthetic_figures(short)
 
 
+def test_compared_bits_must_start_after_the_receiver_settles():
+    assert synthetic_figures(settled_ui=37)[1].first_sent == 37
+    with pytest.raises(measure.MeasureError, match="before the receiver settles"):
+        synthetic_figures(settled_ui=38)
+
+
 def test_too_few_decided_bits_fail():
     analog = measure.read_raw(CASES / "lane_synthetic_analog.raw")
     words = measure.read_raw(CASES / "lane_synthetic_words.raw")
     with pytest.raises(measure.MeasureError, match="decided 160 bits"):
-        measure.lane_figures(analog, words, synthetic_sent(), vdd=1.8, ui=UI, count=200, max_lag=64, latency_ui=14)
+        measure.lane_figures(analog, words, synthetic_sent(), vdd=1.8, ui=UI, count=200, max_lag=64, latency_ui=14,
+                             settled_ui=30)
 
 
 def test_missing_supply_current_fails():
