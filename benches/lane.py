@@ -307,6 +307,7 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
               "write lane_analog.raw " + " ".join(full),
               "linearize " + " ".join(sampled + ["v(clk200)", "v(clk100)"]),
               "write lane_digital.raw",
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
