@@ -36,11 +36,12 @@ RESET_RELEASE = 8.75e-9     # the settings load ends by 3.1 ns, and clk_delay mu
 STEP = 10e-12
 MAX_STEP = 10e-12
 COMPARED_BITS = 128
-FIRST_COMPARED_UI = 40      # sent index of the first bit of the first valid word
+FIRST_COMPARED_UI = 24      # sent index of the first bit of the first valid word in the replay
 CAPTURE_LATENCY_UI = 10     # from the start of a sent bit to the clk200 edge that captures its bank
 SETTLED_UI = 22             # the first sent bit whose bank capture is taken as settled, 8 UI after reset
 RUN_UI = FIRST_COMPARED_UI + COMPARED_BITS + CAPTURE_LATENCY_UI + 2
-REPLAY_UI = 160              # logic latency and the last valid word, after the transistor run
+REPLAY_UI = 160             # logic latency and the last valid word, after the transistor run
+PREROLL_UI = 16             # clock cycles that the replayed logic runs ahead of the recorded ones
 MAX_LAG = 64
 STEP_SEGMENT_UI = 40
 
@@ -339,23 +340,26 @@ def logic_lines(vdd):
 def replay_deck(args, digital):
     """The logic alone, fed with the bank values and clocks of the transistor run.
 
-    Each net changes where its waveform crossed mid-rail in the transistor run, with 2 ps edges.
-    After the run the banks hold and both clocks keep their period, so the logic can decide the
-    last compared bits.
+    The recorded waveforms are delayed by PREROLL_UI, and the clocks run for that time before them
+    while the banks hold their operating-point values, so the logic's pipeline has filled when
+    the settled bank values arrive. Each net changes where its waveform crossed mid-rail in the
+    transistor run, with 2 ps edges. After the run the banks hold and both clocks keep their
+    period, so the logic can decide the last compared bits.
     """
     vdd = args.vdd
+    preroll = PREROLL_UI * UI
     time_axis = measure.vector(digital, "time")
-    stop = time_axis[-1] + REPLAY_UI * UI
+    stop = time_axis[-1] + preroll + REPLAY_UI * UI
     lines = [f"* hebtime-rx lane, logic replay, corner {args.corner}", "", "* RESET", resets(vdd)[1], "",
              "* BANKS AND CLOCKS"]
     for net in BANKS + ["clk200", "clk100"]:
         wave = measure.vector(digital, f"v({net})")
         level = vdd if wave[0] > vdd / 2 else 0.0
-        points = [(0.0, level)]
-        edges = sorted([(t, vdd) for t in measure.crossings(time_axis, wave, vdd / 2, rising=True)]
-                       + [(t, 0.0) for t in measure.crossings(time_axis, wave, vdd / 2, rising=False)])
+        edges = sorted([(t + preroll, vdd) for t in measure.crossings(time_axis, wave, vdd / 2, rising=True)]
+                       + [(t + preroll, 0.0) for t in measure.crossings(time_axis, wave, vdd / 2, rising=False)])
         if net.startswith("clk"):
-            edges += continued_clock(edges, stop)
+            edges = extended_clock(edges, edges[0][0] - preroll, stop)
+        points = [(0.0, level)]
         for moment, value in edges:
             points += [(moment - 1e-12, vdd - value), (moment + 1e-12, value)]
         lines.append(pwl_source(f"v{net}", net, points))
@@ -370,21 +374,27 @@ def replay_deck(args, digital):
     return "\n".join(lines) + "\n"
 
 
-def continued_clock(edges, stop):
-    """Edges of a clock after its last recorded one, at its median period and high time, up to stop."""
+def extended_clock(edges, start, stop):
+    """A clock's recorded edges with more at its median period and high time, from start up to stop."""
     high_level = max(value for _, value in edges)
     rises = np.array([t for t, value in edges if value > 0])
     falls = np.array([t for t, value in edges if value == 0])
     if rises.size < 3 or falls.size < 3:
-        raise LaneError("the transistor run has too few clock edges to continue the clock")
+        raise LaneError("the transistor run has too few clock edges to extend the clock")
     period = float(np.median(np.diff(rises)))
     high = float(np.median([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]))
-    more = [] if falls[-1] > rises[-1] else [(rises[-1] + high, 0.0)]
+
+    before = []
+    rise = rises[0] - period
+    while rise >= start - 1e-12:
+        before = [(rise, high_level), (rise + high, 0.0)] + before
+        rise -= period
+    after = [] if falls[-1] > rises[-1] else [(rises[-1] + high, 0.0)]
     rise = rises[-1] + period
     while rise + high < stop:
-        more += [(rise, high_level), (rise + high, 0.0)]
+        after += [(rise, high_level), (rise + high, 0.0)]
         rise += period
-    return more
+    return before + [edge for edge in edges if not before or edge[0] > before[-1][0]] + after
 
 
 # RUN
@@ -475,8 +485,7 @@ def model_agreement(model, lane_settings, sent_victim, result, eye, instants, di
 
 def step_check(args, header, netlist, standins, sent):
     """The start of the lane at the largest step and at half of it: codes, sampling instants and clk200 compared."""
-    start = RESET_RELEASE + 8 * UI
-    stop = start + STEP_SEGMENT_UI * UI
+    stop = RESET_RELEASE + (8 + STEP_SEGMENT_UI) * UI
     runs = []
     for step in (args.max_step, args.max_step / 2):
         run = copy.copy(args)
@@ -492,34 +501,43 @@ def step_check(args, header, netlist, standins, sent):
         usage = list(pool.map(lambda item: simulate(item[0].dir, "lane.sp", item[1], args.minutes,
                                                     ["lane_analog.raw", "lane_digital.raw"]), runs))
 
+    figures = compare_steps([run.dir for run, _ in runs], args.vdd)
+    figures["step_cpu_s"] = sum(cpu for cpu, _ in usage)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def compare_steps(folders, vdd):
+    """Codes at every capture, sampling instants and clk200 edges of a run at the largest step and one at half of it."""
+    start = RESET_RELEASE + 8 * UI
+    stop = start + STEP_SEGMENT_UI * UI
     results = []
-    for run, _ in runs:
-        analog = measure.read_raw(run.dir / "lane_analog.raw")
-        digital = measure.read_raw(run.dir / "lane_digital.raw")
-        instants = np.array([t for t, _ in sampling_instants(analog, args.vdd)])
-        clock = measure.crossings(measure.vector(analog, "time"), measure.vector(analog, "v(clk200)"), args.vdd / 2)
+    for folder in folders:
+        analog = measure.read_raw(folder / "lane_analog.raw")
+        digital = measure.read_raw(folder / "lane_digital.raw")
+        instants = np.array([t for t, _ in sampling_instants(analog, vdd)])
+        clock = measure.crossings(measure.vector(analog, "time"), measure.vector(analog, "v(clk200)"), vdd / 2)
         bank = {b: [[measure.vector(digital, f"v({bank_name(b, k, i)})") for i in BITS] for k in SUBLANES]
                 for b in "ab"}
         captures, codes = measure.bank_codes(measure.vector(digital, "time"), bank["a"], bank["b"],
-                                             measure.vector(digital, "v(clk200)"), args.vdd)
+                                             measure.vector(digital, "v(clk200)"), vdd)
         kept = (captures > start + 3 * UI) & (captures < stop + CAPTURE_LATENCY_UI * UI - UI)
         results.append({"instants": instants[(instants > start) & (instants < stop)],
                         "clock": clock[(clock > start) & (clock < stop)],
-                        "captures": captures[kept], "codes": codes[kept]})
+                        "codes": codes[kept]})
 
     full, half = results
     if full["codes"].shape != half["codes"].shape or not full["codes"].size:
         raise LaneError(f"the two steps captured {len(full['codes'])} and {len(half['codes'])} bank words")
-    figures = {"step_segment_ui": STEP_SEGMENT_UI,
-               "step_codes_compared": full["codes"].size,
-               "step_codes_differing": int(np.count_nonzero(full["codes"] != half["codes"])),
-               "step_instant_shift_ps": 1e12 * max(measure.nearest_shift(full["instants"], half["instants"]),
-                                                   measure.nearest_shift(half["instants"], full["instants"])),
-               "step_clk200_shift_ps": 1e12 * max(measure.nearest_shift(full["clock"], half["clock"]),
-                                                  measure.nearest_shift(half["clock"], full["clock"])),
-               "step_cpu_s": sum(cpu for cpu, _ in usage)}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+
+    def shift(name):
+        return 1e12 * max(measure.nearest_shift(full[name], half[name]), measure.nearest_shift(half[name], full[name]))
+
+    return {"step_segment_ui": STEP_SEGMENT_UI,
+            "step_codes_compared": full["codes"].size,
+            "step_codes_differing": int(np.count_nonzero(full["codes"] != half["codes"])),
+            "step_instant_shift_ps": shift("instants"),
+            "step_clk200_shift_ps": shift("clock")}
 
 
 def main():
@@ -582,7 +600,7 @@ def main():
     print(f"lane: {result.message()}", file=sys.stderr)
     if result.error_positions:
         print(f"lane: errors at received bits {result.error_positions[:20]}", file=sys.stderr)
-    agreed = measure.replay_agrees(in_run, words, vdd)
+    agreed = measure.replay_agrees(in_run, words, vdd, shift=PREROLL_UI * UI)
     print(f"lane: the replay repeats the {agreed} words that the logic decided inside the transistor run",
           file=sys.stderr)
 

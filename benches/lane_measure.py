@@ -269,14 +269,16 @@ def words_of(vectors, vdd):
                        vector(vectors, "v(data_valid)"), vector(vectors, "v(clk100)"), vdd)
 
 
-def replay_agrees(in_run, replay, vdd, tolerance=20e-12):
+def replay_agrees(in_run, replay, vdd, shift=0.0, tolerance=20e-12):
     """Number of words that the logic decided inside the transistor run, all found unchanged in the replay.
 
-    The replay feeds the same logic with the bank values of the transistor run, so every word that
-    the co-simulated logic decided must come out of the replay at the same clk_word edge.
+    The replay feeds the same logic with the bank values of the transistor run, delayed by shift,
+    so every word that the co-simulated logic decided must come out of the replay at the same
+    clk_word edge, delayed alike.
     """
     run_times, run_words = words_of(in_run, vdd)
     replay_times, replay_words = words_of(replay, vdd)
+    replay_times = replay_times - shift
     for moment, word in zip(run_times, run_words):
         match = np.nonzero(np.abs(replay_times - moment) < tolerance)[0]
         if match.size != 1:

@@ -1,72 +1,88 @@
 # Lane bench
 
-The lane bench sends PRBS-15 at 1.6 Gb/s from four far-end drivers through the interposer channel into the receiver, runs the logic inside ngspice, and compares the decided bits with those sent. `benches/lane.py` writes the deck into the run folder, runs ngspice on one thread and measures the raw files with `benches/lane_measure.py`.
+The lane bench sends PRBS-15 at 1.6 Gb/s from four far-end drivers through the interposer channel into the receiver, with the logic inside ngspice, and compares 128 decided bits with those sent. `benches/lane.py` is the second bench of the model script. At its corner it first runs the model bench (`run_model` in `benches/model_bench.py`), which measures the blocks, trains the RTL on the model and writes the lane settings file into the run folder. It then runs the transistor lane with those settings, replays the logic on the recorded banks, and measures the result with `benches/lane_measure.py`.
 
 ## Deck
 
-- Far end: four `tx_driver` cells (aggressor, victim, aggressor, clock), each fed by a PWL source with 50 ps edges through 50 ohm. The victim and the clock driver sit on `vdd_tx`, the two aggressors on their own supply. The victim and the aggressors carry independent PRBS-15 (x^15 + x^14 + 1) from fixed seeds. The clock toggles at every UI boundary, so its edges coincide with the data transitions, and the delay code of `clk_delay` places the sampling point.
+- Far end: four `tx_driver` cells (aggressor, victim, aggressor, clock), each fed by a PWL source with 50 ps edges through 50 ohm. The victim and the clock driver sit on `vdd_tx`, the two aggressors on their own supply. The victim and the aggressors carry independent PRBS-15 (x^15 + x^14 + 1) from fixed seeds (victim 0x1A7F, aggressors 0x2D41 and 0x6C05, as in the model). The clock toggles at every UI boundary, and the delay code of `clk_delay` places the sampling point.
 - Channel: `model/channel.py` writes the `interposer` and `bump` subcircuits into the run folder, and a bump is placed at both ends of every line. The aggressors end in `rx_pad` cells of their own lanes, on a separate VTT.
-- Receiver: `circuits/receiver.spice` on `vdd_rx`, with VTT at half the supply from its own source. Each of the 56 bank outputs is loaded by the D pin of `sky130_fd_sc_hd__dfxtp_1`. The deck keeps only the cell's input inverter (the two transistors gated by D) and drops the other 22, because 56 whole flip-flops cost more CPU time than the receiver. The loads have their own supply.
-- Logic: the Verilator library `build/cosim/lane_cosim.so` in d_cosim, with 10 ps adc_bridge delays and 50 ps dac_bridge edges. It drives the trims, the delay code, cal and the level shifts. `rst_n` is released at 0.5 ns and the dividers' `rst` at 12.5 ns, after the logic's settings load (at most 11.4 ns).
+- Receiver: `circuits/receiver.spice` on `vdd_rx`, with VTT at half the supply from its own source. Its ports are connected by name, so a port that the deck does not know stops the bench. Each of the 56 bank outputs is loaded by the two transistors of the input inverter of `sky130_fd_sc_hd__dfxtp_1`, copied from the PDK, on their own supply.
+- Logic: the Verilator library `build/cosim/lane_cosim.so` in d_cosim, with 10 ps adc_bridge delays and 50 ps dac_bridge edges. It drives the trims, the ramp ranges, the delay code, cal and the level shifts. `rst_n` is released at 0.5 ns and the dividers' `rst` at 8.75 ns.
 
-The transient runs with KLU, device bypass, a 10 ps largest step and trtol at the analog default of 7, which XSPICE devices would otherwise lower to 1. Only the currents of `vrx`, `vtt` and `vtx`, the pad, vref, the four sub-lanes' `en`, the two word clocks and the logic's data outputs are saved. The data outputs are written again on a 10 ps grid.
+The transient runs with KLU, device bypass, a 10 ps largest step and trtol at the analog default of 7, which XSPICE devices would otherwise lower to 1. Only the supply currents, the pad, vref, the four sub-lanes' `en`, the word clocks, the logic's data outputs and the 56 bank nets are saved. The data outputs and banks are written again on a 10 ps grid.
 
 ## Stand-ins
 
-`benches/behavioural/` holds a stand-in for each leaf cell, with the cell's name and ports. The bench includes a stand-in only for a cell that the netlist given to it does not define, or one named with `--standin` in a quick run (the cell is then cut from a copy of the netlist). It reports the count as `standin_blocks` and the names on stderr. The stand-ins follow the receiver timing contract with B-sources and XSPICE gates. They draw no supply current, so the energy figures count only the transistor blocks while any stand-in is in use.
+`benches/behavioural/` holds a stand-in for each leaf cell, with the cell's name and ports. The bench includes a stand-in only for a cell that the netlist given to it does not define, or one named with `--standin` in a quick run (the cell is then cut from a copy of the netlist). It reports the count as `standin_blocks` and the names on stderr. The stand-ins follow the receiver timing contract with B-sources and XSPICE gates. They draw no supply current, so the energy figures count only the transistor blocks while any stand-in is in use. Under signoff the bench stops before simulating if any cell would be a stand-in, so the bench's `cell` key must name all eleven leaf cells. The logic is never a stand-in: without its library the bench stops.
 
-Under signoff the lane rows hold transistors, so the bench stops with an error before simulating if any cell or the logic would be a stand-in. Signoff's netlist holds only the cells listed in the bench's `cell` key, so that key must name all eleven leaf cells.
+## Co-simulation wrapper
 
-Without the logic library, or with `--no-logic`, the controls are held at trim 16 and the given delay code, and the banks are decoded in Python by sign (code 4 or more is a one). That decode is a stand-in for the logic and drops the first 24 bits.
+`benches/cosim/lane_cosim.sv` wraps `hebtime_rx_logic` with one input and one output vector, because vlnggen reorders ports.
+
+| Vector bits | Signal |
+|---|---|
+| in[0] | rst_n |
+| in[1] | clk_capture (clk200) |
+| in[2] | clk_word (clk100) |
+| in[30:3] | bank_a[27:0] |
+| in[58:31] | bank_b[27:0] |
+| out[15:0] | data |
+| out[16] | data_valid |
+| out[36:17] | trim[19:0] |
+| out[42:37] | delay[5:0] |
+| out[44:43] | level_shift (lvl_up, lvl_dn) |
+| out[45] | cal_en |
+| out[53:46] | status |
+| out[61:54] | ramp_range[7:0] |
+
+The wrapper opens `lane_settings.txt` in the simulator's working folder when the simulation starts, so one library built by `benches/cosim/build.sh [output folder]` serves every corner and every trained setting. The file holds `threshold H V` (H 0 to 15, V 0 to 31 quarter codes), `trim K V` (K 0 to 3, V 0 to 31), `range K V` (V 0 to 3) and `delay V` (0 to 63), each exactly once, with `#` starting a comment. A missing file, an unknown line, a repeated or missing setting or a value out of range stops the run with a `%Fatal` message from `lane_cosim`.
+
+Each time rst_n rises, the wrapper writes the settings through the register port, sets mission mode with training bypassed and lets the delay code walk to its setting, on its own 40 ps load clock. The load ends within 0.04 ns × (29 + |delay − 32|) after rst_n rises, by 3.1 ns. The dividers must stay in reset until then and until `clk_delay` has passed its first edges at the new code, hence 8.75 ns.
+
+## Replay of the logic
+
+The transistor run stops once the last compared bit is in the banks. The logic then runs alone in a second, digital ngspice run (`lane_replay.sp`) through the same library and bridges. Each bank net and both word clocks are driven by PWL sources that change where the transistor run crossed mid-rail. The recorded waveforms are delayed by 16 UI, and the clocks run for those 16 UI before them while the banks hold their operating-point values. The logic's pipeline is therefore full when the settled bank values arrive, and the first valid word holds bits that were captured about 16 UI after the clocks started, instead of 32. After the recording the banks hold and the clocks keep their period for another 160 UI.
+
+Every word that the co-simulated logic decided inside the transistor run must come out of the replay unchanged, 16 UI later, or the bench stops.
 
 ## Measurements
 
 | Figure | Definition |
 |---|---|
-| bit_errors | errors of the decided bits after start-up, at the one lag found |
-| bits_compared | decided bits compared (every word that the logic marks valid) |
+| bit_errors | errors of the first 128 bits of valid words, at the one lag found |
+| bits_compared | 128 |
 | data_rate_gbps | 1 / UI |
-| aggressor_transitions | transitions of the quieter neighbour over the same bits |
+| aggressor_transitions | transitions of the quieter neighbour over the compared bits |
 | rx_energy_pj_per_bit | VDD times the charge from `vdd_rx` plus the charge that VTT sources, per compared bit |
 | driver_energy_pj_per_bit | VDD times the charge from `vdd_tx` (victim and clock drivers), per compared bit |
-| ui_simulated | length of the run in UI |
-| standin_blocks | cells and logic replaced by stand-ins |
+| eye_height_error_pct | model eye height after the DFE against the transistors', over the compared bits, in percent of the latter |
+| ui_simulated | length of the transistor run in UI |
+| standin_blocks | cells replaced by stand-ins |
+| cpu_s | CPU seconds of both ngspice runs |
+| peak_memory_mb | largest resident memory of either ngspice run |
 
-The lag is found once, as the best of lags 0 to 64 over all compared bits. A best lag that leaves more than a quarter of the bits wrong is reported as no alignment, because a misaligned PRBS gives about half. A stream that fits only when inverted is reported as inverted, and its errors are counted as they are.
+All figures but the last four come from `lane_figures`, one function over the saved vectors. Its test reads a synthetic run in `tests/cases/` (made by `tests/cases/lane_synthetic.py`) with known supply currents and errors planted at lag 37, and checks every figure exactly. The lag is found once, as the best of lags 0 to 64. A best lag that leaves more than a quarter of the bits wrong is no alignment, and a stream that fits only when inverted is reported as inverted, with its errors counted as they are.
 
-VTT is charged as a linear regulator from VDD would be: the current it sources costs VDD times that current, and the current it sinks costs nothing. The clipping acts on the net VTT current of both pads, since one regulator serves them. The energy interval is the transmit interval of the compared bits, which lies after start-up.
+VTT is charged as a linear regulator from VDD would be: the current it sources costs VDD times that current, and the current it sinks costs nothing. The energy interval is the transmit interval of the compared bits. The first compared bit must be sent at least 8 UI after the dividers leave reset (22 UI), and the last must reach the banks (10 UI after it was sent) before the transistor run ends. The longest delay from the start of a sent bit to the clk200 edge that captures it was 8.8 UI at tt_27C_1v80.
 
-The bench also writes `lane_eye.csv` in the run folder, with the pad voltage less vref at every sampling instant (the rising edge of each sub-lane's `en`) and the bit sent there. `benches/plot_eye.py` turns it into `doc/plots/lane_eye.png`. The sampling point is printed on stderr in UI after the data transitions at the pad.
+The model comparison takes pad less vref at the sampling instant (the rising edge of each sub-lane's `en`) of every compared bit. Each bit's threshold is the DFE threshold of its history, turned into millivolts with the model's code boundaries at its sub-lane's trim and range. The DFE decides a one when four times the code exceeds the threshold, so a threshold T acts at the boundary below code T // 4 + 1. The model's `sampled_mv` gives the same bits at the same sub-lanes and delay code, noise off. Each eye height is the smallest margin of the ones above their thresholds plus that of the zeros below theirs.
 
-## Length of the run
+The bench also writes `lane_eye.csv` in the run folder, with pad less vref at every sampling instant and the bit sent there. `benches/plot_eye.py` turns it into `doc/plots/lane_eye.png`.
 
-The logic decides a bit 73 to 88 UI after it is sampled, and it marks words valid only after two clk200 edges and five clk100 edges out of reset. With the 12.5 ns settings load, the first valid word comes about 75 ns into the run. We therefore simulate 272 UI (170 ns), which leaves nine words (144 bits) to compare, instead of the 240 UI estimated in the plan.
+## Length and cost of the run
 
-## First transistor run
+Every lane figure is taken from 128 bits, and the transistor run lasts 164 UI: the dividers leave reset at 14 UI, the first compared bit is sent at about 24 UI, and the last one reaches the banks 10 UI after it is sent.
 
-We ran the lane at tt_27C_1v80 with all eleven leaf cells as transistors and the logic in d_cosim (settings of `tests/cases/lane_config.txt`, delay code 32), outside signoff with the same header. In that run the `sky130_fd_pr__diode_pd2nw_05v5` ESD diodes of `rx_pad` and `tx_driver` carried `rs_int=0`, as the kit's own ESD variant of that diode does. With the stock internal series resistance, Newton needed 8 to 14 iterations a step instead of 2.4, and KLU stopped with a time step too small at the first aggressor edge.
+## Time step
 
-| Figure | Value |
-|---|---|
-| bit_errors | 0 |
-| bits_compared | 144 |
-| data_rate_gbps | 1.6 |
-| aggressor_transitions | 73 |
-| rx_energy_pj_per_bit | 6.07 |
-| driver_energy_pj_per_bit | 2.22 |
-| ui_simulated | 272 |
-| standin_blocks | 0 |
-
-The sampling point fell 0.20 UI after the data transitions at the pad, and the sampled eye at the VTC input was 187 mV high. The run took 1086 s of CPU (18 700 accepted steps, 4.4 Newton iterations a step). Under signoff with all three corners running at once, the same lane took 1365 s at tt, so the bench now allows ngspice 42 minutes inside the bench's 45. In 4 ns runs with one block at a time as transistors and the rest as stand-ins, `clk_delay` and the four `pingpong_latch` cells each added about 20 s of CPU, the four `tdc` cells 13 s, and the four `vtc` or `time_amp` cells 5 s.
-
-![Sampled eye](../plots/lane_eye.png)
+`make lane-step` runs the lane from reset to 40 UI past the first settled bank capture, once at the largest step and once at half of it, both in parallel, and compares the codes of every bank capture, the sampling instants and the clk200 edges.
 
 ## Running it
 
-Signoff runs it as the `lane` bench. For a quick run outside signoff, with some cells still missing or replaced on purpose:
+Signoff runs it as the `lane` bench. For a quick run outside signoff, with a given settings file and some cells as stand-ins:
 
 ```
-python3 benches/lane.py --dir RUN --header HEADER --netlist CELLS --vdd 1.8 --standin vtc,tdc
+python3 benches/lane.py --dir RUN --header HEADER --netlist CELLS --vdd 1.8 --settings tests/cases/lane_config.txt --standin vtc,tdc
 python3 benches/plot_eye.py RUN/lane_eye.csv
 ```
 
