@@ -476,3 +476,34 @@ def test_bit_thresholds_follow_history_and_sublane():
     boundaries = {0: BOUNDARIES, 1: [b + 5 for b in BOUNDARIES]}
     result = measure.bit_thresholds_mv(sent, [4, 5, 6], [0, 1, 0], thresholds, boundaries)
     assert list(result) == [15, -10, 0]
+
+
+# MODEL COMPARISON IN THE BENCH
+
+def test_model_agreement_maps_bits_to_instants(tmp_path):
+    sys.path.insert(0, str(CASES.parents[1]))
+    import lane
+    from model.frontend import FrontEnd
+    from types import SimpleNamespace
+
+    frontend = FrontEnd.synthetic(cursors_mv=(120, 30), range_zero_mv=(0, 0, 0, 0))
+    frontend.save(tmp_path / "frontend.json")
+    settings = {"threshold": [14] * 16, "trim": [16] * 4, "range": [1] * 4, "delay": 20}
+    sent = measure.prbs15(0x1A7F, 400)
+    eye = SimpleNamespace(lag=3)
+    result = SimpleNamespace(first_sent=40, compared=128)
+    instants = [(j * UI, (j + 1) % 4) for j in range(300)]
+    differential = np.zeros(300)
+    for k in range(4):
+        chosen = np.array([sublane == k for _, sublane in instants])
+        differential[chosen] = 1e-3 * frontend.sampled_mv(np.nonzero(chosen)[0] + eye.lag, delay=20, sublane=k)
+    model = {"frontend": tmp_path / "frontend.json"}
+
+    error, transistor, own = lane.model_agreement(model, settings, sent, result, eye, instants, differential)
+    assert error == pytest.approx(0, abs=1e-9) and transistor == pytest.approx(own)
+    error, transistor, own = lane.model_agreement(model, settings, sent, result, eye, instants, 1.25 * differential)
+    assert error == pytest.approx(-20)
+    assert transistor == pytest.approx(1.25 * own)
+    with pytest.raises(lane.LaneError, match="outside the sampling instants"):
+        lane.model_agreement(model, settings, sent, SimpleNamespace(first_sent=2, compared=128), eye, instants,
+                             differential)
