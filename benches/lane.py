@@ -524,18 +524,22 @@ def compare_steps(folders, vdd):
         kept = (captures > start + 3 * UI) & (captures < stop + CAPTURE_LATENCY_UI * UI - UI)
         results.append({"instants": instants[(instants > start) & (instants < stop)],
                         "clock": clock[(clock > start) & (clock < stop)],
-                        "codes": codes[kept]})
+                        "captures": captures, "codes": codes, "kept": kept})
 
+    # Captures pair by time, so one near an end of the window can't shift the comparison.
     full, half = results
-    if full["codes"].shape != half["codes"].shape or not full["codes"].size:
-        raise LaneError(f"the two steps captured {len(full['codes'])} and {len(half['codes'])} bank words")
+    paired = [int(np.argmin(np.abs(half["captures"] - moment))) for moment in full["captures"][full["kept"]]]
+    if not paired or np.max(np.abs(half["captures"][paired] - full["captures"][full["kept"]])) > UI / 2:
+        raise LaneError("the bank captures of the two steps don't pair up")
+    compared = full["codes"][full["kept"]]
+    differing = int(np.count_nonzero(compared != half["codes"][paired]))
 
     def shift(name):
         return 1e12 * max(measure.nearest_shift(full[name], half[name]), measure.nearest_shift(half[name], full[name]))
 
     return {"step_segment_ui": STEP_SEGMENT_UI,
-            "step_codes_compared": full["codes"].size,
-            "step_codes_differing": int(np.count_nonzero(full["codes"] != half["codes"])),
+            "step_codes_compared": compared.size,
+            "step_codes_differing": differing,
             "step_instant_shift_ps": shift("instants"),
             "step_clk200_shift_ps": shift("clock")}
 
