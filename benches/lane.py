@@ -618,6 +618,10 @@ def main():
     if edges.size and moments.size:
         phase = (measure.folded_phase(moments, UI) - measure.folded_phase(edges, UI)) % 1.0
         print(f"lane: sampling point {phase:.2f} UI after the data transitions at the pad", file=sys.stderr)
+    if eye.aligned:
+        labels = sent["v"][np.arange(8, len(instants)) + eye.lag]
+        height = measure.sampled_eye(differential[8:], labels)
+        print(f"lane: sampled eye at the VTC input {height * 1e3:.1f} mV high, without the DFE", file=sys.stderr)
     if model is not None:
         if not eye.aligned:
             raise LaneError(f"the sampled pad voltages can't be matched to the sent bits: {eye.message()}")
@@ -627,10 +631,9 @@ def main():
               file=sys.stderr)
         figures["eye_height_error_pct"] = error_pct
 
-    figures.update({"ui_simulated": args.ui,
-                    "standin_blocks": len(standins),
-                    "cpu_s": cpu,
-                    "peak_memory_mb": memory})
+    figures.update({"ui_simulated": args.ui, "standin_blocks": len(standins)})
+    if not args.measure_only:
+        figures.update({"cpu_s": cpu, "peak_memory_mb": memory})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"lane: {time.time() - started:.0f} s in all", file=sys.stderr)
