@@ -36,10 +36,10 @@ RESET_RELEASE = 8.75e-9     # the settings load ends by 3.1 ns, and clk_delay mu
 STEP = 10e-12
 MAX_STEP = 10e-12
 COMPARED_BITS = 128
-FIRST_COMPARED_UI = 24      # sent index of the first bit of the first valid word in the replay
 CAPTURE_LATENCY_UI = 10     # from the start of a sent bit to the clk200 edge that captures its bank
 SETTLED_UI = 22             # the first sent bit whose bank capture is taken as settled, 8 UI after reset
-RUN_UI = FIRST_COMPARED_UI + COMPARED_BITS + CAPTURE_LATENCY_UI + 2
+CLOCKED_UI = 149            # transistor run after the first clk200 edge: 14 UI to the first compared bit, 128, 10 and 1 spare
+LONGEST_UI = 240
 REPLAY_UI = 160             # logic latency and the last valid word, after the transistor run
 PREROLL_UI = 16             # clock cycles that the replayed logic runs ahead of the recorded ones
 MAX_LAG = 64
@@ -68,7 +68,8 @@ def arguments():
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
     parser.add_argument("--settings", help="lane settings file to use instead of training on the model (quick runs)")
-    parser.add_argument("--ui", type=int, default=RUN_UI, help="unit intervals of the transistor run")
+    parser.add_argument("--ui", type=int, help="unit intervals of the transistor run, instead of stopping "
+                        f"{CLOCKED_UI} UI after the first clk200 edge")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--standin", default="", help="cells to replace by stand-ins even if present (quick runs)")
     parser.add_argument("--minutes", type=float, default=25, help="limit of each simulation")
@@ -87,7 +88,7 @@ def arguments():
             raise LaneError("SIGNOFF_VDD is missing or not a number")
     if not 1.0 < args.vdd < 2.5:
         raise LaneError(f"supply {args.vdd} V is outside any corner of this kit")
-    if not 40 <= args.ui <= 2000:
+    if args.ui is not None and not 40 <= args.ui <= 2000:
         raise LaneError("--ui must lie between 40 and 2000")
     if not 1 <= args.max_step <= 20:
         raise LaneError("--max-step must lie between 1 and 20 ps")
@@ -255,7 +256,6 @@ def resets(vdd):
 
 def deck(args, header, netlist, standins, channel_file, capture_file, receiver_file, sent):
     vdd = args.vdd
-    stop = args.ui * UI
 
     lines = [f"* hebtime-rx lane, PRBS-15 at 1.6 Gb/s, corner {args.corner}",
              f".include {header}",
@@ -303,9 +303,18 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
     full += [f"v(xrx.xsub{k}.en)" for k in SUBLANES]
     sampled = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)"] + [f"v({net})" for net in BANKS]
     lines += [".save " + " ".join(full), ".save " + " ".join(sampled), "",
-              ".control",
-              f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {args.max_step:g}p",
-              "write lane_analog.raw " + " ".join(full),
+              ".control"]
+    if args.ui:
+        lines.append(f"tran {STEP * 1e12:g}p {args.ui * UI * 1e9:.4f}n 0 {args.max_step:g}p")
+    else:
+        # The clock chain starts later at the slow corner, so the run ends a fixed time after clk200 starts.
+        lines += [f"stop when v(clk200) > {vdd / 2:g}",
+                  f"tran {STEP * 1e12:g}p {LONGEST_UI * UI * 1e9:.4f}n 0 {args.max_step:g}p",
+                  f"let lane_end = time[length(time) - 1] + {CLOCKED_UI * UI * 1e9:.4f}n",
+                  "delete all",
+                  "stop when time > $&lane_end",
+                  "resume"]
+    lines += ["write lane_analog.raw " + " ".join(full),
               "linearize " + " ".join(sampled + ["v(clk200)", "v(clk100)"]),
               "write lane_digital.raw",
               "rusage all",
@@ -563,7 +572,7 @@ def main():
         raise LaneError(f"{', '.join(standins)} would run as stand-ins, but the lane rows need transistors: "
                         f"the bench must list every leaf cell")
 
-    bits = max(args.ui, RUN_UI) + REPLAY_UI + 8
+    bits = max(args.ui or 0, LONGEST_UI) + REPLAY_UI + 8
     sent = {name: measure.prbs15(seed, bits) for name, seed in SEEDS.items()}
     sent["clk"] = np.arange(bits, dtype=np.int8) % 2
 
@@ -587,8 +596,10 @@ def main():
     analog = measure.read_raw(args.dir / "lane_analog.raw")
     in_run = measure.read_raw(args.dir / "lane_digital.raw")
     time_axis = measure.vector(analog, "time")
-    if time_axis[-1] < args.ui * UI * 0.999:
+    if args.ui and time_axis[-1] < args.ui * UI * 0.999:
         raise LaneError(f"the run stopped at {time_axis[-1] * 1e9:.2f} ns")
+    if not args.ui and time_axis[-1] > LONGEST_UI * UI * 0.999:
+        raise LaneError(f"clk200 never started within {LONGEST_UI} UI")
 
     if not args.measure_only:
         replay_cpu, replay_memory = simulate(args.dir, "lane_replay.sp", replay_deck(args, in_run), args.minutes,
@@ -631,7 +642,7 @@ def main():
               file=sys.stderr)
         figures["eye_height_error_pct"] = error_pct
 
-    figures.update({"ui_simulated": args.ui, "standin_blocks": len(standins)})
+    figures.update({"ui_simulated": time_axis[-1] / UI, "standin_blocks": len(standins)})
     if not args.measure_only:
         figures.update({"cpu_s": cpu, "peak_memory_mb": memory})
     for name, value in figures.items():
