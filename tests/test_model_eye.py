@@ -265,3 +265,52 @@ def test_ideal_thresholds_follow_the_first_tap():
     assert codes[0b1001] == 4 * 4 + 2
     assert codes[0b0001] == 4 * 0 + 2
     assert np.array_equal(codes, 4 * np.clip(np.round((middle + 45) / 15), 0, 6) + 2)
+
+
+def test_trained_eye_reports_cursors_and_crosstalk():
+    model = front(cursors_mv=[100.0, 30.0, 0, 0, 0, -4.0, 2.0], crosstalk_mv=[[5.0, -3.0], [-6.0]])
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": ideal_thresholds(30.0).tolist()}
+    result = eye.trained_eye(model, trained)
+    assert result["main_cursor_mv"] == pytest.approx(100.0)
+    assert result["residual_isi_mv"] == pytest.approx(6.0)
+    assert result["crosstalk_mv"] == pytest.approx(14.0)
+
+
+def test_model_against_its_own_samples_agrees_exactly():
+    model = front(cursors_mv=[100.0, 30.0], offset_mv=(0, 4.0, 0, -3.0))
+    trained = {"range": [0] * 4, "trim": [16, 15, 16, 17], "delay": 0, "thresholds": ideal_thresholds(30.0).tolist()}
+    bits = np.arange(20, 148)
+    levels = model.sampled_mv(bits, delay=0)
+    result = eye.model_against_samples(model, trained, levels, bits, bits % 4)
+    assert result["error_pct"] == pytest.approx(0.0)
+    assert result["transistor"]["histories_seen"] == 16
+
+
+def test_model_against_lower_samples_reports_the_error():
+    model = front(cursors_mv=[100.0])
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": [14] * 16}
+    bits = np.arange(20, 148)
+    levels = 0.8 * model.sampled_mv(bits, delay=0)
+    result = eye.model_against_samples(model, trained, levels, bits, bits % 4)
+    assert result["model_height_mv"] == pytest.approx(200.0)
+    assert result["transistor_height_mv"] == pytest.approx(160.0)
+    assert result["error_pct"] == pytest.approx(25.0)
+
+
+def test_delay_past_one_ui_gives_the_same_eye():
+    near = np.full(64, 0.5)
+    far = np.full(64, 2.5)
+    settings = dict(delay=0, thresholds=ideal_thresholds(20.0), ranges=[0] * 4, trims=[16] * 4)
+    first = eye.statistical_eye(front(cursors_mv=[100.0, 20.0], noise_mv_rms=1.0, delay_ui=near), **settings)
+    second = eye.statistical_eye(front(cursors_mv=[100.0, 20.0], noise_mv_rms=1.0, delay_ui=far), **settings)
+    assert second["height_mv"] == pytest.approx(first["height_mv"])
+    assert second["width_ui"] == pytest.approx(first["width_ui"])
+
+
+def test_samples_past_one_ui_are_predicted_for_the_sent_bit():
+    model = front(cursors_mv=[100.0], delay_ui=np.full(64, 1.5))
+    trained = {"range": [0] * 4, "trim": [16] * 4, "delay": 0, "thresholds": [14] * 16}
+    bits = np.arange(20, 148)
+    levels = 100.0 * (2 * model.transmitted(bits) - 1)
+    result = eye.model_against_samples(model, trained, levels, bits, bits % 4)
+    assert result["error_pct"] == pytest.approx(0.0)

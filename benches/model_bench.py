@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "benches"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+from model_blocks import decks, measure, results  # noqa: E402
+from model_blocks.measure import BlockError  # noqa: E402
+
+BLOCK_FORMAT = "hebtime-rx block data 1"
+TIMEOUT_S = 1800
+SETTINGS_NAME = "lane_settings.txt"
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+def note(message):
+    print(f"model: {message}", file=sys.stderr)
+
+
+# SIMULATION
+
+def simulate(directory, name, text):
+    """Runs one deck in its own folder and returns its log; any ngspice error stops the bench."""
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / ".spiceinit").write_text(decks.SPICEINIT)
+    deck = directory / f"{name}.sp"
+    deck.write_text(text)
+    log = directory / f"{name}.log"
+    for stale in directory.glob("*.raw"):
+        stale.unlink()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ModelBenchError(f"{name}: ngspice ran past {TIMEOUT_S} s; see {log}")
+    output = log.read_text(errors="replace") if log.exists() else ""
+    trouble = [line.strip() for line in output.splitlines()
+               if re.search(r"^\s*error|timestep too small|singular matrix|no such vector|could not find|"
+                            r"unknown subckt|doAnalyses", line, re.I)]
+    if result.returncode != 0 or trouble:
+        detail = "; ".join(trouble[:3]) or result.stderr.strip()[-300:]
+        raise ModelBenchError(f"{name}: ngspice failed (exit {result.returncode}): {detail}; see {log}")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    note(f"{name}: {seconds:.0f} CPU-s of ngspice")
+    return output, seconds
+
+
+# BLOCK MEASUREMENTS
+
+def pad_setting(directory, header, netlist, vdd, corner):
+    output, seconds = simulate(directory, "pad", decks.pad_deck(header, netlist, vdd, corner))
+    found = measure.figures(output)
+    if not 0.1 < found.get("pad_gain", 0) < 1.5 or "pad_zero" not in found:
+        raise ModelBenchError(f"the data pad passes {found.get('pad_gain')} of its source's swing")
+    return (found["pad_zero"], found["pad_gain"]), seconds
+
+
+def conversions(directory, header, netlist, vdd, corner, schedule, light, pad):
+    text = decks.conversion_deck(header, netlist, vdd, corner, schedule, light, pad)
+    _, seconds = simulate(directory, "conversion", text)
+    vectors = measure.read_raw(directory / "conversion.raw")
+    pairs = [(slot, measure.conversion_sample(vectors, 0, decks.sampling_edge(n), vdd, decks.CONVERSION, light))
+             for n, slot in enumerate(schedule) if slot.tag not in ("warmup", "settle")]
+    return pairs, vectors, seconds
+
+
+def zero_of(entries, range_):
+    centre = entries[range_]["boundaries_mv"][results.REPORTED_TRIMS.index(results.TRIM_CENTRE)]
+    return centre[results.SIGN_BOUNDARY]
+
+
+def measure_conversion(directory, header, netlist, vdd, corner):
+    """Curves of every range on a chain without the TDC's lines, then both level shifts on the whole
+    chain at the range that calibration keeps, which also gives the TDC's thresholds."""
+    pad, seconds = pad_setting(directory / "pad", header, netlist, vdd, corner)
+    curve_pairs, vectors, more = conversions(directory / "curves", header, netlist, vdd, corner,
+                                             decks.curve_schedule(), True, pad)
+    seconds += more
+    hold = results.hold_delay(vectors, vdd)
+    entries, _, _ = results.range_curves(curve_pairs, results.PROVISIONAL_THRESHOLDS_PS)
+    kept = results.kept_range(entries)
+    tried = set()
+    while True:
+        tried.add(kept)
+        shift_pairs, _, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner,
+                                           decks.shift_schedule(kept, zero_of(entries, kept)), False, pad)
+        seconds += more
+        thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
+        entries, _, _ = results.range_curves(curve_pairs, thresholds)
+        final = results.kept_range(entries)
+        # ranges whose zeros differ by less than the thresholds' own resolution are not worth a rerun
+        if final == kept or final in tried or abs(zero_of(entries, kept)) - abs(zero_of(entries, final)) < 2.0:
+            break
+        note(f"calibration keeps range {final}, not {kept}: the level shifts are measured again at range {final}")
+        kept = final
+    block, figures, notes = results.conversion_results(curve_pairs, shift_pairs, kept)
+
+    with open(directory / "conversion_samples.csv", "w") as handle:
+        handle.write("range,tag,trim,lvl_up,lvl_dn,vin_mv,lead_ps,lead_amp_ps,code\n")
+        for slot, s in curve_pairs + shift_pairs:
+            code = sum(s["bits"]) if s["bits"] else ""
+            handle.write(f"{slot.range_},{slot.tag},{slot.trim},{int(slot.up)},{int(slot.down)},{s['vin_mv']:.2f},"
+                         f"{s['lead_ps']:.2f},{s['lead_amp_ps']:.2f},{code}\n")
+    return block, figures, notes, hold, seconds
+
+
+def measure_noise(directory, header, netlist, vdd, corner):
+    stage_cells = all(re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M)
+                      for cell in ("clk_delay_inv", "clk_delay_tap"))
+    output, seconds = simulate(directory, "noise", decks.noise_deck(header, netlist, vdd, corner, stage_cells))
+    gain = measure.figures(output).get("track_gain")
+    if gain is None or not 0.5 < gain < 1.5:
+        raise ModelBenchError(f"noise: the hold capacitors track the VTC input with gain {gain}")
+    spectra = {}
+    for name in ("held", "buffer") + (("stage",) if stage_cells else ()):
+        vectors = measure.read_raw(directory / f"noise_{name}.raw")
+        spectra[name] = measure.integrated_noise(measure.vector(vectors, "frequency"),
+                                                 np.abs(measure.vector(vectors, "onoise_spectrum")))
+    return spectra, gain, stage_cells, seconds
+
+
+def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
+    chain, taps = decks.line_structure(netlist)
+    _, seconds = simulate(directory, "clock", decks.clock_deck(header, netlist, vdd, corner))
+    vectors = measure.read_raw(directory / "clock.raw")
+    block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
+    time_axis = measure.vector(vectors, "time")
+    first = next(iter(decks.LINES))
+    slews = {"stage": measure.slew_at_crossings(
+        time_axis, measure.vector(vectors, f"v(xline_{first}.{chain[len(chain) // 2]})"), vdd / 2)}
+    if f"v(xbuffer_{first}.o2)" in vectors:
+        slews["buffer"] = measure.slew_at_crossings(time_axis, measure.vector(vectors, f"v(xbuffer_{first}.o2)"),
+                                                    vdd / 2)
+    return block, figures, slews, len(chain) - 1, seconds
+
+
+def measure_blocks(directory, header, netlist, vdd, corner):
+    directory = Path(directory)
+    conversion, conversion_figures, notes, hold, cpu_conversion = measure_conversion(
+        directory / "conversion", header, netlist, vdd, corner)
+    spectra, track_gain, stage_cells, cpu_noise = measure_noise(directory / "noise", header, netlist, vdd, corner)
+    # every sub-lane's phase reaches its track switch as sub-lane 0's does
+    clock, clock_figures, slews, stages, cpu_clock = measure_clock(directory / "clock", header, netlist, vdd,
+                                                                   corner, hold)
+
+    if clock["lines_losing_clock"]:
+        notes.append(f"the delay line loses the 800 MHz clock at codes {clock['lines_losing_clock']}: codes from "
+                     f"{clock['first_continued_code']} on continue the mean step of the sixteen before them in the "
+                     "printed line figures, and the model samples them on a data transition")
+    noise_mv = spectra["held"] / track_gain * 1e3
+    notes.append(f"noise {noise_mv:.3f} mV rms: track-mode .noise across the hold capacitors from 1 MHz to "
+                 "100 GHz, referred to the VTC input by the tracking gain; ramp, time amplifier and arbiter noise "
+                 "after the hold is left out")
+    if "buffer" not in slews:
+        raise ModelBenchError("the clock buffer has no node o2 to take its slew from")
+    if stage_cells and "stage" in slews:
+        jitter = results.jitter_ps(spectra["buffer"], slews["buffer"], spectra["stage"], slews["stage"], stages)
+        notes.append(f"jitter {jitter:.3f} ps rms: .noise of the clock buffer and of one delay stage, each held at "
+                     f"its crossing, over its slew, with {stages} line stages and {results.OTHER_STAGES} more "
+                     "for the divider, timing generator and VTC clock, independent")
+    else:
+        jitter = results.jitter_ps(spectra["buffer"], slews["buffer"], spectra["buffer"], slews["buffer"], stages)
+        notes.append(f"jitter {jitter:.3f} ps rms: every stage taken as noisy as the clock buffer, because the "
+                     "delay stage could not be simulated alone")
+
+    block = {"format": BLOCK_FORMAT, "corner": corner, "source": "schematic",
+             **conversion, "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter, **clock, "hold_delay_ps": hold}
+    figures = {**conversion_figures, **clock_figures, "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
+    return block, figures, notes
+
+
+# MODEL, TRAINING AND EYE
+
+def build_frontend(directory, block_path, header, netlist, vdd, corner):
+    from model import pulse
+    from model.frontend import FrontEnd, FrontEndError
+
+    try:
+        responses = pulse.responses(header, netlist, directory / "channel", vdd=vdd, corner=corner)
+    except pulse.ResponseError as error:
+        raise ModelBenchError(f"channel responses: {error}")
+    response_path = directory / "responses.json"
+    response_path.write_text(json.dumps(responses) + "\n")
+    try:
+        frontend = FrontEnd.from_measurements(block_path, response_path)
+    except FrontEndError as error:
+        raise ModelBenchError(f"front end: {error}")
+    path = directory / "frontend.json"
+    frontend.save(path)
+    return frontend, path
+
+
+def train_logic(frontend_path, workdir):
+    from logic.training import TrainingError, train
+
+    # The cocotb runner hands this process's sys.path to the simulator's Python, which must find the
+    # harness module there.
+    harness = str(ROOT / "benches" / "logic")
+    if harness not in sys.path:
+        sys.path.insert(0, harness)
+    try:
+        trained = train(frontend_path, workdir)
+    except TrainingError as error:
+        raise ModelBenchError(f"training: {error}")
+    for key, count in (("range", 4), ("trim", 4), ("thresholds", 16)):
+        if len(trained.get(key, [])) != count:
+            raise ModelBenchError(f"training returned {key} = {trained.get(key)}")
+    return trained
+
+
+def statistical_eye(frontend, trained):
+    from model import eye
+
+    try:
+        result = eye.trained_eye(frontend, trained)
+    except Exception as error:
+        raise ModelBenchError(f"statistical eye: {error}")
+    for key in ("width_ui", "height_mv"):
+        if not isinstance(result.get(key), (int, float)) or not np.isfinite(result[key]):
+            raise ModelBenchError(f"statistical eye: {key} is {result.get(key)!r}")
+    return result
+
+
+def write_settings(path, trained):
+    lines = ["# lane settings trained on the model"]
+    lines += [f"threshold {h} {int(v)}" for h, v in enumerate(trained["thresholds"])]
+    lines += [f"trim {k} {int(v)}" for k, v in enumerate(trained["trim"])]
+    lines += [f"range {k} {int(v)}" for k, v in enumerate(trained["range"])]
+    lines.append(f"delay {int(trained['delay'])}")
+    for name, value, top in ([("threshold", v, 31) for v in trained["thresholds"]]
+                             + [("trim", v, 31) for v in trained["trim"]]
+                             + [("range", v, 3) for v in trained["range"]] + [("delay", trained["delay"], 63)]):
+        if not 0 <= int(value) <= top:
+            raise ModelBenchError(f"training returned {name} {value}, outside 0 to {top}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+# ENTRY POINT
+
+def run_model(directory, *, header, netlist, corner, vdd):
+    """Block runs at the corner, the model built from them, the RTL trained on it, and its eye."""
+    directory = Path(directory).resolve()
+    work = directory / "model"
+    work.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for path, name in ((header, "header"), (netlist, "netlist")):
+        if not path.is_file():
+            raise ModelBenchError(f"the {name} {path} is missing")
+
+    try:
+        block, figures, notes = measure_blocks(work, header, netlist, vdd, corner)
+    except (BlockError, decks.DeckError) as error:
+        raise ModelBenchError(str(error))
+    block_path = work / "block_data.json"
+    block_path.write_text(json.dumps(block, indent=1) + "\n")
+    for line in notes:
+        note(line)
+
+    frontend, frontend_path = build_frontend(work, block_path, header, netlist, vdd, corner)
+    trained = train_logic(frontend_path, work / "training")
+    note(f"trained: range {trained['range']}, trim {trained['trim']}, delay {trained['delay']}, "
+         f"thresholds {trained['thresholds']}, status {trained.get('status')}, {trained.get('words')} words, "
+         f"{trained.get('mission_errors')} errors in mission")
+    eye = statistical_eye(frontend, trained)
+    for line in eye.get("assumptions", []):
+        note(line)
+    settings = write_settings(directory / SETTINGS_NAME, trained)
+    return {"figures": {"eye_width_ui": eye["width_ui"], "eye_height_mv": eye["height_mv"],
+                        "noise_mv_rms": eye.get("noise_mv_rms", block["noise_mv_rms"]),
+                        "jitter_ps_rms": eye.get("jitter_ps_rms", block["jitter_ps_rms"])},
+            "settings": settings, "frontend": frontend_path, "training": trained, "blocks": block_path,
+            "block_figures": figures}
+
+
+def main():
+    started = time.time()
+    environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist", "vdd")}
+    missing = [f"SIGNOFF_{name.upper()}" for name, value in environment.items() if not value]
+    if missing:
+        note(f"{', '.join(missing)} not set")
+        return 1
+    try:
+        vdd = float(environment["vdd"])
+        outcome = run_model(environment["dir"], header=environment["header"], netlist=environment["netlist"],
+                            corner=os.environ.get("SIGNOFF_CORNER", "unnamed"), vdd=vdd)
+    except (ModelBenchError, ValueError) as error:
+        note(str(error))
+        return 1
+    for name, value in outcome["block_figures"].items():
+        print(f"{name} = {value:.6g}")
+    for name, value in outcome["figures"].items():
+        print(f"{name} = {value:.6g}")
+    note(f"{time.time() - started:.0f} s in all")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
