@@ -71,11 +71,27 @@ The bench also writes `lane_eye.csv` in the run folder, with pad less vref at ev
 
 ## Length and cost of the run
 
-Every lane figure is taken from 128 bits, and the transistor run lasts 164 UI: the dividers leave reset at 14 UI, the first compared bit is sent at about 24 UI, and the last one reaches the banks 10 UI after it is sent.
+The transistor run ends 149 UI after the first clk200 edge: the first compared bit is sent about 7.5 UI after that edge, and the last one reaches the banks 10 UI after it is sent, with about 3 UI to spare. The clock chain starts about 10 ns later at ss_125C_1v71 than at tt_27C_1v80 (first clk200 edge at 20.5 against 10.4 ns), so a fixed length would have to cover the slow corner everywhere.
+
+| Run (transistors, logic in d_cosim, settings of `tests/cases/lane_config.txt`) | UI | cpu_s | peak_memory_mb |
+|---|---|---|---|
+| first lane, tt_27C_1v80, rerun on this machine | 272 | 1,473 | 3,337 |
+| tt_27C_1v80, stopped at a fixed 164 UI | 164 | 811 | 2,858 |
+
+The machine ran six other jobs during these runs, and the first lane took 1,086 CPU-s for the same 272 UI alone, so every figure here is about a third above what an idle machine gives. How the CPU time came down, and where it still goes, is in the note on the lane's CPU time.
 
 ## Time step
 
 `make lane-step` runs the lane from reset to 40 UI past the first settled bank capture, once at the largest step and once at half of it, both in parallel, and compares the codes of every bank capture, the sampling instants and the clk200 edges.
+
+| Largest steps compared (tt_27C_1v80, trtol 7) | codes differing | sampling instants | clk200 edges |
+|---|---|---|---|
+| 20 and 10 ps | 0 of 44 | 11.7 ps | 12.5 ps |
+| 10 and 5 ps | 0 of 44 | 3.3 ps | 3.5 ps |
+
+The codes do not move, but the sampling instants at 10 ps are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about twice the CPU time. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it.
+
+Note that the same deck at trtol 1 stopped at 45 ns instead of 16 ns started its clocks 0.42 ns later (clk200 and every sampling instant alike), with the same delay code. The clock chain's start from reset can therefore settle in more than one phase, decided by numerical detail.
 
 ## Running it
 
