@@ -37,11 +37,10 @@ STEP = 10e-12
 MAX_STEP = 10e-12
 COMPARED_BITS = 128
 CAPTURE_LATENCY_UI = 10     # from the start of a sent bit to the clk200 edge that captures its bank
-SETTLED_UI = 22             # the first sent bit whose bank capture is taken as settled, 8 UI after reset
-CLOCKED_UI = 149            # after the first clk200 edge: about 7.5 UI to the first compared bit, 128, 10 and 3 spare
+SETTLED_UI = 16             # from the first clk200 edge to the first bit compared, about 1.5 vref time constants
+CLOCKED_UI = 164            # after the first clk200 edge: about 23.5 UI to the first compared bit, 128, 10 and 2 spare
 LONGEST_UI = 240
 REPLAY_UI = 160             # logic latency and the last valid word, after the transistor run
-PREROLL_UI = 16             # clock cycles that the replayed logic runs ahead of the recorded ones
 MAX_LAG = 64
 STEP_SEGMENT_UI = 40
 
@@ -349,25 +348,22 @@ def logic_lines(vdd):
 def replay_deck(args, digital):
     """The logic alone, fed with the bank values and clocks of the transistor run.
 
-    The recorded waveforms are delayed by PREROLL_UI, and the clocks run for that time before them
-    while the banks hold their operating-point values, so the logic's pipeline has filled when
-    the settled bank values arrive. Each net changes where its waveform crossed mid-rail in the
-    transistor run, with 2 ps edges. After the run the banks hold and both clocks keep their
-    period, so the logic can decide the last compared bits.
+    Each net changes where its waveform crossed mid-rail in the transistor run, with 2 ps edges.
+    After the run the banks hold and both clocks keep their period, so the logic can decide the
+    last compared bits.
     """
     vdd = args.vdd
-    preroll = PREROLL_UI * UI
     time_axis = measure.vector(digital, "time")
-    stop = time_axis[-1] + preroll + REPLAY_UI * UI
+    stop = time_axis[-1] + REPLAY_UI * UI
     lines = [f"* hebtime-rx lane, logic replay, corner {args.corner}", "", "* RESET", resets(vdd)[1], "",
              "* BANKS AND CLOCKS"]
     for net in BANKS + ["clk200", "clk100"]:
         wave = measure.vector(digital, f"v({net})")
         level = vdd if wave[0] > vdd / 2 else 0.0
-        edges = sorted([(t + preroll, vdd) for t in measure.crossings(time_axis, wave, vdd / 2, rising=True)]
-                       + [(t + preroll, 0.0) for t in measure.crossings(time_axis, wave, vdd / 2, rising=False)])
+        edges = sorted([(t, vdd) for t in measure.crossings(time_axis, wave, vdd / 2, rising=True)]
+                       + [(t, 0.0) for t in measure.crossings(time_axis, wave, vdd / 2, rising=False)])
         if net.startswith("clk"):
-            edges = extended_clock(edges, edges[0][0] - preroll, stop)
+            edges += continued_clock(edges, stop)
         points = [(0.0, level)]
         for moment, value in edges:
             points += [(moment - 1e-12, vdd - value), (moment + 1e-12, value)]
@@ -383,27 +379,21 @@ def replay_deck(args, digital):
     return "\n".join(lines) + "\n"
 
 
-def extended_clock(edges, start, stop):
-    """A clock's recorded edges with more at its median period and high time, from start up to stop."""
+def continued_clock(edges, stop):
+    """Edges of a clock after its last recorded one, at its median period and high time, up to stop."""
     high_level = max(value for _, value in edges)
     rises = np.array([t for t, value in edges if value > 0])
     falls = np.array([t for t, value in edges if value == 0])
     if rises.size < 3 or falls.size < 3:
-        raise LaneError("the transistor run has too few clock edges to extend the clock")
+        raise LaneError("the transistor run has too few clock edges to continue the clock")
     period = float(np.median(np.diff(rises)))
     high = float(np.median([falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]))
-
-    before = []
-    rise = rises[0] - period
-    while rise >= start - 1e-12:
-        before = [(rise, high_level), (rise + high, 0.0)] + before
-        rise -= period
-    after = [] if falls[-1] > rises[-1] else [(rises[-1] + high, 0.0)]
+    more = [] if falls[-1] > rises[-1] else [(rises[-1] + high, 0.0)]
     rise = rises[-1] + period
     while rise + high < stop:
-        after += [(rise, high_level), (rise + high, 0.0)]
+        more += [(rise, high_level), (rise + high, 0.0)]
         rise += period
-    return before + [edge for edge in edges if not before or edge[0] > before[-1][0]] + after
+    return more
 
 
 # RUN
@@ -609,13 +599,17 @@ def main():
 
     # DECISIONS AND ENERGY
     vdd = args.vdd
+    clock_start = measure.crossings(time_axis, measure.vector(analog, "v(clk200)"), vdd / 2)
+    if not clock_start.size:
+        raise LaneError("clk200 never started")
+    settled_ui = int(np.ceil(clock_start[0] / UI)) + SETTLED_UI
     figures, result = measure.lane_figures(analog, words, sent, vdd=vdd, ui=UI, count=COMPARED_BITS,
                                            max_lag=MAX_LAG, latency_ui=CAPTURE_LATENCY_UI,
-                                           settled_ui=SETTLED_UI)
+                                           settled_ui=settled_ui)
     print(f"lane: {result.message()}", file=sys.stderr)
     if result.error_positions:
         print(f"lane: errors at received bits {result.error_positions[:20]}", file=sys.stderr)
-    agreed = measure.replay_agrees(in_run, words, vdd, shift=PREROLL_UI * UI)
+    agreed = measure.replay_agrees(in_run, words, vdd)
     print(f"lane: the replay repeats the {agreed} words that the logic decided inside the transistor run",
           file=sys.stderr)
 

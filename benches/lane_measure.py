@@ -269,16 +269,14 @@ def words_of(vectors, vdd):
                        vector(vectors, "v(data_valid)"), vector(vectors, "v(clk100)"), vdd)
 
 
-def replay_agrees(in_run, replay, vdd, shift=0.0, tolerance=20e-12):
+def replay_agrees(in_run, replay, vdd, tolerance=20e-12):
     """Number of words that the logic decided inside the transistor run, all found unchanged in the replay.
 
-    The replay feeds the same logic with the bank values of the transistor run, delayed by shift,
-    so every word that the co-simulated logic decided must come out of the replay at the same
-    clk_word edge, delayed alike.
+    The replay feeds the same logic with the bank values of the transistor run, so every word that
+    the co-simulated logic decided must come out of the replay at the same clk_word edge.
     """
     run_times, run_words = words_of(in_run, vdd)
     replay_times, replay_words = words_of(replay, vdd)
-    replay_times = replay_times - shift
     for moment, word in zip(run_times, run_words):
         match = np.nonzero(np.abs(replay_times - moment) < tolerance)[0]
         if match.size != 1:
@@ -294,7 +292,7 @@ def lane_figures(analog, words, sent, *, vdd, ui, count, max_lag, latency_ui, se
     """Figures of one lane run: transistor vectors, decided words and the sent streams.
 
     Bits are compared from the first valid word on. The energy interval is the transmit interval
-    of the compared bits. The first compared bit must be sent after the receiver has settled
+    of the compared bits. The first compared bit must be sent once the receiver has settled
     (settled_ui), and every compared bit must have reached the banks (latency_ui after it was
     sent) before the transistor run ended.
     """

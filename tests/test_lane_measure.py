@@ -349,16 +349,6 @@ def test_replay_agrees_with_the_words_decided_in_the_run():
     assert measure.replay_agrees(in_run, words, 1.8) == 5
 
 
-def test_replay_delayed_by_whole_words_agrees():
-    words = measure.read_raw(CASES / "lane_synthetic_words.raw")
-    in_run = {name: values[(words["time"] < 80e-9)] for name, values in words.items()}
-    replay = {name: values.copy() for name, values in words.items()}
-    replay["time"] = replay["time"] + 10e-9
-    with pytest.raises(measure.MeasureError, match="no word at 34.750 ns"):
-        measure.replay_agrees(in_run, replay, 1.8)
-    assert measure.replay_agrees(in_run, replay, 1.8, shift=10e-9) == 5
-
-
 def test_replay_with_another_word_fails():
     words = measure.read_raw(CASES / "lane_synthetic_words.raw")
     in_run = {name: values[words["time"] < 80e-9].copy() for name, values in words.items()}
