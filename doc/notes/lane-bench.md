@@ -41,9 +41,9 @@ Each time rst_n rises, the wrapper writes the settings through the register port
 
 ## Replay of the logic
 
-The transistor run stops once the last compared bit is in the banks. The logic then runs alone in a second, digital ngspice run (`lane_replay.sp`) through the same library and bridges. Each bank net and both word clocks are driven by PWL sources that change where the transistor run crossed mid-rail. The recorded waveforms are delayed by 16 UI, and the clocks run for those 16 UI before them while the banks hold their operating-point values. The logic's pipeline is therefore full when the settled bank values arrive, and the first valid word holds bits that were captured about 16 UI after the clocks started, instead of 32. After the recording the banks hold and the clocks keep their period for another 160 UI.
+The transistor run stops once the last compared bit is in the banks. The logic then runs alone in a second, digital ngspice run (`lane_replay.sp`) through the same library and bridges. Each bank net and both word clocks are driven by PWL sources that change where the transistor run crossed mid-rail, with 2 ps edges. After the recording the banks hold and the clocks keep their period for another 160 UI, so the logic decides the last compared bits. The replay costs about 1 CPU-s.
 
-Every word that the co-simulated logic decided inside the transistor run must come out of the replay unchanged, 16 UI later, or the bench stops.
+Every word that the co-simulated logic decided inside the transistor run must come out of the replay unchanged at the same clk_word edge, or the bench stops.
 
 ## Measurements
 
@@ -63,7 +63,7 @@ Every word that the co-simulated logic decided inside the transistor run must co
 
 All figures but the last four come from `lane_figures`, one function over the saved vectors. Its test reads a synthetic run in `tests/cases/` (made by `tests/cases/lane_synthetic.py`) with known supply currents and errors planted at lag 37, and checks every figure exactly. The lag is found once, as the best of lags 0 to 64. A best lag that leaves more than a quarter of the bits wrong is no alignment, and a stream that fits only when inverted is reported as inverted, with its errors counted as they are.
 
-VTT is charged as a linear regulator from VDD would be: the current it sources costs VDD times that current, and the current it sinks costs nothing. The energy interval is the transmit interval of the compared bits. The first compared bit must be sent at least 8 UI after the dividers leave reset (22 UI), and the last must reach the banks (10 UI after it was sent) before the transistor run ends. The longest delay from the start of a sent bit to the clk200 edge that captures it was 8.8 UI at tt_27C_1v80.
+VTT is charged as a linear regulator from VDD would be: the current it sources costs VDD times that current, and the current it sinks costs nothing. The energy interval is the transmit interval of the compared bits. The first compared bit must be sent at least 16 UI after the first clk200 edge, because the first conversions kick vref, which settles with about 10 ns (design review C2). At ss_125C_1v71 with untrained settings, bits sent 7 to 11 UI after that edge still carried three errors. The last compared bit must reach the banks (10 UI after it was sent) before the transistor run ends. The longest delay from the start of a sent bit to the clk200 edge that captures it was 8.8 UI at tt_27C_1v80.
 
 The model comparison takes pad less vref at the sampling instant (the rising edge of each sub-lane's `en`) of every compared bit. Each bit's threshold is the DFE threshold of its history, turned into millivolts with the model's code boundaries at its sub-lane's trim and range. The DFE decides a one when four times the code exceeds the threshold, so a threshold T acts at the boundary below code T // 4 + 1. The model's `sampled_mv` gives the same bits at the same sub-lanes and delay code, noise off. Each eye height is the smallest margin of the ones above their thresholds plus that of the zeros below theirs.
 
@@ -71,7 +71,7 @@ The bench also writes `lane_eye.csv` in the run folder, with pad less vref at ev
 
 ## Length and cost of the run
 
-The transistor run ends 149 UI after the first clk200 edge: the first compared bit is sent about 7.5 UI after that edge, and the last one reaches the banks 10 UI after it is sent, with about 3 UI to spare. The clock chain starts about 10 ns later at ss_125C_1v71 than at tt_27C_1v80 (first clk200 edge at 20.5 against 10.4 ns), so a fixed length would have to cover the slow corner everywhere.
+The transistor run ends 164 UI after the first clk200 edge: the first valid word begins with the bit sent about 23.5 UI after that edge, and the last compared bit reaches the banks 10 UI after it is sent, with about 2 UI to spare. The clock chain starts about 10 ns later at ss_125C_1v71 than at tt_27C_1v80 (first clk200 edge at 20.5 against 10.4 ns), so a fixed length would have to cover the slow corner everywhere.
 
 | Run (transistors, logic in d_cosim, settings of `tests/cases/lane_config.txt`) | UI | cpu_s | peak_memory_mb |
 |---|---|---|---|
