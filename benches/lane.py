@@ -38,7 +38,7 @@ MAX_STEP = 10e-12
 COMPARED_BITS = 128
 CAPTURE_LATENCY_UI = 10     # from the start of a sent bit to the clk200 edge that captures its bank
 SETTLED_UI = 16             # from the first clk200 edge to the first bit compared, about 1.5 vref time constants
-CLOCKED_UI = 164            # after the first clk200 edge: about 23.5 UI to the first compared bit, 128, 10 and 2 spare
+VALID_TO_END_UI = 51        # after data_valid first rises: 49 UI until the last compared bit is captured, 2 spare
 LONGEST_UI = 240
 REPLAY_UI = 160             # logic latency and the last valid word, after the transistor run
 MAX_LAG = 64
@@ -68,7 +68,7 @@ def arguments():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
     parser.add_argument("--settings", help="lane settings file to use instead of training on the model (quick runs)")
     parser.add_argument("--ui", type=int, help="unit intervals of the transistor run, instead of stopping "
-                        f"{CLOCKED_UI} UI after the first clk200 edge")
+                        f"{VALID_TO_END_UI} UI after data_valid rises")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--standin", default="", help="cells to replace by stand-ins even if present (quick runs)")
     parser.add_argument("--minutes", type=float, default=25, help="limit of each simulation")
@@ -306,10 +306,12 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
     if args.ui:
         lines.append(f"tran {STEP * 1e12:g}p {args.ui * UI * 1e9:.4f}n 0 {args.max_step:g}p")
     else:
-        # The clock chain starts later at the slow corner, so the run ends a fixed time after clk200 starts.
-        lines += [f"stop when v(clk200) > {vdd / 2:g}",
+        # The clock chain starts at different times at different corners and settings, so the run
+        # ends a fixed time after the logic first marks a word valid, which is 49 UI before the
+        # last compared bit is captured at every corner.
+        lines += [f"stop when v(data_valid) > {vdd / 2:g}",
                   f"tran {STEP * 1e12:g}p {LONGEST_UI * UI * 1e9:.4f}n 0 {args.max_step:g}p",
-                  f"let lane_end = time[length(time) - 1] + {CLOCKED_UI * UI * 1e9:.4f}n",
+                  f"let lane_end = time[length(time) - 1] + {VALID_TO_END_UI * UI * 1e9:.4f}n",
                   "delete all",
                   "stop when time > $&lane_end",
                   "resume"]
@@ -589,7 +591,7 @@ def main():
     if args.ui and time_axis[-1] < args.ui * UI * 0.999:
         raise LaneError(f"the run stopped at {time_axis[-1] * 1e9:.2f} ns")
     if not args.ui and time_axis[-1] > LONGEST_UI * UI * 0.999:
-        raise LaneError(f"clk200 never started within {LONGEST_UI} UI")
+        raise LaneError(f"the logic marked no word valid within {LONGEST_UI} UI")
 
     if not args.measure_only:
         replay_cpu, replay_memory = simulate(args.dir, "lane_replay.sp", replay_deck(args, in_run), args.minutes,
