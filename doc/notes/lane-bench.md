@@ -71,12 +71,12 @@ The bench also writes `lane_eye.csv` in the run folder, with pad less vref at ev
 
 ## Length and cost of the run
 
-The transistor run ends 164 UI after the first clk200 edge: the first valid word begins with the bit sent about 23.5 UI after that edge, and the last compared bit reaches the banks 10 UI after it is sent, with about 2 UI to spare. The clock chain starts about 10 ns later at ss_125C_1v71 than at tt_27C_1v80 (first clk200 edge at 20.5 against 10.4 ns), so a fixed length would have to cover the slow corner everywhere.
+The transistor run ends 51 UI after data_valid first rises in the co-simulated logic. That word holds the first compared bits, and the last compared bit was captured 49.1 UI after it at tt_27C_1v80 and 49.0 UI at ss_125C_1v71, while its distance from the first clk200 edge moved by 4.6 UI between those corners. The clock chain itself starts at different times (first clk200 edge at 9.8 ns at tt, and at 20.5 ns at ss with the untrained settings of `tests/cases/lane_config.txt`).
 
-| Run (transistors, logic in d_cosim, settings of `tests/cases/lane_config.txt`) | UI | cpu_s | peak_memory_mb |
-|---|---|---|---|
-| first lane, tt_27C_1v80, rerun on this machine | 272 | 1,473 | 3,337 |
-| tt_27C_1v80, stopped at a fixed 164 UI | 164 | 811 | 2,858 |
+| Run (transistors, logic in d_cosim) | Settings | UI | cpu_s | peak_memory_mb |
+|---|---|---|---|---|
+| first lane, tt_27C_1v80, rerun on this machine | first cut | 272 | 1,473 | 3,337 |
+| tt_27C_1v80, signoff | trained on the model | 180 | 962 | 2,868 |
 
 The machine ran six other jobs during these runs, and the first lane took 1,086 CPU-s for the same 272 UI alone, so every figure here is about a third above what an idle machine gives. How the CPU time came down, and where it still goes, is in the note on the lane's CPU time.
 

@@ -10,7 +10,7 @@ The lane row must run in at most 600 CPU-s a corner for at least 127 compared bi
 
 ## Fix
 
-- The transistor run stops once the last compared bit is in the banks, 164 UI after the first clk200 edge. The logic runs again alone on the recorded bank values after ngspice ends (see the lane bench note), which costs about 1 CPU-s. The run now lasts about 181 UI at tt_27C_1v80 and 197 UI at ss_125C_1v71, where the clock chain starts 10 ns later, for 128 compared bits.
+- The transistor run stops once the last compared bit is in the banks, 51 UI after the logic first marks a word valid. The logic runs again alone on the recorded bank values after ngspice ends (see the lane bench note), which costs about 1 CPU-s. The run now lasts about 180 UI for 128 compared bits.
 - The settings load runs on a 40 ps clock and ends by 3.1 ns, so the dividers leave reset at 8.75 ns instead of 12.5 ns.
 - The bank flip-flop has 12 transistors instead of 22, with one clock pair a bank (note on the ping-pong latch). A sub-lane holds 176 MOS in its banks instead of 308, and the lane 3,608 MOS. In 48 UI runs at tt_27C_1v80 this cut the CPU time from 291 to about 240 s.
 
