@@ -77,6 +77,10 @@ The transistor run ends 51 UI after data_valid first rises in the co-simulated l
 |---|---|---|---|---|
 | first lane, tt_27C_1v80, rerun on this machine | first cut | 272 | 1,473 | 3,337 |
 | tt_27C_1v80, signoff | trained on the model | 180 | 962 | 2,868 |
+| ss_125C_1v71 | trained on the model | 185 | 885 | 2,867 |
+| ff_n40C_1v89 | `tests/cases/lane_config.txt` | 180 | 1,055 | 2,860 |
+
+At ff_n40C_1v89 the model bench stopped ("TDC stage 0: no conversion brackets its threshold"), so that lane ran untrained and gave 26 errors with the sampling point 0.82 UI after the data transitions. The tt and ss lanes made no error.
 
 The machine ran six other jobs during these runs, and the first lane took 1,086 CPU-s for the same 272 UI alone, so every figure here is about a third above what an idle machine gives. How the CPU time came down, and where it still goes, is in the note on the lane's CPU time.
 

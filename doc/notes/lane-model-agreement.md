@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the lane at tt_27C_1v80 with the settings trained on the model (range 0, trims 16, delay code 9, thresholds 14 and 15 quarter codes), the eye height after the DFE over the 128 compared bits was 199.9 mV on transistors and 269.5 mV in the model, so eye_height_error_pct was +34.8 % against the ±20 % row. The lane itself made no error.
+In the lane at tt_27C_1v80 with the settings trained on the model (range 0, trims 16, delay code 9, thresholds 14 and 15 quarter codes), the eye height after the DFE over the 128 compared bits was 199.9 mV on transistors and 269.5 mV in the model, so eye_height_error_pct was +34.8 % against the ±20 % row. At ss_125C_1v71 it was +103.8 % (119.7 against 244.1 mV), with the sampling instants 0.21 UI after the pad transitions. Neither lane made an error.
 
 ## Cause
 
