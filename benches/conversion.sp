@@ -5,12 +5,14 @@ Conversion bench: calibration, code boundaries and conversion time of four sub-l
 * calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim lies
 * nearest 16 is kept, and every sub-lane takes that range and trim. Then, with cal released, each
 * sub-lane bisects its input for one code boundary. The bench is noiseless, so every search step is
-* decided by one conversion, read from the bank that captured it, where the logic takes the majority
-* of 32. The last conversion of each sub-lane sits just past its boundary, where the arbiter resolves
+* decided by one conversion, read as its bank takes it, where the logic takes the majority of 32.
+* The last conversion of each sub-lane sits just past its boundary, where the arbiter resolves
 * slowest, and gives the conversion time and the margin to the bank clock.
 
 .param vcm = {vdd/2}
 .param ui = 625p
+
+.include $ROOT/circuits/sublane.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -177,15 +179,14 @@ cb3_6 b3_6 0 2f
 .save v(xsub3.q2) v(xsub3.q3) v(xsub3.q4) v(xsub3.q5) v(xsub3.q6) v(a3_0) v(a3_1) v(a3_2) v(a3_3) v(a3_4)
 .save v(a3_5) v(a3_6) v(b3_0) v(b3_1) v(b3_2) v(b3_3) v(b3_4) v(b3_5) v(b3_6)
 
-.include $ROOT/circuits/sublane.spice
 
 .control
 let supply = @vdd[dc]
 let half = supply/2
 let common = supply/2
 let unit = 625e-12
-let last = 72
-let run_end = 81*unit
+let last = 76
+let run_end = 85.5*unit
 
 * SEARCH STATE
 * target: code boundary that each sub-lane bisects in the end, k -> k+1 at zero, code 1, code 6, code 7
@@ -215,43 +216,53 @@ let kept_trim = 16
 let failed = 0
 let code = 0
 let one = 0
-let bank_a = vector(4)
 
 * CONVERSIONS
-* Stop m comes one UI after the phases end conversion n = m div 4 of sub-lane k = m mod 4. The
-* sub-lane's own delay puts this after its bank clock and before its next sampling edge, so the
-* code is in the bank and settings made now hold for the next conversion.
-let m = 0
-let k = 0
-let n = 0
-let moment = 5*unit
+* Stop m comes after the bank clock that ends conversion n = m div 4 of sub-lane k = m mod 4 and
+* before the sub-lane's next sampling edge, so settings made now hold for the next conversion. The bank clock's delay from the phases is taken from sub-lane 0's first
+* conversion. The code is read from the TDC outputs 100 ps after that edge, before the TDC reset
+* clears them, because the bank flip-flops themselves may still be switching. Conversions 0 to 2
+* settle the bench.
+let moment = 8*unit
 stop when time = $&moment
 tran 1p $&run_end 0 20p
+let probe = 3.5*unit
+meas tran first_select find v(sel_0) at=$&probe
+if first_select > half
+  set clock = "xsub0.clk_a"
+else
+  set clock = "xsub0.clk_b"
+end
+let nominal = 4*unit
+meas tran first_capture when v($clock)=$&half rise=1 td=$&nominal
+let offset = first_capture - nominal + 100e-12
+let stop_offset_ps = offset*1e12
+print stop_offset_ps
+let m = 12
+let k = 0
+let n = 3
+let moment = (4 + m)*unit + offset
+stop when time = $&moment
+resume
 while m < last
-  * code in the bank that took it, bank a while the sub-lane's sel is high
-  set select = "sel_{$&k}"
-  let bank_a[k] = v($select)[length(time) - 1] gt half
+  * code that the bank takes
   let code = 0
   let i = 0
   while i < 7
-    if bank_a[k]
-      set output = "a{$&k}_{$&i}"
-    else
-      set output = "b{$&k}_{$&i}"
-    end
-    if v($output)[length(time) - 1] > half
+    set arbiter = "xsub{$&k}.q{$&i}"
+    if v($arbiter)[length(time) - 1] > half
       let code = code + 1
     end
     let i = i + 1
   end
   let one = code ge 4
 
-  * TRIM SEARCH, conversions 2 to 6
-  if (n ge 2) & (n le 6)
+  * TRIM SEARCH, conversions 3 to 7
+  if (n ge 3) & (n le 7)
     if one
       let trim[k] = trim[k] - bit[k]
     end
-    if n lt 6
+    if n lt 7
       let bit[k] = bit[k]/2
       let trim[k] = trim[k] + bit[k]
     else
@@ -260,8 +271,8 @@ while m < last
     end
   end
 
-  * RANGE KEPT, at conversion 7 of sub-lane 0, when every search is done
-  if (n eq 7) & (k eq 0)
+  * RANGE KEPT, at conversion 8 of sub-lane 0, when every search is done
+  if (n eq 8) & (k eq 0)
     let kept = -1
     let r = 0
     while r < 4
@@ -284,7 +295,7 @@ while m < last
     let kept_trim = result[kept]
     alter vcal dc = 0
   end
-  if n eq 7
+  if n eq 8
     let trim[k] = kept_trim
     let level = supply*((kept eq 1) | (kept eq 3))
     alter vrange{$&k}_0 dc = $&level
@@ -292,19 +303,19 @@ while m < last
     alter vrange{$&k}_1 dc = $&level
   end
 
-  * BISECTION, conversions 8 to 17
-  if (n ge 8) & (n le 17)
+  * BISECTION, conversions 9 to 18
+  if (n ge 9) & (n le 18)
     if code ge target[k]
       let high[k] = (low[k] + high[k])/2
     else
       let low[k] = (low[k] + high[k])/2
     end
   end
-  if (n ge 7) & (n le 16)
+  if (n ge 8) & (n le 17)
     let level = common + (low[k] + high[k])/2
     alter vin{$&k} dc = $&level
   end
-  if n eq 17
+  if n eq 18
     let level = common + high[k]
     alter vin{$&k} dc = $&level
   end
@@ -326,7 +337,7 @@ while m < last
     let n = n + 1
   end
   if m lt last
-    let moment = (5 + m)*unit
+    let moment = (4 + m)*unit + offset
     stop when time = $&moment
   end
   resume
@@ -359,7 +370,7 @@ let time_ns = 0
 let margin_ps = 1e6
 let k = 0
 while k < 4
-  let sampled_at = (1 + k + 4*18)*unit - 0.2*unit
+  let sampled_at = (1 + k + 4*19)*unit - 0.2*unit
   set enable = "xsub{$&k}.en"
   meas tran sampled when v($enable)=$&half rise=1 td=$&sampled_at
   let probe_at = sampled + 2*unit
@@ -371,14 +382,20 @@ while k < 4
     set clock = "xsub{$&k}.clk_b"
   end
   meas tran captured when v($clock)=$&half rise=1 td=$&sampled
-  let window_end = captured + 0.5*unit
   let latest = sampled
   let i = 0
   while i < 7
     set arbiter = "xsub{$&k}.q{$&i}"
-    meas tran peak max v($arbiter) from=$&sampled to=$&window_end
-    if peak > half
-      meas tran decided when v($arbiter)=$&half rise=1 td=$&sampled
+    meas tran final find v($arbiter) at=$&captured
+    if final > half
+      * an output still high from the previous conversion is timed from its reset
+      meas tran initial find v($arbiter) at=$&sampled
+      let cleared = sampled
+      if initial > half
+        meas tran reset when v($arbiter)=$&half fall=1 td=$&sampled
+        let cleared = reset
+      end
+      meas tran decided when v($arbiter)=$&half rise=1 td=$&cleared
       if decided > latest
         let latest = decided
       end
@@ -404,8 +421,8 @@ print time_ns margin_ps
 let vref_error_mv = 0
 let k = 0
 while k < 4
-  let n = 8
-  while n < 19
+  let n = 9
+  while n < 20
     let edge = (1 + k + 4*n)*unit - 0.2*unit
     set enable = "xsub{$&k}.en"
     meas tran sampled when v($enable)=$&half rise=1 td=$&edge
@@ -418,7 +435,7 @@ while k < 4
   end
   let k = k + 1
 end
-let start_time = 33*unit
+let start_time = 37*unit
 meas tran vref_high max v(vref) from=$&start_time to=$&run_end
 meas tran vref_low min v(vref) from=$&start_time to=$&run_end
 let vref_ripple_mv = 1000*(vref_high - vref_low)
