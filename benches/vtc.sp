@@ -112,6 +112,7 @@ let lead = vector(count)
 let first = vector(count)
 let stop_time = vector(count)
 let kept = 0
+let best_need = 0
 let level_0 = 0
 let level_1 = 0
 let clk_to_stop_c31_ps = 0
@@ -136,9 +137,9 @@ end
 meas tran t_clk when v(clk)=$&half rise=2
 
 * RANGES
-* Each range at zero input. The range kept is the one whose lead at trim 16
-* lies nearest the 35 ps centre of the time amplifier and TDC, which is where
-* the calibration leaves a sub-lane at this corner.
+* Each range at zero input. The calibration keeps the range that needs the
+* trim nearest 16 to bring the lead to the chain's centre threshold, about
+* 33 ps (conversion bench), so the same rule picks the range kept here.
 let rising = 1
 let g = 0
 while g < 4
@@ -153,8 +154,10 @@ while g < 4
   echo "trim_step_r{$&g}_mv = $&step_r"
   echo "trim_lo_r{$&g}_mv = $&low_r"
   echo "trim_hi_r{$&g}_mv = $&high_r"
-  if abs(lead_r - 35) < abs(first[5*kept] - 35)
+  let need = (33 - lead_r)/((first[base + 2] - first[base + 1])/31)
+  if (g eq 0) | (abs(need) < abs(best_need))
     let kept[0] = g
+    let best_need[0] = need
   end
   if g > 0
     let rising = rising & (first[base] gt first[base - 5]) & (first[base + 1] gt first[base - 4]) & (first[base + 2] gt first[base - 3])
