@@ -90,8 +90,8 @@ The machine ran six other jobs during these runs, and the first lane took 1,086 
 
 | Largest steps compared (tt_27C_1v80, trtol 7) | codes differing | sampling instants | clk200 edges |
 |---|---|---|---|
-| 20 and 10 ps | 0 of 44 | 11.7 ps | 12.5 ps |
-| 10 and 5 ps | 0 of 44 | 3.3 ps | 3.5 ps |
+| 20 and 10 ps (`lane.py --step-check --max-step 20`) | 0 of 44 | 11.7 ps | 12.5 ps |
+| 10 and 5 ps (`make lane-step`, 1,152 CPU-s for both runs) | 0 of 44 | 3.3 ps | 3.5 ps |
 
 The codes do not move, but the sampling instants at 10 ps are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about twice the CPU time. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it.
 
