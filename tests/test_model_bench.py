@@ -192,6 +192,23 @@ def test_level_shifts_of_the_wrong_sign_fail():
         results.conversion_results(curve, wrong, kept)
 
 
+def test_a_carry_the_wrong_way_is_noted_and_a_rising_half_fails(monkeypatch):
+    weights = list(TRIM_WEIGHTS)
+    monkeypatch.setitem(globals(), "TRIM_WEIGHTS", weights[:4] + [sum(weights[:4]) - 1.0])
+    curve = [(slot, synthetic_sample(slot, light=True)) for slot in decks.curve_schedule()
+             if slot.tag not in ("warmup", "settle")]
+    entries, figures, notes = results.range_curves(curve, results.PROVISIONAL_THRESHOLDS_PS)
+    assert any("15 to 16 carry" in note for note in notes)
+    zero = entries[0]["boundaries_mv"]
+    assert zero[2][3] > zero[1][3]
+
+    monkeypatch.setitem(globals(), "TRIM_WEIGHTS", [-w for w in weights])
+    curve = [(slot, synthetic_sample(slot, light=True)) for slot in decks.curve_schedule()
+             if slot.tag not in ("warmup", "settle")]
+    with pytest.raises(BlockError):
+        results.range_curves(curve, results.PROVISIONAL_THRESHOLDS_PS)
+
+
 def test_missing_trim_code_fails():
     curve, shifts, kept = synthetic_run()
     curve = [(slot, s) for slot, s in curve if not (slot.tag == "trim" and slot.trim == 15 and slot.vin_mv > 0)]

@@ -61,9 +61,15 @@ def range_curves(pairs, thresholds):
         if np.any(np.diff(boundaries, axis=1) <= 0):
             raise BlockError(f"range {r}: the boundaries do not rise with the code")
         zeros = dict(zip(REPORTED_TRIMS, boundaries[:, SIGN_BOUNDARY]))
-        if not zeros[0] > zeros[15] > zeros[16] > zeros[31]:
+        if not (zeros[0] > zeros[15] and zeros[16] > zeros[31]):
             raise BlockError(f"range {r}: the sign boundary does not fall as the trim code rises "
                              f"({', '.join(f'trim {t}: {z:.1f} mV' for t, z in zeros.items())})")
+
+        # A carry from 15 to 16 that moves the boundary the wrong way is a real trim nonlinearity, and
+        # the model follows the measured codes through it, so it is reported rather than refused.
+        if zeros[16] >= zeros[15]:
+            notes.append(f"range {r}: the trim's 15 to 16 carry moves the sign boundary up by "
+                         f"{zeros[16] - zeros[15]:.1f} mV, not down")
         step = max(zeros[15] - zeros[16], (zeros[0] - zeros[15]) / 15, (zeros[16] - zeros[31]) / 15)
         reach = [float(zeros[31] - zeros[16]), float(zeros[0] - zeros[16])]
         if curve.extrapolated:
