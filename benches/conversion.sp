@@ -2,12 +2,12 @@ Conversion bench: calibration, code boundaries and conversion time of four sub-l
 
 * Four sub-lanes run as in the receiver, phases one UI apart, with their reference from vtt through
 * rx_pad and each input from a pad-like source of its own. The control script mimics the logic's
-* calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim lies
-* nearest 16 is kept, and every sub-lane takes that range and trim. Then, with cal released, each
-* sub-lane bisects its input for one code boundary. The bench is noiseless, so every search step is
-* decided by one conversion, read as its bank takes it, where the logic takes the majority of 32.
-* The last conversion of each sub-lane sits just past its boundary, where the arbiter resolves
-* slowest, and gives the conversion time and the margin to the bank clock.
+* calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim
+* lies nearest 16 is kept, and every sub-lane then searches its own trim at that range. With cal
+* released, each sub-lane bisects its input for one code boundary. The bench is noiseless, so one
+* conversion, read as its bank takes it, decides each search step where the logic takes the
+* majority of 32. The last conversion of each sub-lane sits just past its boundary, where the
+* arbiter resolves slowest, and gives the conversion time and the margin to the bank clock.
 
 .param vcm = {vdd/2}
 .param ui = 625p
@@ -185,11 +185,11 @@ let supply = @vdd[dc]
 let half = supply/2
 let common = supply/2
 let unit = 625e-12
-let last = 76
-let run_end = 85.5*unit
+let last = 88
+let run_end = 97.5*unit
 
 * SEARCH STATE
-* target: code boundary that each sub-lane bisects in the end, k -> k+1 at zero, code 1, code 6, code 7
+* target: the code above the boundary that each sub-lane bisects (zero, code 1, code 6, code 7)
 let trim = vector(4)*0 + 16
 let bit = vector(4)*0 + 16
 let result = vector(4)*0
@@ -219,10 +219,10 @@ let one = 0
 
 * CONVERSIONS
 * Stop m comes after the bank clock that ends conversion n = m div 4 of sub-lane k = m mod 4 and
-* before the sub-lane's next sampling edge, so settings made now hold for the next conversion. The bank clock's delay from the phases is taken from sub-lane 0's first
-* conversion. The code is read from the TDC outputs 100 ps after that edge, before the TDC reset
-* clears them, because the bank flip-flops themselves may still be switching. Conversions 0 to 2
-* settle the bench.
+* before the sub-lane's next sampling edge, so settings made now hold for the next conversion.
+* The bank clock's delay from the phases is taken from sub-lane 0's first conversion. The code is
+* read from the TDC outputs 100 ps after that edge, before the TDC reset clears them, because the
+* bank flip-flops may still be switching. Conversions 0 to 2 settle the bench.
 let moment = 8*unit
 stop when time = $&moment
 tran 1p $&run_end 0 20p
@@ -257,15 +257,16 @@ while m < last
   end
   let one = code ge 4
 
-  * TRIM SEARCH, conversions 3 to 7
-  if (n ge 3) & (n le 7)
+  * TRIM SEARCH, conversions 3 to 7 at range k, 9 to 13 at the range kept
+  if ((n ge 3) & (n le 7)) | ((n ge 9) & (n le 13))
     if one
       let trim[k] = trim[k] - bit[k]
     end
-    if n lt 7
+    if (n ne 7) & (n ne 13)
       let bit[k] = bit[k]/2
       let trim[k] = trim[k] + bit[k]
-    else
+    end
+    if n eq 7
       let result[k] = trim[k]
       let at_end[k] = ((trim[k] eq 0) & one) | ((trim[k] eq 31) & (one eq 0))
     end
@@ -293,29 +294,32 @@ while m < last
       let kept = 0
     end
     let kept_trim = result[kept]
-    alter vcal dc = 0
   end
   if n eq 8
-    let trim[k] = kept_trim
+    let trim[k] = 16
+    let bit[k] = 16
     let level = supply*((kept eq 1) | (kept eq 3))
     alter vrange{$&k}_0 dc = $&level
     let level = supply*(kept ge 2)
     alter vrange{$&k}_1 dc = $&level
   end
+  if (n eq 13) & (k eq 0)
+    alter vcal dc = 0
+  end
 
-  * BISECTION, conversions 9 to 18
-  if (n ge 9) & (n le 18)
+  * BISECTION, conversions 14 to 21
+  if (n ge 14) & (n le 21)
     if code ge target[k]
       let high[k] = (low[k] + high[k])/2
     else
       let low[k] = (low[k] + high[k])/2
     end
   end
-  if (n ge 8) & (n le 17)
+  if (n ge 13) & (n le 20)
     let level = common + (low[k] + high[k])/2
     alter vin{$&k} dc = $&level
   end
-  if n eq 18
+  if n eq 21
     let level = common + high[k]
     alter vin{$&k} dc = $&level
   end
@@ -350,8 +354,13 @@ let trim_r2 = result[2]
 let trim_r3 = result[3]
 let range_kept = kept
 let trim_kept = kept_trim
+let trim_sublane0 = trim[0]
+let trim_sublane1 = trim[1]
+let trim_sublane2 = trim[2]
+let trim_sublane3 = trim[3]
 let cal_failed = failed
 print trim_r0 trim_r1 trim_r2 trim_r3 range_kept trim_kept cal_failed
+print trim_sublane0 trim_sublane1 trim_sublane2 trim_sublane3
 
 * BOUNDARIES
 * A boundary outside its bracket reads as the bracket's end, and is flagged.
@@ -370,7 +379,7 @@ let time_ns = 0
 let margin_ps = 1e6
 let k = 0
 while k < 4
-  let sampled_at = (1 + k + 4*19)*unit - 0.2*unit
+  let sampled_at = (1 + k + 4*22)*unit - 0.2*unit
   set enable = "xsub{$&k}.en"
   meas tran sampled when v($enable)=$&half rise=1 td=$&sampled_at
   let probe_at = sampled + 2*unit
@@ -421,8 +430,8 @@ print time_ns margin_ps
 let vref_error_mv = 0
 let k = 0
 while k < 4
-  let n = 9
-  while n < 20
+  let n = 14
+  while n < 23
     let edge = (1 + k + 4*n)*unit - 0.2*unit
     set enable = "xsub{$&k}.en"
     meas tran sampled when v($enable)=$&half rise=1 td=$&edge
@@ -435,7 +444,7 @@ while k < 4
   end
   let k = k + 1
 end
-let start_time = 37*unit
+let start_time = 57*unit
 meas tran vref_high max v(vref) from=$&start_time to=$&run_end
 meas tran vref_low min v(vref) from=$&start_time to=$&run_end
 let vref_ripple_mv = 1000*(vref_high - vref_low)

@@ -70,12 +70,12 @@ xcextra vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 xtrim_dummy ramp_in vdd trim_dummy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=31 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RAMP RANGE
-* Each range step adds capacitance to both ramps, a third more on the reference
-* side, so ramp time, gain and built-in lead all grow with the code. The
-* capacitors are switched at their channel side, which keeps series switches
-* out of the ramps: a driver low inverts the channel, a driver high leaves it
-* depleted. The low-range corners (slow, hot) keep range 0 and the fast, cold
-* corner range 3.
+* Each range step adds capacitance to both ramps, 1.6 times as much on the
+* reference side, so ramp time, gain and built-in lead all grow with the code.
+* The capacitors are switched at their channel side, which keeps series
+* switches out of the ramps: a driver low inverts the channel, a driver high
+* leaves it depleted. Calibration keeps range 1 at the slow and typical corners
+* and range 3 at the fast, cold one.
 xdrive_in0_p range0_in range0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrive_in0_n range0_in range0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdrive_ref0_p range0_ref range0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
