@@ -5,6 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could show.
 The plan was fixed, and no requirement was eased.
 A second review of the plan added four cases (S1 to S4).
+A review of the first transistor lane, made by reading its netlists and running scratch decks beside the project, added ten cases (C1 to C10).
 The table keeps each finding with the test or run that covers it now, or the pending entry while the part is not built.
 
 .. list-table::
@@ -20,7 +21,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - Data levels of about ±120 mV lie beyond the TDC's ±45 mV ends, so sign-sign levels settle at codes 0 and 7 in every history, every threshold stays at mid-scale and the eye shrinks to about 50 mV.
      - blocks model_eye_height
      - lvl_up and lvl_dn move the VTC reference by about ±120 mV during threshold training, and a threshold is the mean of the two tracked levels.
-     - The VTC ports and their shift are built (``vtc`` bench prints the shift in mV). Training and its logic-bench case are pending (``training``).
+     - The logic bench's post_cursor case (±120 mV levels, 30 mV post-cursor) trains the thresholds of histories that differ only in the newest decision 13 to 16 quarter codes apart, each within one code of ideal (RTL). The model bench prints the trained thresholds, and its eye uses them.
    * - R2
      - Sixteen chained mux selections plus flip-flop overhead need 10.5 to 15.7 ns at the slow corner, more than one 10 ns word clock.
      - blocks flow_setup_slack_slow
@@ -35,12 +36,12 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - The published N+1 gain puts the zero code off centre, and the gain spread moves it by up to 23 mV, leaving the trim little room for mismatch.
      - costs margin
      - The drawn gain is centred at 4.5 and the TDC thresholds follow the drawn gain once. Trim step at most 3 mV and range at least ±45 mV.
-     - ``ta`` and ``tdc`` benches (gain, thresholds); ``vtc`` bench (trim step and range). The offset bench is pending (``hebtime_rx:spec:offset_trimmed``).
+     - ``ta`` and ``tdc`` benches (gain, thresholds), ``vtc`` bench (trim step and range at every range), ``conversion`` bench (zero after calibration). The ``offset`` bench runs the logic's range and trim search over ten mismatch samples a corner as ``make offset``, outside CI, because its 30 samples cost about 3.5 CPU-hours. Only sample 1 of each corner has run (``hebtime_rx:spec:offset_trimmed``).
    * - R5
      - Five delay bits over 1.5 UI give a step above 0.1 UI at the slow corner and cut a wide error-free run at both ends.
      - costs margin
      - Six bits, range at least 1.8 UI at the fast corner, step at most 0.1 UI at the slow corner.
-     - ``clk_delay`` bench prints range and largest step. The logic-bench case with the eye astride the top of the range is pending (``training``).
+     - ``clk_delay`` bench prints range and largest step. The logic bench's eye_at_top case (delay map from −0.3 to 1.59 UI, the next bit's eye open at code 63) picks the whole eye within 0.1 UI of its centre (RTL).
    * - R6
      - A delay-code change can shorten a clock half period below a flip-flop's minimum pulse, and the dividers then scramble the bank order.
      - blocks the lane on silicon after training
@@ -50,12 +51,12 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - Ladders that all meet the 50 Ω targets gave 40 to 59 mV of crosstalk at the real terminations.
      - costs margin
      - L, C, Lm and Cm from one stated cross-section; crosstalk at the real terminations is printed and budgeted.
-     - ``tests/test_channel.py`` prints far-end coupling at 50 Ω and the crosstalk in mV at the real terminations.
+     - ``tests/test_channel.py`` prints far-end coupling at 50 Ω and the crosstalk at the real terminations. The model bench prints each neighbour's crosstalk peak (21 mV tt, 15 mV ss, 27 mV ff, under 1 mV at mid-UI, schematic).
    * - R8
      - Start-up, word alignment and pipeline latency bring the lane run to about 240 UI.
      - cosmetic
      - Budget 240 s a corner.
-     - The lane bench prints ``ui_simulated``.
+     - The lane bench prints ``ui_simulated`` and its CPU seconds. With the transistor run stopped once the last compared bit is in the banks, a lane is about 180 UI. The CPU budget is now 600 s a corner (see C6).
    * - S1
      - Bank select with no reset or link to clk200 can power up swapped in one sub-lane, and training can't repair it.
      - blocks the lane on silicon
@@ -65,7 +66,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - In a starved-inverter VTC the lvl_up and lvl_dn shifts are unequal, so their mean misplaces every threshold by about one code.
      - blocks model_eye_height on silicon
      - Recentre the thresholds on the trimmed zero, and train the RTL on lvl_up and lvl_dn curves measured on transistors at each corner.
-     - Pending (``training``). The ``vtc`` bench prints both shifts, which shows the asymmetry.
+     - The shift table (registers 0x20 and 0x21) holds each shift's code boundaries per range in unshifted quarter codes, measured on transistors by the model bench at each corner. The logic bench's unequal_shifts case (+100 and −150 mV) trains within one code (RTL).
    * - S3
      - A binary delay code sampled by an unrelated phase can read 63 or 0 at the 31 to 32 step, so the delay jumps by about 32 cells.
      - blocks the lane on silicon during training
@@ -76,3 +77,53 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - blocks the lane on silicon during training
      - Retime each unit cell's select with the clock at that cell, and simulate every code step up and down at all corners, counting output edges.
      - clk_delay was built as one inverter line with switched unit loads, so a code step switches no path. Its effect on an edge in flight has not been simulated, and the sweep of every code step that counts output edges is pending (``clk_delay_update``).
+   * - C1
+     - At trim 16 the sign boundary sits near −25 mV at ss, −10 mV at tt and +60 to +90 mV at ff. At ss the codes crowd into about 40 mV and at ff codes 5 to 7 lie beyond +120 mV, because the lvt ramp device at mid-rail moves far more over the corners than the TDC's inverters.
+     - blocks lane_errors at ff, offset_trimmed
+     - range0 and range1 switch capacitance onto both ramps (more on the reference side), so a higher range gives a longer ramp, more ps/mV and more built-in lead. The logic keeps the range whose trim lands nearest mid-scale.
+     - ``conversion`` bench rows conversion_zero, conversion_code1 and conversion_code6 after the bench's own range and trim search at every corner; ``vtc`` bench at every range.
+   * - C2
+     - Four VTCs on rx_pad's 10.4 kΩ and 1 pF vref give 6.9 mV pp of ripple and lead errors of up to 17 mV equivalent, and the block benches used an ideal vref.
+     - costs margin, hides offset
+     - The vref filter is about 1 kΩ into 9.7 pF, so a kick moves vref by about 1 mV. The logic waits five time constants (5 words, register 0x0f) after every change of cal_en. Block benches take vref through rx_pad.
+     - ``conversion`` bench prints vref_error_mv with four sub-lanes on one rx_pad; ``vtc``, ``offset`` and model benches take the same path.
+   * - C3
+     - The conversion ends at 2.01 ns at ss, after the 1.875 ns bank clock, so a stage near balance can be captured unresolved.
+     - blocks capture at ss near balance
+     - timing_gen delays the bank clocks by four inverters (about 150 ps at tt, 217 ps at ss) and raises rst after them. The capture windows move to about 6.5 to 11.5 UI (A) and 10.5 to 15.5 UI (B).
+     - ``conversion`` bench row conversion_margin (at least 50 ps at every corner); ``clock_chain`` prints bank_after_en_ps, the capture windows and hold.
+   * - C4
+     - The conversion bench measured the first conversion after the operating point (0.50 ps/mV, 38.4 ps lead at tt) instead of a steady one (0.40 ps/mV, 33.4 ps).
+     - figures off by 20 %
+     - Every conversion figure is taken after several conversions driven by timing_gen.
+     - ``conversion`` bench (about 20 conversions a sub-lane in one transient) and ``offset`` bench.
+   * - C5
+     - The lane's figure code had no test, and three planted slips (sign of i(vtt), energy window from the start-up skip, bit_errors printed as 0) passed every test.
+     - a row could pass wrongly
+     - The figures come from one function over the vectors.
+     - ``tests/test_lane_measure.py`` with a synthetic raw file in ``tests/cases/`` that has known supply currents and errors planted at a known lag.
+   * - C6
+     - The lane cost 1,300 to 1,660 CPU-s and 3.3 GB a corner for 272 UI, and a 10 ps largest step was not shown converged.
+     - CI at its limit
+     - The transistor run stops once the last compared bit is in the banks and the logic decides the rest alone on the recorded banks. The settings load ends by 3.1 ns, and the bank flip-flops have 12 transistors instead of 22.
+     - The lane prints cpu_s and peak_memory_mb. ``make lane-step`` reruns a 40 UI segment at half the largest step. The 600 CPU-s budget is not met yet (``lane_cpu``).
+   * - C7
+     - TDC DNL was measured with 2 ps steps (a ±0.07 LSB floor) and ideal 7 fF loads.
+     - DNL figure unresolved
+     - A 16 ps sweep and a bisection of every threshold to 0.5 ps, with pingpong_latch as the load and the narrowest reset of a sub-lane.
+     - ``tdc`` bench (DNL within ±0.042 LSB at every corner, schematic).
+   * - C8
+     - clk_delay's duty cycle at ss reaches 64 % at code 63, a +0.28 UI phase error at the divider, and clock_chain drives the dividers from an ideal source.
+     - blocks sub-lanes 1 and 3 at ss for upper codes
+     - Not built yet (half-rate pair of lines or duty correction). The model bench measures buffer, delay line and dividers together at every corner.
+     - Pending (``clk_delay_ss``).
+   * - C9
+     - The delay bench measured 4 of 63 steps. From code 33 to 62 at ss the steps average 0.142 UI against the 0.1 UI budget.
+     - step budget unmet at ss
+     - Not built yet. The model bench gives training the delay-code-to-phase map measured at each corner.
+     - Pending (``clk_delay_steps``).
+   * - C10
+     - A binary carry such as 31 to 32 moves an edge by several steps and may make a runt.
+     - costs margin in training, runt risk
+     - Not built yet (Gray or one-hot code synchronised in clk_delay). The logic already moves the code one step a word.
+     - Pending (``clk_delay_update``).

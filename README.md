@@ -17,42 +17,58 @@ The technique follows the time-based receiver of Chiu, Liu, Tang and Kim ("A 2.1
 
 ## Results
 
-All figures below come from one `signoff run signoff/hebtime_rx.toml` on a clean clone (the CI command, run at the end of the first lane's work) and are transistor figures of the schematic: every block with junction areas and estimated wire loads, no layout extracted yet. The lane ran all eleven leaf cells as transistors with the logic in d_cosim, 272 UI a corner.
+All figures below are transistor figures of the schematic (every block with junction areas and estimated wire loads, no layout extracted yet) or figures of the model, and each names the bench that made it.
+Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 450c40f (the CI command, run once at the end of this work).
+The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, on the settings that the RTL found when trained on the model at the same corner.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| lane bit errors (lane_errors_typical, lane_errors) | 0 | 0 | 0 | 31 | met at tt and ss, open at ff |
-| bits compared (lane_bits) | ≥ 127 | 144 | 128 | 144 | met |
-| data rate (lane_rate) | ≥ 1.6 Gb/s | 1.6 | 1.6 | 1.6 | met |
-| quieter neighbour's transitions (lane_neighbours) | ≥ 40 | 73 | 62 | 73 | met |
-| receiver energy (rx_energy) | ≤ 10 pJ/bit at tt | 6.07 | 5.57 | 6.54 | met |
-| driver energy (driver_energy, reported) | none | 2.22 | 1.82 | 2.83 | reported |
-| time-amplifier gain, 10 to 60 ps (ta_gain) | 3.5 to 5.5 | 4.24 to 4.80 | 4.48 to 4.84 | 3.87 to 5.27 | met |
-| time-amplifier nonlinearity (ta_nonlinearity) | < 10 % | 4.4 | 2.0 | 4.6 | met |
-| TDC missing codes (tdc_missing_codes) | 0 | 0 | 0 | 0 | met |
-| TDC DNL of inner codes (tdc_dnl) | ±0.7 LSB | −0.06 to +0.08 | ±0.03 | −0.07 to +0.01 | met |
-| conversion time (conversion_time) | ≤ 2.1 ns | 1.58 | 2.01 | stages 5 and 6 never fire | open at ff |
-| model, offset, logic and flow rows | | | | | not built yet |
+| lane bit errors (lane_errors_typical, lane_errors), lane | 0 | LANE_TT_ERR | LANE_SS_ERR | LANE_FF_ERR | LANE_STATUS |
+| bits compared (lane_bits), lane | ≥ 127 | LANE_TT_BITS | LANE_SS_BITS | LANE_FF_BITS | |
+| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | LANE_TT_NB | LANE_SS_NB | LANE_FF_NB | |
+| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | LANE_TT_RX | LANE_SS_RX | LANE_FF_RX | met at tt |
+| model eye height against the lane's (model_agreement), lane | ±20 % | LANE_TT_AGR | LANE_SS_AGR | LANE_FF_AGR | open |
+| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | MODEL_TT_W | MODEL_SS_W | MODEL_FF_W | met |
+| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | MODEL_TT_H | MODEL_SS_H | MODEL_FF_H | met |
+| noise and jitter the model assumes (model_noise, model_jitter), model | reported | MODEL_TT_NJ | MODEL_SS_NJ | MODEL_FF_NJ | reported |
+| time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.20 to 4.80 | 4.47 to 4.80 | 3.83 to 5.25 | met |
+| time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.4 | 1.8 | 4.5 | met |
+| TDC missing codes (tdc_missing_codes), tdc | 0 | 0 | 0 | 0 | met |
+| TDC DNL of inner codes, 0.5 ps resolution (tdc_dnl), tdc | ±0.7 LSB | −0.04 to +0.03 | −0.03 to +0.04 | −0.03 to +0.03 | met |
+| conversion time (conversion_time), conversion | ≤ 2.1 ns | CONV_TT_T | CONV_SS_T | CONV_FF_T | met |
+| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | CONV_TT_M | CONV_SS_M | CONV_FF_M | met |
+| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | CONV_TT_Z | CONV_SS_Z | CONV_FF_Z | CONV_Z_STATUS |
+| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | CONV_TT_C | CONV_SS_C | CONV_FF_C | met |
+| logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 7 cases, 0 unknown | | | met |
+| offset after trim (offset_trimmed), offset, sample 1 only | ±8 mV | +3.06 | +2.63 | +5.31 | open, outside CI |
+| flow rows | | | | | not built yet |
 
-The tt lane sampled 0.20 UI after the data transitions at the pad with delay code 32 (the reset value, untrained), and the sampled eye at the VTC input was 187 mV high (`doc/plots/lane_eye.png`). At ff the VTC gives about a third of its tt gain (0.155 against 0.428 ps/mV in the `vtc` bench), the conversion chain puts the sign boundary near +80 mV (`conversion` bench), and the lane makes errors. Each lane corner took 1300 to 1660 s of CPU over two such runs, far over the 240 s budget, and the whole CI run took about 30 minutes on 8 cores.
+The transistor lane prints its CPU time: LANE_CPU CPU-s at tt, ss and ff for about 180 UI, against a budget of 600 s (listed on `signoff/pending`).
+The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
+Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
+The offset row's ten mismatch samples a corner cost about 3.5 CPU-hours, so `make offset` runs them outside CI. Only sample 1 of each corner has been run so far (offset bench, run directly in ngspice with the header and seed that signoff composes).
+What is not met yet stands in `signoff/pending`, which CI prints.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
-![Sampled eye at the VTC input, tt lane](doc/plots/lane_eye.png)
+![Model eye and bathtub, tt](doc/plots/model_eye_tt.png)
 
-Every figure names the bench and corner that made it and whether it comes from transistors (schematic), the model, or RTL.
-Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
-What is not met yet stands in `signoff/pending`, which CI prints.
+The model eye and bathtub (`model/plot_eye.py`) and the training trace (`benches/logic/plot_trace.py`) come from the model bench at tt_27C_1v80 in the clean-clone sign-off run of commit 1bf8e1b (model and RTL on schematic block data).
+
+![Training trace](doc/plots/training_trace.png)
 
 ## Using it
 
 Two commands on a fresh machine (after `.ci/run` has installed the Python packages):
 
 ```
-make lane    # the whole transistor lane at the typical corner, through signoff
-make test    # unit tests, then signoff run on every configuration in signoff/
+make lane       # model bench, training and the whole transistor lane at the typical corner
+make test       # unit tests, then signoff run on every configuration in signoff/
+make offset     # offset bench, ten mismatch samples at each corner (outside CI, hours)
+make lane-step  # the lane's half-step check (outside CI)
+make crossed    # block benches at crossed corners (outside CI)
 ```
 
-The project needs these tools, all present on the machine image: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
+The project needs these tools, all present on the machine image: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. cocotb, NumPy, SciPy, Matplotlib and scikit-rf come from PyPI.
 Sign-off is `signoff run signoff/hebtime_rx.toml`.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
@@ -61,34 +77,32 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, kit devices and estimated wire loads only; `sublane.spice` and `receiver.spice` are parents that decks include |
-| `benches/` | ngspice decks of the blocks, the lane bench `lane.py` and its measurements, the co-simulation wrapper in `cosim/`, and bench-side stand-ins in `behavioural/` |
+| `benches/` | ngspice decks of the blocks, the model bench `model_bench.py` and its block decks in `model_blocks/`, the lane bench `lane.py` and its measurements, the cocotb training harness and logic bench in `logic/`, the co-simulation wrapper in `cosim/`, bench-side stand-ins in `behavioural/`, and configurations of runs outside CI (`sweeps.toml`, `lane_step.toml`, `crossed/`) |
 | `rtl/` | synthesisable SystemVerilog of the receiver logic (`doc/logic.md`) |
-| `model/` | device sizing tables and their generator, the interposer channel generator |
+| `model/` | device sizing tables and their generator, the interposer channel generator, the NumPy front-end and statistical-eye model (`doc/model.md`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests (pytest), RTL testbenches, test inputs in `tests/cases/` |
 | `doc/` | design review findings, design notes (`doc/notes/`), plots |
 
 ## Blocks
 
-Figures at the typical corner (tt_27C_1v80) come from each block's own bench, run with `signoff sim signoff/hebtime_rx.toml BENCH --corner tt_27C_1v80` on the schematic (transistors with junction areas and estimated wire loads).
+Figures at the typical corner (tt_27C_1v80) come from each block's own bench, run with `signoff sim signoff/hebtime_rx.toml BENCH --corner tt_27C_1v80` on the schematic (transistors with junction areas and estimated wire loads), in the runs named in `doc/notes/` or in the clean-clone sign-off run of the Results.
 
 | Cell | Function | Bench | Figures at tt (schematic) |
 |---|---|---|---|
-| `rx_pad` | 100 Ω kit poly termination to VTT, kit ESD diodes, vref through a 10.4 kΩ and 1 pF filter | `pads` | 297 mV pp swing, 100.4 Ω, 99.7 fF without the 50 fF bump |
+| `rx_pad` | 100 Ω kit poly termination to VTT, kit ESD diodes, vref through about 1 kΩ into 9.7 pF of MIM (10 ns), which takes the four VTCs' kickback | `pads`, `conversion` | 297 mV pp swing, 100.4 Ω, 99.7 fF without the 50 fF bump (first lane's pads run); vref 0.75 mV off at a sampling edge with four sub-lanes (conversion bench) |
 | `tx_driver` | far-end series-resistor driver (bench side), high impedance when disabled | `pads` | 521 Ω up, 502 Ω down |
-| `vtc` | track-and-hold on vin and vref, two starved-inverter ramps, 5-bit reference-side trim, lvl_up and lvl_dn, cal | `vtc` | lead 34.7 ps at 0 mV, 0.428 ps/mV over ±30 mV, trim step 2.98 mV, trim range −48.4 to +44.0 mV, 1.16 pJ a conversion |
-| `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow | `ta` | gain 4.24 to 4.80 over 10 to 60 ps, nonlinearity 4.4 %, 0.83 pJ a conversion |
-| `tdc` | seven Vernier stages with NAND arbiters, thresholds from the drawn gain (G = 4.4) | `tdc` | LSB 27.7 ps, DNL −0.06 to +0.08 LSB, no missing code, 1.52 pJ a conversion |
-| `pingpong_latch` | fourteen static flip-flops, banks A and B | `pingpong` | no capture error, clock to q 218 ps |
-| `timing_gen` | conversion window, TDC reset, bank clocks, bank select retimed from clk200 | `clock_chain` | hold margin 197 ps, no bank-order error |
+| `vtc` | track-and-hold on vin and vref, two starved-inverter ramps, 2-bit ramp range (switched ramp capacitance), 5-bit reference-side trim, lvl_up and lvl_dn, cal | `vtc` | lead at trim 16 of 20.7, 29.9, 38.3 and 45.9 ps for ranges 0 to 3, gain 0.44 to 0.63 ps/mV, trim step 2.81 to 1.78 mV (vtc bench, frontend design runs) |
+| `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow | `ta` | gain 4.20 to 4.80 over 10 to 60 ps, nonlinearity 4.4 %, fed through the VTC's threshold inverters and loaded by the TDC |
+| `tdc` | seven Vernier stages with NAND arbiters, thresholds from the drawn gain (G = 4.4) | `tdc` | LSB 27.67 ps, DNL −0.04 to +0.03 LSB at 0.5 ps resolution into pingpong_latch, no missing code |
+| `pingpong_latch` | fourteen 12-transistor flip-flops with one clock pair a bank, banks A and B | `pingpong` | no capture error, clock to q 185 ps |
+| `timing_gen` | conversion window, bank clocks four inverters after the window, TDC reset after them, bank select retimed from clk200 | `clock_chain` | bank clock 2099 ps after the sampling edge, reset pulse 410 ps, no bank-order error |
 | `clk_rx_buffer` | AC-coupled self-biased inverter and restoring stages | `clk_buffer` | duty cycle 50.2 %, 216 ps |
 | `clk_delay` | 34-inverter line with 63 unary switched loads, code latched while the input is low | `clk_delay` | range 2.91 UI, largest step 0.049 UI |
 | `quad_divider` | master-slave divide-by-two, four 400 MHz phases | `clock_chain` | phase spacing within 0.0038 UI of 1 UI |
 | `word_divider` | clk200 and clk100 from phase 0, rising edges aligned | `clock_chain` | rising-edge skew 3.9 ps |
 | `sublane`, `receiver` | parents that decks include | `lane` | see Results |
 
-The conversion chain (`conversion` bench) ends its last arbiter decision within 1.575 ns at tt and 2.012 ns at ss_125C_1v71.
-At ff_n40C_1v89 the chain never reaches stages 5 and 6, so the conversion row fails there (listed in `signoff/pending`).
 Each design failure met on the way has a short note in `doc/notes/`.
 
 ## Changes from the published design
@@ -102,3 +116,7 @@ Each design failure met on the way has a short note in `doc/notes/`.
 | 5-bit reference-side trim, lvl_up and lvl_dn | offset calibration and threshold training of a DFE whose data levels lie beyond the TDC's range |
 | DFE loop closed once per word | sixteen chained selections do not fit one 10 ns word clock at the slow corner |
 | A and B banks captured on opposite clk200 edges | one edge cannot take all eight banks across clock-tree latency |
+| 2-bit ramp range chosen by calibration | the lvt ramp device at mid-rail moves far more over the corners than the TDC's inverters, so one ramp cannot place the sign boundary within the trim's reach at every corner |
+| vref filter of about 1 kΩ into 9.7 pF | four VTCs kick the shared reference at every conversion |
+| bank clocks delayed after the conversion window | the last arbiter decision at the slow corner comes after the end of a 3 UI window |
+| training sequencer with range and trim search, phase sweep and level-shift threshold training | the published DFE compares the TDC output with predetermined weights ("Digital DFE"), and here the receiver finds its own settings on its own PRBS |
