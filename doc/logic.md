@@ -194,32 +194,13 @@ In the lane run the logic runs inside ngspice through d_cosim and Verilator. The
 | out[44:43] | level_shift (lvl_up, lvl_dn) |
 | out[45] | cal_en |
 | out[53:46] | status |
+| out[61:54] | ramp_range[7:0] |
 
-The wrapper reads its settings from `tests/cases/lane_config.txt`. Each line is `threshold H VALUE`, `trim K VALUE` or `delay VALUE` in decimal, `#` starts a comment, and each of the 21 settings must appear exactly once. The absolute path is fixed when the library is built. A missing or unreadable file, an unknown line, a repeated or missing setting or a value out of range stops the run with a `%Fatal` message from `lane_cosim` and a non-zero exit from ngspice.
+The wrapper opens `lane_settings.txt` in the simulator's working folder when the simulation starts, so one library serves every corner and every trained setting. Each time rst_n rises it writes the settings through the register port, sets mission mode with training bypassed and lets the delay code walk to its setting on its own load clock, so the bench must hold the quad_divider and word_divider reset until the load has ended. The file format, the load timing and the rules for a bad file are in the lane bench note (`doc/notes/lane-bench.md`).
 
-Each time rst_n rises, the wrapper writes the settings through the register port, sets mission mode and lets the delay code walk to its setting. It does this on its own load clock of 200 ps period, which replaces clk_word until the load ends, and it hands clk_word back while clk_word is low. The load takes 0.2 ns × (25 + |delay − 32|) after rst_n rises, at most 11.4 ns. Note that the delay code moves once per load cycle, which clk_delay can't follow without runts, so the bench must hold the quad_divider and word_divider reset until the load has ended. rst_n must start low.
+The library is built with `benches/cosim/build.sh [output folder]`, which defaults to `build/cosim/` and gives `build/cosim/lane_cosim.so`. It runs `ngspice -b vlnggen -- --timing lane_cosim.v -f lane_cosim.f` in the output folder. The wrapper needs `--timing` for its load clock. We patch two faults of the stock Verilator shim in a copy that comes first on vlnggen's sourcepath. Its bit masks are 32-bit, which corrupts bits 31 and up of both vectors, and it frees the Verilator context when setup returns, which crashes a `--timing` model on its first step.
 
-The library is built with
-
-```
-benches/cosim/build.sh [settings file] [output directory]
-```
-
-which defaults to `tests/cases/lane_config.txt` and `build/cosim/`, and gives `build/cosim/lane_cosim.so`. It runs `ngspice -b vlnggen -- --timing lane_cosim.v -f lane_cosim.f` in the output directory. The wrapper needs `--timing` for its load clock. We patch two faults of the stock Verilator shim in a copy that comes first on vlnggen's sourcepath. Its bit masks are 32-bit, which corrupts bits 31 and up of both vectors, and it frees the Verilator context when setup returns, which crashes a `--timing` model on its first step.
-
-In a deck, d_cosim lists each vector from its most significant bit, so the first input node is in[58] (b6 of sub-lane 3's B bank) and the first output node is out[53] (status bit 7). Every bridge delay is set, because XSPICE defaults to 1 ns.
-
-```
-.model to_digital adc_bridge in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p
-.model logic d_cosim simulation="/abs/path/build/cosim/lane_cosim.so" delay=10p
-.model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=20p t_fall=20p
-
-abridge_in [rst_n clk200 clk100 ...] [d_rst_n d_clk200 d_clk100 ...] to_digital
-alogic [d_b3_6 d_b3_5 ... d_a0_0 d_clk100 d_clk200 d_rst_n] [o_status7 ... o_data0] logic
-abridge_out [o_status7 ... o_data0] [status7 ... data0] to_analog
-```
-
-The simulation path is taken from the directory ngspice runs in, so a bench either runs from the repository root or writes the absolute path. An adc_bridge adds up to one time step of jitter to an edge. `benches/cosim/demo.sp` is a complete example. Run from the repository root, it drives fixed bank codes (two of them with a bubble) through adc_bridges with clocks from 20 ns, and prints the word 0x5a65 (23141) with data_valid high at 95 to 125 ns, together with the loaded trims, delay code and status.
+In a deck, d_cosim lists each vector from its most significant bit, so the first input node is in[58] (b6 of sub-lane 3's B bank) and the first output node is out[61] (ramp_range bit 7). Every bridge delay is set, because XSPICE defaults to 1 ns, and an adc_bridge adds up to one time step of jitter to an edge. `benches/cosim/demo.sp` is a complete example.
 
 ## Tests
 
