@@ -138,8 +138,9 @@ meas tran t_clk when v(clk)=$&half rise=2
 
 * RANGES
 * Each range at zero input. The calibration keeps the range that needs the
-* trim nearest 16 to bring the lead to the chain's centre threshold, about
-* 33 ps (conversion bench), so the same rule picks the range kept here.
+* trim nearest 16 to bring the lead to the chain's centre threshold. That
+* threshold moves with the corner (about 28 to 43 ps); 33 ps is taken here, so
+* the range reported can be one below the conversion bench's.
 let rising = 1
 let g = 0
 while g < 4

@@ -115,10 +115,11 @@ xts4 ramp_ref trim4_b tc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16
 xtc4 vss tc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LEVEL SHIFT
-* Sized on the measured lead curve, not on the small-signal gain, so that
-* +120 mV with lvl_up and -120 mV with lvl_dn land within about 10 mV of the
-* unshifted zero-input lead. At the small-signal gain the shifts read as
-* -136 and +227 mV (58 and 97 ps), because the lead is concave.
+* Sized on the measured lead curve, not on the small-signal gain, because the
+* lead is concave. At tt, range 1, the small-signal shifts read -111 and +177 mV
+* (56 and 89 ps), and +120 mV with lvl_up lands 9 mV from the unshifted
+* zero-input lead, -120 mV with lvl_dn 40 mV. Threshold training works from the
+* measured shift curves, not from these figures.
 xlub_p lvl_up_b lvl_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlub_n lvl_up_b lvl_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xldb_p lvl_dn_b lvl_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

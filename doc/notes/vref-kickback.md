@@ -12,10 +12,8 @@ The logic must wait five time constants after every change of cal, which is 50 n
 
 Both benches now take vref through rx_pad from vtt. The vtc bench gives each converter an rx_pad of its own. The conversion bench runs four sub-lanes on one rx_pad and prints the worst vref error at a sampling edge.
 
-| Figure | tt | ss | ff |
+| Figure (schematic) | tt | ss | ff |
 |---|---|---|---|
-| vref error at a sampling edge, conversion bench (mV) | 0.75 | | |
-| vref ripple over the bisection, conversion bench (mV pp) | 1.34 | | |
-| vref kick of one converter, vtc bench (mV pp) | 0.52 | | |
-
-All figures are from the schematic.
+| vref error at a sampling edge, conversion bench (mV) | 0.13 | 0.44 | 0.31 |
+| vref ripple during the bisection, conversion bench (mV pp) | 0.64 | 0.68 | 0.89 |
+| vref kick of one converter on its own rx_pad, vtc bench (mV pp) | 0.52 | 0.50 | 0.79 |

@@ -14,13 +14,21 @@ The range capacitors are nfets whose gate is the ramp. Their source and drain ar
 
 ## Results
 
-The vtc bench runs every range at trim 0, 16 and 31 and reports the full set of figures at the range the calibration keeps. It takes that range as the one whose lead at zero input and trim 16 lies nearest the 35 ps centre of the time amplifier and TDC. The conversion bench runs the calibration itself.
+The vtc bench runs every range at trim 0, 16 and 31 and reports the full set of figures at the range the calibration keeps. It picks that range with the calibration's own rule (trim nearest 16), taking the chain's centre threshold as 33 ps of lead. The real threshold moves from about 28 ps (ff) to 43 ps (ss), so at ss the vtc bench reports range 0 where the conversion bench, which runs the calibration itself, keeps range 1. Both ranges have steps under 3 mV at ss.
 
-| Figure (vtc bench, schematic, rx_pad vref) | tt | ss | ff |
+| Figure (vtc bench, schematic, vref through rx_pad) | tt | ss | ff |
 |---|---|---|---|
-| lead at trim 16, ranges 0 to 3 (ps) | 20.7, 29.9, 38.3, 45.9 | | 9.9, 14.8, 19.5, 24.0 |
-| gain at the range, ranges 0 to 3 (ps/mV) | 0.44, 0.51, 0.57, 0.63 | | 0.16, 0.18, 0.20, 0.23 |
-| trim step, ranges 0 to 3 (mV) | 2.81, 2.41, 2.07, 1.78 | | 3.86, 3.31, 2.90, 2.56 |
-| range kept | | | 3 |
+| lead at zero input and trim 16, ranges 0 to 3 (ps) | 20.7, 29.9, 38.3, 45.9 | 34.3, 46.9, 57.4, 65.8 | 9.9, 14.8, 19.5, 24.0 |
+| gain, ranges 0 to 3 (ps/mV) | 0.44, 0.51, 0.57, 0.63 | 0.79, 0.90, 1.01, 1.11 | 0.16, 0.18, 0.20, 0.23 |
+| trim step, ranges 0 to 3 (mV) | 2.81, 2.41, 2.07, 1.78 | 2.57, 2.14, 1.77, 1.45 | 3.86, 3.31, 2.90, 2.56 |
+| range kept | 1 | 0 (1 in the conversion bench) | 3 |
+| trim step at the range kept (mV) | 2.41 | 2.57 | 2.56 |
+| trim reach at the range kept (mV) | -39.2, +35.5 | -41.7, +38.0 | -41.7, +37.7 |
+| level shifts, small-signal (mV) | -111, +177 | -114, +171 | -118, +188 |
+| level-shift error at +-120 mV (mV) | +9.1, -40.3 | +10.3, -49.7 | +0.4, -2.1 |
+| cal error (mV) | 0.68 | 0.07 | 2.55 |
+| energy a conversion (pJ) | 1.28 | 1.12 | 1.57 |
 
-The trim step exceeds 3 mV only at ranges that the calibration never keeps at that corner (ranges 0 and 1 at ff).
+The trim step exceeds 3 mV only at ranges that the calibration does not keep at that corner (ranges 0 and 1 at ff). The trim reach at one range is about +-38 mV rather than +-45 mV, because the trim capacitors are already at the kit's smallest device and the step had to stay under 3 mV at the fast corner. Adjacent ranges overlap, and over the four ranges the boundary can be moved from about +77 to -44 mV at tt. At ff the calibration keeps range 3 at trims 21 to 26, so the negative side reaches only about -19 mV there. A larger reference-side step (about 0.9 um more per unit) would centre ff at range 3 and is the next change to make.
+
+The lvl_dn shift falls 40 mV (tt) and 50 mV (ss) short at -120 mV, where the lead curve is steepest. Threshold training uses the measured shift curves, so we have left the shift capacitors as they are.
