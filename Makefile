@@ -9,8 +9,10 @@ test: cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Five jobs at a time keep the heaviest runs (about 3.8 GB each) inside 24 GB; with eight,
+# the out-of-memory killer stopped a model bench's clock deck.
 signoff: cosim
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j 5 $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 lane: cosim
