@@ -20,30 +20,32 @@ The technique follows the time-based receiver of Chiu, Liu, Tang and Kim ("A 2.1
 All figures below are transistor figures of the schematic (every block with junction areas and estimated wire loads, no layout extracted yet) or figures of the model, and each names the bench that made it.
 Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 450c40f (the CI command, run once at the end of this work).
 The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, on the settings that the RTL found when trained on the model at the same corner.
+In that run the typical lane stopped, because the out-of-memory killer ended its model bench's clock deck while eight jobs ran at once, so its figures come from the clean-clone run of commit 1bf8e1b, whose circuits are the same. Sign-off now runs five jobs at a time.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| lane bit errors (lane_errors_typical, lane_errors), lane | 0 | LANE_TT_ERR | LANE_SS_ERR | LANE_FF_ERR | LANE_STATUS |
-| bits compared (lane_bits), lane | ≥ 127 | LANE_TT_BITS | LANE_SS_BITS | LANE_FF_BITS | |
-| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | LANE_TT_NB | LANE_SS_NB | LANE_FF_NB | |
-| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | LANE_TT_RX | LANE_SS_RX | LANE_FF_RX | met at tt |
-| model eye height against the lane's (model_agreement), lane | ±20 % | LANE_TT_AGR | LANE_SS_AGR | LANE_FF_AGR | open |
-| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | MODEL_TT_W | MODEL_SS_W | MODEL_FF_W | met |
-| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | MODEL_TT_H | MODEL_SS_H | MODEL_FF_H | met |
-| noise and jitter the model assumes (model_noise, model_jitter), model | reported | MODEL_TT_NJ | MODEL_SS_NJ | MODEL_FF_NJ | reported |
+| lane bit errors (lane_errors_typical, lane_errors), lane | 0 | 0 (run of 1bf8e1b) | 0 | 0 | met |
+| bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | |
+| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 61 | 64 | |
+| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 5.94 | 5.41 | 6.84 | met at tt |
+| driver energy (driver_energy), lane | reported | 2.22 | 1.83 | 2.84 | reported |
+| model eye height against the lane's (model_agreement), lane | ±20 % | +34.5 % | +55.8 % | +27.7 % | open |
+| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.86 | 0.84 | 0.89 | met |
+| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 226 | 190 | 284 | met |
+| noise and jitter the model assumes (model_noise, model_jitter), model | reported | 0.26 mV, 1.49 ps | 0.29 mV, 2.51 ps | 0.24 mV, 0.85 ps | reported |
 | time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.20 to 4.80 | 4.47 to 4.80 | 3.83 to 5.25 | met |
 | time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.4 | 1.8 | 4.5 | met |
 | TDC missing codes (tdc_missing_codes), tdc | 0 | 0 | 0 | 0 | met |
 | TDC DNL of inner codes, 0.5 ps resolution (tdc_dnl), tdc | ±0.7 LSB | −0.04 to +0.03 | −0.03 to +0.04 | −0.03 to +0.03 | met |
-| conversion time (conversion_time), conversion | ≤ 2.1 ns | CONV_TT_T | CONV_SS_T | CONV_FF_T | met |
-| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | CONV_TT_M | CONV_SS_M | CONV_FF_M | met |
-| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | CONV_TT_Z | CONV_SS_Z | CONV_FF_Z | CONV_Z_STATUS |
-| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | CONV_TT_C | CONV_SS_C | CONV_FF_C | met |
+| conversion time (conversion_time), conversion | ≤ 2.1 ns | 1.43 ns | 1.85 ns | 1.09 ns | met |
+| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | 710 ps | 376 ps | 984 ps | met |
+| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | −0.8 mV | +2.7 mV | −0.2 mV | met |
+| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | −20.5, +26.8 | −16.6, +19.3 | −43.2, +44.7 | met |
 | logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 7 cases, 0 unknown | | | met |
 | offset after trim (offset_trimmed), offset, sample 1 only | ±8 mV | +3.06 | +2.63 | +5.31 | open, outside CI |
 | flow rows | | | | | not built yet |
 
-The transistor lane prints its CPU time: LANE_CPU CPU-s at tt, ss and ff for about 180 UI, against a budget of 600 s (listed on `signoff/pending`).
+The transistor lane prints its CPU time: 934, 870 and 983 CPU-s at tt, ss and ff for about 180 UI, against a budget of 600 s (listed on `signoff/pending`).
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset row's ten mismatch samples a corner cost about 3.5 CPU-hours, so `make offset` runs them outside CI. Only sample 1 of each corner has been run so far (offset bench, run directly in ngspice with the header and seed that signoff composes).
