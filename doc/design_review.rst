@@ -81,17 +81,17 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - At trim 16 the sign boundary sits near −25 mV at ss, −10 mV at tt and +60 to +90 mV at ff. At ss the codes crowd into about 40 mV and at ff codes 5 to 7 lie beyond +120 mV, because the lvt ramp device at mid-rail moves far more over the corners than the TDC's inverters.
      - blocks lane_errors at ff, offset_trimmed
      - range0 and range1 switch capacitance onto both ramps (more on the reference side), so a higher range gives a longer ramp, more ps/mV and more built-in lead. The logic keeps the range whose trim lands nearest mid-scale.
-     - ``conversion`` bench rows conversion_zero, conversion_code1 and conversion_code6 after the bench's own range and trim search at every corner; ``vtc`` bench at every range.
+     - ``conversion`` bench rows conversion_zero, conversion_code1 and conversion_code6 after the bench's own range and trim search at every corner (zero −0.8, +2.7 and −0.2 mV at tt, ss and ff, schematic); ``vtc`` bench at every range. The lane is error-free at all three corners on settings trained on the model.
    * - C2
      - Four VTCs on rx_pad's 10.4 kΩ and 1 pF vref give 6.9 mV pp of ripple and lead errors of up to 17 mV equivalent, and the block benches used an ideal vref.
      - costs margin, hides offset
      - The vref filter is about 1 kΩ into 9.7 pF, so a kick moves vref by about 1 mV. The logic waits five time constants (5 words, register 0x0f) after every change of cal_en. Block benches take vref through rx_pad.
-     - ``conversion`` bench prints vref_error_mv with four sub-lanes on one rx_pad; ``vtc``, ``offset`` and model benches take the same path.
+     - ``conversion`` bench prints vref_error_mv with four sub-lanes on one rx_pad (0.13 to 0.41 mV at a sampling edge, schematic); ``vtc``, ``offset`` and model benches take the same path.
    * - C3
      - The conversion ends at 2.01 ns at ss, after the 1.875 ns bank clock, so a stage near balance can be captured unresolved.
      - blocks capture at ss near balance
      - timing_gen delays the bank clocks by four inverters (about 150 ps at tt, 217 ps at ss) and raises rst after them. The capture windows move to about 6.5 to 11.5 UI (A) and 10.5 to 15.5 UI (B).
-     - ``conversion`` bench row conversion_margin (at least 50 ps at every corner); ``clock_chain`` prints bank_after_en_ps, the capture windows and hold.
+     - ``conversion`` bench row conversion_margin (710, 376 and 984 ps at tt, ss and ff, schematic); ``clock_chain`` prints bank_after_en_ps, the capture windows and hold.
    * - C4
      - The conversion bench measured the first conversion after the operating point (0.50 ps/mV, 38.4 ps lead at tt) instead of a steady one (0.40 ps/mV, 33.4 ps).
      - figures off by 20 %
@@ -106,7 +106,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - The lane cost 1,300 to 1,660 CPU-s and 3.3 GB a corner for 272 UI, and a 10 ps largest step was not shown converged.
      - CI at its limit
      - The transistor run stops once the last compared bit is in the banks and the logic decides the rest alone on the recorded banks. The settings load ends by 3.1 ns, and the bank flip-flops have 12 transistors instead of 22.
-     - The lane prints cpu_s and peak_memory_mb. ``make lane-step`` reruns a 40 UI segment at half the largest step. The 600 CPU-s budget is not met yet (``lane_cpu``).
+     - The lane prints cpu_s and peak_memory_mb (870 to 983 CPU-s and about 2.9 GB a corner). ``make lane-step`` reruns a 40 UI segment at half the largest step: the codes agree, the sampling instants differ by 3.3 ps (``lane_step``). The 600 CPU-s budget is not met yet (``lane_cpu``).
    * - C7
      - TDC DNL was measured with 2 ps steps (a ±0.07 LSB floor) and ideal 7 fF loads.
      - DNL figure unresolved
