@@ -49,6 +49,7 @@ The transistor lane prints its CPU time: 934, 870 and 983 CPU-s at tt, ss and ff
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset row's ten mismatch samples a corner cost about 3.5 CPU-hours, so `make offset` runs them outside CI. Only sample 1 of each corner has been run so far (offset bench, run directly in ngspice with the header and seed that signoff composes).
+Of the three planted faults, `ta_nx_pulldown_1x` (ta_gain) and `logic_trim_search_sign` (logic_failures) are caught. `model_termination_to_ground` moves model_eye_height to about −1.2 V at tt and ss, but at ff its channel deck stops with a time step too small, which is no catch, so it stays open.
 What is not met yet stands in `signoff/pending`, which CI prints.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
