@@ -22,7 +22,6 @@ module offset_calibration (
   typedef enum logic [2:0] {
     IDLE,
     SET_BIT,
-    WAIT,
     VOTE,
     DECIDE,
     RANGE_END,
@@ -32,7 +31,7 @@ module offset_calibration (
   step_t       step;
   logic [1:0]  range_now;
   logic [2:0]  bit_now;
-  logic [3:0]  words;
+  logic        counting, last_word;
   logic [19:0] trim_search;
   logic [23:0] ones;                 // sub-lane k at [6k +: 6]
   logic [3:0]  last_one;
@@ -49,6 +48,18 @@ module offset_calibration (
       word_ones[3*(j % 4) +: 3] = word_ones[3*(j % 4) +: 3] + {2'd0, codes[3*j + 2]};
   end
 
+  // SETTLE AND VOTE WORDS
+  settle_window #(
+    .SETTLE_WORDS (STEP_WAIT),
+    .COUNT_WORDS  (VOTE_WORDS)
+  ) window (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .restart  (step == SET_BIT),
+    .counting (counting),
+    .last     (last_word)
+  );
+
   // DISTANCE FROM TRIM 16
   function automatic logic [4:0] distance(input logic [4:0] value);
     return (value >= TRIM_RESET) ? value - TRIM_RESET : TRIM_RESET - value;
@@ -60,7 +71,6 @@ module offset_calibration (
       step        <= IDLE;
       range_now   <= '0;
       bit_now     <= '0;
-      words       <= '0;
       trim_search <= '0;
       ones        <= '0;
       last_one    <= '0;
@@ -89,24 +99,15 @@ module offset_calibration (
         SET_BIT: begin
           for (int k = 0; k < 4; k++)
             trim_search[5*k + int'(bit_now)] <= 1'b1;
-          words <= '0;
-          step  <= WAIT;
-        end
-
-        WAIT: begin
-          words <= words + 4'd1;
-          if (words == 4'(STEP_WAIT - 1)) begin
-            words <= '0;
-            ones  <= '0;
-            step  <= VOTE;
-          end
+          ones <= '0;
+          step <= VOTE;
         end
 
         VOTE: begin
-          for (int k = 0; k < 4; k++)
-            ones[6*k +: 6] <= ones[6*k +: 6] + {3'd0, word_ones[3*k +: 3]};
-          words <= words + 4'd1;
-          if (words == 4'(VOTE_WORDS - 1))
+          if (counting)
+            for (int k = 0; k < 4; k++)
+              ones[6*k +: 6] <= ones[6*k +: 6] + {3'd0, word_ones[3*k +: 3]};
+          if (last_word)
             step <= DECIDE;
         end
 

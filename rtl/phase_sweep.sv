@@ -23,7 +23,6 @@ module phase_sweep (
   typedef enum logic [2:0] {
     IDLE,
     WALK,
-    WAIT,
     COUNT,
     JUDGE,
     RETURN,
@@ -32,16 +31,29 @@ module phase_sweep (
 
   step_t       step;
   logic [5:0]  code;
-  logic [6:0]  words;
+  logic        arrived, counting, last_word;
   logic [10:0] errors;
   logic [5:0]  run_start;
   logic [6:0]  run_length;
+
+  // SETTLE AND COUNT WORDS
+  assign arrived = step == WALK && delay_now == code;
+
+  settle_window #(
+    .SETTLE_WORDS (STEP_WAIT),
+    .COUNT_WORDS  (COUNT_WORDS)
+  ) window (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .restart  (arrived),
+    .counting (counting),
+    .last     (last_word)
+  );
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       step         <= IDLE;
       code         <= '0;
-      words        <= '0;
       errors       <= '0;
       run_start    <= '0;
       run_length   <= '0;
@@ -68,24 +80,15 @@ module phase_sweep (
 
         // The stepper moves the output one code a word.
         WALK: begin
-          words <= '0;
-          if (delay_now == code)
-            step <= WAIT;
-        end
-
-        WAIT: begin
-          words <= words + 7'd1;
-          if (words == 7'(STEP_WAIT - 1)) begin
-            words  <= '0;
-            errors <= '0;
-            step   <= COUNT;
-          end
+          errors <= '0;
+          if (arrived)
+            step <= COUNT;
         end
 
         COUNT: begin
-          errors <= errors + {6'd0, sync_errors};
-          words  <= words + 7'd1;
-          if (words == 7'(COUNT_WORDS - 1))
+          if (counting)
+            errors <= errors + {6'd0, sync_errors};
+          if (last_word)
             step <= JUDGE;
         end
 

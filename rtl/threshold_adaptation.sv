@@ -41,7 +41,8 @@ module threshold_adaptation #(
 
   // SHIFTED CODE CENTRES
   // Code c under a shift lies between that shift's boundaries c - 1 and c.
-  // The end codes are taken half a step beyond their only boundary.
+  // An end code only bounds its input, so it is taken on its one boundary
+  // and a level whose samples all fall there parks on that boundary.
   function automatic logic [55:0] row_of(input logic [447:0] table_bits, input logic [1:0] range_code,
                                          input logic shift);
     case ({range_code, shift})
@@ -62,9 +63,9 @@ module threshold_adaptation #(
 
   function automatic logic signed [W-1:0] centre(input logic [55:0] row, input int c);
     if (c == 0)
-      return ((boundary(row, 0) <<< 1) + boundary(row, 0) - boundary(row, 1)) >>> 1;
+      return boundary(row, 0);
     else if (c == 7)
-      return ((boundary(row, 6) <<< 1) + boundary(row, 6) - boundary(row, 5)) >>> 1;
+      return boundary(row, 6);
     else
       return (boundary(row, c - 1) + boundary(row, c)) >>> 1;
   endfunction
@@ -172,6 +173,8 @@ module threshold_adaptation #(
   // quarter code until fine is set and a sixteenth of a code after, so the
   // levels first travel and then stop dithering by a whole step.
   logic signed [L-1:0] step [16];
+  logic signed [L-1:0] one_end;      // top boundary under lvl_up
+  logic signed [L-1:0] zero_end;     // bottom boundary under lvl_dn
 
   always_comb begin
     for (int h = 0; h < 16; h++)
@@ -180,11 +183,15 @@ module threshold_adaptation #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      one_end  <= L'(58) <<< F;
+      zero_end <= L'(-30) <<< F;
       for (int h = 0; h < 16; h++) begin
         level_one[h]  <= L'(46) <<< F;
         level_zero[h] <= L'(-18) <<< F;
       end
     end else if (start) begin
+      one_end  <= L'(boundary(row_of(shift_table, ramp_range[1:0], 1'b0), 6)) <<< F;
+      zero_end <= L'(boundary(row_of(shift_table, ramp_range[1:0], 1'b1), 0)) <<< F;
       for (int h = 0; h < 16; h++) begin
         level_one[h]  <= L'(boundary(row_of(shift_table, ramp_range[1:0], 1'b0), 3)) <<< F;
         level_zero[h] <= L'(boundary(row_of(shift_table, ramp_range[1:0], 1'b1), 3)) <<< F;
@@ -200,11 +207,33 @@ module threshold_adaptation #(
   end
 
   // THRESHOLDS
-  // The mean of the two levels, rounded and clamped to the DFE's range.
+  // A level parked on its far end boundary is only a bound, because the
+  // shift did not bring that polarity inside the codes. It is replaced by
+  // the mirror of the other polarity's level of the complementary history
+  // about the trimmed zero (quarter code 14) when that lies further out,
+  // which holds for a linear channel. The threshold is the mean of the two
+  // levels, truncated, because code boundary k serves every threshold from
+  // 4k to 4k + 3.
+  localparam logic signed [L-1:0] TWICE_ZERO = L'(28) <<< F;
+  localparam logic signed [L-1:0] PARK_MARGIN = L'(2);
+
+  logic signed [L-1:0] one_used  [16];
+  logic signed [L-1:0] zero_used [16];
+
   always_comb begin
     for (int h = 0; h < 16; h++) begin
-      logic signed [L:0] middle;
-      middle = ((L+1)'(level_one[h]) + (L+1)'(level_zero[h]) + ((L+1)'(1) <<< F)) >>> (F + 1);
+      logic signed [L-1:0] one_mirror, zero_mirror;
+      logic signed [L:0]   middle;
+      one_mirror   = TWICE_ZERO - level_zero[15 - h];
+      zero_mirror  = TWICE_ZERO - level_one[15 - h];
+      one_used[h]  = level_one[h];
+      zero_used[h] = level_zero[h];
+      if (level_one[h] > one_end - PARK_MARGIN && one_mirror > level_one[h])
+        one_used[h] = one_mirror;
+      if (level_zero[h] < zero_end + PARK_MARGIN && zero_mirror < level_zero[h])
+        zero_used[h] = zero_mirror;
+
+      middle = ((L+1)'(one_used[h]) + (L+1)'(zero_used[h])) >>> (F + 1);
       if (middle < 0)
         thresholds[5*h +: 5] = 5'd0;
       else if (middle > 31)

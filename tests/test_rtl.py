@@ -29,7 +29,8 @@ def run(command, cwd, timeout=600):
 def run_bench(bench, tmp_path, defines=()):
     assert RTL, "no RTL sources"
     image = tmp_path / f"{bench}.vvp"
-    run([tool("iverilog"), "-g2012", "-Wall", "-o", image, *defines, *RTL, BENCHES / f"{bench}.sv"], tmp_path)
+    run([tool("iverilog"), "-g2012", "-Wall", "-I", BENCHES, "-o", image, *defines, *RTL, BENCHES / f"{bench}.sv"],
+        tmp_path)
     output = run([tool("vvp"), "-n", image], tmp_path)
     counts = RESULT.findall(output)
     assert len(counts) == 1, f"no pass/fail line from {bench}:\n{output}"
@@ -85,8 +86,13 @@ def test_calibration_against_reference_search(tmp_path):
     assert passed > 450
 
 
-def test_threshold_adaptation_with_unequal_shifts(tmp_path):
-    passed, failed, output = run_bench("tb_adaptation", tmp_path)
+# The short shifts leave the outer zeros or the outer ones in an end code.
+@pytest.mark.parametrize("up_mv, down_mv", [("105.0", "-135.0"), ("105.0", "-60.0"), ("60.0", "-135.0")])
+def test_threshold_adaptation_with_unequal_shifts(tmp_path, up_mv, down_mv):
+    passed, failed, output = run_bench(
+        "tb_adaptation", tmp_path,
+        defines=["-P", f"tb_adaptation.SHIFT_UP={up_mv}", "-P", f"tb_adaptation.SHIFT_DOWN={down_mv}"],
+    )
     assert failed == 0, output
     assert passed == 32
 

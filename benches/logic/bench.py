@@ -203,8 +203,9 @@ def reset_test(workdir):
     """The Icarus reset test: unknown outputs and other failed checks."""
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "tb_reset.vvp"
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "rtl" / "tb_reset.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True,
+    benches = ROOT / "tests" / "rtl"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [benches / "tb_reset.sv"]
+    subprocess.run(["iverilog", "-g2012", "-I", str(benches), "-o", str(image), *map(str, sources)], check=True,
                    capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     counts = RESULT.findall(output)

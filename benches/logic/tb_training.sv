@@ -4,23 +4,7 @@ module tb_training;
 
   localparam real UI = 0.625;
 
-  logic        clk_capture = 1'b0;
-  logic        clk_word = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [27:0] bank_a = '0;
-  logic [27:0] bank_b = '0;
-  logic [5:0]  reg_addr = '0;
-  logic [15:0] reg_wdata = '0;
-  logic        reg_we = 1'b0;
-  logic [15:0] reg_rdata;
-  logic [19:0] trim;
-  logic [7:0]  ramp_range;
-  logic [5:0]  delay;
-  logic [1:0]  level_shift;
-  logic        cal_en;
-  logic [15:0] data;
-  logic        data_valid;
-  logic [7:0]  status;
+  `include "logic_ports.svh"
 
   logic [47:0] next_codes = '0;      // codes of the next word's bits, written mid-word
   logic [47:0] codes_now = '0;

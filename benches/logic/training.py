@@ -60,6 +60,10 @@ def sources():
     return rtl + [HERE / "tb_training.sv"]
 
 
+# The testbench takes the logic's port declarations from the RTL testbenches' folder.
+INCLUDES = [ROOT / "tests" / "rtl"]
+
+
 # The runner sets the simulator's PYTHONPATH to this process's sys.path and
 # drops any PYTHONPATH given in extra_env, so the harness folder goes on
 # sys.path for the run and comes off again afterwards.
@@ -95,7 +99,7 @@ def train(frontend_path, workdir, **limits):
     runner = get_runner("icarus")
     build = workdir / "build"
     try:
-        runner.build(sources=sources(), hdl_toplevel="tb_training", build_dir=build, always=True,
+        runner.build(sources=sources(), includes=INCLUDES, hdl_toplevel="tb_training", build_dir=build, always=True,
                      timescale=("1ns", "1ps"), log_file=workdir / "build.log")
     except (Exception, SystemExit) as error:
         raise TrainingError(f"the Icarus build failed ({error}), see {workdir / 'build.log'}") from error

@@ -2,16 +2,19 @@
 
 module tb_adaptation;
 
+  // A shift too small to bring one polarity inside the codes leaves the
+  // levels of its outer histories on the end boundary.
+  parameter real SHIFT_UP = 105.0;    // mV
+  parameter real SHIFT_DOWN = -135.0;
+
   localparam int    DELAY = 4;        // words from codes to their expected bits
   localparam int    PHASE_WORDS = 512;
-  localparam real   MAIN = 120.0;     // mV
+  localparam real   MAIN = 120.0;
   localparam real   POST = 30.0;
   localparam real   LSB = 15.0;
-  localparam real   SHIFT_UP = 105.0;
-  localparam real   SHIFT_DOWN = -135.0;
 
-  logic         clk = 1'b0;
-  logic         rst_n = 1'b0;
+  `include "word_clock.svh"
+
   logic         start = 1'b0;
   logic         adapt_one = 1'b0;
   logic         adapt_zero = 1'b0;
@@ -28,8 +31,6 @@ module tb_adaptation;
   int seed = 17;
 
   threshold_adaptation #(.CODE_DELAY(DELAY)) dut (.*);
-
-  always #5 clk = ~clk;
 
   // SHIFT TABLE
   // Ranges 1 and 2 hold the shifts in unshifted quarter codes. Ranges 0
@@ -95,8 +96,7 @@ module tb_adaptation;
   // history is the newest decision's post-cursor, 8 quarter codes either
   // side of 14.
   initial begin
-    repeat (3) @(posedge clk);
-    #1 rst_n = 1'b1;
+    release_reset(3);
     repeat (DELAY + 2) @(posedge clk);
 
     @(negedge clk) start = 1'b1;

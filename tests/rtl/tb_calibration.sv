@@ -7,17 +7,16 @@ module tb_calibration;
   localparam int  LATENCY = 3;       // words from a setting to codes made with it
   localparam int  CASES = 40;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  `include "word_clock.svh"
+  `include "checks.svh"
+
   logic        start = 1'b0;
   logic [47:0] codes = '0;
   logic        busy, done;
   logic [19:0] trim;
   logic [7:0]  ramp_range;
-  logic [3:0]  failed;
+  logic [3:0]  lanes_failed;
 
-  int  passed = 0;
-  int  failed_checks = 0;
   int  seed = 9;
   real offset [4];
 
@@ -25,19 +24,7 @@ module tb_calibration;
     return 45.0 - 30.0 * range_code;
   endfunction
 
-  offset_calibration dut (.*);
-
-  always #5 clk = ~clk;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed_checks++;
-      if (failed_checks <= 20)
-        $display("FAIL %s", what);
-    end
-  endtask
+  offset_calibration dut (.*, .failed (lanes_failed));
 
   // HELD INPUT
   // With cal_en, a code of 4 or more means the sign boundary lies below
@@ -108,8 +95,7 @@ module tb_calibration;
       trim_seen[d]  = '0;
       range_seen[d] = '0;
     end
-    repeat (2) @(posedge clk);
-    #1 rst_n = 1'b1;
+    release_reset(2);
 
     for (int n = 0; n < CASES; n++) begin
       // Offsets across every range's reach, beyond the ends in some cases,
@@ -134,8 +120,8 @@ module tb_calibration;
 
       for (int k = 0; k < 4; k++) begin
         reference(k, range_found, trim_found, fail);
-        check(failed[k] === fail, $sformatf("case %0d sub-lane %0d offset %0.1f: failed %b, expected %b",
-                                            n, k, offset[k], failed[k], fail));
+        check(lanes_failed[k] === fail, $sformatf("case %0d sub-lane %0d offset %0.1f: failed %b, expected %b",
+                                                  n, k, offset[k], lanes_failed[k], fail));
         check(int'(ramp_range[2*k +: 2]) == range_found && int'(trim[5*k +: 5]) == trim_found,
               $sformatf("case %0d sub-lane %0d offset %0.1f: range %0d trim %0d, expected %0d %0d",
                         n, k, offset[k], ramp_range[2*k +: 2], trim[5*k +: 5], range_found, trim_found));
@@ -146,7 +132,7 @@ module tb_calibration;
       end
     end
 
-    $display("%0d passed, %0d failed", passed, failed_checks);
+    $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
 

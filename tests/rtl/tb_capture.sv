@@ -10,23 +10,7 @@ module tb_capture;
   localparam int  BITS = 1600;
   localparam int  VALID_EDGES = 8;       // clk_word edges from reset assertion to data_valid
 
-  logic        clk_capture = 1'b0;
-  logic        clk_word = 1'b0;
-  logic        rst_n;
-  logic [27:0] bank_a = '0;
-  logic [27:0] bank_b = '0;
-  logic [5:0]  reg_addr = '0;
-  logic [15:0] reg_wdata = '0;
-  logic        reg_we = 1'b0;
-  logic [15:0] reg_rdata;
-  logic [19:0] trim;
-  logic [7:0]  ramp_range;
-  logic [5:0]  delay;
-  logic [1:0]  level_shift;
-  logic        cal_en;
-  logic [15:0] data;
-  logic        data_valid;
-  logic [7:0]  status;
+  `include "logic_ports.svh"
 
   int passed = 0;
   int failed = 0;
@@ -132,19 +116,13 @@ module tb_capture;
     edges_since_reset = 0;
   end
 
-  task automatic write_register(input logic [5:0] address, input logic [15:0] value);
-    @(negedge clk_word);
-    reg_addr = address;
-    reg_wdata = value;
-    reg_we = 1'b1;
-    @(negedge clk_word);
-    reg_we = 1'b0;
-  endtask
+  `include "register_access.svh"
 
   // SEQUENCE
   // The register block leaves reset on the second clk_word edge after
-  // rst_n rises, so writes wait for it.  // The second reset is released with clk_capture high and clk_word low, so
-  // a word that started on the wrong clk_capture edge would show here.
+  // rst_n rises, so writes wait for it. The second reset is released with
+  // clk_capture high and clk_word low, so a word that started on the wrong
+  // clk_capture edge would show here.
   initial begin
     rst_n = 1'b0;
     #3.3 rst_n = 1'b1;

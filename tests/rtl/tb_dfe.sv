@@ -5,8 +5,8 @@ module tb_dfe;
   localparam int LATENCY = 4;        // clock edges from codes to decisions
   localparam int WORDS = 4000;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  `include "word_clock.svh"
+
   logic [47:0] codes = '0;
   logic [79:0] thresholds = {16{5'd14}};
   logic [15:0] decisions;
@@ -22,8 +22,6 @@ module tb_dfe;
     .thresholds (thresholds),
     .decisions  (decisions)
   );
-
-  always #5 clk = ~clk;
 
   // REFERENCE MODEL
   // One bit at a time, history {d[n-1], d[n-2], d[n-3], d[n-4]}.
@@ -70,8 +68,7 @@ module tb_dfe;
     logic [15:0] want;
 
     void'($urandom(seed));
-    repeat (3) @(posedge clk);
-    #1 rst_n = 1'b1;
+    release_reset(3);
 
     // Decisions are zero until the first word leaves the pipeline, which
     // matches the model's zero starting history.

@@ -2,8 +2,9 @@
 
 module tb_prbs;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  `include "word_clock.svh"
+  `include "checks.svh"
+
   logic [15:0] generated;
   logic [15:0] data = '0;
   logic        enable = 1'b0;
@@ -15,8 +16,6 @@ module tb_prbs;
   logic [4:0]  sync_errors;
   logic [15:0] error_count;
 
-  int passed = 0;
-  int failed = 0;
   int seed = 3;
 
   prbs_generator source (
@@ -38,18 +37,6 @@ module tb_prbs;
     .sync_errors      (sync_errors),
     .error_count      (error_count)
   );
-
-  always #5 clk = ~clk;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      if (failed <= 20)
-        $display("FAIL t=%0.1f %s", $realtime, what);
-    end
-  endtask
 
   // REFERENCE SEQUENCE
   // A Fibonacci register whose new bit is the XOR of its taps 15 and 14,
@@ -88,8 +75,7 @@ module tb_prbs;
     int          count_before;
 
     void'($urandom(seed));
-    repeat (2) @(posedge clk);
-    #1 rst_n = 1'b1;
+    release_reset(2);
 
     // GENERATOR
     for (int w = 0; w < 300; w++) begin

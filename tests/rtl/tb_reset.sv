@@ -2,26 +2,9 @@
 
 module tb_reset;
 
-  logic        clk_capture = 1'b0;
-  logic        clk_word = 1'b0;
-  logic        rst_n;
-  logic [27:0] bank_a = '0;
-  logic [27:0] bank_b = '0;
-  logic [5:0]  reg_addr = '0;
-  logic [15:0] reg_wdata = '0;
-  logic        reg_we = 1'b0;
-  logic [15:0] reg_rdata;
-  logic [19:0] trim;
-  logic [7:0]  ramp_range;
-  logic [5:0]  delay;
-  logic [1:0]  level_shift;
-  logic        cal_en;
-  logic [15:0] data;
-  logic        data_valid;
-  logic [7:0]  status;
+  `include "logic_ports.svh"
+  `include "checks.svh"
 
-  int passed = 0;
-  int failed = 0;
   int unknown = 0;
   int seed = 5;
   bit clocks_on = 1'b0;
@@ -42,16 +25,6 @@ module tb_reset;
       default: return 16'd8192;
     endcase
   endfunction
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      if (failed <= 20)
-        $display("FAIL t=%0.3f %s", $realtime, what);
-    end
-  endtask
 
   // Reduction XOR is unknown when any bit is. Icarus gets $isunknown of a
   // concatenation wrong, so it is not used here.
@@ -91,21 +64,7 @@ module tb_reset;
     end
   end
 
-  // REGISTER ACCESS
-  task automatic write_register(input logic [5:0] address, input logic [15:0] value);
-    @(negedge clk_word);
-    reg_addr = address;
-    reg_wdata = value;
-    reg_we = 1'b1;
-    @(negedge clk_word);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [5:0] address, output logic [15:0] value);
-    @(negedge clk_word);
-    reg_addr = address;
-    #1 value = reg_rdata;
-  endtask
+  `include "register_access.svh"
 
   initial begin
     logic [15:0] value;

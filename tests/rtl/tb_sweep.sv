@@ -4,8 +4,9 @@ module tb_sweep;
 
   localparam int LATENCY = 5;        // words from the delay output to its flags
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  `include "word_clock.svh"
+  `include "checks.svh"
+
   logic       start = 1'b0;
   logic [5:0] delay_now;
   logic [4:0] sync_errors = '0;
@@ -15,8 +16,6 @@ module tb_sweep;
   logic [5:0] eye_start;
   logic [6:0] eye_length;
 
-  int passed = 0;
-  int failed = 0;
   int seed = 21;
   bit open_code [64];
 
@@ -28,18 +27,6 @@ module tb_sweep;
     .target (delay_target),
     .code   (delay_now)
   );
-
-  always #5 clk = ~clk;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      if (failed <= 20)
-        $display("FAIL %s", what);
-    end
-  endtask
 
   // EYE
   // A closed code gives one to four flags in every word, an open one none.
@@ -94,8 +81,7 @@ module tb_sweep;
     for (int d = 0; d < LATENCY; d++)
       delay_seen[d] = 6'd32;
     delay_before = 6'd32;
-    repeat (2) @(posedge clk);
-    #1 rst_n = 1'b1;
+    release_reset(2);
 
     run_case("one run",              10, 40, 99, 0, 10, 31);
     run_case("even run",             20, 29, 99, 0, 20, 10);
