@@ -208,14 +208,12 @@ module threshold_adaptation #(
 
   // THRESHOLDS
   // A level parked on its far end boundary is only a bound, because the
-  // shift did not bring that polarity inside the codes. It is replaced by
-  // the mirror of the other polarity's level of the complementary history
-  // about the trimmed zero (quarter code 14) when that lies further out,
-  // which holds for a linear channel. The threshold is the mean of the two
-  // levels, truncated, because code boundary k serves every threshold from
-  // 4k to 4k + 3.
+  // shift did not reach that polarity. When the mirror of the complementary
+  // history's other level about the trimmed zero (quarter code 14) lies
+  // further out, it is used instead. The mean is truncated, because code
+  // boundary k serves every threshold from 4k to 4k + 3.
   localparam logic signed [L-1:0] TWICE_ZERO = L'(28) <<< F;
-  localparam logic signed [L-1:0] PARK_MARGIN = L'(2);
+  localparam logic signed [L-1:0] PARK_MARGIN = L'(2);   // half a quarter code
 
   logic signed [L-1:0] one_used  [16];
   logic signed [L-1:0] zero_used [16];

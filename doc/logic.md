@@ -13,6 +13,7 @@ The RTL is in `rtl/`, one module a file, with `hebtime_rx_logic` on top.
 | `offset_calibration` | range and trim search of the four sub-lanes |
 | `phase_sweep` | delay sweep and return to the eye centre |
 | `threshold_adaptation` | level tracking under the level shifts, thresholds |
+| `settle_window` | settle wait and counted window of the calibration votes and the sweep's flag counts |
 | `register_block`, `delay_stepper`, `reset_sync` | registers, one-step delay walk, reset release |
 
 | Port | Dir | Width | Meaning |
@@ -77,10 +78,12 @@ Training starts when control bit 4 is written to one while bit 0 is zero, and it
 1. The thresholds are set to mid-scale (14), and cal_en is raised. After the settle count (register 0x0f), the four sub-lanes are calibrated side by side, each exactly by the search of the specification: for ranges 0 to 3 a successive approximation of the 5-bit trim from zero, bit 4 first, where each bit is set, six words pass so that the banks hold codes converted with the new setting, and the majority of the next 32 codes of the sub-lane decides (a code of 4 or more is a one, 16 ones or more of 32 is a one, and a one clears the bit again). A result is at an end when the trim is 0 and the last decision was a one, or 31 and a zero. The kept range is the one whose trim is nearest 16 among the results off the ends, the lower range on a tie. A sub-lane with every range at an end returns to range 0 and trim 16 and sets its failure bit. cal_en then falls, and the settle count passes again.
 2. The delay walks one code a word to code 0. At each of the 64 codes it waits nine words, the time a delay change takes to reach the checker's flags, and adds up the self-synchronised flags of the next 64 words. The longest run of codes with no flag is kept, the first on a tie, and the delay walks back one code a word to its centre, rounded down (start + (length − 1) / 2). When no code is clean, the no-eye bit is set and the delay returns to code 32.
 3. The sequencer waits for the checker to lock, at most for the lock time-out (register 0x23), at mid-scale thresholds and the chosen delay.
-4. Threshold adaptation holds the checker's lock and works on its free-running sequence, which gives each bit its true value and history. With lvl_up set, the ones of every history fall inside the codes, and a level per history moves one step toward the code of each one. With lvl_dn the zeros' levels do the same. Each phase lasts the adaptation count (register 0x22) after a wait of the settle count plus nine words, and a last such wait follows with both shifts off. The threshold of a history is the mean of its two levels, rounded, clamped to 0 to 31 and written every word.
+4. Threshold adaptation holds the checker's lock and works on its free-running sequence, which gives each bit its true value and history. With lvl_up set, the ones of every history fall inside the codes, and a level per history moves one step toward the code of each one. With lvl_dn the zeros' levels do the same. Each phase lasts the adaptation count (register 0x22) after a wait of the settle count plus nine words, and a last such wait follows with both shifts off. The threshold of a history is the mean of its two levels, truncated, clamped to 0 to 31 and written every word. Truncation puts the threshold on the boundary nearest the mean, because boundary k serves every threshold from 4k to 4k + 3.
 5. Mission: the hold is released, the error count is cleared, and `data_valid` rises.
 
-A level is kept in unshifted quarter codes, in which code c of the unshifted curve is centred on 4c and its upper boundary sits at 4c + 2. The two shifts are unequal in a starved-inverter VTC, so a shifted code is not simply a fixed number of codes away. The shift table (registers 0x20 and 0x21) holds the boundaries of each shift at each range in unshifted quarter codes, as measured on transistors at the corner, and a code received under a shift is taken as the centre of its two shifted boundaries. The end codes 0 and 7 are taken half a step beyond their only boundary. Every threshold is therefore recentred on the trimmed zero whatever the two shifts are. Levels start at the shifted sign boundary of sub-lane 0's range, which is where they would be without ISI.
+A level is kept in unshifted quarter codes, in which code c of the unshifted curve is centred on 4c and its upper boundary sits at 4c + 2. The two shifts are unequal in a starved-inverter VTC, so a shifted code is not simply a fixed number of codes away. The shift table (registers 0x20 and 0x21) holds the boundaries of each shift at each range in unshifted quarter codes, as measured on transistors at the corner, and a code received under a shift is taken as the centre of its two shifted boundaries. Every threshold is therefore recentred on the trimmed zero whatever the two shifts are. Levels start at the shifted sign boundary of sub-lane 0's range, which is where they would be without ISI.
+
+A shift can fall short of a polarity, as lvl_dn does for the zeros on the model at tt. The end codes 0 and 7 only bound their input, so they are taken on their only boundary, and a level whose samples all land there parks on it. A one level parked on the top boundary of the lvl_up row of sub-lane 0's range, or a zero level on the bottom boundary of its lvl_dn row (within half a quarter code), is replaced by its mirror when that lies further out. The mirror of the zero level of history h is 28 quarter codes less the one level of history 15 − h, and likewise for a one level, which holds for a linear channel centred on the trimmed zero at quarter code 14.
 
 Each word, four of its sixteen bits vote, one from each sub-lane, in a group that moves on every word. The step is a quarter code for the first half of each phase and a sixteenth of a code for the second half, because a median tracked in whole steps ends on a random side of its dither.
 
@@ -204,7 +207,7 @@ In a deck, d_cosim lists each vector from its most significant bit, so the first
 
 ## Tests
 
-`tests/test_rtl.py` runs the Icarus testbenches in `tests/rtl/`, lints the RTL with Verilator `-Wall` and synthesises it with Yosys. Each testbench prints a pass and fail count.
+`tests/test_rtl.py` runs the Icarus testbenches in `tests/rtl/`, lints the RTL with Verilator `-Wall` and synthesises it with Yosys. Each testbench prints a pass and fail count. The testbenches share four includes in `tests/rtl/`, compiled with `-I tests/rtl`: the logic's port declarations (`logic_ports.svh`, also used by `benches/logic/tb_training.sv`), register reads and writes (`register_access.svh`), the 100 MHz clock and reset release of the block testbenches (`word_clock.svh`) and the check task with its counts (`checks.svh`).
 
 | Testbench | Checks |
 |---|---|
@@ -213,7 +216,7 @@ In a deck, d_cosim lists each vector from its most significant bit, so the first
 | tb_dfe | 4000 words of random codes against a bit-serial model, thresholds random, banded, extreme and history-shaped, every history seen |
 | tb_prbs | generator against a bit-serial register, streams of zeros and of ones that flag every bit and never lock, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, loss of lock when the lane dies and return when it recovers, a stream one bit late |
 | tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
-| tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes |
+| tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes, and again with lvl_dn at −60 mV or lvl_up at +60 mV, which leave the outer zeros or ones in an end code |
 | tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
 | tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, training on random banks and a reset in it |
 
