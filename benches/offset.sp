@@ -3,8 +3,6 @@ Offset bench: range and trim search of one sub-lane, then its offset with and wi
 .param vcm = {vdd/2}
 .param ui = 625p
 
-.include circuits/sublane.spice
-
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vtt vtt 0 {vcm}
@@ -26,11 +24,34 @@ Xfirst in mid vdd vss bench_inverter_small
 Xsecond mid out vdd vss bench_inverter
 .ends bench_buffer
 
-* The D pin of the capture flip-flop in the logic
-.subckt d_pin_load in vdd vss
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends d_pin_load
+* Clock inverters of one pingpong_latch bank and the D side of its seven flip-flops (pass gate
+* and first inverter). The slaves and the capture stage behind them are left out, which moved
+* the VTC lead by at most 0.04 ps. The capacitors stand in for the slave and feedback gates on
+* each clock net.
+.subckt bank_inputs d0 d1 d2 d3 d4 d5 d6 clk vdd vss
+Xckb_n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xckb_p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+Xcki_n cki ckb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+Xcki_p cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Cwire_ckb ckb vss 6f
+Cwire_cki cki vss 6f
+Cslave_ckb ckb vss 11f
+Cslave_cki cki vss 11f
+Xd0 d0 ckb cki vdd vss bank_input
+Xd1 d1 ckb cki vdd vss bank_input
+Xd2 d2 ckb cki vdd vss bank_input
+Xd3 d3 ckb cki vdd vss bank_input
+Xd4 d4 ckb cki vdd vss bank_input
+Xd5 d5 ckb cki vdd vss bank_input
+Xd6 d6 ckb cki vdd vss bank_input
+.ends bank_inputs
+
+.subckt bank_input d ckb cki vdd vss
+Xtmn x ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtmp x cki d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ximn y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ximp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bank_input
 
 * DATA INPUT
 * The line's 50 ohm into the pad. The control section sets the source so that the pad sits
@@ -72,35 +93,51 @@ Xrange0 range0_source range0 vdrv 0 bench_buffer
 Xrange1 range1_source range1 vdrv 0 bench_buffer
 
 * SUB-LANE
-Xsub pad vref phase0 phase1 clk200 cal trim0 trim1 trim2 trim3 trim4 range0 range1 0 0
-+ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 sel_out vdd 0 sublane
-
-* CAPTURE LOADS
-Xload_a0 a0 vdrv 0 d_pin_load
-Xload_a1 a1 vdrv 0 d_pin_load
-Xload_a2 a2 vdrv 0 d_pin_load
-Xload_a3 a3 vdrv 0 d_pin_load
-Xload_a4 a4 vdrv 0 d_pin_load
-Xload_a5 a5 vdrv 0 d_pin_load
-Xload_a6 a6 vdrv 0 d_pin_load
-Xload_b0 b0 vdrv 0 d_pin_load
-Xload_b1 b1 vdrv 0 d_pin_load
-Xload_b2 b2 vdrv 0 d_pin_load
-Xload_b3 b3 vdrv 0 d_pin_load
-Xload_b4 b4 vdrv 0 d_pin_load
-Xload_b5 b5 vdrv 0 d_pin_load
-Xload_b6 b6 vdrv 0 d_pin_load
+* As in the sub-lane cell, with its wire loads, and the bank inputs as the TDC's load
+Xvtc pad vref en cal trim0 trim1 trim2 trim3 trim4 range0 range1 0 0 start stop vdd 0 vtc
+Xta start stop en start_amp stop_amp vdd 0 time_amp
+Xtdc start_amp stop_amp rst q0 q1 q2 q3 q4 q5 q6 vdd 0 tdc
+Xtiming phase0 phase1 clk200 en rst clk_a clk_b sel_out vdd 0 timing_gen
+Xbank_a q0 q1 q2 q3 q4 q5 q6 clk_a vdd 0 bank_inputs
+Xbank_b q0 q1 q2 q3 q4 q5 q6 clk_b vdd 0 bank_inputs
+Cwire_start start 0 2f
+Cwire_stop stop 0 2f
+Cwire_start_amp start_amp 0 3f
+Cwire_stop_amp stop_amp 0 3f
+Cwire_en en 0 6f
+Cwire_rst rst 0 8f
+Cwire_clk_a clk_a 0 6f
+Cwire_clk_b clk_b 0 6f
+Cwire_q0 q0 0 2f
+Cwire_q1 q1 0 2f
+Cwire_q2 q2 0 2f
+Cwire_q3 q3 0 2f
+Cwire_q4 q4 0 2f
+Cwire_q5 q5 0 2f
+Cwire_q6 q6 0 2f
+Cwire_sel_out sel_out 0 4f
 Csel_out sel_out 0 11f
+
+* BANK CLOCK PROBE
+* Unloaded. Both bank clocks are low whenever the controls change, so a breakpoint on this
+* level stops the run at the edge on which a bank takes the next code.
+Bbank bank_clock 0 v = max(v(clk_a), v(clk_b))
 
 .options klu bypass=1
 
 .control
 let ranges = 4
-let word = 4
-let settle_words = 5
 let resolution = 0.25m
 let period = 4*625p
-let after = 300p
+let change = 1.8n
+let warmup = 2
+let cal_settle = 2
+let trim_settle = 1
+let trimmed_width = 6m
+let untrimmed_width = 4m
+let trim_step = 2.4m
+let golden = 0.618
+let most = 160
 let supply = @vdd[dc]
 let half = supply/2
 let common = @vtt[dc]
@@ -115,46 +152,263 @@ let ratio = (v(pad) - common)/0.1
 set divider = "$&ratio"
 destroy $curplot
 alter vsource dc = $&common
-save a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 xsub.en
+alter vtrim4 dc = $&supply
+save q0 q1 q2 q3 q4 q5 q6 en bank_clock vref
 
 * SAMPLING EDGE
 * A 20 ps largest step moved the offsets by 2 mV against 10 and 5 ps, which agree within
 * the bisection's resolution.
 stop when time > 2n
-tran 1n 2u 0 10p
+tran 1n 1u 0 10p
 let sample = 0
-while v(xsub.en)[sample] < half
+while v(en)[sample] < half
   let sample = sample + 1
 end
 let first_edge = time[sample]
 
-* CONVERSIONS
-* Bank A takes the even conversions and bank B the odd ones. Conversion n is read 300 ps
-* after the sampling edge of conversion n + 1, which is after its bank clock at every
-* corner, and the controls change at that moment. Conversion n + 1 has been sampled with
-* the old setting and a new trim is still charging while it converts, so every step
-* decides on conversion n + 2. The bench is noiseless, so one conversion decides each step
-* where the logic takes the majority of 32. As in the logic, the search starts after the
-* settle count.
-let conversion = settle_words*word
-let next = first_edge + (conversion + 1)*period + after
-delete all
-stop when time > $&next
-resume
-
-* RANGE AND TRIM SEARCH
+* SEARCH STATE
+* Two searches run at once, one on the even conversions (ranges 0 and 2) and one on the odd
+* conversions (ranges 1 and 3), so that every conversion decides a step.
 let trims = vector(4)*0
 let ends = vector(4)*0
-let range = 0
-while range < ranges
-  let level = supply*(range - 2*floor(range/2))
-  alter vrange0 dc = $&level
-  let level = supply*floor(range/2)
-  alter vrange1 dc = $&level
-  let trim = 0
-  let bit = 4
-  while bit >= 0
-    let trim = trim + 2^bit
+let stream_range = vector(2)
+let stream_base = vector(2)*0
+let stream_bit = vector(2)*0 + 4
+let stream_busy = vector(2)*0 + 1
+
+* OFFSET STATE
+* Task 0 is the offset with the final range and trim, task 1 the offset at trim 16. Each
+* conversion's input and task are kept, because its code is read two conversions later.
+let inputs = vector($&most + 2)*0
+let tasks = vector($&most + 2)*0 - 1
+let found = vector(2)*0
+let bracketed = vector(2)*0
+let stage = 0
+let task = 0
+let settle = 0
+let low = 0
+let high = 0
+let low_seen = 0
+let high_seen = 0
+let span = 0
+let kept = 0
+let final_trim = 16
+let failed = 0
+let lost = 0
+
+* CONVERSIONS
+* The controls for conversion c change 1.8 ns after the sampling edge of conversion c - 1,
+* when its ramps have ended and early in the tracking time before c, so that every
+* conversion is sampled with settled controls. The code of conversion c - 2 is read at the
+* bank clock edge that takes it, which at ss comes only 50 ps ahead of the next sampling
+* edge, so c is the first conversion that can follow it.
+let conversion = 1
+while stage < 3
+  if conversion >= $&most
+    let lost = 1
+    let stage = 3
+  end
+  let read = conversion - 2
+  let code = -1
+  if read >= 0
+    let until = first_edge + read*period + change + 1.2n
+    delete all
+    stop when v(bank_clock) > $&half
+    resume
+    let last = length(time) - 1
+    if time[last] > until
+      let lost = 1
+      let stage = 3
+    end
+    let code = 0
+    let code = code + (v(q0)[last] gt half) + (v(q1)[last] gt half) + (v(q2)[last] gt half)
+    let code = code + (v(q3)[last] gt half) + (v(q4)[last] gt half) + (v(q5)[last] gt half)
+    let code = code + (v(q6)[last] gt half)
+  end
+  let next = first_edge + (conversion - 1)*period + change
+  delete all
+  stop when time > $&next
+  resume
+  let one = code ge 4
+
+  * RANGE AND TRIM SEARCH
+  * As in the logic: set a bit, clear it again on a code of 4 or more. A range is at an end
+  * when its trim is 0 after a one or 31 after a zero.
+  if stage = 0
+    if read >= warmup
+      let stream = read - 2*floor(read/2)
+      if stream_busy[stream]
+        let bit = stream_bit[stream]
+        if one = 0
+          let stream_base[stream] = stream_base[stream] + 2^bit
+        end
+        let stream_bit[stream] = bit - 1
+        if bit = 0
+          let range = stream_range[stream]
+          let trim = stream_base[stream]
+          let trims[range] = trim
+          let ends[range] = ((trim = 0) and one) or ((trim = 31) and not one)
+          if range + 2 < ranges
+            let stream_range[stream] = range + 2
+            let stream_base[stream] = 0
+            let stream_bit[stream] = 4
+          else
+            let stream_busy[stream] = 0
+          end
+        end
+      end
+    end
+    if (stream_busy[0] = 0) and (stream_busy[1] = 0)
+      let stage = 1
+    end
+  end
+
+  * RANGE KEPT
+  * The trim nearest 16 among the ranges not at an end, the lower range on a tie. When every
+  * range is at an end, the logic flags the sub-lane and leaves range 0 at trim 16.
+  if stage = 1
+    let kept = -1
+    let distance = 99
+    let range = 0
+    while range < ranges
+      if ends[range] = 0
+        if abs(trims[range] - 16) < distance
+          let distance = abs(trims[range] - 16)
+          let kept = range
+        end
+      end
+      let range = range + 1
+    end
+    let failed = kept lt 0
+    if failed
+      let kept = 0
+      let final_trim = 16
+    else
+      let final_trim = trims[kept]
+    end
+    let stage = 2
+    let task = 0
+    let settle = cal_settle
+    let low = -trimmed_width
+    let high = trimmed_width
+    let span = 2*trimmed_width
+    let low_seen = 0
+    let high_seen = 0
+  end
+
+  * OFFSETS
+  * A search on the input for the step from code 3 to 4, first with the final setting and
+  * cal low, then at trim 16. Only the input changes from one conversion to the next, so each
+  * conversion is a probe: the new probe mirrors the one still converting in the bracket,
+  * which narrows it by 0.618 a conversion. A bracket end not yet seen is probed first, and a
+  * bracket that misses the step is widened.
+  if stage = 2
+    if tasks[read] = task
+      let input = inputs[read]
+      if one
+        if (high_seen = 0) or (input < high)
+          let high = input
+          let high_seen = 1
+        end
+        if input <= low
+          let low = input - span
+          let low_seen = 0
+          let span = 2*span
+        end
+      else
+        if (low_seen = 0) or (input > low)
+          let low = input
+          let low_seen = 1
+        end
+        if input >= high
+          let high = input + span
+          let high_seen = 0
+          let span = 2*span
+        end
+      end
+      let finished = 0
+      if low_seen and high_seen and (high - low <= resolution)
+        let found[task] = 1e3*(low + high)/2
+        let bracketed[task] = 1
+        let finished = 1
+      end
+      if span > 0.5
+        let finished = 1
+      end
+      if finished
+        if task = 1
+          let stage = 3
+        else
+          let task = 1
+          let settle = trim_settle
+          let centre = 0
+          if bracketed[0]
+            let centre = found[0]/1e3 - (16 - final_trim)*trim_step
+          end
+          let low = centre - untrimmed_width
+          let high = centre + untrimmed_width
+          let span = 2*untrimmed_width
+          let low_seen = 0
+          let high_seen = 0
+        end
+      end
+    end
+  end
+
+  * CONTROLS FOR THIS CONVERSION
+  if stage < 3
+    if stage = 0
+      let stream = conversion - 2*floor(conversion/2)
+      let range = stream_range[stream]
+      let trim = stream_base[stream] + 2^stream_bit[stream]
+      if stream_busy[stream] = 0
+        let trim = trims[range]
+      end
+      let level = supply
+      alter vcal dc = $&level
+    else
+      let range = kept
+      let trim = 16
+      if task = 0
+        let trim = final_trim
+      end
+      alter vcal dc = 0
+      let pending = -1
+      if conversion >= 1
+        if tasks[conversion - 1] = task
+          let pending = inputs[conversion - 1]
+        end
+      end
+      let probe = low + golden*(high - low)
+      if (pending > low) and (pending < high)
+        let probe = low + high - pending
+        if abs(probe - pending) < 0.2*(high - low)
+          let probe = pending + (1 - golden)*(high - pending)
+          if pending - low > high - pending
+            let probe = pending - (1 - golden)*(pending - low)
+          end
+        end
+      end
+      if (high_seen = 0) and (pending ne high)
+        let probe = high
+      end
+      if (low_seen = 0) and (pending ne low)
+        let probe = low
+      end
+      if settle > 0
+        let settle = settle - 1
+        let probe = low
+      else
+        let tasks[conversion] = task
+      end
+      let inputs[conversion] = probe
+      let level = common + probe/$divider
+      alter vsource dc = $&level
+    end
+    let level = supply*(range - 2*floor(range/2))
+    alter vrange0 dc = $&level
+    let level = supply*floor(range/2)
+    alter vrange1 dc = $&level
     let value = trim
     let index = 0
     while index < 5
@@ -163,166 +417,13 @@ while range < ranges
       let value = floor(value/2)
       let index = index + 1
     end
-    delete all
-    let conversion = conversion + 2
-    let next = first_edge + (conversion + 1)*period + after
-    stop when time > $&next
-    resume
-    let code = 0
-    let output = 0
-    while output < 7
-      if conversion - 2*floor(conversion/2) = 0
-        set node = "a{$&output}"
-      else
-        set node = "b{$&output}"
-      end
-      if v($node)[length(time) - 1] > half
-        let code = code + 1
-      end
-      let output = output + 1
-    end
-    let one = code ge 4
-    if one
-      let trim = trim - 2^bit
-    end
-    let bit = bit - 1
   end
-  let trims[range] = trim
-  let ends[range] = ((trim = 0) and one) or ((trim = 31) and not one)
-  let range = range + 1
-end
-
-* RANGE KEPT
-* The trim nearest 16 among the ranges not at an end, the lower range on a tie. When every
-* range is at an end, the logic flags the sub-lane and leaves range 0 at trim 16.
-let kept = -1
-let distance = 99
-let range = 0
-while range < ranges
-  if ends[range] = 0
-    if abs(trims[range] - 16) < distance
-      let distance = abs(trims[range] - 16)
-      let kept = range
-    end
-  end
-  let range = range + 1
-end
-let failed = kept lt 0
-if failed
-  let kept = 0
-  let final_trim = 16
-else
-  let final_trim = trims[kept]
-end
-
-* OFFSETS
-* With the final setting, then at trim 16 in the same range, a bisection on the input finds
-* the step from code 3 to 4. Each bracket is widened until it holds the step.
-let level = supply*(kept - 2*floor(kept/2))
-alter vrange0 dc = $&level
-let level = supply*floor(kept/2)
-alter vrange1 dc = $&level
-let wanted = vector(2)
-let wanted[0] = final_trim
-let wanted[1] = 16
-let widths = vector(2)
-let widths[0] = 4m
-let widths[1] = 16m
-let found = vector(2)*0
-let bracketed = vector(2)*0
-let pass = 0
-while pass < 2
-  let value = wanted[pass]
-  let index = 0
-  while index < 5
-    let level = supply*(value - 2*floor(value/2))
-    alter vtrim{$&index} dc = $&level
-    let value = floor(value/2)
-    let index = index + 1
-  end
-  if pass = 0
-    alter vcal dc = 0
-    let conversion = conversion + settle_words*word
-  end
-  let low = -widths[pass]
-  let high = widths[pass]
-  let span = 2*widths[pass]
-  let low_seen = 0
-  let high_seen = 0
-  let done = 0
-  while done = 0
-    if low_seen = 0
-      let input = low
-    else
-      if high_seen = 0
-        let input = high
-      else
-        let input = (low + high)/2
-      end
-    end
-    let level = common + input/$divider
-    alter vsource dc = $&level
-    delete all
-    let conversion = conversion + 2
-    let next = first_edge + (conversion + 1)*period + after
-    stop when time > $&next
-    resume
-    let code = 0
-    let output = 0
-    while output < 7
-      if conversion - 2*floor(conversion/2) = 0
-        set node = "a{$&output}"
-      else
-        set node = "b{$&output}"
-      end
-      if v($node)[length(time) - 1] > half
-        let code = code + 1
-      end
-      let output = output + 1
-    end
-    let one = code ge 4
-    if low_seen = 0
-      if one
-        let high = low
-        let high_seen = 1
-        let low = low - span
-        let span = 2*span
-      else
-        let low_seen = 1
-      end
-    else
-      if high_seen = 0
-        if one
-          let high_seen = 1
-        else
-          let low = high
-          let high = high + span
-          let span = 2*span
-        end
-      else
-        if one
-          let high = input
-        else
-          let low = input
-        end
-      end
-    end
-    if low_seen and high_seen and (high - low <= resolution)
-      let done = 1
-    end
-    if span > 0.5
-      let done = 2
-    end
-  end
-  if done = 1
-    let found[pass] = 1e3*(low + high)/2
-    let bracketed[pass] = 1
-  end
-  let pass = pass + 1
+  let conversion = conversion + 1
 end
 
 * FIGURES
-* An offset that no bracket up to 0.5 V holds is left unprinted, so its row fails.
+* An offset that no bracket up to 0.5 V holds is left unprinted, so its row fails, and so is
+* every offset when a bank clock edge was missed.
 echo "range = $&kept"
 echo "trim = $&final_trim"
 echo "calibration_failed = $&failed"
@@ -334,12 +435,17 @@ while range < ranges
 end
 let trimmed = found[0]
 let untrimmed = found[1]
-if bracketed[0]
-  echo "trimmed_mv = $&trimmed"
+if lost
+  echo "offset: no bank clock edge within 1.2 ns of its conversion, or more than $&most conversions"
+else
+  if bracketed[0]
+    echo "trimmed_mv = $&trimmed"
+  end
+  if bracketed[1]
+    echo "untrimmed_mv = $&untrimmed"
+  end
 end
-if bracketed[1]
-  echo "untrimmed_mv = $&untrimmed"
-end
-echo "conversions = $&conversion"
+let conversions = conversion - 1
+echo "conversions = $&conversions"
 .endc
 .end
