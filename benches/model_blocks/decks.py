@@ -18,6 +18,7 @@ WARMUP = 2
 CURVE_MV = [-100, -70, -48, -30, -14, 0, 14, 30, 50, 75, 110, 160, 220]   # dense where the lead bends
 TRIM_INPUTS_MV = {0: [30, 110], 15: [-20, 30], 31: [-60, 0]}                 # around each code's boundaries
 TRIM_CENTRE = 16
+NOISE_POINTS = 10        # a decade; 20 gave the same integrated noise within 0.4 %
 SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
 SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
 INPUT_LIMIT_MV = (-350, 450)
@@ -293,7 +294,9 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
     if not light and all(node_exists(netlist, "tdc", f"{line}{j}") for line in "sf" for j in range(7)):
         saved += [f"v(x0.xtdc.{line}{j})" for line in "sf" for j in range(7)]
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
-    lines += [".options klu trtol=1", "", ".control",
+    # Device bypass moved the TDC thresholds by at most 0.2 ps of lead, inside their own bracket,
+    # and saves a third of the run.
+    lines += [".options klu bypass=1 trtol=1", "", ".control",
               f"tran 10p {stop * 1e9:.4f}n 0 50p", "write conversion.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -341,12 +344,13 @@ def noise_deck(header, netlist, vdd, corner, stage_cells):
               "ac lin 1 10meg 10meg",
               "let track_gain = mag(v(x0.xvtc.held_in) - v(x0.xvtc.held_ref)) / mag(v(pad) - v(vref))",
               "print track_gain",
-              "noise v(x0.xvtc.held_in, x0.xvtc.held_ref) vdata dec 20 1meg 100g",
+              f"noise v(x0.xvtc.held_in, x0.xvtc.held_ref) vdata dec {NOISE_POINTS} 1meg 100g",
               "setplot noise1", "write noise_held.raw onoise_spectrum",
-              "noise v(xbuffer.o2) vclock dec 20 1meg 100g",
+              f"noise v(xbuffer.o2) vclock dec {NOISE_POINTS} 1meg 100g",
               "setplot noise3", "write noise_buffer.raw onoise_spectrum"]
     if stage_cells:
-        lines += ["noise v(stage_out) vclock dec 20 1meg 100g", "setplot noise5", "write noise_stage.raw onoise_spectrum"]
+        lines += [f"noise v(stage_out) vclock dec {NOISE_POINTS} 1meg 100g", "setplot noise5",
+                  "write noise_stage.raw onoise_spectrum"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -21,3 +21,17 @@ Conversions spread over a sweep bracket each TDC threshold only as finely as the
 ## Clock lost at the slow corner
 
 At ss_125C_1v71, with the clock from the pad through rx_pad and clk_rx_buffer, the line at code 63 passes one edge and then its last node swings only 0.36 V, and at code 48 its output period stretches to 1.32 to 1.38 ns over the first 10 ns. Codes 0, 16, 31 and 32 are steady. A line whose edges in two successive periods differ by more than 20 ps now counts as losing the clock, codes that no steady line covers continue the mean step of the sixteen codes before them in the printed line figures, and the model samples them on a data transition, so that training's phase sweep sees errors there. The cause sits in clk_delay at the slow corner (review cases C8 and C9) and is not fixed here.
+
+## Cost of the block runs
+
+The conversion and noise runs cost 230 to 404 CPU-s a corner against a budget of 90 CPU-s, and the bench runs three times in CI. At tt the curves (82 conversions of the chain without the TDC's lines) took 112 CPU-s, the level shifts and TDC thresholds (28 conversions of the whole chain) 136 CPU-s and the noise run 18 CPU-s. A whole-chain conversion costs 4.9 CPU-s and one without the TDC's lines 1.4 CPU-s.
+
+| Attempt | tt (CPU-s) | ss (CPU-s) | Effect on the figures |
+|---|---|---|---|
+| as before | 266 | 301 | |
+| level shifts on the chain without the TDC's lines, TDC thresholds from the 12 spread conversions alone (worked from the tt run) | about 221, estimated | | thresholds moved by up to 1.5 ps of lead and their bracket widened from 6.5 to 17 ps |
+| device bypass in both conversion runs, noise at 10 points a decade | 177 | 230 | zeros moved by −0.46 to −0.03 mV at tt and −1.12 to −0.99 mV at ss, the threshold bracket went from 6.5 to 6.2 ps (tt) and from 2.0 to 3.8 ps (ss), noise moved by 0.3 % |
+
+The attempt with level shifts on the lighter chain was dropped, because the level-shift conversions carry most of the arbiter margins that place the thresholds. The bench now runs with bypass. Bypass in the curve run alone moved the zeros by up to 0.46 mV (tt) and 0.40 mV (ss) against the same thresholds, and the rest of the shift at ss comes from the thresholds. Every move stays inside the thresholds' own bracket, which is 1 to 2.5 mV of input. The figures come from the block runs alone, at tt_27C_1v80 and ss_125C_1v71 with the kit's corner models and no mismatch, run outside sign-off on the same header and netlist before and after the change. ff has not been run.
+
+The runs still cost twice the budget. The curves need 13 inputs and 6 trim conversions a range, and the thresholds need whole-chain conversions, so a further cut must come from a cheaper conversion rather than from fewer.
