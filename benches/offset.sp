@@ -119,11 +119,16 @@ Cwire_sel_out sel_out 0 4f
 Csel_out sel_out 0 11f
 
 * BANK CLOCK PROBE
-* Unloaded. Both bank clocks are low whenever the controls change, so a breakpoint on this
-* level stops the run at the edge on which a bank takes the next code.
-Bbank bank_clock 0 v = max(v(clk_a), v(clk_b))
+* Unloaded. Both bank clocks are low whenever the controls change, so a breakpoint on their sum
+* stops the run at the edge on which a bank takes the next code.
+Bbank bank_clock 0 v = v(clk_a) + v(clk_b)
 
-.options klu bypass=1
+* At ff_n40C_1v89 the operating point can settle with every node of the sub-lane near mid-rail
+* and 77 to 206 mA from vdd. The nodes that set the sub-lane's state start from their levels
+* at time zero, and gmin stepping takes 200 steps, which together gave the right point.
+.nodeset v(phase0)=0 v(phase1)=0 v(clk200)=0 v(en)=0 v(cal)={vdd}
+
+.options klu bypass=1 gminsteps=200
 
 .control
 let ranges = 4
@@ -160,11 +165,16 @@ save q0 q1 q2 q3 q4 q5 q6 en bank_clock vref
 * the bisection's resolution.
 stop when time > 2n
 tran 1n 1u 0 10p
+let lost = 0
 let sample = 0
 while v(en)[sample] < half
   let sample = sample + 1
 end
 let first_edge = time[sample]
+if first_edge < 0.5n
+  echo "offset: en is high at time zero, so the operating point is not the sub-lane's own"
+  let lost = 1
+end
 
 * SEARCH STATE
 * Two searches run at once, one on the even conversions (ranges 0 and 2) and one on the odd
@@ -183,7 +193,7 @@ let inputs = vector($&most + 2)*0
 let tasks = vector($&most + 2)*0 - 1
 let found = vector(2)*0
 let bracketed = vector(2)*0
-let stage = 0
+let stage = 3*lost
 let task = 0
 let settle = 0
 let low = 0
@@ -194,7 +204,6 @@ let span = 0
 let kept = 0
 let final_trim = 16
 let failed = 0
-let lost = 0
 
 * CONVERSIONS
 * The controls for conversion c change 1.8 ns after the sampling edge of conversion c - 1,
@@ -423,7 +432,7 @@ end
 
 * FIGURES
 * An offset that no bracket up to 0.5 V holds is left unprinted, so its row fails, and so is
-* every offset when a bank clock edge was missed.
+* every offset when the searches stopped early.
 echo "range = $&kept"
 echo "trim = $&final_trim"
 echo "calibration_failed = $&failed"
@@ -436,7 +445,7 @@ end
 let trimmed = found[0]
 let untrimmed = found[1]
 if lost
-  echo "offset: no bank clock edge within 1.2 ns of its conversion, or more than $&most conversions"
+  echo "offset: the searches stopped early (no sampling edge, a missed bank clock edge or more than $&most conversions)"
 else
   if bracketed[0]
     echo "trimmed_mv = $&trimmed"
