@@ -36,3 +36,19 @@ At ff the four sub-lanes settle on trims 21, 26, 26 and 26 at range 3, so sub-la
 | margin_ps | 610 | 329 | 987 |
 | vref_error_mv | 0.13 | 0.44 | 0.31 |
 | CPU of the analysis, loaded machine (s) | not printed | 646 | 984 |
+
+## Cost
+
+The bench takes 646 (ss) to 984 (ff) CPU-s by the figures above, against about 240. It reads the codes from the TDC outputs, so the banks' slaves and the capture loads only cost time. We tried a bench sub-lane whose banks keep their clock inverters and the D side of each flip-flop, the TDC's whole load, with the slaves' gates on the clock nets as capacitors (the offset bench's bank model).
+
+| Run (schematic, same day, loaded machine) | tt | ss | ff |
+|---|---|---|---|
+| whole banks (CPU-s) | not run that day | 729 | not run that day (984 in the table above) |
+| D side of the banks only (CPU-s) | 619 | 629 | 948 |
+| zero_mv, D side only | −0.78 | +2.66 (whole banks +2.66) | −3.28 |
+| code1_mv, D side only | −20.51 | −16.60 (−16.60) | −41.60 |
+| code6_mv, D side only | +26.76 | +19.34 (+19.34) | +43.55 |
+| time_ns, D side only | 1.425 | 1.848 (1.848) | 1.117 |
+| margin_ps, D side only | 710 | 376 (376) | 958 |
+
+At ss every figure equals that of the whole banks, and the run costs 14 % less. Four sub-lanes with four VTCs, amplifiers and TDCs stay, so this does not reach 240 CPU-s, and the bench keeps the whole banks. Note that the ss run of this day keeps range 0 at trims 19, 20, 20 and 20, where the table above shows range 1, so the circuits have moved since that table was made.
