@@ -30,7 +30,7 @@ Each step of a search therefore waits one conversion for its result. The bench f
 
 The search is the one that the logic runs, with one conversion in place of each majority of 32 codes, because a transient run is noiseless. A code of 4 or more is a one. A one clears the trim bit that was just set. A range is at an end when its trim is 0 after a one or 31 after a zero. The kept range is the one whose trim lies nearest 16 among the others, the lower one on a tie. When all four are at an end, the bench leaves range 0 at trim 16, as the logic does, and prints `calibration_failed = 1`.
 
-Only the input changes during an offset search, so every conversion is a probe there. While one probe converts, the next one is placed at its mirror image in the bracket, which narrows the bracket by 0.618 a conversion once both ends have been seen. The first search starts from ±6 mV. The second starts from ±4 mV around the first offset less 2.4 mV (a nominal trim step) for each code between the final trim and 16. A bracket that misses the step is widened to twice its width, again and again. Each search ends when the bracket is 0.25 mV wide and prints its midpoint. An offset that no bracket up to 0.5 V holds is not printed, so its row fails. The same holds for both offsets when a bank clock edge does not come within 1.2 ns of its change point.
+Only the input changes during an offset search, so every conversion is a probe there. While one probe converts, the next one is placed at its mirror image in the bracket, which narrows the bracket by 0.618 a conversion once both ends have been seen. The first search starts from ±6 mV. The second starts from ±4 mV around the first offset shifted by 2.4 mV (a nominal trim step) for each code from the final trim to 16, downward when the final trim lies below 16. A bracket that misses the step is widened to twice its width, again and again. Each search ends when the bracket is 0.25 mV wide and prints its midpoint. An offset that no bracket up to 0.5 V holds is not printed, so its row fails. The same holds for both offsets when a bank clock edge does not come within 1.2 ns of its change point.
 
 ## Figures
 
