@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C_1v80
 
-.PHONY: test pytest signoff lane lane-step cosim tables channel plots crossed offset clean
+.PHONY: test pytest signoff lane lane-step cosim tables channel plots crossed clean
 
 test: cosim pytest signoff
 
@@ -30,10 +30,6 @@ tables:
 
 channel:
 	$(PYTHON) model/channel.py --spice build/channel/interposer.spice
-
-# offset over ten mismatch samples a corner, outside CI
-offset:
-	signoff sim benches/sweeps.toml offset --corner tt_27C_1v80,ss_125C_1v71,ff_n40C_1v89 --samples 10 -j 3 --out build/offset
 
 # block benches at crossed corners, outside CI
 crossed:

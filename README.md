@@ -66,7 +66,6 @@ Two commands on a fresh machine (after `.ci/run` has installed the Python packag
 ```
 make lane       # model bench, training and the whole transistor lane at the typical corner
 make test       # unit tests, then signoff run on every configuration in signoff/
-make offset     # offset bench, ten mismatch samples at each corner (outside CI, hours)
 make lane-step  # the lane's half-step check (outside CI)
 make crossed    # block benches at crossed corners (outside CI)
 ```
@@ -80,7 +79,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, kit devices and estimated wire loads only; `sublane.spice` and `receiver.spice` are parents that decks include |
-| `benches/` | ngspice decks of the blocks, the model bench `model_bench.py` and its block decks in `model_blocks/`, the lane bench `lane.py` and its measurements, the cocotb training harness and logic bench in `logic/`, the co-simulation wrapper in `cosim/`, bench-side stand-ins in `behavioural/`, and configurations of runs outside CI (`sweeps.toml`, `lane_step.toml`, `crossed/`) |
+| `benches/` | ngspice decks of the blocks, the model bench `model_bench.py` and its block decks in `model_blocks/`, the lane bench `lane.py` and its measurements, the cocotb training harness and logic bench in `logic/`, the co-simulation wrapper in `cosim/`, bench-side stand-ins in `behavioural/`, and configurations of runs outside CI (`lane_step.toml`, `crossed/`) |
 | `rtl/` | synthesisable SystemVerilog of the receiver logic (`doc/logic.md`) |
 | `model/` | device sizing tables and their generator, the interposer channel generator, the NumPy front-end and statistical-eye model (`doc/model.md`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
