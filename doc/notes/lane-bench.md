@@ -9,7 +9,7 @@ The lane bench sends PRBS-15 at 1.6 Gb/s from four far-end drivers through the i
 - Receiver: `circuits/receiver.spice` on `vdd_rx`, with VTT at half the supply from its own source. Its ports are connected by name, so a port that the deck does not know stops the bench. Each of the 56 bank outputs is loaded by the two transistors of the input inverter of `sky130_fd_sc_hd__dfxtp_1`, copied from the PDK, on their own supply.
 - Logic: the Verilator library `build/cosim/lane_cosim.so` in d_cosim, with 10 ps adc_bridge delays and 50 ps dac_bridge edges. It drives the trims, the ramp ranges, the delay code, cal and the level shifts. `rst_n` is released at 0.5 ns and the dividers' `rst` at 8.75 ns.
 
-The transient runs with KLU, device bypass, a 10 ps largest step and trtol at the analog default of 7, which XSPICE devices would otherwise lower to 1. Only the supply currents, the pad, vref, the four sub-lanes' `en`, the word clocks, the logic's data outputs and the 56 bank nets are saved. The data outputs and banks are written again on a 10 ps grid.
+The transient runs with KLU, device bypass, a 17.5 ps largest step, node and current tolerances of 1 mV and 1 nA (vntol, abstol), and trtol at the analog default of 7, which XSPICE devices would otherwise lower to 1. The note on the lane's CPU time gives the runs behind these settings. Only the supply currents, the pad, vref, the four sub-lanes' `en`, the word clocks, the logic's data outputs and the 56 bank nets are saved. The data outputs and banks are written again on a 10 ps grid.
 
 ## Stand-ins
 
@@ -73,16 +73,19 @@ The bench also writes `lane_eye.csv` in the run folder, with pad less vref at ev
 
 The transistor run ends 51 UI after data_valid first rises in the co-simulated logic. That word holds the first compared bits, and the last compared bit was captured 49.1 UI after it at tt_27C_1v80 and 49.0 UI at ss_125C_1v71, while its distance from the first clk200 edge moved by 4.6 UI between those corners. The clock chain itself starts at different times (first clk200 edge at 9.8 ns at tt, and at 20.5 ns at ss with the untrained settings of `tests/cases/lane_config.txt`).
 
-| Run (transistors, logic in d_cosim) | Settings | UI | cpu_s | peak_memory_mb |
-|---|---|---|---|---|
-| first lane, tt_27C_1v80, rerun on this machine | first cut | 272 | 1,473 | 3,337 |
-| tt_27C_1v80, signoff | trained on the model | 180 | 962 | 2,868 |
-| ss_125C_1v71 | trained on the model | 185 | 885 | 2,867 |
-| ff_n40C_1v89 | `tests/cases/lane_config.txt` | 180 | 1,055 | 2,860 |
+| Run (transistors, logic in d_cosim) | Settings | Largest step | UI | cpu_s | peak_memory_mb |
+|---|---|---|---|---|---|
+| first lane, tt_27C_1v80, rerun on this machine | first cut | 10 ps | 272 | 1,473 | 3,337 |
+| tt_27C_1v80, signoff | trained on the model | 10 ps | 180 | 962 | 2,868 |
+| ss_125C_1v71 | trained on the model | 10 ps | 185 | 885 | 2,867 |
+| ff_n40C_1v89 | `tests/cases/lane_config.txt` | 10 ps | 180 | 1,055 | 2,860 |
+| tt_27C_1v80, signoff, 2026-12-20 | trained on the model | 17.5 ps | 178.9 | 705 | 2,933 |
+| ss_125C_1v71, signoff, 2026-12-20 | trained on the model | 17.5 ps | 185.0 | 665 | 2,932 |
+| ff_n40C_1v89, signoff, 2026-12-20 | trained on the model | 17.5 ps | 179.9 | 982 | 2,935 |
 
-At ff_n40C_1v89 the model bench stopped ("TDC stage 0: no conversion brackets its threshold"), so that lane ran untrained and gave 26 errors with the sampling point 0.82 UI after the data transitions. The tt and ss lanes made no error.
+At ff_n40C_1v89 the model bench stopped ("TDC stage 0: no conversion brackets its threshold"), so that lane ran untrained and gave 26 errors with the sampling point 0.82 UI after the data transitions. The tt and ss lanes made no error. In the 17.5 ps runs the model bench trained every corner, and no lane made an error.
 
-The machine ran six other jobs during these runs, and the first lane took 1,086 CPU-s for the same 272 UI alone, so every figure here is about a third above what an idle machine gives. How the CPU time came down, and where it still goes, is in the note on the lane's CPU time.
+The machine ran six other jobs during the 10 ps runs, and about ten during the 17.5 ps runs. The first lane took 1,086 CPU-s for the same 272 UI alone, so every figure here is a third or more above what an idle machine gives. How the CPU time came down, and where it still goes, is in the note on the lane's CPU time.
 
 ## Time step
 
@@ -92,8 +95,11 @@ The machine ran six other jobs during these runs, and the first lane took 1,086 
 |---|---|---|---|
 | 20 and 10 ps (`lane.py --step-check --max-step 20`) | 0 of 44 | 11.7 ps | 12.5 ps |
 | 10 and 5 ps (`make lane-step`, 1,152 CPU-s for both runs) | 0 of 44 | 3.3 ps | 3.5 ps |
+| 17.5 and 8.75 ps, vntol 1 mV and abstol 1 nA (752 CPU-s for both runs) | 0 of 44 | 10.0 ps | 10.8 ps |
 
-The codes do not move, but the sampling instants at 10 ps are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about twice the CPU time. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it.
+The last row is the lane's present setting, run on 2026-12-20 with the step check's own deck and comparison, one step after the other rather than both at once. The codes do not move at any step, but no step tried meets the 1 ps aim for the sampling instants. At 10 ps they are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about three times the CPU time of the 17.5 ps run, which the CPU budget rules out. At 17.5 ps the shift is 8 to 10 ps (1.6 % of a UI), again alike for every instant, while the rising pad crossings of the data moved by 1.5 ps on average.
+
+A 40 UI run with stand-ins for the VTC, time amplifier, TDC and ping-pong latch, at 10 and at 5 ps, gave the same 3 ps at clk200 and showed where it builds up. The crossings of pad_clk moved by 0.5 to 1 ps and those of the clock buffer's output by 0.1 to 0.4 ps, the output of `clk_delay` by 1.8 to 2.0 ps, p0 by 2.3 ps and clk200 by 2.9 ps. Most of it therefore comes from the 34 stages of the delay line, and about 0.5 ps from each divider, as a small delay error in every stage that no local truncation-error bound sees.
 
 Note that the same deck at trtol 1 stopped at 45 ns instead of 16 ns started its clocks 0.42 ns later (clk200 and every sampling instant alike), with the same delay code. The clock chain's start from reset can therefore settle in more than one phase, decided by numerical detail.
 
