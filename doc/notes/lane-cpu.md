@@ -59,7 +59,9 @@ Every other lane row held (63, 61 and 64 aggressor transitions, and 5.95, 5.42 a
 |---|---|---|---|---|
 | 10 ps, default tolerances | 365 | 3,486 | 57 | 15,947 |
 | 15 ps, vntol 1 mV, abstol 1 nA | 290 | 2,587 | 154 | 12,331 |
-| 17.5 ps, vntol 1 mV, abstol 1 nA | 289 | 2,435 | 249 | 12,259 | The step check at 17.5 against 8.75 ps kept every code and moved the sampling instants by 10.0 ps (lane bench note).
+| 17.5 ps, vntol 1 mV, abstol 1 nA | 289 | 2,435 | 249 | 12,259 |
+
+The step check at 17.5 against 8.75 ps kept every code and moved the sampling instants by 10.0 ps (lane bench note).
 
 These figures still miss 600 CPU-s. The machine carried about ten jobs on eight cores during these runs, so they are not comparable with the clean-clone figures. Scaled by the ratio of the 48 UI runs at tt under equal load (0.62 of the 10 ps cost), the clean-clone figures would become about 580 (tt) and 540 CPU-s (ss), which leaves little margin, and ff stays out of reach at 0.79 of the 10 ps cost (982 CPU-s here, about 780 CPU-s scaled from the clean-clone 983). We count three attempts at the row: the shorter run with the logic replayed (934 to 983 CPU-s), the 15 ps step with looser tolerances (748 and 724 CPU-s at tt and ss) and the 17.5 ps step (705, 665 and 982 CPU-s). A larger step buys little, since at 20 ps the truncation error rejects a tenth of the points, and it would move the clock tree further (12 ps between 20 and 10 ps). What remains is the device count, and at ff the truncation error, which sets the step there whatever the limit.
 
