@@ -9,7 +9,7 @@ The lane bench sends PRBS-15 at 1.6 Gb/s from four far-end drivers through the i
 - Receiver: `circuits/receiver.spice` on `vdd_rx`, with VTT at half the supply from its own source. Its ports are connected by name, so a port that the deck does not know stops the bench. Each of the 56 bank outputs is loaded by the two transistors of the input inverter of `sky130_fd_sc_hd__dfxtp_1`, copied from the PDK, on their own supply.
 - Logic: the Verilator library `build/cosim/lane_cosim.so` in d_cosim, with 10 ps adc_bridge delays and 50 ps dac_bridge edges. It drives the trims, the ramp ranges, the delay code, cal and the level shifts. `rst_n` is released at 0.5 ns and the dividers' `rst` at 8.75 ns.
 
-The transient runs with KLU, device bypass, a 17.5 ps largest step, node and current tolerances of 1 mV and 1 nA (vntol, abstol), and trtol at the analog default of 7, which XSPICE devices would otherwise lower to 1. The note on the lane's CPU time gives the runs behind these settings. Only the supply currents, the pad, vref, the four sub-lanes' `en`, the word clocks, the logic's data outputs and the 56 bank nets are saved. The data outputs and banks are written again on a 10 ps grid.
+The transient runs with KLU, device bypass, a 10 ps largest step, node and current tolerances of 1 mV and 1 nA (vntol, abstol), and trtol at the analog default of 7, which XSPICE devices would otherwise lower to 1. The note on the lane's CPU time gives the runs behind these settings. Only the supply currents, the pad, vref, the four sub-lanes' `en`, the word clocks, the logic's data outputs and the 56 bank nets are saved. The data outputs and banks are written again on a 10 ps grid.
 
 ## Stand-ins
 
@@ -97,7 +97,7 @@ The machine ran six other jobs during the 10 ps runs, and about ten during the 1
 | 10 and 5 ps (`make lane-step`, 1,152 CPU-s for both runs) | 0 of 44 | 3.3 ps | 3.5 ps |
 | 17.5 and 8.75 ps, vntol 1 mV and abstol 1 nA (752 CPU-s for both runs) | 0 of 44 | 10.0 ps | 10.8 ps |
 
-The last row is the lane's present setting, run on 2026-12-20 with the step check's own deck and comparison, one step after the other rather than both at once. The codes do not move at any step, but no step tried meets the 1 ps aim for the sampling instants. At 10 ps they are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about three times the CPU time of the 17.5 ps run, which the CPU budget rules out. At 17.5 ps the shift is 8 to 10 ps (1.6 % of a UI), again alike for every instant, while the rising pad crossings of the data moved by 1.5 ps on average.
+The last row is the setting that the CPU note weighed and did not keep, run on 2026-12-20 with the step check's own deck and comparison, one step after the other rather than both at once. The codes do not move at any step, but no step tried meets the 1 ps aim for the sampling instants. At 10 ps they are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about three times the CPU time of the 17.5 ps run, which the CPU budget rules out. The lane therefore keeps 10 ps, and the tolerances alone moved no sampling instant by more than 0.65 ps at 15 ps. At 17.5 ps the shift is 8 to 10 ps (1.6 % of a UI), again alike for every instant, while the rising pad crossings of the data moved by 1.5 ps on average.
 
 A 40 UI run with stand-ins for the VTC, time amplifier, TDC and ping-pong latch, at 10 and at 5 ps, gave the same 3 ps at clk200 and showed where it builds up. The crossings of pad_clk moved by 0.5 to 1 ps and those of the clock buffer's output by 0.1 to 0.4 ps, the output of `clk_delay` by 1.8 to 2.0 ps, p0 by 2.3 ps and clk200 by 2.9 ps. Most of it therefore comes from the 34 stages of the delay line, and about 0.5 ps from each divider, as a small delay error in every stage that no local truncation-error bound sees.
 

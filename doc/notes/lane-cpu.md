@@ -13,7 +13,7 @@ The lane row must run in at most 600 CPU-s a corner for at least 127 compared bi
 - The transistor run stops once the last compared bit is in the banks, 51 UI after the logic first marks a word valid. The logic runs again alone on the recorded bank values after ngspice ends (see the lane bench note), which costs about 1 CPU-s. The run now lasts about 180 UI for 128 compared bits.
 - The settings load runs on a 40 ps clock and ends by 3.1 ns, so the dividers leave reset at 8.75 ns instead of 12.5 ns.
 - The bank flip-flop has 12 transistors instead of 22, with one clock pair a bank (note on the ping-pong latch). A sub-lane holds 176 MOS in its banks instead of 308, and the lane 3,608 MOS. In 48 UI runs at tt_27C_1v80 this cut the CPU time from 291 to about 240 s.
-- The largest time step is 17.5 ps instead of 10 ps, and the node and current tolerances (vntol, abstol) are 1 mV and 1 nA instead of 1 uV and 1 pA. The next section gives the runs behind this.
+- The node and current tolerances (vntol, abstol) are 1 mV and 1 nA instead of 1 uV and 1 pA, so quiet devices are bypassed. The largest time step stays at 10 ps. The next section gives the runs behind this.
 
 ## Time step and tolerances
 
@@ -45,7 +45,7 @@ We then changed one setting at a time in the same 48 UI run. The machine carried
 
 The full lane at a 15 ps step on the same loaded machine took 748 CPU-s at tt_27C_1v80 (178.9 UI, 0 errors in 128 bits) and 724 CPU-s at ss_125C_1v71 (185.0 UI, 0 errors), both trained on the model. The 48 UI runs put 15 ps at 0.66 and 17.5 ps at 0.62 of the 10 ps cost under equal load.
 
-We kept 17.5 ps with the looser tolerances. The signoff lane bench of 2026-12-20 on the same loaded machine gave:
+The signoff lane bench of 2026-12-20 at 17.5 ps with the looser tolerances, on the same loaded machine, gave:
 
 | Corner (17.5 ps, trained on the model) | cpu_s | UI | bit errors | time points | iterations |
 |---|---|---|---|---|---|
@@ -65,9 +65,7 @@ The step check at 17.5 against 8.75 ps kept every code and moved the sampling in
 
 These figures still miss 600 CPU-s. The machine carried about ten jobs on eight cores during these runs, so they are not comparable with the clean-clone figures. Scaled by the ratio of the 48 UI runs at tt under equal load (0.62 of the 10 ps cost), the clean-clone figures would become about 580 (tt) and 540 CPU-s (ss), which leaves little margin, and ff stays out of reach at 0.79 of the 10 ps cost (982 CPU-s here, about 780 CPU-s scaled from the clean-clone 983). We count three attempts at the row: the shorter run with the logic replayed (934 to 983 CPU-s), the 15 ps step with looser tolerances (748 and 724 CPU-s at tt and ss) and the 17.5 ps step (705, 665 and 982 CPU-s). A larger step buys little, since at 20 ps the truncation error rejects a tenth of the points, and it would move the clock tree further (12 ps between 20 and 10 ps). What remains is the device count, and at ff the truncation error, which sets the step there whatever the limit.
 
-## Start-up and run length
-
-The run length was kept. In the 17.5 ps run at tt_27C_1v80 the first clk200 edge came at 9.8 ns (15.7 UI) and the first compared bit was sent at 39 UI, so the start-up before the compared bits is about a fifth of the run. The dividers' reset release (8.75 ns) covers the settings load (3.1 ns at most) and the line delay of `clk_delay` at the trained code, and the first valid word is set by the logic's pipeline fill, so a shorter start would save at most about 6 UI (3 %) and would depend on the delay code.
+We kept the 10 ps step and took only the looser tolerances. The 17.5 ps step would meet 600 CPU-s at tt and ss at best and never at ff, and it triples the step check's shift of the sampling instants (10.0 against 3.3 ps), so it trades the lane's timing accuracy for a row that stays unmet. In the 48 UI runs the tolerances alone cut the iterations by 11 % and the load time of each by 7 % at 15 ps, so we expect about 0.82 of the 10 ps cost, near 770 CPU-s at tt. The clean-clone figures at this setting are in the README.
 
 ## What is left
 
