@@ -32,3 +32,9 @@ The vtc bench runs every range at trim 0, 16 and 31 and reports the full set of 
 The trim step exceeds 3 mV only at ranges that the calibration does not keep at that corner (ranges 0 and 1 at ff). The trim reach at one range is about +-38 mV rather than +-45 mV, because the trim capacitors are already at the kit's smallest device and the step had to stay under 3 mV at the fast corner. Adjacent ranges overlap, and over the four ranges the boundary can be moved from about +77 to -44 mV at tt. At ff the calibration keeps range 3 at trims 21 to 26, so the negative side reaches only about -19 mV there. A larger reference-side step (about 0.9 um more per unit) would centre ff at range 3 and is the next change to make.
 
 The lvl_dn shift falls 40 mV (tt) and 50 mV (ss) short at -120 mV, where the lead curve is steepest. Threshold training uses the measured shift curves, so we have left the shift capacitors as they are.
+
+## A sizing tried and not kept
+
+We tried to centre the trim at the kept range and to bring lvl_dn to −120 mV in one step: the built-in lead capacitor from 0.42 to 1.04 um, the reference range unit from 7.3 to 8.05 um (1.8 times the input side), the depleted dummy from 2.8 to 3.55 um, the level-shift switches from 16 to 32 um and the lvl_dn capacitor from 33 to 50 um. In the vtc bench (schematic, 2026-12-20) the trim then sat near 16 at tt and ss, the step at the kept range was 2.16 to 2.34 mV, and the lvl_dn error at −120 mV fell from −40.3 to −1.9 mV at tt. The conversion bench, however, put code 6 at +66.6 mV at ff against the 60 mV row (+46.7 mV before), ff calibration overshot to trims 11 to 13, the ss conversion margin to the bank clock fell from 329 to 160 ps, the energy a conversion rose about 5 %, and lvl_dn stayed 47 mV short at ss. We therefore kept the sizes above.
+
+The probes behind it showed why lvl_dn falls short: the shift capacitor is not restored within the track time. With a 45 um capacitor at tt the reference ramp started its conversion at 1.63 V instead of 1.79 V, and a larger capacitor alone changed nothing, while wider shift switches or a wider precharge device did. The next attempt should widen the precharge devices of both ramps and use a reference range unit near 7.9 um, and must be checked with the conversion bench at ff before anything else.
