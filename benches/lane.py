@@ -277,9 +277,14 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
     for name in ("a1", "v", "a2", "clk"):
         lines.append(pwl(sent[name], vdd, name))
         supply = "vdd_tx" if name in ("v", "clk") else "vdd_neighbour"
+        enable = "enable_clk" if name == "clk" else supply
         lines.append(f"rsrc_{name} src_{name} din_{name} {SOURCE_OHM}")
-        lines.append(f"xtx_{name} din_{name} {supply} near_{name} {supply} 0 tx_driver")
+        lines.append(f"xtx_{name} din_{name} {enable} near_{name} {supply} 0 tx_driver")
         lines.append(f"xbump_near_{name} near_{name} bump")
+    # The clock's driver is enabled with its first bit, from a line parked at VTT, which is the clock's
+    # mean. Driven from a rail at the operating point, the AC-coupled clock buffer took about 40 ns to
+    # settle, and its duty cycle moved the sampling instants by up to 0.5 UI meanwhile.
+    lines.append(f"venable_clk enable_clk 0 pwl(0 0 {EDGE * 1e12:g}p {vdd})")
     lines += ["", "* CHANNEL",
               "xchannel near_a1 near_v near_a2 near_clk pad_a1 pad_data pad_a2 pad_clk interposer"]
     for name in ("a1", "data", "a2", "clk"):
@@ -299,7 +304,7 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
     lines += logic_lines(vdd)
 
     full = ["i(vrx)", "i(vtt)", "i(vtx)", "v(pad_data)", "v(xrx.vref)", "v(clk200)", "v(clk100)"]
-    full += [f"v(xrx.xsub{k}.en)" for k in SUBLANES]
+    full += [f"v(xrx.xsub{k}.en)" for k in SUBLANES] + [f"v({HOLD_NODE.format(k)})" for k in SUBLANES]
     sampled = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)"] + [f"v({net})" for net in BANKS]
     lines += [".save " + " ".join(full), ".save " + " ".join(sampled), "",
               ".control"]
@@ -436,12 +441,25 @@ def simulate(directory, deck_name, text, minutes, outputs):
 
 # MEASUREMENT
 
+HOLD_NODE = "xrx.xsub{}.xvtc.track_in"   # the VTC's input switch opens as this gate falls
+
+
 def sampling_instants(analog, vdd):
+    """Each sub-lane's hold: the fall of its VTC's track-switch gate that follows a rise of en."""
     time_axis = measure.vector(analog, "time")
     instants = []
     for k in SUBLANES:
-        edges = measure.crossings(time_axis, measure.vector(analog, f"v(xrx.xsub{k}.en)"), vdd / 2)
-        instants += [(t, k) for t in edges if t > RESET_RELEASE]
+        rises = measure.crossings(time_axis, measure.vector(analog, f"v(xrx.xsub{k}.en)"), vdd / 2)
+        holds = measure.crossings(time_axis, measure.vector(analog, f"v({HOLD_NODE.format(k)})"), vdd / 2,
+                                  rising=False)
+        for rise in rises[rises > RESET_RELEASE]:
+            following = holds[(holds > rise) & (holds < rise + UI / 2)]
+            if not following.size:
+                if rise > time_axis[-1] - UI / 2:
+                    continue
+                raise LaneError(f"sub-lane {k}: the VTC did not hold within half a UI of en rising at "
+                                f"{rise * 1e9:.3f} ns")
+            instants.append((float(following[0]), k))
     instants.sort()
     return instants
 

@@ -238,11 +238,26 @@ class FrontEnd:
         jitter = float(_array(_field(data, "jitter_ps_rms"), "jitter_ps_rms"))
         if gain <= 0 or noise < 0 or jitter < 0:
             raise FrontEndError("time_amp_gain must be positive, noise and jitter not negative")
-        delay = _array(_field(data, "delay_ui"), "delay_ui", shape=(DELAY_CODES,))
-        phases = _array(data.get("sublane_phase_ui", [0.0] * SUBLANES), "sublane_phase_ui", shape=(SUBLANES,))
-        table = data.get("sublane_delay_ui")
-        if table is not None:
-            table = _array(table, "sublane_delay_ui", shape=(SUBLANES, DELAY_CODES))
+        holds = data.get("hold_after_source_ui")
+        if holds is not None:
+            # Holds after the far-end clock edge, less the data pad's own delay after its source edge, give
+            # the phase after the pad transition. Codes where the line loses the clock sample on a transition.
+            holds = _array(holds, "hold_after_source_ui", shape=(SUBLANES, DELAY_CODES))
+            if "pad_delay_ps" not in channel:
+                raise FrontEndError("channel responses have no pad_delay_ps, which the hold instants are "
+                                    "referred to")
+            pad_delay = float(_array(channel["pad_delay_ps"], "pad_delay_ps"))
+            table = (holds - pad_delay / UI_PS) % 1.0
+            table[:, int(data.get("first_continued_code", DELAY_CODES)):] = 0.0
+            delay = table[0]
+            phases = np.mean((table - table[0] + 0.5) % 1.0 - 0.5, axis=1)
+        else:
+            delay = _array(_field(data, "delay_ui"), "delay_ui", shape=(DELAY_CODES,))
+            phases = _array(data.get("sublane_phase_ui", [0.0] * SUBLANES), "sublane_phase_ui",
+                            shape=(SUBLANES,))
+            table = data.get("sublane_delay_ui")
+            if table is not None:
+                table = _array(table, "sublane_delay_ui", shape=(SUBLANES, DELAY_CODES))
 
         # CHANNEL
         pulse = _array(_field(channel, "victim_mv"), "victim_mv", minimum_length=8)

@@ -34,19 +34,26 @@ class ResponseError(Exception):
 # STEP TO SYMBOL RESPONSE
 
 def step_response(time, wave, rise_at, fall_at):
-    """Mean of the rising step and the inverted falling step, from each source edge, and its final value."""
+    """Mean of the rising step and the inverted falling step, from each source edge, and its final value.
+    The window may rise first, from a line idling low, or fall first, from one idling high."""
     def level(before):
         window = (time > before - SETTLE) & (time <= before)
         if not np.any(window):
             raise ResponseError(f"no samples before {before * 1e9:.2f} ns")
         return float(np.mean(wave[window]))
 
-    low, high = level(rise_at), level(fall_at)
-    span = fall_at - rise_at
+    first, second = sorted((rise_at, fall_at))
+    span = second - first
+    if rise_at < fall_at:
+        low, high = level(rise_at), level(fall_at)
+        final = (high - low + high - level(fall_at + span)) / 2
+    else:
+        high, low = level(fall_at), level(rise_at)
+        final = (high - low + level(rise_at + span) - low) / 2
     grid = np.arange(0.0, span, MAX_STEP / 2)
     rising = np.interp(rise_at + grid, time, wave) - low
     falling = high - np.interp(fall_at + grid, time, wave)
-    return grid, (rising + falling) / 2, (high - low + high - level(fall_at + span)) / 2
+    return grid, (rising + falling) / 2, final
 
 
 def crossing(grid, step, final):
@@ -94,14 +101,19 @@ def vtc_line(name, ports, tracking):
 
 
 def source(name, rise_at, fall_at, vdd):
-    points = [(0.0, 0.0), (rise_at - EDGE / 2, 0.0), (rise_at + EDGE / 2, vdd), (fall_at - EDGE / 2, vdd),
-              (fall_at + EDGE / 2, 0.0)]
+    idle, other = (vdd, 0.0) if fall_at < rise_at else (0.0, vdd)
+    first, second = sorted((rise_at, fall_at))
+    points = [(0.0, idle), (first - EDGE / 2, idle), (first + EDGE / 2, other), (second - EDGE / 2, other),
+              (second + EDGE / 2, idle)]
     return f"vsrc_{name} src_{name} 0 pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points) + ")"
 
 
 def edges(line):
-    rise = FIRST_EDGE + 2 * LINES.index(line) * WINDOW
-    return rise, rise + WINDOW
+    """Rise and fall of a line's source. Every line idles high and falls, then rises, in its own window. A line
+    idling low put the quiet lines' drivers at 0 V, where crosstalk forward-biased their ESD diodes whenever the
+    pad was terminated to ground, and at ff_n40C_1v89 the run then stopped with a time step too small."""
+    fall = FIRST_EDGE + 2 * LINES.index(line) * WINDOW
+    return fall + WINDOW, fall
 
 
 def deck(header, netlist, channel_file, vdd, corner, load_vtc=True):
@@ -174,10 +186,12 @@ def responses_from_waves(time, pad, vref, *, phases_per_ui=PHASES_PER_UI, source
         grid, coupled, _ = step_response(time, differential, *edges(name))
         neighbours.append(symbol_response(grid, coupled * 1e3, reference, phases_per_ui=phases_per_ui)[1])
 
-    low = np.mean(differential[(time > FIRST_EDGE - SETTLE) & (time <= FIRST_EDGE)])
+    idle = np.mean(differential[(time > FIRST_EDGE - SETTLE) & (time <= FIRST_EDGE)])
+    rise_at, fall_at = edges("v")
+    middle = idle + final / 2 if rise_at < fall_at else idle - final / 2
     return {"format": RESPONSE_FORMAT, "phases_per_ui": phases_per_ui, "start_ui": float(tau[0]),
             "victim_mv": victim_mv.tolist(), "neighbours_mv": [n.tolist() for n in neighbours],
-            "dc_mv": float((low + final / 2) * 1e3), "swing_mv": float(final * 1e3),
+            "dc_mv": float(middle * 1e3), "swing_mv": float(final * 1e3),
             "pad_delay_ps": float((reference) * 1e12), "source": source_name}
 
 

@@ -497,3 +497,39 @@ def test_model_agreement_maps_bits_to_instants(tmp_path):
     with pytest.raises(lane.LaneError, match="outside the sampling instants"):
         lane.model_agreement(model, settings, sent, SimpleNamespace(first_sent=2, compared=128), eye, instants,
                              differential)
+
+
+# SAMPLING INSTANTS
+
+def sublane_waves(holds_ps=150.0, missing=None):
+    sys.path.insert(0, str(CASES.parents[1]))
+    import lane
+    time = np.arange(0, 30e-9, 1e-12)
+    analog = {"time": time}
+    for k in range(4):
+        rises = 9e-9 + k * UI + 4 * UI * np.arange(8)
+        en = np.zeros_like(time)
+        track = np.full_like(time, 1.8)
+        for n, rise in enumerate(rises):
+            en[(time >= rise) & (time < rise + 3 * UI)] = 1.8
+            if (k, n) != missing:
+                track[(time >= rise + holds_ps * 1e-12 * (1 + k / 10)) & (time < rise + 3 * UI)] = 0.0
+        analog[f"v(xrx.xsub{k}.en)"] = en
+        analog[f"v({lane.HOLD_NODE.format(k)})"] = track
+    return lane, analog
+
+
+def test_sampling_instants_are_the_holds_after_en():
+    lane, analog = sublane_waves()
+    instants = lane.sampling_instants(analog, 1.8)
+    assert len(instants) == 32
+    assert [k for _, k in instants[:8]] == [0, 1, 2, 3, 0, 1, 2, 3]
+    first = {k: t for t, k in reversed(instants)}
+    for k in range(4):
+        assert first[k] == pytest.approx(9e-9 + k * UI + 150e-12 * (1 + k / 10), abs=1.5e-12)
+
+
+def test_an_en_edge_without_a_hold_fails():
+    lane, analog = sublane_waves(missing=(2, 3))
+    with pytest.raises(lane.LaneError, match="sub-lane 2"):
+        lane.sampling_instants(analog, 1.8)

@@ -312,7 +312,14 @@ def synthetic_clock():
             source = out_up if k % 2 == 0 else out_down
             rises = source[k // 2::2] + 120e-12
             vectors[f"v(p{k}_{name})"] = square(time, rises, rises + period, edge=10e-12)
+    for k, phase in enumerate(LANE_HOLDS_UI):
+        falls = (4 * np.arange(1, 5) + phase) * decks.UI
+        vectors[f"v(xhold{k}.xvtc.track_in)"] = square(time, falls, falls + 3 * decks.UI, low=1.8, high=0.0,
+                                                       edge=10e-12)
     return vectors
+
+
+LANE_HOLDS_UI = (0.30, 0.95, 0.32, 0.05)    # the second and last either side of a whole UI
 
 
 def test_stage_loads_follow_the_unary_cells():
@@ -362,6 +369,29 @@ def test_lines_that_lose_the_clock_are_counted_and_continued():
     steps = np.diff(block["delay_rising_ps"][32:])
     assert np.allclose(steps, steps[0])
     assert np.allclose(block["delay_ui"][33:], 0)
+
+
+def test_holds_after_the_source_follow_the_line_delay():
+    block, _ = results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
+    holds = np.array(block["hold_after_source_ui"])
+    for k, phase in enumerate(LANE_HOLDS_UI):
+        rising = k % 2 == 0
+        delays = np.array([line_delay(c, rising) for c in range(64)])
+        expected = (phase + (delays - delays[0]) / 625) % 1.0
+        assert np.allclose((holds[k] - expected + 0.5) % 1.0 - 0.5, 0, atol=0.004)
+
+
+def test_lane_path_that_never_holds_or_wanders_fails():
+    vectors = synthetic_clock()
+    vectors["v(xhold2.xvtc.track_in)"] = np.full_like(vectors["time"], 1.8)
+    with pytest.raises(BlockError, match="sub-lane 2 held 0 times"):
+        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    vectors = synthetic_clock()
+    time = vectors["time"]
+    falls = (4 * np.arange(1, 5) + 0.3 + np.array([0, 0, 0.3, 0])) * decks.UI
+    vectors["v(xhold0.xvtc.track_in)"] = square(time, falls, falls + 3 * decks.UI, low=1.8, high=0.0)
+    with pytest.raises(BlockError, match="not steady"):
+        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
 
 
 def test_clock_results_fail_when_the_line_stops_at_code_0():

@@ -17,10 +17,10 @@ UI = pulse.UI
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
-def rc_waves(tau_rc=80e-12, swing=0.3, coupling=0.02, low=0.75):
+def rc_waves(tau_rc=80e-12, swing=0.3, coupling=0.02, idle=0.75):
     """Victim and neighbour steps with first-order edges, one window each, as the response deck makes them."""
     time = np.arange(0, pulse.FIRST_EDGE + 6 * pulse.WINDOW, 1e-12)
-    wave = np.full(time.size, low)
+    wave = np.full(time.size, idle)
     for name in pulse.LINES:
         rise, fall = pulse.edges(name)
         up = np.clip(time - rise, 0, None)
@@ -42,7 +42,7 @@ def test_first_order_step_gives_the_analytic_symbol_response():
     result = pulse.responses_from_waves(time, wave, np.full(time.size, 0.9))
     assert result["swing_mv"] == pytest.approx(300, abs=0.5)
     assert result["pad_delay_ps"] == pytest.approx(tau_rc * np.log(2) * 1e12, abs=1.0)
-    assert result["dc_mv"] == pytest.approx(0.75e3 + 150 - 900, abs=0.5)
+    assert result["dc_mv"] == pytest.approx(0.75e3 - 150 - 900, abs=0.5)     # the victim idles high
 
     tau = result["start_ui"] + np.arange(len(result["victim_mv"])) / result["phases_per_ui"]
     since = tau * UI + tau_rc * np.log(2)

@@ -21,6 +21,7 @@ bselect selected vss v = v(vin)*(1-v(calx)) + v(vref)*v(calx)
 bheld_in vss held_in i = (v(selected)-v(held_in))*(1-v(hold))*1m
 cheld_in held_in vss 10f
 rbleed_held_in held_in vss 1g
+btrack track_in vss v = v(vdd,vss)*(1-v(hold))*(1-v(calx))  ; as the transistor VTC's track-switch gate
 bheld_ref vss held_ref i = (v(vref)-v(held_ref))*(1-v(hold))*1m
 cheld_ref held_ref vss 10f
 rbleed_held_ref held_ref vss 1g

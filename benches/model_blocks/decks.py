@@ -1,4 +1,5 @@
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,9 @@ CLOCK_STOP = 10.5e-9
 RESET_RELEASE = 2.0e-9
 MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
 LINES = {"c0": 0, "c16": 16, "c48": 48, "c63": 63, "carry": None}
+FAR_END_OHM = 50         # the lane bench's far-end source into tx_driver
+FAR_END_EDGE = 50e-12
+HOLDS_FROM = 4.5e-9      # holds in the lane path count from here, two clock periods after the reset release
 CARRY_FROM, CARRY_TO = 31, 32
 CARRY_AT = CLOCK_START + 2.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
 
@@ -386,6 +390,58 @@ def code_levels(code, vdd):
     return [vdd * (code >> j & 1) for j in range(6)]
 
 
+def channel_text():
+    root = str(Path(__file__).resolve().parents[2])
+    if root not in sys.path:
+        sys.path.insert(0, root)
+    from model import channel
+    return channel.spice_text(channel.fit()).splitlines()
+
+
+def lane_path(ports, vdd, periods):
+    """The receiver's clock path at code 0 behind the lane's own forwarded clock, with four conversion chains."""
+    vtt = vdd / 2
+    points = [(0.0, 0.0)]
+    for n in range(1, 2 * periods + 1):
+        before, after = (vdd if n % 2 == 0 else 0.0), (0.0 if n % 2 == 0 else vdd)
+        points += [(n * UI - FAR_END_EDGE / 2, before), (n * UI + FAR_END_EDGE / 2, after)]
+    lines = ["* LANE PATH",
+             "* The forwarded clock as the lane sends it: far-end source, tx_driver, interposer and rx_pad. The",
+             "* driver is enabled with the first bit from a line parked at VTT, so the clock buffer starts at its",
+             "* bias. The clock line has no coupling to the data lines, which are terminated and quiet."]
+    lines += pwl("far_clock", "far_source", "0", points)
+    lines += [f"rfar far_source far_in {FAR_END_OHM}",
+              f"venable_far enable_far 0 pwl(0 0 {FAR_END_EDGE * 1e12:g}p {vdd})",
+              instance("xtx_lane", "tx_driver", ports, {"din": "far_in", "en": "enable_far", "out": "near_clk",
+                                                         "vdd": "vdd", "vss": "0"}),
+              "xbump_near_clk near_clk bump",
+              "xchannel near_a1 near_v near_a2 near_clk far_a1 far_v far_a2 pad_lane interposer",
+              "xbump_far_clk pad_lane bump"]
+    for name in ("a1", "v", "a2"):
+        lines += [f"rnear_{name} near_{name} 0 {FAR_END_OHM}", f"rfar_{name} far_{name} vtt {FAR_END_OHM}"]
+    lines += [instance("xpad_lane", "rx_pad", ports, {"pad": "pad_lane", "vtt": "vtt", "vref": "vref_lane",
+                                                       "vdd": "vdd", "vss": "0"}),
+              "cwire_vref_lane vref_lane 0 2f",
+              instance("xbuffer_lane", "clk_rx_buffer", ports, {"in": "pad_lane", "out": "in_lane", "vdd": "vdd",
+                                                                "vss": "0"}),
+              instance("xline_lane", "clk_delay", ports, {"in": "in_lane", **{f"d{j}": "0" for j in range(6)},
+                                                          "out": "out_lane", "vdd": "vdd", "vss": "0"}),
+              instance("xquad_lane", "quad_divider", ports, {"clk": "out_lane", "rst": "rst",
+                                                             **{f"p{k}": f"p{k}_lane" for k in range(4)},
+                                                             "vdd": "vdd", "vss": "0"}),
+              instance("xword_lane", "word_divider", ports, {"p0": "p0_lane", "rst": "rst", "clk200": "clk200_lane",
+                                                             "clk100": "clk100_lane", "vdd": "vdd", "vss": "0"}),
+              "cwire_in_lane in_lane 0 5f", "cwire_out_lane out_lane 0 8f",
+              "cwire_clk200_lane clk200_lane 0 20f", "cwire_clk100_lane clk100_lane 0 15f"]
+    lines += [f"cwire_p{k}_lane p{k}_lane 0 20f" for k in range(4)]
+    lines.append(f"vlevel_lane level_lane 0 {vtt}")
+    for k in range(4):
+        select = "clk200_lane" if k == 0 else f"sel{k - 1}_lane"
+        lines.append(f"xhold{k} level_lane level_lane p{k}_lane p{(k + 1) % 4}_lane {select} 0 0 0 0 0 0 0 0 0 0 "
+                     f"sel{k}_lane vdd 0 light_chain")
+    return lines
+
+
 def clock_deck(header, netlist, vdd, corner):
     """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry."""
     ports = cell_ports(netlist)
@@ -393,7 +449,7 @@ def clock_deck(header, netlist, vdd, corner):
     vtt = vdd / 2
     periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
     lines = prologue(f"* forwarded clock through buffer, delay line and dividers, corner {corner}", header, netlist)
-    lines += BENCH_CELLS.splitlines() + [""]
+    lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""] + channel_text() + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
 
     high, low = vtt + CLOCK_SWING, vtt - CLOCK_SWING
@@ -438,7 +494,10 @@ def clock_deck(header, netlist, vdd, corner):
                       f"xload_p{k}_{name}_b p{k}_{name} vdd 0 gate_load wn=1.26 wp=3.78"]
         lines += [f"xload_word_{name} p0_{name} vdd 0 gate_load wn=0.84 wp=1.68", ""]
 
-    saved = []
+    lines += lane_path(ports, vdd, periods) + [""]
+
+    saved = ["v(pad_lane)", "v(vref_lane)", "v(out_lane)"] + [f"v(p{k}_lane)" for k in range(4)]
+    saved += [f"v(xhold{k}.en)" for k in range(4)] + [f"v(xhold{k}.xvtc.track_in)" for k in range(4)]
     for name in LINES:
         saved += [f"v(pad_{name})", f"v(in_{name})", f"v(out_{name})"] + [f"v(p{k}_{name})" for k in range(4)]
         saved += [f"v(xline_{name}.{node})" for node in chain[1:-1]]

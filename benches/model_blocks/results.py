@@ -275,6 +275,28 @@ def composed_delays(measured, taps, chain, codes=CODES):
     return delays
 
 
+def lane_holds(vectors, vdd):
+    """Hold instants of the four chains in the lane path, as a fraction of a UI after the far-end clock source's
+    edges, which fall on whole UI. The holds of one chain must agree within a tenth of a UI."""
+    from .decks import HOLDS_FROM, UI
+
+    time = measure.vector(vectors, "time")
+    phases = []
+    for k in range(4):
+        holds = measure.crossings(time, measure.vector(vectors, f"v(xhold{k}.xvtc.track_in)"), vdd / 2, False)
+        holds = holds[holds > HOLDS_FROM]
+        if holds.size < 2:
+            raise BlockError(f"the lane path's sub-lane {k} held {holds.size} times after "
+                             f"{HOLDS_FROM * 1e9:.1f} ns, at least 2 needed")
+        angles = 2 * np.pi * (holds / UI % 1.0)
+        phase = float(np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) % 1.0)
+        spread = np.abs((holds / UI - phase + 0.5) % 1.0 - 0.5)
+        if spread.max() > 0.1:
+            raise BlockError(f"the lane path's sub-lane {k} holds spread by {spread.max():.2f} UI, not steady")
+        phases.append(phase)
+    return np.array(phases)
+
+
 def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     """Delay-code-to-phase map of buffer, delay line and dividers, with the figures of their review cases.
 
@@ -403,7 +425,15 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
                         "upper_steps_over_0p1": int(np.sum(upper > 0.1))})
     if first_missing == CODES:
         figures.update({"delay_code63_ps": float(code_delay[True][-1]), "duty_code63_pct": float(100 * duty[-1])})
-    block = {"delay_ui": delay_ui.tolist(),
+    # The lane path at code 0 gives every sub-lane's hold after the far-end source edge, and the other
+    # codes add their own line delay to it. The model subtracts the data pad's delay from the same edge.
+    at_code0 = lane_holds(vectors, vdd)
+    from_source = np.zeros((4, CODES))
+    for k in range(4):
+        rising = k % 2 == 0
+        from_source[k] = (at_code0[k] + (code_delay[rising] - code_delay[rising][0]) / (UI * 1e12)) % 1.0
+    block = {"hold_after_source_ui": from_source.tolist(),
+             "delay_ui": delay_ui.tolist(),
              "sublane_phase_ui": [float(np.mean(phase_error[k])) for k in range(4)],
              "sublane_delay_ui": sampled.tolist(), "unwrapped_delay_ui": unwrapped.tolist(),
              "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
