@@ -120,3 +120,13 @@ def test_known_lossless_line():
 def test_command_line_needs_an_output():
     with pytest.raises(SystemExit):
         channel.main([])
+
+
+def test_clock_line_alone_matches_the_interposer():
+    section = channel.fit()
+    whole = channel.spice_text(section).splitlines()
+    alone = channel.clock_line_text(section).splitlines()
+    ladder = [line for line in whole if line.split() and "clk" in line.split()[0]]
+    assert ladder and sorted(ladder) == sorted(line for line in alone if line.split() and "clk" in line.split()[0])
+    assert ".subckt clock_line near_clk far_clk" in alone and ".subckt bump pad" in alone
+    assert not any(line.split()[0].startswith(("ka", "kv", "cm")) for line in alone if line.split())

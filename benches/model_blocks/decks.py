@@ -395,7 +395,7 @@ def channel_text():
     if root not in sys.path:
         sys.path.insert(0, root)
     from model import channel
-    return channel.spice_text(channel.fit()).splitlines()
+    return channel.clock_line_text(channel.fit()).splitlines()
 
 
 def lane_path(ports, vdd, periods):
@@ -408,17 +408,15 @@ def lane_path(ports, vdd, periods):
     lines = ["* LANE PATH",
              "* The forwarded clock as the lane sends it: far-end source, tx_driver, interposer and rx_pad. The",
              "* driver is enabled with the first bit from a line parked at VTT, so the clock buffer starts at its",
-             "* bias. The clock line has no coupling to the data lines, which are terminated and quiet."]
+             "* bias. The interposer's clock line has no coupling to the data lines, so it runs alone."]
     lines += pwl("far_clock", "far_source", "0", points)
     lines += [f"rfar far_source far_in {FAR_END_OHM}",
               f"venable_far enable_far 0 pwl(0 0 {FAR_END_EDGE * 1e12:g}p {vdd})",
               instance("xtx_lane", "tx_driver", ports, {"din": "far_in", "en": "enable_far", "out": "near_clk",
                                                          "vdd": "vdd", "vss": "0"}),
               "xbump_near_clk near_clk bump",
-              "xchannel near_a1 near_v near_a2 near_clk far_a1 far_v far_a2 pad_lane interposer",
+              "xchannel near_clk pad_lane clock_line",
               "xbump_far_clk pad_lane bump"]
-    for name in ("a1", "v", "a2"):
-        lines += [f"rnear_{name} near_{name} 0 {FAR_END_OHM}", f"rfar_{name} far_{name} vtt {FAR_END_OHM}"]
     lines += [instance("xpad_lane", "rx_pad", ports, {"pad": "pad_lane", "vtt": "vtt", "vref": "vref_lane",
                                                        "vdd": "vdd", "vss": "0"}),
               "cwire_vref_lane vref_lane 0 2f",

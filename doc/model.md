@@ -15,7 +15,7 @@ The model predicts what each sub-lane converts at a corner. It holds the channel
 
 `pulse.responses(header, netlist, directory, vdd=, corner=)` writes one deck around the channel generator's interposer ladder and runs it in ngspice with one thread. The victim and both neighbours are driven by `tx_driver` (500 Ω) from a 50 Ω source with 50 ps edges, as in the lane bench, and each line ends in the bump and its own `rx_pad` (100 Ω to VTT, ESD diodes). The data pad also carries the receiver's 30 fF wire estimate and four `vtc` cells with static controls. One of them tracks and three hold, because at any instant exactly one sub-lane is in its track UI. The clock line is uncoupled in the ladder and ends in its own pad.
 
-Each line steps up and then down in its own 4.5 ns window while the others stay low. We average the rising step with the inverted falling step, so the driver's small up/down asymmetry is split evenly. The step S(t) at the data pad less vref gives the symbol response
+Every line idles high, and each steps down and then up in its own 4.5 ns window while the others stay high. We average the rising step with the inverted falling step, so the driver's small up/down asymmetry is split evenly. The quiet lines idle high because, with the pad terminated to ground (the model_termination_to_ground fault), crosstalk took quiet drivers that idled at 0 V below ground, and at ff_n40C_1v89 their ESD diodes stopped the run with a time step too small. At tt the change moved the 50 % crossing by 0.6 ps, the victim response by at most 0.2 mV and each crosstalk peak from 21.2 to 21.5 mV. The step S(t) at the data pad less vref gives the symbol response
 
     p(τ) = [S(t50 + τ UI) − S(t50 + (τ − 1) UI)] / 2
 
@@ -49,6 +49,8 @@ The fit's remainder is not passive, which is acceptable for .ac and for these ch
     v[n] = v_dc + Σ_m p(φ + m) s[n − m] + Σ_a Σ_m x_a(φ + m) s_a[n − m]
 
 where s = 2b − 1 are the victim's symbols and s_a those of neighbour a. A phase beyond 1 UI therefore samples a later bit. The victim and both neighbours send PRBS-15 (x^15 + x^14 + 1) from the lane bench's seeds (0x1A7F, 0x2D41 and 0x6C05), aligned to one bit clock, and bit n of the model is bit n sent in the lane.
+
+The sampling phase of sub-lane k at delay code c is the hold of its VTC (the fall of the track-switch gate) after the far-end clock source's edge, less the data pad's 50 % crossing after its own source edge (`pad_delay_ps`), modulo 1 UI. The model bench's clock deck measures the hold in a lane path: the far-end clock, `tx_driver`, interposer and `rx_pad`, then `clk_rx_buffer`, `clk_delay` at code 0, both dividers and four conversion chains, from the same reset and with the driver enabled from a line parked at VTT, as in the lane bench. Each other code adds the difference in line delay that the composed map gives for the edge (rising for sub-lanes 0 and 2, falling for 1 and 3). The lane bench takes its sampling instants at the same hold, so the two share one reference and one start-up.
 
 A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise. Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, and lvl_up and lvl_dn add their measured shifts. With cal asserted the input is 0 mV. The phase is the sampling instant of the sub-lane at the delay code, plus Gaussian jitter.
 
@@ -122,6 +124,7 @@ The model bench measures one JSON object of block data at each corner. Every key
 | `time_amp_gain` | in-situ gain of the time amplifier (printed, because the curve already holds it) |
 | `noise_mv_rms` | input-referred noise of the chain at the VTC input (`.noise`) |
 | `jitter_ps_rms` | jitter of the sampling edge from the clock path |
+| `hold_after_source_ui` | optional, four rows of 64: hold of sub-lane k's VTC at each code, in UI after the far-end clock edge. When present it replaces the three keys below, with `pad_delay_ps` of the channel responses taken off and codes from `first_continued_code` on set to 0 |
 | `delay_ui` | 64 values: sampling instant of sub-lane 0 for each delay code, in UI after the data transition at the pad |
 | `sublane_phase_ui` | optional, four values: error of sub-lane k's sampling instant from k UI after sub-lane 0 |
 | `sublane_delay_ui` | optional, four rows of 64: sampling instant of sub-lane k at each code, in UI after the pad transition of its own bit. It replaces the two keys above, because the phase spacing moves with the code at ss |
@@ -135,7 +138,7 @@ The channel responses come in a second object, written by `pulse.responses`.
 | `victim_mv` | victim symbol response at the VTC input |
 | `neighbours_mv` | two crosstalk symbol responses on the same grid |
 | `dc_mv` | mid level less vref |
-| `swing_mv`, `pad_delay_ps` | step at the pad, and its 50 % crossing after the source edge (printed) |
+| `swing_mv`, `pad_delay_ps` | step at the pad, and its 50 % crossing after the source edge. `pad_delay_ps` is required with `hold_after_source_ui` |
 | `source` | the run and corner that made it |
 
 ## Assumptions

@@ -65,7 +65,7 @@ All figures but the last four come from `lane_figures`, one function over the sa
 
 VTT is charged as a linear regulator from VDD would be: the current it sources costs VDD times that current, and the current it sinks costs nothing. The energy interval is the transmit interval of the compared bits. The first compared bit must be sent at least 16 UI after the first clk200 edge, because the first conversions kick vref, which settles with about 10 ns (design review C2). At ss_125C_1v71 with untrained settings, bits sent 7 to 11 UI after that edge still carried three errors. The last compared bit must reach the banks (10 UI after it was sent) before the transistor run ends. The longest delay from the start of a sent bit to the clk200 edge that captures it was 8.8 UI at tt_27C_1v80.
 
-The model comparison takes pad less vref at the sampling instant (the rising edge of each sub-lane's `en`) of every compared bit. Each bit's threshold is the DFE threshold of its history, turned into millivolts with the model's code boundaries at its sub-lane's trim and range. The DFE decides a one when four times the code exceeds the threshold, so a threshold T acts at the boundary below code T // 4 + 1. The model's `sampled_mv` gives the same bits at the same sub-lanes and delay code, noise off. Each eye height is the smallest margin of the ones above their thresholds plus that of the zeros below theirs.
+The model comparison takes pad less vref at the sampling instant of every compared bit. That is the hold of the sub-lane's VTC, where its track-switch gate (`track_in`) falls through mid-rail after `en` rises, about 150 ps after `en` at tt. An `en` edge with no hold within half a UI stops the bench. Each bit's threshold is the DFE threshold of its history, turned into millivolts with the model's code boundaries at its sub-lane's trim and range. The DFE decides a one when four times the code exceeds the threshold, so a threshold T acts at the boundary below code T // 4 + 1. The model's `sampled_mv` gives the same bits at the same sub-lanes and delay code, noise off. Each eye height is the smallest margin of the ones above their thresholds plus that of the zeros below theirs.
 
 The bench also writes `lane_eye.csv` in the run folder, with pad less vref at every sampling instant and the bit sent there. `benches/plot_eye.py` turns it into `doc/plots/lane_eye.png`.
 
@@ -95,7 +95,7 @@ The machine ran six other jobs during these runs, and the first lane took 1,086 
 
 The codes do not move, but the sampling instants at 10 ps are not within 1 ps of those at 5 ps. The difference is the same for every instant and clk200 edge (2.4 to 3.3 ps), while the pad crossings of the data agree within 0.4 ps on average, so the error sits in the clock path and shifts the whole clock tree alike. It falls about four times for each halving of the step, so 5 ps against 2.5 ps would meet 1 ps at about twice the CPU time. With trtol at 1, 10 against 5 ps gave 3.5 ps, so a tighter truncation-error bound does not remove it.
 
-Note that the same deck at trtol 1 stopped at 45 ns instead of 16 ns started its clocks 0.42 ns later (clk200 and every sampling instant alike), with the same delay code. The clock chain's start from reset can therefore settle in more than one phase, decided by numerical detail.
+Note that the same deck at trtol 1 stopped at 45 ns instead of 16 ns started its clocks 0.42 ns later (clk200 and every sampling instant alike), with the same delay code. The note on the clock path's start-up traces this to the quad divider's reset release and the clock buffer's bias at start, and gives the fixes.
 
 ## Running it
 
