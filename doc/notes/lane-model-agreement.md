@@ -23,7 +23,8 @@ Two smaller differences remained behind that one:
 |---|---|---|---|---|---|
 | tt_27C_1v80, clean clone | 9 | 0.21 to 0.25 UI (`en`) | | | +34.5 |
 | tt_27C_1v80, hold instants and clock enable only | 9 | 0.45 UI | 269.7 | 269.2 | −0.2 |
+| tt_27C_1v80, every fix | 9 | 0.46 UI | 268.9 | 269.9 | +0.4 |
 | ss_125C_1v71, every fix | 13 | 0.46 UI | 234.5 | 236.3 | +0.8 |
 | ff_n40C_1v89, every fix | 14 | 0.49 UI | 293.6 | 294.2 | +0.2 |
 
-The tt run above used the old quad divider and the old delay map. The lanes took 1,190 (tt), 1,018 (ss) and 1,312 (ff) CPU-s on a machine running seven other simulations, and none made an error. The lane path raised the model bench's clock deck from about 170 to 350 (ss) and 580 (ff) CPU-s on the same machine. The comparison itself is tested on a synthetic front end in `tests/test_lane_measure.py`, and the hold instants on synthetic waves there.
+The second tt run used the old quad divider and the old delay map. The lanes with every fix took 1,231 (tt), 1,018 (ss) and 1,312 (ff) CPU-s on a machine running seven other simulations, and none made an error. The lane path raised the model bench's clock deck from about 170 to 350 (ss) and 580 (ff) CPU-s on the same machine. The comparison itself is tested on a synthetic front end in `tests/test_lane_measure.py`, and the hold instants on synthetic waves there.
