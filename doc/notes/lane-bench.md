@@ -65,7 +65,7 @@ All figures but the last four come from `lane_figures`, one function over the sa
 
 VTT is charged as a linear regulator from VDD would be: the current it sources costs VDD times that current, and the current it sinks costs nothing. The energy interval is the transmit interval of the compared bits. The first compared bit must be sent at least 16 UI after the first clk200 edge, because the first conversions kick vref, which settles with about 10 ns (design review C2). At ss_125C_1v71 with untrained settings, bits sent 7 to 11 UI after that edge still carried three errors. The last compared bit must reach the banks (10 UI after it was sent) before the transistor run ends. The longest delay from the start of a sent bit to the clk200 edge that captures it was 8.8 UI at tt_27C_1v80.
 
-The model comparison takes pad less vref at the sampling instant (the rising edge of each sub-lane's `en`) of every compared bit. Each bit's threshold is the DFE threshold of its history, turned into millivolts with the model's code boundaries at its sub-lane's trim and range. The DFE decides a one when four times the code exceeds the threshold, so a threshold T acts at the boundary below code T // 4 + 1. The model's `sampled_mv` gives the same bits at the same sub-lanes and delay code, noise off. Each eye height is the smallest margin of the ones above their thresholds plus that of the zeros below theirs.
+The model comparison takes pad less vref at the sampling instant of every compared bit. That is the hold of the sub-lane's VTC, where its track-switch gate (`track_in`) falls through mid-rail after `en` rises, about 150 ps after `en` at tt. An `en` edge with no hold within half a UI stops the bench. Each bit's threshold is the DFE threshold of its history, turned into millivolts with the model's code boundaries at its sub-lane's trim and range. The DFE decides a one when four times the code exceeds the threshold, so a threshold T acts at the boundary below code T // 4 + 1. The model's `sampled_mv` gives the same bits at the same sub-lanes and delay code, noise off. Each eye height is the smallest margin of the ones above their thresholds plus that of the zeros below theirs.
 
 The bench also writes `lane_eye.csv` in the run folder, with pad less vref at every sampling instant and the bit sent there. `benches/plot_eye.py` turns it into `doc/plots/lane_eye.png`.
 
@@ -101,7 +101,7 @@ The last row is the setting that the CPU note weighed and did not keep, run on 2
 
 A 40 UI run with stand-ins for the VTC, time amplifier, TDC and ping-pong latch, at 10 and at 5 ps, gave the same 3 ps at clk200 and showed where it builds up. The crossings of pad_clk moved by 0.5 to 1 ps and those of the clock buffer's output by 0.1 to 0.4 ps, the output of `clk_delay` by 1.8 to 2.0 ps, p0 by 2.3 ps and clk200 by 2.9 ps. Most of it therefore comes from the 34 stages of the delay line, and about 0.5 ps from each divider, as a small delay error in every stage that no local truncation-error bound sees.
 
-Note that the same deck at trtol 1 stopped at 45 ns instead of 16 ns started its clocks 0.42 ns later (clk200 and every sampling instant alike), with the same delay code. The clock chain's start from reset can therefore settle in more than one phase, decided by numerical detail.
+Note that the same deck at trtol 1 stopped at 45 ns instead of 16 ns started its clocks 0.42 ns later (clk200 and every sampling instant alike), with the same delay code. The note on the clock path's start-up traces this to the quad divider's reset release and the clock buffer's bias at start, and gives the fixes.
 
 ## Running it
 
