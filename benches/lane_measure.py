@@ -1,7 +1,12 @@
 import math
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import frontend  # noqa: E402
 
 
 class MeasureError(Exception):
@@ -11,16 +16,11 @@ class MeasureError(Exception):
 # PRBS
 
 def prbs15(seed, count):
-    """Bits of x^15 + x^14 + 1 from a nonzero 15-bit state, newest feedback bit first."""
-    state = int(seed) & 0x7FFF
-    if state == 0:
-        raise MeasureError("a PRBS-15 seed must be a nonzero 15-bit value")
-    bits = np.empty(count, dtype=np.int8)
-    for n in range(count):
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | feedback) & 0x7FFF
-        bits[n] = feedback
-    return bits
+    """The model's PRBS-15, so that the lane sends exactly the bits that the model assumes."""
+    try:
+        return frontend.prbs15(seed, count)
+    except frontend.FrontEndError as error:
+        raise MeasureError(str(error))
 
 
 # RAW FILES
