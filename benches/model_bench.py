@@ -148,7 +148,11 @@ def measure_noise(directory, header, netlist, vdd, corner):
 def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
     chain, taps = decks.line_structure(netlist)
     _, seconds = simulate(directory, "clock", decks.clock_deck(header, netlist, vdd, corner))
-    vectors = finished(measure.read_raw(directory / "clock.raw"), decks.CLOCK_STOP, "clock")
+    lines = finished(measure.read_raw(directory / "clock.raw"), decks.CLOCK_STOP, "clock")
+    _, lane_seconds = simulate(directory, "lane_path", decks.lane_path_deck(header, netlist, vdd, corner))
+    lane = finished(measure.read_raw(directory / "lane_path.raw"), decks.CLOCK_STOP, "lane_path")
+    vectors = measure.merged_runs(lines, lane)
+    seconds += lane_seconds
     block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
     time_axis = measure.vector(vectors, "time")
     first = next(iter(decks.LINES))

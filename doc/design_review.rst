@@ -36,7 +36,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - The published N+1 gain puts the zero code off centre, and the gain spread moves it by up to 23 mV, leaving the trim little room for mismatch.
      - costs margin
      - The drawn gain is centred at 4.5 and the TDC thresholds follow the drawn gain once. Trim step at most 3 mV and range at least ±45 mV.
-     - ``ta`` and ``tdc`` benches (gain, thresholds), ``vtc`` bench (trim step and range at every range), ``conversion`` bench (zero after calibration). The ``offset`` bench runs the logic's range and trim search over ten mismatch samples a corner as ``make offset``, outside CI, because its 30 samples cost about 3.5 CPU-hours. Only sample 1 of each corner has run (``hebtime_rx:spec:offset_trimmed``).
+     - ``ta`` and ``tdc`` benches (gain, thresholds), ``vtc`` bench (trim step and range at every range), ``conversion`` bench (zero after calibration). The ``offset`` bench runs the logic's range and trim search over ten mismatch samples a corner in CI (worst trimmed offset +3.91, +4.04 and +6.49 mV at tt, ss and ff, offset bench of 2026-12-20 on the circuits of c83e24d).
    * - R5
      - Five delay bits over 1.5 UI give a step above 0.1 UI at the slow corner and cut a wide error-free run at both ends.
      - costs margin
@@ -106,7 +106,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - The lane cost 1,300 to 1,660 CPU-s and 3.3 GB a corner for 272 UI, and a 10 ps largest step was not shown converged.
      - CI at its limit
      - The transistor run stops once the last compared bit is in the banks and the logic decides the rest alone on the recorded banks. The settings load ends by 3.1 ns, and the bank flip-flops have 12 transistors instead of 22.
-     - The lane prints cpu_s and peak_memory_mb (870 to 983 CPU-s and about 2.9 GB a corner). ``make lane-step`` reruns a 40 UI segment at half the largest step: the codes agree, the sampling instants differ by 3.3 ps (``lane_step``). The 600 CPU-s budget is not met yet (``lane_cpu``).
+     - The lane prints cpu_s and peak_memory_mb (870 to 983 CPU-s and about 2.9 GB a corner at a 10 ps step). It now runs with 1 mV and 1 nA node and current tolerances, and larger steps were tried and not kept (note on the lane's CPU time). ``make lane-step`` reruns a 40 UI segment at half the largest step: the codes agree, the sampling instants differ by 3.3 ps (``lane_step``). The 600 CPU-s budget is not met yet (``lane_cpu``).
    * - C7
      - TDC DNL was measured with 2 ps steps (a ±0.07 LSB floor) and ideal 7 fF loads.
      - DNL figure unresolved

@@ -484,3 +484,24 @@ def test_missing_inputs_stop_the_bench(tmp_path, monkeypatch):
 def test_failed_simulation_stops_the_bench(tmp_path):
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.simulate(tmp_path, "broken", "* broken deck\nr1 a 0 1k\nx1 a b missing_cell\n.end\n")
+
+
+# MERGED RUNS
+
+def test_merged_runs_keep_each_wave_on_the_union_of_points():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 2.0, 4.0])}
+    second = {"time": np.array([0.0, 0.5, 2.0]), "v(b)": np.array([1.0, 1.0, 3.0])}
+    merged = measure.merged_runs(first, second)
+    assert np.allclose(merged["time"], [0.0, 0.5, 1.0, 2.0])
+    assert np.allclose(merged["v(a)"], [0.0, 1.0, 2.0, 4.0])
+    assert np.allclose(merged["v(b)"], [1.0, 1.0, 1.0 + 2.0 / 3.0, 3.0])
+    swapped = measure.merged_runs(second, first)
+    assert np.allclose(swapped["v(a)"], merged["v(a)"]) and np.allclose(swapped["v(b)"], merged["v(b)"])
+
+
+def test_merged_runs_refuse_a_shared_name_or_another_span():
+    first = {"time": np.array([0.0, 2.0]), "v(a)": np.array([0.0, 1.0])}
+    with pytest.raises(BlockError, match="both runs hold"):
+        measure.merged_runs(first, {"time": np.array([0.0, 2.0]), "v(a)": np.array([0.0, 1.0])})
+    with pytest.raises(BlockError, match="same time"):
+        measure.merged_runs(first, {"time": np.array([0.0, 1.5]), "v(b)": np.array([0.0, 1.0])})

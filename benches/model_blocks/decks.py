@@ -444,6 +444,29 @@ def lane_path(ports, vdd, periods):
     return lines
 
 
+def reset_lines(vdd):
+    return [f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
+            f"rreset reset_source rst {CONTROL_OHM}", ""]
+
+
+def lane_path_deck(header, netlist, vdd, corner):
+    """The lane's own clock path with four conversion chains, run apart from the fixed lines to halve the
+    memory that one ngspice process holds."""
+    ports = cell_ports(netlist)
+    periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
+    lines = prologue(f"* forwarded clock through the lane's own clock path, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""] + channel_text() + [""]
+    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vdd / 2}", ""]
+    lines += ["* RESET"] + reset_lines(vdd)
+    lines += lane_path(ports, vdd, periods) + [""]
+    saved = ["v(pad_lane)", "v(vref_lane)", "v(out_lane)"] + [f"v(p{k}_lane)" for k in range(4)]
+    saved += [f"v(xhold{k}.en)" for k in range(4)] + [f"v(xhold{k}.xvtc.track_in)" for k in range(4)]
+    lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
+    lines += [".options klu trtol=1", "", ".control",
+              f"tran 10p {CLOCK_STOP * 1e9:.4f}n 0 50p", "write lane_path.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def clock_deck(header, netlist, vdd, corner):
     """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry."""
     ports = cell_ports(netlist)
@@ -451,7 +474,7 @@ def clock_deck(header, netlist, vdd, corner):
     vtt = vdd / 2
     periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
     lines = prologue(f"* forwarded clock through buffer, delay line and dividers, corner {corner}", header, netlist)
-    lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""] + channel_text() + [""]
+    lines += BENCH_CELLS.splitlines() + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
 
     high, low = vtt + CLOCK_SWING, vtt - CLOCK_SWING
@@ -462,8 +485,7 @@ def clock_deck(header, netlist, vdd, corner):
                    (start + PERIOD - 40e-12, low)]
     lines += ["* FORWARDED CLOCK", "* 800 MHz from 1 ns, each line behind its own source resistor and pad"]
     lines += pwl("clock", "clock_source", "0", points)
-    lines += [f"vreset reset_source 0 pwl(0 {vdd} {RESET_RELEASE * 1e9:g}n {vdd} {RESET_RELEASE * 1e9 + 0.1:g}n 0)",
-              f"rreset reset_source rst {CONTROL_OHM}", ""]
+    lines += reset_lines(vdd)
 
     for name, code in LINES.items():
         lines += [f"* LINE {name.upper()}", f"rsource_{name} clock_source pad_{name} {SOURCE_OHM}",
@@ -496,10 +518,7 @@ def clock_deck(header, netlist, vdd, corner):
                       f"xload_p{k}_{name}_b p{k}_{name} vdd 0 gate_load wn=1.26 wp=3.78"]
         lines += [f"xload_word_{name} p0_{name} vdd 0 gate_load wn=0.84 wp=1.68", ""]
 
-    lines += lane_path(ports, vdd, periods) + [""]
-
-    saved = ["v(pad_lane)", "v(vref_lane)", "v(out_lane)"] + [f"v(p{k}_lane)" for k in range(4)]
-    saved += [f"v(xhold{k}.en)" for k in range(4)] + [f"v(xhold{k}.xvtc.track_in)" for k in range(4)]
+    saved = []
     for name in LINES:
         saved += [f"v(pad_{name})", f"v(in_{name})", f"v(out_{name})"] + [f"v(p{k}_{name})" for k in range(4)]
         saved += [f"v(xline_{name}.{node})" for node in chain[1:-1]]

@@ -71,6 +71,24 @@ def read_raw(path):
     return vectors
 
 
+def merged_runs(first, second):
+    """Two transient runs of the same span on the union of their time points. Each wave is linear between
+    its own points, so resampling it on a superset of them changes none of its crossings."""
+    shared = (set(first) & set(second)) - {"time"}
+    if shared:
+        raise BlockError(f"both runs hold {sorted(shared)[0]}")
+    times = [vector(run, "time") for run in (first, second)]
+    if abs(times[0][-1] - times[1][-1]) > 1e-12 or abs(times[0][0] - times[1][0]) > 1e-12:
+        raise BlockError("the two runs do not span the same time")
+    union = np.union1d(*times)
+    merged = {"time": union}
+    for run, time in zip((first, second), times):
+        for name, values in run.items():
+            if name != "time":
+                merged[name] = np.interp(union, time, values)
+    return merged
+
+
 def vector(vectors, name):
     try:
         return vectors[name.lower()]

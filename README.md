@@ -48,7 +48,7 @@ In that run the typical lane stopped, because the out-of-memory killer ended its
 The transistor lane prints its CPU time: 934, 870 and 983 CPU-s at tt, ss and ff for about 180 UI, against a budget of 600 s (listed on `signoff/pending`).
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
-The offset row's ten mismatch samples a corner cost about 3.5 CPU-hours, so `make offset` runs them outside CI. Only sample 1 of each corner has been run so far (offset bench, run directly in ngspice with the header and seed that signoff composes).
+The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (about 125 CPU-s a sample).
 Of the three planted faults, `ta_nx_pulldown_1x` (ta_gain) and `logic_trim_search_sign` (logic_failures) are caught. `model_termination_to_ground` moves model_eye_height to about −1.2 V at tt and ss, but at ff its channel deck stops with a time step too small, which is no catch, so it stays open.
 What is not met yet stands in `signoff/pending`, which CI prints.
 

@@ -100,7 +100,7 @@ The figure comes from that run (model bench, tt_27C_1v80, schematic, RTL-trained
 python3 model/plot_eye.py --frontend RUN/model/frontend.json --training RUN/lane_settings.txt --run "..." --out doc/plots/model_eye_tt.png
 ```
 
-The trained thresholds are 18 after a zero and 21 after a one, which put them on boundaries 4 and 5 (11.8 and 24.0 mV). The midpoints of the one and zero levels lie at −5.2 and +1.1 mV (`eye.ideal_thresholds`), nearest boundaries 2 and 3, and with those the eye would be 263 mV high. The threshold training therefore lands two boundaries high and costs 37 mV at tt, far inside the 60 mV row. At ss and ff the model bench stops in its block checks on this schematic, because the trim's 15 to 16 carry moves the sign boundary the wrong way, so there is no ss or ff eye yet.
+The thresholds that the RTL trained on the same front end before the change of threshold training were 18 after a zero and 21 after a one, on boundaries 4 and 5 (11.8 and 24.0 mV), against level midpoints of −5.2 and +1.1 mV (`eye.ideal_thresholds`), so they cost 37 mV of eye. Every zero lay below the reach of lvl_dn and read code 0, which the tracker took for a level half a step beyond its boundary. With the end-code rule of the threshold adaptation (note on threshold adaptation) the thresholds train to 12 and 15, both on boundary 3 (+2.2 mV), and the eye at tt on the same front end is 255.6 mV high and 0.875 UI wide, against 263 mV with the ideal thresholds.
 
 ### Model against transistors
 
