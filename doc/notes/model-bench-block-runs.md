@@ -35,3 +35,5 @@ The conversion and noise runs cost 230 to 404 CPU-s a corner against a budget of
 The attempt with level shifts on the lighter chain was dropped, because the level-shift conversions carry most of the arbiter margins that place the thresholds. The bench now runs with bypass. Bypass in the curve run alone moved the zeros by up to 0.46 mV (tt) and 0.40 mV (ss) against the same thresholds, and the rest of the shift at ss comes from the thresholds. Every move stays inside the thresholds' own bracket, which is 1 to 2.5 mV of input. The figures come from the block runs alone, at tt_27C_1v80 and ss_125C_1v71 with the kit's corner models and no mismatch, run outside sign-off on the same header and netlist before and after the change. ff has not been run.
 
 The runs still cost twice the budget. The curves need 13 inputs and 6 trim conversions a range, and the thresholds need whole-chain conversions, so a further cut must come from a cheaper conversion rather than from fewer.
+
+The clock deck now runs the lane's own clock path with four conversion chains (note on the model's agreement with the lane). In one deck with the five fixed lines it held 5.3 GB at ff, which five sign-off jobs at once can't hold in 24 GB, so the lane path runs as a deck of its own after the fixed lines, and the bench resamples both runs on the union of their time points. At tt_27C_1v80 (model bench of 2026-12-20, schematic) the fixed lines took 158 CPU-s and the lane path 122 CPU-s in 1.6 GB, and the block runs 494 CPU-s in all. The eye was 255.3 mV and 0.875 UI, as before the split.
