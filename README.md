@@ -18,20 +18,19 @@ The technique follows the time-based receiver of Chiu, Liu, Tang and Kim ("A 2.1
 ## Results
 
 All figures below are transistor figures of the schematic (every block with junction areas and estimated wire loads, no layout extracted yet) or figures of the model, and each names the bench that made it.
-Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 450c40f (the CI command, run once at the end of this work).
+Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 3d59e3a (the CI command, run once at the end of this work).
 The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, on the settings that the RTL found when trained on the model at the same corner.
-In that run the typical lane stopped, because the out-of-memory killer ended its model bench's clock deck while eight jobs ran at once, so its figures come from the clean-clone run of commit 1bf8e1b, whose circuits are the same. Sign-off now runs five jobs at a time.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
 |---|---|---|---|---|---|
-| lane bit errors (lane_errors_typical, lane_errors), lane | 0 | 0 (run of 1bf8e1b) | 0 | 0 | met |
-| bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | |
-| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 61 | 64 | |
-| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 5.94 | 5.41 | 6.84 | met at tt |
-| driver energy (driver_energy), lane | reported | 2.22 | 1.83 | 2.84 | reported |
-| model eye height against the lane's (model_agreement), lane | ±20 % | +34.5 % | +55.8 % | +27.7 % | open |
-| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.86 | 0.84 | 0.89 | met |
-| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 226 | 190 | 284 | met |
+| lane bit errors (lane_errors_typical, lane_errors), lane | 0 | 0 | 0 | 0 | met |
+| bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | met |
+| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 63 | 64 | met |
+| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 5.94 | 5.39 | 6.85 | met at tt |
+| driver energy (driver_energy), lane | reported | 2.24 | 1.82 | 2.84 | reported |
+| model eye height against the lane's (model_agreement), lane | ±20 % | −0.7 % | +1.6 % | +0.2 % | met |
+| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.844 | 0.891 | met |
+| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 255 | 226 | 282 | met |
 | noise and jitter the model assumes (model_noise, model_jitter), model | reported | 0.26 mV, 1.49 ps | 0.29 mV, 2.51 ps | 0.24 mV, 0.85 ps | reported |
 | time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.20 to 4.80 | 4.47 to 4.80 | 3.83 to 5.25 | met |
 | time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.4 | 1.8 | 4.5 | met |
@@ -45,7 +44,7 @@ In that run the typical lane stopped, because the out-of-memory killer ended its
 | offset after trim (offset_trimmed), offset, sample 1 only | ±8 mV | +3.06 | +2.63 | +5.31 | open, outside CI |
 | flow rows | | | | | not built yet |
 
-The transistor lane prints its CPU time: 934, 870 and 983 CPU-s at tt, ss and ff for about 180 UI, against a budget of 600 s (listed on `signoff/pending`).
+The transistor lane prints its CPU time: 1008, 1011 and 1079 CPU-s at tt, ss and ff for about 180 UI with five sign-off jobs at once, against a budget of 600 s (listed on `signoff/pending`). Its sampling point sits 0.46 UI (tt, ss) and 0.49 UI (ff) after the data transitions at the pad, at each VTC's hold.
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (about 125 CPU-s a sample).
@@ -55,7 +54,7 @@ What is not met yet stands in `signoff/pending`, which CI prints.
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
 ![Model eye and bathtub, tt](doc/plots/model_eye_tt.png)
 
-The model eye and bathtub (`model/plot_eye.py`) and the training trace (`benches/logic/plot_trace.py`) come from the model bench at tt_27C_1v80 in the clean-clone sign-off run of commit 1bf8e1b (model and RTL on schematic block data).
+The model eye and bathtub (`model/plot_eye.py`), the training trace (`benches/logic/plot_trace.py`) and the sampled lane eye in `doc/plots/lane_eye.png` (`benches/plot_eye.py`) come from the lane bench at tt_27C_1v80 in the clean-clone sign-off run of commit 3d59e3a: its model run (model and RTL on schematic block data) and its transistor run.
 
 ![Training trace](doc/plots/training_trace.png)
 
