@@ -31,7 +31,7 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | model eye height against the lane's (model_agreement), lane | ±20 % | −0.7 % | +1.6 % | +0.2 % | met |
 | model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.844 | 0.891 | met |
 | model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 255 | 226 | 282 | met |
-| noise and jitter the model assumes (model_noise, model_jitter), model | reported | 0.26 mV, 1.49 ps | 0.29 mV, 2.51 ps | 0.24 mV, 0.85 ps | reported |
+| noise and jitter the model assumes (model_noise, model_jitter), model | reported | 0.26 mV, 1.45 ps | 0.29 mV, 2.40 ps | 0.24 mV, 0.85 ps | reported |
 | time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.20 to 4.80 | 4.47 to 4.80 | 3.83 to 5.25 | met |
 | time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.4 | 1.8 | 4.5 | met |
 | TDC missing codes (tdc_missing_codes), tdc | 0 | 0 | 0 | 0 | met |
@@ -41,13 +41,14 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | −0.8 mV | +2.7 mV | −0.2 mV | met |
 | code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | −20.5, +26.8 | −16.6, +19.3 | −43.2, +44.7 | met |
 | logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 7 cases, 0 unknown | | | met |
-| offset after trim (offset_trimmed), offset, sample 1 only | ±8 mV | +3.06 | +2.63 | +5.31 | open, outside CI |
+| offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | −0.67 to +3.91 | +0.83 to +4.04 | +0.29 to +6.49 | met |
+| offset before trim (offset_untrimmed), offset, the same samples | reported | −7.3 to +11.9 | −8.6 to +8.9 | +0.3 to +37.3 | reported |
 | flow rows | | | | | not built yet |
 
 The transistor lane prints its CPU time: 1008, 1011 and 1079 CPU-s at tt, ss and ff for about 180 UI with five sign-off jobs at once, against a budget of 600 s (listed on `signoff/pending`). Its sampling point sits 0.46 UI (tt, ss) and 0.49 UI (ff) after the data transitions at the pad, at each VTC's hold.
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
-The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (about 125 CPU-s a sample).
+The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (about 125 CPU-s a sample). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
 Three planted faults are caught: `ta_nx_pulldown_1x` (ta_gain), `logic_trim_search_sign` (logic_failures) and `model_termination_to_ground` (model_eye_height, −1905 mV at ff in a model bench run on a patched copy, since the channel-response deck idles every line high).
 What is not met yet stands in `signoff/pending`, which CI prints.
 
