@@ -49,7 +49,7 @@ The transistor lane prints its CPU time: 1008, 1011 and 1079 CPU-s at tt, ss and
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (about 125 CPU-s a sample). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
-Three planted faults are caught: `ta_nx_pulldown_1x` (ta_gain), `logic_trim_search_sign` (logic_failures) and `model_termination_to_ground` (model_eye_height, −1905 mV at ff in a model bench run on a patched copy, since the channel-response deck idles every line high).
+Of the three planted faults, `ta_nx_pulldown_1x` (ta_gain) and `logic_trim_search_sign` (logic_failures) are caught. `model_termination_to_ground` moves model_eye_height to −1905 mV at ff in a model bench run on a patched copy, but in the clean-clone run the patched termination also stopped the forwarded clock in the model bench's lane path at ss, which ends the bench with an error and is no catch, so it stays on `signoff/pending`.
 What is not met yet stands in `signoff/pending`, which CI prints.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
