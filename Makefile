@@ -4,7 +4,9 @@ CORNER ?= tt_27C_1v80
 
 .PHONY: test pytest signoff lane lane-step cosim tables channel plots crossed clean
 
-test: cosim pytest signoff
+# pytest takes one core for about three minutes, so it runs beside the sign-off jobs
+test: cosim
+	$(MAKE) -j 2 --output-sync=target pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
