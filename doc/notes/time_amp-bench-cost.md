@@ -56,4 +56,12 @@ No output edge moved by more than 0.10 ps (tt), 0.07 ps (ss) or 0.10 ps (ff) aga
 
 ## Fault
 
-A copy of the project with tests/faults/ta_nx_pulldown_1x.patch applied and the new deck gave gains of 2.61 to 2.86 at tt_27C_1v80 (nonlinearity 0.96 %) and 2.53 to 3.14 at ff_n40C_1v89 (nonlinearity 6.96 %), so ta_gain fails there as before. Those runs took 39 and 45 CPU-s. The fault was not run at ss_125C_1v71.
+A copy of the project with tests/faults/ta_nx_pulldown_1x.patch applied and the new deck gave these gains in `signoff sim`, so ta_gain fails at every corner as before.
+
+| Corner | gains, 10 to 60 ps | nonlinearity (%) | CPU-s |
+|---|---|---|---|
+| tt_27C_1v80 | 2.61 to 2.86 | 0.96 | 39 |
+| ss_125C_1v71 | 2.76 to 3.06 | 2.29 | 40 |
+| ff_n40C_1v89 | 2.53 to 3.14 | 6.96 | 45 |
+
+The whole fault check of `signoff run` was not run.
