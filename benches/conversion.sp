@@ -6,8 +6,9 @@ Conversion bench: calibration, code boundaries and conversion time of four sub-l
 * lies nearest 16 is kept, and every sub-lane then searches its own trim at that range. With cal
 * released, each sub-lane bisects its input for one code boundary. The bench is noiseless, so one
 * conversion, read as its bank takes it, decides each search step where the logic takes the
-* majority of 32. The last conversion of each sub-lane sits just past its boundary, where the
-* arbiter resolves slowest, and gives the conversion time and the margin to the bank clock.
+* majority of 32. The conversion at the upper end of each final bracket sits just past its
+* boundary, where the arbiter resolves slowest, and gives the conversion time and the margin to
+* the bank clock.
 
 .param vcm = {vdd/2}
 .param ui = 625p
@@ -179,14 +180,28 @@ cb3_6 b3_6 0 2f
 .save v(xsub3.q2) v(xsub3.q3) v(xsub3.q4) v(xsub3.q5) v(xsub3.q6) v(a3_0) v(a3_1) v(a3_2) v(a3_3) v(a3_4)
 .save v(a3_5) v(a3_6) v(b3_0) v(b3_1) v(b3_2) v(b3_3) v(b3_4) v(b3_5) v(b3_6)
 
+* SIMULATOR
+* KLU and device bypass, with node and current tolerances of 0.1 mV and 0.1 nA. The lane's 1 mV
+* and 1 nA put vref 0.3 mV off at the sampling edges, which is as large as the error it checks.
+.options klu bypass=1 vntol=1e-4 abstol=1e-10
 
 .control
 let supply = @vdd[dc]
 let half = supply/2
 let common = supply/2
 let unit = 625e-12
-let last = 88
-let run_end = 97.5*unit
+
+* SCHEDULE
+* conversion numbers of each sub-lane: settling, range search, range change, trim search, bisection
+let settle = 1
+let range_first = settle
+let range_last = settle + 4
+let range_change = settle + 5
+let trim_first = settle + 6
+let trim_last = settle + 10
+let bisect_first = settle + 11
+let bisect_limit = bisect_first + 20
+let run_end = (6 + 4*bisect_limit)*unit
 
 * SEARCH STATE
 * target: the code above the boundary that each sub-lane bisects (zero, code 1, code 6, code 7)
@@ -199,18 +214,41 @@ let target[0] = 4
 let target[1] = 2
 let target[2] = 6
 let target[3] = 7
+
+* BISECTION BRACKETS
+* The first bracket of each boundary spans 128 steps of its resolution, on the grid of the outer
+* bracket. A boundary that lies past an end that no conversion has decided moves the bracket on
+* by its width, up to the outer bracket.
 let low = vector(4)
 let high = vector(4)
-let low[0] = -40m
-let high[0] = 40m
-let low[1] = -100m
+let outer_low = vector(4)
+let outer_high = vector(4)
+let resolution = vector(4)
+let low[0] = -20m
+let high[0] = 20m
+let outer_low[0] = -40m
+let outer_high[0] = 40m
+let low[1] = -50m
 let high[1] = 0
-let low[2] = 0
-let high[2] = 100m
-let low[3] = 0
-let high[3] = 140m
-let bracket_low = low
-let bracket_high = high
+let outer_low[1] = -100m
+let outer_high[1] = 0
+let low[2] = 12.5m
+let high[2] = 62.5m
+let outer_low[2] = 0
+let outer_high[2] = 100m
+let low[3] = 8.75m
+let high[3] = 78.75m
+let outer_low[3] = 0
+let outer_high[3] = 140m
+let resolution = (high - low)/128
+let width = high - low
+let low_seen = vector(4)*0
+let high_seen = vector(4)*0
+let probe = vector(4)*0
+let at_high = vector(4)*0 - 1
+let last_conversion = vector(4)*0 + bisect_limit - 1
+let finished = vector(4)*0
+let pending = vector(4)*0
 let kept = 0
 let kept_trim = 16
 let failed = 0
@@ -222,12 +260,14 @@ let one = 0
 * before the sub-lane's next sampling edge, so settings made now hold for the next conversion.
 * The bank clock's delay from the phases is taken from sub-lane 0's first conversion. The code is
 * read from the TDC outputs 100 ps after that edge, before the TDC reset clears them, because the
-* bank flip-flops may still be switching. Conversions 0 to 2 settle the bench.
+* bank flip-flops may still be switching. Each stop sets a breakpoint, so the settings change on
+* a time point and the step after it restarts at first order. The run ends once every bisection
+* is done.
 let moment = 8*unit
 stop when time = $&moment
 tran 1p $&run_end 0 20p
-let probe = 3.5*unit
-meas tran first_select find v(sel_0) at=$&probe
+let sample_at = 3.5*unit
+meas tran first_select find v(sel_0) at=$&sample_at
 if first_select > half
   set clock = "xsub0.clk_a"
 else
@@ -238,13 +278,14 @@ meas tran first_capture when v($clock)=$&half rise=1 td=$&nominal
 let offset = first_capture - nominal + 100e-12
 let stop_offset_ps = offset*1e12
 print stop_offset_ps
-let m = 12
+let m = 4*settle
 let k = 0
-let n = 3
+let n = settle
 let moment = (4 + m)*unit + offset
 stop when time = $&moment
 resume
-while m < last
+let running = 1
+while running
   * code that the bank takes
   let code = 0
   let i = 0
@@ -256,24 +297,25 @@ while m < last
     let i = i + 1
   end
   let one = code ge 4
+  echo "conversion $&n sub-lane $&k code $&code"
 
-  * TRIM SEARCH, conversions 3 to 7 at range k, 9 to 13 at the range kept
-  if ((n ge 3) & (n le 7)) | ((n ge 9) & (n le 13))
+  * TRIM SEARCH, at range k and then at the range kept
+  if ((n ge range_first) & (n le range_last)) | ((n ge trim_first) & (n le trim_last))
     if one
       let trim[k] = trim[k] - bit[k]
     end
-    if (n ne 7) & (n ne 13)
+    if (n ne range_last) & (n ne trim_last)
       let bit[k] = bit[k]/2
       let trim[k] = trim[k] + bit[k]
     end
-    if n eq 7
+    if n eq range_last
       let result[k] = trim[k]
       let at_end[k] = ((trim[k] eq 0) & one) | ((trim[k] eq 31) & (one eq 0))
     end
   end
 
-  * RANGE KEPT, at conversion 8 of sub-lane 0, when every search is done
-  if (n eq 8) & (k eq 0)
+  * RANGE KEPT, when every range search is done
+  if (n eq range_change) & (k eq 0)
     let kept = -1
     let r = 0
     while r < 4
@@ -295,7 +337,7 @@ while m < last
     end
     let kept_trim = result[kept]
   end
-  if n eq 8
+  if n eq range_change
     let trim[k] = 16
     let bit[k] = 16
     let level = supply*((kept eq 1) | (kept eq 3))
@@ -303,24 +345,57 @@ while m < last
     let level = supply*(kept ge 2)
     alter vrange{$&k}_1 dc = $&level
   end
-  if (n eq 13) & (k eq 0)
+  if (n eq trim_last) & (k eq 0)
     alter vcal dc = 0
   end
 
-  * BISECTION, conversions 14 to 21
-  if (n ge 14) & (n le 21)
-    if code ge target[k]
-      let high[k] = (low[k] + high[k])/2
+  * BISECTION
+  if (n ge bisect_first) & (finished[k] eq 0)
+    if pending[k]
+      let at_high[k] = n
+      let finished[k] = 1
     else
-      let low[k] = (low[k] + high[k])/2
+      if code ge target[k]
+        let high[k] = probe[k]
+        let high_seen[k] = 1
+        let at_high[k] = n
+      else
+        let low[k] = probe[k]
+        let low_seen[k] = 1
+      end
+      if (high[k] - low[k]) lt 1.01*resolution[k]
+        if (high_seen[k] eq 0) & (high[k] lt outer_high[k])
+          let high[k] = low[k] + width[k]
+          if high[k] gt outer_high[k]
+            let high[k] = outer_high[k]
+          end
+        else
+          if (low_seen[k] eq 0) & (low[k] gt outer_low[k])
+            let low[k] = high[k] - width[k]
+            if low[k] lt outer_low[k]
+              let low[k] = outer_low[k]
+            end
+          else
+            let finished[k] = 1
+          end
+        end
+      end
+      * a boundary past the outer bracket gets one conversion at its end for the timing
+      if finished[k] & (at_high[k] lt 0)
+        let finished[k] = 0
+        let pending[k] = 1
+      end
+    end
+    if finished[k]
+      let last_conversion[k] = n
     end
   end
-  if (n ge 13) & (n le 20)
-    let level = common + (low[k] + high[k])/2
-    alter vin{$&k} dc = $&level
-  end
-  if n eq 21
-    let level = common + high[k]
+  if (n ge trim_last) & (finished[k] eq 0)
+    let probe[k] = (low[k] + high[k])/2
+    if pending[k]
+      let probe[k] = high[k]
+    end
+    let level = common + probe[k]
     alter vin{$&k} dc = $&level
   end
 
@@ -340,11 +415,12 @@ while m < last
     let k = 0
     let n = n + 1
   end
-  if m lt last
+  let running = (n lt bisect_limit) & ((finished[0] & finished[1] & finished[2] & finished[3]) eq 0)
+  if running
     let moment = (4 + m)*unit + offset
     stop when time = $&moment
+    resume
   end
-  resume
 end
 
 * CALIBRATION
@@ -363,56 +439,63 @@ print trim_r0 trim_r1 trim_r2 trim_r3 range_kept trim_kept cal_failed
 print trim_sublane0 trim_sublane1 trim_sublane2 trim_sublane3
 
 * BOUNDARIES
-* A boundary outside its bracket reads as the bracket's end, and is flagged.
+* A boundary outside its outer bracket reads as the bracket's end, and is flagged, as is a search
+* that ran out of conversions.
 let zero_mv = 1000*(low[0] + high[0])/2
 let code1_mv = 1000*(low[1] + high[1])/2
 let code6_mv = 1000*(low[2] + high[2])/2
 let code7_mv = 1000*(low[3] + high[3])/2
-let inside = (low gt bracket_low) & (high lt bracket_high)
+let inside = (low gt outer_low) & (high lt outer_high) & finished
 let bracketed = inside[0] & inside[1] & inside[2] & inside[3]
-print zero_mv code1_mv code6_mv code7_mv bracketed
+let conversions = vecmax(last_conversion) + 1
+print zero_mv code1_mv code6_mv code7_mv bracketed conversions
 
 * TIME AND MARGIN
-* Last conversion of each sub-lane, just past its boundary: sampling edge (en rising) to the last
-* arbiter output that rises, and from there to the edge of the bank clock that captures it.
+* Conversion of each sub-lane at the upper end of its final bracket, just past its boundary:
+* sampling edge (en rising) to the last arbiter output that rises, and from there to the edge of
+* the bank clock that captures it. A sub-lane with no such conversion fails both rows.
 let time_ns = 0
 let margin_ps = 1e6
 let k = 0
 while k < 4
-  let sampled_at = (1 + k + 4*22)*unit - 0.2*unit
-  set enable = "xsub{$&k}.en"
-  meas tran sampled when v($enable)=$&half rise=1 td=$&sampled_at
-  let probe_at = sampled + 2*unit
-  set select = "sel_{$&k}"
-  meas tran selected find v($select) at=$&probe_at
-  if selected > half
-    set clock = "xsub{$&k}.clk_a"
-  else
-    set clock = "xsub{$&k}.clk_b"
-  end
-  meas tran captured when v($clock)=$&half rise=1 td=$&sampled
-  let latest = sampled
-  let i = 0
-  while i < 7
-    set arbiter = "xsub{$&k}.q{$&i}"
-    meas tran final find v($arbiter) at=$&captured
-    if final > half
-      * an output still high from the previous conversion is timed from its reset
-      meas tran initial find v($arbiter) at=$&sampled
-      let cleared = sampled
-      if initial > half
-        meas tran reset when v($arbiter)=$&half fall=1 td=$&sampled
-        let cleared = reset
-      end
-      meas tran decided when v($arbiter)=$&half rise=1 td=$&cleared
-      if decided > latest
-        let latest = decided
-      end
+  let time_k = 1e3
+  let margin_k = -1e6
+  if at_high[k] ge 0
+    let sampled_at = (1 + k + 4*at_high[k])*unit - 0.2*unit
+    set enable = "xsub{$&k}.en"
+    meas tran sampled when v($enable)=$&half rise=1 td=$&sampled_at
+    let probe_at = sampled + 2*unit
+    set select = "sel_{$&k}"
+    meas tran selected find v($select) at=$&probe_at
+    if selected > half
+      set clock = "xsub{$&k}.clk_a"
+    else
+      set clock = "xsub{$&k}.clk_b"
     end
-    let i = i + 1
+    meas tran captured when v($clock)=$&half rise=1 td=$&sampled
+    let latest = sampled
+    let i = 0
+    while i < 7
+      set arbiter = "xsub{$&k}.q{$&i}"
+      meas tran final find v($arbiter) at=$&captured
+      if final > half
+        * an output still high from the previous conversion is timed from its reset
+        meas tran initial find v($arbiter) at=$&sampled
+        let cleared = sampled
+        if initial > half
+          meas tran reset when v($arbiter)=$&half fall=1 td=$&sampled
+          let cleared = reset
+        end
+        meas tran decided when v($arbiter)=$&half rise=1 td=$&cleared
+        if decided > latest
+          let latest = decided
+        end
+      end
+      let i = i + 1
+    end
+    let time_k = (latest - sampled)*1e9
+    let margin_k = (captured - latest)*1e12
   end
-  let time_k = (latest - sampled)*1e9
-  let margin_k = (captured - latest)*1e12
   echo "time{$&k}_ns = $&time_k"
   echo "margin{$&k}_ps = $&margin_k"
   if time_k > time_ns
@@ -426,12 +509,12 @@ end
 print time_ns margin_ps
 
 * REFERENCE
-* vref against vtt at every sampling edge of the bisection and of the last conversion
+* vref against vtt at every sampling edge of the bisection, and its ripple from the first
 let vref_error_mv = 0
 let k = 0
 while k < 4
-  let n = 14
-  while n < 23
+  let n = bisect_first
+  while n le last_conversion[k]
     let edge = (1 + k + 4*n)*unit - 0.2*unit
     set enable = "xsub{$&k}.en"
     meas tran sampled when v($enable)=$&half rise=1 td=$&edge
@@ -444,10 +527,12 @@ while k < 4
   end
   let k = k + 1
 end
-let start_time = 57*unit
-meas tran vref_high max v(vref) from=$&start_time to=$&run_end
-meas tran vref_low min v(vref) from=$&start_time to=$&run_end
+let start_time = (1 + 4*bisect_first)*unit
+let end_time = time[length(time) - 1]
+meas tran vref_high max v(vref) from=$&start_time to=$&end_time
+meas tran vref_low min v(vref) from=$&start_time to=$&end_time
 let vref_ripple_mv = 1000*(vref_high - vref_low)
 print vref_error_mv vref_ripple_mv
+rusage all
 .endc
 .end
