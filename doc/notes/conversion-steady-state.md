@@ -6,15 +6,27 @@ The first conversion bench started each chain from the operating point and measu
 
 ## Fix
 
-The bench now runs four sub-lanes as in the receiver, with the phases one UI apart and the reference taken from vtt through one rx_pad. Each sub-lane has its own pad-like input (50 ohm and 150 fF), so that each can search its own boundary. One transient runs 23 conversions a sub-lane, and the control script stops it once a UI to read the code that the bank takes and to set what the next conversion uses.
+The bench now runs four sub-lanes as in the receiver, with the phases one UI apart and the reference taken from vtt through one rx_pad. Each sub-lane has its own pad-like input (50 ohm and 150 fF), so that each can search its own boundary. One transient runs 19 conversions a sub-lane when every boundary lies in its first bracket, and the control script stops it once a UI to read the code that the bank takes and to set what the next conversion uses.
 
-- Conversions 0 to 2 settle the bench.
-- Conversions 3 to 7 run the logic's trim search with cal asserted, sub-lane k at range k. The range whose trim lies nearest 16 is kept (ties to the lower range).
-- Conversions 9 to 13 run the trim search again in every sub-lane at the range kept, as the logic does for each sub-lane.
-- With cal released, conversions 14 to 21 bisect one code boundary a sub-lane (3 to 4, 1 to 2, 5 to 6 and 6 to 7).
-- Conversion 22 sits just past each boundary. It gives the time from the sampling edge to the last rising arbiter output, and the margin from there to the bank clock edge that captures the code.
+- Conversion 0 settles the bench.
+- Conversions 1 to 5 run the logic's trim search with cal asserted, sub-lane k at range k. The range whose trim lies nearest 16 is kept (ties to the lower range).
+- Conversion 6 runs at the kept range and trim 16. The range is known only after sub-lane 3's conversion 5, too late for the sampling edges of the others.
+- Conversions 7 to 11 run the trim search again in every sub-lane at the range kept, as the logic does for each sub-lane.
+- With cal released, conversions 12 to 18 bisect one code boundary a sub-lane (3 to 4, 1 to 2, 5 to 6 and 6 to 7) in seven steps. The conversion at the upper end of the final bracket sits just past the boundary. It gives the time from the sampling edge to the last rising arbiter output, and the margin from there to the bank clock edge that captures the code.
+- The run ends once every bisection is done.
 
 The bench is noiseless, so one conversion decides each search step where the logic takes the majority of 32.
+
+Each first bracket spans 128 steps of the resolution that the bench has always used, on the same grid:
+
+| Boundary | First bracket (mV) | Outer bracket (mV) | Resolution (mV) |
+|---|---|---|---|
+| 3 to 4 (zero) | −20 to +20 | −40 to +40 | 0.3125 |
+| 1 to 2 | −50 to 0 | −100 to 0 | 0.39 |
+| 5 to 6 | +12.5 to +62.5 | 0 to +100 | 0.39 |
+| 6 to 7 | +8.75 to +78.75 | 0 to +140 | 0.547 |
+
+A boundary past an end that no conversion has decided moves the bracket on by its width, up to the outer bracket, so an unexpected boundary costs conversions rather than a wrong figure. A boundary past the outer bracket reads as its end and clears `bracketed`, and one more conversion at that end gives the timing.
 
 ## Reading the code
 
@@ -22,33 +34,56 @@ Our first version read the bank flip-flops one UI after the phases ended a conve
 
 ## Sub-lane spread
 
-At ff the four sub-lanes settle on trims 21, 26, 26 and 26 at range 3, so sub-lane 0 sits about 13 mV away from the others. Taking the trim found in one sub-lane for all four left the zero of sub-lane 0 at +13.4 mV, which is why every sub-lane now searches its own trim. The cause of the spread has not been found yet.
+At ff the four sub-lanes settle on trims 20 or 21, 26, 26 or 27 and 24 to 26 at range 3, so sub-lane 0 sits apart from the others. Taking the trim found in one sub-lane for all four left the zero of sub-lane 0 at +13.4 mV, which is why every sub-lane now searches its own trim. The cause of the spread has not been found yet.
+
+At ff one trim step of sub-lane 0 moves its zero by 9 to 13 mV, far more than the 2.4 mV of a trim step at tt. Its code 3 is nearly missing there: in the run of the table below, −7.5 mV gave code 2, −6.25 and −5.3 mV gave code 3, and −5.0 mV gave code 4. Trim 21 puts the zero at −5.2 mV in the table below (−0.8 mV in the bench as it was), and trim 20, which a run with KLU alone found, at +8.3 mV, outside the ±8 mV row. The last step of the trim search decides between them, so the zero row at ff passes or fails on which side of its threshold one conversion falls.
+
+At ss the range search ties. Trim 19 at range 0 and trim 13 at range 1 lie equally far from 16, and range 0 is kept. A run that differed only in the transient's end time and in the bisection found trim 20 at range 0 and kept range 1 at trims 13.
 
 ## Results
 
-| Figure (conversion bench, schematic) | tt | ss | ff |
-|---|---|---|---|
-| range kept, trims of sub-lanes 0 to 3 | 1; 21, 20, 20, 20 | 1; 13, 14, 14, 13 | 3; 21, 26, 26, 26 |
-| zero_mv | -0.8 | +2.0 | -3.3 |
-| code1_mv | -20.5 | -15.4 | -40.4 |
-| code6_mv | +26.8 | +16.6 | +46.7 |
-| time_ns | 1.528 | 1.898 | 1.092 |
-| margin_ps | 610 | 329 | 987 |
-| vref_error_mv | 0.13 | 0.44 | 0.31 |
-| CPU of the analysis, loaded machine (s) | not printed | 646 | 984 |
+Conversion bench at HEAD's circuits (those of 3d59e3a), schematic, 20 Dec 2026. "Before" is the bench as it was at tt, and the same with KLU at ss and ff. At ss it reproduced the clean-clone figures of 3d59e3a.
+
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| range kept | 1 | 1 | 0 | 0 | 3 | 3 |
+| trims found at ranges 0 to 3 | 27, 20, 11, 6 | 27, 20, 11, 5 | 19, 13, 8, 2 | 19, 13, 8, 2 | 31, 31, 31, 25 | 31, 31, 31, 23 |
+| trims of sub-lanes 0 to 3 | 21, 20, 20, 20 | 21, 20, 20, 20 | 19, 20, 20, 20 | 20, 20, 20, 20 | 21, 26, 26, 25 | 21, 26, 26, 24 |
+| zero_mv | −0.78 | −1.72 | +2.66 | −0.16 | −0.78 | −5.16 |
+| code1_mv | −20.51 | −20.90 | −16.60 | −17.38 | −40.43 | −40.43 |
+| code6_mv | +26.76 | +26.37 | +19.34 | +18.55 | +47.07 | +47.07 |
+| code7_mv | +36.91 | +36.37 | +30.90 | +30.35 | +62.07 | +60.98 |
+| time_ns | 1.425 | 1.420 | 1.848 | 1.848 | 1.091 | 1.147 |
+| margin_ps | 710 | 715 | 376 | 377 | 986 | 927 |
+| vref_error_mv | 0.13 | 0.20 | 0.41 | 0.50 | 0.33 | 0.28 |
+| vref_ripple_mv | 0.64 | 0.74 | 0.65 | 0.77 | 0.88 | 0.86 |
+| CPU-s | 850 (no KLU) | 248, 302 | 366 | 255 | 611 | 338 |
+
+Every row is met at the three corners. The ranges agree, and the trims agree except for the last bit of one search at each corner (range 3 at tt, sub-lane 0 at ss, range 3 and sub-lane 3 at ff), each a decision on its threshold. The boundaries do not agree within the bisection's resolution. They move by up to 0.9 mV at tt and 0.8 mV at ss where the trims agree, by the 2.8 mV of sub-lane 0's trim step for the zero at ss, and by 4.4 mV for the zero at ff, whose code 3 is nearly missing. The solver alone moves them as much: at ff the bench as it was, with KLU instead of the sparse solver, put code 1 at −40.43 against −43.2 mV and code 6 at +47.07 against +44.7 mV in the clean-clone run.
 
 ## Cost
 
-The bench takes 646 (ss) to 984 (ff) CPU-s by the figures above, against about 240. It reads the codes from the TDC outputs, so the banks' slaves and the capture loads only cost time. We tried a bench sub-lane whose banks keep their clock inverters and the D side of each flip-flop, the TDC's whole load, with the slaves' gates on the clock nets as capacitors (the offset bench's bank model).
+The bench must run in at most 300 CPU-s a corner. It took 822 (tt), 728 (ss) and 1,114 s (ff) in the clean-clone CI run of 3d59e3a. Every run below is schematic and ran on the shared machine with other jobs (load 5 to 9 on 8 cores), so the CPU times compare only roughly. Time points and Newton iterations do not depend on the load.
 
-| Run (schematic, same day, loaded machine) | tt | ss | ff |
-|---|---|---|---|
-| whole banks (CPU-s) | not run that day | 729 | not run that day (984 in the table above) |
-| D side of the banks only (CPU-s) | 619 | 629 | 948 |
-| zero_mv, D side only | −0.78 | +2.66 (whole banks +2.66) | −3.28 |
-| code1_mv, D side only | −20.51 | −16.60 (−16.60) | −41.60 |
-| code6_mv, D side only | +26.76 | +19.34 (+19.34) | +43.55 |
-| time_ns, D side only | 1.425 | 1.848 (1.848) | 1.117 |
-| margin_ps, D side only | 710 | 376 (376) | 958 |
+| Run (20 Dec 2026) | Corner | CPU-s | Time points (rejected) | Iterations | Kept |
+|---|---|---|---|---|---|
+| the bench as it was (sparse solver, default tolerances) | tt | 850 | 4,363 (289) | 22,459 | |
+| the same with KLU | ss | 366 | 4,348 (142) | 20,284 | KLU |
+| the same with KLU, bypass, vntol 1 mV and abstol 1 nA (lane settings) | tt | about 300 | 4,374 (289) | 20,376 | |
+| 19 conversions, lane settings | tt | 275 | 3,648 (262) | 16,994 | schedule |
+| 19 conversions, calibration in a first transient at a 40 ps step, bisection in a second at 20 ps | tt | | | | no |
+| 19 conversions, bypass with vntol 0.1 mV and abstol 0.1 nA | tt | 248 | 3,646 (267) | 17,970 | yes |
+| the same, banks reduced to their D side | tt | 240 | 3,644 (268) | 17,989 | no |
+| the same, stops on a node instead of on time | tt | 212 | 3,176 (110) | 15,879 | no |
+| 19 conversions, KLU alone | ss | 249 | 3,118 (9) | 14,822 | |
+| 19 conversions, KLU alone | ff | 527 | 3,606 (643) | 27,864 | |
+| 21 conversions (three to settle), KLU alone | ss | 317 | 3,430 (10) | 16,243 | |
 
-At ss every figure equals that of the whole banks, and the run costs 14 % less. Four sub-lanes with four VTCs, amplifiers and TDCs stay, so this does not reach 240 CPU-s, and the bench keeps the whole banks. Note that the ss run of this day keeps range 0 at trims 19, 20, 20 and 20, where the table above shows range 1, so the circuits have moved since that table was made.
+- KLU took the solver from 350 to about 50 CPU-s at tt (factor and solve times) and changes nothing but rounding. Bypass with the lane's 1 mV and 1 nA put vref about 0.3 mV off at the sampling edges (0.39 against 0.13 mV), which is as large as the error that the bench checks, so the bench takes 0.1 mV and 0.1 nA. At ss bypass saved no time against KLU alone (255 against 249 CPU-s, with more rejected points), and at ff it saved a third (338 against 527). With the same schedule, range and sub-lane trims it moved code 1 and code 6 by 2.7 and 3.1 mV at ss.
+- The schedule gives 19 conversions instead of 23 and ends the transient after the last one. One conversion settles the bench instead of three. vref starts 3.6 mV below vtt at conversion 1 and falls back with its 10 ns filter. With cal asserted both held nodes take vref, so the dip is common to both sides, and with the lane settings the range search at tt found the same trims (27, 20, 11 and 5) after one settling conversion as after three. During the bisection vref lies within 0.2 mV of vtt at tt (0.13 mV before). The bisection takes seven steps instead of eight by starting from the brackets above, and the timing comes from the bisection's own conversion at the final bracket's upper end instead of a 23rd conversion at the same input.
+- The calibration in a first transient at a 40 ps largest step cost about three quarters of the 20 ps run up to the end of the trim search, but the range search decided differently from the fourth step of sub-lane 1 on. It found trims 26, 23, 10 and 5 instead of 27, 20, 11 and 5 and would keep range 2 instead of 1, so the search keeps the 20 ps step.
+- Reducing each bank to its clock inverters and the D side of its flip-flops, which is the TDC's whole load, cut 2,464 of 14,109 equations but only 3 % of the time, with equal figures, so the bench keeps the whole banks.
+- A stop on time sets a breakpoint, after which the step restarts small and at first order. Stopping on a bench node that follows time avoided that and saved 13 % of the time points, but the settings then change between time points under trapezoidal integration, and the trims moved by one or two steps and code 1 by 6.6 mV. The stops stay on time.
+- A second settling conversion and more would hold the calibration closer to the old run, but at ss three settling conversions cost 317 CPU-s, and the range then flipped the other way.
+
+The bench now takes 248 to 302 (tt), 255 (ss) and 338 CPU-s (ff) on the loaded machine, so ff still misses 300. The two tt figures are the same deck with the same time points and iterations under different load. At ff each point takes 6.4 Newton iterations against 4.9 at tt, and one point in seven is rejected by the truncation error. A bisection of six steps at twice the resolution would save one conversion of 19.
