@@ -71,10 +71,14 @@ The bench must run in at most 300 CPU-s a corner. It took 822 (tt), 728 (ss) and
 | the same with KLU | ss | 366 | 4,348 (142) | 20,284 | KLU |
 | the same with KLU, bypass, vntol 1 mV and abstol 1 nA (lane settings) | tt | about 300 | 4,374 (289) | 20,376 | |
 | 19 conversions, lane settings | tt | 275 | 3,648 (262) | 16,994 | schedule |
-| 19 conversions, calibration in a first transient at a 40 ps step, bisection in a second at 20 ps | tt | | | | no |
+| 19 conversions, calibration in a first transient at a 40 ps step, bisection in a second at 20 ps | tt | stopped after the calibration | | | no |
 | 19 conversions, bypass with vntol 0.1 mV and abstol 0.1 nA | tt | 248 | 3,646 (267) | 17,970 | yes |
-| the same, banks reduced to their D side | tt | 240 | 3,644 (268) | 17,989 | no |
-| the same, stops on a node instead of on time | tt | 212 | 3,176 (110) | 15,879 | no |
+| the same | ss | 255 | 3,656 (141) | 16,176 | yes |
+| the same | ff | 338 | 3,831 (637) | 24,380 | yes |
+| the same with Gear integration | ff | 340 at 53 of 73 stops, then stopped | | | no |
+| 19 conversions, lane settings | ff | 327 | 3,833 (627) | 22,860 | no |
+| 19 conversions, bypass with vntol 0.1 mV and abstol 0.1 nA, banks reduced to their D side | tt | 240 | 3,644 (268) | 17,989 | no |
+| 19 conversions, bypass with vntol 0.1 mV and abstol 0.1 nA, stops on a node instead of on time | tt | 212 | 3,176 (110) | 15,879 | no |
 | 19 conversions, KLU alone | ss | 249 | 3,118 (9) | 14,822 | |
 | 19 conversions, KLU alone | ff | 527 | 3,606 (643) | 27,864 | |
 | 21 conversions (three to settle), KLU alone | ss | 317 | 3,430 (10) | 16,243 | |
@@ -86,4 +90,4 @@ The bench must run in at most 300 CPU-s a corner. It took 822 (tt), 728 (ss) and
 - A stop on time sets a breakpoint, after which the step restarts small and at first order. Stopping on a bench node that follows time avoided that and saved 13 % of the time points, but the settings then change between time points under trapezoidal integration, and the trims moved by one or two steps and code 1 by 6.6 mV. The stops stay on time.
 - A second settling conversion and more would hold the calibration closer to the old run, but at ss three settling conversions cost 317 CPU-s, and the range then flipped the other way.
 
-The bench now takes 248 to 302 (tt), 255 (ss) and 338 CPU-s (ff) on the loaded machine, so ff still misses 300. The two tt figures are the same deck with the same time points and iterations under different load. At ff each point takes 6.4 Newton iterations against 4.9 at tt, and one point in seven is rejected by the truncation error. A bisection of six steps at twice the resolution would save one conversion of 19.
+The bench now takes 248 to 302 (tt), 255 (ss) and 338 CPU-s (ff) on the loaded machine, so ff still misses 300. The two tt figures are the same deck with the same time points and iterations under different load. At ff each point takes 6.4 Newton iterations against 4.9 at tt, and one point in seven is rejected by the truncation error. Neither the lane's looser tolerances (327 CPU-s, with code 1 and code 6 moved by 1.2 and 2.7 mV) nor Gear integration helps there. A bisection of six steps at twice the resolution would save one conversion of 19.
