@@ -2,7 +2,6 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -34,7 +33,7 @@ def note(message):
 # SIMULATION
 
 def simulate(directory, name, text):
-    """Runs one deck in its own folder and returns its log; any ngspice error stops the bench."""
+    """Runs one deck in its own folder and returns its log and CPU-s; any ngspice error stops the bench."""
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(decks.SPICEINIT)
     deck = directory / f"{name}.sp"
@@ -42,24 +41,34 @@ def simulate(directory, name, text):
     log = directory / f"{name}.log"
     for stale in directory.glob("*.raw"):
         stale.unlink()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ModelBenchError(f"{name}: ngspice ran past {TIMEOUT_S} s; see {log}")
+    # The process is reaped with wait4, so that its own CPU time and peak memory are known.
+    with open(directory / f"{name}.out", "w") as sink:
+        process = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory, stdout=sink,
+                                   stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + TIMEOUT_S
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise ModelBenchError(f"{name}: ngspice ran past {TIMEOUT_S} s; see {log}")
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace") if log.exists() else ""
     # A singular matrix in the operating point is only a warning when gmin stepping recovers it, so
     # the callers check that each run reached its stop time instead.
     trouble = [line.strip() for line in output.splitlines()
                if re.search(r"^\s*error|timestep too small|no such vector|could not find|unknown subckt|"
                             r"doAnalyses|run simulation\(s\) aborted", line, re.I)]
-    if result.returncode != 0 or trouble:
-        detail = "; ".join(trouble[:3]) or result.stderr.strip()[-300:]
-        raise ModelBenchError(f"{name}: ngspice failed (exit {result.returncode}): {detail}; see {log}")
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    note(f"{name}: {seconds:.0f} CPU-s of ngspice")
-    return output, seconds
+    if process.returncode != 0 or trouble:
+        console = (directory / f"{name}.out").read_text(errors="replace").strip()
+        detail = "; ".join(trouble[:3]) or console[-300:]
+        raise ModelBenchError(f"{name}: ngspice failed (exit {process.returncode}): {detail}; see {log}")
+    note(f"{name}: {usage.ru_utime:.0f} CPU-s and {usage.ru_maxrss / 1024:.0f} MB of ngspice")
+    return output, usage.ru_utime
 
 
 # BLOCK MEASUREMENTS
@@ -147,15 +156,20 @@ def measure_noise(directory, header, netlist, vdd, corner):
 
 def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
     chain, taps = decks.line_structure(netlist)
-    _, seconds = simulate(directory, "clock", decks.clock_deck(header, netlist, vdd, corner))
-    lines = finished(measure.read_raw(directory / "clock.raw"), decks.CLOCK_STOP, "clock")
-    _, lane_seconds = simulate(directory, "lane_path", decks.lane_path_deck(header, netlist, vdd, corner))
+    seconds, vectors = 0.0, None
+    for number, names in enumerate(decks.LINE_DECKS):
+        folder = directory / f"lines_{number}"
+        _, more = simulate(folder, "clock", decks.clock_deck(header, netlist, vdd, corner, names))
+        seconds += more
+        lines = finished(measure.read_raw(folder / "clock.raw"), decks.CLOCK_STOP, f"lines {', '.join(names)}")
+        vectors = lines if vectors is None else measure.merged_runs(vectors, lines)
+    _, more = simulate(directory, "lane_path", decks.lane_path_deck(header, netlist, vdd, corner))
     lane = finished(measure.read_raw(directory / "lane_path.raw"), decks.CLOCK_STOP, "lane_path")
-    vectors = measure.merged_runs(lines, lane)
-    seconds += lane_seconds
+    vectors = measure.merged_runs(vectors, lane)
+    seconds += more
     block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
     time_axis = measure.vector(vectors, "time")
-    first = next(iter(decks.LINES))
+    first = decks.SLEW_LINE
     slews = {"stage": measure.slew_at_crossings(
         time_axis, measure.vector(vectors, f"v(xline_{first}.{chain[len(chain) // 2]})"), vdd / 2)}
     if f"v(xbuffer_{first}.o2)" in vectors:

@@ -505,3 +505,18 @@ def test_merged_runs_refuse_a_shared_name_or_another_span():
         measure.merged_runs(first, {"time": np.array([0.0, 2.0]), "v(a)": np.array([0.0, 1.0])})
     with pytest.raises(BlockError, match="same time"):
         measure.merged_runs(first, {"time": np.array([0.0, 1.5]), "v(b)": np.array([0.0, 1.0])})
+
+
+def test_fixed_lines_stop_low_after_the_measured_periods():
+    points = decks.clock_points(1.8, decks.DRIVEN_PERIODS)
+    last_rise = max(t for (t, v), (_, before) in zip(points[1:], points) if v > before)
+    assert last_rise == pytest.approx(decks.CLOCK_START + (decks.DRIVEN_PERIODS - 1) * decks.PERIOD + 40e-12)
+    assert points[-1][1] == pytest.approx(0.9 - decks.CLOCK_SWING)
+    assert decks.MEASURED_PERIOD + 1 < decks.DRIVEN_PERIODS
+    assert sorted(n for deck in decks.LINE_DECKS for n in deck) == sorted(decks.LINES)
+
+
+def test_carry_after_the_clock_stops_fails(monkeypatch):
+    monkeypatch.setattr(decks, "DRIVEN_PERIODS", 2)
+    with pytest.raises(BlockError, match="after the clock stops"):
+        results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)

@@ -29,7 +29,13 @@ CLOCK_START = 1.0e-9
 CLOCK_STOP = 10.5e-9
 RESET_RELEASE = 2.0e-9
 MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
+DRIVEN_PERIODS = MEASURED_PERIOD + 2
+FULL_PERIODS = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
 LINES = {"c0": 0, "c16": 16, "c48": 48, "c63": 63, "carry": None}
+# Each line holds about 0.8 GB in ngspice, mostly the kit's model cards copied per transistor, so the
+# fixed lines run as two decks.
+LINE_DECKS = (("c0", "c16", "carry"), ("c48", "c63"))
+SLEW_LINE = "c0"         # runs the clock throughout, for the buffer and stage slews
 FAR_END_OHM = 50         # the lane bench's far-end source into tx_driver
 FAR_END_EDGE = 50e-12
 HOLDS_FROM = 4.5e-9      # holds in the lane path count from here, two clock periods after the reset release
@@ -453,7 +459,7 @@ def lane_path_deck(header, netlist, vdd, corner):
     """The lane's own clock path with four conversion chains, run apart from the fixed lines to halve the
     memory that one ngspice process holds."""
     ports = cell_ports(netlist)
-    periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
+    periods = FULL_PERIODS
     lines = prologue(f"* forwarded clock through the lane's own clock path, corner {corner}", header, netlist)
     lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""] + channel_text() + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vdd / 2}", ""]
@@ -467,28 +473,43 @@ def lane_path_deck(header, netlist, vdd, corner):
     return "\n".join(lines) + "\n"
 
 
-def clock_deck(header, netlist, vdd, corner):
-    """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry."""
-    ports = cell_ports(netlist)
-    chain, _ = line_structure(netlist)
+def clock_points(vdd, periods):
     vtt = vdd / 2
-    periods = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
-    lines = prologue(f"* forwarded clock through buffer, delay line and dividers, corner {corner}", header, netlist)
-    lines += BENCH_CELLS.splitlines() + [""]
-    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
-
     high, low = vtt + CLOCK_SWING, vtt - CLOCK_SWING
     points = [(0.0, vtt), (CLOCK_START - 40e-12, vtt)]
     for m in range(periods):
         start = CLOCK_START + m * PERIOD
         points += [(start + 40e-12, high), (start + UI - 40e-12, high), (start + UI + 40e-12, low),
                    (start + PERIOD - 40e-12, low)]
-    lines += ["* FORWARDED CLOCK", "* 800 MHz from 1 ns, each line behind its own source resistor and pad"]
-    lines += pwl("clock", "clock_source", "0", points)
+    return points
+
+
+def clock_deck(header, netlist, vdd, corner, names):
+    """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry.
+
+    The clock stops low after the periods whose edges are measured, and the run goes on until the slowest
+    line has passed them. Later edges can't move earlier crossings, and the emptied lines cost little.
+    The line that gives the slews for the jitter keeps a clock of its own to the end, because the buffer's
+    AC coupling settles for tens of nanoseconds and the slews are averaged over every crossing.
+    """
+    ports = cell_ports(netlist)
+    chain, _ = line_structure(netlist)
+    vtt = vdd / 2
+    lines = prologue(f"* forwarded clock through buffer, delay line and dividers, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""]
+    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
+
+    lines += ["* FORWARDED CLOCK", f"* 800 MHz from 1 ns for {DRIVEN_PERIODS} periods, then low, each line behind its "
+              "own source resistor and pad"]
+    lines += pwl("clock", "clock_source", "0", clock_points(vdd, DRIVEN_PERIODS))
+    if SLEW_LINE in names:
+        lines += pwl("clock_full", "clock_full_source", "0", clock_points(vdd, FULL_PERIODS))
     lines += reset_lines(vdd)
 
-    for name, code in LINES.items():
-        lines += [f"* LINE {name.upper()}", f"rsource_{name} clock_source pad_{name} {SOURCE_OHM}",
+    for name in names:
+        code = LINES[name]
+        source = "clock_full_source" if name == SLEW_LINE else "clock_source"
+        lines += [f"* LINE {name.upper()}", f"rsource_{name} {source} pad_{name} {SOURCE_OHM}",
                   f"cbump_{name} pad_{name} 0 {BUMP_FF}f",
                   instance(f"xpad_{name}", "rx_pad", ports, {"pad": f"pad_{name}", "vtt": "vtt",
                                                             "vref": f"vref_{name}", "vdd": "vdd", "vss": "0"}),
@@ -519,11 +540,11 @@ def clock_deck(header, netlist, vdd, corner):
         lines += [f"xload_word_{name} p0_{name} vdd 0 gate_load wn=0.84 wp=1.68", ""]
 
     saved = []
-    for name in LINES:
+    for name in names:
         saved += [f"v(pad_{name})", f"v(in_{name})", f"v(out_{name})"] + [f"v(p{k}_{name})" for k in range(4)]
         saved += [f"v(xline_{name}.{node})" for node in chain[1:-1]]
-    if node_exists(netlist, "clk_rx_buffer", "o2"):
-        saved.append(f"v(xbuffer_{next(iter(LINES))}.o2)")
+    if SLEW_LINE in names and node_exists(netlist, "clk_rx_buffer", "o2"):
+        saved.append(f"v(xbuffer_{SLEW_LINE}.o2)")
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
     lines += [".options klu trtol=1", "", ".control",
               f"tran 10p {CLOCK_STOP * 1e9:.4f}n 0 50p", "write clock.raw", ".endc", ".end"]

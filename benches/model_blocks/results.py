@@ -303,7 +303,7 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     Each line runs at one code from the operating point: 0, 16, 48, 63, and 31 stepping to 32 (the
     carry). Every code is the sum of its stages, each from a measured line (composed_delays).
     """
-    from .decks import CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, LINES, MEASURED_PERIOD, PERIOD, UI
+    from .decks import CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, DRIVEN_PERIODS, LINES, MEASURED_PERIOD, PERIOD, UI
 
     time = measure.vector(vectors, "time")
     half = vdd / 2
@@ -330,6 +330,8 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     if change is None:
         raise BlockError("the carry line's input stopped before its code step")
     settled = int(np.ceil((change - CLOCK_START) / PERIOD))
+    if settled >= DRIVEN_PERIODS:
+        raise BlockError(f"the carry line takes its new code in period {settled}, after the clock stops")
     measured[CARRY_TO] = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
     code_delay = composed_delays(measured, taps, chain)
 
