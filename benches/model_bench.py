@@ -142,13 +142,16 @@ def measure_conversion(directory, header, netlist, vdd, corner):
 def measure_noise(directory, header, netlist, vdd, corner):
     stage_cells = all(re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M)
                       for cell in ("clk_delay_inv", "clk_delay_tap"))
-    output, seconds = simulate(directory, "noise", decks.noise_deck(header, netlist, vdd, corner, stage_cells))
+    data, clock = decks.noise_decks(header, netlist, vdd, corner, stage_cells)
+    output, seconds = simulate(directory / "data", "noise", data)
+    _, more = simulate(directory / "clock", "noise", clock)
+    seconds += more
     gain = measure.figures(output).get("track_gain")
     if gain is None or not 0.5 < gain < 1.5:
         raise ModelBenchError(f"noise: the hold capacitors track the VTC input with gain {gain}")
     spectra = {}
-    for name in ("held", "buffer") + (("stage",) if stage_cells else ()):
-        vectors = measure.read_raw(directory / f"noise_{name}.raw")
+    for name, folder in (("held", "data"), ("buffer", "clock")) + ((("stage", "clock"),) if stage_cells else ()):
+        vectors = measure.read_raw(directory / folder / f"noise_{name}.raw")
         spectra[name] = measure.integrated_noise(measure.vector(vectors, "frequency"),
                                                  np.abs(measure.vector(vectors, "onoise_spectrum")))
     return spectra, gain, stage_cells, seconds

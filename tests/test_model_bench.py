@@ -520,3 +520,20 @@ def test_carry_after_the_clock_stops_fails(monkeypatch):
     monkeypatch.setattr(decks, "DRIVEN_PERIODS", 2)
     with pytest.raises(BlockError, match="after the clock stops"):
         results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
+
+
+def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    cells = {"vtc": "vin vref clk cal lvl_up lvl_dn trim0 trim1 trim2 trim3 trim4 range0 range1 start stop vdd vss",
+             "time_amp": "start_in stop_in en start_out stop_out vdd vss",
+             "tdc": "start stop rst q0 q1 q2 q3 q4 q5 q6 vdd vss",
+             "timing_gen": "phase_k phase_k1 sel_in en rst clk_a clk_b sel_out vdd vss",
+             "clk_rx_buffer": "in out vdd vss"}
+    path.write_text(NETLIST + "".join(f".subckt {name} {pins}\n.ends {name}\n" for name, pins in cells.items()))
+    monkeypatch.setattr(decks, "sublane_wires", lambda: ["cwire_en en vss 6f"])
+    data, clock = decks.noise_decks("h.spice", path, 1.8, "tt", True)
+    assert "model_chain" in data and "xline" not in data and "noise v(x0.xvtc.held_in" in data
+    assert "model_chain" not in clock and "xline buffered" in clock and "noise v(stage_out)" in clock
+    assert "\nop\n" not in data + clock
+    _, clock = decks.noise_decks("h.spice", path, 1.8, "tt", False)
+    assert "stage_out" not in clock and "noise_buffer.raw" in clock

@@ -313,23 +313,34 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
 
 # NOISE
 
-def noise_deck(header, netlist, vdd, corner, stage_cells):
-    """Track-mode noise at the hold capacitors, and the clock buffer and one delay stage at their crossings."""
+def noise_decks(header, netlist, vdd, corner, stage_cells):
+    """Track-mode noise at the hold capacitors, and the clock buffer and one delay stage at their crossings.
+
+    The chain and the clock parts run as two decks. Together, every operating point of the fast corner
+    needed gmin stepping and the deck took 92 CPU-s, apart 11 CPU-s, with the same noise to 0.01 %.
+    """
     ports = cell_ports(netlist)
     vtt = vdd / 2
-    lines = prologue(f"* front-end and clock-path noise at the operating point, corner {corner}", header, netlist)
-    lines += BENCH_CELLS.splitlines() + [""] + chain_cell(ports) + [""]
-    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
+    supplies = ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", ""]
 
-    lines += ["* DATA SIDE", "* The phases are low, so the chain tracks and the hold capacitors follow the pad.",
-              f"vdata source 0 dc {vtt} ac 1", f"rsource source pad {SOURCE_OHM}", f"cbump pad 0 {BUMP_FF}f",
-              instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
-                                                 "vss": "0"}),
-              "cwire_pad pad 0 30f", "cwire_vref vref 0 30f",
-              "* trim 16, range 0, no level shift, cal off",
-              "x0 pad vref 0 0 0 0 0 0 0 0 vdd 0 0 0 0 sel0 vdd 0 model_chain", ""]
+    data = prologue(f"* front-end noise at the operating point, corner {corner}", header, netlist)
+    data += BENCH_CELLS.splitlines() + [""] + chain_cell(ports) + [""] + supplies
+    data += ["* DATA SIDE", "* The phases are low, so the chain tracks and the hold capacitors follow the pad.",
+             f"vdata source 0 dc {vtt} ac 1", f"rsource source pad {SOURCE_OHM}", f"cbump pad 0 {BUMP_FF}f",
+             instance("xpad", "rx_pad", ports, {"pad": "pad", "vtt": "vtt", "vref": "vref", "vdd": "vdd",
+                                                "vss": "0"}),
+             "cwire_pad pad 0 30f", "cwire_vref vref 0 30f",
+             "* trim 16, range 0, no level shift, cal off",
+             "x0 pad vref 0 0 0 0 0 0 0 0 vdd 0 0 0 0 sel0 vdd 0 model_chain", ""]
+    data += [".control", "ac lin 1 10meg 10meg",
+             "let track_gain = mag(v(x0.xvtc.held_in) - v(x0.xvtc.held_ref)) / mag(v(pad) - v(vref))",
+             "print track_gain",
+             f"noise v(x0.xvtc.held_in, x0.xvtc.held_ref) vdata dec {NOISE_POINTS} 1meg 100g",
+             "setplot noise1", "write noise_held.raw onoise_spectrum", ".endc", ".end"]
 
-    lines += ["* CLOCK BUFFER", "* AC-coupled and self-biased, so its operating point sits at its crossing.",
+    clock = prologue(f"* clock-path noise at the operating point, corner {corner}", header, netlist)
+    clock += supplies
+    clock += ["* CLOCK BUFFER", "* AC-coupled and self-biased, so its operating point sits at its crossing.",
               f"vclock clock_source 0 dc {vtt} ac 1", f"rclock clock_source pad_clk {SOURCE_OHM}",
               f"cbump_clk pad_clk 0 {BUMP_FF}f",
               instance("xpad_clk", "rx_pad", ports, {"pad": "pad_clk", "vtt": "vtt", "vref": "vref_clk",
@@ -340,7 +351,7 @@ def noise_deck(header, netlist, vdd, corner, stage_cells):
               instance("xline", "clk_delay", ports, {"in": "buffered", **{f"d{j}": "0" for j in range(6)},
                                                      "out": "delayed", "vdd": "vdd", "vss": "0"}), ""]
     if stage_cells:
-        lines += ["* ONE DELAY STAGE",
+        clock += ["* ONE DELAY STAGE",
                   "* Held at its own trip point by a 1 Gohm bench resistor, with its input grounded for AC,",
                   "* and loaded as in the line: the next stage, one load cell switched in, one out, and wire.",
                   "xstage stage_in stage_out vdd 0 clk_delay_inv",
@@ -349,20 +360,13 @@ def noise_deck(header, netlist, vdd, corner, stage_cells):
                   "xtap_on stage_out 0 0 vdd vdd 0 clk_delay_tap",
                   "xtap_off stage_out vdd vdd vdd vdd 0 clk_delay_tap",
                   "cwire_stage stage_out 0 1.5f", ""]
-
-    lines += [".control", "op",
-              "ac lin 1 10meg 10meg",
-              "let track_gain = mag(v(x0.xvtc.held_in) - v(x0.xvtc.held_ref)) / mag(v(pad) - v(vref))",
-              "print track_gain",
-              f"noise v(x0.xvtc.held_in, x0.xvtc.held_ref) vdata dec {NOISE_POINTS} 1meg 100g",
-              "setplot noise1", "write noise_held.raw onoise_spectrum",
-              f"noise v(xbuffer.o2) vclock dec {NOISE_POINTS} 1meg 100g",
-              "setplot noise3", "write noise_buffer.raw onoise_spectrum"]
+    clock += [".control", f"noise v(xbuffer.o2) vclock dec {NOISE_POINTS} 1meg 100g", "setplot noise1",
+              "write noise_buffer.raw onoise_spectrum"]
     if stage_cells:
-        lines += [f"noise v(stage_out) vclock dec {NOISE_POINTS} 1meg 100g", "setplot noise5",
+        clock += [f"noise v(stage_out) vclock dec {NOISE_POINTS} 1meg 100g", "setplot noise3",
                   "write noise_stage.raw onoise_spectrum"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    clock += [".endc", ".end"]
+    return "\n".join(data) + "\n", "\n".join(clock) + "\n"
 
 
 # DELAY MAP
