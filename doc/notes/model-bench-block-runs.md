@@ -37,3 +37,85 @@ The attempt with level shifts on the lighter chain was dropped, because the leve
 The runs still cost twice the budget. The curves need 13 inputs and 6 trim conversions a range, and the thresholds need whole-chain conversions, so a further cut must come from a cheaper conversion rather than from fewer.
 
 The clock deck now runs the lane's own clock path with four conversion chains (note on the model's agreement with the lane). In one deck with the five fixed lines it held 5.3 GB at ff, which five sign-off jobs at once can't hold in 24 GB, so the lane path runs as a deck of its own after the fixed lines, and the bench resamples both runs on the union of their time points. At tt_27C_1v80 (model bench of 2026-12-20, schematic) the fixed lines took 158 CPU-s and the lane path 122 CPU-s in 1.6 GB, and the block runs 494 CPU-s in all. The eye was 255.3 mV and 0.875 UI, as before the split.
+
+## Where the time and memory go
+
+We ran every deck of the tt_27C_1v80 bench again outside sign-off with `rusage all`, on the same header and netlist, while other simulations shared the machine. CPU-s then vary by up to a third from run to run, so only decks run side by side are compared below.
+
+| Deck | Transistors | Accepted / rejected time points | CPU-s | Peak memory |
+|---|---|---|---|---|
+| curves, chain without the TDC's lines, 84 conversions | 241 | 18,104 / 6,844 | 98 | 228 MB |
+| level shifts and thresholds, whole chain, 28 conversions | 523 | 6,710 accepted | 98 (in the bench) | 439 MB |
+| noise, chain and clock path in one deck | 1,446 | five operating points | 14 (92 at ff) | 1,175 MB |
+| five fixed lines in one deck | about 5,100 | 839 / 245 | 201 | 3,805 MB |
+| lane path with four chains | 2,042 | 1,420 / 484 | 89 | 1,559 MB |
+
+Memory follows the transistor count at about 0.75 MB a transistor, almost all of it the kit's model cards, which ngspice copies into every instance. A run's length and its saved vectors hardly count. Time is spent in the device loads (about 70 %), and a conversion costs about 220 time points whatever the chain, so a whole-chain conversion costs about four times one without the TDC's lines.
+
+## Fixed lines in two decks
+
+The fixed lines now run as two decks, c0, c16 and the carry line in one (2.3 GB) and c48 and c63 in the other (1.5 GB). Their clock stops low after the four periods whose edges are measured, and the run still ends at 10.5 ns, so the slowest line lands its measured edges. A later edge can't move an earlier crossing, and the stopped run differed from the same decks with the clock running throughout by at most 0.7 ps anywhere in the map. Line c0 keeps its own clock to the end, because the buffer and stage slews for the jitter are averaged over every crossing, and the clock buffer's AC coupling (about 40 ns) is still settling. With c0 stopped too the buffer slew fell by 7 % and the jitter rose from 1.448 to 1.512 ps at tt.
+
+Splitting the deck moves the delay map by more than a picosecond, because ngspice places its time points for the whole deck and the default tolerances leave about 0.1 % of a line's delay. We ran the five lines again at `reltol=1e-4` (2.4 times the CPU) as a reference.
+
+| Lines (tt_27C_1v80, schematic, lane path of the old bench) | CPU-s | delay_code0_ps | Hold after the source, codes 0 to 24, against the old deck | Against the reference |
+|---|---|---|---|---|
+| five in one deck (old) | 201 | 1724.1 | | up to 3.8 ps, rms 1.75 ps |
+| two decks, clock throughout | 160 | 1723.8 | up to 1.5 ps | |
+| two decks, clock stopped, c0 throughout (kept) | 147 | 1723.8 | up to 1.8 ps | up to 2.4 ps, rms 1.26 ps |
+| c16 and carry, then c0, c48 and c63 | 128 | 1726.7 | up to 2.1 ps | up to 3.6 ps, rms 1.55 ps |
+| c0, then c16 and carry, then c48 and c63 | 118 | 1726.0 | up to 2.5 ps | |
+| `reltol=1e-4`, two decks, clock throughout | 325 | 1716.4 | up to 3.8 ps | |
+
+So a sub-picosecond bound on the map can't be shown for any change of the decks, since the old map itself lies up to 3.8 ps from the tighter run. The kept decks lie nearer to the reference than the old deck did. At the trained codes (5 to 16) the holds moved by up to 1.4 ps (0.002 UI), which the lane's model agreement (±20 % of eye height) doesn't see. The lane path deck is unchanged, so its holds at code 0 are those of the old bench.
+
+## Noise in two decks
+
+In one deck the chain and the clock path never reached an operating point without gmin stepping at ff_n40C_1v89, and the deck ran five operating points (an `op` no analysis used, the tracking gain and three noise runs), which took 72 to 92 CPU-s. The chain (tracking gain and the hold capacitors' noise) and the clock path (buffer and one stage) now run as two decks without the spare `op`. At ff they took 6.7 and 3.9 CPU-s against 92 for the one deck side by side, and gave the same tracking gain, the same buffer and stage noise and the hold capacitors' noise within 0.005 %.
+
+## Attempts not kept
+
+| Attempt (tt_27C_1v80 unless named) | CPU-s | Effect |
+|---|---|---|
+| device bypass in the fixed lines | one line 31.7 to 26.7, two decks 105 to 102 | map moved by up to 0.7 ps |
+| code 0 from the lane path's own line, four fixed lines | about 20 less, estimated | delay_code0_ps −3.3 ps, holds after the source up to 4.7 ps below code 25 |
+| a clock buffer run throughout in the lane path, for the buffer slew | lane path 94 to 133 | lane holds moved by up to 0.9 ps |
+| device bypass in the lane path | 88.6 to 75.9 | lane holds moved by 0.2 to 0.5 ps |
+| curves at `trtol=3` | 98 to 73 (39 % fewer time points) | leads up to 1.4 ps, amplified leads up to 12.7 ps |
+| TDC run on the amplifier outputs and reset recorded in the lighter chain | 98 to 118 (42 + 76) | zeros −0.9 to −1.9 mV, threshold bracket 6.2 to 2.9 ps |
+| 6 of the 12 spread conversions (worked from the tt run) | about 21 less | thresholds up to 1.1 ps of lead |
+
+The TDC on recorded inputs costs as much as the whole chain, because the recorded waves keep its time points as dense as the chain's. The level shifts and thresholds at ss run twice, at range 0 and then at range 1, when the thresholds move the range that calibration keeps.
+
+## Cost after the change
+
+The model bench ran at three corners with sign-off (`signoff sim`, schematic, commit 812b50a, two benches at once on a machine shared with other simulations) and is compared with the clean-clone sign-off run of 3d59e3a, whose circuits and model bench were those before the change.
+
+| Deck | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| curves | 95 | 93 | 76 | 82 | 98 | 99 |
+| level shifts and thresholds | 88 | 83 | 85 + 71 | 66 + 70 | 88 | 99 |
+| noise (one deck, then chain and clock) | 12 | 2 + 5 | 13 | 2 + 4 | 72 | 7 + 4 |
+| fixed lines (one deck, then two) | 176 | 95 + 52 | 150 | 68 + 44 | 241 | 131 + 69 |
+| lane path | 112 | 117 | 93 | 96 | 170 | 194 |
+| block runs (block_cpu_s) | 483 | 447 | 488 | 432 | 669 | 602 |
+
+The largest ngspice process now holds 2.3 GB (the first line deck) at every corner, against 3.8 GB before. The chain's noise deck holds 455 MB and the clock's 697 MB, the lane path 1.6 GB and the conversion decks 223 and 444 MB.
+
+Every conversion figure (zeros, LSBs, trim steps and reach, level shifts, time-amplifier gain, thresholds) is unchanged at all three corners, because those decks are unchanged. The trained settings are the same at every corner. The jitter moved by −0.4 to +0.9 %, because the slews now come from a deck with other time points, and the delay map by the split's own amount (section above).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| eye_width_ui | 0.875 | 0.875 | 0.84375 | 0.84375 | 0.89062 | 0.89062 |
+| eye_height_mv | 255.30 | 255.28 | 226.01 | 226.01 | 281.91 | 281.91 |
+| noise_mv_rms | 0.26299 | 0.26299 | 0.28719 | 0.28719 | 0.24352 | 0.24353 |
+| jitter_ps_rms | 1.4480 | 1.4443 | 2.3975 | 2.3889 | 0.84613 | 0.85393 |
+| delay_code0_ps | 1724.1 | 1723.8 | 2431.5 | 2431.5 | 1299.9 | 1300.9 |
+| delay_code63_ps | 3534.7 | 3537.1 | | | 2487.9 | 2490.0 |
+| max_step_ui | 0.05844 | 0.05807 | 0.07148 | 0.07203 | 0.03584 | 0.03655 |
+| min_duty_pct | 49.025 | 49.134 | 47.922 | 47.921 | 49.744 | 49.738 |
+| max_phase_spacing_error_ui | 0.01964 | 0.01962 | 0.04308 | 0.04303 | 0.02040 | 0.01863 |
+| carry_31_32_steps | −1.59 | −1.47 | 1.29 | 1.31 | 1.04 | 1.05 |
+| hold after the source at the trained code (9, 13, 14) | | 0 to 0.41 ps later | | 0.06 to 0.48 ps earlier | | −0.36 to +0.16 ps |
+
+The block runs still cost about five to seven times the budget. The conversion decks are now the largest part, and both a cheaper conversion and fewer conversions moved the figures (attempts above). The lane path can't be shortened either, because its holds still drift by up to 4 ps from one conversion to the next after 4.5 ns, and their mean over the run is what the model takes.
