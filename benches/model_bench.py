@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -157,19 +158,24 @@ def measure_noise(directory, header, netlist, vdd, corner):
     return spectra, gain, stage_cells, seconds
 
 
-def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
+def line_run(directory, header, netlist, vdd, corner, number):
+    names = decks.LINE_DECKS[number]
+    folder = directory / f"lines_{number}"
+    _, seconds = simulate(folder, "clock", decks.clock_deck(header, netlist, vdd, corner, names))
+    return finished(measure.read_raw(folder / "clock.raw"), decks.CLOCK_STOP, f"lines {', '.join(names)}"), seconds
+
+
+def lane_path_run(directory, header, netlist, vdd, corner):
+    _, seconds = simulate(directory, "lane_path", decks.lane_path_deck(header, netlist, vdd, corner))
+    return finished(measure.read_raw(directory / "lane_path.raw"), decks.CLOCK_STOP, "lane_path"), seconds
+
+
+def measure_clock(runs, netlist, vdd, hold_delay_ps):
+    """Figures of the fixed lines and the lane path, from their runs merged on one time axis."""
     chain, taps = decks.line_structure(netlist)
-    seconds, vectors = 0.0, None
-    for number, names in enumerate(decks.LINE_DECKS):
-        folder = directory / f"lines_{number}"
-        _, more = simulate(folder, "clock", decks.clock_deck(header, netlist, vdd, corner, names))
-        seconds += more
-        lines = finished(measure.read_raw(folder / "clock.raw"), decks.CLOCK_STOP, f"lines {', '.join(names)}")
-        vectors = lines if vectors is None else measure.merged_runs(vectors, lines)
-    _, more = simulate(directory, "lane_path", decks.lane_path_deck(header, netlist, vdd, corner))
-    lane = finished(measure.read_raw(directory / "lane_path.raw"), decks.CLOCK_STOP, "lane_path")
-    vectors = measure.merged_runs(vectors, lane)
-    seconds += more
+    vectors = runs[0][0]
+    for more, _ in runs[1:]:
+        vectors = measure.merged_runs(vectors, more)
     block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
     time_axis = measure.vector(vectors, "time")
     first = decks.SLEW_LINE
@@ -178,17 +184,34 @@ def measure_clock(directory, header, netlist, vdd, corner, hold_delay_ps):
     if f"v(xbuffer_{first}.o2)" in vectors:
         slews["buffer"] = measure.slew_at_crossings(time_axis, measure.vector(vectors, f"v(xbuffer_{first}.o2)"),
                                                     vdd / 2)
-    return block, figures, slews, len(chain) - 1, seconds
+    return block, figures, slews, len(chain) - 1, sum(seconds for _, seconds in runs)
 
 
 def measure_blocks(directory, header, netlist, vdd, corner):
     directory = Path(directory)
-    conversion, conversion_figures, notes, hold, cpu_conversion = measure_conversion(
-        directory / "conversion", header, netlist, vdd, corner)
-    spectra, track_gain, stage_cells, cpu_noise = measure_noise(directory / "noise", header, netlist, vdd, corner)
+    clock_folder = directory / "clock"
+
+    # The conversion, noise and clock runs share nothing, so they run as two ngspice processes side
+    # by side. The first line deck (2.3 GB) runs beside the light conversion decks alone, which keeps
+    # the bench near 3.1 GB at its peak.
+    def conversion_side():
+        conversion = measure_conversion(directory / "conversion", header, netlist, vdd, corner)
+        lines = [line_run(clock_folder, header, netlist, vdd, corner, number)
+                 for number in range(1, len(decks.LINE_DECKS))]
+        noise = measure_noise(directory / "noise", header, netlist, vdd, corner)
+        return conversion, lines, noise
+
+    def clock_side():
+        line_0 = line_run(clock_folder, header, netlist, vdd, corner, 0)
+        return line_0, lane_path_run(clock_folder, header, netlist, vdd, corner)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, second = pool.submit(conversion_side), pool.submit(clock_side)
+        (conversion, conversion_figures, notes, hold, cpu_conversion), lines, noise = first.result()
+        line_0, lane = second.result()
+    spectra, track_gain, stage_cells, cpu_noise = noise
     # every sub-lane's phase reaches its track switch as sub-lane 0's does
-    clock, clock_figures, slews, stages, cpu_clock = measure_clock(directory / "clock", header, netlist, vdd,
-                                                                   corner, hold)
+    clock, clock_figures, slews, stages, cpu_clock = measure_clock([line_0, *lines, lane], netlist, vdd, hold)
 
     if clock["lines_losing_clock"]:
         notes.append(f"the delay line loses the 800 MHz clock at codes {clock['lines_losing_clock']}: codes from "
@@ -218,9 +241,8 @@ def measure_blocks(directory, header, netlist, vdd, corner):
 
 # MODEL, TRAINING AND EYE
 
-def build_frontend(directory, block_path, header, netlist, vdd, corner):
+def channel_responses(directory, header, netlist, vdd, corner):
     from model import pulse
-    from model.frontend import FrontEnd, FrontEndError
 
     try:
         responses = pulse.responses(header, netlist, directory / "channel", vdd=vdd, corner=corner)
@@ -228,6 +250,12 @@ def build_frontend(directory, block_path, header, netlist, vdd, corner):
         raise ModelBenchError(f"channel responses: {error}")
     response_path = directory / "responses.json"
     response_path.write_text(json.dumps(responses) + "\n")
+    return response_path
+
+
+def build_frontend(directory, block_path, response_path):
+    from model.frontend import FrontEnd, FrontEndError
+
     try:
         frontend = FrontEnd.from_measurements(block_path, response_path)
     except FrontEndError as error:
@@ -295,16 +323,20 @@ def run_model(directory, *, header, netlist, corner, vdd):
         if not path.is_file():
             raise ModelBenchError(f"the {name} {path} is missing")
 
-    try:
-        block, figures, notes = measure_blocks(work, header, netlist, vdd, corner)
-    except (BlockError, decks.DeckError) as error:
-        raise ModelBenchError(str(error))
+    # the channel's responses need no block data, so their run goes beside the block runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        channel = pool.submit(channel_responses, work, header, netlist, vdd, corner)
+        try:
+            block, figures, notes = measure_blocks(work, header, netlist, vdd, corner)
+        except (BlockError, decks.DeckError) as error:
+            raise ModelBenchError(str(error))
+        response_path = channel.result()
     block_path = work / "block_data.json"
     block_path.write_text(json.dumps(block, indent=1) + "\n")
     for line in notes:
         note(line)
 
-    frontend, frontend_path = build_frontend(work, block_path, header, netlist, vdd, corner)
+    frontend, frontend_path = build_frontend(work, block_path, response_path)
     trained = train_logic(frontend_path, work / "training")
     note(f"trained: range {trained['range']}, trim {trained['trim']}, delay {trained['delay']}, "
          f"thresholds {trained['thresholds']}, status {trained.get('status')}, {trained.get('words')} words, "
