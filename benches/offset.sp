@@ -133,19 +133,33 @@ Bbank bank_clock 0 v = v(clk_a) + v(clk_b)
 .control
 let ranges = 4
 let resolution = 0.25m
+let half_step = 0.12m
 let period = 4*625p
 let change = 1.8n
+let window = 2n
 let warmup = 2
 let cal_settle = 2
 let trim_settle = 1
-let trimmed_width = 6m
-let untrimmed_width = 4m
-let trim_step = 2.4m
+let trimmed_centre = 3m
+let first_width = 4m
+let second_width = 2m
+let sample_step = 1.5m
+let trim_step = 2.7m
 let golden = 0.618
+let guided = 4
+let guided_probes = 2
 let most = 160
 let supply = @vdd[dc]
 let half = supply/2
 let common = @vtt[dc]
+
+* TDC STEP AND NOMINAL SLOPES
+* Lead at the time amplifier's outputs: 27.7 ps a TDC code, about 6 ps a trim code and
+* 2.4 ps/mV of input at tt. They only place the probes, and every figure still comes from
+* codes.
+let lsb = 27.7p
+let per_trim = 6p
+let per_volt = 2.4n
 
 * INPUT DIVIDER
 * The pad sits between the line's source and the termination, so the source moves further
@@ -158,7 +172,7 @@ set divider = "$&ratio"
 destroy $curplot
 alter vsource dc = $&common
 alter vtrim4 dc = $&supply
-save q0 q1 q2 q3 q4 q5 q6 en bank_clock vref
+save q0 q1 q2 q3 q4 q5 q6 en bank_clock vref start_amp stop_amp
 
 * SAMPLING EDGE
 * A 20 ps largest step moved the offsets by 2 mV against 10 and 5 ps, which agree within
@@ -176,21 +190,55 @@ if first_edge < 0.5n
   let lost = 1
 end
 
+* CONVERSION RECORD
+let probe_trims = vector($&most + 2)*0
+let probe_ranges = vector($&most + 2)*0
+let inputs = vector($&most + 2)*0
+let tasks = vector($&most + 2)*0 - 1
+let sampled = vector($&most + 2)*0 - 1
+
+* TDC THRESHOLD
+* The lead at which the code steps from 3 to 4, bracketed by every conversion so far. The
+* lead and code of one conversion agree even while the sub-lane is still settling.
+let zero_found = 0
+let one_found = 0
+let lead_zero = 0
+let lead_one = 0
+let mission_zero_found = 0
+let mission_one_found = 0
+let mission_lead_zero = 0
+let mission_lead_one = 0
+let recent_lead = 0
+let recent_code = -1
+let fitted_trim = per_trim
+let fitted_volt = per_volt
+
 * SEARCH STATE
-* Two searches run at once, one on the even conversions (ranges 0 and 2) and one on the odd
-* conversions (ranges 1 and 3), so that every conversion decides a step.
+* Two searches run at once, one on the even conversions (range 0, then 2) and one on the odd
+* conversions (range 1, then 3). Each range is searched for the highest trim with a code
+* under 4. Range 0 starts at trim 16, as in the logic, range 1 from the lead of the last
+* warm-up conversion at its trim 16, and ranges 2 and 3 one and two range steps lower. The
+* other probes go where the lead predicts the step. With a code that rises with the trim
+* this gives the logic's result.
 let trims = vector(4)*0
 let ends = vector(4)*0
 let stream_range = vector(2)
-let stream_base = vector(2)*0
-let stream_bit = vector(2)*0 + 4
+let stream_range[0] = 0
+let stream_range[1] = 1
+let stream_second = vector(2)
+let stream_second[0] = 2
+let stream_second[1] = 3
+let stream_phase = vector(2)*0
+let stream_low = vector(2)*0
+let stream_high = vector(2)*0 + 32
+let stream_count = vector(2)*0
+let stream_trim = vector(2)*0
+let stream_lead = vector(2)*0
+let stream_previous_trim = vector(2)*0
+let stream_previous_lead = vector(2)*0
 let stream_busy = vector(2)*0 + 1
 
 * OFFSET STATE
-* Task 0 is the offset with the final range and trim, task 1 the offset at trim 16. Each
-* conversion's input and task are kept, because its code is read two conversions later.
-let inputs = vector($&most + 2)*0
-let tasks = vector($&most + 2)*0 - 1
 let found = vector(2)*0
 let bracketed = vector(2)*0
 let stage = 3*lost
@@ -201,6 +249,18 @@ let high = 0
 let low_seen = 0
 let high_seen = 0
 let span = 0
+let centre = 0
+let task_count = 0
+let task_probes = 0
+let reach = 2*half_step
+let task_input = 0
+let task_lead = 0
+let task_previous_input = 0
+let task_previous_lead = 0
+let task_zero_found = 0
+let task_one_found = 0
+let task_lead_zero = 0
+let task_lead_one = 0
 let kept = 0
 let final_trim = 16
 let failed = 0
@@ -219,7 +279,9 @@ while stage < 3
   end
   let read = conversion - 2
   let code = -1
-  if read >= 0
+  let lead = 0
+  let valid = 0
+  if (read >= 0) and (stage < 3)
     let until = first_edge + read*period + change + 1.2n
     delete all
     stop when v(bank_clock) > $&half
@@ -233,37 +295,121 @@ while stage < 3
     let code = code + (v(q0)[last] gt half) + (v(q1)[last] gt half) + (v(q2)[last] gt half)
     let code = code + (v(q3)[last] gt half) + (v(q4)[last] gt half) + (v(q5)[last] gt half)
     let code = code + (v(q6)[last] gt half)
+
+    * AMPLIFIED LEAD
+    let edge = first_edge + read*period
+    let edge_end = edge + window
+    let start_rise = -1
+    let stop_rise = -1
+    meas tran start_rise when v(start_amp)=$&half rise=1 from=$&edge to=$&edge_end
+    meas tran stop_rise when v(stop_amp)=$&half rise=1 from=$&edge to=$&edge_end
+    if (start_rise > edge) and (stop_rise > edge)
+      let lead = stop_rise - start_rise
+      let valid = 1
+    end
+    if valid
+      if code ge 4
+        if (one_found = 0) or (lead < lead_one)
+          let lead_one = lead
+        end
+        let one_found = 1
+      else
+        if (zero_found = 0) or (lead > lead_zero)
+          let lead_zero = lead
+        end
+        let zero_found = 1
+      end
+      let recent_lead = lead
+      let recent_code = code
+      if stage = 2
+        if code ge 4
+          if (mission_one_found = 0) or (lead < mission_lead_one)
+            let mission_lead_one = lead
+          end
+          let mission_one_found = 1
+        else
+          if (mission_zero_found = 0) or (lead > mission_lead_zero)
+            let mission_lead_zero = lead
+          end
+          let mission_zero_found = 1
+        end
+      end
+    end
   end
-  let next = first_edge + (conversion - 1)*period + change
-  delete all
-  stop when time > $&next
-  resume
   let one = code ge 4
 
+  * THRESHOLD ESTIMATE
+  let threshold = recent_lead - (recent_code - 3.5)*lsb
+  if zero_found and (threshold < lead_zero)
+    let threshold = lead_zero + 0.1*per_trim
+  end
+  if one_found and (threshold > lead_one)
+    let threshold = lead_one - 0.1*per_trim
+  end
+  if zero_found and one_found
+    let threshold = (lead_zero + lead_one)/2
+  end
+  if mission_zero_found and mission_one_found
+    let threshold = (mission_lead_zero + mission_lead_one)/2
+  end
+
   * RANGE AND TRIM SEARCH
-  * As in the logic: set a bit, clear it again on a code of 4 or more. A range is at an end
-  * when its trim is 0 after a one or 31 after a zero.
-  if stage = 0
-    if read >= warmup
-      let stream = read - 2*floor(read/2)
-      if stream_busy[stream]
-        let bit = stream_bit[stream]
-        if one = 0
-          let stream_base[stream] = stream_base[stream] + 2^bit
+  * The last warm-up conversion, at trim 16 in range 1, places the first probe of range 1.
+  if (stage = 0) and (read = warmup - 1) and valid
+    let stream = read - 2*floor(read/2)
+    if stream_range[stream] = probe_ranges[read]
+      let stream_trim[stream] = probe_trims[read]
+      let stream_lead[stream] = lead
+      let stream_count[stream] = 1
+    end
+  end
+  if (stage = 0) and (read >= warmup)
+    let stream = read - 2*floor(read/2)
+    if stream_busy[stream]
+      let trim = probe_trims[read]
+      let range = stream_range[stream]
+      if one
+        if trim < stream_high[stream]
+          let stream_high[stream] = trim
         end
-        let stream_bit[stream] = bit - 1
-        if bit = 0
-          let range = stream_range[stream]
-          let trim = stream_base[stream]
-          let trims[range] = trim
-          let ends[range] = ((trim = 0) and one) or ((trim = 31) and not one)
-          if range + 2 < ranges
-            let stream_range[stream] = range + 2
-            let stream_base[stream] = 0
-            let stream_bit[stream] = 4
-          else
-            let stream_busy[stream] = 0
+        if trim <= stream_low[stream]
+          echo "offset: range $&range gives a one at trim $&trim below a zero"
+          let stream_high[stream] = stream_low[stream] + 1
+        end
+      else
+        if trim > stream_low[stream]
+          let stream_low[stream] = trim
+        end
+        if trim >= stream_high[stream]
+          echo "offset: range $&range gives a zero at trim $&trim above a one"
+          let stream_low[stream] = stream_high[stream] - 1
+        end
+      end
+      if valid
+        let stream_previous_trim[stream] = stream_trim[stream]
+        let stream_previous_lead[stream] = stream_lead[stream]
+        let stream_trim[stream] = trim
+        let stream_lead[stream] = lead
+        let stream_count[stream] = stream_count[stream] + 1
+        if (stream_count[stream] >= 2) and (stream_trim[stream] ne stream_previous_trim[stream])
+          let slope = (stream_lead[stream] - stream_previous_lead[stream])/(stream_trim[stream] - stream_previous_trim[stream])
+          if (slope > 0.3*per_trim) and (slope < 3*per_trim)
+            let fitted_trim = slope
           end
+        end
+      end
+      if stream_high[stream] - stream_low[stream] <= 1
+        let result = stream_low[stream]
+        let trims[range] = result
+        let ends[range] = (result = 0) or (result = 31)
+        if stream_phase[stream] = 0
+          let stream_phase[stream] = 1
+          let stream_range[stream] = stream_second[stream]
+          let stream_low[stream] = 0
+          let stream_high[stream] = 32
+          let stream_count[stream] = 0
+        else
+          let stream_busy[stream] = 0
         end
       end
     end
@@ -296,22 +442,52 @@ while stage < 3
       let final_trim = trims[kept]
     end
     let stage = 2
-    let task = 0
+    let task = 1
     let settle = cal_settle
-    let low = -trimmed_width
-    let high = trimmed_width
-    let span = 2*trimmed_width
+    let centre = trimmed_centre + (final_trim - 16)*trim_step
+    let low = centre - first_width
+    let high = centre + first_width
+    let span = 2*first_width
     let low_seen = 0
     let high_seen = 0
+    let task_count = 0
+    let task_probes = 0
+    let reach = 2*half_step
   end
 
   * OFFSETS
   * A search on the input for the step from code 3 to 4, first with the final setting and
-  * cal low, then at trim 16. Only the input changes from one conversion to the next, so each
-  * conversion is a probe: the new probe mirrors the one still converting in the bracket,
-  * which narrows it by 0.618 a conversion. A bracket end not yet seen is probed first, and a
-  * bracket that misses the step is widened.
-  if stage = 2
+  * cal low, then at trim 16. Every conversion of a task gives the lead at its input, and
+  * every probe's code narrows the bracket. Probes go in pairs half the resolution either
+  * side of the input that the lead predicts, so one pair that straddles the step ends the
+  * search. After that has failed a few times, the new probe mirrors the one still
+  * converting in the bracket, which narrows it by 0.618 a conversion. A bracket end not
+  * yet seen is probed first, and a bracket that misses the step is widened.
+  if (stage = 2) and (read >= 0)
+    if (sampled[read] = task) and valid
+      if one
+        if (task_one_found = 0) or (lead < task_lead_one)
+          let task_lead_one = lead
+        end
+        let task_one_found = 1
+      else
+        if (task_zero_found = 0) or (lead > task_lead_zero)
+          let task_lead_zero = lead
+        end
+        let task_zero_found = 1
+      end
+      let task_previous_input = task_input
+      let task_previous_lead = task_lead
+      let task_input = inputs[read]
+      let task_lead = lead
+      let task_count = task_count + 1
+      if (task_count >= 2) and (abs(task_input - task_previous_input) > 0.2m)
+        let slope = (task_lead - task_previous_lead)/(task_input - task_previous_input)
+        if (slope > 0.3*per_volt) and (slope < 3*per_volt)
+          let fitted_volt = slope
+        end
+      end
+    end
     if tasks[read] = task
       let input = inputs[read]
       if one
@@ -344,21 +520,33 @@ while stage < 3
       if span > 0.5
         let finished = 1
       end
+      * At trim 16 the trimmed offset is the same measurement, so it is not repeated.
+      if finished and (task = 1) and (final_trim = 16)
+        let found[0] = found[1]
+        let bracketed[0] = bracketed[1]
+        let stage = 3
+        let finished = 0
+      end
       if finished
-        if task = 1
+        if task = 0
           let stage = 3
         else
-          let task = 1
+          let task = 0
           let settle = trim_settle
-          let centre = 0
-          if bracketed[0]
-            let centre = found[0]/1e3 - (16 - final_trim)*trim_step
+          let centre = trimmed_centre
+          if bracketed[1]
+            let centre = found[1]/1e3 - (final_trim - 16)*trim_step
           end
-          let low = centre - untrimmed_width
-          let high = centre + untrimmed_width
-          let span = 2*untrimmed_width
+          let low = centre - second_width
+          let high = centre + second_width
+          let span = 2*second_width
           let low_seen = 0
           let high_seen = 0
+          let task_count = 0
+          let task_probes = 0
+          let reach = 2*half_step
+          let task_zero_found = 0
+          let task_one_found = 0
         end
       end
     end
@@ -366,13 +554,57 @@ while stage < 3
 
   * CONTROLS FOR THIS CONVERSION
   if stage < 3
+    let next = first_edge + (conversion - 1)*period + change
+    delete all
+    stop when time > $&next
+    resume
     if stage = 0
       let stream = conversion - 2*floor(conversion/2)
       let range = stream_range[stream]
-      let trim = stream_base[stream] + 2^stream_bit[stream]
-      if stream_busy[stream] = 0
-        let trim = trims[range]
+      let trim = trims[range]
+      if stream_busy[stream]
+        let low_trim = stream_low[stream]
+        let high_trim = stream_high[stream]
+        if stream_count[stream] = 0
+          let trim = 16
+          if stream_phase[stream] = 1
+            * two range steps below the first range of the stream
+            let upper = trims[0]
+            let lower = trims[1]
+            if stream_phase[1] = 0
+              let lower = floor((stream_low[1] + stream_high[1])/2)
+            end
+            if stream_phase[0] = 0
+              let upper = floor((stream_low[0] + stream_high[0])/2)
+            end
+            let spacing = upper - lower
+            if (upper >= 31) or (lower <= 0) or (spacing < 3) or (spacing > 12)
+              let spacing = 7
+            end
+            let trim = lower - spacing
+            if stream = 1
+              let trim = lower - 2*spacing
+            end
+          end
+        else
+          let predicted = stream_trim[stream] + (threshold - stream_lead[stream])/fitted_trim
+          let trim = floor(predicted) + 1
+          if trim >= high_trim
+            let trim = floor(predicted)
+          end
+          if stream_count[stream] > guided
+            let trim = floor((low_trim + high_trim)/2)
+          end
+        end
+        if trim < low_trim + 1
+          let trim = low_trim + 1
+        end
+        if trim > high_trim - 1
+          let trim = high_trim - 1
+        end
       end
+      let probe_trims[conversion] = trim
+      let probe_ranges[conversion] = range
       let level = supply
       alter vcal dc = $&level
     else
@@ -383,32 +615,107 @@ while stage < 3
       end
       alter vcal dc = 0
       let pending = -1
+      let pending_known = 0
       if conversion >= 1
         if tasks[conversion - 1] = task
           let pending = inputs[conversion - 1]
+          let pending_known = 1
         end
       end
-      let probe = low + golden*(high - low)
-      if (pending > low) and (pending < high)
-        let probe = low + high - pending
-        if abs(probe - pending) < 0.2*(high - low)
-          let probe = pending + (1 - golden)*(high - pending)
-          if pending - low > high - pending
-            let probe = pending - (1 - golden)*(pending - low)
+      if task_count = 0
+        let probe = centre - sample_step
+        if sampled[conversion - 1] = task
+          let probe = centre + sample_step
+        end
+      else
+        let aim = threshold
+        let margin = half_step*fitted_volt
+        if task_zero_found and (aim < task_lead_zero + margin)
+          let aim = task_lead_zero + margin
+        end
+        if task_one_found and (aim > task_lead_one - margin)
+          let aim = task_lead_one - margin
+        end
+        if task_zero_found and task_one_found and (task_lead_one - task_lead_zero < 2*margin)
+          let aim = (task_lead_zero + task_lead_one)/2
+        end
+        let predicted = task_input + (aim - task_lead)/fitted_volt
+        let lower = predicted - half_step
+        let upper = predicted + half_step
+        * second probe of a pair, the resolution away from the first
+        if pending_known and (abs(pending - predicted) < 2*half_step)
+          if predicted > pending
+            let lower = pending
+            let upper = pending + 2*half_step
+          else
+            let upper = pending
+            let lower = pending - 2*half_step
+          end
+        end
+        if low_seen and (lower < low)
+          let lower = low
+          let upper = low + 2*half_step
+        end
+        if high_seen and (upper > high)
+          let upper = high
+          let lower = high - 2*half_step
+        end
+        let want_lower = 1
+        let want_upper = 1
+        if low_seen and (low >= lower - 0.01m)
+          let want_lower = 0
+        end
+        if high_seen and (high <= upper + 0.01m)
+          let want_upper = 0
+        end
+        if pending_known and (abs(pending - lower) < half_step)
+          let want_lower = 0
+        end
+        if pending_known and (abs(pending - upper) < half_step)
+          let want_upper = 0
+        end
+        if want_lower
+          let probe = lower
+        else
+          let probe = upper
+        end
+        if ((want_lower = 0) and (want_upper = 0)) or (task_probes >= guided_probes)
+          let probe = low + golden*(high - low)
+          if pending_known and (pending > low) and (pending < high)
+            let probe = low + high - pending
+            if abs(probe - pending) < 0.2*(high - low)
+              let probe = pending + (1 - golden)*(high - pending)
+              if pending - low > high - pending
+                let probe = pending - (1 - golden)*(pending - low)
+              end
+            end
+          end
+          if (high_seen = 0) and (pending ne high)
+            let probe = high
+          end
+          if (low_seen = 0) and (pending ne low)
+            let probe = low
+          end
+
+          * one end seen: step out from it, twice as far each time
+          if low_seen and (high_seen = 0)
+            let probe = low + reach
+            let reach = 2*reach
+          end
+          if high_seen and (low_seen = 0)
+            let probe = high - reach
+            let reach = 2*reach
           end
         end
       end
-      if (high_seen = 0) and (pending ne high)
-        let probe = high
-      end
-      if (low_seen = 0) and (pending ne low)
-        let probe = low
-      end
+      let sampled[conversion] = task
       if settle > 0
         let settle = settle - 1
-        let probe = low
       else
         let tasks[conversion] = task
+        if task_count > 0
+          let task_probes = task_probes + 1
+        end
       end
       let inputs[conversion] = probe
       let level = common + probe/$divider
@@ -426,6 +733,9 @@ while stage < 3
       let value = floor(value/2)
       let index = index + 1
     end
+    let shown_lead = 1e12*lead
+    let shown_probe = 1e3*inputs[conversion]
+    echo "conversion $&conversion: range $&range, trim $&trim, input $&shown_probe mV; conversion $&read gave code $&code, lead $&shown_lead ps"
   end
   let conversion = conversion + 1
 end
@@ -456,5 +766,6 @@ else
 end
 let conversions = conversion - 1
 echo "conversions = $&conversions"
+rusage all
 .endc
 .end
