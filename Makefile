@@ -11,10 +11,10 @@ test: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Five jobs at a time keep the heaviest runs (about 3.8 GB each) inside 24 GB; with eight,
-# the out-of-memory killer stopped a model bench's clock deck.
+# Six jobs at a time keep the heaviest benches (a lane or a model bench, about 3.1 GB each) inside
+# 24 GB; with eight and a 3.8 GB clock deck, the out-of-memory killer stopped a model bench.
 signoff: cosim
-	@status=0; for config in $(CONFIGS); do signoff run -j 5 $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 lane: cosim
