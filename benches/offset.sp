@@ -307,6 +307,8 @@ while stage < 3
       let lead = stop_rise - start_rise
       let valid = 1
     end
+
+    * LEAD BRACKETS
     if valid
       if code ge 4
         if (one_found = 0) or (lead < lead_one)
@@ -558,6 +560,8 @@ while stage < 3
     delete all
     stop when time > $&next
     resume
+
+    * NEXT SETTINGS
     if stage = 0
       let stream = conversion - 2*floor(conversion/2)
       let range = stream_range[stream]
