@@ -746,7 +746,8 @@ end
 
 * FIGURES
 * An offset that no bracket up to 0.5 V holds is left unprinted, so its row fails, and so is
-* every offset when the searches stopped early.
+* every offset when the searches stopped early. A failed calibration leaves the trimmed offset
+* unprinted too, because the offset at range 0 and trim 16 could pass its row.
 echo "range = $&kept"
 echo "trim = $&final_trim"
 echo "calibration_failed = $&failed"
@@ -761,8 +762,12 @@ let untrimmed = found[1]
 if lost
   echo "offset: the searches stopped early (no sampling edge, a missed bank clock edge or more than $&most conversions)"
 else
-  if bracketed[0]
-    echo "trimmed_mv = $&trimmed"
+  if failed
+    echo "offset: calibration failed at every range, so there is no trimmed offset"
+  else
+    if bracketed[0]
+      echo "trimmed_mv = $&trimmed"
+    end
   end
   if bracketed[1]
     echo "untrimmed_mv = $&untrimmed"

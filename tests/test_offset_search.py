@@ -1,14 +1,12 @@
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "offset.sp"
-LIMITS = ROOT / "signoff" / "hebtime_rx.limits.toml"
 
 # STAND-IN SUB-LANE
 STEP_MV = 2.5          # input-referred trim step, against the deck's nominal 2.7 mV
@@ -193,12 +191,6 @@ def deck():
 
 
 @pytest.fixture(scope="module")
-def trimmed_limit():
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(row for row in rows if row["name"] == "offset_trimmed")
-
-
-@pytest.fixture(scope="module")
 def inside(deck, tmp_path_factory):
     return run(deck, tmp_path_factory.mktemp("inside"), 13.3)
 
@@ -256,13 +248,12 @@ def test_trim_30_is_kept(deck, tmp_path):
 
 
 @pytest.mark.parametrize("offset_mv, end", [(95.3, 31), (-41.7, 0)])
-def test_offset_beyond_every_setting(deck, tmp_path, trimmed_limit, offset_mv, end):
+def test_offset_beyond_every_setting(deck, tmp_path, offset_mv, end):
     figures, _ = run(deck, tmp_path, offset_mv)
     assert [figures[f"search_trim{k}"] for k in range(4)] == [end] * 4
     assert (figures["range"], figures["trim"], figures["calibration_failed"]) == (0, 16, 1)
     assert abs(figures["untrimmed_mv"] - offset_mv) <= RESOLUTION_MV / 2
-    if "trimmed_mv" in figures:
-        assert not trimmed_limit["min"] <= figures["trimmed_mv"] <= trimmed_limit["max"]
+    assert "trimmed_mv" not in figures
 
 
 def test_missing_label_fails(deck, tmp_path):
