@@ -15,7 +15,7 @@ The model predicts what each sub-lane converts at a corner. It holds the channel
 
 `pulse.responses(header, netlist, directory, vdd=, corner=)` writes one deck around the channel generator's interposer ladder and runs it in ngspice with one thread. The victim and both neighbours are driven by `tx_driver` (500 Ω) from a 50 Ω source with 50 ps edges, as in the lane bench, and each line ends in the bump and its own `rx_pad` (100 Ω to VTT, ESD diodes). The data pad also carries the receiver's 30 fF wire estimate and four `vtc` cells with static controls. One of them tracks and three hold, because at any instant exactly one sub-lane is in its track UI. The clock line is uncoupled in the ladder and ends in its own pad.
 
-Every line idles high, and each steps down and then up in its own 4.5 ns window while the others stay high. We average the rising step with the inverted falling step, so the driver's small up/down asymmetry is split evenly. The quiet lines idle high because, with the pad terminated to ground (the model_termination_to_ground fault), crosstalk took quiet drivers that idled at 0 V below ground, and at ff_n40C_1v89 their ESD diodes stopped the run with a time step too small. At tt the change moved the 50 % crossing by 0.6 ps, the victim response by at most 0.2 mV and each crosstalk peak from 21.2 to 21.5 mV. The step S(t) at the data pad less vref gives the symbol response
+Every line idles high, and each steps down and then up in its own 4.5 ns window while the others stay high. We average the rising step with the inverted falling step, so the driver's small up/down asymmetry is split evenly. The quiet lines idle high because, in a run with the pad terminated to ground, crosstalk took quiet drivers that idled at 0 V below ground, and at ff_n40C_1v89 their ESD diodes stopped the run with a time step too small. At tt the change moved the 50 % crossing by 0.6 ps, the victim response by at most 0.2 mV and each crosstalk peak from 21.2 to 21.5 mV. The step S(t) at the data pad less vref gives the symbol response
 
     p(τ) = [S(t50 + τ UI) − S(t50 + (τ − 1) UI)] / 2
 
