@@ -1,12 +1,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C_1v80
+SIGNOFF_RUNS = status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-.PHONY: test pytest signoff lane lane-step cosim tables channel plots crossed clean
+.PHONY: test pytest signoff signoff-jobs lane lane-step cosim tables channel plots crossed clean
 
 # pytest takes one core for about three minutes, so it runs beside the sign-off jobs
 test: cosim
-	$(MAKE) -j 2 --output-sync=target pytest signoff
+	$(MAKE) -j 2 --output-sync=target pytest signoff-jobs
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -14,8 +16,10 @@ pytest:
 # Six jobs at a time keep the heaviest benches (a lane or a model bench, about 3.1 GB each) inside
 # 24 GB; with eight and a 3.8 GB clock deck, the out-of-memory killer stopped a model bench.
 signoff: cosim
-	@status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	@$(SIGNOFF_RUNS)
+
+signoff-jobs:
+	@$(SIGNOFF_RUNS)
 
 lane: cosim
 	signoff sim signoff/hebtime_rx.toml lane --corner $(CORNER)

@@ -107,8 +107,9 @@ def check_demo(library, tmp_path, settings):
 
 
 @pytest.fixture(scope="module")
-def library():
-    return build(ROOT / "build" / "cosim")
+def library(tmp_path_factory):
+    # a build of its own, so that a sign-off run beside the tests keeps build/cosim
+    return build(tmp_path_factory.mktemp("cosim"))
 
 
 def test_demo_with_lane_settings(library, tmp_path):
