@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27C_1v80
-SIGNOFF_RUNS = status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; \
+SIGNOFF_RUNS = status=0; for config in $(CONFIGS); do signoff run -j 8 $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 .PHONY: test pytest signoff signoff-jobs lane lane-step cosim tables channel plots crossed clean
@@ -13,8 +13,8 @@ test: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Six jobs at a time keep the heaviest benches (a lane or a model bench, about 3.1 GB each) inside
-# 24 GB; with eight and a 3.8 GB clock deck, the out-of-memory killer stopped a model bench.
+# No bench holds more than about 3.1 GB (a lane, or a model bench's two decks at once), and only the
+# three lanes and three model benches are that large, so eight jobs fit in 24 GB.
 signoff: cosim
 	@$(SIGNOFF_RUNS)
 

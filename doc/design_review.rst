@@ -36,7 +36,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - The published N+1 gain puts the zero code off centre, and the gain spread moves it by up to 23 mV, leaving the trim little room for mismatch.
      - costs margin
      - The drawn gain is centred at 4.5 and the TDC thresholds follow the drawn gain once. Trim step at most 3 mV and range at least ±45 mV.
-     - ``ta`` and ``tdc`` benches (gain, thresholds), ``vtc`` bench (trim step and range at every range), ``conversion`` bench (zero after calibration). The ``offset`` bench runs the logic's range and trim search over ten mismatch samples a corner in CI (worst trimmed offset +3.91, +4.04 and +6.49 mV at tt, ss and ff, offset bench of 2026-12-20 on the circuits of c83e24d).
+     - ``ta`` and ``tdc`` benches (gain, thresholds), ``vtc`` bench (trim step and range at every range), ``conversion`` bench (zero after calibration). The ``offset`` bench runs the logic's range and trim search over ten mismatch samples a corner in CI (worst trimmed offset +3.84, +3.64 and +6.52 mV at tt, ss and ff, clean-clone sign-off run of bd35127).
    * - R5
      - Five delay bits over 1.5 UI give a step above 0.1 UI at the slow corner and cut a wide error-free run at both ends.
      - costs margin
@@ -86,7 +86,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - Four VTCs on rx_pad's 10.4 kΩ and 1 pF vref give 6.9 mV pp of ripple and lead errors of up to 17 mV equivalent, and the block benches used an ideal vref.
      - costs margin, hides offset
      - The vref filter is about 1 kΩ into 9.7 pF, so a kick moves vref by about 1 mV. The logic waits five time constants (5 words, register 0x0f) after every change of cal_en. Block benches take vref through rx_pad.
-     - ``conversion`` bench prints vref_error_mv with four sub-lanes on one rx_pad (0.13 to 0.41 mV at a sampling edge, schematic); ``vtc``, ``offset`` and model benches take the same path.
+     - ``conversion`` bench prints vref_error_mv with four sub-lanes on one rx_pad (0.20 to 0.50 mV at a sampling edge, schematic, clean-clone sign-off run of bd35127); ``vtc``, ``offset`` and model benches take the same path.
    * - C3
      - The conversion ends at 2.01 ns at ss, after the 1.875 ns bank clock, so a stage near balance can be captured unresolved.
      - blocks capture at ss near balance
@@ -106,7 +106,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - The lane cost 1,300 to 1,660 CPU-s and 3.3 GB a corner for 272 UI, and a 10 ps largest step was not shown converged.
      - CI at its limit
      - The transistor run stops once the last compared bit is in the banks and the logic decides the rest alone on the recorded banks. The settings load ends by 3.1 ns, and the bank flip-flops have 12 transistors instead of 22.
-     - The lane prints cpu_s and peak_memory_mb (870 to 983 CPU-s and about 2.9 GB a corner at a 10 ps step). It now runs with 1 mV and 1 nA node and current tolerances, and larger steps were tried and not kept (note on the lane's CPU time). ``make lane-step`` reruns a 40 UI segment at half the largest step: the codes agree, the sampling instants differ by 3.3 ps (``lane_step``). The 600 CPU-s budget is not met yet (``lane_cpu``).
+     - The lane prints cpu_s and peak_memory_mb (993 to 1,098 CPU-s and about 2.9 GB a corner at a 10 ps step, clean-clone sign-off run of bd35127 with six jobs at once). It now runs with 1 mV and 1 nA node and current tolerances, and larger steps were tried and not kept (note on the lane's CPU time). ``make lane-step`` reruns a 40 UI segment at half the largest step: the codes agree, the sampling instants differ by 3.3 ps (``lane_step``). The 600 CPU-s budget is not met yet (``lane_cpu``).
    * - C7
      - TDC DNL was measured with 2 ps steps (a ±0.07 LSB floor) and ideal 7 fF loads.
      - DNL figure unresolved
