@@ -49,7 +49,7 @@ The transistor lane prints its CPU time: 1029, 993 and 1098 CPU-s at tt, ss and 
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (31 conversions and 58 to 138 s a sample, 90 s on average, with six jobs at once). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
-All three planted faults are caught: `ta_nx_pulldown_1x` by ta_gain, `logic_trim_search_sign` by logic_failures, and `model_ramp_capacitor_width` (the VTC's input ramp capacitor drawn at w=17 instead of 3) by model_eye_height, which fell to −148 mV (tt), 56 mV (ss) and −1207 mV (ff) in model bench runs on a patched copy, with the forwarded clock running at every corner.
+All three planted faults are caught: `ta_nx_pulldown_1x` by ta_gain, `logic_trim_search_sign` by logic_failures, and `model_ramp_capacitor_width` (the VTC's input ramp capacitor drawn at w=17 instead of 3) by model_eye_height, which fell to −148 mV (tt), 56 mV (ss) and −1207 mV (ff) with the forwarded clock running at every corner (fault check of the clean-clone runs of bd35127 and 05232ba).
 What is not met yet stands in `signoff/pending`, which CI prints.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
