@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane_measure as measure  # noqa: E402
+from reaped import wait_reaped  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -419,17 +420,10 @@ def simulate(directory, deck_name, text, minutes, outputs):
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck_file)], cwd=directory, stdout=handle,
                                    stderr=subprocess.STDOUT)
-        deadline = time.monotonic() + minutes * 60
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise LaneError(f"ngspice ran past {minutes} minutes; see {log}")
-            time.sleep(1)
-    returncode = os.waitstatus_to_exitcode(status)
+        done = wait_reaped(process, minutes * 60, 1)
+    if done is None:
+        raise LaneError(f"ngspice ran past {minutes} minutes; see {log}")
+    returncode, usage = done
     output = log.read_text(errors="replace")
     trouble = [line for line in output.splitlines()
                if re.search(r"^\s*error|%fatal|timestep too small|no such vector|could not find", line, re.I)]

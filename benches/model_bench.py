@@ -17,6 +17,7 @@ for folder in (ROOT, ROOT / "benches"):
 
 from model_blocks import decks, measure, results  # noqa: E402
 from model_blocks.measure import BlockError  # noqa: E402
+from reaped import wait_reaped  # noqa: E402
 
 BLOCK_FORMAT = "hebtime-rx block data 1"
 TIMEOUT_S = 1800
@@ -42,32 +43,23 @@ def simulate(directory, name, text):
     log = directory / f"{name}.log"
     for stale in directory.glob("*.raw"):
         stale.unlink()
-    # The process is reaped with wait4, so that its own CPU time and peak memory are known.
     with open(directory / f"{name}.out", "w") as sink:
         process = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck.name], cwd=directory, stdout=sink,
                                    stderr=subprocess.STDOUT)
-        deadline = time.monotonic() + TIMEOUT_S
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                process.returncode = -9
-                raise ModelBenchError(f"{name}: ngspice ran past {TIMEOUT_S} s; see {log}")
-            time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
+        done = wait_reaped(process, TIMEOUT_S, 0.2)
+    if done is None:
+        raise ModelBenchError(f"{name}: ngspice ran past {TIMEOUT_S} s; see {log}")
+    returncode, usage = done
     output = log.read_text(errors="replace") if log.exists() else ""
     # A singular matrix in the operating point is only a warning when gmin stepping recovers it, so
     # the callers check that each run reached its stop time instead.
     trouble = [line.strip() for line in output.splitlines()
                if re.search(r"^\s*error|timestep too small|no such vector|could not find|unknown subckt|"
                             r"doAnalyses|run simulation\(s\) aborted", line, re.I)]
-    if process.returncode != 0 or trouble:
+    if returncode != 0 or trouble:
         console = (directory / f"{name}.out").read_text(errors="replace").strip()
         detail = "; ".join(trouble[:3]) or console[-300:]
-        raise ModelBenchError(f"{name}: ngspice failed (exit {process.returncode}): {detail}; see {log}")
+        raise ModelBenchError(f"{name}: ngspice failed (exit {returncode}): {detail}; see {log}")
     note(f"{name}: {usage.ru_utime:.0f} CPU-s and {usage.ru_maxrss / 1024:.0f} MB of ngspice")
     return output, usage.ru_utime
 
