@@ -5,23 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from deck_blocks import SearchError, block
+
 DECK = Path(__file__).resolve().parents[1] / "benches" / "conversion.sp"
 TARGETS = (4, 2, 6, 7)
-
-
-class SearchError(Exception):
-    pass
-
-
-def block(text, first, last):
-    """Lines of the deck from the line `first` up to, not including, the line `last`."""
-    lines = text.splitlines()
-    try:
-        start = lines.index(first)
-        end = lines.index(last, start)
-    except ValueError:
-        raise SearchError(f"the deck has no block from {first.strip()!r} to {last.strip()!r}")
-    return "\n".join(lines[start:end])
 
 
 def harness(text, boundaries_mv, bisect_first=12):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from deck_blocks import SearchError, block
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "offset.sp"
 
@@ -16,21 +18,6 @@ STEP_LEAD_PS = 180.0
 LINE_OHMS = 50.0
 TERMINATION_OHMS = 75.0
 RESOLUTION_MV = 0.25
-
-
-class SearchError(Exception):
-    pass
-
-
-def block(text, first, last):
-    """Lines of the deck from the line `first` up to, not including, the line `last`."""
-    lines = text.splitlines()
-    try:
-        start = lines.index(first)
-        end = lines.index(last, start + 1)
-    except ValueError:
-        raise SearchError(f"the deck has no block from {first.strip()!r} to {last.strip()!r}")
-    return "\n".join(lines[start:end])
 
 
 def boundary_mv(offset_mv, range_codes, trim, ramp_range):
