@@ -33,7 +33,20 @@ let half = supply/2
 
 * EDGES
 * Second cycle after the clock starts, then a settled cycle. A high time that comes out negative
-* belongs to the pulse before, so one period is added.
+* belongs to the pulse before, so one period is added. A measure that fails leaves its vector as
+* it was, so each time is preset to -1 and counted if it stays there. No figure is printed while
+* one is missing.
+let missing = 0
+let t_rise_first = -1
+let t_fall_first = -1
+let t_rise = -1
+let t_fall = -1
+let t_rise_next = -1
+let t_pad_rise = -1
+let t_rise_divider = -1
+let t_fall_divider = -1
+let t_rise_divider_next = -1
+let charge = 1
 meas tran t_rise_first when v(clk)=half rise=1 td=2.2n
 meas tran t_fall_first when v(clk)=half fall=1 td=2.2n
 meas tran t_rise when v(clk)=half rise=1 td=8.45n
@@ -47,6 +60,9 @@ meas tran pad_max max v(pad) from=5.75n to=10.75n
 meas tran pad_min min v(pad) from=5.75n to=10.75n
 meas tran charge integ i(Vdd) from=5.75n to=10.75n
 meas tran bias find v(xbuffer.g) at=0.9n
+let missing = missing + (t_rise_first lt 0) + (t_fall_first lt 0) + (t_rise lt 0) + (t_fall lt 0) + (t_rise_next lt 0)
+let missing = missing + (t_pad_rise lt 0) + (t_rise_divider lt 0) + (t_fall_divider lt 0) + (t_rise_divider_next lt 0)
+let missing = missing + (charge ge 0)
 
 * RESULTS
 let period = t_rise_next - t_rise
@@ -70,13 +86,16 @@ let delay_ps = (t_rise - t_pad_rise)*1e12
 let energy_pj_per_cycle = -charge*supply/4*1e12
 let bias_v = bias
 let pad_swing_mv = (pad_max - pad_min)*1e3
-echo duty_pct = $&duty_pct
-echo duty_pct_first = $&duty_pct_first
-echo duty_pct_divider = $&duty_pct_divider
-echo delay_ps = $&delay_ps
-echo energy_pj_per_cycle = $&energy_pj_per_cycle
-echo bias_v = $&bias_v
-echo pad_swing_mv = $&pad_swing_mv
+echo missing_measures = $&missing
+if missing = 0
+  echo duty_pct = $&duty_pct
+  echo duty_pct_first = $&duty_pct_first
+  echo duty_pct_divider = $&duty_pct_divider
+  echo delay_ps = $&delay_ps
+  echo energy_pj_per_cycle = $&energy_pj_per_cycle
+  echo bias_v = $&bias_v
+  echo pad_swing_mv = $&pad_swing_mv
+end
 .endc
 
 .end

@@ -1,4 +1,4 @@
-clk_delay: delay against code at 800 MHz, instances in parallel
+clk_delay: delay against code at 800 MHz, one run a code
 
 * CLOCK
 * The code latch is transparent in the operating point, so the line starts settled.
@@ -13,161 +13,110 @@ XMp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.
 XMn2 y m 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends bench_driver
 
-* INSTANCES
-* A supply for each code. The 20 fF load is the divider's clock pin.
-Vdd0 vdd0 0 {vdd}
-Xdrive0 clock in0 vbench bench_driver
-Xdelay0 in0 0 0 0 0 0 0 out0 vdd0 0 clk_delay
-Cload0 out0 0 20f
+* LINE
+* One instance, run once for each code, because every instance of a kit device holds its own copy of
+* the model bins: seven lines side by side took 4.7 GB. The 20 fF load is the divider's clock pin.
+Vline vline 0 {vdd}
+Xdrive clock in vbench bench_driver
+Xdelay in d0 d1 d2 d3 d4 d5 out vline 0 clk_delay
+Cload out 0 20f
 
-Vdd1 vdd1 0 {vdd}
-Xdrive1 clock in1 vbench bench_driver
-Xdelay1 in1 vdd1 0 0 0 0 0 out1 vdd1 0 clk_delay
-Cload1 out1 0 20f
+* CODE
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+Vcode3 code3 0 0
+Vcode4 code4 0 0
+Vcode5 code5 0 0
+Rcode0 code0 d0 1k
+Rcode1 code1 d1 1k
+Rcode2 code2 d2 1k
+Rcode3 code3 d3 1k
+Rcode4 code4 d4 1k
+Rcode5 code5 d5 1k
 
-Vdd31 vdd31 0 {vdd}
-Xdrive31 clock in31 vbench bench_driver
-Xdelay31 in31 vdd31 vdd31 vdd31 vdd31 vdd31 0 out31 vdd31 0 clk_delay
-Cload31 out31 0 20f
-
-Vdd32 vdd32 0 {vdd}
-Xdrive32 clock in32 vbench bench_driver
-Xdelay32 in32 0 0 0 0 0 vdd32 out32 vdd32 0 clk_delay
-Cload32 out32 0 20f
-
-Vdd33 vdd33 0 {vdd}
-Xdrive33 clock in33 vbench bench_driver
-Xdelay33 in33 vdd33 0 0 0 0 vdd33 out33 vdd33 0 clk_delay
-Cload33 out33 0 20f
-
-Vdd62 vdd62 0 {vdd}
-Xdrive62 clock in62 vbench bench_driver
-Xdelay62 in62 0 vdd62 vdd62 vdd62 vdd62 vdd62 out62 vdd62 0 clk_delay
-Cload62 out62 0 20f
-
-Vdd63 vdd63 0 {vdd}
-Xdrive63 clock in63 vbench bench_driver
-Xdelay63 in63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 out63 vdd63 0 clk_delay
-Cload63 out63 0 20f
-
-.tran 10p 11.5n
+.save v(in) v(out) i(Vline)
 .csparam supply = {vdd}
 
 .control
-run
 let half = supply/2
 let ui = 625p
+let period = 1.25n
 
 * EDGES
-* Rise 4 of the output answers rise 4 of the input even when the delay exceeds a period, because the line starts settled.
-meas tran rise0 trig v(in0) val=half rise=4 targ v(out0) val=half rise=4
-meas tran fall0 trig v(in0) val=half fall=4 targ v(out0) val=half fall=4
-meas tran high0 trig v(out0) val=half rise=4 targ v(out0) val=half fall=4
-meas tran inhigh0 trig v(in0) val=half rise=4 targ v(in0) val=half fall=4
-meas tran rise1 trig v(in1) val=half rise=4 targ v(out1) val=half rise=4
-meas tran fall1 trig v(in1) val=half fall=4 targ v(out1) val=half fall=4
-meas tran high1 trig v(out1) val=half rise=4 targ v(out1) val=half fall=4
-meas tran inhigh1 trig v(in1) val=half rise=4 targ v(in1) val=half fall=4
-meas tran rise31 trig v(in31) val=half rise=4 targ v(out31) val=half rise=4
-meas tran fall31 trig v(in31) val=half fall=4 targ v(out31) val=half fall=4
-meas tran high31 trig v(out31) val=half rise=4 targ v(out31) val=half fall=4
-meas tran inhigh31 trig v(in31) val=half rise=4 targ v(in31) val=half fall=4
-meas tran rise32 trig v(in32) val=half rise=4 targ v(out32) val=half rise=4
-meas tran fall32 trig v(in32) val=half fall=4 targ v(out32) val=half fall=4
-meas tran high32 trig v(out32) val=half rise=4 targ v(out32) val=half fall=4
-meas tran inhigh32 trig v(in32) val=half rise=4 targ v(in32) val=half fall=4
-meas tran rise33 trig v(in33) val=half rise=4 targ v(out33) val=half rise=4
-meas tran fall33 trig v(in33) val=half fall=4 targ v(out33) val=half fall=4
-meas tran high33 trig v(out33) val=half rise=4 targ v(out33) val=half fall=4
-meas tran inhigh33 trig v(in33) val=half rise=4 targ v(in33) val=half fall=4
-meas tran rise62 trig v(in62) val=half rise=4 targ v(out62) val=half rise=4
-meas tran fall62 trig v(in62) val=half fall=4 targ v(out62) val=half fall=4
-meas tran high62 trig v(out62) val=half rise=4 targ v(out62) val=half fall=4
-meas tran inhigh62 trig v(in62) val=half rise=4 targ v(in62) val=half fall=4
-meas tran rise63 trig v(in63) val=half rise=4 targ v(out63) val=half rise=4
-meas tran fall63 trig v(in63) val=half fall=4 targ v(out63) val=half fall=4
-meas tran high63 trig v(out63) val=half rise=4 targ v(out63) val=half fall=4
-meas tran inhigh63 trig v(in63) val=half rise=4 targ v(in63) val=half fall=4
-meas tran charge integ i(Vdd32) from=6.05n to=11.05n
+* Rise 4 of the output answers rise 4 of the input even when the delay exceeds a period, because
+* the line starts settled. At ss and code 63 the delay is about five periods and the third edge
+* is still 5 ps early. A 20 ps largest step moved the delay at code 63 and ss by 7 ps of 6.3 ns
+* and the high time by 5 ps against 10 ps, and halves the run. A measure that fails leaves its
+* vector as the run before left it, so each is preset to -1 and counted if it stays there. No
+* figure is printed while one is missing.
+let missing = 0
+compose codes values 0 1 31 32 33 62 63
+let rise = codes * 0
+let high = codes * 0
+let charge = 1
+let n = 0
+repeat 7
+  let code = codes[n]
+  let bit = 0
+  repeat 6
+    let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+    alter Vcode$&bit dc = $&level
+    let bit = bit + 1
+  end
+  tran 20p 12n
+  let d_rise = -1
+  let out_high = -1
+  let in_high = -1
+  let line_charge = 1
+  meas tran d_rise trig v(in) val=half rise=4 targ v(out) val=half rise=4
+  meas tran out_high trig v(out) val=half rise=4 targ v(out) val=half fall=4
+  meas tran in_high trig v(in) val=half rise=4 targ v(in) val=half fall=4
+  meas tran line_charge integ i(Vline) from=6.05n to=11.05n
+  let missing = missing + (d_rise lt 0) + (out_high lt 0) + (in_high lt 0) + (line_charge ge 0)
+  let rise[n] = d_rise
+  let high[n] = out_high - in_high
+  if code = 32
+    let charge = line_charge
+  end
+  let n = n + 1
+end
 
 * RESULTS
-let delay_ps_c0 = rise0*1e12
-let delay_ps_c63 = rise63*1e12
-let range_ui = (rise63-rise0)/ui
-let max_step = 0
-let min_step = 1
-let step = rise1-rise0
-if step > max_step
-  let max_step = step
-end
-if step < min_step
-  let min_step = step
-end
-let step = rise32-rise31
-if step > max_step
-  let max_step = step
-end
-if step < min_step
-  let min_step = step
-end
-let step = rise33-rise32
-if step > max_step
-  let max_step = step
-end
-if step < min_step
-  let min_step = step
-end
-let step = rise63-rise62
-if step > max_step
-  let max_step = step
-end
-if step < min_step
-  let min_step = step
-end
-let step_ps_c31_c32 = (rise32-rise31)*1e12
-let max_step_ui = max_step/ui
-let min_step_ps = min_step*1e12
-let duty_err = 0
-let err = abs(high0-inhigh0)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let err = abs(high1-inhigh1)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let err = abs(high31-inhigh31)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let err = abs(high32-inhigh32)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let err = abs(high33-inhigh33)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let err = abs(high62-inhigh62)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let err = abs(high63-inhigh63)/1.25n*100
-if err > duty_err
-  let duty_err = err
-end
-let duty_pct = (50 + (high32-inhigh32)/1.25n*100)
-let duty_err_pct = duty_err
+* Steps are taken at codes 0 to 1, 31 to 32, 32 to 33 and 62 to 63. The mean step over codes
+* 1 to 31 and 33 to 62 bounds the largest step in those spans from below.
+let range_ui = (rise[6] - rise[0]) / ui
+let steps = vector(4)
+let steps[0] = (rise[1] - rise[0]) / ui
+let steps[1] = (rise[3] - rise[2]) / ui
+let steps[2] = (rise[4] - rise[3]) / ui
+let steps[3] = (rise[6] - rise[5]) / ui
+let mean_low = (rise[2] - rise[1]) / 30 / ui
+let mean_high = (rise[5] - rise[4]) / 29 / ui
 let energy_pj_per_cycle = -charge*supply/4*1e12
-echo delay_ps_c0 = $&delay_ps_c0
-echo delay_ps_c63 = $&delay_ps_c63
-echo range_ui = $&range_ui
-echo max_step_ui = $&max_step_ui
-echo step_ps_c31_c32 = $&step_ps_c31_c32
-echo min_step_ps = $&min_step_ps
-echo duty_pct = $&duty_pct
-echo duty_err_pct = $&duty_err_pct
-echo energy_pj_per_cycle = $&energy_pj_per_cycle
+
+echo "missing_measures = $&missing"
+if missing = 0
+  let n = 0
+  repeat 7
+    let code = codes[n]
+    let delay = rise[n] / 1p
+    let duty = 50 + high[n] / period * 100
+    echo "delay_ps_c$&code = $&delay"
+    echo "duty_pct = $&duty"
+    let n = n + 1
+  end
+  echo "range_ui = $&range_ui"
+  let n = 0
+  repeat 4
+    let step = steps[n]
+    echo "step_ui = $&step"
+    let n = n + 1
+  end
+  echo "mean_step_ui = $&mean_low"
+  echo "mean_step_ui = $&mean_high"
+  echo "energy_pj_per_cycle = $&energy_pj_per_cycle"
+end
 .endc
 
 .end

@@ -118,6 +118,9 @@ let ui = 625p
 * The expected bit is the input at the bank clock's mid-swing. Every output is checked
 * 0.5 UI after its bank clock and again just before that bank's next clock, 8 UI later,
 * after the other bank and the inputs have moved.
+* A measure that fails leaves its vector as it was, so each is preset to -1 and every time
+* that stays negative, or level below -0.5 V, is counted. No figure is printed while one is missing.
+let missing = 0
 let capture_errors = 0
 let clk_to_q = 0
 let transitions = 0
@@ -125,11 +128,13 @@ let w = 0
 repeat 16
   let bank = w - 2 * floor(w / 2)
   let pulse = floor(w / 2) + 1
+  let t_clock = -1
   if bank = 0
     meas tran t_clock when v(clk_a)=$&half rise=$&pulse
   else
     meas tran t_clock when v(clk_b)=$&half rise=$&pulse
   end
+  let missing = missing + (t_clock lt 0)
   let t_early = t_clock + 0.5 * ui
   let t_late = t_clock + 8 * ui - 20p
   let i = 0
@@ -139,10 +144,15 @@ repeat 16
     else
       set out = b$&i
     end
+    let data = -1
+    let before = -1
+    let early = -1
+    let late = -1
     meas tran data find v(d$&i) at=$&t_clock
     meas tran before find v($out) at=$&t_clock
     meas tran early find v($out) at=$&t_early
     meas tran late find v($out) at=$&t_late
+    let missing = missing + (data lt -0.5) + (before lt -0.5) + (early lt -0.5) + (late lt -0.5)
     let bit = data gt half
     if (early gt half) ne bit
       let capture_errors = capture_errors + 1
@@ -150,8 +160,11 @@ repeat 16
     if (late gt half) ne bit
       let capture_errors = capture_errors + 1
     end
-    if (before gt half) ne bit
+    * clock to output only where the output did move to its bit
+    if ((before gt half) ne bit) * ((early gt half) eq bit)
+      let t_out = -1
       meas tran t_out when v($out)=$&half cross=1 from=$&t_clock
+      let missing = missing + (t_out lt 0)
       let delay = t_out - t_clock
       let clk_to_q = (clk_to_q gt delay) * clk_to_q + (clk_to_q le delay) * delay
       let transitions = transitions + 1
@@ -165,13 +178,18 @@ let clk_to_q_ps = clk_to_q / 1p
 * ENERGY
 * Four sub-lanes share the 1.6 Gb/s, so one latch pair carries 0.4 Gb/s.
 * Measured over the eight windows with TDC-like inputs.
+let i_latch = 0
 meas tran i_latch avg i(vlatch) from=2625p to=22625p
+let missing = missing + (i_latch ge 0)
 let energy_pj_per_bit = -i_latch * 2 * half / 0.4e9 / 1p
 
-echo "capture_errors = $&capture_errors"
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "output_transitions = $&transitions"
-echo "energy_pj_per_bit = $&energy_pj_per_bit"
+echo "missing_measures = $&missing"
+if missing = 0
+  echo "capture_errors = $&capture_errors"
+  echo "clk_to_q_ps = $&clk_to_q_ps"
+  echo "output_transitions = $&transitions"
+  echo "energy_pj_per_bit = $&energy_pj_per_bit"
+end
 .endc
 
 .end
