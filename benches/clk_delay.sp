@@ -46,12 +46,15 @@ let period = 1.25n
 * EDGES
 * Rise 4 of the output answers rise 4 of the input even when the delay exceeds a period, because
 * the line starts settled. At ss and code 63 the delay is about five periods and the third edge
-* is still 5 ps early. A 20 ps largest step moved the delay at code 63 and ss by 7 ps of 6.3 ns
-* and the high time by 5 ps against 10 ps, and halves the run. A measure that fails leaves its
-* vector as the run before left it, so each is preset to -1 and counted if it stays there. No
-* figure is printed while one is missing.
+* is still 5 ps early. Each run stops 1.2 ns or more after the fall that it needs at ss (3.8 ns
+* of delay at code 33, 6.3 ns at code 63). A 20 ps largest step moved the delay at code 63 and
+* ss by 7 ps of 6.3 ns and the high time by 5 ps against 10 ps, and halves the run. A measure
+* that fails leaves its vector as the run before left it, so each is preset to -1 and counted if
+* it stays there. No figure is printed while one is missing. The energy is taken over four
+* periods once the first edge has left the line at ss.
 let missing = 0
 compose codes values 0 1 31 32 33 62 63
+compose stops values 10n 10n 10n 10n 10n 12.5n 12.5n
 let rise = codes * 0
 let high = codes * 0
 let charge = 1
@@ -64,7 +67,8 @@ repeat 7
     alter Vcode$&bit dc = $&level
     let bit = bit + 1
   end
-  tran 20p 12n
+  let stop = stops[n]
+  tran 20p $&stop
   let d_rise = -1
   let out_high = -1
   let in_high = -1
@@ -72,7 +76,7 @@ repeat 7
   meas tran d_rise trig v(in) val=half rise=4 targ v(out) val=half rise=4
   meas tran out_high trig v(out) val=half rise=4 targ v(out) val=half fall=4
   meas tran in_high trig v(in) val=half rise=4 targ v(in) val=half fall=4
-  meas tran line_charge integ i(Vline) from=6.05n to=11.05n
+  meas tran line_charge integ i(Vline) from=4.8n to=9.8n
   let missing = missing + (d_rise lt 0) + (out_high lt 0) + (in_high lt 0) + (line_charge ge 0)
   let rise[n] = d_rise
   let high[n] = out_high - in_high

@@ -34,9 +34,9 @@ xdelay clk_buffered 0 0 0 0 0 code5 clk vdd_path 0 clk_delay
 cw_clk clk 0 8f
 
 * RESET
-* Held until the edges that left clk_delay before its code latch loaded the code have reached
-* the divider (about 6 ns after the clock starts at ss and code 32).
-vrst rst_source 0 pwl(0 {vdd} 9n {vdd} 9.1n 0)
+* Held until the edges that were in clk_delay when its code latch loaded the code have reached
+* the divider (by about 6.3 ns at ss and code 32).
+vrst rst_source 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
 rrst rst_source rst 1k
 
 * DIVIDERS
@@ -107,7 +107,7 @@ cw_sel2 sel2 0 4f
 .save v(vdd_chain) i(vchain) i(vpath)
 
 * A 10 ps largest step, as in the lane
-.tran 10p 28n
+.tran 10p 24.1n
 
 .control
 run
@@ -137,10 +137,10 @@ let missing = missing + (held_p0 lt -0.5) + (held_p1 lt -0.5) + (held_p2 lt -0.5
 let reset_state_errors = (held_p0 gt half) + (held_p1 gt half) + (held_p2 lt half) + (held_p3 lt half) + (held_clk200 gt half) + (held_clk100 gt half)
 
 * MEASUREMENT WINDOW
-* Four windows of every sub-lane from 7 ns after the reset release, and three p0 periods
+* Four windows of every sub-lane from 5 ns after the reset release, and three p0 periods
 let ui = 625p
-let t_begin = 16.1n
-let t_end = 26.1n
+let t_begin = 13.1n
+let t_end = 23.1n
 
 * PHASE AND SAMPLING SPACING
 let spacing_err = 0

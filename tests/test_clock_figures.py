@@ -56,7 +56,7 @@ def clock_points(first, highs, period):
 # CLOCK CHAIN
 
 CHAIN_START = 10e-9
-CHAIN_STOP = 28e-9
+CHAIN_STOP = 24.1e-9
 BANK_AFTER_WINDOW = 225e-12
 HOLD = 200e-12
 
@@ -73,8 +73,13 @@ def chain_circuit(phase_shift=None, clk_highs=None, word_shift=0.0, reset_slip=N
             lines.append(f"v{node} {node} 0 {SUPPLY if k >= 2 else 0}")
             continue
         delay = t0 + k * UI + shift.get(k, 0.0)
-        if k < 2:
-            lines.append(pulse(node, node, delay, 2 * UI, 4 * UI, low_first=node != reset_slip))
+        if node == reset_slip:
+            # high through the reset, then the same edges as the others
+            points = [(0.0, SUPPLY), (t0 - 1e-9, SUPPLY), (t0 - 1e-9 + EDGE, 0.0)]
+            points += clock_points(delay, [2 * UI] * 12, 4 * UI)[1:]
+            lines.append(pwl(node, node, points))
+        elif k < 2:
+            lines.append(pulse(node, node, delay, 2 * UI, 4 * UI))
         else:
             # p2 and p3 rest high in reset and fall 2 UI before their first rising edge
             lines.append(pulse(node, node, delay - 2 * UI, 2 * UI, 4 * UI, low_first=False))
