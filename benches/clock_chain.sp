@@ -302,11 +302,14 @@ let bank_after_en_ps = window_min / 1p
 * The logic takes the A banks on clk200 rising and the B banks on clk200 falling. For each
 * capture edge, before any clock-tree latency, the last write of each bank lies this far
 * before it and the next write this far after it (each bank is written every 8 UI).
+* The search starts 2.5 ns into the window, because at ss a bank written irregularly just after
+* the reset release still lies within 8 UI of the first capture edge.
 let capture_before = 1
 let capture_after = 1
+let t_capture = t_begin + 2.5n
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(clk200)=$&half rise=1 from=$&t_begin
+meas tran t_rise when v(clk200)=$&half rise=1 from=$&t_capture
 meas tran t_fall when v(clk200)=$&half fall=1 from=$&t_rise
 let missing = missing + (t_rise lt 0) + (t_fall lt 0)
 let t_search_a = t_rise - 8 * ui

@@ -1,0 +1,28 @@
+# Clock chain bench: the forwarded clock through the clock path
+
+The clock_chain testbench runs quad_divider, word_divider and the four timing_gen cells with the receiver's wire loads and the next stages' gate loads. Its clock now reaches the divider the way the lane's does. An 800 MHz source of 540 mV pp behind 80 Ω and a 50 fF bump drives rx_pad, then clk_rx_buffer (5 fF of wire) and clk_delay held at code 32 (8 fF of wire) into the divider's clock pin. Before, the divider took a 50 % pulse through 200 Ω, so the bench's duty-cycle figure measured its own source and the phase spacing saw no duty error at all. Codes other than 32 are left to the clk_delay bench.
+
+| Event | Time |
+|---|---|
+| clock starts | 1 ns |
+| reset released | 8 ns |
+| measurement window | 13.1 to 23.1 ns |
+| end of run | 24.1 ns |
+
+- The code latch of clk_delay loads its code in the first low phase of its input, and the edges already in the line then come out with part of the step. At ss_125C_1v71 and code 32 the first clean edge reaches the divider by about 6.3 ns, so the reset is held until 8 ns.
+- The window holds four bank pulses of every sub-lane (sixteen in all), three p0 periods for the phase spacing and four periods of the divider's clock, whose duty cycle is the period furthest from 50 %. The energy is taken over one clk100 period, for the dividers and timing generators (energy_pj_per_bit) and for pad, buffer and delay line (path_energy_pj_per_bit).
+- Every measure is preset to -1 and counted if it fails. The bench prints missing_measures and no other figure while it is not zero.
+- The largest step is 10 ps, as in the lane. At ss_125C_1v71 a 2 ps run of the same deck gave a phase spacing error of 0.04339 UI against 0.04310 UI and a duty cycle of 48.523 % against 48.527 %, for 696 CPU-s against 146 CPU-s (first version of the deck, with the reset released at 9 ns).
+
+## Results
+
+FIGURES
+
+## Phase spacing at ss (open)
+
+At ss_125C_1v71 the four phases are up to 0.043 UI off their 1 UI spacing, against the 0.04 UI of the architecture's budget, so `clock_chain_phase_spacing` fails there. The spacings alternate short and long (601, 649, 600 and 651 ps in the first version of the deck).
+
+- Cause: quad_divider takes p0 and p2 from the rising edge of its clock and p1 and p3 from the falling edge, so p0 to p1 is the high time of the delayed clock. That clock is 48.5 % high at ss (607 ps of 1250 ps), 18 ps short. The divider's own rise and fall paths add about 8 ps, which also shows in p0's duty cycle of 50.95 %.
+- The clk_buffer bench gives 50.25 % after clk_rx_buffer and 49.26 % after clk_delay at code 32 into 20 fF at the same corner. The real divider pin and its wire take another 0.7 %.
+- The model bench saw the same below code 33 at ss (47.9 to 48.9 % duty and a spacing error of 0.052 UI, `clk_delay_ss`).
+- Not fixed here, because the circuits are unchanged. A duty-cycle corrector ahead of the divider or the half-rate pair of lines proposed for clk_delay (review case C8) would remove both parts.
