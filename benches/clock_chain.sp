@@ -107,7 +107,7 @@ cw_sel2 sel2 0 4f
 .save v(vdd_chain) i(vchain) i(vpath)
 
 * A 10 ps largest step, as in the lane
-.tran 10p 24.1n
+.tran 10p 25.7n
 
 .control
 run
@@ -302,11 +302,11 @@ let bank_after_en_ps = window_min / 1p
 * The logic takes the A banks on clk200 rising and the B banks on clk200 falling. For each
 * capture edge, before any clock-tree latency, the last write of each bank lies this far
 * before it and the next write this far after it (each bank is written every 8 UI).
-* The search starts 2.5 ns into the window, because at ss a bank written irregularly just after
-* the reset release still lies within 8 UI of the first capture edge.
+* The search starts 5 ns into the window, because at ss a bank written irregularly just after
+* the reset release (11.6 ns) still lies within 8 UI of the first clk200 edge of the window.
 let capture_before = 1
 let capture_after = 1
-let t_capture = t_begin + 2.5n
+let t_capture = t_begin + 5n
 let t_rise = -1
 let t_fall = -1
 meas tran t_rise when v(clk200)=$&half rise=1 from=$&t_capture

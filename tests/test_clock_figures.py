@@ -56,7 +56,7 @@ def clock_points(first, highs, period):
 # CLOCK CHAIN
 
 CHAIN_START = 10e-9
-CHAIN_STOP = 24.1e-9
+CHAIN_STOP = 25.7e-9
 BANK_AFTER_WINDOW = 225e-12
 HOLD = 200e-12
 

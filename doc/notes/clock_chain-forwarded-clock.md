@@ -7,7 +7,8 @@ The clock_chain testbench runs quad_divider, word_divider and the four timing_ge
 | clock starts | 1 ns |
 | reset released | 8 ns |
 | measurement window | 13.1 to 23.1 ns |
-| end of run | 24.1 ns |
+| capture windows | from the first clk200 rise after 18.1 ns |
+| end of run | 25.7 ns |
 
 - The code latch of clk_delay loads its code in the first low phase of its input, and the edges already in the line then come out with part of the step. At ss_125C_1v71 and code 32 the first clean edge reaches the divider by about 6.3 ns, so the reset is held until 8 ns.
 - The window holds four bank pulses of every sub-lane (sixteen in all), three p0 periods for the phase spacing and four periods of the divider's clock, whose duty cycle is the period furthest from 50 %. The energy is taken over one clk100 period, for the dividers and timing generators (energy_pj_per_bit) and for pad, buffer and delay line (path_energy_pj_per_bit).
