@@ -2,6 +2,7 @@
 module hebtime_rx_logic (
   input  logic        clk_capture,
   input  logic        clk_word,
+  input  logic        clk_reference,  // 100 MHz from the receive buffer, ahead of the delay
   input  logic        rst_n,
   input  logic [27:0] bank_a,
   input  logic [27:0] bank_b,
@@ -16,7 +17,7 @@ module hebtime_rx_logic (
   output logic        cal_en,
   output logic [15:0] data,
   output logic        data_valid,
-  output logic [7:0]  status
+  output logic [8:0]  status
 );
 
   // Word clocks from a word of real bank data to its decisions at data.
@@ -29,7 +30,7 @@ module hebtime_rx_logic (
   localparam logic [4:0] THRESHOLD_CENTRE = 5'd14;
 
   // RESETS
-  logic rst_capture_n, rst_word_n;
+  logic rst_capture_n, rst_word_n, rst_reference_n;
 
   reset_sync capture_reset (
     .clk        (clk_capture),
@@ -41,6 +42,12 @@ module hebtime_rx_logic (
     .clk        (clk_word),
     .rst_n      (rst_n),
     .rst_sync_n (rst_word_n)
+  );
+
+  reset_sync reference_reset (
+    .clk        (clk_reference),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_reference_n)
   );
 
   // CAPTURE
@@ -68,7 +75,7 @@ module hebtime_rx_logic (
   );
 
   // REGISTERS
-  logic [5:0]   delay_target;
+  logic [5:0]   delay_target, delay_word, sweep_top;
   logic [5:0]   control;
   logic [15:0]  settle_words, adapt_words, lock_timeout, stage_timeout;
   logic [447:0] shift_table;
@@ -79,7 +86,7 @@ module hebtime_rx_logic (
   logic         trim_load, delay_load, thresholds_load;
   logic [19:0]  trim_found;
   logic [7:0]   ramp_range_found;
-  logic [5:0]   delay_chosen;
+  logic [5:0]   delay_chosen, delay_value;
   logic [79:0]  thresholds_value, thresholds_adapted;
 
   register_block registers (
@@ -90,7 +97,7 @@ module hebtime_rx_logic (
     .write_enable      (reg_we),
     .read_data         (reg_rdata),
     .status            (status),
-    .delay_now         (delay),
+    .delay_now         (delay_word),
     .detail            (detail),
     .eye               (eye),
     .error_count       (error_count),
@@ -99,7 +106,7 @@ module hebtime_rx_logic (
     .trim_value        (trim_found),
     .ramp_range_value  (ramp_range_found),
     .delay_load        (delay_load),
-    .delay_value       (delay_chosen),
+    .delay_value       (delay_value),
     .thresholds_load   (thresholds_load),
     .thresholds_value  (thresholds_value),
     .trim              (trim),
@@ -111,15 +118,40 @@ module hebtime_rx_logic (
     .adapt_words       (adapt_words),
     .lock_timeout      (lock_timeout),
     .stage_timeout     (stage_timeout),
+    .sweep_top         (sweep_top),
     .shift_table       (shift_table)
   );
 
+  // DELAY AND CLOCK WATCHDOG
+  logic [5:0] delay_gray, override_code, restore_code;
+  logic       override, watchdog_active, restore;
+
   delay_stepper delay_walk (
-    .clk    (clk_word),
-    .rst_n  (rst_word_n),
-    .target (delay_target),
-    .code   (delay)
+    .clk       (clk_word),
+    .rst_n     (rst_word_n),
+    .target    (delay_target),
+    .load      (restore),
+    .load_code (restore_code),
+    .code      (delay_word),
+    .code_gray (delay_gray)
   );
+
+  clock_watchdog watchdog (
+    .clk_reference   (clk_reference),
+    .rst_reference_n (rst_reference_n),
+    .clk_word        (clk_word),
+    .rst_word_n      (rst_word_n),
+    .code_gray       (delay_gray),
+    .override        (override),
+    .override_code   (override_code),
+    .active          (watchdog_active),
+    .restore         (restore),
+    .restore_code    (restore_code)
+  );
+
+  // Both inputs hold the same code whenever override changes, and clk_delay
+  // retimes the code on its own clock before it decodes it.
+  assign delay = override ? override_code : delay_word;
 
   // PIPELINE FILL
   // The fill count starts once clk_capture has released its own reset, so
@@ -201,7 +233,10 @@ module hebtime_rx_logic (
     .clk          (clk_word),
     .rst_n        (rst_word_n),
     .start        (sweep_start),
-    .delay_now    (delay),
+    .delay_now    (delay_word),
+    .top          (sweep_top),
+    .restore      (restore),
+    .restore_code (restore_code),
     .sync_errors  (sync_errors),
     .busy         (sweep_busy),
     .done         (sweep_done),
@@ -211,7 +246,8 @@ module hebtime_rx_logic (
     .eye_length   (eye_length)
   );
 
-  assign delay_load = sweep_busy;
+  assign delay_load  = sweep_busy || restore;
+  assign delay_value = restore ? restore_code : delay_chosen;
   assign eye        = {eye_length, eye_start};
 
   // THRESHOLD ADAPTATION
@@ -238,7 +274,7 @@ module hebtime_rx_logic (
   logic       sequencer_cal_en, thresholds_centre, thresholds_follow;
   logic [1:0] sequencer_level_shift;
   logic [2:0] stage, timeout_stage;
-  logic       busy, training_mission, failed, timed_out;
+  logic       busy, training_mission, failed, timed_out, clock_lost;
 
   training_sequencer sequencer (
     .clk                (clk_word),
@@ -253,6 +289,7 @@ module hebtime_rx_logic (
     .calibration_failed (calibration_failed),
     .sweep_done         (sweep_done),
     .locked             (locked),
+    .clock_restored     (restore),
     .calibration_start  (calibration_start),
     .sweep_start        (sweep_start),
     .adaptation_start   (adaptation_start),
@@ -270,6 +307,7 @@ module hebtime_rx_logic (
     .mission            (training_mission),
     .failed             (failed),
     .timed_out          (timed_out),
+    .clock_lost         (clock_lost),
     .timeout_stage      (timeout_stage)
   );
 
@@ -282,7 +320,7 @@ module hebtime_rx_logic (
   assign data_valid  = (control[0] || training_mission) && filled;
 
   // STATUS
-  assign status = {busy, data_valid, timed_out, failed, locked,
+  assign status = {clock_lost || watchdog_active, busy, data_valid, timed_out, failed, locked,
                    control[0] ? STAGE_MISSION : stage};
   assign detail = {timeout_stage, no_eye, calibration_failed};
 

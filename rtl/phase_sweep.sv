@@ -4,6 +4,9 @@ module phase_sweep (
   input  logic       rst_n,
   input  logic       start,
   input  logic [5:0] delay_now,
+  input  logic [5:0] top,            // highest code of the sweep
+  input  logic       restore,        // the clock watchdog returned the code
+  input  logic [5:0] restore_code,
   input  logic [4:0] sync_errors,    // PRBS flags of the word now at the checker
   output logic       busy,
   output logic       done,
@@ -35,6 +38,7 @@ module phase_sweep (
   logic [10:0] errors;
   logic [5:0]  run_start;
   logic [6:0]  run_length;
+  logic [5:0]  ceiling;
 
   // SETTLE AND COUNT WORDS
   assign arrived = step == WALK && delay_now == code;
@@ -61,6 +65,7 @@ module phase_sweep (
       no_eye       <= 1'b0;
       eye_start    <= '0;
       eye_length   <= '0;
+      ceiling      <= 6'd63;
       done         <= 1'b0;
     end else begin
       done <= 1'b0;
@@ -74,6 +79,7 @@ module phase_sweep (
             eye_start    <= '0;
             eye_length   <= '0;
             no_eye       <= 1'b0;
+            ceiling      <= top;
             step         <= WALK;
           end
         end
@@ -104,7 +110,7 @@ module phase_sweep (
           end else
             run_length <= '0;
 
-          if (code == 6'd63)
+          if (code >= ceiling)
             step <= RETURN;
           else begin
             code         <= code + 6'd1;
@@ -114,11 +120,12 @@ module phase_sweep (
         end
 
         // Centre of the widest run, rounded down, or home when no code was
-        // free of errors.
+        // free of errors. Home is kept at or below the last code swept,
+        // because a code above it may stop the clock.
         RETURN: begin
           if (eye_length == '0) begin
             no_eye       <= 1'b1;
-            delay_target <= HOME;
+            delay_target <= (ceiling < HOME) ? ceiling : HOME;
           end else
             delay_target <= eye_start + 6'((eye_length - 7'd1) >> 1);
           step <= ARRIVE;
@@ -133,6 +140,14 @@ module phase_sweep (
 
         default: step <= IDLE;
       endcase
+
+      // A stopped clock ends the sweep at the code the watchdog returned
+      // to. The code it stopped on is never judged, so it joins no run.
+      if (restore && (step == WALK || step == COUNT || step == JUDGE)) begin
+        ceiling      <= restore_code;
+        delay_target <= restore_code;
+        step         <= RETURN;
+      end
     end
   end
 

@@ -10,7 +10,7 @@ module register_block (
   output logic [15:0]  read_data,
 
   // read only
-  input  logic [7:0]   status,
+  input  logic [8:0]   status,
   input  logic [5:0]   delay_now,
   input  logic [7:0]   detail,
   input  logic [12:0]  eye,
@@ -35,6 +35,7 @@ module register_block (
   output logic [15:0]  adapt_words,
   output logic [15:0]  lock_timeout,
   output logic [15:0]  stage_timeout,
+  output logic [5:0]   sweep_top,
   output logic [447:0] shift_table    // entry 14r + 7s + k at [8i +: 8]
 );
 
@@ -55,6 +56,7 @@ module register_block (
   localparam logic [5:0] ADAPT_ADDR     = 6'h22;
   localparam logic [5:0] LOCK_ADDR      = 6'h23;
   localparam logic [5:0] TIMEOUT_ADDR   = 6'h24;
+  localparam logic [5:0] TOP_ADDR       = 6'h25;
 
   // RESET VALUES
   localparam logic [4:0]  TRIM_RESET      = 5'd16;
@@ -64,6 +66,7 @@ module register_block (
   localparam logic [15:0] ADAPT_RESET     = 16'd512;
   localparam logic [15:0] LOCK_RESET      = 16'd256;
   localparam logic [15:0] TIMEOUT_RESET   = 16'd8192;
+  localparam logic [5:0]  TOP_RESET       = 6'd63;
   localparam int          TABLE_ENTRIES   = 56;
 
   // A shift of +-8 codes (+-120 mV at 15 mV a code) at every range.
@@ -101,6 +104,7 @@ module register_block (
       adapt_words   <= ADAPT_RESET;
       lock_timeout  <= LOCK_RESET;
       stage_timeout <= TIMEOUT_RESET;
+      sweep_top     <= TOP_RESET;
       pointer       <= '0;
       shift_table   <= table_reset();
     end else begin
@@ -129,6 +133,8 @@ module register_block (
           lock_timeout <= write_data;
         if (address == TIMEOUT_ADDR)
           stage_timeout <= write_data;
+        if (address == TOP_ADDR)
+          sweep_top <= write_data[5:0];
       end
 
       if (trim_load) begin
@@ -155,7 +161,7 @@ module register_block (
       case (address)
         DELAY_ADDR:     read_data[5:0]  = delay_target;
         CONTROL_ADDR:   read_data[5:0]  = control;
-        STATUS_ADDR:    read_data[7:0]  = status;
+        STATUS_ADDR:    read_data[8:0]  = status;
         DELAY_NOW_ADDR: read_data[5:0]  = delay_now;
         DETAIL_ADDR:    read_data[7:0]  = detail;
         EYE_ADDR:       read_data[12:0] = eye;
@@ -166,6 +172,7 @@ module register_block (
         ADAPT_ADDR:     read_data       = adapt_words;
         LOCK_ADDR:      read_data       = lock_timeout;
         TIMEOUT_ADDR:   read_data       = stage_timeout;
+        TOP_ADDR:       read_data[5:0]  = sweep_top;
         default:        ;
       endcase
     end

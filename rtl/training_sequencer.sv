@@ -12,6 +12,7 @@ module training_sequencer (
   input  logic [3:0]  calibration_failed,
   input  logic        sweep_done,
   input  logic        locked,
+  input  logic        clock_restored,   // the clock watchdog returned the delay code
   output logic        calibration_start,
   output logic        sweep_start,
   output logic        adaptation_start,
@@ -29,6 +30,7 @@ module training_sequencer (
   output logic        mission,
   output logic        failed,
   output logic        timed_out,
+  output logic        clock_lost,
   output logic [2:0]  timeout_stage
 );
 
@@ -116,6 +118,7 @@ module training_sequencer (
       stage_before  <= STAGE_IDLE;
       failed        <= 1'b0;
       timed_out     <= 1'b0;
+      clock_lost    <= 1'b0;
       timeout_stage <= STAGE_IDLE;
     end else begin
       state        <= next;
@@ -126,8 +129,11 @@ module training_sequencer (
       if (state == IDLE && next == START) begin
         failed        <= 1'b0;
         timed_out     <= 1'b0;
+        clock_lost    <= 1'b0;
         timeout_stage <= STAGE_IDLE;
       end
+      if (clock_restored)
+        clock_lost <= 1'b1;
       if (state == CAL_RUN && calibration_done)
         failed <= calibration_failed != 4'd0;
       if (next == HALT && state != HALT && train && !bypass) begin

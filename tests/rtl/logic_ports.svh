@@ -2,6 +2,7 @@
   // rst_n starts unknown, so that its first assertion is an edge.
   logic        clk_capture = 1'b0;
   logic        clk_word = 1'b0;
+  logic        clk_reference = 1'b0;
   logic        rst_n;
   logic [27:0] bank_a = '0;
   logic [27:0] bank_b = '0;
@@ -16,4 +17,4 @@
   logic        cal_en;
   logic [15:0] data;
   logic        data_valid;
-  logic [7:0]  status;
+  logic [8:0]  status;

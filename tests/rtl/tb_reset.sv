@@ -8,6 +8,9 @@ module tb_reset;
   int unknown = 0;
   int seed = 5;
   bit clocks_on = 1'b0;
+  bit word_on = 1'b1;
+  bit stop_above_on = 1'b0;
+  logic [5:0] stop_above = 6'd63;
   bit watch = 1'b0;
 
   hebtime_rx_logic dut (.*);
@@ -38,15 +41,32 @@ module tb_reset;
     check(delay === 6'd32, {when, ": delay 32"});
     check(data === '0 && data_valid === 1'b0, {when, ": data cleared"});
     check(cal_en === 1'b0 && level_shift === 2'b00, {when, ": VTC controls low"});
-    check(status === 8'h00, {when, ": status idle"});
+    check(status === 9'h000, {when, ": status idle"});
   endtask
 
   // CLOCKS
+  // clk_word and clk_capture stop low while word_on is clear. The reference
+  // clock has the word period at an unrelated phase and never stops.
   always begin
     wait (clocks_on);
-    clk_capture = 1'b1; clk_word = ~clk_word; #2.5;
+    if (word_on || clk_word) begin
+      clk_capture = 1'b1; clk_word = ~clk_word;
+    end
+    #2.5;
     clk_capture = 1'b0; #2.5;
   end
+
+  always begin
+    wait (clocks_on);
+    #3.3 clk_reference = 1'b1;
+    #5.0 clk_reference = 1'b0;
+    #1.7;
+  end
+
+  // A delay line that loses the clock above stop_above, as clk_delay might.
+  always @(delay or stop_above_on)
+    if (stop_above_on)
+      word_on = !(delay > stop_above);
 
   // Random banks move between the capture edges.
   always @(negedge clk_capture) begin
@@ -55,7 +75,7 @@ module tb_reset;
   end
 
   // No unknown output at any edge or between edges after the first reset.
-  always @(clk_capture or clk_word or reg_addr) begin
+  always @(clk_capture or clk_word or clk_reference or reg_addr) begin
     if (watch) begin
       #0.3;
       if (!outputs_known())
@@ -132,7 +152,13 @@ module tb_reset;
       read_register(6'h10 + 6'(h), value);
       check(value === {11'd0, written[16 + h]}, $sformatf("threshold %0d read back", h));
     end
-    for (int address = 6'h25; address < 64; address++) begin
+    read_register(6'h25, value);
+    check(value === 16'd63, "sweep top reads 63 after reset");
+    write_register(6'h25, 16'hffd5);
+    read_register(6'h25, value);
+    check(value === 16'h0015, "sweep top read back");
+    write_register(6'h25, 16'd63);
+    for (int address = 6'h26; address < 64; address++) begin
       read_register(6'(address), value);
       check(value === 16'd0, $sformatf("unmapped address %h reads zero", address));
     end
@@ -222,6 +248,48 @@ module tb_reset;
     repeat (8) @(posedge clk_word);
     check(status[3] === 1'b0, "lock lost after loop-back");
 
+    // CLOCK WATCHDOG
+    // The line loses the clock above code 12. Codes 11 and 12 pass for one
+    // word each on the way up, so code 10, where the delay rested, is the
+    // last good one. Every delay step must come at least two reference
+    // cycles after the one before, and the stopped clock must come back.
+    write_register(6'h04, 16'd10);
+    repeat (40) @(posedge clk_word);
+    check(delay === 6'd10 && status[8] === 1'b0, "delay at 10, no watchdog flag");
+    stop_above = 6'd12;
+    stop_above_on = 1'b1;
+    write_register(6'h04, 16'd20);
+    wait (!word_on);
+    #1 check(delay === 6'd13, $sformatf("clock lost at code %0d, 13 expected", delay));
+    previous = delay;
+    fork
+      begin : steps
+        realtime last_step;
+        last_step = $realtime;
+        forever begin
+          @(delay);
+          check(delay - previous == 6'd1 || previous - delay == 6'd1,
+                $sformatf("watchdog step %0d to %0d", previous, delay));
+          check($realtime - last_step >= 19.9, "watchdog steps closer than two reference cycles");
+          previous = delay;
+          last_step = $realtime;
+        end
+      end
+      begin
+        repeat (80) @(posedge clk_reference);
+      end
+    join_any
+    disable steps;
+    #1 check(word_on && delay === 6'd10, $sformatf("delay returned to %0d, 10 expected", delay));
+    check(status[8] === 1'b1, "watchdog flag set");
+    stop_above_on = 1'b0;
+    repeat (20) @(posedge clk_word);
+    #1 check(delay === 6'd10 && dut.override === 1'b0, "delay held at 10 by the word domain");
+    read_register(6'h04, value);
+    check(value === 16'd10, $sformatf("delay register reads %0d after the watchdog, 10 expected", value));
+    read_register(6'h06, value);
+    check(value[8] === 1'b1 && value[2:0] === 3'd4, $sformatf("status reads %h after the watchdog", value));
+
     // TRAINING ON RANDOM BANKS
     // Calibration and the sweep run on codes that make no sense, and every
     // output must stay known throughout.
@@ -239,7 +307,7 @@ module tb_reset;
     #0.1 check_reset_values("reset while running");
     #13.3 rst_n = 1'b1;
     repeat (20) @(posedge clk_word);
-    #1 check(status === 8'h00 && cal_en === 1'b0, "training stopped by reset");
+    #1 check(status === 9'h000 && cal_en === 1'b0, "training stopped by reset");
 
     $display("%0d unknown outputs", unknown);
     $display("%0d passed, %0d failed", passed, failed);

@@ -15,6 +15,9 @@ module tb_sweep;
   logic       no_eye;
   logic [5:0] eye_start;
   logic [6:0] eye_length;
+  logic [5:0] top = 6'd63;
+  logic       restore = 1'b0;
+  logic [5:0] restore_code = '0;
 
   int seed = 21;
   bit open_code [64];
@@ -22,10 +25,13 @@ module tb_sweep;
   phase_sweep dut (.*);
 
   delay_stepper walk (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .target (delay_target),
-    .code   (delay_now)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .target    (delay_target),
+    .load      (1'b0),
+    .load_code (6'd0),
+    .code      (delay_now),
+    .code_gray ()
   );
 
   // EYE
