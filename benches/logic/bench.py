@@ -17,7 +17,7 @@ from model.frontend import FrontEnd  # noqa: E402
 from training import quarter_codes, train  # noqa: E402
 
 STAGE_MISSION = 4
-LOCK, FAILED, TIMED_OUT, BUSY = 1 << 3, 1 << 4, 1 << 5, 1 << 7
+LOCK, FAILED, TIMED_OUT, BUSY, CLOCK_LOST = 1 << 3, 1 << 4, 1 << 5, 1 << 7, 1 << 8
 MISSION_WORDS = 128
 RESULT = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 UNKNOWN = re.compile(r"^(\d+) unknown outputs$", re.MULTILINE)
@@ -184,6 +184,44 @@ def reset_in_training(workdir):
     return case, result
 
 
+def clock_stop(workdir):
+    # A delay line that loses the clock above code 40, as clk_delay might at
+    # a slow corner. The sweep rests at code 40, steps to 41 and clk_word
+    # stops there. The watchdog walks the code back to 40, the sweep ends
+    # with the codes it has judged and training goes on to mission.
+    case = Case("clock_stop")
+    stop_above = 40
+    frontend = FrontEnd.synthetic(cursors_mv=(120.0, 15.0), crosstalk_mv=NEIGHBOURS, offset_mv=OFFSETS)
+    result = run(frontend, workdir / case.name, stop_above=stop_above)
+    check_mission(case, result)
+    status = result["status"] or 0
+    case.check(status & CLOCK_LOST, f"status {status:#05x} lacks the clock watchdog flag")
+
+    rows = np.genfromtxt(result["trace"], delimiter=",", names=True)
+    delay = rows["delay"].astype(int)
+    running = rows["clk_word_running"].astype(int)
+    stops = np.flatnonzero(np.diff(running) == -1) + 1
+    starts = np.flatnonzero(np.diff(running) == 1) + 1
+    case.check(len(stops) == 1 and len(starts) == 1 and starts[0] > stops[0],
+               f"clk_word stopped {len(stops)} and restarted {len(starts)} times, once each expected")
+    if len(stops) and len(starts) and starts[-1] > stops[0]:
+        stopped_words = int(starts[-1] - stops[0])
+        case.check(stopped_words <= 48, f"clk_word stopped for {stopped_words} words")
+        case.check(delay[stops[0] - 1] == stop_above + 1, f"stopped at code {delay[stops[0] - 1]}")
+        case.check(delay[starts[-1]] == stop_above, f"delay {delay[starts[-1]]} when clk_word restarted, "
+                   f"{stop_above} expected")
+        case.check(np.all(delay[starts[-1]:] <= stop_above), "delay above the last good code after the restart")
+        print(f"clock_stop: clk_word stopped at word {int(stops[0])} for {stopped_words} words, "
+              f"restarted at code {delay[starts[-1]]}")
+    steps = np.abs(np.diff(delay))
+    case.check(steps.max() <= 1, f"delay jumped by {steps.max()} codes in one word")
+
+    end = result["eye_start"] + result["eye_length"] - 1
+    case.check(end <= stop_above, f"chosen run {result['eye_start']} to {end} passes the stop")
+    case.check(result["sweep_top"] == 63, f"sweep top register reads {result['sweep_top']}")
+    return case, result
+
+
 def sweep_errors(trace, code):
     rows = np.genfromtxt(trace, delimiter=",", names=True)
     sweep = (rows["state"] == 2) & (rows["delay"] == code)
@@ -228,7 +266,8 @@ def main():
     failures += other
     print(f"case reset_test: {unknown} unknown outputs, {other} other failed checks")
 
-    for function in (nominal, calibration_failure, post_cursor, eye_at_top, unequal_shifts, reset_in_training):
+    for function in (nominal, calibration_failure, post_cursor, eye_at_top, unequal_shifts, reset_in_training,
+                     clock_stop):
         case, result = function(workdir)
         cases += 1
         failures += len(case.failed)

@@ -33,6 +33,7 @@ TABLE = 0x21
 ADAPT = 0x22
 LOCK = 0x23
 TIMEOUT = 0x24
+SWEEP_TOP = 0x25
 
 TRAIN = 0x10
 STAGE_MISSION = 4
@@ -97,7 +98,7 @@ class Harness:
 
     async def step(self, count=1):
         for _ in range(count):
-            await FallingEdge(self.dut.clk_word)
+            await FallingEdge(self.dut.word_tick)
             if self.checking and not all(known(getattr(self.dut, name)) for name in OUTPUTS):
                 self.unknown_words += 1
             if not known(self.dut.trim) or not known(self.dut.ramp_range) or not known(self.dut.delay):
@@ -129,7 +130,8 @@ class Harness:
                            int(self.logic.error_count.value)]
                           + [(trim >> (5 * k)) & 31 for k in range(SUBLANES)]
                           + [(ranges >> (2 * k)) & 3 for k in range(SUBLANES)]
-                          + [(thresholds >> (5 * h)) & 31 for h in range(16)])
+                          + [(thresholds >> (5 * h)) & 31 for h in range(16)]
+                          + [int(self.dut.word_running.value)])
 
     # REGISTER PORT
     async def write(self, address, value):
@@ -152,7 +154,7 @@ class Harness:
     async def setup(self):
         limits = self.config["limits"]
         for name, address in (("settle_words", SETTLE), ("adapt_words", ADAPT), ("lock_timeout", LOCK),
-                              ("stage_timeout", TIMEOUT)):
+                              ("stage_timeout", TIMEOUT), ("sweep_top", SWEEP_TOP)):
             if limits.get(name) is not None:
                 await self.write(address, int(limits[name]))
         await self.write(POINTER, 0)
@@ -170,7 +172,7 @@ class Harness:
             status = self.status()
             if status is None:
                 continue
-            stage, busy, timed_out = status & 7, status >> 7, (status >> 5) & 1
+            stage, busy, timed_out = status & 7, (status >> 7) & 1, (status >> 5) & 1
             if stage == STAGE_MISSION or (not busy and timed_out and self.word - start > 4):
                 break
         return self.word - start
@@ -189,6 +191,7 @@ async def train_receiver(dut):
     harness = Harness(dut, config)
     cpu_start = time.process_time()
 
+    dut.stop_above.value = int(limits.get("stop_above", 64))
     await harness.reset(3)
     harness.checking = True
     await harness.step(2)
@@ -235,10 +238,12 @@ async def train_receiver(dut):
         writer = csv.writer(handle)
         writer.writerow(["word", "state", "status", "cal_en", "level_shift", "delay", "sync_errors", "error_count"]
                         + [f"trim{k}" for k in range(SUBLANES)] + [f"range{k}" for k in range(SUBLANES)]
-                        + [f"threshold{h}" for h in range(16)])
+                        + [f"threshold{h}" for h in range(16)] + ["clk_word_running"])
         writer.writerows(harness.trace)
 
+    sweep_top = await harness.read(SWEEP_TOP)
     result = {"range": ranges, "trim": trims, "delay": int(dut.delay.value), "thresholds": thresholds,
+              "sweep_top": sweep_top,
               "status": status, "words": words, "trace": str(trace_path), "detail": detail,
               "eye_start": eye & 0x3F, "eye_length": eye >> 6, "mission_words": mission_words,
               "mission_errors": mission_errors, "locked_words": locked_words, "valid_words": valid_words,

@@ -10,6 +10,14 @@ module tb_training;
   logic [47:0] codes_now = '0;
   logic [47:0] codes_before = '0;
 
+  // The harness steps on word_tick, which runs on when clk_word stops. A
+  // delay code above stop_above stops clk_word and clk_capture from the next
+  // word on, as a delay line that loses the clock would, and a code at or
+  // below it lets them run again. The default 64 never stops them.
+  logic        word_tick = 1'b0;
+  logic [6:0]  stop_above = 7'd64;
+  logic        word_running = 1'b1;
+
   hebtime_rx_logic dut (.*);
 
   function automatic logic [6:0] thermometer(input logic [2:0] code);
@@ -31,14 +39,24 @@ module tb_training;
     forever begin
       for (int slot = 0; slot < 16; slot++) begin
         if (slot == 0) begin
-          clk_word     = 1'b1;
+          word_running = $isunknown(delay) || {1'b0, delay} <= stop_above;
+          word_tick    = 1'b1;
+          clk_word     = word_running;
           codes_before = codes_now;
           codes_now    = next_codes;
         end
-        if (slot == 8)
-          clk_word = 1'b0;
+        if (slot == 8) begin
+          word_tick = 1'b0;
+          clk_word  = 1'b0;
+        end
         if (slot % 4 == 0)
-          clk_capture = (slot % 8 == 0);
+          clk_capture = word_running && (slot % 8 == 0);
+
+        // The reference clock has the word period at its own phase.
+        if (slot == 5)
+          clk_reference = 1'b1;
+        if (slot == 13)
+          clk_reference = 1'b0;
 
         if (slot >= 3)
           write_bank(codes_now, slot - 3);

@@ -17,7 +17,7 @@ SUBLANES = 4
 BOUNDARIES = 7
 TRIM_CENTRE = 16
 LIMITS = ("max_words", "mission_words", "settle_words", "adapt_words", "lock_timeout", "stage_timeout",
-          "reset_at_word")
+          "sweep_top", "reset_at_word", "stop_above")
 
 
 class TrainingError(RuntimeError):
