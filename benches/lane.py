@@ -26,7 +26,7 @@ CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CAPTURE_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 CELLS = ["rx_pad", "tx_driver", "vtc", "time_amp", "tdc", "pingpong_latch", "timing_gen",
-         "clk_rx_buffer", "clk_delay", "quad_divider", "word_divider"]
+         "clk_rx_buffer", "clk_delay", "quad_divider", "word_divider", "reference_divider"]
 
 UI = 625e-12
 EDGE = 50e-12
@@ -236,7 +236,7 @@ DELAYS = [f"delay_{j}" for j in range(6)]
 def receiver_instance(ports):
     # Ports connect by name, so the deck follows the receiver's port list.
     nets = {"vdd": "vdd_rx", "vss": "0"}
-    known = set(["pad_data", "pad_clk", "vtt", "rst", "lvl_up", "lvl_dn", "cal", "clk200", "clk100"]
+    known = set(["pad_data", "pad_clk", "vtt", "rst", "lvl_up", "lvl_dn", "cal", "clk200", "clk100", "clk_reference"]
                 + TRIMS + RANGES + DELAYS + BANKS)
     unknown = [port for port in ports if port not in known and port not in nets]
     if unknown:
@@ -308,7 +308,8 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
 
     full = ["i(vrx)", "i(vtt)", "i(vtx)", "v(pad_data)", "v(xrx.vref)", "v(clk200)", "v(clk100)"]
     full += [f"v(xrx.xsub{k}.en)" for k in SUBLANES] + [f"v({HOLD_NODE.format(k)})" for k in SUBLANES]
-    sampled = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)"] + [f"v({net})" for net in BANKS]
+    sampled = [f"v(data_{i})" for i in range(16)] + ["v(data_valid)", "v(clk_reference)"] \
+        + [f"v({net})" for net in BANKS]
     lines += [".save " + " ".join(full), ".save " + " ".join(sampled), "",
               ".control"]
     if args.ui:
@@ -333,9 +334,9 @@ def deck(args, header, netlist, standins, channel_file, capture_file, receiver_f
 
 def logic_lines(vdd):
     inputs = ["rst_n", "clk200", "clk100"] + [bank_name("a", k, i) for k in SUBLANES for i in BITS] \
-        + [bank_name("b", k, i) for k in SUBLANES for i in BITS]
+        + [bank_name("b", k, i) for k in SUBLANES for i in BITS] + ["clk_reference"]
     outputs = [f"data_{i}" for i in range(16)] + ["data_valid"] + TRIMS + DELAYS + ["lvl_up", "lvl_dn", "cal"] \
-        + [f"status_{i}" for i in range(8)] + RANGES
+        + [f"status_{i}" for i in range(8)] + RANGES + ["status_8"]
     digital_in = [f"logic_in_{n}" for n in range(len(inputs))]
     digital_out = [f"logic_out_{n}" for n in range(len(outputs))]
 
@@ -367,7 +368,7 @@ def replay_deck(args, digital):
     stop = time_axis[-1] + REPLAY_UI * UI
     lines = [f"* hebtime-rx lane, logic replay, corner {args.corner}", "", "* RESET", resets(vdd)[1], "",
              "* BANKS AND CLOCKS"]
-    for net in BANKS + ["clk200", "clk100"]:
+    for net in BANKS + ["clk200", "clk100", "clk_reference"]:
         wave = measure.vector(digital, f"v({net})")
         level = vdd if wave[0] > vdd / 2 else 0.0
         edges = sorted([(t, vdd) for t in measure.crossings(time_axis, wave, vdd / 2, rising=True)]

@@ -103,3 +103,19 @@ def test_the_check_accepts_a_kit_inverter_with_wire_load(tmp_path):
         "cwire_y y vss 1f\n"
         ".ends\n")
     assert problems(path, set()) == []
+
+
+# Parents are included by the decks, every other file is a leaf cell that sign-off must simulate.
+PARENTS = {"sublane", "receiver"}
+
+
+def test_every_leaf_cell_is_listed_for_signoff():
+    import tomllib
+    config = tomllib.loads((CIRCUITS.parent / "signoff" / "hebtime_rx.toml").read_text())
+    leaves = {path.stem for path in CIRCUITS.glob("*.spice")} - PARENTS
+    assert "reference_divider" in leaves
+    lists = {"library": config["library"]["cells"]}
+    lists |= {bench["name"]: bench["cell"] for bench in config["bench"] if bench["name"] in ("lane", "model")}
+    assert set(lists) == {"library", "lane", "model"}
+    for name, cells in lists.items():
+        assert leaves <= set(cells), f"{name} lacks {sorted(leaves - set(cells))}"

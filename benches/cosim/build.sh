@@ -16,8 +16,8 @@ rm -rf "$out/lane_cosim_obj_dir" "$out/shim" "$out/lane_cosim.so"
 # PATCHED SHIM
 # Two faults of the stock verilator_shim.cpp are patched in a copy, which is
 # placed ahead of the installed one on vlnggen's sourcepath:
-# - bit masks are (1 << n) in int, so bits 31 and up of the 59-bit input and
-#   54-bit output vectors are corrupted. The copy uses 64-bit masks.
+# - bit masks are (1 << n) in int, so bits 31 and up of the 60-bit input and
+#   63-bit output vectors are corrupted. The copy uses 64-bit masks.
 # - the VerilatedContext is held by a unique_ptr that frees it when setup
 #   returns, and a --timing model then crashes on its first step. The copy
 #   keeps the context for the life of the process.

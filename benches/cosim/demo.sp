@@ -10,6 +10,7 @@ lane_cosim demo: receiver logic in d_cosim with a fixed bank pattern
 vrst rst_n 0 pwl(0 0 2n 0 2.02n 1.8)
 vclk200 clk_capture 0 pulse(0 1.8 20n 20p 20p 2.48n 5n)
 vclk100 clk_word 0 pulse(0 1.8 20n 20p 20p 4.98n 10n)
+vreference clk_reference 0 pulse(0 1.8 23n 20p 20p 4.98n 10n)
 
 * BANK WAVEFORMS
 * A banks change on clk_capture falling edges and B banks on rising edges,
@@ -23,14 +24,15 @@ vbq bq 0 pulse(0 1.8 25n 20p 20p 4.98n 10n)
 
 * BRIDGES IN
 .model to_digital adc_bridge in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p
-abridge_in [rst_n clk_capture clk_word zero one ax ay bp bq]
-+ [d_rst_n d_clk_capture d_clk_word d_zero d_one d_ax d_ay d_bp d_bq] to_digital
+abridge_in [rst_n clk_capture clk_word clk_reference zero one ax ay bp bq]
++ [d_rst_n d_clk_capture d_clk_word d_clk_reference d_zero d_one d_ax d_ay d_bp d_bq] to_digital
 
 * LOGIC
-* Port lists run from the most significant bit: in[58] first, out[61] first.
+* Port lists run from the most significant bit: in[59] first, out[62] first.
 .model logic d_cosim simulation="build/cosim/lane_cosim.so" delay=10p
 alogic
 + [
++ d_clk_reference
 + d_zero d_zero d_zero d_zero d_bp d_bp d_bp d_bq
 + d_bq d_one d_bq d_one d_one d_one d_bp d_bp
 + d_bp d_bp d_one d_one d_one d_zero d_zero d_zero
@@ -41,6 +43,7 @@ alogic
 + d_clk_word d_clk_capture d_rst_n
 + ]
 + [
++ o_status8
 + o_range7 o_range6 o_range5 o_range4 o_range3 o_range2 o_range1 o_range0
 + o_status7 o_status6 o_status5 o_status4 o_status3 o_status2 o_status1 o_status0
 + o_cal_en o_lvl_dn o_lvl_up o_delay5 o_delay4 o_delay3 o_delay2 o_delay1
@@ -55,6 +58,7 @@ alogic
 .model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=20p t_fall=20p
 abridge_out
 + [
++ o_status8
 + o_range7 o_range6 o_range5 o_range4 o_range3 o_range2 o_range1 o_range0
 + o_status7 o_status6 o_status5 o_status4 o_status3 o_status2 o_status1 o_status0
 + o_cal_en o_lvl_dn o_lvl_up o_delay5 o_delay4 o_delay3 o_delay2 o_delay1
@@ -65,6 +69,7 @@ abridge_out
 + o_data5 o_data4 o_data3 o_data2 o_data1 o_data0
 + ]
 + [
++ status8
 + range7 range6 range5 range4 range3 range2 range1 range0
 + status7 status6 status5 status4 status3 status2 status1 status0
 + cal_en lvl_dn lvl_up delay5 delay4 delay3 delay2 delay1

@@ -4,19 +4,20 @@ module lane_cosim #(
   parameter string SETTINGS_FILE = "lane_settings.txt",   // opened in the simulator's working directory
   parameter real   LOAD_HALF_PERIOD = 0.02                 // ns
 ) (
-  input  logic [58:0] in,
-  output logic [61:0] out
+  input  logic [59:0] in,
+  output logic [62:0] out
 );
 
   // INPUTS
-  logic        rst_n, clk_capture, clk_word;
+  logic        rst_n, clk_capture, clk_word, clk_reference;
   logic [27:0] bank_a, bank_b;
 
-  assign rst_n       = in[0];
-  assign clk_capture = in[1];
-  assign clk_word    = in[2];
-  assign bank_a      = in[30:3];
-  assign bank_b      = in[58:31];
+  assign rst_n         = in[0];
+  assign clk_capture   = in[1];
+  assign clk_word      = in[2];
+  assign bank_a        = in[30:3];
+  assign bank_b        = in[58:31];
+  assign clk_reference = in[59];
 
   // LOGIC
   logic        logic_clk_word;
@@ -30,29 +31,30 @@ module lane_cosim #(
   logic        cal_en;
   logic [15:0] data;
   logic        data_valid;
-  logic [7:0]  status;
+  logic [8:0]  status;
 
   hebtime_rx_logic receiver (
-    .clk_capture (clk_capture),
-    .clk_word    (logic_clk_word),
-    .rst_n       (rst_n),
-    .bank_a      (bank_a),
-    .bank_b      (bank_b),
-    .reg_addr    (reg_addr),
-    .reg_wdata   (reg_wdata),
-    .reg_we      (reg_we),
-    .reg_rdata   (),
-    .trim        (trim),
-    .ramp_range  (ramp_range),
-    .delay       (delay),
-    .level_shift (level_shift),
-    .cal_en      (cal_en),
-    .data        (data),
-    .data_valid  (data_valid),
-    .status      (status)
+    .clk_capture   (clk_capture),
+    .clk_word      (logic_clk_word),
+    .clk_reference (clk_reference),
+    .rst_n         (rst_n),
+    .bank_a        (bank_a),
+    .bank_b        (bank_b),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (),
+    .trim          (trim),
+    .ramp_range    (ramp_range),
+    .delay         (delay),
+    .level_shift   (level_shift),
+    .cal_en        (cal_en),
+    .data          (data),
+    .data_valid    (data_valid),
+    .status        (status)
   );
 
-  assign out = {ramp_range, status, cal_en, level_shift, delay, trim, data_valid, data};
+  assign out = {status[8], ramp_range, status[7:0], cal_en, level_shift, delay, trim, data_valid, data};
 
   // SETTINGS FILE
   // The file is read when the simulation starts, from the run folder, so one

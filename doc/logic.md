@@ -15,11 +15,13 @@ The RTL is in `rtl/`, one module a file, with `hebtime_rx_logic` on top.
 | `threshold_adaptation` | level tracking under the level shifts, thresholds |
 | `settle_window` | settle wait and counted window of the calibration votes and the sweep's flag counts |
 | `register_block`, `delay_stepper`, `reset_sync` | registers, one-step delay walk, reset release |
+| `clock_watchdog`, `synchroniser` | watchdog of clk_word on clk_reference, two-flop synchronisers |
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk_capture | in | 1 | 200 MHz (clk200), rising edges aligned with clk_word |
 | clk_word | in | 1 | 100 MHz (clk100) |
+| clk_reference | in | 1 | 100 MHz from `reference_divider`, taken from the receive buffer ahead of clk_delay, asynchronous to the other two |
 | rst_n | in | 1 | asynchronous assertion, released on the second edge of each clock |
 | bank_a, bank_b | in | 28 | `bank_a[7k + i]` is a_i of sub-lane k, likewise for B |
 | reg_addr, reg_wdata, reg_we | in | 6, 16, 1 | register write on the rising clk_word edge |
@@ -30,7 +32,7 @@ The RTL is in `rtl/`, one module a file, with `hebtime_rx_logic` on top.
 | level_shift | out | 2 | bit 0 lvl_up, bit 1 lvl_dn |
 | cal_en | out | 1 | VTC inputs tied to vref |
 | data, data_valid | out | 16, 1 | decided word, bit 0 the oldest |
-| status | out | 8 | see the status table |
+| status | out | 9 | see the status table |
 
 ## Capture and bit order
 
@@ -76,7 +78,7 @@ A stream of zeros also satisfies the recurrence, so a dead lane, a stuck VTC or 
 Training starts when control bit 4 is written to one while bit 0 is zero, and it stops and returns to idle when bit 4 is cleared or bit 0 is set. A finished training stays in mission until then. Mission with bit 0 set loads the registers as they were written, without training, as the co-simulation wrapper does. While training runs, the sequencer writes the trim, range, delay and threshold registers, and any write to them from the register port is lost. cal_en and the level shifts at the outputs are the OR of the control bits and the sequencer's own.
 
 1. The thresholds are set to mid-scale (14), and cal_en is raised. After the settle count (register 0x0f), the four sub-lanes are calibrated side by side, each exactly by the search of the specification: for ranges 0 to 3 a successive approximation of the 5-bit trim from zero, bit 4 first, where each bit is set, six words pass so that the banks hold codes converted with the new setting, and the majority of the next 32 codes of the sub-lane decides (a code of 4 or more is a one, 16 ones or more of 32 is a one, and a one clears the bit again). A result is at an end when the trim is 0 and the last decision was a one, or 31 and a zero. The kept range is the one whose trim is nearest 16 among the results off the ends, the lower range on a tie. A sub-lane with every range at an end returns to range 0 and trim 16 and sets its failure bit. cal_en then falls, and the settle count passes again.
-2. The delay walks one code a word to code 0. At each of the 64 codes it waits nine words, the time a delay change takes to reach the checker's flags, and adds up the self-synchronised flags of the next 64 words. The longest run of codes with no flag is kept, the first on a tie, and the delay walks back one code a word to its centre, rounded down (start + (length − 1) / 2). When no code is clean, the no-eye bit is set and the delay returns to code 32.
+2. The delay walks one code a word to code 0. At each of the 64 codes it waits nine words, the time a delay change takes to reach the checker's flags, and adds up the self-synchronised flags of the next 64 words. The sweep ends at the highest code (register 0x25, 63 at reset) or where the clock watchdog returns the code. The longest run of codes with no flag is kept, the first on a tie, and the delay walks back one code a word to its centre, rounded down (start + (length − 1) / 2). When no code is clean, the no-eye bit is set and the delay returns to code 32, or to the last code swept when that is lower.
 3. The sequencer waits for the checker to lock, at most for the lock time-out (register 0x23), at mid-scale thresholds and the chosen delay.
 4. Threshold adaptation holds the checker's lock and works on its free-running sequence, which gives each bit its true value and history. With lvl_up set, the ones of every history fall inside the codes, and a level per history moves one step toward the code of each one. With lvl_dn the zeros' levels do the same. Each phase lasts the adaptation count (register 0x22) after a wait of the settle count plus nine words, and a last such wait follows with both shifts off. The threshold of a history is the mean of its two levels, truncated, clamped to 0 to 31 and written every word. Truncation puts the threshold on the boundary nearest the mean, because boundary k serves every threshold from 4k to 4k + 3.
 5. Mission: the hold is released, the error count is cleared, and `data_valid` rises.
@@ -106,8 +108,24 @@ The nominal case is the `logic` bench's (RTL in Icarus), with the reset settle c
 | 5 | time-out |
 | 6 | data_valid |
 | 7 | training running |
+| 8 | the clock watchdog returned the delay code |
 
 With control bit 0 set, the state reads 4.
+
+## Clock watchdog
+
+clk_word and clk_capture come through clk_delay, so a delay code at which the line loses the clock would freeze the sequencer, its time-outs and the code itself. The watchdog runs on clk_reference, which `reference_divider` divides by eight from the receive buffer's output ahead of clk_delay. No delay code can stop it.
+
+- The word domain toggles a heartbeat every second word and keeps a Gray copy of the stepper's code in a register of its own. Both cross to clk_reference through two-flop synchronisers. The code moves at most one step a word, so the synchronised code is always the old or the new one.
+- A code becomes the last good code once clk_word has run eight heartbeats (16 words) on it. The watchdog arms on the first good code, so a clk_word that has not started after reset never trips it. The lane relies on this, because its dividers stay in reset while the wrapper loads the registers.
+- After 32 reference cycles without a heartbeat, the watchdog takes the `delay` output over at the code it stopped on and walks it to the last good code, one step every two reference cycles.
+- It then raises a request, which the word domain sees once clk_word runs again. The word domain loads the good code into its stepper and into register 0x04, ends a running phase sweep there and acknowledges. Only then is the output released, so the code keeps its value through the handover. The request and the acknowledge complete a four-phase handshake before the watchdog watches again.
+
+Status bit 8 is set from the trip on, even while clk_word is still stopped. It stays set until training starts again or a reset, so the controller can tell that the sweep was cut. The `delay` select switches only while both of its inputs hold the same code, and clk_delay retimes the code on its own clock before decoding it.
+
+In the sweep, the code that stopped the clock is never judged and joins no run. The sweep ends at the good code as if it were the highest code, and training goes on through lock and adaptation to mission. We go on rather than stop because the codes above the stop can't be used anyway, while the eye below them is often whole (the sweep spans more than 1.8 UI). When no code up to the stop is clean, the lock time-out ends training with the time-out flag. Where a corner is known to lose the clock, register 0x25 keeps the sweep below it from the start. Outside training the watchdog works the same way, and register 0x04 keeps the good code.
+
+clk_reference is asynchronous to clk_word and clk_capture. Every path between them starts or ends at one of the synchronisers, apart from the request's code, which is held still from before the request until after the acknowledge.
 
 ## Registers
 
@@ -118,8 +136,8 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x00 to 0x03 | trim of sub-lane 0 to 3 | 4:0 | 16 | read, write |
 | 0x04 | delay code, the value the output walks to | 5:0 | 32 | read, write |
 | 0x05 | control | 5:0 | 0 | read, write |
-| 0x06 | status | 7:0 | 0 | read |
-| 0x07 | delay code now at the `delay` output | 5:0 | 32 | read |
+| 0x06 | status | 8:0 | 0 | read |
+| 0x07 | delay code of the stepper, at the `delay` output unless the watchdog holds it | 5:0 | 32 | read |
 | 0x08 to 0x0b | ramp range of sub-lane 0 to 3 | 1:0 | 0 | read, write |
 | 0x0c | training detail | 7:0 | 0 | read |
 | 0x0d | widest clean run of the sweep: first code (5:0), length (12:6) | 12:0 | 0 | read |
@@ -131,6 +149,7 @@ Every register is on clk_word and reads back what was written, with unused bits 
 | 0x22 | adaptation words of each shift | 15:0 | 512 | read, write |
 | 0x23 | lock time-out words | 15:0 | 256 | read, write |
 | 0x24 | stage time-out words | 15:0 | 8192 | read, write |
+| 0x25 | highest code of the phase sweep | 5:0 | 63 | read, write |
 
 The settle count at reset covers five time constants of the front end's vref filter (about 1 kΩ and 9.7 pF, 10 ns each). The `delay` output moves one step per word towards register 0x04, because a larger jump could give the clock dividers a runt pulse.
 
@@ -161,13 +180,13 @@ train(frontend_path, workdir, **limits) -> dict
 
 The caller needs neither `benches/logic` nor the repository root on its own path, because `train()` adds both to its `sys.path` for the length of the simulation. The cocotb runner takes the simulator's `PYTHONPATH` from there and ignores one given in its environment argument.
 
-`limits` may set `max_words` (12,000), `mission_words` (128), `settle_words`, `adapt_words`, `lock_timeout`, `stage_timeout` (the registers, at their reset values when left out) and `reset_at_word` (a reset that many words into training, after which the harness loads the registers again and restarts). The result holds `range`, `trim`, `delay`, `thresholds`, `status`, `words` (training words to mission or to the stop) and `trace`, the path of a CSV with the state, status, cal_en, level shifts, delay, checker flags, error count, trims, ranges and thresholds of every word. It also holds the mission figures (`mission_errors`, `locked_words`, `valid_words`), the detail and eye registers, the words with an unknown output, and the CPU seconds of the simulation. Everything is written below `workdir`.
+`limits` may set `max_words` (12,000), `mission_words` (128), `settle_words`, `adapt_words`, `lock_timeout`, `stage_timeout`, `sweep_top` (the registers, at their reset values when left out), `reset_at_word` (a reset that many words into training, after which the harness loads the registers again and restarts) and `stop_above` (a delay code above which the testbench stops clk_word and clk_capture). The result holds `range`, `trim`, `delay`, `thresholds`, `status`, `words` (training words to mission or to the stop) and `trace`, the path of a CSV with the state, status, cal_en, level shifts, delay, checker flags, error count, trims, ranges and thresholds of every word and whether clk_word ran in it. It also holds the mission figures (`mission_errors`, `locked_words`, `valid_words`), the detail, eye and sweep top registers, the words with an unknown output, and the CPU seconds of the simulation. Everything is written below `workdir`.
 
 `benches/logic/plot_trace.py TRACE PNG` plots a trace: ranges and trims, delay code, checker flags and thresholds against words, with the stages marked.
 
-`benches/logic/tb_training.sv` runs the clocks and writes each bit into its bank 3 UI after it is sampled, A banks for the first four bits of each clk_capture period and B banks for the rest, as the ping-pong latches do. Once a word, at the falling clk_word edge, the harness reads trim, ramp_range, delay, level_shift and cal_en and asks the model for the codes of the next sixteen bits with those settings (bit 4n + k from sub-lane k). The shift table is computed from the front end's boundaries at trim 16 with and without each shift, averaged over the sub-lanes, and written before training starts. Beyond the unshifted curve, unshifted quarter codes follow a straight-line fit of its seven boundaries.
+`benches/logic/tb_training.sv` runs the clocks and writes each bit into its bank 3 UI after it is sampled, A banks for the first four bits of each clk_capture period and B banks for the rest, as the ping-pong latches do. The reference clock has the word period at a phase of its own. A delay code above `stop_above` holds clk_word and clk_capture low from the next word on, and a code at or below it lets them run again, as a delay line that loses the clock at high codes would. The harness steps on `word_tick`, a copy of clk_word that never stops. Once a word, at its falling edge, the harness reads trim, ramp_range, delay, level_shift and cal_en and asks the model for the codes of the next sixteen bits with those settings (bit 4n + k from sub-lane k). The shift table is computed from the front end's boundaries at trim 16 with and without each shift, averaged over the sub-lanes, and written before training starts. Beyond the unshifted curve, unshifted quarter codes follow a straight-line fit of its seven boundaries.
 
-The `logic` bench (`benches/logic/bench.py`) runs the Icarus reset test and six trainings on synthetic front ends, and prints `failures`, `cases_run` and `unknown_outputs`. Every case has ±120 mV data (a 120 mV main cursor), offsets of 12, −20, 5 and −8 mV on the four sub-lanes and the model's default curves unless its row says otherwise. A threshold is within one code when it lies within 4 quarter codes of the midpoint of the mean ones' and zeros' levels of its history at the trained delay, converted through the trained unshifted curves.
+The `logic` bench (`benches/logic/bench.py`) runs the Icarus reset test and seven trainings on synthetic front ends, and prints `failures`, `cases_run` and `unknown_outputs`. Every case has ±120 mV data (a 120 mV main cursor), offsets of 12, −20, 5 and −8 mV on the four sub-lanes and the model's default curves unless its row says otherwise. A threshold is within one code when it lies within 4 quarter codes of the midpoint of the mean ones' and zeros' levels of its history at the trained delay, converted through the trained unshifted curves.
 
 | Case | Front end | Checks |
 |---|---|---|
@@ -178,6 +197,7 @@ The `logic` bench (`benches/logic/bench.py`) runs the Icarus reset test and six 
 | eye_at_top | as nominal, delay from −0.3 to 1.59 UI | mission and lock, the eye of the next bit open at code 63, the chosen run ends below 63, delay within 0.1 UI of the eye centre |
 | unequal_shifts | 20 mV post-cursor, two 10 mV neighbours, shifts +100 and −150 mV | mission and lock, thresholds within one code |
 | reset_in_training | as nominal, reset at word 2,500 | outputs at reset values in reset, then as nominal |
+| clock_stop | as nominal, clk_word stopped at any code above 40 | mission and lock as nominal, clk_word stopped once, at code 41, for at most 48 words and restarted at code 40, no code above 40 after that, no delay step larger than one code a word, watchdog flag set, the chosen run ends at or below 40, sweep top still 63 |
 
 ## Co-simulation
 
@@ -190,6 +210,7 @@ In the lane run the logic runs inside ngspice through d_cosim and Verilator. The
 | in[2] | clk_word (clk100) |
 | in[30:3] | bank_a[27:0] |
 | in[58:31] | bank_b[27:0] |
+| in[59] | clk_reference |
 | out[15:0] | data |
 | out[16] | data_valid |
 | out[36:17] | trim[19:0] |
@@ -198,12 +219,13 @@ In the lane run the logic runs inside ngspice through d_cosim and Verilator. The
 | out[45] | cal_en |
 | out[53:46] | status |
 | out[61:54] | ramp_range[7:0] |
+| out[62] | status[8] |
 
 The wrapper opens `lane_settings.txt` in the simulator's working folder when the simulation starts, so one library serves every corner and every trained setting. Each time rst_n rises it writes the settings through the register port, sets mission mode with training bypassed and lets the delay code walk to its setting on its own load clock, so the bench must hold the quad_divider and word_divider reset until the load has ended. The file format, the load timing and the rules for a bad file are in the lane bench note (`doc/notes/lane-bench.md`).
 
 The library is built with `benches/cosim/build.sh [output folder]`, which defaults to `build/cosim/` and gives `build/cosim/lane_cosim.so`. It runs `ngspice -b vlnggen -- --timing lane_cosim.v -f lane_cosim.f` in the output folder. The wrapper needs `--timing` for its load clock. We patch two faults of the stock Verilator shim in a copy that comes first on vlnggen's sourcepath. Its bit masks are 32-bit, which corrupts bits 31 and up of both vectors, and it frees the Verilator context when setup returns, which crashes a `--timing` model on its first step.
 
-In a deck, d_cosim lists each vector from its most significant bit, so the first input node is in[58] (b6 of sub-lane 3's B bank) and the first output node is out[61] (ramp_range bit 7). Every bridge delay is set, because XSPICE defaults to 1 ns, and an adc_bridge adds up to one time step of jitter to an edge. `benches/cosim/demo.sp` is a complete example.
+In a deck, d_cosim lists each vector from its most significant bit, so the first input node is in[59] (clk_reference) and the first output node is out[62] (status bit 8). Every bridge delay is set, because XSPICE defaults to 1 ns, and an adc_bridge adds up to one time step of jitter to an edge. `benches/cosim/demo.sp` is a complete example.
 
 ## Tests
 
@@ -218,7 +240,7 @@ In a deck, d_cosim lists each vector from its most significant bit, so the first
 | tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
 | tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes, and again with lvl_dn at −60 mV or lvl_up at +60 mV, which leave the outer zeros or ones in an end code |
 | tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
-| tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, training on random banks and a reset in it |
+| tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, clk_word stopped above code 12 (the delay returns to 10 one step at a time, no faster than one step every two reference cycles, and stays there, flag set), training on random banks and a reset in it |
 
 `tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, that `train()` runs from a process without the harness folder on its path, and runs calibration alone on the RTL against a search in Python.
 
