@@ -309,6 +309,20 @@ module tb_reset;
     repeat (20) @(posedge clk_word);
     #1 check(status === 9'h000 && cal_en === 1'b0, "training stopped by reset");
 
+    // RESET WITHOUT clk_word
+    // The watchdog has no good code after reset, so a clk_word that has not
+    // started yet must not trip it.
+    word_on = 1'b0;
+    @(negedge clk_word);
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    repeat (100) @(posedge clk_reference);
+    #1 check(status === 9'h000 && delay === 6'd32 && dut.override === 1'b0,
+             "watchdog idle while clk_word has not started");
+    word_on = 1'b1;
+    repeat (20) @(posedge clk_word);
+    #1 check(status === 9'h000 && delay === 6'd32, "clk_word starts after reset");
+
     $display("%0d unknown outputs", unknown);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
