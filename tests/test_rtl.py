@@ -124,3 +124,39 @@ def test_one_module_per_file():
         assert re.fullmatch(r"// [A-Z][^.]*\.", first), f"{path.name}: first line is not one short sentence"
         modules = re.findall(r"^module\s+(\w+)", text, re.MULTILINE)
         assert modules == [path.stem], f"{path.name}: modules {modules}"
+
+
+# LOGIC BENCH TRACE
+def logic_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic" / "bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_clock_stops_found_in_a_trace():
+    stops, starts, delay = logic_bench().clock_stops(ROOT / "tests" / "cases" / "clock_stop_trace.csv")
+    assert stops.tolist() == [4] and starts.tolist() == [8]
+    assert delay[stops[0] - 1] == 41 and delay[starts[0]] == 40
+    assert delay.tolist()[:3] == [39, 40, 40]
+
+
+@pytest.mark.filterwarnings("ignore:genfromtxt")
+@pytest.mark.parametrize("text", [
+    "",
+    "word,delay\n1,40\n2,41\n",
+    "word,delay,clk_word_running\n1,40,1\n2,41,2\n",
+    "word,delay,clk_word_running\n1,40,1\n2,64,0\n",
+    "word,delay,clk_word_running\n1,40,1\n2,,0\n",
+])
+def test_clock_stops_refuses_a_garbled_trace(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(Exception):
+        logic_bench().clock_stops(path)
+
+
+def test_clock_stops_needs_the_trace():
+    with pytest.raises(OSError):
+        logic_bench().clock_stops(ROOT / "tests" / "cases" / "no_such_trace.csv")

@@ -197,11 +197,7 @@ def clock_stop(workdir):
     status = result["status"] or 0
     case.check(status & CLOCK_LOST, f"status {status:#05x} lacks the clock watchdog flag")
 
-    rows = np.genfromtxt(result["trace"], delimiter=",", names=True)
-    delay = rows["delay"].astype(int)
-    running = rows["clk_word_running"].astype(int)
-    stops = np.flatnonzero(np.diff(running) == -1) + 1
-    starts = np.flatnonzero(np.diff(running) == 1) + 1
+    stops, starts, delay = clock_stops(result["trace"])
     case.check(len(stops) == 1 and len(starts) == 1 and starts[0] > stops[0],
                f"clk_word stopped {len(stops)} and restarted {len(starts)} times, once each expected")
     if len(stops) and len(starts) and starts[-1] > stops[0]:
@@ -220,6 +216,21 @@ def clock_stop(workdir):
     case.check(end <= stop_above, f"chosen run {result['eye_start']} to {end} passes the stop")
     case.check(result["sweep_top"] == 63, f"sweep top register reads {result['sweep_top']}")
     return case, result
+
+
+def clock_stops(trace):
+    """Words of a training trace at which clk_word stopped and at which it ran again, and every word's delay."""
+    rows = np.genfromtxt(trace, delimiter=",", names=True)
+    names = rows.dtype.names or ()
+    if rows.size < 2 or "delay" not in names or "clk_word_running" not in names:
+        raise RuntimeError(f"{trace} holds no delay and clk_word_running columns")
+    running, delay = np.atleast_1d(rows["clk_word_running"]), np.atleast_1d(rows["delay"])
+    if not np.all(np.isin(running, (0, 1))) or not np.all(np.isin(delay, np.arange(64))):
+        raise RuntimeError(f"{trace} has a clk_word_running other than 0 or 1, or a delay outside 0 to 63")
+    running = running.astype(int)
+    stops = np.flatnonzero(np.diff(running) == -1) + 1
+    starts = np.flatnonzero(np.diff(running) == 1) + 1
+    return stops, starts, delay.astype(int)
 
 
 def sweep_errors(trace, code):
