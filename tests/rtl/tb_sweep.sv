@@ -21,6 +21,7 @@ module tb_sweep;
 
   int seed = 21;
   bit open_code [64];
+  int lost_above = 64;               // the watchdog returns the code from above this one
 
   phase_sweep dut (.*);
 
@@ -28,8 +29,8 @@ module tb_sweep;
     .clk       (clk),
     .rst_n     (rst_n),
     .target    (delay_target),
-    .load      (1'b0),
-    .load_code (6'd0),
+    .load      (restore),
+    .load_code (restore_code),
     .code      (delay_now),
     .code_gray ()
   );
@@ -47,6 +48,20 @@ module tb_sweep;
   always @(negedge clk)
     sync_errors <= open_code[delay_seen[LATENCY - 1]] ? 5'd0 : 5'(1 + $urandom(seed) % 4);
 
+  // WATCHDOG
+  // A return pulse, as the clock watchdog gives once clk_word runs again,
+  // the first time the code passes lost_above.
+  logic [5:0] delay_last = 6'd32;
+
+  always @(negedge clk) begin
+    restore <= 1'b0;
+    if (int'(delay_now) == lost_above + 1 && int'(delay_last) == lost_above) begin
+      restore      <= 1'b1;
+      restore_code <= 6'(lost_above);
+    end
+    delay_last <= delay_now;
+  end
+
   // The code never moves by more than one step a word.
   logic [5:0] delay_before;
 
@@ -62,6 +77,7 @@ module tb_sweep;
                           input int last_b, input int want_start, input int want_length);
     int words;
     int want_centre;
+    int ceiling;
     for (int c = 0; c < 64; c++)
       open_code[c] = (c >= first_a && c <= last_a) || (c >= first_b && c <= last_b);
 
@@ -74,7 +90,13 @@ module tb_sweep;
       @(posedge clk);
       #1 words++;
     end
-    want_centre = (want_length == 0) ? 32 : want_start + (want_length - 1) / 2;
+    if (want_length != 0)
+      want_centre = want_start + (want_length - 1) / 2;
+    else
+    begin
+      ceiling = (lost_above < int'(top)) ? lost_above : int'(top);
+      want_centre = (ceiling < 32) ? ceiling : 32;
+    end
     check(done === 1'b1 && words < 64 * 75 + 200, $sformatf("%s: done after %0d words", name, words));
     check(int'(eye_length) == want_length && (want_length == 0 || int'(eye_start) == want_start),
           $sformatf("%s: run %0d + %0d, expected %0d + %0d", name, eye_start, eye_length, want_start, want_length));
@@ -97,6 +119,17 @@ module tb_sweep;
     run_case("last code alone",      63, 63, 99, 0, 63, 1);
     run_case("every code open",      0, 63, 99, 0, 0,  64);
     run_case("no open code",         99, 0, 99, 0, 0,  0);
+
+    // Highest code from the register, then from the watchdog.
+    top = 6'd40;
+    run_case("run cut by the top",   30, 63, 99, 0, 30, 11);
+    top = 6'd20;
+    run_case("no open code below the top", 30, 63, 99, 0, 0, 0);
+    top = 6'd63;
+    lost_above = 40;
+    run_case("run cut by a lost clock", 30, 63, 99, 0, 30, 11);
+    lost_above = 20;
+    run_case("no open code below a lost clock", 30, 63, 99, 0, 0, 0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -239,8 +239,8 @@ In a deck, d_cosim lists each vector from its most significant bit, so the first
 | tb_prbs | generator against a bit-serial register, streams of zeros and of ones that flag every bit and never lock, lock, alignment of the expected bits and history, one count and three flags per wrong bit, hold, loss and return of lock, loss of lock when the lane dies and return when it recovers, a stream one bit late |
 | tb_calibration | 40 sets of four offsets against a reference search, every eighth set with offsets beyond every range |
 | tb_adaptation | thresholds of a 30 mV post-cursor under shifts of +105 and −135 mV, with noise, on two ranges whose table rows differ from the others, within 2 quarter codes, and again with lvl_dn at −60 mV or lvl_up at +60 mV, which leave the outer zeros or ones in an end code |
-| tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), never more than one step a word |
+| tb_sweep | eight eye maps (one run, even run, run astride the top, cut run at the top, equal runs, code 63 alone, all open, none open), then a run cut by the highest code register and by a watchdog return, and no open code below either, never more than one step a word |
 | tb_reset | no unknown output from reset onwards with or without clocks, reset values, register read and write, shift table, controls, status, delay walk, loop-back lock, clk_word stopped above code 12 (the delay returns to 10 one step at a time, no faster than one step every two reference cycles, and stays there, flag set), training on random banks and a reset in it |
 
-`tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, that `train()` runs from a process without the harness folder on its path, and runs calibration alone on the RTL against a search in Python.
+`tests/test_rtl.py` also reads the clock stops of a short trace in `tests/cases/` and refuses garbled ones. `tests/test_logic_training.py` checks the quarter-code conversion and the shift table against known curves, that a missing or garbled front end and an unknown limit stop `train()`, that `train()` runs from a process without the harness folder on its path, and runs calibration alone on the RTL against a search in Python.
 
