@@ -9,6 +9,7 @@ module tb_reset;
   int seed = 5;
   bit clocks_on = 1'b0;
   bit word_on = 1'b1;
+  bit word_held = 1'b0;
   bit stop_above_on = 1'b0;
   logic [5:0] stop_above = 6'd63;
   bit watch = 1'b0;
@@ -45,11 +46,12 @@ module tb_reset;
   endtask
 
   // CLOCKS
-  // clk_word and clk_capture stop low while word_on is clear. The reference
-  // clock has the word period at an unrelated phase and never stops.
+  // clk_word and clk_capture stop low while word_on is clear or word_held
+  // is set. The reference clock has the word period at an unrelated phase
+  // and never stops.
   always begin
     wait (clocks_on);
-    if (word_on || clk_word) begin
+    if ((word_on && !word_held) || clk_word) begin
       clk_capture = 1'b1; clk_word = ~clk_word;
     end
     #2.5;
@@ -65,8 +67,17 @@ module tb_reset;
 
   // A delay line that loses the clock above stop_above, as clk_delay might.
   always @(delay or stop_above_on)
-    if (stop_above_on)
-      word_on = !(delay > stop_above);
+    word_on = !stop_above_on || delay <= stop_above;
+
+  // An unknown delay can stop clk_word for good, so the run is bounded and
+  // a hang counts as a failure.
+  initial begin
+    #30ms;
+    check(1'b0, "testbench timed out");
+    $display("%0d unknown outputs", unknown);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
 
   // Random banks move between the capture edges.
   always @(negedge clk_capture) begin
@@ -259,7 +270,8 @@ module tb_reset;
     stop_above = 6'd12;
     stop_above_on = 1'b1;
     write_register(6'h04, 16'd20);
-    wait (!word_on);
+    for (int i = 0; i < 100 && word_on; i++)
+      @(posedge clk_reference);
     #1 check(delay === 6'd13, $sformatf("clock lost at code %0d, 13 expected", delay));
     previous = delay;
     fork
@@ -312,14 +324,14 @@ module tb_reset;
     // RESET WITHOUT clk_word
     // The watchdog has no good code after reset, so a clk_word that has not
     // started yet must not trip it.
-    word_on = 1'b0;
+    word_held = 1'b1;
     @(negedge clk_word);
     rst_n = 1'b0;
     #20 rst_n = 1'b1;
     repeat (100) @(posedge clk_reference);
     #1 check(status === 9'h000 && delay === 6'd32 && dut.override === 1'b0,
              "watchdog idle while clk_word has not started");
-    word_on = 1'b1;
+    word_held = 1'b0;
     repeat (20) @(posedge clk_word);
     #1 check(status === 9'h000 && delay === 6'd32, "clk_word starts after reset");
 
