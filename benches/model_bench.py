@@ -110,8 +110,8 @@ def measure_conversion(directory, header, netlist, vdd, corner):
     while True:
         tried.add(kept)
         schedule = decks.shift_schedule(kept, zero_of(entries, kept), results.dither_inputs(entries[kept]["curve"]))
-        shift_pairs, _, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner, schedule,
-                                           False, pad)
+        shift_pairs, shift_vectors, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner,
+                                                       schedule, False, pad)
         seconds += more
         thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
         entries, _, _ = results.range_curves(curve_pairs, thresholds)
@@ -122,6 +122,7 @@ def measure_conversion(directory, header, netlist, vdd, corner):
         note(f"calibration keeps range {final}, not {kept}: the level shifts are measured again at range {final}")
         kept = final
     block, figures, notes = results.conversion_results(curve_pairs, shift_pairs, kept)
+    slews = results.crossing_slews(shift_vectors, vdd, decks.amplifier_stages(netlist), decks.sign_arbiter(netlist))
 
     with open(directory / "conversion_samples.csv", "w") as handle:
         handle.write("range,tag,trim,lvl_up,lvl_dn,vin_mv,lead_ps,lead_amp_ps,code\n")
@@ -129,21 +130,34 @@ def measure_conversion(directory, header, netlist, vdd, corner):
             code = sum(s["bits"]) if s["bits"] else ""
             handle.write(f"{slot.range_},{slot.tag},{slot.trim},{int(slot.up)},{int(slot.down)},{s['vin_mv']:.2f},"
                          f"{s['lead_ps']:.2f},{s['lead_amp_ps']:.2f},{code}\n")
-    return block, figures, notes, hold, seconds
+    return block, figures, notes, hold, slews, seconds
 
 
-def measure_noise(directory, header, netlist, vdd, corner):
+def measure_noise(directory, header, netlist, vdd, corner, range_):
+    """Track-mode noise at the hold capacitors, each crossing of the ramps, time amplifier and arbiter,
+    and the clock buffer and one delay stage, as rms voltages at their nodes."""
     stage_cells = all(re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M)
                       for cell in ("clk_delay_inv", "clk_delay_tap"))
     data, clock = decks.noise_decks(header, netlist, vdd, corner, stage_cells)
     output, seconds = simulate(directory / "data", "noise", data)
     _, more = simulate(directory / "clock", "noise", clock)
     seconds += more
+    crossing, more = simulate(directory / "crossings", "noise",
+                              decks.crossing_noise_deck(header, netlist, vdd, corner, range_))
+    seconds += more
     gain = measure.figures(output).get("track_gain")
     if gain is None or not 0.5 < gain < 1.5:
         raise ModelBenchError(f"noise: the hold capacitors track the VTC input with gain {gain}")
+    levels = measure.figures(crossing)
+    off = [f"{name} at {levels.get(f'crossing_{name}')}" for name, _, _ in decks.CROSSINGS
+           if abs(levels.get(f"crossing_{name}", np.inf) - vdd / 2) > 0.02 * vdd]
+    if off:
+        raise ModelBenchError(f"noise: the crossing servos left outputs off mid-rail ({', '.join(off)} V)")
     spectra = {}
-    for name, folder in (("held", "data"), ("buffer", "clock")) + ((("stage", "clock"),) if stage_cells else ()):
+    sources = [("held", "data"), ("buffer", "clock")] + [(name, "crossings") for name, _, _ in decks.CROSSINGS]
+    if stage_cells:
+        sources.append(("stage", "clock"))
+    for name, folder in sources:
         vectors = measure.read_raw(directory / folder / f"noise_{name}.raw")
         spectra[name] = measure.integrated_noise(measure.vector(vectors, "frequency"),
                                                  np.abs(measure.vector(vectors, "onoise_spectrum")))
@@ -154,21 +168,21 @@ def line_run(directory, header, netlist, vdd, corner, number):
     names = decks.LINE_DECKS[number]
     folder = directory / f"lines_{number}"
     _, seconds = simulate(folder, "clock", decks.clock_deck(header, netlist, vdd, corner, names))
-    return finished(measure.read_raw(folder / "clock.raw"), decks.CLOCK_STOP, f"lines {', '.join(names)}"), seconds
+    return finished(measure.read_raw(folder / "clock.raw"), decks.LINE_STOP, f"lines {', '.join(names)}"), seconds
 
 
 def lane_path_run(directory, header, netlist, vdd, corner):
     _, seconds = simulate(directory, "lane_path", decks.lane_path_deck(header, netlist, vdd, corner))
-    return finished(measure.read_raw(directory / "lane_path.raw"), decks.CLOCK_STOP, "lane_path"), seconds
+    return finished(measure.read_raw(directory / "lane_path.raw"), decks.LANE_STOP, "lane_path"), seconds
 
 
-def measure_clock(runs, netlist, vdd, hold_delay_ps):
-    """Figures of the fixed lines and the lane path, from their runs merged on one time axis."""
+def measure_clock(runs, lane, netlist, vdd, hold_delay_ps):
+    """Figures of the fixed lines, from their runs merged on one time axis, and of the lane path."""
     chain, taps = decks.line_structure(netlist)
     vectors = runs[0][0]
     for more, _ in runs[1:]:
         vectors = measure.merged_runs(vectors, more)
-    block, figures = results.clock_results(vectors, vdd, chain, taps, hold_delay_ps)
+    block, figures = results.clock_results(vectors, lane[0], vdd, chain, taps, hold_delay_ps)
     time_axis = measure.vector(vectors, "time")
     first = decks.SLEW_LINE
     slews = {"stage": measure.slew_at_crossings(
@@ -176,7 +190,7 @@ def measure_clock(runs, netlist, vdd, hold_delay_ps):
     if f"v(xbuffer_{first}.o2)" in vectors:
         slews["buffer"] = measure.slew_at_crossings(time_axis, measure.vector(vectors, f"v(xbuffer_{first}.o2)"),
                                                     vdd / 2)
-    return block, figures, slews, len(chain) - 1, sum(seconds for _, seconds in runs)
+    return block, figures, slews, len(chain) - 1, sum(seconds for _, seconds in runs) + lane[1]
 
 
 def measure_blocks(directory, header, netlist, vdd, corner):
@@ -190,7 +204,7 @@ def measure_blocks(directory, header, netlist, vdd, corner):
         conversion = measure_conversion(directory / "conversion", header, netlist, vdd, corner)
         lines = [line_run(clock_folder, header, netlist, vdd, corner, number)
                  for number in range(1, len(decks.LINE_DECKS))]
-        noise = measure_noise(directory / "noise", header, netlist, vdd, corner)
+        noise = measure_noise(directory / "noise", header, netlist, vdd, corner, conversion[1]["shift_range"])
         return conversion, lines, noise
 
     def clock_side():
@@ -199,20 +213,36 @@ def measure_blocks(directory, header, netlist, vdd, corner):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         first, second = pool.submit(conversion_side), pool.submit(clock_side)
-        (conversion, conversion_figures, notes, hold, cpu_conversion), lines, noise = first.result()
+        (conversion, conversion_figures, notes, hold, slews_chain, cpu_conversion), lines, noise = first.result()
         line_0, lane = second.result()
     spectra, track_gain, stage_cells, cpu_noise = noise
     # every sub-lane's phase reaches its track switch as sub-lane 0's does
-    clock, clock_figures, slews, stages, cpu_clock = measure_clock([line_0, *lines, lane], netlist, vdd, hold)
+    clock, clock_figures, slews, stages, cpu_clock = measure_clock([line_0, *lines], lane, netlist, vdd, hold)
 
+    lost = ", ".join(f"{name} {count} ({clock['startup_lost_edges'][name]})"
+                     for name, count in clock["lost_edges"].items())
+    notes.append(f"edges lost once each line was full, over {decks.DRIVEN_PERIODS} driven periods and a flush "
+                 f"(and while its clock started): {lost}")
     if clock["lines_losing_clock"]:
         notes.append(f"the delay line loses the 800 MHz clock at codes {clock['lines_losing_clock']}: codes from "
-                     f"{clock['first_continued_code']} on continue the mean step of the sixteen before them in the "
-                     "printed line figures, and the model samples them on a data transition")
-    noise_mv = spectra["held"] / track_gain * 1e3
-    notes.append(f"noise {noise_mv:.3f} mV rms: track-mode .noise across the hold capacitors from 1 MHz to "
-                 "100 GHz, referred to the VTC input by the tracking gain; ramp, time amplifier and arbiter noise "
-                 "after the hold is left out")
+                     f"{clock['first_continued_code']} on are printed but not usable, and the model samples them "
+                     "on a data transition")
+    notes.append("delay of every code, composed from the stage delays of the measured lines:")
+    notes += ["  " + row for row in results.delay_table(clock)]
+    with open(directory / "clock" / "delay_map.csv", "w") as handle:
+        handle.write("code,rising_ps,falling_ps,duty_pct,usable\n")
+        for code in range(results.CODES):
+            handle.write(f"{code},{clock['delay_rising_ps'][code]:.2f},{clock['delay_falling_ps'][code]:.2f},"
+                         f"{clock['duty_pct'][code]:.3f},{int(code < clock['first_continued_code'])}\n")
+    terms, noise_mv, times = results.noise_terms(spectra, track_gain, slews_chain, decks.amplifier_stages(netlist),
+                                                 conversion["vtc_gain_ps_per_mv"], conversion["time_amp_gain"])
+    notes.append(f"noise {noise_mv:.3f} mV rms at the VTC input, the sum in power of: hold {terms['hold']:.3f} mV "
+                 f"(track-mode .noise across the hold capacitors over the tracking gain {track_gain:.3f}); "
+                 f"ramps and threshold inverters {terms['ramp']:.3f} mV ({times['ramp']:.3f} ps of VTC lead); "
+                 f"time amplifier {terms['ta']:.3f} mV ({times['ta']:.3f} ps at its output); sign arbiter "
+                 f"{terms['arbiter']:.3f} mV ({times['arbiter']:.3f} ps); .noise from 1 MHz to 100 GHz at each "
+                 f"crossing over its slew, through {conversion['vtc_gain_ps_per_mv']:.3f} ps/mV and a time-amplifier "
+                 f"gain of {conversion['time_amp_gain']:.2f}; the TDC's delay stages are left out")
     if "buffer" not in slews:
         raise ModelBenchError("the clock buffer has no node o2 to take its slew from")
     if stage_cells and "stage" in slews:
@@ -226,8 +256,10 @@ def measure_blocks(directory, header, netlist, vdd, corner):
                      "delay stage could not be simulated alone")
 
     block = {"format": BLOCK_FORMAT, "corner": corner, "source": "schematic",
-             **conversion, "noise_mv_rms": noise_mv, "jitter_ps_rms": jitter, **clock, "hold_delay_ps": hold}
-    figures = {**conversion_figures, **clock_figures, "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
+             **conversion, "noise_mv_rms": noise_mv, "noise_terms_mv_rms": terms, "jitter_ps_rms": jitter, **clock,
+             "hold_delay_ps": hold}
+    figures = {**conversion_figures, **{f"noise_{name}_mv_rms": value for name, value in terms.items()},
+               **clock_figures, "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
     return block, figures, notes
 
 

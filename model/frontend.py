@@ -266,10 +266,21 @@ class FrontEnd:
             raise FrontEndError("channel responses need neighbours_mv for both neighbours")
         crosstalk = [_array(n, f"neighbours_mv[{k}]", shape=pulse.shape) for k, n in enumerate(neighbours)]
 
+        terms = data.get("noise_terms_mv_rms")
+        if terms is not None:
+            if not isinstance(terms, dict) or not terms:
+                raise FrontEndError("noise_terms_mv_rms must map each part of the chain to its noise")
+            terms = {str(name): float(_array(value, f"noise_terms_mv_rms.{name}")) for name, value in terms.items()}
+            if any(value < 0 for value in terms.values()):
+                raise FrontEndError("a noise term can't be negative")
+            if abs(math.sqrt(sum(value ** 2 for value in terms.values())) - noise) > 1e-3 * max(noise, 1e-3):
+                raise FrontEndError(f"noise_mv_rms {noise:.4f} is not the sum in power of noise_terms_mv_rms")
         info = {"source": data.get("source", "unknown"), "corner": data.get("corner", "unknown"),
                 "time_amp_gain": gain, "trim_step_mv": data.get("conversion", {}).get("trim_step_mv"),
                 "trim_range_mv": data.get("conversion", {}).get("trim_range_mv"),
                 "channel": channel.get("source", "unknown")}
+        if terms is not None:
+            info["noise_terms_mv_rms"] = terms
         return cls(phases_per_ui=_field(channel, "phases_per_ui"), start_ui=_field(channel, "start_ui"),
                    pulse_mv=pulse, crosstalk_mv=crosstalk, dc_mv=channel.get("dc_mv", 0.0), curve_trims=trims,
                    curve_mv=np.array(curve), shift_up_mv=shifts[0], shift_down_mv=shifts[1], offset_mv=offset_mv,
@@ -382,7 +393,9 @@ class FrontEnd:
     def assumptions(self):
         lines = [f"front end from {self.info.get('source', 'unknown')}"
                  + (f" at {self.info['corner']}" if "corner" in self.info else ""),
-                 f"noise {self.noise_mv_rms:.2f} mV rms at the VTC input, Gaussian, input-referred",
+                 f"noise {self.noise_mv_rms:.2f} mV rms at the VTC input, Gaussian, input-referred"
+                 + ("" if "noise_terms_mv_rms" not in self.info else " (" + ", ".join(
+                     f"{name} {value:.2f}" for name, value in self.info["noise_terms_mv_rms"].items()) + " mV)"),
                  f"jitter {self.jitter_ui_rms * UI_PS:.2f} ps rms on the sampling instant, Gaussian",
                  f"victim and {self.crosstalk_mv.shape[0]} neighbours send PRBS-15, aligned, independent seeds",
                  "the channel is linear and the pad's ESD diodes stay off"]

@@ -267,23 +267,28 @@ TAPS = [f"n{k % 32}" for k in range(63)]
 
 
 SKEW_PS = {"value": 2.0}      # extra delay of a stage whose output rises
+BASE_PS = {"value": 18.0}     # delay of an unloaded stage
 
 
 def stage_delay(loads, index, rising):
     earlier, before, own = loads
     up = rising != (index % 2 == 0)
-    return 18.0 + 9.0 * own + 3.0 * (before - own) + 1.2 * (earlier - before) + (SKEW_PS["value"] if up else 0.0)
+    return (BASE_PS["value"] + 9.0 * own + 3.0 * (before - own) + 1.2 * (earlier - before)
+            + (SKEW_PS["value"] if up else 0.0))
 
 
 def line_delay(code, rising):
     return sum(stage_delay(k, i, rising) for i, k in enumerate(results.stage_loads(TAPS, CHAIN, code)))
 
 
-def synthetic_clock():
-    period, vdd = decks.PERIOD, 1.8
-    time = np.arange(0, decks.CLOCK_STOP, 1e-12)
-    periods = int((decks.CLOCK_STOP - decks.CLOCK_START) / period) + 1
-    pad_up = decks.CLOCK_START + period * np.arange(periods)
+LANE_HOLDS_UI = (0.30, 0.95, 0.32, 0.05)    # the second and last either side of a whole UI
+
+
+def synthetic_clock(stop=None):
+    """Fixed lines driven for DRIVEN_PERIODS and flushed, each node an ideal wave, and the lane path apart."""
+    period = decks.PERIOD
+    time = np.arange(0, stop or decks.LINE_STOP, 1e-12)
+    pad_up = decks.CLOCK_START + period * np.arange(decks.DRIVEN_PERIODS)
     pad_down = pad_up + period / 2
     launch = {True: pad_up + 150e-12, False: pad_down + 150e-12}
     change = launch[False][launch[False] > decks.CARRY_AT][0]
@@ -307,19 +312,23 @@ def synthetic_clock():
                 downs = edges[False][:, j - 1] if same else edges[True][:, j - 1]
             key = {"in": f"v(in_{name})", "out": f"v(out_{name})"}.get(node, f"v(xline_{name}.{node})")
             vectors[key] = square(time, ups, downs, edge=10e-12)
-        out_up, out_down = edges[True][:, -1], edges[False][:, -1]
+        out_up = edges[True][:, -1]
         for k in range(4):
-            source = out_up if k % 2 == 0 else out_down
+            source = out_up if k % 2 == 0 else edges[False][:, -1]
             rises = source[k // 2::2] + 120e-12
             vectors[f"v(p{k}_{name})"] = square(time, rises, rises + period, edge=10e-12)
+    lane_time = np.arange(0, decks.LANE_STOP, 1e-12)
+    lane = {"time": lane_time}
     for k, phase in enumerate(LANE_HOLDS_UI):
         falls = (4 * np.arange(1, 5) + phase) * decks.UI
-        vectors[f"v(xhold{k}.xvtc.track_in)"] = square(time, falls, falls + 3 * decks.UI, low=1.8, high=0.0,
-                                                       edge=10e-12)
-    return vectors
+        lane[f"v(xhold{k}.xvtc.track_in)"] = square(lane_time, falls, falls + 3 * decks.UI, low=1.8, high=0.0,
+                                                    edge=10e-12)
+    return vectors, lane
 
 
-LANE_HOLDS_UI = (0.30, 0.95, 0.32, 0.05)    # the second and last either side of a whole UI
+def clock(vectors_and_lane):
+    vectors, lane = vectors_and_lane
+    return results.clock_results(vectors, lane, 1.8, CHAIN, TAPS, 100.0)
 
 
 def test_stage_loads_follow_the_unary_cells():
@@ -329,8 +338,7 @@ def test_stage_loads_follow_the_unary_cells():
 
 
 def test_composed_map_matches_a_known_line():
-    vectors = synthetic_clock()
-    block, figures = results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    block, figures = clock(synthetic_clock())
     expected = np.array([line_delay(c, True) for c in range(64)])
     assert np.allclose(block["delay_rising_ps"], expected, atol=1.5)
     falling = np.array([line_delay(c, False) for c in range(64)])
@@ -342,28 +350,50 @@ def test_composed_map_matches_a_known_line():
     spacing = unwrapped[1] - unwrapped[0]
     assert spacing[63] == pytest.approx((falling[63] - expected[63]) / 625, abs=0.005)
     assert abs(figures["carry_31_32_steps"]) < 0.2
+    assert figures["lost_edges"] == 0 and figures["first_continued_code"] == 64
+    table = results.delay_table(block)
+    assert len(table) == 65 and table[49].split()[:2] == ["48", f"{expected[48]:.1f}"]
+
+
+def test_a_line_four_periods_long_is_measured_after_its_latency(monkeypatch):
+    monkeypatch.setitem(BASE_PS, "value", 134.0)
+    latency = line_delay(48, True)
+    assert 4.0 < latency / 1250 < 4.1
+    block, figures = clock(synthetic_clock())
+    assert figures["latency_code48_periods"] == pytest.approx(latency / 1250, abs=0.002)
+    assert figures["lost_edges"] == 0 and figures["clock_lost_from_code"] == 64
+    assert figures["first_continued_code"] == 64
+    expected = np.array([line_delay(c, True) for c in range(64)])
+    assert np.allclose(block["delay_rising_ps"], expected, atol=1.5)
+    duty = 50 + 100 * (np.array([line_delay(c, False) for c in range(64)]) - expected) / 1250
+    assert np.allclose(block["duty_pct"], duty, atol=0.15)
+    assert np.all(np.array(block["delay_ui"][33:]) > 0)
+
+
+def test_a_run_shorter_than_the_latency_fails(monkeypatch):
+    monkeypatch.setitem(BASE_PS, "value", 134.0)
+    with pytest.raises(BlockError, match="within the line's latency"):
+        clock(synthetic_clock(stop=decks.CLOCK_START + decks.DRIVEN_PERIODS * decks.PERIOD + 3e-9))
 
 
 @pytest.mark.parametrize("skew", [2.0, -2.0])
-def test_worst_phase_spacing_in_either_direction(skew):
-    SKEW_PS["value"] = skew
-    try:
-        _, figures = results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
-        falling = max(abs(line_delay(c, False) - line_delay(c, True)) for c in range(64))
-    finally:
-        SKEW_PS["value"] = 2.0
+def test_worst_phase_spacing_in_either_direction(skew, monkeypatch):
+    monkeypatch.setitem(SKEW_PS, "value", skew)
+    _, figures = clock(synthetic_clock())
+    falling = max(abs(line_delay(c, False) - line_delay(c, True)) for c in range(64))
     assert figures["max_phase_spacing_error_ui"] == pytest.approx(falling / 625, abs=0.004)
     assert figures["max_step_ui"] == pytest.approx(max(np.diff([line_delay(c, True) for c in range(64)])) / 625,
                                                    abs=0.003)
 
 
 def test_lines_that_lose_the_clock_are_counted_and_continued():
-    vectors = synthetic_clock()
+    vectors, lane = synthetic_clock()
     for name in ("c48", "c63"):
         vectors[f"v(out_{name})"] = np.zeros_like(vectors["time"])
-    block, figures = results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    block, figures = clock((vectors, lane))
     assert figures["clock_lost_from_code"] == 48
     assert figures["first_continued_code"] == 33
+    assert block["lost_edges"]["c48"] == 2 * decks.DRIVEN_PERIODS
     expected = np.array([line_delay(c, True) for c in range(33)])
     assert np.allclose(block["delay_rising_ps"][:33], expected, atol=1.5)
     steps = np.diff(block["delay_rising_ps"][32:])
@@ -371,8 +401,35 @@ def test_lines_that_lose_the_clock_are_counted_and_continued():
     assert np.allclose(block["delay_ui"][33:], 0)
 
 
+@pytest.mark.parametrize("runt", [False, True])
+def test_one_edge_lost_late_in_the_run_is_counted(runt):
+    vectors, lane = synthetic_clock()
+    time, out = vectors["time"], vectors["v(out_c63)"].copy()
+    rises = measure.crossings(time, out, 0.9)
+    falls = measure.crossings(time, out, 0.9, rising=False)
+    pulse = (time > rises[6] - 20e-12) & (time < falls[falls > rises[6]][0] + 20e-12)
+    out[pulse] = np.minimum(out[pulse], 0.9) if runt else 0.0
+    vectors["v(out_c63)"] = out
+    block, figures = clock((vectors, lane))
+    assert block["lost_edges"]["c63"] == 2 and block["lost_edges"]["c48"] == 0
+    # without c63 no line has the loads of codes 49 to 62, so those are continued and not usable either
+    assert figures["clock_lost_from_code"] == 63 and figures["first_continued_code"] == 49
+    assert np.allclose(block["delay_ui"][49:], 0) and np.all(np.array(block["delay_ui"][:49]) > 0)
+
+
+def test_a_missing_or_flat_line_fails():
+    vectors, lane = synthetic_clock()
+    del vectors["v(out_c16)"]
+    with pytest.raises(BlockError, match="no vector v\\(out_c16\\)"):
+        clock((vectors, lane))
+    vectors, lane = synthetic_clock()
+    vectors["v(in_c48)"] = np.full_like(vectors["time"], 0.9)
+    with pytest.raises(BlockError, match="line c48: its input made 0 full rising swings"):
+        clock((vectors, lane))
+
+
 def test_holds_after_the_source_follow_the_line_delay():
-    block, _ = results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
+    block, _ = clock(synthetic_clock())
     holds = np.array(block["hold_after_source_ui"])
     for k, phase in enumerate(LANE_HOLDS_UI):
         rising = k % 2 == 0
@@ -382,23 +439,23 @@ def test_holds_after_the_source_follow_the_line_delay():
 
 
 def test_lane_path_that_never_holds_or_wanders_fails():
-    vectors = synthetic_clock()
-    vectors["v(xhold2.xvtc.track_in)"] = np.full_like(vectors["time"], 1.8)
+    vectors, lane = synthetic_clock()
+    lane["v(xhold2.xvtc.track_in)"] = np.full_like(lane["time"], 1.8)
     with pytest.raises(BlockError, match="sub-lane 2 held 0 times"):
-        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
-    vectors = synthetic_clock()
-    time = vectors["time"]
+        clock((vectors, lane))
+    vectors, lane = synthetic_clock()
+    time = lane["time"]
     falls = (4 * np.arange(1, 5) + 0.3 + np.array([0, 0, 0.3, 0])) * decks.UI
-    vectors["v(xhold0.xvtc.track_in)"] = square(time, falls, falls + 3 * decks.UI, low=1.8, high=0.0)
+    lane["v(xhold0.xvtc.track_in)"] = square(time, falls, falls + 3 * decks.UI, low=1.8, high=0.0)
     with pytest.raises(BlockError, match="not steady"):
-        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+        clock((vectors, lane))
 
 
 def test_clock_results_fail_when_the_line_stops_at_code_0():
-    vectors = synthetic_clock()
+    vectors, lane = synthetic_clock()
     vectors["v(out_c0)"] = np.zeros_like(vectors["time"])
-    with pytest.raises(BlockError):
-        results.clock_results(vectors, 1.8, CHAIN, TAPS, 100.0)
+    with pytest.raises(BlockError, match="even at code 0"):
+        clock((vectors, lane))
 
 
 # NOISE AND JITTER
@@ -507,19 +564,21 @@ def test_merged_runs_refuse_a_shared_name_or_another_span():
         measure.merged_runs(first, {"time": np.array([0.0, 1.5]), "v(b)": np.array([0.0, 1.0])})
 
 
-def test_fixed_lines_stop_low_after_the_measured_periods():
+def test_fixed_lines_stop_low_and_are_flushed():
     points = decks.clock_points(1.8, decks.DRIVEN_PERIODS)
     last_rise = max(t for (t, v), (_, before) in zip(points[1:], points) if v > before)
     assert last_rise == pytest.approx(decks.CLOCK_START + (decks.DRIVEN_PERIODS - 1) * decks.PERIOD + 40e-12)
     assert points[-1][1] == pytest.approx(0.9 - decks.CLOCK_SWING)
-    assert decks.MEASURED_PERIOD + 1 < decks.DRIVEN_PERIODS
+    # a latency of 3.7 periods (code 48 at ss) must leave MEASURED_PERIODS after it and flush within the run
+    assert 4 + decks.MEASURED_PERIODS < decks.DRIVEN_PERIODS
+    assert decks.LINE_STOP - (decks.CLOCK_START + decks.DRIVEN_PERIODS * decks.PERIOD) > 4.5 * decks.PERIOD
     assert sorted(n for deck in decks.LINE_DECKS for n in deck) == sorted(decks.LINES)
 
 
 def test_carry_after_the_clock_stops_fails(monkeypatch):
-    monkeypatch.setattr(decks, "DRIVEN_PERIODS", 2)
-    with pytest.raises(BlockError, match="after the clock stops"):
-        results.clock_results(synthetic_clock(), 1.8, CHAIN, TAPS, 100.0)
+    monkeypatch.setattr(decks, "DRIVEN_PERIODS", 5)
+    with pytest.raises(BlockError, match="line carry: the clock stops in period 5"):
+        clock(synthetic_clock())
 
 
 def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):

@@ -227,6 +227,16 @@ def test_from_measurements():
     assert any("1.40 mV rms" in line for line in model.assumptions())
 
 
+def test_noise_terms_are_carried_and_printed():
+    data = block_data()
+    data["noise_terms_mv_rms"] = {"hold": 0.28, "ramp": 1.2, "ta": 0.6, "arbiter": 0.32}
+    data["noise_mv_rms"] = float(np.sqrt(0.28 ** 2 + 1.2 ** 2 + 0.6 ** 2 + 0.32 ** 2))
+    model = FrontEnd.from_measurements(data, responses())
+    assert model.noise_mv_rms == pytest.approx(1.4074, abs=1e-4)
+    assert model.info["noise_terms_mv_rms"]["ramp"] == 1.2
+    assert any("(hold 0.28, ramp 1.20, ta 0.60, arbiter 0.32 mV)" in line for line in model.assumptions())
+
+
 def test_from_measurement_files(tmp_path):
     import json
     (tmp_path / "blocks.json").write_text(json.dumps(block_data()))
@@ -254,6 +264,10 @@ def spoiled(edit):
     (lambda d: d.update(time_amp_gain=float("nan")), "not finite"),
     (lambda d: d["level_shift"].update(up_mv=[-5.0] * 7), "lvl_up must move"),
     (lambda d: d.update(format="other"), "format"),
+    (lambda d: d.update(noise_terms_mv_rms={"hold": 0.3, "ramp": 1.2}), "sum in power"),
+    (lambda d: d.update(noise_terms_mv_rms={"hold": 0.3, "ramp": "loud"}), "not numeric"),
+    (lambda d: d.update(noise_terms_mv_rms={"hold": -0.3, "ramp": 1.367}), "can't be negative"),
+    (lambda d: d.update(noise_terms_mv_rms=[0.3, 1.367]), "map each part"),
 ])
 def test_missing_or_garbled_block_data_fails(edit, message):
     with pytest.raises(FrontEndError, match=message):

@@ -26,16 +26,21 @@ INPUT_LIMIT_MV = (-350, 450)
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
-CLOCK_STOP = 10.5e-9
 RESET_RELEASE = 2.0e-9
-MEASURED_PERIOD = 2      # edges launched in this period are taken; every node has toggled four times before
-DRIVEN_PERIODS = MEASURED_PERIOD + 2
-FULL_PERIODS = int(round((CLOCK_STOP - CLOCK_START) / PERIOD)) + 1
+# Every fixed line is driven for ten periods and then flushed. A line's latency reaches 3.9 periods at
+# ss_125C_1v71 (code 63), so its stage delays come from the last periods driven, long after its first
+# edge has left it, and the edges counted over the whole run show whether it passes the clock.
+DRIVEN_PERIODS = 10
+MEASURED_PERIODS = 3     # the last ones driven, averaged into the stage delays
+LATENCY_ALLOWANCE = 7.0e-9
+LINE_STOP = CLOCK_START + DRIVEN_PERIODS * PERIOD + LATENCY_ALLOWANCE
+LANE_STOP = 10.5e-9
+LANE_PERIODS = int(round((LANE_STOP - CLOCK_START) / PERIOD)) + 1
 LINES = {"c0": 0, "c16": 16, "c48": 48, "c63": 63, "carry": None}
 # Each line holds about 0.8 GB in ngspice, mostly the kit's model cards copied per transistor, so the
 # fixed lines run as two decks.
 LINE_DECKS = (("c0", "c16", "carry"), ("c48", "c63"))
-SLEW_LINE = "c0"         # runs the clock throughout, for the buffer and stage slews
+SLEW_LINE = "c0"         # gives the buffer and stage slews for the jitter
 FAR_END_OHM = 50         # the lane bench's far-end source into tx_driver
 FAR_END_EDGE = 50e-12
 HOLDS_FROM = 4.5e-9      # holds in the lane path count from here, two clock periods after the reset release
@@ -303,6 +308,9 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
         saved += [f"v(x0.q{j})" for j in range(7)]
     if not light and all(node_exists(netlist, "tdc", f"{line}{j}") for line in "sf" for j in range(7)):
         saved += [f"v(x0.xtdc.{line}{j})" for line in "sf" for j in range(7)]
+    if not light:
+        saved += [f"v(x0.xta.{node})" for node, _ in amplifier_stages(netlist)]
+        saved += [f"v(x0.xtdc.{sign_arbiter(netlist)}.{node})" for node in ("a", "b")]
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
     # Device bypass moved the TDC thresholds by at most 0.2 ps of lead, inside their own bracket,
     # and saves a third of the run.
@@ -367,6 +375,108 @@ def noise_decks(header, netlist, vdd, corner, stage_cells):
                   "write noise_stage.raw onoise_spectrum"]
     clock += [".endc", ".end"]
     return "\n".join(data) + "\n", "\n".join(clock) + "\n"
+
+
+def amplifier_stages(netlist):
+    """Output node and kind (fall or rise) of each stage of the time amplifier's start and stop lines."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\s*\.subckt\s+time_amp\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise DeckError("the netlist has no time_amp")
+    stages = []
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in ("time_amp_fall",
+                                                                                            "time_amp_rise"):
+            stages.append((fields[2].lower(), fields[-1].lower()[len("time_amp_"):]))
+    if not any(kind == "fall" for _, kind in stages) or not any(kind == "rise" for _, kind in stages):
+        raise DeckError("time_amp has no time_amp_fall and time_amp_rise stages to take the noise of")
+    return stages
+
+
+def sign_arbiter(netlist):
+    """Instance name of the arbiter that decides the sign (the fourth of seven) inside the tdc."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\s*\.subckt\s+tdc\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    names = [line.split()[0].lower() for line in (body.group(1).splitlines() if body else [])
+             if line.split() and line.split()[-1].lower() == "tdc_arbiter"]
+    if len(names) != 7 or not all(node_exists(netlist, "tdc_arbiter", node) for node in ("a", "b")):
+        raise DeckError("the tdc has no seven tdc_arbiter instances with latch nodes a and b")
+    return names[3]
+
+
+CROSSINGS = (("start", "x1.xvtc.ramp_in", "x1.start"), ("stop", "x1.xvtc.ramp_ref", "x1.stop"),
+             ("fall", "fall_in", "fall_out"), ("rise", "rise_in", "rise_out"),
+             ("arbiter_a", "arbiter_start", "xarbiter_a.a"), ("arbiter_b", "arbiter_stop", "xarbiter_b.b"))
+SERVO_GAIN = 100
+
+
+def crossing_noise_deck(header, netlist, vdd, corner, range_):
+    """The ramps with their threshold inverters, one falling and one rising time-amplifier stage, and an
+    arbiter from each side, each held where its output crosses mid-rail, for .noise there.
+
+    KLU breaks .noise, so this deck keeps the default sparse solver.
+    """
+    ports = cell_ports(netlist)
+    for cell in ("time_amp_fall", "time_amp_rise", "tdc_arbiter"):
+        if cell not in ports:
+            raise DeckError(f"the netlist has no {cell}, whose noise the model takes")
+    vtt = vdd / 2
+    lines = prologue(f"* front-end noise at each crossing, corner {corner}", header, netlist)
+    lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""]
+    lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", "vnoise_ref noise_ref 0 dc 0 ac 1",
+              "rnoise_ref noise_ref 0 1k", ""]
+
+    pins = ["vdd" if TRIM_CENTRE >> j & 1 else "0" for j in range(5)]
+    pins += ["vdd" if range_ >> j & 1 else "0" for j in range(2)]
+    lines += ["* RAMPS",
+              f"* Both phases high, so the chain converts at trim {TRIM_CENTRE} and range {range_}, with its held nodes",
+              "* at mid-rail.",
+              f"vphase phase 0 {vdd}",
+              "x1 vtt vtt phase phase 0 0 " + " ".join(pins) + " 0 0 sel vdd 0 light_chain",
+              "lheld_in x1.xvtc.held_in vtt 1k", "lheld_ref x1.xvtc.held_ref vtt 1k", ""]
+    lines += ["* TIME AMPLIFIER STAGES",
+              "* One stage of each kind in slow mode, loaded by a stage of the other kind and its wire",
+              instance("xfall", "time_amp_fall", ports, {"in": "fall_in", "out": "fall_out", "fast": "0", "en": "vdd",
+                                                         "vdd": "vdd", "vss": "0"}),
+              instance("xfall_load", "time_amp_rise", ports, {"in": "fall_out", "out": "fall_next", "slow": "vdd",
+                                                              "enb": "0", "vdd": "vdd", "vss": "0"}),
+              "cwire_fall fall_out 0 1f",
+              instance("xrise", "time_amp_rise", ports, {"in": "rise_in", "out": "rise_out", "slow": "vdd", "enb": "0",
+                                                         "vdd": "vdd", "vss": "0"}),
+              instance("xrise_load", "time_amp_fall", ports, {"in": "rise_out", "out": "rise_next", "fast": "0",
+                                                              "en": "vdd", "vdd": "vdd", "vss": "0"}),
+              "cwire_rise rise_out 0 1f", ""]
+    lines += ["* ARBITERS",
+              "* Each NAND crossing with the other input low, as the leading edge meets the latch. q drives the",
+              "* D side of two bank flip-flops, as in the sub-lane.",
+              instance("xarbiter_a", "tdc_arbiter", ports, {"start": "arbiter_start", "stop": "0", "q": "q_a",
+                                                            "vdd": "vdd", "vss": "0"}),
+              instance("xarbiter_b", "tdc_arbiter", ports, {"start": "0", "stop": "arbiter_stop", "q": "q_b",
+                                                            "vdd": "vdd", "vss": "0"})]
+    for q in ("q_a", "q_b"):
+        lines += [f"xbank_{q}_a {q} vdd 0 vdd 0 bank_input", f"xbank_{q}_b {q} 0 vdd vdd 0 bank_input"]
+    lines += [""]
+
+    lines += ["* CROSSING SERVOS",
+              "* Every output inverts its input. A servo sets each input through a 1 kH choke, so that the output",
+              "* sits at mid-rail at DC, while from 1 MHz up the choke is open and every node keeps its own",
+              "* impedance. Gate inputs are grounded for AC by 1 nF, as a driving stage would hold them; the ramp",
+              "* nodes are not, because their own noise is what is measured."]
+    for name, node, output in CROSSINGS:
+        lines += [f"eservo_{name} servo_{name} vtt {output} vtt {SERVO_GAIN}", f"lservo_{name} {node} servo_{name} 1k"]
+        if not node.startswith("x1."):
+            lines.append(f"cbias_{name} {node} 0 1n")
+    lines += [""]
+
+    lines += [".control", "op"]
+    for name, _, output in CROSSINGS:
+        lines += [f"let crossing_{name} = v({output})", f"echo crossing_{name} = $&crossing_{name}"]
+    for number, (name, _, output) in enumerate(CROSSINGS):
+        lines += [f"noise v({output}) vnoise_ref dec {NOISE_POINTS} 1meg 100g", f"setplot noise{2 * number + 1}",
+                  f"write noise_{name}.raw onoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # DELAY MAP
@@ -463,7 +573,7 @@ def lane_path_deck(header, netlist, vdd, corner):
     """The lane's own clock path with four conversion chains, run apart from the fixed lines to halve the
     memory that one ngspice process holds."""
     ports = cell_ports(netlist)
-    periods = FULL_PERIODS
+    periods = LANE_PERIODS
     lines = prologue(f"* forwarded clock through the lane's own clock path, corner {corner}", header, netlist)
     lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""] + channel_text() + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vdd / 2}", ""]
@@ -473,7 +583,7 @@ def lane_path_deck(header, netlist, vdd, corner):
     saved += [f"v(xhold{k}.en)" for k in range(4)] + [f"v(xhold{k}.xvtc.track_in)" for k in range(4)]
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
     lines += [".options klu trtol=1", "", ".control",
-              f"tran 10p {CLOCK_STOP * 1e9:.4f}n 0 50p", "write lane_path.raw", ".endc", ".end"]
+              f"tran 10p {LANE_STOP * 1e9:.4f}n 0 50p", "write lane_path.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -491,10 +601,9 @@ def clock_points(vdd, periods):
 def clock_deck(header, netlist, vdd, corner, names):
     """Lines at fixed codes, each with its own pad, buffer and divider, and one line that steps a carry.
 
-    The clock stops low after the periods whose edges are measured, and the run goes on until the slowest
-    line has passed them. Later edges can't move earlier crossings, and the emptied lines cost little.
-    The line that gives the slews for the jitter keeps a clock of its own to the end, because the buffer's
-    AC coupling settles for tens of nanoseconds and the slews are averaged over every crossing.
+    The clock stops low after DRIVEN_PERIODS and the run goes on for LATENCY_ALLOWANCE, so that every
+    edge launched into a line has left it before the end and lost edges can be counted. The emptied
+    lines cost little.
     """
     ports = cell_ports(netlist)
     chain, _ = line_structure(netlist)
@@ -506,14 +615,11 @@ def clock_deck(header, netlist, vdd, corner, names):
     lines += ["* FORWARDED CLOCK", f"* 800 MHz from 1 ns for {DRIVEN_PERIODS} periods, then low, each line behind its "
               "own source resistor and pad"]
     lines += pwl("clock", "clock_source", "0", clock_points(vdd, DRIVEN_PERIODS))
-    if SLEW_LINE in names:
-        lines += pwl("clock_full", "clock_full_source", "0", clock_points(vdd, FULL_PERIODS))
     lines += reset_lines(vdd)
 
     for name in names:
         code = LINES[name]
-        source = "clock_full_source" if name == SLEW_LINE else "clock_source"
-        lines += [f"* LINE {name.upper()}", f"rsource_{name} {source} pad_{name} {SOURCE_OHM}",
+        lines += [f"* LINE {name.upper()}", f"rsource_{name} clock_source pad_{name} {SOURCE_OHM}",
                   f"cbump_{name} pad_{name} 0 {BUMP_FF}f",
                   instance(f"xpad_{name}", "rx_pad", ports, {"pad": f"pad_{name}", "vtt": "vtt",
                                                             "vref": f"vref_{name}", "vdd": "vdd", "vss": "0"}),
@@ -551,5 +657,5 @@ def clock_deck(header, netlist, vdd, corner, names):
         saved.append(f"v(xbuffer_{SLEW_LINE}.o2)")
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
     lines += [".options klu trtol=1", "", ".control",
-              f"tran 10p {CLOCK_STOP * 1e9:.4f}n 0 50p", "write clock.raw", ".endc", ".end"]
+              f"tran 10p {LINE_STOP * 1e9:.4f}n 0 50p", "write clock.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"

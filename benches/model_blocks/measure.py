@@ -356,3 +356,14 @@ def slew_at_crossings(time, wave, level):
     if index.size == 0:
         raise BlockError("the wave never crosses its mid level, so its slew is unknown")
     return float(np.mean(np.abs(slope[index] + slope[index + 1]) / 2))
+
+
+def slew_at_edges(time, wave, level, rising):
+    """Median magnitude of the slope (V/s) where the wave crosses a level in one direction."""
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    if index.size == 0:
+        raise BlockError(f"the wave never crosses {level:.3f} V {'rising' if rising else 'falling'}, so its slew "
+                         "is unknown")
+    slopes = (wave[index + 1] - wave[index]) / (time[index + 1] - time[index])
+    return float(np.median(np.abs(slopes)))

@@ -13,7 +13,7 @@ TA_SPAN_PS = (10.0, 60.0)
 PROVISIONAL_THRESHOLDS_PS = 35.0 + 6.4 * (np.arange(7) - 3)   # the TDC's design centre and LSB in VTC lead
 OTHER_STAGES = 8         # divider, timing generator and VTC clock buffer, counted as line stages
 CODES = 64
-STEADY_PS = 20.0
+UI_PS = 625.0
 
 
 # CONVERSION
@@ -144,13 +144,19 @@ def conversion_results(curve_pairs, shift_pairs, shift_range):
     notes += more
     notes.append(f"level shifts measured at range {shift_range} and used at every range")
     gain = time_amp_gain(pooled)
+    kept = entries[shift_range]
+    zero = kept["boundaries_mv"][REPORTED_TRIMS.index(TRIM_CENTRE)][SIGN_BOUNDARY]
+    vtc_gain = float(kept["curve"].spline(zero, 1))
+    if vtc_gain <= 0:
+        raise BlockError(f"the VTC's lead falls with the input at its sign boundary ({vtc_gain:.3f} ps/mV)")
     figures.update({"shift_up_mv": shifts["up"][SIGN_BOUNDARY], "shift_down_mv": shifts["down"][SIGN_BOUNDARY],
-                    "shift_range": shift_range, "time_amp_gain": gain, "threshold_bracket_ps": width})
+                    "shift_range": shift_range, "time_amp_gain": gain, "vtc_gain_ps_per_mv": vtc_gain,
+                    "threshold_bracket_ps": width})
     block = {"conversion": {"ranges": [{k: e[k] for k in ("range", "trims", "boundaries_mv")} for e in entries],
                             "trim_step_mv": [e["trim_step_mv"] for e in entries],
                             "trim_range_mv": [e["trim_range_mv"] for e in entries]},
              "level_shift": {"up_mv": shifts["up"], "down_mv": shifts["down"]},
-             "time_amp_gain": gain, "tdc_thresholds_ps": thresholds.tolist()}
+             "time_amp_gain": gain, "vtc_gain_ps_per_mv": vtc_gain, "tdc_thresholds_ps": thresholds.tolist()}
     return block, figures, notes
 
 
@@ -297,45 +303,95 @@ def lane_holds(vectors, vdd):
     return np.array(phases)
 
 
-def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
+def full_swing_edges(time, wave, vdd):
+    """Rising and falling mid-rail crossings of swings from below 20 % to above 80 % of the supply."""
+    return {rising: measure.hysteresis_crossings(time, wave, 0.2 * vdd, 0.8 * vdd, rising) for rising in (True, False)}
+
+
+def line_passage(time, line_in, out, vdd, period, name):
+    """Latency of a line and the edges that it lost, counted over the run.
+
+    Every full-swing input edge must leave the line as one full-swing output edge. The first output
+    edge is the first input edge's, and the line is full from then on: edges launched after it are
+    counted against the output edges one latency later (steady), and all edges together show what the
+    line lost while its clock started (start-up). The latency is that of the last edge, which the run
+    must outlast by half a period.
+    """
+    sent, left = full_swing_edges(time, line_in, vdd), full_swing_edges(time, out, vdd)
+    if min(sent[True].size, sent[False].size) < 2:
+        raise BlockError(f"line {name}: its input made {sent[True].size} full rising swings, no clock to count")
+    total = int(sent[True].size + sent[False].size)
+    if left[True].size == 0:
+        return {"latency": None, "filled": None, "steady_lost": total, "startup_lost": 0}
+    if left[True][0] <= sent[True][0]:
+        raise BlockError(f"line {name}: the output rose at {left[True][0] * 1e9:.3f} ns, before its input")
+    latency = left[True][-1] - sent[True][-1]
+    last = max(sent[True][-1], sent[False][-1])
+    if latency <= 0:
+        raise BlockError(f"line {name}: its last input edge at {sent[True][-1] * 1e9:.3f} ns left no output edge")
+    if last + latency + period / 2 > time[-1]:
+        raise BlockError(f"line {name}: the run ends {(time[-1] - last) * 1e9:.2f} ns after the last input edge, "
+                         f"within the line's latency of {(left[True][0] - sent[True][0]) * 1e9:.2f} ns")
+    filled = left[True][0]
+    counted = min(sent[r][sent[r] >= filled].min(initial=np.inf) for r in (True, False))
+    steady = sum(abs(int(np.sum(sent[r] >= counted)) - int(np.sum(left[r] >= counted + latency - period / 4)))
+                 for r in (True, False))
+    everything = sum(abs(int(sent[r].size) - int(left[r].size)) for r in (True, False))
+    return {"latency": latency, "filled": filled, "steady_lost": steady, "startup_lost": max(everything - steady, 0)}
+
+
+def steady_stages(vectors, name, chain, filled, vdd, period, start):
+    """Stage delays of a line averaged over the last MEASURED_PERIODS driven periods, which must all be
+    launched after the moment given (the line full, or its code settled)."""
+    from .decks import DRIVEN_PERIODS, MEASURED_PERIODS
+
+    first = DRIVEN_PERIODS - MEASURED_PERIODS
+    if start + (first - 0.25) * period < filled:
+        raise BlockError(f"line {name}: the clock stops in period {DRIVEN_PERIODS}, before {MEASURED_PERIODS} "
+                         f"periods launched after {filled * 1e9:.2f} ns could be measured")
+    found = [line_stages(vectors, name, chain, first + k, vdd, period, start) for k in range(MEASURED_PERIODS)]
+    return {rising: np.mean([f[rising] for f in found], axis=0) for rising in (True, False)}
+
+
+def clock_results(vectors, lane, vdd, chain, taps, hold_delay_ps):
     """Delay-code-to-phase map of buffer, delay line and dividers, with the figures of their review cases.
 
     Each line runs at one code from the operating point: 0, 16, 48, 63, and 31 stepping to 32 (the
-    carry). Every code is the sum of its stages, each from a measured line (composed_delays).
+    carry). Its stage delays are taken once its first edge has left it, and a line passes the clock when
+    it lost no edge over the run. Every code is the sum of its stages, each from a measured line
+    (composed_delays). The lane path (lane) gives every sub-lane's hold at code 0.
     """
-    from .decks import CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, DRIVEN_PERIODS, LINES, MEASURED_PERIOD, PERIOD, UI
+    from .decks import CARRY_AT, CARRY_FROM, CARRY_TO, CLOCK_START, LINES, PERIOD, UI
 
     time = measure.vector(vectors, "time")
     half = vdd / 2
     period_ps = PERIOD * 1e12
-    # a line counts when two periods' edges agree, so that it passes the clock in a steady state
-    measured, lost = {}, []
+    measured, lost, passage = {}, [], {}
     for name, code in LINES.items():
+        line_in = measure.vector(vectors, f"v(in_{name})")
+        out = measure.vector(vectors, f"v(out_{name})")
+        passage[name] = line_passage(time, line_in, out, vdd, PERIOD, name)
         if code is None:
             continue
-        try:
-            first, second = [line_stages(vectors, name, chain, MEASURED_PERIOD + k, vdd, PERIOD, CLOCK_START)
-                             for k in (0, 1)]
-        except BlockError:
+        if passage[name]["latency"] is None or passage[name]["steady_lost"]:
             lost.append(code)
             continue
-        if max(abs(np.sum(first[r]) - np.sum(second[r])) for r in (True, False)) > STEADY_PS:
-            lost.append(code)
-            continue
-        measured[code] = first
+        measured[code] = steady_stages(vectors, name, chain, passage[name]["filled"], vdd, PERIOD, CLOCK_START)
     if 0 not in measured:
-        raise BlockError("the delay line does not pass the clock steadily even at code 0")
+        raise BlockError(f"the delay line does not pass the clock even at code 0 "
+                         f"({passage['c0']['steady_lost']} edges lost)")
+    if passage["carry"]["latency"] is None:
+        raise BlockError("the carry line passed no edge")
     change = measure.first_after(measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, False),
                                  CARRY_AT)
     if change is None:
         raise BlockError("the carry line's input stopped before its code step")
-    settled = int(np.ceil((change - CLOCK_START) / PERIOD))
-    if settled >= DRIVEN_PERIODS:
-        raise BlockError(f"the carry line takes its new code in period {settled}, after the clock stops")
-    measured[CARRY_TO] = line_stages(vectors, "carry", chain, settled, vdd, PERIOD, CLOCK_START)
+    measured[CARRY_TO] = steady_stages(vectors, "carry", chain, max(change, passage["carry"]["filled"]), vdd,
+                                       PERIOD, CLOCK_START)
     code_delay = composed_delays(measured, taps, chain)
 
-    # codes that no steady line covers continue the last sixteen codes' mean step, and are counted
+    # Codes from the lowest losing line up are never handed to training. Codes that no passing line
+    # covers continue the last sixteen codes' mean step, and are counted.
     missing = np.isnan(code_delay[True]) | np.isnan(code_delay[False])
     first_missing = int(np.argmax(missing)) if missing.any() else CODES
     if missing.any():
@@ -345,12 +401,13 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
             values = code_delay[rising]
             step = (values[first_missing - 1] - values[first_missing - 17]) / 16
             values[first_missing:] = values[first_missing - 1] + step * np.arange(1, CODES - first_missing + 1)
+    usable = min([first_missing] + lost)
 
-    # buffer and divider, from every line
+    # buffer and divider, from every passing line
     buffer_delay = {True: [], False: []}
     divider = {k: [] for k in range(4)}
     for name, code in LINES.items():
-        if code in lost:
+        if code in lost or passage[name]["latency"] is None:
             continue
         pad = measure.vector(vectors, f"v(pad_{name})")
         top, bottom = float(np.percentile(pad, 95)), float(np.percentile(pad, 5))
@@ -389,15 +446,15 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
     unwrapped = instants / (UI * 1e12)
     phase_error = unwrapped - unwrapped[0]
     sampled = unwrapped % 1.0
-    # The model has no way to lose the clock, so codes that no steady line covers sample on a data
-    # transition, which the training's phase sweep sees as errors.
-    sampled[:, first_missing:] = 0.0
+    # The model has no way to lose the clock, so codes that it can't use sample on a data transition,
+    # which the training's phase sweep sees as errors.
+    sampled[:, usable:] = 0.0
     delay_ui = sampled[0]
     rising_steps = measure.steps_ui(code_delay[True])
     duty = 0.5 + (code_delay[False] - code_delay[True]) / period_ps
 
     # carry: edges in flight when the step took effect, against the settled code, in mean steps
-    mean_step = (code_delay[True][-1] - code_delay[True][0]) / (CODES - 1)
+    mean_step = (code_delay[True][usable - 1] - code_delay[True][0]) / (usable - 1)
     moved = 0.0
     for rising in (True, False):
         launches = measure.crossings(time, measure.vector(vectors, "v(in_carry)"), half, rising)
@@ -410,26 +467,32 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
                 if abs(shift) > abs(moved):
                     moved = shift
 
-    # figures of the line itself come from measured codes only
-    known = slice(0, first_missing)
-    steps_known = rising_steps[:first_missing - 1]
+    # figures of the line itself come from usable codes only
+    known = slice(0, usable)
+    steps_known = rising_steps[:usable - 1]
     figures = {"delay_code0_ps": float(code_delay[True][0]),
-               "delay_range_ui": float((code_delay[True][first_missing - 1] - code_delay[True][0]) / (UI * 1e12)),
+               "delay_range_ui": float((code_delay[True][usable - 1] - code_delay[True][0]) / (UI * 1e12)),
                "max_step_ui": float(steps_known.max()), "min_step_ui": float(steps_known.min()),
                "max_duty_pct": float(100 * duty[known].max()), "min_duty_pct": float(100 * duty[known].min()),
                "max_phase_spacing_error_ui": float(np.max(np.abs(phase_error[1:, known]))),
                "carry_31_32_steps": float(moved),
                "clock_lost_from_code": int(min(lost)) if lost else CODES,
-               "first_continued_code": first_missing}
-    upper = rising_steps[33:first_missing - 1]
+               "first_continued_code": usable,
+               "lost_edges": int(sum(p["steady_lost"] for name, p in passage.items() if LINES[name] is not None)),
+               "startup_lost_edges": int(sum(p["startup_lost"] for p in passage.values())),
+               "carry_lost_edges": int(passage["carry"]["steady_lost"])}
+    for name, code in LINES.items():
+        if code is not None and passage[name]["latency"] is not None:
+            figures[f"latency_code{code}_periods"] = float(passage[name]["latency"] / PERIOD)
+    upper = rising_steps[33:usable - 1]
     if upper.size:
         figures.update({"upper_max_step_ui": float(upper.max()), "upper_mean_step_ui": float(upper.mean()),
                         "upper_steps_over_0p1": int(np.sum(upper > 0.1))})
-    if first_missing == CODES:
+    if usable == CODES:
         figures.update({"delay_code63_ps": float(code_delay[True][-1]), "duty_code63_pct": float(100 * duty[-1])})
     # The lane path at code 0 gives every sub-lane's hold after the far-end source edge, and the other
     # codes add their own line delay to it. The model subtracts the data pad's delay from the same edge.
-    at_code0 = lane_holds(vectors, vdd)
+    at_code0 = lane_holds(lane, vdd)
     from_source = np.zeros((4, CODES))
     for k in range(4):
         rising = k % 2 == 0
@@ -440,8 +503,76 @@ def clock_results(vectors, vdd, chain, taps, hold_delay_ps):
              "sublane_delay_ui": sampled.tolist(), "unwrapped_delay_ui": unwrapped.tolist(),
              "delay_rising_ps": code_delay[True].tolist(), "delay_falling_ps": code_delay[False].tolist(),
              "duty_pct": (100 * duty).tolist(), "lines_losing_clock": sorted(lost),
-             "first_continued_code": first_missing}
+             "lost_edges": {name: int(p["steady_lost"]) for name, p in passage.items()},
+             "startup_lost_edges": {name: int(p["startup_lost"]) for name, p in passage.items()},
+             "first_continued_code": usable}
     return block, figures
+
+
+def delay_table(block):
+    """Every code's delay, duty and step, as lines of text."""
+    rising, falling = block["delay_rising_ps"], block["delay_falling_ps"]
+    usable = block["first_continued_code"]
+    rows = ["code  rising ps  falling ps  duty %  step UI"]
+    for code in range(CODES):
+        step = "" if code == 0 else f"{(rising[code] - rising[code - 1]) / UI_PS:8.4f}"
+        mark = "" if code < usable else "  continued, not usable"
+        rows.append(f"{code:4d}  {rising[code]:9.1f}  {falling[code]:10.1f}  {block['duty_pct'][code]:6.2f}  "
+                    f"{step:>7}{mark}")
+    return rows
+
+
+# NOISE
+
+def crossing_slews(vectors, vdd, stages, arbiter):
+    """Slews (V/s) at mid-rail of the edges that carry a conversion: the VTC's start and stop rising, each
+    time-amplifier stage in the direction its edge takes, and the falling latch node of the sign arbiter.
+    A latch node that never fell takes the other's slew, as the arbiter is symmetric."""
+    time = measure.vector(vectors, "time")
+    half = vdd / 2
+    slews = {name: measure.slew_at_edges(time, measure.vector(vectors, f"v(x0.{name})"), half, True)
+             for name in ("start", "stop")}
+    for node, kind in stages:
+        slews[node] = measure.slew_at_edges(time, measure.vector(vectors, f"v(x0.xta.{node})"), half, kind == "rise")
+    found = {}
+    for side in ("a", "b"):
+        try:
+            found[side] = measure.slew_at_edges(time, measure.vector(vectors, f"v(x0.xtdc.{arbiter}.{side})"), half,
+                                                False)
+        except BlockError:
+            pass
+    if not found:
+        raise BlockError(f"neither latch node of arbiter {arbiter} fell in any conversion")
+    slews["arbiter_a"] = found.get("a", found.get("b"))
+    slews["arbiter_b"] = found.get("b", found.get("a"))
+    return slews
+
+
+def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain):
+    """Input-referred rms noise (mV) of each part of the chain.
+
+    The hold term is the track-mode noise across the hold capacitors over the tracking gain. Every other
+    term is a voltage noise at a crossing over that node's slew, which gives a time jitter (ps): the
+    ramps' is a jitter of the VTC lead and goes through the VTC's gain, the time amplifier's stages and
+    the arbiter's are jitters of the amplified lead and go through both gains.
+    """
+    if track_gain <= 0 or vtc_gain_ps_per_mv <= 0 or ta_gain <= 0:
+        raise BlockError("the tracking, VTC and time-amplifier gains must be positive to refer the noise")
+    if any(value <= 0 for value in slews.values()):
+        raise BlockError("a crossing has no slew, so its noise can't be turned into time")
+
+    def jitter(*pairs):
+        return math.sqrt(sum((spectra[kind] / slews[node]) ** 2 for node, kind in pairs)) * 1e12
+
+    times = {"ramp": jitter(("start", "start"), ("stop", "stop")),
+             "ta": jitter(*stages),
+             "arbiter": jitter(("arbiter_a", "arbiter_a"), ("arbiter_b", "arbiter_b"))}
+    terms = {"hold": spectra["held"] / track_gain * 1e3,
+             "ramp": times["ramp"] / vtc_gain_ps_per_mv,
+             "ta": times["ta"] / (ta_gain * vtc_gain_ps_per_mv),
+             "arbiter": times["arbiter"] / (ta_gain * vtc_gain_ps_per_mv)}
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms, total, times
 
 
 def jitter_ps(buffer_noise_v, buffer_slew, stage_noise_v, stage_slew, line_stages):
