@@ -469,6 +469,78 @@ def test_integrated_white_noise():
         measure.integrated_noise(frequency[::-1], np.full(1000, 1e-9))
 
 
+def test_slew_of_one_direction():
+    time = np.linspace(0, 2e-9, 20001)
+    wave = np.interp(time, [0, 0.2e-9, 0.38e-9, 1.2e-9, 2.0e-9], [0, 0, 1.8, 1.8, 0])
+    assert measure.slew_at_edges(time, wave, 0.9, True) == pytest.approx(1e10, rel=1e-3)
+    assert measure.slew_at_edges(time, wave, 0.9, False) == pytest.approx(2.25e9, rel=1e-3)
+    with pytest.raises(BlockError, match="never crosses"):
+        measure.slew_at_edges(time, np.zeros_like(time), 0.9, True)
+
+
+STAGES = [("start1", "fall"), ("start2", "rise"), ("stop1", "fall"), ("stop2", "rise")]
+
+
+def noise_inputs():
+    spectra = {"held": 0.3e-3, "start": 8e-3, "stop": 6e-3, "fall": 9e-3, "rise": 4e-3, "arbiter_a": 10e-3,
+               "arbiter_b": 20e-3}
+    slews = {"start": 8e9, "stop": 6e9, "start1": 3e9, "start2": 2e9, "stop1": 3e9, "stop2": 1e9,
+             "arbiter_a": 10e9, "arbiter_b": 10e9}
+    return spectra, slews
+
+
+def test_noise_terms_refer_each_part_through_its_gains():
+    spectra, slews = noise_inputs()
+    terms, total, times = results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0)
+    assert times["ramp"] == pytest.approx(np.sqrt(2))
+    assert times["ta"] == pytest.approx(np.sqrt(3 ** 2 + 2 ** 2 + 3 ** 2 + 4 ** 2))
+    assert times["arbiter"] == pytest.approx(np.sqrt(5))
+    assert terms["hold"] == pytest.approx(0.3 / 0.95)
+    assert terms["ramp"] == pytest.approx(np.sqrt(2) / 0.5)
+    assert terms["ta"] == pytest.approx(np.sqrt(38) / 2.0)
+    assert terms["arbiter"] == pytest.approx(np.sqrt(5) / 2.0)
+    assert total == pytest.approx(np.sqrt(sum(v ** 2 for v in terms.values())))
+
+
+def test_noise_terms_with_a_missing_or_flat_input_fail():
+    spectra, slews = noise_inputs()
+    del spectra["rise"]
+    with pytest.raises(BlockError, match="rise was not measured"):
+        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0)
+    spectra, slews = noise_inputs()
+    slews["stop2"] = 0.0
+    with pytest.raises(BlockError, match="no slew"):
+        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0)
+    with pytest.raises(BlockError, match="must be positive"):
+        results.noise_terms(*noise_inputs()[:1], 0.95, noise_inputs()[1], STAGES, -0.5, 4.0)
+
+
+def test_crossing_slews_take_each_edge_in_its_own_direction():
+    time = np.linspace(0, 4e-9, 40001)
+
+    def edge(at, rate, rising):
+        up = np.clip((time - at) * rate, 0, 1.8)
+        return up if rising else 1.8 - up
+
+    vectors = {"time": time, "v(x0.start)": edge(1e-9, 9e9, True),
+               "v(x0.stop)": edge(1.1e-9, 7e9, True),
+               "v(x0.xta.start1)": edge(1.2e-9, 3e9, False), "v(x0.xta.start2)": edge(1.4e-9, 2e9, True),
+               "v(x0.xta.stop1)": edge(1.3e-9, 3e9, False), "v(x0.xta.stop2)": edge(1.6e-9, 1e9, True),
+               "v(x0.xtdc.xa3.a)": edge(2e-9, 11e9, False), "v(x0.xtdc.xa3.b)": np.full_like(time, 1.8)}
+    # the reset edges run the other way and must not count
+    vectors["v(x0.start)"] = np.where(time > 3e-9, edge(3e-9, 40e9, False), vectors["v(x0.start)"])
+    slews = results.crossing_slews(vectors, 1.8, STAGES, "xa3")
+    assert slews["start"] == pytest.approx(9e9, rel=1e-3) and slews["stop"] == pytest.approx(7e9, rel=1e-3)
+    assert slews["start1"] == pytest.approx(3e9, rel=1e-3) and slews["stop2"] == pytest.approx(1e9, rel=1e-3)
+    assert slews["arbiter_a"] == pytest.approx(11e9, rel=1e-3) == slews["arbiter_b"]
+    vectors["v(x0.xtdc.xa3.a)"] = np.full_like(time, 1.8)
+    with pytest.raises(BlockError, match="neither latch node"):
+        results.crossing_slews(vectors, 1.8, STAGES, "xa3")
+    del vectors["v(x0.xta.stop2)"]
+    with pytest.raises(BlockError, match="no vector"):
+        results.crossing_slews(vectors, 1.8, STAGES, "xa3")
+
+
 def test_jitter_adds_stages_in_power():
     jitter = results.jitter_ps(1e-3, 1e10, 1e-3, 1e10, 28)
     assert jitter == pytest.approx(0.1 * np.sqrt(1 + 28 + results.OTHER_STAGES))
@@ -579,6 +651,32 @@ def test_carry_after_the_clock_stops_fails(monkeypatch):
     monkeypatch.setattr(decks, "DRIVEN_PERIODS", 5)
     with pytest.raises(BlockError, match="line carry: the clock stops in period 5"):
         clock(synthetic_clock())
+
+
+CROSSING_CELLS = {
+    "vtc": "vin vref clk cal lvl_up lvl_dn trim0 trim1 trim2 trim3 trim4 range0 range1 start stop vdd vss",
+    "time_amp": "start_in stop_in en start_out stop_out vdd vss",
+    "time_amp_fall": "in out fast en vdd vss", "time_amp_rise": "in out slow enb vdd vss",
+    "tdc_head": "in out vdd vss", "tdc_gate": "in rstb out vdd vss", "tdc_arbiter": "start stop q vdd vss",
+    "timing_gen": "phase_k phase_k1 sel_in en rst clk_a clk_b sel_out vdd vss"}
+
+
+def test_crossing_noise_deck_holds_every_output_at_mid_rail(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {name} {pins}\n.ends {name}\n" for name, pins in CROSSING_CELLS.items()))
+    monkeypatch.setattr(decks, "sublane_wires", lambda: ["cwire_en en vss 6f"])
+    deck = decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2)
+    assert "klu" not in deck.lower()
+    assert "x1 vtt vtt phase phase 0 0 0 0 0 0 vdd 0 vdd 0 0 sel vdd 0 light_chain" in deck
+    for name, node, output in decks.CROSSINGS:
+        assert f"eservo_{name} servo_{name} vtt {output} vtt {decks.SERVO_GAIN}" in deck
+        assert f"lservo_{name} {node} servo_{name} 1k" in deck
+        assert f"noise v({output}) vnoise_ref" in deck and f"write noise_{name}.raw" in deck
+    assert "cbias_start" not in deck and "cbias_fall fall_in 0 1n" in deck
+    assert deck.count("setplot noise") == len(decks.CROSSINGS) and "setplot noise11" in deck
+    path.write_text(path.read_text().replace(".subckt tdc_arbiter", ".subckt tdc_mutex"))
+    with pytest.raises(decks.DeckError, match="no tdc_arbiter"):
+        decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2)
 
 
 def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):

@@ -467,7 +467,9 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_):
         lines += [f"eservo_{name} servo_{name} vtt {output} vtt {SERVO_GAIN}", f"lservo_{name} {node} servo_{name} 1k"]
         if not node.startswith("x1."):
             lines.append(f"cbias_{name} {node} 0 1n")
-    lines += [""]
+    # Without a start at mid-rail every operating point needed gmin stepping (27 CPU-s at ss, 3 with it).
+    guesses = [f"v({node})={vtt}" for _, node, output in CROSSINGS] + [f"v({output})={vtt}" for *_, output in CROSSINGS]
+    lines += [".nodeset " + " ".join(guesses[:6]), ".nodeset " + " ".join(guesses[6:]), ""]
 
     lines += [".control", "op"]
     for name, _, output in CROSSINGS:

@@ -558,7 +558,13 @@ def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain)
     """
     if track_gain <= 0 or vtc_gain_ps_per_mv <= 0 or ta_gain <= 0:
         raise BlockError("the tracking, VTC and time-amplifier gains must be positive to refer the noise")
-    if any(value <= 0 for value in slews.values()):
+    needed = ["held", "start", "stop", "arbiter_a", "arbiter_b"] + [kind for _, kind in stages]
+    missing = [name for name in needed if name not in spectra]
+    missing += [name for name in ["start", "stop", "arbiter_a", "arbiter_b"] + [node for node, _ in stages]
+                if name not in slews]
+    if missing:
+        raise BlockError(f"the noise of {', '.join(sorted(set(missing)))} was not measured")
+    if any(not value > 0 for value in slews.values()):
         raise BlockError("a crossing has no slew, so its noise can't be turned into time")
 
     def jitter(*pairs):
