@@ -52,7 +52,9 @@ where s = 2b − 1 are the victim's symbols and s_a those of neighbour a. A phas
 
 The sampling phase of sub-lane k at delay code c is the hold of its VTC (the fall of the track-switch gate) after the far-end clock source's edge, less the data pad's 50 % crossing after its own source edge (`pad_delay_ps`), modulo 1 UI. The model bench's clock deck measures the hold in a lane path: the far-end clock, `tx_driver`, interposer and `rx_pad`, then `clk_rx_buffer`, `clk_delay` at code 0, both dividers and four conversion chains, from the same reset and with the driver enabled from a line parked at VTT, as in the lane bench. Each other code adds the difference in line delay that the composed map gives for the edge (rising for sub-lanes 0 and 2, falling for 1 and 3). The lane bench takes its sampling instants at the same hold, so the two share one reference and one start-up.
 
-A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise. Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, and lvl_up and lvl_dn add their measured shifts. With cal asserted the input is 0 mV. The phase is the sampling instant of the sub-lane at the delay code, plus Gaussian jitter.
+The composed map comes from lines at fixed codes (0, 16, 48 and 63, and one that steps from 31 to 32), each with its own pad, buffer and dividers. Their clock runs for ten periods and stops low, and the run goes on for 7 ns so that every edge leaves the line. A line's stage delays are averaged over the last three periods driven, which are launched long after its first edge has left it (at ss_125C_1v71 the latency reaches 4.1 periods at code 63). Every full-swing edge into a line must come out as one full-swing edge. Edges launched after the line has filled are counted against those that leave it one latency later, and a line that loses any of them loses the clock. The edges lost while the clock starts are counted apart, because the buffer's AC coupling is still settling then. Codes from the lowest losing line up, and codes that no passing line covers, are printed but never handed to training. The model samples them on a data transition.
+
+A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise (next section). Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, and lvl_up and lvl_dn add their measured shifts. With cal asserted the input is 0 mV. The phase is the sampling instant of the sub-lane at the delay code, plus Gaussian jitter.
 
 | Call | Returns |
 |---|---|
@@ -66,6 +68,27 @@ A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise. Its
 | `phase_ui(sublane, delay)` | sampling instant in UI after the pad transition of the sub-lane's own bit |
 
 In `synthetic` the cursors are symbol responses sampled at `peak_ui` (0.5 UI) after the transition, `main_cursor` indexes the main one, and a full-roll-off raised cosine joins them, so a sample at the bit edge takes half of each neighbouring cursor. The sign boundary of range r at trim 16 is `zero_mv + range_zero_mv[r]`, the other boundaries are `lsb_mv` apart, and each trim code moves the curve by `−trim_step_mv`. The noise generator is seeded, so a given sequence of calls repeats.
+
+## Noise
+
+The model's noise is the sum in power of four input-referred terms, which the model bench measures at the corner with `.noise` from 1 MHz to 100 GHz. These runs keep the default sparse solver, because KLU breaks `.noise`.
+
+| Term (figure) | Simulated | Referred to the VTC input |
+|---|---|---|
+| hold (`noise_hold_mv_rms`) | the conversion chain tracking at mid-rail, noise across `held_in` and `held_ref` | over the tracking gain (held difference over pad less vref, .ac at 10 MHz) |
+| ramps (`noise_ramp_mv_rms`) | the chain converting at trim 16 and the kept range, with `ramp_in` and `ramp_ref` each held where its threshold inverter's output (`start`, `stop`) crosses mid-rail. The held nodes sit at mid-rail | noise at `start` and at `stop`, each over the slew of its own rising edge in the level-shift run, added in power, is a jitter of the VTC lead. It goes through the VTC gain (slope of the trim-16 lead curve at the sign boundary, ps/mV) |
+| time amplifier (`noise_ta_mv_rms`) | one falling and one rising stage in slow mode, each loaded by a stage of the other kind, held at its crossing | the noise of each of the ten stages of both lines (by its kind), over the slew of that stage's node in the level-shift run, added in power, is a jitter of the amplified lead. It goes through the time amplifier's gain and the VTC gain |
+| arbiter (`noise_arbiter_mv_rms`) | one arbiter, each NAND node (`a`, `b`) at its crossing with the other input low | each node's noise over its falling slew in the sign arbiter (stage 3) of the level-shift run, added in power, also through both gains |
+
+A crossing is held by a bench servo. A voltage-controlled source sets the input through a 1 kH choke so that the output sits at mid-rail at DC, and from 1 MHz up the choke is open, so every node keeps its own impedance. The inputs of the stage and the arbiter are grounded for AC by 1 nF, as their driving stage would hold them. The ramp nodes are not, because their own noise is what is measured, and the hold capacitors' noise stays out of the ramp term.
+
+A voltage noise σ_v at a node becomes a time jitter σ_t = σ_v / slew at its crossing, and a jitter of a lead becomes millivolts at the VTC input through the gains:
+
+    σ_in = σ_t,lead / k_vtc,    σ_in = σ_t,amplified / (G · k_vtc)
+
+with k_vtc in ps/mV and G the in-chain gain of the time amplifier.
+
+Note that the noise at a DC crossing is that of a node which sits at its threshold far longer than an edge takes to pass, so it bounds the jitter of a real edge from above. The terms are referred at the range that the bench's calibration keeps, while training may keep another range with a lower VTC gain. The TDC's Vernier stages ahead of the arbiter, the time amplifier's output inverters and flicker noise below 1 MHz are not in the sum.
 
 ## Statistical eye
 
@@ -102,6 +125,19 @@ python3 model/plot_eye.py --frontend RUN/model/frontend.json --training RUN/lane
 
 The thresholds that the RTL trained on the same front end before the change of threshold training were 18 after a zero and 21 after a one, on boundaries 4 and 5 (11.8 and 24.0 mV), against level midpoints of −5.2 and +1.1 mV (`eye.ideal_thresholds`), so they cost 37 mV of eye. Every zero lay below the reach of lvl_dn and read code 0, which the tracker took for a level half a step beyond its boundary. With the end-code rule of the threshold adaptation (note on threshold adaptation) the thresholds train to 12 and 15, both on boundary 3 (+2.2 mV), and the eye at tt on the same front end is 255.6 mV high and 0.875 UI wide, against 263 mV with the ideal thresholds.
 
+With the ramps, the time amplifier and the arbiter in the noise (section on noise), and every delay code passed to training, the model bench of 2026-12-21 (schematic, circuits as of 4c8320c) gives:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| eye width at 1e-12 (UI) | 0.875 | 0.844 |
+| eye height at 1e-12 (mV) | 245.3 | 216.9 |
+| noise (mV rms): hold, ramps, time amplifier, arbiter | 0.263, 0.669, 0.733, 0.142 | 0.287, 0.951, 0.734, 0.179 |
+| noise, total (mV rms) | 1.036 | 1.248 |
+| jitter (ps rms) | 1.46 | 2.41 |
+| trained delay code | 9 | 13 |
+
+With the hold capacitors' kT/C alone the same bench gave 255.3 mV at tt and 226.0 mV at ss (note on the model bench's block runs), so the eye is 10 and 9 mV lower, and its width did not move. Training on the noisier model kept range 2 and trim 13 on sub-lane 3 at tt, where the other sub-lanes kept range 1 and trim 19.
+
 ### Model against transistors
 
 `eye.sample_eye_height(levels_mv, bit_index, sent, thresholds_mv, sublanes=)` takes the held VTC input of every compared bit and the thresholds in mV (one row a sub-lane if they differ), and returns the eye height in the definition above with no probability: 2 × the smallest margin of any compared bit from the threshold of its history. The history comes from the four sent bits before each bit. The model predicts the same bits with `sampled_mv` (noise and jitter off), the same function gives its height, and `eye.height_error_pct` compares the two. `eye.model_against_samples(front, trained, levels_mv, bit_index, sublanes)` does all three, with the thresholds converted through each sub-lane's curve at its trained range and trim.
@@ -122,9 +158,11 @@ The model bench measures one JSON object of block data at each corner. Every key
 | `conversion.trim_range_mv` | sign boundary at trim 31 and at trim 0 less that at trim 16, one pair a range (printed) |
 | `level_shift.up_mv`, `level_shift.down_mv` | shift of each of the seven boundaries when lvl_up (lvl_dn) alone is asserted at trim 16, either seven values for all ranges or four rows of seven. Up must be positive and down negative |
 | `time_amp_gain` | in-situ gain of the time amplifier (printed, because the curve already holds it) |
-| `noise_mv_rms` | input-referred noise of the chain at the VTC input (`.noise`) |
+| `noise_mv_rms` | input-referred noise of the chain at the VTC input (section on noise) |
+| `noise_terms_mv_rms` | optional, the terms of `noise_mv_rms` by name (`hold`, `ramp`, `ta`, `arbiter`). Their sum in power must equal `noise_mv_rms` within 0.1 % |
+| `vtc_gain_ps_per_mv` | VTC gain at the sign boundary of the kept range at trim 16, through which the noise is referred (printed) |
 | `jitter_ps_rms` | jitter of the sampling edge from the clock path |
-| `hold_after_source_ui` | optional, four rows of 64: hold of sub-lane k's VTC at each code, in UI after the far-end clock edge. When present it replaces the three keys below, with `pad_delay_ps` of the channel responses taken off and codes from `first_continued_code` on set to 0 |
+| `hold_after_source_ui` | optional, four rows of 64: hold of sub-lane k's VTC at each code, in UI after the far-end clock edge. When present it replaces the three keys below, with `pad_delay_ps` of the channel responses taken off and codes from `first_continued_code` on set to 0 (the lowest code whose line lost the clock or that no passing line covers) |
 | `delay_ui` | 64 values: sampling instant of sub-lane 0 for each delay code, in UI after the data transition at the pad |
 | `sublane_phase_ui` | optional, four values: error of sub-lane k's sampling instant from k UI after sub-lane 0 |
 | `sublane_delay_ui` | optional, four rows of 64: sampling instant of sub-lane k at each code, in UI after the pad transition of its own bit. It replaces the two keys above, because the phase spacing moves with the code at ss |

@@ -18,9 +18,31 @@ lvl_dn loads the reference ramp, as trim does, and we expected it to add a fixed
 
 Conversions spread over a sweep bracket each TDC threshold only as finely as their spacing, about 3 mV. The bench now probes both arbiter inputs of every stage. The arrival margin there is continuous in the lead, and the one decision point of the seven identical arbiters is found from all decisions pooled. Twelve unshifted conversions, whose leads are spread from below the first stage to above the last on a step off the stage spacing, keep the pooled margins apart and bring every stage to its threshold even where the VTC's gain is low (ff). At tt this brackets that point within 2.5 to 5 ps of margin, about 0.5 to 1 ps of VTC lead. A stage that no conversion reaches follows the others' straight line.
 
-## Clock lost at the slow corner
+## Fixed lines at the slow corner
 
-At ss_125C_1v71, with the clock from the pad through rx_pad and clk_rx_buffer, the line at code 63 passes one edge and then its last node swings only 0.36 V, and at code 48 its output period stretches to 1.32 to 1.38 ns over the first 10 ns. Codes 0, 16, 31 and 32 are steady. A line whose edges in two successive periods differ by more than 20 ps now counts as losing the clock, codes that no steady line covers continue the mean step of the sixteen codes before them in the printed line figures, and the model samples them on a data transition, so that training's phase sweep sees errors there. The cause sits in clk_delay at the slow corner (review cases C8 and C9) and is not fixed here.
+The fixed lines first ran four clock periods in a 10.5 ns run, and a line counted as losing the clock when its edges of the second and third periods differed by more than 20 ps. At ss_125C_1v71 the line's latency is 3.6 periods at code 48 and 4.1 at code 63, so both periods were still in the line's start-up. At code 48 the first output periods were 1.39 and 1.31 ns, and at code 63 the first output pulse stayed high over three input periods. The bench took both lines as lost, threw codes 33 to 63 away, and training saw half the delay range.
+
+The lines now run ten periods and are then flushed for 7 ns. Every full-swing edge is counted at the line's input and output. A line passes the clock when every edge launched after its first output edge leaves it, and its stage delays are averaged over the last three periods driven. Edges lost while the clock starts are counted apart, because the buffer's AC coupling is still settling then and no code change in training starts a clock.
+
+| Line (ss_125C_1v71) | Latency (periods) | Edges lost once full | Edges lost at start | Duty of the composed map |
+|---|---|---|---|---|
+| code 0 | 1.94 | 0 | 0 | 48.3 % |
+| code 16 | 2.46 | 0 | 0 | 48.5 % |
+| code 31 to 32 | 2.97 (at 32) | 0 | 0 | 48.3 % (code 31), 48.6 % (code 32) |
+| code 48 | 3.58 | 0 | 0 | 49.6 % |
+| code 63 | 4.12 | 0 | 4 | 55.7 % |
+
+The figures come from the model bench at ss_125C_1v71 of 2026-12-21 (schematic, circuits as of 4c8320c); So the line passes the clock at every code at ss, and every code now goes to training. Over codes 0 to 63 the steps are 0.050 to 0.086 UI and the duty 48.1 to 55.7 %. The duty passes 52 % from code 58, and the worst phase spacing error is 0.042 UI at codes 1, 17 and 58, then 0.050 to 0.110 UI from code 59 to 63. Training at ss still keeps delay code 13.
+
+At code 63 the duty keeps falling while the buffer settles: in a run of twelve periods it read 59.2, 57.6, 57.3, 56.7, 56.3, 55.9 and 55.6 % from the second output period on, with the line's input at 50.6 to 50.3 %. A 25 ns run would read it lower still.
+
+| Attempt (ss_125C_1v71) | Line decks (CPU-s) | Effect |
+|---|---|---|
+| four periods, stop at 10.5 ns (before) | 73 + 42 | codes 48 and 63 taken as lost |
+| twelve periods, stop at 23 ns, last three of periods 7 to 9 measured | 144 + 89 | duty at code 63 55.56 %, largest step 0.0859 UI |
+| ten periods, stop at 20.5 ns (kept) | 131 + 86 | duty at code 63 55.69 %, largest step 0.0859 UI |
+
+The kept decks ran with about eight simulations on eight cores, so their CPU-s read high. The first line deck still peaks at 2.3 GB.
 
 ## Cost of the block runs
 
@@ -69,9 +91,24 @@ Splitting the deck moves the delay map by more than a picosecond, because ngspic
 
 So a sub-picosecond bound on the map can't be shown for any change of the decks, since the old map itself lies up to 3.8 ps from the tighter run. The kept decks lie nearer to the reference than the old deck did. At the trained codes (5 to 16) the holds moved by up to 1.4 ps (0.002 UI), which the lane's model agreement (±20 % of eye height) doesn't see. The lane path deck is unchanged, so its holds at code 0 are those of the old bench.
 
+Since then the clock runs ten periods in both decks, and every line is flushed (section on the fixed lines at the slow corner).
+
 ## Noise in two decks
 
 In one deck the chain and the clock path never reached an operating point without gmin stepping at ff_n40C_1v89, and the deck ran five operating points (an `op` no analysis used, the tracking gain and three noise runs), which took 72 to 92 CPU-s. The chain (tracking gain and the hold capacitors' noise) and the clock path (buffer and one stage) now run as two decks without the spare `op`. At ff they took 6.7 and 3.9 CPU-s against 92 for the one deck side by side, and gave the same tracking gain, the same buffer and stage noise and the hold capacitors' noise within 0.005 %.
+
+## Noise at the crossings
+
+The ramps, a stage of each kind of the time amplifier and the arbiter run in a third noise deck (model description, section on noise). We first found each crossing by a DC sweep of the input from 0 V to the supply in 2 mV steps, with `meas` and `alter` between the sweeps. At ss_125C_1v71 the six sweeps took 290 CPU-s, and the measured levels were lost as soon as the next sweep opened a new plot. A servo that holds each input through a 1 kH choke replaced the sweeps. Its operating points then needed gmin stepping every time (27 CPU-s for an `op` and six `.noise` runs), and a `.nodeset` of every servoed input and output at mid-rail brought the deck to 3 CPU-s with the same noise to 1e-5. The outputs sit within 2 mV of mid-rail.
+
+| Term (model bench of 2026-12-21, schematic) | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| hold (mV rms) | 0.263 | 0.287 |
+| ramps and threshold inverters (mV rms, ps of lead) | 0.669, 0.360 | 0.951, 0.814 |
+| time amplifier (mV rms, ps at its output) | 0.733, 2.360 | 0.734, 3.236 |
+| sign arbiter (mV rms, ps) | 0.142, 0.457 | 0.179, 0.788 |
+| total (mV rms) | 1.036 | 1.248 |
+| VTC gain (ps/mV) at the kept range, time-amplifier gain | 0.538 (range 2), 5.99 | 0.855 (range 1), 5.15 |
 
 ## Attempts not kept
 
