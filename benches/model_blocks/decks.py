@@ -27,7 +27,7 @@ INPUT_LIMIT_MV = (-350, 450)
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
 RESET_RELEASE = 2.0e-9
-# Every fixed line is driven for ten periods and then flushed. A line's latency reaches 3.9 periods at
+# Every fixed line is driven for ten periods and then flushed. A line's latency reaches 4.1 periods at
 # ss_125C_1v71 (code 63), so its stage delays come from the last periods driven, long after its first
 # edge has left it, and the edges counted over the whole run show whether it passes the clock.
 DRIVEN_PERIODS = 10
