@@ -32,7 +32,7 @@ The lines now run ten periods and are then flushed for 7 ns. Every full-swing ed
 | code 48 | 3.58 | 0 | 0 | 49.6 % |
 | code 63 | 4.12 | 0 | 4 | 55.7 % |
 
-The figures come from the model bench at ss_125C_1v71 of 2026-12-21 (schematic, circuits as of 4c8320c); So the line passes the clock at every code at ss, and every code now goes to training. Over codes 0 to 63 the steps are 0.050 to 0.086 UI and the duty 48.1 to 55.7 %. The duty passes 52 % from code 58, and the worst phase spacing error is 0.042 UI at codes 1, 17 and 58, then 0.050 to 0.110 UI from code 59 to 63. Training at ss still keeps delay code 13.
+The figures come from the model bench at ss_125C_1v71 of 2026-12-21 (schematic, circuits as of 4c8320c); So the line passes the clock at every code at ss, and every code now goes to training. Over codes 0 to 63 the steps are 0.050 to 0.086 UI and the duty 48.1 to 55.7 %. The duty passes 52 % from code 58, and the worst phase spacing error is 0.042 UI at codes 1, 17 and 58, then 0.050 to 0.110 UI from code 59 to 63. Training at ss still keeps delay code 13, and the transistor lane on those settings compared 128 bits with no error and agreed with the model's eye height within +1.9 % (lane bench at ss_125C_1v71 of 2026-12-21, schematic, 1153 CPU-s with about eight simulations on the machine).
 
 At code 63 the duty keeps falling while the buffer settles: in a run of twelve periods it read 59.2, 57.6, 57.3, 56.7, 56.3, 55.9 and 55.6 % from the second output period on, with the line's input at 50.6 to 50.3 %. A 25 ns run would read it lower still.
 
