@@ -127,16 +127,16 @@ The thresholds that the RTL trained on the same front end before the change of t
 
 With the ramps, the time amplifier and the arbiter in the noise (section on noise), and every delay code passed to training, the model bench of 2026-12-21 (schematic, circuits as of 4c8320c) gives:
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 |
-|---|---|---|
-| eye width at 1e-12 (UI) | 0.875 | 0.844 |
-| eye height at 1e-12 (mV) | 245.3 | 216.9 |
-| noise (mV rms): hold, ramps, time amplifier, arbiter | 0.263, 0.669, 0.733, 0.142 | 0.287, 0.951, 0.734, 0.179 |
-| noise, total (mV rms) | 1.036 | 1.248 |
-| jitter (ps rms) | 1.46 | 2.41 |
-| trained delay code | 9 | 13 |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| eye width at 1e-12 (UI) | 0.875 | 0.844 | 0.891 |
+| eye height at 1e-12 (mV) | 245.3 | 216.9 | 258.5 |
+| noise (mV rms): hold, ramps, time amplifier, arbiter | 0.263, 0.669, 0.733, 0.142 | 0.287, 0.951, 0.734, 0.179 | 0.244, 0.783, 1.741, 0.242 |
+| noise, total (mV rms) | 1.036 | 1.248 | 1.940 |
+| jitter (ps rms) | 1.46 | 2.41 | 0.85 |
+| trained delay code | 9 | 13 | 14 |
 
-With the hold capacitors' kT/C alone the same bench gave 255.3 mV at tt and 226.0 mV at ss (note on the model bench's block runs), so the eye is 10 and 9 mV lower, and its width did not move. Training on the noisier model kept range 2 and trim 13 on sub-lane 3 at tt, where the other sub-lanes kept range 1 and trim 19.
+With the hold capacitors' kT/C alone the same bench gave 255.3, 226.0 and 281.9 mV (note on the model bench's block runs), so the eye is 10, 9 and 23 mV lower, and its width did not move. At ff the VTC gain at the kept range is only 0.168 ps/mV, so the time amplifier's jitter weighs most there. Training on the noisier model kept range 2 and trim 13 on sub-lane 3 at tt, where the other sub-lanes kept range 1 and trim 19.
 
 ### Model against transistors
 

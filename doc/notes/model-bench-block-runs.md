@@ -42,7 +42,7 @@ At code 63 the duty keeps falling while the buffer settles: in a run of twelve p
 | twelve periods, stop at 23 ns, last three of periods 7 to 9 measured | 144 + 89 | duty at code 63 55.56 %, largest step 0.0859 UI |
 | ten periods, stop at 20.5 ns (kept) | 131 + 86 | duty at code 63 55.69 %, largest step 0.0859 UI |
 
-The kept decks ran with about eight simulations on eight cores, so their CPU-s read high. The first line deck still peaks at 2.3 GB.
+The kept decks ran with about eight simulations on eight cores, so their CPU-s read high. The first line deck still peaks at 2.3 GB. The block runs of the whole bench took 558 (tt), 599 (ss) and 688 CPU-s (ff) in these runs, against 447, 432 and 602 in the clean-clone run of bd35127 before the change. At tt and ff no line lost an edge, the steps were 0.035 to 0.058 UI (tt) and 0.026 to 0.036 UI (ff), and the duty 49.3 to 49.9 % (tt) and 49.8 to 50.2 % (ff).
 
 ## Cost of the block runs
 
@@ -99,16 +99,16 @@ In one deck the chain and the clock path never reached an operating point withou
 
 ## Noise at the crossings
 
-The ramps, a stage of each kind of the time amplifier and the arbiter run in a third noise deck (model description, section on noise). We first found each crossing by a DC sweep of the input from 0 V to the supply in 2 mV steps, with `meas` and `alter` between the sweeps. At ss_125C_1v71 the six sweeps took 290 CPU-s, and the measured levels were lost as soon as the next sweep opened a new plot. A servo that holds each input through a 1 kH choke replaced the sweeps. Its operating points then needed gmin stepping every time (27 CPU-s for an `op` and six `.noise` runs), and a `.nodeset` of every servoed input and output at mid-rail brought the deck to 3 CPU-s with the same noise to 1e-5. The outputs sit within 2 mV of mid-rail.
+The ramps, a stage of each kind of the time amplifier and the arbiter run in a third noise deck (model description, section on noise). We first found each crossing by a DC sweep of the input from 0 V to the supply in 2 mV steps, with `meas` and `alter` between the sweeps. At ss_125C_1v71 the six sweeps took 290 CPU-s, and the measured levels were lost as soon as the next sweep opened a new plot. A servo that holds each input through a 1 kH choke replaced the sweeps. Its operating points then needed gmin stepping every time (27 CPU-s for an `op` and six `.noise` runs), and a `.nodeset` of every servoed input and output at mid-rail brought the deck to 3 CPU-s with the same noise to 1e-5. The outputs sit within 2 mV of mid-rail. At ff_n40C_1v89 the operating points still stepped gmin, and the deck took 11 CPU-s.
 
-| Term (model bench of 2026-12-21, schematic) | tt_27C_1v80 | ss_125C_1v71 |
-|---|---|---|
-| hold (mV rms) | 0.263 | 0.287 |
-| ramps and threshold inverters (mV rms, ps of lead) | 0.669, 0.360 | 0.951, 0.814 |
-| time amplifier (mV rms, ps at its output) | 0.733, 2.360 | 0.734, 3.236 |
-| sign arbiter (mV rms, ps) | 0.142, 0.457 | 0.179, 0.788 |
-| total (mV rms) | 1.036 | 1.248 |
-| VTC gain (ps/mV) at the kept range, time-amplifier gain | 0.538 (range 2), 5.99 | 0.855 (range 1), 5.15 |
+| Term (model bench of 2026-12-21, schematic) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| hold (mV rms) | 0.263 | 0.287 | 0.244 |
+| ramps and threshold inverters (mV rms, ps of lead) | 0.669, 0.360 | 0.951, 0.814 | 0.783, 0.131 |
+| time amplifier (mV rms, ps at its output) | 0.733, 2.360 | 0.734, 3.236 | 1.741, 1.886 |
+| sign arbiter (mV rms, ps) | 0.142, 0.457 | 0.179, 0.788 | 0.242, 0.262 |
+| total (mV rms) | 1.036 | 1.248 | 1.940 |
+| VTC gain (ps/mV) at the kept range, time-amplifier gain | 0.538 (range 2), 5.99 | 0.855 (range 1), 5.15 | 0.168 (range 3), 6.46 |
 
 ## Attempts not kept
 
