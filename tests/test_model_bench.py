@@ -161,6 +161,8 @@ def test_conversion_results_recover_a_known_chain():
         assert centre[k] + up[k] == pytest.approx(true_boundary(kept, k, up=True), abs=1.0)
         assert centre[k] + down[k] == pytest.approx(true_boundary(kept, k, down=True), abs=1.0)
     assert block["time_amp_gain"] == pytest.approx(4.5)
+    zero = block["conversion"]["ranges"][kept]["boundaries_mv"][2][3]
+    assert block["vtc_gain_ps_per_mv"] == pytest.approx(0.43 - 4e-4 * (zero + 20 * (kept - 1.5)), rel=0.01)
     assert figures["zero_r0_mv"] > figures["zero_r3_mv"]
     step = TRIM_WEIGHTS[4] - sum(TRIM_WEIGHTS[:4])
     assert block["conversion"]["trim_step_mv"][kept] == pytest.approx(step / 0.43, rel=0.15)

@@ -146,7 +146,9 @@ def conversion_results(curve_pairs, shift_pairs, shift_range):
     gain = time_amp_gain(pooled)
     kept = entries[shift_range]
     zero = kept["boundaries_mv"][REPORTED_TRIMS.index(TRIM_CENTRE)][SIGN_BOUNDARY]
-    vtc_gain = float(kept["curve"].spline(zero, 1))
+    # a boundary past the swept inputs takes the slope at the nearest one, as the curve's inverse does
+    curve = kept["curve"]
+    vtc_gain = float(curve.spline(min(max(zero, curve.vin[0]), curve.vin[-1]), 1))
     if vtc_gain <= 0:
         raise BlockError(f"the VTC's lead falls with the input at its sign boundary ({vtc_gain:.3f} ps/mV)")
     figures.update({"shift_up_mv": shifts["up"][SIGN_BOUNDARY], "shift_down_mv": shifts["down"][SIGN_BOUNDARY],
