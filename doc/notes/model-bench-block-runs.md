@@ -99,7 +99,7 @@ In one deck the chain and the clock path never reached an operating point withou
 
 ## Noise at the crossings
 
-The ramps, a stage of each kind of the time amplifier and the arbiter run in a third noise deck (model description, section on noise). We first found each crossing by a DC sweep of the input from 0 V to the supply in 2 mV steps, with `meas` and `alter` between the sweeps. At ss_125C_1v71 the six sweeps took 290 CPU-s, and the measured levels were lost as soon as the next sweep opened a new plot. A servo that holds each input through a 1 kH choke replaced the sweeps. Its operating points then needed gmin stepping every time (27 CPU-s for an `op` and six `.noise` runs), and a `.nodeset` of every servoed input and output at mid-rail brought the deck to 3 CPU-s with the same noise to 1e-5. The outputs sit within 2 mV of mid-rail. At ff_n40C_1v89 the operating points still stepped gmin, and the deck took 11 CPU-s.
+The ramps, a stage of each kind of the time amplifier and the arbiter run in a third noise deck (model description, section on noise). We first found each crossing by a DC sweep of the input from 0 V to the supply in 2 mV steps, with `meas` and `alter` between the sweeps. At ss_125C_1v71 the six sweeps took 290 CPU-s, and the measured levels were lost as soon as the next sweep opened a new plot. A servo that holds each input through a 1 kH choke replaced the sweeps. Its operating points then needed gmin stepping every time (27 CPU-s for an `op` and six `.noise` runs), and a `.nodeset` of every servoed input and output at mid-rail brought the deck to 3 CPU-s with the same noise to 1e-5. The outputs sit within 2 mV of mid-rail. At ff_n40C_1v89 the operating points still stepped gmin, and the deck took 11 CPU-s. With the model_ramp_capacitor_width fault applied to a copy, the bench ran through at ff_n40C_1v89 with 3.10 mV of noise (time amplifier 2.86 mV) and an eye height of −1241.6 mV, so the fault is still caught there; tt and ss were not rerun with the fault.
 
 | Term (model bench of 2026-12-21, schematic) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
