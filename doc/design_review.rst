@@ -6,6 +6,7 @@ They worked concrete cases through it and reported only faults they could show.
 The plan was fixed, and no requirement was eased.
 A second review of the plan added four cases (S1 to S4).
 A review of the first transistor lane, made by reading its netlists and running scratch decks beside the project, added ten cases (C1 to C10).
+A review of the trained lane, made by reading its circuits, training logic and benches and by running scratch decks at the locked corners and at slow and cold, added seven cases (D1 to D7).
 The table keeps each finding with the test or run that covers it now, or the pending entry while the part is not built.
 
 .. list-table::
@@ -127,3 +128,23 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - costs margin in training, runt risk
      - Not built yet (Gray or one-hot code synchronised in clk_delay). The logic already moves the code one step a word.
      - Pending (``clk_delay_update``).
+   * - D4
+     - The model bench drove its fixed-code delay lines for about four periods while the line's latency at ss is up to 4.1 periods, so codes 33 to 63 were thrown away at ss and training saw half the delay range.
+     - costs margin
+     - Each fixed line is driven ten periods and then flushed with the clock stopped. Lost edges are counted once the line is full, stage delays come from the last three periods, and every code that passes the clock goes to training.
+     - The model bench prints every code's delay and duty, each line's latency in periods and its lost edges (ss_125C_1v71: no edge lost once full, latency 1.94 to 4.12 periods, schematic, 2026-12-21). ``tests/test_model_bench.py`` runs a synthetic line of four periods' latency, a lost edge, a runt, a short run and missing inputs.
+   * - D5
+     - clk_word and clk_capture pass through clk_delay, so a delay code that stops the clock freezes the sequencer, its time-outs and the code with no status.
+     - blocks training on silicon wherever a code stops the clock
+     - ``clock_watchdog`` runs on clk_reference, the receive buffer's clock divided by eight in ``reference_divider`` ahead of clk_delay. It walks the code back to the last good value, sets status bit 8 and ends the sweep there. The sweep's highest code is register 0x25 (reset 63).
+     - The logic bench's clock_stop case (clk_word stops above code 40, the code returns to 40 and training reaches mission with bit 8 set, RTL). ``tb_reset`` and ``tb_sweep`` cover the watchdog in Icarus. The lane at tt runs with the divider in the receiver (0 errors in 128 bits, schematic).
+   * - D6
+     - Benches that no row used (pads, vtc, clk_buffer, clk_delay, clock_chain, pingpong) did not run in CI, so their figures were held nowhere.
+     - a row could be lost unseen
+     - Project rows at every locked corner. Each of these benches presets its measures, counts the failed ones and prints no figure while one is missing. clock_chain takes its clock through rx_pad, clk_rx_buffer and clk_delay at code 32.
+     - The rows ``pads_*``, ``clk_buffer_*``, ``clk_delay_*``, ``clock_chain_*``, ``pingpong_capture`` and the VTC's rows, and ``tests/test_clock_figures.py``. Rows that fail at ss are pending with their figures (``clock_chain_phase_spacing``, ``clk_delay_duty``).
+   * - D7
+     - The model's noise was the hold capacitors' kT/C alone, which leaves out the ramp, the time amplifier and the arbiter.
+     - model eye optimistic
+     - ``.noise`` of the ramps with their threshold inverters, a falling and a rising time-amplifier stage and an arbiter, each held at its crossing. Voltage noise over the slew there gives time jitter, which is referred to the VTC input through the measured gains, added in power and used in the eye.
+     - The model bench prints noise_hold, noise_ramp, noise_ta and noise_arbiter (total 1.04, 1.25 and 1.94 mV rms at tt, ss and ff, eye height 245, 217 and 259 mV, schematic, 2026-12-21). ``tests/test_model_bench.py`` and ``tests/test_model_frontend.py`` test the referral and reject garbled terms.
