@@ -1,8 +1,9 @@
 clk_delay: delay against code at 800 MHz, one run a code
 
 * CLOCK
-* The code latch is transparent in the operating point, so the line starts settled.
-Vclk clock 0 pulse(0 {vdd} 0.5n 60p 60p 565p 1.25n)
+* The code latch is transparent in the operating point, so the line starts settled. The control
+* block sets the number of pulses for each code.
+Vclk clock 0 pulse(0 {vdd} 0.5n 60p 60p 565p 1.25n 8)
 Vbench vbench 0 {vdd}
 
 * CLOCK BUFFER STAND-IN
@@ -43,20 +44,26 @@ let half = supply/2
 let ui = 625p
 let period = 1.25n
 
-* EDGES
-* Rise 4 of the output answers rise 4 of the input even when the delay exceeds a period, because
-* the line starts settled. At ss and code 63 the delay is about five periods and the third edge
-* is still 5 ps early. Each run stops 1.2 ns or more after the fall that it needs at ss (3.8 ns
-* of delay at code 33, 6.3 ns at code 63). A 20 ps largest step moved the delay at code 63 and
-* ss by 7 ps of 6.3 ns and the high time by 5 ps against 10 ps, and halves the run. A measure
-* that fails leaves its vector as the run before left it, so each is preset to -1 and counted if
-* it stays there. No figure is printed while one is missing. The energy is taken over four
-* periods once the first edge has left the line at ss.
+* RUNS
+* The clock runs a few periods past the line's latency at ss and then stays low until every edge
+* has left the line. At ss_125C_1v71 and code 63 the latency is about four periods and the first
+* pulse is swallowed, so the output's rise k answers the input's rise k + 1, and an output edge
+* can't be paired with an input edge by its number. The delay is taken from the last input edge
+* to the last output edge instead, and the edges of each kind are counted on both sides. The last
+* pulse sees the same history as the one before it, so the duty is read there and its change
+* from that pulse is printed to show that it has settled. Each stop leaves 0.8 ns or more after
+* the last output fall at ss. A measure that fails leaves its vector as the run before left it,
+* so each is preset to -1 and counted if it stays there. No figure is printed while one is
+* missing. The energy is taken over two periods after the line has filled at ss.
 let missing = 0
 compose codes values 0 1 31 32 33 62 63
-compose stops values 10n 10n 10n 10n 10n 12.5n 12.5n
+compose pulses values 5 5 6 6 6 8 8
+compose stops values 9.5n 9.5n 12n 12n 12n 16n 16n
 let rise = codes * 0
 let high = codes * 0
+let change = codes * 0
+let lost_start = codes * 0
+let lost_full = codes * 0
 let charge = 1
 let n = 0
 repeat 7
@@ -67,21 +74,73 @@ repeat 7
     alter Vcode$&bit dc = $&level
     let bit = bit + 1
   end
+  let count = pulses[n]
+  alter @Vclk[pulse] = [ 0 $&supply 0.5n 60p 60p 565p 1.25n $&count ]
   let stop = stops[n]
   tran 20p $&stop
-  let d_rise = -1
-  let out_high = -1
-  let in_high = -1
+
+  * EDGES
+  * Two spare edges a kind catch an output that splits a pulse.
+  let in_rise = vector(10) * 0 - 1
+  let in_fall = vector(10) * 0 - 1
+  let out_rise = vector(10) * 0 - 1
+  let out_fall = vector(10) * 0 - 1
+  let k = 0
+  repeat 10
+    let edge = k + 1
+    let t_in_rise = -1
+    let t_in_fall = -1
+    let t_out_rise = -1
+    let t_out_fall = -1
+    meas tran t_in_rise when v(in)=half rise=$&edge
+    meas tran t_in_fall when v(in)=half fall=$&edge
+    meas tran t_out_rise when v(out)=half rise=$&edge
+    meas tran t_out_fall when v(out)=half fall=$&edge
+    let in_rise[k] = t_in_rise
+    let in_fall[k] = t_in_fall
+    let out_rise[k] = t_out_rise
+    let out_fall[k] = t_out_fall
+    let k = k + 1
+  end
+  let in_rises = floor(10 * mean(in_rise gt 0) + 0.5)
+  let in_falls = floor(10 * mean(in_fall gt 0) + 0.5)
+  let out_rises = floor(10 * mean(out_rise gt 0) + 0.5)
+  let out_falls = floor(10 * mean(out_fall gt 0) + 0.5)
   let line_charge = 1
-  meas tran d_rise trig v(in) val=half rise=4 targ v(out) val=half rise=4
-  meas tran out_high trig v(out) val=half rise=4 targ v(out) val=half fall=4
-  meas tran in_high trig v(in) val=half rise=4 targ v(in) val=half fall=4
-  meas tran line_charge integ i(Vline) from=4.8n to=9.8n
-  let missing = missing + (d_rise lt 0) + (out_high lt 0) + (in_high lt 0) + (line_charge ge 0)
-  let rise[n] = d_rise
-  let high[n] = out_high - in_high
+  meas tran line_charge integ i(Vline) from=4.8n to=7.3n
+  let missing = missing + (in_rises ne count) + (in_falls ne count) + (line_charge ge 0)
+  let missing = missing + (out_rises lt 2) + (out_falls lt 2)
   if code = 32
     let charge = line_charge
+  end
+
+  * LOST EDGES
+  * An input edge launched before the first output edge of its kind enters a line that is not yet
+  * full. Outputs are split between the two groups midway between their last and first launch,
+  * shifted by the delay.
+  if (in_rises = count) & (in_falls = count) & (out_rises ge 2) & (out_falls ge 2)
+    let last = count - 1
+    let delay_rise = out_rise[out_rises - 1] - in_rise[last]
+    let delay_fall = out_fall[out_falls - 1] - in_fall[last]
+    let early_rise = floor(10 * mean((in_rise gt 0) & (in_rise le out_rise[0])) + 0.5)
+    let early_fall = floor(10 * mean((in_fall gt 0) & (in_fall le out_fall[0])) + 0.5)
+    let split_rise = 1
+    let split_fall = 1
+    if early_rise lt count
+      let split_rise = delay_rise + (in_rise[early_rise - 1] + in_rise[early_rise]) / 2
+    end
+    if early_fall lt count
+      let split_fall = delay_fall + (in_fall[early_fall - 1] + in_fall[early_fall]) / 2
+    end
+    let before_rise = floor(10 * mean((out_rise gt 0) & (out_rise lt split_rise)) + 0.5)
+    let before_fall = floor(10 * mean((out_fall gt 0) & (out_fall lt split_fall)) + 0.5)
+    let lost_start[n] = abs(early_rise - before_rise) + abs(early_fall - before_fall)
+    let lost_full[n] = abs(count - early_rise - out_rises + before_rise)
+    let lost_full[n] = lost_full[n] + abs(count - early_fall - out_falls + before_fall)
+    let rise[n] = delay_rise
+    let high[n] = delay_fall - delay_rise
+    let before_high = out_fall[out_falls - 2] - out_rise[out_rises - 2] - in_fall[last - 1] + in_rise[last - 1]
+    let change[n] = (high[n] - before_high) / period * 100
   end
   let n = n + 1
 end
@@ -97,7 +156,7 @@ let steps[2] = (rise[4] - rise[3]) / ui
 let steps[3] = (rise[6] - rise[5]) / ui
 let mean_low = (rise[2] - rise[1]) / 30 / ui
 let mean_high = (rise[5] - rise[4]) / 29 / ui
-let energy_pj_per_cycle = -charge*supply/4*1e12
+let energy_pj_per_cycle = -charge*supply/2*1e12
 
 echo "missing_measures = $&missing"
 if missing = 0
@@ -106,8 +165,14 @@ if missing = 0
     let code = codes[n]
     let delay = rise[n] / 1p
     let duty = 50 + high[n] / period * 100
+    let duty_change = change[n]
+    let start = lost_start[n]
+    let full = lost_full[n]
     echo "delay_ps_c$&code = $&delay"
     echo "duty_pct = $&duty"
+    echo "duty_change_pct = $&duty_change"
+    echo "lost_edges_start = $&start"
+    echo "lost_edges_full = $&full"
     let n = n + 1
   end
   echo "range_ui = $&range_ui"

@@ -150,26 +150,46 @@ def test_chain_missing_phase_prints_no_figure(tmp_path):
 # DELAY LINE
 
 DELAY_CODES = [0, 1, 31, 32, 33, 62, 63]
-DELAY_STOP = 12e-9
+DELAY_PULSES = {0: 5, 1: 5, 31: 6, 32: 6, 33: 6, 62: 8, 63: 8}
+DELAY_STOP = 16e-9
 DRIVER_DELAY = 50e-12
+IN_HIGH = 595e-12
 
 
-def delay_circuit(delays, highs=None, flat=None):
-    """One output for each code, chosen by the code pins that the bench sets between its runs."""
-    lines = [f"vline vline 0 {SUPPLY}", "rline vline 0 1800"]
+def delay_circuit(delays, highs=None, flat=None, swallowed=None, no_input=False):
+    """One output for each code, chosen by the code pins that the bench sets between its runs.
+
+    The input runs as many pulses as the bench gives the code, and each output repeats them after
+    its delay, less the pulses listed in swallowed (numbered from 0)."""
+    lines = [f"vline vline 0 {SUPPLY}", "rline vline 0 1800", "vclk clock 0 pulse(0 1.8 0.5n 60p 60p 565p 1.25n 8)",
+             "rclock clock 0 1k"]
     lines += [f"vcode{j} code{j} 0 0" for j in range(6)]
     first = 0.5e-9 + 30e-12 + DRIVER_DELAY
-    lines.append(pulse("in", "in", first, 595e-12, 2 * UI))
     code = " + ".join(f"(v(code{j}) > {SUPPLY / 2}) * {2 ** j}" for j in range(6))
-    chosen = []
+    inputs, chosen = [], []
     for value in DELAY_CODES:
+        count = DELAY_PULSES[value]
+        if not no_input:
+            inputs.append(pwl(f"in{value}", f"in{value}", clock_points(first, [IN_HIGH] * count, 2 * UI)))
+        else:
+            inputs.append(f"vin{value} in{value} 0 0")
         if value == flat:
             lines.append(f"vout{value} out{value} 0 0")
         else:
-            high = (highs or {}).get(value, 595e-12)
-            lines.append(pulse(f"out{value}", f"out{value}", first + delays[value], high, 2 * UI))
-        chosen.append(f"(abs({code} - {value}) < 0.5) * v(out{value})")
-    lines.append("bout out 0 v = " + " + ".join(chosen))
+            high = (highs or {}).get(value, IN_HIGH)
+            if not isinstance(high, list):
+                high = [high] * count
+            lost = (swallowed or {}).get(value, [])
+            points = [(0.0, 0.0)]
+            for n in range(count):
+                if n not in lost:
+                    points += clock_points(first + delays[value] + n * 2 * UI, [high[n]], 2 * UI)[1:]
+            lines.append(pwl(f"out{value}", f"out{value}", points))
+        select = f"(abs({code} - {value}) < 0.5)"
+        chosen.append((f"{select} * v(in{value})", f"{select} * v(out{value})"))
+    lines += inputs
+    lines.append("bin in 0 v = " + " + ".join(a for a, _ in chosen))
+    lines.append("bout out 0 v = " + " + ".join(b for _, b in chosen))
     return lines
 
 
@@ -182,21 +202,27 @@ def linear_delays(first=1000e-12, step=40e-12, extra=None):
     return delays
 
 
+def delay_figures(tmp_path, delays=None, **changes):
+    return run_figures("clk_delay.sp", delay_circuit(delays or linear_delays(), **changes), DELAY_STOP, tmp_path)
+
+
 def test_delay_linear_line(tmp_path):
-    figures, output = run_figures("clk_delay.sp", delay_circuit(linear_delays()), DELAY_STOP, tmp_path)
+    figures, output = delay_figures(tmp_path)
     assert figures["missing_measures"] == [0], output
     assert figures["range_ui"][0] == pytest.approx(63 * 40 / 625, rel=1e-3)
     assert figures["step_ui"] == pytest.approx([0.064] * 4, abs=1e-4)
     assert figures["mean_step_ui"] == pytest.approx([0.064] * 2, abs=1e-4)
     assert figures["duty_pct"] == pytest.approx([50.0] * 7, abs=0.05)
+    assert figures["duty_change_pct"] == pytest.approx([0.0] * 7, abs=0.05)
+    assert figures["lost_edges_start"] == [0] * 7
+    assert figures["lost_edges_full"] == [0] * 7
     assert figures["delay_ps_c63"][0] == pytest.approx(1000 + 63 * 40, abs=0.5)
-    assert figures["energy_pj_per_cycle"][0] == pytest.approx(SUPPLY / 1800 * 5e-9 * SUPPLY / 4 * 1e12, rel=1e-3)
+    assert figures["energy_pj_per_cycle"][0] == pytest.approx(SUPPLY / 1800 * 2.5e-9 * SUPPLY / 2 * 1e12, rel=1e-3)
 
 
 @pytest.mark.parametrize("code, index", [(1, 0), (63, 3)])
 def test_delay_large_step(tmp_path, code, index):
-    figures, output = run_figures("clk_delay.sp", delay_circuit(linear_delays(extra={code: 40e-12})), DELAY_STOP,
-                                  tmp_path)
+    figures, output = delay_figures(tmp_path, linear_delays(extra={code: 40e-12}))
     expected = [0.064] * 4
     expected[index] = 0.128
     assert figures["step_ui"] == pytest.approx(expected, abs=1e-4), output
@@ -207,23 +233,66 @@ def test_delay_span_and_backward_step(tmp_path):
     delays[33] = delays[32] - 10e-12
     delays[62] = delays[33] + 29 * 70e-12
     delays[63] = delays[62] + 70e-12
-    figures, output = run_figures("clk_delay.sp", delay_circuit(delays), DELAY_STOP, tmp_path)
+    figures, output = delay_figures(tmp_path, delays)
     assert figures["step_ui"][2] == pytest.approx(-0.016, abs=1e-4), output
     assert figures["mean_step_ui"] == pytest.approx([0.112, 0.112], abs=1e-4)
 
 
-@pytest.mark.parametrize("highs, worst", [({63: 745e-12, 0: 570e-12}, (63, 62.0)), ({0: 445e-12}, (0, 38.0))])
+def test_delay_latency_of_four_periods_with_a_pulse_swallowed_at_start(tmp_path):
+    """At code 63 the line takes 5.1 ns, and its first pulse never comes out."""
+    delays = linear_delays()
+    delays[62] = 5050e-12
+    delays[63] = 5100e-12
+    figures, output = delay_figures(tmp_path, delays, swallowed={63: [0]})
+    assert figures["missing_measures"] == [0], output
+    assert figures["delay_ps_c63"][0] == pytest.approx(5100, abs=0.5)
+    assert figures["step_ui"][3] == pytest.approx(0.08, abs=1e-4)
+    assert figures["lost_edges_start"][DELAY_CODES.index(63)] == 2
+    assert figures["lost_edges_full"] == [0] * 7
+    assert figures["duty_pct"][DELAY_CODES.index(63)] == pytest.approx(50.0, abs=0.05)
+
+
+@pytest.mark.parametrize("code, pulse", [(63, 6), (32, 4), (0, 3)])
+def test_delay_edge_lost_once_full(tmp_path, code, pulse):
+    delays = linear_delays()
+    delays[62] = 5050e-12
+    delays[63] = 5100e-12
+    figures, output = delay_figures(tmp_path, delays, swallowed={code: [pulse]})
+    assert figures["missing_measures"] == [0], output
+    assert figures["lost_edges_full"][DELAY_CODES.index(code)] == 2, output
+    assert max(figures["lost_edges_full"]) == 2
+    assert figures["lost_edges_start"] == [0] * 7
+
+
+@pytest.mark.parametrize("highs, worst", [({63: 745e-12, 0: 570e-12}, (63, 62.0)), ({0: 445e-12}, (0, 38.0)),
+                                          ({63: 570e-12, 0: 745e-12}, (0, 62.0))])
 def test_delay_duty_of_each_code(tmp_path, highs, worst):
-    figures, output = run_figures("clk_delay.sp", delay_circuit(linear_delays(), highs=highs), DELAY_STOP,
-                                  tmp_path)
+    figures, output = delay_figures(tmp_path, highs=highs)
     code, duty = worst
     assert figures["duty_pct"][DELAY_CODES.index(code)] == pytest.approx(duty, abs=0.05), output
+    assert max(figures["duty_pct"], key=lambda value: abs(value - 50)) == pytest.approx(duty, abs=0.05)
+
+
+def test_delay_duty_from_the_last_pulse(tmp_path):
+    """A high time that is still growing: the last pulse is read, and its change is printed."""
+    highs = [545e-12, 595e-12, 645e-12, 695e-12, 720e-12, 745e-12, 757.5e-12, 770e-12]
+    figures, output = delay_figures(tmp_path, highs={63: highs})
+    index = DELAY_CODES.index(63)
+    assert figures["duty_pct"][index] == pytest.approx(50 + 175 / 12.5, abs=0.05), output
+    assert figures["duty_change_pct"][index] == pytest.approx(1.0, abs=0.05)
 
 
 def test_delay_lost_output_prints_no_figure(tmp_path):
-    figures, output = run_figures("clk_delay.sp", delay_circuit(linear_delays(), flat=63), DELAY_STOP, tmp_path)
+    figures, output = delay_figures(tmp_path, flat=63)
     assert figures["missing_measures"][0] > 0
-    for name in ("range_ui", "step_ui", "duty_pct"):
+    for name in ("range_ui", "step_ui", "duty_pct", "lost_edges_full"):
+        assert name not in figures
+
+
+def test_delay_missing_input_prints_no_figure(tmp_path):
+    figures, output = delay_figures(tmp_path, no_input=True)
+    assert figures["missing_measures"][0] > 0, output
+    for name in ("range_ui", "step_ui", "duty_pct", "lost_edges_full", "delay_ps_c0"):
         assert name not in figures
 
 
