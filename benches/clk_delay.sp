@@ -80,7 +80,18 @@ repeat 7
   tran 20p $&stop
 
   * EDGES
-  * Two spare edges a kind catch an output that splits a pulse.
+  * Edges are counted on the samples first, so that no measure looks for an edge that isn't there.
+  let points = length(v(in))
+  let in_high = v(in) gt half
+  let out_high = v(out) gt half
+  let in_up = in_high[1,points - 1] gt in_high[0,points - 2]
+  let in_down = in_high[1,points - 1] lt in_high[0,points - 2]
+  let out_up = out_high[1,points - 1] gt out_high[0,points - 2]
+  let out_down = out_high[1,points - 1] lt out_high[0,points - 2]
+  let in_rises = floor(length(in_up) * mean(in_up) + 0.5)
+  let in_falls = floor(length(in_down) * mean(in_down) + 0.5)
+  let out_rises = floor(length(out_up) * mean(out_up) + 0.5)
+  let out_falls = floor(length(out_down) * mean(out_down) + 0.5)
   let in_rise = vector(10) * 0 - 1
   let in_fall = vector(10) * 0 - 1
   let out_rise = vector(10) * 0 - 1
@@ -88,24 +99,31 @@ repeat 7
   let k = 0
   repeat 10
     let edge = k + 1
-    let t_in_rise = -1
-    let t_in_fall = -1
-    let t_out_rise = -1
-    let t_out_fall = -1
-    meas tran t_in_rise when v(in)=half rise=$&edge
-    meas tran t_in_fall when v(in)=half fall=$&edge
-    meas tran t_out_rise when v(out)=half rise=$&edge
-    meas tran t_out_fall when v(out)=half fall=$&edge
-    let in_rise[k] = t_in_rise
-    let in_fall[k] = t_in_fall
-    let out_rise[k] = t_out_rise
-    let out_fall[k] = t_out_fall
+    if edge le in_rises
+      let t_in_rise = -1
+      meas tran t_in_rise when v(in)=half rise=$&edge
+      let in_rise[k] = t_in_rise
+    end
+    if edge le in_falls
+      let t_in_fall = -1
+      meas tran t_in_fall when v(in)=half fall=$&edge
+      let in_fall[k] = t_in_fall
+    end
+    if edge le out_rises
+      let t_out_rise = -1
+      meas tran t_out_rise when v(out)=half rise=$&edge
+      let out_rise[k] = t_out_rise
+    end
+    if edge le out_falls
+      let t_out_fall = -1
+      meas tran t_out_fall when v(out)=half fall=$&edge
+      let out_fall[k] = t_out_fall
+    end
     let k = k + 1
   end
-  let in_rises = floor(10 * mean(in_rise gt 0) + 0.5)
-  let in_falls = floor(10 * mean(in_fall gt 0) + 0.5)
-  let out_rises = floor(10 * mean(out_rise gt 0) + 0.5)
-  let out_falls = floor(10 * mean(out_fall gt 0) + 0.5)
+  let found = floor(10 * mean(in_rise gt 0) + 0.5) + floor(10 * mean(in_fall gt 0) + 0.5)
+  let found = found + floor(10 * mean(out_rise gt 0) + 0.5) + floor(10 * mean(out_fall gt 0) + 0.5)
+  let missing = missing + (found ne (in_rises + in_falls + out_rises + out_falls))
   let line_charge = 1
   meas tran line_charge integ i(Vline) from=4.8n to=7.3n
   let missing = missing + (in_rises ne count) + (in_falls ne count) + (line_charge ge 0)

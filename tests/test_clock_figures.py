@@ -209,6 +209,7 @@ def delay_figures(tmp_path, delays=None, **changes):
 def test_delay_linear_line(tmp_path):
     figures, output = delay_figures(tmp_path)
     assert figures["missing_measures"] == [0], output
+    assert "error" not in output.lower()
     assert figures["range_ui"][0] == pytest.approx(63 * 40 / 625, rel=1e-3)
     assert figures["step_ui"] == pytest.approx([0.064] * 4, abs=1e-4)
     assert figures["mean_step_ui"] == pytest.approx([0.064] * 2, abs=1e-4)
@@ -245,6 +246,7 @@ def test_delay_latency_of_four_periods_with_a_pulse_swallowed_at_start(tmp_path)
     delays[63] = 5100e-12
     figures, output = delay_figures(tmp_path, delays, swallowed={63: [0]})
     assert figures["missing_measures"] == [0], output
+    assert "error" not in output.lower()
     assert figures["delay_ps_c63"][0] == pytest.approx(5100, abs=0.5)
     assert figures["step_ui"][3] == pytest.approx(0.08, abs=1e-4)
     assert figures["lost_edges_start"][DELAY_CODES.index(63)] == 2
