@@ -51,7 +51,7 @@ let period = 1.25n
 * can't be paired with an input edge by its number. The delay is taken from the last input edge
 * to the last output edge instead, and the edges of each kind are counted on both sides. The last
 * pulse sees the same history as the one before it, so the duty is read there and its change
-* from that pulse is printed to show that it has settled. Each stop leaves 0.8 ns or more after
+* from that pulse is printed to show that it has settled. Each stop leaves 0.75 ns or more after
 * the last output fall at ss. A measure that fails leaves its vector as the run before left it,
 * so each is preset to -1 and counted if it stays there. No figure is printed while one is
 * missing. The energy is taken over two periods after the line has filled at ss.
@@ -136,12 +136,18 @@ repeat 7
   * An input edge launched before the first output edge of its kind enters a line that is not yet
   * full. Outputs are split between the two groups midway between their last and first launch,
   * shifted by the delay.
-  if (in_rises = count) & (in_falls = count) & (out_rises ge 2) & (out_falls ge 2)
+  let early_rise = 0
+  let early_fall = 0
+  if (in_rises = count) & (in_falls = count) & (out_rises ge 2) & (out_falls ge 2) & (found = 2 * count + out_rises + out_falls)
+    let early_rise = floor(10 * mean((in_rise gt 0) & (in_rise le out_rise[0])) + 0.5)
+    let early_fall = floor(10 * mean((in_fall gt 0) & (in_fall le out_fall[0])) + 0.5)
+  end
+  * an output edge ahead of every input edge
+  let missing = missing + (early_rise lt 1) + (early_fall lt 1)
+  if (early_rise ge 1) & (early_fall ge 1)
     let last = count - 1
     let delay_rise = out_rise[out_rises - 1] - in_rise[last]
     let delay_fall = out_fall[out_falls - 1] - in_fall[last]
-    let early_rise = floor(10 * mean((in_rise gt 0) & (in_rise le out_rise[0])) + 0.5)
-    let early_fall = floor(10 * mean((in_fall gt 0) & (in_fall le out_fall[0])) + 0.5)
     let split_rise = 1
     let split_fall = 1
     if early_rise lt count

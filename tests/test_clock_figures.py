@@ -291,6 +291,14 @@ def test_delay_lost_output_prints_no_figure(tmp_path):
         assert name not in figures
 
 
+def test_delay_output_ahead_of_input_prints_no_figure(tmp_path):
+    delays = linear_delays()
+    delays[31] = -200e-12
+    figures, output = delay_figures(tmp_path, delays)
+    assert figures["missing_measures"][0] > 0, output
+    assert "duty_pct" not in figures
+
+
 def test_delay_missing_input_prints_no_figure(tmp_path):
     figures, output = delay_figures(tmp_path, no_input=True)
     assert figures["missing_measures"][0] > 0, output
