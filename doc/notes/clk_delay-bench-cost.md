@@ -60,8 +60,8 @@ The duty at ss does not come from the pairing. The fourth pulse read 63.2 % at c
 | step_ui, 62 to 63 | 0.0493 | 0.0158 | 0.0331 | 0.0540 | 0.0143 |
 | mean_step_ui, 1 to 31 | 0.0424 | 0.0654 | 0.0280 | 0.0671 | 0.0654 |
 | mean_step_ui, 33 to 62 | 0.0505 | 0.0732 | 0.0322 | 0.0756 | 0.1421 |
-| duty_pct, codes 0, 1, 31, 32, 33 | 49.70, 49.87, 49.94, 49.73, 50.14 | 48.78, 49.08, 49.49, 49.06, 50.20 | 50.48, 50.34, 50.19, 50.27, 50.34 | 48.63, 49.06, 49.14, 48.63, 49.58 | 48.81 to 50.2 |
-| duty_pct, codes 62, 63 | 49.62, 50.13 | 58.62, 63.05 | 50.12, 50.24 | 52.17, 54.68 | 58.6, 63.18 |
+| duty_pct, codes 0, 1, 31, 32, 33 | 49.70, 49.87, 49.94, 49.73, 50.14 | 48.78, 49.08, 49.49, 49.06, 50.20 | 50.48, 50.34, 50.19, 50.27, 50.34 | 48.63, 49.06, 49.14, 48.63, 49.58 | 48.81, 49.04, 49.47, 49.04, 50.19 |
+| duty_pct, codes 62, 63 | 49.62, 50.13 | 58.62, 63.05 | 50.12, 50.24 | 52.17, 54.68 | 58.60, 63.18 |
 | duty_change_pct | -0.08 to +0.21 | -0.05 to +0.10 | 0.00 to +0.13 | -0.05 to +0.09 | |
 | lost_edges_start | 0 | 2 at codes 62 and 63 | 0 | 2 at codes 62 and 63 | |
 | lost_edges_full | 0 | 0 | 0 | 0 | |
@@ -95,11 +95,11 @@ CPU time is user time of the whole `signoff sim` command on a machine shared wit
 | the same | ss_125C_1v71 | 153 | 0.69 |
 | the same | ff_n40C_1v89 | 185 | 0.69 |
 | one line a run, 20 ps, 5 to 8 pulses and a flush, stops of 9.5, 12 and 16 ns (kept) | tt_27C_1v80 | 162 | not measured |
-| the same | ss_125C_1v71 | 159 | not measured |
-| the same | ff_n40C_1v89 | 185 | not measured |
+| the same | ss_125C_1v71 | 159, 168 | not measured |
+| the same | ff_n40C_1v89 | 185, 192 | not measured |
 | the same | ss_n40C_1v71 | 175 | not measured |
 
-The load of the machine moves these times by 10 % or more, as the ff runs show. The kept bench simulates 87 ns of line in all against 75 ns before, because codes 0 and 1 stop earlier while codes 31 to 63 run longer, and its CPU time stays within the range of the bench it replaced. The runs of the kept bench were made two at a time with a load of 9 to 12 on 8 cores. Dropping codes 1 and 33 would save about 30 %, but the two codes carry the first single and the first double cell's steps.
+The load of the machine moves these times by 10 % or more, as the ff runs show. The kept bench simulates 87 ns of line in all against 75 ns before, because codes 0 and 1 stop earlier while codes 31 to 63 run longer, and its CPU time is that of the bench it replaced within the 10 % that the load moves it. Two runs are listed where the final bench was run again with the same figures. The runs of the kept bench were made two at a time with a load of 9 to 12 on 8 cores. Dropping codes 1 and 33 would save about 30 %, but the two codes carry the first single and the first double cell's steps.
 
 ## Figures at 10 and 20 ps
 
