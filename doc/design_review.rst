@@ -114,7 +114,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - A 16 ps sweep and a bisection of every threshold to 0.5 ps, with pingpong_latch as the load and the narrowest reset of a sub-lane.
      - ``tdc`` bench (DNL within ±0.042 LSB at every corner, schematic).
    * - C8
-     - clk_delay's duty cycle at ss reaches 64 % at code 63, a +0.28 UI phase error at the divider, and clock_chain drives the dividers from an ideal source.
+     - clk_delay's duty cycle at ss reaches 64 % at code 63 (63.1 % on the settled last pulse of the present clk_delay bench), a +0.28 UI phase error at the divider, and clock_chain drove the dividers from an ideal source.
      - blocks sub-lanes 1 and 3 at ss for upper codes
      - Not built yet (half-rate pair of lines or duty correction). The model bench measures buffer, delay line and dividers together at every corner.
      - Pending (``clk_delay_ss``).

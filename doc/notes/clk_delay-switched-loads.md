@@ -26,7 +26,7 @@ With Wp = 2 Wn the stage inverters switch about 100 mV below mid-rail. The first
 
 ## Duty cycle at ss and high codes (open)
 
-At ss_125C_1v71, where the MIM capacitance is at its high corner, the line fails above about code 50. The output was 52.9 % high at code 55 and 64 % at code 63, from a 50.5 % input, and codes 62 and 63 read 6.3 ns of delay, about 1.5 ns more than the steps below them predict, with 7 ps between them.
+At ss_125C_1v71, where the MIM capacitance is at its high corner, the line fails above about code 50. The output was 52.9 % high at code 55 and 64 % at code 63, from a 50.5 % input, and codes 62 and 63 read 6.3 ns of delay, about 1.5 ns more than the steps below them predict, with 7 ps between them. That delay was a bench fault, not the line: both codes swallow their first pulse at ss, and the bench paired the fourth output rise with the fourth input rise. Paired by counting edges after a flushed run, they read 5084 and 5094 ps (clk_delay bench, 2026-12-21). The duty error is real and stays (63.1 % at code 63 on the settled last pulse).
 
 - Cause: a node with two cells has a time constant near a fifth of the half period at ss. It no longer settles before the next edge, so a longer pulse leaves the node closer to the rail and the following edge later. Every loaded stage then multiplies the pulse-width error instead of passing it on, by about 2.3 for each ten stages at code 63.
 - The range at ff_n40C_1v89, with the MIM at its low corner, is 1.90 UI, so smaller cells or stronger stages would break the range before they fix the settling.
