@@ -164,8 +164,8 @@ let sel_setup = smaller(smaller(t_p1 - t_clk200, t_p2 - t_sel0), smaller(t_p3 - 
 let sel_setup_ps = sel_setup / 1p
 
 * HOLD MARGIN, PULSE WIDTHS AND BANK ORDER
-* A bank pulse closes the conversion that began 3 UI earlier. clk200 is sampled 0.75 UI
-* after that start, past the word divider's clock-to-output delay and ahead of the next
+* A bank pulse closes the conversion whose en edge comes 3 to 4 UI earlier. clk200 is sampled
+* 0.75 UI after that edge, past the word divider's clock-to-output delay and ahead of the next
 * p0 edge, and must be high for bank A and low for bank B. The time from the en edge that
 * starts a conversion to the bank clock that takes it bounds the conversion time.
 let bank_order_errors = 0
@@ -192,7 +192,7 @@ repeat 4
     let window_min = smaller(window_min, tb - te)
     let t_probe = tb + 50p
     meas tran is_a find v(clk_a$&lane) at=$&t_probe
-    let t_start = tb - 3 * ui + 0.75 * ui
+    let t_start = te + 0.75 * ui
     meas tran word find v(clk200) at=$&t_start
     if (is_a gt half) ne (word gt half)
       let bank_order_errors = bank_order_errors + 1

@@ -4,7 +4,8 @@ Conversion bench: calibration, code boundaries and conversion time of four sub-l
 * rx_pad and each input from a pad-like source of its own. The control script mimics the logic's
 * calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim
 * lies nearest 16 is kept, and every sub-lane then searches its own trim at that range. With cal
-* released, each sub-lane bisects its input for one code boundary. The bench is noiseless, so one
+* released, every sub-lane first bisects its own sign boundary, and then sub-lane 0 bisects it again
+* one trim step away while sub-lanes 1 to 3 bisect codes 1, 6 and 7. The bench is noiseless, so one
 * conversion, read as its bank takes it, decides each search step where the logic takes the
 * majority of 32. The conversion at the upper end of each final bracket sits just past its
 * boundary, where the arbiter resolves slowest, and gives the conversion time and the margin to
@@ -200,48 +201,60 @@ let range_change = settle + 5
 let trim_first = settle + 6
 let trim_last = settle + 10
 let bisect_first = settle + 11
-let bisect_limit = bisect_first + 20
+let bisect_limit = bisect_first + 30
 let run_end = (6 + 4*bisect_limit)*unit
 
 * SEARCH STATE
-* target: the code above the boundary that each sub-lane bisects (zero, code 1, code 6, code 7)
+* target: the code above the boundary that each sub-lane bisects, first its zero (code 4)
 let trim = vector(4)*0 + 16
 let bit = vector(4)*0 + 16
 let result = vector(4)*0
 let at_end = vector(4)*0
-let target = vector(4)
-let target[0] = 4
-let target[1] = 2
-let target[2] = 6
-let target[3] = 7
+let target = vector(4)*0 + 4
 
 * BISECTION BRACKETS
-* The first bracket of each boundary spans 128 steps of its resolution, on the grid of the outer
-* bracket. A boundary that lies past an end that no conversion has decided moves the bracket on
-* by its width, up to the outer bracket.
-let low = vector(4)
-let high = vector(4)
-let outer_low = vector(4)
-let outer_high = vector(4)
-let resolution = vector(4)
-let low[0] = -20m
-let high[0] = 20m
-let outer_low[0] = -40m
-let outer_high[0] = 40m
-let low[1] = -50m
-let high[1] = 0
-let outer_low[1] = -100m
-let outer_high[1] = 0
-let low[2] = 12.5m
-let high[2] = 62.5m
-let outer_low[2] = 0
-let outer_high[2] = 100m
-let low[3] = 8.75m
-let high[3] = 78.75m
-let outer_low[3] = 0
-let outer_high[3] = 140m
-let resolution = (high - low)/128
+* Every sub-lane first bisects its own sign boundary from -5 to +5 mV in 32 steps of 0.3125 mV.
+* Then sub-lane 0 bisects it again one trim step higher (lower at trim 31), over 10 mV below (above)
+* its first boundary on the same grid, which measures the step, and sub-lanes 1 to 3 bisect codes 1, 6 and 7 from
+* brackets of 128 steps. A boundary that lies past an end that no conversion has decided moves
+* the bracket on by its width, up to the outer bracket.
+let low = vector(4)*0 - 5m
+let high = vector(4)*0 + 5m
+let outer_low = vector(4)*0 - 40m
+let outer_high = vector(4)*0 + 40m
+let resolution = (high - low)/32
 let width = high - low
+let second_low = vector(4)
+let second_high = vector(4)
+let second_outer_low = vector(4)
+let second_outer_high = vector(4)
+let second_steps = vector(4)*0 + 128
+let second_target = vector(4)
+let second_target[0] = 4
+let second_target[1] = 2
+let second_target[2] = 6
+let second_target[3] = 7
+let second_outer_low[0] = -40m
+let second_outer_high[0] = 40m
+let second_steps[0] = 32
+let second_low[1] = -50m
+let second_high[1] = 0
+let second_outer_low[1] = -100m
+let second_outer_high[1] = 0
+let second_low[2] = 12.5m
+let second_high[2] = 62.5m
+let second_outer_low[2] = 0
+let second_outer_high[2] = 100m
+let second_low[3] = 8.75m
+let second_high[3] = 78.75m
+let second_outer_low[3] = 0
+let second_outer_high[3] = 140m
+let search = vector(4)*0
+let zero_first = vector(4)*0
+let inside_first = vector(4)*0
+let at_high_first = vector(4)*0 - 1
+let high_first = vector(4)*0
+let trim_second = 0
 let low_seen = vector(4)*0
 let high_seen = vector(4)*0
 let probe = vector(4)*0
@@ -259,8 +272,9 @@ let one = 0
 * Stop m comes after the bank clock that ends conversion n = m div 4 of sub-lane k = m mod 4 and
 * before the sub-lane's next sampling edge, so settings made now hold for the next conversion.
 * The bank clock's delay from the phases is taken from sub-lane 0's first conversion. The code is
-* read from the TDC outputs 100 ps after that edge, before the TDC reset clears them, because the
-* bank flip-flops may still be switching. Each stop sets a breakpoint, so the settings change on
+* read from the TDC outputs 50 ps after that edge, before the TDC reset clears them, because the
+* bank flip-flops may still be switching, and the next conversion's settings must change before
+* its sampling edge (settings_lead_ps). Each stop sets a breakpoint, so the settings change on
 * a time point and the step after it restarts at first order. The run ends once every bisection
 * is done.
 let moment = 8*unit
@@ -275,9 +289,12 @@ else
 end
 let nominal = 4*unit
 meas tran first_capture when v($clock)=$&half rise=1 td=$&nominal
-let offset = first_capture - nominal + 100e-12
+let offset = first_capture - nominal + 50e-12
 let stop_offset_ps = offset*1e12
-print stop_offset_ps
+let next_edge = first_capture - unit
+meas tran next_sampled when v(xsub0.en)=$&half rise=1 td=$&next_edge
+let settings_lead_ps = (next_sampled - first_capture - 50e-12)*1e12
+print stop_offset_ps settings_lead_ps
 let m = 4*settle
 let k = 0
 let n = settle
@@ -386,6 +403,39 @@ while running
         let pending[k] = 1
       end
     end
+    if finished[k] & (search[k] eq 0)
+      * own zero found: keep it and start the second search
+      let zero_first[k] = (low[k] + high[k])/2
+      let inside_first[k] = (low[k] gt outer_low[k]) & (high[k] lt outer_high[k])
+      let at_high_first[k] = at_high[k]
+      let high_first[k] = high[k]
+      let search[k] = 1
+      let target[k] = second_target[k]
+      let low[k] = second_low[k]
+      let high[k] = second_high[k]
+      let outer_low[k] = second_outer_low[k]
+      let outer_high[k] = second_outer_high[k]
+      * sub-lane 0 searches below its first boundary, or above it from trim 31
+      if k eq 0
+        let low[0] = high_first[0] - 10m
+        let high[0] = high_first[0]
+        if trim[0] ge 31
+          let low[0] = high_first[0] - resolution[0]
+          let high[0] = low[0] + 10m
+        end
+      end
+      let width[k] = high[k] - low[k]
+      let resolution[k] = width[k]/second_steps[k]
+      let low_seen[k] = 0
+      let high_seen[k] = 0
+      let at_high[k] = -1
+      let pending[k] = 0
+      let finished[k] = 0
+      if k eq 0
+        let trim_second = trim[0] + 1 - 2*(trim[0] ge 31)
+        let trim[0] = trim_second
+      end
+    end
     if finished[k]
       let last_conversion[k] = n
     end
@@ -440,28 +490,50 @@ print trim_sublane0 trim_sublane1 trim_sublane2 trim_sublane3
 
 * BOUNDARIES
 * A boundary outside its outer bracket reads as the bracket's end, and is flagged, as is a search
-* that ran out of conversions.
-let zero_mv = 1000*(low[0] + high[0])/2
+* that ran out of conversions. The spread of the sign boundaries over the four sub-lanes is given
+* in trim steps of sub-lane 0, measured between its two searches.
+let zero_mv = 1000*zero_first[0]
 let code1_mv = 1000*(low[1] + high[1])/2
 let code6_mv = 1000*(low[2] + high[2])/2
 let code7_mv = 1000*(low[3] + high[3])/2
-let inside = (low gt outer_low) & (high lt outer_high) & finished
+let zero_second_mv = 1000*(low[0] + high[0])/2
+let inside = (low gt outer_low) & (high lt outer_high) & finished & inside_first & search
 let bracketed = inside[0] & inside[1] & inside[2] & inside[3]
 let conversions = vecmax(last_conversion) + 1
+let zero_sublane0_mv = 1000*zero_first[0]
+let zero_sublane1_mv = 1000*zero_first[1]
+let zero_sublane2_mv = 1000*zero_first[2]
+let zero_sublane3_mv = 1000*zero_first[3]
+let zero_spread_mv = 1000*(vecmax(zero_first) - vecmin(zero_first))
+let trim_step_mv = abs(zero_second_mv - zero_mv)
+let zero_spread_steps = 1e3
+if trim_step_mv gt 0
+  let zero_spread_steps = zero_spread_mv/trim_step_mv
+end
 print zero_mv code1_mv code6_mv code7_mv bracketed conversions
+print zero_sublane0_mv zero_sublane1_mv zero_sublane2_mv zero_sublane3_mv trim_second zero_second_mv
+print trim_step_mv zero_spread_mv zero_spread_steps
 
 * TIME AND MARGIN
-* Conversion of each sub-lane at the upper end of its final bracket, just past its boundary:
-* sampling edge (en rising) to the last arbiter output that rises, and from there to the edge of
-* the bank clock that captures it. A sub-lane with no such conversion fails both rows.
+* Conversion at the upper end of each final bracket, just past its boundary, in both searches of
+* every sub-lane: sampling edge (en rising) to the last arbiter output that rises, and from there
+* to the edge of the bank clock that captures it. A search with no such conversion fails both
+* rows.
 let time_ns = 0
 let margin_ps = 1e6
-let k = 0
-while k < 4
+let j = 0
+while j < 8
+  let k = j - 4*floor(j/4)
+  let timed = at_high[k]
+  set label = ""
+  if j < 4
+    let timed = at_high_first[k]
+    set label = "zero"
+  end
   let time_k = 1e3
   let margin_k = -1e6
-  if at_high[k] ge 0
-    let sampled_at = (1 + k + 4*at_high[k])*unit - 0.2*unit
+  if timed ge 0
+    let sampled_at = (1 + k + 4*timed)*unit - 0.2*unit
     set enable = "xsub{$&k}.en"
     meas tran sampled when v($enable)=$&half rise=1 td=$&sampled_at
     let probe_at = sampled + 2*unit
@@ -496,15 +568,21 @@ while k < 4
     let time_k = (latest - sampled)*1e9
     let margin_k = (captured - latest)*1e12
   end
-  echo "time{$&k}_ns = $&time_k"
-  echo "margin{$&k}_ps = $&margin_k"
+  echo "time_{$label}{$&k}_ns = $&time_k"
+  echo "margin_{$label}{$&k}_ps = $&margin_k"
   if time_k > time_ns
     let time_ns = time_k
   end
   if margin_k < margin_ps
     let margin_ps = margin_k
   end
-  let k = k + 1
+  let j = j + 1
+end
+* settings that change after the next sampling edge steer the conversion after the one read
+if settings_lead_ps lt 50
+  echo "settings change after the next sampling edge"
+  let time_ns = 1e3
+  let margin_ps = -1e6
 end
 print time_ns margin_ps
 

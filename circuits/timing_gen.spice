@@ -17,13 +17,17 @@ Xselnp sel_n sel_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * The bank clocks follow the window's end through two replicas of the time amplifier's slow
 * falling stage (1X devices of 0.3 um channel, 4X branch held off, the same loads), each behind
 * an inverter. Like the amplifier, and unlike plain inverters, they slow down at ss and -40 C, so
-* the delay grows with the conversion where it is longest. Only the rising edge of en_nd is slow.
+* the delay grows with the conversion where it is longest. en_nd falls with en, not through the
+* replicas, whose rising edges are slower still, so that no bank clock lasts into the time when
+* sel_out changes.
 Xrep1 en_n rep1 vdd vss timing_gen_slow_fall
 Xri1n rep1_n rep1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xri1p rep1_n rep1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrep2 rep1_n rep2 vdd vss timing_gen_slow_fall
-Xbd4n en_nd rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xbd4p en_nd rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xndna en_nd rep2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xndnb en_nd en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xndpa nd_p rep2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xndpb en_nd en nd_p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Cwire_rep1 rep1 vss 1f
 Cwire_rep2 rep2 vss 1f
 
