@@ -255,6 +255,7 @@ let inside_first = vector(4)*0
 let at_high_first = vector(4)*0 - 1
 let high_first = vector(4)*0
 let trim_second = 0
+let trim_calibrated = vector(4)*0 - 1
 let low_seen = vector(4)*0
 let high_seen = vector(4)*0
 let probe = vector(4)*0
@@ -431,6 +432,7 @@ while running
       let at_high[k] = -1
       let pending[k] = 0
       let finished[k] = 0
+      let trim_calibrated[k] = trim[k]
       if k eq 0
         let trim_second = trim[0] + 1 - 2*(trim[0] ge 31)
         let trim[0] = trim_second
@@ -480,10 +482,10 @@ let trim_r2 = result[2]
 let trim_r3 = result[3]
 let range_kept = kept
 let trim_kept = kept_trim
-let trim_sublane0 = trim[0]
-let trim_sublane1 = trim[1]
-let trim_sublane2 = trim[2]
-let trim_sublane3 = trim[3]
+let trim_sublane0 = trim_calibrated[0]
+let trim_sublane1 = trim_calibrated[1]
+let trim_sublane2 = trim_calibrated[2]
+let trim_sublane3 = trim_calibrated[3]
 let cal_failed = failed
 print trim_r0 trim_r1 trim_r2 trim_r3 range_kept trim_kept cal_failed
 print trim_sublane0 trim_sublane1 trim_sublane2 trim_sublane3
@@ -497,6 +499,7 @@ let code1_mv = 1000*(low[1] + high[1])/2
 let code6_mv = 1000*(low[2] + high[2])/2
 let code7_mv = 1000*(low[3] + high[3])/2
 let zero_second_mv = 1000*(low[0] + high[0])/2
+let trim_second_sublane0 = trim_second
 let inside = (low gt outer_low) & (high lt outer_high) & finished & inside_first & search
 let bracketed = inside[0] & inside[1] & inside[2] & inside[3]
 let conversions = vecmax(last_conversion) + 1
@@ -511,7 +514,8 @@ if trim_step_mv gt 0
   let zero_spread_steps = zero_spread_mv/trim_step_mv
 end
 print zero_mv code1_mv code6_mv code7_mv bracketed conversions
-print zero_sublane0_mv zero_sublane1_mv zero_sublane2_mv zero_sublane3_mv trim_second zero_second_mv
+print zero_sublane0_mv zero_sublane1_mv zero_sublane2_mv zero_sublane3_mv
+print trim_second_sublane0 zero_second_mv
 print trim_step_mv zero_spread_mv zero_spread_steps
 
 * TIME AND MARGIN

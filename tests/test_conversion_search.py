@@ -9,7 +9,7 @@ from deck_blocks import SearchError, block
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "conversion.sp"
 WANTED = ("zero_mv", "code1_mv", "code6_mv", "code7_mv", "bracketed", "conversions", "runs_most",
-          "zero_second_mv", "trim_second", "trim_step_mv", "zero_spread_mv", "zero_spread_steps",
+          "zero_second_mv", "trim_second_sublane0", "trim_step_mv", "zero_spread_mv", "zero_spread_steps",
           "high_first_0", "high_3", "at_high_first_0", "at_high_3")
 
 
@@ -105,7 +105,7 @@ def test_boundaries_inside_the_first_brackets(deck, tmp_path):
     assert figures["bracketed"] == 1
     assert figures["runs_most"] == 5 + 7
     assert figures["conversions"] == 12 + 5 + 7
-    assert figures["trim_second"] == 17
+    assert figures["trim_second_sublane0"] == 17
 
 
 def test_spread_in_trim_steps(deck, tmp_path):
@@ -131,7 +131,7 @@ def test_sign_of_the_zero(deck, tmp_path):
 
 def test_second_search_steps_down_from_the_last_trim(deck, tmp_path):
     figures = run(deck, (-1.2, 0.0, 0.0, 0.0), (1.3, -27.3, 33.3, 51.2), tmp_path, trim0=31)
-    assert figures["trim_second"] == 30
+    assert figures["trim_second_sublane0"] == 30
     assert abs(figures["zero_second_mv"] - 1.3) <= 0.16
     assert abs(figures["trim_step_mv"] - 2.5) <= 0.32
 

@@ -6,13 +6,15 @@ The first conversion bench started each chain from the operating point and measu
 
 ## Fix
 
-The bench now runs four sub-lanes as in the receiver, with the phases one UI apart and the reference taken from vtt through one rx_pad. Each sub-lane has its own pad-like input (50 ohm and 150 fF), so that each can search its own boundary. One transient runs 19 conversions a sub-lane when every boundary lies in its first bracket, and the control script stops it once a UI to read the code that the bank takes and to set what the next conversion uses.
+The bench now runs four sub-lanes as in the receiver, with the phases one UI apart and the reference taken from vtt through one rx_pad. Each sub-lane has its own pad-like input (50 ohm and 150 fF), so that each can search its own boundary. One transient runs 24 conversions a sub-lane when every boundary lies in its first bracket, and the control script stops it once a UI to read the code that the bank takes and to set what the next conversion uses.
 
 - Conversion 0 settles the bench.
 - Conversions 1 to 5 run the logic's trim search with cal asserted, sub-lane k at range k. The range whose trim lies nearest 16 is kept (ties to the lower range).
 - Conversion 6 runs at the kept range and trim 16. The range is known only after sub-lane 3's conversion 5, too late for the sampling edges of the others.
 - Conversions 7 to 11 run the trim search again in every sub-lane at the range kept, as the logic does for each sub-lane.
-- With cal released, conversions 12 to 18 bisect one code boundary a sub-lane (3 to 4, 1 to 2, 5 to 6 and 6 to 7) in seven steps. The conversion at the upper end of the final bracket sits just past the boundary. It gives the time from the sampling edge to the last rising arbiter output, and the margin from there to the bank clock edge that captures the code.
+- With cal released, conversions 12 to 16 bisect every sub-lane's own sign boundary (3 to 4) at its own trim in five steps.
+- Conversions 17 to 23 bisect one more boundary a sub-lane in seven steps: the sign boundary of sub-lane 0 again, one trim step higher (lower from trim 31), and codes 1 to 2, 5 to 6 and 6 to 7 in sub-lanes 1 to 3. Sub-lane 0 needs five of them.
+- The conversion at the upper end of each final bracket sits just past its boundary. It gives the time from the sampling edge to the last rising arbiter output, and the margin from there to the bank clock edge that captures the code. Every search counts, so the rows take the worst of eight.
 - The run ends once every bisection is done.
 
 The bench is noiseless, so one conversion decides each search step where the logic takes the majority of 32.
@@ -21,16 +23,25 @@ Each first bracket spans 128 steps of the resolution that the bench has always u
 
 | Boundary | First bracket (mV) | Outer bracket (mV) | Resolution (mV) |
 |---|---|---|---|
-| 3 to 4 (zero) | −20 to +20 | −40 to +40 | 0.3125 |
+| 3 to 4 (zero), every sub-lane | −5 to +5 (32 steps) | −40 to +40 | 0.3125 |
+| 3 to 4 one trim step away, sub-lane 0 | 10 mV below the first boundary, or above it from trim 31 (32 steps) | −40 to +40 | 0.3125 |
 | 1 to 2 | −50 to 0 | −100 to 0 | 0.39 |
 | 5 to 6 | +12.5 to +62.5 | 0 to +100 | 0.39 |
 | 6 to 7 | +8.75 to +78.75 | 0 to +140 | 0.547 |
 
 A boundary past an end that no conversion has decided moves the bracket on by its width, up to the outer bracket, so an unexpected boundary costs conversions rather than a wrong figure. A boundary past the outer bracket reads as its end and clears `bracketed`, and one more conversion at that end gives the timing.
 
+## Spread of the sign boundary
+
+The bench prints the sign boundary of every calibrated sub-lane (zero_sublane0_mv to zero_sublane3_mv), their spread (zero_spread_mv), the trim step of sub-lane 0 between its two searches (trim_step_mv) and the spread in those steps (zero_spread_steps), which the row conversion_zero_spread holds to one step. conversion_zero is sub-lane 0's first search. The sub-lanes are the same circuit without mismatch, so the spread shows the calibration's last step and anything that makes a conversion depend on where or after what it runs. Because each trim search ends on one side of its threshold, up to one step of spread is expected even from repeatable conversions. A step that the bench cannot measure gives 1000 steps.
+
+The second search costs five conversions a sub-lane (24 against 19). Measuring the step against the vtc bench's figure was not possible, because benches share no results, and searching the zero at a coarser resolution would have made a third of a step at ss_n40C_1v71 (0.94 mV a step) a whole one.
+
 ## Reading the code
 
-Our first version read the bank flip-flops one UI after the phases ended a conversion. Once timing_gen moved the bank clock later, that read fell before the flip-flops had switched at ss, so every search step used the code of the conversion before last and the trim search wandered. The bench now measures the bank clock's delay on the first conversion and reads the TDC outputs 100 ps after that edge, before the TDC reset clears them.
+Our first version read the bank flip-flops one UI after the phases ended a conversion. Once timing_gen moved the bank clock later, that read fell before the flip-flops had switched at ss, so every search step used the code of the conversion before last and the trim search wandered. The bench now measures the bank clock's delay on the first conversion and reads the TDC outputs 50 ps after that edge, before the TDC reset clears them (it rises 78 to 133 ps after the bank clock).
+
+The settings for a sub-lane's next conversion change at that read, so they must change before the sub-lane's next sampling edge. The bench prints the lead (settings_lead_ps) and fails its time and margin figures when it is under 50 ps. At ss_n40C_1v71 en rises about 280 ps after the bench's phase source, and the lead is 136 ps with the bank clock 2.30 ns after en.
 
 ## Sub-lane spread
 

@@ -1,0 +1,36 @@
+# Time amplifier: reset of the first stages
+
+Every stage of the time amplifier is reset in the fourth UI, falling stages high through a pfet on en and rising stages low through an nfet on enb. The first falling stage of each line (start1, stop1) also drives the mode driver, about 22 fF in all, and its input is the VTC's start or stop output.
+
+## What failed
+
+In a sub-lane the VTC's start and stop stay high for a long time after en falls, because its ramps must first recharge past the skewed threshold inverters: about 300 ps at tt and 375 ps at ss_n40C_1v71. While they are high, the 1X nfet of the first stage holds start1 and stop1 low against the 0.42 um reset pfet, and once start1 passes the mode driver's threshold the 4X branch turns on as well. The nodes then have what is left of the UI to recover.
+
+Scratch sub-lane deck (one sub-lane with its own timing_gen, ideal vref, eleven conversions at 0 to +100 mV and -60 mV), 20 Dec 2026, schematic:
+
+| Corner | start1 when en rises, first conversion | start1 when en rises, later conversions |
+|---|---|---|
+| tt_27C_1v80 | 1.82 V | 1.50 V |
+| ss_n40C_1v71 (range 0, trim 18) | 1.72 V | 0.80 to 0.83 V |
+
+At ss_n40C_1v71 start1 sits at mid-rail when the window opens. The rising stage behind it is then partly on, the mode driver is half switched, and the codes stop being monotonic: in that deck 0 mV read code 3, +15 to +25 mV code 2 and +30 mV code 3 again. Any conversion whose start or stop edge comes late, or not at all, leaves the stage in another state for the next one, so a conversion can depend on the one before.
+
+## Fix
+
+The first falling stage of each line is now its own cell (time_amp_first). A 4 um nfet on en sits under both pull-down branches, so in reset neither can fight the pull-up whatever the input does, and the reset pfet is 2.1 um so that it recharges the mode driver's input within the UI at ss and -40 C. The other stages are unchanged. Their inputs come from stages that are already reset, and in the rising stages the reset nfet is stronger than the 0.3 um 1X pfet.
+
+| Corner | start1 when en rises, later conversions (0.42 um pull-up, no foot) | with the foot and a 1.26 um pull-up | with the foot and a 2.1 um pull-up |
+|---|---|---|---|
+| tt_27C_1v80 | 1.50 V | 1.81 V | |
+| ss_n40C_1v71 | 0.80 to 0.83 V | 1.62 V | |
+
+The foot adds resistance in the fast mode of the first stage only, equally in both lines, so the gain moves little. The time amplifier bench gave, schematic, 21 Dec 2026 (`signoff sim signoff/hebtime_rx.toml ta`):
+
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| gain, 10 to 60 ps | 4.21 to 4.80 | 4.21 to 4.51 | 4.47 to 4.80 | 4.41 to 4.82 | 3.84 to 5.25 | 3.83 to 5.06 |
+| nonlinearity (%) | 4.38 | 3.24 | 1.77 | 2.64 | 4.53 | 4.50 |
+| delay, later input to later output (ps) | 574.9 | 565.0 | 635.4 | 637.8 | 533.1 | 527.6 |
+| energy a conversion (pJ) | 0.8465 | 0.8366 | 0.7948 | 0.7811 | 0.9249 | 0.9126 |
+
+"Before" is the time amplifier bench note's run of the same deck. The ta bench reads its second window, in which start1 had not recovered either (1.65 V at tt), so its gain at 60 ps changes most. A 1.26 um pull-up gave 4.21 to 4.52 and 3.30 % at tt and was not kept, because it leaves start1 90 mV short at ss and -40 C.
