@@ -5,7 +5,7 @@ Conversion bench: calibration, code boundaries and conversion time of four sub-l
 * calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim
 * lies nearest 16 is kept, and every sub-lane then searches its own trim at that range. With cal
 * released, every sub-lane first bisects its own sign boundary, and then sub-lane 0 bisects it again
-* one trim step away while sub-lanes 1 to 3 bisect codes 1, 6 and 7. The bench is noiseless, so one
+* eight trim codes away while sub-lanes 1 to 3 bisect codes 1, 6 and 7. The bench is noiseless, so one
 * conversion, read as its bank takes it, decides each search step where the logic takes the
 * majority of 32. The conversion at the upper end of each final bracket sits just past its
 * boundary, where the arbiter resolves slowest, and gives the conversion time and the margin to
@@ -201,7 +201,7 @@ let range_change = settle + 5
 let trim_first = settle + 6
 let trim_last = settle + 10
 let bisect_first = settle + 11
-let bisect_limit = bisect_first + 30
+let bisect_limit = bisect_first + 40
 let run_end = (6 + 4*bisect_limit)*unit
 
 * SEARCH STATE
@@ -214,8 +214,8 @@ let target = vector(4)*0 + 4
 
 * BISECTION BRACKETS
 * Every sub-lane first bisects its own sign boundary from -5 to +5 mV in 32 steps of 0.3125 mV.
-* Then sub-lane 0 bisects it again one trim step higher (lower at trim 31), over 10 mV below (above)
-* its first boundary on the same grid, which measures the step, and sub-lanes 1 to 3 bisect codes 1, 6 and 7 from
+* Then sub-lane 0 bisects it again eight trim codes higher (lower above trim 23), over 40 mV below
+* (above) its first boundary on the same grid, which measures the mean step near its trim, and sub-lanes 1 to 3 bisect codes 1, 6 and 7 from
 * brackets of 128 steps. A boundary that lies past an end that no conversion has decided moves
 * the bracket on by its width, up to the outer bracket.
 let low = vector(4)*0 - 5m
@@ -234,9 +234,8 @@ let second_target[0] = 4
 let second_target[1] = 2
 let second_target[2] = 6
 let second_target[3] = 7
-let second_outer_low[0] = -40m
-let second_outer_high[0] = 40m
-let second_steps[0] = 32
+let second_outer_low[0] = -80m
+let second_outer_high[0] = 80m
 let second_low[1] = -50m
 let second_high[1] = 0
 let second_outer_low[1] = -100m
@@ -416,13 +415,13 @@ while running
       let high[k] = second_high[k]
       let outer_low[k] = second_outer_low[k]
       let outer_high[k] = second_outer_high[k]
-      * sub-lane 0 searches below its first boundary, or above it from trim 31
+      * sub-lane 0 searches below its first boundary, or above it from trim 24
       if k eq 0
-        let low[0] = high_first[0] - 10m
+        let low[0] = high_first[0] - 40m
         let high[0] = high_first[0]
-        if trim[0] ge 31
+        if trim[0] gt 23
           let low[0] = high_first[0] - resolution[0]
-          let high[0] = low[0] + 10m
+          let high[0] = low[0] + 40m
         end
       end
       let width[k] = high[k] - low[k]
@@ -434,7 +433,7 @@ while running
       let finished[k] = 0
       let trim_calibrated[k] = trim[k]
       if k eq 0
-        let trim_second = trim[0] + 1 - 2*(trim[0] ge 31)
+        let trim_second = trim[0] + 8 - 16*(trim[0] gt 23)
         let trim[0] = trim_second
       end
     end
@@ -493,7 +492,7 @@ print trim_sublane0 trim_sublane1 trim_sublane2 trim_sublane3
 * BOUNDARIES
 * A boundary outside its outer bracket reads as the bracket's end, and is flagged, as is a search
 * that ran out of conversions. The spread of the sign boundaries over the four sub-lanes is given
-* in trim steps of sub-lane 0, measured between its two searches.
+* in trim steps of sub-lane 0, the mean over the eight codes between its two searches.
 let zero_mv = 1000*zero_first[0]
 let code1_mv = 1000*(low[1] + high[1])/2
 let code6_mv = 1000*(low[2] + high[2])/2
@@ -508,7 +507,7 @@ let zero_sublane1_mv = 1000*zero_first[1]
 let zero_sublane2_mv = 1000*zero_first[2]
 let zero_sublane3_mv = 1000*zero_first[3]
 let zero_spread_mv = 1000*(vecmax(zero_first) - vecmin(zero_first))
-let trim_step_mv = abs(zero_second_mv - zero_mv)
+let trim_step_mv = abs(zero_second_mv - zero_mv)/8
 let zero_spread_steps = 1e3
 if trim_step_mv gt 0
   let zero_spread_steps = zero_spread_mv/trim_step_mv

@@ -15,7 +15,7 @@ WANTED = ("zero_mv", "code1_mv", "code6_mv", "code7_mv", "bracketed", "conversio
 
 def harness(text, zeros_mv, second_mv, trim0=16, bisect_first=12):
     """The deck's two searches, fed by noiseless sub-lanes whose codes step up at the given boundaries:
-    first each sub-lane's zero, then sub-lane 0's zero one trim step away and codes 1, 6 and 7."""
+    first each sub-lane's zero, then sub-lane 0's zero eight trim codes away and codes 1, 6 and 7."""
     brackets = block(text, "* BISECTION BRACKETS", "let kept = 0")
     step = block(text, "  * BISECTION", "  * trim bits of sub-lane k")
     figures = block(text, "* BOUNDARIES", "* TIME AND MARGIN")
@@ -29,7 +29,7 @@ op
 let common = 0.9
 let bisect_first = {bisect_first}
 let trim_last = bisect_first - 1
-let bisect_limit = bisect_first + 30
+let bisect_limit = bisect_first + 40
 let trim = vector(4)*0 + 16
 let trim[0] = {trim0}
 let target = vector(4)*0 + 4
@@ -96,50 +96,50 @@ def deck():
 
 
 def test_boundaries_inside_the_first_brackets(deck, tmp_path):
-    figures = run(deck, (3.1, 2.0, -1.0, 0.5), (0.7, -27.3, 33.3, 51.2), tmp_path)
+    figures = run(deck, (3.1, 2.0, -1.0, 0.5), (-16.1, -27.3, 33.3, 51.2), tmp_path)
     assert abs(figures["zero_mv"] - 3.1) <= 0.16
-    assert abs(figures["zero_second_mv"] - 0.7) <= 0.16
+    assert abs(figures["zero_second_mv"] + 16.1) <= 0.16
     assert abs(figures["code1_mv"] + 27.3) <= 0.2
     assert abs(figures["code6_mv"] - 33.3) <= 0.2
     assert abs(figures["code7_mv"] - 51.2) <= 0.28
     assert figures["bracketed"] == 1
     assert figures["runs_most"] == 5 + 7
     assert figures["conversions"] == 12 + 5 + 7
-    assert figures["trim_second_sublane0"] == 17
+    assert figures["trim_second_sublane0"] == 24
 
 
 def test_spread_in_trim_steps(deck, tmp_path):
-    figures = run(deck, (3.1, 2.0, -1.0, 0.5), (0.7, -27.3, 33.3, 51.2), tmp_path)
-    assert abs(figures["trim_step_mv"] - 2.4) <= 0.32
+    figures = run(deck, (3.1, 2.0, -1.0, 0.5), (-16.1, -27.3, 33.3, 51.2), tmp_path)
+    assert abs(figures["trim_step_mv"] - 2.4) <= 0.05
     assert abs(figures["zero_spread_mv"] - 4.1) <= 0.32
     assert abs(figures["zero_spread_steps"] - 4.1 / 2.4) <= 0.25
 
 
 def test_spread_takes_the_widest_pair_in_either_order(deck, tmp_path):
-    forward = run(deck, (-2.2, 0.4, 1.6, 0.1), (-4.6, -27.3, 33.3, 51.2), tmp_path)
-    backward = run(deck, (1.6, 0.1, -2.2, 0.4), (-0.8, -27.3, 33.3, 51.2), tmp_path)
+    forward = run(deck, (-2.2, 0.4, 1.6, 0.1), (-21.4, -27.3, 33.3, 51.2), tmp_path)
+    backward = run(deck, (1.6, 0.1, -2.2, 0.4), (-17.6, -27.3, 33.3, 51.2), tmp_path)
     for figures in (forward, backward):
         assert abs(figures["zero_spread_mv"] - 3.8) <= 0.32
-        assert abs(figures["trim_step_mv"] - 2.4) <= 0.32
+        assert abs(figures["trim_step_mv"] - 2.4) <= 0.05
 
 
 def test_sign_of_the_zero(deck, tmp_path):
-    figures = run(deck, (-3.1, 2.0, -1.0, 0.5), (-5.5, -27.3, 33.3, 51.2), tmp_path)
+    figures = run(deck, (-3.1, 2.0, -1.0, 0.5), (-25.5, -27.3, 33.3, 51.2), tmp_path)
     assert abs(figures["zero_mv"] + 3.1) <= 0.16
-    assert abs(figures["zero_second_mv"] + 5.5) <= 0.16
+    assert abs(figures["zero_second_mv"] + 25.5) <= 0.16
 
 
-def test_second_search_steps_down_from_the_last_trim(deck, tmp_path):
-    figures = run(deck, (-1.2, 0.0, 0.0, 0.0), (1.3, -27.3, 33.3, 51.2), tmp_path, trim0=31)
-    assert figures["trim_second_sublane0"] == 30
-    assert abs(figures["zero_second_mv"] - 1.3) <= 0.16
-    assert abs(figures["trim_step_mv"] - 2.5) <= 0.32
+def test_second_search_steps_down_from_high_trims(deck, tmp_path):
+    figures = run(deck, (-1.2, 0.0, 0.0, 0.0), (18.8, -27.3, 33.3, 51.2), tmp_path, trim0=27)
+    assert figures["trim_second_sublane0"] == 19
+    assert abs(figures["zero_second_mv"] - 18.8) <= 0.16
+    assert abs(figures["trim_step_mv"] - 2.5) <= 0.05
 
 
 def test_boundaries_past_the_first_brackets(deck, tmp_path):
-    figures = run(deck, (27.0, -9.0, 0.0, 0.0), (22.0, -75.0, 8.0, 95.0), tmp_path)
+    figures = run(deck, (27.0, -9.0, 0.0, 0.0), (-20.0, -75.0, 8.0, 95.0), tmp_path)
     assert abs(figures["zero_mv"] - 27.0) <= 0.16
-    assert abs(figures["zero_second_mv"] - 22.0) <= 0.16
+    assert abs(figures["zero_second_mv"] + 20.0) <= 0.16
     assert abs(figures["code1_mv"] + 75.0) <= 0.2
     assert abs(figures["code6_mv"] - 8.0) <= 0.2
     assert abs(figures["code7_mv"] - 95.0) <= 0.28
@@ -149,7 +149,7 @@ def test_boundaries_past_the_first_brackets(deck, tmp_path):
 
 
 def test_timing_conversion_sits_just_past_the_boundary(deck, tmp_path):
-    figures = run(deck, (3.1, 2.0, -1.0, 0.5), (0.7, -27.3, 33.3, 51.2), tmp_path)
+    figures = run(deck, (3.1, 2.0, -1.0, 0.5), (-16.1, -27.3, 33.3, 51.2), tmp_path)
     assert 3.1 <= 1000 * figures["high_first_0"] <= 3.1 + 0.32
     assert 51.2 <= 1000 * figures["high_3"] <= 51.2 + 0.55
     assert figures["at_high_first_0"] >= 12
@@ -157,7 +157,7 @@ def test_timing_conversion_sits_just_past_the_boundary(deck, tmp_path):
 
 
 def test_boundary_past_the_outer_bracket_is_flagged(deck, tmp_path):
-    figures = run(deck, (55.0, 0.0, 0.0, 0.0), (50.0, -27.3, 33.3, 51.2), tmp_path)
+    figures = run(deck, (55.0, 0.0, 0.0, 0.0), (35.0, -27.3, 33.3, 51.2), tmp_path)
     assert figures["bracketed"] == 0
     assert figures["zero_mv"] > 39.0
     # one more conversion at the bracket's end gives the timing
@@ -174,10 +174,10 @@ def test_no_trim_step_fails_the_spread(deck, tmp_path):
 def test_missing_bisection_fails(deck, tmp_path):
     garbled = deck.replace("  * BISECTION\n", "  * SEARCH\n")
     with pytest.raises(SearchError):
-        run(garbled, (3.1, 2.0, -1.0, 0.5), (0.7, -27.3, 33.3, 51.2), tmp_path)
+        run(garbled, (3.1, 2.0, -1.0, 0.5), (-16.1, -27.3, 33.3, 51.2), tmp_path)
 
 
 def test_missing_figures_fail(deck, tmp_path):
     garbled = deck.replace("let zero_spread_steps =", "let zero_spread =")
     with pytest.raises(SearchError):
-        run(garbled, (3.1, 2.0, -1.0, 0.5), (0.7, -27.3, 33.3, 51.2), tmp_path)
+        run(garbled, (3.1, 2.0, -1.0, 0.5), (-16.1, -27.3, 33.3, 51.2), tmp_path)
