@@ -4,10 +4,10 @@ Conversion bench: calibration, code boundaries and conversion time of four sub-l
 * rx_pad and each input from a pad-like source of its own. The control script mimics the logic's
 * calibration: with cal asserted, sub-lane k runs the trim search at range k, the range whose trim
 * lies nearest 16 is kept, and every sub-lane then searches its own trim at that range. With cal
-* released, every sub-lane first bisects its own sign boundary, and then sub-lane 0 bisects it again
-* eight trim codes away while sub-lanes 1 to 3 bisect codes 1, 6 and 7. The bench is noiseless, so one
-* conversion, read as its bank takes it, decides each search step where the logic takes the
-* majority of 32. The conversion at the upper end of each final bracket sits just past its
+* released, every sub-lane first bisects its sign boundary at sub-lane 0's trim, and then sub-lane 0
+* bisects it again eight trim codes away while sub-lanes 1 to 3 bisect codes 1, 6 and 7. The bench
+* is noiseless, so one conversion, read as its bank takes it, decides each search step where the
+* logic takes the majority of 32. The conversion at the upper end of each final bracket sits just past its
 * boundary, where the arbiter resolves slowest, and gives the conversion time and the margin to
 * the bank clock.
 
@@ -213,7 +213,8 @@ let at_end = vector(4)*0
 let target = vector(4)*0 + 4
 
 * BISECTION BRACKETS
-* Every sub-lane first bisects its own sign boundary from -5 to +5 mV in 32 steps of 0.3125 mV.
+* Every sub-lane first bisects its sign boundary at sub-lane 0's trim, from -5 to +5 mV in 32
+* steps of 0.3125 mV, so that the four differ only by where and after what they convert.
 * Then sub-lane 0 bisects it again eight trim codes higher (lower above trim 23), over 40 mV below
 * (above) its first boundary on the same grid, which measures the mean step near its trim, and sub-lanes 1 to 3 bisect codes 1, 6 and 7 from
 * brackets of 128 steps. A boundary that lies past an end that no conversion has decided moves
@@ -331,6 +332,12 @@ while running
     end
   end
 
+  * every sub-lane then searches its sign boundary at sub-lane 0's trim
+  if n eq trim_last
+    let trim_calibrated[k] = trim[k]
+    let trim[k] = trim_calibrated[0]
+  end
+
   * RANGE KEPT, when every range search is done
   if (n eq range_change) & (k eq 0)
     let kept = -1
@@ -431,7 +438,6 @@ while running
       let at_high[k] = -1
       let pending[k] = 0
       let finished[k] = 0
-      let trim_calibrated[k] = trim[k]
       if k eq 0
         let trim_second = trim[0] + 8 - 16*(trim[0] gt 23)
         let trim[0] = trim_second

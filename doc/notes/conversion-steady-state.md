@@ -13,7 +13,7 @@ The bench now runs four sub-lanes as in the receiver, with the phases one UI apa
 - Conversion 6 runs at the kept range and trim 16. The range is known only after sub-lane 3's conversion 5, too late for the sampling edges of the others.
 - Conversions 7 to 11 run the trim search again in every sub-lane at the range kept, as the logic does for each sub-lane.
 - With cal released, conversions 12 to 16 bisect every sub-lane's own sign boundary (3 to 4) at its own trim in five steps.
-- Conversions 17 to 23 bisect one more boundary a sub-lane in seven steps: the sign boundary of sub-lane 0 again, one trim step higher (lower from trim 31), and codes 1 to 2, 5 to 6 and 6 to 7 in sub-lanes 1 to 3. Sub-lane 0 needs five of them.
+- Conversions 17 to 23 bisect one more boundary a sub-lane in seven steps: the sign boundary of sub-lane 0 again, eight trim codes higher (lower above trim 23), and codes 1 to 2, 5 to 6 and 6 to 7 in sub-lanes 1 to 3.
 - The conversion at the upper end of each final bracket sits just past its boundary. It gives the time from the sampling edge to the last rising arbiter output, and the margin from there to the bank clock edge that captures the code. Every search counts, so the rows take the worst of eight.
 - The run ends once every bisection is done.
 
@@ -24,7 +24,7 @@ Each first bracket spans 128 steps of the resolution that the bench has always u
 | Boundary | First bracket (mV) | Outer bracket (mV) | Resolution (mV) |
 |---|---|---|---|
 | 3 to 4 (zero), every sub-lane | −5 to +5 (32 steps) | −40 to +40 | 0.3125 |
-| 3 to 4 one trim step away, sub-lane 0 | 10 mV below the first boundary, or above it from trim 31 (32 steps) | −40 to +40 | 0.3125 |
+| 3 to 4 eight trim codes away, sub-lane 0 | 40 mV below the first boundary, or above it above trim 23 | −80 to +80 | 0.3125 |
 | 1 to 2 | −50 to 0 | −100 to 0 | 0.39 |
 | 5 to 6 | +12.5 to +62.5 | 0 to +100 | 0.39 |
 | 6 to 7 | +8.75 to +78.75 | 0 to +140 | 0.547 |
@@ -33,9 +33,9 @@ A boundary past an end that no conversion has decided moves the bracket on by it
 
 ## Spread of the sign boundary
 
-The bench prints the sign boundary of every calibrated sub-lane (zero_sublane0_mv to zero_sublane3_mv), their spread (zero_spread_mv), the trim step of sub-lane 0 between its two searches (trim_step_mv) and the spread in those steps (zero_spread_steps), which the row conversion_zero_spread holds to one step. conversion_zero is sub-lane 0's first search. The sub-lanes are the same circuit without mismatch, so the spread shows the calibration's last step and anything that makes a conversion depend on where or after what it runs. Because each trim search ends on one side of its threshold, up to one step of spread is expected even from repeatable conversions. A step that the bench cannot measure gives 1000 steps.
+The bench prints the sign boundary of every calibrated sub-lane (zero_sublane0_mv to zero_sublane3_mv), their spread (zero_spread_mv), the mean trim step of sub-lane 0 over the eight codes between its two searches (trim_step_mv) and the spread in those steps (zero_spread_steps), which the row conversion_zero_spread holds to one step. conversion_zero is sub-lane 0's first search. The sub-lanes are the same circuit without mismatch, so the spread shows the calibration's last step and anything that makes a conversion depend on where or after what it runs. Because each trim search ends on one side of its threshold, up to one step of spread is expected even from repeatable conversions. A step that the bench cannot measure gives 1000 steps.
 
-The second search costs five conversions a sub-lane (24 against 19). Measuring the step against the vtc bench's figure was not possible, because benches share no results, and searching the zero at a coarser resolution would have made a third of a step at ss_n40C_1v71 (0.94 mV a step) a whole one.
+The first search costs five conversions a sub-lane (24 against 19), and the second fits beside the searches of sub-lanes 1 to 3. Benches share no results, so the step cannot come from the vtc bench. A first version measured the step between neighbouring codes. At tt it read 0.31 mV between trims 14 and 15 at range 2, where the trim's mean step is about 2.4 mV, which made a spread of 0.94 mV three steps, so the step is now the mean over eight codes. Searching the zeros at a coarser resolution would have cost less but made a third of a step at ss_n40C_1v71 a whole one.
 
 ## Reading the code
 
