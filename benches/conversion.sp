@@ -560,14 +560,10 @@ while j < 8
       set arbiter = "xsub{$&k}.q{$&i}"
       meas tran final find v($arbiter) at=$&captured
       if final > half
-        * an output still high from the previous conversion is timed from its reset
-        meas tran initial find v($arbiter) at=$&sampled
-        let cleared = sampled
-        if initial > half
-          meas tran reset when v($arbiter)=$&half fall=1 td=$&sampled
-          let cleared = reset
-        end
-        meas tran decided when v($arbiter)=$&half rise=1 td=$&cleared
+        * The last rise before the bank clock. At ff the TDC clears its outputs through its lines
+        * about 380 ps after rst, so an output of the previous conversion may still be high at
+        * the sampling edge and falls just after it.
+        meas tran decided when v($arbiter)=$&half rise=last from=$&sampled to=$&captured
         if decided > latest
           let latest = decided
         end

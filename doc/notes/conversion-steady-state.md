@@ -12,7 +12,7 @@ The bench now runs four sub-lanes as in the receiver, with the phases one UI apa
 - Conversions 1 to 5 run the logic's trim search with cal asserted, sub-lane k at range k. The range whose trim lies nearest 16 is kept (ties to the lower range).
 - Conversion 6 runs at the kept range and trim 16. The range is known only after sub-lane 3's conversion 5, too late for the sampling edges of the others.
 - Conversions 7 to 11 run the trim search again in every sub-lane at the range kept, as the logic does for each sub-lane.
-- With cal released, conversions 12 to 16 bisect every sub-lane's own sign boundary (3 to 4) at its own trim in five steps.
+- With cal released, conversions 12 to 16 bisect every sub-lane's sign boundary (3 to 4) in five steps, all at the trim that sub-lane 0 found.
 - Conversions 17 to 23 bisect one more boundary a sub-lane in seven steps: the sign boundary of sub-lane 0 again, eight trim codes higher (lower above trim 23), and codes 1 to 2, 5 to 6 and 6 to 7 in sub-lanes 1 to 3.
 - The conversion at the upper end of each final bracket sits just past its boundary. It gives the time from the sampling edge to the last rising arbiter output, and the margin from there to the bank clock edge that captures the code. Every search counts, so the rows take the worst of eight.
 - The run ends once every bisection is done.
@@ -33,7 +33,9 @@ A boundary past an end that no conversion has decided moves the bracket on by it
 
 ## Spread of the sign boundary
 
-The bench prints the sign boundary of every calibrated sub-lane (zero_sublane0_mv to zero_sublane3_mv), their spread (zero_spread_mv), the mean trim step of sub-lane 0 over the eight codes between its two searches (trim_step_mv) and the spread in those steps (zero_spread_steps), which the row conversion_zero_spread holds to one step. conversion_zero is sub-lane 0's first search. The sub-lanes are the same circuit without mismatch, so the spread shows the calibration's last step and anything that makes a conversion depend on where or after what it runs. Because each trim search ends on one side of its threshold, up to one step of spread is expected even from repeatable conversions. A step that the bench cannot measure gives 1000 steps.
+The bench prints the sign boundary of every calibrated sub-lane (zero_sublane0_mv to zero_sublane3_mv), their spread (zero_spread_mv), the mean trim step of sub-lane 0 over the eight codes between its two searches (trim_step_mv) and the spread in those steps (zero_spread_steps), which the row conversion_zero_spread holds to one step. conversion_zero is sub-lane 0's first search. The sub-lanes are the same circuit without mismatch and convert at the same trim, so the spread shows only what makes a conversion depend on where or after what it runs. A step that the bench cannot measure gives 1000 steps.
+
+A first version searched every sub-lane at its own calibrated trim. The trim searches end on either side of their threshold when the boundary lies within a fraction of a millivolt of zero, and one code of the trim can be much larger than the mean step, so that version measured the calibration's last step. At ss_125C_1v71 the sub-lanes settled on trims 19, 19, 19 and 18, their boundaries lay at −0.16, −0.16, +0.16 and +3.91 mV, and the spread read 1.73 mean steps of 2.34 mV, although the four conversion chains agree.
 
 The first search costs five conversions a sub-lane (24 against 19), and the second fits beside the searches of sub-lanes 1 to 3. Benches share no results, so the step cannot come from the vtc bench. A first version measured the step between neighbouring codes. At tt it read 0.31 mV between trims 14 and 15 at range 2, where the trim's mean step is about 2.4 mV, which made a spread of 0.94 mV three steps, so the step is now the mean over eight codes. Searching the zeros at a coarser resolution would have cost less but made a third of a step at ss_n40C_1v71 a whole one.
 
