@@ -39,6 +39,23 @@ A first version searched every sub-lane at its own calibrated trim. The trim sea
 
 The first search costs five conversions a sub-lane (24 against 19), and the second fits beside the searches of sub-lanes 1 to 3. Benches share no results, so the step cannot come from the vtc bench. A first version measured the step between neighbouring codes. At tt it read 0.31 mV between trims 14 and 15 at range 2, where the trim's mean step is about 2.4 mV, which made a spread of 0.94 mV three steps, so the step is now the mean over eight codes. Searching the zeros at a coarser resolution would have cost less but made a third of a step at ss_n40C_1v71 a whole one.
 
+## Repeatability
+
+A review deck of four sub-lanes on one rx_pad at ff_n40C_1v89 read −2 mV as codes 3, 4, 4, 4 on one conversion and 4, 5, 3, 4 on the next. We looked for the cause in a scratch deck of one sub-lane (its own timing_gen and banks, ideal vref, a 50 ohm and 150 fF input), which converted 0 mV after 0, −100, +100 and −40 mV, 13 conversions in all, and compared the lead at the VTC outputs and at the time amplifier's outputs over the conversions at 0 mV (schematic, 21 Dec 2026).
+
+| Deck | VTC lead at 0 mV (ps) | spread | amplifier lead at 0 mV (ps) | spread |
+|---|---|---|---|---|
+| ff, amplifier before its reset fix, 20 ps largest step | 26.49 to 27.81 | 1.33 | 112.3 to 123.1 | 10.7 |
+| ff, amplifier with its reset fix, 20 ps largest step | 27.77 to 27.91 | 0.14 | 107.2 to 112.3 | 5.2 |
+| ff, amplifier with its reset fix, 2 ps largest step | 26.97 to 27.07 | 0.10 | 114.6 to 115.1 | 0.51 |
+| tt, amplifier with its reset fix, 20 ps largest step | 32.57 to 33.83 | 1.25 | 138.7 to 147.4 | 8.7 |
+
+- The time amplifier's unrecovered first stage (note "Time amplifier: reset of the first stages") made the amplifier's lead depend on the conversion before by several ps at ff. It is fixed.
+- At a 20 ps largest step the remaining spread at ff follows the bank that a conversion writes (107.2 to 107.7 ps on bank B, 111.4 to 112.3 ps on bank A), not the input before, and both VTC edges move by 2 ps together. At a 2 ps step it is gone (0.51 ps, 0.4 mV at the input), so it is the integration error of the 20 ps step, which the other edges in the deck move from one conversion to the next. The review deck's spread of the q3 balance (1.9 to 19.2 ps) is of this size.
+- At tt the VTC lead still depends on the input before: 32.6 and 32.9 ps after +100 mV, 33.5 and 33.8 ps after −100 mV, about 1 % of the step before (2.4 mV at 0.4 ps/mV). The 2 ps run at tt that would tell whether this is the step too was not finished. If it is not, it comes from the VTC's held nodes and ramps, which recover in one UI of tracking.
+
+The conversion bench keeps its 20 ps step for its cost, so its spread figure contains this integration error.
+
 ## Reading the code
 
 Our first version read the bank flip-flops one UI after the phases ended a conversion. Once timing_gen moved the bank clock later, that read fell before the flip-flops had switched at ss, so every search step used the code of the conversion before last and the trim search wandered. The bench now measures the bank clock's delay on the first conversion and reads the TDC outputs 50 ps after that edge, before the TDC reset clears them (it rises 78 to 133 ps after the bank clock).
@@ -52,6 +69,30 @@ At ff the four sub-lanes settle on trims 20 or 21, 26, 26 or 27 and 24 to 26 at 
 At ff one trim step of sub-lane 0 moves its zero by 9 to 13 mV, far more than the 2.4 mV of a trim step at tt. Its code 3 is nearly missing there: in the run of the table below, −7.5 mV gave code 2, −6.25 and −5.3 mV gave code 3, and −5.0 mV gave code 4. Trim 21 puts the zero at −5.2 mV in the table below (−0.8 mV in the bench as it was), and trim 20, which a run with KLU alone found, at +8.3 mV, outside the ±8 mV row. The last step of the trim search decides between them, so the zero row at ff passes or fails on which side of its threshold one conversion falls.
 
 At ss the range search ties. Trim 19 at range 0 and trim 13 at range 1 lie equally far from 16, and range 0 is kept. A run that differed only in the transient's end time and in the bisection found trim 20 at range 0 and kept range 1 at trims 13.
+
+## Results with the replica bank clock
+
+Conversion bench of this version (two searches, every sub-lane at sub-lane 0's trim), schematic with time_amp's reset fix and timing_gen's replica bank clock delay, `signoff sim` on 21 Dec 2026. ss_n40C_1v71 runs through benches/crossed/crossed.toml. The tt and ss runs timed the arbiter outputs with the bench's earlier rule (from the output's reset when it was still high at the sampling edge), which gives the same figures when no output is high at that edge; the ff run failed with that rule and was repeated with the present one.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 |
+|---|---|---|---|---|
+| range kept; trims of sub-lanes 0 to 3 | 2; 13, 13, 13, 14 | 0; 19, 19, 19, 18 | 3; 25, 25, 27, 23 | 0; 22, 22, 22, 21 |
+| zero_mv (conversion_zero) | +0.78 | −0.16 | +1.72 | +0.16 |
+| sign boundaries of sub-lanes 0 to 3 at sub-lane 0's trim (mV) | 0.78, 1.72, 1.09, 2.34 | −0.16, −0.16, −0.16, +0.78 | 1.72, 2.34, 5.16, 2.34 | 0.16, −0.16, −0.16, −0.47 |
+| trim_step_mv (mean of eight codes) | 1.37 | 2.34 | 2.27 | 0.66 |
+| zero_spread_steps (conversion_zero_spread, at most 1) | 1.14 | 0.40 | 1.52 | 0.94 |
+| code1_mv, code6_mv, code7_mv | −18.6, +25.2, +40.7 | −17.0, +23.2, +35.8 | −27.1, +55.7, +79.4 | −6.1, +6.3, +9.2 |
+| time_ns (conversion_time) | 1.471 | 1.886 | 1.184 | 2.155 |
+| margin_ps (conversion_margin) | 727 | 410 | 941 | 160 |
+| settings_lead_ps | 251 | 154 | 324 | 136 |
+| conversions a sub-lane | 24 | 24 | 31 | 30 |
+| ngspice elapsed time (s), loaded machine | 323 | 285 | 592 | 417 |
+
+- conversion_zero_spread is missed at tt (1.14) and ff (1.52). At ff sub-lane 2 sits 2.8 to 3.4 mV above the others, and its calibration also ended two codes higher (27 against 25). At 0.28 ps/mV a 1 ps error of an edge is 3.6 mV there, and the repeatability decks above show edge errors of that size at the bench's 20 ps step. A run of the four sub-lanes at fixed settings with a 4 ps step was started to tell whether the bench's spread is the step's error; see the end of this note.
+- At ss_n40C_1v71 the margin to the bank clock is met (160 ps against 11.1 ps before), and conversion_time is not (2.155 ns against 2.1). With this VTC the code 6 to 7 boundary lies at +9.2 mV, so the bisection lands within 0.55 mV, about 6 ps at the TDC, of stage 6's balance, and its arbiter resolves slowly. An earlier run of the same circuits that used the bench's first spread search found that boundary at +10.7 mV and 2.063 ns. The VTC's clock to stop (454 ps at this corner) and the ramp's gain are not changed here.
+- Codes 6 and 7 are no longer read low at ss_n40C_1v71: the crossed-corner run put those boundaries at +50.2 and +131.5 mV, because the bisection found where a decision still came before the bank clock.
+- The locked corners keep conversion_time (1.886 ns at ss) and conversion_margin (727, 410 and 941 ps).
+- The bench now costs 24 conversions where 19 did, and 31 at ff, where codes 6 and 7 lie past the first brackets.
 
 ## Results
 

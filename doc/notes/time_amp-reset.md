@@ -19,10 +19,13 @@ At ss_n40C_1v71 start1 sits at mid-rail when the window opens. The rising stage 
 
 The first falling stage of each line is now its own cell (time_amp_first). A 4 um nfet on en sits under both pull-down branches, so in reset neither can fight the pull-up whatever the input does, and the reset pfet is 2.1 um so that it recharges the mode driver's input within the UI at ss and -40 C. The other stages are unchanged. Their inputs come from stages that are already reset, and in the rising stages the reset nfet is stronger than the 0.3 um 1X pfet.
 
-| Corner | start1 when en rises, later conversions (0.42 um pull-up, no foot) | with the foot and a 1.26 um pull-up | with the foot and a 2.1 um pull-up |
+| Corner | start1 when en rises, later conversions (0.42 um pull-up, no foot) | with the foot and a 1.26 um pull-up | with the foot and a 2.1 um pull-up (kept) |
 |---|---|---|---|
-| tt_27C_1v80 | 1.50 V | 1.81 V | |
-| ss_n40C_1v71 | 0.80 to 0.83 V | 1.62 V | |
+| tt_27C_1v80 (range 1, trim 20) | 1.50 V | 1.81 V | 1.835 V |
+| ss_n40C_1v71 (range 0, trim 18) | 0.80 to 0.83 V | 1.62 V | not run |
+| ff_n40C_1v89 (range 3, trim 24) | 1.75 V | not run | 1.928 V |
+
+The tt and ff figures with the kept cell come from the repeatability decks of the note "Conversion bench in steady state", the others from the scratch deck above.
 
 The foot adds resistance in the fast mode of the first stage only, equally in both lines, so the gain moves little. The time amplifier bench gave, schematic, 21 Dec 2026 (`signoff sim signoff/hebtime_rx.toml ta`):
 
