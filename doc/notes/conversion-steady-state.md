@@ -49,10 +49,11 @@ A review deck of four sub-lanes on one rx_pad at ff_n40C_1v89 read −2 mV as co
 | ff, amplifier with its reset fix, 20 ps largest step | 27.77 to 27.91 | 0.14 | 107.2 to 112.3 | 5.2 |
 | ff, amplifier with its reset fix, 2 ps largest step | 26.97 to 27.07 | 0.10 | 114.6 to 115.1 | 0.51 |
 | tt, amplifier with its reset fix, 20 ps largest step | 32.57 to 33.83 | 1.25 | 138.7 to 147.4 | 8.7 |
+| tt, amplifier with its reset fix, 2 ps largest step | 32.32 to 33.22 | 0.90 | 142.7 to 146.6 | 3.95 |
 
 - The time amplifier's unrecovered first stage (note "Time amplifier: reset of the first stages") made the amplifier's lead depend on the conversion before by several ps at ff. It is fixed.
 - At a 20 ps largest step the remaining spread at ff follows the bank that a conversion writes (107.2 to 107.7 ps on bank B, 111.4 to 112.3 ps on bank A), not the input before, and both VTC edges move by 2 ps together. At a 2 ps step it is gone (0.51 ps, 0.4 mV at the input), so it is the integration error of the 20 ps step, which the other edges in the deck move from one conversion to the next. The review deck's spread of the q3 balance (1.9 to 19.2 ps) is of this size.
-- At tt the VTC lead still depends on the input before: 32.6 and 32.9 ps after +100 mV, 33.5 and 33.8 ps after −100 mV, about 1 % of the step before (2.4 mV at 0.4 ps/mV). The 2 ps run at tt that would tell whether this is the step too was not finished. If it is not, it comes from the VTC's held nodes and ramps, which recover in one UI of tracking.
+- At tt the VTC lead still depends on the input before, at a 2 ps step as well: 32.32 ps after +100 mV, 32.92 ps after 0 mV, 33.07 ps after −40 mV and 33.22 ps after −100 mV, the same on either bank. That is 0.9 ps for 200 mV, about 1 % of the step before, or ±1.1 mV at the input for ±100 mV before it. The amplifier only scales it (3.95 ps), so it comes from the VTC's held nodes or ramps, which have one UI to recover. At ff it is 0.1 ps.
 
 The conversion bench keeps its 20 ps step for its cost, so its spread figure contains this integration error.
 
