@@ -37,3 +37,7 @@ The foot adds resistance in the fast mode of the first stage only, equally in bo
 | energy a conversion (pJ) | 0.8465 | 0.8366 | 0.7948 | 0.7811 | 0.9249 | 0.9126 |
 
 "Before" is the time amplifier bench note's run of the same deck. The ta bench reads its second window, in which start1 had not recovered either (1.65 V at tt), so its gain at 60 ps changes most. A 1.26 um pull-up gave 4.21 to 4.52 and 3.30 % at tt and was not kept, because it leaves start1 90 mV short at ss and -40 C.
+
+## Fault
+
+The planted fault ta_nx_pulldown_1x patches time_amp_fall, which now holds stages 3 and 5 of each line, since the first stage has its own cell. Applied to a copy and run with `signoff sim` (schematic, 21 Dec 2026), ta_gain still fails at every corner: 2.61 to 2.83 (tt), 2.61 to 3.00 (ss) and 2.58 to 3.86 (ff, five of six values outside, nonlinearity 10.4 %). The whole fault check of `signoff run` was not run.
