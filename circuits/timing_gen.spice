@@ -46,10 +46,11 @@ Xdbn clk_b clk_b_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 Xdbp clk_b clk_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.9135 as=0.9135 pd=6.88 ps=6.88
 
 * TDC RESET
-* rst rises three gates after the bank clock's NAND and falls three gates after the next window
-* opens (en_n through bd1 and bd2), so the whole pulse moves with the bank clock delay and stays
-* in the fourth UI. The bank flip-flops close their masters two inverters after clk_a, and the
-* TDC clears its outputs at least four gates after rst, so they have taken the codes by then.
+* rst rises three gates after the bank clock's NAND, 80 to 130 ps after the bank clock, and falls
+* three gates after the next window opens (en_n through bd1 and bd2), long before the next edges
+* reach the TDC. The bank flip-flops close their masters two inverters after clk_a. The TDC clears
+* its lines stage by stage, so its outputs fall several gates later (about 380 ps at ff, just
+* after the next sampling edge).
 Xbd1n bd1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbd1p bd1 en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbd2n bd2 bd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
