@@ -55,7 +55,14 @@ A review deck of four sub-lanes on one rx_pad at ff_n40C_1v89 read −2 mV as co
 - At a 20 ps largest step the remaining spread at ff follows the bank that a conversion writes (107.2 to 107.7 ps on bank B, 111.4 to 112.3 ps on bank A), not the input before, and both VTC edges move by 2 ps together. At a 2 ps step it is gone (0.51 ps, 0.4 mV at the input), so it is the integration error of the 20 ps step, which the other edges in the deck move from one conversion to the next. The review deck's spread of the q3 balance (1.9 to 19.2 ps) is of this size.
 - At tt the VTC lead still depends on the input before, at a 2 ps step as well: 32.32 ps after +100 mV, 32.92 ps after 0 mV, 33.07 ps after −40 mV and 33.22 ps after −100 mV, the same on either bank. That is 0.9 ps for 200 mV, about 1 % of the step before, or ±1.1 mV at the input for ±100 mV before it. The amplifier only scales it (3.95 ps), so it comes from the VTC's held nodes or ramps, which have one UI to recover. At ff it is 0.1 ps.
 
-The conversion bench keeps its 20 ps step for its cost, so its spread figure contains this integration error.
+The same holds with four sub-lanes. A deck of the conversion bench's netlist at ff_n40C_1v89 with fixed settings (cal off, range 3, trim 24 in every sub-lane, each input at −2 mV on its own 50 ohm and 150 fF) ran nine conversions a sub-lane:
+
+| Largest step | VTC lead, conversions 2 to 8, all sub-lanes (ps) | amplifier lead (ps) | amplifier lead of the four sub-lanes at the last conversion (ps) |
+|---|---|---|---|
+| 20 ps | 26.40 to 27.97 | 113.7 to 123.9 | 122.4, 119.5, 117.1, 120.4 |
+| 4 ps | 26.41 to 27.05 | 111.7 to 114.9 | 112.0, 112.3, 111.9, 111.7 |
+
+At 4 ps the sub-lanes agree within 0.6 ps at every conversion (0.45 mV at the input) and drift together as the deck settles from its operating point. At 20 ps they scatter by up to 10 ps, which is 7 mV at the input at ff. The conversion bench keeps its 20 ps step for its cost, so its spread figure at tt and ff is mostly this integration error, and conversion_zero_spread cannot be met there until the searches of the sign boundary run at a finer step. The 4 ps deck took about four times the CPU time of the 20 ps one.
 
 ## Reading the code
 
@@ -89,7 +96,7 @@ Conversion bench of this version (two searches, every sub-lane at sub-lane 0's t
 | conversions a sub-lane | 24 | 24 | 31 | 30 |
 | ngspice elapsed time (s), loaded machine | 323 | 285 | 592 | 417 |
 
-- conversion_zero_spread is missed at tt (1.14) and ff (1.52). At ff sub-lane 2 sits 2.8 to 3.4 mV above the others, and its calibration also ended two codes higher (27 against 25). At 0.28 ps/mV a 1 ps error of an edge is 3.6 mV there, and the repeatability decks above show edge errors of that size at the bench's 20 ps step. A run of the four sub-lanes at fixed settings with a 4 ps step was started to tell whether the bench's spread is the step's error; see the end of this note.
+- conversion_zero_spread is missed at tt (1.14) and ff (1.52). At ff sub-lane 2 sits 2.8 to 3.4 mV above the others, and its calibration also ended two codes higher (27 against 25). At 0.28 ps/mV a 1 ps error of an edge is 3.6 mV there, and the repeatability decks above show that the bench's 20 ps step makes errors of that size, which a 4 ps step removes.
 - At ss_n40C_1v71 the margin to the bank clock is met (160 ps against 11.1 ps before), and conversion_time is not (2.155 ns against 2.1). With this VTC the code 6 to 7 boundary lies at +9.2 mV, so the bisection lands within 0.55 mV, about 6 ps at the TDC, of stage 6's balance, and its arbiter resolves slowly. An earlier run of the same circuits that used the bench's first spread search found that boundary at +10.7 mV and 2.063 ns. The VTC's clock to stop (454 ps at this corner) and the ramp's gain are not changed here.
 - Codes 6 and 7 are no longer read low at ss_n40C_1v71: the crossed-corner run put those boundaries at +50.2 and +131.5 mV, because the bisection found where a decision still came before the bank clock.
 - The locked corners keep conversion_time (1.886 ns at ss) and conversion_margin (727, 410 and 941 ps).
