@@ -250,6 +250,83 @@ def test_a_stage_out_of_reach_follows_the_others():
     assert np.allclose(found, THRESHOLDS, atol=0.3)
 
 
+# BANK CLOCK CAPTURE
+
+VDD = 1.71
+EN_RISE_PS, EN_FALL_PS = 296, 2211     # after the phase edge, ss_125C_1v71
+STAGE_THRESHOLDS_PS = 20.0 + 6.0 * np.arange(7)
+
+
+def chain_waves(leads_ps, bank_ps):
+    """A chain converting once every four UI, with codes set by each lead and a bank clock bank_ps
+    after each phase edge, ending when the next window opens."""
+    count = len(leads_ps)
+    time = np.arange(0.0, decks.sampling_edge(count) + decks.UI, 1e-12)
+    moments = [decks.sampling_edge(n) for n in range(count)]
+    later = [m + decks.CONVERSION for m in moments]
+
+    def wave(up, down):
+        return square(time, up, down, high=VDD, edge=30e-12)
+
+    def ps(moment, delay):
+        return moment + delay * 1e-12
+
+    vectors = {"time": time, "v(pad)": np.full(time.shape, 0.9), "v(vref)": np.full(time.shape, 0.88)}
+    vectors["v(x0.en)"] = wave([ps(m, EN_RISE_PS) for m in moments], [ps(m, EN_FALL_PS) for m in moments])
+    vectors["v(x0.xvtc.track_in)"] = wave([ps(m, 2300) for m in moments], [ps(m, 320) for m in moments])
+    for name, delay, gain in (("start", 650, 0), ("stop", 650, 1), ("start_amp", 1100, 0), ("stop_amp", 1100, 4.5)):
+        vectors[f"v(x0.{name})"] = wave([ps(m, delay + gain * lead) for m, lead in zip(moments, leads_ps)],
+                                         [ps(m, 2520) for m in moments])
+    for k in range(7):
+        start = [ps(m, 1250 + 100 * k) for m in moments]
+        stop = [ps(m, 1250 + 100 * k + 3.5 * (lead - STAGE_THRESHOLDS_PS[k])) for m, lead in zip(moments, leads_ps)]
+        vectors[f"v(x0.xtdc.s{k})"] = wave(start, [ps(m, 2775) for m in moments])
+        vectors[f"v(x0.xtdc.f{k})"] = wave(stop, [ps(m, 2630) for m in moments])
+        decided = [max(a, b) + 100e-12 for a, b, lead in zip(start, stop, leads_ps) if lead > STAGE_THRESHOLDS_PS[k]]
+        cleared = [ps(m, 700) for m, lead in zip(later, leads_ps) if lead > STAGE_THRESHOLDS_PS[k]]
+        vectors[f"v(x0.q{k})"] = wave(decided, cleared)
+    for name, parity in (("clk_a", 0), ("clk_b", 1)):
+        own = [n for n in range(count) if n % 2 == parity]
+        vectors[f"v(x0.{name})"] = wave([ps(moments[n], bank_ps) for n in own],
+                                        [ps(later[n], EN_RISE_PS + 30) for n in own])
+    return vectors, moments
+
+
+def code(bits):
+    return sum(bits)
+
+
+@pytest.mark.parametrize("bank_ps", [2300, 2586])
+def test_codes_are_read_at_the_bank_clock_after_their_own_window(bank_ps):
+    leads = [70.0, 35.0, 0.0, 52.0]
+    vectors, moments = chain_waves(leads, bank_ps)
+    for n in (1, 2, 3):
+        sample = measure.conversion_sample(vectors, 0, moments[n], VDD, decks.CONVERSION)
+        assert sample["capture_ps"] == pytest.approx(bank_ps, abs=2)
+        assert code(sample["bits"]) == int(np.sum(leads[n] > STAGE_THRESHOLDS_PS))
+        expected = 3.5 * (leads[n] - STAGE_THRESHOLDS_PS)
+        assert np.allclose(sample["margins_ps"], expected, atol=1.0)
+
+
+def test_previous_bank_clock_after_the_phase_edge_is_not_taken():
+    # conversion 0 reads code 7 and conversion 1 code 3; the clock of conversion 0 rises 86 ps after
+    # the phase edge of conversion 1
+    vectors, moments = chain_waves([70.0, 35.0, 0.0], 2586)
+    sample = measure.conversion_sample(vectors, 0, moments[1], VDD, decks.CONVERSION)
+    assert sample["bits"] == [1, 1, 1, 0, 0, 0, 0]
+    assert all(margin is not None for margin in sample["margins_ps"])
+
+
+def test_bank_clock_after_the_next_window_opens_fails():
+    vectors, moments = chain_waves([70.0, 35.0, 0.0], 2900)
+    with pytest.raises(BlockError):
+        measure.conversion_sample(vectors, 0, moments[1], VDD, decks.CONVERSION)
+    vectors, moments = chain_waves([70.0, 35.0, 0.0], 2586)
+    del vectors["v(x0.en)"]
+    with pytest.raises(BlockError):
+        measure.conversion_sample(vectors, 0, moments[1], VDD, decks.CONVERSION)
+
+
 # CLOCK PATH
 
 def square(time, edges_up, edges_down, low=0.0, high=1.8, edge=30e-12):

@@ -135,10 +135,11 @@ def last_before(times, moment):
 # CONVERSION SAMPLES
 
 def conversion_sample(vectors, chain, moment, vdd, window, light=False):
-    """One conversion of one chain whose sampling edge (en rising) came at the given moment.
+    """One conversion of one chain whose phase edge came at the given moment (en rises a few gates later).
 
     Returns the input held (pad less vref at the track switch opening, mV), the VTC lead and the
-    amplified lead (stop less start, ps) and the seven stage decisions read at the bank clock edge.
+    amplified lead (stop less start, ps) and the seven stage decisions read at the first bank clock
+    edge after the window closes (en falling), which must come before the next window opens.
     """
     time = vector(vectors, "time")
     half = vdd / 2
@@ -163,11 +164,21 @@ def conversion_sample(vectors, chain, moment, vdd, window, light=False):
     if light:
         return sample
 
-    clocks = [first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), moment, moment + window)
+    # The bank clock follows the window's end through the timing generator's delay, which at ss puts it
+    # just past the next phase edge. A span of four UI from the phase edge then holds the previous
+    # conversion's clock and misses this one's, so the edge is sought from this window's end to the next.
+    enable = vector(vectors, prefix + "en)")
+    closed = first_after(crossings(time, enable, half, rising=False), moment, moment + window)
+    if closed is None:
+        raise BlockError(f"chain {chain}: the window of the conversion at {moment * 1e9:.3f} ns never closed")
+    reopened = first_after(crossings(time, enable, half), closed)
+    limit = math.inf if reopened is None else reopened
+    clocks = [first_after(crossings(time, vector(vectors, f"{prefix}{name})"), half), closed, limit)
               for name in ("clk_a", "clk_b")]
     clocks = [c for c in clocks if c is not None]
     if not clocks:
-        raise BlockError(f"chain {chain}: no bank clock edge after the conversion at {moment * 1e9:.3f} ns")
+        raise BlockError(f"chain {chain}: no bank clock edge between the end of the window at "
+                         f"{closed * 1e9:.3f} ns and the next window")
     capture = min(clocks)
     levels = np.array([np.interp(capture, time, vector(vectors, f"{prefix}q{k})")) for k in range(STAGES)])
 

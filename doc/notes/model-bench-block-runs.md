@@ -156,3 +156,26 @@ Every conversion figure (zeros, LSBs, trim steps and reach, level shifts, time-a
 | hold after the source at the trained code (9, 13, 14) | | 0 to 0.41 ps later | | 0.06 to 0.48 ps earlier | | −0.36 to +0.16 ps |
 
 The block runs still cost about five to seven times the budget. The conversion decks are now the largest part, and both a cheaper conversion and fewer conversions moved the figures (attempts above). The lane path can't be shortened either, because its holds still drift by up to 4 ps from one conversion to the next after 4.5 ns, and their mean over the run is what the model takes.
+
+## Bank clock of a conversion
+
+The bench read each conversion's stage decisions at the first rising bank clock within four UI of its phase edge. With the bank clock delayed through the replicas of the time amplifier's slow stage (note "Timing generator: bank clock delay"), the edge at ss_125C_1v71 comes 2586 ps after the phase edge, 86 ps past the next one, while en rises 296 ps after it. The four-UI span then missed the conversion's own bank clock and took the previous conversion's instead, which rises 86 ps into the span. No arbiter input had risen before that edge, so no margin was found, and the bench stopped with "the arbiters decided one way in every conversion".
+
+The circuit captures correctly. At its own bank clock every code was at the rails, with the last arbiter decision at least 441 ps earlier, and the TDC outputs held for another 566 ps (table below).
+
+The bench now takes the first bank clock edge after en falls (the window's end) and before en rises again, and fails when there is none. The span for the VTC and time amplifier edges is still four UI from the phase edge.
+
+Model bench, schematic, 21 Dec 2026, with the timing generator and time amplifier as in "Timing generator: bank clock delay" and "Time amplifier: reset of the first stages":
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| bank clock after the phase edge (ps) | 2433 | 2586 |
+| last decision before it, least (ps) | 737 | 441 |
+| TDC outputs held after it, to 90 % of vdd (ps) | 406 | 566 |
+| threshold_bracket_ps | 7.22 | 3.46 |
+| eye_width_ui | 0.875 | 0.859 |
+| eye_height_mv | 241.6 | 212.2 |
+| noise_mv_rms | 1.064 | 1.494 |
+| jitter_ps_rms | 1.460 | 2.412 |
+
+At tt the edge lies inside the four UI, so the change reads the same edge there. The ff corner and the lane bench were not run with the change.
