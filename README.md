@@ -95,13 +95,14 @@ Figures at the typical corner (tt_27C_1v80) come from each block's own bench, ru
 | `rx_pad` | 100 Ω kit poly termination to VTT, kit ESD diodes, vref through about 1 kΩ into 9.7 pF of MIM (10 ns), which takes the four VTCs' kickback | `pads`, `conversion` | 297 mV pp swing, 100.4 Ω, 99.7 fF without the 50 fF bump (first lane's pads run); vref 0.20 (tt), 0.50 (ss) and 0.28 mV (ff) off at a sampling edge with four sub-lanes (conversion bench) |
 | `tx_driver` | far-end series-resistor driver (bench side), high impedance when disabled | `pads` | 521 Ω up, 502 Ω down |
 | `vtc` | track-and-hold on vin and vref, two starved-inverter ramps, 2-bit ramp range (switched ramp capacitance), 5-bit reference-side trim, lvl_up and lvl_dn, cal | `vtc` | lead at trim 16 of 20.7, 29.9, 38.3 and 45.9 ps for ranges 0 to 3; at range 1 0.51 ps/mV, trim step 2.41 mV, trim reach −39 to +36 mV, level shifts −111 and +177 mV, 1.28 pJ a conversion (`doc/notes/vtc-ramp-range.md`) |
-| `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow | `ta` | gain 4.21 to 4.80 over 10 to 60 ps, nonlinearity 4.4 % (schematic, tt, clean-clone sign-off run of bd35127), fed through the VTC's threshold inverters and loaded by the TDC's start head and stage 0 |
+| `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow; each line's first stage is held in reset by a foot on en | `ta` | gain 4.21 to 4.51 over 10 to 60 ps, nonlinearity 3.2 %, fed through the VTC's threshold inverters and loaded by the TDC's start head and stage 0; start1 back at 1.835 V when the next window opens (`doc/notes/time_amp-reset.md`) |
 | `tdc` | seven Vernier stages with NAND arbiters, thresholds from the drawn gain (G = 4.4) | `tdc` | LSB 27.67 ps, DNL −0.04 to +0.03 LSB at 0.5 ps resolution into pingpong_latch, no missing code |
 | `pingpong_latch` | fourteen 12-transistor flip-flops with one clock pair a bank, banks A and B | `pingpong` | no capture error, clock to q 185 ps |
-| `timing_gen` | conversion window, bank clocks four inverters after the window, TDC reset after them, bank select retimed from clk200 | `clock_chain` | bank clock 2099 ps after the sampling edge, reset pulse 410 ps, no bank-order error |
+| `timing_gen` | conversion window, bank clocks delayed through two replicas of the time amplifier's slow stage and ended when the next window opens, TDC reset from the bank clocks, bank select retimed from clk200 | `clock_chain`, `conversion` | bank clock 2178 ps after en at tt and 2288 ps at ss_n40C_1v71, reset 80 to 130 ps after it, no bank-order error (`doc/notes/timing_gen-bank-clock-delay.md`) |
 | `clk_rx_buffer` | AC-coupled self-biased inverter and restoring stages | `clk_buffer` | duty cycle 50.2 %, 216 ps |
-| `clk_delay` | 34-inverter line with 63 unary switched loads, code latched while the input is low | `clk_delay` | range 2.91 UI, largest step 0.049 UI |
-| `quad_divider` | master-slave divide-by-two, four 400 MHz phases | `clock_chain` | phase spacing within 0.0038 UI of 1 UI |
+| `clk_delay` | 34-inverter line with 63 unary switched loads, code latched while the input is low | `clk_delay` | range 2.90 UI, measured steps 0.034 to 0.049 UI, means 0.042 and 0.051 UI over codes 1 to 31 and 33 to 62, duty 49.6 to 50.1 % (`doc/notes/clk_delay-bench-cost.md`) |
+| `quad_divider` | master-slave divide-by-two, four 400 MHz phases | `clock_chain` | phase spacing within 0.012 UI of 1 UI, forwarded clock through rx_pad, clk_rx_buffer and clk_delay at code 32 |
+| `reference_divider` | three true single-phase divide-by-two stages on clk_rx_buffer's output, ahead of clk_delay | `lane` | 100 MHz clk_reference for the logic's clock watchdog, divides by eight from the first periods at tt, ss, ff and ss_n40C_1v71 (scratch deck, `doc/notes/logic-clock-watchdog.md`) |
 | `word_divider` | clk200 and clk100 from phase 0, rising edges aligned | `clock_chain` | rising-edge skew 3.9 ps |
 | `sublane`, `receiver` | parents that decks include | `lane` | see Results |
 
@@ -120,5 +121,6 @@ Each design failure met on the way has a short note in `doc/notes/`.
 | A and B banks captured on opposite clk200 edges | one edge cannot take all eight banks across clock-tree latency |
 | 2-bit ramp range chosen by calibration | the lvt ramp device at mid-rail moves far more over the corners than the TDC's inverters, so one ramp cannot place the sign boundary within the trim's reach at every corner |
 | vref filter of about 1 kΩ into 9.7 pF | four VTCs kick the shared reference at every conversion |
-| bank clocks delayed after the conversion window | the last arbiter decision at the slow corner comes after the end of a 3 UI window |
+| bank clocks delayed after the conversion window, through replicas of the time amplifier's slow stage | the last arbiter decision at the slow corner comes after the end of a 3 UI window, and a delay of plain inverters gets faster in the cold while the chain gets slower |
+| clock watchdog on the receive buffer's clock divided by eight | the logic's own clocks pass through the register-set delay that training moves, so a code that stopped them would freeze training |
 | training sequencer with range and trim search, phase sweep and level-shift threshold training | the published DFE compares the TDC output with predetermined weights ("Digital DFE"), and here the receiver finds its own settings on its own PRBS |
