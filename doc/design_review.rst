@@ -116,18 +116,33 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - C8
      - clk_delay's duty cycle at ss reaches 64 % at code 63 (63.1 % on the settled last pulse of the present clk_delay bench), a +0.28 UI phase error at the divider, and clock_chain drove the dividers from an ideal source.
      - blocks sub-lanes 1 and 3 at ss for upper codes
-     - Not built yet (half-rate pair of lines or duty correction). The model bench measures buffer, delay line and dividers together at every corner.
-     - Pending (``clk_delay_ss``).
+     - Not built yet (half-rate pair of lines or duty correction). The model bench measures buffer, delay line and dividers together at every corner, and clock_chain now takes its clock through rx_pad, clk_rx_buffer and clk_delay at code 32.
+     - Rows clk_delay_duty and clock_chain_phase_spacing, which fail at ss (63.1 % at code 63, 0.042 UI at code 32). Pending (``clk_delay_ss``, ``hebtime_rx:spec:clk_delay_duty``, ``hebtime_rx:spec:clock_chain_phase_spacing``).
    * - C9
      - The delay bench measured 4 of 63 steps. From code 33 to 62 at ss the steps average 0.142 UI against the 0.1 UI budget.
      - step budget unmet at ss
-     - Not built yet. The model bench gives training the delay-code-to-phase map measured at each corner.
-     - Pending (``clk_delay_steps``).
+     - Not built yet. The model bench gives training the delay-code-to-phase map measured at each corner after each line's latency. The clk_delay bench pairs edges by counting them after a flushed run, which took the 0.142 UI reading at ss back to 0.073 UI.
+     - Rows clk_delay_step, clk_delay_mean_step and clk_delay_lost_edges at every corner (means 0.065 and 0.073 UI at ss, schematic, 2026-12-21). Every step is not simulated yet (``clk_delay_steps``).
    * - C10
      - A binary carry such as 31 to 32 moves an edge by several steps and may make a runt.
      - costs margin in training, runt risk
      - Not built yet (Gray or one-hot code synchronised in clk_delay). The logic already moves the code one step a word.
      - Pending (``clk_delay_update``).
+   * - D1
+     - At ss_n40C_1v71 the VTC gives 2.29 ps/mV, a trim reach of −14.8 to +12.9 mV, level shifts of −38 and +60 mV and no start edge below −150 mV, and the conversion takes 2.213 ns with 11 ps to the bank clock. Over the operating range the gain spans 0.21 to 2.29 ps/mV, because the ramp current is the overdrive of an lvt device at mid-rail and the range only adds capacitance.
+     - blocks the lane at slow and cold
+     - The bank clocks are delayed through two replicas of the time amplifier's slow stage instead of four inverters, so they come later in the cold as the chain does. A VTC whose ramp current comes from a bias that holds over PVT is not built yet. A second cut with biased tails under a degenerated pair, boosted held nodes and MIM-ratio trim and level shifts gave a start edge from −200 to +200 mV at six corners but broke conversion_code6, conversion_time and the model eye at the locked corners, so it was not kept (note "VTC second cut").
+     - ``conversion`` bench at ss_n40C_1v71 (margin 160 ps, was 11 ps, time 2.155 ns, schematic, 2026-12-21). Pending (``vtc_second_cut``, ``crossed_corners``).
+   * - D2
+     - The trimmed offset sits to the positive side at every corner (mean +2 to +4 mV), because the hold kick returns into vref in cal and into the pad in mission.
+     - costs margin on offset_trimmed
+     - Not built yet. The second cut, which moved its plates only after both switches had opened, brought the mean to +0.86 (tt), +1.49 (ss) and −0.12 mV (ff) but was not kept.
+     - Pending (``offset_centre``).
+   * - D3
+     - At ff four identical sub-lanes at −2 mV read different codes from one conversion to the next, and time_amp's start1 is still at 1.65 V when the next window opens.
+     - costs margin, hides offset
+     - Each line's first stage of the time amplifier is held in reset by a foot on en with a 2.1 µm pull-up, so start1 is back at 1.835 V (tt) when the window opens. Fixed-setting decks at ff then agree within 0.45 mV at a 4 ps largest step, so the rest of the scatter is the conversion bench's 20 ps step. The VTC keeps about 1 % of the previous input at tt (±1.1 mV).
+     - ``conversion`` bench row conversion_zero_spread, the spread of the sign boundary over sub-lanes at one trim (0.40 trim steps at ss, 1.14 at tt and 1.52 at ff, pending as ``conversion_zero_spread``); notes "Time amplifier reset" and "Conversion bench in steady state".
    * - D4
      - The model bench drove its fixed-code delay lines for about four periods while the line's latency at ss is up to 4.1 periods, so codes 33 to 63 were thrown away at ss and training saw half the delay range.
      - costs margin
