@@ -11,7 +11,37 @@ The locked corners pair slow transistors with hot, low supply and high passives,
 | sf_27C_1v80 | sf | 1.80 V | 27 °C | typical |
 | fs_27C_1v80 | fs | 1.80 V | 27 °C | typical |
 
-## Runs
+## Runs of 2026-12-21
+
+These runs are `make crossed` with `BENCHES="pads tdc pingpong clk_buffer ta clk_delay clock_chain"`, two at a time, on the schematics of commit 22a58e5 (the time amplifier's reset foot, the replica bank clock, the clock path, latch and pad rows, and the delay bench that pairs edges after a flushed run). Each cell is the row's figure as signoff printed it (the least to the greatest where a bench prints several), and a figure in bold misses its row.
+
+| Bench | Row | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
+|---|---|---|---|---|---|---|---|
+| clk_buffer | clk_buffer_duty | 50.8 | 50.12 | 49.86 | 50.36 | 50.36 | 50.04 |
+| clk_buffer | clk_buffer_duty_divider | 49.96 | 50.7 | 48.58 | 50.59 | 50.34 | 48.87 |
+| clk_delay | clk_delay_range | 4.42 | 2.201 | 3.337 | 2.676 | 2.813 | 3.1 |
+| clk_delay | clk_delay_step | 0.04805 to 0.05913 | 0.02623 to 0.03841 | 0.037 to 0.05447 | 0.03156 to 0.04729 | 0.03575 to 0.04721 | 0.03725 to 0.0535 |
+| clk_delay | clk_delay_mean_step | 0.06708 to 0.07559 | 0.03271 to 0.03778 | 0.04991 to 0.05739 | 0.03855 to 0.04712 | 0.04169 to 0.04832 | 0.04519 to 0.05423 |
+| clk_delay | clk_delay_duty | **48.62 to 54.68** | 50.52 to 50.8 | 48.78 to 49.84 | 50.09 to 50.48 | 50.28 to 50.72 | 48.99 to 49.5 |
+| clk_delay | clk_delay_lost_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_chain | clock_chain_reset_state | 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_chain | clock_chain_bank_order | 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_chain | clock_chain_phase_spacing | **0.05958** | 0.007824 | **0.04826** | 0.02669 | 0.02867 | **0.04584** |
+| clock_chain | clock_chain_duty | 48.7 | 50.33 | 48.16 | 50.69 | 50.85 | 48.32 |
+| pads | pads_swing | 284.1 | 273 | 270.8 | 320.5 | 296.3 | 297.8 |
+| pads | pads_termination | 111.4 | 88.84 | 88.51 | 111.9 | 99.95 | 99.95 |
+| pingpong | pingpong_capture | 0 | 0 | 0 | 0 | 0 | 0 |
+| ta | ta_gain | 4.376 to 4.741 | 3.895 to 4.308 | 4.41 to 4.822 | 3.825 to 5.062 | 3.631 to 4.611 | 4.375 to 4.782 |
+| ta | ta_nonlinearity | 2.928 | 0.8694 | 2.637 | 4.497 | 3.758 | 1.702 |
+| tdc | tdc_missing_codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| tdc | tdc_dnl | -0.023 to 0.0146 | -0.0228 to 0.0358 | -0.0254 to 0.0355 | -0.0316 to 0.0316 | -0.0339 to 0.0169 | -0.0031 to 0.0157 |
+
+- clk_delay holds its range, steps and lost edges at every crossed corner, and misses its duty only at ss_n40C_1v71, where codes 62 and 63 stretch the high time (54.7 % at code 63), as at ss_125C_1v71 (review case C8).
+- clock_chain's phase spacing misses at ss_n40C_1v71, ss_125C_1v71_rclow and fs_27C_1v80. The chain runs clk_delay at code 32, where the delayed clock's duty is 48.2 to 48.7 % at those corners, and the divider takes its quadrature from both edges. The fix is C8's duty correction ahead of the divider.
+- ta_gain holds at every crossed corner with the time amplifier's new reset stage. Its lowest figure is 3.63 at sf_27C_1v80.
+- The vtc and conversion benches were not rerun at the crossed corners on these circuits, because the VTC is still the first cut (its ss_n40C_1v71 run stays void). The conversion bench alone was run at ss_n40C_1v71 with the replica bank clock (note "Timing generator: bank clock delay"): 2.155 ns and 160 ps from the last decision to the bank clock, against 2.213 ns and 11.1 ps before.
+
+## Runs of 2026-12-20
 
 Every figure below comes from one `signoff sim benches/crossed/crossed.toml BENCH --corner CORNER` run on 2026-12-20, on the schematics of commit c83e24d (transistors with junction areas and estimated wire loads, no layout). The CPU time is that of the ngspice process, read every 5 s while it ran, on a machine shared with other jobs.
 
@@ -27,7 +57,7 @@ Every figure below comes from one `signoff sim benches/crossed/crossed.toml BENC
 
 The `clk_buffer` runs at all six corners and the `clk_delay` runs at ss_n40C_1v71 and ff_125C_1v71 are older. They were recorded here on 2026-12-20 (commit 047afbe), and clk_rx_buffer and clk_delay have not changed since. `clk_delay` has not been run at the other four corners.
 
-## Results
+## Results of 2026-12-20
 
 A run that signoff voided counts as failed even where some of its figures were printed. Every run here completed except the vtc run at ss_n40C_1v71, and no run timed out.
 
