@@ -15,19 +15,6 @@ XMns mid fast vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 
 XMpr out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends time_amp_fall
 
-* FIRST FALLING STAGE
-* The VTC's start and stop stay high for up to 350 ps into reset (ss, -40 C) while its ramps
-* recharge. A foot on en cuts both pull-downs in reset, so the pull-up restores this stage and
-* the mode driver at once rather than after the input falls.
-.subckt time_amp_first in out fast en vdd vss
-XMn1 out in foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnx out in mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMns mid fast foot vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMnf foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, so the fast mode loses little
-XMpr out en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ recharges the mode driver's input in one UI at ss, -40 C
-.ends time_amp_first
-
 * RISING STAGE
 .subckt time_amp_rise in out slow enb vdd vss
 XMp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,7 +48,7 @@ XMne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * START LINE
-Xs1 start_in start1 fast en vdd vss time_amp_first
+Xs1 start_in start1 fast en vdd vss time_amp_fall
 Xs2 start1 start2 slow enb vdd vss time_amp_rise
 Xs3 start2 start3 fast en vdd vss time_amp_fall
 Xs4 start3 start4 slow enb vdd vss time_amp_rise
@@ -70,7 +57,7 @@ XMnso start_out start5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XMpso start_out start5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * STOP LINE
-Xt1 stop_in stop1 fast en vdd vss time_amp_first
+Xt1 stop_in stop1 fast en vdd vss time_amp_fall
 Xt2 stop1 stop2 slow enb vdd vss time_amp_rise
 Xt3 stop2 stop3 fast en vdd vss time_amp_fall
 Xt4 stop3 stop4 slow enb vdd vss time_amp_rise
