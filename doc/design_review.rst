@@ -141,8 +141,8 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D3
      - At ff four identical sub-lanes at −2 mV read different codes from one conversion to the next, and time_amp's start1 is still at 1.65 V when the next window opens.
      - costs margin, hides offset
-     - Each line's first stage of the time amplifier is held in reset by a foot on en with a 2.1 µm pull-up, so start1 is back at 1.835 V (tt) when the window opens. Fixed-setting decks at ff then agree within 0.45 mV at a 4 ps largest step, so the rest of the scatter is the conversion bench's 20 ps step. The VTC keeps about 1 % of the previous input at tt (±1.1 mV).
-     - ``conversion`` bench row conversion_zero_spread, the spread of the sign boundary over sub-lanes at one trim (0.40 trim steps at ss, 1.14 at tt and 1.52 at ff, pending as ``conversion_zero_spread``); notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state".
+     - Not fixed yet. An en foot under each line's first stage brought start1 back to 1.835 V at tt, but it moved the chain's zero at ff by about 30 mV and failed offset_trimmed there, so it was not kept. Fixed-setting decks at ff agree within 0.45 mV at a 4 ps largest step against about 7 mV at the conversion bench's 20 ps, so much of the scatter is the bench's step. The VTC keeps about 1 % of the previous input at tt (±1.1 mV).
+     - ``conversion`` bench row conversion_zero_spread, the spread of the sign boundary over four sub-lanes at one trim (pending as ``conversion_zero_spread``). Pending (``time_amp_reset``). Notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state".
    * - D4
      - The model bench drove its fixed-code delay lines for about four periods while the line's latency at ss is up to 4.1 periods, so codes 33 to 63 were thrown away at ss and training saw half the delay range.
      - costs margin
