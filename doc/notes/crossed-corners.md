@@ -13,7 +13,7 @@ The locked corners pair slow transistors with hot, low supply and high passives,
 
 ## Runs of 2026-12-21
 
-These runs are `make crossed` with `BENCHES="pads tdc pingpong clk_buffer ta clk_delay clock_chain"`, two at a time, on the schematics of commit 22a58e5 (the time amplifier's reset foot, the replica bank clock, the clock path, latch and pad rows, and the delay bench that pairs edges after a flushed run). Each cell is the row's figure as signoff printed it (the least to the greatest where a bench prints several), and a figure in bold misses its row.
+These runs are `make crossed` with `BENCHES="pads tdc pingpong clk_buffer ta clk_delay clock_chain"`, two at a time, on the schematics of commit 22a58e5 (the time amplifier's reset foot, since taken out, the replica bank clock, the clock path, latch and pad rows, and the delay bench that pairs edges after a flushed run). Each cell is the row's figure as signoff printed it (the least to the greatest where a bench prints several), and a figure in bold misses its row.
 
 | Bench | Row | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ These runs are `make crossed` with `BENCHES="pads tdc pingpong clk_buffer ta clk
 
 - clk_delay holds its range, steps and lost edges at every crossed corner, and misses its duty only at ss_n40C_1v71, where codes 62 and 63 stretch the high time (54.7 % at code 63), as at ss_125C_1v71 (review case C8).
 - clock_chain's phase spacing misses at ss_n40C_1v71, ss_125C_1v71_rclow and fs_27C_1v80. The chain runs clk_delay at code 32, where the delayed clock's duty is 48.2 to 48.7 % at those corners, and the divider takes its quadrature from both edges. The fix is C8's duty correction ahead of the divider.
-- ta_gain holds at every crossed corner with the time amplifier's new reset stage. Its lowest figure is 3.63 at sf_27C_1v80.
+- ta_gain holds at every crossed corner (lowest 3.63 at sf_27C_1v80), but these ta runs had the time amplifier's reset foot, which was later taken out again (note "Time amplifier: reset of the first stages"). The ta rows of the first stages as they are now come from the runs of 2026-12-20 below.
 - The vtc and conversion benches were not rerun at the crossed corners on these circuits, because the VTC is still the first cut (its ss_n40C_1v71 run stays void). The conversion bench alone was run at ss_n40C_1v71 with the replica bank clock (note "Timing generator: bank clock delay"): 2.155 ns and 160 ps from the last decision to the bank clock, against 2.213 ns and 11.1 ps before.
 
 ## Runs of 2026-12-20
