@@ -25,10 +25,10 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 |---|---|---|---|---|---|
 | lane bit errors (lane_errors_typical, lane_errors), lane | 0 | 0 | 0 | 0 | met |
 | bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | met |
-| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 63 | see below | met at tt, ss |
-| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 6.07 | 5.55 | see below | met at tt |
-| driver energy (driver_energy), lane | reported | 2.24 | 1.82 | see below | reported |
-| model eye height against the lane's (model_agreement), lane | ±20 % | −0.2 % | +1.1 % | see below | met at tt, ss |
+| quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 63 | 64 | met |
+| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 6.07 | 5.55 | 6.96 | met at tt |
+| driver energy (driver_energy), lane | reported | 2.24 | 1.82 | 2.84 | reported |
+| model eye height against the lane's (model_agreement), lane | ±20 % | −0.2 % | +1.1 % | +0.8 % | met |
 | model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.859 | 0.891 | met |
 | model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 249 | 223 | 256 | met |
 | noise and jitter the model assumes (model_noise, model_jitter), model, hold, ramp, time amplifier and arbiter | reported | 0.98 mV, 1.46 ps | 1.22 mV, 2.41 ps | 1.93 mV, 0.85 ps | reported |
@@ -47,7 +47,7 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | clock path, latches and pads (pads_*, clk_buffer_*, clk_delay_*, clock_chain_*, pingpong_capture, project) | see `signoff/hebtime_rx.toml` | met | clk_delay_duty 63.1 % at code 63 and clock_chain_phase_spacing 0.042 UI missed, pending | met | |
 | flow rows | | | | | not built yet |
 
-The transistor lane prints its CPU time: 1170 and 1128 CPU-s at tt and ss for about 180 UI with eight sign-off jobs at once, against a budget of 600 s (listed on `signoff/pending`). The ff lane of that run had not finished when these figures were written; its figures from the same circuits but the time amplifier's later-removed reset foot were 0 errors in 128 bits and 6.97 pJ/bit, and the lane at ff is held by lane_errors in every CI run. Its sampling point sits 0.46 UI (tt, ss) and 0.49 UI (ff) after the data transitions at the pad, at each VTC's hold.
+The transistor lane prints its CPU time: 1170, 1128 and 1245 CPU-s at tt, ss and ff for about 180 UI with eight sign-off jobs at once, against a budget of 600 s (listed on `signoff/pending`). Its sampling point sits 0.46 UI (tt, ss) and 0.49 UI (ff) after the data transitions at the pad, at each VTC's hold.
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (31 conversions and 58 to 138 s a sample, 90 s on average, with six jobs at once). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
