@@ -21,6 +21,11 @@ def run_figures(deck, circuit, stop, tmp_path):
     path = tmp_path / "figures.sp"
     path.write_text(f"{deck} figures\n.param vdd={SUPPLY}\n.csparam supply = {{vdd}}\n"
                     + "\n".join(circuit) + f"\n.tran 10p {stop * 1e9:g}n\n{control_block(deck)}\n.end\n")
+    return printed_figures(path, tmp_path)
+
+
+def printed_figures(path, tmp_path):
+    """Runs a deck in ngspice and returns every 'name = number' line it printed, and its output."""
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
                             cwd=tmp_path)
     output = result.stdout + result.stderr
@@ -397,13 +402,7 @@ rseries drive out 500
     title, body = text.split("\n", 1)
     path = tmp_path / "pads.sp"
     path.write_text(f"{title}\n.param vdd={SUPPLY}\n{stand_ins}{body}")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
-                            cwd=tmp_path)
-    output = result.stdout + result.stderr
-    figures = {}
-    for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M):
-        figures.setdefault(key, []).append(float(value))
-    return figures, output
+    return printed_figures(path, tmp_path)
 
 
 @pytest.mark.parametrize("ohm", [90.0, 110.0])
