@@ -184,7 +184,10 @@ cb3_6 b3_6 0 2f
 * SIMULATOR
 * KLU and device bypass, with node and current tolerances of 0.1 mV and 0.1 nA. The lane's 1 mV
 * and 1 nA put vref 0.3 mV off at the sampling edges, which is as large as the error it checks.
-.options klu bypass=1 vntol=1e-4 abstol=1e-10
+* At ff_n40C_1v89 dynamic gmin stepping fails on this deck and ngspice's fallback returns a state
+* with every inverter near mid-rail, from which the bias and vref take over 15 ns to recover.
+* Source stepping, reached through the longer gmin schedule, finds the true operating point.
+.options klu bypass=1 vntol=1e-4 abstol=1e-10 gminsteps=200
 
 .control
 let supply = @vdd[dc]

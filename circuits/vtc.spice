@@ -1,36 +1,49 @@
 .subckt vtc vin vref clk cal trim0 trim1 trim2 trim3 trim4 range0 range1 lvl_up lvl_dn start stop vdd vss
 
-* CLOCK BUFFER
-xclk_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 9 fF at the pin
-xclk_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CLOCK INPUT
+xclk_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 15 fF at the pin
+xclk_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CAL SELECT
 xcal_p cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcal_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRACK CLOCKS
-* Three matched NOR gates, clk_buf on the inner pmos of each, so that all
-* switches open at the same moment whatever the cal setting.
-xtin_pa tin_m cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtin_pb track_in clk_buf tin_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtin_na track_in cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtin_nb track_in clk_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtcal_pa tcal_m cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtcal_pb track_cal clk_buf tcal_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtcal_na track_cal cal_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtcal_nb track_cal clk_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtref_pa tref_m vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtref_pb track_ref clk_buf tref_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtref_na track_ref vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtref_nb track_ref clk_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhin_p hold_in track_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhin_n hold_in track_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhcal_p hold_cal track_cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhcal_n hold_cal track_cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhref_p hold_ref track_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhref_n hold_ref track_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pmos switches open one gate after the clock and the nmos switches one gate later.
+* At the end of a conversion a switch closes only after late_b has risen and the plates
+* have started to fall, so that little of a plate step returns to the source behind it.
+xhin_p0 hold_in clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhin_p1 hold_in cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhin_p2 hold_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhin_n0 hold_in clk_b hin_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhin_n1 hin_m0 cal_b hin_m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhin_n2 hin_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhcal_p0 hold_cal clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhcal_p1 hold_cal cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhcal_p2 hold_cal late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhcal_n0 hold_cal clk_b hcal_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhcal_n1 hcal_m0 cal hcal_m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhcal_n2 hcal_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhref_p0 hold_ref clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhref_p1 hold_ref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhref_p2 hold_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhref_n0 hold_ref clk_b href_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhref_n1 href_m0 vdd href_m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhref_n2 href_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtin_p track_in hold_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtin_n track_in hold_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtcal_p track_cal hold_cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtcal_n track_cal hold_cal vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtref_p track_ref hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtref_n track_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The plates rise once both switches of the reference side are open, and fall as soon as
+* the clock falls.
+xlate_p0 late_b hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlate_p1 late_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlate_n0 late_b hold_ref late_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlate_n1 late_m clk_buf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TRACK AND HOLD
 * Low-threshold switches, because a plain transmission gate is weakest at
@@ -44,96 +57,141 @@ xsref_p vref hold_ref held_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.1
 * always off, matches the cal switch on the input side
 xsdum_n vref vss held_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdum_p vref vdd held_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xchold_in held_in vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xchold_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* RAMP CLOCK
-* Taken one stage ahead of the track clocks. The ramps start while the
-* switches are still closing, so the first kick on the held nodes returns
-* to the sources.
-xrclk_p ramp_clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrclk_n ramp_clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* HOLD CAPACITORS
+* Every capacitor on a held node is a whole number of one 1 um MIM unit, so that the steps
+* below are ratios of units and track over process, temperature and the MIM corner.
+xchold_in held_in vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=21 m=21
+xchold_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=21 m=21
 
-* RAMPS
-* One starved inverter a side, each with its own foot, so the held voltage
-* alone sets the discharge current of its ramp.
-xpre_in ramp_in ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpair_in ramp_in held_in foot_in vss sky130_fd_pr__nfet_01v8_lvt w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58
-xfoot_in foot_in ramp_clk vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 ; degeneration
-xpre_ref ramp_ref ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpair_ref ramp_ref held_ref foot_ref vss sky130_fd_pr__nfet_01v8_lvt w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58
-xfoot_ref foot_ref ramp_clk vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xcramp_in vss ramp_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcramp_ref vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcextra vss ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* always off, matches the drains of the trim switches on the reference ramp
-xtrim_dummy ramp_in vdd trim_dummy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=31 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* RAMP RANGE
-* Each range step adds capacitance to both ramps, 1.6 times as much on the
-* reference side, so ramp time, gain and built-in lead all grow with the code.
-* The capacitors are switched at their channel side, which keeps series
-* switches out of the ramps: a driver low inverts the channel, a driver high
-* leaves it depleted. Calibration keeps range 1 at the slow and typical corners
-* and range 3 at the fast, cold one.
-xdrive_in0_p range0_in range0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrive_in0_n range0_in range0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrive_ref0_p range0_ref range0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrive_ref0_n range0_ref range0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdrive_in1_p range1_in range1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdrive_in1_n range1_in range1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrive_ref1_p range1_ref range1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdrive_ref1_n range1_ref range1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcrange_in0 range0_in ramp_in range0_in vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xcrange_ref0 range0_ref ramp_ref range0_ref vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xcrange_in1 range1_in ramp_in range1_in vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 mult=2 m=2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xcrange_ref1 range1_ref ramp_ref range1_ref vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 mult=2 m=2 ad=2.117 as=2.117 pd=15.18 ps=15.18
-* always depleted, matches the larger depleted reference capacitors at range 0
-xcrange_dummy vdd ramp_in vdd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 mult=3 m=3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-
-* TRIM
-xtb0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtb1_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb1_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtb2_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtb3_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb3_n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtb4_p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtb4_n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* binary by multiplicity of one unit cell (pmos switch and nmos capacitor)
-xts0 ramp_ref trim0_b tc0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc0 vss tc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1 ramp_ref trim1_b tc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc1 vss tc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2 ramp_ref trim2_b tc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc2 vss tc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts3 ramp_ref trim3_b tc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc3 vss tc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts4 ramp_ref trim4_b tc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtc4 vss tc4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BOOST
+* Both held nodes rise by about a quarter of vdd once the switches are open, which gives the
+* ramp pair and its tails their headroom. The extra units on the input side set the built-in
+* lead.
+xboost_in_p boost_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_in_n boost_in late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboost_ref_p boost_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_ref_n boost_ref late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcboost_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=11 m=11
+xcboost_ref held_ref boost_ref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=11 m=11
+xclead_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xclead_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
 
 * LEVEL SHIFT
-* Sized on the measured lead curve, not on the small-signal gain, because the
-* lead is concave. At tt, range 1, the small-signal shifts read -111 and +177 mV
-* (56 and 89 ps), and +120 mV with lvl_up lands 9 mV from the unshifted
-* zero-input lead, -120 mV with lvl_dn 40 mV. Threshold training works from the
-* measured shift curves, not from these figures.
+* lvl_up raises the held reference and lvl_dn the held input, each by about 130 mV, which
+* moves the threshold up or down. Each capacitor's plate is switched onto its side's boost
+* plate or held at vss, so that it moves with the boost. Threshold training works from the
+* measured shift curves.
 xlub_p lvl_up_b lvl_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlub_n lvl_up_b lvl_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xldb_p lvl_dn_b lvl_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xldb_n lvl_dn_b lvl_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsup ramp_in lvl_up_b shift_up vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcup vss shift_up vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.5 ad=2.755 as=2.755 pd=19.58 ps=19.58
-xsdn ramp_ref lvl_dn_b shift_dn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcdn vss shift_dn vss vss sky130_fd_pr__nfet_01v8 w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xsup_on_n boost_ref lvl_up shift_up vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsup_on_p boost_ref lvl_up_b shift_up vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xsup_off shift_up lvl_up_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsdn_on_n boost_in lvl_dn shift_dn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsdn_on_p boost_in lvl_dn_b shift_dn vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsdn_off shift_dn lvl_dn_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcup held_ref shift_up sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xcdn held_in shift_dn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=5 m=5
+xcup_dummy held_in vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xcdn_dummy held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=5 m=5
+
+* TRIM
+* Binary units drive a node that couples into the held reference through its own capacitor,
+* which divides a unit's step to about 3 mV. A unit whose bit is low is switched onto the
+* boost plate and rises with it, so the reference falls and the lead grows with the code.
+* The node is cleared while tracking.
+xtb0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtb0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts0_on_n boost_ref trim0_b trim_plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts0_on_p boost_ref trim0 trim_plate0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xts0_off trim_plate0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctrim0 trim_ref trim_plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xtb1_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtb1_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1_on_n boost_ref trim1_b trim_plate1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xts1_on_p boost_ref trim1 trim_plate1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xts1_off trim_plate1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xctrim1 trim_ref trim_plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
+xtb2_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtb2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2_on_n boost_ref trim2_b trim_plate2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xts2_on_p boost_ref trim2 trim_plate2 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xts2_off trim_plate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xctrim2 trim_ref trim_plate2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xtb3_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtb3_n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts3_on_n boost_ref trim3_b trim_plate3 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xts3_on_p boost_ref trim3 trim_plate3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xts3_off trim_plate3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctrim3 trim_ref trim_plate3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=8 m=8
+xtb4_p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtb4_n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts4_on_n boost_ref trim4_b trim_plate4 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xts4_on_p boost_ref trim4 trim_plate4 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xts4_off trim_plate4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xctrim4 trim_ref trim_plate4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16 m=16
+xctrim_fixed trim_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=18 m=18
+xccouple_ref held_ref trim_ref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xclear_ref trim_ref track_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The same network on the input side at code 16, its 15 rising units tied to the boost plate
+xctin_up trim_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=15 m=15
+xctin_low trim_in vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16 m=16
+xctin_fixed trim_in vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=18 m=18
+xccouple_in held_in trim_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xclear_in trim_in track_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BIAS
+xbias vbn vdd vss vtc_bias
+
+* RAMP CLOCK
+* taken from the reference boost plate, so that the ramps start only once every plate has
+* nearly settled, and released by the clock, so that the precharge starts at once
+xrsense_p0 ramp_clk_b boost_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsense_p1 ramp_clk_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsense_n0 ramp_clk_b boost_ref rsense_m0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsense_n1 rsense_m0 clk_buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrclk_p ramp_clk ramp_clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrclk_n ramp_clk ramp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matches the sensing inverter's gate on the input side's plate
+xrsense_dummy_p0 rsense_dummy boost_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsense_dummy_p1 rsense_dummy vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsense_dummy_n0 rsense_dummy boost_in rsense_dummy_m0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsense_dummy_n1 rsense_dummy_m0 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* RAMPS
+* A source-degenerated pair with a tail on each side. The resistor between the sources sets
+* how much of the tail current the held difference moves, so the gain follows the bias and
+* the kit resistor rather than the pair's own gm. A switch above each tail closes as the
+* precharge opens, so no current flows while tracking. It sits on the drain side, so that
+* the tails' gates, and the bias, see no step.
+xpre_in ramp_in ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre_ref ramp_ref ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpair_in ramp_in held_in source_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpair_ref ramp_ref held_ref source_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdegen source_in source_ref vss sky130_fd_pr__res_high_po_0p35 l=1.5
+
+* RAMP RANGE
+* Each range step adds tail current, which shortens the ramps and lowers the gain.
+xfoot_in source_in ramp_clk tail_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_in tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail0_in tail0_in vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=7 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1_in tail1_in vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=17 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrange0_in tail_in range0 tail0_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrange1_in tail_in range1 tail1_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfoot_ref source_ref ramp_clk tail_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_ref tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail0_ref tail0_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=7 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1_ref tail1_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=17 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrange0_ref tail_ref range0 tail0_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrange1_ref tail_ref range1 tail1_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * THRESHOLD INVERTERS
-* Skewed high, so the ramp trips early and needs less current
+* Skewed high, so the ramp trips early
 xstart_p start ramp_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstart_n start ramp_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstart_n start ramp_in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xstop_p stop ramp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstop_n stop ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstop_n stop ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 .ends vtc

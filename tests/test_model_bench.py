@@ -104,6 +104,18 @@ def test_curve_inverse_and_sign():
         measure.Curve(vin[:3], vin[:3], "short")
 
 
+def test_curve_that_flattens_at_its_ends_stays_monotonic():
+    """A lead that saturates past +-100 mV, sampled unevenly, as a tail-steered ramp pair gives."""
+    vin = np.array([-200, -150, -120, -100, -60, -45, -30, -15, 0, 15, 30, 45, 60, 100, 120, 150, 200], float)
+    lead = np.array([-29.6, -29.2, -28.5, -26, -10, -3, 4, 11, 18, 25, 32, 39, 46, 62, 63.5, 64.0, 64.3])
+    curve = measure.Curve(vin, lead, "saturating")
+    assert np.all(np.diff(curve.grid_lead) > 0)
+    assert curve.lead_at(7.5) == pytest.approx(21.5, abs=0.2)
+    assert curve.input_at(-6.5)[0] == pytest.approx(-52.5, abs=2)
+    with pytest.raises(BlockError):
+        measure.Curve(vin, np.where(vin > 150, lead - 5, lead), "falls at the end")
+
+
 def synthetic_lead(r, vin, trim=16, up=False, down=False):
     """A made-up chain: concave lead, range r moves the zero, trim and lvl_dn add lead, lvl_up takes it away."""
     x = vin + 20 * (r - 1.5)

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import PchipInterpolator
 
 UI_PS = 625.0
 STAGES = 7
@@ -266,7 +266,9 @@ class Curve:
                              f"({', '.join(f'{v:.0f} mV: {l:.1f} ps' for v, l in zip(vin, lead))})")
         self.name = name
         self.vin, self.lead = vin, lead
-        self.spline = CubicSpline(vin, lead)
+        # A shape-preserving cubic, because the lead flattens towards the ends of the swept inputs,
+        # where a plain cubic spline overshoots between conversions that do rise.
+        self.spline = PchipInterpolator(vin, lead)
         self.grid = np.linspace(vin[0], vin[-1], 4001)
         self.grid_lead = self.spline(self.grid)
         if np.any(np.diff(self.grid_lead) <= 0):

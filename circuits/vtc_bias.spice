@@ -1,0 +1,13 @@
+.subckt vtc_bias vbn vdd vss
+
+* REFERENCE BRANCH
+* A kit poly resistor from vdd into a diode-connected nfet. The branch has no zero-current
+* state, so it needs no start-up circuit, and its current follows vdd less one Vgs.
+xref vdd vbn vss sky130_fd_pr__res_high_po_0p35 l=70
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DECOUPLING
+* holds vbn while the ramp sources move at the start of a conversion
+xdecouple vbn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=40 m=40
+
+.ends vtc_bias

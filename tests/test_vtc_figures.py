@@ -1,0 +1,135 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from deck_blocks import SearchError, block
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "vtc.sp"
+
+# Inputs (mV) of the bench's cases 6 to 22, in case order
+CURVE_CASES_MV = {6: 0, 7: -200, 8: -150, 9: -120, 10: -100, 11: -60, 12: -45, 13: -30, 14: -15, 15: 15, 16: 30,
+                  17: 45, 18: 60, 19: 100, 20: 120, 21: 150, 22: 200}
+
+
+def linear(mv):
+    return 30 + 0.4 * mv
+
+
+def bent(mv):
+    return 30 + 0.4 * mv + 0.0008 * mv * mv
+
+
+def bent_inverse(lead):
+    # the rising root of 0.0008 v^2 + 0.4 v + 30 - lead = 0
+    return (-0.4 + (0.16 - 4 * 0.0008 * (30 - lead)) ** 0.5) / (2 * 0.0008)
+
+
+def case_leads(curve, trim_low_mv, trim_high_mv, up_mv, down_mv):
+    """Leads of cases 0 to 29 for a converter whose lead follows curve, with the trim ends and the
+    level shifts given as input shifts (lvl_up moves the reference, lvl_dn the input)."""
+    leads = [0.0] * 30
+    for case, mv in CURVE_CASES_MV.items():
+        leads[case] = curve(mv)
+    leads[23] = curve(0.4)
+    leads[24] = curve(-up_mv)
+    leads[25] = curve(120 - up_mv)
+    leads[26] = curve(down_mv)
+    leads[27] = curve(-120 + down_mv)
+    leads[28] = curve(trim_low_mv)
+    leads[29] = curve(trim_high_mv)
+    return leads
+
+
+def vector(name, values):
+    return f"compose {name} values " + " ".join(f"({value:.6f})" for value in values)
+
+
+def run(tmp_path, range_leads, leads):
+    text = DECK.read_text()
+    ranges = block(text, "* RANGES", "* AT THE RANGE KEPT")
+    shifts = block(text, "* INVERSE OF THE LEAD CURVE", "* TIMING")
+    deck = "\n".join([
+        "figures of the VTC bench on known leads",
+        "vdummy a 0 0",
+        "rdummy a 0 1",
+        ".control",
+        "op",
+        vector("range_lead", range_leads),
+        vector("case_lead", leads),
+        vector("ordered", [7, 8, 9, 10, 11, 12, 13, 14, 6, 15, 16, 17, 18, 19, 20, 21, 22]),
+        "let lead_0 = case_lead[6]",
+        "let gain = 0.4",
+        ranges,
+        shifts,
+        ".endc",
+        ".end",
+    ])
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SearchError("ngspice is not installed")
+    path = tmp_path / "figures.sp"
+    path.write_text(deck)
+    result = subprocess.run([ngspice, "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"error|no such|invalid", output, re.IGNORECASE):
+        raise SearchError(f"the figures did not run:\n{output[-3000:]}")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+def range_leads(zero_leads, per_code=0.8):
+    """Pass-1 leads of every range: zero input at trim 16, trim 0, trim 31, -30 and +30 mV, and -60 mV."""
+    leads = []
+    for zero in zero_leads:
+        leads += [zero, zero - 16 * per_code, zero + 15 * per_code, zero - 12, zero + 12, zero - 24]
+    return leads
+
+
+def test_linear_curve_gives_the_trim_and_the_shifts(tmp_path):
+    figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125))
+    assert figures["trim_lo_mv"] == pytest.approx(-46.5, abs=0.01)
+    assert figures["trim_hi_mv"] == pytest.approx(44.2, abs=0.01)
+    assert figures["trim_step_mv"] == pytest.approx(90.7 / 31, abs=0.001)
+    assert figures["shift_up_reach_mv"] == pytest.approx(130, abs=0.01)
+    assert figures["shift_dn_reach_mv"] == pytest.approx(-125, abs=0.01)
+
+
+def test_bent_curve_is_read_through_its_inverse(tmp_path):
+    figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(bent, -47.0, 43.0, 110, 140))
+    # piecewise-linear between inputs 15 mV apart, so within a few tenths of a mV
+    assert figures["trim_lo_mv"] == pytest.approx(-47.0, abs=0.3)
+    assert figures["trim_hi_mv"] == pytest.approx(43.0, abs=0.3)
+    assert figures["shift_up_reach_mv"] == pytest.approx(110, abs=1.5)
+    assert figures["shift_dn_reach_mv"] == pytest.approx(-140, abs=1.5)
+    # a single gain figure would have read the upper trim end about 9 % high
+    assert (bent(43.0) - bent(0)) / 0.4 > 1.05 * 43.0
+    assert bent_inverse(bent(43.0)) == pytest.approx(43.0)
+
+
+def test_range_nearest_trim_16_in_both_orders(tmp_path):
+    figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125))
+    assert (figures["range_kept"], figures["range_found"], figures["range_monotonic"]) == (1, 1, 1)
+    figures = run(tmp_path, range_leads([16, 21, 30, 44]), case_leads(linear, -46.5, 44.2, 130, 125))
+    # trim 31 at range 1 sits past the end, so range 2 is kept, and the leads rise with the range
+    assert (figures["range_kept"], figures["range_found"], figures["range_monotonic"]) == (2, 1, 0)
+
+
+def test_every_range_at_an_end_is_no_range(tmp_path):
+    figures = run(tmp_path, range_leads([90, 85, 80, 75]), case_leads(linear, -46.5, 44.2, 130, 125))
+    assert (figures["range_kept"], figures["range_found"]) == (0, 0)
+
+
+def test_a_lead_outside_the_curve_prints_no_figure(tmp_path):
+    figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 230, 130, 400))
+    assert "trim_step_mv" not in figures and "trim_hi_mv" not in figures
+    assert "shift_dn_reach_mv" not in figures
+    assert figures["shift_up_reach_mv"] == pytest.approx(130, abs=0.01)
+
+
+def test_a_missing_block_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(Path, "read_text", lambda self: "no deck here")
+    with pytest.raises(SearchError):
+        run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125))
