@@ -123,6 +123,7 @@ def measure_conversion(directory, header, netlist, vdd, corner):
         kept = final
     block, figures, notes = results.conversion_results(curve_pairs, shift_pairs, kept)
     slews = results.crossing_slews(shift_vectors, vdd, decks.amplifier_stages(netlist), decks.sign_arbiter(netlist))
+    ramps = ramp_waves(shift_vectors, shift_pairs, vdd)
 
     with open(directory / "conversion_samples.csv", "w") as handle:
         handle.write("range,tag,trim,lvl_up,lvl_dn,vin_mv,lead_ps,lead_amp_ps,code\n")
@@ -130,12 +131,25 @@ def measure_conversion(directory, header, netlist, vdd, corner):
             code = sum(s["bits"]) if s["bits"] else ""
             handle.write(f"{slot.range_},{slot.tag},{slot.trim},{int(slot.up)},{int(slot.down)},{s['vin_mv']:.2f},"
                          f"{s['lead_ps']:.2f},{s['lead_amp_ps']:.2f},{code}\n")
-    return block, figures, notes, hold, slews, seconds
+    return block, figures, notes, hold, slews, ramps, seconds
 
 
-def measure_noise(directory, header, netlist, vdd, corner, range_):
-    """Track-mode noise at the hold capacitors, each crossing of the ramps, time amplifier and arbiter,
-    and the clock buffer and one delay stage, as rms voltages at their nodes."""
+def ramp_waves(vectors, pairs, vdd):
+    """The ramps of the unshifted conversions that spread over the TDC, with the longest of each side.
+
+    Only the waves that the ramp noise needs are kept, so that the run's other vectors can go.
+    """
+    moments = [sample["moment_ns"] * 1e-9 for slot, sample in pairs if slot.tag == "dither"]
+    timings = results.ramp_timings(vectors, moments, vdd, decks.CONVERSION)
+    names = ["time"] + [f"v(x0.xvtc.{node})" for node in decks.RAMP_NODES] + ["v(x0.start)", "v(x0.stop)"]
+    return {"waves": {name: measure.vector(vectors, name) for name in names},
+            "longest": results.longest_ramps(timings)}
+
+
+def measure_noise(directory, header, netlist, vdd, corner, range_, held):
+    """Track-mode noise at the hold capacitors and the precharged ramps, each crossing of the ramps, time
+    amplifier and arbiter, and the clock buffer and one delay stage, as rms voltages at their nodes, and
+    the noise current into each ramp node at its crossing as a density."""
     stage_cells = all(re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M)
                       for cell in ("clk_delay_inv", "clk_delay_tap"))
     data, clock = decks.noise_decks(header, netlist, vdd, corner, stage_cells)
@@ -143,25 +157,31 @@ def measure_noise(directory, header, netlist, vdd, corner, range_):
     _, more = simulate(directory / "clock", "noise", clock)
     seconds += more
     crossing, more = simulate(directory / "crossings", "noise",
-                              decks.crossing_noise_deck(header, netlist, vdd, corner, range_))
+                              decks.crossing_noise_deck(header, netlist, vdd, corner, range_, held))
     seconds += more
     gain = measure.figures(output).get("track_gain")
     if gain is None or not 0.5 < gain < 1.5:
         raise ModelBenchError(f"noise: the hold capacitors track the VTC input with gain {gain}")
     levels = measure.figures(crossing)
-    off = [f"{name} at {levels.get(f'crossing_{name}')}" for name, _, _ in decks.CROSSINGS
+    off = [f"{name} at {levels.get(f'crossing_{name}')}" for name, _, _ in decks.CROSSINGS + decks.IDLE_RAMPS
            if abs(levels.get(f"crossing_{name}", np.inf) - vdd / 2) > 0.02 * vdd]
     if off:
         raise ModelBenchError(f"noise: the crossing servos left outputs off mid-rail ({', '.join(off)} V)")
     spectra = {}
     sources = [("held", "data"), ("buffer", "clock")] + [(name, "crossings") for name, _, _ in decks.CROSSINGS]
+    sources += [(name, "data") for name, _ in decks.RESET_NODES]
     if stage_cells:
         sources.append(("stage", "clock"))
     for name, folder in sources:
         vectors = measure.read_raw(directory / folder / f"noise_{name}.raw")
         spectra[name] = measure.integrated_noise(measure.vector(vectors, "frequency"),
                                                  np.abs(measure.vector(vectors, "onoise_spectrum")))
-    return spectra, gain, stage_cells, seconds
+    currents = {}
+    for side in decks.RAMP_CURRENTS:
+        vectors = measure.read_raw(directory / "crossings" / f"noise_{side}_current.raw")
+        currents[side] = measure.noise_density(measure.vector(vectors, "frequency"),
+                                               np.abs(measure.vector(vectors, "onoise_spectrum")))
+    return spectra, currents, levels, gain, stage_cells, seconds
 
 
 def line_run(directory, header, netlist, vdd, corner, number):
@@ -204,7 +224,8 @@ def measure_blocks(directory, header, netlist, vdd, corner):
         conversion = measure_conversion(directory / "conversion", header, netlist, vdd, corner)
         lines = [line_run(clock_folder, header, netlist, vdd, corner, number)
                  for number in range(1, len(decks.LINE_DECKS))]
-        noise = measure_noise(directory / "noise", header, netlist, vdd, corner, conversion[1]["shift_range"])
+        held = {side: timing["held"] for side, timing in conversion[5]["longest"].items()}
+        noise = measure_noise(directory / "noise", header, netlist, vdd, corner, conversion[1]["shift_range"], held)
         return conversion, lines, noise
 
     def clock_side():
@@ -213,9 +234,10 @@ def measure_blocks(directory, header, netlist, vdd, corner):
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         first, second = pool.submit(conversion_side), pool.submit(clock_side)
-        (conversion, conversion_figures, notes, hold, slews_chain, cpu_conversion), lines, noise = first.result()
+        (conversion, conversion_figures, notes, hold, slews_chain, ramps, cpu_conversion), lines, noise = \
+            first.result()
         line_0, lane = second.result()
-    spectra, track_gain, stage_cells, cpu_noise = noise
+    spectra, currents, levels, track_gain, stage_cells, cpu_noise = noise
     # every sub-lane's phase reaches its track switch as sub-lane 0's does
     clock, clock_figures, slews, stages, cpu_clock = measure_clock([line_0, *lines], lane, netlist, vdd, hold)
 
@@ -234,15 +256,34 @@ def measure_blocks(directory, header, netlist, vdd, corner):
         for code in range(results.CODES):
             handle.write(f"{code},{clock['delay_rising_ps'][code]:.2f},{clock['delay_falling_ps'][code]:.2f},"
                          f"{clock['duty_pct'][code]:.3f},{int(code < clock['first_continued_code'])}\n")
+    # Each ramp is timed again up to the trip point that its noise run found.
+    trips = {side: levels.get(f"ramp_level_{side}") for side in decks.RAMP_CURRENTS}
+    if any(level is None for level in trips.values()):
+        raise ModelBenchError("noise: the ramps' trip points were not printed")
+    timed = {side: results.ramp_timings(ramps["waves"], [ramps["longest"][side]["moment"]], vdd, decks.CONVERSION,
+                                        trips)[side][0] for side in decks.RAMP_CURRENTS}
+    reset = {side: spectra[f"{side}_reset"] for side in decks.RAMP_CURRENTS}
+    parts = results.ramp_noise(timed, currents, levels, reset)
     terms, noise_mv, times = results.noise_terms(spectra, track_gain, slews_chain, decks.amplifier_stages(netlist),
-                                                 conversion["vtc_gain_ps_per_mv"], conversion["time_amp_gain"])
+                                                 conversion["vtc_gain_ps_per_mv"], conversion["time_amp_gain"], parts)
+    for side in decks.RAMP_CURRENTS:
+        part, timing = parts[side], timed[side]
+        notes.append(f"{side} ramp: {part['duration_s'] * 1e12:.1f} ps from release to its trip point at "
+                     f"{timing['level']:.3f} V (longest of the conversions over the TDC, held at "
+                     f"{timing['held'][0]:.3f} and {timing['held'][1]:.3f} V), {part['current_a'] * 1e6:.1f} uA there "
+                     f"at the operating point, slew {timing['slew'] * 1e-9:.2f} mV/ps, so "
+                     f"{part['capacitance_f'] * 1e15:.1f} fF; current noise {part['current_s'] * 1e12:.3f} ps, "
+                     f"precharge reset {spectra[f'{side}_reset'] * 1e3:.3f} mV or {part['reset_s'] * 1e12:.3f} ps")
     notes.append(f"noise {noise_mv:.3f} mV rms at the VTC input, the sum in power of: hold {terms['hold']:.3f} mV "
                  f"(track-mode .noise across the hold capacitors over the tracking gain {track_gain:.3f}); "
-                 f"ramps and threshold inverters {terms['ramp']:.3f} mV ({times['ramp']:.3f} ps of VTC lead); "
+                 f"ramps and threshold inverters {terms['ramp']:.3f} mV ({times['ramp']:.3f} ps of VTC lead: "
+                 f"current noise over each ramp's own duration {times['ramp_current']:.3f} ps, precharge reset "
+                 f"{times['ramp_reset']:.3f} ps, threshold inverters {times['ramp_inverter']:.3f} ps); "
                  f"time amplifier {terms['ta']:.3f} mV ({times['ta']:.3f} ps at its output); sign arbiter "
-                 f"{terms['arbiter']:.3f} mV ({times['arbiter']:.3f} ps); .noise from 1 MHz to 100 GHz at each "
-                 f"crossing over its slew, through {conversion['vtc_gain_ps_per_mv']:.3f} ps/mV and a time-amplifier "
-                 f"gain of {conversion['time_amp_gain']:.2f}; the TDC's delay stages are left out")
+                 f"{terms['arbiter']:.3f} mV ({times['arbiter']:.3f} ps); the inverters, stages and arbiter as "
+                 f".noise from 1 MHz to 100 GHz at each crossing over its slew, through "
+                 f"{conversion['vtc_gain_ps_per_mv']:.3f} ps/mV and a time-amplifier gain of "
+                 f"{conversion['time_amp_gain']:.2f}; the TDC's delay stages are left out")
     if "buffer" not in slews:
         raise ModelBenchError("the clock buffer has no node o2 to take its slew from")
     if stage_cells and "stage" in slews:
@@ -259,6 +300,8 @@ def measure_blocks(directory, header, netlist, vdd, corner):
              **conversion, "noise_mv_rms": noise_mv, "noise_terms_mv_rms": terms, "jitter_ps_rms": jitter, **clock,
              "hold_delay_ps": hold}
     figures = {**conversion_figures, **{f"noise_{name}_mv_rms": value for name, value in terms.items()},
+               **{f"noise_{name}_ps": times[name] for name in ("ramp_current", "ramp_reset", "ramp_inverter")},
+               **{f"ramp_{side}_duration_ps": parts[side]["duration_s"] * 1e12 for side in decks.RAMP_CURRENTS},
                **clock_figures, "block_cpu_s": cpu_conversion + cpu_noise + cpu_clock}
     return block, figures, notes
 

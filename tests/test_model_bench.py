@@ -580,14 +580,20 @@ def noise_inputs():
     return spectra, slews
 
 
+RAMPS = {"start": {"current_s": 0.3e-12, "reset_s": 0.4e-12}, "stop": {"current_s": 1.2e-12, "reset_s": 0.0}}
+
+
 def test_noise_terms_refer_each_part_through_its_gains():
     spectra, slews = noise_inputs()
-    terms, total, times = results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0)
-    assert times["ramp"] == pytest.approx(np.sqrt(2))
+    terms, total, times = results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, RAMPS)
+    assert times["ramp_inverter"] == pytest.approx(np.sqrt(2))
+    assert times["ramp_current"] == pytest.approx(np.sqrt(0.3 ** 2 + 1.2 ** 2))
+    assert times["ramp_reset"] == pytest.approx(0.4)
+    assert times["ramp"] == pytest.approx(np.sqrt(2 + 0.09 + 1.44 + 0.16))
     assert times["ta"] == pytest.approx(np.sqrt(3 ** 2 + 2 ** 2 + 3 ** 2 + 4 ** 2))
     assert times["arbiter"] == pytest.approx(np.sqrt(5))
     assert terms["hold"] == pytest.approx(0.3 / 0.95)
-    assert terms["ramp"] == pytest.approx(np.sqrt(2) / 0.5)
+    assert terms["ramp"] == pytest.approx(np.sqrt(3.69) / 0.5)
     assert terms["ta"] == pytest.approx(np.sqrt(38) / 2.0)
     assert terms["arbiter"] == pytest.approx(np.sqrt(5) / 2.0)
     assert total == pytest.approx(np.sqrt(sum(v ** 2 for v in terms.values())))
@@ -597,13 +603,137 @@ def test_noise_terms_with_a_missing_or_flat_input_fail():
     spectra, slews = noise_inputs()
     del spectra["rise"]
     with pytest.raises(BlockError, match="rise was not measured"):
-        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0)
+        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, RAMPS)
     spectra, slews = noise_inputs()
     slews["stop2"] = 0.0
     with pytest.raises(BlockError, match="no slew"):
-        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0)
+        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, RAMPS)
     with pytest.raises(BlockError, match="must be positive"):
-        results.noise_terms(*noise_inputs()[:1], 0.95, noise_inputs()[1], STAGES, -0.5, 4.0)
+        results.noise_terms(*noise_inputs()[:1], 0.95, noise_inputs()[1], STAGES, -0.5, 4.0, RAMPS)
+    spectra, slews = noise_inputs()
+    with pytest.raises(BlockError, match="stop ramp was not measured"):
+        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, {"start": RAMPS["start"]})
+    with pytest.raises(BlockError, match="finite"):
+        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0,
+                            {**RAMPS, "stop": {"current_s": np.nan, "reset_s": 0.0}})
+
+
+# RAMP NOISE
+
+BAND = np.geomspace(1e6, 1e11, 51)      # the bench's 1 MHz to 100 GHz at ten points a decade
+WHITE = 1e-23                           # A^2/Hz, one-sided
+
+
+def test_white_current_noise_over_a_known_duration():
+    density = np.full(BAND.size, np.sqrt(WHITE))
+    for duration, current in ((100e-12, 200e-6), (350e-12, 45e-6)):
+        expected = np.sqrt(WHITE * duration / 2) / current
+        assert measure.ramp_jitter(BAND, density, duration, current) == pytest.approx(expected, rel=0.02)
+        assert measure.integrated_charge(BAND, density, duration) == pytest.approx(np.sqrt(WHITE * duration / 2),
+                                                                                  rel=0.02)
+
+
+def test_doubling_the_duration_multiplies_the_jitter_by_root_two():
+    density = np.full(BAND.size, np.sqrt(WHITE))
+    short = measure.ramp_jitter(BAND, density, 120e-12, 100e-6)
+    long = measure.ramp_jitter(BAND, density, 240e-12, 100e-6)
+    assert long / short == pytest.approx(np.sqrt(2), rel=0.01)
+    assert measure.ramp_jitter(BAND, density, 120e-12, 200e-6) == pytest.approx(short / 2, rel=1e-9)
+
+
+def test_noise_far_below_the_ramp_rate_acts_as_a_fixed_current_error():
+    # white from 1 to 100 MHz only: over 100 ps the current error stays put, so the charge is T times it
+    frequency = np.geomspace(1e6, 1e11, 51)
+    density = np.where(frequency <= 1e8, np.sqrt(WHITE), 0.0)
+    band = np.sqrt(WHITE * (1e8 - 1e6))
+    assert measure.integrated_charge(frequency, density, 100e-12) == pytest.approx(band * 100e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (BAND, np.full(BAND.size, np.nan)),
+    (BAND, np.full(BAND.size, -1e-12)),
+    (BAND, np.full(BAND.size - 1, 1e-12)),
+    (BAND[::-1], np.full(BAND.size, 1e-12)),
+    (np.concatenate([[0.0], BAND[1:]]), np.full(BAND.size, 1e-12)),
+    (BAND[:1], np.full(1, 1e-12)),
+    (np.array([]), np.array([])),
+])
+def test_garbled_or_missing_current_spectrum_fails(frequency, density):
+    with pytest.raises(BlockError):
+        measure.ramp_jitter(frequency, density, 100e-12, 100e-6)
+
+
+@pytest.mark.parametrize("duration, current", [(0.0, 1e-4), (-100e-12, 1e-4), (np.nan, 1e-4), (100e-12, 0.0),
+                                               (100e-12, -1e-4), (100e-12, np.nan)])
+def test_non_positive_duration_or_current_fails(duration, current):
+    with pytest.raises(BlockError):
+        measure.ramp_jitter(BAND, np.full(BAND.size, np.sqrt(WHITE)), duration, current)
+
+
+def synthetic_ramp(release=1.2e-9, slew=4e9, trip=1.1, delay=15e-12, vdd=1.8):
+    """A ramp precharged to vdd with a 30 mV kick at release, falling at a fixed slew to 0.3 V, and its
+    threshold inverter's output rising through mid-rail a fixed delay after the ramp passes trip."""
+    time = np.arange(0, 2.5e-9, 1e-12)
+    ramp = np.full(time.size, vdd)
+    kick = (time >= release - 20e-12) & (time < release)
+    ramp[kick] = vdd + 0.03 * (time[kick] - release + 20e-12) / 20e-12
+    falling = time >= release
+    ramp[falling] = np.maximum(vdd - slew * (time[falling] - release), 0.3)
+    passed = release + (vdd - trip) / slew
+    output = np.clip((time - passed - delay) * 60e9 + vdd / 2, 0, vdd)
+    return time, ramp, output, passed
+
+
+def test_ramp_timing_runs_from_release_to_the_trip_point():
+    time, ramp, output, passed = synthetic_ramp()
+    timing = measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8, level=1.1)
+    assert timing["crossing"] == pytest.approx(passed, abs=0.5e-12)
+    assert timing["slew"] == pytest.approx(4e9, rel=1e-3)
+    # the release is read where the ramp has fallen 2 % of its 0.7 V swing, 3.5 ps after it starts
+    assert timing["release"] == pytest.approx(1.2e-9 + 0.014 / 4e9, abs=0.5e-12)
+    assert timing["duration"] == pytest.approx(0.7 / 4e9 - 0.014 / 4e9, abs=1e-12)
+    # without a trip point the inverter's output marks the crossing, one delay later
+    late = measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8)
+    assert late["crossing"] == pytest.approx(passed + 15e-12, abs=0.5e-12)
+    assert late["level"] == pytest.approx(1.1 - 4e9 * 15e-12, abs=2e-3)
+
+
+def test_ramp_that_never_trips_or_never_leaves_its_precharge_fails():
+    time, ramp, output, _ = synthetic_ramp()
+    with pytest.raises(BlockError, match="no threshold crossing"):
+        measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8, level=0.2)
+    with pytest.raises(BlockError, match="no threshold crossing"):
+        measure.ramp_timing(time, np.full(time.size, 1.8), np.zeros(time.size), 1.0e-9, 1.0e-9, 1.8)
+    with pytest.raises(BlockError, match="fell only"):
+        measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8, level=1.79)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_ramp_of_each_side_is_taken(order):
+    timings = {"start": [{"duration": 180e-12, "moment": 1}, {"duration": 240e-12, "moment": 2}][::order],
+               "stop": [{"duration": 260e-12, "moment": 1}, {"duration": 150e-12, "moment": 2}][::order]}
+    chosen = results.longest_ramps(timings)
+    assert chosen["start"]["moment"] == 2 and chosen["stop"]["moment"] == 1
+    with pytest.raises(BlockError, match="no stop ramp"):
+        results.longest_ramps({"start": timings["start"], "stop": []})
+
+
+def test_ramp_noise_of_each_side_from_its_own_duration_and_current():
+    density = np.full(BAND.size, np.sqrt(WHITE))
+    ramps = {"start": {"duration": 100e-12, "slew": 5e9}, "stop": {"duration": 400e-12, "slew": 2e9}}
+    currents = {"start": (BAND, density), "stop": (BAND, density)}
+    levels = {"ramp_current_start": 250e-6, "ramp_current_stop": 100e-6}
+    parts = results.ramp_noise(ramps, currents, levels, {"start": 0.5e-3, "stop": 0.2e-3})
+    assert parts["start"]["current_s"] == pytest.approx(np.sqrt(WHITE * 50e-12) / 250e-6, rel=0.02)
+    assert parts["stop"]["current_s"] == pytest.approx(np.sqrt(WHITE * 200e-12) / 100e-6, rel=0.02)
+    assert parts["start"]["reset_s"] == pytest.approx(0.1e-12) and parts["stop"]["reset_s"] == pytest.approx(0.1e-12)
+    assert parts["start"]["capacitance_f"] == pytest.approx(50e-15)
+    with pytest.raises(BlockError, match="stop ramp's current"):
+        results.ramp_noise(ramps, currents, {"ramp_current_start": 250e-6}, {"start": 0.5e-3, "stop": 0.2e-3})
+    with pytest.raises(BlockError, match="a ramp current of"):
+        results.ramp_noise(ramps, currents, {**levels, "ramp_current_stop": -100e-6}, {"start": 0.5e-3, "stop": 0.2e-3})
+    with pytest.raises(BlockError, match="not measured"):
+        results.ramp_noise(ramps, {"start": currents["start"]}, levels, {"start": 0.5e-3, "stop": 0.2e-3})
 
 
 def test_crossing_slews_take_each_edge_in_its_own_direction():
@@ -756,18 +886,32 @@ def test_crossing_noise_deck_holds_every_output_at_mid_rail(tmp_path, monkeypatc
     path = tmp_path / "cells.spice"
     path.write_text("".join(f".subckt {name} {pins}\n.ends {name}\n" for name, pins in CROSSING_CELLS.items()))
     monkeypatch.setattr(decks, "sublane_wires", lambda: ["cwire_en en vss 6f"])
-    deck = decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2)
+    held = {"start": (1.21, 1.32), "stop": (1.35, 1.30)}
+    deck = decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, held)
     assert "klu" not in deck.lower()
-    assert "x1 vtt vtt phase phase 0 0 0 0 0 0 vdd 0 vdd 0 0 sel vdd 0 light_chain" in deck
-    for name, node, output in decks.CROSSINGS:
+    assert "x1 vtt vtt phase phase 0 0 0 0 0 0 vdd 0 vdd 0 0 sel1 vdd 0 light_chain" in deck
+    assert "x2 vtt vtt phase phase 0 0 0 0 0 0 vdd 0 vdd 0 0 sel2 vdd 0 light_chain" in deck
+    assert "vheld_in1 held_in1 0 1.21000" in deck and "vheld_ref1 held_ref1 0 1.32000" in deck
+    assert "vheld_in2 held_in2 0 1.35000" in deck and "vheld_ref2 held_ref2 0 1.30000" in deck
+    for name, node, output in decks.CROSSINGS + decks.IDLE_RAMPS:
         assert f"eservo_{name} servo_{name} vtt {output} vtt {decks.SERVO_GAIN}" in deck
-        assert f"lservo_{name} {node} servo_{name} 1k" in deck
+    for name, node, output in decks.CROSSINGS:
         assert f"noise v({output}) vnoise_ref" in deck and f"write noise_{name}.raw" in deck
-    assert "cbias_start" not in deck and "cbias_fall fall_in 0 1n" in deck
-    assert deck.count("setplot noise") == len(decks.CROSSINGS) and "setplot noise11" in deck
+    # the ramp nodes are held for AC through their sense sources, every other input directly
+    assert "vsense_start hold_start x1.xvtc.ramp_in 0" in deck and "vsense_stop hold_stop x2.xvtc.ramp_ref 0" in deck
+    assert "hsense_stop sense_stop 0 vsense_stop 1" in deck and "cbias_start hold_start 0 1n" in deck
+    assert "lservo_start hold_start servo_start 1k" in deck and "lservo_fall fall_in servo_fall 1k" in deck
+    assert "cbias_fall fall_in 0 1n" in deck and "cbias_stop_idle x1.xvtc.ramp_ref 0 1n" in deck
+    assert "noise v(sense_start) vnoise_ref" in deck and "write noise_stop_current.raw" in deck
+    assert "let ramp_current_stop = i(vsense_stop)" in deck and "let ramp_level_start = v(x1.xvtc.ramp_in)" in deck
+    assert deck.count("setplot noise") == len(decks.CROSSINGS) + 2 and "setplot noise15" in deck
+    with pytest.raises(decks.DeckError, match="stop ramp"):
+        decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, {"start": (1.2, 1.3)})
+    with pytest.raises(decks.DeckError, match="outside the rails"):
+        decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, {"start": (1.2, 1.3), "stop": (1.9, 1.3)})
     path.write_text(path.read_text().replace(".subckt tdc_arbiter", ".subckt tdc_mutex"))
     with pytest.raises(decks.DeckError, match="no tdc_arbiter"):
-        decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2)
+        decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, held)
 
 
 def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):
@@ -781,6 +925,7 @@ def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "sublane_wires", lambda: ["cwire_en en vss 6f"])
     data, clock = decks.noise_decks("h.spice", path, 1.8, "tt", True)
     assert "model_chain" in data and "xline" not in data and "noise v(x0.xvtc.held_in" in data
+    assert "noise v(x0.xvtc.ramp_in) vdata" in data and "write noise_stop_reset.raw" in data
     assert "model_chain" not in clock and "xline buffered" in clock and "noise v(stage_out)" in clock
     assert "\nop\n" not in data + clock
     _, clock = decks.noise_decks("h.spice", path, 1.8, "tt", False)

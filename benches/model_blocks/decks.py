@@ -47,6 +47,8 @@ HOLDS_FROM = 4.5e-9      # holds in the lane path count from here, two clock per
 CARRY_FROM, CARRY_TO = 31, 32
 CARRY_AT = CLOCK_START + 2.25 * PERIOD     # in a high phase, so the line's latches take it at the next low
 
+RAMP_NODES = ("ramp_in", "ramp_ref", "held_in", "held_ref")   # saved for the ramps' timing
+
 SUBLANE = Path(__file__).resolve().parents[2] / "circuits" / "sublane.spice"
 
 
@@ -304,6 +306,7 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
     saved = ["v(pad)", "v(vref)", "v(p0)", "v(p1)"]
     saved += [f"v(x0.{net})" for net in ("start", "stop", "start_amp", "stop_amp", "clk_a", "clk_b", "en")]
     saved.append("v(x0.xvtc.track_in)")
+    saved += [f"v(x0.xvtc.{node})" for node in RAMP_NODES if node_exists(netlist, "vtc", node)]
     if not light:
         saved += [f"v(x0.q{j})" for j in range(7)]
     if not light and all(node_exists(netlist, "tdc", f"{line}{j}") for line in "sf" for j in range(7)):
@@ -320,6 +323,9 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
 
 
 # NOISE
+
+RESET_NODES = (("start_reset", "x0.xvtc.ramp_in"), ("stop_reset", "x0.xvtc.ramp_ref"))
+
 
 def noise_decks(header, netlist, vdd, corner, stage_cells):
     """Track-mode noise at the hold capacitors, and the clock buffer and one delay stage at their crossings.
@@ -344,7 +350,12 @@ def noise_decks(header, netlist, vdd, corner, stage_cells):
              "let track_gain = mag(v(x0.xvtc.held_in) - v(x0.xvtc.held_ref)) / mag(v(pad) - v(vref))",
              "print track_gain",
              f"noise v(x0.xvtc.held_in, x0.xvtc.held_ref) vdata dec {NOISE_POINTS} 1meg 100g",
-             "setplot noise1", "write noise_held.raw onoise_spectrum", ".endc", ".end"]
+             "setplot noise1", "write noise_held.raw onoise_spectrum"]
+    # The precharged ramps carry their reset noise into the conversion when the precharge opens.
+    for number, (name, node) in enumerate(RESET_NODES, 1):
+        data += [f"noise v({node}) vdata dec {NOISE_POINTS} 1meg 100g", f"setplot noise{2 * number + 1}",
+                 f"write noise_{name}.raw onoise_spectrum"]
+    data += [".endc", ".end"]
 
     clock = prologue(f"* clock-path noise at the operating point, corner {corner}", header, netlist)
     clock += supplies
@@ -405,15 +416,23 @@ def sign_arbiter(netlist):
     return names[3]
 
 
-CROSSINGS = (("start", "x1.xvtc.ramp_in", "x1.start"), ("stop", "x1.xvtc.ramp_ref", "x1.stop"),
+CROSSINGS = (("start", "x1.xvtc.ramp_in", "x1.start"), ("stop", "x2.xvtc.ramp_ref", "x2.stop"),
              ("fall", "fall_in", "fall_out"), ("rise", "rise_in", "rise_out"),
              ("arbiter_a", "arbiter_start", "xarbiter_a.a"), ("arbiter_b", "arbiter_stop", "xarbiter_b.b"))
+# the other ramp of each chain, held at its own crossing so that its side of the pair conducts
+IDLE_RAMPS = (("start_idle", "x2.xvtc.ramp_in", "x2.start"), ("stop_idle", "x1.xvtc.ramp_ref", "x1.stop"))
+RAMP_CURRENTS = ("start", "stop")
 SERVO_GAIN = 100
 
 
-def crossing_noise_deck(header, netlist, vdd, corner, range_):
+def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
     """The ramps with their threshold inverters, one falling and one rising time-amplifier stage, and an
     arbiter from each side, each held where its output crosses mid-rail, for .noise there.
+
+    held maps start and stop to the levels (held_in, held_ref) of the held nodes in the transient at that
+    ramp's crossing. Each side gets its own chain at its own levels. A ramp node is held for AC through
+    a sense source, whose current is the noise that the ramp integrates, and its threshold inverter's
+    output then carries the inverter's own noise.
 
     KLU breaks .noise, so this deck keeps the default sparse solver.
     """
@@ -422,6 +441,11 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_):
         if cell not in ports:
             raise DeckError(f"the netlist has no {cell}, whose noise the model takes")
     vtt = vdd / 2
+    held = held or {side: (vtt, vtt) for side in RAMP_CURRENTS}
+    for side in RAMP_CURRENTS:
+        levels = held.get(side)
+        if levels is None or len(levels) != 2 or not all(0 < level < vdd for level in levels):
+            raise DeckError(f"the held levels of the {side} ramp ({levels}) are missing or outside the rails")
     lines = prologue(f"* front-end noise at each crossing, corner {corner}", header, netlist)
     lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", "vnoise_ref noise_ref 0 dc 0 ac 1",
@@ -430,11 +454,17 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_):
     pins = ["vdd" if TRIM_CENTRE >> j & 1 else "0" for j in range(5)]
     pins += ["vdd" if range_ >> j & 1 else "0" for j in range(2)]
     lines += ["* RAMPS",
-              f"* Both phases high, so the chain converts at trim {TRIM_CENTRE} and range {range_}, with its held nodes",
-              "* at mid-rail.",
-              f"vphase phase 0 {vdd}",
-              "x1 vtt vtt phase phase 0 0 " + " ".join(pins) + " 0 0 sel vdd 0 light_chain",
-              "lheld_in x1.xvtc.held_in vtt 1k", "lheld_ref x1.xvtc.held_ref vtt 1k", ""]
+              f"* Both phases high, so each chain converts at trim {TRIM_CENTRE} and range {range_}, with its held",
+              "* nodes choked to the levels of the transient at the crossing of the ramp it is measured for.",
+              f"vphase phase 0 {vdd}"]
+    for number, side in enumerate(RAMP_CURRENTS, 1):
+        held_in, held_ref = held[side]
+        lines += [f"x{number} vtt vtt phase phase 0 0 " + " ".join(pins) + f" 0 0 sel{number} vdd 0 light_chain",
+                  f"vheld_in{number} held_in{number} 0 {held_in:.5f}",
+                  f"vheld_ref{number} held_ref{number} 0 {held_ref:.5f}",
+                  f"lheld_in{number} x{number}.xvtc.held_in held_in{number} 1k",
+                  f"lheld_ref{number} x{number}.xvtc.held_ref held_ref{number} 1k"]
+    lines += [""]
     lines += ["* TIME AMPLIFIER STAGES",
               "* One stage of each kind in slow mode, loaded by a stage of the other kind and its wire",
               instance("xfall", "time_amp_fall", ports, {"in": "fall_in", "out": "fall_out", "fast": "0", "en": "vdd",
@@ -460,21 +490,31 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_):
 
     lines += ["* CROSSING SERVOS",
               "* Every output inverts its input. A servo sets each input through a 1 kH choke, so that the output",
-              "* sits at mid-rail at DC, while from 1 MHz up the choke is open and every node keeps its own",
-              "* impedance. Gate inputs are grounded for AC by 1 nF, as a driving stage would hold them; the ramp",
-              "* nodes are not, because their own noise is what is measured."]
-    for name, node, output in CROSSINGS:
-        lines += [f"eservo_{name} servo_{name} vtt {output} vtt {SERVO_GAIN}", f"lservo_{name} {node} servo_{name} 1k"]
-        if not node.startswith("x1."):
-            lines.append(f"cbias_{name} {node} 0 1n")
+              "* sits at mid-rail at DC, while from 1 MHz up the choke is open and every input is grounded for AC",
+              "* by 1 nF, as a driving stage would hold it. A ramp node reaches its capacitor through a 0 V sense",
+              "* source, whose current a 1 ohm transresistance turns into a voltage for .noise."]
+    servos = CROSSINGS + IDLE_RAMPS
+    for name, node, output in servos:
+        lines.append(f"eservo_{name} servo_{name} vtt {output} vtt {SERVO_GAIN}")
+        if name in RAMP_CURRENTS:
+            lines += [f"lservo_{name} hold_{name} servo_{name} 1k", f"vsense_{name} hold_{name} {node} 0",
+                      f"hsense_{name} sense_{name} 0 vsense_{name} 1", f"cbias_{name} hold_{name} 0 1n"]
+        else:
+            lines += [f"lservo_{name} {node} servo_{name} 1k", f"cbias_{name} {node} 0 1n"]
     # Without a start at mid-rail every operating point needed gmin stepping (27 CPU-s at ss, 3 with it).
-    guesses = [f"v({node})={vtt}" for _, node, output in CROSSINGS] + [f"v({output})={vtt}" for *_, output in CROSSINGS]
-    lines += [".nodeset " + " ".join(guesses[:6]), ".nodeset " + " ".join(guesses[6:]), ""]
+    guesses = [f"v({node})={vtt}" for _, node, output in servos] + [f"v({output})={vtt}" for *_, output in servos]
+    lines += [".nodeset " + " ".join(guesses[k:k + 6]) for k in range(0, len(guesses), 6)] + [""]
 
     lines += [".control", "op"]
-    for name, _, output in CROSSINGS:
+    for name, node, output in servos:
         lines += [f"let crossing_{name} = v({output})", f"echo crossing_{name} = $&crossing_{name}"]
-    for number, (name, _, output) in enumerate(CROSSINGS):
+    for name in RAMP_CURRENTS:
+        node = dict((n, v) for n, v, _ in CROSSINGS)[name]
+        lines += [f"let ramp_current_{name} = i(vsense_{name})", f"echo ramp_current_{name} = $&ramp_current_{name}",
+                  f"let ramp_level_{name} = v({node})", f"echo ramp_level_{name} = $&ramp_level_{name}"]
+    runs = [(name, output) for name, _, output in CROSSINGS]
+    runs += [(f"{name}_current", f"sense_{name}") for name in RAMP_CURRENTS]
+    for number, (name, output) in enumerate(runs):
         lines += [f"noise v({output}) vnoise_ref dec {NOISE_POINTS} 1meg 100g", f"setplot noise{2 * number + 1}",
                   f"write noise_{name}.raw onoise_spectrum"]
     lines += [".endc", ".end"]

@@ -380,3 +380,85 @@ def slew_at_edges(time, wave, level, rising):
                          "is unknown")
     slopes = (wave[index + 1] - wave[index]) / (time[index + 1] - time[index])
     return float(np.median(np.abs(slopes)))
+
+
+def noise_density(frequency, density):
+    """Checked arrays of a one-sided noise density over rising frequency points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or density.shape != frequency.shape:
+        raise BlockError("a noise density needs at least two frequency points and one value at each")
+    if not np.all(np.isfinite(frequency)) or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BlockError("a noise density needs positive, rising frequency points")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BlockError("the noise density holds a negative or non-finite value")
+    return frequency, density
+
+
+def integrated_charge(frequency, density, duration):
+    """RMS charge (C) that a current noise density (A/sqrt(Hz), one-sided) leaves on a node that it
+    charges for the given duration from a reset, over the frequency points given.
+
+    The integration window is a box of that duration, so the power density is weighted by
+    |sin(pi f T) / (pi f)|^2, which is T^2 at low frequency and oscillates with a period of 1/T. The
+    density is interpolated in log-log onto a grid fine enough to follow every lobe of the weight.
+    """
+    frequency, density = noise_density(frequency, density)
+    if not (math.isfinite(duration) and duration > 0):
+        raise BlockError(f"a ramp duration of {duration} s can't weight a noise density")
+    lobes = (frequency[-1] - frequency[0]) * duration
+    if lobes > 2e5:
+        raise BlockError(f"a duration of {duration:.3g} s spans {lobes:.3g} lobes of the band, too many to integrate")
+    decades = math.log10(frequency[-1] / frequency[0])
+    fine = np.union1d(np.geomspace(frequency[0], frequency[-1], int(200 * decades) + 2),
+                      np.linspace(frequency[0], frequency[-1], int(40 * lobes) + 2))
+    power = density ** 2
+    if np.all(power > 0):
+        power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(power)))
+    else:
+        power = np.interp(np.log(fine), np.log(frequency), power)
+    weight = (np.sin(np.pi * fine * duration) / (np.pi * fine)) ** 2
+    return float(math.sqrt(np.trapezoid(power * weight, fine)))
+
+
+def ramp_jitter(frequency, density, duration, current):
+    """Time jitter (s) of a ramp's crossing: the charge its current noise leaves over the ramp's
+    duration, over the ramp current at the crossing."""
+    if not (math.isfinite(current) and current > 0):
+        raise BlockError(f"a ramp current of {current} A can't turn charge into time")
+    return integrated_charge(frequency, density, duration) / current
+
+
+def ramp_timing(time, ramp, output, moment, window, vdd, level=None, fraction=0.02):
+    """Release, crossing, level and slew of one ramp in the conversion whose phase edge came at moment.
+
+    The crossing is where the ramp falls through the given level (its threshold inverter's trip point),
+    or without one, where that inverter's output rises through mid-rail. The ramp is precharged at the
+    phase edge, and its release is the last moment before the crossing at which it still lay within the
+    given fraction of its swing below that level, which passes over the kick of the release itself.
+    """
+    time, ramp, output = (np.asarray(x, dtype=float) for x in (time, ramp, output))
+    if level is None:
+        crossing = first_after(crossings(time, output, vdd / 2), moment, moment + window)
+    else:
+        crossing = first_after(crossings(time, ramp, level, rising=False), moment, moment + window)
+    if crossing is None:
+        raise BlockError(f"the ramp has no threshold crossing in the conversion at {moment * 1e9:.3f} ns")
+    precharge = float(np.interp(moment, time, ramp))
+    level = float(np.interp(crossing, time, ramp))
+    swing = precharge - level
+    if swing <= 0.05 * vdd:
+        raise BlockError(f"the ramp fell only {swing * 1e3:.0f} mV from its precharge to its crossing at "
+                         f"{crossing * 1e9:.3f} ns")
+    released = last_before(crossings(time, ramp, precharge - fraction * swing, rising=False), crossing)
+    if released is None or released < moment:
+        raise BlockError(f"the ramp crossing at {crossing * 1e9:.3f} ns has no release after the phase edge")
+    near = np.nonzero((time > crossing - 5e-12) & (time < crossing + 5e-12))[0]
+    if near.size < 2:
+        index = int(np.searchsorted(time, crossing))
+        near = np.arange(max(index - 1, 0), min(index + 1, time.size - 1) + 1)
+    slew = -float(np.polyfit(time[near], ramp[near], 1)[0])
+    if not slew > 0:
+        raise BlockError(f"the ramp is not falling at its crossing at {crossing * 1e9:.3f} ns")
+    return {"moment": moment, "release": released, "crossing": crossing, "duration": crossing - released,
+            "level": level, "precharge": precharge, "slew": slew}

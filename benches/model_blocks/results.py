@@ -550,13 +550,69 @@ def crossing_slews(vectors, vdd, stages, arbiter):
     return slews
 
 
-def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain):
+RAMP_SIDES = {"start": ("ramp_in", "start"), "stop": ("ramp_ref", "stop")}
+
+
+def ramp_timings(vectors, moments, vdd, window, levels=None):
+    """Release, crossing, level and slew of both ramps in each conversion at the given phase edges, with
+    both held levels at that ramp's crossing. levels gives each side's trip point, else the threshold
+    inverter's output marks the crossing."""
+    time = measure.vector(vectors, "time")
+    held = {name: measure.vector(vectors, f"v(x0.xvtc.{name})") for name in ("held_in", "held_ref")}
+    found = {side: [] for side in RAMP_SIDES}
+    for moment in moments:
+        for side, (ramp, output) in RAMP_SIDES.items():
+            timing = measure.ramp_timing(time, measure.vector(vectors, f"v(x0.xvtc.{ramp})"),
+                                         measure.vector(vectors, f"v(x0.{output})"), moment, window, vdd,
+                                         None if levels is None else levels[side])
+            timing["held"] = tuple(float(np.interp(timing["crossing"], time, held[name]))
+                                   for name in ("held_in", "held_ref"))
+            found[side].append(timing)
+    return found
+
+
+def longest_ramps(timings):
+    """The longest ramp of each side, whose current noise has the longest time to build up."""
+    chosen = {}
+    for side in RAMP_SIDES:
+        rows = timings.get(side) or []
+        if not rows:
+            raise BlockError(f"no {side} ramp was timed")
+        chosen[side] = max(rows, key=lambda row: row["duration"])
+    return chosen
+
+
+def ramp_noise(ramps, currents, levels, reset_v):
+    """Jitter (s) of each ramp's crossing: its current noise integrated over its own duration, and the
+    reset noise that its precharge leaves on it, over its slew at the crossing.
+
+    ramps holds each side's timing (duration, slew) from the transient, taken to the trip point of the
+    noise run, currents each side's (frequency, density) of the noise current into the ramp node, and
+    levels the ramp current that the noise run printed at that trip point.
+    """
+    parts = {}
+    for side in RAMP_SIDES:
+        if side not in ramps or side not in currents or side not in reset_v:
+            raise BlockError(f"the {side} ramp's timing, current noise or reset noise was not measured")
+        timing = ramps[side]
+        current = levels.get(f"ramp_current_{side}")
+        if current is None:
+            raise BlockError(f"the {side} ramp's current at its crossing was not printed")
+        frequency, density = currents[side]
+        parts[side] = {"current_s": measure.ramp_jitter(frequency, density, timing["duration"], current),
+                       "reset_s": reset_v[side] / timing["slew"], "duration_s": timing["duration"],
+                       "current_a": current, "capacitance_f": current / timing["slew"]}
+    return parts
+
+
+def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain, ramps):
     """Input-referred rms noise (mV) of each part of the chain.
 
-    The hold term is the track-mode noise across the hold capacitors over the tracking gain. Every other
-    term is a voltage noise at a crossing over that node's slew, which gives a time jitter (ps): the
-    ramps' is a jitter of the VTC lead and goes through the VTC's gain, the time amplifier's stages and
-    the arbiter's are jitters of the amplified lead and go through both gains.
+    The hold term is the track-mode noise across the hold capacitors over the tracking gain. The ramp
+    term takes the jitters of ramp_noise for both ramps and adds their threshold inverters' own noise.
+    Every other term is a voltage noise at a crossing over that node's slew, which gives a time jitter
+    (ps). The ramps' is a jitter of the VTC lead and goes through the VTC's gain, the time amplifier's
+    stages and the arbiter's are jitters of the amplified lead and go through both gains.
     """
     if track_gain <= 0 or vtc_gain_ps_per_mv <= 0 or ta_gain <= 0:
         raise BlockError("the tracking, VTC and time-amplifier gains must be positive to refer the noise")
@@ -564,17 +620,26 @@ def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain)
     missing = [name for name in needed if name not in spectra]
     missing += [name for name in ["start", "stop", "arbiter_a", "arbiter_b"] + [node for node, _ in stages]
                 if name not in slews]
+    missing += [f"{side} ramp" for side in RAMP_SIDES if side not in ramps]
     if missing:
         raise BlockError(f"the noise of {', '.join(sorted(set(missing)))} was not measured")
     if any(not value > 0 for value in slews.values()):
         raise BlockError("a crossing has no slew, so its noise can't be turned into time")
+    for side in RAMP_SIDES:
+        if not all(math.isfinite(ramps[side][part]) and ramps[side][part] >= 0 for part in ("current_s", "reset_s")):
+            raise BlockError(f"the {side} ramp's jitter is not a finite, non-negative time")
 
     def jitter(*pairs):
         return math.sqrt(sum((spectra[kind] / slews[node]) ** 2 for node, kind in pairs)) * 1e12
 
-    times = {"ramp": jitter(("start", "start"), ("stop", "stop")),
+    def ramp_part(part):
+        return math.sqrt(sum(ramps[side][part] ** 2 for side in RAMP_SIDES)) * 1e12
+
+    times = {"ramp_current": ramp_part("current_s"), "ramp_reset": ramp_part("reset_s"),
+             "ramp_inverter": jitter(("start", "start"), ("stop", "stop")),
              "ta": jitter(*stages),
              "arbiter": jitter(("arbiter_a", "arbiter_a"), ("arbiter_b", "arbiter_b"))}
+    times["ramp"] = math.sqrt(times["ramp_current"] ** 2 + times["ramp_reset"] ** 2 + times["ramp_inverter"] ** 2)
     terms = {"hold": spectra["held"] / track_gain * 1e3,
              "ramp": times["ramp"] / vtc_gain_ps_per_mv,
              "ta": times["ta"] / (ta_gain * vtc_gain_ps_per_mv),
