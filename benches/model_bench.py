@@ -123,7 +123,7 @@ def measure_conversion(directory, header, netlist, vdd, corner):
         kept = final
     block, figures, notes = results.conversion_results(curve_pairs, shift_pairs, kept)
     slews = results.crossing_slews(shift_vectors, vdd, decks.amplifier_stages(netlist), decks.sign_arbiter(netlist))
-    ramps = ramp_waves(shift_vectors, shift_pairs, vdd)
+    ramps = ramp_waves(shift_vectors, shift_pairs, vdd, netlist)
 
     with open(directory / "conversion_samples.csv", "w") as handle:
         handle.write("range,tag,trim,lvl_up,lvl_dn,vin_mv,lead_ps,lead_amp_ps,code\n")
@@ -134,19 +134,24 @@ def measure_conversion(directory, header, netlist, vdd, corner):
     return block, figures, notes, hold, slews, ramps, seconds
 
 
-def ramp_waves(vectors, pairs, vdd):
-    """The ramps of the unshifted conversions that spread over the TDC, with the longest of each side.
+def ramp_waves(vectors, pairs, vdd, netlist):
+    """The ramps of the unshifted conversions that spread over the TDC, with the longest of each side, and
+    the longest edge of every time-amplifier stage in the same conversions.
 
-    Only the waves that the ramp noise needs are kept, so that the run's other vectors can go.
+    Only the waves that the ramps need later are kept, so that the run's other vectors can go.
     """
     moments = [sample["moment_ns"] * 1e-9 for slot, sample in pairs if slot.tag == "dither"]
     timings = results.ramp_timings(vectors, moments, vdd, decks.CONVERSION)
+    stages = decks.amplifier_stages(netlist)
+    edges = results.stage_timings(vectors, moments, vdd, decks.CONVERSION, stages, decks.amplifier_inputs(netlist))
+    longest = results.longest_edges(edges)
     names = ["time"] + [f"v(x0.xvtc.{node})" for node in decks.RAMP_NODES] + ["v(x0.start)", "v(x0.stop)"]
     return {"waves": {name: measure.vector(vectors, name) for name in names},
-            "longest": results.longest_ramps(timings)}
+            "longest": results.longest_ramps(timings), "stages": longest,
+            "stage_inputs": results.stage_inputs(longest, stages, vdd)}
 
 
-def measure_noise(directory, header, netlist, vdd, corner, range_, held):
+def measure_noise(directory, header, netlist, vdd, corner, range_, held, stage_inputs):
     """Track-mode noise at the hold capacitors and the precharged ramps, each crossing of the ramps, time
     amplifier and arbiter, and the clock buffer and one delay stage, as rms voltages at their nodes, and
     the noise current into each ramp node at its crossing as a density."""
@@ -157,7 +162,7 @@ def measure_noise(directory, header, netlist, vdd, corner, range_, held):
     _, more = simulate(directory / "clock", "noise", clock)
     seconds += more
     crossing, more = simulate(directory / "crossings", "noise",
-                              decks.crossing_noise_deck(header, netlist, vdd, corner, range_, held))
+                              decks.crossing_noise_deck(header, netlist, vdd, corner, range_, held, stage_inputs))
     seconds += more
     gain = measure.figures(output).get("track_gain")
     if gain is None or not 0.5 < gain < 1.5:
@@ -177,9 +182,9 @@ def measure_noise(directory, header, netlist, vdd, corner, range_, held):
         spectra[name] = measure.integrated_noise(measure.vector(vectors, "frequency"),
                                                  np.abs(measure.vector(vectors, "onoise_spectrum")))
     currents = {}
-    for side in decks.RAMP_CURRENTS:
-        vectors = measure.read_raw(directory / "crossings" / f"noise_{side}_current.raw")
-        currents[side] = measure.noise_density(measure.vector(vectors, "frequency"),
+    for name in decks.SENSED:
+        vectors = measure.read_raw(directory / "crossings" / f"noise_{name}_current.raw")
+        currents[name] = measure.noise_density(measure.vector(vectors, "frequency"),
                                                np.abs(measure.vector(vectors, "onoise_spectrum")))
     return spectra, currents, levels, gain, stage_cells, seconds
 
@@ -224,8 +229,10 @@ def measure_blocks(directory, header, netlist, vdd, corner):
         conversion = measure_conversion(directory / "conversion", header, netlist, vdd, corner)
         lines = [line_run(clock_folder, header, netlist, vdd, corner, number)
                  for number in range(1, len(decks.LINE_DECKS))]
-        held = {side: timing["held"] for side, timing in conversion[5]["longest"].items()}
-        noise = measure_noise(directory / "noise", header, netlist, vdd, corner, conversion[1]["shift_range"], held)
+        ramps = conversion[5]
+        held = {side: timing["held"] for side, timing in ramps["longest"].items()}
+        noise = measure_noise(directory / "noise", header, netlist, vdd, corner, conversion[1]["shift_range"], held,
+                              ramps["stage_inputs"])
         return conversion, lines, noise
 
     def clock_side():
@@ -257,15 +264,22 @@ def measure_blocks(directory, header, netlist, vdd, corner):
             handle.write(f"{code},{clock['delay_rising_ps'][code]:.2f},{clock['delay_falling_ps'][code]:.2f},"
                          f"{clock['duty_pct'][code]:.3f},{int(code < clock['first_continued_code'])}\n")
     # Each ramp is timed again up to the trip point that its noise run found.
-    trips = {side: levels.get(f"ramp_level_{side}") for side in decks.RAMP_CURRENTS}
+    trips = {side: levels.get(f"level_{side}") for side in decks.RAMP_CURRENTS}
     if any(level is None for level in trips.values()):
         raise ModelBenchError("noise: the ramps' trip points were not printed")
     timed = {side: results.ramp_timings(ramps["waves"], [ramps["longest"][side]["moment"]], vdd, decks.CONVERSION,
                                         trips)[side][0] for side in decks.RAMP_CURRENTS}
     reset = {side: spectra[f"{side}_reset"] for side in decks.RAMP_CURRENTS}
     parts = results.ramp_noise(timed, currents, levels, reset)
-    terms, noise_mv, times = results.noise_terms(spectra, track_gain, slews_chain, decks.amplifier_stages(netlist),
-                                                 conversion["vtc_gain_ps_per_mv"], conversion["time_amp_gain"], parts)
+    stages = decks.amplifier_stages(netlist)
+    amplifier = results.stage_noise(ramps["stages"], stages, currents, levels)
+    terms, noise_mv, times = results.noise_terms(spectra, track_gain, slews_chain, conversion["vtc_gain_ps_per_mv"],
+                                                 conversion["time_amp_gain"], parts, amplifier)
+    notes.append("time-amplifier stages (longest edge in ps, jitter in ps): " + ", ".join(
+        f"{node} {ramps['stages'][node]['duration'] * 1e12:.1f} {amplifier[node] * 1e12:.3f}" for node, _ in stages)
+        + "; in slow mode, " + ", ".join(f"{kind} stage {levels.get(f'current_{kind}', float('nan')) * 1e6:.1f} uA "
+                                         f"with its input at {ramps['stage_inputs'][kind]:.3f} V"
+                                         for kind in ("fall", "rise")))
     for side in decks.RAMP_CURRENTS:
         part, timing = parts[side], timed[side]
         notes.append(f"{side} ramp: {part['duration_s'] * 1e12:.1f} ps from release to its trip point at "
@@ -279,9 +293,9 @@ def measure_blocks(directory, header, netlist, vdd, corner):
                  f"ramps and threshold inverters {terms['ramp']:.3f} mV ({times['ramp']:.3f} ps of VTC lead: "
                  f"current noise over each ramp's own duration {times['ramp_current']:.3f} ps, precharge reset "
                  f"{times['ramp_reset']:.3f} ps, threshold inverters {times['ramp_inverter']:.3f} ps); "
-                 f"time amplifier {terms['ta']:.3f} mV ({times['ta']:.3f} ps at its output); sign arbiter "
-                 f"{terms['arbiter']:.3f} mV ({times['arbiter']:.3f} ps); the inverters, stages and arbiter as "
-                 f".noise from 1 MHz to 100 GHz at each crossing over its slew, through "
+                 f"time amplifier {terms['ta']:.3f} mV ({times['ta']:.3f} ps at its output, each stage's current "
+                 f"noise over its own edge); sign arbiter {terms['arbiter']:.3f} mV ({times['arbiter']:.3f} ps); the "
+                 f"inverters and arbiter as .noise from 1 MHz to 100 GHz at each crossing over its slew, through "
                  f"{conversion['vtc_gain_ps_per_mv']:.3f} ps/mV and a time-amplifier gain of "
                  f"{conversion['time_amp_gain']:.2f}; the TDC's delay stages are left out")
     if "buffer" not in slews:

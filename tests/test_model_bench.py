@@ -581,11 +581,12 @@ def noise_inputs():
 
 
 RAMPS = {"start": {"current_s": 0.3e-12, "reset_s": 0.4e-12}, "stop": {"current_s": 1.2e-12, "reset_s": 0.0}}
+AMPLIFIER = {"start1": 3e-12, "start2": 2e-12, "stop1": 3e-12, "stop2": 4e-12}
 
 
 def test_noise_terms_refer_each_part_through_its_gains():
     spectra, slews = noise_inputs()
-    terms, total, times = results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, RAMPS)
+    terms, total, times = results.noise_terms(spectra, 0.95, slews, 0.5, 4.0, RAMPS, AMPLIFIER)
     assert times["ramp_inverter"] == pytest.approx(np.sqrt(2))
     assert times["ramp_current"] == pytest.approx(np.sqrt(0.3 ** 2 + 1.2 ** 2))
     assert times["ramp_reset"] == pytest.approx(0.4)
@@ -601,21 +602,26 @@ def test_noise_terms_refer_each_part_through_its_gains():
 
 def test_noise_terms_with_a_missing_or_flat_input_fail():
     spectra, slews = noise_inputs()
-    del spectra["rise"]
-    with pytest.raises(BlockError, match="rise was not measured"):
-        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, RAMPS)
+    del spectra["arbiter_b"]
+    with pytest.raises(BlockError, match="arbiter_b was not measured"):
+        results.noise_terms(spectra, 0.95, slews, 0.5, 4.0, RAMPS, AMPLIFIER)
+    spectra, slews = noise_inputs()
+    with pytest.raises(BlockError, match="time amplifier was not measured"):
+        results.noise_terms(spectra, 0.95, slews, 0.5, 4.0, RAMPS, {})
+    with pytest.raises(BlockError, match="stage's jitter"):
+        results.noise_terms(spectra, 0.95, slews, 0.5, 4.0, RAMPS, {**AMPLIFIER, "stop2": -1e-12})
     spectra, slews = noise_inputs()
     slews["stop2"] = 0.0
     with pytest.raises(BlockError, match="no slew"):
-        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, RAMPS)
+        results.noise_terms(spectra, 0.95, slews, 0.5, 4.0, RAMPS, AMPLIFIER)
     with pytest.raises(BlockError, match="must be positive"):
-        results.noise_terms(*noise_inputs()[:1], 0.95, noise_inputs()[1], STAGES, -0.5, 4.0, RAMPS)
+        results.noise_terms(*noise_inputs()[:1], 0.95, noise_inputs()[1], -0.5, 4.0, RAMPS, AMPLIFIER)
     spectra, slews = noise_inputs()
     with pytest.raises(BlockError, match="stop ramp was not measured"):
-        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0, {"start": RAMPS["start"]})
+        results.noise_terms(spectra, 0.95, slews, 0.5, 4.0, {"start": RAMPS["start"]}, AMPLIFIER)
     with pytest.raises(BlockError, match="finite"):
-        results.noise_terms(spectra, 0.95, slews, STAGES, 0.5, 4.0,
-                            {**RAMPS, "stop": {"current_s": np.nan, "reset_s": 0.0}})
+        results.noise_terms(spectra, 0.95, slews, 0.5, 4.0,
+                            {**RAMPS, "stop": {"current_s": np.nan, "reset_s": 0.0}}, AMPLIFIER)
 
 
 # RAMP NOISE
@@ -718,20 +724,79 @@ def test_longest_ramp_of_each_side_is_taken(order):
         results.longest_ramps({"start": timings["start"], "stop": []})
 
 
+def stage_edges(vdd=1.8):
+    """A falling and a rising stage output, each reset to its rail before the phase edge at 1 ns, the falling
+    one still in its reset at the edge, and their inputs."""
+    time = np.arange(0, 2.5e-9, 1e-12)
+    ramp_in = np.clip((time - 1.25e-9) * 40e9, 0, vdd)                      # start, rising
+    fall = np.interp(time, [0, 0.95e-9, 1.05e-9, 1.3e-9, 1.39e-9, 2.5e-9], [0.2, 0.2, vdd, vdd, 0.0, 0.0])
+    rise = np.interp(time, [0, 1.4e-9, 1.52e-9, 2.5e-9], [0.0, 0.0, vdd, vdd])
+    return {"time": time, "v(x0.start)": ramp_in, "v(x0.xta.s1)": fall, "v(x0.xta.s2)": rise}
+
+
+def test_stage_edges_run_from_the_start_of_each_swing_to_mid_rail():
+    vectors = stage_edges()
+    inputs = {"s1": "v(x0.start)", "s2": "v(x0.xta.s1)"}
+    edges = results.stage_timings(vectors, [1e-9], 1.8, 1.5e-9, [("s1", "fall"), ("s2", "rise")], inputs)
+    fall, rise = edges["s1"][0], edges["s2"][0]
+    # the falling output swings 1.8 V in 90 ps and the rising one in 120 ps, each timed from 2 % of its
+    # swing to mid-rail
+    assert fall["duration"] == pytest.approx(0.98 * 45e-12, abs=0.5e-12)
+    assert fall["slew"] == pytest.approx(1.8 / 90e-12, rel=1e-3)
+    assert rise["duration"] == pytest.approx(0.98 * 60e-12, abs=0.5e-12)
+    assert rise["crossing"] == pytest.approx(1.46e-9, abs=0.5e-12)
+    assert fall["input"] == pytest.approx(1.8) and rise["input"] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(BlockError, match="input of time-amplifier stage s2"):
+        results.stage_timings(vectors, [1e-9], 1.8, 1.5e-9, [("s2", "rise")], {"s1": "v(x0.start)"})
+    with pytest.raises(BlockError, match="no vector"):
+        results.stage_timings(vectors, [1e-9], 1.8, 1.5e-9, [("s3", "rise")], {"s3": "v(x0.xta.s2)"})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_edge_of_each_stage_and_median_input_of_each_kind(order):
+    edges = {"s1": [{"duration": 40e-12, "input": 1.5}, {"duration": 90e-12, "input": 1.3}][::order],
+             "s2": [{"duration": 70e-12, "input": 0.1}, {"duration": 60e-12, "input": 0.3}][::order],
+             "s3": [{"duration": 20e-12, "input": 1.7}, {"duration": 25e-12, "input": 1.6}][::order]}
+    longest = results.longest_edges(edges)
+    assert longest["s1"]["duration"] == 90e-12 and longest["s2"]["duration"] == 70e-12
+    stages = [("s1", "fall"), ("s2", "rise"), ("s3", "fall")]
+    assert results.stage_inputs(longest, stages, 1.8) == {"fall": pytest.approx(1.45), "rise": pytest.approx(0.1)}
+    with pytest.raises(BlockError, match="no timed edge"):
+        results.longest_edges({**edges, "s3": []})
+    with pytest.raises(BlockError, match="no rise stage"):
+        results.stage_inputs(longest, [("s1", "fall")], 1.8)
+
+
+def test_stage_noise_of_each_stage_from_its_own_edge_and_kind():
+    density = np.full(BAND.size, np.sqrt(WHITE))
+    longest = {"s1": {"duration": 50e-12}, "s2": {"duration": 200e-12}}
+    currents = {"fall": (BAND, density), "rise": (BAND, density / 2)}
+    levels = {"current_fall": 120e-6, "current_rise": 30e-6}
+    jitters = results.stage_noise(longest, [("s1", "fall"), ("s2", "rise")], currents, levels)
+    assert jitters["s1"] == pytest.approx(np.sqrt(WHITE * 25e-12) / 120e-6, rel=0.02)
+    assert jitters["s2"] == pytest.approx(np.sqrt(WHITE / 4 * 100e-12) / 30e-6, rel=0.02)
+    with pytest.raises(BlockError, match="rise stage's current"):
+        results.stage_noise(longest, [("s2", "rise")], currents, {"current_fall": 120e-6})
+    with pytest.raises(BlockError, match="no rise current noise"):
+        results.stage_noise(longest, [("s2", "rise")], {"fall": currents["fall"]}, levels)
+    with pytest.raises(BlockError, match="a ramp current of"):
+        results.stage_noise(longest, [("s1", "fall")], currents, {"current_fall": 0.0})
+
+
 def test_ramp_noise_of_each_side_from_its_own_duration_and_current():
     density = np.full(BAND.size, np.sqrt(WHITE))
     ramps = {"start": {"duration": 100e-12, "slew": 5e9}, "stop": {"duration": 400e-12, "slew": 2e9}}
     currents = {"start": (BAND, density), "stop": (BAND, density)}
-    levels = {"ramp_current_start": 250e-6, "ramp_current_stop": 100e-6}
+    levels = {"current_start": 250e-6, "current_stop": 100e-6}
     parts = results.ramp_noise(ramps, currents, levels, {"start": 0.5e-3, "stop": 0.2e-3})
     assert parts["start"]["current_s"] == pytest.approx(np.sqrt(WHITE * 50e-12) / 250e-6, rel=0.02)
     assert parts["stop"]["current_s"] == pytest.approx(np.sqrt(WHITE * 200e-12) / 100e-6, rel=0.02)
     assert parts["start"]["reset_s"] == pytest.approx(0.1e-12) and parts["stop"]["reset_s"] == pytest.approx(0.1e-12)
     assert parts["start"]["capacitance_f"] == pytest.approx(50e-15)
     with pytest.raises(BlockError, match="stop ramp's current"):
-        results.ramp_noise(ramps, currents, {"ramp_current_start": 250e-6}, {"start": 0.5e-3, "stop": 0.2e-3})
+        results.ramp_noise(ramps, currents, {"current_start": 250e-6}, {"start": 0.5e-3, "stop": 0.2e-3})
     with pytest.raises(BlockError, match="a ramp current of"):
-        results.ramp_noise(ramps, currents, {**levels, "ramp_current_stop": -100e-6}, {"start": 0.5e-3, "stop": 0.2e-3})
+        results.ramp_noise(ramps, currents, {**levels, "current_stop": -100e-6}, {"start": 0.5e-3, "stop": 0.2e-3})
     with pytest.raises(BlockError, match="not measured"):
         results.ramp_noise(ramps, {"start": currents["start"]}, levels, {"start": 0.5e-3, "stop": 0.2e-3})
 
@@ -897,14 +962,24 @@ def test_crossing_noise_deck_holds_every_output_at_mid_rail(tmp_path, monkeypatc
         assert f"eservo_{name} servo_{name} vtt {output} vtt {decks.SERVO_GAIN}" in deck
     for name, node, output in decks.CROSSINGS:
         assert f"noise v({output}) vnoise_ref" in deck and f"write noise_{name}.raw" in deck
-    # the ramp nodes are held for AC through their sense sources, every other input directly
+    # the ramp nodes and stage outputs are held for AC through their sense sources, every input directly
     assert "vsense_start hold_start x1.xvtc.ramp_in 0" in deck and "vsense_stop hold_stop x2.xvtc.ramp_ref 0" in deck
     assert "hsense_stop sense_stop 0 vsense_stop 1" in deck and "cbias_start hold_start 0 1n" in deck
-    assert "lservo_start hold_start servo_start 1k" in deck and "lservo_fall fall_in servo_fall 1k" in deck
-    assert "cbias_fall fall_in 0 1n" in deck and "cbias_stop_idle x1.xvtc.ramp_ref 0 1n" in deck
+    assert "lservo_start hold_start servo_start 1k" in deck and "cbias_stop_idle x1.xvtc.ramp_ref 0 1n" in deck
+    assert "vsense_fall hold_fall fall_out 0" in deck and "lhold_rise hold_rise vtt 1k" in deck
+    assert "vinput_fall input_fall 0 1.80000" in deck and "vinput_rise input_rise 0 0.00000" in deck
+    assert "linput_fall input_fall fall_in 1k" in deck and "cinput_rise rise_in 0 1n" in deck
+    assert "eservo_fall" not in deck
     assert "noise v(sense_start) vnoise_ref" in deck and "write noise_stop_current.raw" in deck
-    assert "let ramp_current_stop = i(vsense_stop)" in deck and "let ramp_level_start = v(x1.xvtc.ramp_in)" in deck
-    assert deck.count("setplot noise") == len(decks.CROSSINGS) + 2 and "setplot noise15" in deck
+    assert "write noise_fall_current.raw" in deck and "write noise_rise_current.raw" in deck
+    assert "let current_stop = i(vsense_stop)" in deck and "let level_start = v(x1.xvtc.ramp_in)" in deck
+    # the rising stage pushes its current out through the sense source
+    assert "let current_rise = -i(vsense_rise)" in deck and "let current_fall = i(vsense_fall)" in deck
+    assert deck.count("setplot noise") == len(decks.CROSSINGS) + 4 and "setplot noise15" in deck
+    deck = decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, held, {"fall": 1.33, "rise": 0.17})
+    assert "vinput_fall input_fall 0 1.33000" in deck and "vinput_rise input_rise 0 0.17000" in deck
+    with pytest.raises(decks.DeckError, match="rise stage"):
+        decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, held, {"fall": 1.33})
     with pytest.raises(decks.DeckError, match="stop ramp"):
         decks.crossing_noise_deck("h.spice", path, 1.8, "tt", 2, {"start": (1.2, 1.3)})
     with pytest.raises(decks.DeckError, match="outside the rails"):

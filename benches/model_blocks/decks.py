@@ -405,6 +405,23 @@ def amplifier_stages(netlist):
     return stages
 
 
+def amplifier_inputs(netlist):
+    """The node that drives each stage of the time amplifier, as a vector name of the conversion run."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\s*\.subckt\s+time_amp\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise DeckError("the netlist has no time_amp")
+    ports = {"start_in": "v(x0.start)", "stop_in": "v(x0.stop)"}
+    inputs = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in ("time_amp_fall",
+                                                                                            "time_amp_rise"):
+            source = fields[1].lower()
+            inputs[fields[2].lower()] = ports.get(source, f"v(x0.xta.{source})")
+    return inputs
+
+
 def sign_arbiter(netlist):
     """Instance name of the arbiter that decides the sign (the fourth of seven) inside the tdc."""
     text = Path(netlist).read_text()
@@ -417,22 +434,25 @@ def sign_arbiter(netlist):
 
 
 CROSSINGS = (("start", "x1.xvtc.ramp_in", "x1.start"), ("stop", "x2.xvtc.ramp_ref", "x2.stop"),
-             ("fall", "fall_in", "fall_out"), ("rise", "rise_in", "rise_out"),
              ("arbiter_a", "arbiter_start", "xarbiter_a.a"), ("arbiter_b", "arbiter_stop", "xarbiter_b.b"))
 # the other ramp of each chain, held at its own crossing so that its side of the pair conducts
 IDLE_RAMPS = (("start_idle", "x2.xvtc.ramp_in", "x2.start"), ("stop_idle", "x1.xvtc.ramp_ref", "x1.stop"))
 RAMP_CURRENTS = ("start", "stop")
+# each time-amplifier stage with its input where the transient has it as its output crosses mid-rail
+STAGE_KINDS = (("fall", "fall_in", "fall_out"), ("rise", "rise_in", "rise_out"))
+SENSED = {"start": "x1.xvtc.ramp_in", "stop": "x2.xvtc.ramp_ref", "fall": "fall_out", "rise": "rise_out"}
 SERVO_GAIN = 100
 
 
-def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
+def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None, stage_inputs=None):
     """The ramps with their threshold inverters, one falling and one rising time-amplifier stage, and an
-    arbiter from each side, each held where its output crosses mid-rail, for .noise there.
+    arbiter from each side, each at its crossing, for .noise there.
 
     held maps start and stop to the levels (held_in, held_ref) of the held nodes in the transient at that
-    ramp's crossing. Each side gets its own chain at its own levels. A ramp node is held for AC through
-    a sense source, whose current is the noise that the ramp integrates, and its threshold inverter's
-    output then carries the inverter's own noise.
+    ramp's crossing, and each side gets its own chain at its own levels. stage_inputs maps fall and rise
+    to the input level of that kind of stage as its output crosses mid-rail in the transient. Each ramp
+    node and stage output is held for AC through a sense source, whose current is the noise that the
+    node integrates during its edge. A threshold inverter's output then carries its own noise.
 
     KLU breaks .noise, so this deck keeps the default sparse solver.
     """
@@ -442,10 +462,15 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
             raise DeckError(f"the netlist has no {cell}, whose noise the model takes")
     vtt = vdd / 2
     held = held or {side: (vtt, vtt) for side in RAMP_CURRENTS}
+    stage_inputs = stage_inputs or {"fall": vdd, "rise": 0.0}
     for side in RAMP_CURRENTS:
         levels = held.get(side)
         if levels is None or len(levels) != 2 or not all(0 < level < vdd for level in levels):
             raise DeckError(f"the held levels of the {side} ramp ({levels}) are missing or outside the rails")
+    for kind, _, _ in STAGE_KINDS:
+        level = stage_inputs.get(kind)
+        if level is None or not -0.1 * vdd <= level <= 1.1 * vdd:
+            raise DeckError(f"the input level of the {kind} stage ({level}) is missing or far outside the rails")
     lines = prologue(f"* front-end noise at each crossing, corner {corner}", header, netlist)
     lines += BENCH_CELLS.splitlines() + [""] + light_chain_cell(ports) + [""]
     lines += ["* SUPPLIES", f"vdd vdd 0 {vdd}", f"vtt vtt 0 {vtt}", "vnoise_ref noise_ref 0 dc 0 ac 1",
@@ -466,7 +491,8 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
                   f"lheld_ref{number} x{number}.xvtc.held_ref held_ref{number} 1k"]
     lines += [""]
     lines += ["* TIME AMPLIFIER STAGES",
-              "* One stage of each kind in slow mode, loaded by a stage of the other kind and its wire",
+              "* One stage of each kind in slow mode, loaded by a stage of the other kind and its wire, its input",
+              "* held where the transient has it",
               instance("xfall", "time_amp_fall", ports, {"in": "fall_in", "out": "fall_out", "fast": "0", "en": "vdd",
                                                          "vdd": "vdd", "vss": "0"}),
               instance("xfall_load", "time_amp_rise", ports, {"in": "fall_out", "out": "fall_next", "slow": "vdd",
@@ -476,7 +502,11 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
                                                          "vdd": "vdd", "vss": "0"}),
               instance("xrise_load", "time_amp_fall", ports, {"in": "rise_out", "out": "rise_next", "fast": "0",
                                                               "en": "vdd", "vdd": "vdd", "vss": "0"}),
-              "cwire_rise rise_out 0 1f", ""]
+              "cwire_rise rise_out 0 1f"]
+    for kind, node, _ in STAGE_KINDS:
+        lines += [f"vinput_{kind} input_{kind} 0 {stage_inputs[kind]:.5f}", f"linput_{kind} input_{kind} {node} 1k",
+                  f"cinput_{kind} {node} 0 1n"]
+    lines += [""]
     lines += ["* ARBITERS",
               "* Each NAND crossing with the other input low, as the leading edge meets the latch. q drives the",
               "* D side of two bank flip-flops, as in the sub-lane.",
@@ -498,9 +528,14 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
         lines.append(f"eservo_{name} servo_{name} vtt {output} vtt {SERVO_GAIN}")
         if name in RAMP_CURRENTS:
             lines += [f"lservo_{name} hold_{name} servo_{name} 1k", f"vsense_{name} hold_{name} {node} 0",
-                      f"hsense_{name} sense_{name} 0 vsense_{name} 1", f"cbias_{name} hold_{name} 0 1n"]
+                      f"cbias_{name} hold_{name} 0 1n"]
         else:
             lines += [f"lservo_{name} {node} servo_{name} 1k", f"cbias_{name} {node} 0 1n"]
+    lines += ["* Each stage output is held at mid-rail the same way, through its own sense source."]
+    for kind, _, output in STAGE_KINDS:
+        lines += [f"lhold_{kind} hold_{kind} vtt 1k", f"vsense_{kind} hold_{kind} {output} 0",
+                  f"cbias_{kind} hold_{kind} 0 1n"]
+    lines += [f"hsense_{name} sense_{name} 0 vsense_{name} 1" for name in SENSED]
     # Without a start at mid-rail every operating point needed gmin stepping (27 CPU-s at ss, 3 with it).
     guesses = [f"v({node})={vtt}" for _, node, output in servos] + [f"v({output})={vtt}" for *_, output in servos]
     lines += [".nodeset " + " ".join(guesses[k:k + 6]) for k in range(0, len(guesses), 6)] + [""]
@@ -508,12 +543,13 @@ def crossing_noise_deck(header, netlist, vdd, corner, range_, held=None):
     lines += [".control", "op"]
     for name, node, output in servos:
         lines += [f"let crossing_{name} = v({output})", f"echo crossing_{name} = $&crossing_{name}"]
-    for name in RAMP_CURRENTS:
-        node = dict((n, v) for n, v, _ in CROSSINGS)[name]
-        lines += [f"let ramp_current_{name} = i(vsense_{name})", f"echo ramp_current_{name} = $&ramp_current_{name}",
-                  f"let ramp_level_{name} = v({node})", f"echo ramp_level_{name} = $&ramp_level_{name}"]
+    for name, node in SENSED.items():
+        # a falling node draws its current through the sense source, a rising one pushes it back
+        sign = "-" if name == "rise" else ""
+        lines += [f"let current_{name} = {sign}i(vsense_{name})", f"echo current_{name} = $&current_{name}",
+                  f"let level_{name} = v({node})", f"echo level_{name} = $&level_{name}"]
     runs = [(name, output) for name, _, output in CROSSINGS]
-    runs += [(f"{name}_current", f"sense_{name}") for name in RAMP_CURRENTS]
+    runs += [(f"{name}_current", f"sense_{name}") for name in SENSED]
     for number, (name, output) in enumerate(runs):
         lines += [f"noise v({output}) vnoise_ref dec {NOISE_POINTS} 1meg 100g", f"setplot noise{2 * number + 1}",
                   f"write noise_{name}.raw onoise_spectrum"]

@@ -429,13 +429,15 @@ def ramp_jitter(frequency, density, duration, current):
     return integrated_charge(frequency, density, duration) / current
 
 
-def ramp_timing(time, ramp, output, moment, window, vdd, level=None, fraction=0.02):
+def ramp_timing(time, ramp, output, moment, window, vdd, level=None, fraction=0.02, from_peak=False):
     """Release, crossing, level and slew of one ramp in the conversion whose phase edge came at moment.
 
     The crossing is where the ramp falls through the given level (its threshold inverter's trip point),
     or without one, where that inverter's output rises through mid-rail. The ramp is precharged at the
-    phase edge, and its release is the last moment before the crossing at which it still lay within the
-    given fraction of its swing below that level, which passes over the kick of the release itself.
+    phase edge, or with from_peak it falls from its highest point between the edge and the crossing (a
+    stage output whose reset is still under way at the edge). Its release is the last moment before the
+    crossing at which it still lay within the given fraction of its swing below that level, which passes
+    over the kick of the release itself.
     """
     time, ramp, output = (np.asarray(x, dtype=float) for x in (time, ramp, output))
     if level is None:
@@ -445,6 +447,8 @@ def ramp_timing(time, ramp, output, moment, window, vdd, level=None, fraction=0.
     if crossing is None:
         raise BlockError(f"the ramp has no threshold crossing in the conversion at {moment * 1e9:.3f} ns")
     precharge = float(np.interp(moment, time, ramp))
+    if from_peak:
+        precharge = max(precharge, float(np.max(ramp[(time > moment) & (time < crossing)], initial=precharge)))
     level = float(np.interp(crossing, time, ramp))
     swing = precharge - level
     if swing <= 0.05 * vdd:

@@ -582,6 +582,59 @@ def longest_ramps(timings):
     return chosen
 
 
+def stage_timings(vectors, moments, vdd, window, stages, inputs):
+    """Each time-amplifier stage's edge in each conversion, from the start of its output's swing to its
+    mid-rail crossing, with its input's level there. A rising output is timed as its mirror image."""
+    time = measure.vector(vectors, "time")
+    found = {}
+    for node, kind in stages:
+        if node not in inputs:
+            raise BlockError(f"the input of time-amplifier stage {node} is not known")
+        wave = measure.vector(vectors, f"v(x0.xta.{node})")
+        driver = measure.vector(vectors, inputs[node])
+        if kind == "rise":
+            wave = vdd - wave
+        for moment in moments:
+            timing = measure.ramp_timing(time, wave, wave, moment, window, vdd, level=vdd / 2, from_peak=True)
+            timing["input"] = float(np.interp(timing["crossing"], time, driver))
+            found.setdefault(node, []).append(timing)
+    return found
+
+
+def longest_edges(edges):
+    """The longest edge of each stage over the conversions."""
+    if not edges or any(not rows for rows in edges.values()):
+        raise BlockError("a time-amplifier stage has no timed edge")
+    return {node: max(rows, key=lambda row: row["duration"]) for node, rows in edges.items()}
+
+
+def stage_inputs(longest, stages, vdd):
+    """Input level of each kind of stage as its output crosses mid-rail: the median over the longest
+    edges of its stages."""
+    levels = {}
+    for kind in ("fall", "rise"):
+        own = [longest[node]["input"] for node, k in stages if k == kind and node in longest]
+        if not own:
+            raise BlockError(f"no {kind} stage of the time amplifier was timed")
+        levels[kind] = float(np.median(own))
+    return levels
+
+
+def stage_noise(longest, stages, currents, levels):
+    """Jitter (s) that each time-amplifier stage adds to its edge: the current noise of its kind, held at
+    its crossing, integrated over that stage's own longest edge, over its current there."""
+    jitters = {}
+    for node, kind in stages:
+        if node not in longest or kind not in currents:
+            raise BlockError(f"time-amplifier stage {node} has no edge or no {kind} current noise")
+        current = levels.get(f"current_{kind}")
+        if current is None:
+            raise BlockError(f"the {kind} stage's current at its crossing was not printed")
+        frequency, density = currents[kind]
+        jitters[node] = measure.ramp_jitter(frequency, density, longest[node]["duration"], current)
+    return jitters
+
+
 def ramp_noise(ramps, currents, levels, reset_v):
     """Jitter (s) of each ramp's crossing: its current noise integrated over its own duration, and the
     reset noise that its precharge leaves on it, over its slew at the crossing.
@@ -595,7 +648,7 @@ def ramp_noise(ramps, currents, levels, reset_v):
         if side not in ramps or side not in currents or side not in reset_v:
             raise BlockError(f"the {side} ramp's timing, current noise or reset noise was not measured")
         timing = ramps[side]
-        current = levels.get(f"ramp_current_{side}")
+        current = levels.get(f"current_{side}")
         if current is None:
             raise BlockError(f"the {side} ramp's current at its crossing was not printed")
         frequency, density = currents[side]
@@ -605,22 +658,24 @@ def ramp_noise(ramps, currents, levels, reset_v):
     return parts
 
 
-def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain, ramps):
+def noise_terms(spectra, track_gain, slews, vtc_gain_ps_per_mv, ta_gain, ramps, amplifier):
     """Input-referred rms noise (mV) of each part of the chain.
 
     The hold term is the track-mode noise across the hold capacitors over the tracking gain. The ramp
-    term takes the jitters of ramp_noise for both ramps and adds their threshold inverters' own noise.
-    Every other term is a voltage noise at a crossing over that node's slew, which gives a time jitter
-    (ps). The ramps' is a jitter of the VTC lead and goes through the VTC's gain, the time amplifier's
-    stages and the arbiter's are jitters of the amplified lead and go through both gains.
+    term takes the jitters of ramp_noise for both ramps and adds their threshold inverters' own noise,
+    and the time amplifier's term adds the jitters of stage_noise over its stages. The threshold
+    inverters and the arbiter are voltage noise at a crossing over that node's slew. The ramps' jitter
+    is a jitter of the VTC lead and goes through the VTC's gain, the time amplifier's stages and the
+    arbiter's are jitters of the amplified lead and go through both gains.
     """
     if track_gain <= 0 or vtc_gain_ps_per_mv <= 0 or ta_gain <= 0:
         raise BlockError("the tracking, VTC and time-amplifier gains must be positive to refer the noise")
-    needed = ["held", "start", "stop", "arbiter_a", "arbiter_b"] + [kind for _, kind in stages]
+    needed = ["held", "start", "stop", "arbiter_a", "arbiter_b"]
     missing = [name for name in needed if name not in spectra]
-    missing += [name for name in ["start", "stop", "arbiter_a", "arbiter_b"] + [node for node, _ in stages]
-                if name not in slews]
+    missing += [name for name in ["start", "stop", "arbiter_a", "arbiter_b"] if name not in slews]
     missing += [f"{side} ramp" for side in RAMP_SIDES if side not in ramps]
+    if not amplifier:
+        missing.append("time amplifier")
     if missing:
         raise BlockError(f"the noise of {', '.join(sorted(set(missing)))} was not measured")
     if any(not value > 0 for value in slews.values()):
@@ -628,17 +683,19 @@ def noise_terms(spectra, track_gain, slews, stages, vtc_gain_ps_per_mv, ta_gain,
     for side in RAMP_SIDES:
         if not all(math.isfinite(ramps[side][part]) and ramps[side][part] >= 0 for part in ("current_s", "reset_s")):
             raise BlockError(f"the {side} ramp's jitter is not a finite, non-negative time")
+    if not all(math.isfinite(value) and value >= 0 for value in amplifier.values()):
+        raise BlockError("a time-amplifier stage's jitter is not a finite, non-negative time")
 
-    def jitter(*pairs):
-        return math.sqrt(sum((spectra[kind] / slews[node]) ** 2 for node, kind in pairs)) * 1e12
+    def jitter(*names):
+        return math.sqrt(sum((spectra[name] / slews[name]) ** 2 for name in names)) * 1e12
 
     def ramp_part(part):
         return math.sqrt(sum(ramps[side][part] ** 2 for side in RAMP_SIDES)) * 1e12
 
     times = {"ramp_current": ramp_part("current_s"), "ramp_reset": ramp_part("reset_s"),
-             "ramp_inverter": jitter(("start", "start"), ("stop", "stop")),
-             "ta": jitter(*stages),
-             "arbiter": jitter(("arbiter_a", "arbiter_a"), ("arbiter_b", "arbiter_b"))}
+             "ramp_inverter": jitter("start", "stop"),
+             "ta": math.sqrt(sum(value ** 2 for value in amplifier.values())) * 1e12,
+             "arbiter": jitter("arbiter_a", "arbiter_b")}
     times["ramp"] = math.sqrt(times["ramp_current"] ** 2 + times["ramp_reset"] ** 2 + times["ramp_inverter"] ** 2)
     terms = {"hold": spectra["held"] / track_gain * 1e3,
              "ramp": times["ramp"] / vtc_gain_ps_per_mv,
