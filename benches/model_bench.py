@@ -271,12 +271,13 @@ def measure_blocks(directory, header, netlist, vdd, corner):
                                         trips)[side][0] for side in decks.RAMP_CURRENTS}
     reset = {side: spectra[f"{side}_reset"] for side in decks.RAMP_CURRENTS}
     parts = results.ramp_noise(timed, currents, levels, reset)
-    stages = decks.amplifier_stages(netlist)
-    amplifier = results.stage_noise(ramps["stages"], stages, currents, levels)
+    amplifier_stages = decks.amplifier_stages(netlist)
+    amplifier = results.stage_noise(ramps["stages"], amplifier_stages, currents, levels)
     terms, noise_mv, times = results.noise_terms(spectra, track_gain, slews_chain, conversion["vtc_gain_ps_per_mv"],
                                                  conversion["time_amp_gain"], parts, amplifier)
     notes.append("time-amplifier stages (longest edge in ps, jitter in ps): " + ", ".join(
-        f"{node} {ramps['stages'][node]['duration'] * 1e12:.1f} {amplifier[node] * 1e12:.3f}" for node, _ in stages)
+        f"{node} {ramps['stages'][node]['duration'] * 1e12:.1f} {amplifier[node] * 1e12:.3f}"
+        for node, _ in amplifier_stages)
         + "; in slow mode, " + ", ".join(f"{kind} stage {levels.get(f'current_{kind}', float('nan')) * 1e6:.1f} uA "
                                          f"with its input at {ramps['stage_inputs'][kind]:.3f} V"
                                          for kind in ("fall", "rise")))
