@@ -698,10 +698,30 @@ def test_ramp_timing_runs_from_release_to_the_trip_point():
     # the release is read where the ramp has fallen 2 % of its 0.7 V swing, 3.5 ps after it starts
     assert timing["release"] == pytest.approx(1.2e-9 + 0.014 / 4e9, abs=0.5e-12)
     assert timing["duration"] == pytest.approx(0.7 / 4e9 - 0.014 / 4e9, abs=1e-12)
+    # from its peak, the kick of the release sets the level that the ramp falls from
+    peak = measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8, level=1.1, from_peak=True)
+    assert peak["precharge"] == pytest.approx(1.83, abs=2e-3)
+    assert peak["release"] == pytest.approx(1.2e-9, abs=1e-12)
     # without a trip point the inverter's output marks the crossing, one delay later
     late = measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8)
     assert late["crossing"] == pytest.approx(passed + 15e-12, abs=0.5e-12)
     assert late["level"] == pytest.approx(1.1 - 4e9 * 15e-12, abs=2e-3)
+
+
+def test_ramp_precharged_after_the_phase_edge_is_timed_from_its_peak():
+    # the previous conversion leaves the ramp low, and it is precharged only 100 ps after the phase edge
+    time, ramp, output, passed = synthetic_ramp()
+    ramp = np.where(time < 1.1e-9, 0.0, ramp)
+    ramp = np.where((time >= 1.1e-9) & (time < 1.15e-9), (time - 1.1e-9) / 50e-12 * 1.8, ramp)
+    vectors = {"time": time, "v(x0.xvtc.ramp_in)": ramp, "v(x0.xvtc.ramp_ref)": ramp, "v(x0.start)": output,
+               "v(x0.stop)": output, "v(x0.xvtc.held_in)": np.full(time.size, 1.3),
+               "v(x0.xvtc.held_ref)": np.full(time.size, 1.25)}
+    timings = results.ramp_timings(vectors, [1.0e-9], 1.8, 1.0e-9, {"start": 1.1, "stop": 1.1})
+    assert timings["start"][0]["crossing"] == pytest.approx(passed, abs=0.5e-12)
+    assert timings["stop"][0]["release"] == pytest.approx(1.2e-9, abs=1e-12)
+    assert timings["start"][0]["held"] == pytest.approx((1.3, 1.25))
+    with pytest.raises(BlockError, match="fell only"):
+        measure.ramp_timing(time, ramp, output, 1.0e-9, 1.0e-9, 1.8, level=1.1)
 
 
 def test_ramp_that_never_trips_or_never_leaves_its_precharge_fails():

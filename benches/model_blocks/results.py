@@ -556,7 +556,8 @@ RAMP_SIDES = {"start": ("ramp_in", "start"), "stop": ("ramp_ref", "stop")}
 def ramp_timings(vectors, moments, vdd, window, levels=None):
     """Release, crossing, level and slew of both ramps in each conversion at the given phase edges, with
     both held levels at that ramp's crossing. levels gives each side's trip point, else the threshold
-    inverter's output marks the crossing."""
+    inverter's output marks the crossing. At ss_125C_1v71 the ramps finish their precharge only after
+    the phase edge, so each ramp falls from its highest point before its crossing."""
     time = measure.vector(vectors, "time")
     held = {name: measure.vector(vectors, f"v(x0.xvtc.{name})") for name in ("held_in", "held_ref")}
     found = {side: [] for side in RAMP_SIDES}
@@ -564,7 +565,7 @@ def ramp_timings(vectors, moments, vdd, window, levels=None):
         for side, (ramp, output) in RAMP_SIDES.items():
             timing = measure.ramp_timing(time, measure.vector(vectors, f"v(x0.xvtc.{ramp})"),
                                          measure.vector(vectors, f"v(x0.{output})"), moment, window, vdd,
-                                         None if levels is None else levels[side])
+                                         None if levels is None else levels[side], from_peak=True)
             timing["held"] = tuple(float(np.interp(timing["crossing"], time, held[name]))
                                    for name in ("held_in", "held_ref"))
             found[side].append(timing)
