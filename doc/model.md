@@ -76,19 +76,19 @@ The model's noise is the sum in power of four input-referred terms, which the mo
 | Term (figure) | Simulated | Referred to the VTC input |
 |---|---|---|
 | hold (`noise_hold_mv_rms`) | the conversion chain tracking at mid-rail, noise across `held_in` and `held_ref` | over the tracking gain (held difference over pad less vref, .ac at 10 MHz) |
-| ramps (`noise_ramp_mv_rms`) | the chain converting at trim 16 and the kept range, with `ramp_in` and `ramp_ref` each held where its threshold inverter's output (`start`, `stop`) crosses mid-rail. The held nodes sit at mid-rail | noise at `start` and at `stop`, each over the slew of its own rising edge in the level-shift run, added in power, is a jitter of the VTC lead. It goes through the VTC gain (slope of the trim-16 lead curve at the sign boundary, ps/mV) |
-| time amplifier (`noise_ta_mv_rms`) | one falling and one rising stage in slow mode, each loaded by a stage of the other kind, held at its crossing | the noise of each of the ten stages of both lines (by its kind), over the slew of that stage's node in the level-shift run, added in power, is a jitter of the amplified lead. It goes through the time amplifier's gain and the VTC gain |
+| ramps (`noise_ramp_mv_rms`) | one chain a side converting at trim 16 and the kept range, its ramp held at the threshold inverter's trip point through a sense source and its held nodes choked to their levels in the transient; the precharged ramps in the tracking chain | the sense source's current noise, integrated over the ramp's own duration (release to trip point, longest over the level-shift run's unshifted conversions) and over the ramp current there, plus the precharge's reset noise over the ramp's slew and each threshold inverter's output noise over its slew, added in power, is a jitter of the VTC lead. It goes through the VTC gain (slope of the trim-16 lead curve at the sign boundary, ps/mV) |
+| time amplifier (`noise_ta_mv_rms`) | one falling and one rising stage in slow mode, each loaded by a stage of the other kind, its output held at mid-rail through a sense source and its input at its level in the transient | the current noise of each of the ten stages of both lines (by its kind), integrated over that stage's own longest edge in the level-shift run and over its current, added in power, is a jitter of the amplified lead. It goes through the time amplifier's gain and the VTC gain |
 | arbiter (`noise_arbiter_mv_rms`) | one arbiter, each NAND node (`a`, `b`) at its crossing with the other input low | each node's noise over its falling slew in the sign arbiter (stage 3) of the level-shift run, added in power, also through both gains |
 
-A crossing is held by a bench servo. A voltage-controlled source sets the input through a 1 kH choke so that the output sits at mid-rail at DC, and from 1 MHz up the choke is open, so every node keeps its own impedance. The inputs of the stage and the arbiter are grounded for AC by 1 nF, as their driving stage would hold them. The ramp nodes are not, because their own noise is what is measured, and the hold capacitors' noise stays out of the ramp term.
+A crossing is held by a bench servo. A voltage-controlled source sets the input through a 1 kH choke so that the output sits at mid-rail at DC, and from 1 MHz up the choke is open, so every node keeps its own impedance. The inputs of the threshold inverters and the arbiter are grounded for AC by 1 nF, as their driving stage would hold them. A node that integrates a current during its edge (a ramp, a stage output) is held for AC through a 0 V sense source instead, and the source's current noise, made a voltage by a 1 ohm current-controlled source, is integrated over the node's own edge with the weight |sin(π f T) / (π f)|², which is S_i T / 2 for white noise, and divided by its current (note "Ramp noise of an integrating node").
 
-A voltage noise σ_v at a node becomes a time jitter σ_t = σ_v / slew at its crossing, and a jitter of a lead becomes millivolts at the VTC input through the gains:
+A voltage noise σ_v at a node becomes a time jitter σ_t = σ_v / slew at its crossing, a charge noise σ_Q at an integrating node σ_t = σ_Q / I, and a jitter of a lead becomes millivolts at the VTC input through the gains:
 
     σ_in = σ_t,lead / k_vtc,    σ_in = σ_t,amplified / (G · k_vtc)
 
 with k_vtc in ps/mV and G the in-chain gain of the time amplifier.
 
-Note that the noise at a DC crossing is that of a node which sits at its threshold far longer than an edge takes to pass, so it bounds the jitter of a real edge from above. The terms are referred at the range that the bench's calibration keeps, while training may keep another range with a lower VTC gain. The TDC's Vernier stages ahead of the arbiter, the time amplifier's output inverters and flicker noise below 1 MHz are not in the sum.
+Note that the voltage noise at a DC crossing is that of a node which sits at its threshold far longer than an edge takes to pass, so the threshold inverters' and the arbiter's parts bound the jitter of a real edge from above. The terms are referred at the range that the bench's calibration keeps, while training may keep another range with a lower VTC gain. The TDC's Vernier stages ahead of the arbiter, the time amplifier's output inverters and flicker noise below 1 MHz are not in the sum.
 
 ## Statistical eye
 
