@@ -180,6 +180,14 @@ cb3_6 b3_6 0 2f
 .save v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) v(xsub3.en) v(xsub3.clk_a) v(xsub3.clk_b) v(xsub3.q0) v(xsub3.q1)
 .save v(xsub3.q2) v(xsub3.q3) v(xsub3.q4) v(xsub3.q5) v(xsub3.q6) v(a3_0) v(a3_1) v(a3_2) v(a3_3) v(a3_4)
 .save v(a3_5) v(a3_6) v(b3_0) v(b3_1) v(b3_2) v(b3_3) v(b3_4) v(b3_5) v(b3_6)
+.save v(xsub0.xta.start1) v(xsub0.xta.start2) v(xsub0.xta.start3) v(xsub0.xta.start4) v(xsub0.xta.start5) v(xsub0.xta.stop1) v(xsub0.xta.stop2) v(xsub0.xta.stop3)
+.save v(xsub0.xta.stop4) v(xsub0.xta.stop5) v(xsub0.xta.fast) v(xsub0.xta.slow) v(xsub0.xta.fastdummy) v(xsub0.xta.slowdummy) v(xsub0.start) v(xsub0.stop)
+.save v(xsub1.xta.start1) v(xsub1.xta.start2) v(xsub1.xta.start3) v(xsub1.xta.start4) v(xsub1.xta.start5) v(xsub1.xta.stop1) v(xsub1.xta.stop2) v(xsub1.xta.stop3)
+.save v(xsub1.xta.stop4) v(xsub1.xta.stop5) v(xsub1.xta.fast) v(xsub1.xta.slow) v(xsub1.xta.fastdummy) v(xsub1.xta.slowdummy) v(xsub1.start) v(xsub1.stop)
+.save v(xsub2.xta.start1) v(xsub2.xta.start2) v(xsub2.xta.start3) v(xsub2.xta.start4) v(xsub2.xta.start5) v(xsub2.xta.stop1) v(xsub2.xta.stop2) v(xsub2.xta.stop3)
+.save v(xsub2.xta.stop4) v(xsub2.xta.stop5) v(xsub2.xta.fast) v(xsub2.xta.slow) v(xsub2.xta.fastdummy) v(xsub2.xta.slowdummy) v(xsub2.start) v(xsub2.stop)
+.save v(xsub3.xta.start1) v(xsub3.xta.start2) v(xsub3.xta.start3) v(xsub3.xta.start4) v(xsub3.xta.start5) v(xsub3.xta.stop1) v(xsub3.xta.stop2) v(xsub3.xta.stop3)
+.save v(xsub3.xta.stop4) v(xsub3.xta.stop5) v(xsub3.xta.fast) v(xsub3.xta.slow) v(xsub3.xta.fastdummy) v(xsub3.xta.slowdummy) v(xsub3.start) v(xsub3.stop)
 
 * SIMULATOR
 * KLU and device bypass, with node and current tolerances of 0.1 mV and 0.1 nA. The lane's 1 mV
@@ -281,9 +289,18 @@ let one = 0
 * its sampling edge (settings_lead_ps). Each stop sets a breakpoint, so the settings change on
 * a time point and the step after it restarts at first order. The run ends once every bisection
 * is done.
-let moment = 8*unit
+* The largest step is 10 ps. At 20 ps the time amplifier's output edges at ff took integration
+* errors that differed by up to 25 ps between sub-lanes converting the same input, several trim
+* steps at the VTC input. ngspice drops a stop that falls within rounding of a time point on
+* the 10 ps grid and runs on, so the first stop is kept off that grid, and a stop that is
+* missed ends the run without figures.
+let moment = 8*unit + 3e-12
 stop when time = $&moment
-tran 1p $&run_end 0 20p
+tran 1p $&run_end 0 10p
+if abs(time[length(time) - 1] - moment) gt 1e-12
+  echo "stop at $&moment missed"
+  quit 1
+end
 let sample_at = 3.5*unit
 meas tran first_select find v(sel_0) at=$&sample_at
 if first_select > half
@@ -307,6 +324,11 @@ stop when time = $&moment
 resume
 let running = 1
 while running
+  if abs(time[length(time) - 1] - moment) gt 1e-12
+    echo "stop at $&moment missed"
+    quit 1
+  end
+
   * code that the bank takes
   let code = 0
   let i = 0
@@ -619,6 +641,57 @@ meas tran vref_high max v(vref) from=$&start_time to=$&end_time
 meas tran vref_low min v(vref) from=$&start_time to=$&end_time
 let vref_ripple_mv = 1000*(vref_high - vref_low)
 print vref_error_mv vref_ripple_mv
+
+* TIME AMPLIFIER RESET
+* Every node of the time amplifier, and the VTC edges that drive it, against its reset level at
+* each sampling edge after the first: falling stages and the fast select high, rising stages, the
+* slow select and the VTC edges low. The worst node of all sub-lanes gives ta_reset_mv.
+let edges = vector(4*bisect_limit)*0
+let k = 0
+while k < 4
+  let n = range_first
+  while n le last_conversion[k]
+    let edge = (1 + k + 4*n)*unit - 0.2*unit
+    set enable = "xsub{$&k}.en"
+    meas tran sampled when v($enable)=$&half rise=1 td=$&edge
+    let edges[k*bisect_limit + n] = sampled
+    let n = n + 1
+  end
+  let k = k + 1
+end
+let ta_reset_mv = 0
+compose rests values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
+let index = 0
+foreach node start1 stop1 start3 stop3 start5 stop5 fast fastdummy start2 stop2 start4 stop4 slow slowdummy start stop
+  let rest = supply*rests[index]
+  let node_mv = 0
+  let k = 0
+  while k < 4
+    set path = "xsub{$&k}.xta.$node"
+    strcmp vtc_start "$node" "start"
+    strcmp vtc_stop "$node" "stop"
+    if ($vtc_start = 0) | ($vtc_stop = 0)
+      set path = "xsub{$&k}.$node"
+    end
+    let n = range_first
+    while n le last_conversion[k]
+      let at_edge = edges[k*bisect_limit + n]
+      meas tran level find v($path) at=$&at_edge
+      let error = 1000*abs(level - rest)
+      if error > node_mv
+        let node_mv = error
+      end
+      let n = n + 1
+    end
+    let k = k + 1
+  end
+  echo "ta_reset_{$node}_mv = $&node_mv"
+  if node_mv > ta_reset_mv
+    let ta_reset_mv = node_mv
+  end
+  let index = index + 1
+end
+print ta_reset_mv
 rusage all
 .endc
 .end

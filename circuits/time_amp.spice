@@ -15,6 +15,22 @@ XMns mid fast vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 
 XMpr out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends time_amp_fall
 
+* FIRST FALLING STAGE
+* The VTC may hold start_in high until just before the next window opens (about 60 ps before
+* it at ss and -40 C), and while it does, both pull-downs fight the reset. The 2.5 um pull-up
+* holds the node above 1.1 V through that fight, so the mode driver stays in fast mode, and
+* restores vdd within about 250 ps of start_in falling. enl releases it two gates after en,
+* which at ss is still some 300 ps before the first start edge can arrive. Nothing sits in
+* series with the pull-downs, because a foot there slowed the fast mode and moved the chain's
+* zero at ff.
+.subckt time_amp_first in out fast enl vdd vss
+XMn1 out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnx out in mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMns mid fast vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMpr out enl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends time_amp_first
+
 * RISING STAGE
 .subckt time_amp_rise in out slow enb vdd vss
 XMp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,9 +62,12 @@ XMpc slow slowa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10
 * RESET
 XMne enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpe enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* enl releases the first stages two gates after en
+XMnl enl enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMpl enl enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * START LINE
-Xs1 start_in start1 fast en vdd vss time_amp_fall
+Xs1 start_in start1 fast enl vdd vss time_amp_first
 Xs2 start1 start2 slow enb vdd vss time_amp_rise
 Xs3 start2 start3 fast en vdd vss time_amp_fall
 Xs4 start3 start4 slow enb vdd vss time_amp_rise
@@ -57,7 +76,7 @@ XMnso start_out start5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XMpso start_out start5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * STOP LINE
-Xt1 stop_in stop1 fast en vdd vss time_amp_fall
+Xt1 stop_in stop1 fast enl vdd vss time_amp_first
 Xt2 stop1 stop2 slow enb vdd vss time_amp_rise
 Xt3 stop2 stop3 fast en vdd vss time_amp_fall
 Xt4 stop3 stop4 slow enb vdd vss time_amp_rise
@@ -87,4 +106,6 @@ Cwire_stop5 stop5 vss 1f
 * estimated wire load, each mode net spans both lines
 Cwire_slow slow vss 4f
 Cwire_fast fast vss 4f
+* estimated wire load, enl reaches both first stages
+Cwire_enl enl vss 3f
 .ends time_amp
