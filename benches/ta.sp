@@ -54,9 +54,10 @@ Vta vdd_ta 0 {vdd}
 * en is high 1.875 ns of every 2.5 ns and rst for the rest. The ramps fall 300 ps after en rises
 * and rise again shortly after en falls. The run starts with en high, 100 ps before the first
 * ramp edge, because until that edge the circuit only holds its DC point. The first window only
-* settles the circuit, since reset leaves start1 still recovering when the next window opens
-* (1.65 V at tt against 1.8 V at the DC point). Read from the DC point, output edges were up to
-* 0.5 ps off at 60 ps and 2 ps at 100 ps, so the second window, from 2.3 ns, is measured.
+* settles the circuit, and the second window, from 2.3 ns, is measured, which is what a sub-lane
+* sees after every reset. With the old first stages start1 was still at 1.65 V at tt when that
+* window opened, and edges read from the DC point were up to 0.5 ps off at 60 ps and 2 ps at
+* 100 ps.
 Ven en_src 0 pulse({vdd} 0 1.675n 40p 40p 0.585n 2.5n)
 Vrst rst_src 0 pulse(0 {vdd} 1.675n 40p 40p 0.585n 2.5n)
 

@@ -51,7 +51,7 @@ A review deck of four sub-lanes on one rx_pad at ff_n40C_1v89 read −2 mV as co
 | tt, amplifier with its reset fix, 20 ps largest step | 32.57 to 33.83 | 1.25 | 138.7 to 147.4 | 8.7 |
 | tt, amplifier with its reset fix, 2 ps largest step | 32.32 to 33.22 | 0.90 | 142.7 to 146.6 | 3.95 |
 
-- The time amplifier's unrecovered first stage (note "Time amplifier: reset of the first stages") made the amplifier's lead depend on the conversion before by several ps at ff. It is fixed.
+- The time amplifier's unrecovered first stage (note "Time amplifier: reset of the first stages") made the amplifier's lead depend on the conversion before by several ps at ff. The reset fix of these decks was a foot that was later taken out, and the reset is now fixed without one.
 - At a 20 ps largest step the remaining spread at ff follows the bank that a conversion writes (107.2 to 107.7 ps on bank B, 111.4 to 112.3 ps on bank A), not the input before, and both VTC edges move by 2 ps together. At a 2 ps step it is gone (0.51 ps, 0.4 mV at the input), so it is the integration error of the 20 ps step, which the other edges in the deck move from one conversion to the next. The review deck's spread of the q3 balance (1.9 to 19.2 ps) is of this size.
 - At tt the VTC lead still depends on the input before, at a 2 ps step as well: 32.32 ps after +100 mV, 32.92 ps after 0 mV, 33.07 ps after −40 mV and 33.22 ps after −100 mV, the same on either bank. That is 0.9 ps for 200 mV, about 1 % of the step before, or ±1.1 mV at the input for ±100 mV before it. The amplifier only scales it (3.95 ps), so it comes from the VTC's held nodes or ramps, which have one UI to recover. At ff it is 0.1 ps.
 
@@ -62,7 +62,25 @@ The same holds with four sub-lanes. A deck of the conversion bench's netlist at 
 | 20 ps | 26.40 to 27.97 | 113.7 to 123.9 | 122.4, 119.5, 117.1, 120.4 |
 | 4 ps | 26.41 to 27.05 | 111.7 to 114.9 | 112.0, 112.3, 111.9, 111.7 |
 
-At 4 ps the sub-lanes agree within 0.6 ps at every conversion (0.45 mV at the input) and drift together as the deck settles from its operating point. At 20 ps they scatter by up to 10 ps, which is 7 mV at the input at ff. The conversion bench keeps its 20 ps step for its cost, so its spread figure at tt and ff is mostly this integration error, and conversion_zero_spread cannot be met there until the searches of the sign boundary run at a finer step. The 4 ps deck took about four times the CPU time of the 20 ps one.
+At 4 ps the sub-lanes agree within 0.6 ps at every conversion (0.45 mV at the input) and drift together as the deck settles from its operating point. At 20 ps they scatter by up to 10 ps, which is 7 mV at the input at ff. The bench's spread figure at tt and ff was therefore mostly integration error, and the bench now runs at a 10 ps largest step (see "Integration step").
+
+## Integration step
+
+With the VTC's second cut the error of the 20 ps step grew. Fixed-setting decks of the bench's netlist at ff_n40C_1v89 (cal off, range 1, trim 7, +12 mV on every input, eight conversions a sub-lane, plain ngspice, schematic, 21 Dec 2026) gave:
+
+| Deck | amplifier lead, conversions 1 to 7 of all sub-lanes (ps) | widest spread of the four sub-lanes at one conversion (ps) | VTC lead (ps) | CPU-s |
+|---|---|---|---|---|
+| old first stages, 20 ps | 111.0 to 143.6 | 23.9 | 28.48 to 30.70 | 206 |
+| old first stages, 20 ps, trtol 1 | 126.1 to 128.9 | 1.83 | 29.72 to 30.00 | 390 |
+| old first stages, 4 ps | 123.5 to 125.0 | 1.09 | 29.42 to 29.70 | 405 |
+| reset fix, 20 ps | 108.8 to 136.2 | 24.9 | 27.98 to 30.43 | 185 |
+| reset fix, 10 ps | 123.8 to 125.2 | 1.06 | 29.82 to 30.15 | 222 |
+
+- The scatter does not come from the time amplifier's reset, since it is as large with the reset fixed (note "Time amplifier: reset of the first stages"). It is the integration error of the amplifier's slow-mode edges, which the 20 ps step leaves to the local truncation error control, and which the other sub-lanes' edges move from one conversion to the next.
+- At 10 ps the sub-lanes agree within 1.1 ps at the amplifier's output, as at 4 ps, which is about 1 mV at the VTC input at ff. A tighter trtol at 20 ps removes most of it too, but costs as much as the 4 ps step.
+- In this deck the 10 ps step cost 1.2 times the 20 ps one. In the bench it costs 1.0 to 1.1 times, because the bench's stops already restart the step at every conversion.
+
+ngspice drops a stop that falls within rounding of a time point, and on a 10 ps grid the bench's first stop (8 UI, 5 ns) does. The run then went on to its end with nothing read. The first stop now sits 3 ps off the grid, and the bench ends without figures (so every row fails) when any stop is missed, which it checks after each one.
 
 ## Reading the code
 
@@ -77,6 +95,31 @@ At ff the four sub-lanes settle on trims 20 or 21, 26, 26 or 27 and 24 to 26 at 
 At ff one trim step of sub-lane 0 moves its zero by 9 to 13 mV, far more than the 2.4 mV of a trim step at tt. Its code 3 is nearly missing there: in the run of the table below, −7.5 mV gave code 2, −6.25 and −5.3 mV gave code 3, and −5.0 mV gave code 4. Trim 21 puts the zero at −5.2 mV in the table below (−0.8 mV in the bench as it was), and trim 20, which a run with KLU alone found, at +8.3 mV, outside the ±8 mV row. The last step of the trim search decides between them, so the zero row at ff passes or fails on which side of its threshold one conversion falls.
 
 At ss the range search ties. Trim 19 at range 0 and trim 13 at range 1 lie equally far from 16, and range 0 is kept. A run that differed only in the transient's end time and in the bisection found trim 20 at range 0 and kept range 1 at trims 13.
+
+## Results at a 10 ps step
+
+Conversion bench with the VTC's second cut, `signoff sim` (ss_n40C_1v71 through benches/crossed/crossed.toml), schematic, 21 Dec 2026. "Before" is the bench at its 20 ps step with the old first stages of the time amplifier, "after" the bench at 10 ps with the reset fix of the note "Time amplifier: reset of the first stages". ss_125C_1v71 was not run before.
+
+| Figure | tt before | tt | ss_125C_1v71 | ff before | ff | ss_n40C_1v71 before | ss_n40C_1v71 |
+|---|---|---|---|---|---|---|---|
+| range kept; trims of sub-lanes 0 to 3 | 1; 7, 6, 7, 7 | 1; 11, 11, 11, 11 | 1; 9, 9, 9, 9 | 1; 7, 9, 11, 6 | 1; 13, 13, 13, 12 | 0; 12, 12, 12, 12 | 2; 22, 22, 22, 23 |
+| zero_mv (conversion_zero) | +3.91 | +2.66 | +2.66 | +14.22 | −2.34 | +2.66 | +2.66 |
+| sign boundaries of sub-lanes 0 to 3 (mV) | 3.91, −2.34, 0.16, 1.09 | 2.66, 2.66, 2.66, 0.78 | 2.66, 2.03, 1.09, 1.09 | 14.22, 10.78, 9.84, 5.78 | −2.34, −2.34, −2.34, −2.66 | 2.66, 2.66, 2.66, −0.47 | 2.66, 2.66, 1.09, 2.97 |
+| trim_step_mv | 2.85 | 2.93 | 2.97 | 3.32 | 2.30 | 3.75 | 2.77 |
+| zero_spread_steps (conversion_zero_spread) | 2.19 | 0.64 | 0.53 | 2.54 | 0.14 | 0.83 | 0.68 |
+| code1_mv, code6_mv, code7_mv | −42.0, +51.0, +78.9 | −47.9, +56.4, +77.9 | −48.6, +66.7, +109.3 | −28.3, +45.9, +61.5 | −45.5, +42.0, +62.6 | −37.7, +99.9, +139.8 | −61.9, +81.2, +124.8 |
+| time_ns (conversion_time) | 1.597 | 1.636 | 2.014 | 1.217 | 1.304 | 2.256 | 2.094 |
+| margin_ps (conversion_margin) | 614 | 574 | 295 | 918 | 830 | 72 | 234.5 |
+| ta_reset_mv | 1698 | 24.0 | 81.3 | 230 | 25.4 | 1720 | 685 |
+| vref_error_mv | 0.33 | 0.54 | 0.34 | 0.16 | 0.33 | 0.20 | 0.14 |
+| conversions a sub-lane | 31 | 24 | 31 | 29 | 24 | 31 | 31 |
+| CPU-s of the analysis | 430 | 474 | 608 | 529 | 539 | 453 elapsed | 599 |
+
+- conversion_zero_spread is met at every corner run, and at ff the four sub-lanes now agree within one step of the bisection (0.31 mV). Calibration puts every sub-lane on the same trim, or one code apart, where the sub-lanes at ff spread over trims 6 to 11 before.
+- conversion_zero at ff reads −2.34 mV, where runs of the same circuits at 20 ps read −5.2, +3.3, +8.3 and +14.2 mV.
+- conversion_time and conversion_margin are met at ss_n40C_1v71 (2.094 ns, 234.5 ps), but the time is only 6 ps inside the row. It fell by 162 ps with the reset fix, because the first stage now starts each conversion in its fast mode.
+- conversion_code6 misses at ss_125C_1v71 (+66.7 mV) and ss_n40C_1v71 (+81.2 mV), and conversion_code1 at ss_n40C_1v71 (−61.9 mV). These follow the VTC's gain at the range kept and are not changed here.
+- The bench costs 1.0 to 1.1 times its 20 ps runs of the same day at tt and ff. The conversions a sub-lane depend on where the boundaries fall (24 to 31).
 
 ## Results with the replica bank clock
 

@@ -47,3 +47,17 @@ Clock chain bench at ss_125C_1v71 (schematic, 21 Dec 2026), before and after:
 | bank_order_errors | 0 | 0 |
 
 The clock chain bench sampled clk200 for its bank-order check 2.25 UI before the bank clock, which assumed a bank clock about 3 UI after the sampling edge. At 3.68 UI it sampled sub-lane 3's clk200 on its edge and counted 8 errors. It now samples 0.75 UI after the en edge that it already measures.
+
+## Results with the time amplifier's reset fix
+
+The conversion bench was run at 10 ps with the VTC's second cut and the time amplifier's reset fix (note "Conversion bench in steady state", schematic, 21 Dec 2026). The timing generator is unchanged. "Bank clock" is the time plus the margin of the conversion that sets the margin, from the sampling edge.
+
+| Corner | time_ns | margin_ps | bank clock after the sampling edge (ns) |
+|---|---|---|---|
+| tt_27C_1v80 | 1.636 | 574 | 2.210 |
+| ss_125C_1v71 | 2.014 | 295 | 2.309 |
+| ff_n40C_1v89 | 1.304 | 830 | 2.134 |
+| ss_n40C_1v71 | 2.094 | 234.5 | 2.329 |
+
+- At ss_n40C_1v71 the conversion now ends within 2.1 ns with 234.5 ps to the bank clock, where it took 2.256 ns with 72 ps before the reset fix. Most of the 162 ps came from the time amplifier's first stage, which had not recovered from reset and started each conversion out of its fast mode.
+- From ss_125C_1v71 to ss_n40C_1v71 the conversion grows by 80 ps and the bank clock by 20 ps, so the replicas follow a quarter of the conversion's growth in the cold. The smallest margin of the four corners is still 234.5 ps, against the 50 ps of the row, so we did not lengthen the delay, which would take the TDC reset closer to the next window.
