@@ -116,7 +116,7 @@ Conversion bench with the VTC's second cut, `signoff sim` (ss_n40C_1v71 through 
 | CPU-s of the analysis | 430 | 474 | 608 | 529 | 539 | 453 elapsed | 599 |
 
 - conversion_zero_spread is met at every corner run, and at ff the four sub-lanes now agree within one step of the bisection (0.31 mV). Calibration puts every sub-lane on the same trim, or one code apart, where the sub-lanes at ff spread over trims 6 to 11 before.
-- conversion_zero at ff reads −2.34 mV, where runs of the same circuits at 20 ps read −5.2, +3.3, +8.3 and +14.2 mV.
+- conversion_zero at ff reads −2.34 mV, where runs of the same circuits at 20 ps read −5.2, +3.3, +8.3 and +14.2 mV. To see whether the ff figures now repeat, we reran the bench's own ff deck with device bypass off (plain ngspice, 21 Dec 2026), which moved code 1 and code 6 by 12 and 26 mV at 20 ps. Calibration kept range 1 at trim 12 in every sub-lane (13, 13, 13 and 12 with bypass), the zero read +0.16 mV, one trim code (2.5 mV) from the run above, code1_mv, code6_mv and code7_mv −44.7, +43.2 and +64.3 mV (within 1.7 mV of it), zero_spread_steps 0.63, time 1.282 ns and margin 852 ps, in 640 CPU-s. What is left is the calibration's last decision, which falls on either side of its threshold when the zero lies within a fraction of a trim step of it.
 - conversion_time and conversion_margin are met at ss_n40C_1v71 (2.094 ns, 234.5 ps), but the time is only 6 ps inside the row. It fell by 162 ps with the reset fix, because the first stage now starts each conversion in its fast mode.
 - conversion_code6 misses at ss_125C_1v71 (+66.7 mV) and ss_n40C_1v71 (+81.2 mV), and conversion_code1 at ss_n40C_1v71 (−61.9 mV). These follow the VTC's gain at the range kept and are not changed here.
 - The bench costs 1.0 to 1.1 times its 20 ps runs of the same day at tt and ff. The conversions a sub-lane depend on where the boundaries fall (24 to 31).
