@@ -39,6 +39,8 @@ A first version searched every sub-lane at its own calibrated trim. The trim sea
 
 The first search costs five conversions a sub-lane (24 against 19), and the second fits beside the searches of sub-lanes 1 to 3. Benches share no results, so the step cannot come from the vtc bench. A first version measured the step between neighbouring codes. At tt it read 0.31 mV between trims 14 and 15 at range 2, where the trim's mean step is about 2.4 mV, which made a spread of 0.94 mV three steps, so the step is now the mean over eight codes. Searching the zeros at a coarser resolution would have cost less but made a third of a step at ss_n40C_1v71 a whole one.
 
+The bench also reads every node of each time amplifier, and the VTC outputs that drive it, at each sampling edge after the first conversion, and prints the worst distance from its reset level node by node (ta_reset_start1_mv and so on) and over all nodes (ta_reset_mv). No row holds it yet. It shows whether a conversion starts from the state that the reset should leave, which the spread alone cannot tell apart from the bench's own errors.
+
 ## Repeatability
 
 A review deck of four sub-lanes on one rx_pad at ff_n40C_1v89 read −2 mV as codes 3, 4, 4, 4 on one conversion and 4, 5, 3, 4 on the next. We looked for the cause in a scratch deck of one sub-lane (its own timing_gen and banks, ideal vref, a 50 ohm and 150 fF input), which converted 0 mV after 0, −100, +100 and −40 mV, 13 conversions in all, and compared the lead at the VTC outputs and at the time amplifier's outputs over the conversions at 0 mV (schematic, 21 Dec 2026).
