@@ -48,7 +48,7 @@ The time amplifier bench (`signoff sim signoff/hebtime_rx.toml ta`, schematic, 2
 | delay, later input to later output (ps) | 574.9 | 574.0 | 635.4 | 636.8 | 533.1 | 534.0 |
 | energy a conversion (pJ) | 0.8465 | 0.8976 | 0.7948 | 0.8412 | 0.9249 | 0.9760 |
 
-"Before" is the time amplifier bench note's run with the old first stages. The fast mode is untouched, so the gain and the delay move by at most 0.05 and 1.4 ps. The energy grows by about 0.05 pJ, mostly from the fight between the reset pfet and the pull-downs while the VTC holds its outputs high.
+At two crossed corners (benches/crossed/crossed.toml, same day) the bench gave 4.43 to 4.95, 3.54 % and 776.5 ps at ss_n40C_1v71, and 3.92 to 4.49, 1.96 % and 504.5 ps at ff_125C_1v71. The other four crossed corners were not run. "Before" is the time amplifier bench note's run with the old first stages. The fast mode is untouched, so the gain and the delay move by at most 0.05 and 1.4 ps. The energy grows by about 0.05 pJ, mostly from the fight between the reset pfet and the pull-downs while the VTC holds its outputs high.
 
 In the time amplifier bench the VTC's outputs fall about 100 ps after en, and start1 and stop1 of the 60 ps copy stood at 1.648 and 1.607 V at tt, 1.444 and 1.394 V at ss_125C_1v71 and 1.837 and 1.810 V at ff_n40C_1v89 when the measured window opened, with the old stages. With `time_amp_first` they stand at 1.796 and 1.796 V, 1.684 and 1.684 V and 1.889 and 1.889 V (the bench's own decks with a probe added, plain ngspice, 21 Dec 2026).
 
