@@ -37,7 +37,7 @@ xclk_p clk clk_src sup sup sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 p
 xclk_n clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * SLOTS
-* Six converters share the clock and the range. The control section sets each
+* Eight converters share the clock and the range. The control section sets each
 * slot's input, trim, level shift and cal before every run.
 vrange0 range0 0 0
 vrange1 range1 0 0
@@ -47,6 +47,8 @@ vin2 in2 0 {vcm}
 vin3 in3 0 {vcm}
 vin4 in4 0 {vcm}
 vin5 in5 0 {vcm}
+vin6 in6 0 {vcm}
+vin7 in7 0 {vcm}
 vtrim0_0 trim0_0 0 0
 vtrim0_1 trim0_1 0 0
 vtrim0_2 trim0_2 0 0
@@ -77,24 +79,40 @@ vtrim5_1 trim5_1 0 0
 vtrim5_2 trim5_2 0 0
 vtrim5_3 trim5_3 0 0
 vtrim5_4 trim5_4 0 {vdd}
+vtrim6_0 trim6_0 0 0
+vtrim6_1 trim6_1 0 0
+vtrim6_2 trim6_2 0 0
+vtrim6_3 trim6_3 0 0
+vtrim6_4 trim6_4 0 {vdd}
+vtrim7_0 trim7_0 0 0
+vtrim7_1 trim7_1 0 0
+vtrim7_2 trim7_2 0 0
+vtrim7_3 trim7_3 0 0
+vtrim7_4 trim7_4 0 {vdd}
 vup0 up0 0 0
 vup1 up1 0 0
 vup2 up2 0 0
 vup3 up3 0 0
 vup4 up4 0 0
 vup5 up5 0 0
+vup6 up6 0 0
+vup7 up7 0 0
 vdn0 dn0 0 0
 vdn1 dn1 0 0
 vdn2 dn2 0 0
 vdn3 dn3 0 0
 vdn4 dn4 0 0
 vdn5 dn5 0 0
+vdn6 dn6 0 0
+vdn7 dn7 0 0
 vcal0 cal0 0 0
 vcal1 cal1 0 0
 vcal2 cal2 0 0
 vcal3 cal3 0 0
 vcal4 cal4 0 0
 vcal5 cal5 0 0
+vcal6 cal6 0 0
+vcal7 cal7 0 0
 
 * CONVERTERS
 * Slot 0 has a supply of its own for the energy.
@@ -104,6 +122,8 @@ xc2 in2 vtt clk cal2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 range0 range1 up2 d
 xc3 in3 vtt clk cal3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 range0 range1 up3 dn3 start3 stop3 sup sup 0 vtc_case
 xc4 in4 vtt clk cal4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 range0 range1 up4 dn4 start4 stop4 sup sup 0 vtc_case
 xc5 in5 vtt clk cal5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 range0 range1 up5 dn5 start5 stop5 sup sup 0 vtc_case
+xc6 in6 vtt clk cal6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 range0 range1 up6 dn6 start6 stop6 sup sup 0 vtc_case
+xc7 in7 vtt clk cal7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 range0 range1 up7 dn7 start7 stop7 sup sup 0 vtc_case
 
 .options klu
 
@@ -111,11 +131,12 @@ xc5 in5 vtt clk cal5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 range0 range1 up5 d
 let supply = @vsup[dc]
 let half = supply/2
 let common = supply/2
-let slots = 6
+let slots = 8
 
 * CASES
 * One case a slot and run: input in mV, trim, lvl_up, lvl_dn, cal. Pass 1 runs cases 0 to 5
-* at each range, pass 2 cases 6 to 29 at the range kept.
+* at each range, with -200 and +200 mV at trim 16 in the last two slots, and pass 2 runs
+* cases 6 to 29 at the range kept.
 compose case_input values 0 0 0 (-30) 30 (-60) 0 (-200) (-150) (-120) (-100) (-60) (-45) (-30) (-15) 15 30 45 60 100 120 150 200 0 0 120 0 (-120) 0 0
 compose case_trim values 16 0 31 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 16 0 31
 compose case_up values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0
@@ -124,8 +145,10 @@ compose case_cal values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 
 let cases = length(case_input)
 let case_lead = vector(cases)*0
 let case_stop = vector(cases)*0
-let range_lead = vector(24)*0
-let range_stop = vector(24)*0
+let range_lead = vector(32)*0
+let range_stop = vector(32)*0
+let range_edges = vector(32)*0
+let case_edges = vector(cases)*0
 let t_clk_ps = 0
 let energy = 0
 let kick = 0
@@ -136,6 +159,7 @@ let reset_time = 0
 
 * PASS 1
 * cases 0 to 5 at every range
+compose pass_input values 0 0 0 (-30) 30 (-60) (-200) 200
 let g = 0
 while g < 4
   let level = supply*(g - 2*floor(g/2))
@@ -144,9 +168,12 @@ while g < 4
   alter vrange1 dc = $&level
   let k = 0
   while k < slots
-    let level = common + case_input[k]/1000
+    let level = common + pass_input[k]/1000
     alter vin{$&k} dc = $&level
     let value = case_trim[k]
+    if k > 5
+      let value = 16
+    end
     let b = 0
     while b < 5
       let level = supply*(value - 2*floor(value/2))
@@ -159,10 +186,15 @@ while g < 4
   tran 5p 4.5n
   let k = 0
   while k < slots
+    * A failed meas leaves its vector as it was, so both are cleared first and a missing edge
+    * reads as zero.
+    let t_start = 0
+    let t_stop = 0
     meas tran t_start when v(start{$&k})=$&half rise=2
     meas tran t_stop when v(stop{$&k})=$&half rise=2
-    let range_lead[6*g + k] = (t_stop - t_start)*1e12
-    let range_stop[6*g + k] = t_stop
+    let range_lead[8*g + k] = (t_stop - t_start)*1e12
+    let range_stop[8*g + k] = t_stop
+    let range_edges[8*g + k] = (t_start gt 2.5e-9) & (t_stop gt 2.5e-9)
     let k = k + 1
   end
   meas tran t_clk when v(clk)=$&half rise=2
@@ -179,9 +211,23 @@ end
 let kept = -1
 let best_need = 99
 let rising = 1
+let monotonic_every_range = 1
+compose range_order values 6 5 3 0 4 7
 let g = 0
 while g < 4
-  let base = 6*g
+  let base = 8*g
+  let rising_r = 1
+  let n = 0
+  while n < length(range_order)
+    let slot = range_order[n]
+    let rising_r = rising_r & range_edges[base + slot]
+    if n > 0
+      let lower = range_order[n - 1]
+      let rising_r = rising_r & (range_lead[base + slot] gt range_lead[base + lower])
+    end
+    let n = n + 1
+  end
+  let monotonic_every_range = monotonic_every_range & rising_r
   let lead_r = range_lead[base]
   let gain_r = (range_lead[base + 4] - range_lead[base + 3])/60
   let per_code = (range_lead[base + 2] - range_lead[base + 1])/31
@@ -193,13 +239,14 @@ while g < 4
   echo "trim_step_r{$&g}_mv = $&step_r"
   echo "trim_lo_r{$&g}_mv = $&low_r"
   echo "trim_hi_r{$&g}_mv = $&high_r"
+  echo "monotonic_r{$&g} = $&rising_r"
   let need = (33 - lead_r)/per_code
   if (16 + need > 0.5) & (16 + need < 30.5) & (abs(need) < abs(best_need))
     let kept = g
     let best_need = need
   end
   if g > 0
-    let rising = rising & (range_lead[base] lt range_lead[base - 6])
+    let rising = rising & (range_lead[base] lt range_lead[base - 8])
   end
   let g = g + 1
 end
@@ -209,10 +256,10 @@ if kept lt 0
 end
 let range_kept = kept
 let range_monotonic = rising
-print range_kept range_found range_monotonic
+print range_kept range_found range_monotonic monotonic_every_range
 
 * AT THE RANGE KEPT
-let base = 6*kept
+let base = 8*kept
 let lead_ps = range_lead[base]
 let lead_c0 = range_lead[base + 1]
 let lead_c31 = range_lead[base + 2]
@@ -225,7 +272,7 @@ let clk_to_stop_c31_ps = (range_stop[base + 2] - t_clk_ps)*1e12
 print lead_ps gain_ps_per_mv trim_step_ps
 
 * PASS 2
-* cases 6 to 29 at the range kept, six a run
+* cases 6 to 29 at the range kept, eight a run
 let level = supply*(kept - 2*floor(kept/2))
 alter vrange0 dc = $&level
 let level = supply*floor(kept/2)
@@ -257,10 +304,13 @@ while first < cases
   let k = 0
   while k < slots
     let c = first + k
+    let t_start = 0
+    let t_stop = 0
     meas tran t_start when v(start{$&k})=$&half rise=2
     meas tran t_stop when v(stop{$&k})=$&half rise=2
     let case_lead[c] = (t_stop - t_start)*1e12
     let case_stop[c] = t_stop
+    let case_edges[c] = (t_start gt 2.5e-9) & (t_stop gt 2.5e-9)
     let k = k + 1
   end
 
@@ -298,12 +348,12 @@ let gain_left_ps_per_mv = (lead_0 - lead_m60_ps)/60
 let gain_right_ps_per_mv = (lead_p60_ps - lead_0)/60
 * inputs from -200 to +200 mV in rising order
 compose ordered values 7 8 9 10 11 12 13 14 6 15 16 17 18 19 20 21 22
-let monotonic = 1
+let monotonic = case_edges[ordered[0]]
 let n = 1
 while n < length(ordered)
   let upper = ordered[n]
   let lower = ordered[n - 1]
-  let monotonic = monotonic & (case_lead[upper] gt case_lead[lower])
+  let monotonic = monotonic & case_edges[upper] & (case_lead[upper] gt case_lead[lower])
   let n = n + 1
 end
 print lead_m200_ps lead_m60_ps lead_0 lead_p60_ps lead_p200_ps gain_left_ps_per_mv gain_right_ps_per_mv monotonic

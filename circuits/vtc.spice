@@ -2,9 +2,9 @@
 
 * CLOCK INPUT
 xclk_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 15 fF at the pin
-xclk_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclk_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CAL SELECT
 xcal_p cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -14,36 +14,36 @@ xcal_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * The pmos switches open one gate after the clock and the nmos switches one gate later.
 * At the end of a conversion a switch closes only after late_b has risen and the plates
 * have started to fall, so that little of a plate step returns to the source behind it.
-xhin_p0 hold_in clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhin_p0 hold_in clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhin_p1 hold_in cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhin_p2 hold_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhin_n0 hold_in clk_b hin_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhin_n1 hin_m0 cal_b hin_m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhin_n2 hin_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhcal_p0 hold_cal clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhin_n0 hold_in clk_b hin_m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhin_n1 hin_m0 cal_b hin_m1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhin_n2 hin_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhcal_p0 hold_cal clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhcal_p1 hold_cal cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhcal_p2 hold_cal late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhcal_n0 hold_cal clk_b hcal_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhcal_n1 hcal_m0 cal hcal_m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhcal_n2 hcal_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhref_p0 hold_ref clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhcal_n0 hold_cal clk_b hcal_m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhcal_n1 hcal_m0 cal hcal_m1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhcal_n2 hcal_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhref_p0 hold_ref clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xhref_p1 hold_ref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhref_p2 hold_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhref_n0 hold_ref clk_b href_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhref_n1 href_m0 vdd href_m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xhref_n2 href_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtin_p track_in hold_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtin_n track_in hold_in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtcal_p track_cal hold_cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtcal_n track_cal hold_cal vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtref_p track_ref hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtref_n track_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhref_n0 hold_ref clk_b href_m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhref_n1 href_m0 vdd href_m1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhref_n2 href_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtin_p track_in hold_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtin_n track_in hold_in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtcal_p track_cal hold_cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtcal_n track_cal hold_cal vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtref_p track_ref hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtref_n track_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * The plates rise once both switches of the reference side are open, and fall as soon as
 * the clock falls.
 xlate_p0 late_b hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlate_p1 late_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlate_n0 late_b hold_ref late_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlate_n1 late_m clk_buf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlate_p1 late_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlate_n0 late_b hold_ref late_m vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xlate_n1 late_m clk_buf vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * TRACK AND HOLD
 * Low-threshold switches, because a plain transmission gate is weakest at
@@ -68,14 +68,14 @@ xchold_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=21 m=21
 * Both held nodes rise by about a quarter of vdd once the switches are open, which gives the
 * ramp pair and its tails their headroom. The extra units on the input side set the built-in
 * lead.
-xboost_in_p boost_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_in_p boost_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xboost_in_n boost_in late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xboost_ref_p boost_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xboost_ref_p boost_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xboost_ref_n boost_ref late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcboost_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=11 m=11
 xcboost_ref held_ref boost_ref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=11 m=11
-xclead_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
-xclead_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4
+xclead_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
+xclead_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
 
 * LEVEL SHIFT
 * lvl_up raises the held reference and lvl_dn the held input, each by about 130 mV, which
@@ -148,50 +148,41 @@ xbias vbn vdd vss vtc_bias
 * RAMP CLOCK
 * taken from the reference boost plate, so that the ramps start only once every plate has
 * nearly settled, and released by the clock, so that the precharge starts at once
-xrsense_p0 ramp_clk_b boost_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsense_p1 ramp_clk_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsense_n0 ramp_clk_b boost_ref rsense_m0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrsense_n1 rsense_m0 clk_buf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsense_p0 ramp_clk_b boost_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsense_p1 ramp_clk_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsense_n0 ramp_clk_b boost_ref rsense_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrsense_n1 rsense_m0 clk_buf vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrclk_p ramp_clk ramp_clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrclk_n ramp_clk ramp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matches the sensing inverter's gate on the input side's plate
-xrsense_dummy_p0 rsense_dummy boost_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsense_dummy_p0 rsense_dummy boost_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsense_dummy_p1 rsense_dummy vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsense_dummy_n0 rsense_dummy boost_in rsense_dummy_m0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsense_dummy_n0 rsense_dummy boost_in rsense_dummy_m0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrsense_dummy_n1 rsense_dummy_m0 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RAMPS
-* A source-degenerated pair with a tail on each side. The resistor between the sources sets
-* how much of the tail current the held difference moves, so the gain follows the bias and
-* the kit resistor rather than the pair's own gm. A switch above each tail closes as the
-* precharge opens, so no current flows while tracking. It sits on the drain side, so that
-* the tails' gates, and the bias, see no step.
-xpre_in ramp_in ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpre_ref ramp_ref ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpair_in ramp_in held_in source_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpair_ref ramp_ref held_ref source_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdegen source_in source_ref vss sky130_fd_pr__res_high_po_0p35 l=1.5
+* A plain nmos pair on one common tail. Its gain comes from the tail current and the pair's own
+* gm/ID, so the range steps that current. The foot closes as the precharge opens, so no current
+* flows while tracking. It sits above the tail, so that the tail's gates, and the bias, see no step.
+xpre_in ramp_in ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; precharges within one UI
+xpre_ref ramp_ref ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair_in ramp_in held_in source vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong inversion, so +-200 mV does not steer the whole tail
+xpair_ref ramp_ref held_ref source vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfoot source ramp_clk tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * RAMP RANGE
 * Each range step adds tail current, which shortens the ramps and lowers the gain.
-xfoot_in source_in ramp_clk tail_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail_in tail_in vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail0_in tail0_in vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=7 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail1_in tail1_in vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=17 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrange0_in tail_in range0 tail0_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrange1_in tail_in range1 tail1_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfoot_ref source_ref ramp_clk tail_ref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail_ref tail_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail0_ref tail0_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=7 m=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail1_ref tail1_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=17 m=17 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrange0_ref tail_ref range0 tail0_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrange1_ref tail_ref range1 tail1_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=38 m=38 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=20 m=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrange0 tail range0 tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrange1 tail range1 tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * THRESHOLD INVERTERS
 * Skewed high, so the ramp trips early
-xstart_p start ramp_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstart_n start ramp_in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xstop_p stop ramp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstop_n stop ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xstart_p start ramp_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_n start ramp_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstop_p stop ramp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop_n stop ramp_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends vtc

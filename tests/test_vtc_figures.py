@@ -48,7 +48,7 @@ def vector(name, values):
     return f"compose {name} values " + " ".join(f"({value:.6f})" for value in values)
 
 
-def run(tmp_path, range_leads, leads):
+def run(tmp_path, range_leads, leads, range_edges=None):
     text = DECK.read_text()
     ranges = block(text, "* RANGES", "* AT THE RANGE KEPT")
     shifts = block(text, "* INVERSE OF THE LEAD CURVE", "* TIMING")
@@ -60,6 +60,7 @@ def run(tmp_path, range_leads, leads):
         "op",
         vector("range_lead", range_leads),
         vector("case_lead", leads),
+        vector("range_edges", range_edges if range_edges is not None else [1] * len(range_leads)),
         vector("ordered", [7, 8, 9, 10, 11, 12, 13, 14, 6, 15, 16, 17, 18, 19, 20, 21, 22]),
         "let lead_0 = case_lead[6]",
         "let gain = 0.4",
@@ -81,10 +82,12 @@ def run(tmp_path, range_leads, leads):
 
 
 def range_leads(zero_leads, per_code=0.8):
-    """Pass-1 leads of every range: zero input at trim 16, trim 0, trim 31, -30 and +30 mV, and -60 mV."""
+    """Pass-1 leads of every range: zero input at trim 16, trim 0, trim 31, -30 and +30 mV, -60 mV,
+    and -200 and +200 mV."""
     leads = []
     for zero in zero_leads:
-        leads += [zero, zero - 16 * per_code, zero + 15 * per_code, zero - 12, zero + 12, zero - 24]
+        leads += [zero, zero - 16 * per_code, zero + 15 * per_code, zero - 12, zero + 12, zero - 24, zero - 70,
+                  zero + 90]
     return leads
 
 
@@ -133,3 +136,31 @@ def test_a_missing_block_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(Path, "read_text", lambda self: "no deck here")
     with pytest.raises(SearchError):
         run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125))
+
+
+def test_every_range_rising_is_monotonic(tmp_path):
+    figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125))
+    assert figures["monotonic_every_range"] == 1
+    assert [figures[f"monotonic_r{g}"] for g in range(4)] == [1, 1, 1, 1]
+
+
+def test_a_fold_back_at_one_range_is_caught(tmp_path):
+    leads = range_leads([44, 30, 21, 16])
+    # range 0: the lead at -200 mV above the lead at -60 mV, as a folding curve gives
+    leads[6] = leads[5] + 5
+    figures = run(tmp_path, leads, case_leads(linear, -46.5, 44.2, 130, 125))
+    assert figures["monotonic_every_range"] == 0
+    assert [figures[f"monotonic_r{g}"] for g in range(4)] == [0, 1, 1, 1]
+    # the same fold at range 3 only
+    leads = range_leads([44, 30, 21, 16])
+    leads[8 * 3 + 3] = leads[8 * 3 + 5] - 1
+    figures = run(tmp_path, leads, case_leads(linear, -46.5, 44.2, 130, 125))
+    assert [figures[f"monotonic_r{g}"] for g in range(4)] == [1, 1, 1, 0]
+
+
+def test_a_missing_edge_at_one_range_is_not_monotonic(tmp_path):
+    edges = [1] * 32
+    edges[8 * 2 + 7] = 0
+    figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125), edges)
+    assert figures["monotonic_every_range"] == 0
+    assert [figures[f"monotonic_r{g}"] for g in range(4)] == [1, 1, 0, 1]
