@@ -3,7 +3,7 @@
 * CLOCK INPUT
 xclk_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 15 fF at the pin
 xclk_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; late_b waits on this edge as well as on hold_ref
 xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CAL SELECT
@@ -26,7 +26,7 @@ xhcal_p2 hold_cal late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xhcal_n0 hold_cal clk_b hcal_m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhcal_n1 hcal_m0 cal hcal_m1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhcal_n2 hcal_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhref_p0 hold_ref clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xhref_p0 hold_ref clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; drives late_b's NAND as well
 xhref_p1 hold_ref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhref_p2 hold_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhref_n0 hold_ref clk_b href_m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,7 +42,7 @@ xtref_n track_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435
 * the clock falls.
 xlate_p0 late_b hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlate_p1 late_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlate_n0 late_b hold_ref late_m vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xlate_n0 late_b hold_ref late_m vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; both plate drivers and the switch-clock stacks
 xlate_n1 late_m clk_buf vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * TRACK AND HOLD
@@ -68,7 +68,7 @@ xchold_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=21 m=21
 * Both held nodes rise by about a quarter of vdd once the switches are open, which gives the
 * ramp pair and its tails their headroom. The extra units on the input side set the built-in
 * lead.
-xboost_in_p boost_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xboost_in_p boost_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; the plate is halfway about 55 ps after late_b at ss
 xboost_in_n boost_in late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xboost_ref_p boost_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xboost_ref_n boost_ref late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -161,20 +161,24 @@ xrsense_dummy_n0 rsense_dummy boost_in rsense_dummy_m0 vss sky130_fd_pr__nfet_01
 xrsense_dummy_n1 rsense_dummy_m0 vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RAMPS
-* A plain nmos pair on one common tail. Its gain comes from the tail current and the pair's own
-* gm/ID, so the range steps that current. The foot closes as the precharge opens, so no current
-* flows while tracking. It sits above the tail, so that the tail's gates, and the bias, see no step.
+* An nmos pair on one common tail, with nothing between the sources. The gain is the ramp time
+* times the pair's gm/ID, both set by the tail current, so the range steps that current. The
+* foot closes as the precharge opens, so no current flows while tracking. It sits above the
+* tail, so that the tail's gates, and the bias, see no step.
 xpre_in ramp_in ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; precharges within one UI
 xpre_ref ramp_ref ramp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpair_in ramp_in held_in source vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong inversion, so +-200 mV does not steer the whole tail
 xpair_ref ramp_ref held_ref source vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfoot source ramp_clk tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cwire_ramp_in ramp_in vss 1f
+cwire_ramp_ref ramp_ref vss 1f
 
 * RAMP RANGE
-* Each range step adds tail current, which shortens the ramps and lowers the gain.
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=38 m=38 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=20 m=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Each finger carries a quarter of the bias diode's current. range0 adds 13 fingers and range1
+* adds 26 to the 36 that are always on, which shortens the ramps and lowers the gain.
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=36 m=36 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=13 m=13 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=26 m=26 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrange0 tail range0 tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrange1 tail range1 tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
