@@ -78,7 +78,7 @@ xclead_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
 xclead_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
 
 * LEVEL SHIFT
-* lvl_up raises the held reference and lvl_dn the held input, each by about 130 mV, which
+* lvl_up raises the held reference and lvl_dn the held input, each by about 140 mV, which
 * moves the threshold up or down. Each capacitor's plate is switched onto its side's boost
 * plate or held at vss, so that it moves with the boost. Threshold training works from the
 * measured shift curves.
@@ -99,7 +99,7 @@ xcdn_dummy held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=5 m=5
 
 * TRIM
 * Binary units drive a node that couples into the held reference through its own capacitor,
-* which divides a unit's step to about 3 mV. A unit whose bit is low is switched onto the
+* which divides a unit's step to about 2.5 mV. A unit whose bit is low is switched onto the
 * boost plate and rises with it, so the reference falls and the lead grows with the code.
 * The node is cleared while tracking.
 xtb0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
