@@ -1,5 +1,7 @@
 # VTC ramp range
 
+This note covers the first cut's ramp range, which switched capacitance onto the ramps. The third cut steps the tail current under its ramp pair instead (note "VTC third cut").
+
 ## Cause
 
 Each ramp is discharged by an lvt device whose gate sits at mid-rail, so its overdrive is small and its current moves much more over the corners than the full-swing inverters of the time amplifier and TDC. From tt to ff the ramp time fell to 0.56 times and the relative sensitivity (gm/ID) to 0.64 times. The built-in lead is a fixed fraction of the ramp time, so it shrank with it. At trim 16 the sign boundary sat near -25 mV at ss and between +60 and +90 mV at ff, and at ff codes 5 to 7 lay beyond +120 mV. The 5-bit trim could not reach either end.

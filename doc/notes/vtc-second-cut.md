@@ -1,163 +1,124 @@
-# VTC second cut
+# VTC third cut
 
-This cut was built and run on 2026-12-21 and not kept. `circuits/vtc.spice` is still the first cut with its 2-bit switched ramp capacitance (note "VTC ramp range"). The second cut kept the cell's ports and the names of the nodes that the benches probe (held_in, held_ref, ramp_in, ramp_ref, track_in, start, stop). Its ramp current came from a bias cell, and every step applied to the held nodes (boost, built-in lead, trim and level shifts) was a ratio of MIM units. It fixed the start edge at slow and cold and centred the trimmed offset, but it broke rows that the first cut meets at the locked corners (see "Why it was not kept"). Its vtc bench figures come from a rewritten vtc bench (six converters in sequential passes at a 5 ps largest step, trim and shift reach read from the lead curve) that went with the cut and was not kept either.
+`circuits/vtc.spice` is the VTC's third cut, with its bias cell `circuits/vtc_bias.spice`. It keeps what the second cut got right: the held nodes are boosted by a MIM plate once both switches are open, every step applied to a held node (boost, built-in lead, trim and level shifts) is a ratio of one MIM unit, the ramp current comes from the bias cell, and the plates move only after both switches of a side have opened. The ramps themselves are new. Both pair devices now sit on one common tail with nothing between their sources, so the gain comes from the tail current and the pair's own gm/ID instead of being divided down by a degeneration resistor. The clocks that open the switches and lift the plates were resized, so the ramps start about 60 ps earlier at ss. The cell's ports and the probed node names (held_in, held_ref, ramp_in, ramp_ref, track_in, start, stop) are unchanged.
 
 ## Design
 
-The converter works in four steps in every conversion.
+Every conversion runs in four steps.
 
-1. Track. Both held nodes follow their sources through the low-threshold switches. The tails are switched off and the ramps are precharged, so no current flows.
-2. Hold. The pmos switches open two gates after the clock pin (clk_b, then a NAND of clk_b, the cal select and late_b), and the nmos switches one gate later. late_b falls only once hold_ref has risen.
-3. Plates. late_b drives both boost plates up. Each held node rises by about a quarter of vdd, and the trim, built-in lead and level-shift capacitors are switched onto a boost plate or held at vss, so they step together with it.
-4. Ramps. The ramp clock is taken from the reference boost plate through a NAND with the clock, so the ramps start only once the plates have nearly settled. The precharge opens and a switch above each tail closes at the same edge. Each ramp is discharged by one side of a source-degenerated nmos pair with a tail on each side, and a kit poly resistor between the two sources sets how much of the tail current the held difference moves.
+1. Track. Both held nodes follow their sources through the low-threshold switches. The foot under the pair is open and the ramps are precharged, so no current flows.
+2. Hold. The pmos switches open two gates after the clock pin (clk_b, then a NAND of clk_b, the cal select and late_b), and the nmos switches one gate later. late_b falls once hold_ref and clk_buf are both high.
+3. Plates. late_b drives both boost plates up. Each held node rises by about a quarter of vdd, and the trim, built-in lead and level-shift capacitors step with their plate.
+4. Ramps. The ramp clock is taken from the reference boost plate through a NAND with clk_buf, so the ramps start once the plates have nearly settled. The precharge opens and the foot closes at the same edge. The held difference splits the tail current between the two sides, and each side discharges its own ramp into a threshold inverter skewed high.
 
-At the end of the conversion the clock's falling edge raises late_b through clk_buf, the plates fall and the ramps precharge at once. The switches close only after late_b has risen, so a plate step returns almost entirely to its own held node and not to the pad or to vref.
+At the end of the conversion the clock's falling edge raises late_b through clk_buf, the plates fall and the ramps precharge at once. The switches close only after late_b has risen, so a plate step returns to its own held node and not to the pad or to vref.
 
 | Block | Devices | Reason |
 |---|---|---|
-| bias (`vtc_bias`) | 70 um high-po resistor from vdd into a 2/1 um diode nfet, 40 MIM units of decoupling | current follows vdd less one Vgs over a kit resistor; the branch has no zero-current state, so it needs no start-up circuit |
-| tails | 32, 39, 49 or 56 fingers of 0.5/1 um at ranges 0 to 3 on each side | range steps the current by about 1.2 a step, which moves the lead by about 1.5 |
-| pair | 8/0.3 um nmos, 1.5 um high-po resistor between the sources | gain set by the resistor and the tail current rather than by gm/ID at mid-rail |
-| boost | 14 units on each held node | about 0.4 V of headroom for the pair and its tails |
-| built-in lead | 4 units on the input side's boost plate | lead of about 33 ps at range 1, tt |
-| trim | 31 binary units into a node coupled to held_ref by 4 units, with 18 fixed units on that node | unit step of about 3 mV, independent of the transistors |
-| level shift | 4 units on the reference side (lvl_up), 5 on the input side (lvl_dn) | about ±130 mV |
+| bias (`vtc_bias`) | 70 um high-po resistor into a 2/1 um diode nfet, 40 MIM units of decoupling | unchanged from the second cut |
+| tail | 36, 49, 62 or 75 fingers of 0.5/1 um at ranges 0 to 3, each a quarter of the diode | steps of about 1.36, 1.27 and 1.21 in current, which move the lead by about 1.6, 1.4 and 1.2 |
+| foot | 12/0.15 um nmos between the pair's sources and the tail | closes with the ramp clock |
+| pair | 2/0.3 um nmos on each side, sources joined | strong inversion, so that the tail is not fully steered over ±200 mV plus the built-in lead and trim |
+| ramps | 2 um precharge, 2/0.42 um threshold inverter, 1 fF of wire | a light node, so that a low tail current still gives a short ramp |
+| boost | 11 units on each held node, 24/8 um plate drivers | headroom for the pair and the tail |
+| built-in lead | 2 units on the input side's boost plate | about 36 ps of lead at range 1, tt |
+| trim | 31 binary units into a node coupled to held_ref by 4 units, with 18 fixed units on that node | unchanged, about 2.5 mV a code |
+| level shift | 4 units on the reference side (lvl_up), 5 on the input side (lvl_dn) | unchanged, about ±140 mV |
+| clocks | clk_b 8/6 um, clk_buf 12/6 um, hold_ref NAND 16 um pmos, late_b NAND 14 um nmos stack, ramp-clock NAND 4/6 um | see "Reasons" |
 
 ## Reasons
 
-- The first cut's ramp current was the overdrive of an lvt device whose gate sat at mid-rail. Here the boost lifts the held nodes to about 1.3 V, the tails set the current, and the degeneration resistor sets the gain, so the slow and cold corner keeps its start edge at -200 mV (every corner of the runs below).
-- The trim, the built-in lead and the level shifts are charge steps on the held nodes, so in mV they follow the capacitor ratio and the supply, not the transistors. The trim reaches through a coupling capacitor because a 3 mV step on a 130 fF node would need a unit far below the kit's smallest MIM.
-- Every capacitor on a held node is a whole number of one 1 x 1 um MIM unit. The kit widens every MIM edge by its own corner offset, so capacitors of different shape would change their ratios over the MIM corners.
-- The plates move only after both switches of a side are open, and the ramps start only after the plates have settled. A ramp that starts while a plate is still moving sees a held difference that depends on how heavily each plate is loaded, and the trim's own load on the reference plate then works against its charge step (see "Attempts not kept").
-
-## Attempts not kept
-
-All of these were run on a scratch deck with the locked and crossed corners' model sections, 14 converters on one clock, on 2026-12-21.
-
-- Ramp release one gate after late_b, in parallel with the plates. The clock to stop was 350 ps at tt, but the trim moved the lead the wrong way (trim 0 about +8 mV, trim 31 about -32 mV by the bench's gain), because the reference plate carries up to 31 more units than the input plate and so lags it during the ramp.
-- The same with the precharge gate on the reference boost plate (it opens above vdd less a pmos threshold) and separate drivers for the trim units. The trim then reached only -10 to +19 mV at tt, because the coupled trim node was still rising when the ramps ended.
-- Trim and level-shift plates driven by their own NOR gates from late_b. The level shift down reached only -76 mV at tt (vtc bench), for the same reason.
-- Tails running while tracking. The ramps sagged to 1.45 V under the precharge and each conversion drew the tail current through the whole track time.
-- A foot switch below the tails. Closing it pulled the shared bias node down through the tails' gate capacitance, and the ramps ran at a third of their current.
-- The clk_b device at the bottom of each switch-clock NAND stack and late_b at the top, so that clk_b rising at the end of a conversion cannot share the output's charge into the stack. At ff_n40C_1v89 the pmos switch gate then dips to 1.73 V instead of 1.44 V before late_b rises, and the kick on the held input at tt falls from 10.8 to 8.5 mV, but the clock to stop grows by 17 ps at tt (439 ps) and the conversion bench at ff_n40C_1v89 still read a zero of +19.2 mV and no code 6 (trims 24, 24, 16 and 17 at ranges 0 to 3). It was not kept.
-- Range fingers of 1 um in steps of 2 and 4 units. The lead moved by 2.5 times from range 0 to range 1 at tt (58.8 and 23.9 ps), so the calibration could not centre the trim.
+- The lead is the difference of two ramp times that go as 1/I, so the gain is roughly the ramp time times the pair's gm/ID. The built-in lead is a fixed voltage (about 90 mV of equivalent input at the kept range), so at the range that calibration keeps, where the lead is near the chain's centre, the gain is set by the built-in lead alone: about 0.36 to 0.39 ps/mV at tt and ss with two units. The second cut's four units and its degeneration resistor gave 0.20 to 0.25 ps/mV.
+- The degeneration resistor set a linear range of about ±800 mV, far beyond what the converter sees, and took half of the gain with it. Without it, a 2/0.3 um pair at about 100 uA a side still keeps a start and a stop edge from −200 to +200 mV at every range and corner run.
+- A ramp now carries only its pair and precharge drains, the threshold inverter's gate and 1 fF of wire. The tail runs at about half of the second cut's current, which raises the pair's gm/ID, and the ramp stays short.
+- In the second cut the plates waited on clk_buf, not on hold_ref: clk_buf rose 116 ps after the clock at ss, behind hold_ref at 89 ps. A wider clk_buf, a wider reference hold NAND and late_b NAND, wider plate drivers and a faster ramp-clock NAND bring the ramp clock from 372 to about 275 ps after the clock at ss (timing deck, range 1). The gates that had more drive than their load needed (the input and cal hold NANDs, the track inverters and the switch-clock stacks) were made smaller, so the energy a conversion did not rise.
 
 ## Results
 
-Every figure below comes from one `signoff sim` run on 2026-12-21, on the schematic of commit 156d0ed (transistors with junction areas and estimated wire loads, no layout). The vtc bench ran with its pass-2 runs ending at 5.5 ns; the reset at ss_125C_1v71 took longer than that and was not captured, so the bench now runs pass 2 to 6 ns. sf_27C_1v80, fs_27C_1v80 and ss_125C_1v71_rclow were not run.
+Every figure below comes from one `signoff sim` run on 2026-12-21, on the schematic of this cut (transistors with junction areas and estimated wire loads, no layout).
 
 ### vtc bench
 
-| Figure (range kept) | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_n40C_1v89_rchigh | ff_125C_1v71 |
-|---|---|---|---|---|---|---|
-| lead at zero input and trim 16, ranges 0 to 3 (ps) | 60.9, 39.3, 26.9, 22.6 | 67.8, 45.9, 33.8, 29.2 | 50.4, 32.7, 21.2, 17.0 | 101.6, 66.4, 43.8, 35.9 | 63.3, 38.6, 22.6, 17.0 | 45.1, 32.1, 21.9, 17.9 |
-| range_kept | 1 | 2 | 1 | 3 | 1 | 1 |
-| gain (ps/mV) | 0.246 | 0.195 | 0.213 | 0.181 | 0.212 | 0.233 |
-| trim_step_mv | 2.78 | 2.86 | 2.69 | 3.15 | 2.66 | 2.59 |
-| trim_lo_mv, trim_hi_mv | −43.4, +42.7 | −46.4, +42.3 | −41.3, +42.2 | −51.1, +46.5 | −46.3, +36.3 | −38.3, +41.9 |
-| shift_up_reach_mv, shift_dn_reach_mv | +159.8, −130.2 | +164.7, −125.5 | +154.9, −134.2 | +174.6, −121.4 | +168.6, −131.6 | +146.7, −122.9 |
-| lead at −200, +200 mV (ps) | −29.6, +79.1 | −26.9, +64.3 | −22.9, +66.2 | −28.2, +62.3 | −19.1, +73.0 | −34.3, +69.6 |
-| monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
-| clk_to_stop_ps | 422 | 516 | 317 | 493 | 331 | 414 |
-| clk_to_start_m200_ps | 434 | 531 | 325 | 509 | 334 | 436 |
-| cal_err_mv | −1.12 | −0.31 | −2.04 | −0.12 | −1.41 | −1.96 |
-| kick on the held input, on vref (mV) | 10.8, 0.30 | 8.5, 0.25 | 14.8, 0.53 | 7.1, 0.27 | 13.3, 0.30 | 12.4, 0.50 |
-| energy_pj | 2.35 | 2.28 | 2.43 | 2.13 | 2.64 | 2.18 |
+The bench now runs eight converters. Pass 1 adds −200 and +200 mV at trim 16 at every range, and prints `monotonic_r0` to `monotonic_r3` and `monotonic_every_range`: the lead must rise over −200, −60, −30, 0, +30 and +200 mV, with both edges present, at each range. A failed edge measurement now reads as a missing edge instead of keeping the previous value.
 
-Every corner run has a start and a stop edge from −200 to +200 mV inside the conversion window, and the lead rises with the input over that span. The trim step in mV holds within 2.59 to 3.15 mV over six corners, where the first cut's spanned 0.89 to 4.41 mV, and the level shifts reach ±120 mV at every corner run. The bench took 192 CPU-s and 0.62 GB at tt on a shared machine (one timed run, on the cell with its switch-clock stacks reordered as listed under the attempts), against the 150 CPU-s aimed at.
+RESULTS_VTC
 
 ### conversion bench
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 |
-|---|---|---|---|---|
-| range kept, trim | 1, 8 | 1, 10 | 2, 17 | 0, 13 |
-| trim found at ranges 0 to 3 | 0, 8, 30, 31 | 0, 10, 31, 31 | 24, 24, 17, 19 | 13, 31, 31, 31 |
-| zero_mv | +3.3 | +0.2 | +18.6 | +1.7 |
-| code1_mv | −38.5 | −44.3 | −62.7 | −37.7 |
-| code6_mv | +50.2 | +56.4 | not bracketed | not bracketed |
-| time_ns | 1.626 | 2.012 | 1.119 | 2.170 |
-| margin_ps | 502 | 203 | 950 | 44 |
-
-The ff_n40C_1v89 column comes from a false operating point (see "Operating point of the conversion bench at ff_n40C_1v89").
-
-### offset bench
-
-| Figure (10 mismatch samples) | tt_27C_1v80 | ss_125C_1v71 |
-|---|---|---|
-| trimmed_mv, least to greatest | −1.47 to +3.20 | +0.22 to +3.41 |
-| mean trimmed_mv (offset_trimmed_centre, ±1.45 mV) | +0.86 | +1.49 |
-| untrimmed_mv, least to greatest | −27.4 to +22.6 | −17.1 to +22.3 |
-| range kept | 1 (8 samples), 2 (2) | 1 (6 samples), 2 (3), 3 (1) |
-
-ff_n40C_1v89 was not run on the offset bench.
+RESULTS_CONV
 
 ### model bench
 
-At tt_27C_1v80 the model bench measured the new cell and trained on it: model_eye_width 0.875 UI, model_eye_height 232.4 mV, noise 0.234 mV rms, jitter 1.45 ps rms. Its block runs read a zero of −16.3 mV, an LSB of 21.6 mV and a trim step of 2.43 mV at range 1, and level shifts of +179 and −134 mV. Nothing in the model bench's files had to change. The lane was not run.
+RESULTS_MODEL
 
-## Operating point of the conversion bench at ff_n40C_1v89
+## Fold-back at ff range 0 in the model bench
 
-The conversion bench's miss at ff_n40C_1v89 does not come from the converter's conversions. Its deck's DC operating point fails at this corner. Dynamic gmin stepping fails, ngspice falls back to true gmin stepping, and that reports completion on a state that is not a solution of the circuit. The inverters sit near mid-rail, the VTC's trim inverters and the bench's phase drivers among them (a driver's input is at 0 V and p0 at 0.93 V), vdd supplies 2.8 A, vbn is at 7.6 mV and vref at 0.873 V. The first cut's deck converged at the same corner, after dynamic gmin stepping. tt_27C_1v80, ss_125C_1v71 and ss_n40C_1v71 converge without gmin stepping, and the vtc bench at ff_n40C_1v89 converges after dynamic gmin stepping, so their figures stand.
+The fold-back was not in the converter's lead curve. A scratch deck with the second cut at ff_n40C_1v89 and range 0 read a lead that rises steadily from −33.0 ps at −200 mV through 50.2 ps at zero to 103.1 ps at +200 mV. It came from the start of the model bench's run.
 
-The transient then starts from that state. vbn charges through the bias resistor into its decoupling and the tails' gates and reaches 0.54 V at 5 ns and 0.80 V at 15 ns, against 0.84 V at the true operating point. vref settles through the pad's 9.7 pF and is still 13 mV low at 16 ns. The range search (conversions 1 to 5, about 5 to 15 ns) and the trim search run while both move. Every sub-lane's first conversion read code 0, which pushed each range's trim to 24 or above before the later conversions read 7, so the trims found were 24, 24, 17 and 19 instead of rising with the range. The 1.8 mV vref error at a sampling edge is the end of the same settling.
+The model bench's conversion decks at ff_n40C_1v89 (KLU with device bypass) meet the same false operating point as the conversion bench did. Dynamic gmin stepping fails and true gmin stepping completes on a state with vbn at 7.6 mV, vref at 0.875 V and the chain's en at 0.93 V. We ran the operating point of the bench's own curve deck with the second cut and with this cut, and both gave that state. The transient then starts with the tails almost off. vbn charges through the 70 um bias resistor into its decoupling and about 0.35 pF of tail gates, so the first conversions run on a low tail current and read long leads. The model bench sweeps range 0 first, and its lead fell as the input rose while vbn recovered.
 
-We checked this on copies of the bench's own deck and cells at ff_n40C_1v89 (schematic of commit cdfee65, 2026-12-21), with the operating point alone unless a full run is named.
+With the second cut's bias cell, this cut failed the same way in the bench's lvl_up deck at range 1 (ff_n40C_1v89, copy of the deck with vbn saved). vbn was 0.17, 0.55, 0.73, 0.79 and 0.84 V at 1, 4, 7, 10 and 19 ns, and the leads of the first seven shifted conversions (71 to 210 mV) were 54.2, 29.2, 27.1, 29.1, 32.5, 36.3 and 40.1 ps, so the bench stopped. The bias branch now runs at four times the current (a 16.5 um resistor into an 8/1 um diode), which leaves the tail current about as it was. In the same deck vbn is then at 0.51 V after 1 ns and 0.82 V after 4 ns, and the leads are 13.4, 18.6, 24.5, 29.4, 34.3 and 38.8 ps, rising with the input. The cost is about 0.2 pJ a conversion.
 
-| Deck | Operating point |
-|---|---|
-| as written by the bench (KLU, device bypass) | false, as above |
-| device bypass off | dynamic gmin stepping converges, vref 0.945 V, vbn 0.840 V |
-| 200 gmin steps (the offset bench's setting) | gmin stepping fails, source stepping converges to the same point |
-| first cut's vtc in place of the second cut | dynamic gmin stepping converges |
-| second cut with the feet always on, the hold stacks without late_b, the trim network, the level shifts, the boost drivers or the ramps and bias removed (one at a time), a 60 um bias resistor, a 2.2 um bias diode, or nodesets on the cell's clock and bias nodes | false |
-| nodesets on the bench's phases, sel and every en, without the gmin steps | false |
+The false operating point itself belongs to the bench. The offset bench and the conversion bench avoid it with 200 gmin steps (and nodesets on the clocks for the offset bench), and the model bench's decks should take the same setting.
 
-The false point does not follow any one part of the cell, and it goes away when the solver re-evaluates every device, so we did not change the cell for it. The offset bench met the same false point at this corner and sets 200 gmin steps and nodesets on its clocks for it (note "Offset bench"). The conversion bench needs the same kind of setting.
+## Attempts not kept
 
-With the operating point right, the full conversion deck at ff_n40C_1v89 meets every row. Both runs below are plain ngspice runs of the bench's own deck and cells (schematic of commit cdfee65, 2026-12-21), each with one option changed, and not `signoff` runs. tt_27C_1v80 and ss_125C_1v71 were not rerun, because nothing in the cell changed.
+The sizing runs below used a scratch deck of twelve converters built from the vtc bench's own converter (50 ohm source, rx_pad on vref, time-amplifier input loads) and clock, with the corner's model sections as `signoff sim` writes them, one transient per range, on 2026-12-21. It reads the lead at trim 16 from −200 to +200 mV, trims 0 and 31 at zero input, the gain over ±30 mV, the clock to stop at zero input and the energy of one converter. A second scratch deck with one converter timed every clock and plate edge. None of these are `signoff` runs.
 
-| Figure | 200 gmin steps, bypass on | bypass off |
+### The second cut
+
+The second cut (degenerated pair with a tail on each side, a 1.5 um high-po resistor between the sources, four built-in lead units) was run with `signoff sim` at the locked corners on 2026-12-21 and not kept.
+
+| Bench, corner | Figure | Limit |
 |---|---|---|
-| range kept, trim | 1, 9 | 1, 11 |
-| trim found at ranges 0 to 3 | 0, 9, 31, 31 | 0, 11, 31, 31 |
-| trims of sub-lanes 0 to 3 at the end | 8, 11, 16, 9 | 6, 13, 10, 7 |
-| zero_mv | +5.8 | +3.3 |
-| code1_mv | −43.6 | −55.3 |
-| code6_mv | +24.0 | +50.2 |
-| code7_mv | +70.3 | +70.8 |
-| time_ns | 1.266 | 1.213 |
-| margin_ps | 805 | 858 |
-| vref error at a sampling edge (mV) | 0.21 | 0.14 |
+| conversion, tt_27C_1v80 | zero +0.16, code1 −43.6, code6 +56.1 mV, time 1.640 ns, margin 551 ps, zero spread 1.27 trim steps | ±8, ≥ −60, ≤ 60 mV, 2.1 ns, 50 ps, 1 |
+| conversion, ss_125C_1v71 | time 2.127 ns, code6 +66.1 mV, code1 −52.5 mV, margin 160 ps | 2.1 ns, ≤ 60 mV |
+| vtc, tt / ss_125C_1v71 / ff_n40C_1v89 | gain at the kept range 0.246 / 0.195 / 0.213 ps/mV, clock to stop 422 / 516 / 317 ps, 2.35 / 2.28 / 2.43 pJ | |
+| offset, ss_125C_1v71 | mean trimmed offset +1.49 mV (10 samples) | ±1.45 mV |
+| model, ff_n40C_1v89 | stopped: the lead at range 0 and trim 16 fell from 137.4 ps at −86 mV to 50.4 ps at −28 mV | |
+| model in the lane bench, tt_27C_1v80 | eye height 41.4 mV, with 11.46 mV rms on the ramp noise term | ≥ 60 mV |
 
-The trims found now rise with the range, as at tt. The two runs differ by 12 to 26 mV in code1_mv and code6_mv, which is more than the bisection's resolution. Device bypass moves these figures, so the bench's own setting should be the one that signs off.
+The upper codes came late at ss because the resistor took half of the gain and the ramps waited for slow plates.
+
+### Ramp pair (scratch deck, tt_27C_1v80, range 1)
+
+| Change from the second cut | Lead at zero (ps) | Gain (ps/mV) | Clock to stop (ps) |
+|---|---|---|---|
+| none (second cut) | 39.3 | 0.246 | 422 |
+| resistor 0.5 um instead of 1.5 um | 44.5 | 0.281 | 437 |
+| resistor 0.5 um, tails twice as wide | 18.3 | 0.107 | 388 |
+| no resistor (sources joined), 8 um pair | 64.5 | 0.344 | 450 |
+| no resistor, 4 um pair | 55.5 | 0.308 | 450 |
+| no resistor, 2 um pair | 57.2 | 0.327 | 476 |
+| no resistor, 2 um pair, two lead units | 33.3 | 0.394 | 464 |
+| the same with 2 um precharge and a 2/0.42 um threshold inverter | 19.5 | 0.209 | 415 |
+| the same with 0.6 times the tail | 37.4 | 0.417 | 462 |
+
+At the lead that the calibration keeps, the gain is set by the built-in lead, and the ramp time by the gain over the pair's gm/ID. A wider pair with more tail current did not shorten the ramp at equal lead: at ss_125C_1v71, range 2, a 4 um pair with 1.4 times the tail gave 27.5 ps, 0.277 ps/mV and 460 ps, and an 8 um pair with twice the tail 24.3 ps, 0.247 ps/mV and 447 ps. We kept the 2 um pair, which loads the held nodes least.
+
+### Clocks and energy
+
+The timing deck at ss_125C_1v71 (range 1) put the second cut's ramp clock 372 ps after the clock pin, and the ramp clock of the kept sizes at about 275 ps. Wider gates than those kept bought little more time for much more energy.
+
+| Clock sizes | Ramp clock after the pin, ss (ps) | Energy a conversion, tt (pJ) |
+|---|---|---|
+| second cut | 372 | 2.35 |
+| plate drivers 40/16 um, late_b NAND 20 um stack, reference hold NAND 16 um pmos, clock input nmos 6 um | 313 | |
+| the same with a 28 um late_b stack and a ramp-clock NAND of 4/6 um | 281 | 3.05 |
+| the same with a 16/8 um clk_buf, 32/8 um plate drivers, the kept ramps, and the bias at twice the current | 271 | 2.95 |
+
+With that last set the conversion bench at ss_125C_1v71 read a time of 1.917 ns, zero +2.7 mV, code1 −25.2 mV, code6 +23.6 mV and a margin of 388 ps (`signoff sim`, 2026-12-21), but the energy was about 0.6 pJ above the second cut's.
+
+### Range fingers (vtc bench, `signoff sim`)
+
+- 38 fingers with 8 and 20 more for range0 and range1 (before the ramp wire load): ff_n40C_1v89 kept range 0 (39.0 ps at range 0, 27.5 ps at range 1).
+- 30, 10 and 26 fingers with the wire load: ss_125C_1v71 kept range 3 (37.7 ps at range 2, 32.2 ps at range 3).
+- 34, 12 and 24 fingers: ss_125C_1v71 still kept range 3 (36.2 and 30.7 ps), because above about 55 fingers the tail runs short of headroom at ss and the lead flattens.
+
+### Bias at one times the current
+
+Until the model bench was run, the bias cell was the second cut's (70 um resistor, 2/1 um diode). With it the vtc bench and the conversion bench at the locked corners gave the figures of this cut within a few percent (conversion bench at ss_125C_1v71: time 2.031 ns, zero +0.47 mV, code1 −26.4 mV, code6 +37.7 mV, margin 275 ps, energy 2.26 pJ in the vtc bench), but the model bench stopped at ff_n40C_1v89 (see "Fold-back at ff range 0 in the model bench").
 
 ## What is not met
 
-- Trim reach. With 16 codes below trim 16 and 15 above, a step of at most 3 mV reaches +45 mV only at exactly 3 mV. The step spreads from 2.59 to 3.15 mV over the corners, about ±5 % of it from the supply (the charge step is a fraction of vdd) and the rest from the non-MIM capacitance on the held nodes (the pair's gates and the switches' junctions), so no single divider meets both rows at every corner. trim_hi_mv misses at every corner run and trim_lo_mv at four.
-- Range at slow and cold. The lead at a given range moves by 1.68 times from tt to ss_n40C_1v71, because the bias current follows vdd less one Vgs and the gain goes about as the inverse square of the current. With the bench's fixed 33 ps centre, ss_n40C_1v71 keeps range 3. The conversion bench's own calibration, which uses the real chain's centre, keeps range 0 there instead, with ranges 1 to 3 at trim 31.
-- Clock to stop. The plates must settle before the ramps start, which costs about 100 ps against a ramp that starts with the plates. The clock to stop is 422 ps at tt, 516 ps at ss_125C_1v71 and 493 ps at ss_n40C_1v71, against about 450 ps. The conversion still meets conversion_time at ss_125C_1v71 (2.012 ns) and misses it at ss_n40C_1v71 (2.170 ns, 44 ps to the bank clock), where the first cut took 2.213 ns.
-- Energy. A conversion takes 2.1 to 2.6 pJ against 1.28 pJ for the first cut. The boost and trim plates switch about 0.2 pF of MIM each conversion, and the gates that drive them and the switches' clocks fast enough to let the plates settle add about as much again.
-- Offset after trim at ss. The mean of the ten samples is +1.49 mV against ±1.45 mV, every sample on the positive side (note "Offset left by calibration").
-- Conversion at ff_n40C_1v89. The conversion bench's figures at this corner come from a false operating point (see "Operating point of the conversion bench at ff_n40C_1v89"). The bench needs the operating point fixed before this corner can be signed off.
-
-## Why it was not kept
-
-The cut was merged with the day's other changes (time amplifier reset, replica bank clock, watchdog, model bench clock lines and noise) and run with `signoff sim` at the locked corners on 2026-12-21, schematic, with the conversion bench given 200 gmin steps for its operating point at ff.
-
-| Bench, corner | Figure | Limit | First cut (same day) |
-|---|---|---|---|
-| conversion, tt_27C_1v80 | zero +0.16, code1 −43.6, code6 +56.1 mV, time 1.640 ns, margin 551 ps | ±8, ≥ −60, ≤ 60 mV, 2.1 ns, 50 ps | +0.78, −18.6, +25.2 mV, 1.471 ns, 727 ps |
-| conversion, tt_27C_1v80 | zero spread 1.27 trim steps | 1 | 1.14 |
-| conversion, ss_125C_1v71 | time 2.127 ns, code6 +66.1 mV | 2.1 ns, ≤ 60 mV | 1.886 ns, +23.2 mV |
-| conversion, ss_125C_1v71 | zero −0.16 mV, code1 −52.5 mV, margin 160 ps, spread 1.27 steps | | −0.16, −17.0 mV, 410 ps, 0.40 |
-| offset, ff_n40C_1v89 | trimmed −2.09 to +1.11 mV, mean −0.12 mV | ±8, ±1.45 mV | |
-| model in the lane bench, tt_27C_1v80 | eye height 41.4 mV, noise 11.6 mV rms | ≥ 60 mV | 241.6 mV, 1.06 mV rms |
-| model in the lane bench, ss_125C_1v71 | stopped: the cubic spline through range 0's lead overshot between conversions that rise, and with a shape-preserving cubic the lead plus the trim's offset was not monotonic in the input | | runs |
-| model in the lane bench, ff_n40C_1v89 | stopped: at range 0 and trim 16 the lead falls from 137.4 ps at −86 mV to 50.4 ps at −28 mV and then rises | | runs |
-
-- At ss the conversion ends later than with the first cut, and the upper TDC codes are reached only near +66 mV, which goes with the cut's lower gain (0.20 ps/mV at the kept range in the vtc bench) and its longer clock to stop (516 ps). We did not separate the two.
-- At tt the model bench put 11.46 mV rms of the noise on the ramps and their threshold inverters (2.96 ps of lead through 0.258 ps/mV), against 0.67 mV for the first cut, with the hold at 0.23, the time amplifier at 1.98 and the arbiter at 0.40 mV. The ramp term is the ramp nodes' .noise at the threshold crossing over the ramp's slew there, so a slower ramp at the crossing raises it. We did not trace it further.
-- At ff the lead at range 0 falls as the input rises from −86 to −28 mV, which the vtc bench did not see because it reports the range it keeps (range 1 at ff). The cause was not traced.
-- The lane was not run to its end with this cut at any corner.
-
-A third cut should keep the boosted held nodes and the MIM-ratio trim and level shifts, which held the trim step within 2.59 to 3.15 mV and the level shifts beyond ±120 mV at six corners, and should take the gain from the bias rather than from a resistor that lowers it: either a higher tail current with a shorter ramp, or the first cut's inverter ramps on a biased foot. It must be checked on the conversion bench at ss and on the model bench at all three corners before anything else.
+NOTMET
