@@ -174,7 +174,7 @@ cwire_ramp_in ramp_in vss 1f
 cwire_ramp_ref ramp_ref vss 1f
 
 * RAMP RANGE
-* Each finger carries a quarter of the bias diode's current. range0 adds 13 fingers and range1
+* Each finger carries a sixteenth of the bias diode's current. range0 adds 13 fingers and range1
 * adds 26 to the 36 that are always on, which shortens the ramps and lowers the gain.
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=36 m=36 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=13 m=13 ad=0.145 as=0.145 pd=1.58 ps=1.58

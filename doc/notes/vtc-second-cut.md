@@ -15,8 +15,8 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 
 | Block | Devices | Reason |
 |---|---|---|
-| bias (`vtc_bias`) | 70 um high-po resistor into a 2/1 um diode nfet, 40 MIM units of decoupling | unchanged from the second cut |
-| tail | 36, 49, 62 or 75 fingers of 0.5/1 um at ranges 0 to 3, each a quarter of the diode | steps of about 1.36, 1.27 and 1.21 in current, which move the lead by about 1.6, 1.4 and 1.2 |
+| bias (`vtc_bias`) | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | about 65 uA at tt, so that vbn comes up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench") |
+| tail | 36, 49, 62 or 75 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.36, 1.27 and 1.21 in current, which move the lead by about 1.7, 1.4 and 1.2 at tt |
 | foot | 12/0.15 um nmos between the pair's sources and the tail | closes with the ramp clock |
 | pair | 2/0.3 um nmos on each side, sources joined | strong inversion, so that the tail is not fully steered over ±200 mV plus the built-in lead and trim |
 | ramps | 2 um precharge, 2/0.42 um threshold inverter, 1 fF of wire | a light node, so that a low tail current still gives a short ramp |
@@ -28,9 +28,9 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 
 ## Reasons
 
-- The lead is the difference of two ramp times that go as 1/I, so the gain is roughly the ramp time times the pair's gm/ID. The built-in lead is a fixed voltage (about 90 mV of equivalent input at the kept range), so at the range that calibration keeps, where the lead is near the chain's centre, the gain is set by the built-in lead alone: about 0.36 to 0.39 ps/mV at tt and ss with two units. The second cut's four units and its degeneration resistor gave 0.20 to 0.25 ps/mV.
+- The lead is the difference of two ramp times that go as 1/I, so the gain is roughly the ramp time times the pair's gm/ID. The built-in lead is a fixed voltage (about 95 mV of equivalent input with two units), so at the range that calibration keeps, where the lead is near the chain's centre, the gain is set by the built-in lead alone: 0.32 to 0.41 ps/mV at the locked corners. The second cut's four units and its degeneration resistor gave 0.20 to 0.25 ps/mV.
 - The degeneration resistor set a linear range of about ±800 mV, far beyond what the converter sees, and took half of the gain with it. Without it, a 2/0.3 um pair at about 100 uA a side still keeps a start and a stop edge from −200 to +200 mV at every range and corner run.
-- A ramp now carries only its pair and precharge drains, the threshold inverter's gate and 1 fF of wire. The tail runs at about half of the second cut's current, which raises the pair's gm/ID, and the ramp stays short.
+- A ramp now carries only its pair and precharge drains, the threshold inverter's gate and 1 fF of wire. At range 1 the tail carries about 49 fingers' current, where the second cut ran 39 on each side, which raises the pair's gm/ID, and the ramp stays short.
 - In the second cut the plates waited on clk_buf, not on hold_ref: clk_buf rose 116 ps after the clock at ss, behind hold_ref at 89 ps. A wider clk_buf, a wider reference hold NAND and late_b NAND, wider plate drivers and a faster ramp-clock NAND bring the ramp clock from 372 to about 275 ps after the clock at ss (timing deck, range 1). The gates that had more drive than their load needed (the input and cal hold NANDs, the track inverters and the switch-clock stacks) were made smaller, so the energy a conversion did not rise.
 
 ## Results
@@ -41,11 +41,48 @@ Every figure below comes from one `signoff sim` run on 2026-12-21, on the schema
 
 The bench now runs eight converters. Pass 1 adds −200 and +200 mV at trim 16 at every range, and prints `monotonic_r0` to `monotonic_r3` and `monotonic_every_range`: the lead must rise over −200, −60, −30, 0, +30 and +200 mV, with both edges present, at each range. A failed edge measurement now reads as a missing edge instead of keeping the previous value.
 
-RESULTS_VTC
+Figures at the range kept unless a range is named. The second cut's figures (same bench, same day) are given for tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89 in the last column.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | second cut, tt / ss / ff |
+|---|---|---|---|---|
+| lead at zero input and trim 16, ranges 0 to 3 (ps) | 64.2, 37.8, 27.2, 22.2 | 74.4, 46.1, 35.1, 29.6 | 51.9, 30.1, 20.5, 16.2 | |
+| gain, ranges 0 to 3 (ps/mV) | 0.70, 0.41, 0.29, 0.23 | 0.83, 0.50, 0.37, 0.31 | 0.55, 0.32, 0.21, 0.16 | |
+| range_kept | 1 | 2 | 1 | 1 / 2 / 1 |
+| gain (ps/mV) | 0.409 | 0.371 | 0.320 | 0.246 / 0.195 / 0.213 |
+| trim_step_mv | 2.58 | 2.45 | 2.56 | 2.78 / 2.86 / 2.69 |
+| trim_lo_mv, trim_hi_mv | −39.4, +40.4 | −39.6, +36.5 | −38.3, +41.1 | |
+| shift_up_reach_mv, shift_dn_reach_mv | +143.7, −147.3 | +141.4, −136.6 | +142.4, −150.8 | |
+| lead at −200, +200 mV (ps) | −81.8, +92.1 | −84.5, +86.0 | −59.3, +72.4 | |
+| monotonic, monotonic_every_range | 1, 1 | 1, 1 | 1, 1 | |
+| clk_to_stop_ps | 390 | 468 | 291 | 422 / 516 / 317 |
+| clk_to_start_m200_ps | 445 | 533 | 329 | 434 / 531 / 325 |
+| cal_err_mv | −0.85 | −0.29 | −1.89 | |
+| kick on the held input, on vref (mV) | 9.4, 0.27 | 7.3, 0.23 | 12.2, 0.36 | 10.8, 0.30 / 8.5, 0.25 / 14.8, 0.53 |
+| energy_pj | 2.53 | 2.41 | 2.68 | 2.35 / 2.28 / 2.43 |
+
+RESULTS_VTCX
 
 ### conversion bench
 
-RESULTS_CONV
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 (crossed) |
+|---|---|---|---|---|
+| range kept, trim | 1, 13 | 1, 13 | 1, 20 | 0, 11 |
+| trim found at ranges 0 to 3 | 2, 13, 26, 31 | 1, 13, 21, 31 | 2, 20, 31, 31 | 11, 31, 31, 31 |
+| zero_mv | +2.0 | +2.7 | +1.7 | +4.2 |
+| code1_mv | −16.6 | −26.4 | −39.6 | −44.0 |
+| code6_mv | +47.1 | +37.7 | +26.0 | +99.9 (not bracketed) |
+| code7_mv | +45.1 | +44.6 | +38.6 | +139.8 |
+| time_ns | 1.544 | 1.998 | 1.219 | 2.254 |
+| margin_ps | 662 | 308 | 913 | 70 |
+| zero_spread_steps (zero_spread_mv) | 3.17 (7.2) | 1.07 (2.8) | 4.06 (10.9) | 1.34 (10.0) |
+
+Every row of the conversion bench is met at the three locked corners except conversion_zero_spread. The second cut read a time of 2.127 ns and code6 at +66.1 mV at ss_125C_1v71, and 1.640 ns at tt. Codes 6 and 7 are each bisected on a sub-lane of their own, so the spread between sub-lanes enters them too: at tt code 6 (sub-lane 2) reads above code 7 (sub-lane 3).
+
+The time is that of the slowest conversion just past a final bracket, where the arbiters resolve slowest, so it moves with the point at which a bisection ends. On the same cell with the second cut's bias cell the time at ss_125C_1v71 was 2.031 ns, and with wider clocks 1.917 ns (see "Attempts not kept").
+
+At ss_n40C_1v71 the chain's centre needs far more lead than the vtc bench's 33 ps, so the calibration keeps range 0 with every higher range at trim 31, and code 6 lies beyond the bench's outer bracket. The second cut behaved the same there (range 0, trims 13, 31, 31, 31, time 2.170 ns, code 6 not bracketed).
+
+A scratch deck of three converters at tt_27C_1v80 (range 1, trim 16) shows that a conversion depends on the one before. After a conversion at −200 mV a conversion at zero input read 1.22 ps less lead than one that followed zero input, and after +200 mV 2.30 ps more, that is −3.1 and +5.9 mV. The conversion after that agreed within 0.15 ps. The second cut gave −3.0 and +5.9 mV in the same deck, so this comes from the track and hold and not from the ramps. The held node starts each track period from its boosted, ramp-disturbed level and has about 340 ps (tt) to settle once the switches close. This cut closes its switches 288 ps after the clock falls at tt, against 230 ps for the second cut, because its clk_buf and late_b pull-up are smaller. We did not trace how much of the spread between sub-lanes comes from this and how much from the sub-lanes' different histories in the bench.
 
 ### model bench
 
@@ -121,4 +158,10 @@ Until the model bench was run, the bias cell was the second cut's (70 um resisto
 
 ## What is not met
 
-NOTMET
+- Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.45 to 2.58 mV, the trim reaches about −38 to −42 mV and +36 to +43 mV, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of 3 mV at the slowest corner would be needed for ±45 mV, and the step spreads by about ±5 % over the corners, so no single divider meets both rows.
+- Range at slow and cold. At ss_n40C_1v71 the vtc bench keeps range 3 and the conversion bench range 0 with every other range at trim 31, and code 6 is not bracketed there. The bias current follows vdd less one Vgs over a kit resistor, and the lead at a given range moves by 1.7 times from tt to ss_n40C_1v71.
+- Model bench. At ff_n40C_1v89 the bench now runs through the conversion curves, the level shifts and the noise, and stops in the logic's training, because the level shifts at range 0 map to quarter codes 72 to 128 and the shift table holds −128 to +127. Range 0 has the highest gain (0.55 ps/mV at ff, 0.70 at tt and 0.83 at ss), so a 140 mV shift spans more than 31 codes there. Ranges 1 to 3 map to at most 76, 54 and 44. MODEL_TT
+- Spread of the sign boundary over the sub-lanes: 3.17 (tt), 1.07 (ss) and 4.06 trim steps (ff) against one step.
+- Energy. A conversion takes 2.53 (tt), 2.41 (ss) and 2.68 pJ (ff), 0.13 to 0.25 pJ more than the second cut and against 1.28, 1.12 and 1.57 pJ for the first cut. The bias branch at four times the current takes about 0.29 pJ a conversion period, 0.2 pJ more than before. An estimate from the gate and junction capacitance of each switching node puts most of the rest on the clocks that the first cut did not have: late_b and the plate drivers' gates about 0.6 pJ, clk_b and clk_buf about 0.6 pJ, the switch clocks about 0.4 pJ, the boost and trim plates about 0.5 pJ and the ramp clock about 0.3 pJ. Once the model bench's decks reach the true operating point, the bias can return to the second cut's current.
+- Conversion time at ss_125C_1v71 is 1.998 ns against the 1.95 ns aimed at. At ss_n40C_1v71 it is 2.254 ns with 70 ps to the bank clock.
+- The offset bench and the lane were not run with this cut.
