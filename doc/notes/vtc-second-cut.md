@@ -1,6 +1,6 @@
 # VTC third cut
 
-`circuits/vtc.spice` is the VTC's third cut, with its bias cell `circuits/vtc_bias.spice`. It keeps what the second cut got right: the held nodes are boosted by a MIM plate once both switches are open, every step applied to a held node (boost, built-in lead, trim and level shifts) is a ratio of one MIM unit, the ramp current comes from the bias cell, and the plates move only after both switches of a side have opened. The ramps themselves are new. Both pair devices now sit on one common tail with nothing between their sources, so the gain comes from the tail current and the pair's own gm/ID instead of being divided down by a degeneration resistor. The clocks that open the switches and lift the plates were resized, so the ramps start about 60 ps earlier at ss. The cell's ports and the probed node names (held_in, held_ref, ramp_in, ramp_ref, track_in, start, stop) are unchanged.
+`circuits/vtc.spice` is the VTC's third cut, with its bias cell `circuits/vtc_bias.spice`. It keeps what the second cut got right: the held nodes are boosted by a MIM plate once both switches are open, every step applied to a held node (boost, built-in lead, trim and level shifts) is a ratio of one MIM unit, the ramp current comes from the bias cell, and the plates move only after both switches of a side have opened. The ramps themselves are new. Both pair devices now sit on one common tail with nothing between their sources, so the gain comes from the tail current and the pair's own gm/ID instead of being divided down by a degeneration resistor. The clocks that open the switches and lift the plates were resized, so the ramps start about 100 ps earlier at ss. The cell's ports and the probed node names (held_in, held_ref, ramp_in, ramp_ref, track_in, start, stop) are unchanged.
 
 ## Design
 
@@ -15,13 +15,13 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 
 | Block | Devices | Reason |
 |---|---|---|
-| bias (`vtc_bias`) | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | about 65 uA at tt, so that vbn comes up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench") |
+| bias (`vtc_bias`) | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | about 60 uA at tt, so that vbn comes up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench") |
 | tail | 36, 49, 62 or 75 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.36, 1.27 and 1.21 in current, which move the lead by about 1.7, 1.4 and 1.2 at tt |
 | foot | 12/0.15 um nmos between the pair's sources and the tail | closes with the ramp clock |
 | pair | 2/0.3 um nmos on each side, sources joined | strong inversion, so that the tail is not fully steered over ±200 mV plus the built-in lead and trim |
 | ramps | 2 um precharge, 2/0.42 um threshold inverter, 1 fF of wire | a light node, so that a low tail current still gives a short ramp |
 | boost | 11 units on each held node, 24/8 um plate drivers | headroom for the pair and the tail |
-| built-in lead | 2 units on the input side's boost plate | about 36 ps of lead at range 1, tt |
+| built-in lead | 2 units on the input side's boost plate | about 38 ps of lead at range 1, tt |
 | trim | 31 binary units into a node coupled to held_ref by 4 units, with 18 fixed units on that node | unchanged, about 2.5 mV a code |
 | level shift | 4 units on the reference side (lvl_up), 5 on the input side (lvl_dn) | unchanged, about ±140 mV |
 | clocks | clk_b 8/6 um, clk_buf 12/6 um, hold_ref NAND 16 um pmos, late_b NAND 14 um nmos stack, ramp-clock NAND 4/6 um | see "Reasons" |
@@ -31,7 +31,7 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 - The lead is the difference of two ramp times that go as 1/I, so the gain is roughly the ramp time times the pair's gm/ID. The built-in lead is a fixed voltage (about 95 mV of equivalent input with two units), so at the range that calibration keeps, where the lead is near the chain's centre, the gain is set by the built-in lead alone: 0.32 to 0.41 ps/mV at the locked corners. The second cut's four units and its degeneration resistor gave 0.20 to 0.25 ps/mV.
 - The degeneration resistor set a linear range of about ±800 mV, far beyond what the converter sees, and took half of the gain with it. Without it, a 2/0.3 um pair at about 100 uA a side still keeps a start and a stop edge from −200 to +200 mV at every range and corner run.
 - A ramp now carries only its pair and precharge drains, the threshold inverter's gate and 1 fF of wire. At range 1 the tail carries about 49 fingers' current, where the second cut ran 39 on each side, which raises the pair's gm/ID, and the ramp stays short.
-- In the second cut the plates waited on clk_buf, not on hold_ref: clk_buf rose 116 ps after the clock at ss, behind hold_ref at 89 ps. A wider clk_buf, a wider reference hold NAND and late_b NAND, wider plate drivers and a faster ramp-clock NAND bring the ramp clock from 372 to about 275 ps after the clock at ss (timing deck, range 1). The gates that had more drive than their load needed (the input and cal hold NANDs, the track inverters and the switch-clock stacks) were made smaller, so the energy a conversion did not rise.
+- In the second cut the plates waited on clk_buf, not on hold_ref: clk_buf rose 116 ps after the clock at ss, behind hold_ref at 89 ps. A wider clk_buf, a wider reference hold NAND and late_b NAND, wider plate drivers and a faster ramp-clock NAND bring the ramp clock from 372 to about 275 ps after the clock at ss (timing deck, range 1). The gates that had more drive than their load needed (the input and cal hold NANDs, the track inverters and the switch-clock stacks) were made smaller. With the second cut's bias cell the cut took 2.33 pJ a conversion at tt against the second cut's 2.35 pJ (vtc bench).
 
 ## Results
 
@@ -41,7 +41,7 @@ Every figure below comes from one `signoff sim` run on 2026-12-21, on the schema
 
 The bench now runs eight converters. Pass 1 adds −200 and +200 mV at trim 16 at every range, and prints `monotonic_r0` to `monotonic_r3` and `monotonic_every_range`: the lead must rise over −200, −60, −30, 0, +30 and +200 mV, with both edges present, at each range. A failed edge measurement now reads as a missing edge instead of keeping the previous value.
 
-Figures at the range kept unless a range is named. The second cut's figures (same bench, same day) are given for tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89 in the last column.
+Figures at the range kept unless a range is named. The second cut's figures (its note, the same bench with six converters) are given for tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89 in the last column.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | second cut, tt / ss / ff |
 |---|---|---|---|---|
@@ -60,7 +60,23 @@ Figures at the range kept unless a range is named. The second cut's figures (sam
 | kick on the held input, on vref (mV) | 9.4, 0.27 | 7.3, 0.23 | 12.2, 0.36 | 10.8, 0.30 / 8.5, 0.25 / 14.8, 0.53 |
 | energy_pj | 2.53 | 2.41 | 2.68 | 2.35 / 2.28 / 2.43 |
 
-RESULTS_VTCX
+At the crossed corners (`signoff sim benches/crossed/crossed.toml vtc`, same day):
+
+| Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
+|---|---|---|---|---|---|---|
+| lead at zero input and trim 16, ranges 0 to 3 (ps) | 108.3, 65.0, 45.4, 36.0 | 45.2, 29.1, 22.6, 19.3 | 59.3, 40.5, 32.3, 28.0 | 71.5, 40.2, 25.5, 18.7 | 51.9, 31.6, 23.1, 19.2 | 77.5, 44.2, 31.2, 25.3 |
+| range_kept | 3 | 1 | 2 | 1 | 1 | 2 |
+| gain (ps/mV) | 0.342 | 0.372 | 0.399 | 0.361 | 0.329 | 0.342 |
+| trim_step_mv | 2.55 | 2.46 | 2.57 | 2.40 | 2.45 | 2.72 |
+| trim_lo_mv, trim_hi_mv | −41.7, +37.4 | −35.6, +40.6 | −36.5, +43.1 | −40.4, +34.0 | −38.4, +37.5 | −40.4, +43.8 |
+| shift_up_reach_mv, shift_dn_reach_mv | +146.3, −134.8 | +135.9, −140.7 | +138.8, −139.4 | +146.3, −145.9 | +142.2, −146.9 | +145.9, −146.9 |
+| lead at −200, +200 mV (ps) | −84.7, +79.5 | −81.5, +80.4 | −95.3, +85.9 | −65.5, +86.3 | −63.6, +75.6 | −76.2, +78.0 |
+| monotonic, monotonic_every_range | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| clk_to_stop_ps | 452 | 382 | 462 | 311 | 387 | 368 |
+| clk_to_start_m200_ps | 516 | 445 | 538 | 348 | 428 | 426 |
+| energy_pj | 2.28 | 2.36 | 2.30 | 2.81 | 2.49 | 2.56 |
+
+Every corner run has a start and a stop edge from −200 to +200 mV at every range, and the lead rises with the input there. The trim step stays within 2.40 to 2.72 mV and the level shifts beyond ±134 mV at all nine corners. ss_n40C_1v71 keeps range 3, one short of a spare range on the slow side.
 
 ### conversion bench
 
@@ -82,7 +98,7 @@ The time is that of the slowest conversion just past a final bracket, where the 
 
 At ss_n40C_1v71 the chain's centre needs far more lead than the vtc bench's 33 ps, so the calibration keeps range 0 with every higher range at trim 31, and code 6 lies beyond the bench's outer bracket. The second cut behaved the same there (range 0, trims 13, 31, 31, 31, time 2.170 ns, code 6 not bracketed).
 
-A scratch deck of three converters at tt_27C_1v80 (range 1, trim 16) shows that a conversion depends on the one before. After a conversion at −200 mV a conversion at zero input read 1.22 ps less lead than one that followed zero input, and after +200 mV 2.30 ps more, that is −3.1 and +5.9 mV. The conversion after that agreed within 0.15 ps. The second cut gave −3.0 and +5.9 mV in the same deck, so this comes from the track and hold and not from the ramps. The held node starts each track period from its boosted, ramp-disturbed level and has about 340 ps (tt) to settle once the switches close. This cut closes its switches 288 ps after the clock falls at tt, against 230 ps for the second cut, because its clk_buf and late_b pull-up are smaller. We did not trace how much of the spread between sub-lanes comes from this and how much from the sub-lanes' different histories in the bench.
+A scratch deck of three converters at tt_27C_1v80 (range 1, trim 16) shows that a conversion depends on the one before. After a conversion at −200 mV a conversion at zero input read 1.21 ps less lead than one that followed zero input, and after +200 mV 2.42 ps more, that is −3.0 and +5.9 mV at 0.409 ps/mV. The conversion after that agreed within 0.15 ps. The second cut gave −3.0 and +5.9 mV in the same deck, so this comes from the track and hold and not from the ramps. The held node starts each track period from its boosted, ramp-disturbed level and has about 340 ps (tt) to settle once the switches close. This cut closes its switches 288 ps after the clock falls at tt, against 230 ps for the second cut, because its clk_buf and late_b pull-up are smaller. We did not trace how much of the spread between sub-lanes comes from this and how much from the sub-lanes' different histories in the bench.
 
 ### model bench
 
@@ -94,7 +110,7 @@ The fold-back was not in the converter's lead curve. A scratch deck with the sec
 
 The model bench's conversion decks at ff_n40C_1v89 (KLU with device bypass) meet the same false operating point as the conversion bench did. Dynamic gmin stepping fails and true gmin stepping completes on a state with vbn at 7.6 mV, vref at 0.875 V and the chain's en at 0.93 V. We ran the operating point of the bench's own curve deck with the second cut and with this cut, and both gave that state. The transient then starts with the tails almost off. vbn charges through the 70 um bias resistor into its decoupling and about 0.35 pF of tail gates, so the first conversions run on a low tail current and read long leads. The model bench sweeps range 0 first, and its lead fell as the input rose while vbn recovered.
 
-With the second cut's bias cell, this cut failed the same way in the bench's lvl_up deck at range 1 (ff_n40C_1v89, copy of the deck with vbn saved). vbn was 0.17, 0.55, 0.73, 0.79 and 0.84 V at 1, 4, 7, 10 and 19 ns, and the leads of the first seven shifted conversions (71 to 210 mV) were 54.2, 29.2, 27.1, 29.1, 32.5, 36.3 and 40.1 ps, so the bench stopped. The bias branch now runs at four times the current (a 16.5 um resistor into an 8/1 um diode), which leaves the tail current about as it was. In the same deck vbn is then at 0.51 V after 1 ns and 0.82 V after 4 ns, and the leads are 13.4, 18.6, 24.5, 29.4, 34.3 and 38.8 ps, rising with the input. The cost is about 0.2 pJ a conversion.
+With the second cut's bias cell, this cut failed the same way in the bench's lvl_up deck at range 1 (ff_n40C_1v89, copy of the deck with vbn saved). vbn was 0.17, 0.55, 0.73, 0.79 and 0.84 V at 1, 4, 7, 10 and 19 ns, and the leads of the first seven shifted conversions (71 to 210 mV) were 54.2, 29.2, 27.1, 29.1, 32.5, 36.3 and 40.1 ps, so the bench stopped. The bias branch now runs at four times the current (a 16.5 um resistor into an 8/1 um diode), which leaves the tail current about as it was. In the same deck vbn is then at 0.53 V after 1 ns and 0.83 V after 4 ns, and the leads are 12.9, 17.9, 23.3, 28.2, 32.8 and 37.1 ps, rising with the input. The cost is about 0.2 pJ a conversion.
 
 The false operating point itself belongs to the bench. The offset bench and the conversion bench avoid it with 200 gmin steps (and nodesets on the clocks for the offset bench), and the model bench's decks should take the same setting.
 
@@ -158,7 +174,7 @@ Until the model bench was run, the bias cell was the second cut's (70 um resisto
 
 ## What is not met
 
-- Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.45 to 2.58 mV, the trim reaches about −38 to −42 mV and +36 to +43 mV, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of 3 mV at the slowest corner would be needed for ±45 mV, and the step spreads by about ±5 % over the corners, so no single divider meets both rows.
+- Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.40 to 2.72 mV, the trim reaches −35.6 to −41.7 mV and +34.0 to +43.8 mV over the nine corners, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of 3 mV at the slowest corner would be needed for ±45 mV, and the step spreads by about ±5 % over the corners, so no single divider meets both rows.
 - Range at slow and cold. At ss_n40C_1v71 the vtc bench keeps range 3 and the conversion bench range 0 with every other range at trim 31, and code 6 is not bracketed there. The bias current follows vdd less one Vgs over a kit resistor, and the lead at a given range moves by 1.7 times from tt to ss_n40C_1v71.
 - Model bench. At ff_n40C_1v89 the bench now runs through the conversion curves, the level shifts and the noise, and stops in the logic's training, because the level shifts at range 0 map to quarter codes 72 to 128 and the shift table holds −128 to +127. Range 0 has the highest gain (0.55 ps/mV at ff, 0.70 at tt and 0.83 at ss), so a 140 mV shift spans more than 31 codes there. Ranges 1 to 3 map to at most 76, 54 and 44. MODEL_TT
 - Spread of the sign boundary over the sub-lanes: 3.17 (tt), 1.07 (ss) and 4.06 trim steps (ff) against one step.
