@@ -175,8 +175,8 @@ cwire_ramp_ref ramp_ref vss 1f
 
 * RAMP RANGE
 * Each finger carries a sixteenth of the bias diode's current. range0 adds 13 fingers and range1
-* adds 26 to the 36 that are always on, which shortens the ramps and lowers the gain.
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=36 m=36 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* adds 26 to the 40 that are always on, which shortens the ramps and lowers the gain.
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=40 m=40 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=13 m=13 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=26 m=26 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrange0 tail range0 tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
