@@ -16,26 +16,26 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 | Block | Devices | Reason |
 |---|---|---|
 | bias (`vtc_bias`) | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | about 60 uA at tt, so that vbn comes up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench") |
-| tail | 36, 49, 62 or 75 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.36, 1.27 and 1.21 in current, which move the lead by about 1.7, 1.4 and 1.2 at tt |
+| tail | 40, 53, 66 or 79 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.33, 1.25 and 1.20 in current, which move the lead by about LEADRATIOS at tt |
 | foot | 12/0.15 um nmos between the pair's sources and the tail | closes with the ramp clock |
 | pair | 2/0.3 um nmos on each side, sources joined | strong inversion, so that the tail is not fully steered over ±200 mV plus the built-in lead and trim |
 | ramps | 2 um precharge, 2/0.42 um threshold inverter, 1 fF of wire | a light node, so that a low tail current still gives a short ramp |
 | boost | 11 units on each held node, 24/8 um plate drivers | headroom for the pair and the tail |
-| built-in lead | 2 units on the input side's boost plate | about 38 ps of lead at range 1, tt |
+| built-in lead | 2 units on the input side's boost plate | about 34 ps of lead at range 1, tt |
 | trim | 31 binary units into a node coupled to held_ref by 4 units, with 18 fixed units on that node | unchanged, about 2.5 mV a code |
 | level shift | 4 units on the reference side (lvl_up), 5 on the input side (lvl_dn) | unchanged, about ±140 mV |
 | clocks | clk_b 8/6 um, clk_buf 12/6 um, hold_ref NAND 16 um pmos, late_b NAND 14 um nmos stack, ramp-clock NAND 4/6 um | see "Reasons" |
 
 ## Reasons
 
-- The lead is the difference of two ramp times that go as 1/I, so the gain is roughly the ramp time times the pair's gm/ID. The built-in lead is a fixed voltage (about 95 mV of equivalent input with two units), so at the range that calibration keeps, where the lead is near the chain's centre, the gain is set by the built-in lead alone: 0.32 to 0.41 ps/mV at the locked corners. The second cut's four units and its degeneration resistor gave 0.20 to 0.25 ps/mV.
+- The lead is the difference of two ramp times that go as 1/I, so the gain is roughly the ramp time times the pair's gm/ID. The built-in lead is a fixed voltage (about 95 mV of equivalent input with two units), so at the range that calibration keeps, where the lead is near the chain's centre, the gain is set by the built-in lead alone: 0.28 to 0.36 ps/mV at the locked corners. The second cut's four units and its degeneration resistor gave 0.20 to 0.25 ps/mV.
 - The degeneration resistor set a linear range of about ±800 mV, far beyond what the converter sees, and took half of the gain with it. Without it, a 2/0.3 um pair at about 100 uA a side still keeps a start and a stop edge from −200 to +200 mV at every range and corner run.
-- A ramp now carries only its pair and precharge drains, the threshold inverter's gate and 1 fF of wire. At range 1 the tail carries about 49 fingers' current, where the second cut ran 39 on each side, which raises the pair's gm/ID, and the ramp stays short.
+- A ramp now carries only its pair and precharge drains, the threshold inverter's gate and 1 fF of wire. At range 1 the tail carries 53 fingers' current, where the second cut ran 39 on each side, which raises the pair's gm/ID, and the ramp stays short.
 - In the second cut the plates waited on clk_buf, not on hold_ref: clk_buf rose 116 ps after the clock at ss, behind hold_ref at 89 ps. A wider clk_buf, a wider reference hold NAND and late_b NAND, wider plate drivers and a faster ramp-clock NAND bring the ramp clock from 372 to about 275 ps after the clock at ss (timing deck, range 1). The gates that had more drive than their load needed (the input and cal hold NANDs, the track inverters and the switch-clock stacks) were made smaller. With the second cut's bias cell the cut took 2.33 pJ a conversion at tt against the second cut's 2.35 pJ (vtc bench).
 
 ## Results
 
-Every figure below comes from one `signoff sim` run on 2026-12-21, on the schematic of this cut (transistors with junction areas and estimated wire loads, no layout).
+Every figure below comes from one `signoff sim` run on 2026-12-21, on the schematic of this cut (transistors with junction areas and estimated wire loads, no layout), except where 36 always-on tail fingers are named. That was the cut one step before this one, with everything else the same.
 
 ### vtc bench
 
@@ -60,7 +60,7 @@ Figures at the range kept unless a range is named. The second cut's figures (its
 | kick on the held input, on vref (mV) | 9.4, 0.27 | 7.3, 0.23 | 12.2, 0.36 | 10.8, 0.30 / 8.5, 0.25 / 14.8, 0.53 |
 | energy_pj | 2.53 | 2.41 | 2.68 | 2.35 / 2.28 / 2.43 |
 
-At the crossed corners (`signoff sim benches/crossed/crossed.toml vtc`, same day):
+At the crossed corners (`signoff sim benches/crossed/crossed.toml vtc`, same day), with 36 always-on tail fingers:
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
 |---|---|---|---|---|---|---|
@@ -92,17 +92,28 @@ Every corner run has a start and a stop edge from −200 to +200 mV at every ran
 | margin_ps | 662 | 308 | 913 | 70 |
 | zero_spread_steps (zero_spread_mv) | 3.17 (7.2) | 1.07 (2.8) | 4.06 (10.9) | 1.34 (10.0) |
 
-Every row of the conversion bench is met at the three locked corners except conversion_zero_spread. The second cut read a time of 2.127 ns and code6 at +66.1 mV at ss_125C_1v71, and 1.640 ns at tt. Codes 6 and 7 are each bisected on a sub-lane of their own, so the spread between sub-lanes enters them too: at tt code 6 (sub-lane 2) reads above code 7 (sub-lane 3).
+Every row of the conversion bench is met at the three locked corners except conversion_zero_spread. The second cut read a time of 2.127 ns and code6 at +66.1 mV at ss_125C_1v71, and 1.640 ns at tt. Codes 6 and 7 are each bisected on a sub-lane of their own, so the spread between sub-lanes enters them too (with 36 always-on fingers, code 6 read +47.1 mV and code 7 +45.1 mV at tt).
 
 The time is that of the slowest conversion just past a final bracket, where the arbiters resolve slowest, so it moves with the point at which a bisection ends. On the same cell with the second cut's bias cell the time at ss_125C_1v71 was 2.031 ns, and with wider clocks 1.917 ns (see "Attempts not kept").
 
-At ss_n40C_1v71 the chain's centre needs far more lead than the vtc bench's 33 ps, so the calibration keeps range 0 with every higher range at trim 31, and code 6 lies beyond the bench's outer bracket. The second cut behaved the same there (range 0, trims 13, 31, 31, 31, time 2.170 ns, code 6 not bracketed).
+With 36 always-on fingers at ss_n40C_1v71 (crossed, conversion bench), the time was 2.254 ns with 70 ps to the bank clock, code 1 read −44.0 mV and code 6 +99.9 mV, outside the outer bracket. The chain's centre there needs far more lead than the vtc bench's 33 ps, so the calibration keeps range 0 with every higher range at trim 31, and code 6 lies beyond the bench's outer bracket. The second cut behaved the same there (range 0, trims 13, 31, 31, 31, time 2.170 ns, code 6 not bracketed).
 
 A scratch deck of three converters at tt_27C_1v80 (range 1, trim 16) shows that a conversion depends on the one before. After a conversion at −200 mV a conversion at zero input read 1.21 ps less lead than one that followed zero input, and after +200 mV 2.42 ps more, that is −3.0 and +5.9 mV at 0.409 ps/mV. The conversion after that agreed within 0.15 ps. The second cut gave −3.0 and +5.9 mV in the same deck, so this comes from the track and hold and not from the ramps. The held node starts each track period from its boosted, ramp-disturbed level and has about 340 ps (tt) to settle once the switches close. This cut closes its switches 288 ps after the clock falls at tt, against 230 ps for the second cut, because its clk_buf and late_b pull-up are smaller. We did not trace how much of the spread between sub-lanes comes from this and how much from the sub-lanes' different histories in the bench.
 
 ### model bench
 
-RESULTS_MODEL
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| model_eye_width (UI) | 0.484 | stopped | 0.781 |
+| model_eye_height (mV) | 6.8 | stopped | 90.0 |
+| model_noise (mV rms), of it the ramps | 16.83, 16.78 | stopped | 13.30, 13.24 |
+| model_jitter (ps rms) | 1.46 | stopped | 0.85 |
+
+At ss_125C_1v71 the bench stopped with "range 0 at trim 16: the lead with an added offset is not monotonic in the input". The trim's offset is modelled as linear in the input with a negative slope, and somewhere in range 0's sweep (−100 to +220 mV) the lead rises more slowly than that slope. The second cut stopped on the same check at ss. We did not trace where the curve flattens.
+
+At tt the block runs read a zero of +2.9 mV, an LSB of 16.7 mV and a trim step of 2.65 mV at range 1, a gain of 0.379 ps/mV and level shifts of +168 and −151 mV. The eye height misses because of the noise term of the ramps and their threshold inverters, 16.78 mV rms (6.36 ps of lead), against 11.46 mV (2.96 ps) for the second cut. That term is the ramp node's stationary .noise at the crossing over the ramp's slew, which goes as the noise current over the ramp current, so a lower tail current raises it. The term itself is being reworked, and we did not size the ramps against it.
+
+With 36 fingers always on (ranges 0 to 3 at 36, 49, 62 and 75), the bench stopped in the logic's training at tt and ff. The level shifts at range 0 mapped to quarter codes 74 to 133 (tt) and 72 to 128 (ff), and the logic's shift table holds −128 to +127, because range 0's gain of 0.70 (tt) and 0.55 ps/mV (ff) puts a 140 mV shift more than 31 codes away. Four more fingers lower range 0's gain to about 0.60 and 0.47 ps/mV.
 
 ## Fold-back at ff range 0 in the model bench
 
@@ -167,6 +178,7 @@ With that last set the conversion bench at ss_125C_1v71 read a time of 1.917 ns,
 - 38 fingers with 8 and 20 more for range0 and range1 (before the ramp wire load): ff_n40C_1v89 kept range 0 (39.0 ps at range 0, 27.5 ps at range 1).
 - 30, 10 and 26 fingers with the wire load: ss_125C_1v71 kept range 3 (37.7 ps at range 2, 32.2 ps at range 3).
 - 34, 12 and 24 fingers: ss_125C_1v71 still kept range 3 (36.2 and 30.7 ps), because above about 55 fingers the tail runs short of headroom at ss and the lead flattens.
+- 36, 13 and 26 fingers met every vtc row but the trim reach at the locked corners (ranges 1, 2 and 1 kept), but stopped the model bench in training (see "model bench").
 
 ### Bias at one times the current
 
@@ -176,7 +188,7 @@ Until the model bench was run, the bias cell was the second cut's (70 um resisto
 
 - Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.40 to 2.72 mV, the trim reaches −35.6 to −41.7 mV and +34.0 to +43.8 mV over the nine corners, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of 3 mV at the slowest corner would be needed for ±45 mV, and the step spreads by about ±5 % over the corners, so no single divider meets both rows.
 - Range at slow and cold. At ss_n40C_1v71 the vtc bench keeps range 3 and the conversion bench range 0 with every other range at trim 31, and code 6 is not bracketed there. The bias current follows vdd less one Vgs over a kit resistor, and the lead at a given range moves by 1.7 times from tt to ss_n40C_1v71.
-- Model bench. At ff_n40C_1v89 the bench now runs through the conversion curves, the level shifts and the noise, and stops in the logic's training, because the level shifts at range 0 map to quarter codes 72 to 128 and the shift table holds −128 to +127. Range 0 has the highest gain (0.55 ps/mV at ff, 0.70 at tt and 0.83 at ss), so a 140 mV shift spans more than 31 codes there. Ranges 1 to 3 map to at most 76, 54 and 44. MODEL_TT
+- Model eye at tt. The model bench runs through at tt and ff, but the eye height at tt is 6.8 mV against 60 mV, because the ramp noise term reads 16.8 mV rms (see "model bench"). At ss_125C_1v71 it stops on range 0's curve, as the second cut did.
 - Spread of the sign boundary over the sub-lanes: 3.17 (tt), 1.07 (ss) and 4.06 trim steps (ff) against one step.
 - Energy. A conversion takes 2.53 (tt), 2.41 (ss) and 2.68 pJ (ff), 0.13 to 0.25 pJ more than the second cut and against 1.28, 1.12 and 1.57 pJ for the first cut. The bias branch at four times the current takes about 0.29 pJ a conversion period, 0.2 pJ more than before. An estimate from the gate and junction capacitance of each switching node puts most of the rest on the clocks that the first cut did not have: late_b and the plate drivers' gates about 0.6 pJ, clk_b and clk_buf about 0.6 pJ, the switch clocks about 0.4 pJ, the boost and trim plates about 0.5 pJ and the ramp clock about 0.3 pJ. Once the model bench's decks reach the true operating point, the bias can return to the second cut's current.
 - Conversion time at ss_125C_1v71 is 1.998 ns against the 1.95 ns aimed at. At ss_n40C_1v71 it is 2.254 ns with 70 ps to the bank clock.
