@@ -16,7 +16,7 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 | Block | Devices | Reason |
 |---|---|---|
 | bias (`vtc_bias`) | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | about 60 uA at tt, so that vbn comes up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench") |
-| tail | 40, 53, 66 or 79 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.33, 1.25 and 1.20 in current, which move the lead by about LEADRATIOS at tt |
+| tail | 40, 53, 66 or 79 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.33, 1.25 and 1.20 in current, which move the lead by about 1.6, 1.3 and 1.2 at tt |
 | foot | 12/0.15 um nmos between the pair's sources and the tail | closes with the ramp clock |
 | pair | 2/0.3 um nmos on each side, sources joined | strong inversion, so that the tail is not fully steered over ±200 mV plus the built-in lead and trim |
 | ramps | 2 um precharge, 2/0.42 um threshold inverter, 1 fF of wire | a light node, so that a low tail current still gives a short ramp |
@@ -45,18 +45,18 @@ Figures at the range kept unless a range is named. The second cut's figures (its
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | second cut, tt / ss / ff |
 |---|---|---|---|---|
-| lead at zero input and trim 16, ranges 0 to 3 (ps) | 64.2, 37.8, 27.2, 22.2 | 74.4, 46.1, 35.1, 29.6 | 51.9, 30.1, 20.5, 16.2 | |
-| gain, ranges 0 to 3 (ps/mV) | 0.70, 0.41, 0.29, 0.23 | 0.83, 0.50, 0.37, 0.31 | 0.55, 0.32, 0.21, 0.16 | |
+| lead at zero input and trim 16, ranges 0 to 3 (ps) | 54.2, 33.8, 25.4, 21.3 | 63.0, 41.9, 33.0, 28.4 | 44.0, 26.6, 18.9, 15.4 |  |
+| gain, ranges 0 to 3 (ps/mV) | 0.59, 0.36, 0.27, 0.22 | 0.70, 0.45, 0.35, 0.30 | 0.47, 0.28, 0.19, 0.16 |  |
 | range_kept | 1 | 2 | 1 | 1 / 2 / 1 |
-| gain (ps/mV) | 0.409 | 0.371 | 0.320 | 0.246 / 0.195 / 0.213 |
-| trim_step_mv | 2.58 | 2.45 | 2.56 | 2.78 / 2.86 / 2.69 |
-| trim_lo_mv, trim_hi_mv | −39.4, +40.4 | −39.6, +36.5 | −38.3, +41.1 | |
-| shift_up_reach_mv, shift_dn_reach_mv | +143.7, −147.3 | +141.4, −136.6 | +142.4, −150.8 | |
-| lead at −200, +200 mV (ps) | −81.8, +92.1 | −84.5, +86.0 | −59.3, +72.4 | |
-| monotonic, monotonic_every_range | 1, 1 | 1, 1 | 1, 1 | |
-| clk_to_stop_ps | 390 | 468 | 291 | 422 / 516 / 317 |
-| clk_to_start_m200_ps | 445 | 533 | 329 | 434 / 531 / 325 |
-| cal_err_mv | −0.85 | −0.29 | −1.89 | |
+| gain (ps/mV) | 0.365 | 0.348 | 0.282 | 0.246 / 0.195 / 0.213 |
+| trim_step_mv | 2.56 | 2.43 | 2.55 | 2.78 / 2.86 / 2.69 |
+| trim_lo_mv, trim_hi_mv | −39.4, +40.1 | −39.5, +35.9 | −38.1, +41.0 |  |
+| shift_up_reach_mv, shift_dn_reach_mv | +143.5, −146.5 | +141.2, −135.9 | +142.6, −149.9 |  |
+| lead at −200, +200 mV (ps) | −74.1, +82.6 | −79.5, +80.9 | −53.2, +64.5 |  |
+| monotonic, monotonic_every_range | 1, 1 | 1, 1 | 1, 1 |  |
+| clk_to_stop_ps | 380 | 463 | 282 | 422 / 516 / 317 |
+| clk_to_start_m200_ps | 431 | 525 | 317 | 434 / 531 / 325 |
+| cal_err_mv | −0.86 | −0.28 | −1.96 |  |
 | kick on the held input, on vref (mV) | 9.4, 0.27 | 7.3, 0.23 | 12.2, 0.36 | 10.8, 0.30 / 8.5, 0.25 / 14.8, 0.53 |
 | energy_pj | 2.53 | 2.41 | 2.68 | 2.35 / 2.28 / 2.43 |
 
@@ -76,25 +76,25 @@ At the crossed corners (`signoff sim benches/crossed/crossed.toml vtc`, same day
 | clk_to_start_m200_ps | 516 | 445 | 538 | 348 | 428 | 426 |
 | energy_pj | 2.28 | 2.36 | 2.30 | 2.81 | 2.49 | 2.56 |
 
-Every corner run has a start and a stop edge from −200 to +200 mV at every range, and the lead rises with the input there. The trim step stays within 2.40 to 2.72 mV and the level shifts beyond ±134 mV at all nine corners. ss_n40C_1v71 keeps range 3, one short of a spare range on the slow side.
+Every corner run has a start and a stop edge from −200 to +200 mV at every range, and the lead rises with the input there. The trim step stays within 2.40 to 2.72 mV and the level shifts beyond ±134 mV at all nine corners. ss_n40C_1v71 keeps range 3, one short of a spare range on the slow side. With the kept 40 fingers only ss_n40C_1v71 and ff_125C_1v71 were rerun: ss_n40C_1v71 keeps range 3 (leads 92.3, 57.9, 42.1 and 34.2 ps at ranges 0 to 3, trim step 2.54 mV, every range monotonic), and ff_125C_1v71 now keeps range 0 (38.7, 26.6, 21.4 and 18.7 ps, trim step 2.42 mV), which misses vtc_range_kept there. The other four crossed corners were not rerun.
 
 ### conversion bench
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 (crossed) |
-|---|---|---|---|---|
-| range kept, trim | 1, 13 | 1, 13 | 1, 20 | 0, 11 |
-| trim found at ranges 0 to 3 | 2, 13, 26, 31 | 1, 13, 21, 31 | 2, 20, 31, 31 | 11, 31, 31, 31 |
-| zero_mv | +2.0 | +2.7 | +1.7 | +4.2 |
-| code1_mv | −16.6 | −26.4 | −39.6 | −44.0 |
-| code6_mv | +47.1 | +37.7 | +26.0 | +99.9 (not bracketed) |
-| code7_mv | +45.1 | +44.6 | +38.6 | +139.8 |
-| time_ns | 1.544 | 1.998 | 1.219 | 2.254 |
-| margin_ps | 662 | 308 | 913 | 70 |
-| zero_spread_steps (zero_spread_mv) | 3.17 (7.2) | 1.07 (2.8) | 4.06 (10.9) | 1.34 (10.0) |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| range kept, trim | 1, 16 | 1, 15 | 1, 23 |
+| trim found at ranges 0 to 3 | 5, 16, 29, 31 | 3, 15, 26, 31 | 5, 23, 31, 31 |
+| zero_mv | +1.7 | +0.5 | −1.7 |
+| code1_mv | −34.2 | −25.2 | −39.6 |
+| code6_mv | +36.1 | +37.7 | +20.9 |
+| code7_mv | +46.8 | +61.5 | +35.3 |
+| time_ns | 1.604 | 1.902 | 1.241 |
+| margin_ps | 602 | 404 | 888 |
+| zero_spread_steps (zero_spread_mv) | 1.94 (5.3) | 1.12 (2.8) | 1.79 (4.1) |
 
 Every row of the conversion bench is met at the three locked corners except conversion_zero_spread. The second cut read a time of 2.127 ns and code6 at +66.1 mV at ss_125C_1v71, and 1.640 ns at tt. Codes 6 and 7 are each bisected on a sub-lane of their own, so the spread between sub-lanes enters them too (with 36 always-on fingers, code 6 read +47.1 mV and code 7 +45.1 mV at tt).
 
-The time is that of the slowest conversion just past a final bracket, where the arbiters resolve slowest, so it moves with the point at which a bisection ends. On the same cell with the second cut's bias cell the time at ss_125C_1v71 was 2.031 ns, and with wider clocks 1.917 ns (see "Attempts not kept").
+The time is that of the slowest conversion just past a final bracket, where the arbiters resolve slowest, so it moves with the point at which a bisection ends. With 36 always-on fingers the time at ss_125C_1v71 was 2.031 ns with the second cut's bias cell and 1.998 ns with the kept one, and with wider clocks 1.917 ns (see "Attempts not kept").
 
 With 36 always-on fingers at ss_n40C_1v71 (crossed, conversion bench), the time was 2.254 ns with 70 ps to the bank clock, code 1 read −44.0 mV and code 6 +99.9 mV, outside the outer bracket. The chain's centre there needs far more lead than the vtc bench's 33 ps, so the calibration keeps range 0 with every higher range at trim 31, and code 6 lies beyond the bench's outer bracket. The second cut behaved the same there (range 0, trims 13, 31, 31, 31, time 2.170 ns, code 6 not bracketed).
 
@@ -189,7 +189,7 @@ Until the model bench was run, the bias cell was the second cut's (70 um resisto
 - Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.40 to 2.72 mV, the trim reaches −35.6 to −41.7 mV and +34.0 to +43.8 mV over the nine corners, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of 3 mV at the slowest corner would be needed for ±45 mV, and the step spreads by about ±5 % over the corners, so no single divider meets both rows.
 - Range at slow and cold. At ss_n40C_1v71 the vtc bench keeps range 3 and the conversion bench range 0 with every other range at trim 31, and code 6 is not bracketed there. The bias current follows vdd less one Vgs over a kit resistor, and the lead at a given range moves by 1.7 times from tt to ss_n40C_1v71.
 - Model eye at tt. The model bench runs through at tt and ff, but the eye height at tt is 6.8 mV against 60 mV, because the ramp noise term reads 16.8 mV rms (see "model bench"). At ss_125C_1v71 it stops on range 0's curve, as the second cut did.
-- Spread of the sign boundary over the sub-lanes: 3.17 (tt), 1.07 (ss) and 4.06 trim steps (ff) against one step.
+- Spread of the sign boundary over the sub-lanes: 1.94 (tt), 1.12 (ss) and 1.79 trim steps (ff) against one step.
 - Energy. A conversion takes 2.53 (tt), 2.41 (ss) and 2.68 pJ (ff), 0.13 to 0.25 pJ more than the second cut and against 1.28, 1.12 and 1.57 pJ for the first cut. The bias branch at four times the current takes about 0.29 pJ a conversion period, 0.2 pJ more than before. An estimate from the gate and junction capacitance of each switching node puts most of the rest on the clocks that the first cut did not have: late_b and the plate drivers' gates about 0.6 pJ, clk_b and clk_buf about 0.6 pJ, the switch clocks about 0.4 pJ, the boost and trim plates about 0.5 pJ and the ramp clock about 0.3 pJ. Once the model bench's decks reach the true operating point, the bias can return to the second cut's current.
-- Conversion time at ss_125C_1v71 is 1.998 ns against the 1.95 ns aimed at. At ss_n40C_1v71 it is 2.254 ns with 70 ps to the bank clock.
+- Slow and cold conversion. With 36 always-on fingers the conversion at ss_n40C_1v71 took 2.254 ns with 70 ps to the bank clock; it was not rerun with 40. ff_125C_1v71 keeps range 0 in the vtc bench with 40 fingers.
 - The offset bench and the lane were not run with this cut.
