@@ -1025,3 +1025,23 @@ def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):
     assert "\nop\n" not in data + clock
     _, clock = decks.noise_decks("h.spice", path, 1.8, "tt", False)
     assert "stage_out" not in clock and "noise_buffer.raw" in clock
+
+
+def test_trim_is_an_input_shift_of_the_curve():
+    vin = np.linspace(-100, 100, 11)
+    curve = measure.Curve(vin, 40 + 0.5 * vin - 1e-3 * vin ** 2, "concave")
+
+    def lead(v, shift):
+        return 40 + 0.5 * (v + shift) - 1e-3 * (v + shift) ** 2
+
+    offsets = measure.trim_offsets(curve, {0: [{"vin_mv": 0.0, "lead_ps": lead(0.0, -12.0)},
+                                               {"vin_mv": 40.0, "lead_ps": lead(40.0, -12.0)}]})
+    shift, scale = offsets[0]
+    assert shift == pytest.approx(-12.0, abs=0.05) and scale == pytest.approx(0.0, abs=1e-3)
+    assert curve.input_at(lead(20.0, -12.0), shift, scale)[0] == pytest.approx(20.0, abs=0.05)
+    assert curve.input_at(lead(20.0, +12.0), 12.0, 0.0)[0] == pytest.approx(20.0, abs=0.05)
+    # a curve that flattens at its ends stays usable under a trim that moves it the other way
+    flat = measure.Curve(vin, 60 * np.tanh(vin / 80), "flattening")
+    assert np.all(np.diff(flat.input_at(np.linspace(-40, 40, 9), 25.0, -0.1)) > 0)
+    with pytest.raises(BlockError):
+        curve.input_at(10.0, 0.0, -1.0)

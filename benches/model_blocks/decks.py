@@ -217,12 +217,18 @@ class Slot:
 
 
 def curve_schedule():
-    """Every range in turn: one settling conversion, the sweep at trim 16, then two inputs at each other trim."""
+    """Every range in turn: one settling conversion, the sweep at trim 16, then two inputs at each other trim.
+
+    Each trim conversion follows one at its own input and code, because a conversion keeps part of the
+    input before it and the trim points jump by up to 240 mV.
+    """
     slots = [Slot("warmup", 0.0, 0) for _ in range(WARMUP)]
     for r in range(RANGES):
         slots.append(Slot("settle", 0.0, r))
         slots += [Slot("curve", v, r) for v in CURVE_MV]
-        slots += [Slot("trim", v, r, t) for t, inputs in TRIM_INPUTS_MV.items() for v in inputs]
+        for t, inputs in TRIM_INPUTS_MV.items():
+            for v in inputs:
+                slots += [Slot("settle", v, r, t), Slot("trim", v, r, t)]
     return slots
 
 
@@ -317,7 +323,10 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
     # Device bypass moved the TDC thresholds by at most 0.2 ps of lead, inside their own bracket,
     # and saves a third of the run.
-    lines += [".options klu bypass=1 trtol=1", "", ".control",
+    # At ff_n40C_1v89 dynamic gmin stepping fails on these decks and ngspice's fallback returns a state
+    # with the VTC's bias near ground, from which the first conversions run on a starved tail. Source
+    # stepping, reached through the longer gmin schedule, finds the true operating point.
+    lines += [".options klu bypass=1 trtol=1 gminsteps=200", "", ".control",
               f"tran 10p {stop * 1e9:.4f}n 0 50p", "write conversion.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -388,6 +397,10 @@ def noise_decks(header, netlist, vdd, corner, stage_cells):
     return "\n".join(data) + "\n", "\n".join(clock) + "\n"
 
 
+# The first falling stage of each line has its own cell for its reset, with the pull-downs of the others.
+STAGE_CELLS = {"time_amp_first": "fall", "time_amp_fall": "fall", "time_amp_rise": "rise"}
+
+
 def amplifier_stages(netlist):
     """Output node and kind (fall or rise) of each stage of the time amplifier's start and stop lines."""
     text = Path(netlist).read_text()
@@ -397,9 +410,8 @@ def amplifier_stages(netlist):
     stages = []
     for line in body.group(1).splitlines():
         fields = line.split()
-        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in ("time_amp_fall",
-                                                                                            "time_amp_rise"):
-            stages.append((fields[2].lower(), fields[-1].lower()[len("time_amp_"):]))
+        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in STAGE_CELLS:
+            stages.append((fields[2].lower(), STAGE_CELLS[fields[-1].lower()]))
     if not any(kind == "fall" for _, kind in stages) or not any(kind == "rise" for _, kind in stages):
         raise DeckError("time_amp has no time_amp_fall and time_amp_rise stages to take the noise of")
     return stages
@@ -415,8 +427,7 @@ def amplifier_inputs(netlist):
     inputs = {}
     for line in body.group(1).splitlines():
         fields = line.split()
-        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in ("time_amp_fall",
-                                                                                            "time_amp_rise"):
+        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in STAGE_CELLS:
             source = fields[1].lower()
             inputs[fields[2].lower()] = ports.get(source, f"v(x0.xta.{source})")
     return inputs
@@ -660,7 +671,7 @@ def lane_path_deck(header, netlist, vdd, corner):
     saved = ["v(pad_lane)", "v(vref_lane)", "v(out_lane)"] + [f"v(p{k}_lane)" for k in range(4)]
     saved += [f"v(xhold{k}.en)" for k in range(4)] + [f"v(xhold{k}.xvtc.track_in)" for k in range(4)]
     lines += [".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
-    lines += [".options klu trtol=1", "", ".control",
+    lines += [".options klu trtol=1 gminsteps=200", "", ".control",
               f"tran 10p {LANE_STOP * 1e9:.4f}n 0 50p", "write lane_path.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

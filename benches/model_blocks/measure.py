@@ -278,40 +278,41 @@ class Curve:
     def lead_at(self, vin_mv):
         return float(self.spline(vin_mv))
 
-    def input_at(self, lead_ps, offset_ps=0.0, slope_ps_per_mv=0.0):
-        """Held input at which the curve, plus an offset linear in the input, reaches each lead.
+    def input_at(self, lead_ps, shift_mv=0.0, scale=0.0):
+        """Held input at which the curve, moved by a trim's input shift shift_mv + scale * input, reaches
+        each lead.
 
         Past the swept inputs the result follows the slope of the last two conversions at that end.
         """
-        grid_lead = self.grid_lead + offset_ps + slope_ps_per_mv * self.grid
-        if np.any(np.diff(grid_lead) <= 0):
-            raise BlockError(f"{self.name}: the lead with an added offset is not monotonic in the input")
+        if not 1.0 + scale > 0:
+            raise BlockError(f"{self.name}: a trim that scales the input by {1.0 + scale:.3f} folds the curve back")
         lead_ps = np.atleast_1d(np.asarray(lead_ps, dtype=float))
-        result = np.interp(lead_ps, grid_lead, self.grid)
-        ends = ((lead_ps < grid_lead[0], 0, 1), (lead_ps > grid_lead[-1], -1, -2))
+        result = np.interp(lead_ps, self.grid_lead, self.grid)
+        ends = ((lead_ps < self.grid_lead[0], 0, 1), (lead_ps > self.grid_lead[-1], -1, -2))
         for outside, last, before in ends:
             if outside.any():
-                slope = (self.lead[last] - self.lead[before]) / (self.vin[last] - self.vin[before]) + slope_ps_per_mv
-                result[outside] = self.grid[last] + (lead_ps[outside] - grid_lead[last]) / slope
+                slope = (self.lead[last] - self.lead[before]) / (self.vin[last] - self.vin[before])
+                result[outside] = self.grid[last] + (lead_ps[outside] - self.grid_lead[last]) / slope
                 self.extrapolated.extend(result[outside].tolist())
-        return result
+        return (result - shift_mv) / (1.0 + scale)
 
 
 def trim_offsets(curve, samples_by_trim):
-    """Lead added by each trim code against the trim-16 curve, as offset and slope in the input.
+    """Input shift of each trim code against the trim-16 curve, as an offset and a scale of the input.
 
-    A trim code loads the reference ramp, yet the lead it adds still moves with the input, so each code
-    is measured at two inputs and the offset is taken as linear.
+    A trim code steps the held reference by a ratio of capacitors, which moves the input at which each
+    lead is reached. The step still varies a little with the input, so each code is measured at two inputs
+    and the shift is taken as linear in the input.
     """
     offsets = {}
     for trim, samples in samples_by_trim.items():
         if len(samples) != 2:
             raise BlockError(f"trim code {trim} needs two conversions, {len(samples)} given")
-        (v1, l1), (v2, l2) = [(s["vin_mv"], s["lead_ps"] - curve.lead_at(s["vin_mv"])) for s in samples]
+        (v1, u1), (v2, u2) = [(s["vin_mv"], float(curve.input_at(s["lead_ps"])[0])) for s in samples]
         if abs(v2 - v1) < 1:
             raise BlockError(f"trim code {trim}: both conversions held the same input")
-        slope = (l2 - l1) / (v2 - v1)
-        offsets[trim] = (l1 - slope * v1, slope)
+        scale = ((u2 - v2) - (u1 - v1)) / (v2 - v1)
+        offsets[trim] = ((u1 - v1) - scale * v1, scale)
     return offsets
 
 

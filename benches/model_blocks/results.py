@@ -75,7 +75,7 @@ def range_curves(pairs, thresholds):
         if curve.extrapolated:
             notes.append(f"range {r}: {len(curve.extrapolated)} boundaries lie past the swept inputs "
                          "and follow the end slope")
-        slopes = [offsets[t][1] for t in (0, 15, 31)]
+        scales = [offsets[t][1] for t in (0, 15, 31)]
         entries.append({"range": r, "trims": REPORTED_TRIMS, "boundaries_mv": boundaries.tolist(),
                         "trim_step_mv": float(step), "trim_range_mv": reach, "curve": curve})
         centre = boundaries[REPORTED_TRIMS.index(TRIM_CENTRE)]
@@ -84,7 +84,7 @@ def range_curves(pairs, thresholds):
         figures[f"trim_step_r{r}_mv"] = float(step)
         figures[f"trim_low_r{r}_mv"] = reach[1]
         figures[f"trim_high_r{r}_mv"] = reach[0]
-        figures[f"trim_offset_slope_r{r}_ps_per_mv"] = float(max(slopes, key=abs))
+        figures[f"trim_scale_r{r}"] = float(max(scales, key=abs))
     notes.append("trim step: the 15 to 16 carry is measured, the other steps are the mean over each half")
     return entries, figures, notes
 
