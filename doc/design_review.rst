@@ -131,8 +131,8 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D1
      - At ss_n40C_1v71 the VTC gives 2.29 ps/mV, a trim reach of −14.8 to +12.9 mV, level shifts of −38 and +60 mV and no start edge below −150 mV, and the conversion takes 2.213 ns with 11 ps to the bank clock. Over the operating range the gain spans 0.21 to 2.29 ps/mV, because the ramp current is the overdrive of an lvt device at mid-rail and the range only adds capacitance.
      - blocks the lane at slow and cold
-     - The bank clocks are delayed through two replicas of the time amplifier's slow stage instead of four inverters, so they come later in the cold as the chain does. A VTC whose ramp current comes from a bias that holds over PVT is not built yet. A second cut with biased tails under a degenerated pair, boosted held nodes and MIM-ratio trim and level shifts gave a start edge from −200 to +200 mV at six corners but broke conversion_code6, conversion_time and the model eye at the locked corners, so it was not kept (note "VTC second cut").
-     - ``conversion`` bench at ss_n40C_1v71 (margin 160 ps, was 11 ps, time 2.155 ns, schematic, 2026-12-21). Pending (``vtc_second_cut``, ``crossed_corners``).
+     - The VTC's third cut boosts both held nodes by a MIM plate once the switches are open and discharges the ramps through an nmos pair on one common tail from a bias cell (``vtc_bias``), stepped by range0 and range1, so the gain comes from the tail current and the pair's gm/ID rather than from an lvt overdrive at mid-rail. Trim and level shifts are ratios of MIM units. The bank clocks are delayed through two replicas of the time amplifier's slow stage. The second cut (a degenerated pair with a tail on each side) broke conversion_code6 and conversion_time at ss and was not kept (note "VTC third cut").
+     - ``vtc`` bench rows ``vtc_*`` at the locked corners, including the lead at every range from −200 to +200 mV (gain at the kept range 0.365, 0.348 and 0.282 ps/mV at tt, ss and ff, schematic, 2026-12-21). ``conversion`` rows at tt, ss and ff (ss_125C_1v71: time 1.917 ns, code 6 at +50.2 mV, margin 388 ps). The crossed corners are in the note "Crossed corners". The trim reach misses at every corner (``vtc_trim_reach_low``, ``vtc_trim_reach_high``).
    * - D2
      - The trimmed offset sits to the positive side at every corner (mean +2 to +4 mV), because the hold kick returns into vref in cal and into the pad in mission.
      - costs margin on offset_trimmed
@@ -141,8 +141,8 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D3
      - At ff four identical sub-lanes at −2 mV read different codes from one conversion to the next, and time_amp's start1 is still at 1.65 V when the next window opens.
      - costs margin, hides offset
-     - Not fixed yet. An en foot under each line's first stage brought start1 back to 1.835 V at tt, but it moved the chain's zero at ff by about 30 mV and failed offset_trimmed there, so it was not kept. Fixed-setting decks at ff agree within 0.45 mV at a 4 ps largest step against about 7 mV at the conversion bench's 20 ps, so much of the scatter is the bench's step. The VTC keeps about 1 % of the previous input at tt (±1.1 mV).
-     - ``conversion`` bench row conversion_zero_spread, the spread of the sign boundary over four sub-lanes at one trim (pending as ``conversion_zero_spread``). Pending (``time_amp_reset``). Notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state".
+     - The first falling stage of each time-amplifier line is its own cell (``time_amp_first``) with a 2.5 um reset pull-up released two gates after en, and nothing in series with its pull-downs, so its fast mode is unchanged. The conversion bench runs at a 10 ps largest step: at 20 ps its integration error put up to 25 ps between identical sub-lanes at ff. The VTC still keeps part of the input before each conversion (3 % at tt in a scratch deck, about a tenth at ss_125C_1v71 in the model bench), because its switches close only after the plates fall and leave a short track time.
+     - ``conversion`` bench row conversion_zero_spread and the figure ``ta_reset_mv`` (time amplifier nodes against their reset levels when each window opens: 39.2 mV at ss_125C_1v71 and 24.4 mV at ff_n40C_1v89, schematic, 2026-12-21). The model bench reads each trim point after a conversion at its own input. Pending (``vtc_history``). Notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state".
    * - D4
      - The model bench drove its fixed-code delay lines for about four periods while the line's latency at ss is up to 4.1 periods, so codes 33 to 63 were thrown away at ss and training saw half the delay range.
      - costs margin
@@ -161,5 +161,5 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D7
      - The model's noise was the hold capacitors' kT/C alone, which leaves out the ramp, the time amplifier and the arbiter.
      - model eye optimistic
-     - ``.noise`` of the ramps with their threshold inverters, a falling and a rising time-amplifier stage and an arbiter, each held at its crossing. Voltage noise over the slew there gives time jitter, which is referred to the VTC input through the measured gains, added in power and used in the eye.
-     - The model bench prints noise_hold, noise_ramp, noise_ta and noise_arbiter (total 1.04, 1.25 and 1.94 mV rms at tt, ss and ff, eye height 245, 217 and 259 mV, schematic, 2026-12-21). ``tests/test_model_bench.py`` and ``tests/test_model_frontend.py`` test the referral and reject garbled terms.
+     - The hold term is the track-mode ``.noise`` across the hold capacitors. The ramps and the time-amplifier stages start each edge from a reset, so their terms are the current noise into the node, taken by ``.noise`` with the node held at its crossing through a sense source, integrated over the edge's own duration with the window sin(pi f T)/(pi f) and divided by the current there. A stationary ``.noise`` at these high-impedance nodes gave 11.9 mV rms for the ramps of the second cut. The arbiter keeps its voltage noise over the slew. Each term is referred to the VTC input through the measured gains, added in power and used in the eye.
+     - The model bench prints every term and its parts (figures in the README's results table, schematic). ``tests/test_model_bench.py`` checks white noise over a known duration against sqrt(S T/2)/I, the square-root law in T, and garbled spectra, currents and durations. Note "Ramp noise of an integrating node".

@@ -179,3 +179,12 @@ Model bench, schematic, 21 Dec 2026, with the timing generator and time amplifie
 | jitter_ps_rms | 1.460 | 2.412 |
 
 At tt the edge lies inside the four UI, so the change reads the same edge there. The ff corner and the lane bench were not run with the change.
+
+## Trim points and the VTC's third cut
+
+With the VTC's third cut the bench stopped at ss_125C_1v71 on range 0's curve: "the lead with an added offset is not monotonic in the input". Two things were behind it, both seen in the curve deck of that run (schematic, 2026-12-21).
+
+- A conversion keeps part of the input before it. The first trim point of each code came straight after the sweep's last input (+217 mV) or after another trim point up to 130 mV away. Each trim conversion now follows a settling conversion at its own input and code, and the pair shows the memory directly: at range 1 the settling conversion at +27 mV after +217 mV read 52.1 ps and the trim conversion after it 40.8 ps, that is about 30 mV of the 190 mV step at the curve's 0.37 ps/mV there.
+- The trim was modelled as a lead offset linear in the input. The third cut's trim steps the held reference through a MIM divider, which moves the input at which a lead is reached, and range 0's curve flattens towards −100 mV at ss (0.13 ps/mV at the sweep's end against a fitted offset slope of −0.15 ps/mV for trim 15). A trim is now an input shift linear in the input, taken from the two conversions of each code through the trim-16 curve, so the trimmed curve is the trim-16 curve itself with its input moved and scaled, and stays monotonic wherever the scale stays above −1.
+
+The decks also take 200 gmin steps, as the conversion and offset benches do, because at ff_n40C_1v89 dynamic gmin stepping fails on them and ngspice's fallback starts the transient with the VTC's bias near ground. The first falling stage of each time-amplifier line is now its own cell, `time_amp_first`, which the bench takes as a falling stage.

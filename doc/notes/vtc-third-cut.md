@@ -80,40 +80,31 @@ Every corner run has a start and a stop edge from −200 to +200 mV at every ran
 
 ### conversion bench
 
+With the time amplifier's reset fix and the bench's 10 ps largest step (notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state"), `signoff sim`, 2026-12-21:
+
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| range kept, trim | 1, 16 | 1, 15 | 1, 23 |
-| trim found at ranges 0 to 3 | 5, 16, 29, 31 | 3, 15, 26, 31 | 5, 23, 31, 31 |
-| zero_mv | +1.7 | +0.5 | −1.7 |
-| code1_mv | −34.2 | −25.2 | −39.6 |
-| code6_mv | +36.1 | +37.7 | +20.9 |
-| code7_mv | +46.8 | +61.5 | +35.3 |
-| time_ns | 1.604 | 1.902 | 1.241 |
-| margin_ps | 602 | 404 | 888 |
-| zero_spread_steps (zero_spread_mv) | 1.94 (5.3) | 1.12 (2.8) | 1.79 (4.1) |
+| range kept, trim | 1, 18 | 1, 15 | 1, 22 |
+| trim found at ranges 0 to 3 | 5, 18, 31, 31 | 4, 15, 25, 31 | 6, 22, 31, 31 |
+| zero_mv | +1.09 | +2.66 | +0.16 |
+| code1_mv | −33.0 | −29.1 | −37.3 |
+| code6_mv | +37.7 | +50.2 | +30.7 |
+| time_ns | 1.556 | 1.917 | 1.258 |
+| margin_ps | 651 | 388 | 873 |
+| zero_spread_steps | 0.125 | 0.125 | 0.55 |
+| ta_reset_mv | 23.1 | 39.2 | 24.4 |
 
-Every row of the conversion bench is met at the three locked corners except conversion_zero_spread. The second cut read a time of 2.127 ns and code6 at +66.1 mV at ss_125C_1v71, and 1.640 ns at tt. Codes 6 and 7 are each bisected on a sub-lane of their own, so the spread between sub-lanes enters them too (with 36 always-on fingers, code 6 read +47.1 mV and code 7 +45.1 mV at tt).
+Every row of the conversion bench is met at the three locked corners. The second cut read a time of 2.127 ns and code6 at +66.1 mV at ss_125C_1v71. At the bench's old 20 ps step this cut's spread read 1.94, 1.12 and 1.79 trim steps, most of it the step's integration error.
 
-The time is that of the slowest conversion just past a final bracket, where the arbiters resolve slowest, so it moves with the point at which a bisection ends. With 36 always-on fingers the time at ss_125C_1v71 was 2.031 ns with the second cut's bias cell and 1.998 ns with the kept one, and with wider clocks 1.917 ns (see "Attempts not kept").
-
-With 36 always-on fingers at ss_n40C_1v71 (crossed, conversion bench), the time was 2.254 ns with 70 ps to the bank clock, code 1 read −44.0 mV and code 6 +99.9 mV, outside the outer bracket. The chain's centre there needs far more lead than the vtc bench's 33 ps, so the calibration keeps range 0 with every higher range at trim 31, and code 6 lies beyond the bench's outer bracket. The second cut behaved the same there (range 0, trims 13, 31, 31, 31, time 2.170 ns, code 6 not bracketed).
+The time is that of the slowest conversion just past a final bracket, where the arbiters resolve slowest, so it moves with the point at which a bisection ends.
 
 A scratch deck of three converters at tt_27C_1v80 (range 1, trim 16) shows that a conversion depends on the one before. After a conversion at −200 mV a conversion at zero input read 1.21 ps less lead than one that followed zero input, and after +200 mV 2.42 ps more, that is −3.0 and +5.9 mV at 0.409 ps/mV. The conversion after that agreed within 0.15 ps. The second cut gave −3.0 and +5.9 mV in the same deck, so this comes from the track and hold and not from the ramps. The held node starts each track period from its boosted, ramp-disturbed level and has about 340 ps (tt) to settle once the switches close. This cut closes its switches 288 ps after the clock falls at tt, against 230 ps for the second cut, because its clk_buf and late_b pull-up are smaller. We did not trace how much of the spread between sub-lanes comes from this and how much from the sub-lanes' different histories in the bench.
 
+The model bench sees more of this at ss_125C_1v71. There each trim point now follows a conversion at its own input and code, and at range 1 a conversion at +27 mV read 52.1 ps straight after +217 mV and 40.8 ps one conversion later, about 30 mV of the 190 mV step at the curve's 0.37 ps/mV there (note "Model bench: block runs at a corner").
+
 ### model bench
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| model_eye_width (UI) | 0.484 | stopped | 0.781 |
-| model_eye_height (mV) | 6.8 | stopped | 90.0 |
-| model_noise (mV rms), of it the ramps | 16.83, 16.78 | stopped | 13.30, 13.24 |
-| model_jitter (ps rms) | 1.46 | stopped | 0.85 |
-
-At ss_125C_1v71 the bench stopped with "range 0 at trim 16: the lead with an added offset is not monotonic in the input". The trim's offset is modelled as linear in the input with a negative slope, and somewhere in range 0's sweep (−100 to +220 mV) the lead rises more slowly than that slope. The second cut stopped on the same check at ss. We did not trace where the curve flattens.
-
-At tt the block runs read a zero of +2.9 mV, an LSB of 16.7 mV and a trim step of 2.65 mV at range 1, a gain of 0.379 ps/mV and level shifts of +168 and −151 mV. The eye height misses because of the noise term of the ramps and their threshold inverters, 16.78 mV rms (6.36 ps of lead), against 11.46 mV (2.96 ps) for the second cut. That term is the ramp node's stationary .noise at the crossing over the ramp's slew, which goes as the noise current over the ramp current, so a lower tail current raises it. The term itself is being reworked, and we did not size the ramps against it.
-
-With 36 fingers always on (ranges 0 to 3 at 36, 49, 62 and 75), the bench stopped in the logic's training at tt and ff. The level shifts at range 0 mapped to quarter codes 74 to 133 (tt) and 72 to 128 (ff), and the logic's shift table holds −128 to +127, because range 0's gain of 0.70 (tt) and 0.55 ps/mV (ff) puts a 140 mV shift more than 31 codes away. Four more fingers lower range 0's gain to about 0.60 and 0.47 ps/mV.
+MODEL_SECTION
 
 ## Fold-back at ff range 0 in the model bench
 
