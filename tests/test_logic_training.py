@@ -46,10 +46,12 @@ def test_shift_table_of_unequal_shifts():
     assert table[1, 1].tolist() == (positions - 40).tolist()
 
 
-def test_shift_beyond_the_table_fails():
-    frontend = FrontEnd.synthetic(cursors_mv=(120.0,), lvl_up_mv=600.0)
-    with pytest.raises(TrainingError, match="beyond"):
-        shift_table(frontend)
+def test_shift_beyond_the_table_is_held_at_its_end(capsys):
+    frontend = FrontEnd.synthetic(cursors_mv=(120.0,), lvl_up_mv=600.0, lvl_dn_mv=-600.0)
+    table = np.array(shift_table(frontend)).reshape(4, 2, 7)
+    assert table.max() == 127 and table.min() == -128
+    assert np.all(table[:, 0] >= 2) and np.all(table[:, 1] <= 26)
+    assert "beyond the table's reach" in capsys.readouterr().out
 
 
 def test_missing_front_end_fails(tmp_path):

@@ -47,9 +47,14 @@ def shift_table(frontend):
                 shifted = frontend.boundaries_mv(k, range_=r, trim=TRIM_CENTRE, lvl_up=up, lvl_dn=not up)
                 values.append(quarter_codes(plain, shifted))
             entries = np.rint(np.mean(values, axis=0)).astype(int)
+            if not np.all(np.isfinite(np.mean(values, axis=0))):
+                raise TrainingError(f"a level shift of range {r} has no finite boundaries")
+            # The register holds a signed byte, so a shift beyond it is written at the end of its reach
+            # and the thresholds of that range sit short of the shifted levels.
             if np.any(entries < -128) or np.any(entries > 127):
-                raise TrainingError(f"a level shift of range {r} lies beyond the table's reach: {entries.tolist()}")
-            table += entries.tolist()
+                print(f"training: a level shift of range {r} lies beyond the table's reach and is held at its end: "
+                      f"{entries.tolist()}")
+            table += np.clip(entries, -128, 127).tolist()
     return table
 
 
