@@ -136,8 +136,8 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D2
      - The trimmed offset sits to the positive side at every corner (mean +2 to +4 mV), because the hold kick returns into vref in cal and into the pad in mission.
      - costs margin on offset_trimmed
-     - Not built yet. The second cut, which moved its plates only after both switches had opened, brought the mean to +0.86 (tt), +1.49 (ss) and −0.12 mV (ff) but was not kept.
-     - Pending (``offset_centre``).
+     - The VTC's second and third cuts move the boost plates only after both switches of a side have opened, and close the switches only after the plates have fallen, so a plate step returns to its own held node. The mean is still on the positive side at tt and ss.
+     - ``offset`` bench row offset_trimmed_centre, the mean over ten mismatch samples (third cut: +1.08, +1.84 and +0.18 mV at tt, ss and ff, schematic, 2026-12-21). Pending (``offset_trimmed_centre``).
    * - D3
      - At ff four identical sub-lanes at −2 mV read different codes from one conversion to the next, and time_amp's start1 is still at 1.65 V when the next window opens.
      - costs margin, hides offset
@@ -156,8 +156,8 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D6
      - Benches that no row used (pads, vtc, clk_buffer, clk_delay, clock_chain, pingpong) did not run in CI, so their figures were held nowhere.
      - a row could be lost unseen
-     - Project rows at every locked corner. Each of these benches presets its measures, counts the failed ones and prints no figure while one is missing. clock_chain takes its clock through rx_pad, clk_rx_buffer and clk_delay at code 32.
-     - The rows ``pads_*``, ``clk_buffer_*``, ``clk_delay_*``, ``clock_chain_*``, ``pingpong_capture`` and the VTC's rows, and ``tests/test_clock_figures.py``. Rows that fail at ss are pending with their figures (``clock_chain_phase_spacing``, ``clk_delay_duty``).
+     - Project rows at every locked corner. Each of these benches presets its measures, counts the failed ones and prints no figure while one is missing. clock_chain takes its clock through rx_pad, clk_rx_buffer and clk_delay at code 32. The vtc bench prints the lead at every range from −200 to +200 mV, with a missing edge read as a failure.
+     - The rows ``pads_*``, ``clk_buffer_*``, ``clk_delay_*``, ``clock_chain_*``, ``pingpong_capture`` and ``vtc_*``, and ``tests/test_clock_figures.py`` and ``tests/test_vtc_figures.py``. Rows that fail are pending with their figures (``clock_chain_phase_spacing``, ``clk_delay_duty``, ``vtc_trim_reach_low``, ``vtc_trim_reach_high``).
    * - D7
      - The model's noise was the hold capacitors' kT/C alone, which leaves out the ramp, the time amplifier and the arbiter.
      - model eye optimistic

@@ -96,8 +96,9 @@ Figures at the typical corner (tt_27C_1v80) come from each block's own bench, ru
 |---|---|---|---|
 | `rx_pad` | 100 Ω kit poly termination to VTT, kit ESD diodes, vref through about 1 kΩ into 9.7 pF of MIM (10 ns), which takes the four VTCs' kickback | `pads`, `conversion` | 297 mV pp swing, 100.4 Ω, 99.7 fF without the 50 fF bump (first lane's pads run); vref 0.20 (tt), 0.50 (ss) and 0.28 mV (ff) off at a sampling edge with four sub-lanes (conversion bench) |
 | `tx_driver` | far-end series-resistor driver (bench side), high impedance when disabled | `pads` | 521 Ω up, 502 Ω down |
-| `vtc` | track-and-hold on vin and vref, two starved-inverter ramps, 2-bit ramp range (switched ramp capacitance), 5-bit reference-side trim, lvl_up and lvl_dn, cal | `vtc` | lead at trim 16 of 20.7, 29.9, 38.3 and 45.9 ps for ranges 0 to 3; at range 1 0.51 ps/mV, trim step 2.41 mV, trim reach −39 to +36 mV, level shifts −111 and +177 mV, 1.28 pJ a conversion (`doc/notes/vtc-ramp-range.md`) |
-| `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow | `ta` | gain 4.21 to 4.80 over 10 to 60 ps, nonlinearity 4.4 % (schematic, tt, clean-clone sign-off run of bd35127), fed through the VTC's threshold inverters and loaded by the TDC's start head and stage 0 |
+| `vtc` | track-and-hold on vin and vref, held nodes boosted by a MIM plate once the switches open, an nmos pair on one common tail from `vtc_bias` discharging two light ramps into threshold inverters, 2-bit tail range, 5-bit trim and lvl_up/lvl_dn as MIM-unit steps on the held nodes, cal | `vtc` | at range 1 0.365 ps/mV, trim step 2.56 mV, trim reach −39.4 to +40.1 mV, level shifts +143.5 and −146.5 mV, start and stop edges from −200 to +200 mV at every range, clock to stop 380 ps, 2.53 pJ a conversion (`doc/notes/vtc-third-cut.md`) |
+| `vtc_bias` | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | `vtc` | tail bias, one inside each VTC, about 60 uA at tt |
+| `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow; the first stage of each line (`time_amp_first`) has a 2.5 um reset pull-up released two gates after en | `ta` | gain 4.22 to 4.75 over 10 to 60 ps, nonlinearity 4.2 % (schematic, tt, 2026-12-21), fed through the VTC's threshold inverters and loaded by the TDC's start head and stage 0 (`doc/notes/time_amp-reset.md`) |
 | `tdc` | seven Vernier stages with NAND arbiters, thresholds from the drawn gain (G = 4.4) | `tdc` | LSB 27.67 ps, DNL −0.04 to +0.03 LSB at 0.5 ps resolution into pingpong_latch, no missing code |
 | `pingpong_latch` | fourteen 12-transistor flip-flops with one clock pair a bank, banks A and B | `pingpong` | no capture error, clock to q 185 ps |
 | `timing_gen` | conversion window, bank clocks delayed through two replicas of the time amplifier's slow stage and ended when the next window opens, TDC reset from the bank clocks, bank select retimed from clk200 | `clock_chain`, `conversion` | bank clock 2178 ps after en at tt and 2288 ps at ss_n40C_1v71, reset 80 to 130 ps after it, no bank-order error (`doc/notes/timing_gen-bank-clock-delay.md`) |

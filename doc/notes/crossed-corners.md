@@ -11,6 +11,30 @@ The locked corners pair slow transistors with hot, low supply and high passives,
 | sf_27C_1v80 | sf | 1.80 V | 27 °C | typical |
 | fs_27C_1v80 | fs | 1.80 V | 27 °C | typical |
 
+## Runs on the VTC's third cut, 2026-12-21
+
+These runs are `make crossed` with `BENCHES="vtc ta"` and then `BENCHES=conversion`, two at a time, on the schematics of the VTC's third cut with its bias cell, the time amplifier's first stages with their 2.5 um reset pull-up (`time_amp_first`) and the conversion bench at a 10 ps largest step. The other benches' circuits are those of the runs below, so their figures stand. A figure in bold misses its row.
+
+| Bench | Row or figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
+|---|---|---|---|---|---|---|---|
+| vtc | vtc_range_kept | **3** | **0** | 2 | 1 | 1 | 2 |
+| vtc | gain at the kept range (ps/mV) | 0.325 | 0.504 | 0.377 | 0.314 | 0.293 | 0.318 |
+| vtc | vtc_trim_step (mV) | 2.54 | 2.42 | 2.56 | 2.32 | 2.43 | 2.70 |
+| vtc | vtc_trim_reach_low, vtc_trim_reach_high (mV) | **−41.7, +36.9** | **−35.5, +39.5** | **−36.6, +42.9** | **−39.8, +32.2** | **−38.5, +36.9** | **−40.2, +43.4** |
+| vtc | vtc_shift_up, vtc_shift_down (mV) | +146.3, −134.4 | +133.6, −141.5 | +138.8, −139.2 | +145.9, −144.4 | +142.5, −146.0 | +145.7, −146.5 |
+| vtc | lead at −200 and +200 mV (ps) | −80.7, +75.6 | −102.1, +107.5 | −90.6, +81.5 | −57.3, +76.1 | −57.7, +68.2 | −71.2, +72.5 |
+| vtc | vtc_monotonic, vtc_monotonic_every_range | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| vtc | clock to stop (ps), energy (pJ) | 447, 2.28 | 407, 2.37 | 457, 2.30 | 300, 2.81 | 378, 2.49 | 363, 2.56 |
+| ta | ta_gain | 4.43 to 4.95 | 3.92 to 4.49 | 4.45 to 4.83 | 3.83 to 5.24 | 3.71 to 4.84 | 4.47 to 4.75 |
+| ta | ta_nonlinearity (%) | 3.54 | 1.96 | 2.21 | 4.59 | 4.19 | 2.65 |
+CONVERSION_ROWS
+
+- Every VTC run has a start and a stop edge from −200 to +200 mV at every range, and the lead rises with the input there. The first cut's ss_n40C_1v71 run was void below −150 mV.
+- The vtc bench keeps range 3 at ss_n40C_1v71 and range 0 at ff_125C_1v71, so these two corners have no range to spare on one side. The bias current follows vdd less one Vgs over a kit resistor, and the lead at one range moves by about 1.7 times from tt to ss_n40C_1v71.
+- The trim reach misses at every corner, as at the locked ones (note "VTC third cut").
+- ta holds its rows at every crossed corner with the new first stages.
+CONVERSION_BULLETS
+
 ## Runs of 2026-12-21
 
 These runs are `make crossed` with `BENCHES="pads tdc pingpong clk_buffer ta clk_delay clock_chain"`, two at a time, on the schematics of commit 22a58e5 (the time amplifier's reset foot, since taken out, the replica bank clock, the clock path, latch and pad rows, and the delay bench that pairs edges after a flushed run). Each cell is the row's figure as signoff printed it (the least to the greatest where a bench prints several), and a figure in bold misses its row.

@@ -104,7 +104,20 @@ The model bench sees more of this at ss_125C_1v71. There each trim point now fol
 
 ### model bench
 
-MODEL_SECTION
+The lane bench's model runs, with the model's reworked noise terms (note "Ramp noise of an integrating node") and the trim points read after a settling conversion (note "Model bench: block runs at a corner"), `signoff sim`, 2026-12-21:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| model_eye_width (UI) | 0.875 | 0.844 | 0.875 |
+| model_eye_height (mV) | 220.4 | 160.4 | 244.9 |
+| noise (mV rms): hold, ramp, time amplifier, arbiter | 0.24, 2.13, 0.69, 0.31 | 0.25, 2.14, 0.67, 0.44 | 0.23, 2.66, 0.45, 0.18 |
+| sign boundary at trim 16, ranges 0 to 3 (mV) | −27.3, 6.3, 45.0, 83.9 | −27.6, 0.2, 28.8, 54.2 | −26.6, 12.4, 66.2, 122.9 |
+| trained range, trims | 1; 18, 18, 18, 18 | 1; 13, 13, 16, 16 | 1; 21, 20, 21, 21 |
+| transistor lane: errors in 128 bits, model_agreement | 0, +2.4 % | 0, +6.2 % | 0, −0.2 % |
+
+With the old stationary noise terms the bench read an eye of 6.8 mV at tt (16.8 mV rms on the ramps) and stopped at ss on range 0's curve.
+
+With 36 fingers always on (ranges 0 to 3 at 36, 49, 62 and 75), the bench stopped in the logic's training at tt and ff. The level shifts at range 0 mapped to quarter codes 74 to 133 (tt) and 72 to 128 (ff), outside the logic's signed byte, because range 0's gain of 0.70 (tt) and 0.55 ps/mV (ff) puts a 140 mV shift more than 31 codes away. Four more fingers lower range 0's gain to about 0.60 and 0.47 ps/mV.
 
 ## Fold-back at ff range 0 in the model bench
 
