@@ -54,6 +54,8 @@ In the time amplifier bench the VTC's outputs fall about 100 ps after en, and st
 
 Because the foot failed on the offset bench at ff, we ran that bench at ff_n40C_1v89 first (`signoff sim`, schematic, 21 Dec 2026). Without mismatch the old stages gave range 1, trim 12, +0.10 mV after trim and −10.71 mV before (the bench's deck with the old cell, plain ngspice), and `time_amp_first` gives range 1, trim 13, −0.78 and −9.07 mV, so the chain's zero moves by 1.6 mV. Mismatch samples 1 and 2 give −0.39 and +0.80 mV after trim and +7.91 and +8.46 mV before, at range 1 and trim 19. Samples 3 to 10 and the other corners were not run.
 
+With the VTC's third cut, whose start and stop fall earlier, the conversion bench's worst node stood 23.1 mV (tt_27C_1v80), 39.2 mV (ss_125C_1v71) and 24.4 mV (ff_n40C_1v89) from its reset level when the window opened (`ta_reset_mv`, `signoff sim`, schematic, 21 Dec 2026). ss_n40C_1v71 with the third cut is in the note "Crossed corners".
+
 ## Attempts not kept
 
 - A 4 um nfet on en under both pull-downs of the first stage, with a 2.1 um pull-up. start1 reached 1.835 V at tt, but the foot slowed the fast mode, and in the clean-clone `.ci/run` of cd4a791 the untrimmed offsets at ff_n40C_1v89 moved to +7.4 to +44.6 mV (+0.3 to +37.4 mV before), one sample reached trim 31 at every range and offset_trimmed failed. At ff the first-cut VTC's 0.17 ps/mV turned each ps of that into about 6 mV at the input. A 1.26 um pull-up with the foot left start1 at 1.62 V at ss_n40C_1v71.
