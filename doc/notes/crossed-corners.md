@@ -13,7 +13,7 @@ The locked corners pair slow transistors with hot, low supply and high passives,
 
 ## Runs on the VTC's third cut, 2026-12-21
 
-These runs are `make crossed` with `BENCHES="vtc ta"` and then `BENCHES=conversion`, two at a time, on the schematics of the VTC's third cut with its bias cell, the time amplifier's first stages with their 2.5 um reset pull-up (`time_amp_first`) and the conversion bench at a 10 ps largest step. The other benches' circuits are those of the runs below, so their figures stand. A figure in bold misses its row.
+These runs are `make crossed` with `BENCHES="vtc ta"`, two at a time, on the schematics of the VTC's third cut with its bias cell, the time amplifier's first stages with their 2.5 um reset pull-up (`time_amp_first`) and the conversion bench at a 10 ps largest step. The other benches' circuits are those of the runs below, so their figures stand. A figure in bold misses its row.
 
 | Bench | Row or figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
 |---|---|---|---|---|---|---|---|
@@ -27,13 +27,12 @@ These runs are `make crossed` with `BENCHES="vtc ta"` and then `BENCHES=conversi
 | vtc | clock to stop (ps), energy (pJ) | 447, 2.28 | 407, 2.37 | 457, 2.30 | 300, 2.81 | 378, 2.49 | 363, 2.56 |
 | ta | ta_gain | 4.43 to 4.95 | 3.92 to 4.49 | 4.45 to 4.83 | 3.83 to 5.24 | 3.71 to 4.84 | 4.47 to 4.75 |
 | ta | ta_nonlinearity (%) | 3.54 | 1.96 | 2.21 | 4.59 | 4.19 | 2.65 |
-CONVERSION_ROWS
 
 - Every VTC run has a start and a stop edge from −200 to +200 mV at every range, and the lead rises with the input there. The first cut's ss_n40C_1v71 run was void below −150 mV.
 - The vtc bench keeps range 3 at ss_n40C_1v71 and range 0 at ff_125C_1v71, so these two corners have no range to spare on one side. The bias current follows vdd less one Vgs over a kit resistor, and the lead at one range moves by about 1.7 times from tt to ss_n40C_1v71.
 - The trim reach misses at every corner, as at the locked ones (note "VTC third cut").
 - ta holds its rows at every crossed corner with the new first stages.
-CONVERSION_BULLETS
+- The conversion bench was started at the crossed corners on the same circuits, at low priority beside a sign-off run. Its runs at ss_n40C_1v71 and ff_125C_1v71 stopped at signoff's 30-minute limit before printing a figure, and the other four were not started, so the third cut has no crossed conversion figure yet. With the second cut and the new first stages the conversion at ss_n40C_1v71 took 2.094 ns with 234.5 ps to the bank clock, with code 1 at −61.9 mV and code 6 at +81.2 mV, both outside their rows (note "Conversion bench in steady state").
 
 ## Runs of 2026-12-21
 
