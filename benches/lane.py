@@ -72,7 +72,9 @@ def arguments():
                         f"{VALID_TO_END_UI} UI after data_valid rises")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--standin", default="", help="cells to replace by stand-ins even if present (quick runs)")
-    parser.add_argument("--minutes", type=float, default=25, help="limit of each simulation")
+    # The lane takes about 1300 to 1400 CPU-s, and in a sign-off run with other simulations beside it
+    # its transistor run passed 25 minutes of wall time, so the limit only guards against a hung run.
+    parser.add_argument("--minutes", type=float, default=45, help="limit of each simulation")
     parser.add_argument("--measure-only", action="store_true", help="measure the raw files of an earlier run")
     parser.add_argument("--step-check", action="store_true",
                         help="run the start of the lane at the largest step and at half of it, and compare")
