@@ -18,7 +18,7 @@ The technique follows the time-based receiver of Chiu, Liu, Tang and Kim ("A 2.1
 ## Results
 
 All figures below are transistor figures of the schematic (every block with junction areas and estimated wire loads, no layout extracted yet) or figures of the model, and each names the bench that made it.
-Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 3e103ea (the CI command, eight jobs at once), read from each bench's own log in that run.
+Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 15755be (the CI command, eight jobs at once, 2026-12-21), read from each bench's own log in that run. In that run the transistor lanes at tt and ff stopped at the lane's own 25-minute limit on a loaded machine, so their figures come from `signoff sim signoff/hebtime_rx.toml lane` on the same circuits (2026-12-21); its ss lane gave the same figures as that run.
 The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, on the settings that the RTL found when trained on the model at the same corner.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
@@ -26,32 +26,37 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | lane bit errors (lane_errors_typical, lane_errors), lane | 0 | 0 | 0 | 0 | met |
 | bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | met |
 | quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 63 | 64 | met |
-| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 6.07 | 5.55 | 6.96 | met at tt |
+| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 7.42 | 6.90 | 8.16 | met at tt |
 | driver energy (driver_energy), lane | reported | 2.24 | 1.82 | 2.84 | reported |
-| model eye height against the lane's (model_agreement), lane | ±20 % | −0.2 % | +1.1 % | +0.8 % | met |
-| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.859 | 0.891 | met |
-| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 249 | 223 | 256 | met |
-| noise and jitter the model assumes (model_noise, model_jitter), model, hold, ramp, time amplifier and arbiter | reported | 0.98 mV, 1.46 ps | 1.22 mV, 2.41 ps | 1.93 mV, 0.85 ps | reported |
-| time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.21 to 4.80 | 4.47 to 4.80 | 3.84 to 5.25 | met |
-| time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.4 | 1.8 | 4.5 | met |
+| model eye height against the lane's (model_agreement), lane | ±20 % | +2.4 % | +6.2 % | −0.2 % | met |
+| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.844 | 0.875 | met |
+| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 220 | 160 | 245 | met |
+| noise and jitter the model assumes (model_noise, model_jitter), model, hold, ramp, time amplifier and arbiter | reported | 2.28 mV, 1.46 ps | 2.30 mV, 2.41 ps | 2.71 mV, 0.85 ps | reported |
+| time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.22 to 4.75 | 4.45 to 4.83 | 3.83 to 5.24 | met |
+| time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.2 | 2.2 | 4.6 | met |
 | TDC missing codes (tdc_missing_codes), tdc | 0 | 0 | 0 | 0 | met |
 | TDC DNL of inner codes, 0.5 ps resolution (tdc_dnl), tdc | ±0.7 LSB | −0.04 to +0.03 | −0.03 to +0.04 | −0.03 to +0.03 | met |
-| conversion time (conversion_time), conversion | ≤ 2.1 ns | 1.44 ns | 1.87 ns | 1.09 ns | met |
-| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | 776 ps | 451 ps | 1052 ps | met |
-| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | −0.5 mV | −0.2 mV | +3.3 mV | met |
-| spread of the sign boundary over four sub-lanes at one trim (conversion_zero_spread, project), conversion | ≤ 1 trim step | 0.65 | 0.28 | 10.5 | missed at ff, pending |
-| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | −18.6, +24.8 | −16.2, +18.6 | −39.3, +56.8 | met |
-| logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 8 cases, 0 unknown (logic bench at tt of 2026-12-21) | | | met |
-| offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | −0.21 to +4.61 | +0.64 to +4.80 | +0.19 to +6.18 | met |
-| offset before trim (offset_untrimmed), offset, the same samples | reported | −6.6 to +12.0 | −8.8 to +8.6 | +0.1 to +37.2 | reported |
+| conversion time (conversion_time), conversion | ≤ 2.1 ns | 1.56 ns | 1.92 ns | 1.26 ns | met |
+| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | 651 ps | 388 ps | 873 ps | met |
+| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | +1.1 mV | +2.7 mV | +0.2 mV | met |
+| spread of the sign boundary over four sub-lanes at one trim (conversion_zero_spread, project), conversion | ≤ 1 trim step | 0.13 | 0.13 | 0.55 | met |
+| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | −33.0, +37.7 | −29.1, +50.2 | −37.3, +30.7 | met |
+| VTC trim step at the kept range (vtc_trim_step, project), vtc | ≤ 3 mV | 2.57 | 2.43 | 2.55 | met |
+| VTC trim reach (vtc_trim_reach_low, vtc_trim_reach_high, project), vtc | ≤ −45, ≥ +45 mV | −39.4, +40.1 | −39.5, +35.9 | −38.1, +41.1 | missed, pending |
+| VTC level shifts (vtc_shift_up, vtc_shift_down, project), vtc | ≥ +120, ≤ −120 mV | +143.5, −146.5 | +141.2, −135.9 | +142.6, −149.9 | met |
+| VTC range kept, lead monotonic from −200 to +200 mV at the kept and every range (vtc_range_kept, vtc_monotonic, vtc_monotonic_every_range, project), vtc | 1 or 2, 1, 1 | 1, 1, 1 | 2, 1, 1 | 1, 1, 1 | met |
+| logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 8 cases, 0 unknown | | | met |
+| offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | +0.08 to +2.63 | +0.31 to +3.43 | −1.73 to +2.00 | met |
+| mean offset after trim (offset_trimmed_centre, project), offset, the same samples | ±1.45 mV | +1.08 | +1.84 | +0.18 | missed at ss, pending |
+| offset before trim (offset_untrimmed), offset, the same samples | reported | −8.8 to +17.8 | −2.8 to +9.8 | −22.5 to +26.7 | reported |
 | clock path, latches and pads (pads_*, clk_buffer_*, clk_delay_*, clock_chain_*, pingpong_capture, project) | see `signoff/hebtime_rx.toml` | met | clk_delay_duty 63.1 % at code 63 and clock_chain_phase_spacing 0.042 UI missed, pending | met | |
 | flow rows | | | | | not built yet |
 
-The transistor lane prints its CPU time: 1170, 1128 and 1245 CPU-s at tt, ss and ff for about 180 UI with eight sign-off jobs at once, against a budget of 600 s (listed on `signoff/pending`). Its sampling point sits 0.46 UI (tt, ss) and 0.49 UI (ff) after the data transitions at the pad, at each VTC's hold.
+The transistor lane prints its CPU time: 1309, 1275 and 1396 CPU-s at tt, ss and ff for about 180 UI on a loaded machine (ss in the clean-clone run, tt and ff in the `signoff sim` runs), against a budget of 600 s (listed on `signoff/pending`).
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (31 conversions and 58 to 138 s a sample, 90 s on average, with six jobs at once). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
-All three planted faults are caught: `ta_nx_pulldown_1x` by ta_gain, `logic_trim_search_sign` by logic_failures, and `model_ramp_capacitor_width` (the VTC's input ramp capacitor drawn at w=17 instead of 3) by model_eye_height, which fell to −148 mV (tt), 56 mV (ss) and −1207 mV (ff) with the forwarded clock running at every corner (fault check of the clean-clone runs of bd35127 and 05232ba; all three were caught again in that of cd4a791).
+Three faults are planted: `ta_nx_pulldown_1x` (caught by ta_gain), `logic_trim_search_sign` (caught by logic_failures) and `model_ramp_capacitor_width`, which loads the VTC's input ramp with 24 fF of wire instead of 1 fF and should be caught by model_eye_height. With the third cut an 8 fF load was not caught in the clean-clone run of 15755be (eye 154.6 mV at tt and 82.1 mV at ss), because calibration takes most of it out. With 24 fF the model bench at tt read an eye height of −103 mV (`signoff sim`, 2026-12-21); the whole fault check has not been run on it.
 What is not met yet stands in `signoff/pending`, which CI prints.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
