@@ -46,9 +46,10 @@ def shift_table(frontend):
                 plain = frontend.boundaries_mv(k, range_=r, trim=TRIM_CENTRE)
                 shifted = frontend.boundaries_mv(k, range_=r, trim=TRIM_CENTRE, lvl_up=up, lvl_dn=not up)
                 values.append(quarter_codes(plain, shifted))
-            entries = np.rint(np.mean(values, axis=0)).astype(int)
-            if not np.all(np.isfinite(np.mean(values, axis=0))):
+            mean = np.mean(values, axis=0)
+            if not np.all(np.isfinite(mean)):
                 raise TrainingError(f"a level shift of range {r} has no finite boundaries")
+            entries = np.rint(mean).astype(int)
             # The register holds a signed byte, so a shift beyond it is written at the end of its reach
             # and the thresholds of that range sit short of the shifted levels.
             if np.any(entries < -128) or np.any(entries > 127):
