@@ -109,11 +109,15 @@ def measure_conversion(directory, header, netlist, vdd, corner):
     tried = set()
     while True:
         tried.add(kept)
-        schedule = decks.shift_schedule(kept, zero_of(entries, kept), results.dither_inputs(entries[kept]["curve"]))
+        # cal is converted again at about the trim that calibration will keep at this range
+        cal = results.cal_levels(curve_pairs, entries)[kept][results.TRIM_CENTRE]
+        cal_trim = results.calibrated_trim(entries[kept], cal)
+        schedule = decks.shift_schedule(kept, zero_of(entries, kept), results.dither_inputs(entries[kept]["curve"]),
+                                        cal_trim)
         shift_pairs, shift_vectors, more = conversions(directory / f"shifts_r{kept}", header, netlist, vdd, corner,
                                                        schedule, False, pad)
         seconds += more
-        thresholds, _, _ = results.tdc_thresholds([s for _, s in shift_pairs])
+        thresholds, _, _ = results.tdc_thresholds([s for slot, s in shift_pairs if slot.tag != "cal"])
         entries, _, _ = results.range_curves(curve_pairs, thresholds)
         final = results.kept_range(entries)
         # ranges whose zeros differ by less than the thresholds' own resolution are not worth a rerun
@@ -126,10 +130,11 @@ def measure_conversion(directory, header, netlist, vdd, corner):
     ramps = ramp_waves(shift_vectors, shift_pairs, vdd, netlist)
 
     with open(directory / "conversion_samples.csv", "w") as handle:
-        handle.write("range,tag,trim,lvl_up,lvl_dn,vin_mv,lead_ps,lead_amp_ps,code\n")
+        handle.write("range,tag,trim,lvl_up,lvl_dn,cal,vin_mv,lead_ps,lead_amp_ps,code\n")
         for slot, s in curve_pairs + shift_pairs:
             code = sum(s["bits"]) if s["bits"] else ""
-            handle.write(f"{slot.range_},{slot.tag},{slot.trim},{int(slot.up)},{int(slot.down)},{s['vin_mv']:.2f},"
+            handle.write(f"{slot.range_},{slot.tag},{slot.trim},{int(slot.up)},{int(slot.down)},{int(slot.cal)},"
+                         f"{s['vin_mv']:.2f},"
                          f"{s['lead_ps']:.2f},{s['lead_amp_ps']:.2f},{code}\n")
     return block, figures, notes, hold, slews, ramps, seconds
 

@@ -88,6 +88,30 @@ def _check_setting(value, name, count):
     return int(value)
 
 
+def _cal_table(value):
+    """A cal-mode input of one value, one a range or one a range and trim, as a table of ranges by trims."""
+    table = _array(value, "cal_mv")
+    if table.ndim == 0:
+        return np.full((RANGES, TRIMS), float(table))
+    if table.shape == (RANGES,):
+        return np.repeat(table[:, None], TRIMS, axis=1)
+    if table.shape != (RANGES, TRIMS):
+        raise FrontEndError(f"cal_mv has shape {table.shape}, one value, 4 or 4 x 32 expected")
+    return table
+
+
+def _cal_points(entry, range_):
+    """Cal-mode input of a range at every trim code, linear between the measured codes and level past them."""
+    for key in ("cal_trims", "cal_mv"):
+        if key not in entry:
+            raise FrontEndError(f"block data has no conversion.ranges[{range_}].{key}")
+    trims = _array(entry["cal_trims"], f"cal_trims of range {range_}")
+    levels = _array(entry["cal_mv"], f"cal_mv of range {range_}", shape=trims.shape)
+    if trims.ndim != 1 or np.any(np.diff(trims) <= 0) or trims[0] < 0 or trims[-1] > TRIMS - 1:
+        raise FrontEndError(f"cal_trims of range {range_} must rise within 0 to 31")
+    return np.interp(np.arange(TRIMS), trims, levels)
+
+
 def _read_json(source, name):
     if isinstance(source, dict):
         return source
@@ -106,7 +130,7 @@ class FrontEnd:
 
     def __init__(self, *, phases_per_ui, start_ui, pulse_mv, crosstalk_mv, dc_mv, curve_trims, curve_mv,
                  shift_up_mv, shift_down_mv, offset_mv, sublane_phase_ui, delay_ui, noise_mv_rms, jitter_ui_rms,
-                 sublane_delay_ui=None, seed=1, info=None):
+                 cal_mv, sublane_delay_ui=None, seed=1, info=None):
         self.phases_per_ui = int(phases_per_ui)
         if self.phases_per_ui < 4:
             raise FrontEndError("responses need at least 4 samples a UI")
@@ -126,6 +150,7 @@ class FrontEnd:
         _check_increasing(self.curve_mv, "voltage-to-code curve")
         self.shift_up_mv = _array(shift_up_mv, "lvl_up shift", shape=(RANGES, BOUNDARIES))
         self.shift_down_mv = _array(shift_down_mv, "lvl_dn shift", shape=(RANGES, BOUNDARIES))
+        self.cal_mv = _array(cal_mv, "cal-mode input", shape=(RANGES, TRIMS))
         self.offset_mv = _array(offset_mv, "sub-lane offsets", shape=(SUBLANES,))
         self.sublane_phase_ui = _array(sublane_phase_ui, "sub-lane phase errors", shape=(SUBLANES,))
         self.delay_ui = _array(delay_ui, "delay-code map", shape=(DELAY_CODES,))
@@ -149,13 +174,15 @@ class FrontEnd:
     def synthetic(cls, *, cursors_mv, crosstalk_mv=(), offset_mv=(0, 0, 0, 0), lsb_mv=15.0, zero_mv=0.0,
                   trim_step_mv=3.0, range_zero_mv=(45.0, 15.0, -15.0, -45.0), lvl_up_mv=120.0, lvl_dn_mv=-120.0,
                   delay_ui=None, noise_mv_rms=0.0, seed=1, jitter_ui_rms=0.0, main_cursor=0, peak_ui=0.5,
-                  phases_per_ui=32, sublane_phase_ui=(0, 0, 0, 0), sublane_delay_ui=None, curve_mv=None, dc_mv=0.0):
+                  phases_per_ui=32, sublane_phase_ui=(0, 0, 0, 0), sublane_delay_ui=None, curve_mv=None, dc_mv=0.0,
+                  cal_mv=0.0):
         """Cursors are symbol responses (a bit adds +c or -c), the main one at peak_ui after its transition.
 
         lsb_mv may be one value or one a range. The sign boundary of range r at trim 16 sits at
         zero_mv + range_zero_mv[r], and every trim code moves the curve by -trim_step_mv. curve_mv
         (4 x 7, at trim 16) replaces the evenly spaced curve. lvl_up_mv and lvl_dn_mv are the shifts of
-        every boundary, one value or 4 x 7.
+        every boundary, one value or 4 x 7. cal_mv is the input that a conversion in cal mode holds, one
+        value, one a range, or 4 x 32 (range and trim).
         """
         cursors = _array(cursors_mv, "cursors_mv")
         if not 0 <= main_cursor < cursors.size:
@@ -186,7 +213,7 @@ class FrontEnd:
                    shift_up_mv=np.broadcast_to(_array(lvl_up_mv, "lvl_up_mv"), shape),
                    shift_down_mv=np.broadcast_to(_array(lvl_dn_mv, "lvl_dn_mv"), shape),
                    offset_mv=offset_mv, sublane_phase_ui=sublane_phase_ui, delay_ui=delay_ui,
-                   sublane_delay_ui=sublane_delay_ui,
+                   sublane_delay_ui=sublane_delay_ui, cal_mv=_cal_table(cal_mv),
                    noise_mv_rms=noise_mv_rms, jitter_ui_rms=jitter_ui_rms, seed=seed,
                    info={"source": "synthetic", "cursors_mv": cursors.tolist(),
                          "crosstalk_mv": [c.tolist() for c in neighbours]})
@@ -207,7 +234,7 @@ class FrontEnd:
         if not isinstance(ranges, list) or len(ranges) != RANGES:
             raise FrontEndError("block data needs conversion.ranges for ranges 0 to 3")
         trims = None
-        curve = []
+        curve, cal = [], []
         for r, entry in enumerate(ranges):
             if not isinstance(entry, dict) or entry.get("range") != r:
                 raise FrontEndError(f"conversion.ranges[{r}] must be range {r}")
@@ -219,6 +246,7 @@ class FrontEnd:
                                 shape=(trims.size, BOUNDARIES))
             _check_increasing(boundaries, f"boundaries of range {r}")
             curve.append(boundaries)
+            cal.append(_cal_points(entry, r))
         if trims.size < 2:
             raise FrontEndError("the curve needs at least two trim codes")
 
@@ -285,7 +313,7 @@ class FrontEnd:
                    pulse_mv=pulse, crosstalk_mv=crosstalk, dc_mv=channel.get("dc_mv", 0.0), curve_trims=trims,
                    curve_mv=np.array(curve), shift_up_mv=shifts[0], shift_down_mv=shifts[1], offset_mv=offset_mv,
                    sublane_phase_ui=phases, delay_ui=delay, noise_mv_rms=noise, jitter_ui_rms=jitter / UI_PS,
-                   sublane_delay_ui=table, seed=seed, info=info)
+                   cal_mv=np.array(cal), sublane_delay_ui=table, seed=seed, info=info)
 
     # FILES
 
@@ -296,7 +324,7 @@ class FrontEnd:
                 "shift_up_mv": self.shift_up_mv.tolist(), "shift_down_mv": self.shift_down_mv.tolist(),
                 "offset_mv": self.offset_mv.tolist(), "sublane_phase_ui": self.sublane_phase_ui.tolist(),
                 "delay_ui": self.delay_ui.tolist(), "sublane_delay_ui": self.sublane_delay_ui.tolist(),
-                "noise_mv_rms": self.noise_mv_rms,
+                "cal_mv": self.cal_mv.tolist(), "noise_mv_rms": self.noise_mv_rms,
                 "jitter_ui_rms": self.jitter_ui_rms, "seed": self.seed, "info": self.info}
 
     def save(self, path):
@@ -377,8 +405,9 @@ class FrontEnd:
     def codes(self, sublane, bit_index, *, delay, cal=False, lvl_up=False, lvl_dn=False, range_=0, trim=TRIM_CENTRE):
         bit_index = np.asarray(bit_index, dtype=np.int64)
         boundaries = self.boundaries_mv(sublane, range_=range_, trim=trim, lvl_up=lvl_up, lvl_dn=lvl_dn)
+        range_, trim = int(range_), int(trim)
         if cal:
-            level = np.zeros(bit_index.shape)
+            level = np.full(bit_index.shape, self.cal_mv[range_, trim])
         else:
             phase = self.phase_ui(sublane, delay)
             if self.jitter_ui_rms > 0:
@@ -405,6 +434,9 @@ class FrontEnd:
                 + " mV (half the peak of a single-bit pulse of each neighbour)")
         centres = [np.interp(TRIM_CENTRE, self.curve_trims, self.curve_mv[r, :, SIGN_BOUNDARY]) for r in range(RANGES)]
         lines.append("sign boundary at trim 16, ranges 0 to 3: " + " ".join(f"{c:.1f}" for c in centres) + " mV")
+        lines.append("cal-mode input, ranges 0 to 3: " + " ".join(f"{v:+.2f}" for v in self.cal_mv[:, TRIM_CENTRE])
+                     + f" mV at trim 16, {self.cal_mv.min():+.2f} to {self.cal_mv.max():+.2f} mV over every trim "
+                     "(the data-mode input that converts as cal does)")
         step, reach = self.info.get("trim_step_mv"), self.info.get("trim_range_mv")
         if step is not None and reach is not None:
             lines.append("trim step, ranges 0 to 3: " + " ".join(f"{value:.1f}" for value in np.ravel(step))

@@ -1,4 +1,5 @@
 import random
+import re
 import struct
 import sys
 from pathlib import Path
@@ -17,6 +18,8 @@ THRESHOLDS = 16.0 + 6.4 * np.arange(7)       # ps of VTC lead, about 15 mV apart
 TRIM_WEIGHTS = [1.25, 2.5, 5.1, 10.1, 20.6]    # ps of lead added by each trim bit
 UP_PS = 52.0
 DOWN_PS = 42.0
+CAL_MV = 4.0                                   # input that the chain holds in cal mode
+ZERO_MV = 0.0                                  # moves every range's sign boundary
 
 
 # RAW FILES
@@ -118,7 +121,7 @@ def test_curve_that_flattens_at_its_ends_stays_monotonic():
 
 def synthetic_lead(r, vin, trim=16, up=False, down=False):
     """A made-up chain: concave lead, range r moves the zero, trim and lvl_dn add lead, lvl_up takes it away."""
-    x = vin + 20 * (r - 1.5)
+    x = vin - ZERO_MV + 20 * (r - 1.5)
     lead = 35 + 0.43 * x - 2e-4 * x ** 2
     trimmed = sum(w for b, w in enumerate(TRIM_WEIGHTS) if trim >> b & 1) - sum(TRIM_WEIGHTS[4:])
     lead += trimmed * (1 - 0.002 * vin)
@@ -130,7 +133,8 @@ def synthetic_lead(r, vin, trim=16, up=False, down=False):
 
 
 def synthetic_sample(slot, sign=1, margins=True, light=False):
-    lead = synthetic_lead(slot.range_, sign * slot.vin_mv, slot.trim, slot.up, slot.down)
+    held = CAL_MV if slot.cal else sign * slot.vin_mv
+    lead = synthetic_lead(slot.range_, held, slot.trim, slot.up, slot.down)
     sample = {"vin_mv": slot.vin_mv, "lead_ps": lead, "lead_amp_ps": 4.5 * lead, "bits": None,
               "unsettled": 0, "margins_ps": None}
     if not light:
@@ -146,7 +150,8 @@ def synthetic_run(sign=1, margins=True):
     entries, _, _ = results.range_curves(curve, results.PROVISIONAL_THRESHOLDS_PS)
     kept = results.kept_range(entries)
     zero = entries[kept]["boundaries_mv"][2][3]
-    schedule = decks.shift_schedule(kept, zero, results.dither_inputs(entries[kept]["curve"]))
+    cal_trim = results.calibrated_trim(entries[kept], results.cal_levels(curve, entries)[kept][16])
+    schedule = decks.shift_schedule(kept, zero, results.dither_inputs(entries[kept]["curve"]), cal_trim)
     shifts = [(slot, synthetic_sample(slot, sign, margins)) for slot in schedule
               if slot.tag != "warmup"]
     return curve, shifts, kept
@@ -178,6 +183,73 @@ def test_conversion_results_recover_a_known_chain():
     assert figures["zero_r0_mv"] > figures["zero_r3_mv"]
     step = TRIM_WEIGHTS[4] - sum(TRIM_WEIGHTS[:4])
     assert block["conversion"]["trim_step_mv"][kept] == pytest.approx(step / 0.43, rel=0.15)
+
+
+def test_cal_mode_is_read_as_the_input_that_converts_alike():
+    curve, shifts, kept = synthetic_run()
+    assert [slot.trim for slot, _ in shifts if slot.tag == "cal"] == [18]
+    block, figures, notes = results.conversion_results(curve, shifts, kept)
+    for entry in block["conversion"]["ranges"]:
+        assert entry["cal_trims"] == ([16, 18] if entry["range"] == kept else [16])
+        # trim 18 lies between measured codes, where the model's boundaries are linear in the code too
+        assert entry["cal_mv"] == pytest.approx([CAL_MV] * len(entry["cal_trims"]), abs=0.5)
+    assert figures["cal_kept_trim"] == 18 and figures["cal_kept_mv"] == pytest.approx(CAL_MV, abs=0.5)
+    assert any(note.startswith("cal-mode input, ranges 0 to 3: +4.0") for note in notes)
+    # cal conversions stay out of the TDC's thresholds and the time amplifier's gain
+    plain = [(slot, sample) for slot, sample in shifts if slot.tag != "cal"]
+    again, _, _ = results.conversion_results(curve, plain, kept)
+    assert again["tdc_thresholds_ps"] == block["tdc_thresholds_ps"]
+    assert again["time_amp_gain"] == block["time_amp_gain"]
+
+
+def test_calibrated_trim_follows_the_cal_level(monkeypatch):
+    curve, _, kept = synthetic_run()
+    entries, _, _ = results.range_curves(curve, THRESHOLDS - 0.3)
+    zeros = np.array(entries[kept]["boundaries_mv"])[:, 3]
+    step = (zeros[2] - zeros[3]) / 15
+    assert 2.5 < step < 3.5
+    # a higher level needs a higher boundary, so a lower code
+    for level in (-10.0, -5.0, 0.0, 5.0):
+        assert results.calibrated_trim(entries[kept], level) == round(16 + (zeros[2] - level) / step)
+    assert results.calibrated_trim(entries[kept], 400.0) == 0
+    assert results.calibrated_trim(entries[kept], -400.0) == 31
+    monkeypatch.setitem(globals(), "CAL_MV", CAL_MV - 5.0)
+    _, lowered, _ = synthetic_run()
+    assert [slot.trim for slot, _ in lowered if slot.tag == "cal"] == [20]
+
+
+def test_missing_or_non_finite_cal_conversion_fails():
+    curve, shifts, kept = synthetic_run()
+    without = [(slot, s) for slot, s in curve if not (slot.tag == "cal" and slot.range_ == 2)]
+    with pytest.raises(BlockError, match=r"ranges \[2\] have no conversion in cal mode"):
+        results.conversion_results(without, shifts, kept)
+    spoiled = [(slot, dict(s, lead_ps=np.nan) if slot.tag == "cal" and slot.range_ == 1 else s) for slot, s in curve]
+    with pytest.raises(BlockError, match="range 1: a cal-mode input is not finite"):
+        results.conversion_results(spoiled, shifts, kept)
+
+
+def test_cal_conversions_follow_one_at_their_own_setting():
+    schedule = decks.curve_schedule()
+    for r in range(4):
+        own = [slot for slot in schedule if slot.range_ == r and slot.cal]
+        assert [(slot.tag, slot.trim) for slot in own] == [("settle", 16), ("cal", 16)]
+    assert not any(slot.cal for slot in schedule if slot.tag in ("curve", "trim"))
+    shifted = decks.shift_schedule(1, 5.0, [0.0, 10.0], 22)
+    assert [(slot.tag, slot.trim, slot.cal) for slot in shifted[-2:]] == [("settle", 22, True), ("cal", 22, True)]
+    assert not any(slot.cal for slot in decks.shift_schedule(1, 5.0, [0.0, 10.0], 16))
+
+
+def test_conversion_deck_drives_cal_from_the_schedule(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))))
+    schedule = [decks.Slot("warmup", 0.0, 0), decks.Slot("settle", 0.0, 0, cal=True), decks.Slot("cal", 0.0, 0, cal=True),
+                decks.Slot("curve", 10.0, 0)]
+    text = decks.conversion_deck("h.spice", netlist, 1.8, "tt", schedule, True, (0.9, 0.8))
+    assert "rcal cal 0" not in text
+    source = text[text.index("vset_cal"):text.index("rset_cal")]
+    levels = [float(v) for v in re.findall(r"p (\S+)", source)]
+    assert levels == [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert "rset_cal drive_cal cal 1000" in text
 
 
 def test_kept_range_is_the_one_nearest_zero():
@@ -1025,6 +1097,71 @@ def test_noise_runs_as_a_chain_deck_and_a_clock_deck(tmp_path, monkeypatch):
     assert "\nop\n" not in data + clock
     _, clock = decks.noise_decks("h.spice", path, 1.8, "tt", False)
     assert "stage_out" not in clock and "noise_buffer.raw" in clock
+
+
+def test_trim_conversions_read_past_the_sweep_are_counted_apart():
+    vin = np.linspace(-100, 100, 11)
+    curve = measure.Curve(vin, 40 + 0.5 * vin, "straight")
+    offsets = measure.trim_offsets(curve, {0: [{"vin_mv": 150.0, "lead_ps": 40 + 0.5 * 180},
+                                               {"vin_mv": 0.0, "lead_ps": 40 + 0.5 * 30}]})
+    assert offsets[0] == pytest.approx((30.0, 0.0))
+    assert curve.extrapolated == [] and curve.read_past_ends == pytest.approx([180.0])
+    assert curve.input_at(40 + 0.5 * 130)[0] == pytest.approx(130.0)
+    assert curve.extrapolated == pytest.approx([130.0])
+    levels = results.dither_inputs(curve, count=4)
+    assert curve.extrapolated == pytest.approx([130.0]) and len(curve.read_past_ends) == 1 + sum(
+        not -100 <= v <= 100 for v in levels)
+
+
+def test_cal_level_between_measured_trims_is_linear_in_the_code():
+    vin = np.linspace(-100, 100, 11)
+    curve = measure.Curve(vin, 40 + 0.5 * vin, "straight")
+    offsets = {0: (30.0, 0.0), 16: (0.0, 0.0), 31: (-30.0, 0.0)}
+    # at trim 8 the curve is moved by 15 mV, so a lead of 40 ps is reached 15 mV lower
+    assert measure.equivalent_input(curve, offsets, 8, 40.0) == pytest.approx(-15.0)
+    assert measure.equivalent_input(curve, offsets, 16, 42.0) == pytest.approx(4.0)
+    assert measure.equivalent_input(curve, offsets, 31, 40.0) == pytest.approx(30.0)
+    with pytest.raises(BlockError, match="outside the measured codes"):
+        measure.equivalent_input(curve, {15: (0.0, 0.0), 16: (0.0, 0.0)}, 20, 40.0)
+
+
+@pytest.mark.parametrize("zero, pin", [(320.0, "lvl_up"), (-260.0, "lvl_dn")])
+def test_level_shift_sweep_past_the_input_limit_names_it(zero, pin):
+    with pytest.raises(BlockError, match=rf"range 2: the {pin} sweep around the sign boundary at {zero:.1f} mV "
+                                         rf"needs inputs .* past the bench's input limits of -350 and \+450 mV"):
+        decks.shift_schedule(2, zero, [0.0])
+
+
+def test_dither_past_the_input_limit_fails_and_inputs_are_never_clamped():
+    with pytest.raises(BlockError, match=r"range 1: .* up to 480 mV, past the bench's input limits"):
+        decks.shift_schedule(1, 10.0, [0.0, 480.0])
+    slots = decks.shift_schedule(1, 250.0, [0.0])
+    ups = [slot.vin_mv for slot in slots if slot.tag == "up"]
+    assert ups == [250.0 + decks.SHIFT_MV + v for v in decks.SHIFT_SPAN_MV]
+
+
+def test_a_chain_whose_sign_boundary_lies_high_stops_at_the_input_limit(monkeypatch):
+    monkeypatch.setitem(globals(), "ZERO_MV", 300.0)
+    with pytest.raises(BlockError, match=r"lvl_up sweep .* input limits of -350 and \+450 mV"):
+        synthetic_run()
+
+
+def test_amplifier_stages_and_their_inputs_from_one_parse(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt time_amp start_in stop_in en start_out stop_out vdd vss\n"
+                       "xs0 start_in s0 0 en vdd vss time_amp_first\n"
+                       "xs1 s0 s1 vdd 0 vdd vss time_amp_rise\n"
+                       "xf0 stop_in f0 0 en vdd vss time_amp_fall\n"
+                       "xout s1 start_out vdd vss inverter\n"
+                       ".ends time_amp\n")
+    assert decks.amplifier_stages(netlist) == [("s0", "fall"), ("s1", "rise"), ("f0", "fall")]
+    assert decks.amplifier_inputs(netlist) == {"s0": "v(x0.start)", "s1": "v(x0.xta.s0)", "f0": "v(x0.stop)"}
+    netlist.write_text(".subckt time_amp a b\nxs0 a s0 0 time_amp_fall\n.ends\n")
+    with pytest.raises(decks.DeckError, match="time_amp_rise"):
+        decks.amplifier_stages(netlist)
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(decks.DeckError, match="no time_amp"):
+        decks.amplifier_inputs(netlist)
 
 
 def test_trim_is_an_input_shift_of_the_curve():

@@ -134,6 +134,56 @@ def test_cal_ties_the_input_to_vref():
     assert np.all(model.codes(2, BITS, delay=0, cal=True, range_=0, trim=16) == 2)
 
 
+def calibrated_trim(model, sublane, words=8):
+    """Range and trim that the logic's search leaves in cal: a bisection from the top trim bit on the vote
+    of 32 codes, keeping the range whose trim lies nearest 16 and off both ends."""
+    kept = None
+    for range_ in range(4):
+        trim, last_one = 0, False
+        for bit in range(4, -1, -1):
+            trim |= 1 << bit
+            codes = model.codes(sublane, np.arange(4 * words), delay=0, cal=True, range_=range_, trim=trim)
+            last_one = np.sum(codes >= 4) >= 2 * words
+            if last_one:
+                trim &= ~(1 << bit)
+        at_end = (trim == 0 and last_one) or (trim == 31 and not last_one)
+        if not at_end and (kept is None or abs(trim - 16) < abs(kept[1] - 16)):
+            kept = (range_, trim)
+    return kept
+
+
+def test_cal_level_moves_the_calibrated_trim():
+    # sign boundary of range 1 at +8 mV at trim 16, 2.5 mV lower for each code above
+    settings = dict(zero_mv=-7.0, trim_step_mv=2.5)
+    assert calibrated_trim(single(**settings), 0) == (1, 19)
+    raised = single(cal_mv=5.0, **settings)
+    assert calibrated_trim(raised, 0) == (1, 17)
+    assert raised.boundaries_mv(0, range_=1, trim=17)[3] == pytest.approx(5.5)
+    lowered = single(cal_mv=-5.0, **settings)
+    assert calibrated_trim(lowered, 0) == (1, 21)
+    # a level on another range or trim leaves this search alone
+    table = np.zeros((4, 32))
+    table[2, :] = 5.0
+    table[1, 25:] = 5.0
+    assert calibrated_trim(single(cal_mv=table, **settings), 0) == (1, 19)
+
+
+def test_cal_level_is_held_whatever_the_data():
+    # sign boundary of range 3 at +5 mV, of range 2 at +35 mV, 15 mV a code
+    plain = single(zero_mv=50.0)
+    raised = single(zero_mv=50.0, cal_mv=(0.0, 0.0, 0.0, 9.0))
+    assert np.all(plain.codes(0, BITS, delay=0, cal=True, range_=3, trim=16) == 3)
+    assert np.all(raised.codes(0, BITS, delay=0, cal=True, range_=3, trim=16) == 4)
+    assert np.all(raised.codes(0, BITS, delay=0, cal=True, range_=2, trim=16) == 1)
+    assert set(raised.codes(0, BITS, delay=0, range_=3, trim=16).tolist()) == {0, 7}
+
+
+@pytest.mark.parametrize("level", [np.nan, np.inf, (0.0, 1.0, np.nan, 0.0), (0.0, 1.0), np.zeros((4, 31))])
+def test_non_finite_or_misshapen_cal_level_fails(level):
+    with pytest.raises(FrontEndError, match="cal"):
+        single(cal_mv=level)
+
+
 def test_noise_is_gaussian_and_seeded():
     model = single(zero_mv=-52.5, noise_mv_rms=15.0, seed=7)
     bits = np.arange(40000)
@@ -196,7 +246,8 @@ def block_data():
     for r, centre in enumerate((40.0, 12.0, -14.0, -41.0)):
         lsb = 17.0 - r
         ranges.append({"range": r, "trims": trims,
-                       "boundaries_mv": [[centre - 2.9 * (t - 16) + lsb * (k - 3) for k in range(7)] for t in trims]})
+                       "boundaries_mv": [[centre - 2.9 * (t - 16) + lsb * (k - 3) for k in range(7)] for t in trims],
+                       "cal_trims": [16], "cal_mv": [1.5 - r]})
     return {"format": frontend.BLOCK_FORMAT, "corner": "tt_27C_1v80", "source": "schematic",
             "conversion": {"ranges": ranges, "trim_step_mv": [2.9] * 4, "trim_range_mv": [[-45.0, 46.4]] * 4},
             "level_shift": {"up_mv": [227.0] * 7, "down_mv": [-136.0] * 7},
@@ -225,6 +276,31 @@ def test_from_measurements():
                 + 15 * symbols(model.neighbour_bits(0, BITS)) - 15 * symbols(model.neighbour_bits(1, BITS)))
     assert np.allclose(model.sampled_mv(BITS, delay=13), expected, atol=4.0)
     assert any("1.40 mV rms" in line for line in model.assumptions())
+
+
+def test_cal_levels_from_block_data_follow_range_and_trim():
+    data = block_data()
+    data["conversion"]["ranges"][1].update(cal_trims=[16, 24], cal_mv=[2.0, 4.0])
+    model = FrontEnd.from_measurements(data, responses())
+    assert np.allclose(model.cal_mv[:, 16], [1.5, 2.0, -0.5, -1.5])
+    assert np.allclose(model.cal_mv[1, [0, 16, 20, 24, 31]], [2.0, 2.0, 3.0, 4.0, 4.0])
+    assert np.allclose(model.cal_mv[3], -1.5)
+    # range 1 at trim 20: sign boundary 12 - 2.9 * 4 = 0.4 mV, below the 3 mV that cal holds there
+    model.noise_mv_rms = 0.0
+    assert np.all(model.codes(0, BITS, delay=0, cal=True, range_=1, trim=20) == 4)
+    assert np.all(model.codes(0, BITS, delay=0, cal=True, range_=1, trim=16) == 3)
+    assert any("cal-mode input, ranges 0 to 3: +1.50 +2.00 -0.50 -1.50 mV at trim 16" in line
+               for line in model.assumptions())
+
+
+def test_front_end_without_cal_level_fails_to_load(tmp_path):
+    import json
+    single().save(tmp_path / "frontend.json")
+    fields = json.loads((tmp_path / "frontend.json").read_text())
+    fields.pop("cal_mv")
+    (tmp_path / "old.json").write_text(json.dumps(fields))
+    with pytest.raises(FrontEndError, match="cal_mv"):
+        FrontEnd.load(tmp_path / "old.json")
 
 
 def test_noise_terms_are_carried_and_printed():
@@ -268,6 +344,13 @@ def spoiled(edit):
     (lambda d: d.update(noise_terms_mv_rms={"hold": 0.3, "ramp": "loud"}), "not numeric"),
     (lambda d: d.update(noise_terms_mv_rms={"hold": -0.3, "ramp": 1.367}), "can't be negative"),
     (lambda d: d.update(noise_terms_mv_rms=[0.3, 1.367]), "map each part"),
+    (lambda d: d["conversion"]["ranges"][2].pop("cal_mv"), r"no conversion.ranges\[2\].cal_mv"),
+    (lambda d: d["conversion"]["ranges"][0].pop("cal_trims"), r"no conversion.ranges\[0\].cal_trims"),
+    (lambda d: d["conversion"]["ranges"][1].update(cal_mv=[float("nan")]), "cal_mv of range 1 holds a value that"),
+    (lambda d: d["conversion"]["ranges"][1].update(cal_mv=[None]), "cal_mv of range 1"),
+    (lambda d: d["conversion"]["ranges"][3].update(cal_mv=[1.0, 2.0]), "cal_mv of range 3 has shape"),
+    (lambda d: d["conversion"]["ranges"][3].update(cal_trims=[16, 8], cal_mv=[1.0, 2.0]), "must rise"),
+    (lambda d: d["conversion"]["ranges"][3].update(cal_trims=[40], cal_mv=[1.0]), "must rise"),
 ])
 def test_missing_or_garbled_block_data_fails(edit, message):
     with pytest.raises(FrontEndError, match=message):

@@ -3,6 +3,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .measure import BlockError
+
 UI = 625e-12
 PERIOD = 2 * UI
 CONVERSION = 4 * UI
@@ -22,7 +24,7 @@ TRIM_CENTRE = 16
 NOISE_POINTS = 10        # a decade; 20 gave the same integrated noise within 0.4 %
 SHIFT_MV = 120           # nominal size of lvl_up and lvl_dn
 SHIFT_SPAN_MV = [-88, -61, -33, -6, 21, 49, 76]    # off the 15 mV code grid, to spread the arbiter margins
-INPUT_LIMIT_MV = (-350, 450)
+INPUT_LIMIT_MV = (-350, 450)   # inputs that the pad's source can put across the pad and vref
 
 CLOCK_SWING = 0.27       # at the source, about 300 mV pp at the pad
 CLOCK_START = 1.0e-9
@@ -214,10 +216,17 @@ class Slot:
     trim: int = TRIM_CENTRE
     up: bool = False
     down: bool = False
+    cal: bool = False
+
+
+def cal_slots(range_, trim):
+    """A conversion in cal mode, after one at the same setting, as calibration holds cal over many words."""
+    return [Slot("settle", 0.0, range_, trim, cal=True), Slot("cal", 0.0, range_, trim, cal=True)]
 
 
 def curve_schedule():
-    """Every range in turn: one settling conversion, the sweep at trim 16, then two inputs at each other trim.
+    """Every range in turn: one settling conversion, the sweep at trim 16, two inputs at each other trim,
+    and a conversion in cal mode at trim 16.
 
     Each trim conversion follows one at its own input and code, because a conversion keeps part of the
     input before it and the trim points jump by up to 240 mV.
@@ -229,19 +238,38 @@ def curve_schedule():
         for t, inputs in TRIM_INPUTS_MV.items():
             for v in inputs:
                 slots += [Slot("settle", v, r, t), Slot("trim", v, r, t)]
+        slots += cal_slots(r, TRIM_CENTRE)
     return slots
 
 
-def shift_schedule(range_, zero_mv, dither_mv):
+def shift_schedule(range_, zero_mv, dither_mv, cal_trim=None):
     """Both level shifts at one range, each swept around where it should bring the boundaries, then
-    unshifted inputs that spread the lead over the TDC's stages, so that its thresholds are placed finely."""
-    def limited(value):
-        return min(max(value, INPUT_LIMIT_MV[0]), INPUT_LIMIT_MV[1])
+    unshifted inputs that spread the lead over the TDC's stages, so that its thresholds are placed finely,
+    and a conversion in cal mode at cal_trim (none at trim 16, which the curves already hold).
+
+    An input past INPUT_LIMIT_MV stops the bench, because clamped inputs repeat and the shifted curve
+    then has no inverse.
+    """
+    low, high = INPUT_LIMIT_MV
+    sweeps = {"up": [zero_mv + SHIFT_MV + v for v in SHIFT_SPAN_MV],
+              "down": [zero_mv - SHIFT_MV - v + 7 for v in SHIFT_SPAN_MV]}
+    for tag, inputs in sweeps.items():
+        pin = "lvl_up" if tag == "up" else "lvl_dn"
+        if min(inputs) < low or max(inputs) > high:
+            raise BlockError(f"range {range_}: the {pin} sweep around the sign boundary at {zero_mv:.1f} mV needs "
+                             f"inputs from {min(inputs):.0f} to {max(inputs):.0f} mV, past the bench's input limits "
+                             f"of {low} and +{high} mV")
+    outside = [v for v in dither_mv if not low <= v <= high]
+    if outside:
+        raise BlockError(f"range {range_}: the conversions that spread the lead over the TDC need inputs up to "
+                         f"{max(outside, key=abs):.0f} mV, past the bench's input limits of {low} and +{high} mV")
 
     slots = [Slot("warmup", 0.0, range_) for _ in range(WARMUP)]
-    slots += [Slot("up", limited(zero_mv + SHIFT_MV + v), range_, up=True) for v in SHIFT_SPAN_MV]
-    slots += [Slot("down", limited(zero_mv - SHIFT_MV - v + 7), range_, down=True) for v in SHIFT_SPAN_MV]
-    slots += [Slot("dither", limited(v), range_) for v in dither_mv]
+    slots += [Slot("up", v, range_, up=True) for v in sweeps["up"]]
+    slots += [Slot("down", v, range_, down=True) for v in sweeps["down"]]
+    slots += [Slot("dither", v, range_) for v in dither_mv]
+    if cal_trim is not None and cal_trim != TRIM_CENTRE:
+        slots += cal_slots(range_, int(cal_trim))
     return slots
 
 
@@ -303,9 +331,10 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
     controls.update({f"r{j}": [vdd * (s.range_ >> j & 1) for s in schedule] for j in range(2)})
     controls["up"] = [vdd * s.up for s in schedule]
     controls["dn"] = [vdd * s.down for s in schedule]
+    controls["cal"] = [vdd * s.cal for s in schedule]
     for net, values in controls.items():
         lines += pwl(f"set_{net}", f"drive_{net}", "0", steps(values, change, CONTROL_EDGE), CONTROL_OHM, net)
-    lines += [f"rcal cal 0 {CONTROL_OHM}", "",
+    lines += ["",
               "* CHAIN", "x0 pad vref p0 p1 clk200 cal t0 t1 t2 t3 t4 r0 r1 up dn sel vdd 0 "
               + ("light_chain" if light else "model_chain"), ""]
 
@@ -401,17 +430,23 @@ def noise_decks(header, netlist, vdd, corner, stage_cells):
 STAGE_CELLS = {"time_amp_first": "fall", "time_amp_fall": "fall", "time_amp_rise": "rise"}
 
 
-def amplifier_stages(netlist):
-    """Output node and kind (fall or rise) of each stage of the time amplifier's start and stop lines."""
+def amplifier_instances(netlist):
+    """Input node, output node and cell of each stage instance in the time_amp subcircuit, in order."""
     text = Path(netlist).read_text()
     body = re.search(r"^\s*\.subckt\s+time_amp\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
     if not body:
         raise DeckError("the netlist has no time_amp")
-    stages = []
+    found = []
     for line in body.group(1).splitlines():
         fields = line.split()
         if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in STAGE_CELLS:
-            stages.append((fields[2].lower(), STAGE_CELLS[fields[-1].lower()]))
+            found.append((fields[1].lower(), fields[2].lower(), fields[-1].lower()))
+    return found
+
+
+def amplifier_stages(netlist):
+    """Output node and kind (fall or rise) of each stage of the time amplifier's start and stop lines."""
+    stages = [(output, STAGE_CELLS[cell]) for _, output, cell in amplifier_instances(netlist)]
     if not any(kind == "fall" for _, kind in stages) or not any(kind == "rise" for _, kind in stages):
         raise DeckError("time_amp has no time_amp_fall and time_amp_rise stages to take the noise of")
     return stages
@@ -419,18 +454,8 @@ def amplifier_stages(netlist):
 
 def amplifier_inputs(netlist):
     """The node that drives each stage of the time amplifier, as a vector name of the conversion run."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\s*\.subckt\s+time_amp\s(.*?)^\s*\.ends", text, re.I | re.M | re.S)
-    if not body:
-        raise DeckError("the netlist has no time_amp")
     ports = {"start_in": "v(x0.start)", "stop_in": "v(x0.stop)"}
-    inputs = {}
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) > 3 and fields[0].lower().startswith("x") and fields[-1].lower() in STAGE_CELLS:
-            source = fields[1].lower()
-            inputs[fields[2].lower()] = ports.get(source, f"v(x0.xta.{source})")
-    return inputs
+    return {output: ports.get(source, f"v(x0.xta.{source})") for source, output, _ in amplifier_instances(netlist)}
 
 
 def sign_arbiter(netlist):

@@ -273,16 +273,21 @@ class Curve:
         self.grid_lead = self.spline(self.grid)
         if np.any(np.diff(self.grid_lead) <= 0):
             raise BlockError(f"{name}: the fitted lead is not monotonic between conversions")
+        # Boundaries looked up past the swept inputs, which the model then takes on the end slope, and
+        # apart from them the conversions of other settings read through the curve past its ends.
         self.extrapolated = []
+        self.read_past_ends = []
 
     def lead_at(self, vin_mv):
         return float(self.spline(vin_mv))
 
-    def input_at(self, lead_ps, shift_mv=0.0, scale=0.0):
+    def input_at(self, lead_ps, shift_mv=0.0, scale=0.0, boundary=True):
         """Held input at which the curve, moved by a trim's input shift shift_mv + scale * input, reaches
         each lead.
 
-        Past the swept inputs the result follows the slope of the last two conversions at that end.
+        Past the swept inputs the result follows the slope of the last two conversions at that end, and
+        is listed in extrapolated for a boundary of the model, or in read_past_ends for a measured
+        conversion read through the curve.
         """
         if not 1.0 + scale > 0:
             raise BlockError(f"{self.name}: a trim that scales the input by {1.0 + scale:.3f} folds the curve back")
@@ -293,7 +298,7 @@ class Curve:
             if outside.any():
                 slope = (self.lead[last] - self.lead[before]) / (self.vin[last] - self.vin[before])
                 result[outside] = self.grid[last] + (lead_ps[outside] - self.grid_lead[last]) / slope
-                self.extrapolated.extend(result[outside].tolist())
+                (self.extrapolated if boundary else self.read_past_ends).extend(result[outside].tolist())
         return (result - shift_mv) / (1.0 + scale)
 
 
@@ -308,12 +313,27 @@ def trim_offsets(curve, samples_by_trim):
     for trim, samples in samples_by_trim.items():
         if len(samples) != 2:
             raise BlockError(f"trim code {trim} needs two conversions, {len(samples)} given")
-        (v1, u1), (v2, u2) = [(s["vin_mv"], float(curve.input_at(s["lead_ps"])[0])) for s in samples]
+        (v1, u1), (v2, u2) = [(s["vin_mv"], float(curve.input_at(s["lead_ps"], boundary=False)[0]))
+                              for s in samples]
         if abs(v2 - v1) < 1:
             raise BlockError(f"trim code {trim}: both conversions held the same input")
         scale = ((u2 - v2) - (u1 - v1)) / (v2 - v1)
         offsets[trim] = ((u1 - v1) - scale * v1, scale)
     return offsets
+
+
+def equivalent_input(curve, offsets, trim, lead_ps):
+    """Data-mode input that gives a lead at a trim code, through the curve moved by the measured trim codes
+    on either side, linear in the code between them as the model's boundaries are."""
+    measured = sorted(offsets)
+    if not measured[0] <= trim <= measured[-1]:
+        raise BlockError(f"{curve.name}: trim code {trim} lies outside the measured codes {measured}")
+    if trim in offsets:
+        return float(curve.input_at(lead_ps, *offsets[trim], boundary=False)[0])
+    below = max(t for t in measured if t < trim)
+    above = min(t for t in measured if t > trim)
+    low, high = (float(curve.input_at(lead_ps, *offsets[t], boundary=False)[0]) for t in (below, above))
+    return low + (high - low) * (trim - below) / (above - below)
 
 
 # CLOCK PATH

@@ -75,9 +75,12 @@ def range_curves(pairs, thresholds):
         if curve.extrapolated:
             notes.append(f"range {r}: {len(curve.extrapolated)} boundaries lie past the swept inputs "
                          "and follow the end slope")
+        if curve.read_past_ends:
+            notes.append(f"range {r}: {len(curve.read_past_ends)} trim conversions read past the swept inputs, "
+                         f"out to {max(curve.read_past_ends, key=abs):.0f} mV on the end slope")
         scales = [offsets[t][1] for t in (0, 15, 31)]
         entries.append({"range": r, "trims": REPORTED_TRIMS, "boundaries_mv": boundaries.tolist(),
-                        "trim_step_mv": float(step), "trim_range_mv": reach, "curve": curve})
+                        "trim_step_mv": float(step), "trim_range_mv": reach, "curve": curve, "offsets": offsets})
         centre = boundaries[REPORTED_TRIMS.index(TRIM_CENTRE)]
         figures[f"zero_r{r}_mv"] = float(centre[SIGN_BOUNDARY])
         figures[f"lsb_r{r}_mv"] = float(np.mean(np.diff(centre)))
@@ -93,7 +96,35 @@ def dither_inputs(curve, count=12):
     """Inputs whose trim-16 leads spread evenly from below the TDC's first stage to above its last, on a
     step off the stage spacing."""
     low, high = PROVISIONAL_THRESHOLDS_PS[0] - 10, PROVISIONAL_THRESHOLDS_PS[-1] + 10
-    return curve.input_at(np.linspace(low, high, count)).tolist()
+    return curve.input_at(np.linspace(low, high, count), boundary=False).tolist()
+
+
+def calibrated_trim(entry, level_mv):
+    """Trim code at which the sign boundary of a range comes nearest a cal-mode input, within 0 to 31."""
+    zeros = np.array(entry["boundaries_mv"])[:, SIGN_BOUNDARY]
+    trims = np.array(entry["trims"], dtype=float)
+    # the boundary falls as the code rises, so it is interpolated on the reversed order
+    return int(np.clip(round(float(np.interp(level_mv, zeros[::-1], trims[::-1]))), 0, 31))
+
+
+def cal_levels(pairs, entries):
+    """Input held in cal mode, as the data-mode input that converts to the same lead, for each range and
+    trim code at which cal was converted."""
+    levels = {}
+    for slot, sample in pairs:
+        if slot.tag != "cal":
+            continue
+        entry = entries[slot.range_]
+        level = measure.equivalent_input(entry["curve"], entry["offsets"], slot.trim, sample["lead_ps"])
+        levels.setdefault(slot.range_, {}).setdefault(slot.trim, []).append(level)
+    missing = [r for r in range(RANGES) if TRIM_CENTRE not in levels.get(r, {})]
+    if missing:
+        raise BlockError(f"ranges {missing} have no conversion in cal mode at trim {TRIM_CENTRE}")
+    table = {r: {t: float(np.mean(v)) for t, v in sorted(by_trim.items())} for r, by_trim in sorted(levels.items())}
+    for r, by_trim in table.items():
+        if not all(np.isfinite(v) for v in by_trim.values()):
+            raise BlockError(f"range {r}: a cal-mode input is not finite ({by_trim})")
+    return table
 
 
 def kept_range(entries):
@@ -132,14 +163,22 @@ def time_amp_gain(pooled):
 def conversion_results(curve_pairs, shift_pairs, shift_range):
     """Block data of the conversion chain: curves of every range, and the level shifts at one range.
 
-    The TDC's thresholds and the time amplifier's gain come from the full chain of the level-shift run.
+    The TDC's thresholds and the time amplifier's gain come from the full chain of the level-shift run,
+    without its conversions in cal mode.
     """
-    pooled = [s for _, s in shift_pairs]
+    pooled = [s for slot, s in shift_pairs if slot.tag != "cal"]
     if not pooled or not curve_pairs:
         raise BlockError("no conversion was measured")
     thresholds, width, notes = tdc_thresholds(pooled)
     entries, figures, more = range_curves(curve_pairs, thresholds)
     notes += more
+    cal = cal_levels(curve_pairs + [(slot, s) for slot, s in shift_pairs if slot.tag == "cal"], entries)
+    notes.append("cal-mode input, ranges 0 to 3: " + " ".join(f"{cal[r][TRIM_CENTRE]:+.2f}" for r in range(RANGES))
+                 + f" mV at trim {TRIM_CENTRE}" + "".join(
+                     f"; range {r}: " + ", ".join(f"{v:+.2f} mV at trim {t}" for t, v in by_trim.items()
+                                                  if t != TRIM_CENTRE)
+                     for r, by_trim in cal.items() if len(by_trim) > 1)
+                 + " (the data-mode input that converts to the same lead)")
     shifts, more = level_shifts(shift_pairs, thresholds, entries[shift_range]["curve"])
     notes += more
     notes.append(f"level shifts measured at range {shift_range} and used at every range")
@@ -154,7 +193,14 @@ def conversion_results(curve_pairs, shift_pairs, shift_range):
     figures.update({"shift_up_mv": shifts["up"][SIGN_BOUNDARY], "shift_down_mv": shifts["down"][SIGN_BOUNDARY],
                     "shift_range": shift_range, "time_amp_gain": gain, "vtc_gain_ps_per_mv": vtc_gain,
                     "threshold_bracket_ps": width})
-    block = {"conversion": {"ranges": [{k: e[k] for k in ("range", "trims", "boundaries_mv")} for e in entries],
+    figures.update({f"cal_r{r}_mv": cal[r][TRIM_CENTRE] for r in range(RANGES)})
+    figures.update({"cal_kept_mv": cal[shift_range][TRIM_CENTRE], "cal_kept_trim": TRIM_CENTRE})
+    for t, level in cal[shift_range].items():
+        if t != TRIM_CENTRE:
+            figures.update({"cal_kept_mv": level, "cal_kept_trim": t})
+    ranges = [{**{k: e[k] for k in ("range", "trims", "boundaries_mv")},
+               "cal_trims": list(cal[e["range"]]), "cal_mv": list(cal[e["range"]].values())} for e in entries]
+    block = {"conversion": {"ranges": ranges,
                             "trim_step_mv": [e["trim_step_mv"] for e in entries],
                             "trim_range_mv": [e["trim_range_mv"] for e in entries]},
              "level_shift": {"up_mv": shifts["up"], "down_mv": shifts["down"]},
