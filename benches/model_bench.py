@@ -86,7 +86,8 @@ def conversions(directory, header, netlist, vdd, corner, schedule, light, pad):
     _, seconds = simulate(directory, "conversion", text)
     vectors = finished(measure.read_raw(directory / "conversion.raw"), decks.sampling_edge(len(schedule)),
                        "conversion")
-    pairs = [(slot, measure.conversion_sample(vectors, 0, decks.sampling_edge(n), vdd, decks.CONVERSION, light))
+    pairs = [(slot, measure.conversion_sample(vectors, 0, decks.sampling_edge(n), vdd, decks.CONVERSION, light,
+                                              slot.cal))
              for n, slot in enumerate(schedule) if slot.tag not in ("warmup", "settle")]
     return pairs, vectors, seconds
 

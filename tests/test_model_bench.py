@@ -392,6 +392,23 @@ def test_codes_are_read_at_the_bank_clock_after_their_own_window(bank_ps):
         assert np.allclose(sample["margins_ps"], expected, atol=1.0)
 
 
+def test_cal_conversion_is_held_by_the_cal_switch():
+    vectors, moments = chain_waves([70.0, 35.0, 0.0], 2300)
+    time = vectors["time"]
+    # the pad steps 20 mV between the two switches' openings, so the held input tells them apart
+    vectors["v(pad)"] = np.where((time - decks.FIRST_SAMPLE) % decks.CONVERSION > 360e-12, 0.92, 0.9)
+    vectors["v(x0.xvtc.track_cal)"] = square(time, [m + 2300e-12 for m in moments], [m + 400e-12 for m in moments],
+                                             high=VDD, edge=30e-12)
+    data = measure.conversion_sample(vectors, 0, moments[1], VDD, decks.CONVERSION, light=True)
+    cal = measure.conversion_sample(vectors, 0, moments[1], VDD, decks.CONVERSION, light=True, cal=True)
+    assert data["hold_delay_ps"] == pytest.approx(320, abs=2) and data["vin_mv"] == pytest.approx(20.0)
+    assert cal["hold_delay_ps"] == pytest.approx(400, abs=2) and cal["vin_mv"] == pytest.approx(40.0)
+    assert cal["lead_ps"] == pytest.approx(data["lead_ps"])
+    vectors["v(x0.xvtc.track_cal)"] = np.full(time.shape, VDD)
+    with pytest.raises(BlockError, match="the cal switch never opened"):
+        measure.conversion_sample(vectors, 0, moments[1], VDD, decks.CONVERSION, light=True, cal=True)
+
+
 def test_previous_bank_clock_after_the_phase_edge_is_not_taken():
     # conversion 0 reads code 7 and conversion 1 code 3; the clock of conversion 0 rises 86 ps after
     # the phase edge of conversion 1

@@ -341,6 +341,10 @@ def conversion_deck(header, netlist, vdd, corner, schedule, light, pad):
     saved = ["v(pad)", "v(vref)", "v(p0)", "v(p1)"]
     saved += [f"v(x0.{net})" for net in ("start", "stop", "start_amp", "stop_amp", "clk_a", "clk_b", "en")]
     saved.append("v(x0.xvtc.track_in)")
+    if any(slot.cal for slot in schedule):
+        if not node_exists(netlist, "vtc", "track_cal"):
+            raise DeckError("the vtc has no node track_cal, whose fall holds the input in cal mode")
+        saved.append("v(x0.xvtc.track_cal)")
     saved += [f"v(x0.xvtc.{node})" for node in RAMP_NODES if node_exists(netlist, "vtc", node)]
     if not light:
         saved += [f"v(x0.q{j})" for j in range(7)]

@@ -134,20 +134,23 @@ def last_before(times, moment):
 
 # CONVERSION SAMPLES
 
-def conversion_sample(vectors, chain, moment, vdd, window, light=False):
+def conversion_sample(vectors, chain, moment, vdd, window, light=False, cal=False):
     """One conversion of one chain whose phase edge came at the given moment (en rises a few gates later).
 
     Returns the input held (pad less vref at the track switch opening, mV), the VTC lead and the
     amplified lead (stop less start, ps) and the seven stage decisions read at the first bank clock
-    edge after the window closes (en falling), which must come before the next window opens.
+    edge after the window closes (en falling), which must come before the next window opens. In cal
+    mode the cal switch holds vref, and its opening is taken instead.
     """
     time = vector(vectors, "time")
     half = vdd / 2
     prefix = f"v(x{chain}."
-    hold = first_after(crossings(time, vector(vectors, prefix + "xvtc.track_in)"), half, rising=False),
+    switch = "track_cal" if cal else "track_in"
+    hold = first_after(crossings(time, vector(vectors, f"{prefix}xvtc.{switch})"), half, rising=False),
                        moment - 100e-12, moment + window)
     if hold is None:
-        raise BlockError(f"chain {chain}: the track switch never opened after {moment * 1e9:.3f} ns")
+        raise BlockError(f"chain {chain}: the {'cal' if cal else 'track'} switch never opened after "
+                         f"{moment * 1e9:.3f} ns")
     difference = vector(vectors, "v(pad)") - vector(vectors, "v(vref)")
     held = float(np.interp(hold, time, difference)) * 1e3
 

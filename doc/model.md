@@ -54,7 +54,7 @@ The sampling phase of sub-lane k at delay code c is the hold of its VTC (the fal
 
 The composed map comes from lines at fixed codes (0, 16, 48 and 63, and one that steps from 31 to 32), each with its own pad, buffer and dividers. Their clock runs for ten periods and stops low, and the run goes on for 7 ns so that every edge leaves the line. A line's stage delays are averaged over the last three periods driven, which are launched long after its first edge has left it (at ss_125C_1v71 the latency reaches 4.1 periods at code 63). Every full-swing edge into a line must come out as one full-swing edge. Edges launched after the line has filled are counted against those that leave it one latency later, and a line that loses any of them loses the clock. The edges lost while the clock starts are counted apart, because the buffer's AC coupling is still settling then. Codes from the lowest losing line up, and codes that no passing line covers, are printed but never handed to training. The model samples them on a data transition.
 
-A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise (next section). Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, and lvl_up and lvl_dn add their measured shifts. With cal asserted the input is 0 mV. The phase is the sampling instant of the sub-lane at the delay code, plus Gaussian jitter.
+A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise (next section). Its code is the number of boundaries below that input. The seven boundaries of range r at trim t are interpolated linearly in t between the measured trim codes, and lvl_up and lvl_dn add their measured shifts. With cal asserted the input is the cal-mode level of the range and trim (next section). The phase is the sampling instant of the sub-lane at the delay code, plus Gaussian jitter.
 
 | Call | Returns |
 |---|---|
@@ -66,6 +66,18 @@ A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise (nex
 | `transmitted(bit_index)` | victim bits |
 | `sampled_mv(bit_index, delay=)` | v[n] with noise and jitter off, each bit on sub-lane n mod 4 |
 | `phase_ui(sublane, delay)` | sampling instant in UI after the pad transition of the sub-lane's own bit |
+
+### Calibration path
+
+In cal mode the VTC holds vref through its own cal switches (xscal_n, xscal_p, clocked by track_cal and hold_cal) instead of the pad through the input switches. The held input then differs from the pad at vref by the cal switches' own kick and settling, and the offset calibration centres the sign boundary on that input rather than on 0 mV. The model bench therefore converts with cal asserted and reads each such conversion as a curve conversion, so that its lead is turned into the data-mode input (pad less vref) that gives the same lead at the same range and trim. That input is the cal-mode level, and `codes(..., cal=True)` converts it in place of the channel's signal.
+
+- The curve run converts cal at trim 16 on every range, after a conversion at the same setting, because the logic holds cal over many words.
+- The level-shift run converts cal once more on the whole chain at the range that calibration keeps, at the trim that puts that range's sign boundary on the trim-16 level.
+- A trim code between the measured ones (0, 15, 16 and 31) is read through the curves of the codes on either side, linearly in the code, as the boundaries are.
+
+The front end holds the level as a table of 4 ranges by 32 trim codes, linear between the measured codes and level beyond them. The bench prints it ("cal-mode input, ranges 0 to 3") with the figures `cal_r0_mv` to `cal_r3_mv`, `cal_kept_trim` and `cal_kept_mv`, and the front end's assumptions repeat it. `synthetic` takes `cal_mv` as one value, one a range or the whole table, and 0 mV by default. A level of +5 mV at 2.5 mV a trim code moves the trim that the logic's search keeps two codes down (`test_model_frontend.py`).
+
+The cal conversions add about 10 CPU-s to a bench of about 450 (four pairs of light conversions and one pair on the whole chain). Each one lies on the curve of its own range, so a level beyond the swept inputs follows the end slope, as a boundary does.
 
 In `synthetic` the cursors are symbol responses sampled at `peak_ui` (0.5 UI) after the transition, `main_cursor` indexes the main one, and a full-roll-off raised cosine joins them, so a sample at the bit edge takes half of each neighbouring cursor. The sign boundary of range r at trim 16 is `zero_mv + range_zero_mv[r]`, the other boundaries are `lsb_mv` apart, and each trim code moves the curve by `−trim_step_mv`. The noise generator is seeded, so a given sequence of calls repeats.
 
@@ -154,6 +166,7 @@ The model bench measures one JSON object of block data at each corner. Every key
 | `conversion.ranges[r].range` | r |
 | `conversion.ranges[r].trims` | trim codes measured, rising, at least two, the same for every range |
 | `conversion.ranges[r].boundaries_mv` | for each of those trim codes, the seven inputs (VTC input less vref, mV) at which the steady in-chain code steps from k to k + 1, rising |
+| `conversion.ranges[r].cal_trims`, `conversion.ranges[r].cal_mv` | trim codes at which cal was converted (rising, at least one), and the cal-mode level at each (mV, the data-mode input with the same lead) |
 | `conversion.trim_step_mv` | largest step of the sign boundary between adjacent trim codes, one a range (printed) |
 | `conversion.trim_range_mv` | sign boundary at trim 31 and at trim 0 less that at trim 16, one pair a range (printed) |
 | `level_shift.up_mv`, `level_shift.down_mv` | shift of each of the seven boundaries when lvl_up (lvl_dn) alone is asserted at trim 16, either seven values for all ranges or four rows of seven. Up must be positive and down negative |
@@ -166,6 +179,8 @@ The model bench measures one JSON object of block data at each corner. Every key
 | `delay_ui` | 64 values: sampling instant of sub-lane 0 for each delay code, in UI after the data transition at the pad |
 | `sublane_phase_ui` | optional, four values: error of sub-lane k's sampling instant from k UI after sub-lane 0 |
 | `sublane_delay_ui` | optional, four rows of 64: sampling instant of sub-lane k at each code, in UI after the pad transition of its own bit. It replaces the two keys above, because the phase spacing moves with the code at ss |
+
+The level shifts are swept from 120 mV beyond the kept range's sign boundary, and the bench's source can put −350 to +450 mV across the pad and vref. A sweep or a dither input beyond that stops the bench with a message that names the range, the sign boundary and the limit, because clamped inputs repeat and the shifted curve then has no inverse. Trim conversions and cal conversions read past the swept inputs are listed apart from the boundaries that lie there, since only the latter are lookups of the model.
 
 The channel responses come in a second object, written by `pulse.responses`.
 
