@@ -103,8 +103,9 @@ def calibrated_trim(entry, level_mv):
     """Trim code at which the sign boundary of a range comes nearest a cal-mode input, within 0 to 31."""
     zeros = np.array(entry["boundaries_mv"])[:, SIGN_BOUNDARY]
     trims = np.array(entry["trims"], dtype=float)
-    # the boundary falls as the code rises, so it is interpolated on the reversed order
-    return int(np.clip(round(float(np.interp(level_mv, zeros[::-1], trims[::-1]))), 0, 31))
+    # the boundary falls as the code rises, and a carry the wrong way must not fold the lookup
+    order = np.argsort(zeros)
+    return int(np.clip(round(float(np.interp(level_mv, zeros[order], trims[order]))), 0, 31))
 
 
 def cal_levels(pairs, entries):

@@ -77,7 +77,17 @@ In cal mode the VTC holds vref through its own cal switches (xscal_n, xscal_p, c
 
 The front end holds the level as a table of 4 ranges by 32 trim codes, linear between the measured codes and level beyond them. The bench prints it ("cal-mode input, ranges 0 to 3") with the figures `cal_r0_mv` to `cal_r3_mv`, `cal_kept_trim` and `cal_kept_mv`, and the front end's assumptions repeat it. `synthetic` takes `cal_mv` as one value, one a range or the whole table, and 0 mV by default. A level of +5 mV at 2.5 mV a trim code moves the trim that the logic's search keeps two codes down (`test_model_frontend.py`).
 
-The cal conversions add about 10 CPU-s to a bench of about 450 (four pairs of light conversions and one pair on the whole chain). Each one lies on the curve of its own range, so a level beyond the swept inputs follows the end slope, as a boundary does.
+The cal conversions add about 10 CPU-s to a bench of about 450 (four pairs of light conversions and one pair on the whole chain, at the cost a conversion takes in the note on the model bench's block runs). Each one lies on the curve of its own range, so a level beyond the swept inputs follows the end slope, as a boundary does.
+
+The model bench at tt_27C_1v80 (`signoff sim`, schematic, VTC third cut, 2026-12-21) gives these levels. The second part of the table retrains the RTL on the same block data with the cal level set by hand.
+
+| Cal-mode level (mV) | Trained range, trim | Delay code | Eye width (UI) | Eye height (mV) |
+|---|---|---|---|---|
+| measured: −4.29, −4.14, −3.70, −4.32 at trim 16 (ranges 0 to 3), −2.82 at trim 18 (range 1) | 1, 19 on every sub-lane | 10 | 0.875 | 215.1 |
+| 0 at every range and trim (as before) | 1, 18 | 10 | 0.875 | 219.3 |
+| +5 at every range and trim | 1, 16 | 10 | 0.875 | 227.8 |
+
+The curve's input is pad less vref at the instant that the input switch's gate crosses mid-rail, and the switch's own kick then holds the pad 3.2 to 4.3 mV below its settled level in every range (note "Model bench: the calibration path"). The cal level is therefore about 0.2 mV from a pad at vref once that kick is taken out, and most of the −4 mV is the kick. The channel responses carry no kick, so every boundary of the model sits about 4 mV low against the channel's levels, with or without the cal level. The eye height moves by several mV with the trim because each threshold sits on a boundary, and the boundaries step by about 15 mV.
 
 In `synthetic` the cursors are symbol responses sampled at `peak_ui` (0.5 UI) after the transition, `main_cursor` indexes the main one, and a full-roll-off raised cosine joins them, so a sample at the bit edge takes half of each neighbouring cursor. The sign boundary of range r at trim 16 is `zero_mv + range_zero_mv[r]`, the other boundaries are `lsb_mv` apart, and each trim code moves the curve by `−trim_step_mv`. The noise generator is seeded, so a given sequence of calls repeats.
 
@@ -197,7 +207,8 @@ The channel responses come in a second object, written by `pulse.responses`.
 ## Assumptions
 
 - The channel, driver and pad are linear about mid-rail. The ESD diodes stay off at ±150 mV.
-- The pad load of the four VTCs is one tracking and three holding cells with static controls. Kickback from the hold switches onto the pad and onto vref is not in the responses, so it shows up only in the comparison with transistors.
+- The pad load of the four VTCs is one tracking and three holding cells with static controls. Kickback from the hold switches onto the pad and onto vref is not in the responses, so it shows up only in the comparison with transistors. The curves read the pad during that kick, about 4 mV below its settled level at tt.
+- Calibration converts the measured cal-mode level of the range and trim, the same on every sub-lane, with the sub-lane's offset and noise.
 - Aggressors are aligned with the victim's bit clock and their symbols are independent of the victim's and of each other.
 - Noise and jitter are Gaussian and stationary, with the figures measured by the block benches.
 - Decisions fed back to the DFE are correct.
