@@ -187,13 +187,13 @@ def test_conversion_results_recover_a_known_chain():
 
 def test_cal_mode_is_read_as_the_input_that_converts_alike():
     curve, shifts, kept = synthetic_run()
-    assert [slot.trim for slot, _ in shifts if slot.tag == "cal"] == [18]
+    assert [slot.trim for slot, _ in shifts if slot.tag == "cal"] == [17]
     block, figures, notes = results.conversion_results(curve, shifts, kept)
     for entry in block["conversion"]["ranges"]:
-        assert entry["cal_trims"] == ([16, 18] if entry["range"] == kept else [16])
-        # trim 18 lies between measured codes, where the model's boundaries are linear in the code too
+        assert entry["cal_trims"] == ([16, 17] if entry["range"] == kept else [16])
+        # trim 17 lies between measured codes, where the model's boundaries are linear in the code too
         assert entry["cal_mv"] == pytest.approx([CAL_MV] * len(entry["cal_trims"]), abs=0.5)
-    assert figures["cal_kept_trim"] == 18 and figures["cal_kept_mv"] == pytest.approx(CAL_MV, abs=0.5)
+    assert figures["cal_kept_trim"] == 17 and figures["cal_kept_mv"] == pytest.approx(CAL_MV, abs=0.5)
     assert any(note.startswith("cal-mode input, ranges 0 to 3: +4.0") for note in notes)
     # cal conversions stay out of the TDC's thresholds and the time amplifier's gain
     plain = [(slot, sample) for slot, sample in shifts if slot.tag != "cal"]
@@ -208,14 +208,24 @@ def test_calibrated_trim_follows_the_cal_level(monkeypatch):
     zeros = np.array(entries[kept]["boundaries_mv"])[:, 3]
     step = (zeros[2] - zeros[3]) / 15
     assert 2.5 < step < 3.5
-    # a higher level needs a higher boundary, so a lower code
+    # the search keeps the highest code whose boundary still lies at or above the level, so a higher
+    # level keeps a lower code
     for level in (-10.0, -5.0, 0.0, 5.0):
-        assert results.calibrated_trim(entries[kept], level) == round(16 + (zeros[2] - level) / step)
+        assert results.calibrated_trim(entries[kept], level) == int(16 + (zeros[2] - level) / step)
     assert results.calibrated_trim(entries[kept], 400.0) == 0
     assert results.calibrated_trim(entries[kept], -400.0) == 31
     monkeypatch.setitem(globals(), "CAL_MV", CAL_MV - 5.0)
     _, lowered, _ = synthetic_run()
-    assert [slot.trim for slot, _ in lowered if slot.tag == "cal"] == [20]
+    assert [slot.trim for slot, _ in lowered if slot.tag == "cal"] == [19]
+
+
+def test_calibrated_trim_through_a_carry_the_wrong_way():
+    # range 1 at ss_125C_1v71: the 15 to 16 carry moves the boundary up by 4.3 mV, so no code between 15
+    # and 16 reaches +1.02 mV and the search ends on the segment from 0 to 15
+    entry = {"trims": [0, 15, 16, 31], "boundaries_mv": [[0, 0, 0, z, 1, 2, 3] for z in (27.49, -3.77, 0.48, -35.91)]}
+    assert results.calibrated_trim(entry, 1.02) == 12
+    assert results.calibrated_trim(entry, 0.0) == 16
+    assert results.calibrated_trim(entry, -3.0) == 17
 
 
 def test_missing_or_non_finite_cal_conversion_fails():

@@ -100,12 +100,20 @@ def dither_inputs(curve, count=12):
 
 
 def calibrated_trim(entry, level_mv):
-    """Trim code at which the sign boundary of a range comes nearest a cal-mode input, within 0 to 31."""
+    """Trim code that the logic's search keeps on a range whose sign boundary is linear in the code between
+    the measured codes, as the model's is, with a cal-mode input of level_mv at every code.
+
+    The search sets the trim bits from the top down and clears a bit when the code reaches 4. A search
+    rather than an inverse of the boundary, because a carry that moves the boundary the wrong way folds it.
+    """
     zeros = np.array(entry["boundaries_mv"])[:, SIGN_BOUNDARY]
     trims = np.array(entry["trims"], dtype=float)
-    # the boundary falls as the code rises, and a carry the wrong way must not fold the lookup
-    order = np.argsort(zeros)
-    return int(np.clip(round(float(np.interp(level_mv, zeros[order], trims[order]))), 0, 31))
+    trim = 0
+    for bit in range(4, -1, -1):
+        trim |= 1 << bit
+        if level_mv > np.interp(trim, trims, zeros):
+            trim &= ~(1 << bit)
+    return trim
 
 
 def cal_levels(pairs, entries):
