@@ -244,8 +244,10 @@ def test_cal_conversions_follow_one_at_their_own_setting():
         own = [slot for slot in schedule if slot.range_ == r and slot.cal]
         assert [(slot.tag, slot.trim) for slot in own] == [("settle", 16), ("cal", 16)]
     assert not any(slot.cal for slot in schedule if slot.tag in ("curve", "trim"))
-    shifted = decks.shift_schedule(1, 5.0, [0.0, 10.0], 22)
-    assert [(slot.tag, slot.trim, slot.cal) for slot in shifted[-2:]] == [("settle", 22, True), ("cal", 22, True)]
+    shifted = decks.shift_schedule(1, 5.0, [-20.0, -3.0, 10.0], 22)
+    assert [(slot.tag, slot.vin_mv, slot.trim, slot.cal) for slot in shifted[-5:]] == [
+        ("dither", -20.0, 16, False), ("dither", -3.0, 16, False), ("settle", 0.0, 22, True), ("cal", 0.0, 22, True),
+        ("dither", 10.0, 16, False)]
     assert not any(slot.cal for slot in decks.shift_schedule(1, 5.0, [0.0, 10.0], 16))
 
 

@@ -245,7 +245,7 @@ def curve_schedule():
 def shift_schedule(range_, zero_mv, dither_mv, cal_trim=None):
     """Both level shifts at one range, each swept around where it should bring the boundaries, then
     unshifted inputs that spread the lead over the TDC's stages, so that its thresholds are placed finely,
-    and a conversion in cal mode at cal_trim (none at trim 16, which the curves already hold).
+    with a conversion in cal mode at cal_trim among them (none at trim 16, which the curves already hold).
 
     An input past INPUT_LIMIT_MV stops the bench, because clamped inputs repeat and the shifted curve
     then has no inverse.
@@ -267,10 +267,13 @@ def shift_schedule(range_, zero_mv, dither_mv, cal_trim=None):
     slots = [Slot("warmup", 0.0, range_) for _ in range(WARMUP)]
     slots += [Slot("up", v, range_, up=True) for v in sweeps["up"]]
     slots += [Slot("down", v, range_, down=True) for v in sweeps["down"]]
-    slots += [Slot("dither", v, range_) for v in dither_mv]
+    dithers = [Slot("dither", v, range_) for v in dither_mv]
     if cal_trim is not None and cal_trim != TRIM_CENTRE:
-        slots += cal_slots(range_, int(cal_trim))
-    return slots
+        # after the dither nearest zero input, because at ss a conversion keeps about a sixth of the
+        # input before it and the settling conversion takes up only the first step
+        nearest = min(range(len(dithers)), key=lambda k: abs(dithers[k].vin_mv)) if dithers else -1
+        dithers[nearest + 1:nearest + 1] = cal_slots(range_, int(cal_trim))
+    return slots + dithers
 
 
 def pad_deck(header, netlist, vdd, corner):
