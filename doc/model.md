@@ -72,22 +72,24 @@ A sub-lane converts v[n] plus its input-referred offset plus Gaussian noise (nex
 In cal mode the VTC holds vref through its own cal switches (xscal_n, xscal_p, clocked by track_cal and hold_cal) instead of the pad through the input switches. The held input then differs from the pad at vref by the cal switches' own kick and settling, and the offset calibration centres the sign boundary on that input rather than on 0 mV. The model bench therefore converts with cal asserted and reads each such conversion as a curve conversion, so that its lead is turned into the data-mode input (pad less vref) that gives the same lead at the same range and trim. That input is the cal-mode level, and `codes(..., cal=True)` converts it in place of the channel's signal.
 
 - The curve run converts cal at trim 16 on every range, after a conversion at the same setting, because the logic holds cal over many words.
-- The level-shift run converts cal once more on the whole chain at the range that calibration keeps, at the trim that puts that range's sign boundary on the trim-16 level.
+- The level-shift run converts cal once more on the whole chain at the range that calibration keeps, at the trim that the logic's search keeps on the model's boundaries with the trim-16 level. It is a search rather than an inverse of the boundary, because a carry that moves the boundary the wrong way folds the boundary over. The pair follows the dither nearest zero input, so that the conversion ahead of its settling one is small.
 - A trim code between the measured ones (0, 15, 16 and 31) is read through the curves of the codes on either side, linearly in the code, as the boundaries are.
 
 The front end holds the level as a table of 4 ranges by 32 trim codes, linear between the measured codes and level beyond them. The bench prints it ("cal-mode input, ranges 0 to 3") with the figures `cal_r0_mv` to `cal_r3_mv`, `cal_kept_trim` and `cal_kept_mv`, and the front end's assumptions repeat it. `synthetic` takes `cal_mv` as one value, one a range or the whole table, and 0 mV by default. A level of +5 mV at 2.5 mV a trim code moves the trim that the logic's search keeps two codes down (`test_model_frontend.py`).
 
 The cal conversions add about 10 CPU-s to a bench of about 450 (four pairs of light conversions and one pair on the whole chain, at the cost a conversion takes in the note on the model bench's block runs). Each one lies on the curve of its own range, so a level beyond the swept inputs follows the end slope, as a boundary does.
 
-The model bench at tt_27C_1v80 (`signoff sim`, schematic, VTC third cut, 2026-12-21) gives these levels. The second part of the table retrains the RTL on the same block data with the cal level set by hand.
+The model bench (`signoff sim`, schematic, VTC third cut, 2026-12-21) gives the levels below. The rows with a level set by hand retrain the RTL on the same block data with that level at every range and trim.
 
-| Cal-mode level (mV) | Trained range, trim | Delay code | Eye width (UI) | Eye height (mV) |
+| Corner, cal-mode level (mV) | Trained range, trim | Delay code | Eye width (UI) | Eye height (mV) |
 |---|---|---|---|---|
-| measured: −4.29, −4.14, −3.70, −4.32 at trim 16 (ranges 0 to 3), −2.82 at trim 18 (range 1) | 1, 19 on every sub-lane | 10 | 0.875 | 215.1 |
-| 0 at every range and trim (as before) | 1, 18 | 10 | 0.875 | 219.3 |
-| +5 at every range and trim | 1, 16 | 10 | 0.875 | 227.8 |
+| tt_27C_1v80, measured: −4.29, −4.14, −3.70, −4.32 at trim 16 (ranges 0 to 3), −3.25 at trim 18 (range 1) | 1, 19 on every sub-lane | 10 | 0.875 | 215.0 |
+| tt_27C_1v80, 0 (as before) | 1, 18 | 10 | 0.875 | 219.2 |
+| tt_27C_1v80, +5 (first run of the day, trim 18 at −2.82 mV) | 1, 16 | 10 | 0.875 | 227.8 |
+| ss_125C_1v71, measured: +1.39, +1.02, +0.69, +1.00 at trim 16, −12.37 at trim 11 (range 1) | 1, 14 | 14 | 0.844 | 199.2 |
+| ss_125C_1v71, 0 (as before) | 1, 12 | 14 | 0.844 | 200.1 |
 
-The curve's input is pad less vref at the instant that the input switch's gate crosses mid-rail, and the switch's own kick then holds the pad 3.2 to 4.3 mV below its settled level in every range (note "Model bench: the calibration path"). The cal level is therefore about 0.2 mV from a pad at vref once that kick is taken out, and most of the −4 mV is the kick. The channel responses carry no kick, so every boundary of the model sits about 4 mV low against the channel's levels, with or without the cal level. The eye height moves by several mV with the trim because each threshold sits on a boundary, and the boundaries step by about 15 mV.
+The curve's input is pad less vref at the instant that the input switch's gate crosses mid-rail, and the switch's own kick then holds the pad 3.2 to 4.3 mV below its settled level in every range (note "Model bench: the calibration path"). At tt the cal level is therefore about 0.2 mV from a pad at vref once that kick is taken out, and most of the −4 mV is the kick. The channel responses carry no kick, so every boundary of the model sits about 4 mV low against the channel's levels, with or without the cal level. The eye height moves by several mV with the trim because each threshold sits on a boundary, and the boundaries step by about 15 mV. At ss the level at trim 11 depends on the conversions two before it, and the trim's 15 to 16 carry moves the boundary the wrong way, so the trained trim there rests on less than the table suggests (note "Model bench: the calibration path").
 
 In `synthetic` the cursors are symbol responses sampled at `peak_ui` (0.5 UI) after the transition, `main_cursor` indexes the main one, and a full-roll-off raised cosine joins them, so a sample at the bit edge takes half of each neighbouring cursor. The sign boundary of range r at trim 16 is `zero_mv + range_zero_mv[r]`, the other boundaries are `lsb_mv` apart, and each trim code moves the curve by `−trim_step_mv`. The noise generator is seeded, so a given sequence of calls repeats.
 
