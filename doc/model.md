@@ -77,7 +77,7 @@ In cal mode the VTC holds vref through its own cal switches (xscal_n, xscal_p, c
 
 The front end holds the level as a table of 4 ranges by 32 trim codes, linear between the measured codes and level beyond them. The bench prints it ("cal-mode input, ranges 0 to 3") with the figures `cal_r0_mv` to `cal_r3_mv`, `cal_kept_trim` and `cal_kept_mv`, and the front end's assumptions repeat it. `synthetic` takes `cal_mv` as one value, one a range or the whole table, and 0 mV by default. A level of +5 mV at 2.5 mV a trim code moves the trim that the logic's search keeps two codes down (`test_model_frontend.py`).
 
-The cal conversions add about 10 CPU-s to a bench of about 450 (four pairs of light conversions and one pair on the whole chain, at the cost a conversion takes in the note on the model bench's block runs). Each one lies on the curve of its own range, so a level beyond the swept inputs follows the end slope, as a boundary does.
+The cal conversions add eight light conversions to the curve run's 106 and two whole-chain conversions to the level-shift run's 28, about 13 CPU-s at the cost of a conversion in the note on the model bench's block runs. The day's runs shared a loaded machine (block runs 753 CPU-s at tt and 799 at ss), so they can't show the added cost directly. Each one lies on the curve of its own range, so a level beyond the swept inputs follows the end slope, as a boundary does.
 
 The model bench (`signoff sim`, schematic, VTC third cut, 2026-12-21) gives the levels below. The rows with a level set by hand retrain the RTL on the same block data with that level at every range and trim.
 
