@@ -114,6 +114,18 @@ vcal5 cal5 0 0
 vcal6 cal6 0 0
 vcal7 cal7 0 0
 
+* HISTORY SLOTS
+* Slots 8 and 9 hold -200 and +200 mV through the first conversion and zero input from
+* 1.5 ns, so that the measured conversion follows a conversion at the other input. They keep
+* trim 16 and follow the shared range.
+vprior8 in8 0 pwl(0 {vcm-0.2} 1.5n {vcm-0.2} 1.55n {vcm})
+vprior9 in9 0 pwl(0 {vcm+0.2} 1.5n {vcm+0.2} 1.55n {vcm})
+vlow low 0 0
+vhigh high 0 {vdd}
+* a quarter of the clock driver for a quarter of its load
+xclk_history_p clk_history clk_src sup sup sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclk_history_n clk_history clk_src 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * CONVERTERS
 * Slot 0 has a supply of its own for the energy.
 xc0 in0 vtt clk cal0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 range0 range1 up0 dn0 start0 stop0 sup_dut sup 0 vtc_case
@@ -124,6 +136,8 @@ xc4 in4 vtt clk cal4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 range0 range1 up4 d
 xc5 in5 vtt clk cal5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 range0 range1 up5 dn5 start5 stop5 sup sup 0 vtc_case
 xc6 in6 vtt clk cal6 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 range0 range1 up6 dn6 start6 stop6 sup sup 0 vtc_case
 xc7 in7 vtt clk cal7 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 range0 range1 up7 dn7 start7 stop7 sup sup 0 vtc_case
+xc8 in8 vtt clk_history low low low low low high range0 range1 low low start8 stop8 sup sup 0 vtc_case
+xc9 in9 vtt clk_history low low low low low high range0 range1 low low start9 stop9 sup sup 0 vtc_case
 
 .options klu
 
@@ -149,6 +163,8 @@ let range_lead = vector(32)*0
 let range_stop = vector(32)*0
 let range_edges = vector(32)*0
 let case_edges = vector(cases)*0
+let history_lead = vector(8)*0
+let history_edges = vector(8)*0
 let t_clk_ps = 0
 let energy = 0
 let kick = 0
@@ -197,6 +213,17 @@ while g < 4
     let range_edges[8*g + k] = (t_start gt 2.5e-9) & (t_stop gt 2.5e-9)
     let k = k + 1
   end
+  let h = 0
+  while h < 2
+    let slot = slots + h
+    let t_start = 0
+    let t_stop = 0
+    meas tran t_start when v(start{$&slot})=$&half rise=2
+    meas tran t_stop when v(stop{$&slot})=$&half rise=2
+    let history_lead[2*g + h] = (t_stop - t_start)*1e12
+    let history_edges[2*g + h] = (t_start gt 2.5e-9) & (t_stop gt 2.5e-9)
+    let h = h + 1
+  end
   meas tran t_clk when v(clk)=$&half rise=2
   let t_clk_ps = t_clk
   destroy $curplot
@@ -240,6 +267,10 @@ while g < 4
   echo "trim_lo_r{$&g}_mv = $&low_r"
   echo "trim_hi_r{$&g}_mv = $&high_r"
   echo "monotonic_r{$&g} = $&rising_r"
+  if history_edges[2*g] & history_edges[2*g + 1] & (gain_r gt 0)
+    let history_r = (history_lead[2*g + 1] - history_lead[2*g])/gain_r
+    echo "history_r{$&g}_mv = $&history_r"
+  end
   let need = (33 - lead_r)/per_code
   if (16 + need > 0.5) & (16 + need < 30.5) & (abs(need) < abs(best_need))
     let kept = g
@@ -270,6 +301,16 @@ let gain = gain_ps_per_mv
 let trim_step_ps = (lead_c31 - lead_c0)/31
 let clk_to_stop_c31_ps = (range_stop[base + 2] - t_clk_ps)*1e12
 print lead_ps gain_ps_per_mv trim_step_ps
+
+* MEMORY OF THE INPUT BEFORE
+* Equivalent input shift of a conversion at zero input after +200 mV against one after
+* -200 mV, at the range kept. A missing edge or a gain that does not rise prints no figure.
+if history_edges[2*kept] & history_edges[2*kept + 1] & (gain_ps_per_mv gt 0)
+  let history_mv = (history_lead[2*kept + 1] - history_lead[2*kept])/gain_ps_per_mv
+  print history_mv
+else
+  echo "vtc: a history slot has no edge or the gain does not rise, so history_mv is not printed"
+end
 
 * PASS 2
 * cases 6 to 29 at the range kept, eight a run

@@ -48,10 +48,13 @@ def vector(name, values):
     return f"compose {name} values " + " ".join(f"({value:.6f})" for value in values)
 
 
-def run(tmp_path, range_leads, leads, range_edges=None):
+def run(tmp_path, range_leads, leads, range_edges=None, history_leads=None, history_edges=None):
     text = DECK.read_text()
     ranges = block(text, "* RANGES", "* AT THE RANGE KEPT")
+    kept = block(text, "* AT THE RANGE KEPT", "* PASS 2")
     shifts = block(text, "* INVERSE OF THE LEAD CURVE", "* TIMING")
+    if history_leads is None:
+        history_leads = [range_leads[8 * (index // 2)] for index in range(8)]
     deck = "\n".join([
         "figures of the VTC bench on known leads",
         "vdummy a 0 0",
@@ -61,10 +64,15 @@ def run(tmp_path, range_leads, leads, range_edges=None):
         vector("range_lead", range_leads),
         vector("case_lead", leads),
         vector("range_edges", range_edges if range_edges is not None else [1] * len(range_leads)),
+        vector("history_lead", history_leads),
+        vector("history_edges", history_edges if history_edges is not None else [1] * 8),
+        vector("range_stop", [0] * len(range_leads)),
+        "let t_clk_ps = 0",
         vector("ordered", [7, 8, 9, 10, 11, 12, 13, 14, 6, 15, 16, 17, 18, 19, 20, 21, 22]),
         "let lead_0 = case_lead[6]",
         "let gain = 0.4",
         ranges,
+        kept,
         shifts,
         ".endc",
         ".end",
@@ -164,3 +172,62 @@ def test_a_missing_edge_at_one_range_is_not_monotonic(tmp_path):
     figures = run(tmp_path, range_leads([44, 30, 21, 16]), case_leads(linear, -46.5, 44.2, 130, 125), edges)
     assert figures["monotonic_every_range"] == 0
     assert [figures[f"monotonic_r{g}"] for g in range(4)] == [1, 1, 0, 1]
+
+
+def history_leads(zero_leads, after_low, after_high):
+    """Leads of the history slots at every range: zero input after -200 mV, then after +200 mV,
+    shifted from the range's own lead at zero input by the given equivalent inputs (mV) at 0.4 ps/mV."""
+    leads = []
+    for zero in zero_leads:
+        leads += [zero + 0.4 * after_low, zero + 0.4 * after_high]
+    return leads
+
+
+def test_history_is_the_signed_shift_at_the_range_kept(tmp_path):
+    zeros = [44, 30, 21, 16]
+    figures = run(tmp_path, range_leads(zeros), case_leads(linear, -46.5, 44.2, 130, 125),
+                  history_leads=history_leads(zeros, -1.5, 2.0))
+    assert figures["range_kept"] == 1
+    assert figures["history_mv"] == pytest.approx(3.5, abs=0.01)
+    assert [figures[f"history_r{g}_mv"] for g in range(4)] == pytest.approx([3.5] * 4, abs=0.01)
+    # a memory that pulls the other way reads negative
+    figures = run(tmp_path, range_leads(zeros), case_leads(linear, -46.5, 44.2, 130, 125),
+                  history_leads=history_leads(zeros, 2.0, -1.5))
+    assert figures["history_mv"] == pytest.approx(-3.5, abs=0.01)
+
+
+def test_history_is_read_at_the_range_kept_only(tmp_path):
+    zeros = [44, 30, 21, 16]
+    leads = history_leads(zeros, 0, 0)
+    # range 2 alone remembers, 5 mV
+    leads[5] += 0.4 * 5
+    figures = run(tmp_path, range_leads(zeros), case_leads(linear, -46.5, 44.2, 130, 125), history_leads=leads)
+    assert figures["range_kept"] == 1
+    assert figures["history_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["history_r2_mv"] == pytest.approx(5, abs=0.01)
+    # the same history with range 2 kept
+    figures = run(tmp_path, range_leads([16, 21, 30, 44]), case_leads(linear, -46.5, 44.2, 130, 125),
+                  history_leads=leads)
+    assert figures["range_kept"] == 2
+    assert figures["history_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_a_missing_history_edge_prints_no_figure(tmp_path):
+    zeros = [44, 30, 21, 16]
+    edges = [1] * 8
+    edges[3] = 0
+    figures = run(tmp_path, range_leads(zeros), case_leads(linear, -46.5, 44.2, 130, 125),
+                  history_leads=history_leads(zeros, -1.5, 2.0), history_edges=edges)
+    assert "history_mv" not in figures and "history_r1_mv" not in figures
+    assert figures["history_r0_mv"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_a_gain_that_falls_prints_no_history(tmp_path):
+    zeros = [44, 30, 21, 16]
+    leads = range_leads(zeros)
+    # range 1: -30 and +30 mV swapped
+    leads[8 + 3], leads[8 + 4] = leads[8 + 4], leads[8 + 3]
+    figures = run(tmp_path, leads, case_leads(linear, -46.5, 44.2, 130, 125),
+                  history_leads=history_leads(zeros, -1.5, 2.0))
+    assert "history_r1_mv" not in figures
+    assert "history_mv" not in figures
