@@ -3,8 +3,8 @@
 * CLOCK INPUT
 xclk_in_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 15 fF at the pin
 xclk_in_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; late_b waits on this edge as well as on hold_ref
-xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the falling edge starts the track
+xclk_buf_p clk_buf clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; late_b waits on this edge as well as on hold_ref
+xclk_buf_n clk_buf clk_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CAL SELECT
 xcal_p cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -14,6 +14,10 @@ xcal_n cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * The pmos switches open one gate after the clock and the nmos switches one gate later.
 * At the end of a conversion a switch closes only after late_b has risen and the plates
 * have started to fall, so that little of a plate step returns to the source behind it.
+* The track inverters pull up hard, so the nmos switches close soon after the plates fall,
+* and pull down about as fast as late_b falls, so the switches are open before the plates
+* rise. A weaker pull-down lowers the pad kick but lets the plates rise into a switch that
+* still conducts at ff.
 xhin_p0 hold_in clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhin_p1 hold_in cal_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhin_p2 hold_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,37 +36,40 @@ xhref_p2 hold_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xhref_n0 hold_ref clk_b href_m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhref_n1 href_m0 vdd href_m1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhref_n2 href_m1 late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtin_p track_in hold_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 12 um switch gate
-xtin_n track_in hold_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtcal_p track_cal hold_cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtcal_n track_cal hold_cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtref_p track_ref hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtref_n track_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtin_p track_in hold_in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtin_n track_in hold_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtcal_p track_cal hold_cal vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtcal_n track_cal hold_cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtref_p track_ref hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtref_n track_ref hold_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The plates rise once both switches of the reference side are open, and fall as soon as
 * the clock falls.
 xlate_p0 late_b hold_ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlate_p1 late_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lifts both plate drivers' gates, so the plates fall and the switches close about 80 ps sooner at ss
-xlate_n0 late_b hold_ref late_m vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; both plate drivers and the switch-clock stacks
-xlate_n1 late_m clk_buf vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xlate_p1 late_b clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the plates fall and the switches close about 50 ps sooner at ss
+xlate_n0 late_b clk_buf late_m vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; clk_buf comes last, so it sits at the output
+xlate_n1 late_m hold_ref vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * TRACK AND HOLD
 * Low-threshold switches, because a plain transmission gate is weakest at
-* mid-rail, where both inputs sit.
-xsin_n vin track_in held_in vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide, so that the held node forgets the last input within the track at ss
-xsin_p vin hold_in held_in vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xscal_n vref track_cal held_in vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xscal_p vref hold_cal held_in vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsref_n vref track_ref held_ref vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsref_p vref hold_ref held_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mid-rail, where both inputs sit. The held node must forget the last input within the
+* track, about 500 ps at ss, so the switch and the held node settle in about 85 ps there.
+xsin_n vin track_in held_in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsin_p vin hold_in held_in vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pulls the held node down after a high input, where the nmos is weak
+xscal_n vref track_cal held_in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xscal_p vref hold_cal held_in vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsref_n vref track_ref held_ref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsref_p vref hold_ref held_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * always off, matches the cal switch on the input side
-xsdum_n vref vss held_ref vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsdum_p vref vdd held_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdum_n vref vss held_ref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsdum_p vref vdd held_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * HOLD CAPACITORS
 * Every capacitor on a held node is a whole number of one 1 um MIM unit, so that the steps
-* below are ratios of units and track over process, temperature and the MIM corner.
-xchold_in held_in vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=21 m=21
-xchold_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=21 m=21
+* below are ratios of units and track over process, temperature and the MIM corner. The
+* wide switches' junctions and overlaps add roughly seven units, which the hold capacitors
+* give back.
+xchold_in held_in vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=14 m=14
+xchold_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=14 m=14
 
 * BOOST
 * Both held nodes rise by about a quarter of vdd once the switches are open, which gives the
@@ -72,8 +79,8 @@ xboost_in_p boost_in late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 
 xboost_in_n boost_in late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xboost_ref_p boost_ref late_b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xboost_ref_n boost_ref late_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcboost_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=11 m=11
-xcboost_ref held_ref boost_ref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=11 m=11
+xcboost_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=13 m=13 ; lifts the common mode back over the wider switches' charge, so the gain and the lead stay near range calibration's centre
+xcboost_ref held_ref boost_ref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=13 m=13
 xclead_in held_in boost_in sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
 xclead_ref held_ref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=2 m=2
 
