@@ -192,6 +192,7 @@ Until the model bench was run, the bias cell was the second cut's (70 um resisto
 
 - Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.32 to 2.70 mV, the trim reaches −35.5 to −41.7 mV and +32.2 to +43.4 mV over the nine corners, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of at least 2.81 mV would be needed below and 3.00 mV above, and the step spreads by about ±5 % over the corners with the supply, so no single divider meets both rows with a step of at most 3 mV.
 - Memory of the input before. A conversion keeps about 3 % of the input before it at tt (scratch deck above) and about 16 % at ss_125C_1v71 (model bench's settling conversions). The switches close only after the plates have fallen, about 288 ps after the clock falls at tt, so the track time is short. The lanes at tt, ss and ff still carried 128 bits without error on it (lane bench, 2026-12-21), but no row holds the memory yet.
+- The memory now has its own row, vtc_history, and the held nodes settle within the track (note "VTC track memory").
 - Range at the crossed corners. The vtc bench keeps range 3 at ss_n40C_1v71 and range 0 at ff_125C_1v71, so these corners have no range to spare on one side. The bias current follows vdd less one Vgs over a kit resistor, and the lead at a given range moves by about 1.7 times from tt to ss_n40C_1v71.
 - Offset after trim. The mean trimmed offset of ten samples is +1.08 (tt), +1.84 (ss) and +0.18 mV (ff) in the offset bench, against ±1.45 mV, and every sample at tt and ss sits on the positive side (+0.08 to +2.63 and +0.31 to +3.43 mV).
 - Energy. A conversion takes 2.53 (tt), 2.41 (ss) and 2.68 pJ (ff), 0.13 to 0.25 pJ more than the second cut and against 1.28, 1.12 and 1.57 pJ for the first cut. The bias branch at four times the current takes about 0.29 pJ a conversion period, 0.2 pJ more than before. An estimate from the gate and junction capacitance of each switching node puts most of the rest on the clocks that the first cut did not have: late_b and the plate drivers' gates about 0.6 pJ, clk_b and clk_buf about 0.6 pJ, the switch clocks about 0.4 pJ, the boost and trim plates about 0.5 pJ and the ramp clock about 0.3 pJ. The model bench's decks now reach their true operating point with 200 gmin steps, so the bias could return to its lower current, which has not been run.
