@@ -229,5 +229,6 @@ def test_a_gain_that_falls_prints_no_history(tmp_path):
     leads[8 + 3], leads[8 + 4] = leads[8 + 4], leads[8 + 3]
     figures = run(tmp_path, leads, case_leads(linear, -46.5, 44.2, 130, 125),
                   history_leads=history_leads(zeros, -1.5, 2.0))
+    assert figures["range_kept"] == 1
     assert "history_r1_mv" not in figures
     assert "history_mv" not in figures

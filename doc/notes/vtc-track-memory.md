@@ -24,11 +24,13 @@ The order of the third cut is kept. When late_b rises, the plate drivers and the
 
 ## Results
 
-`signoff sim signoff/hebtime_rx.toml vtc --corner C`, 2026-12-21, on the schematic (transistors with junction areas and estimated wire loads). The third cut's figures are those of its note, from the same bench without the history slots, except its memory, which comes from the scratch deck described under "Attempts not kept".
+### vtc bench
+
+`signoff sim signoff/hebtime_rx.toml vtc --corner C`, 2026-12-21, on the schematic (transistors with junction areas and estimated wire loads). The third cut's figures are those of its note, from the same bench without the history slots. Its memory comes from this bench at tt and ss (runs of the third cut stopped after the range pass, which prints history_mv) and from the eight-converter scratch deck described under "Attempts not kept" at ff.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | third cut, tt / ss / ff |
 |---|---|---|---|---|
-| history_mv | +0.10 | +1.66 | +0.04 | +8.1 / +75.0 / +0.48 (scratch deck) |
+| history_mv | +0.10 | +1.66 | +0.04 | +8.17 / +76.31 / +0.48 |
 | history at ranges 0 to 3 (mV) | 0.18, 0.10, 0.10, 0.00 | 1.91, 1.76, 1.66, 1.64 | 0.05, 0.04, 0.04, 0.03 | |
 | range_kept | 1 | 2 | 1 | 1 / 2 / 1 |
 | lead at zero input and trim 16, ranges 0 to 3 (ps) | 57.4, 36.2, 27.2, 22.9 | 62.3, 41.2, 32.6, 28.2 | 47.8, 29.9, 21.9, 17.9 | |
@@ -43,13 +45,49 @@ The order of the third cut is kept. When late_b rises, the plate drivers and the
 | kick on the pad, on vref (mV) | 18.7, 1.14 | 14.0, 0.93 | 25.6, 1.47 | 9.4, 0.27 / 7.3, 0.23 / 12.2, 0.36 |
 | energy_pj | 2.71 | 2.59 | 2.88 | 2.53 / 2.41 / 2.68 |
 
-Every vtc row is met at the three locked corners except the two trim reach rows, which the third cut missed as well. The smaller steps on the held nodes cost about 3 mV of reach below and 5 to 7 mV above.
+Every vtc row is met at the three locked corners except the two trim reach rows, which the third cut missed as well. The trim step is 8 to 13 % smaller, which costs about 3 mV of reach below and 4 to 7 mV above.
 
-The memory is not met at the cost of nothing:
+### conversion bench
 
-- The pad kick is about twice the third cut's, and the vref kick about four times. Both come mostly from the switches opening at the end of the track, with four times the channel charge. In the eight-converter scratch deck below, the pad of the converter at zero input came back within 1 mV of its level 190, 240 and 145 ps after the clock's rising edge at tt, ss and ff, and the next sub-lane's first switch closes 213, 267 and 161 ps after that edge (its own clock's falling edge). The vref kick is the same at every conversion of a given pattern, so calibration takes it with the offset, but four converters share vref and we did not rerun the note "Reference kickback"'s vref error at a sampling edge.
-- The clock to stop is up to 8 ps later at ff_n40C_1v89 and 3 ps later at tt, and 4 ps sooner at ss.
-- A conversion takes about 0.2 pJ more, mostly in the switch and track clocks.
+`signoff sim signoff/hebtime_rx.toml conversion --corner ss_125C_1v71`, 2026-12-21, schematic:
+
+| Figure | ss_125C_1v71 | third cut |
+|---|---|---|
+| range kept, trim | 1, 15 | 1, 15 |
+| trim found at ranges 0 to 3 | 3, 15, 27, 31 | 4, 15, 25, 31 |
+| zero_mv | +1.72 | +2.66 |
+| code1_mv, code6_mv | −30.3, +43.6 | −29.1, +50.2 |
+| time_ns | 2.005 | 1.917 |
+| margin_ps | 301 | 388 |
+| zero_spread_steps | 0 | 0.125 |
+| vref error at a sampling edge, vref ripple (mV) | 1.18, 2.16 | |
+
+Every conversion row is met. The time is that of the slowest conversion just past a final bracket and moves with where a bisection ends, so the 88 ps against the third cut is not the VTC's alone (its clock to stop at ss is 4 ps sooner). The vref error at a sampling edge stays under the architecture's 2 mV.
+
+### crossed corners
+
+At the crossed corners (`signoff sim benches/crossed/crossed.toml vtc`, same day) the bench read a history of +2.37 mV at ss_n40C_1v71, which keeps range 3 as the third cut did, and +0.08 mV at ff_125C_1v71, which now keeps range 1 (the third cut kept range 0 there). Every other vtc row but the trim reach is met at both. The other four crossed corners were not run.
+
+| Figure | ss_n40C_1v71 | ff_125C_1v71 |
+|---|---|---|
+| history_mv | +2.37 | +0.08 |
+| lead at zero input and trim 16, ranges 0 to 3 (ps) | 90.0, 55.7, 40.3, 32.8 | 43.8, 31.1, 25.3, 22.1 |
+| range_kept, gain (ps/mV) | 3, 0.302 | 1, 0.417 |
+| trim_step_mv, trim_lo_mv, trim_hi_mv | 2.13, −39.0, +27.0 | 2.19, −32.1, +35.7 |
+| shift_up_reach_mv, shift_dn_reach_mv | +140.6, −128.2 | +124.7, −129.2 |
+| clk_to_stop_ps, clk_to_start_m200_ps | 440, 492 | 390, 466 |
+| kick on the pad, on vref (mV) | 14.7, 0.87 | 21.5, 1.32 |
+| energy_pj | 2.44 | 2.54 |
+
+Slow and cold is the corner with the least margin on the memory, 0.13 mV inside the row.
+
+## What it costs
+
+The shorter memory is paid for in kick, time and energy:
+
+- The pad kick is about twice the third cut's, and the vref kick about four times. Both come mostly from the switches opening at the end of the track, with four times the channel charge. In the eight-converter scratch deck below, the pad of the converter at zero input came back within 1 mV of its level 190, 240 and 145 ps after the clock's rising edge at tt, ss and ff, and the next sub-lane's first switch closes 213, 267 and 161 ps after that edge (its own clock's falling edge). The vref kick is the same at every conversion of a given pattern, so calibration takes it with the offset. With four sub-lanes on one rx_pad the conversion bench reads 1.18 mV of vref error at a sampling edge at ss.
+- The clock to stop is 8 ps later at ff_n40C_1v89, 3 ps later at tt and 4 ps sooner at ss. The clock to the start edge at −200 mV is 14 ps later at ff, 3 ps later at tt and 9 ps sooner at ss.
+- A conversion takes 0.18 to 0.20 pJ more. The switch gates and the track inverters are four times as large and switch at every conversion; we did not split the energy by node.
 
 ## Attempts not kept
 
