@@ -101,15 +101,15 @@ Three-converter deck, ss_125C_1v71:
 | switches 12/8 um | 9.82 | 38.4 | 467 | 13.4 |
 | late_b pull-up 24 um | 18.88 | 33.2 | 467 | 7.7 |
 | late_b pull-up 24 um, clk_buf nmos 12 um, 12 um nmos switches, 4/4 um track inverters | 3.19 | 38.5 | 495 | 14.5 |
-| the same with 20 um nmos switches and 6/6 um track inverters | 1.24 | 44.2 | 514 | 21.2 |
-| the same as the third row with 1 um track-inverter nmos and 12 boost units | 2.31 | 35.0 | 487 | 9.5 |
-| 16/8 um switches, 2 um pull-up in the input and cal hold NANDs | 0.67 | 33.5 | 487 | 8.8 |
+| the same with 20 um nmos switches, 6/6 um track inverters, a 16 um clk_buf pmos and 12 um plate-driver nmos | 1.24 | 44.2 | 514 | 21.2 |
+| the fourth row with a 1 um track-inverter nmos and 12 boost units | 2.31 | 35.0 | 487 | 9.5 |
+| the same with 16/8 um switches, 13 boost units and a 2 um pull-up in the input and cal hold NANDs | 0.67 | 33.5 | 487 | 8.8 |
 
 The fourth row was run with `signoff sim` at the locked corners: the lead at ss grew to 38.5 ps at range 2, the bench kept range 3 (vtc_range_kept missed) and read 6.8 mV of history. Wider switches put more channel charge on the held nodes when they open, which lowers their common mode and raises the gain, and the built-in lead then reads as more ps.
 
-A weak pull-up in the input hold NANDs or a weak pull-down in the track inverters halved the pad kick, because the switches open on a slow edge. Both were not kept: the lead at range 1 and ff_n40C_1v89 fell to 11.0 ps (weak hold NANDs) and 12.9 ps (0.6 um track-inverter nmos), against 26.6 ps, because late_b waits on hold_ref and not on the track inverters, so the plates start to rise while an nmos switch still conducts. With a 1 um pull-down the eight-converter deck read 22.4 ps at ff with 16/12 um late_b and clk_buf devices, and 30.0 ps with 2 um.
+A weak pull-up in the input hold NANDs or a weak pull-down in the track inverters halved the pad kick, because the switches open on a slow edge. Both were not kept: the lead at range 1 and ff_n40C_1v89 fell to 11.0 ps (weak hold NANDs) and 12.9 ps (0.6 um track-inverter nmos), against 26.6 ps, because late_b waits on hold_ref and not on the track inverters, so the plates start to rise while an nmos switch still conducts. With a 1 um pull-down, a 16 um late_b pull-up and a 16/6 um clk_buf the eight-converter deck read 22.4 ps at ff, and 30.0 ps with a 2 um pull-down.
 
-Sixteen/eight um switches and 14 boost units over the third cut's 21 hold units (`signoff sim`, locked corners) held the memory at 0.11, 1.66 and 0.03 mV, but the trim step fell to 1.97, 1.79 and 2.03 mV and the level shifts at ss to +119.8 and −114.6 mV (vtc_shift_up and vtc_shift_down missed), because the held nodes carried about a fifth more capacitance. Hold units against boost units in the eight-converter deck at ss (the kept clocks with a 24 um late_b pull-up and a 1 um track-inverter nmos):
+Sixteen/eight um switches and 14 boost units over the third cut's 21 hold units (`signoff sim`, locked corners) held the memory at 0.11, 1.66 and 0.03 mV, but the trim step fell to 1.97, 1.79 and 2.03 mV and the level shifts at ss to +119.8 and −114.6 mV (vtc_shift_up and vtc_shift_down missed), because the held nodes carried about a fifth more capacitance. Hold units against boost units in the eight-converter deck at ss (24 um late_b pull-up, 12 um clk_buf nmos and 8/1 um track inverters):
 
 | Hold, boost units | Memory (mV) | Lead (ps) | Gain (ps/mV) | Trim step (mV) | lvl_up (mV) | Clock to stop (ps) |
 |---|---|---|---|---|---|---|
