@@ -49,20 +49,21 @@ Every vtc row is met at the three locked corners except the two trim reach rows,
 
 ### conversion bench
 
-`signoff sim signoff/hebtime_rx.toml conversion --corner ss_125C_1v71`, 2026-12-21, schematic:
+`signoff sim signoff/hebtime_rx.toml conversion --corner C`, 2026-12-21, schematic. The third cut's figures are those of its note.
 
-| Figure | ss_125C_1v71 | third cut |
-|---|---|---|
-| range kept, trim | 1, 15 | 1, 15 |
-| trim found at ranges 0 to 3 | 3, 15, 27, 31 | 4, 15, 25, 31 |
-| zero_mv | +1.72 | +2.66 |
-| code1_mv, code6_mv | −30.3, +43.6 | −29.1, +50.2 |
-| time_ns | 2.005 | 1.917 |
-| margin_ps | 301 | 388 |
-| zero_spread_steps | 0 | 0.125 |
-| vref error at a sampling edge, vref ripple (mV) | 1.18, 2.16 | |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | third cut, tt / ss / ff |
+|---|---|---|---|---|
+| range kept, trim | 1, 16 | 1, 15 | 1, 16 | 1, 18 / 1, 15 / 1, 22 |
+| trim found at ranges 0 to 3 | 2, 16, 31, 31 | 3, 15, 27, 31 | 2, 16, 31, 31 | |
+| zero_mv | +0.78 | +1.72 | −2.03 | +1.09 / +2.66 / +0.16 |
+| code1_mv | −32.6 | −30.3 | −31.1 | −33.0 / −29.1 / −37.3 |
+| code6_mv | +35.4 | +43.6 | +27.1 | +37.7 / +50.2 / +30.7 |
+| time_ns | 1.571 | 2.005 | 1.285 | 1.556 / 1.917 / 1.258 |
+| margin_ps | 636 | 301 | 846 | 651 / 388 / 873 |
+| zero_spread_steps | 0 | 0 | 0.15 | 0.125 / 0.125 / 0.55 |
+| vref error at a sampling edge, vref ripple (mV) | 1.48, 1.85 | 1.18, 2.16 | 0.61, 2.30 | |
 
-Every conversion row is met. The time is that of the slowest conversion just past a final bracket and moves with where a bisection ends, so the 88 ps against the third cut is not the VTC's alone (its clock to stop at ss is 4 ps sooner). The vref error at a sampling edge stays under the architecture's 2 mV.
+Every conversion row is met at the three locked corners. The time is that of the slowest conversion just past a final bracket and moves with where a bisection ends, so the 88 ps against the third cut at ss is not the VTC's alone (its clock to stop at ss is 4 ps sooner). The vref error at a sampling edge stays under the architecture's 2 mV.
 
 ### crossed corners
 
@@ -85,7 +86,7 @@ Slow and cold is the corner with the least margin on the memory, 0.13 mV inside 
 
 The shorter memory is paid for in kick, time and energy:
 
-- The pad kick is about twice the third cut's, and the vref kick about four times. Both come mostly from the switches opening at the end of the track, with four times the channel charge. In the eight-converter scratch deck below, the pad of the converter at zero input came back within 1 mV of its level 190, 240 and 145 ps after the clock's rising edge at tt, ss and ff, and the next sub-lane's first switch closes 213, 267 and 161 ps after that edge (its own clock's falling edge). The vref kick is the same at every conversion of a given pattern, so calibration takes it with the offset. With four sub-lanes on one rx_pad the conversion bench reads 1.18 mV of vref error at a sampling edge at ss.
+- The pad kick is about twice the third cut's, and the vref kick about four times. Both come mostly from the switches opening at the end of the track, with four times the channel charge. In the eight-converter scratch deck below, the pad of the converter at zero input came back within 1 mV of its level 190, 240 and 145 ps after the clock's rising edge at tt, ss and ff, and the next sub-lane's first switch closes 213, 267 and 161 ps after that edge (its own clock's falling edge). The vref kick is the same at every conversion of a given pattern, so calibration takes it with the offset. With four sub-lanes on one rx_pad the conversion bench reads 0.61 to 1.48 mV of vref error at a sampling edge.
 - The clock to stop is 8 ps later at ff_n40C_1v89, 3 ps later at tt and 4 ps sooner at ss. The clock to the start edge at −200 mV is 14 ps later at ff, 3 ps later at tt and 9 ps sooner at ss.
 - A conversion takes 0.18 to 0.20 pJ more. The switch gates and the track inverters are four times as large and switch at every conversion; we did not split the energy by node.
 
