@@ -86,7 +86,7 @@ Slow and cold is the corner with the least margin on the memory, 0.13 mV inside 
 
 The shorter memory is paid for in kick, time and energy:
 
-- The pad kick is about twice the third cut's, and the vref kick about four times. Both come mostly from the switches opening at the end of the track, with four times the channel charge. In the eight-converter scratch deck below, the pad of the converter at zero input came back within 1 mV of its level 190, 240 and 145 ps after the clock's rising edge at tt, ss and ff, and the next sub-lane's first switch closes 213, 267 and 161 ps after that edge (its own clock's falling edge). The vref kick is the same at every conversion of a given pattern, so calibration takes it with the offset. With four sub-lanes on one rx_pad the conversion bench reads 0.61 to 1.48 mV of vref error at a sampling edge.
+- The pad kick is about twice the third cut's, and the vref kick about four times. Both come mostly from the switches opening at the end of the track, with four times the channel charge. In the eight-converter scratch deck below, the pad of the converter at zero input came back within 1 mV of its level 190, 240 and 145 ps after the clock's rising edge at tt, ss and ff, and the next sub-lane's first switch closes 213, 267 and 161 ps after that edge (its own clock's falling edge). The vref kick is the same at every conversion of a given pattern, so calibration takes it with the offset. With four sub-lanes on one rx_pad the conversion bench reads 1.48, 1.18 and 0.61 mV of vref error at a sampling edge at tt, ss and ff, where the note "Reference kickback" read 0.13, 0.44 and 0.31 mV on an earlier cut.
 - The clock to stop is 8 ps later at ff_n40C_1v89, 3 ps later at tt and 4 ps sooner at ss. The clock to the start edge at −200 mV is 14 ps later at ff, 3 ps later at tt and 9 ps sooner at ss.
 - A conversion takes 0.18 to 0.20 pJ more. The switch gates and the track inverters are four times as large and switch at every conversion; we did not split the energy by node.
 
