@@ -131,18 +131,18 @@ The table keeps each finding with the test or run that covers it now, or the pen
    * - D1
      - At ss_n40C_1v71 the VTC gives 2.29 ps/mV, a trim reach of −14.8 to +12.9 mV, level shifts of −38 and +60 mV and no start edge below −150 mV, and the conversion takes 2.213 ns with 11 ps to the bank clock. Over the operating range the gain spans 0.21 to 2.29 ps/mV, because the ramp current is the overdrive of an lvt device at mid-rail and the range only adds capacitance.
      - blocks the lane at slow and cold
-     - The VTC's third cut boosts both held nodes by a MIM plate once the switches are open and discharges the ramps through an nmos pair on one common tail from a bias cell (``vtc_bias``), stepped by range0 and range1, so the gain comes from the tail current and the pair's gm/ID rather than from an lvt overdrive at mid-rail. Trim and level shifts are ratios of MIM units. The bank clocks are delayed through two replicas of the time amplifier's slow stage. The second cut (a degenerated pair with a tail on each side) broke conversion_code6 and conversion_time at ss and was not kept (note "VTC third cut").
-     - ``vtc`` bench rows ``vtc_*`` at the locked corners, including the lead at every range from −200 to +200 mV (gain at the kept range 0.365, 0.348 and 0.282 ps/mV at tt, ss and ff, schematic, 2026-12-21). ``conversion`` rows at tt, ss and ff (ss_125C_1v71: time 1.917 ns, code 6 at +50.2 mV, margin 388 ps). The crossed corners are in the note "Crossed corners". The trim reach misses at every corner (``vtc_trim_reach_low``, ``vtc_trim_reach_high``).
+     - The VTC's third cut boosts both held nodes by a MIM plate once the switches are open and discharges the ramps through an nmos pair on one common tail from a bias cell (``vtc_bias``), stepped by range0 and range1, so the gain comes from the tail current and the pair's gm/ID rather than from an lvt overdrive at mid-rail. Trim and level shifts are ratios of MIM units. The bank clocks are delayed through two replicas of the time amplifier's slow stage. The held nodes settle within the track (note "VTC track memory"), and the bias resistor's length places the chain's centre between ranges 1 and 2 over the nine corners. The second cut (a degenerated pair with a tail on each side) broke conversion_code6 and conversion_time at ss, and a bias that took a gate replica's current off the resistor's moved ss_125C_1v71 towards range 3; neither was kept (note "VTC third cut").
+     - ``vtc`` bench rows ``vtc_*`` at the locked corners, including the lead at every range from −200 to +200 mV (gain at the kept range 0.294, 0.353 and 0.356 ps/mV at tt, ss and ff, schematic, 2026-12-21). ``conversion`` rows at tt, ss and ff, with conversion_range_kept for the range that calibration keeps against the chain's own centre (range 1 at all three; ss_125C_1v71: time 1.966 ns, code 6 at +39.6 mV, margin 340 ps). At the crossed corners calibration keeps range 1 or 2 everywhere, and ss_n40C_1v71 takes 2.237 ns with 87.8 ps to the bank clock (note "Crossed corners", pending ``crossed_corners``). The trim reach misses at every corner (``vtc_trim_reach_low``, ``vtc_trim_reach_high``).
    * - D2
      - The trimmed offset sits to the positive side at every corner (mean +2 to +4 mV), because the hold kick returns into vref in cal and into the pad in mission.
      - costs margin on offset_trimmed
      - The VTC's second and third cuts move the boost plates only after both switches of a side have opened, and close the switches only after the plates have fallen, so a plate step returns to its own held node. The mean is still on the positive side at tt and ss.
-     - ``offset`` bench row offset_trimmed_centre, the mean over ten mismatch samples (third cut: +1.08, +1.84 and +0.18 mV at tt, ss and ff, schematic, 2026-12-21). Pending (``offset_trimmed_centre``).
+     - ``offset`` bench row offset_trimmed_centre, the mean over ten mismatch samples (+0.96, +1.28 and +3.11 mV at tt, ss and ff with the track-memory fix, schematic, 2026-12-21; the third cut met it at all three in the landing run of 81b0280). The fix for the track memory made the switches four times wider, and their kick now sets the boundary in mission above the one that cal trims to at ff. Pending (``offset_trimmed_centre``).
    * - D3
      - At ff four identical sub-lanes at −2 mV read different codes from one conversion to the next, and time_amp's start1 is still at 1.65 V when the next window opens.
      - costs margin, hides offset
-     - The first falling stage of each time-amplifier line is its own cell (``time_amp_first``) with a 2.5 um reset pull-up released two gates after en, and nothing in series with its pull-downs, so its fast mode is unchanged. The conversion bench runs at a 10 ps largest step: at 20 ps its integration error put up to 25 ps between identical sub-lanes at ff. The VTC still keeps part of the input before each conversion (3 % at tt in a scratch deck, about a tenth at ss_125C_1v71 in the model bench), because its switches close only after the plates fall and leave a short track time.
-     - ``conversion`` bench row conversion_zero_spread and the figure ``ta_reset_mv`` (time amplifier nodes against their reset levels when each window opens: 39.2 mV at ss_125C_1v71 and 24.4 mV at ff_n40C_1v89, schematic, 2026-12-21). The model bench reads each trim point after a conversion at its own input. Pending (``vtc_history``). Notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state".
+     - The first falling stage of each time-amplifier line is its own cell (``time_amp_first``) with a 2.5 um reset pull-up released two gates after en, and nothing in series with its pull-downs, so its fast mode is unchanged. The conversion bench runs at a 10 ps largest step: at 20 ps its integration error put up to 25 ps between identical sub-lanes at ff. The VTC's held nodes now settle within the track: 16/8 um switches, 14 hold and 13 boost units, and a late_b that rises sooner after the clock falls (note "VTC track memory").
+     - ``conversion`` bench row conversion_zero_spread and the figure ``ta_reset_mv`` (time amplifier nodes against their reset levels when each window opens: 39.2 mV at ss_125C_1v71 and 24.4 mV at ff_n40C_1v89, schematic, 2026-12-21). The ``vtc`` bench row vtc_history, the shift of the sign boundary at zero input between a conversion after +200 mV and one after −200 mV (+0.04, +1.76 and +0.03 mV at tt, ss and ff, +2.37 mV at ss_n40C_1v71 on the 16.5 um resistor, against +8.2 and +76.3 mV for the third cut at tt and ss, schematic, 2026-12-21), with tests in ``tests/test_vtc_figures.py``. The model bench reads each trim point after a conversion at its own input. Notes "Time amplifier: reset of the first stages" and "Conversion bench in steady state".
    * - D4
      - The model bench drove its fixed-code delay lines for about four periods while the line's latency at ss is up to 4.1 periods, so codes 33 to 63 were thrown away at ss and training saw half the delay range.
      - costs margin

@@ -18,7 +18,7 @@ The technique follows the time-based receiver of Chiu, Liu, Tang and Kim ("A 2.1
 ## Results
 
 All figures below are transistor figures of the schematic (every block with junction areas and estimated wire loads, no layout extracted yet) or figures of the model, and each names the bench that made it.
-Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 15755be (the CI command, eight jobs at once, 2026-12-21), read from each bench's own log in that run. In that run the transistor lanes at tt and ff stopped at the lane's own 25-minute limit on a loaded machine, so their figures come from `signoff sim signoff/hebtime_rx.toml lane` on the same circuits (2026-12-21); its ss lane gave the same figures as that run.
+Unless a row says otherwise they come from `signoff run signoff/hebtime_rx.toml` on a clean clone of commit 15755be (the CI command, eight jobs at once, 2026-12-21), read from each bench's own log in that run. The lane, model, conversion, vtc and offset rows depend on the VTC, whose track and hold and bias resistor changed after that run, so they come from `signoff sim signoff/hebtime_rx.toml BENCH --corner C` runs of 2026-12-21 on the circuits of commit 5076fa0, three lanes at once beside other benches.
 The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, on the settings that the RTL found when trained on the model at the same corner.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Status |
@@ -26,33 +26,35 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | lane bit errors (lane_errors_typical, lane_errors), lane | 0 | 0 | 0 | 0 | met |
 | bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | met |
 | quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 63 | 64 | met |
-| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 7.42 | 6.90 | 8.16 | met at tt |
+| receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 7.61 | 7.07 | 8.38 | met at tt |
 | driver energy (driver_energy), lane | reported | 2.24 | 1.82 | 2.84 | reported |
-| model eye height against the lane's (model_agreement), lane | ±20 % | +2.4 % | +6.2 % | −0.2 % | met |
-| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.844 | 0.875 | met |
-| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 220 | 160 | 245 | met |
-| noise and jitter the model assumes (model_noise, model_jitter), model, hold, ramp, time amplifier and arbiter | reported | 2.28 mV, 1.46 ps | 2.30 mV, 2.41 ps | 2.71 mV, 0.85 ps | reported |
+| model eye height against the lane's (model_agreement), lane | ±20 % | −0.7 % | +7.9 % | −0.7 % | met |
+| model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.859 | 0.891 | met |
+| model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 229 | 196 | 256 | met |
+| noise and jitter the model assumes (model_noise, model_jitter), model, hold, ramp, time amplifier and arbiter | reported | 2.08 mV, 1.46 ps | 2.68 mV, 2.41 ps | 1.84 mV, 0.85 ps | reported |
 | time-amplifier gain, 10 to 60 ps (ta_gain), ta | 3.5 to 5.5 | 4.22 to 4.75 | 4.45 to 4.83 | 3.83 to 5.24 | met |
 | time-amplifier nonlinearity (ta_nonlinearity), ta | < 10 % | 4.2 | 2.2 | 4.6 | met |
 | TDC missing codes (tdc_missing_codes), tdc | 0 | 0 | 0 | 0 | met |
 | TDC DNL of inner codes, 0.5 ps resolution (tdc_dnl), tdc | ±0.7 LSB | −0.04 to +0.03 | −0.03 to +0.04 | −0.03 to +0.03 | met |
-| conversion time (conversion_time), conversion | ≤ 2.1 ns | 1.56 ns | 1.92 ns | 1.26 ns | met |
-| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | 651 ps | 388 ps | 873 ps | met |
-| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | +1.1 mV | +2.7 mV | +0.2 mV | met |
-| spread of the sign boundary over four sub-lanes at one trim (conversion_zero_spread, project), conversion | ≤ 1 trim step | 0.13 | 0.13 | 0.55 | met |
-| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | −33.0, +37.7 | −29.1, +50.2 | −37.3, +30.7 | met |
-| VTC trim step at the kept range (vtc_trim_step, project), vtc | ≤ 3 mV | 2.57 | 2.43 | 2.55 | met |
-| VTC trim reach (vtc_trim_reach_low, vtc_trim_reach_high, project), vtc | ≤ −45, ≥ +45 mV | −39.4, +40.1 | −39.5, +35.9 | −38.1, +41.1 | missed, pending |
-| VTC level shifts (vtc_shift_up, vtc_shift_down, project), vtc | ≥ +120, ≤ −120 mV | +143.5, −146.5 | +141.2, −135.9 | +142.6, −149.9 | met |
-| VTC range kept, lead monotonic from −200 to +200 mV at the kept and every range (vtc_range_kept, vtc_monotonic, vtc_monotonic_every_range, project), vtc | 1 or 2, 1, 1 | 1, 1, 1 | 2, 1, 1 | 1, 1, 1 | met |
+| conversion time (conversion_time), conversion | ≤ 2.1 ns | 1.58 ns | 1.97 ns | 1.25 ns | met |
+| last decision to bank clock (conversion_margin, project), conversion | ≥ 50 ps | 627 ps | 340 ps | 878 ps | met |
+| sign boundary after calibration (conversion_zero, project), conversion | ±8 mV | +1.4 mV | +0.2 mV | +2.3 mV | met |
+| spread of the sign boundary over four sub-lanes at one trim (conversion_zero_spread, project), conversion | ≤ 1 trim step | 0 | 0.29 | 0.12 | met |
+| ramp range that calibration keeps against the chain's centre (conversion_range_kept, project), conversion | 1 or 2 | 1 | 1 | 1 | met |
+| code 1 to 2 and 5 to 6 boundaries (conversion_code1, conversion_code6, project), conversion | ≥ −60, ≤ +60 mV | −29.1, +33.4 | −29.9, +39.6 | −26.0, +26.8 | met |
+| VTC trim step at the kept range (vtc_trim_step, project), vtc | ≤ 3 mV | 2.30 | 2.12 | 2.35 | met |
+| VTC trim reach (vtc_trim_reach_low, vtc_trim_reach_high, project), vtc | ≤ −45, ≥ +45 mV | −36.9, +34.5 | −36.8, +28.8 | −35.4, +37.4 | missed, pending |
+| VTC level shifts (vtc_shift_up, vtc_shift_down, project), vtc | ≥ +120, ≤ −120 mV | +137.8, −138.9 | +134.2, −129.2 | +135.5, −142.9 | met |
+| VTC range kept at a 33 ps stand-in, lead monotonic from −200 to +200 mV at the kept and every range (vtc_range_kept, vtc_monotonic, vtc_monotonic_every_range, project), vtc | 1 or 2, 1, 1 | 2, 1, 1 | 2, 1, 1 | 1, 1, 1 | met |
+| shift of the sign boundary after +200 mV against after −200 mV (vtc_history, project), vtc | ±2.5 mV | +0.04 | +1.76 | +0.03 | met |
 | logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 8 cases, 0 unknown | | | met |
-| offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | +0.08 to +2.63 | +0.31 to +3.43 | −1.73 to +2.00 | met |
-| mean offset after trim (offset_trimmed_centre, project), offset, the same samples | ±1.45 mV | +1.08 | +1.84 | +0.18 | missed at ss, pending |
-| offset before trim (offset_untrimmed), offset, the same samples | reported | −8.8 to +17.8 | −2.8 to +9.8 | −22.5 to +26.7 | reported |
+| offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | +0.09 to +1.85 | −0.68 to +3.31 | +1.97 to +4.54 | met |
+| mean offset after trim (offset_trimmed_centre, project), offset, the same samples | ±1.45 mV | +0.96 | +1.28 | +3.11 | missed at ff, pending |
+| offset before trim (offset_untrimmed), offset, the same samples | reported | −8.4 to +12.8 | −5.9 to +4.9 | −15.4 to +5.1 | reported |
 | clock path, latches and pads (pads_*, clk_buffer_*, clk_delay_*, clock_chain_*, pingpong_capture, project) | see `signoff/hebtime_rx.toml` | met | clk_delay_duty 63.1 % at code 63 and clock_chain_phase_spacing 0.042 UI missed, pending | met | |
 | flow rows | | | | | not built yet |
 
-The transistor lane prints its CPU time: 1309, 1275 and 1396 CPU-s at tt, ss and ff for about 180 UI on a loaded machine (ss in the clean-clone run, tt and ff in the `signoff sim` runs), against a budget of 600 s (listed on `signoff/pending`).
+The transistor lane prints its CPU time: 1177, 1192 and 1358 CPU-s at tt, ss and ff for about 180 UI, with three lanes and other benches on the machine, against a budget of 600 s (listed on `signoff/pending`).
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (31 conversions and 58 to 138 s a sample, 90 s on average, with six jobs at once). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
@@ -101,8 +103,8 @@ Figures at the typical corner (tt_27C_1v80) come from each block's own bench, ru
 |---|---|---|---|
 | `rx_pad` | 100 Ω kit poly termination to VTT, kit ESD diodes, vref through about 1 kΩ into 9.7 pF of MIM (10 ns), which takes the four VTCs' kickback | `pads`, `conversion` | 297 mV pp swing, 100.4 Ω, 99.7 fF without the 50 fF bump (first lane's pads run); vref 0.20 (tt), 0.50 (ss) and 0.28 mV (ff) off at a sampling edge with four sub-lanes (conversion bench) |
 | `tx_driver` | far-end series-resistor driver (bench side), high impedance when disabled | `pads` | 521 Ω up, 502 Ω down |
-| `vtc` | track-and-hold on vin and vref, held nodes boosted by a MIM plate once the switches open, an nmos pair on one common tail from `vtc_bias` discharging two light ramps into threshold inverters, 2-bit tail range, 5-bit trim and lvl_up/lvl_dn as MIM-unit steps on the held nodes, cal | `vtc` | at range 1 0.365 ps/mV, trim step 2.56 mV, trim reach −39.4 to +40.1 mV, level shifts +143.5 and −146.5 mV, start and stop edges from −200 to +200 mV at every range, clock to stop 380 ps, 2.53 pJ a conversion (`doc/notes/vtc-third-cut.md`) |
-| `vtc_bias` | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | `vtc` | tail bias, one inside each VTC, about 60 uA at tt |
+| `vtc` | track-and-hold on vin and vref, held nodes boosted by a MIM plate once the switches open, an nmos pair on one common tail from `vtc_bias` discharging two light ramps into threshold inverters, 2-bit tail range, 5-bit trim and lvl_up/lvl_dn as MIM-unit steps on the held nodes, cal | `vtc` | at tt, range 1 kept by calibration, 0.294 ps/mV at the stand-in range 2, trim step 2.30 mV, trim reach −36.9 to +34.5 mV, level shifts +137.8 and −138.9 mV, start and stop edges from −200 to +200 mV at every range, memory of the input before +0.04 mV, clock to stop 365 ps, 2.68 pJ a conversion (`doc/notes/vtc-third-cut.md`, `doc/notes/vtc-track-memory.md`) |
+| `vtc_bias` | 19 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | `vtc` | tail bias, one inside each VTC, roughly 50 uA at tt |
 | `time_amp` | 1X/NX inverter lines, N = 4, fast until the start edge switches both lines to slow; the first stage of each line (`time_amp_first`) has a 2.5 um reset pull-up released two gates after en | `ta` | gain 4.22 to 4.75 over 10 to 60 ps, nonlinearity 4.2 % (schematic, tt, 2026-12-21), fed through the VTC's threshold inverters and loaded by the TDC's start head and stage 0 (`doc/notes/time_amp-reset.md`) |
 | `tdc` | seven Vernier stages with NAND arbiters, thresholds from the drawn gain (G = 4.4) | `tdc` | LSB 27.67 ps, DNL −0.04 to +0.03 LSB at 0.5 ps resolution into pingpong_latch, no missing code |
 | `pingpong_latch` | fourteen 12-transistor flip-flops with one clock pair a bank, banks A and B | `pingpong` | no capture error, clock to q 185 ps |

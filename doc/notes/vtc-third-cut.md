@@ -15,7 +15,7 @@ At the end of the conversion the clock's falling edge raises late_b through clk_
 
 | Block | Devices | Reason |
 |---|---|---|
-| bias (`vtc_bias`) | 16.5 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | about 60 uA at tt, so that vbn comes up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench") |
+| bias (`vtc_bias`) | 19 um high-po resistor into an 8/1 um diode nfet, 40 MIM units of decoupling | roughly 50 uA at tt (57 uA with 16.5 um by a DC operating point), enough for vbn to come up within a few ns from a low start (see "Fold-back at ff range 0 in the model bench"); the length places the chain's centre between ranges 1 and 2 over the nine corners (see "Bias and the range over the corners") |
 | tail | 40, 53, 66 or 79 fingers of 0.5/1 um at ranges 0 to 3, each a sixteenth of the diode | steps of about 1.33, 1.25 and 1.20 in current, which move the lead by about 1.6, 1.3 and 1.2 at tt |
 | foot | 12/0.15 um nmos between the pair's sources and the tail | closes with the ramp clock |
 | pair | 2/0.3 um nmos on each side, sources joined | strong inversion, so that the tail is not fully steered over ±200 mV plus the built-in lead and trim |
@@ -188,11 +188,73 @@ With that last set the conversion bench at ss_125C_1v71 read a time of 1.917 ns,
 
 Until the model bench was run, the bias cell was the second cut's (70 um resistor, 2/1 um diode). With it the vtc bench and the conversion bench at the locked corners gave the figures of this cut within a few percent (conversion bench at ss_125C_1v71: time 2.031 ns, zero +0.47 mV, code1 −26.4 mV, code6 +37.7 mV, margin 275 ps, energy 2.26 pJ in the vtc bench), but the model bench stopped at ff_n40C_1v89 (see "Fold-back at ff range 0 in the model bench").
 
+## The cell as it stands
+
+The cell is this cut with the track and hold of the note "VTC track memory" (16/8 um switches, 14 hold and 13 boost units, an earlier late_b) and a 19 um bias resistor. The figures under "Results" above are those of the third cut before both changes. Every figure below comes from one `signoff sim` run of the cell as it stands on 2026-12-21 (schematic), the crossed corners through `benches/crossed/crossed.toml`.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| vtc: lead at zero input and trim 16, ranges 0 to 3 (ps) | 64.8, 39.5, 29.0, 23.9 | 68.8, 43.8, 33.9, 29.0 | 54.0, 33.2, 23.4, 18.9 |
+| vtc: range_kept (stand-in at 33 ps), gain there (ps/mV) | 2, 0.294 | 2, 0.353 | 1, 0.356 |
+| vtc: trim_step_mv, trim_lo_mv, trim_hi_mv | 2.30, −36.9, +34.5 | 2.12, −36.8, +28.8 | 2.35, −35.4, +37.4 |
+| vtc: shift_up_reach_mv, shift_dn_reach_mv | +137.8, −138.9 | +134.2, −129.2 | +135.5, −142.9 |
+| vtc: history_mv, monotonic_every_range | +0.04, 1 | +1.76, 1 | +0.03, 1 |
+| vtc: clk_to_stop_ps, clk_to_start_m200_ps | 365, 409 | 461, 521 | 297, 341 |
+| vtc: energy_pj | 2.68 | 2.56 | 2.84 |
+| conversion: trims at ranges 0 to 3; range kept | 0, 13, 27, 31; 1 | 1, 14, 25, 31; 1 | 0, 14, 29, 31; 1 |
+| conversion: zero, code1, code6 (mV) | +1.41, −29.1, +33.4 | +0.16, −29.9, +39.6 | +2.34, −26.0, +26.8 |
+| conversion: time_ns, margin_ps, zero_spread_steps | 1.580, 627, 0 | 1.966, 340, 0.29 | 1.253, 878, 0.12 |
+| offset: mean trimmed offset of ten samples (mV) | +0.96 | +1.28 | **+3.11** |
+| lane: errors in 128 bits, model_agreement | 0, −0.7 % | 0, +7.9 % | 0, −0.7 % |
+
+The ss_125C_1v71 conversion run was made from a worktree whose only difference was the resistor's comment. At the crossed corners the conversion bench keeps range 1 at ff_125C_1v71 (trims 7, 18, 27, 31) and sf_27C_1v80 (5, 23, 31, 31), and range 2 at ss_n40C_1v71 (0, 7, 19, 31) and fs_27C_1v80 (0, 6, 17, 24). The other crossed figures are in the note "Crossed corners".
+
+## Bias and the range over the corners
+
+Calibration keeps, of the ranges whose trim is not at an end, the one whose trim lies nearest 16, and it aims the lead at zero input at the time chain's centre. That centre follows gate delay, about 31 ps at ff_n40C_1v89, 36 ps at tt_27C_1v80 and ff_125C_1v71, 41 ps at ss_125C_1v71 and 46 ps at ss_n40C_1v71 by the conversion bench's searches. We describe where a corner lands by p = range − (trim − 16)/13, the range at which trim 16 would meet the centre, since one range step moves the trim by about 12 to 13 codes. A corner keeps range 1 or 2 only while p stays within about 0.5 to 2.5, and the selection also depends on how far apart the trims of neighbouring ranges lie at that corner.
+
+A scratch deck of twenty converters with an ideal probe current into the 8/1 um diode showed that the resistor's own current hardly moves over the nine corners (47 to 61 uA with the 16.5 um cell). What moves is the lead at a fixed current against the chain's centre. At 48 uA the lead at range 1 and trim 16 is 36.7 ps at tt_27C_1v80 against a centre of about 36 ps, 53.2 ps at ss_n40C_1v71 against 46 ps and 28.9 ps at ff_125C_1v71 against 36 ps. The probe was only a sizing aid and is in no cell.
+
+With the third cut's track and hold the resistor-only cell gave p from about 0.2 (ff_125C_1v71, range 0 kept) to 1.6 (ss_n40C_1v71). The faster track of the note "VTC track memory" moved every corner (conversion bench, 16.5 um resistor, 2026-12-21): ss_n40C_1v71 kept range 1 at trim 10 and ff_125C_1v71 range 1 at trim 20, but sf_27C_1v80 kept range 0 at trim 8, with range 1 at trim 28. The resistor was then lengthened, which lowers the ramp current by a few percent at every corner:
+
+| Bias resistor | sf_27C_1v80: trims at ranges 0 to 3, kept | fs_27C_1v80: trims, kept | ss_125C_1v71: trims, kept |
+|---|---|---|---|
+| 16.5 um | 8, 28, 31, 31; **0** | 0, 9, 19, 27; 2 | 3, 15, 27, 31; 1 (track-memory note) |
+| 18 um | 6, 25, 31, 31; 1 | 0, 7, 18, 25; 2 | 2, 15, 26, 31; 1 |
+| 19 um (kept) | 5, 23, 31, 31; 1 | 0, 6, 17, 24; 2 | 1, 14, 25, 31; 1 |
+
+The 19 um cell keeps sf_27C_1v80 on range 1 with four codes to spare. Its current is about 8 % below the 16.5 um cell's, so vbn comes up a little slower from a low start (see "Fold-back at ff range 0 in the model bench"), and the lane bench's model runs at the locked corners are the check on that.
+
+### Replica bias (not kept)
+
+A cell that took nine times a self-biased inverter's current (4/1 um pmos and 1/1 um nmos, mirrored by a 9/1 um nmos) off a 15 um resistor's was run on the third cut's track and hold. The replica draws most where the gates are fast and hot and almost nothing at ss, −40 °C and 1.71 V, so the diode's current fell to 31 uA at ff_125C_1v71 and held 50 uA at ss_n40C_1v71, against 43 uA at tt. Conversion bench, `signoff sim`, 2026-12-21:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_n40C_1v71 | ff_125C_1v71 | sf_27C_1v80 | fs_27C_1v80 |
+|---|---|---|---|---|---|---|---|
+| trims at ranges 0 to 3 | 0, 12, 24, 31 | 0, 4, 15, 23 | 2, 15, 31, 31 | 0, 10, 22, 31 | 1, 13, 24, 31 | 6, 22, 31, 31 | 0, 4, 14, 22 |
+| range kept, p | 1, 1.31 | 2, 2.08 | 1, 1.08 | 1, 1.46 | 1, 1.23 | 1, 0.54 | 2, 2.15 |
+| zero_spread_steps | 0.34 | **1.09** | 0.12 | 0.12 | 0.36 | 0.39 | 0.11 |
+| time_ns, margin_ps | 1.573, 634 | 1.906, 399 | 1.242, 889 | 2.059, 266 | 1.497, 691 | 1.632, 594 | 1.634, 560 |
+
+It kept range 1 or 2 at every corner run, but it moved ss_125C_1v71 to p = 2.08, where the vtc bench's stand-in kept range 3 (lead 42.4 ps at range 2 and 33.9 ps at range 3), it raised range 0's gain to 0.79 ps/mV at tt and 1.25 ps/mV at ss, it took 0.04 to 0.05 pJ a conversion more, and its vbn came up slower from 0 V (0.63 V after 4 ns at ff_125C_1v71 against 0.70 V final). With the faster track the resistor alone keeps every corner run on range 1 or 2 (section "The cell as it stands"), so the simpler cell was kept.
+
+Other bias cells were sized with DC operating points at the nine corners and judged by the p that the probe sweep predicts from their diode current. None was run with `signoff`.
+
+| Cell | Predicted p over the nine corners | Why not kept |
+|---|---|---|
+| resistor alone, 24 um | 0.55 (ff_125C_1v71) to 2.40 (ss_n40C_1v71) | no margin at either end, and ss_n40C_1v71 loses about a quarter of its ramp current |
+| self-biased inverter alone as the bias | none | 4.9 uA at tt, 9.3 uA at ff_125C_1v71 and 0.4 uA at ss_n40C_1v71, the opposite of what the ramps need |
+| threshold-referenced loop (Vgs/R, pmos mirror, lvt follower, 20 um resistor) | none | out of headroom at ss_n40C_1v71, 16 uA there against 24 uA at tt |
+| poly resistor in series with a pmos in triode | spread 1.9 to 2.1 | worse than the resistor alone at ss_n40C_1v71 and ff_125C_1v71 |
+| replica limited by its pmos, sinks of 16 to 40 um | spread 1.22 to 1.32 | large sinks for a small gain, and the skewed corners still set both ends |
+| n+ diffusion resistor | none | its DC operating point did not converge |
+
 ## What is not met
 
-- Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.32 to 2.70 mV, the trim reaches −35.5 to −41.7 mV and +32.2 to +43.4 mV over the nine corners, so vtc_trim_reach_low and vtc_trim_reach_high miss at every corner run. A step of at least 2.81 mV would be needed below and 3.00 mV above, and the step spreads by about ±5 % over the corners with the supply, so no single divider meets both rows with a step of at most 3 mV.
-- Memory of the input before. A conversion keeps about 3 % of the input before it at tt (scratch deck above) and about 16 % at ss_125C_1v71 (model bench's settling conversions). The switches close only after the plates have fallen, about 288 ps after the clock falls at tt, so the track time is short. The lanes at tt, ss and ff still carried 128 bits without error on it (lane bench, 2026-12-21), but no row holds the memory yet.
-- The memory now has its own row, vtc_history, and the held nodes settle within the track (note "VTC track memory").
-- Range at the crossed corners. The vtc bench keeps range 3 at ss_n40C_1v71 and range 0 at ff_125C_1v71, so these corners have no range to spare on one side. The bias current follows vdd less one Vgs over a kit resistor, and the lead at a given range moves by about 1.7 times from tt to ss_n40C_1v71.
-- Offset after trim. The mean trimmed offset of ten samples is +1.08 (tt), +1.84 (ss) and +0.18 mV (ff) in the offset bench, against ±1.45 mV, and every sample at tt and ss sits on the positive side (+0.08 to +2.63 and +0.31 to +3.43 mV).
-- Energy. A conversion takes 2.53 (tt), 2.41 (ss) and 2.68 pJ (ff), 0.13 to 0.25 pJ more than the second cut and against 1.28, 1.12 and 1.57 pJ for the first cut. The bias branch at four times the current takes about 0.29 pJ a conversion period, 0.2 pJ more than before. An estimate from the gate and junction capacitance of each switching node puts most of the rest on the clocks that the first cut did not have: late_b and the plate drivers' gates about 0.6 pJ, clk_b and clk_buf about 0.6 pJ, the switch clocks about 0.4 pJ, the boost and trim plates about 0.5 pJ and the ramp clock about 0.3 pJ. The model bench's decks now reach their true operating point with 200 gmin steps, so the bias could return to its lower current, which has not been run.
+Figures of the cell as it stands, from the runs above.
+
+- Trim reach. With 16 codes below trim 16 and 15 above and a step of 2.12 to 2.35 mV at the locked corners, the trim reaches −35.4 to −36.9 mV and +28.8 to +37.4 mV, so vtc_trim_reach_low and vtc_trim_reach_high miss. A step of at least 2.81 mV would be needed below and 3.00 mV above, and the step spreads by about ±5 % over the corners with the supply, so no single divider meets both rows with a step of at most 3 mV. The wider switches of the track-memory fix made the step 8 to 13 % smaller than the third cut's.
+- Offset after trim. The mean trimmed offset of ten samples is +0.96 (tt), +1.28 (ss) and +3.11 mV (ff), against ±1.45 mV, with every sample at ff between +1.97 and +4.54 mV. The track switches are four times wider than the third cut's, and their channel charge splits between the held node and the pad (50 ohm and 150 fF) in mission but vref in cal, so the sign boundary in mission sits above the one that cal trims to. The pad kick doubled (25.6 mV at ff). A hold that no longer depends on the source behind the switch, for example switches that open slowly with late_b waiting on them or dummy half-switches on the held nodes, has not been built.
+- Conversion time at slow and cold. At ss_n40C_1v71 the conversion bench keeps range 2 and reads 2.237 ns with 87.8 ps to the bank clock, against 2.1 ns (2.099 ns for the third cut and 2.128 ns with the faster track and the 16.5 um resistor).
+- Energy. A conversion takes 2.68 (tt), 2.56 (ss) and 2.84 pJ (ff), against 1.28, 1.12 and 1.57 pJ for the first cut and the architecture's 1.5 pJ. An estimate from the gate and junction capacitance of each switching node puts most of it on the clocks that the first cut did not have: late_b and the plate drivers' gates about 0.6 pJ, clk_b and clk_buf about 0.6 pJ, the switch clocks about 0.4 pJ (four times wider since the track-memory fix), the boost and trim plates about 0.5 pJ and the ramp clock about 0.3 pJ. The bias branch takes about 0.25 pJ a conversion period.
+- The model's input axis. The model bench reads each conversion's input at the instant the input switch opens, when the doubled pad kick holds the pad below its settled level, so the model's cal-mode level reads −8.75 mV at tt (note "Model bench: the calibration path").
