@@ -11,6 +11,36 @@ The locked corners pair slow transistors with hot, low supply and high passives,
 | sf_27C_1v80 | sf | 1.80 V | 27 °C | typical |
 | fs_27C_1v80 | fs | 1.80 V | 27 °C | typical |
 
+## Runs on the VTC with the faster track, 2026-12-21
+
+These runs are `make crossed` with `BENCHES=conversion` and then `BENCHES=vtc`, two at a time beside other simulations, on the circuits of commit 5076fa0: the VTC's third cut with the track and hold of the note "VTC track memory" and a 19 um bias resistor. The script lists a run as failed whenever signoff printed a missed row, so the runs marked failed in its output completed. A figure in bold misses its row.
+
+| Bench | Row or figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | sf_27C_1v80 | fs_27C_1v80 |
+|---|---|---|---|---|---|---|---|
+| conversion | trims found at ranges 0 to 3 | 0, 7, 19, 31 | 7, 18, 27, 31 | 4, 12, 19, 25 | 0, 6, 31, 31 | 5, 23, 31, 31 | 0, 6, 17, 24 |
+| conversion | conversion_range_kept | 2 | 1 | 2 | 1 | 1 | 2 |
+| conversion | conversion_zero (mV) | +0.16 | +0.16 | +0.47 | −0.16 | +3.91 | +0.16 |
+| conversion | conversion_code1, conversion_code6 (mV) | −38.5, +37.7 | −26.4, +26.8 | −27.9, +36.5 | −30.7, +27.2 | −35.4, +44.3 | −35.4, +32.2 |
+| conversion | conversion_time (ns) | **2.237** | 1.663 | 2.060 | 1.248 | 1.653 | 1.542 |
+| conversion | conversion_margin (ps) | 87.8 | 525 | 245 | 883 | 573 | 652 |
+| conversion | conversion_zero_spread (trim steps) | 0.94 | 0.52 | 0.15 | 0.38 | 0.16 | **1.14** |
+| conversion | ta_reset_mv | 63.3 | 20.0 | 41.2 | 24.4 | 23.6 | 22.5 |
+| vtc | vtc_range_kept (stand-in at 33 ps) | **3** | 1 | **3** | 1 | 1 | 2 |
+| vtc | lead at zero input and trim 16, ranges 0 to 3 (ps) | 102.4, 61.9, 43.5, 34.6 | 47.9, 32.9, 26.3, 22.8 | 63.0, 45.3, 36.9, 32.2 | 69.4, 39.2, 25.3, 18.7 | 52.0, 32.6, 24.3, 20.3 | 78.7, 46.7, 33.6, 27.6 |
+| vtc | gain at the stand-in range (ps/mV) | 0.317 | 0.445 | 0.427 | 0.322 | 0.317 | 0.370 |
+| vtc | vtc_trim_step (mV) | 2.15 | 2.19 | 2.19 | 2.16 | 2.24 | 2.38 |
+| vtc | vtc_trim_reach_low, vtc_trim_reach_high (mV) | **−39.2, +27.6** | **−32.2, +35.7** | **−32.2, +35.6** | **−38.9, +28.0** | **−37.3, +32.3** | **−36.8, +36.8** |
+| vtc | vtc_shift_up, vtc_shift_down (mV) | +140.9, −128.2 | +124.4, −129.2 | +124.5, −125.0 | +147.3, −140.8 | +140.4, −142.9 | +134.6, −134.3 |
+| vtc | vtc_history (mV) | +2.499 | +0.07 | +0.22 | +0.14 | +0.09 | +0.20 |
+| vtc | vtc_monotonic, vtc_monotonic_every_range | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| vtc | clock to stop (ps), energy (pJ), pad kick (mV) | 444, 2.41, 14.7 | 395, 2.51, 21.5 | 463, 2.43, 14.3 | 303, 2.99, 24.3 | 386, 2.65, 19.9 | 370, 2.71, 20.2 |
+- Calibration keeps range 1 or 2 at every crossed corner. With the third cut's track and its 16.5 um resistor it kept range 0 at ff_125C_1v71, and with the faster track and the 16.5 um resistor range 0 at sf_27C_1v80 (note "VTC third cut", section "Bias and the range over the corners").
+- The conversion at ss_n40C_1v71 takes 2.237 ns against 2.1 ns, with 87.8 ps from the last decision to the bank clock, so the bank still captures it. The third cut read 2.099 ns there, and the faster track with the 16.5 um resistor 2.128 ns at range 1. The time is that of the slowest conversion just past a final bracket, so it moves with where a bisection ends as well as with the ramp current.
+- At fs_27C_1v80 sub-lane 0's sign boundary lies at +0.16 mV and the other three at −2.97 mV (1.14 trim steps of 2.73 mV). With the 16.5 um resistor the same corner read 2.5 mV (0.97 steps). We did not trace why sub-lane 0 differs from the other three.
+- The vtc bench's stand-in, which aims at a fixed 33 ps, keeps range 3 at ss_n40C_1v71 and ss_125C_1v71_rclow, where the chain's centre lies near 46 and 41 ps and the conversion bench keeps range 2.
+- The memory holds its row everywhere, with ss_n40C_1v71 at +2.499 mV against ±2.5 mV. The trim reach misses at every corner, as at the locked ones.
+- ff_n40C_1v89_rchigh finds trims only at range 1 (ranges 0 and 2 land at the ends), so it keeps range 1 with trim 6.
+
 ## Runs on the VTC's third cut, 2026-12-21
 
 These runs are `make crossed` with `BENCHES="vtc ta"`, two at a time, on the schematics of the VTC's third cut with its bias cell, the time amplifier's first stages with their 2.5 um reset pull-up (`time_amp_first`) and the conversion bench at a 10 ps largest step. The other benches' circuits are those of the runs below, so their figures stand. A figure in bold misses its row.
