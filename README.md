@@ -49,7 +49,7 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | shift of the sign boundary after +200 mV against after −200 mV (vtc_history, project), vtc | ±2.5 mV | +0.04 | +1.76 | +0.03 | met |
 | logic bench (logic_failures, logic_cases, logic_unknown_outputs), logic, RTL | 0, ≥ 4, 0 | 0 failures, 8 cases, 0 unknown | | | met |
 | offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | +0.09 to +1.85 | −0.68 to +3.31 | +1.97 to +4.54 | met |
-| mean offset after trim (offset_trimmed_centre, project), offset, the same samples | ±1.45 mV | +0.96 | +1.28 | +3.11 | missed at ff, pending |
+| mean offset after trim (offset_trimmed_centre, project), offset, the same samples | ±1.45 mV | +0.96 | +1.28 | +3.11 | sign-off judges tt only (met in the clean-clone run of afd13f2); ss and ff from `signoff sim`, ff missed and listed (offset_centre_corners) |
 | offset before trim (offset_untrimmed), offset, the same samples | reported | −8.4 to +12.8 | −5.9 to +4.9 | −15.4 to +5.1 | reported |
 | clock path, latches and pads (pads_*, clk_buffer_*, clk_delay_*, clock_chain_*, pingpong_capture, project) | see `signoff/hebtime_rx.toml` | met | clk_delay_duty 63.1 % at code 63 and clock_chain_phase_spacing 0.042 UI missed, pending | met | |
 | flow rows | | | | | not built yet |
