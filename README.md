@@ -58,7 +58,7 @@ The transistor lane prints its CPU time: 1177, 1192 and 1358 CPU-s at tt, ss and
 The model's rates are estimates, with the Gaussian noise and jitter it states, and the trained thresholds converted to millivolts through the measured voltage-to-code curves.
 Transient simulation in ngspice is noiseless, so an error-free lane run shows the bits it compared and proves no error rate.
 The offset bench runs the logic's range and trim search on one sub-lane with its real loads and vref path, ten mismatch samples a corner, in CI (31 conversions and 58 to 138 s a sample, 90 s on average, with six jobs at once). Sign-off notes that an operating point of the offset bench converged only through ngspice's transient fallback; the bench sets nodesets on its clocks, and a run that starts with en high prints no offset, so its row would fail.
-Three faults are planted: `ta_nx_pulldown_1x` (caught by ta_gain), `logic_trim_search_sign` (caught by logic_failures) and `model_ramp_capacitor_width`, which loads the VTC's input ramp with 20 fF of wire instead of 1 fF and should be caught by model_eye_height. With the VTC as it stands the model bench read an eye height of 26.9 mV at tt under it, and stopped at ss_125C_1v71 because the time amplifier gave no stop edge in a conversion (`signoff sim`, 2026-12-21). 12 fF left the eye at 108.9 mV (tt) and 72.4 mV (ss), 16 fF read 5.4 mV at ss and stopped at tt, and 24 fF stopped at ss. ff_n40C_1v89 was not run under the fault, and the whole fault check runs only in CI.
+Three faults are planted: `ta_nx_pulldown_1x` (caught by ta_gain), `logic_trim_search_sign` (caught by logic_failures) and `model_ramp_capacitor_width`, which loads the VTC's input ramp with 20 fF of wire instead of 1 fF. The last is not caught and is listed on `signoff/pending`: the model bench read an eye height of 26.9 mV at tt under it, but stopped at ss_125C_1v71 because the time amplifier gave no stop edge in a conversion, and sign-off counts a stopped run as no catch (clean-clone .ci/run of afd13f2). 12 fF left the eye at 108.9 mV (tt) and 72.4 mV (ss), 16 fF read 5.4 mV at ss and stopped at tt, and 14, 18 and 24 fF stopped the bench at one corner (`signoff sim`, 2026-12-21).
 What is not met yet stands in `signoff/pending`, which CI prints.
 
 ![Channel loss and crosstalk](doc/plots/channel_loss.png)
