@@ -165,6 +165,8 @@ let range_edges = vector(32)*0
 let case_edges = vector(cases)*0
 let history_lead = vector(8)*0
 let history_edges = vector(8)*0
+let history_read = vector(4)*0
+let history_shift = vector(4)*0
 let t_clk_ps = 0
 let energy = 0
 let kick = 0
@@ -269,6 +271,8 @@ while g < 4
   echo "monotonic_r{$&g} = $&rising_r"
   if history_edges[2*g] & history_edges[2*g + 1] & (gain_r gt 0)
     let history_r = (history_lead[2*g + 1] - history_lead[2*g])/gain_r
+    let history_read[g] = 1
+    let history_shift[g] = history_r
     echo "history_r{$&g}_mv = $&history_r"
   end
   let need = (33 - lead_r)/per_code
@@ -305,8 +309,8 @@ print lead_ps gain_ps_per_mv trim_step_ps
 * MEMORY OF THE INPUT BEFORE
 * Equivalent input shift of a conversion at zero input after +200 mV against one after
 * -200 mV, at the range kept. A missing edge or a gain that does not rise prints no figure.
-if history_edges[2*kept] & history_edges[2*kept + 1] & (gain_ps_per_mv gt 0)
-  let history_mv = (history_lead[2*kept + 1] - history_lead[2*kept])/gain_ps_per_mv
+if history_read[kept]
+  let history_mv = history_shift[kept]
   print history_mv
 else
   echo "vtc: a history slot has no edge or the gain does not rise, so history_mv is not printed"

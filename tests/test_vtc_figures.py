@@ -66,6 +66,8 @@ def run(tmp_path, range_leads, leads, range_edges=None, history_leads=None, hist
         vector("range_edges", range_edges if range_edges is not None else [1] * len(range_leads)),
         vector("history_lead", history_leads),
         vector("history_edges", history_edges if history_edges is not None else [1] * 8),
+        "let history_read = vector(4)*0",
+        "let history_shift = vector(4)*0",
         vector("range_stop", [0] * len(range_leads)),
         "let t_clk_ps = 0",
         vector("ordered", [7, 8, 9, 10, 11, 12, 13, 14, 6, 15, 16, 17, 18, 19, 20, 21, 22]),
