@@ -117,7 +117,7 @@ The table keeps each finding with the test or run that covers it now, or the pen
      - clk_delay's duty cycle at ss reaches 64 % at code 63 (63.1 % on the settled last pulse of the present clk_delay bench), a +0.28 UI phase error at the divider, and clock_chain drove the dividers from an ideal source.
      - blocks sub-lanes 1 and 3 at ss for upper codes
      - Not built yet (half-rate pair of lines or duty correction). The model bench measures buffer, delay line and dividers together at every corner, and clock_chain now takes its clock through rx_pad, clk_rx_buffer and clk_delay at code 32.
-     - Rows clk_delay_duty and clock_chain_phase_spacing, which fail at ss (63.1 % at code 63, 0.042 UI at code 32). Pending (``clk_delay_ss``, ``hebtime_rx:spec:clk_delay_duty``, ``hebtime_rx:spec:clock_chain_phase_spacing``).
+     - Rows clk_delay_duty and clock_chain_phase_spacing, which fail at ss (63.1 % at code 63, 0.042 UI at code 32). The 0.042 UI holds for the bench's symmetric clock source. Through tx_driver and the clock line the spacing fails at ff_n40C_1v89, where the bench meets it (scratch deck). Pending (``clk_delay_ss``, ``hebtime_rx:spec:clk_delay_duty``, ``hebtime_rx:spec:clock_chain_phase_spacing``).
    * - C9
      - The delay bench measured 4 of 63 steps. From code 33 to 62 at ss the steps average 0.142 UI against the 0.1 UI budget.
      - step budget unmet at ss

@@ -27,7 +27,7 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | bits compared (lane_bits), lane | ≥ 127 | 128 | 128 | 128 | met |
 | quieter neighbour's transitions (lane_neighbours), lane | ≥ 40 | 63 | 63 | 64 | met |
 | receiver energy (rx_energy), lane | ≤ 10 pJ/bit at tt | 7.61 | 7.07 | 8.38 | met at tt |
-| driver energy (driver_energy), lane | reported | 2.24 | 1.82 | 2.84 | reported |
+| energy of the victim's and the forwarded clock's drivers together (driver_energy), lane | reported | 2.24 | 1.82 | 2.84 | reported |
 | model eye height against the lane's (model_agreement), lane | ±20 % | −0.7 % | +7.9 % | −0.7 % | met |
 | model eye width at 1e-12 (model_eye_width), model | ≥ 0.30 UI | 0.875 | 0.859 | 0.891 | met |
 | model eye height at 1e-12 (model_eye_height), model | ≥ 60 mV | 229 | 196 | 256 | met |
@@ -51,7 +51,7 @@ The lane runs all eleven leaf cells as transistors, with the logic in d_cosim, o
 | offset after trim (offset_trimmed), offset, 10 mismatch samples a corner | ±8 mV | +0.09 to +1.85 | −0.68 to +3.31 | +1.97 to +4.54 | met |
 | mean offset after trim (offset_trimmed_centre, project), offset, the same samples | ±1.45 mV | +0.96 | +1.28 | +3.11 | sign-off judges tt only (met in the clean-clone run of afd13f2); ss and ff from `signoff sim`, ff missed and listed (offset_centre_corners) |
 | offset before trim (offset_untrimmed), offset, the same samples | reported | −8.4 to +12.8 | −5.9 to +4.9 | −15.4 to +5.1 | reported |
-| clock path, latches and pads (pads_*, clk_buffer_*, clk_delay_*, clock_chain_*, pingpong_capture, project) | see `signoff/hebtime_rx.toml` | met | clk_delay_duty 63.1 % at code 63 and clock_chain_phase_spacing 0.042 UI missed, pending | met | |
+| clock path, latches and pads (pads_*, clk_buffer_*, clk_delay_*, clock_chain_*, pingpong_capture, project) | see `signoff/hebtime_rx.toml` | met | clk_delay_duty 63.1 % at code 63 and clock_chain_phase_spacing 0.042 UI missed, pending | met | clock_chain_* figures hold for that bench's symmetric clock source at rx_pad. With the clock through tx_driver and the interposer's clock line, as in the product, the phase spacing fails the 0.04 UI row at ff_n40C_1v89 (scratch deck, no row measures it, listed with clock_chain_phase_spacing on `signoff/pending`) |
 | flow rows | | | | | not built yet |
 
 The transistor lane prints its CPU time: 1177, 1192 and 1358 CPU-s at tt, ss and ff for about 180 UI, with three lanes and other benches on the machine, against a budget of 600 s (listed on `signoff/pending`).
@@ -111,7 +111,7 @@ Figures at the typical corner (tt_27C_1v80) come from each block's own bench, ru
 | `timing_gen` | conversion window, bank clocks delayed through two replicas of the time amplifier's slow stage and ended when the next window opens, TDC reset from the bank clocks, bank select retimed from clk200 | `clock_chain`, `conversion` | bank clock 2178 ps after en at tt and 2288 ps at ss_n40C_1v71, reset 80 to 130 ps after it, no bank-order error (`doc/notes/timing_gen-bank-clock-delay.md`) |
 | `clk_rx_buffer` | AC-coupled self-biased inverter and restoring stages | `clk_buffer` | duty cycle 50.2 %, 216 ps |
 | `clk_delay` | 34-inverter line with 63 unary switched loads, code latched while the input is low | `clk_delay` | range 2.90 UI, measured steps 0.034 to 0.049 UI, means 0.042 and 0.051 UI over codes 1 to 31 and 33 to 62, duty 49.6 to 50.1 % (`doc/notes/clk_delay-bench-cost.md`) |
-| `quad_divider` | master-slave divide-by-two, four 400 MHz phases | `clock_chain` | phase spacing within 0.012 UI of 1 UI, forwarded clock through rx_pad, clk_rx_buffer and clk_delay at code 32 |
+| `quad_divider` | master-slave divide-by-two, four 400 MHz phases | `clock_chain` | phase spacing within 0.012 UI of 1 UI, from a symmetric clock source at rx_pad through clk_rx_buffer and clk_delay at code 32. With the clock through tx_driver and the clock line it fails the 0.04 UI row at ff_n40C_1v89 |
 | `reference_divider` | three true single-phase divide-by-two stages on clk_rx_buffer's output, ahead of clk_delay | `lane` | 100 MHz clk_reference for the logic's clock watchdog, divides by eight from the first periods at tt, ss, ff and ss_n40C_1v71 (scratch deck, `doc/notes/logic-clock-watchdog.md`) |
 | `word_divider` | clk200 and clk100 from phase 0, rising edges aligned | `clock_chain` | rising-edge skew 3.9 ps |
 | `sublane`, `receiver` | parents that decks include | `lane` | see Results |

@@ -38,8 +38,8 @@ Runs of `signoff sim signoff/hebtime_rx.toml BENCH --corner CORNER` of 21 Decemb
 | clk_delay_duty (%) | 49.49 to 50.13 | 48.81 to 63.18 | 50.09 to 50.43 | missed at ss |
 | clock_chain_reset_state | 0 | 0 | 0 | met |
 | clock_chain_bank_order | 0 | 0 | 0 | met |
-| clock_chain_phase_spacing (UI) | 0.0116 | 0.0420 | 0.0283 | missed at ss |
-| clock_chain_duty (%) | 49.60 | 48.60 | 50.76 | met |
+| clock_chain_phase_spacing (UI) | 0.0116 | 0.0420 | 0.0283 | missed at ss with the bench's source |
+| clock_chain_duty (%) | 49.60 | 48.60 | 50.76 | met with the bench's source |
 | pingpong_capture | 0 | 0 | 0 | met |
 
 | Bench | CPU-s tt | CPU-s ss | CPU-s ff | peak GB |
@@ -49,6 +49,8 @@ Runs of `signoff sim signoff/hebtime_rx.toml BENCH --corner CORNER` of 21 Decemb
 | clk_delay | 165 | 153 | 185 | 0.69 |
 | clock_chain | 170 | 163 | 187 | 1.06 |
 | pingpong | 75 | 86 | 74 | 0.32 |
+
+The clock_chain figures hold for that bench's symmetric clock source at rx_pad. With the clock through tx_driver and the interposer's clock line, as in the product, the phase spacing fails the 0.04 UI row at ff_n40C_1v89 (note on the clock chain's forwarded clock).
 
 The clk_delay and clock_chain decks changed with these rows (notes on the clk_delay bench's cost and on the clock chain's forwarded clock). The others kept their circuits and stimuli and only gained the count of failed measures; pingpong now takes clock to output only from outputs that reached their bit.
 

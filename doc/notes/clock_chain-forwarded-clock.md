@@ -1,6 +1,6 @@
 # Clock chain bench: the forwarded clock through the clock path
 
-The clock_chain testbench runs quad_divider, word_divider and the four timing_gen cells with the receiver's wire loads and the next stages' gate loads. Its clock now reaches the divider the way the lane's does. An 800 MHz source of 540 mV pp behind 80 Ω and a 50 fF bump drives rx_pad, then clk_rx_buffer (5 fF of wire) and clk_delay held at code 32 (8 fF of wire) into the divider's clock pin. Before, the divider took a 50 % pulse through 200 Ω, so the bench's duty-cycle figure measured its own source and the phase spacing saw no duty error at all. Codes other than 32 are left to the clk_delay bench.
+The clock_chain testbench runs quad_divider, word_divider and the four timing_gen cells with the receiver's wire loads and the next stages' gate loads. Its clock passes through the receiver's clock path. An 800 MHz source of 540 mV pp behind 80 Ω and a 50 fF bump drives rx_pad, then clk_rx_buffer (5 fF of wire) and clk_delay held at code 32 (8 fF of wire) into the divider's clock pin. The source is symmetric, so the bench's duty and phase spacing figures hold for a clock that reaches the pad 50 % high. Before, the divider took a 50 % pulse through 200 Ω, so the bench's duty-cycle figure measured its own source and the phase spacing saw no duty error at all. Codes other than 32 are left to the clk_delay bench.
 
 | Event | Time |
 |---|---|
@@ -51,3 +51,10 @@ At ss_125C_1v71 the four phases are up to 0.042 UI off their 1 UI spacing, again
 - The clk_buffer bench gives 50.25 % after clk_rx_buffer and 49.26 % after clk_delay at code 32 into 20 fF at the same corner. The real divider pin and its wire take another 0.7 %.
 - The model bench saw the same below code 33 at ss (47.9 to 48.9 % duty and a spacing error of 0.052 UI, `clk_delay_ss`).
 - Not fixed here, because the circuits are unchanged. A duty-cycle corrector ahead of the divider or the half-rate pair of lines proposed for clk_delay (review case C8) would remove both parts.
+
+## Phase spacing from the far-end driver (open)
+
+In the product and in the lane the clock comes from a far-end tx_driver over the interposer's clock line, and it reaches the pad with a duty error of its own, which the divider turns into phase error as it does the delay line's. A scratch deck of that path (tx_driver, the clock line with its bumps, rx_pad, the clock path at code 32, the dividers and the four timing generators, not committed) fails the 0.04 UI row at ff_n40C_1v89, where this bench meets it.
+
+- No row measures the clock path from tx_driver yet, so sign-off judges the phase spacing on the symmetric source alone.
+- The fix is the same duty correction ahead of the divider (review case C8), which must then be checked with the far-end driver as the source.

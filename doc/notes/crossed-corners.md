@@ -90,7 +90,7 @@ These runs are `make crossed` with `BENCHES="pads tdc pingpong clk_buffer ta clk
 | tdc | tdc_dnl | -0.023 to 0.0146 | -0.0228 to 0.0358 | -0.0254 to 0.0355 | -0.0316 to 0.0316 | -0.0339 to 0.0169 | -0.0031 to 0.0157 |
 
 - clk_delay holds its range, steps and lost edges at every crossed corner, and misses its duty only at ss_n40C_1v71, where codes 62 and 63 stretch the high time (54.7 % at code 63), as at ss_125C_1v71 (review case C8).
-- clock_chain's phase spacing misses at ss_n40C_1v71, ss_125C_1v71_rclow and fs_27C_1v80. The chain runs clk_delay at code 32, where the delayed clock's duty is 48.2 to 48.7 % at those corners, and the divider takes its quadrature from both edges. The fix is C8's duty correction ahead of the divider.
+- clock_chain's phase spacing misses at ss_n40C_1v71, ss_125C_1v71_rclow and fs_27C_1v80 with the bench's symmetric clock source. The clock path from a far-end tx_driver was not run at the crossed corners. The chain runs clk_delay at code 32, where the delayed clock's duty is 48.2 to 48.7 % at those corners, and the divider takes its quadrature from both edges. The fix is C8's duty correction ahead of the divider.
 - ta_gain holds at every crossed corner (lowest 3.63 at sf_27C_1v80), but these ta runs had the time amplifier's reset foot, which was later taken out again (note "Time amplifier: reset of the first stages"). The ta rows of the first stages as they are now come from the runs of 2026-12-20 below.
 - The vtc and conversion benches were not rerun at the crossed corners on these circuits, because the VTC is still the first cut (its ss_n40C_1v71 run stays void). The conversion bench alone was run at ss_n40C_1v71 with the replica bank clock (note "Timing generator: bank clock delay"): 2.155 ns and 160 ps from the last decision to the bank clock, against 2.213 ns and 11.1 ps before.
 

@@ -29,6 +29,6 @@ The clock starts at 1 ns, and every corner divides by eight from the first perio
 
 ## Lane with the divider
 
-The lane bench at tt_27C_1v80 (signoff sim, 2026-12-21, schematic, trained on the model) ran with `reference_divider` in the receiver and clk_reference into the co-simulated logic. It compared 128 bits with no error over 180.9 UI, with 5.98 pJ/bit in the receiver, 2.24 pJ/bit in the driver and an eye height 0.78 % under the model's. The deck had 21,556 equations, and the run took 12,662 time points (70 a UI, as before) and 48,966 iterations. It used 1,138 CPU-s and 2.98 GB on a machine with a load average near 8 on eight cores. The watchdog never armed in that run, because clk_word runs for fewer than the 16 words that make a code good.
+The lane bench at tt_27C_1v80 (signoff sim, 2026-12-21, schematic, trained on the model) ran with `reference_divider` in the receiver and clk_reference into the co-simulated logic. It compared 128 bits with no error over 180.9 UI, with 5.98 pJ/bit in the receiver, 2.24 pJ/bit in the victim's and the forwarded clock's drivers together and an eye height 0.78 % under the model's. The deck had 21,556 equations, and the run took 12,662 time points (70 a UI, as before) and 48,966 iterations. It used 1,138 CPU-s and 2.98 GB on a machine with a load average near 8 on eight cores. The watchdog never armed in that run, because clk_word runs for fewer than the 16 words that make a code good.
 
 The model bench's clock decks drive `clk_delay` from `clk_rx_buffer` without the divider's input inverter, about 2 fF less on the buffer's output than in the receiver.
